@@ -1,0 +1,54 @@
+# etfuse: build, benches and sign-off
+SIGNOFF ?= signoff
+CONFIG := signoff/etfuse.toml
+CORNERS := typ slow_cold fast_hot
+PYTHON ?= python3
+
+.PHONY: all build typ corners mc test logic core check clean
+
+all: build
+
+build: build/cosim/etfuse_cosim.so
+
+build/cosim/etfuse_cosim.so: rtl/etfuse_ctrl.sv rtl/etfuse_cosim.v rtl/build_cosim.sh
+	bash rtl/build_cosim.sh
+
+# whole read path at typical: power-up, reset, calibration and eight reads
+typ: build
+	$(SIGNOFF) sim $(CONFIG) read --corner typ
+	@$(PYTHON) -m etfuse.report build/signoff/etfuse.sim.read/spec/read/typ/run.log
+
+corners: build
+	@for corner in $(CORNERS); do \
+	  $(SIGNOFF) sim $(CONFIG) read --corner $$corner || exit 1; \
+	  $(PYTHON) -m etfuse.report build/signoff/etfuse.sim.read/spec/read/$$corner/run.log || exit 1; \
+	done
+
+# 20 fixed-seed mismatch runs of the short calibrate-and-read bench at each corner
+mc: build
+	@for corner in $(CORNERS); do \
+	  $(SIGNOFF) sim $(CONFIG) mc --corner $$corner --samples 20 || exit 1; \
+	done
+
+test:
+	$(PYTHON) -m pytest -q tests
+
+logic:
+	bash tb/logic_bench.sh
+	bash tb/cosim_smoke.sh
+
+core:
+	@echo "core: the drawn sense core is not built yet (signoff/pending lists it)" >&2
+	@exit 1
+
+# everything CI runs: build, tests, every configuration in signoff/, and the open items
+check: build test
+	@status=0; \
+	for config in $$(ls signoff/*.toml | grep -v '\.limits\.toml$$'); do \
+	  $(SIGNOFF) run $$config || status=1; \
+	done; \
+	echo "== signoff/pending"; cat signoff/pending; \
+	exit $$status
+
+clean:
+	rm -rf build

@@ -1,0 +1,88 @@
+* etfuse analog blocks without the controller: fuse 0 selected, code 16, latch in reset
+Vsup vdd 0 {vdd}
+
+* bias sink, 10 uA mirrored by NMOS from a bench rail
+Vbench vbench 0 {vdd}
+Ibref vbench nsink 10u
+XMsd nsink nsink 0 0 sg13_lv_nmos w=8u l=8u as=2.72p ad=2.72p ps=16.7u pd=16.7u
+XMsk ibias nsink 0 0 sg13_lv_nmos w=8u l=8u as=2.72p ad=2.72p ps=16.7u pd=16.7u
+
+* gate drive from kit cells, inputs held by the bench
+Vhigh high 0 {vdd}
+Vlow low 0 0
+Xsel0 sel0 high vdd 0 sg13g2_buf_1
+Xsel1 sel1 low vdd 0 sg13g2_buf_1
+Xsel2 sel2 low vdd 0 sg13g2_buf_1
+Xsel3 sel3 low vdd 0 sg13g2_buf_1
+Xsel4 sel4 low vdd 0 sg13g2_buf_1
+Xsel5 sel5 low vdd 0 sg13g2_buf_1
+Xsel6 sel6 low vdd 0 sg13g2_buf_1
+Xsel7 sel7 low vdd 0 sg13g2_buf_1
+Xsel8 sel8 low vdd 0 sg13g2_buf_1
+Xcode4 code4 high vdd 0 sg13g2_buf_1
+Xcodeb4 codeb4 high vdd 0 sg13g2_inv_1
+Xcode3 code3 low vdd 0 sg13g2_buf_1
+Xcodeb3 codeb3 low vdd 0 sg13g2_inv_1
+Xcode2 code2 low vdd 0 sg13g2_buf_1
+Xcodeb2 codeb2 low vdd 0 sg13g2_inv_1
+Xcode1 code1 low vdd 0 sg13g2_buf_1
+Xcodeb1 codeb1 low vdd 0 sg13g2_inv_1
+Xcode0 code0 low vdd 0 sg13g2_buf_1
+Xcodeb0 codeb0 low vdd 0 sg13g2_inv_1
+Xround round low vdd 0 sg13g2_buf_1
+Xroundb roundb low vdd 0 sg13g2_inv_1
+Xclkb clkb low vdd 0 sg13g2_inv_1
+Xpd pd low vdd 0 sg13g2_buf_1
+Xpdb pdb low vdd 0 sg13g2_inv_1
+
+* the analog path as in the top cell
+Xbias ibias nref ncom vtail pbias pd pdb vdd 0 bias
+Xref nref 0 vdd reference
+Xmux ncom fuse0 fuse1 fuse2 fuse3 fuse4 fuse5 fuse6 fuse7 sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 sel8 0 mux
+Xpre ncom nref out diode vtail vdd 0 preamp
+Xdac code0 code1 code2 code3 code4 codeb0 codeb1 codeb2 codeb3 codeb4 round roundb out diode pbias vdd 0 dac
+Xlatch out diode clkb q qb vdd 0 latch
+Xqbuf qbuf q vdd 0 sg13g2_buf_1
+
+* wire loads, as estimated in the top cell
+Cw_ncom ncom 0 20f
+Cw_nref nref 0 20f
+Cw_out out 0 8f
+Cw_diode diode 0 8f
+Cw_vtail vtail 0 10f
+Cw_pbias pbias 0 20f
+
+* fuse 0 with the input source in series; the other fuses blown
+.param rf0=8k
+Rf0 fuse0 fin {rf0}
+Cf0 fuse0 0 50f
+Vin fin 0 dc 0 ac 1
+Rf1 fuse1 0 8k
+Rf2 fuse2 0 8k
+Rf3 fuse3 0 8k
+Rf4 fuse4 0 8k
+Rf5 fuse5 0 8k
+Rf6 fuse6 0 8k
+Rf7 fuse7 0 8k
+Cf1 fuse1 0 50f
+Cf2 fuse2 0 50f
+Cf3 fuse3 0 50f
+Cf4 fuse4 0 50f
+Cf5 fuse5 0 50f
+Cf6 fuse6 0 50f
+Cf7 fuse7 0 50f
+
+.control
+* balance the fuse branch against the reference, then null the residual offset with Vin
+op
+let fuse_current = abs(i(vin))
+let correction = (v(nref) - v(ncom)) / fuse_current
+let rf0_balanced = 8k + correction
+alter rf0 = $&rf0_balanced
+dc vin -30m 30m 0.1m
+let split = v(out) - v(diode)
+meas dc v_null when split=0
+set offset_null = "$&v_null"
+alter vin dc = $&v_null
+op
+.endc

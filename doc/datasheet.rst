@@ -1,0 +1,135 @@
+etfuse datasheet
+================
+
+etfuse reads eight trim fuses at power-up. A cascoded PMOS mirror drives 20 uA into a reference resistor and, through a 9:1 NMOS mux, into one fuse at a time. A PMOS-input preamp amplifies the difference between the fuse side (``ncom``) and the reference side (``nref``), and a PMOS-input StrongARM latch decides it. Before the reads, the controller selects a calibration resistor equal to the reference and runs a five-bit successive-approximation search on a current DAC at the preamp output, so that the comparator trips at zero margin. It then holds the code, reads the eight fuses, one every two clock cycles, and raises ``valid``.
+
+The margin of a fuse is V(ncom) - V(nref) when that fuse is selected. A blown fuse has a higher resistance than the reference, so it reads 1. Every figure here is from the schematic (no block is drawn yet) and names the run that made it.
+
+Pins
+----
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pin
+     - Direction
+     - Function
+   * - vdd, vss
+     - supply
+     - 1.08 to 1.32 V
+   * - ibias
+     - in
+     - 10 uA drawn out of the pin by an NMOS current sink
+   * - clk
+     - in
+     - 10 MHz, 50 % duty
+   * - rst_n
+     - in
+     - asynchronous assert, release synchronised by two flops
+   * - pd
+     - in
+     - ignored until valid; then opens ibias and turns the analog path off, with data and code kept
+   * - trim_ovr, trim_in<4:0>
+     - in
+     - test mode: calibration is skipped and trim_in is held for the reads
+   * - fuse<7:0>
+     - analog
+     - one pin a fuse; each fuse returns to vss
+   * - data<7:0>
+     - out
+     - the fuse bits
+   * - trim<4:0>
+     - out
+     - the held trim code
+   * - valid
+     - out
+     - data valid
+   * - cal_err
+     - out
+     - the calibrated code ended at 0 or 31
+
+Operation
+---------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Phase
+     - Cycles
+     - Selected
+     - Code
+     - Rounding unit
+   * - reset and synchroniser
+     - rst_n low, then 2
+     - Rcal
+     - 16
+     - on
+   * - settle
+     - 8
+     - Rcal
+     - 16
+     - on
+   * - calibrate
+     - 5 x 2
+     - Rcal
+     - SAR from the MSB
+     - on
+   * - read
+     - 8 x 2
+     - fuse 0 to 7
+     - held
+     - off
+   * - done
+     - hold
+     - Rcal
+     - held
+     - off, valid = 1
+
+Select and code change on a rising edge. The clock gate (sg13g2_lgcp_1) passes the next rising edge as the strobe, 100 ns later, and the controller registers q on the falling edge after it. The NOR latch holds q from the decision to the next strobe, so q is stable for 50 ns either side of that edge. The SAR keeps a trial bit when q = 0. During calibration the rounding unit adds one unit current to ``diode``, which moves the trip point by half a step, so the held code leaves a residue within half a step either way. For example, an offset of +0.6 steps ends at code 15, and one of +0.4 steps stays at code 16. Valid rises 36 rising edges after the release of rst_n (26 in test mode).
+
+Blocks
+------
+
+**Bias** (``spice/bias.spice``). The ibias pin feeds a PMOS diode (16u/8u) below its cascode. The reference and fuse branches are 32u/8u each (256 um2 at gm/Id near 5, for a 0.1 % sigma branch match), each with a 16u/0.5u cascode. The cascode gates sit at vss: with the outputs under 0.2 V this leaves the mirror device 0.45 V or more at 1.08 V. An NMOS branch of 2.5 uA makes the tail bias from a 1/16 replica of the tail. The DAC units hang on the mirror gate ``pbias``. In power-down a series switch opens the pin and clamps pull ``pbias`` and ``vtail`` to vdd.
+
+**Reference and mux** (``spice/reference.spice``, ``spice/mux.spice``). Rref and Rcal are rppd 2.5 x 77 um (8.0 kohm), so nref sits at 0.157 to 0.177 V over the corners. The nine mux switches and the always-on dummy switch in the reference branch are NMOS 4u/0.13u. At minimum length the halo implant keeps the off-state leakage at 11 nA a switch at fast_hot, 30 times less than at L = 0.5u. The same eight switches are off in calibration and in every read, so their leakage is common to both.
+
+**Preamp** (``spice/preamp.spice``). A PMOS pair of 64u/2u in weak inversion, with its n-well on vdd, feeds an NMOS mirror load of 50u/10u. The tail is 80u/2u at about 40 to 50 uA. The latch compares the output ``out`` with the load's diode node ``diode``. The pair's offset comes from the A_VT^2 / WL of each device, with the load's term scaled by gm3/gm1 (Single Stage Opamp Characteristics, Lecture 31, Analog Integrated Circuit Design, N. Krishnapura, on offset). With A_VT of 2.2 mV um (PMOS) and 3.9 mV um (NMOS) this is 0.37 mV sigma at slow_cold (preamp bench, ``offset_sigma_mv``), well inside the 15 mV trim reach. The DC gain is set by the load's Early voltage (Single Stage Opamp Realization, Lecture 12, same course, on finite gain).
+
+**DAC** (``spice/dac.spice``). Units of 0.5u/16u on ``pbias`` (about 0.19 uA each) in groups of 1, 2, 4, 8 and 16 are steered by NMOS switches to ``out`` (code bit 1) or ``diode`` (code bit 0). One fixed unit on ``diode`` makes code 16 the zero point. The rounding unit goes to ``diode`` during calibration and to vss otherwise. Moving one unit from ``diode`` to ``out`` changes the output current by 2 Iu, so the input-referred step is s = 2 Iu / gm1.
+
+**Latch** (``spice/latch.spice``). A PMOS-input StrongARM with its tail on ``clkb``, the inverted strobe, and NMOS reset devices on every regenerative node. A NOR set-reset latch made of hand-written transistors holds q while both StrongARM outputs are low, and an inverter the size of sg13g2_inv_1 drives a kit buffer into the controller.
+
+**Controller** (``rtl/etfuse_ctrl.sv``). A two-flop reset synchroniser, a phase and step counter, the SAR register, the data register and the pd synchroniser. It maps to 160 cells on sg13g2_stdcell. In simulation it runs in d_cosim through ``rtl/etfuse_cosim.v``, which packs its ports into one input and one output vector. The top cell ``spice/etfuse.spice`` places XSPICE bridges with explicit edges and delays and kit cells between the controller and every analog gate.
+
+Results
+-------
+
+RESULTS_TABLE
+
+Benches
+-------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - What it does
+   * - read (``benches/read.sp``)
+     - 1 us supply ramp, reset released at 1.5 us, calibration and eight reads of 0xA5 at +-6 mV
+   * - mc (``benches/mc.sp``)
+     - the same with the supply already up, at +-6 and +-3 mV, 20 fixed seeds at each corner
+   * - trip (``etfuse/trip.py``)
+     - calibrate, then search the trip point with the code held and at code 16
+   * - trim (``etfuse/trim.py``)
+     - trip points with codes 0, 16 and 31 held
+   * - preamp (``benches/preamp.sp``)
+     - operating point, headroom of every pair, load and tail device, DC gain with the real loads
+   * - noise (``benches/noise.sp``)
+     - .noise of out against diode with fuse 0 and code 16 held by kit cells
+   * - powerdown (``benches/powerdown.sp``)
+     - a pd pulse during calibration, then pd after valid
+   * - logic (``tb/ctrl_tb.sv``)
+     - the controller around a behavioural front end with a stated offset and step
+
+Each fuse is an ideal resistor with 50 fF. The decks stop the transient at the end of the settle cycles, where the calibration resistor is selected and nothing switches, read the current through Rcal, V(ncom) - V(rcal) and V(nref), size every fuse so that V(ncom) - V(nref) is its margin when it is read, and resume. They print the margin 5 ns before each strobe (``margin<i>_mv``) and at the end of each read (``settled_margin<i>_mv``). The noise figure is the output noise of out against diode from 1 kHz to 100 MHz divided by the gain at 1 kHz, an estimate from .noise, since ngspice has no periodic noise analysis and its devices are silent in a transient.

@@ -1,0 +1,59 @@
+Design notes
+============
+
+Each entry is a failure met while building the first cut, with its cause and the fix. Figures are from single schematic runs at the named corner unless stated otherwise.
+
+Preamp gain far below the plan
+------------------------------
+
+With the plan's pair of 8 um2 and load of about 30 um2 a device, the DC gain was about 25 dB at slow_cold. The cause is the NMOS load: on this kit its Early voltage at a VDS near 0.35 V (the load's own VGS) is only 3 to 4 V, even at L = 8 to 16 um, so gds3 sets the gain whatever the pair does. We made the load long (50u/10u), put the pair in weak inversion for the most gm a microamp (64u/2u) and gave the pair L = 2u so that gds1 is a third of gds3. The preamp bench now gives 31.8 dB at slow_cold, 31.3 dB at typ and 29.3 dB at fast_hot. The plan's 33 dB target at slow_cold is not reached, so the margin on the 30 dB row is 1.8 dB.
+
+Input pair in triode at fast_hot
+--------------------------------
+
+A strongly inverted load (20u/8u) raised the gain but set VGS3 to 0.40 V at fast_hot, which left the pair 0.117 V of VSD against a VDsat of 0.20 V, and the gain fell to 7 dB. The plan's headroom equation holds, with Vov3 as the lever. We widened the load to 50u/10u and raised the input common mode by lengthening Rref and Rcal from 64 to 77 um (8.0 kohm, nref at 0.157 V fast_hot and 0.177 V slow_cold). The pair now keeps 152 mV above VDsat at fast_hot.
+
+Fuse-switch leakage at fast_hot
+-------------------------------
+
+Mux switches of 10u/0.5u leaked 0.23 uA each at fast_hot with VGS = 0, so the eight off switches pulled ncom 12 mV below nref during calibration and the trim would have spent most of its reach on leakage. The halo implant gives minimum-length devices a much higher threshold here. A 4u/0.13u switch leaks 11 nA at fast_hot, and its Ron is 200 to 270 ohm, so the switches and the dummy switch are now minimum length. The residual ncom shift is 0.6 mV at fast_hot, and it is the same in calibration and in the reads.
+
+Trim step spread with a separate DAC bias
+-----------------------------------------
+
+A DAC bias taken from its own diode through the NMOS bias branch gave a unit current 10 % higher at fast_hot than at slow_cold, while gm1 fell by 37 %. The step spread was 1.74:1, above the 1.7:1 at which the plan calls for a replica bias. The DAC units now sit on the mirror gate directly (0.5u/16u, about 0.19 uA), which holds Iu within 6 % over the corners. The preamp bench estimates the step (2 Iu / gm1) at 1.19 mV slow_cold, 1.38 mV typ and 1.63 mV fast_hot, a spread of 1.37:1, so the replica bias is not needed for now.
+
+Controller outputs at the operating point
+-----------------------------------------
+
+d_cosim does not evaluate the controller at the DC operating point, and the simulator does not apply an asynchronous reset that is already low at time zero, so every controller output read 0 until the first clock edge and no mux input was selected. The cosim wrapper now holds the reset values while rst_n is low. The operating point still shows no selected input, so the benches size the fuses inside the transient (next entry).
+
+Two transients in one ngspice run
+---------------------------------
+
+The first read bench ran a short transient to size the fuses and then the whole sequence. The second transient stopped with "timestep too small" at the third clock edge, because the controller's time does not restart with the second analysis. The decks now run one transient, stop it at the end of the settle cycles with `stop when`, size the fuses from the current through Rcal and the node voltages there, alter them and resume.
+
+Time step at the clock edges
+----------------------------
+
+With a 1 ns clock edge and a 10 ns step limit, the transient stopped with "timestep too small" at a rising clock edge in reset. A 1.5 ns clock edge and a 5 ns step limit run cleanly at every corner. The read bench takes about 9,400 time points for 5.6 us.
+
+Fuse-to-fuse settling at the strobe
+-----------------------------------
+
+With a 96u/3u pair (288 um2) the gate capacitance of thin oxide (about 15 fF/um2) and the 8 kohm fuse path gave ncom and nref a time constant near 40 ns. Selecting an unblown fuse also shares ncom's charge with the fuse pin's 50 fF, and the pair's well on the tail carried that step into nref. At the strobe 95 ns later about 9 % of each margin step was left, so a +6 mV fuse read after a -6 mV one was seen as +4.9 mV at typ. The well of the pair now sits on vdd and the pair is 64u/2u (128 um2), which leaves 5.6 mV at the strobe in the same case (0.46 mV of the 12 mV step). The read and mc decks print the margin 5 ns before each strobe beside the one at the end of the read, so this stays visible.
+
+Fuses sized before the bias had settled
+---------------------------------------
+
+The mc deck first sized its fuses 0.28 us after start-up. The large mirror gate had not settled, and the margins came out near +5.3 and -6.15 mV. The decks now size the fuses at the end of the eight settle cycles (1.2 us in mc, 2.4 us in read), when nothing has switched for 0.8 us.
+
+Noise integrated to 100 MHz
+---------------------------
+
+ngspice's inoise_total integrates the input-referred density, which is the output noise divided by the gain at each frequency. Above the preamp's 6 MHz corner that density grows with frequency, and its integral to 100 MHz is 2.5 mV at fast_hot, a figure no comparator input sees. The noise bench reports the output noise of out against diode, integrated from 1 kHz to 100 MHz and divided by the gain at 1 kHz (85 uV at fast_hot), and prints inoise_total beside it. This is an estimate from .noise, because ngspice has no periodic noise analysis.
+
+Power-down current at fast_hot
+------------------------------
+
+The power-down bench gives 1.44 uA at fast_hot against the stretch row's 1 uA. The leakage of the kit cells and of the large mirror devices at 125 C makes it up. It is printed and gates nothing, and it is left for the corners work.

@@ -1,0 +1,89 @@
+Plan review
+===========
+
+The plan was reviewed before any design work by reviewers who had only the requirements and the plan, and the plan was fixed before the first circuit. The first table keeps those findings with the test or run that covers each in the project. The second table holds the review of the changes that the first transistor cut made to the plan. Status is as of the sign-off run recorded in README.md.
+
+Review of the plan
+------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 3 22 8 25 22 20
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Status
+   * - 1
+     - Half a step added in the sense of the trial bits: zero offset ends at code 15 and every read residue lies 0.5 to 1.5 steps to one side, up to 2.55 mV at fast_hot
+     - serious
+     - Rounding unit into `diode` during calibration only (a shift of s/2), dumped to vss in the reads
+     - `tb/ctrl_tb.sv` (offsets 0, +-0.4 s, +-0.6 s, at s = 1.1, 1.5 and 1.9 mV); row offset_trimmed (trip bench, 20 samples, every corner)
+     - logic bench met (566 checks); offset_trimmed as in README.md
+   * - 2
+     - A NAND SR latch is forced to 1,1 by the PMOS StrongARM's low reset on the registering edge; a tail driven straight from the clock gate evaluates on the wrong phase
+     - serious
+     - NOR SR latch that holds through reset; StrongARM tail and reset devices on the inverted strobe
+     - read bench prints q in mid-evaluation and at the registering edge for a 1 (fuse 0) and a 0 (fuse 1); rows function_typ and function
+     - q holds 1 and 0 at both times at typ, slow_cold and fast_hot
+   * - 3
+     - Load in strong inversion leaves the pair 0.03 to 0.07 V of VSD and the gain far below 30 dB
+     - serious
+     - Load near moderate inversion, long (50u/10u), and Rref lengthened to raise the input common mode (see the second table)
+     - preamp bench prints VSD - VDsat of every pair, load and tail device; row preamp_gain
+     - pair 152 mV above VDsat at fast_hot; gain 31.8 dB at slow_cold
+   * - 4
+     - 15 steps at 1.0 mV give 15.0 mV of reach at slow_cold, 14.8 mV after the units' VSD loss
+     - serious
+     - Step of 1.1 mV or more at slow_cold
+     - row trim_reach (trim bench, every corner); the preamp bench prints the step estimate 2 Iu / gm1
+     - estimate 1.19 mV at slow_cold; trim_reach as in README.md
+   * - 5
+     - Half a 1.7 mV step plus 3 sigma of 0.2 % branches and small rppd resistors gives 3.0 mV of trimmed offset
+     - serious
+     - Branch outputs of 256 um2 (0.1 % sigma), Rref and Rcal of 2.5 um width
+     - row offset_trimmed, 20 samples at every corner
+     - as in README.md
+   * - 6
+     - Eight halvings to 0.05 mV span +-6.4 mV, so end codes 15 to 27 mV out converge silently on the window edge
+     - serious
+     - Bracket checked first, widened to +-40 mV; no flip or non-monotonic decisions fail
+     - `tests/test_search.py`: trips at +0.37, -1.2, +-25, +35, -38.5 mV, one at 45 mV that must fail, a non-monotonic and an inverted comparator that must fail
+     - passes
+   * - 7
+     - The bisecting trip bench costs about 250 s a sample and CI about 6.9 h of CPU
+     - serious
+     - Eight trial margins a run on the eight fuses; the calibrate-and-read run gives the first eight points
+     - README.md records each bench's CPU time from this landing's run
+     - recorded
+   * - 8
+     - .noise at the operating point has Rcal selected, so a source in series with a fuse has no path
+     - minor
+     - Analog blocks without the controller, fuse 0 and code 16 held by bench-driven kit cells
+     - noise bench prints noise_gain_db beside vn_uv
+     - 29.9 dB at fast_hot, so the source reaches the output
+   * - 9
+     - 30 dB at slow_cold is the row itself, so any shortfall fails it
+     - minor
+     - Design for 33 dB or more at slow_cold
+     - row preamp_gain
+     - not reached: 31.8 dB, 1.8 dB above the row (the load's Early voltage, see design notes)
+   * - 10
+     - An ideal 10 uA sink on ibias keeps flowing in power-down
+     - minor
+     - The bench's bias is an NMOS mirror; pd, honoured only once valid, opens ibias and turns the mirror off
+     - powerdown bench: a pd pulse in calibration, then pd after valid; row powerdown_current (stretch)
+     - pd in calibration ignored and data kept (data_errors = 0 after pd); 1.44 uA at fast_hot, stretch row unmet
+   * - 11
+     - d_cosim draws no supply current, so idd_read_ua leaves the controller out
+     - minor
+     - State it with the figure; the controller's current from the flow's power report
+     - README.md results
+     - stated; the flow is not built yet
+
+Review of the first-cut changes
+-------------------------------
+
+CHANGE_REVIEW

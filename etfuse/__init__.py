@@ -1,0 +1,1 @@
+"""etfuse measurements: ngspice runner, trip-point search and command benches."""

@@ -1,0 +1,213 @@
+"""ngspice runner for the command benches."""
+
+import math
+import os
+import re
+import subprocess
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[1]
+
+STDCELLS = "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
+OSDI_FOLDER = "ihp-sg13g2/libs.tech/ngspice/osdi"
+OSDI_MODELS = ("mosvar.osdi", "psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi")
+SETTINGS = ("set num_threads=1", "set ng_nomodcheck", "set norefvalue", "set numdgt=10")
+
+ERROR_MARKERS = (
+    "Error",
+    "ERROR",
+    "error:",
+    "Simulation interrupted",
+    "Timestep too small",
+    "timestep too small",
+    "d_cosim failed to load simulation binary",
+    "no such vector",
+    "could not find",
+    "Could not find",
+    "Fatal",
+)
+
+# ngspice prints this once for every analysis that has finished, in batch and
+# control mode alike, and never when the deck stops before an analysis.
+ANALYSIS_MARKER = "No. of Data Rows"
+
+FIGURE_LINE = re.compile(r"^\s*([^\s=]+)\s*=(.*)$")
+FIGURE_VALUE = re.compile(
+    r"^\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?|[-+]?nan|[-+]?inf)"
+    r"((?:\s+(?:targ|trig|from|to)=\s*\S+)*)\s*$",
+    re.IGNORECASE,
+)
+
+
+class SpiceError(RuntimeError):
+    pass
+
+
+def pdk_root():
+    value = os.environ.get("PDK_ROOT")
+    if not value:
+        raise SpiceError("PDK_ROOT is not set")
+    return Path(value)
+
+
+def spiceinit(kit=True):
+    lines = list(SETTINGS)
+    if kit:
+        folder = pdk_root() / OSDI_FOLDER
+        for name in OSDI_MODELS:
+            path = folder / name
+            if not path.is_file():
+                raise SpiceError(f"OSDI model {path} is missing")
+            lines.append(f"osdi {path}")
+    return "\n".join(lines) + "\n"
+
+
+def bench_includes():
+    """Files that every bench deck includes: header, standard cells, netlist."""
+    paths = []
+    for variable in ("SIGNOFF_HEADER", None, "SIGNOFF_NETLIST"):
+        if variable is None:
+            path = pdk_root() / STDCELLS
+        else:
+            value = os.environ.get(variable)
+            if not value:
+                raise SpiceError(f"{variable} is not set")
+            path = Path(value).resolve()
+        if not path.is_file():
+            raise SpiceError(f"include file {path} is missing")
+        paths.append(path)
+    return paths
+
+
+def format_value(value):
+    if isinstance(value, bool):
+        return str(int(value))
+    if isinstance(value, int):
+        return str(value)
+    return f"{value:.12g}"
+
+
+INCLUDE_LINE = re.compile(r"^\s*\.include\s+(\S+)\s*$", re.IGNORECASE)
+
+
+def inline(lines, root, depth=0):
+    """Project files included through $ROOT, read in place with $ROOT filled in.
+
+    ngspice reads an included file as it is, so a $ROOT inside it (the cosim
+    library path in the top cell) would reach the simulator unresolved.
+    """
+    if depth > 8:
+        raise SpiceError("project includes nest more than 8 deep")
+    result = []
+    for line in lines:
+        match = INCLUDE_LINE.match(line)
+        if not match or "$ROOT" not in match.group(1):
+            result.append(line.replace("$ROOT", str(root)))
+            continue
+        path = Path(match.group(1).strip("\"'").replace("$ROOT", str(root)))
+        if not path.is_file():
+            raise SpiceError(f"include file {path} is missing")
+        result.extend(inline(path.read_text().splitlines(), root, depth + 1))
+    return result
+
+
+def render(deck, includes=(), overrides=None, root=ROOT):
+    lines = inline(deck.splitlines(), root)
+    if not lines:
+        raise SpiceError("empty deck")
+
+    # includes after the title line
+    body = [lines[0]] + [f".include {path}" for path in includes] + lines[1:]
+
+    # overrides just before .end, where a later .param wins
+    params = [f".param {name}={format_value(value)}" for name, value in (overrides or {}).items()]
+    end = len(body)
+    for i in range(len(body) - 1, 0, -1):
+        words = body[i].split()
+        if words and words[0].lower() == ".end":
+            end = i
+            break
+    body[end:end] = params
+    return "\n".join(body) + "\n"
+
+
+def parse(text, required=()):
+    """Figures printed as 'name = number'.
+
+    A required figure must be there, finite, and printed with one value only.
+    Others that are malformed or printed with two values are left out.
+    """
+    seen = {}
+    malformed = {}
+    for line in text.splitlines():
+        match = FIGURE_LINE.match(line)
+        if not match:
+            continue
+        name, rest = match.groups()
+        value = FIGURE_VALUE.match(rest)
+        if not value:
+            malformed.setdefault(name, rest.strip())
+            continue
+        seen.setdefault(name, []).append(float(value.group(1)))
+
+    figures = {}
+    for name, values in seen.items():
+        if len(set(values)) == 1 and name not in malformed:
+            figures[name] = values[0]
+
+    for name in required:
+        if name in malformed:
+            raise SpiceError(f"figure {name} is not a number: {malformed[name]!r}")
+        if name not in seen:
+            raise SpiceError(f"figure {name} is missing")
+        if name not in figures:
+            raise SpiceError(f"figure {name} is printed with different values {seen[name]}")
+        if not math.isfinite(figures[name]):
+            raise SpiceError(f"figure {name} is not finite: {figures[name]}")
+    return figures
+
+
+def check_log(raw, returncode=0, required=()):
+    """Figures from a log, or SpiceError for a run that cannot be trusted."""
+    if returncode != 0:
+        raise SpiceError(f"ngspice exited with status {returncode}")
+    if b"\0" in raw:
+        raise SpiceError("log is garbled (NUL bytes)")
+    try:
+        text = raw.decode("utf-8")
+    except UnicodeDecodeError as error:
+        raise SpiceError(f"log is garbled ({error})") from None
+
+    for line in text.splitlines():
+        for marker in ERROR_MARKERS:
+            if marker in line:
+                raise SpiceError(f"ngspice error: {line.strip()}")
+
+    if ANALYSIS_MARKER not in text:
+        raise SpiceError("the deck ran no analysis")
+    return parse(text, required)
+
+
+def run(deck, folder, required=(), kit=True):
+    """Write a rendered deck into folder, run ngspice there and return its figures."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / ".spiceinit").write_text(spiceinit(kit))
+    (folder / "deck.sp").write_text(deck)
+    log = folder / "ngspice.log"
+    try:
+        with open(log, "wb") as output:
+            process = subprocess.run(
+                ["ngspice", "-b", "deck.sp"],
+                cwd=folder,
+                stdin=subprocess.DEVNULL,
+                stdout=output,
+                stderr=subprocess.STDOUT,
+            )
+    except OSError as error:
+        raise SpiceError(f"cannot start ngspice: {error}") from None
+    try:
+        return check_log(log.read_bytes(), process.returncode, required)
+    except SpiceError as error:
+        raise SpiceError(f"{log}: {error}") from None
+

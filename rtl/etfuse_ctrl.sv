@@ -1,0 +1,141 @@
+// Power-up sequencer of the etfuse read path. After reset it lets the analog
+// path settle, then runs a successive-approximation search on the trim DAC with
+// the calibration resistor selected, and finally reads the eight fuses with the
+// code held and raises valid. Every step takes two cycles: cmp_en is high for
+// the first, so the external clock gate gives one strobe at the second rising
+// edge, and q is registered on the falling edge after it for use at the next step.
+module etfuse_ctrl (
+  input  logic       clk,
+  input  logic       rst_n,
+  input  logic       q,
+  input  logic       pd,
+  input  logic       trim_ovr,
+  input  logic [4:0] trim_in,
+  output logic [8:0] sel,
+  output logic [4:0] code,
+  output logic       round,
+  output logic       cmp_en,
+  output logic       pd_a,
+  output logic       valid,
+  output logic       cal_err,
+  output logic [7:0] data
+);
+
+  localparam logic [8:0] SelectResistor = 9'h100;
+  localparam logic [8:0] SelectFirst    = 9'h001;
+  localparam logic [4:0] CodeMidscale   = 5'd16;
+
+  typedef enum logic [1:0] {
+    SETTLE,
+    CALIBRATE,
+    READ,
+    DONE
+  } phase_t;
+
+  phase_t     phase;
+  logic [1:0] reset_pipe;
+  logic       reset_n;
+  logic [2:0] count;
+  logic [4:0] trial;
+  logic       override;
+  logic       decision;
+  logic       pd_sampled;
+
+  // reset synchroniser
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) reset_pipe <= '0;
+    else        reset_pipe <= {reset_pipe[0], 1'b1};
+  end
+
+  assign reset_n = reset_pipe[1];
+
+  // comparator decision
+  // q settles a few ns after the strobe and holds until the next one, so the
+  // falling edge samples it half a cycle away from both.
+  always_ff @(negedge clk or negedge reset_n) begin
+    if (!reset_n) decision <= 1'b0;
+    else          decision <= q;
+  end
+
+  // sequencer
+  always_ff @(posedge clk or negedge reset_n) begin
+    if (!reset_n) begin
+      phase    <= SETTLE;
+      count    <= '0;
+      trial    <= 5'b10000;
+      override <= 1'b0;
+      sel      <= SelectResistor;
+      code     <= CodeMidscale;
+      round    <= 1'b1;
+      cmp_en   <= 1'b0;
+      valid    <= 1'b0;
+      cal_err  <= 1'b0;
+      data     <= '0;
+    end else begin
+      case (phase)
+        SETTLE: begin
+          count <= count + 3'd1;
+          if (count == 3'd0) begin
+            override <= trim_ovr;
+            if (trim_ovr) begin
+              code  <= trim_in;
+              round <= 1'b0;
+            end
+          end
+          if (count == 3'd7) begin
+            cmp_en <= 1'b1;
+            if (override) begin
+              phase <= READ;
+              sel   <= SelectFirst;
+            end else begin
+              phase <= CALIBRATE;
+            end
+          end
+        end
+
+        // one trial bit a step, kept when q is low
+        CALIBRATE: begin
+          cmp_en <= ~cmp_en;
+          if (!cmp_en) begin
+            code  <= (code & ~(trial & {5{decision}})) | (trial >> 1);
+            trial <= trial >> 1;
+            if (trial[0]) begin
+              phase <= READ;
+              sel   <= SelectFirst;
+              round <= 1'b0;
+            end
+          end
+        end
+
+        // one fuse a step, sel walks up to the calibration resistor
+        READ: begin
+          cmp_en <= ~cmp_en;
+          if (!cmp_en) begin
+            data <= data | (sel[7:0] & {8{decision}});
+            sel  <= sel << 1;
+            if (sel[7]) begin
+              phase   <= DONE;
+              cmp_en  <= 1'b0;
+              valid   <= 1'b1;
+              cal_err <= !override && (code == 5'd0 || code == 5'd31);
+            end
+          end
+        end
+
+        DONE: ;
+      endcase
+    end
+  end
+
+  // power-down, honoured once valid
+  always_ff @(posedge clk or negedge reset_n) begin
+    if (!reset_n) begin
+      pd_sampled <= 1'b0;
+      pd_a       <= 1'b0;
+    end else begin
+      pd_sampled <= pd;
+      pd_a       <= pd_sampled & valid;
+    end
+  end
+
+endmodule

@@ -1,0 +1,103 @@
+* PMOS-input StrongARM comparator with a NOR set-reset latch
+.subckt latch inp inn clkb q qb vdd vss
+
+* StrongARM, evaluates while clkb is low
+* wide, keeps the pair's VSG above abs VTp + 0.1 V at slow_cold with 0.47 V inputs
+xtail tail clkb vdd vdd sg13_lv_pmos w=6u l=0.13u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u
+* 0.4 um2, speed at slow_cold against kickback; L above minimum to cut the dL share of offset
+xinputp drainp inp tail vdd sg13_lv_pmos w=2u l=0.2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+* matches xinputp
+xinputn drainn inn tail vdd sg13_lv_pmos w=2u l=0.2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+* small load on the pair drains; L of 0.26 um because its offset reaches the input almost 1:1 at 0.20 V
+xcrossp_pmos outp outn drainp vdd sg13_lv_pmos w=1u l=0.26u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+* matches xcrossp_pmos
+xcrossn_pmos outn outp drainn vdd sg13_lv_pmos w=1u l=0.26u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+* narrow for a light output node, which sets the regeneration speed
+xcrossp_nmos outp outn vss vss sg13_lv_nmos w=0.6u l=0.18u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
+* matches xcrossp_nmos
+xcrossn_nmos outn outp vss vss sg13_lv_nmos w=0.6u l=0.18u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
+
+* kickback cancellation
+* Each dummy is a PMOS capacitor on clkb. Its channel charge leaves the input while the pair's arrives,
+* so about half of the common-mode kick cancels. A full-size copy acts before the tail does and leaves a
+* larger offset when the two inputs have unequal source impedance (preamp out against diode).
+* half the pair's width
+xdummyp clkb inp clkb vdd sg13_lv_pmos w=1u l=0.2u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+* matches xdummyp
+xdummyn clkb inn clkb vdd sg13_lv_pmos w=1u l=0.2u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+
+* reset, clkb high
+* The pair drains are cleared as well, so that no charge from the previous decision is left on them.
+* minimum switch, clears its node in well under the 150 ns reset
+xreset_outp outp clkb vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+* matches xreset_outp
+xreset_outn outn clkb vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+* minimum switch, clears its node in well under the 150 ns reset
+xreset_drainp drainp clkb vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+* matches xreset_drainp
+xreset_drainn drainn clkb vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+
+* output buffers
+* outn rises when inp > inn and sets the latch. Each StrongARM output drives one inverter that is high
+* at the start of every decision, so the load never depends on the previous result (a NOR input
+* here gave a state-dependent offset of more than 1 mV).
+* weak pulldown, keeps the threshold above the level where both outputs pause
+xsetb_nmos setb outn vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+* 2.7 times the pulldown for the same reason
+xsetb_pmos setb outn vdd vdd sg13_lv_pmos w=0.8u l=0.13u ng=1 as=0.272p ad=0.272p ps=2.28u pd=2.28u
+* minimum inverter into one NOR input
+xset_nmos set setb vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+* twice the NMOS for equal edges
+xset_pmos set setb vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
+* matches xsetb_nmos
+xclrb_nmos clrb outp vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+* matches xsetb_pmos
+xclrb_pmos clrb outp vdd vdd sg13_lv_pmos w=0.8u l=0.13u ng=1 as=0.272p ad=0.272p ps=2.28u pd=2.28u
+* matches xset_nmos
+xclr_nmos clr clrb vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+* matches xset_pmos
+xclr_pmos clr clrb vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
+
+* set-reset latch, holds while set and clr are low
+* pulldown that flips the latch, minimum length for speed
+xstate_pull_drive state clr vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+* feedback pulldown, equal to the other
+xstate_pull_hold state stateb vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+* series pullup, twice the NMOS width for balanced edges
+xstate_up_drive state_stack clr vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+* series pullup, as xstate_up_drive
+xstate_up_hold state stateb state_stack vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+* matches xstate_pull_drive
+xstateb_pull_drive stateb set vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+* matches xstate_pull_hold
+xstateb_pull_hold stateb state vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+* matches xstate_up_drive
+xstateb_up_drive stateb_stack set vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+* matches xstate_up_hold
+xstateb_up_hold stateb state stateb_stack vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+
+* outputs
+* as strong as sg13g2_inv_1, for a kit buffer input and some wire
+xq_nmos q stateb vss vss sg13_lv_nmos w=0.74u l=0.13u ng=1 as=0.2516p ad=0.2516p ps=2.16u pd=2.16u
+* as strong as sg13g2_inv_1
+xq_pmos q stateb vdd vdd sg13_lv_pmos w=1.12u l=0.13u ng=1 as=0.3808p ad=0.3808p ps=2.92u pd=2.92u
+* matches xq_nmos, so both latch nodes see the same load
+xqb_nmos qb state vss vss sg13_lv_nmos w=0.74u l=0.13u ng=1 as=0.2516p ad=0.2516p ps=2.16u pd=2.16u
+* matches xq_pmos
+xqb_pmos qb state vdd vdd sg13_lv_pmos w=1.12u l=0.13u ng=1 as=0.3808p ad=0.3808p ps=2.92u pd=2.92u
+
+* estimated wire load
+cwire_tail tail vss 2f
+cwire_drainp drainp vss 2f
+cwire_drainn drainn vss 2f
+cwire_outp outp vss 2f
+cwire_outn outn vss 2f
+cwire_setb setb vss 1f
+cwire_clrb clrb vss 1f
+cwire_set set vss 1f
+cwire_clr clr vss 1f
+cwire_state state vss 2f
+cwire_stateb stateb vss 2f
+cwire_state_stack state_stack vss 0.5f
+cwire_stateb_stack stateb_stack vss 0.5f
+.ends latch

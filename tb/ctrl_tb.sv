@@ -1,0 +1,387 @@
+// Self-checking testbench of etfuse_ctrl around a behavioural comparator and clock gate
+`timescale 1ns / 1ps
+
+module ctrl_tb;
+
+  // Rising edges come at 50 + 100 k ns and rst_n is released on a falling edge,
+  // so rising edge n after release comes 50 + 100 (n - 1) ns after it. Valid is
+  // expected after edge 36 (5.05 us for a release at 1.5 us), or edge 26 with trim_ovr.
+  localparam int EdgesNormal   = 60;
+  localparam int ValidNormal   = 36;
+  localparam int ValidOverride = 26;
+  localparam int ReadNormal    = 20;
+  localparam int ReadOverride  = 10;
+  localparam int FirstStrobe   = 11;
+
+  // options of a run
+  localparam int PdEarly        = 1;
+  localparam int PdHeld         = 2;
+  localparam int PdAfter        = 4;
+  localparam int ToggleOverride = 8;
+  localparam int Interrupt      = 16;
+
+  logic       clk = 1'b0;
+  logic       rst_n = 1'b0;
+  logic       q;
+  logic       pd = 1'b0;
+  logic       trim_ovr = 1'b0;
+  logic [4:0] trim_in = 5'd0;
+
+  wire  [8:0] sel;
+  wire  [4:0] code;
+  wire        round;
+  wire        cmp_en;
+  wire        pd_a;
+  wire        valid;
+  wire        cal_err;
+  wire  [7:0] data;
+
+  always #50 clk = ~clk;
+
+  etfuse_ctrl dut (
+    .clk      (clk),
+    .rst_n    (rst_n),
+    .q        (q),
+    .pd       (pd),
+    .trim_ovr (trim_ovr),
+    .trim_in  (trim_in),
+    .sel      (sel),
+    .code     (code),
+    .round    (round),
+    .cmp_en   (cmp_en),
+    .pd_a     (pd_a),
+    .valid    (valid),
+    .cal_err  (cal_err),
+    .data     (data)
+  );
+
+  // front end model
+  real        offset_mv = 0.0;
+  real        step_mv = 1.5;
+  logic [7:0] pattern = 8'hA5;
+  logic       gate;
+  wire        strobe = clk & gate;
+
+  always @(clk or cmp_en) if (!clk) gate = cmp_en;
+
+  function automatic real input_mv();
+    real    total;
+    integer trim;
+    total = offset_mv;
+    for (int i = 0; i < 8; i++) if (sel[i]) total += pattern[i] ? 6.0 : -6.0;
+    trim = code;
+    total += (trim - 16) * step_mv;
+    if (round) total -= step_mv / 2.0;
+    return total;
+  endfunction
+
+  // The latch powers up in an unknown state and holds each decision until the next strobe.
+  always @(posedge strobe) q <= #3 (input_mv() > 0.0);
+
+  // counting
+  int checks = 0;
+  int failures = 0;
+
+  task automatic check(input string name, input bit ok);
+    checks++;
+    if (!ok) begin
+      failures++;
+      $display("FAILED %s", name);
+    end
+  endtask
+
+  // strobe record
+  localparam int StrobeSlots = 32;
+  bit         recording = 1'b0;
+  realtime    release_time;
+  int         strobe_total;
+  realtime    strobe_time [StrobeSlots];
+  realtime    strobe_width [StrobeSlots];
+  logic [4:0] strobe_code [StrobeSlots];
+  logic [8:0] strobe_sel [StrobeSlots];
+  logic       strobe_round [StrobeSlots];
+  logic       strobe_decision [StrobeSlots];
+
+  always @(posedge strobe) begin
+    if (recording) begin
+      if (strobe_total < StrobeSlots) begin
+        strobe_time[strobe_total]     = $realtime;
+        strobe_width[strobe_total]    = 0.0;
+        strobe_code[strobe_total]     = code;
+        strobe_sel[strobe_total]      = sel;
+        strobe_round[strobe_total]    = round;
+        strobe_decision[strobe_total] = input_mv() > 0.0;
+      end
+      strobe_total++;
+    end
+  end
+
+  always @(negedge strobe) begin
+    if (recording && strobe_total > 0 && strobe_total <= StrobeSlots)
+      strobe_width[strobe_total - 1] = $realtime - strobe_time[strobe_total - 1];
+  end
+
+  // one-hot and unknown outputs at every clock edge
+  bit armed = 1'b0;
+  int onehot_errors = 0;
+  int unknown_errors = 0;
+
+  initial begin
+    @(posedge clk);
+    armed = 1'b1;
+  end
+
+  always @(clk) begin
+    #1;
+    if (armed) begin
+      // $isunknown of a concatenation misfires in Icarus 13 here, so reduce the bits instead.
+      if ((^{sel, code, round, cmp_en, pd_a, valid, cal_err, data}) === 1'bx) begin
+        if (unknown_errors == 0)
+          $display("unknown output at %0t: sel %b code %b round %b cmp_en %b pd_a %b valid %b cal_err %b data %b",
+                   $time, sel, code, round, cmp_en, pd_a, valid, cal_err, data);
+        unknown_errors++;
+      end
+      if (!$onehot(sel)) onehot_errors++;
+    end
+  end
+
+  function automatic bit at_reset_values();
+    return sel === 9'h100 && code === 5'd16 && round === 1'b1 && cmp_en === 1'b0 &&
+           pd_a === 1'b0 && valid === 1'b0 && cal_err === 1'b0 && data === 8'h00;
+  endfunction
+
+  // Final code of a search with the rounding unit, the code whose read residue
+  // offset + (code - 16) s is nearest zero. The offsets used stay clear of ties.
+  function automatic int nearest_code(input real offset, input real step);
+    int  code_value;
+    code_value = 16 - $rtoi($floor(offset / step + 0.5));
+    if (code_value < 0) code_value = 0;
+    if (code_value > 31) code_value = 31;
+    return code_value;
+  endfunction
+
+  // one power-up sequence
+  task automatic run(input string name, input real offset, input real step, input logic [7:0] bits,
+                     input bit override, input logic [4:0] trim, input int expected_code,
+                     input bit expected_error, input bit read_check, input int options);
+    int         read_edge, valid_edge, edges, strobes_expected, trial, next_trial, bit_index;
+    int         expected_cmp_en, expected_valid, expected_round, expected_pd_a, first_valid;
+    logic [8:0] expected_sel;
+    logic [4:0] held_code;
+    logic [7:0] held_data;
+    bit         pd_before, pd_earlier, reset_ok, sequence_ok, strobe_ok, trial_ok, pd_ok, hold_ok, pd_after_ok;
+    real        fraction;
+    int         n, k;
+
+    read_edge  = override ? ReadOverride : ReadNormal;
+    valid_edge = override ? ValidOverride : ValidNormal;
+    strobes_expected = (valid_edge - FirstStrobe + 1) / 2;
+    edges = (options & Interrupt) ? 25 : EdgesNormal;
+    if (!override) begin
+      fraction = offset / step - $floor(offset / step);
+      if (fraction > 0.45 && fraction < 0.55 && offset > -16.0 * step && offset < 15.0 * step)
+        $display("setup: offset of %s lies near a tie", name);
+    end
+
+    // asynchronous assertion, 20 ns after a falling edge
+    @(negedge clk);
+    #20;
+    rst_n = 1'b0;
+    #1;
+    reset_ok = at_reset_values();
+    offset_mv = offset;
+    step_mv   = step;
+    pattern   = bits;
+    trim_ovr  = override;
+    trim_in   = trim;
+    pd        = (options & PdHeld) != 0;
+    repeat (4) @(posedge clk);
+    #1;
+    reset_ok &= at_reset_values();
+    check({name, ": reset values"}, reset_ok);
+
+    // release on a falling edge
+    @(negedge clk);
+    rst_n = 1'b1;
+    release_time = $realtime;
+    strobe_total = 0;
+    onehot_errors = 0;
+    recording = 1'b1;
+
+    sequence_ok = 1'b1;
+    pd_ok       = 1'b1;
+    hold_ok     = 1'b1;
+    pd_after_ok = 1'b1;
+    pd_before   = pd;
+    pd_earlier  = pd;
+    first_valid = 0;
+    held_code   = 5'd16;
+    held_data   = 8'h00;
+
+    for (n = 1; n <= edges; n++) begin
+      @(posedge clk);
+      #1;
+
+      // expected state after edge n
+      expected_cmp_en = n >= 10 && n < valid_edge && n % 2 == 0;
+      expected_sel    = (n >= read_edge && n < valid_edge) ? 9'h001 << ((n - read_edge) / 2) : 9'h100;
+      expected_valid  = n >= valid_edge;
+      expected_round  = override ? n < 3 : n < read_edge;
+      expected_pd_a   = n - 1 >= valid_edge && pd_earlier;
+      if (n == read_edge) held_code = code;
+      if (n == valid_edge) held_data = data;
+
+      if (cmp_en !== expected_cmp_en[0] || sel !== expected_sel || valid !== expected_valid[0] ||
+          round !== expected_round[0]) begin
+        if (sequence_ok) $display("%s: edge %0d sel %h cmp_en %b valid %b round %b", name, n, sel, cmp_en, valid, round);
+        sequence_ok = 1'b0;
+      end
+      if (n < 3 && code !== 5'd16) sequence_ok = 1'b0;
+      if (override && n >= 3 && code !== trim) sequence_ok = 1'b0;
+      if (!override && n < 10 && code !== 5'd16) sequence_ok = 1'b0;
+      if (n >= read_edge && code !== held_code) sequence_ok = 1'b0;
+      if (valid === 1'b1 && first_valid == 0) first_valid = n;
+
+      if (pd_a !== expected_pd_a[0]) pd_ok = 1'b0;
+      if (n > valid_edge && (data !== held_data || code !== held_code || cal_err !== expected_error)) hold_ok = 1'b0;
+
+      // stimulus for the next edge
+      if (options & ToggleOverride) begin
+        if (n == 4) trim_ovr = !override;
+      end
+      if (options & PdEarly) begin
+        if (n == 12) pd = 1'b1;
+        if (n == 30) pd = 1'b0;
+      end
+      if (options & PdAfter) begin
+        if (n == 40) pd = 1'b1;
+        if (n == 43) pd_after_ok &= pd_a === 1'b1 && valid === 1'b1 && data === held_data && code === held_code;
+        if (n == 44) pd = 1'b0;
+        if (n == 47) pd_after_ok &= pd_a === 1'b0 && valid === 1'b1 && data === held_data;
+      end
+      pd_earlier = pd_before;
+      pd_before  = pd;
+    end
+    recording = 1'b0;
+
+    check({name, ": sequence"}, sequence_ok);
+    check({name, ": sel one-hot"}, onehot_errors == 0);
+    if (options & Interrupt) return;
+
+    check($sformatf("%s: valid at edge %0d", name, valid_edge), first_valid == valid_edge);
+
+    // one strobe a step, a full clock pulse at the second edge of the step
+    strobe_ok = strobe_total == strobes_expected;
+    for (k = 0; k < strobes_expected && k < strobe_total && k < StrobeSlots; k++) begin
+      if (strobe_time[k] != release_time + 50.0 + 100.0 * (FirstStrobe + 2 * k - 1)) strobe_ok = 1'b0;
+      if (strobe_width[k] != 50.0) strobe_ok = 1'b0;
+    end
+    check({name, ": one strobe a step"}, strobe_ok);
+
+    // trial codes, one bit a step from the MSB, and the fuse reads
+    trial_ok = strobe_total == strobes_expected;
+    trial = 16;
+    for (k = 0; k < strobes_expected && k < strobe_total && k < StrobeSlots; k++) begin
+      if (!override && k < 5) begin
+        bit_index = 4 - k;
+        if (strobe_code[k] !== trial[4:0] || strobe_sel[k] !== 9'h100 || strobe_round[k] !== 1'b1) trial_ok = 1'b0;
+        next_trial = strobe_decision[k] ? trial & ~(1 << bit_index) : trial;
+        if (bit_index > 0) next_trial |= 1 << (bit_index - 1);
+        trial = next_trial;
+      end else begin
+        if (strobe_sel[k] !== 9'h001 << (override ? k : k - 5) || strobe_round[k] !== 1'b0 || strobe_code[k] !== held_code)
+          trial_ok = 1'b0;
+      end
+    end
+    check({name, override ? ": reads with the code held" : ": search and reads"}, trial_ok);
+
+    check($sformatf("%s: code %0d", name, expected_code), code === expected_code[4:0]);
+    check($sformatf("%s: cal_err %0d", name, expected_error), cal_err === expected_error);
+    if (read_check) check($sformatf("%s: data %h", name, bits), data === bits);
+    check({name, ": pd_a"}, pd_ok);
+    check({name, ": outputs held after valid"}, hold_ok && sel === 9'h100 && cmp_en === 1'b0);
+    if (options & PdAfter) check({name, ": pd after valid"}, pd_after_ok);
+  endtask
+
+  // watchdog, in simulated time
+  initial begin
+    #5ms;
+    $display("watchdog expired");
+    $fatal(1);
+  end
+
+  real  steps [3];
+  real  offsets [5];
+  int   trims [5];
+  string label;
+
+  initial begin
+    steps   = '{1.1, 1.5, 1.9};
+    offsets = '{0.0, 4.3, -7.7, 12.9, -13.1};
+    trims   = '{16, 0, 31, 9, 22};
+
+    // Rounding. A trial keeps its bit while offset + (code - 16) s - s/2 is not
+    // above zero, so the search ends at the code nearest 16 - offset / s. At
+    // +0.6 s the first trial (code 16) sees +0.1 s, clears bit 4 and settles at
+    // 15, which leaves a read residue of -0.4 s. At -0.6 s every trial above 17
+    // sees q = 1 and 17 itself sees -0.1 s, so the search ends at 17.
+    foreach (steps[i]) begin
+      label = $sformatf("s %.1f mV", steps[i]);
+      run({label, ", offset 0"},       0.0,             steps[i], 8'hA5, 0, 0, 16, 0, 1, 0);
+      run({label, ", offset +0.4 s"},  0.4 * steps[i],  steps[i], 8'hA5, 0, 0, 16, 0, 1, 0);
+      run({label, ", offset -0.4 s"}, -0.4 * steps[i],  steps[i], 8'hA5, 0, 0, 16, 0, 1, 0);
+      run({label, ", offset +0.6 s"},  0.6 * steps[i],  steps[i], 8'hA5, 0, 0, 15, 0, 1, 0);
+      run({label, ", offset -0.6 s"}, -0.6 * steps[i],  steps[i], 8'hA5, 0, 0, 17, 0, 1, 0);
+    end
+
+    // beyond the trim reach
+    run("offset +20 s", 20.0 * 1.5, 1.5, 8'hA5, 0, 0, 0, 1, 0, 0);
+    run("offset -20 s", -20.0 * 1.5, 1.5, 8'hA5, 0, 0, 31, 1, 0, 0);
+
+    // patterns after calibration
+    foreach (offsets[j]) begin
+      run($sformatf("0xA5, s 1.1 mV, offset %.1f mV", offsets[j]), offsets[j], 1.1, 8'hA5, 0, 0,
+          nearest_code(offsets[j], 1.1), 0, 1, 0);
+      run($sformatf("0x5A, s 1.1 mV, offset %.1f mV", offsets[j]), offsets[j], 1.1, 8'h5A, 0, 0,
+          nearest_code(offsets[j], 1.1), 0, 1, 0);
+      run($sformatf("0xA5, s 1.9 mV, offset %.1f mV", offsets[j]), offsets[j], 1.9, 8'hA5, 0, 0,
+          nearest_code(offsets[j], 1.9), 0, 1, 0);
+      run($sformatf("0x5A, s 1.9 mV, offset %.1f mV", offsets[j]), offsets[j], 1.9, 8'h5A, 0, 0,
+          nearest_code(offsets[j], 1.9), 0, 1, 0);
+    end
+    run("0x00", 3.1, 1.5, 8'h00, 0, 0, nearest_code(3.1, 1.5), 0, 1, 0);
+    run("0xFF", 3.1, 1.5, 8'hFF, 0, 0, nearest_code(3.1, 1.5), 0, 1, 0);
+
+    // Override. The offset is set so that trim_in leaves a residue of +0.3 s in
+    // the reads, and trim_in of 0 and 31 must not raise cal_err.
+    foreach (trims[j]) begin
+      run($sformatf("override, trim_in %0d", trims[j]), (16 - trims[j] + 0.3) * 1.5, 1.5, 8'hA5,
+          1, trims[j][4:0], trims[j], 0, 1, 0);
+    end
+
+    // With the override the offset stays untrimmed: +8 mV reads every fuse as 1.
+    run("override, untrimmed +8 mV", 8.0, 1.5, 8'hA5, 1, 5'd16, 16, 0, 0, 0);
+    check("override, untrimmed +8 mV: data ff", data === 8'hFF);
+
+    // trim_ovr counts only at reset release
+    run("trim_ovr raised after release", 0.4 * 1.5, 1.5, 8'h5A, 0, 5'd3, 16, 0, 1, ToggleOverride);
+    run("trim_ovr dropped after release", (16 - 9 + 0.3) * 1.5, 1.5, 8'h5A, 1, 5'd9, 9, 0, 1, ToggleOverride);
+
+    // power-down
+    run("pd during calibration and reads", 2.0, 1.5, 8'hA5, 0, 0, nearest_code(2.0, 1.5), 0, 1, PdEarly | PdAfter);
+    run("pd held from reset", -2.0, 1.5, 8'h5A, 0, 0, nearest_code(-2.0, 1.5), 0, 1, PdHeld);
+    run("pd after valid, override", 0.3 * 1.5, 1.5, 8'hA5, 1, 5'd16, 16, 0, 1, PdAfter);
+
+    // reset in the middle of the reads, then a clean sequence
+    run("interrupted in the reads", 5.0, 1.5, 8'hA5, 0, 0, 0, 0, 0, Interrupt);
+    check("interrupted in the reads: outputs left mid-read", valid === 1'b0 && sel[8] === 1'b0);
+    run("after the interruption", 5.0, 1.5, 8'hA5, 0, 0, nearest_code(5.0, 1.5), 0, 1, 0);
+
+    check("no unknown output after the first clock edge in reset", unknown_errors == 0);
+
+    $display("checks = %0d", checks);
+    $display("failures = %0d", failures);
+    $finish;
+  end
+
+endmodule

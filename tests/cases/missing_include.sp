@@ -1,0 +1,10 @@
+divider with an include that is not there
+.include $ROOT/tests/cases/not_there.spice
+vin in 0 1.2
+rtop in out 1k
+rbot out 0 1k
+.control
+op
+print v(out)
+.endc
+.end

@@ -1,0 +1,153 @@
+from pathlib import Path
+
+import pytest
+
+from etfuse.spice import (
+    ERROR_MARKERS,
+    ROOT,
+    SpiceError,
+    bench_includes,
+    check_log,
+    parse,
+    render,
+    run,
+    spiceinit,
+)
+
+CASES = Path(__file__).parent / "cases"
+
+
+def log(name):
+    return (CASES / name).read_bytes()
+
+
+# rendering
+
+def test_render_places_includes_and_overrides():
+    deck = "title\n.include /kit/cells.spice\n.subckt a x\n.ends\n.param m0=0\n.end\n"
+    lines = render(deck, ["/h.spice", "/n.spice"], {"m0": 0.002, "trim_in": 16}).splitlines()
+    assert lines == [
+        "title",
+        ".include /h.spice",
+        ".include /n.spice",
+        ".include /kit/cells.spice",
+        ".subckt a x",
+        ".ends",
+        ".param m0=0",
+        ".param m0=0.002",
+        ".param trim_in=16",
+        ".end",
+    ]
+
+
+def test_render_inlines_project_includes(tmp_path):
+    (tmp_path / "inner.spice").write_text('.model lib d_cosim simulation="$ROOT/build/lib.so"\n')
+    (tmp_path / "outer.spice").write_text("* outer\n.include $ROOT/inner.spice\n")
+    lines = render("title\n.include $ROOT/outer.spice\n.end\n", root=tmp_path).splitlines()
+    assert lines == ["title", "* outer", f'.model lib d_cosim simulation="{tmp_path}/build/lib.so"', ".end"]
+
+
+def test_render_fails_on_missing_project_include(tmp_path):
+    with pytest.raises(SpiceError, match="not_there.spice is missing"):
+        render((CASES / "missing_include.sp").read_text())
+
+
+def test_render_without_end_appends():
+    assert render("title\nr1 a 0 1k", overrides={"rbot": 1.5e3}).splitlines()[-1] == ".param rbot=1500"
+
+
+def test_spiceinit_lists_kit_models(tmp_path, monkeypatch):
+    folder = tmp_path / "ihp-sg13g2/libs.tech/ngspice/osdi"
+    folder.mkdir(parents=True)
+    for name in ("mosvar", "psp103", "psp103_nqs", "r3_cmc"):
+        (folder / f"{name}.osdi").write_text("")
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path))
+    lines = spiceinit().splitlines()
+    assert lines[:4] == ["set num_threads=1", "set ng_nomodcheck", "set norefvalue", "set numdgt=10"]
+    assert lines[4:] == [f"osdi {folder}/{name}.osdi" for name in ("mosvar", "psp103", "psp103_nqs", "r3_cmc")]
+    assert spiceinit(kit=False).splitlines() == lines[:4]
+
+    (folder / "psp103.osdi").unlink()
+    with pytest.raises(SpiceError, match="psp103.osdi"):
+        spiceinit()
+
+
+def test_bench_includes_order(tmp_path, monkeypatch):
+    cells = tmp_path / "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
+    cells.parent.mkdir(parents=True)
+    for path in (cells, tmp_path / "header.spice", tmp_path / "netlist.spice"):
+        path.write_text("*\n")
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_HEADER", str(tmp_path / "header.spice"))
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(tmp_path / "netlist.spice"))
+    assert bench_includes() == [tmp_path / "header.spice", cells, tmp_path / "netlist.spice"]
+
+    monkeypatch.delenv("SIGNOFF_NETLIST")
+    with pytest.raises(SpiceError, match="SIGNOFF_NETLIST"):
+        bench_includes()
+
+
+# logs
+
+def test_good_log():
+    figures = check_log(log("read.log"), 0, ["bit0", "bit3", "trim_code", "valid", "t_valid_us"])
+    assert figures["bit0"] == 0
+    assert figures["bit3"] == 1
+    assert figures["trim_code"] == 17
+    assert figures["margin0_mv"] == -14.002
+    assert figures["t_valid_us"] == 5.0612
+
+
+@pytest.mark.parametrize(
+    "name, message",
+    [
+        ("read_missing.log", "bit5 is missing"),
+        ("read_nonnumeric.log", "trim_code is not a number"),
+        ("read_nan.log", "margin3_mv is not finite"),
+        ("read_garbled.log", "bit3 is not a number"),
+        ("read_binary.log", "garbled"),
+        ("read_duplicate.log", "valid is printed with different values"),
+        ("read_error.log", "Error: measure"),
+        ("read_timestep.log", "Timestep too small"),
+        ("read_no_analysis.log", "no analysis"),
+    ],
+)
+def test_bad_log_fails(name, message):
+    required = [f"bit{i}" for i in range(8)] + [f"margin{i}_mv" for i in range(8)] + ["trim_code", "valid"]
+    with pytest.raises(SpiceError, match=message):
+        check_log(log(name), 0, required)
+
+
+@pytest.mark.parametrize("marker", ERROR_MARKERS)
+def test_every_error_marker_fails(marker):
+    raw = log("read.log").replace(b"cal_err = 0", f"{marker} in the run\ncal_err = 0".encode())
+    with pytest.raises(SpiceError, match="ngspice error"):
+        check_log(raw, 0, ["bit0"])
+
+
+def test_exit_status_fails():
+    with pytest.raises(SpiceError, match="status 1"):
+        check_log(log("read.log"), 1, ["bit0"])
+
+
+def test_parse_keeps_unrequired_junk_out():
+    text = "a = 1\nb = x\nc = 2 targ= 3e-9 trig= 1e-9\nd = 1\nd = 2\nvavg =  5.9e-01 from=  0.0e+00 to=  1.0e-08\n"
+    assert parse(text) == {"a": 1.0, "c": 2.0, "vavg": 0.59}
+
+
+# real ngspice
+
+def test_divider_runs_in_ngspice(tmp_path):
+    deck = render((CASES / "divider.sp").read_text(), overrides={"rbot": 3000})
+    figures = run(deck, tmp_path, ["vout", "iin_ua"], kit=False)
+    assert figures["vout"] == pytest.approx(0.9, rel=1e-9)
+    assert figures["iin_ua"] == pytest.approx(300, rel=1e-6)
+    assert "$ROOT" not in (tmp_path / "deck.sp").read_text()
+    assert (tmp_path / ".spiceinit").read_text().startswith("set num_threads=1\n")
+
+
+@pytest.mark.parametrize("name, message", [("no_analysis.sp", "no analysis")])
+def test_broken_deck_fails_in_ngspice(tmp_path, name, message):
+    deck = render((CASES / name).read_text())
+    with pytest.raises(SpiceError, match=message):
+        run(deck, tmp_path, ["vout"], kit=False)
