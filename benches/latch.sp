@@ -1,4 +1,4 @@
-* latch testbench: decisions at both common-mode extremes, decision time, kickback and supply current
+* latch testbench, decisions at both common-mode extremes with kickback and supply current
 
 * supplies, the latch on a source of its own so that its current can be read
 vsupply vdd 0 {vdd}
@@ -37,11 +37,11 @@ cwire_q q 0 3f
 cwire_qb qb 0 3f
 
 .option method=gear reltol=1e-4
-.save v(clkb) v(q) v(inp) v(inn) v(sourcep) v(sourcen) i(vlatch)
+.save v(strobe) v(clkb) v(q) v(inp) v(inn) v(sourcep) v(sourcen) i(vlatch)
 .save v(xlatch.tail) v(xlatch.outp) v(xlatch.outn)
 
 .control
-* A 20 ps step limit keeps the decision time within a few ps of a 5 ps run.
+* A 20 ps step limit gives the decision time of a 5 ps run to within 1 ps.
 tran 20p 1100n 0 20p
 
 let half = v(clkb)[0] / 2
@@ -56,7 +56,6 @@ let q_held = 0 * unitvec(4)
 let kick = 0 * unitvec(4)
 let kick_diff = 0 * unitvec(4)
 let recovery = 0 * unitvec(4)
-let recovery_diff = 0 * unitvec(4)
 let vsg = 0 * unitvec(4)
 let deviation = 0 * unitvec(4)
 
@@ -67,14 +66,14 @@ while k < 5
   let from = edge - 1n
   let to = edge + 49n
 
-  * decision time, from clkb to q, both at vdd/2
-  let t_clkb = -1
+  * decision time, from the strobe edge to q, both at vdd/2, with the kit inverter included
+  let t_strobe = -1
   let t_q = -1
-  meas tran t_clkb when v(clkb)=$&half fall=1 from=$&from to=$&to
+  meas tran t_strobe when v(strobe)=$&half rise=1 from=$&from to=$&to
   meas tran t_q when v(q)=$&half cross=1 from=$&from to=$&to
-  if t_clkb > 0
-    if t_q > t_clkb
-      let t_decide[k - 1] = t_q - t_clkb
+  if t_strobe > 0
+    if t_q > t_strobe
+      let t_decide[k - 1] = t_q - t_strobe
     end
   end
 
@@ -113,8 +112,8 @@ while k < 5
   let deviation[3] = 0
   let kick_diff[k - 1] = vecmax(deviation)
 
-  * input error 100 ns after the reset edge
-  let settled = edge + 150n
+  * input error just before the next strobe, 100 ns after the next input step
+  let settled = edge + 199.5n
   meas tran inp_settled find v(inp) at=$&settled
   meas tran sourcep_settled find v(sourcep) at=$&settled
   meas tran inn_settled find v(inn) at=$&settled
@@ -122,7 +121,6 @@ while k < 5
   let deviation[0] = abs(inp_settled - sourcep_settled)
   let deviation[1] = abs(inn_settled - sourcen_settled)
   let recovery[k - 1] = vecmax(deviation)
-  let recovery_diff[k - 1] = abs(inp_settled - inn_settled - sourcep_settled + sourcen_settled)
 
   * pair VSG when the winning StrongARM output crosses vdd/2
   let t_side = -1
@@ -158,7 +156,6 @@ let decision_errors = 4 * mean(abs(q_evaluate - expected)) + 4 * mean(abs(q_held
 let kickback_mv = vecmax(kick) * 1e3
 let kickback_diff_mv = vecmax(kick_diff) * 1e3
 let input_recovery_uv = vecmax(recovery) * 1e6
-let input_recovery_diff_uv = vecmax(recovery_diff) * 1e6
 let vsg_pair_mv = vecmin(vsg) * 1e3
 let idd_ua = -charge / (period_to - period_from) * 1e6
 
@@ -175,7 +172,6 @@ echo "decision_errors = $&decision_errors"
 echo "kickback_mv = $&kickback_mv"
 echo "kickback_diff_mv = $&kickback_diff_mv"
 echo "input_recovery_uv = $&input_recovery_uv"
-echo "input_recovery_diff_uv = $&input_recovery_diff_uv"
 echo "vsg_pair_mv = $&vsg_pair_mv"
 echo "idd_ua = $&idd_ua"
 .endc

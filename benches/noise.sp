@@ -2,23 +2,23 @@ etfuse noise: input-referred noise from 1 kHz to 100 MHz, an estimate from .nois
 .include $ROOT/benches/frontend.spi
 
 .control
-* the latch sees out against diode, so that is the noise output
+* the latch sees out against diode, so that is the noise output; the input is the
+* source in series with fuse 0
 noise v(out,diode) vin dec 20 1k 100meg
-set output_noise = "$&onoise_total"
 set input_noise = "$&inoise_total"
+set output_noise = "$&onoise_total"
 
-* the output noise, integrated over the band, referred to the input through the gain
-* at 1 kHz; ngspice's own inoise_total divides by the gain at each frequency, which
-* grows without bound above the preamp's 6 MHz corner and is printed beside it
+* beside it, the output noise over the same band referred through the gain at 1 kHz,
+* which is what a DC margin competes with at the latch
 ac lin 1 1k 1k
 let gain = abs((v(out) - v(diode)) / v(fin))
 let noise_gain_db = db(gain)
-let vn_uv = $output_noise / gain * 1e6
+let vn_uv = $input_noise * 1e6
+let vn_dc_referred_uv = $output_noise / gain * 1e6
 let output_noise_uv = $output_noise * 1e6
-let inoise_total_uv = $input_noise * 1e6
 echo "vn_uv = $&vn_uv"
+echo "vn_dc_referred_uv = $&vn_dc_referred_uv"
 echo "output_noise_uv = $&output_noise_uv"
 echo "noise_gain_db = $&noise_gain_db"
-echo "inoise_total_uv = $&inoise_total_uv"
 .endc
 .end

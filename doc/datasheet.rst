@@ -94,7 +94,7 @@ Blocks
 
 **Reference and mux** (``spice/reference.spice``, ``spice/mux.spice``). Rref and Rcal are rppd 2.5 x 77 um (8.0 kohm), so nref sits at 0.157 to 0.177 V over the corners. The nine mux switches and the always-on dummy switch in the reference branch are NMOS 4u/0.13u. At minimum length the halo implant keeps the off-state leakage at 11 nA a switch at fast_hot, 30 times less than at L = 0.5u. The same eight switches are off in calibration and in every read, so their leakage is common to both.
 
-**Preamp** (``spice/preamp.spice``). A PMOS pair of 64u/2u in weak inversion, with its n-well on vdd, feeds an NMOS mirror load of 50u/10u. The tail is 80u/2u at about 40 to 50 uA. The latch compares the output ``out`` with the load's diode node ``diode``. The pair's offset comes from the A_VT^2 / WL of each device, with the load's term scaled by gm3/gm1 (Single Stage Opamp Characteristics, Lecture 31, Analog Integrated Circuit Design, N. Krishnapura, on offset). With A_VT of 2.2 mV um (PMOS) and 3.9 mV um (NMOS) this is 0.37 mV sigma at slow_cold (preamp bench, ``offset_sigma_mv``), well inside the 15 mV trim reach. The DC gain is set by the load's Early voltage (Single Stage Opamp Realization, Lecture 12, same course, on finite gain).
+**Preamp** (``spice/preamp.spice``). A PMOS pair of 64u/2u in moderate inversion (gm/Id near 16 at slow_cold), with its n-well on vdd, feeds an NMOS mirror load of 50u/10u. The tail is 80u/2u at about 40 to 50 uA. The latch compares the output ``out`` with the load's diode node ``diode``. The pair's offset comes from the A_VT^2 / WL of each device, with the load's term scaled by gm3/gm1 (Single Stage Opamp Characteristics, Lecture 31, Analog Integrated Circuit Design, N. Krishnapura, on offset). With A_VT of 2.2 mV um (PMOS) and 3.9 mV um (NMOS) this is 0.37 mV sigma at slow_cold (preamp bench, ``offset_sigma_mv``), well inside the 15 mV trim reach. The DC gain is set by the load's Early voltage (Single Stage Opamp Realization, Lecture 12, same course, on finite gain).
 
 **DAC** (``spice/dac.spice``). Units of 0.5u/16u on ``pbias`` (about 0.19 uA each) in groups of 1, 2, 4, 8 and 16 are steered by NMOS switches to ``out`` (code bit 1) or ``diode`` (code bit 0). One fixed unit on ``diode`` makes code 16 the zero point. The rounding unit goes to ``diode`` during calibration and to vss otherwise. Moving one unit from ``diode`` to ``out`` changes the output current by 2 Iu, so the input-referred step is s = 2 Iu / gm1.
 

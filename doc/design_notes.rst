@@ -6,7 +6,7 @@ Each entry is a failure met while building the first cut, with its cause and the
 Preamp gain far below the plan
 ------------------------------
 
-With the plan's pair of 8 um2 and load of about 30 um2 a device, the DC gain was about 25 dB at slow_cold. The cause is the NMOS load: on this kit its Early voltage at a VDS near 0.35 V (the load's own VGS) is only 3 to 4 V, even at L = 8 to 16 um, so gds3 sets the gain whatever the pair does. We made the load long (50u/10u), put the pair in weak inversion for the most gm a microamp (64u/2u) and gave the pair L = 2u so that gds1 is a third of gds3. The preamp bench now gives 31.8 dB at slow_cold, 31.3 dB at typ and 29.3 dB at fast_hot. The plan's 33 dB target at slow_cold is not reached, so the margin on the 30 dB row is 1.8 dB.
+With the plan's pair of 8 um2 and load of about 30 um2 a device, the DC gain was about 25 dB at slow_cold. The cause is the NMOS load: on this kit its Early voltage at a VDS near 0.35 V (the load's own VGS) is only 3 to 4 V, even at L = 8 to 16 um, so gds3 sets the gain whatever the pair does. We made the load long (50u/10u), put the pair in moderate inversion at a gm/Id near 16 (64u/2u) and gave the pair L = 2u so that gds1 is a third of gds3. The preamp bench now gives 31.8 dB at slow_cold, 31.3 dB at typ and 29.3 dB at fast_hot. The plan's 33 dB target at slow_cold is not reached, so the margin on the 30 dB row is 1.8 dB.
 
 Input pair in triode at fast_hot
 --------------------------------
@@ -16,7 +16,7 @@ A strongly inverted load (20u/8u) raised the gain but set VGS3 to 0.40 V at fast
 Fuse-switch leakage at fast_hot
 -------------------------------
 
-Mux switches of 10u/0.5u leaked 0.23 uA each at fast_hot with VGS = 0, so the eight off switches pulled ncom 12 mV below nref during calibration and the trim would have spent most of its reach on leakage. The halo implant gives minimum-length devices a much higher threshold here. A 4u/0.13u switch leaks 11 nA at fast_hot, and its Ron is 200 to 270 ohm, so the switches and the dummy switch are now minimum length. The residual ncom shift is 0.6 mV at fast_hot, and it is the same in calibration and in the reads.
+Mux switches of 10u/0.5u leaked 0.23 uA each at fast_hot with VGS = 0, so the eight off switches pulled ncom 12 mV below nref during calibration and the trim would have spent most of its reach on leakage. The halo implant gives minimum-length devices a much higher threshold here. A 4u/0.13u switch leaks 11 nA at fast_hot, and its Ron is 200 to 270 ohm, so the switches and the dummy switch are now minimum length. The residual ncom shift was 0.6 mV at fast_hot, the same in calibration and in the reads. The switches were later widened to 8u (next-to-last entry), which doubles the leakage to about 22 nA a switch.
 
 Trim step spread with a separate DAC bias
 -----------------------------------------
@@ -36,7 +36,7 @@ The first read bench ran a short transient to size the fuses and then the whole 
 Time step at the clock edges
 ----------------------------
 
-With a 1 ns clock edge and a 10 ns step limit, the transient stopped with "timestep too small" at a rising clock edge in reset. A 1.5 ns clock edge and a 5 ns step limit run cleanly at every corner. The read bench takes about 9,400 time points for 5.6 us.
+With a 1 ns clock edge and a 10 ns step limit, the transient stopped with "timestep too small" at a rising clock edge in reset. A 1.5 ns clock edge and a 5 ns step limit ran cleanly at the three corners without mismatch. In the first whole sign-off run, three of twenty trip samples at slow_cold still stopped the same way, 0.6 ns into a rising clock edge. The d_cosim model had no delay of its own, so it used the simulator's 1 ns default. With the delay set to 200 ps the same decks run through. The read bench takes about 9,400 time points for 5.6 us.
 
 Fuse-to-fuse settling at the strobe
 -----------------------------------
@@ -48,10 +48,30 @@ Fuses sized before the bias had settled
 
 The mc deck first sized its fuses 0.28 us after start-up. The large mirror gate had not settled, and the margins came out near +5.3 and -6.15 mV. The decks now size the fuses at the end of the eight settle cycles (1.2 us in mc, 2.4 us in read), when nothing has switched for 0.8 us.
 
-Noise integrated to 100 MHz
----------------------------
+Input-referred noise over 1 kHz to 100 MHz
+-------------------------------------------
 
-ngspice's inoise_total integrates the input-referred density, which is the output noise divided by the gain at each frequency. Above the preamp's 6 MHz corner that density grows with frequency, and its integral to 100 MHz is 2.5 mV at fast_hot, a figure no comparator input sees. The noise bench reports the output noise of out against diode, integrated from 1 kHz to 100 MHz and divided by the gain at 1 kHz (85 uV at fast_hot), and prints inoise_total beside it. This is an estimate from .noise, because ngspice has no periodic noise analysis.
+The noise row is not met. ngspice's inoise_total, the input-referred density integrated from 1 kHz to 100 MHz, is 1.29 mV at slow_cold, 1.42 mV at typ and 1.64 mV at fast_hot against 0.4 mV (noise bench, schematic). The 8 kohm fuse path and the pair's gate capacitance form a pole near 10 to 20 MHz at the input. Above it the source reaches the output less and less, while the pair and the load keep their noise, so the density referred back to the input rises with frequency and the band above 10 MHz makes up most of the total. The plan's 250 uV line assumed 24 nV/rtHz flat to 100 MHz, which this circuit does not have. The same output noise referred through the gain at 1 kHz, which is what a DC margin competes with at the latch, is 76 to 94 uV, and the bench prints it beside the row's figure as vn_dc_referred_uv. Meeting the row as written needs the input pole above about 20 MHz, that is a quarter of today's gate capacitance against the fuse resistance, or a lower source impedance. We leave that for the corners work, together with the settling entry above.
+
+Trip search on margins below the simulator's accuracy
+-----------------------------------------------------
+
+The trim bench failed with decisions that were not monotonic: 0 at -0.4694 mV and 1 at -0.4816 mV. The fourth run of the search spaced its trials 12 uV apart, below what the simulator resolves at ncom (reltol of 1e-4 is 17 uV there). The search now never spaces its trials closer than half its 0.05 mV resolution, and trials left over read an inner point a second time. In the first whole sign-off run one slow_cold sample still read 0 at -1.0743 mV and 1 at -1.0752 mV, two decisions 0.9 uV apart on the margins printed at the strobe. An inversion within half the resolution is now taken as the trip point itself, and a larger one still fails.
+
+First fuse read after the calibration resistor
+----------------------------------------------
+
+With the trials narrowed, the same margin read 0 on one fuse and 1 on another at code 0, where the trip is near +23 mV. Fuse 0 is read right after the calibration resistor at zero margin, and up to 4 % of that 23 mV step is still at the input at its strobe. The trip and trim benches now give fuse 0 a leading margin one spacing below the trials and leave its bit out, so each run carries seven trials and narrows the bracket eightfold. At typ the untrimmed offset moved from -0.49 mV to +0.13 mV with this change, so the old figure was the leading fuse's history.
+
+Fuse margins missed by the switch mismatch
+------------------------------------------
+
+The decks size every fuse from the drop across S8, the calibration switch. Each fuse's own switch differs from S8 by a few ohms, and at 20 uA the miss had a sigma of 0.07 mV at typ and 0.2 mV at slow_cold with 4u/0.13u switches (kit mismatch runs of the review of these changes), so the trip search, fed with the margins it asked for, would see decisions out of order in many mismatch samples. The switches are now 8u/0.13u (about 0.06 mV sigma at slow_cold, from the mismatch runs of the review of these changes), the search brackets on the margins that the deck prints 5 ns before each strobe, and the trip bench takes each fuse's miss in the last run off its next request.
+
+Latch offset and the inputs' history
+------------------------------------
+
+Driving the NOR latch straight from the StrongARM outputs gave an offset that depended on the previous decision and was larger than 1 mV, and with a 1 um input pair the +-1 mV decisions at 0.20 V came out inverted. Each StrongARM output now drives a skewed inverter that starts high in every decision, then a second inverter, so the NOR latch still holds while both StrongARM outputs are low. Half-size dummy devices on clkb cut the lasting kickback at the inputs to 20 to 38 mV. The latch's own offset, from ten fixed seeds at typ in the latch bench with a bisection over the input, is 12.4 mV sigma at a 0.20 V common mode and 7.3 mV at 0.47 V. The plan's Pelgrom line for the latch, from A_VT alone, gives 10.9 and 5.9 mV; the kit's absolute length error of about 2 nm, large at L = 0.13 to 0.26 um, makes up the rest. Over a preamp gain near 35 this is 0.2 to 0.35 mV at the preamp input, and calibration removes it. The latch's +-1 mV checks hold only without mismatch, so the latch bench carries no mismatch row.
 
 Power-down current at fast_hot
 ------------------------------

@@ -86,4 +86,41 @@ Review of the plan
 Review of the first-cut changes
 -------------------------------
 
-CHANGE_REVIEW
+The first transistor cut changed the plan (sizes of the preamp, bias and mux, Rref and Rcal of 2.5 x 77 um, the DAC units on the mirror gate, the cosim wrapper's reset hold, the benches' fuse sizing and the noise figure). One reviewer who had no part in the design got the specification, the plan and a list of those changes with their first figures, worked cases through them by hand and with its own ngspice runs on the kit, and reported the faults below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 3 22 8 25 22 20
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Status
+   * - 12
+     - The noise figure divided the output noise by the gain at 1 kHz, which is noise filtered by the preamp's own bandwidth (69 to 85 uV); the input-referred total over 1 kHz to 100 MHz is 1.1 to 1.45 mV in the reviewer's copy, 2.8 to 3.6 times the row
+     - serious
+     - The row's figure vn_uv is now ngspice's inoise_total over 1 kHz to 100 MHz; the DC-referred figure is printed beside it. Meeting the row needs the input pole (fuse resistance against the pair's gate capacitance) above about 20 MHz
+     - noise bench at every corner; row noise
+     - unmet: 1.29 to 1.64 mV, in signoff/pending
+   * - 13
+     - Sizing every fuse from S8's drop gives each fuse a margin error of the current times its switch's Ron difference from S8: sigma 0.074 mV typ and 0.198 mV slow_cold with 4u/0.13u; a trip search ordered by the requested margins would see non-monotonic decisions in 16 % (typ) and 56 % (slow_cold) of samples
+     - serious
+     - Switches 8u/0.13u; the search brackets on the margins the deck prints 5 ns before each strobe; each fuse's miss in the last run is taken off its next request
+     - ``tests/test_benches.py`` (fixed per-fuse misses larger than the last run's spacing); row offset_trimmed with 20 samples
+     - as in README.md
+   * - 14
+     - Minimum-L 4u switches have 212 to 352 ohm and a drop mismatch against Sd of 0.19 mV sigma at slow_cold, which takes the trimmed-offset budget to 1.85 mV of 2 mV
+     - minor
+     - Switches 8u/0.13u (0.057 mV sigma at slow_cold in the reviewer's runs); leakage doubles to about 22 nA a switch, common to calibration and reads
+     - row offset_trimmed, 20 samples at every corner
+     - as in README.md
+   * - 15
+     - The plan's CPU count (1 calibrated run, 2 runs to narrow, 4 for the untrimmed offset and end codes) does not resolve three end codes, and a sample costs about 240 to 355 s, not 200 s
+     - minor
+     - The trim bench runs a full search for each of codes 0, 16 and 31 (4 runs each); the trip bench runs 3 to 7 a sample
+     - README.md records each bench's CPU time from this landing's run
+     - recorded
+
+The reviewer also worked these cases and found that they hold: the latch's headroom at slow_cold (inputs at 0.388 V, a decision in 0.48 ns for 1 mV at 1.08 V with its own latch sizing), the cascodes with gates at vss (mirror VSD 0.477 V at slow_cold against a VDsat of 0.255 V), the leakage of minimum-L switches, the settling of ncom alone (0.3 % of a 12 mV step left after 95 ns), the NMOS steering switches, the reset hold in the cosim wrapper with the controller's first clock edges, the sequence counts (valid after 36 edges, 26 in test mode), the trim step of 1.19 to 1.71 mV over corners (spread 1.43:1 over seven corners), the trim reach of 18.0 and 19.2 mV at slow_cold, and the input nodes below 0.2 V (nref at most 0.180 V at slow_cold). It also pointed out that wide single-finger devices are modelled wrongly by this kit, so every device here keeps its fingers at 10 um or less and states their number.

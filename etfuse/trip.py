@@ -33,6 +33,7 @@ class Read:
     code: int
     cal_err: int
     margin_error: float = 0.0
+    seen: list = None
 
 
 def whole(figures, name, top):
@@ -53,10 +54,28 @@ def interpret(figures, margins, code=None):
     )
     if code is not None and read.code != code:
         raise SpiceError(f"trim code {read.code} was read back while {code} was held")
-    read.margin_error = max(
-        abs(figures[f"margin{i}_mv"] * 1e-3 - margin) for i, margin in enumerate(margins)
-    )
+    read.seen = [figures[f"margin{i}_mv"] * 1e-3 for i in range(len(margins))]
+    read.margin_error = max(abs(seen - margin) for seen, margin in zip(read.seen, margins))
     return read
+
+
+class Aim:
+    """Per-fuse correction of the requested margins.
+
+    Each fuse's switch differs from the calibration switch by a few ohms, so
+    the deck's margins miss their targets by a fixed amount per fuse and
+    sample. The misses of the last run are
+    taken off the next request.
+    """
+
+    def __init__(self, count):
+        self.offsets = [0.0] * count
+
+    def request(self, targets):
+        return [target - offset for target, offset in zip(targets, self.offsets)]
+
+    def learn(self, requested, seen):
+        self.offsets = [applied - margin for applied, margin in zip(seen, requested)]
 
 
 class Circuit:
@@ -74,6 +93,7 @@ class Circuit:
         self.includes = bench_includes()
         self.runs = 0
         self.margin_error = 0.0
+        self.aim = Aim(FUSES)
 
     def read(self, trials, code=None):
         """Calibrate and read with code None, otherwise read with the code held.
@@ -82,11 +102,14 @@ class Circuit:
         the step from zero margin is still on ncom at its strobe (0.9 mV at the
         end codes). It carries a leading margin one spacing below the trials,
         and its bit is left out, so that every trial follows a close margin.
+        The search then works on the margins the deck printed 5 ns before
+        each strobe.
         """
         if len(trials) != TRIALS:
             raise ValueError(f"{TRIALS} margins are read at a time, not {len(trials)}")
         spacing = (trials[-1] - trials[0]) / (TRIALS - 1) or RESOLUTION
-        margins = [trials[0] - spacing] + list(trials)
+        targets = [trials[0] - spacing] + list(trials)
+        margins = self.aim.request(targets)
         overrides = {f"m{i}": margin for i, margin in enumerate(margins)}
         overrides["trim_ovr"] = 0 if code is None else 1
         if code is not None:
@@ -100,21 +123,26 @@ class Circuit:
             read = interpret(figures, margins, code)
         except SpiceError as error:
             raise SpiceError(f"{folder}: {error}") from None
-        self.margin_error = max(self.margin_error, read.margin_error)
+        self.aim.learn(margins, read.seen)
+        trial_error = max(abs(seen - margin) for seen, margin in zip(read.seen[1:], margins[1:]))
+        self.margin_error = max(self.margin_error, trial_error)
         read.bits = read.bits[1:]
+        read.seen = read.seen[1:]
         return read
 
 
 def held(circuit, code):
-    return lambda margins: circuit.read(margins, code).bits
+    def decide(margins):
+        read = circuit.read(margins, code)
+        return read.bits, read.seen
+
+    return decide
 
 
 def measure_offsets(circuit, window=WINDOW, resolution=RESOLUTION):
     opening = circuit.read(FIRST_MARGINS)
     code = opening.code
-    trimmed = find_trip(
-        held(circuit, code), window, resolution, first=list(zip(FIRST_MARGINS, opening.bits))
-    )
+    trimmed = find_trip(held(circuit, code), window, resolution, first=list(zip(opening.seen, opening.bits)))
 
     # At the mid code the trimmed search already is the untrimmed one.
     if code == MID_CODE:

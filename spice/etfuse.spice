@@ -5,7 +5,9 @@
 * d_cosim binds the first node of a vector to its most significant bit
 Actrl [clk_d rst_n_d q_d pd_d trim_ovr_d trim_in4_d trim_in3_d trim_in2_d trim_in1_d trim_in0_d]
 + [sel8_d sel7_d sel6_d sel5_d sel4_d sel3_d sel2_d sel1_d sel0_d code4_d code3_d code2_d code1_d code0_d round_d cmp_en_d pd_a_d valid_d cal_err_d data7_d data6_d data5_d data4_d data3_d data2_d data1_d data0_d] etfuse_ctrl
-.model etfuse_ctrl d_cosim simulation="$ROOT/build/cosim/etfuse_cosim.so"
+* outputs 200 ps after an input event; with the 1 ns default the transient stalled
+* at clock edges in mismatch runs at slow_cold
+.model etfuse_ctrl d_cosim simulation="$ROOT/build/cosim/etfuse_cosim.so" delay=200p
 
 * bridges, edges and delays set explicitly
 .model etfuse_adc adc_bridge in_low={0.5*vdd} in_high={0.5*vdd} rise_delay=50p fall_delay=50p

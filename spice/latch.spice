@@ -2,7 +2,7 @@
 .subckt latch inp inn clkb q qb vdd vss
 
 * StrongARM, evaluates while clkb is low
-* wide, keeps the pair's VSG above abs VTp + 0.1 V at slow_cold with 0.47 V inputs
+* wide, drops under 10 mV, so the pair keeps nearly all of vdd - V(inp) as VSG at slow_cold
 xtail tail clkb vdd vdd sg13_lv_pmos w=6u l=0.13u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u
 * 0.4 um2, speed at slow_cold against kickback; L above minimum to cut the dL share of offset
 xinputp drainp inp tail vdd sg13_lv_pmos w=2u l=0.2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u

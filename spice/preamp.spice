@@ -1,10 +1,10 @@
 * etfuse preamp: PMOS pair with NMOS mirror load
 .subckt preamp inp inn out diode vtail vdd vss
 XM5 tail vtail vdd  vdd sg13_lv_pmos w=80u l=2u ng=8 as=13.6p ad=13.6p ps=86.8u pd=86.8u
-* 40 uA, wide so it stays saturated with 0.37 V at slow_cold
+* 40 uA, wide so it stays 0.18 V above VDsat at slow_cold
 
 XM1 diode inp tail vdd sg13_lv_pmos w=64u l=2u ng=8 as=10.9p ad=10.9p ps=70.8u pd=70.8u
-* weak inversion for the most gm a microamp; L of 2u keeps gds1 a third of gds3, and
+* moderate inversion (gm/Id near 16 at slow_cold) for gm at low current; L of 2u keeps gds1 a third of gds3, and
 * 128 um2 keeps the gate load on ncom small enough to settle 12 mV fuse steps in 95 ns
 * n-well on vdd, so the gate-to-well capacitance does not couple ncom into nref through the tail
 XM2 out   inn tail vdd sg13_lv_pmos w=64u l=2u ng=8 as=10.9p ad=10.9p ps=70.8u pd=70.8u

@@ -4,7 +4,7 @@ import pytest
 
 from etfuse.spice import SpiceError, check_log, parse
 from etfuse.trim import measure_trim
-from etfuse.trip import REQUIRED, Read, format_figures, interpret, measure_offsets
+from etfuse.trip import REQUIRED, Aim, Read, format_figures, interpret, measure_offsets
 
 CASES = Path(__file__).parent / "cases"
 TOLERANCE_MV = 0.025 + 1e-9  # half the resolution, with room for rounding
@@ -13,17 +13,22 @@ TOLERANCE_MV = 0.025 + 1e-9  # half the resolution, with room for rounding
 class FakeCircuit:
     """Trip point per held code; calibration lands on a given code."""
 
-    def __init__(self, trips_mv, calibrated, cal_err=0):
+    def __init__(self, trips_mv, calibrated, cal_err=0, errors_mv=None):
         self.trips = {code: trip * 1e-3 for code, trip in trips_mv.items()}
         self.calibrated = calibrated
         self.cal_err = cal_err
+        self.errors = [error * 1e-3 for error in (errors_mv or [0] * 7)]
+        self.aim = Aim(7)
         self.codes = []
 
-    def read(self, margins, code=None):
+    def read(self, trials, code=None):
         self.codes.append(code)
         used = self.calibrated if code is None else code
-        bits = [int(margin > self.trips[used]) for margin in margins]
-        return Read(bits, used, self.cal_err)
+        margins = self.aim.request(trials)
+        seen = [margin + error for margin, error in zip(margins, self.errors)]
+        self.aim.learn(margins, seen)
+        bits = [int(margin > self.trips[used]) for margin in seen]
+        return Read(bits, used, self.cal_err, seen=seen)
 
 
 def offset_chain(offset_mv, step_mv):
@@ -52,6 +57,15 @@ def test_offsets_negative():
     assert figures["offset_trimmed_signed_mv"] == pytest.approx(-1.4, abs=TOLERANCE_MV)
     assert figures["offset_untrimmed_signed_mv"] == pytest.approx(-4.4, abs=TOLERANCE_MV)
     assert figures["trim_code"] == 14
+
+
+def test_offsets_use_the_margins_the_circuit_applied():
+    # each fuse misses its margin by a fixed amount, larger than the last run's spacing
+    errors = [0.15, -0.12, 0.08, -0.15, 0.11, -0.09, 0.14]
+    circuit = FakeCircuit(offset_chain(3.1, 1.5), calibrated=18, errors_mv=errors)
+    figures = measure_offsets(circuit)
+    assert figures["offset_trimmed_signed_mv"] == pytest.approx(0.1, abs=TOLERANCE_MV)
+    assert figures["offset_untrimmed_signed_mv"] == pytest.approx(3.1, abs=TOLERANCE_MV)
 
 
 def test_offsets_at_mid_code_share_one_search():
@@ -127,3 +141,10 @@ def test_interpret_bad_read_fails(change, code, message):
 def test_figures_print_as_name_equals_number():
     figures = {"offset_trimmed_mv": 0.0988, "trim_code": 18, "offset_untrimmed_signed_mv": -3.0971}
     assert parse(format_figures(figures), figures) == pytest.approx(figures)
+
+
+def test_aim_takes_the_last_misses_off():
+    aim = Aim(3)
+    assert aim.request([1e-3, 2e-3, 3e-3]) == [1e-3, 2e-3, 3e-3]
+    aim.learn([1e-3, 2e-3, 3e-3], [1.2e-3, 1.9e-3, 3.0e-3])
+    assert aim.request([5e-3, 5e-3, 5e-3]) == pytest.approx([4.8e-3, 5.1e-3, 5.0e-3])

@@ -108,11 +108,18 @@ def test_bad_decisions_fail():
         find_trip(lambda margins: [0.5] * 7)
 
 
-def test_narrow_keeps_trials_at_least_a_resolution_apart():
-    margins = narrow(1.0e-3, 1.12e-3, 50e-6)
-    assert sorted(set(margins)) == pytest.approx([1.05e-3, 1.10e-3])
+def test_narrow_keeps_trials_half_a_resolution_apart():
+    margins = narrow(1.0e-3, 1.08e-3, 50e-6)
+    assert sorted(set(margins)) == pytest.approx([1.025e-3, 1.05e-3, 1.075e-3])
     assert sorted(margins) == margins and len(margins) == 7
-    assert margins.count(margins[0]) == 4
+    assert margins.count(margins[0]) == 3
+
+
+def test_bracket_a_little_over_the_resolution_ends_in_one_run():
+    comparator = Comparator(-0.04e-3)
+    result = find_trip(comparator, first=[(-0.07e-3, 0), (0.0, 1)] + [(-1e-3, 0)] * 5)
+    assert result.runs == 1
+    assert result.low == pytest.approx(-0.045e-3) and result.high == pytest.approx(-0.02e-3)
 
 
 def test_narrow_splits_a_wide_bracket_in_eight():
@@ -133,3 +140,15 @@ def test_repeated_trial_that_flips_fails():
 
     with pytest.raises(SearchError, match="not monotonic"):
         find_trip(decide)
+
+
+def test_inversion_within_half_the_resolution_bounds_the_trip():
+    # a 0 read 1 uV above a 1, as the simulator gives right at the trip point
+    points = [(-1.0752e-3, 1), (-1.0743e-3, 0), (-1.2e-3, 0), (-0.9e-3, 1)]
+    from etfuse.search import bracket
+
+    assert bracket(points, 25e-6) == pytest.approx((-1.0752e-3, -1.0743e-3))
+    with pytest.raises(SearchError, match="not monotonic"):
+        bracket(points)
+    with pytest.raises(SearchError, match="not monotonic"):
+        bracket([(-1.0e-3, 1), (-0.96e-3, 0)], 25e-6)
