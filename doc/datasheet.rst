@@ -92,7 +92,7 @@ Blocks
 
 **Bias** (``spice/bias.spice``). The ibias pin feeds a PMOS diode (16u/8u) below its cascode. The reference and fuse branches are 32u/8u each (256 um2 at gm/Id near 5, for a 0.1 % sigma branch match), each with a 16u/0.5u cascode. The cascode gates sit at vss: with the outputs under 0.2 V this leaves the mirror device 0.45 V or more at 1.08 V. An NMOS branch of 2.5 uA makes the tail bias from a 1/16 replica of the tail. The DAC units hang on the mirror gate ``pbias``. In power-down a series switch opens the pin and clamps pull ``pbias`` and ``vtail`` to vdd.
 
-**Reference and mux** (``spice/reference.spice``, ``spice/mux.spice``). Rref and Rcal are rppd 2.5 x 77 um (8.0 kohm), so nref sits at 0.157 to 0.177 V over the corners. The nine mux switches and the always-on dummy switch in the reference branch are NMOS 4u/0.13u. At minimum length the halo implant keeps the off-state leakage at 11 nA a switch at fast_hot, 30 times less than at L = 0.5u. The same eight switches are off in calibration and in every read, so their leakage is common to both.
+**Reference and mux** (``spice/reference.spice``, ``spice/mux.spice``). Rref and Rcal are rppd 2.5 x 77 um (8.0 kohm), so nref sits at 0.157 to 0.177 V over the corners. The nine mux switches and the always-on dummy switch in the reference branch are NMOS 8u/0.13u in two fingers. At minimum length the halo implant keeps the off-state leakage near 22 nA a switch at fast_hot, against hundreds of nA at L = 0.5u, and 8u keeps the drop mismatch against the calibration switch near 0.06 mV sigma (both figures from the mismatch runs of the review of the first-cut changes). The same eight switches are off in calibration and in every read, so their leakage is common to both.
 
 **Preamp** (``spice/preamp.spice``). A PMOS pair of 64u/2u in moderate inversion (gm/Id near 16 at slow_cold), with its n-well on vdd, feeds an NMOS mirror load of 50u/10u. The tail is 80u/2u at about 40 to 50 uA. The latch compares the output ``out`` with the load's diode node ``diode``. The pair's offset comes from the A_VT^2 / WL of each device, with the load's term scaled by gm3/gm1 (Single Stage Opamp Characteristics, Lecture 31, Analog Integrated Circuit Design, N. Krishnapura, on offset). With A_VT of 2.2 mV um (PMOS) and 3.9 mV um (NMOS) this is 0.37 mV sigma at slow_cold (preamp bench, ``offset_sigma_mv``), well inside the 15 mV trim reach. The DC gain is set by the load's Early voltage (Single Stage Opamp Realization, Lecture 12, same course, on finite gain).
 

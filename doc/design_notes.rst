@@ -36,7 +36,7 @@ The first read bench ran a short transient to size the fuses and then the whole 
 Time step at the clock edges
 ----------------------------
 
-With a 1 ns clock edge and a 10 ns step limit, the transient stopped with "timestep too small" at a rising clock edge in reset. A 1.5 ns clock edge and a 5 ns step limit ran cleanly at the three corners without mismatch. In the first whole sign-off run, three of twenty trip samples at slow_cold still stopped the same way, 0.6 ns into a rising clock edge. The d_cosim model had no delay of its own, so it used the simulator's 1 ns default. With the delay set to 200 ps the same decks run through. The read bench takes about 9,400 time points for 5.6 us.
+With a 1 ns clock edge and a 10 ns step limit, the transient stopped with "timestep too small" at a rising clock edge in reset. A 1.5 ns clock edge and a 5 ns step limit ran cleanly at the three corners without mismatch. In the first whole sign-off run, three of twenty trip samples at slow_cold still stopped the same way, 0.6 ns into a rising clock edge. The d_cosim model had no delay of its own, so it used the simulator's 1 ns default. With the delay set to 200 ps those decks ran through, but in the next whole run two other slow_cold samples stopped 0.6 ns into a falling clock edge, where the latch resets and q is registered. A shunt of 1e12 ohm on every node (rshunt) lets both run through, and so did slower clock edges or trapezoidal integration; we keep the shunt, which adds 0.2 pA at ncom. The read bench takes about 9,400 time points for 5.6 us.
 
 Fuse-to-fuse settling at the strobe
 -----------------------------------

@@ -34,14 +34,14 @@ The project needs the `signoff` command (installed on the design machines and in
 
 ## Running it
 
-On a fresh machine with the tools above, from the project root:
+On a fresh machine that has ngspice 45 with d_cosim, Verilator, Icarus, `signoff` and the IHP kit under `$PDK_ROOT`, from the project root:
 
 ```
-make typ      # builds the controller library, runs the read bench at typ, prints trim code and data
-make check    # what CI runs: build, pytest, signoff run on every configuration, signoff/pending
+python3 -m pip install pytest
+make typ test
 ```
 
-`make corners` runs the read bench at the three corners, `make mc` the calibrate-and-read bench with 20 fixed seeds at each corner, `make test` the Python tests and `make logic` the controller's bench and the cosim smoke deck. `make core` is not built yet and fails with that message.
+The first installs the one package the tests need. The second builds the controller library, runs the read bench at typ and prints the trim code and the data, then runs the Python tests. `make check` is what CI runs: the build, pytest, `signoff run` on every configuration in `signoff/`, and `signoff/pending`. `make corners` runs the read bench at the three corners, `make mc` the calibrate-and-read bench with 20 fixed seeds at each corner and `make logic` the controller's bench and the cosim smoke deck. `make core` is not built yet and fails with that message. The plots in `doc/` are drawn by `python3 doc/plots.py`, which needs matplotlib.
 
 ## CPU time
 
