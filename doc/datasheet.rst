@@ -105,7 +105,97 @@ Blocks
 Results
 -------
 
-RESULTS_TABLE
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Unit
+     - Limit
+     - typ
+     - slow_cold
+     - fast_hot
+   * - function (data errors, pattern 0xA5 at +-6 mV)
+     - bits
+     - at most 0
+     - 0
+     - 0
+     - 0
+   * - power_up
+     - us
+     - at most 10
+     - 5.05
+     - 5.05
+     - 5.05
+   * - supply_current (analog path and kit cells)
+     - uA
+     - at most 160
+     - 109.3
+     - -
+     - -
+   * - bits_6mv, worst of the seeds that ran
+     - bits
+     - at most 0
+     - 0 (19 of 20)
+     - 0 (19 of 20)
+     - 0 (20 of 20)
+   * - offset_trimmed, worst of the seeds that ran
+     - mV
+     - at most 2
+     - 0.87
+     - 1.08 (18 of 20)
+     - 1.89
+   * - offset_untrimmed (stretch)
+     - mV
+     - reported
+     - 0.79
+     - 0.76 (18 of 20)
+     - 1.38
+   * - trim_reach
+     - mV
+     - at least 15
+     - 20.4
+     - 18.0
+     - 24.6
+   * - trim step (trim bench)
+     - mV
+     - 
+     - 1.37
+     - 1.20
+     - 1.64
+   * - preamp_gain
+     - dB
+     - at least 30
+     - 31.3 (sim)
+     - 31.8
+     - 29.3 (sim)
+   * - noise, input-referred 1 kHz to 100 MHz
+     - uV rms
+     - at most 400
+     - 1420
+     - 1288
+     - 1637
+   * - bits_3mv (stretch)
+     - bits
+     - at most 0
+     - 0
+     - 0 (19 of 20)
+     - 0
+   * - powerdown_current (stretch)
+     - uA
+     - at most 1
+     - -
+     - -
+     - 1.46
+
+Every figure is from the schematic, in the sign-off run of this landing made by ``.ci/run`` in a clean clone, except those marked (sim), which come from ``signoff sim signoff/etfuse.toml preamp`` at that corner, since the gain row is judged at slow_cold alone. A seed that is missing stopped with "timestep too small" at a clock edge and gave no figure. The controller's bench passes all 566 checks. The model's step agreement, the reset test and the flow are not built yet.
+
+.. image:: read_typ.png
+
+The calibration and the eight reads of 0xA5 at typ, from ``doc/plots.py``, which reruns the read bench. The margin seen at the preamp input dips at every fuse change, when the unselected fuse's 50 fF takes its share of ncom's charge, and settles before the strobe.
+
+.. image:: preamp_gain.png
+
+The preamp's gain with its real loads at the three corners, from the preamp bench through ``doc/plots.py``. The dashed line is the 30 dB row, which holds at slow_cold.
 
 Benches
 -------

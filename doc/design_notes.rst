@@ -36,7 +36,7 @@ The first read bench ran a short transient to size the fuses and then the whole 
 Time step at the clock edges
 ----------------------------
 
-With a 1 ns clock edge and a 10 ns step limit, the transient stopped with "timestep too small" at a rising clock edge in reset. A 1.5 ns clock edge and a 5 ns step limit ran cleanly at the three corners without mismatch. In the first whole sign-off run, three of twenty trip samples at slow_cold still stopped the same way, 0.6 ns into a rising clock edge. The d_cosim model had no delay of its own, so it used the simulator's 1 ns default. With the delay set to 200 ps those decks ran through, but in the next whole run two other slow_cold samples stopped 0.6 ns into a falling clock edge, where the latch resets and q is registered. A shunt of 1e12 ohm on every node (rshunt) lets both run through, and so did slower clock edges or trapezoidal integration; we keep the shunt, which adds 0.2 pA at ncom. The read bench takes about 9,400 time points for 5.6 us.
+With a 1 ns clock edge and a 10 ns step limit, the transient stopped with "timestep too small" at a rising clock edge in reset. A 1.5 ns clock edge and a 5 ns step limit ran cleanly at the three corners without mismatch. In the first whole sign-off run, three of twenty trip samples at slow_cold still stopped the same way, 0.6 ns into a rising clock edge. The d_cosim model had no delay of its own, so it used the simulator's 1 ns default. With the delay set to 200 ps those decks ran through, but in the next whole run two other slow_cold samples stopped 0.6 ns into a falling clock edge, where the latch resets and q is registered. A shunt of 1e12 ohm on every node (rshunt) lets both run through, and so did slower clock edges or trapezoidal integration; we keep the shunt, which adds 0.2 pA at ncom. The sign-off run of this landing still lost five of its 246 transient runs this way, all at clock edges: trip samples 7 and 13 and mc samples 19 (6 mV) and 15 (3 mV) at slow_cold, and mc sample 6 (6 mV) at typ. The rows bits_6mv and offset_trimmed therefore stand in signoff/pending for the missing seeds. Each of a gmin of 1e-11, trapezoidal integration and 2 ns clock edges lets the failing deck of sample 7 run through, which points at a numerical knife edge in the latch's reset rather than at one element. We have not found its cause yet. The read bench takes about 9,400 time points for 5.6 us.
 
 Fuse-to-fuse settling at the strobe
 -----------------------------------
@@ -72,6 +72,11 @@ Latch offset and the inputs' history
 ------------------------------------
 
 Driving the NOR latch straight from the StrongARM outputs gave an offset that depended on the previous decision and was larger than 1 mV, and with a 1 um input pair the +-1 mV decisions at 0.20 V came out inverted. Each StrongARM output now drives a skewed inverter that starts high in every decision, then a second inverter, so the NOR latch still holds while both StrongARM outputs are low. Half-size dummy devices on clkb cut the lasting kickback at the inputs to 20 to 38 mV. The latch's own offset, from ten fixed seeds at typ in the latch bench with a bisection over the input, is 12.4 mV sigma at a 0.20 V common mode and 7.3 mV at 0.47 V. The plan's Pelgrom line for the latch, from A_VT alone, gives 10.9 and 5.9 mV; the kit's absolute length error of about 2 nm, large at L = 0.13 to 0.26 um, makes up the rest. Over a preamp gain near 35 this is 0.2 to 0.35 mV at the preamp input, and calibration removes it. The latch's +-1 mV checks hold only without mismatch, so the latch bench carries no mismatch row.
+
+Calibration one code high at fast_hot
+-------------------------------------
+
+In the whole sign-off runs, 12 of 20 fast_hot samples calibrated to code 17 although their trip point at code 16 lay within half a step (0.82 mV), and the worst trimmed offset was 1.89 mV against the 2 mV row (sample 9: -0.11 mV untrimmed, -1.89 mV trimmed). The trim steps of the SAR change the DAC current into ``diode``, and the load's diode node carries the gates of both 50u/10u devices, about 10 pF. With gm3 near 250 uS at fast_hot its time constant is about 40 ns, so some 9 % of each trial's change is still missing at the strobe. An unsettled mirror makes a code increase look smaller, so the search keeps one code too many. The reads hold the code, so they do not see it. The row is still met, but with 0.1 mV to spare. Smaller load devices (less gain), a faster load at the same area, or a longer settle before each trial strobe are the options, and they go with the corners work.
 
 Power-down current at fast_hot
 ------------------------------

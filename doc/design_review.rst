@@ -1,7 +1,7 @@
 Plan review
 ===========
 
-The plan was reviewed before any design work by reviewers who had only the requirements and the plan, and the plan was fixed before the first circuit. The first table keeps those findings with the test or run that covers each in the project. The second table holds the review of the changes that the first transistor cut made to the plan. Status is as of the sign-off run recorded in README.md.
+The plan was reviewed before any design work by reviewers who had only the requirements and the plan, and the plan was fixed before the first circuit. The first table keeps those findings with the test or run that covers each in the project. The second table holds the review of the changes that the first transistor cut made to the plan. Status is as of the sign-off run of this landing, made by ``.ci/run`` in a clean clone.
 
 Review of the plan
 ------------------
@@ -21,7 +21,7 @@ Review of the plan
      - serious
      - Rounding unit into `diode` during calibration only (a shift of s/2), dumped to vss in the reads
      - `tb/ctrl_tb.sv` (offsets 0, +-0.4 s, +-0.6 s, at s = 1.1, 1.5 and 1.9 mV); row offset_trimmed (trip bench, 20 samples, every corner)
-     - logic bench met (566 checks); offset_trimmed as in README.md
+     - logic bench met (566 checks); offset_trimmed at most 0.87, 1.08 and 1.89 mV (typ, slow_cold, fast_hot) over the seeds that ran, 2 slow_cold seeds lost to a simulator stop (pending)
    * - 2
      - A NAND SR latch is forced to 1,1 by the PMOS StrongARM's low reset on the registering edge; a tail driven straight from the clock gate evaluates on the wrong phase
      - serious
@@ -39,13 +39,13 @@ Review of the plan
      - serious
      - Step of 1.1 mV or more at slow_cold
      - row trim_reach (trim bench, every corner); the preamp bench prints the step estimate 2 Iu / gm1
-     - estimate 1.19 mV at slow_cold; trim_reach as in README.md
+     - step 1.20 mV at slow_cold from the trim bench; trim_reach 18.0 mV at slow_cold, 20.4 typ, 24.6 fast_hot
    * - 5
      - Half a 1.7 mV step plus 3 sigma of 0.2 % branches and small rppd resistors gives 3.0 mV of trimmed offset
      - serious
      - Branch outputs of 256 um2 (0.1 % sigma), Rref and Rcal of 2.5 um width
      - row offset_trimmed, 20 samples at every corner
-     - as in README.md
+     - met in the 58 seeds that ran (worst 1.89 mV at fast_hot, where calibration often keeps one code too many, see design notes); 2 seeds pending
    * - 6
      - Eight halvings to 0.05 mV span +-6.4 mV, so end codes 15 to 27 mV out converge silently on the window edge
      - serious
@@ -109,13 +109,13 @@ The first transistor cut changed the plan (sizes of the preamp, bias and mux, Rr
      - serious
      - Switches 8u/0.13u; the search brackets on the margins the deck prints 5 ns before each strobe; each fuse's miss in the last run is taken off its next request
      - ``tests/test_benches.py`` (fixed per-fuse misses larger than the last run's spacing); row offset_trimmed with 20 samples
-     - as in README.md
+     - no search failed on the order of its decisions in the 58 trip samples that ran
    * - 14
      - Minimum-L 4u switches have 212 to 352 ohm and a drop mismatch against Sd of 0.19 mV sigma at slow_cold, which takes the trimmed-offset budget to 1.85 mV of 2 mV
      - minor
      - Switches 8u/0.13u (0.057 mV sigma at slow_cold in the reviewer's runs); leakage doubles to about 22 nA a switch, common to calibration and reads
      - row offset_trimmed, 20 samples at every corner
-     - as in README.md
+     - worst 1.08 mV at slow_cold in the 18 seeds that ran
    * - 15
      - The plan's CPU count (1 calibrated run, 2 runs to narrow, 4 for the untrimmed offset and end codes) does not resolve three end codes, and a sample costs about 240 to 355 s, not 200 s
      - minor

@@ -22,15 +22,31 @@ The circuits are hand-written SPICE in `spice/`, one block a file. The controlle
 
 ## Results
 
-Every figure below comes from the schematic (no block is drawn yet), from the sign-off run named in the last column. `signoff run signoff/etfuse.toml` is the CI run of this landing; `signoff sim` runs are single benches at one corner.
+| row | unit | limit | typ | slow_cold | fast_hot | figure |
+|---|---|---|---|---|---|---|
+| function_typ | bits | at most 0 | 0 | - | - | one run |
+| function | bits | at most 0 | 0 | 0 | 0 | one run |
+| power_up | us | at most 10 | 5.05 | 5.05 | 5.05 | one run |
+| supply_current | uA | at most 160 | 109.3 | - | - | one run |
+| bits_6mv | bits | at most 0 | 0 (19 of 20) | 0 (19 of 20) | 0 (20 of 20) | worst of the seeds that ran |
+| offset_trimmed | mV | at most 2 | 0.87 (20 of 20) | 1.08 (18 of 20) | 1.89 (20 of 20) | worst of the seeds that ran |
+| offset_untrimmed | mV | reported, stretch | 0.79 | 0.76 (18 of 20) | 1.38 | worst of the seeds that ran |
+| trim_reach | mV | at least 15 | 20.4 | 18.0 | 24.6 | one run |
+| model_step | % | at most 10 | not built | not built | not built | the model is pending |
+| preamp_gain | dB | at least 30 | - | 31.8 | - | one run |
+| noise | uV rms | at most 400 | 1420 | 1288 | 1637 | one run, unmet |
+| bits_3mv | bits | at most 0, stretch | 0 (20 of 20) | 0 (19 of 20) | 0 (20 of 20) | worst of the seeds that ran |
+| powerdown_current | uA | at most 1, stretch | - | - | 1.46 | one run, unmet |
+| logic_bench | failures | at most 0 | 0 of 566 checks | - | - | one run |
+| reset_test, setup_slack, hold_slack, route_violations | | | not built | | | pending |
 
-RESULTS_TABLE
+Every figure is from the schematic, in the `signoff run signoff/etfuse.toml` that `.ci/run` made in a clean clone of this landing's sources. That run ended at SIGNOFF FAIL, because the missing seeds of bits_6mv and offset_trimmed were not in `signoff/pending` yet. They are listed there now, and every other failing item was listed already, so the same run is expected to end at SIGNOFF OPEN; it has not been run again. Where a seed is missing, its run stopped with "timestep too small" at a clock edge and gave no figure (doc/design_notes.rst). The trim step from the trim bench is 1.20, 1.37 and 1.64 mV at slow_cold, typ and fast_hot. The noise figure is ngspice's input-referred total from 1 kHz to 100 MHz, an estimate from .noise; the same output noise referred through the gain at 1 kHz is 76 to 94 uV.
 
 The supply current is that of the analog path and the kit cells. d_cosim draws no supply current, so the controller's own current is not in it; it will come from the flow's power report once the flow is built.
 
 ## Sign-off
 
-The project needs the `signoff` command (installed on the design machines and in CI), which judges every row of the specification from the project's own benches. Its last line is the verdict, and only SIGNOFF PASS is signed off. This landing ends at SIGNOFF OPEN: every item that is not met or not built yet stands in `signoff/pending`, which CI prints.
+The project needs the `signoff` command (installed on the design machines and in CI), which judges every row of the specification from the project's own benches. Its last line is the verdict, and only SIGNOFF PASS is signed off. Every item that is not met or not built yet stands in `signoff/pending`, which CI prints.
 
 ## Running it
 
@@ -45,4 +61,17 @@ The first installs the one package the tests need. The second builds the control
 
 ## CPU time
 
-CPU_TABLE
+The times below are those of one core for each bench in the CI run of this landing, on 8 cores with eight runs at a time, so a run takes longer than it would alone. The whole `.ci/run` took 61 minutes (7.9 h of CPU), against the plan's 40 minutes and 5.4 h and the 30-minute aim. The trip bench is the longest item: 3 to 10 runs a sample, because the untrimmed search at code 16 adds four runs whenever calibration ends elsewhere, and the leading fuse costs an eighth of each run.
+
+| bench | runs | CPU time, all runs | mean a run | longest run | plan |
+|---|---|---|---|---|---|
+| read | 3 | 4 min | 76 s | 80 s | 61 s a run (5.1 us at 12 s/us) |
+| mc | 120 | 145 min | 72 s | 99 s | about 45 s a run |
+| trip | 60 | 302 min | 302 s | 530 s | about 200 s a sample |
+| trim | 3 | 30 min | 598 s | 609 s | not budgeted |
+| preamp | 1 | 0 min | 4 s | 4 s | not budgeted |
+| noise | 3 | 0 min | 4 s | 4 s | not budgeted |
+| powerdown | 1 | 1 min | 78 s | 78 s | not budgeted |
+| logic | 1 | 0 min | 0 s | 0 s | not budgeted |
+| all | | 8.0 h | | | 5.4 h |
+
