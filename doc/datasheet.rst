@@ -165,7 +165,7 @@ Results
    * - preamp_gain
      - dB
      - at least 30
-     - 31.3 (sim)
+     - 31.2 (sim)
      - 31.8
      - 29.3 (sim)
    * - noise, input-referred 1 kHz to 100 MHz

@@ -6,12 +6,12 @@ Each entry is a failure met while building the first cut, with its cause and the
 Preamp gain far below the plan
 ------------------------------
 
-With the plan's pair of 8 um2 and load of about 30 um2 a device, the DC gain was about 25 dB at slow_cold. The cause is the NMOS load: on this kit its Early voltage at a VDS near 0.35 V (the load's own VGS) is only 3 to 4 V, even at L = 8 to 16 um, so gds3 sets the gain whatever the pair does. We made the load long (50u/10u), put the pair in moderate inversion at a gm/Id near 16 (64u/2u) and gave the pair L = 2u so that gds1 is a third of gds3. The preamp bench now gives 31.8 dB at slow_cold, 31.3 dB at typ and 29.3 dB at fast_hot. The plan's 33 dB target at slow_cold is not reached, so the margin on the 30 dB row is 1.8 dB.
+With the plan's pair of 8 um2 and load of about 30 um2 a device, the DC gain was about 25 dB at slow_cold. The cause is the NMOS load: on this kit its Early voltage at a VDS near 0.35 V (the load's own VGS) is only 3 to 4 V, even at L = 8 to 16 um, so gds3 sets the gain whatever the pair does. We made the load long (50u/10u), put the pair in moderate inversion at a gm/Id near 16 (64u/2u) and gave the pair L = 2u so that gds1 is a third of gds3. The preamp bench now gives 31.8 dB at slow_cold, 31.2 dB at typ and 29.3 dB at fast_hot (signoff sim at each corner, schematic). The plan's 33 dB target at slow_cold is not reached, so the margin on the 30 dB row is 1.8 dB.
 
 Input pair in triode at fast_hot
 --------------------------------
 
-A strongly inverted load (20u/8u) raised the gain but set VGS3 to 0.40 V at fast_hot, which left the pair 0.117 V of VSD against a VDsat of 0.20 V, and the gain fell to 7 dB. The plan's headroom equation holds, with Vov3 as the lever. We widened the load to 50u/10u and raised the input common mode by lengthening Rref and Rcal from 64 to 77 um (8.0 kohm, nref at 0.157 V fast_hot and 0.177 V slow_cold). The pair now keeps 152 mV above VDsat at fast_hot.
+A strongly inverted load (20u/8u) raised the gain but set VGS3 to 0.40 V at fast_hot, which left the pair 0.117 V of VSD against a VDsat of 0.20 V, and the gain fell to 7 dB. The plan's headroom equation holds, with Vov3 as the lever. We widened the load to 50u/10u and raised the input common mode by lengthening Rref and Rcal from 64 to 77 um (8.0 kohm, nref at 0.157 V fast_hot and 0.177 V slow_cold). The pair now keeps 150 mV above VDsat at fast_hot.
 
 Fuse-switch leakage at fast_hot
 -------------------------------

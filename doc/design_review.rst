@@ -33,7 +33,7 @@ Review of the plan
      - serious
      - Load near moderate inversion, long (50u/10u), and Rref lengthened to raise the input common mode (see the second table)
      - preamp bench prints VSD - VDsat of every pair, load and tail device; row preamp_gain
-     - pair 152 mV above VDsat at fast_hot; gain 31.8 dB at slow_cold
+     - pair 150 mV above VDsat at fast_hot; gain 31.8 dB at slow_cold
    * - 4
      - 15 steps at 1.0 mV give 15.0 mV of reach at slow_cold, 14.8 mV after the units' VSD loss
      - serious
