@@ -71,7 +71,7 @@ The decks size every fuse from the drop across S8, the calibration switch. Each 
 Latch offset and the inputs' history
 ------------------------------------
 
-Driving the NOR latch straight from the StrongARM outputs gave an offset that depended on the previous decision and was larger than 1 mV, and with a 1 um input pair the +-1 mV decisions at 0.20 V came out inverted. Each StrongARM output now drives a skewed inverter that starts high in every decision, then a second inverter, so the NOR latch still holds while both StrongARM outputs are low. Half-size dummy devices on clkb cut the lasting kickback at the inputs to 20 to 38 mV. The latch's own offset, from ten fixed seeds at typ in the latch bench with a bisection over the input, is 12.4 mV sigma at a 0.20 V common mode and 7.3 mV at 0.47 V. The plan's Pelgrom line for the latch, from A_VT alone, gives 10.9 and 5.9 mV; the kit's absolute length error of about 2 nm, large at L = 0.13 to 0.26 um, makes up the rest. Over a preamp gain near 35 this is 0.2 to 0.35 mV at the preamp input, and calibration removes it. The latch's +-1 mV checks hold only without mismatch, so the latch bench carries no mismatch row.
+Driving the NOR latch straight from the StrongARM outputs gave an offset that depended on the previous decision and was larger than 1 mV, and with a 1 um input pair the +-1 mV decisions at 0.20 V came out inverted. Each StrongARM output now drives a skewed inverter that starts high in every decision, then a second inverter, so the NOR latch still holds while both StrongARM outputs are low. Half-size dummy devices on clkb cut the lasting kickback at the inputs to 20 to 38 mV. The latch's own offset, from ten fixed seeds at typ with a bisection over the input in a scratch deck run during design (not committed), is 12.4 mV sigma at a 0.20 V common mode and 7.3 mV at 0.47 V. The plan's Pelgrom line for the latch, from A_VT alone, gives 10.9 and 5.9 mV; the kit's absolute length error of about 2 nm, large at L = 0.13 to 0.26 um, makes up the rest. Over a preamp gain near 35 this is 0.2 to 0.35 mV at the preamp input, and calibration removes it. The latch's +-1 mV checks hold only without mismatch, so the latch bench carries no mismatch row.
 
 Calibration one code high at fast_hot
 -------------------------------------
