@@ -1,4 +1,4 @@
-* etfuse analog blocks without the controller: fuse 0 selected, code 16, latch in reset
+* etfuse analog blocks without the controller: fuse 0 selected, code 16, Seq open, latch in reset
 Vsup vdd 0 {vdd}
 
 * bias sink, 10 uA mirrored by NMOS from a bench rail
@@ -32,6 +32,10 @@ Xcodeb0 codeb0 low vdd 0 sg13g2_inv_1
 Xround round low vdd 0 sg13g2_buf_1
 Xroundb roundb low vdd 0 sg13g2_inv_1
 Xclkb clkb low vdd 0 sg13g2_inv_1
+* Seq: open at the operating point; a transient closes it at 1 ns and opens it at t_open
+.param t_open=500n
+Veq eq_in 0 PULSE(0 {vdd} 1n 0.3n 0.3n {t_open - 1n} 1)
+Xeq eq eq_in vdd 0 sg13g2_buf_1
 Xpd pd low vdd 0 sg13g2_buf_1
 Xpdb pdb low vdd 0 sg13g2_inv_1
 
@@ -39,16 +43,12 @@ Xpdb pdb low vdd 0 sg13g2_inv_1
 Xbias ibias nref ncom vtail pbias pd pdb vdd 0 bias
 Xref nref 0 vdd reference
 Xmux ncom fuse0 fuse1 fuse2 fuse3 fuse4 fuse5 fuse6 fuse7 sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 sel8 0 mux
-Xpre ncom nref out diode vtail vdd 0 preamp
-Xdac code0 code1 code2 code3 code4 codeb0 codeb1 codeb2 codeb3 codeb4 round roundb out diode pbias vdd 0 dac
-Xlatch out diode clkb q qb vdd 0 latch
+Xcore ncom nref out diode vtail pbias code0 code1 code2 code3 code4 codeb0 codeb1 codeb2 codeb3 codeb4 round roundb clkb eq q qb vdd 0 core
 Xqbuf qbuf q vdd 0 sg13g2_buf_1
 
 * wire loads, as estimated in the top cell
 Cw_ncom ncom 0 20f
 Cw_nref nref 0 20f
-Cw_out out 0 8f
-Cw_diode diode 0 8f
 Cw_vtail vtail 0 10f
 Cw_pbias pbias 0 20f
 

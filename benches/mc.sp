@@ -1,10 +1,11 @@
-etfuse mc: calibrate and read at plus and minus margin, supply already up
+etfuse mc: calibrate and read 0x4D at plus and minus margin, supply already up
 .include $ROOT/spice/etfuse.spice
+.include $ROOT/benches/pins.spi
 .include $ROOT/benches/readpath.spi
 
 .param margin=0.006
-.param m0={margin} m1={-margin} m2={margin} m3={-margin}
-.param m4={-margin} m5={margin} m6={-margin} m7={margin}
+.param m0={margin} m1={-margin} m2={margin} m3={margin}
+.param m4={-margin} m5={-margin} m6={margin} m7={-margin}
 .param trim_ovr=0 trim_in=0
 
 * with trim_ovr the controller skips calibration, so the reads and valid come ten cycles early

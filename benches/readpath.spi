@@ -1,83 +1,4 @@
-* etfuse read path under test: pins, bench fuses, loads and the two-pass control block
-* supply through the package
-Vsup vsup 0 DC {vdd} PWL(0 {vdd*v_start} {t_ramp} {vdd})
-Rsup vsup vdd 0.5
-
-* bias sink, 10 uA mirrored by NMOS from a bench rail
-Vbench vbench 0 {vdd}
-Ibref vbench nsink 10u
-XMsd nsink nsink 0 0 sg13_lv_nmos w=8u l=8u as=2.72p ad=2.72p ps=16.7u pd=16.7u
-XMsk ibias nsink 0 0 sg13_lv_nmos w=8u l=8u as=2.72p ad=2.72p ps=16.7u pd=16.7u
-
-* clock and reset through 100 ohm
-Vclk clk_s 0 PULSE(0 {vdd} {t_clock} 1.5n 1.5n 48.5n 100n)
-Rclk clk_s clk 100
-Vrst rst_s 0 PWL(0 0 {t_reset} 0 {t_reset+1n} {vdd})
-Rrst rst_s rst_n 100
-
-* static inputs through 1 kohm
-* pd: an optional pulse during calibration, which must be ignored, and an optional final assertion
-.param pd_pulse=0 pd_final=0 t_pd_on=10n t_pd_off=20n t_pd_final=30n
-Vpd pd_s 0 PWL(0 0 {t_pd_on} 0 {t_pd_on+1n} {vdd*pd_pulse} {t_pd_off} {vdd*pd_pulse} {t_pd_off+1n} 0
-+ {t_pd_final} 0 {t_pd_final+1n} {vdd*pd_final})
-Rpd pd_s pd 1k
-Vovr ovr_s 0 {trim_ovr*vdd}
-Rovr ovr_s trim_ovr 1k
-Vtin0 tin0_s 0 {vdd*(trim_in-2*floor(trim_in/2))}
-Vtin1 tin1_s 0 {vdd*(floor(trim_in/2)-2*floor(trim_in/4))}
-Vtin2 tin2_s 0 {vdd*(floor(trim_in/4)-2*floor(trim_in/8))}
-Vtin3 tin3_s 0 {vdd*(floor(trim_in/8)-2*floor(trim_in/16))}
-Vtin4 tin4_s 0 {vdd*(floor(trim_in/16)-2*floor(trim_in/32))}
-Rtin0 tin0_s trim_in0 1k
-Rtin1 tin1_s trim_in1 1k
-Rtin2 tin2_s trim_in2 1k
-Rtin3 tin3_s trim_in3 1k
-Rtin4 tin4_s trim_in4 1k
-
-* bench fuses, sized in the control block
-.param rf0=8k rf1=8k rf2=8k rf3=8k rf4=8k rf5=8k rf6=8k rf7=8k
-Rf0 fuse0 0 {rf0}
-Rf1 fuse1 0 {rf1}
-Rf2 fuse2 0 {rf2}
-Rf3 fuse3 0 {rf3}
-Rf4 fuse4 0 {rf4}
-Rf5 fuse5 0 {rf5}
-Rf6 fuse6 0 {rf6}
-Rf7 fuse7 0 {rf7}
-Cf0 fuse0 0 50f
-Cf1 fuse1 0 50f
-Cf2 fuse2 0 50f
-Cf3 fuse3 0 50f
-Cf4 fuse4 0 50f
-Cf5 fuse5 0 50f
-Cf6 fuse6 0 50f
-Cf7 fuse7 0 50f
-
-* output loads
-Cd0 data0 0 20f
-Cd1 data1 0 20f
-Cd2 data2 0 20f
-Cd3 data3 0 20f
-Cd4 data4 0 20f
-Cd5 data5 0 20f
-Cd6 data6 0 20f
-Cd7 data7 0 20f
-Ct0 trim0 0 20f
-Ct1 trim1 0 20f
-Ct2 trim2 0 20f
-Ct3 trim3 0 20f
-Ct4 trim4 0 20f
-Cvalid valid 0 20f
-Ccalerr cal_err 0 20f
-
-Xdut vdd 0 ibias clk rst_n pd trim_ovr trim_in0 trim_in1 trim_in2 trim_in3 trim_in4
-+ fuse0 fuse1 fuse2 fuse3 fuse4 fuse5 fuse6 fuse7
-+ data0 data1 data2 data3 data4 data5 data6 data7
-+ trim0 trim1 trim2 trim3 trim4 valid cal_err etfuse
-
-.option method=gear reltol=1e-4
-
-
+* etfuse read, mc and powerdown control: fuses sized at the end of settle, then data, margins and currents
 * parameters as node voltages, so the control block can read them
 Vpar_m0 par_m0 0 {m0}
 Vpar_m1 par_m1 0 {m1}
@@ -87,6 +8,16 @@ Vpar_m4 par_m4 0 {m4}
 Vpar_m5 par_m5 0 {m5}
 Vpar_m6 par_m6 0 {m6}
 Vpar_m7 par_m7 0 {m7}
+* fixed fuse resistances (intact or open), where nonzero, in place of a size from the margin
+.param fixed0=0 fixed1=0 fixed2=0 fixed3=0 fixed4=0 fixed5=0 fixed6=0 fixed7=0
+Vpar_f0 par_f0 0 {fixed0}
+Vpar_f1 par_f1 0 {fixed1}
+Vpar_f2 par_f2 0 {fixed2}
+Vpar_f3 par_f3 0 {fixed3}
+Vpar_f4 par_f4 0 {fixed4}
+Vpar_f5 par_f5 0 {fixed5}
+Vpar_f6 par_f6 0 {fixed6}
+Vpar_f7 par_f7 0 {fixed7}
 Vpar_vdd par_vdd 0 {vdd}
 Vpar_stop par_stop 0 {t_stop}
 Vpar_sample par_sample 0 {t_sample}
@@ -104,7 +35,10 @@ set t_stop = "$&stop"
 set t_sample = "$&sample"
 destroy all
 save v(par_pd) v(par_pd_time) v(par_vdd) v(par_m0) v(par_m1) v(par_m2) v(par_m3) v(par_m4) v(par_m5) v(par_m6) v(par_m7)
+save v(par_f0) v(par_f1) v(par_f2) v(par_f3) v(par_f4) v(par_f5) v(par_f6) v(par_f7)
 save v(xdut.ncom) v(xdut.nref) v(xdut.xmux.rcal) v(xdut.sel8) @n.xdut.xmux.xrcal.nr1[ibody]
+save @n.xdut.xref.xrref.nr1[ibody] @n.xdut.xbias.xmfc.nsg13_lv_pmos[ids] @n.xdut.xbias.xmrc.nsg13_lv_pmos[ids]
+save v(fuse0) v(fuse1) v(fuse2) v(fuse3) v(fuse4) v(fuse5) v(fuse6) v(fuse7)
 save v(valid) v(cal_err) v(data0) v(data1) v(data2) v(data3) v(data4) v(data5) v(data6) v(data7)
 save v(trim0) v(trim1) v(trim2) v(trim3) v(trim4) v(xdut.q) v(xdut.strobe)
 save v(xdut.sel0) v(xdut.sel1) v(xdut.sel2) v(xdut.sel3) v(xdut.sel4) v(xdut.sel5) v(xdut.sel6) v(xdut.sel7) i(vsup)
@@ -129,7 +63,30 @@ if selected lt supply/2
   echo "bench_error = 1"
   quit 1
 end
-let rfuse = (reference + m - switch_drop) / cell_current
+
+* leakage in calibration: one off switch through its fuse, and what each input
+* loses beside its resistor (the mirror branch less the resistor current)
+let fuse_resistance = @rf0[resistance]
+let leak_switch_na = v(fuse0)[last] / fuse_resistance * 1e9
+let leak_ncom_na = (abs(@n.xdut.xbias.xmfc.nsg13_lv_pmos[ids][last]) - cell_current) * 1e9
+let leak_nref_na = (abs(@n.xdut.xbias.xmrc.nsg13_lv_pmos[ids][last]) + @n.xdut.xref.xrref.nr1[ibody][last]) * 1e9
+let leak_difference_na = leak_ncom_na - leak_nref_na
+echo "leak_switch_na = $&leak_switch_na"
+echo "leak_ncom_na = $&leak_ncom_na"
+echo "leak_nref_na = $&leak_nref_na"
+echo "leak_difference_na = $&leak_difference_na"
+
+let fixed = vector(8)
+let fixed[0] = v(par_f0)[0]
+let fixed[1] = v(par_f1)[0]
+let fixed[2] = v(par_f2)[0]
+let fixed[3] = v(par_f3)[0]
+let fixed[4] = v(par_f4)[0]
+let fixed[5] = v(par_f5)[0]
+let fixed[6] = v(par_f6)[0]
+let fixed[7] = v(par_f7)[0]
+let sized = (reference + m - switch_drop) / cell_current
+let rfuse = (fixed gt 0) * fixed + (fixed le 0) * sized
 let rfuse0 = rfuse[0]
 alter rf0 = $&rfuse0
 let rfuse1 = rfuse[1]

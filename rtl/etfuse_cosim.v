@@ -1,10 +1,10 @@
 // etfuse_ctrl with its ports packed into one input and one output vector for d_cosim
 module etfuse_cosim (
   input  logic [9:0]  din,
-  output logic [26:0] dout
+  output logic [27:0] dout
 );
 
-  logic [26:0] controller_out;
+  logic [27:0] controller_out;
 
   etfuse_ctrl controller (
     .clk      (din[9]),
@@ -13,10 +13,11 @@ module etfuse_cosim (
     .pd       (din[6]),
     .trim_ovr (din[5]),
     .trim_in  (din[4:0]),
-    .sel      (controller_out[26:18]),
-    .code     (controller_out[17:13]),
-    .round    (controller_out[12]),
-    .cmp_en   (controller_out[11]),
+    .sel      (controller_out[27:19]),
+    .code     (controller_out[18:14]),
+    .round    (controller_out[13]),
+    .cmp_en   (controller_out[12]),
+    .eq       (controller_out[11]),
     .pd_a     (controller_out[10]),
     .valid    (controller_out[9]),
     .cal_err  (controller_out[8]),
@@ -26,8 +27,8 @@ module etfuse_cosim (
   // An asynchronous reset that is already low at time zero is never applied in
   // this simulator, so the registers would read 0 until the first clock edge.
   // We hold the reset values here while rst_n is low, as the flops in silicon
-  // do, so the operating point sees the calibration resistor and code 16.
-  localparam logic [26:0] RESET_OUT = {9'b1_0000_0000, 5'd16, 1'b1, 1'b0, 1'b0, 1'b0, 1'b0, 8'd0};
+  // do, so the operating point sees the calibration resistor, code 16 and Seq closed.
+  localparam logic [27:0] RESET_OUT = {9'b1_0000_0000, 5'd16, 1'b1, 1'b0, 1'b1, 1'b0, 1'b0, 1'b0, 8'd0};
 
   assign dout = din[8] ? controller_out : RESET_OUT;
 

@@ -15,6 +15,7 @@ module etfuse_ctrl (
   output logic [4:0] code,
   output logic       round,
   output logic       cmp_en,
+  output logic       eq,
   output logic       pd_a,
   output logic       valid,
   output logic       cal_err,
@@ -49,12 +50,19 @@ module etfuse_ctrl (
 
   assign reset_n = reset_pipe[1];
 
-  // comparator decision
+  // comparator decision and equaliser
   // q settles a few ns after the strobe and holds until the next one, so the
-  // falling edge samples it half a cycle away from both.
+  // falling edge samples it half a cycle away from both. The equaliser opens on
+  // the falling edge before each strobe and closes on the one after it; a gate
+  // of clk and cmp_en would glitch at the strobe, where cmp_en falls just after clk rises.
   always_ff @(negedge clk or negedge reset_n) begin
-    if (!reset_n) decision <= 1'b0;
-    else          decision <= q;
+    if (!reset_n) begin
+      decision <= 1'b0;
+      eq       <= 1'b1;
+    end else begin
+      decision <= q;
+      eq       <= ~cmp_en;
+    end
   end
 
   // sequencer

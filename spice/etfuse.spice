@@ -4,7 +4,7 @@
 * controller
 * d_cosim binds the first node of a vector to its most significant bit
 Actrl [clk_d rst_n_d q_d pd_d trim_ovr_d trim_in4_d trim_in3_d trim_in2_d trim_in1_d trim_in0_d]
-+ [sel8_d sel7_d sel6_d sel5_d sel4_d sel3_d sel2_d sel1_d sel0_d code4_d code3_d code2_d code1_d code0_d round_d cmp_en_d pd_a_d valid_d cal_err_d data7_d data6_d data5_d data4_d data3_d data2_d data1_d data0_d] etfuse_ctrl
++ [sel8_d sel7_d sel6_d sel5_d sel4_d sel3_d sel2_d sel1_d sel0_d code4_d code3_d code2_d code1_d code0_d round_d cmp_en_d eq_d pd_a_d valid_d cal_err_d data7_d data6_d data5_d data4_d data3_d data2_d data1_d data0_d] etfuse_ctrl
 * outputs 200 ps after an input event; with the 1 ns default the transient stalled
 * at clock edges in mismatch runs at slow_cold
 .model etfuse_ctrl d_cosim simulation="$ROOT/build/cosim/etfuse_cosim.so" delay=200p
@@ -15,8 +15,8 @@ Actrl [clk_d rst_n_d q_d pd_d trim_ovr_d trim_in4_d trim_in3_d trim_in2_d trim_i
 Ain [clk_i rst_n q_i pd trim_ovr trim_in4 trim_in3 trim_in2 trim_in1 trim_in0] [clk_d rst_n_d q_d pd_d trim_ovr_d trim_in4_d trim_in3_d trim_in2_d trim_in1_d trim_in0_d] etfuse_adc
 Aout [sel8_d sel7_d sel6_d sel5_d sel4_d sel3_d sel2_d sel1_d sel0_d code4_d code3_d code2_d code1_d code0_d]
 + [sel8_a sel7_a sel6_a sel5_a sel4_a sel3_a sel2_a sel1_a sel0_a code4_a code3_a code2_a code1_a code0_a] etfuse_dac
-Aflag [round_d cmp_en_d pd_a_d valid_d cal_err_d data7_d data6_d data5_d data4_d data3_d data2_d data1_d data0_d]
-+ [round_a cmp_en_a pd_a_a valid cal_err data7 data6 data5 data4 data3 data2 data1 data0] etfuse_dac
+Aflag [round_d cmp_en_d eq_d pd_a_d valid_d cal_err_d data7_d data6_d data5_d data4_d data3_d data2_d data1_d data0_d]
++ [round_a cmp_en_a eq_a pd_a_a valid cal_err data7 data6 data5 data4 data3 data2 data1 data0] etfuse_dac
 * trim pins carry the held code
 Atrim [code4_d code3_d code2_d code1_d code0_d] [trim4 trim3 trim2 trim1 trim0] etfuse_dac
 
@@ -53,6 +53,9 @@ Xroundb roundb round_a vdd vss sg13g2_inv_1
 Xgate strobe clk_i cmp_en_a vdd vss sg13g2_lgcp_1
 Xstrobeb clkb strobe vdd vss sg13g2_inv_1
 
+* equaliser drive
+Xeq eq eq_a vdd vss sg13g2_buf_1
+
 * power-down
 Xpd pd_an pd_a_a vdd vss sg13g2_buf_1
 Xpdb pdb pd_a_a vdd vss sg13g2_inv_1
@@ -61,18 +64,15 @@ Xpdb pdb pd_a_a vdd vss sg13g2_inv_1
 Xbias ibias nref ncom vtail pbias pd_an pdb vdd vss bias
 Xref nref vss vdd reference
 Xmux ncom fuse0 fuse1 fuse2 fuse3 fuse4 fuse5 fuse6 fuse7 sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 sel8 vss mux
-Xpre ncom nref out diode vtail vdd vss preamp
-Xdac code0 code1 code2 code3 code4 codeb0 codeb1 codeb2 codeb3 codeb4 round roundb out diode pbias vdd vss dac
-Xlatch out diode clkb q qb vdd vss latch
+Xcore ncom nref out diode vtail pbias code0 code1 code2 code3 code4 codeb0 codeb1 codeb2 codeb3 codeb4 round roundb clkb eq q qb vdd vss core
 
 * wire loads between blocks
 Cw_ncom ncom vss 20f
 Cw_nref nref vss 20f
-Cw_out out vss 8f
-Cw_diode diode vss 8f
 Cw_vtail vtail vss 10f
 Cw_pbias pbias vss 20f
 Cw_clkb clkb vss 5f
+Cw_eq eq vss 5f
 Cw_strobe strobe vss 5f
 Cw_q q vss 3f
 Cw_sel0 sel0 vss 5f

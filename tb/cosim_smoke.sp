@@ -20,7 +20,7 @@ astatic [low low low low low low low] [pd trim_ovr t4 t3 t2 t1 t0] to_digital
 
 * controller
 acontroller [clk rst_n q pd trim_ovr t4 t3 t2 t1 t0]
-+ [s8 s7 s6 s5 s4 s3 s2 s1 s0 c4 c3 c2 c1 c0 round cmp_en pd_a valid cal_err
++ [s8 s7 s6 s5 s4 s3 s2 s1 s0 c4 c3 c2 c1 c0 round cmp_en eq pd_a valid cal_err
 + d7 d6 d5 d4 d3 d2 d1 d0] null controller
 .model controller d_cosim simulation="@COSIM_LIBRARY@" delay=500p
 
@@ -35,16 +35,16 @@ astrobe [clk gate] strobe gate_and
 
 * front end
 * Offset 5.4 mV and step 1.5 mV (3.6 steps) trim to code 12 with a residue of
-* -0.6 mV in the reads, and the fuses carry +6 mV or -6 mV for the pattern 0xA5.
-aanalog [s7 s6 s5 s4 s3 s2 s1 s0 c4 c3 c2 c1 c0 round cmp_en strobe valid cal_err s8
+* -0.6 mV in the reads, and the fuses carry +6 mV or -6 mV for the pattern 0x1D.
+aanalog [s7 s6 s5 s4 s3 s2 s1 s0 c4 c3 c2 c1 c0 round cmp_en eq strobe valid cal_err s8
 + d7 d6 d5 d4 d3 d2 d1 d0]
-+ [a7 a6 a5 a4 a3 a2 a1 a0 ac4 ac3 ac2 ac1 ac0 around acmp astrobe avalid acal as8
++ [a7 a6 a5 a4 a3 a2 a1 a0 ac4 ac3 ac2 ac1 ac0 around acmp aeq astrobe avalid acal as8
 + ad7 ad6 ad5 ad4 ad3 ad2 ad1 ad0] to_analog
 .model to_analog dac_bridge(out_low=0 out_high=1 out_undef=0.5 t_rise=1n t_fall=1n)
 bmargin margin 0 v = 5.4m
 + + 1.5m * (16*v(ac4) + 8*v(ac3) + 4*v(ac2) + 2*v(ac1) + v(ac0) - 16)
 + - 0.75m * v(around)
-+ + 6m * (v(a0) - v(a1) + v(a2) - v(a3) - v(a4) + v(a5) - v(a6) + v(a7))
++ + 6m * (v(a0) - v(a1) + v(a2) + v(a3) + v(a4) - v(a5) - v(a6) - v(a7))
 bdecide decide 0 v = u(v(margin))
 adecide [decide] [decide_digital] to_digital
 acomparator decide_digital strobe null null q null comparator
@@ -52,7 +52,7 @@ acomparator decide_digital strobe null null q null comparator
 + fall_delay=100p ic=0)
 
 .options noinit
-.save v(avalid) v(acmp) v(astrobe) v(as8) v(a0) v(acal) v(margin)
+.save v(aeq) v(avalid) v(acmp) v(astrobe) v(as8) v(a0) v(acal) v(margin)
 + v(ac4) v(ac3) v(ac2) v(ac1) v(ac0)
 + v(ad7) v(ad6) v(ad5) v(ad4) v(ad3) v(ad2) v(ad1) v(ad0)
 
@@ -97,6 +97,8 @@ meas tran sel_cal_min min v(as8) from=0.1u to=3.4u
 meas tran sel0_read min v(a0) from=3.5u to=3.6u
 meas tran strobe_area integ v(astrobe) from=0 to=6u
 meas tran enable_area integ v(acmp) from=0 to=6u
+meas tran open_area integ v(aeq) from=1.5u to=6u
+let opens = (4.5u - open_area) / 100n
 let strobes = strobe_area / 50n
 let enables = enable_area / 100n
 
@@ -135,11 +137,15 @@ if abs(enables - 13) gt 0.1
   echo "check failed: cmp_en pulse count"
   let pass = 0
 end
+if abs(opens - 13) gt 0.1
+  echo "check failed: eq open time"
+  let pass = 0
+end
 if code ne 12
   echo "check failed: code"
   let pass = 0
 end
-if data ne 165
+if data ne 29
   echo "check failed: data"
   let pass = 0
 end
@@ -148,7 +154,7 @@ if cal_err_end gt 0.5
   let pass = 0
 end
 
-print code data strobes enables valid_end cal_err_end
+print code data strobes enables opens valid_end cal_err_end
 if pass = 1
   echo "smoke = pass"
 else

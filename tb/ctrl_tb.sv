@@ -31,6 +31,7 @@ module ctrl_tb;
   wire  [4:0] code;
   wire        round;
   wire        cmp_en;
+  wire        eq;
   wire        pd_a;
   wire        valid;
   wire        cal_err;
@@ -49,6 +50,7 @@ module ctrl_tb;
     .code     (code),
     .round    (round),
     .cmp_en   (cmp_en),
+    .eq       (eq),
     .pd_a     (pd_a),
     .valid    (valid),
     .cal_err  (cal_err),
@@ -58,7 +60,7 @@ module ctrl_tb;
   // front end model
   real        offset_mv = 0.0;
   real        step_mv = 1.5;
-  logic [7:0] pattern = 8'hA5;
+  logic [7:0] pattern = 8'h1D;
   logic       gate;
   wire        strobe = clk & gate;
 
@@ -121,6 +123,32 @@ module ctrl_tb;
       strobe_width[strobe_total - 1] = $realtime - strobe_time[strobe_total - 1];
   end
 
+  // equaliser: open from the falling edge before each strobe to the falling edge after it
+  int      eq_errors = 0;
+  realtime last_falling = 0.0;
+  realtime eq_opened = -1.0;
+
+  always @(negedge clk) last_falling = $realtime;
+
+  always @(eq) begin
+    if (recording && $realtime != last_falling) eq_errors++;
+    if (eq === 1'b0) eq_opened = $realtime;
+  end
+
+  always @(posedge strobe) begin
+    if (recording && (eq !== 1'b0 || eq_opened != $realtime - 50.0)) eq_errors++;
+  end
+
+  always @(posedge clk) begin
+    #1;
+    if (recording && eq !== !strobe) eq_errors++;
+  end
+
+  always @(negedge clk) begin
+    #1;
+    if (recording && eq !== !cmp_en) eq_errors++;
+  end
+
   // one-hot and unknown outputs at every clock edge
   bit armed = 1'b0;
   int onehot_errors = 0;
@@ -135,10 +163,10 @@ module ctrl_tb;
     #1;
     if (armed) begin
       // $isunknown of a concatenation misfires in Icarus 13 here, so reduce the bits instead.
-      if ((^{sel, code, round, cmp_en, pd_a, valid, cal_err, data}) === 1'bx) begin
+      if ((^{sel, code, round, cmp_en, eq, pd_a, valid, cal_err, data}) === 1'bx) begin
         if (unknown_errors == 0)
-          $display("unknown output at %0t: sel %b code %b round %b cmp_en %b pd_a %b valid %b cal_err %b data %b",
-                   $time, sel, code, round, cmp_en, pd_a, valid, cal_err, data);
+          $display("unknown output at %0t: sel %b code %b round %b cmp_en %b eq %b pd_a %b valid %b cal_err %b data %b",
+                   $time, sel, code, round, cmp_en, eq, pd_a, valid, cal_err, data);
         unknown_errors++;
       end
       if (!$onehot(sel)) onehot_errors++;
@@ -146,7 +174,7 @@ module ctrl_tb;
   end
 
   function automatic bit at_reset_values();
-    return sel === 9'h100 && code === 5'd16 && round === 1'b1 && cmp_en === 1'b0 &&
+    return sel === 9'h100 && code === 5'd16 && round === 1'b1 && cmp_en === 1'b0 && eq === 1'b1 &&
            pd_a === 1'b0 && valid === 1'b0 && cal_err === 1'b0 && data === 8'h00;
   endfunction
 
@@ -206,6 +234,7 @@ module ctrl_tb;
     release_time = $realtime;
     strobe_total = 0;
     onehot_errors = 0;
+    eq_errors = 0;
     recording = 1'b1;
 
     sequence_ok = 1'b1;
@@ -266,6 +295,7 @@ module ctrl_tb;
 
     check({name, ": sequence"}, sequence_ok);
     check({name, ": sel one-hot"}, onehot_errors == 0);
+    check({name, ": eq open around each strobe only"}, eq_errors == 0);
     if (options & Interrupt) return;
 
     check($sformatf("%s: valid at edge %0d", name, valid_edge), first_valid == valid_edge);
@@ -327,26 +357,26 @@ module ctrl_tb;
     // sees q = 1 and 17 itself sees -0.1 s, so the search ends at 17.
     foreach (steps[i]) begin
       label = $sformatf("s %.1f mV", steps[i]);
-      run({label, ", offset 0"},       0.0,             steps[i], 8'hA5, 0, 0, 16, 0, 1, 0);
-      run({label, ", offset +0.4 s"},  0.4 * steps[i],  steps[i], 8'hA5, 0, 0, 16, 0, 1, 0);
-      run({label, ", offset -0.4 s"}, -0.4 * steps[i],  steps[i], 8'hA5, 0, 0, 16, 0, 1, 0);
-      run({label, ", offset +0.6 s"},  0.6 * steps[i],  steps[i], 8'hA5, 0, 0, 15, 0, 1, 0);
-      run({label, ", offset -0.6 s"}, -0.6 * steps[i],  steps[i], 8'hA5, 0, 0, 17, 0, 1, 0);
+      run({label, ", offset 0"},       0.0,             steps[i], 8'h1D, 0, 0, 16, 0, 1, 0);
+      run({label, ", offset +0.4 s"},  0.4 * steps[i],  steps[i], 8'h1D, 0, 0, 16, 0, 1, 0);
+      run({label, ", offset -0.4 s"}, -0.4 * steps[i],  steps[i], 8'h1D, 0, 0, 16, 0, 1, 0);
+      run({label, ", offset +0.6 s"},  0.6 * steps[i],  steps[i], 8'h1D, 0, 0, 15, 0, 1, 0);
+      run({label, ", offset -0.6 s"}, -0.6 * steps[i],  steps[i], 8'h1D, 0, 0, 17, 0, 1, 0);
     end
 
     // beyond the trim reach
-    run("offset +20 s", 20.0 * 1.5, 1.5, 8'hA5, 0, 0, 0, 1, 0, 0);
-    run("offset -20 s", -20.0 * 1.5, 1.5, 8'hA5, 0, 0, 31, 1, 0, 0);
+    run("offset +20 s", 20.0 * 1.5, 1.5, 8'h1D, 0, 0, 0, 1, 0, 0);
+    run("offset -20 s", -20.0 * 1.5, 1.5, 8'h1D, 0, 0, 31, 1, 0, 0);
 
     // patterns after calibration
     foreach (offsets[j]) begin
-      run($sformatf("0xA5, s 1.1 mV, offset %.1f mV", offsets[j]), offsets[j], 1.1, 8'hA5, 0, 0,
+      run($sformatf("0x1D, s 1.1 mV, offset %.1f mV", offsets[j]), offsets[j], 1.1, 8'h1D, 0, 0,
           nearest_code(offsets[j], 1.1), 0, 1, 0);
-      run($sformatf("0x5A, s 1.1 mV, offset %.1f mV", offsets[j]), offsets[j], 1.1, 8'h5A, 0, 0,
+      run($sformatf("0xB2, s 1.1 mV, offset %.1f mV", offsets[j]), offsets[j], 1.1, 8'hB2, 0, 0,
           nearest_code(offsets[j], 1.1), 0, 1, 0);
-      run($sformatf("0xA5, s 1.9 mV, offset %.1f mV", offsets[j]), offsets[j], 1.9, 8'hA5, 0, 0,
+      run($sformatf("0x1D, s 1.9 mV, offset %.1f mV", offsets[j]), offsets[j], 1.9, 8'h1D, 0, 0,
           nearest_code(offsets[j], 1.9), 0, 1, 0);
-      run($sformatf("0x5A, s 1.9 mV, offset %.1f mV", offsets[j]), offsets[j], 1.9, 8'h5A, 0, 0,
+      run($sformatf("0xB2, s 1.9 mV, offset %.1f mV", offsets[j]), offsets[j], 1.9, 8'hB2, 0, 0,
           nearest_code(offsets[j], 1.9), 0, 1, 0);
     end
     run("0x00", 3.1, 1.5, 8'h00, 0, 0, nearest_code(3.1, 1.5), 0, 1, 0);
@@ -355,27 +385,27 @@ module ctrl_tb;
     // Override. The offset is set so that trim_in leaves a residue of +0.3 s in
     // the reads, and trim_in of 0 and 31 must not raise cal_err.
     foreach (trims[j]) begin
-      run($sformatf("override, trim_in %0d", trims[j]), (16 - trims[j] + 0.3) * 1.5, 1.5, 8'hA5,
+      run($sformatf("override, trim_in %0d", trims[j]), (16 - trims[j] + 0.3) * 1.5, 1.5, 8'h1D,
           1, trims[j][4:0], trims[j], 0, 1, 0);
     end
 
     // With the override the offset stays untrimmed: +8 mV reads every fuse as 1.
-    run("override, untrimmed +8 mV", 8.0, 1.5, 8'hA5, 1, 5'd16, 16, 0, 0, 0);
+    run("override, untrimmed +8 mV", 8.0, 1.5, 8'h1D, 1, 5'd16, 16, 0, 0, 0);
     check("override, untrimmed +8 mV: data ff", data === 8'hFF);
 
     // trim_ovr counts only at reset release
-    run("trim_ovr raised after release", 0.4 * 1.5, 1.5, 8'h5A, 0, 5'd3, 16, 0, 1, ToggleOverride);
-    run("trim_ovr dropped after release", (16 - 9 + 0.3) * 1.5, 1.5, 8'h5A, 1, 5'd9, 9, 0, 1, ToggleOverride);
+    run("trim_ovr raised after release", 0.4 * 1.5, 1.5, 8'hB2, 0, 5'd3, 16, 0, 1, ToggleOverride);
+    run("trim_ovr dropped after release", (16 - 9 + 0.3) * 1.5, 1.5, 8'hB2, 1, 5'd9, 9, 0, 1, ToggleOverride);
 
     // power-down
-    run("pd during calibration and reads", 2.0, 1.5, 8'hA5, 0, 0, nearest_code(2.0, 1.5), 0, 1, PdEarly | PdAfter);
-    run("pd held from reset", -2.0, 1.5, 8'h5A, 0, 0, nearest_code(-2.0, 1.5), 0, 1, PdHeld);
-    run("pd after valid, override", 0.3 * 1.5, 1.5, 8'hA5, 1, 5'd16, 16, 0, 1, PdAfter);
+    run("pd during calibration and reads", 2.0, 1.5, 8'h1D, 0, 0, nearest_code(2.0, 1.5), 0, 1, PdEarly | PdAfter);
+    run("pd held from reset", -2.0, 1.5, 8'hB2, 0, 0, nearest_code(-2.0, 1.5), 0, 1, PdHeld);
+    run("pd after valid, override", 0.3 * 1.5, 1.5, 8'h1D, 1, 5'd16, 16, 0, 1, PdAfter);
 
     // reset in the middle of the reads, then a clean sequence
-    run("interrupted in the reads", 5.0, 1.5, 8'hA5, 0, 0, 0, 0, 0, Interrupt);
+    run("interrupted in the reads", 5.0, 1.5, 8'h1D, 0, 0, 0, 0, 0, Interrupt);
     check("interrupted in the reads: outputs left mid-read", valid === 1'b0 && sel[8] === 1'b0);
-    run("after the interruption", 5.0, 1.5, 8'hA5, 0, 0, nearest_code(5.0, 1.5), 0, 1, 0);
+    run("after the interruption", 5.0, 1.5, 8'h1D, 0, 0, nearest_code(5.0, 1.5), 0, 1, 0);
 
     check("no unknown output after the first clock edge in reset", unknown_errors == 0);
 
