@@ -4,7 +4,7 @@ CONFIG := signoff/etfuse.toml
 CORNERS := typ slow_cold fast_hot
 PYTHON ?= python3
 
-.PHONY: all build typ corners mc test logic core check clean
+.PHONY: all build typ corners mc test logic layout core check clean
 
 all: build
 
@@ -37,12 +37,16 @@ logic:
 	bash tb/logic_bench.sh
 	bash tb/cosim_smoke.sh
 
-core:
-	@echo "core: the drawn sense core is not built yet (signoff/pending lists it)" >&2
-	@exit 1
+# drawn sense core: Magic layout, its own sign-off, then the read path at typical
+layout:
+	bash layout/draw.sh
+
+core: layout build
+	$(SIGNOFF) run signoff/core.toml
+	$(SIGNOFF) sim $(CONFIG) read --corner typ
 
 # everything CI runs: build, tests, every configuration in signoff/, and the open items
-check: build test
+check: build layout test
 	@status=0; \
 	for config in $$(ls signoff/*.toml | grep -v '\.limits\.toml$$'); do \
 	  $(SIGNOFF) run $$config || status=1; \

@@ -1,4 +1,5 @@
 * etfuse sense core: preamp, trim DAC, latch and the equalising switch
+* Drawn by layout/core.tcl, whose extraction stands in for wire loads, so none are estimated here.
 .subckt core inp inn out diode vtail pbias code0 code1 code2 code3 code4 codeb0 codeb1 codeb2 codeb3 codeb4 round roundb clkb eq q qb vdd vss
 Xpre inp inn out diode vtail vdd vss preamp
 Xdac code0 code1 code2 code3 code4 codeb0 codeb1 codeb2 codeb3 codeb4 round roundb out diode pbias vdd vss dac
@@ -27,10 +28,6 @@ XM3 diode diode vss vss sg13_lv_nmos w=50u l=10u ng=5 as=8.5p ad=8.5p ps=55u pd=
 * VGS3 leaves the pair 50 mV above VDsat at fast_hot
 XM4 out   diode vss vss sg13_lv_nmos w=50u l=10u ng=5 as=8.5p ad=8.5p ps=55u pd=55u
 * mirror half of the load
-
-Cw1 tail  vss 15f
-Cw2 out   vss 10f
-Cw3 diode vss 10f
 .ends preamp
 
 * trim DAC: binary units steered between out and diode
@@ -63,16 +60,6 @@ XMo4 n4 code4  out   vss sg13_lv_nmos w=1u   l=0.13u as=0.34p ad=0.34p ps=2.68u 
 XMb4 n4 codeb4 diode vss sg13_lv_nmos w=1u   l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMro nr round  diode vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 XMrd nr roundb vss   vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-
-* wire loads
-Cw0 n0 vss 2f
-Cw1 n1 vss 2f
-Cw2 n2 vss 3f
-Cw3 n3 vss 4f
-Cw4 n4 vss 6f
-Cw5 nr vss 2f
-Cw6 out vss 10f
-Cw7 diode vss 10f
 .ends dac
 
 * PMOS-input StrongARM comparator with a NOR set-reset latch
@@ -162,19 +149,4 @@ xq_pmos q stateb vdd vdd sg13_lv_pmos w=1.12u l=0.13u ng=1 as=0.3808p ad=0.3808p
 xqb_nmos qb state vss vss sg13_lv_nmos w=0.74u l=0.13u ng=1 as=0.2516p ad=0.2516p ps=2.16u pd=2.16u
 * matches xq_pmos
 xqb_pmos qb state vdd vdd sg13_lv_pmos w=1.12u l=0.13u ng=1 as=0.3808p ad=0.3808p ps=2.92u pd=2.92u
-
-* estimated wire load
-cwire_tail tail vss 2f
-cwire_drainp drainp vss 2f
-cwire_drainn drainn vss 2f
-cwire_outp outp vss 2f
-cwire_outn outn vss 2f
-cwire_setb setb vss 1f
-cwire_clrb clrb vss 1f
-cwire_set set vss 1f
-cwire_clr clr vss 1f
-cwire_state state vss 2f
-cwire_stateb stateb vss 2f
-cwire_state_stack state_stack vss 0.5f
-cwire_stateb_stack stateb_stack vss 0.5f
 .ends latch

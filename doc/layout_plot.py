@@ -1,0 +1,68 @@
+"""Generates doc/core_layout.png from the drawn core (build/layout/core.gds).
+
+Run from the project root with `$PYTHON_EXE doc/layout_plot.py` after `make layout`.
+"""
+
+import os
+import sys
+from pathlib import Path
+
+import klayout.db as db
+import klayout.lay as lay
+
+ROOT = Path(__file__).resolve().parents[1]
+GDS = ROOT / "build/layout/core.gds"
+PNG = ROOT / "doc/core_layout.png"
+
+# kit GDS layers shown: Activ, GatPoly, Metal1 to Metal4, NWell
+SHOWN = {1, 5, 8, 10, 30, 50, 31}
+WIDTH = 1600
+# the preamp, switches and latch sit within this distance of the middle
+CENTRE_UM = 66.0
+
+
+def render(view, box, height):
+    view.zoom_box(box)
+    return view.get_pixels(WIDTH, height)
+
+
+def main():
+    if not GDS.is_file():
+        sys.exit(f"layout_plot: {GDS} is missing, run make layout first")
+    pdk = os.environ.get("PDK_ROOT")
+    if not pdk:
+        sys.exit("layout_plot: PDK_ROOT is not set")
+    lyp = Path(pdk) / "ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp"
+    if not lyp.is_file():
+        sys.exit(f"layout_plot: the kit's layer properties {lyp} are missing")
+
+    view = lay.LayoutView()
+    view.load_layout(str(GDS), True)
+    view.load_layer_props(str(lyp))
+    view.max_hier()
+    view.set_config("background-color", "#ffffff")
+    view.set_config("grid-visible", "false")
+    view.set_config("text-visible", "false")
+    layout = view.cellview(0).layout()
+    for layer in view.each_layer():
+        index = layer.layer_index()
+        info = layout.get_info(index) if index >= 0 else None
+        layer.visible = info is not None and info.layer in SHOWN and info.datatype == 0
+
+    # The DAC row makes the cell long and flat: the whole cell above, its middle below.
+    box = layout.top_cell().dbbox().enlarged(2.0, 2.0)
+    whole_height = int(WIDTH * box.height() / box.width()) + 20
+    whole = render(view, box, whole_height)
+    centre = db.DBox(-CENTRE_UM, box.bottom, CENTRE_UM, box.top)
+    centre_height = int(WIDTH * centre.height() / centre.width())
+    middle = render(view, centre, centre_height)
+
+    # a buffer's bytes are its width and height (32-bit little-endian) and then its pixels
+    size = WIDTH.to_bytes(4, "little") + (whole_height + centre_height).to_bytes(4, "little")
+    pixels = lay.PixelBuffer.from_bytes(size + whole.to_bytes()[8:] + middle.to_bytes()[8:])
+    pixels.write_png(str(PNG))
+    print(f"layout_plot: wrote {PNG} ({PNG.stat().st_size // 1024} kB)")
+
+
+if __name__ == "__main__":
+    main()

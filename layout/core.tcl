@@ -1,0 +1,615 @@
+# etfuse sense core: preamp, trim DAC, latch and Seq, drawn from the kit's device generators
+
+set root [file normalize [file join [file dirname [info script]] ..]]
+set out [file join $root build layout]
+file mkdir $out
+cd $out
+drc off
+# coordinates sit on the 5 nm grid, finer than the default lambda snap
+snap internal
+
+# Geometry helpers, in microns. Wiring keeps to one plan everywhere: device terminals are
+# Metal2, tracks are horizontal Metal3 and risers vertical Metal4.
+
+proc grid {v} { expr {round($v / 0.005) * 0.005} }
+
+proc rect {layer x0 y0 x1 y1} {
+    box values [grid [expr {min($x0, $x1)}]] [grid [expr {min($y0, $y1)}]] \
+        [grid [expr {max($x0, $x1)}]] [grid [expr {max($y0, $y1)}]]
+    paint $layer
+}
+
+proc via1 {x y} {
+    rect metal1 [expr {$x - 0.13}] [expr {$y - 0.15}] [expr {$x + 0.13}] [expr {$y + 0.15}]
+    rect metal2 [expr {$x - 0.1}] [expr {$y - 0.15}] [expr {$x + 0.1}] [expr {$y + 0.15}]
+    rect via1 [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
+}
+
+proc via2 {x y} {
+    rect metal2 [expr {$x - 0.1}] [expr {$y - 0.145}] [expr {$x + 0.1}] [expr {$y + 0.145}]
+    rect metal3 [expr {$x - 0.15}] [expr {$y - 0.13}] [expr {$x + 0.15}] [expr {$y + 0.13}]
+    rect via2 [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
+}
+
+proc via3 {x y} {
+    rect metal3 [expr {$x - 0.15}] [expr {$y - 0.13}] [expr {$x + 0.15}] [expr {$y + 0.13}]
+    rect metal4 [expr {$x - 0.13}] [expr {$y - 0.15}] [expr {$x + 0.13}] [expr {$y + 0.15}]
+    rect via3 [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
+}
+
+# Metal3 track through x positions
+proc track {y xs} {
+    set x0 [tcl::mathfunc::min {*}$xs]
+    set x1 [tcl::mathfunc::max {*}$xs]
+    rect metal3 [expr {$x0 - 0.15}] [expr {$y - 0.13}] [expr {$x1 + 0.15}] [expr {$y + 0.13}]
+}
+
+# terminal to track
+proc stub {x y ytrack} {
+    set s [expr {$ytrack > $y ? 0.145 : -0.145}]
+    rect metal2 [expr {$x - 0.1}] $y [expr {$x + 0.1}] [expr {$ytrack + $s}]
+    via2 $x $ytrack
+}
+
+# Metal4 riser onto tracks
+proc riser {x ys} {
+    set y0 [tcl::mathfunc::min {*}$ys]
+    set y1 [tcl::mathfunc::max {*}$ys]
+    rect metal4 [expr {$x - 0.13}] [expr {$y0 - 0.15}] [expr {$x + 0.13}] [expr {$y1 + 0.15}]
+    foreach y $ys { via3 $x $y }
+}
+
+# terminals {x y} onto a track at y, which runs on to the extra x positions
+proc net {y pins {extra {}}} {
+    set xs $extra
+    foreach pin $pins {
+        lassign $pin x py
+        stub $x $py $y
+        lappend xs $x
+    }
+    track $y $xs
+}
+
+proc label_on {name layer x0 y0 x1 y1} {
+    box values [grid $x0] [grid $y0] [grid $x1] [grid $y1]
+    label $name c $layer
+    port make
+}
+
+# substrate (p) or n-well (n) ring, by the centre lines of its sides
+proc ring {kind x0 y0 x1 y1} {
+    if {$kind eq "n"} {
+        set diff nsd
+        set cont nsc
+        rect nwell [expr {$x0 - 0.6}] [expr {$y0 - 0.6}] [expr {$x1 + 0.6}] [expr {$y1 + 0.6}]
+    } else {
+        set diff psd
+        set cont psc
+    }
+    set h 0.18
+    foreach layer [list $diff metal1] {
+        rect $layer [expr {$x0 - $h}] [expr {$y0 - $h}] [expr {$x1 + $h}] [expr {$y0 + $h}]
+        rect $layer [expr {$x0 - $h}] [expr {$y1 - $h}] [expr {$x1 + $h}] [expr {$y1 + $h}]
+        rect $layer [expr {$x0 - $h}] [expr {$y0 - $h}] [expr {$x0 + $h}] [expr {$y1 + $h}]
+        rect $layer [expr {$x1 - $h}] [expr {$y0 - $h}] [expr {$x1 + $h}] [expr {$y1 + $h}]
+    }
+    # contacts stop short of the corners, where the generated cuts would crowd
+    rect $cont [expr {$x0 + 0.5}] [expr {$y0 - 0.08}] [expr {$x1 - 0.5}] [expr {$y0 + 0.08}]
+    rect $cont [expr {$x0 + 0.5}] [expr {$y1 - 0.08}] [expr {$x1 - 0.5}] [expr {$y1 + 0.08}]
+    rect $cont [expr {$x0 - 0.08}] [expr {$y0 + 0.5}] [expr {$x0 + 0.08}] [expr {$y1 - 0.5}]
+    rect $cont [expr {$x1 - 0.08}] [expr {$y0 + 0.5}] [expr {$x1 + 0.08}] [expr {$y1 - 0.5}]
+}
+
+# ring to the Metal3 track over it, Metal2 long enough for its minimum area
+proc ring_tap {x y} {
+    via1 $x $y
+    via2 $x $y
+    rect metal2 [expr {$x - 0.1}] [expr {$y - 0.4}] [expr {$x + 0.1}] [expr {$y + 0.4}]
+}
+
+# Devices
+
+proc label_xy {name} {
+    box values -999 -999 -999 -999
+    findlabel $name
+    lassign [box values] x y
+    if {$x == -999} { return "" }
+    return [list $x $y]
+}
+
+# Generated device cell, made once for each set of parameters. It is measured through the port
+# labels that the generator puts on it, since its offsets depend on the contact options.
+proc device_cell {model w l nf args} {
+    global cells
+    set key [list $model $w $l $nf {*}$args]
+    if {![info exists cells($key)]} {
+        box 0 0 0 0
+        set cell [magic::gencell_makecell sg13g2::sg13_lv_$model w $w l $l nf $nf \
+            guard 0 doports 1 {*}$args]
+        load $cell
+        set gate [label_xy G]
+        if {$gate eq ""} { set gate [label_xy G0] }
+        set strip [label_xy D]
+        if {$strip eq ""} { set strip [label_xy D0] }
+        select top cell
+        lassign [box values] x0 y0 x1 y1
+        set cells($key) [dict create name $cell gate_y [lindex $gate 1] strip_y [lindex $strip 1] \
+            width [expr {$x1 - $x0}]]
+        load $::top
+    }
+    return $cells($key)
+}
+
+# device placed by its origin; strips sit l + 0.38 apart
+proc mos {name model x y w l nf args} {
+    global devices
+    set cell [device_cell $model $w $l $nf {*}$args]
+    getcell [dict get $cell name] child 0 0 parent [grid $x] [grid $y]
+    identify $name
+    set devices($name) [dict merge $cell [dict create x [grid $x] y [grid $y] nf $nf \
+        pitch [expr {$l + 0.38}]]]
+}
+
+proc dev {name key} { dict get $::devices($name) $key }
+
+proc strip {name j} {
+    set x [expr {[dev $name x] + ($j - [dev $name nf] / 2.0) * [dev $name pitch]}]
+    list [grid $x] [expr {[dev $name y] + [dev $name strip_y]}]
+}
+
+# Gate contact of finger i; side -1 takes the contact opposite the labelled one
+proc gate {name i {side 1}} {
+    set x [expr {[dev $name x] + ($i + 0.5 - [dev $name nf] / 2.0) * [dev $name pitch]}]
+    list [grid $x] [expr {[dev $name y] + $side * [dev $name gate_y]}]
+}
+
+# Short-channel terminals. The generator leaves their Metal1 pads under the minimum area and
+# puts no via on the gate (its own gate via is too close to the drain via on narrow devices).
+# dir is +1 or -1, the way the wiring leaves the device.
+proc sd_pin {name j dir} {
+    lassign [strip $name $j] x y
+    rect metal1 [expr {$x - 0.15}] $y [expr {$x + 0.15}] [expr {$y + $dir * 0.35}]
+    list $x $y
+}
+
+proc gate_pin {name dir} {
+    lassign [gate $name 0] x y
+    set yv [expr {$y + $dir * 0.45}]
+    rect metal1 [expr {$x - 0.13}] $y [expr {$x + 0.13}] $yv
+    via1 $x $yv
+    list $x $yv
+}
+
+# via onto a long-channel gate bar, mid finger
+proc gate_tap {name i} {
+    lassign [gate $name $i] x y
+    rect metal1 [expr {$x - 0.3}] [expr {$y - 0.13}] [expr {$x + 0.3}] [expr {$y + 0.13}]
+    via1 $x $y
+    rect metal2 [expr {$x - 0.5}] [expr {$y - 0.145}] [expr {$x + 0.5}] [expr {$y + 0.145}]
+    list $x $y
+}
+
+# Dummy finger i next to strip j: its gate pad is joined to that strip
+proc tie_dummy {name i j} {
+    lassign [gate $name $i] xg yg
+    lassign [strip $name $j] xs ys
+    if {$xg > $xs} {
+        rect metal2 [expr {$xs - 0.1}] $ys [expr {$xs + 0.5}] [expr {$yg + 0.145}]
+    } else {
+        rect metal2 [expr {$xs - 0.5}] $ys [expr {$xs + 0.1}] [expr {$yg + 0.145}]
+    }
+}
+
+# ---------------------------------------------------------------------------------------------
+# Latch: PMOS row over NMOS row in 17 columns, mirrored about the tail; most columns hold a
+# PMOS and an NMOS on the same gate. PMOS gates face down and NMOS gates up, into the gate
+# channel between the rows; sources and drains leave outwards to a channel above and below.
+
+proc col {i} { expr {2.0 * ($i - 8)} }
+
+proc latch_block {y0} {
+    global at
+
+    # rows and tracks from the bottom: down1 and down2 under the NMOS row, g1 to g7 between
+    # the rows, up1 to up4 over the PMOS row; the supply tracks run over the rings
+    set n_vss $y0
+    set yn [expr {$y0 + 2.0}]
+    set n_top [expr {$yn + 2.0}]
+    set g7 [expr {$n_top + 0.8}]
+    for {set k 6} {$k >= 1} {incr k -1} { set g$k [expr {$g7 + (7 - $k) * 0.5}] }
+    set p_bot [expr {$g1 + 0.8}]
+    set yp [expr {$p_bot + 4.5}]
+    set p_vdd [expr {$yp + 4.5}]
+    for {set k 1} {$k <= 4} {incr k} { set up$k [expr {$p_vdd + $k * 0.5}] }
+    set down1 [expr {$n_vss - 0.5}]
+    set down2 [expr {$n_vss - 1.0}]
+
+    # each column: PMOS, its strips left and right, NMOS, its strips
+    set columns {
+        xq_pmos             1.12 0.13 {q vdd}                    xq_nmos            0.74 0.13 {q vss}
+        xstate_up_hold      1    0.13 {state state_stack}        xstate_pull_hold   0.5  0.13 {state vss}
+        xstate_up_drive     1    0.13 {state_stack vdd}          xstate_pull_drive  0.5  0.13 {state vss}
+        xclr_pmos           0.6  0.13 {clr vdd}                  xclr_nmos          0.3  0.13 {clr vss}
+        xclrb_pmos          0.8  0.13 {clrb vdd}                 xclrb_nmos         0.3  0.13 {clrb vss}
+        xcrossp_pmos        1    0.26 {outp drainp}              xcrossp_nmos       0.6  0.18 {outp vss}
+        xinputp             2    0.2  {drainp tail}              xreset_drainp      0.3  0.13 {drainp vss}
+        xdummyp             1    0.2  {clkb clkb}                xreset_outp        0.3  0.13 {outp vss}
+        xtail               6    0.13 {tail vdd}                 {}                 {}   {}   {}
+        xdummyn             1    0.2  {clkb clkb}                xreset_outn        0.3  0.13 {vss outn}
+        xinputn             2    0.2  {tail drainn}              xreset_drainn      0.3  0.13 {vss drainn}
+        xcrossn_pmos        1    0.26 {drainn outn}              xcrossn_nmos       0.6  0.18 {vss outn}
+        xsetb_pmos          0.8  0.13 {vdd setb}                 xsetb_nmos         0.3  0.13 {vss setb}
+        xset_pmos           0.6  0.13 {vdd set}                  xset_nmos          0.3  0.13 {vss set}
+        xstateb_up_drive    1    0.13 {vdd stateb_stack}         xstateb_pull_drive 0.5  0.13 {vss stateb}
+        xstateb_up_hold     1    0.13 {stateb_stack stateb}      xstateb_pull_hold  0.5  0.13 {vss stateb}
+        xqb_pmos            1.12 0.13 {vdd qb}                   xqb_nmos           0.74 0.13 {vss qb}
+    }
+    set i 0
+    foreach {p pw pl pnets n nw nl nnets} $columns {
+        set x [col $i]
+        mos $p pmos $x $yp $pw $pl 1 topc 0 botc 1 viagate 0
+        foreach j {0 1} net $pnets { lappend p_pins($net) [sd_pin $p $j 1] }
+        lappend p_gate($i) [gate_pin $p -1]
+        if {$n ne ""} {
+            mos $n nmos $x $yn $nw $nl 1 topc 1 botc 0 viagate 0
+            foreach j {0 1} net $nnets { lappend n_pins($net) [sd_pin $n $j -1] }
+            lappend n_gate($i) [gate_pin $n 1]
+        }
+        incr i
+    }
+    set ends [list [expr {[col 0] - 3.0}] [expr {[col 16] + 3.0}]]
+    ring n [lindex $ends 0] $p_bot [lindex $ends 1] $p_vdd
+    ring p [lindex $ends 0] $n_vss [lindex $ends 1] $n_top
+
+    # risers between the channels, in the gaps between columns
+    set gap [dict create q -1 state 0 clr 2 clrb 3 outp 4 drainp 5 drainn 10 outn 11 setb 12 \
+        set 13 stateb 15 qb 16]
+    dict for {name g} $gap { set riser_x($name) [expr {[col $g] + 1.0}] }
+    set riser_x(clkb) [col 8]
+    set riser_x(inp) $at(x_out)
+    set riser_x(inn) $at(x_diode)
+
+    # PMOS channel
+    net $p_vdd $p_pins(vdd) $ends
+    foreach x $ends { ring_tap $x $p_vdd }
+    foreach name {q state_stack clrb drainp drainn setb stateb_stack qb} {
+        net $up1 $p_pins($name) [expr {[info exists riser_x($name)] ? $riser_x($name) : {}}]
+    }
+    foreach name {state clr outp outn set stateb} { net $up2 $p_pins($name) $riser_x($name) }
+    net $up3 $p_pins(tail)
+    net $up4 $p_pins(clkb) $riser_x(clkb)
+
+    # NMOS channel
+    net $n_vss $n_pins(vss) $ends
+    foreach x $ends { ring_tap $x $n_vss }
+    foreach name {q state clr clrb drainp drainn setb set stateb qb} { net $down1 $n_pins($name) $riser_x($name) }
+    foreach name {outp outn} { net $down2 $n_pins($name) $riser_x($name) }
+
+    # gate channel: a column whose two gates share a net gets one line through it
+    foreach i {0 1 2 3 4 5 11 12 13 14 15 16} {
+        lassign [lindex $p_gate($i) 0] x yt
+        lassign [lindex $n_gate($i) 0] x yb
+        rect metal2 [expr {$x - 0.1}] $yb [expr {$x + 0.1}] $yt
+        set gate_line($i) [list $x $yt]
+    }
+    # outp and outn side by side, each next to the state node of its half
+    foreach {name y cols} {stateb 2 {0 1} outp 3 {4 11} outn 4 {5 12} state 5 {15 16}
+                           clr 6 {2} clrb 6 {3} setb 6 {13} set 6 {14}} {
+        set pins {}
+        foreach i $cols { lappend pins $gate_line($i) }
+        net [set g$y] $pins $riser_x($name)
+    }
+    net $g1 [list [lindex $p_gate(6) 0] [lindex $p_gate(7) 0]] $riser_x(inp)
+    net $g1 [list [lindex $p_gate(9) 0] [lindex $p_gate(10) 0]] $riser_x(inn)
+    net $g7 [list [lindex $p_gate(8) 0] [lindex $n_gate(6) 0] [lindex $n_gate(7) 0] \
+        [lindex $n_gate(9) 0] [lindex $n_gate(10) 0]] $riser_x(clkb)
+
+    # risers
+    foreach name {q qb} { riser $riser_x($name) [list $up1 $down1] }
+    riser $riser_x(state) [list $up2 $g5 $down1]
+    riser $riser_x(stateb) [list $up2 $g2 $down1]
+    foreach name {clr set} { riser $riser_x($name) [list $up2 $g6 $down1] }
+    foreach name {clrb setb} { riser $riser_x($name) [list $up1 $g6 $down1] }
+    riser $riser_x(outp) [list $up2 $g3 $down2]
+    riser $riser_x(outn) [list $up2 $g4 $down2]
+    riser $riser_x(drainp) [list $up1 $down1]
+    riser $riser_x(drainn) [list $up1 $down1]
+    riser $riser_x(clkb) [list $up4 $g7]
+
+    set at(latch_inputs) $g1
+    set at(latch_vdd) $p_vdd
+    set at(latch_vss) $n_vss
+    set at(latch_left) [lindex $ends 0]
+    set at(latch_top) [expr {$up4 + 0.5}]
+    set at(latch_clkb) [list $riser_x(clkb) [expr {($up4 + $g7) / 2.0}]]
+    set at(latch_q) [list $riser_x(q) [expr {($up1 + $down1) / 2.0}]]
+    set at(latch_qb) [list $riser_x(qb) [expr {($up1 + $down1) / 2.0}]]
+}
+
+# ---------------------------------------------------------------------------------------------
+# Steering switches and Seq: one NMOS row, gates up to their port labels, sources and drains
+# down to a channel. Each bit's pair shares its DAC node, whose riser sits between the two.
+
+proc switch_block {y0} {
+    global at
+    # tracks from the bottom: diode, out, the DAC nodes, vss over the ring
+    set s3 $y0
+    set s2 [expr {$y0 + 0.5}]
+    set s1 [expr {$y0 + 1.0}]
+    set s0 [expr {$y0 + 1.5}]
+    set yrow [expr {$s0 + 2.0}]
+    set top [expr {$yrow + 2.0}]
+
+    set row {
+        XMo4 1   {out n4}    code4
+        XMb4 1   {n4 diode}  codeb4
+        XMo3 0.5 {out n3}    code3
+        XMb3 0.5 {n3 diode}  codeb3
+        XMo2 0.5 {out n2}    code2
+        XMb2 0.5 {n2 diode}  codeb2
+        XMo1 0.5 {out n1}    code1
+        XMb1 0.5 {n1 diode}  codeb1
+        XMo0 0.5 {out n0}    code0
+        XMb0 0.5 {n0 diode}  codeb0
+        XMro 0.5 {diode nr}  round
+        XMrd 0.5 {nr vss}    roundb
+        XSeq 1   {out diode} eq
+    }
+    set j 0
+    foreach {name w nets gate} $row {
+        set x [expr {2.0 * $j - 11.0}]
+        mos $name nmos $x $yrow $w 0.13 1 topc 1 botc 0 viagate 0
+        foreach k {0 1} n $nets { lappend pins($n) [sd_pin $name $k -1] }
+        lassign [gate_pin $name 1] xg yg
+        set yend [expr {$top + 1.2}]
+        rect metal2 [expr {$xg - 0.1}] $yg [expr {$xg + 0.1}] $yend
+        label_on $gate metal2 [expr {$xg - 0.1}] [expr {$yend - 0.5}] [expr {$xg + 0.1}] $yend
+        incr j
+    }
+    set ends {-14.0 16.0}
+    ring p [lindex $ends 0] $s0 [lindex $ends 1] $top
+
+    foreach {n x} {n4 -10 n3 -6 n2 -2 n1 2 n0 6 nr 10} {
+        net $s1 $pins($n) $x
+        set at(riser_$n) [list $x $s1]
+    }
+    net $s2 $pins(out) $at(x_out)
+    net $s3 $pins(diode) $at(x_diode)
+    net $s0 $pins(vss) $ends
+    foreach x $ends { ring_tap $x $s0 }
+
+    set at(switch_out) $s2
+    set at(switch_diode) $s3
+    set at(switch_vss) $s0
+    set at(switch_left) [lindex $ends 0]
+    set at(switch_top) [expr {$top + 1.2}]
+}
+
+# ---------------------------------------------------------------------------------------------
+# DAC: the unit sources in one row with a dummy at each end. Each bit is split into halves
+# placed symmetrically about the fixed unit, with bit 0 and the rounding unit either side of it.
+# Gates join on a pbias bus over the row, sources and drains leave downwards to a channel.
+
+proc dac_block {y0} {
+    global at
+    # tracks from the bottom: diode, n0 and nr, n1 to n4, vdd over the ring
+    set d6 $y0
+    for {set k 5} {$k >= 0} {incr k -1} { set d$k [expr {$d6 + (6 - $k) * 0.5}] }
+    set yrow [expr {$d0 + 1.5}]
+    set top [expr {$yrow + 1.5}]
+
+    # name, fingers, drain net, drain on the odd strips (or the even ones, mirrored)
+    set row {
+        XMdl  1 vdd   odd
+        XMu4a 8 n4    odd
+        XMu3a 4 n3    odd
+        XMu2a 2 n2    odd
+        XMu1a 1 n1    odd
+        XMu0  1 n0    odd
+        XMuf  1 diode odd
+        XMur  1 nr    even
+        XMu1b 1 n1    even
+        XMu2b 2 n2    odd
+        XMu3b 4 n3    odd
+        XMu4b 8 n4    odd
+        XMdr  1 vdd   even
+    }
+    set options {conn_gates 1 topc 1 botc 0 viagate 0}
+    set space 0.6
+    set width [expr {-$space}]
+    foreach {name nf drain side} $row {
+        set width [expr {$width + [dict get [device_cell pmos 0.5 16 $nf {*}$options] width] + $space}]
+    }
+    set x [expr {-$width / 2.0}]
+    foreach {name nf drain side} $row {
+        set half [expr {[dict get [device_cell pmos 0.5 16 $nf {*}$options] width] / 2.0}]
+        set x [expr {$x + $half}]
+        mos $name pmos $x $yrow 0.5 16 $nf {*}$options
+        for {set j 0} {$j <= $nf} {incr j} {
+            set odd [expr {$j % 2}]
+            set is_drain [expr {$side eq "odd" ? $odd : !$odd}]
+            lappend pins([expr {$is_drain ? $drain : "vdd"}]) [sd_pin $name $j -1]
+        }
+        if {$drain eq "vdd"} {
+            lassign [gate_tap $name 0] xg yg
+            lassign [strip $name [expr {$side eq "odd" ? 0 : 1}]] xs ys
+            rect metal2 $xs [expr {$yg - 0.145}] $xg [expr {$yg + 0.145}]
+            rect metal2 [expr {$xs - 0.1}] $ys [expr {$xs + 0.1}] [expr {$yg + 0.145}]
+        } else {
+            for {set i 0} {$i < $nf} {incr i} {
+                lassign [gate_tap $name $i] xg ypbias
+                via2 $xg $ypbias
+                lappend gates $xg
+            }
+        }
+        set x [expr {$x + $half + $space}]
+    }
+    set left [expr {-$width / 2.0 - 1.0}]
+    set right [expr {$width / 2.0 + 1.0}]
+    ring n $left $d0 $right $top
+
+    track $ypbias $gates
+    set xl [expr {[lindex $gates 0] + 2.0}]
+    label_on pbias metal3 $xl $ypbias $xl $ypbias
+    net $d0 $pins(vdd) [list $left $right]
+    foreach x [list $left $right] { ring_tap $x $d0 }
+    foreach {n y} [list n4 $d1 n3 $d2 n2 $d3 n1 $d4 n0 $d5 nr $d5] {
+        lassign $at(riser_$n) x yswitch
+        net $y $pins($n) $x
+        riser $x [list $y $yswitch]
+    }
+    net $d6 $pins(diode) $at(x_diode)
+    set at(dac_diode) $d6
+    set at(dac_vdd) $d0
+}
+
+# ---------------------------------------------------------------------------------------------
+# Preamp: tail and input pair in one n-well, the mirror load below them. The pair is eight
+# two-finger units in the order ABBAABBA (A is XM1 on inp, B is XM2 on inn), each unit's
+# fingers sharing its drain, with a dummy finger on the tail at each end. The load is
+# interdigitated ABBAABBAAB with each drain on a separate strip.
+
+proc preamp_block {y0} {
+    global at
+    set yload [expr {$y0 + 6.5}]
+    set ypair [expr {$yload + 15.5}]
+
+    # load, gates on diode
+    mos XM34 nmos 0 $yload 10 10 10 conn_gates 1 viagate 0
+    foreach j {0 1 2 3 4 5 6 7 8 9 10} net {diode vss out vss diode vss diode vss out vss out} {
+        lappend load($net) [strip XM34 $j]
+    }
+    set load_edge [expr {[dev XM34 width] / 2.0 + 1.0}]
+    set ends [list -$load_edge $load_edge]
+    ring p -$load_edge $y0 $load_edge [expr {$yload + 6.5}]
+    set yvss [expr {$yload + 2.0}]
+    net $yvss $load(vss) $ends
+    foreach x $ends { ring_tap $x $yvss }
+    net $yload $load(diode) $at(x_diode)
+    net [expr {$yload - 2.0}] $load(out) $at(x_out)
+    lassign [gate_tap XM34 5] xg ygate
+    via2 $xg $ygate
+    track $ygate [list $xg $at(x_diode)]
+
+    # input pair and its dummies
+    mos XM12 pmos 0 $ypair 8 2 18
+    set units {A B B A A B B A}
+    set pins(tail) [list [strip XM12 0] [strip XM12 17] [strip XM12 18]]
+    for {set u 0} {$u < 8} {incr u} {
+        lappend pins(tail) [strip XM12 [expr {2 * $u + 1}]]
+        set unit [lindex $units $u]
+        lappend pins([expr {$unit eq "A" ? "diode" : "out"}]) [strip XM12 [expr {2 * $u + 2}]]
+        foreach i [list [expr {2 * $u + 1}] [expr {2 * $u + 2}]] {
+            if {$unit eq "A"} {
+                lappend pins(inp) [gate XM12 $i]
+            } else {
+                lappend pins(inn) [gate XM12 $i -1]
+            }
+        }
+    }
+    tie_dummy XM12 0 0
+    tie_dummy XM12 17 18
+
+    # tail, left of the pair
+    set tail_width [dict get [device_cell pmos 10 2 8 conn_gates 1 viagate 0] width]
+    set xtail [expr {-[dev XM12 width] / 2.0 - 2.0 - $tail_width / 2.0}]
+    mos XM5 pmos $xtail $ypair 10 2 8 conn_gates 1 viagate 0
+    for {set j 0} {$j <= 8} {incr j} {
+        lappend pins([expr {$j % 2 ? "tail" : "vdd"}]) [strip XM5 $j]
+    }
+    for {set i 0} {$i < 8} {incr i} {
+        lassign [gate_tap XM5 $i] xg yvtail
+        via2 $xg $yvtail
+        lappend vtail $xg
+    }
+    track $yvtail $vtail
+    set xl [expr {[lindex $vtail 0] + 1.0}]
+    label_on vtail metal3 $xl $yvtail $xl $yvtail
+
+    set well_left [expr {$xtail - $tail_width / 2.0 - 1.0}]
+    set well_right [expr {[dev XM12 width] / 2.0 + 1.0}]
+    ring n $well_left [expr {$ypair - 6.5}] $well_right [expr {$ypair + 6.5}]
+
+    # the supply bus over the tail shares its height with the out bus over the pair
+    set ylow [expr {$ypair - 2.0}]
+    net [expr {$ypair + 2.0}] $pins(tail)
+    net $ypair $pins(diode) $at(x_diode)
+    net $ylow $pins(out) $at(x_out)
+    net $ylow $pins(vdd) $well_left
+    ring_tap $well_left $ylow
+    foreach {name side} {inp 1 inn -1} {
+        set y [expr {$ypair + $side * [dev XM12 gate_y]}]
+        set xs {}
+        foreach pin $pins($name) {
+            via2 {*}$pin
+            lappend xs [lindex $pin 0]
+        }
+        track $y $xs
+        set xl [expr {[lindex $xs 0] + 0.6}]
+        label_on $name metal3 $xl $y $xl $y
+    }
+
+    set at(load_vss) $yvss
+    set at(load_gate) $ygate
+    set at(load_diode) $yload
+    set at(load_out) [expr {$yload - 2.0}]
+    set at(load_left) -$load_edge
+    set at(pair_vdd) $ylow
+    set at(pair_diode) $ypair
+    set at(pair_out) $ylow
+    set at(pair_left) $well_left
+    set at(preamp_top) [expr {$ypair + 6.5}]
+}
+
+# ---------------------------------------------------------------------------------------------
+# Top cell
+
+# supply spine: wide Metal4 over the supply tracks
+proc spine {x tracks} {
+    set ys {}
+    foreach {y x0} $tracks {
+        track $y [list [expr {$x - 0.6}] [expr {$x + 0.6}] $x0]
+        foreach dx {-0.6 0 0.6} { via3 [expr {$x + $dx}] $y }
+        lappend ys $y
+    }
+    rect metal4 [expr {$x - 1.0}] [expr {[tcl::mathfunc::min {*}$ys] - 0.3}] \
+        [expr {$x + 1.0}] [expr {[tcl::mathfunc::max {*}$ys] + 0.3}]
+}
+
+set top core
+load $top
+
+# out and diode come down the middle on Metal4 (the latch's inp and inn risers)
+set at(x_out) -3.0
+set at(x_diode) 3.0
+
+latch_block 0
+preamp_block [expr {$at(latch_top) + 1.5}]
+switch_block [expr {$at(preamp_top) + 2.0}]
+dac_block [expr {$at(switch_top) + 1.5}]
+
+riser $at(x_out) [list $at(switch_out) $at(pair_out) $at(load_out) $at(latch_inputs)]
+riser $at(x_diode) [list $at(dac_diode) $at(switch_diode) $at(pair_diode) $at(load_gate) \
+    $at(load_diode) $at(latch_inputs)]
+
+# supply spines left of the load
+set xvdd [expr {$at(load_left) - 3.5}]
+set xvss [expr {$xvdd - 3.0}]
+spine $xvdd [list $at(latch_vdd) $at(latch_left) $at(pair_vdd) $at(pair_left) $at(dac_vdd) $xvdd]
+spine $xvss [list $at(latch_vss) $at(latch_left) $at(load_vss) $at(load_left) \
+    $at(switch_vss) $at(switch_left)]
+
+# port labels on the risers and spines
+set ymid [expr {($at(pair_out) + $at(switch_out)) / 2.0}]
+foreach {name x y} [list out $at(x_out) $ymid diode $at(x_diode) $ymid \
+                         vdd $xvdd $at(pair_diode) vss $xvss $at(pair_diode)] {
+    label_on $name metal4 $x $y $x $y
+}
+foreach name {clkb q qb} {
+    lassign $at(latch_$name) x y
+    label_on $name metal4 $x $y $x $y
+}
+
+gds write core
+puts "core: wrote [file join [pwd] core.gds]"
+quit -noprompt
