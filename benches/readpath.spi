@@ -64,6 +64,10 @@ if selected lt supply/2
   quit 1
 end
 
+* the input that calibration nulls, Rcal against Rref with their switches and mirror branches
+let cal_margin_mv = (v(xdut.ncom)[last] - v(xdut.nref)[last]) * 1e3
+echo "cal_margin_mv = $&cal_margin_mv"
+
 * leakage in calibration: one off switch through its fuse, and what each input
 * loses beside its resistor (the mirror branch less the resistor current)
 let fuse_resistance = @rf0[resistance]

@@ -1,7 +1,7 @@
 Design notes
 ============
 
-Each entry is a failure met while building the first cut, with its cause and the fix. Figures are from single schematic runs at the named corner unless stated otherwise.
+Each entry is a failure met while building the read path, with its cause and the fix. Figures are from single schematic runs at the named corner unless stated otherwise. The entries from the first cut come first, those of the second cut (equaliser, leakage copies, drawn core) after them.
 
 Preamp gain far below the plan
 ------------------------------
@@ -82,3 +82,43 @@ Power-down current at fast_hot
 ------------------------------
 
 The power-down bench gives 1.44 uA at fast_hot against the stretch row's 1 uA. The leakage of the kit cells and of the large mirror devices at 125 C makes it up. It is printed and gates nothing, and it is left for the corners work.
+
+Controller outputs that moved with the deck
+-------------------------------------------
+
+After the controller gained its ``eq`` output, the read bench at typ gave trim code 15 with cal_err high, which the logic cannot produce together, and two copies of the same deck that differed only in their ``save`` lines read 0x25 and 0xAD instead of 0xA5. In each wrong run one select line stayed low for a whole read, so ncom floated to the supply. The same deck run twice gave the same answer, so the cause was not the solver. ngspice's Verilator shim creates the model's ``VerilatedContext`` in a ``std::unique_ptr`` local to ``Cosim_setup``, so the context is freed as soon as setup returns and every later ``eval()`` of the model reads freed memory. What the model did then depended on the heap layout, which a saved vector changes. ``rtl/build_cosim.sh`` now builds the library from a copy of ngspice's scripts, outside the project, in which the context is allocated for the life of the run, and it fails when that line is not found or the copy is not the one compiled. With the fixed library the three decks agree (0xA5, code 16, no cal_err) and every result is repeatable. The first cut's library had the same fault, so its figures and its lost runs (next entry) are suspect.
+
+Runs lost at clock edges, second cut
+------------------------------------
+
+With the library above, the mc bench ran all of its 120 schematic runs (20 seeds, three corners, 6 and 3 mV) with no stop, where the first cut lost one to three runs a landing at the same settings (gear, reltol of 1e-4, rshunt of 1e12). A model reading freed memory can raise spurious output events at a clock edge, which force the solver to step onto edges it cannot resolve, and that fits "timestep too small" 0.6 ns into an edge.
+
+Marginal fuses after intact and open ones
+-----------------------------------------
+
+With intact (100 ohm, margin near -160 mV) and open (10 Mohm, ncom at the supply) fuses beside marginal ones, the first cut misread a marginal fuse read right after an extreme one of the other sign. The load's gate node (about 10 pF) had not recovered from the previous read when the next strobe came, although the margin at the input had the right sign. The equalising switch Seq (NMOS 1u/0.13u, about 1.1 kohm at slow_cold) now shorts ``out`` to ``diode`` except from the falling edge before each strobe to the one after it, driven by the controller's ``eq`` output through a kit buffer. The fuses bench (0x96 as intact, +6 mV, open, -6 mV, open, -6 mV, intact, +6 mV) reads every bit at typ, slow_cold and fast_hot. The margins 5 ns before the strobe are +5.46, +5.91 and +5.62 mV for the +6 mV fuse after an intact one (typ, slow_cold, fast_hot), so the input itself still loses up to 9 % of a 166 mV step in 95 ns, while the preamp starts each decision from balance.
+
+Leakage into ncom only
+----------------------
+
+Eight off mux switches leak out of ncom in calibration and reads alike, and nothing matched them on nref, so calibration trimmed the comparator to a point 1.5 mV off at fast_hot. Eight always-off copies of a mux switch (L0 to L7) now hang on nref. At fast_hot one off switch leaks 23.2 nA through its fuse, and each input loses 182 nA beside its resistor. Over the 20 mc seeds at fast_hot the difference between the inputs is -15.5 to +13.3 nA (7.7 nA sigma), which is 0.06 mV sigma at the input through 8 kohm. At typ and slow_cold the leakage is below 1 nA.
+
+Noise referred through the strobe gain
+--------------------------------------
+
+ngspice's ``inoise_total`` integrates the input-referred density, which rises above the input pole near 15 MHz and counts noise that never reaches the decision, so the noise row read 1.29 to 1.64 mV. The figure ``vn_uv`` is now the output noise of out against diode from 1 kHz to 100 MHz divided by the smaller of the gain at 1 kHz and the gain at the strobe. The noise deck measures the strobe gain in two short transients at +-1 mV, in which Seq closes at 1 ns and opens at 500 ns, and reads out minus diode 50 ns later. On the schematic the strobe gain is 0.76, 0.76 and 0.70 of the 1 kHz gain and ``vn_uv`` is 114, 101 and 136 uV (typ, slow_cold, fast_hot). ``inoise_total`` is printed beside it as ``vn_inoise_uv``.
+
+Slower output node on the drawn core
+------------------------------------
+
+On the extracted core the preamp's bandwidth at slow_cold fell from 6.7 MHz to 2.6 MHz, and the strobe gain at fast_hot from 0.70 to 0.50 of the 1 kHz gain (noise 141 uV). The DAC's units sit in one row of 596 um, each bit split about the fixed unit, so the bit nets run the whole row: n4 carries 165 fF and n3 83 fF of wire. Through its steering switch each of them loads ``out`` (or ``diode``) at the frequencies that matter. The reads still hold, because calibration and reads see the same strobe gain. A DAC folded into a few rows would cut those wires several times over, and we keep it in mind for the next layout.
+
+Latch bench
+-----------
+
+The latch bench drove the latch inputs from two sources through 200 kohm. Inside the drawn core the latch inputs are the preamp's ``out`` and ``diode``, and ``diode`` is the gate of a diode-connected 50u/10u load, which sinks microamps at the bench's 0.47 V, so the bench cannot drive the latch alone without changing what it measures. We removed it. The latch is exercised by every read of the read, fuses and mc benches, and the read bench prints q in mid-evaluation and at the registering edge for a 1 and a 0.
+
+Preamp gain at fast_hot
+-----------------------
+
+The preamp row is judged at slow_cold, where it holds (31.8 dB, extracted). At fast_hot the gain is 28.9 dB on both the schematic and the extracted core (core_gain deck), because the load's Early voltage falls when hot. The trim step and the noise figure use the gain at each corner, so nothing relies on 30 dB there.

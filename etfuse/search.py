@@ -1,11 +1,15 @@
-"""Trip-point search over seven trial margins a circuit run."""
+"""Trip-point search: eight bisecting reads a circuit run, over as few runs as it takes."""
 
 from dataclasses import dataclass, field
 
-TRIALS = 7
-WINDOW = 40e-3
-RESOLUTION = 50e-6
-MAX_RUNS = 8
+READS = 8
+WINDOW = 5e-3
+WIDE = 40e-3
+# A clean run ends on 10 mV / 2**6, about 0.16 mV. Each fuse's switch misses its
+# request by its own few tens of uV, which can widen that to 0.26 mV.
+RESOLUTION = 0.3e-3
+TOLERANCE = 50e-6
+MAX_RUNS = 4
 
 
 class SearchError(RuntimeError):
@@ -19,36 +23,50 @@ class Trip:
     high: float
     runs: int
     points: list = field(default_factory=list)
+    windows: list = field(default_factory=list)
 
 
-def split(low, high):
-    """Seven margins that cut [low, high] into eight equal parts."""
-    part = (high - low) / (TRIALS + 1)
-    return [low + part * k for k in range(1, TRIALS + 1)]
+class Bisection:
+    """The halving that the trip deck runs between its reads.
 
-
-def narrow(low, high, resolution):
-    """Trial margins inside (low, high), at least half a resolution apart.
-
-    Points much finer than the resolution would ask the circuit for decisions
-    below the simulator's own accuracy (reltol of 1e-4 is 17 uV at ncom),
-    where they scatter, so they stay half a resolution apart or more. Trials left over read the inner points a second time, right after
-    the first, so a decision that does not repeat shows as non-monotonic.
+    The first two reads sit at the ends of the window. After each read the
+    margin seen at its strobe replaces the low end (decision 0) or the high
+    end (decision 1), and the next fuse is requested at the middle, less the miss of
+    the last read (seen minus requested).
     """
-    part = max((high - low) / (TRIALS + 1), resolution / 2)
-    inner = [low + part * k for k in range(1, TRIALS + 1) if low + part * k < high - part * 1e-6]
-    margins = list(inner)
-    while len(margins) < TRIALS:
-        margins.append(inner[len(margins) % len(inner)])
-    return sorted(margins)
+
+    def __init__(self, center, half):
+        self.low = center - half
+        self.high = center + half
+        self.requests = [self.low, self.high]
+        self.count = 0
+
+    def record(self, seen, bit):
+        index = self.count
+        if bit:
+            self.high = seen
+        else:
+            self.low = seen
+        self.count += 1
+        if 0 < index < READS - 1:
+            miss = seen - self.requests[index]
+            self.requests.append((self.low + self.high) / 2 - miss)
 
 
-def bracket(points, tolerance=0.0):
+def replay(center, half, pairs):
+    """Margins that the deck should have requested, given what it saw."""
+    bisection = Bisection(center, half)
+    for seen, bit in pairs[: READS - 1]:
+        bisection.record(seen, bit)
+    return bisection.requests
+
+
+def bracket(points, tolerance=TOLERANCE):
     """Highest margin read as 0 and lowest read as 1 (None where not seen).
 
     A 0 above a 1 by no more than the tolerance is a decision at the trip
     point itself, within what the circuit resolves, and the two margins then
-    bound the trip; a larger inversion fails.
+    bound the trip. A larger inversion fails.
     """
     zeros = [margin for margin, bit in points if bit == 0]
     ones = [margin for margin, bit in points if bit == 1]
@@ -64,55 +82,58 @@ def bracket(points, tolerance=0.0):
     return low, high
 
 
-def find_trip(decide, window=WINDOW, resolution=RESOLUTION, first=None, start=None, max_runs=MAX_RUNS):
-    """Margin (volts) at which decide() flips from 0 to 1.
+def checked(pairs):
+    pairs = list(pairs)
+    if len(pairs) != READS:
+        raise SearchError(f"missing decision: {len(pairs)} reads of {READS}")
+    for index, (seen, bit) in enumerate(pairs):
+        if bit is None or seen is None:
+            raise SearchError(f"missing decision at read {index}")
+        if bit not in (0, 1):
+            raise SearchError(f"read {index} decided {bit!r}, not 0 or 1")
+    return [(float(seen), int(bit)) for seen, bit in pairs]
 
-    decide takes the trial margins and returns a bit for each, 1 where the
-    margin is above the trip point, or the bits and the margins that the
-    circuit really applied, which then stand for the trials in the bracket.
-    first holds (margin, bit) pairs already read, which take the place of the
-    opening run over start (default: the whole window).
+
+def find_trip(
+    run,
+    center=0.0,
+    first=None,
+    window=WINDOW,
+    wide=WIDE,
+    resolution=RESOLUTION,
+    tolerance=TOLERANCE,
+    max_runs=MAX_RUNS,
+):
+    """Margin (volts) at which the decision flips from 0 to 1.
+
+    run(center, half) is one circuit run whose reads bisect the window
+    center +- half, returning a (margin seen, decision) pair for each read.
+    first holds the pairs of a run over center +- window that was already made.
     """
-    points = list(first or [])
+    points = []
+    windows = [(center, window)]
     runs = 0
+    half = window
 
-    def measure(margins):
-        nonlocal runs
-        if runs >= max_runs:
-            raise SearchError(f"no {resolution * 1e3:g} mV bracket after {runs} runs")
-        answer = decide(margins)
-        runs += 1
-        if isinstance(answer, tuple):
-            bits, seen = (list(part) for part in answer)
-        else:
-            bits, seen = list(answer), list(margins)
-        if (
-            len(bits) != len(margins)
-            or len(seen) != len(margins)
-            or any(bit not in (0, 1) for bit in bits)
-        ):
-            raise SearchError(f"decide returned {bits} for {len(margins)} margins")
-        points.extend(zip(seen, map(int, bits)))
-
-    if not points:
-        measure(split(*(start or (-window, window))))
-
+    pairs = first
     while True:
-        low, high = bracket(points, resolution / 2)
-        if (low is not None and low >= window) or (high is not None and high <= -window):
-            raise SearchError(f"no flip within +-{window * 1e3:g} mV")
+        if pairs is None:
+            if runs >= max_runs:
+                raise SearchError(f"no {resolution * 1e3:g} mV bracket after {runs} runs")
+            pairs = run(center, half)
+        runs += 1
+        points.extend(checked(pairs))
+        pairs = None
 
-        if low is not None and high is not None:
-            # the margins a circuit applies miss their requests by a few uV
-            if high - low <= resolution * 1.1:
-                return Trip((low + high) / 2, low, high, runs, points)
-            margins = narrow(low, high, resolution)
-        elif low is None:
-            # every read was 1: widen down to the window edge in one run
-            step = (high + window) / TRIALS
-            margins = [high - step * k for k in range(1, TRIALS)] + [-window]
+        low, high = bracket(points, tolerance)
+        if low is None or high is None:
+            if half >= wide:
+                raise SearchError(f"no flip within +-{wide * 1e3:g} mV of {center * 1e3:.3f} mV")
+            half = wide
+        elif high - low <= resolution:
+            return Trip((low + high) / 2, low, high, runs, points, windows)
         else:
-            # every read was 0: widen up to the window edge in one run
-            step = (window - low) / TRIALS
-            margins = [low + step * k for k in range(1, TRIALS)] + [window]
-        measure(margins)
+            # twice the bracket, so the next run does not repeat the reads of the last
+            center = (low + high) / 2
+            half = min(window, 2 * (high - low))
+        windows.append((center, half))

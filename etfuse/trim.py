@@ -2,20 +2,24 @@
 
 import sys
 
-from .search import RESOLUTION, WINDOW, find_trip
-from .trip import MID_CODE, TOP_CODE, bench, held
+from .search import find_trip
+from .trip import MID_CODE, NOMINAL_STEP, TOP_CODE, bench, held
 
 
-def measure_trim(circuit, window=WINDOW, resolution=RESOLUTION):
-    searches = {code: find_trip(held(circuit, code), window, resolution) for code in (0, MID_CODE, TOP_CODE)}
-    low, mid, top = (searches[code].trip for code in (0, MID_CODE, TOP_CODE))
+def measure_trim(circuit):
+    # each window is placed from the trips already found
+    mid = find_trip(held(circuit, MID_CODE))
+    low = find_trip(held(circuit, 0), center=mid.trip + MID_CODE * NOMINAL_STEP)
+    step = (low.trip - mid.trip) / MID_CODE
+    top = find_trip(held(circuit, TOP_CODE), center=mid.trip - (TOP_CODE - MID_CODE) * step)
+
     return {
-        "reach_mv": min(abs(low - mid), abs(top - mid)) * 1e3,
-        "step_mv": abs(low - top) / TOP_CODE * 1e3,
-        "trip_code0_mv": low * 1e3,
-        "trip_code16_mv": mid * 1e3,
-        "trip_code31_mv": top * 1e3,
-        "runs": sum(search.runs for search in searches.values()),
+        "reach_mv": min(abs(low.trip - mid.trip), abs(top.trip - mid.trip)) * 1e3,
+        "step_mv": abs(low.trip - top.trip) / TOP_CODE * 1e3,
+        "trip_code0_mv": low.trip * 1e3,
+        "trip_code16_mv": mid.trip * 1e3,
+        "trip_code31_mv": top.trip * 1e3,
+        "runs": mid.runs + low.runs + top.runs,
     }
 
 

@@ -1,39 +1,43 @@
-"""Offset before and after trim, from trip-point searches on the mc deck."""
+"""Offset before and after trim, from trip points bisected inside trip deck runs."""
 
 import argparse
 import os
+import resource
 import sys
 from dataclasses import dataclass
 from pathlib import Path
 
-from .search import RESOLUTION, TRIALS, WINDOW, SearchError, find_trip, split
+from .search import READS, WINDOW, SearchError, find_trip, replay
 from .spice import ROOT, SpiceError, bench_includes, render, run
 
-DECK = ROOT / "benches" / "mc.sp"
+DECK = ROOT / "benches" / "trip.sp"
 MID_CODE = 16
 TOP_CODE = 31
 
-FUSES = 8
+# Input-referred trim step between the corners' 1.2 and 1.65 mV, used only to
+# place the window of a search with another code held.
+NOMINAL_STEP = 1.42e-3
 
-# Trial margins of the calibrate-and-read run, 3.2 mV apart from -9.6 to +9.6 mV.
-# A trimmed trip point inside them is bracketed to 3.2 mV, so two held-code
-# runs of eightfold narrowing reach 0.05 mV.
-FIRST_MARGINS = split(-12.8e-3, 12.8e-3)
+# q is sampled 30 ns after the strobe, so a lag outside this range means the
+# deck's stops no longer sit where the controller strobes.
+LAG_NS = (20.0, 40.0)
+SETTLED = 0.1
+REQUEST_SLACK = 1e-6
 
 REQUIRED = (
-    [f"bit{i}" for i in range(FUSES)]
-    + [f"margin{i}_mv" for i in range(FUSES)]
-    + ["trim_code", "cal_err", "valid"]
+    [f"{name}{i}{unit}" for i in range(READS) for name, unit in (
+        ("request", "_mv"), ("margin", "_mv"), ("decision", ""), ("level", ""), ("lag", "_ns"), ("bit", ""),
+    )]
+    + ["trim_code", "cal_err", "valid", "cal_margin_mv"]
 )
 
 
 @dataclass
 class Read:
-    bits: list
+    pairs: list
     code: int
     cal_err: int
-    margin_error: float = 0.0
-    seen: list = None
+    cal_margin: float = 0.0
 
 
 def whole(figures, name, top):
@@ -43,43 +47,46 @@ def whole(figures, name, top):
     return int(value)
 
 
-def interpret(figures, margins, code=None):
-    """One read of the mc deck, checked for a run that did its job."""
+def interpret(figures, center, half, code=None):
+    """One run of the trip deck, checked for reads that did what the search assumes."""
     if whole(figures, "valid", 1) != 1:
-        raise SpiceError("valid was never asserted, so the bits are not a read")
+        raise SpiceError("valid was never asserted, so the reads are not complete")
     read = Read(
-        bits=[whole(figures, f"bit{i}", 1) for i in range(len(margins))],
+        pairs=[],
         code=whole(figures, "trim_code", TOP_CODE),
         cal_err=whole(figures, "cal_err", 1),
+        cal_margin=figures["cal_margin_mv"] * 1e-3,
     )
     if code is not None and read.code != code:
         raise SpiceError(f"trim code {read.code} was read back while {code} was held")
-    read.seen = [figures[f"margin{i}_mv"] * 1e-3 for i in range(len(margins))]
-    read.margin_error = max(abs(seen - margin) for seen, margin in zip(read.seen, margins))
+
+    requests = []
+    for i in range(READS):
+        lag = figures[f"lag{i}_ns"]
+        if not LAG_NS[0] <= lag <= LAG_NS[1]:
+            raise SpiceError(f"read {i} stopped {lag:.1f} ns after its strobe, outside {LAG_NS[0]:g} to {LAG_NS[1]:g} ns")
+        level = figures[f"level{i}"]
+        if SETTLED < level < 1 - SETTLED:
+            raise SpiceError(f"decision {i} had not settled at the stop (q at {level:.0%} of the supply)")
+        decision = whole(figures, f"decision{i}", 1)
+        if decision != int(level > 0.5):
+            raise SpiceError(f"decision {i} = {decision} does not match q at {level:.0%} of the supply")
+        if whole(figures, f"bit{i}", 1) != decision:
+            raise SpiceError(f"the controller registered bit {i} unlike the decision read at the stop")
+        read.pairs.append((figures[f"margin{i}_mv"] * 1e-3, decision))
+        requests.append(figures[f"request{i}_mv"] * 1e-3)
+
+    expected = replay(center, half, read.pairs)
+    for i, (wanted, made) in enumerate(zip(expected, requests)):
+        if abs(wanted - made) > REQUEST_SLACK:
+            raise SpiceError(
+                f"read {i} was requested at {made * 1e3:.4f} mV where the bisection asks {wanted * 1e3:.4f} mV"
+            )
     return read
 
 
-class Aim:
-    """Per-fuse correction of the requested margins.
-
-    Each fuse's switch differs from the calibration switch by a few ohms, so
-    the deck's margins miss their targets by a fixed amount per fuse and
-    sample. The misses of the last run are
-    taken off the next request.
-    """
-
-    def __init__(self, count):
-        self.offsets = [0.0] * count
-
-    def request(self, targets):
-        return [target - offset for target, offset in zip(targets, self.offsets)]
-
-    def learn(self, requested, seen):
-        self.offsets = [applied - margin for applied, margin in zip(seen, requested)]
-
-
 class Circuit:
-    """The mc deck, one ngspice process in its own folder for every read."""
+    """The trip deck, one ngspice process in its own folder for every run."""
 
     def __init__(self, deck=DECK, folder=None):
         folder = folder or os.environ.get("SIGNOFF_DIR")
@@ -92,26 +99,10 @@ class Circuit:
         self.folder = Path(folder).resolve()
         self.includes = bench_includes()
         self.runs = 0
-        self.margin_error = 0.0
-        self.aim = Aim(FUSES)
 
-    def read(self, trials, code=None):
-        """Calibrate and read with code None, otherwise read with the code held.
-
-        Fuse 0 is read right after the calibration resistor, so up to 4 % of
-        the step from zero margin is still on ncom at its strobe (0.9 mV at the
-        end codes). It carries a leading margin one spacing below the trials,
-        and its bit is left out, so that every trial follows a close margin.
-        The search then works on the margins the deck printed 5 ns before
-        each strobe.
-        """
-        if len(trials) != TRIALS:
-            raise ValueError(f"{TRIALS} margins are read at a time, not {len(trials)}")
-        spacing = (trials[-1] - trials[0]) / (TRIALS - 1) or RESOLUTION
-        targets = [trials[0] - spacing] + list(trials)
-        margins = self.aim.request(targets)
-        overrides = {f"m{i}": margin for i, margin in enumerate(margins)}
-        overrides["trim_ovr"] = 0 if code is None else 1
+    def read(self, center, half, code=None):
+        """Calibrate and read with code None, otherwise read with the code held."""
+        overrides = {"center": center, "half": half, "trim_ovr": 0 if code is None else 1}
         if code is not None:
             overrides["trim_in"] = code
 
@@ -120,37 +111,31 @@ class Circuit:
         folder = self.folder / f"run{self.runs:02d}_{label}"
         figures = run(render(self.text, self.includes, overrides), folder, REQUIRED)
         try:
-            read = interpret(figures, margins, code)
+            return interpret(figures, center, half, code)
         except SpiceError as error:
             raise SpiceError(f"{folder}: {error}") from None
-        self.aim.learn(margins, read.seen)
-        trial_error = max(abs(seen - margin) for seen, margin in zip(read.seen[1:], margins[1:]))
-        self.margin_error = max(self.margin_error, trial_error)
-        read.bits = read.bits[1:]
-        read.seen = read.seen[1:]
-        return read
 
 
 def held(circuit, code):
-    def decide(margins):
-        read = circuit.read(margins, code)
-        return read.bits, read.seen
+    def search_run(center, half):
+        return circuit.read(center, half, code).pairs
 
-    return decide
+    return search_run
 
 
-def measure_offsets(circuit, window=WINDOW, resolution=RESOLUTION):
-    opening = circuit.read(FIRST_MARGINS)
+def measure_offsets(circuit):
+    opening = circuit.read(0.0, WINDOW)
     code = opening.code
-    trimmed = find_trip(held(circuit, code), window, resolution, first=list(zip(opening.seen, opening.bits)))
+    trimmed = find_trip(held(circuit, code), first=opening.pairs)
 
-    # At the mid code the trimmed search already is the untrimmed one.
+    # at the mid code the trimmed search already is the untrimmed one
     if code == MID_CODE:
         untrimmed = trimmed
-        runs = 1 + trimmed.runs
+        runs = trimmed.runs
     else:
-        untrimmed = find_trip(held(circuit, MID_CODE), window, resolution)
-        runs = 1 + trimmed.runs + untrimmed.runs
+        predicted = trimmed.trip + (code - MID_CODE) * NOMINAL_STEP
+        untrimmed = find_trip(held(circuit, MID_CODE), center=predicted)
+        runs = trimmed.runs + untrimmed.runs
 
     return {
         "offset_trimmed_mv": abs(trimmed.trip) * 1e3,
@@ -159,6 +144,8 @@ def measure_offsets(circuit, window=WINDOW, resolution=RESOLUTION):
         "offset_untrimmed_signed_mv": untrimmed.trip * 1e3,
         "trim_code": code,
         "cal_err": opening.cal_err,
+        "cal_margin_mv": opening.cal_margin * 1e3,
+        "residue_mv": (trimmed.trip - opening.cal_margin) * 1e3,
         "runs": runs,
     }
 
@@ -171,17 +158,18 @@ def format_figures(figures):
     return "\n".join(lines)
 
 
-def bench(measure, name, argv=None):
+def bench(measure, name, argv=None, circuit=None):
     parser = argparse.ArgumentParser(prog=f"python3 -m etfuse.{name}")
-    parser.add_argument("--deck", default=str(DECK), help="calibrate-and-read deck")
+    parser.add_argument("--deck", default=str(DECK), help="trip deck")
     args = parser.parse_args(argv)
     try:
-        circuit = Circuit(args.deck)
+        circuit = circuit or Circuit(args.deck)
         figures = measure(circuit)
     except (SpiceError, SearchError) as error:
         print(f"{name}: {error}", file=sys.stderr)
         return 1
-    figures["margin_error_uv"] = circuit.margin_error * 1e6
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    figures["cpu_s"] = usage.ru_utime + usage.ru_stime
     print(format_figures(figures))
     return 0
 

@@ -353,7 +353,10 @@ proc switch_block {y0} {
         XMb0 0.5 {n0 diode}  codeb0
         XMro 0.5 {diode nr}  round
         XMrd 0.5 {nr vss}    roundb
-        XSeq 1   {out diode} eq
+        XSeqa 1  {out diode} eq
+        XSeqb 1  {diode out} eq
+        XSeqc 1  {out diode} eq
+        XSeqd 1  {diode out} eq
     }
     set j 0
     foreach {name w nets gate} $row {
@@ -364,9 +367,13 @@ proc switch_block {y0} {
         set yend [expr {$top + 1.2}]
         rect metal2 [expr {$xg - 0.1}] $yg [expr {$xg + 0.1}] $yend
         label_on $gate metal2 [expr {$xg - 0.1}] [expr {$yend - 0.5}] [expr {$xg + 0.1}] $yend
+        if {$gate eq "eq"} { lappend seq_gates $xg }
         incr j
     }
-    set ends {-14.0 16.0}
+    # the four Seq fingers share one gate strap at the top of their risers
+    rect metal2 [expr {[lindex $seq_gates 0] - 0.1}] [expr {$yend - 0.3}] \
+        [expr {[lindex $seq_gates end] + 0.1}] $yend
+    set ends {-14.0 22.0}
     ring p [lindex $ends 0] $s0 [lindex $ends 1] $top
 
     foreach {n x} {n4 -10 n3 -6 n2 -2 n1 2 n0 6 nr 10} {

@@ -6,9 +6,11 @@ Xdac code0 code1 code2 code3 code4 codeb0 codeb1 codeb2 codeb3 codeb4 round roun
 Xlatch out diode clkb q qb vdd vss latch
 
 * Seq, closed while eq is high
-* about 1.1 kohm at slow_cold, small beside the 1/gm of the two load devices in parallel, and a
-* minimum device, so its channel charge lands on out and diode nearly equally when it opens
-XSeq out eq diode vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+* It must carry the whole tail current (about 40 uA) when a read drives the pair to one side:
+* at 1u it saturated near 30 uA at slow_cold, out stayed 0.4 V above diode, and the DAC
+* nodes charged from out took over 100 ns to come back. At 4u (four 1u fingers) it is about
+* 0.4 kohm there.
+XSeq out eq diode vss sg13_lv_nmos w=4u l=0.13u ng=4 as=1.36p ad=1.36p ps=10.72u pd=10.72u
 .ends core
 
 * preamp: PMOS pair with NMOS mirror load

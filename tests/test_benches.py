@@ -2,79 +2,98 @@ from pathlib import Path
 
 import pytest
 
+from etfuse.search import READS, RESOLUTION, WIDE, WINDOW, Bisection, SearchError
 from etfuse.spice import SpiceError, check_log, parse
 from etfuse.trim import measure_trim
-from etfuse.trip import REQUIRED, Aim, Read, format_figures, interpret, measure_offsets
+from etfuse.trip import NOMINAL_STEP, REQUIRED, Read, bench, format_figures, interpret, measure_offsets
 
 CASES = Path(__file__).parent / "cases"
-TOLERANCE_MV = 0.025 + 1e-9  # half the resolution, with room for rounding
+
+# a clean run ends on a 10 mV / 2**6 bracket, so its middle is within half of that
+TOLERANCE_MV = 10 / 2**6 / 2 + 1e-9
+
+# misses of a real run (seen minus requested), in mV
+MISSES_MV = [0.326, -0.482, -0.091, 0.109, 0.053, 0.003, -0.059, -0.023]
 
 
 class FakeCircuit:
-    """Trip point per held code; calibration lands on a given code."""
+    """Trip point per held code, read through the deck's halving; calibration lands on a given code."""
 
-    def __init__(self, trips_mv, calibrated, cal_err=0, errors_mv=None):
+    def __init__(self, trips_mv, calibrated, cal_err=0, misses_mv=None, scramble=None):
         self.trips = {code: trip * 1e-3 for code, trip in trips_mv.items()}
         self.calibrated = calibrated
         self.cal_err = cal_err
-        self.errors = [error * 1e-3 for error in (errors_mv or [0] * 7)]
-        self.aim = Aim(7)
-        self.codes = []
+        self.misses = [miss * 1e-3 for miss in (misses_mv or [0.0] * READS)]
+        self.scramble = scramble
+        self.calls = []
 
-    def read(self, trials, code=None):
-        self.codes.append(code)
+    def read(self, center, half, code=None):
+        self.calls.append((code, center, half))
         used = self.calibrated if code is None else code
-        margins = self.aim.request(trials)
-        seen = [margin + error for margin, error in zip(margins, self.errors)]
-        self.aim.learn(margins, seen)
-        bits = [int(margin > self.trips[used]) for margin in seen]
-        return Read(bits, used, self.cal_err, seen=seen)
+        bisection = Bisection(center, half)
+        pairs = []
+        for index in range(READS):
+            seen = bisection.requests[index] + self.misses[index]
+            bit = int(seen > self.trips[used])
+            bisection.record(seen, bit)
+            pairs.append((seen, bit))
+        if self.scramble:
+            pairs = self.scramble(pairs)
+        return Read(pairs, used, self.cal_err)
+
+    @property
+    def codes(self):
+        return [code for code, _, _ in self.calls]
 
 
 def offset_chain(offset_mv, step_mv):
+    """Trip point of every code for an untrimmed offset and a step."""
     return {code: offset_mv - (code - 16) * step_mv for code in range(32)}
 
 
 # trip bench
 
 def test_offsets_positive():
-    circuit = FakeCircuit(offset_chain(3.1, 1.5), calibrated=18)
+    circuit = FakeCircuit(offset_chain(3.1, 1.5), calibrated=18, misses_mv=MISSES_MV)
     figures = measure_offsets(circuit)
     assert figures["offset_trimmed_mv"] == pytest.approx(0.1, abs=TOLERANCE_MV)
     assert figures["offset_untrimmed_mv"] == pytest.approx(3.1, abs=TOLERANCE_MV)
     assert figures["offset_trimmed_signed_mv"] == pytest.approx(0.1, abs=TOLERANCE_MV)
     assert figures["offset_untrimmed_signed_mv"] == pytest.approx(3.1, abs=TOLERANCE_MV)
     assert figures["trim_code"] == 18
-    assert figures["runs"] == 7
-    assert circuit.codes == [None, 18, 18, 16, 16, 16, 16]
+    assert figures["runs"] == 2
+    assert circuit.codes == [None, 16]
 
 
 def test_offsets_negative():
-    circuit = FakeCircuit(offset_chain(-4.4, 1.5), calibrated=14)
+    circuit = FakeCircuit(offset_chain(-4.4, 1.5), calibrated=14, misses_mv=MISSES_MV)
     figures = measure_offsets(circuit)
     assert figures["offset_trimmed_mv"] == pytest.approx(1.4, abs=TOLERANCE_MV)
     assert figures["offset_untrimmed_mv"] == pytest.approx(4.4, abs=TOLERANCE_MV)
     assert figures["offset_trimmed_signed_mv"] == pytest.approx(-1.4, abs=TOLERANCE_MV)
     assert figures["offset_untrimmed_signed_mv"] == pytest.approx(-4.4, abs=TOLERANCE_MV)
     assert figures["trim_code"] == 14
+    assert figures["runs"] == 2
 
 
-def test_offsets_use_the_margins_the_circuit_applied():
-    # each fuse misses its margin by a fixed amount, larger than the last run's spacing
-    errors = [0.15, -0.12, 0.08, -0.15, 0.11, -0.09, 0.14]
-    circuit = FakeCircuit(offset_chain(3.1, 1.5), calibrated=18, errors_mv=errors)
+@pytest.mark.parametrize("code, offset_mv", [(18, 3.1), (14, -4.4)])
+def test_untrimmed_window_is_placed_from_the_code(code, offset_mv):
+    circuit = FakeCircuit(offset_chain(offset_mv, 1.5), calibrated=code)
     figures = measure_offsets(circuit)
-    assert figures["offset_trimmed_signed_mv"] == pytest.approx(0.1, abs=TOLERANCE_MV)
-    assert figures["offset_untrimmed_signed_mv"] == pytest.approx(3.1, abs=TOLERANCE_MV)
+    _, center, half = circuit.calls[1]
+    predicted = figures["offset_trimmed_signed_mv"] * 1e-3 + (code - 16) * NOMINAL_STEP
+    assert center == pytest.approx(predicted, abs=1e-12)
+    assert half == WINDOW
+    assert circuit.calls[0] == (None, 0.0, WINDOW)
 
 
-def test_offsets_at_mid_code_share_one_search():
-    circuit = FakeCircuit(offset_chain(-0.6, 1.5), calibrated=16)
+def test_offsets_at_mid_code_share_one_run():
+    circuit = FakeCircuit(offset_chain(-0.6, 1.5), calibrated=16, misses_mv=MISSES_MV)
     figures = measure_offsets(circuit)
     assert figures["offset_trimmed_signed_mv"] == pytest.approx(-0.6, abs=TOLERANCE_MV)
     assert figures["offset_untrimmed_signed_mv"] == figures["offset_trimmed_signed_mv"]
-    assert figures["runs"] == 3
-    assert circuit.codes == [None, 16, 16]
+    assert figures["runs"] == 1
+    assert circuit.codes == [None]
 
 
 def test_offsets_report_calibration_error():
@@ -83,68 +102,165 @@ def test_offsets_report_calibration_error():
     assert figures["cal_err"] == 1
     assert figures["offset_trimmed_mv"] == pytest.approx(1.5, abs=TOLERANCE_MV)
     assert figures["offset_untrimmed_mv"] == pytest.approx(24.0, abs=TOLERANCE_MV)
+    assert figures["runs"] == 2
+
+
+def test_untrimmed_prediction_that_misses_is_widened():
+    # a 2 mV step puts code 16 at 20 mV, 5.8 mV beyond the window placed at 14.2 mV
+    circuit = FakeCircuit(offset_chain(20.0, 2.0), calibrated=26)
+    figures = measure_offsets(circuit)
+    assert figures["offset_trimmed_signed_mv"] == pytest.approx(0.0, abs=TOLERANCE_MV)
+    assert figures["offset_untrimmed_signed_mv"] == pytest.approx(20.0, abs=TOLERANCE_MV)
+    assert figures["runs"] == 4
+    # the widened run ends on 80 mV / 2**6, and the last window is twice that
+    assert [half for _, _, half in circuit.calls] == pytest.approx([WINDOW, WINDOW, WIDE, 2.5e-3])
+
+
+def test_trimmed_trip_outside_the_first_window_holds_the_code():
+    # calibration that ends 6 mV off (a circuit fault) is searched again with its code held
+    circuit = FakeCircuit({12: 6.0, 16: 0.4}, calibrated=12)
+    figures = measure_offsets(circuit)
+    assert figures["offset_trimmed_signed_mv"] == pytest.approx(6.0, abs=TOLERANCE_MV)
+    assert circuit.codes[:3] == [None, 12, 12]
+
+
+def test_decisions_out_of_order_give_no_figure(capsys):
+    def swap(pairs):
+        seen, bit = pairs[2]
+        pairs[2] = (seen, 1 - bit)
+        return pairs
+
+    circuit = FakeCircuit(offset_chain(0.3, 1.5), calibrated=16, scramble=swap)
+    assert bench(measure_offsets, "trip", [], circuit) == 1
+    output = capsys.readouterr()
+    assert output.out == ""
+    assert "not monotonic" in output.err
+
+
+def test_no_flip_gives_no_figure(capsys):
+    circuit = FakeCircuit({16: 0.0, 17: 55.0}, calibrated=17)
+    assert bench(measure_offsets, "trip", [], circuit) == 1
+    output = capsys.readouterr()
+    assert output.out == ""
+    assert "no flip within +-40 mV" in output.err
+
+
+def test_bench_prints_figures(capsys):
+    circuit = FakeCircuit(offset_chain(-0.6, 1.5), calibrated=16)
+    assert bench(measure_offsets, "trip", [], circuit) == 0
+    figures = parse(capsys.readouterr().out, ["offset_trimmed_mv", "runs", "cpu_s"])
+    assert figures["runs"] == 1
+    assert figures["offset_trimmed_mv"] == pytest.approx(0.6, abs=TOLERANCE_MV)
 
 
 # trim bench
 
+@pytest.mark.parametrize("misses_mv, tolerance_mv", [(None, TOLERANCE_MV), (MISSES_MV, RESOLUTION / 2 * 1e3)])
 @pytest.mark.parametrize(
     "trips_mv, reach_mv",
     [
-        ({0: 18.1, 16: -0.6, 31: -24.0}, 18.7),
-        ({0: 20.3, 16: 1.1, 31: -15.2}, 16.3),
-        ({0: -21.0, 16: 0.4, 31: 17.0}, 16.6),
-        ({0: -16.2, 16: -1.0, 31: 22.8}, 15.2),
+        ({0: 22.1, 16: -0.6, 31: -19.5}, 18.9),
+        ({0: 21.0, 16: 0.4, 31: -20.9}, 20.6),
+        ({0: 26.0, 16: 1.1, 31: -22.0}, 23.1),
+        ({0: 19.7, 16: -1.0, 31: -19.0}, 18.0),
     ],
 )
-def test_trim_reach_and_step(trips_mv, reach_mv):
+def test_trim_reach_and_step(trips_mv, reach_mv, misses_mv, tolerance_mv):
+    circuit = FakeCircuit(trips_mv, calibrated=16, misses_mv=misses_mv)
+    figures = measure_trim(circuit)
+    assert figures["reach_mv"] == pytest.approx(reach_mv, abs=2 * tolerance_mv)
+    assert figures["step_mv"] == pytest.approx((trips_mv[0] - trips_mv[31]) / 31, abs=2 * tolerance_mv / 31)
+    for code in (0, 16, 31):
+        assert figures[f"trip_code{code}_mv"] == pytest.approx(trips_mv[code], abs=tolerance_mv)
+    assert figures["runs"] == 3
+    assert circuit.codes == [16, 0, 31]
+
+
+def test_trim_with_unequal_halves_widens_the_last_search():
+    # 1.125 mV a step below the mid code places code 31 at -16.5 mV, 5.5 mV short
+    circuit = FakeCircuit({0: 18.4, 16: 0.4, 31: -22.0}, calibrated=16)
+    figures = measure_trim(circuit)
+    assert figures["reach_mv"] == pytest.approx(18.0, abs=2 * TOLERANCE_MV)
+    assert figures["trip_code31_mv"] == pytest.approx(-22.0, abs=TOLERANCE_MV)
+    assert figures["runs"] == 5
+    assert [half for _, _, half in circuit.calls] == pytest.approx([WINDOW, WINDOW, WINDOW, WIDE, 2.5e-3])
+
+
+def test_trim_windows_are_predicted_from_the_last_trip():
+    trips_mv = {0: 26.0, 16: 1.1, 31: -22.0}
     circuit = FakeCircuit(trips_mv, calibrated=16)
     figures = measure_trim(circuit)
-    assert figures["reach_mv"] == pytest.approx(reach_mv, abs=2 * TOLERANCE_MV)
-    assert figures["step_mv"] == pytest.approx(abs(trips_mv[0] - trips_mv[31]) / 31, abs=2 * TOLERANCE_MV / 31)
-    for code in (0, 16, 31):
-        assert figures[f"trip_code{code}_mv"] == pytest.approx(trips_mv[code], abs=TOLERANCE_MV)
-    assert figures["runs"] == 12
-    assert None not in circuit.codes
+    centers = [center for _, center, _ in circuit.calls]
+    mid = figures["trip_code16_mv"] * 1e-3
+    low = figures["trip_code0_mv"] * 1e-3
+    assert centers[0] == 0.0
+    assert centers[1] == pytest.approx(mid + 16 * NOMINAL_STEP, abs=1e-12)
+    assert centers[2] == pytest.approx(mid - 15 * (low - mid) / 16, abs=1e-12)
 
 
-# reads of the mc deck
+def test_trim_with_a_reversed_dac_fails():
+    circuit = FakeCircuit({0: -22.0, 16: 0.4, 31: 20.0}, calibrated=16)
+    with pytest.raises(SearchError, match="no flip"):
+        measure_trim(circuit)
 
-# the margins that the deck of read.log was given
-LOG_MARGINS = [margin * 1e-3 for margin in (-14, -10, -6, -2, 2, 6, 10, 14)]
+
+# runs of the trip deck
+
+def figures_of(name):
+    return check_log((CASES / name).read_bytes(), 0, REQUIRED)
 
 
-def test_interpret_read():
-    figures = check_log((CASES / "read.log").read_bytes(), 0, REQUIRED)
-    read = interpret(figures, LOG_MARGINS)
-    assert read.bits == [0, 0, 0, 1, 1, 1, 1, 1]
+def test_interpret_trip_run():
+    read = interpret(figures_of("trip_read.log"), 0.0, WINDOW)
     assert read.code == 17
     assert read.cal_err == 0
-    assert read.margin_error == pytest.approx(3e-6, rel=1e-3)
+    assert read.cal_margin == pytest.approx(-0.294267e-3)
+    assert [bit for _, bit in read.pairs] == [0, 1, 1, 0, 0, 1, 1, 0]
+    assert read.pairs[0][0] == pytest.approx(-4.74607e-3)
+    assert read.pairs[7][0] == pytest.approx(-0.81282e-3)
+
+
+def test_interpret_checks_the_requests_against_the_bisection():
+    figures = figures_of("trip_read.log")
+    with pytest.raises(SpiceError, match="read 0 was requested"):
+        interpret(figures, 0.0, 4e-3)
+    with pytest.raises(SpiceError, match="read 0 was requested"):
+        interpret(figures, 1e-3, WINDOW)
+    figures["request5_mv"] += 0.002
+    with pytest.raises(SpiceError, match="read 5 was requested"):
+        interpret(figures, 0.0, WINDOW)
+
+
+@pytest.mark.parametrize(
+    "name, message",
+    [("trip_missing.log", "decision3 is missing"), ("trip_garbled.log", "margin5_mv is not a number")],
+)
+def test_broken_trip_log_fails(name, message):
+    with pytest.raises(SpiceError, match=message):
+        figures_of(name)
 
 
 @pytest.mark.parametrize(
     "change, code, message",
     [
         ({"valid": 0}, None, "valid"),
-        ({"bit4": 0.5}, None, "bit4"),
+        ({"decision4": 0.5}, None, "decision4"),
         ({"trim_code": 32}, None, "trim_code"),
         ({}, 16, "held"),
+        ({"lag3_ns": 228.9}, None, "read 3 stopped 228.9 ns"),
+        ({"lag3_ns": 12.0}, None, "read 3 stopped 12.0 ns"),
+        ({"level6": 0.45}, None, "decision 6 had not settled"),
+        ({"level6": 0.02}, None, "decision 6 = 1 does not match"),
+        ({"bit2": 0}, None, "registered bit 2"),
     ],
 )
-def test_interpret_bad_read_fails(change, code, message):
-    figures = check_log((CASES / "read.log").read_bytes(), 0, REQUIRED)
+def test_interpret_bad_run_fails(change, code, message):
+    figures = figures_of("trip_read.log")
     figures.update(change)
     with pytest.raises(SpiceError, match=message):
-        interpret(figures, LOG_MARGINS, code)
+        interpret(figures, 0.0, WINDOW, code)
 
 
 def test_figures_print_as_name_equals_number():
     figures = {"offset_trimmed_mv": 0.0988, "trim_code": 18, "offset_untrimmed_signed_mv": -3.0971}
     assert parse(format_figures(figures), figures) == pytest.approx(figures)
-
-
-def test_aim_takes_the_last_misses_off():
-    aim = Aim(3)
-    assert aim.request([1e-3, 2e-3, 3e-3]) == [1e-3, 2e-3, 3e-3]
-    aim.learn([1e-3, 2e-3, 3e-3], [1.2e-3, 1.9e-3, 3.0e-3])
-    assert aim.request([5e-3, 5e-3, 5e-3]) == pytest.approx([4.8e-3, 5.1e-3, 5.0e-3])

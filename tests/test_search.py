@@ -1,154 +1,233 @@
 import pytest
 
-from etfuse.search import RESOLUTION, WINDOW, SearchError, find_trip, narrow, split
-from etfuse.trip import FIRST_MARGINS
+from etfuse.search import (
+    READS,
+    RESOLUTION,
+    WIDE,
+    WINDOW,
+    Bisection,
+    SearchError,
+    bracket,
+    find_trip,
+    replay,
+)
+
+# misses of a real calibrate-and-read run at typ (seen minus requested), in mV
+MISSES_MV = [0.326, -0.482, -0.091, 0.109, 0.053, 0.003, -0.059, -0.023]
 
 
 class Comparator:
-    """Reads 1 where the margin is above a known trip point."""
+    """One circuit run: the deck's halving in front of a known trip point."""
 
-    def __init__(self, trip):
+    def __init__(self, trip, misses_mv=None, invert=False):
         self.trip = trip
-        self.margins = []
+        self.misses = [miss * 1e-3 for miss in (misses_mv or [0.0] * READS)]
+        self.invert = invert
+        self.windows = []
+        self.requests = []
 
-    def __call__(self, margins):
-        assert len(margins) == 7
-        self.margins.extend(margins)
-        return [int(margin > self.trip) for margin in margins]
+    def __call__(self, center, half):
+        self.windows.append((center, half))
+        bisection = Bisection(center, half)
+        pairs = []
+        for index in range(READS):
+            seen = bisection.requests[index] + self.misses[index]
+            bit = int((seen > self.trip) != self.invert)
+            bisection.record(seen, bit)
+            pairs.append((seen, bit))
+        self.requests.append(bisection.requests)
+        return pairs
 
 
-def opening(comparator):
-    return list(zip(FIRST_MARGINS, comparator(FIRST_MARGINS)))
-
-
-def check(result, trip):
+def check(result, trip, width=RESOLUTION):
     assert result.low <= trip < result.high
-    assert result.high - result.low <= RESOLUTION * (1 + 1e-9)
+    assert result.high - result.low <= width * (1 + 1e-9)
     assert result.trip == pytest.approx((result.low + result.high) / 2, abs=1e-12)
-    assert abs(result.trip - trip) <= RESOLUTION / 2 * (1 + 1e-9)
 
 
-def test_split_cuts_eight_parts():
-    assert split(-12.8e-3, 12.8e-3) == pytest.approx([m * 1e-3 for m in (-9.6, -6.4, -3.2, 0, 3.2, 6.4, 9.6)])
+# the halving itself
+
+def test_bisection_halves_the_window_six_times():
+    comparator = Comparator(0.37e-3)
+    result = find_trip(comparator)
+    requests_mv = [-5, 5, 0, 2.5, 1.25, 0.625, 0.3125, 0.46875]
+    assert comparator.requests[0] == pytest.approx([m * 1e-3 for m in requests_mv], abs=1e-12)
+    assert result.low == pytest.approx(0.3125e-3, abs=1e-12)
+    assert result.high == pytest.approx(0.46875e-3, abs=1e-12)
+    assert result.trip == pytest.approx(0.390625e-3, abs=1e-12)
+    assert result.runs == 1
 
 
-@pytest.mark.parametrize("trip_mv, runs", [(0.37, 4), (-1.2, 4), (25, 4), (-25, 4), (35, 4), (-38.5, 4)])
-def test_known_trip_over_window(trip_mv, runs):
+def test_bisection_takes_off_the_last_miss():
+    bisection = Bisection(0.0, 5e-3)
+    bisection.record(-4.7e-3, 0)
+    bisection.record(4.5e-3, 1)
+    # middle of -4.7 and 4.5 mV, less the 0.5 mV that read 1 fell short
+    assert bisection.requests[2] == pytest.approx(0.4e-3, abs=1e-12)
+    bisection.record(0.3e-3, 1)
+    assert bisection.requests[3] == pytest.approx(-2.2e-3 + 0.1e-3, abs=1e-12)
+
+
+def test_bisection_around_a_predicted_point():
+    bisection = Bisection(22.7e-3, 5e-3)
+    assert bisection.requests == pytest.approx([17.7e-3, 27.7e-3])
+
+
+def test_replay_gives_eight_requests():
+    comparator = Comparator(-1.3e-3, MISSES_MV)
+    pairs = comparator(0.0, WINDOW)
+    assert replay(0.0, WINDOW, pairs) == pytest.approx(comparator.requests[0], abs=1e-15)
+    assert len(replay(0.0, WINDOW, pairs)) == READS
+
+
+# searches
+
+@pytest.mark.parametrize("trip_mv", [0.37, -1.2, 4.3, -4.3])
+def test_known_trip_in_one_run(trip_mv):
+    comparator = Comparator(trip_mv * 1e-3, MISSES_MV)
+    result = find_trip(comparator)
+    check(result, trip_mv * 1e-3)
+    assert result.runs == 1
+    assert comparator.windows == [(0.0, WINDOW)]
+    assert abs(result.trip - trip_mv * 1e-3) <= RESOLUTION / 2
+
+
+@pytest.mark.parametrize("trip_mv", [-4.999, 4.999])
+def test_trip_just_inside_the_window_edge(trip_mv):
     comparator = Comparator(trip_mv * 1e-3)
     result = find_trip(comparator)
     check(result, trip_mv * 1e-3)
-    assert result.runs == runs
-    assert len(result.points) == 7 * runs
-    assert all(-WINDOW <= margin <= WINDOW for margin in comparator.margins)
+    assert result.runs == 1
 
 
-@pytest.mark.parametrize("trip_mv, runs", [(0.37, 2), (-1.2, 2), (25, 4), (-25, 4)])
-def test_known_trip_after_first_run(trip_mv, runs):
+@pytest.mark.parametrize("trip_mv", [-5.001, 5.0])
+def test_trip_just_outside_the_window_edge_is_widened(trip_mv):
     comparator = Comparator(trip_mv * 1e-3)
-    first = opening(comparator)
-    result = find_trip(comparator, first=first)
+    result = find_trip(comparator)
     check(result, trip_mv * 1e-3)
-    assert result.runs == runs
-    assert result.points[:7] == first
-    assert len(result.points) == 7 * (runs + 1)
+    assert result.runs == 3
+    assert comparator.windows[:2] == [(0.0, WINDOW), (0.0, WIDE)]
 
 
-def test_widening_reaches_window_edge():
-    comparator = Comparator(39.99e-3)
-    result = find_trip(comparator, first=opening(comparator))
-    check(result, 39.99e-3)
-    assert WINDOW in comparator.margins
+@pytest.mark.parametrize("trip_mv", [12.3, -27.9])
+def test_failed_bracket_is_widened_then_narrowed(trip_mv):
+    trip = trip_mv * 1e-3
+    comparator = Comparator(trip, MISSES_MV)
+    result = find_trip(comparator)
+    check(result, trip)
+    assert result.runs == 3
+    assert comparator.windows[:2] == [(0.0, WINDOW), (0.0, WIDE)]
+
+    # the widened run alone ends near 80 mV / 2**6, and the third is placed on it
+    wide_low, wide_high = bracket(result.points[READS : 2 * READS])
+    assert wide_low <= trip < wide_high
+    assert 0.5e-3 < wide_high - wide_low < 2e-3
+    low, high = bracket(result.points[: 2 * READS])
+    center, half = comparator.windows[2]
+    assert center == pytest.approx((low + high) / 2)
+    assert half == pytest.approx(2 * (high - low))
+    assert result.windows == comparator.windows
+
+
+def test_widened_run_without_noise_ends_at_one_and_a_quarter_mv():
+    comparator = Comparator(12.3e-3)
+    result = find_trip(comparator)
+    wide_low, wide_high = bracket(result.points[READS : 2 * READS])
+    assert wide_high - wide_low == pytest.approx(1.25e-3, abs=1e-12)
+
+
+def test_bracket_over_the_resolution_is_narrowed_in_a_window_twice_its_width():
+    comparator = Comparator(0.37e-3)
+    result = find_trip(comparator, resolution=0.1e-3)
+    assert result.runs == 2
+    # the first run ends on 0.3125 to 0.46875 mV
+    assert comparator.windows[1] == pytest.approx((0.390625e-3, 0.3125e-3), abs=1e-12)
+    check(result, 0.37e-3, width=0.1e-3)
+    assert result.high - result.low == pytest.approx(0.625e-3 / 64, abs=1e-12)
+
+
+def test_search_around_a_predicted_point():
+    comparator = Comparator(21.0e-3, MISSES_MV)
+    result = find_trip(comparator, center=22.7e-3)
+    check(result, 21.0e-3)
+    assert result.runs == 1
+    assert comparator.windows == [(22.7e-3, WINDOW)]
+
+
+def test_first_run_already_made():
+    comparator = Comparator(-0.8e-3, MISSES_MV)
+    first = comparator(0.0, WINDOW)
+    result = find_trip(comparator, first=first)
+    check(result, -0.8e-3)
+    assert result.runs == 1
+    assert len(comparator.windows) == 1
+    assert result.points == first
 
 
 @pytest.mark.parametrize("trip_mv", [45, -45])
-def test_trip_beyond_window_fails(trip_mv):
+def test_trip_beyond_the_wide_window_fails(trip_mv):
     comparator = Comparator(trip_mv * 1e-3)
-    with pytest.raises(SearchError, match="no flip"):
+    with pytest.raises(SearchError, match="no flip within \\+-40 mV"):
         find_trip(comparator)
-    assert len(comparator.margins) == 14
-
-
-def test_trip_beyond_narrow_window_fails():
-    with pytest.raises(SearchError, match="no flip"):
-        find_trip(Comparator(25e-3), window=20e-3)
-    check(find_trip(Comparator(25e-3), window=30e-3), 25e-3)
-
-
-def test_non_monotonic_fails():
-    def decide(margins):
-        return [int(0.37e-3 < margin < 20e-3) for margin in margins]
-
-    with pytest.raises(SearchError, match="not monotonic"):
-        find_trip(decide)
-
-
-def test_inverted_comparator_fails():
-    with pytest.raises(SearchError, match="not monotonic"):
-        find_trip(lambda margins: [int(margin < 1e-3) for margin in margins])
-
-
-def test_coarse_resolution_needs_fewer_runs():
-    result = find_trip(Comparator(0.37e-3), resolution=1e-3)
-    assert result.runs == 3
-    assert result.low <= 0.37e-3 < result.high
-    assert result.high - result.low <= 1e-3
+    assert len(comparator.windows) == 2
 
 
 def test_run_count_is_bounded():
-    with pytest.raises(SearchError, match="after 3 runs"):
-        find_trip(Comparator(0.37e-3), max_runs=3)
+    with pytest.raises(SearchError, match="after 2 runs"):
+        find_trip(Comparator(12.3e-3), max_runs=2)
 
 
-def test_bad_decisions_fail():
-    with pytest.raises(SearchError, match="returned"):
-        find_trip(lambda margins: [0] * 6)
-    with pytest.raises(SearchError, match="returned"):
-        find_trip(lambda margins: [2] * 7)
-    with pytest.raises(SearchError, match="returned"):
-        find_trip(lambda margins: [0.5] * 7)
+# decisions that cannot be trusted
+
+def test_inverted_decisions_fail():
+    with pytest.raises(SearchError, match="not monotonic"):
+        find_trip(Comparator(0.37e-3, invert=True))
 
 
-def test_narrow_keeps_trials_half_a_resolution_apart():
-    margins = narrow(1.0e-3, 1.08e-3, 50e-6)
-    assert sorted(set(margins)) == pytest.approx([1.025e-3, 1.05e-3, 1.075e-3])
-    assert sorted(margins) == margins and len(margins) == 7
-    assert margins.count(margins[0]) == 3
-
-
-def test_bracket_a_little_over_the_resolution_ends_in_one_run():
-    comparator = Comparator(-0.04e-3)
-    result = find_trip(comparator, first=[(-0.07e-3, 0), (0.0, 1)] + [(-1e-3, 0)] * 5)
-    assert result.runs == 1
-    assert result.low == pytest.approx(-0.045e-3) and result.high == pytest.approx(-0.02e-3)
-
-
-def test_narrow_splits_a_wide_bracket_in_eight():
-    assert narrow(-8e-3, 8e-3, 50e-6) == pytest.approx([-6e-3, -4e-3, -2e-3, 0, 2e-3, 4e-3, 6e-3])
-
-
-def test_repeated_trial_that_flips_fails():
-    """A trial read twice in one run must give the same bit twice."""
-    seen = set()
-
-    def decide(margins):
-        bits = []
-        for margin in margins:
-            key = round(margin, 9)
-            bits.append(int(margin > 0.37e-3 or (key in seen and margin > 0.3e-3)))
-            seen.add(key)
-        return bits
+def test_decision_out_of_order_fails():
+    def run(center, half):
+        pairs = Comparator(0.37e-3)(center, half)
+        seen, bit = pairs[3]
+        pairs[3] = (seen, 1 - bit)
+        return pairs
 
     with pytest.raises(SearchError, match="not monotonic"):
-        find_trip(decide)
+        find_trip(run)
 
 
-def test_inversion_within_half_the_resolution_bounds_the_trip():
+def test_missing_decision_fails():
+    with pytest.raises(SearchError, match="missing decision: 7 reads"):
+        find_trip(lambda center, half: Comparator(0.37e-3)(center, half)[:7])
+
+    def gap(center, half):
+        pairs = Comparator(0.37e-3)(center, half)
+        pairs[4] = (pairs[4][0], None)
+        return pairs
+
+    with pytest.raises(SearchError, match="missing decision at read 4"):
+        find_trip(gap)
+
+
+def test_garbled_decision_fails():
+    def garbled(center, half):
+        pairs = Comparator(0.37e-3)(center, half)
+        pairs[2] = (pairs[2][0], 0.5)
+        return pairs
+
+    with pytest.raises(SearchError, match="read 2 decided 0.5"):
+        find_trip(garbled)
+
+
+def test_inversion_within_the_tolerance_bounds_the_trip():
     # a 0 read 1 uV above a 1, as the simulator gives right at the trip point
     points = [(-1.0752e-3, 1), (-1.0743e-3, 0), (-1.2e-3, 0), (-0.9e-3, 1)]
-    from etfuse.search import bracket
+    assert bracket(points) == pytest.approx((-1.0752e-3, -1.0743e-3))
+    with pytest.raises(SearchError, match="not monotonic"):
+        bracket(points, tolerance=0.0)
+    with pytest.raises(SearchError, match="not monotonic"):
+        bracket([(-1.0e-3, 1), (-0.9e-3, 0)])
 
-    assert bracket(points, 25e-6) == pytest.approx((-1.0752e-3, -1.0743e-3))
-    with pytest.raises(SearchError, match="not monotonic"):
-        bracket(points)
-    with pytest.raises(SearchError, match="not monotonic"):
-        bracket([(-1.0e-3, 1), (-0.96e-3, 0)], 25e-6)
+
+def test_bracket_with_one_side_only():
+    assert bracket([(1e-3, 1), (2e-3, 1)]) == (None, 1e-3)
+    assert bracket([(1e-3, 0), (2e-3, 0)]) == (2e-3, None)

@@ -1,0 +1,122 @@
+* etfuse trip control: eight reads that bisect the trip point inside one transient
+* parameters as node voltages, so the control block can read them
+Vpar_center par_center 0 {center}
+Vpar_half par_half 0 {half}
+Vpar_vdd par_vdd 0 {vdd}
+Vpar_stop par_stop 0 {t_stop}
+Vpar_sample par_sample 0 {t_sample}
+Vpar_strobe par_strobe 0 {t_strobe}
+Vpar_step par_step 0 {t_step}
+Vpar_lag par_lag 0 {t_lag}
+
+.control
+save v(par_stop) v(par_sample)
+op
+let stop = v(par_stop)
+let sample = v(par_sample)
+set t_stop = "$&stop"
+set t_sample = "$&sample"
+destroy all
+save v(par_center) v(par_half) v(par_vdd) v(par_strobe) v(par_step) v(par_lag)
+save v(xdut.ncom) v(xdut.nref) v(xdut.xmux.rcal) v(xdut.sel8) @n.xdut.xmux.xrcal.nr1[ibody]
+save v(xdut.q) v(xdut.strobe) v(valid) v(cal_err)
+save v(data0) v(data1) v(data2) v(data3) v(data4) v(data5) v(data6) v(data7)
+save v(trim0) v(trim1) v(trim2) v(trim3) v(trim4)
+
+* the cell current, switch drop and reference at the end of the settle cycles size every fuse
+stop when time = $t_sample
+tran 1n $t_stop 0 5n
+let supply = v(par_vdd)[0]
+let half_supply = supply/2
+let t_first = v(par_strobe)[0]
+let t_step = v(par_step)[0]
+let t_lag = v(par_lag)[0]
+let last = length(time) - 1
+let cell_current = -@n.xdut.xmux.xrcal.nr1[ibody][last]
+let switch_drop = v(xdut.ncom)[last] - v(xdut.xmux.rcal)[last]
+let reference = v(xdut.nref)[last]
+if v(xdut.sel8)[last] lt half_supply
+  echo "bench_error = 1"
+  quit 1
+end
+
+* the input that calibration nulls, Rcal against Rref with their switches and mirror branches
+let cal_margin_mv = (v(xdut.ncom)[last] - v(xdut.nref)[last]) * 1e3
+echo "cal_margin_mv = $&cal_margin_mv"
+
+* the first two reads sit at the ends of the window
+let request = vector(8)
+let low = v(par_center)[0] - v(par_half)[0]
+let high = v(par_center)[0] + v(par_half)[0]
+let request[0] = low
+let request[1] = high
+let rfuse = (reference + low - switch_drop) / cell_current
+alter rf0 = $&rfuse
+let rfuse = (reference + high - switch_drop) / cell_current
+alter rf1 = $&rfuse
+
+* stop just after each strobe, read q and size the next fuse from the bracket
+* Each request is moved by the miss of the last read (seen minus requested). A fuse is
+* seen at its strobe up to half a mV off its request after a large step, and by nearly
+* the same amount as the last one once the margins are close.
+let k = 0
+while k < 8
+  let t_next = t_first + k*t_step + t_lag
+  stop when time = $&t_next
+  resume
+  let last = length(time) - 1
+  let level = v(xdut.q)[last] / supply
+  let bit = level gt 0.5
+  meas tran t_edge when v(xdut.strobe)=$&half_supply rise=LAST
+  let lag_ns = (time[last] - t_edge) * 1e9
+  let vmargin = v(xdut.ncom) - v(xdut.nref)
+  let t_probe = t_edge - 5n
+  meas tran v_seen find vmargin at=$&t_probe
+  let request_mv = request[k] * 1e3
+  let seen_mv = v_seen * 1e3
+  echo "request{$&k}_mv = $&request_mv"
+  echo "margin{$&k}_mv = $&seen_mv"
+  echo "decision{$&k} = $&bit"
+  echo "level{$&k} = $&level"
+  echo "lag{$&k}_ns = $&lag_ns"
+  if bit
+    let high = v_seen
+  else
+    let low = v_seen
+  end
+  let after = k + 1
+  if k gt 0 and k lt 7
+    let request[after] = (low + high)/2 - (v_seen - request[k])
+    let rfuse = (reference + request[after] - switch_drop) / cell_current
+    alter rf$&after = $&rfuse
+  end
+  let k = after
+end
+resume
+
+* data, code and flags at the end
+let last = length(time) - 1
+let valid_end = v(valid)[last] gt half_supply
+let code = (v(trim0)[last] gt half_supply) + 2*(v(trim1)[last] gt half_supply) + 4*(v(trim2)[last] gt half_supply) + 8*(v(trim3)[last] gt half_supply) + 16*(v(trim4)[last] gt half_supply)
+let cal_error = v(cal_err)[last] gt half_supply
+echo "valid = $&valid_end"
+echo "trim_code = $&code"
+echo "cal_err = $&cal_error"
+let bit = v(data0)[last] gt half_supply
+echo "bit0 = $&bit"
+let bit = v(data1)[last] gt half_supply
+echo "bit1 = $&bit"
+let bit = v(data2)[last] gt half_supply
+echo "bit2 = $&bit"
+let bit = v(data3)[last] gt half_supply
+echo "bit3 = $&bit"
+let bit = v(data4)[last] gt half_supply
+echo "bit4 = $&bit"
+let bit = v(data5)[last] gt half_supply
+echo "bit5 = $&bit"
+let bit = v(data6)[last] gt half_supply
+echo "bit6 = $&bit"
+let bit = v(data7)[last] gt half_supply
+echo "bit7 = $&bit"
+rusage all
+.endc
