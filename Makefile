@@ -14,18 +14,18 @@ build/cosim/etfuse_cosim.so: rtl/etfuse_ctrl.sv rtl/etfuse_cosim.v rtl/build_cos
 	bash rtl/build_cosim.sh
 
 # whole read path at typical: power-up, reset, calibration and eight reads
-typ: build
+typ: build layout
 	$(SIGNOFF) sim $(CONFIG) read --corner typ
 	@$(PYTHON) -m etfuse.report build/signoff/etfuse.sim.read/spec/read/typ/run.log
 
-corners: build
+corners: build layout
 	@for corner in $(CORNERS); do \
 	  $(SIGNOFF) sim $(CONFIG) read --corner $$corner || exit 1; \
 	  $(PYTHON) -m etfuse.report build/signoff/etfuse.sim.read/spec/read/$$corner/run.log || exit 1; \
 	done
 
 # 20 fixed-seed mismatch runs of the short calibrate-and-read bench at each corner
-mc: build
+mc: build layout
 	@for corner in $(CORNERS); do \
 	  $(SIGNOFF) sim $(CONFIG) mc --corner $$corner --samples 20 || exit 1; \
 	done

@@ -36,7 +36,7 @@ The first read bench ran a short transient to size the fuses and then the whole 
 Time step at the clock edges
 ----------------------------
 
-With a 1 ns clock edge and a 10 ns step limit, the transient stopped with "timestep too small" at a rising clock edge in reset. A 1.5 ns clock edge and a 5 ns step limit ran cleanly at the three corners without mismatch. In the first whole sign-off run, three of twenty trip samples at slow_cold still stopped the same way, 0.6 ns into a rising clock edge. The d_cosim model had no delay of its own, so it used the simulator's 1 ns default. With the delay set to 200 ps those decks ran through, but in the next whole run two other slow_cold samples stopped 0.6 ns into a falling clock edge, where the latch resets and q is registered. A shunt of 1e12 ohm on every node (rshunt) lets both run through, and so did slower clock edges or trapezoidal integration; we keep the shunt, which adds 0.2 pA at ncom. The sign-off run of this landing still lost five of its 246 transient runs this way, all at clock edges: trip samples 7 and 13 and mc samples 19 (6 mV) and 15 (3 mV) at slow_cold, and mc sample 6 (6 mV) at typ. The rows bits_6mv and offset_trimmed therefore stand in signoff/pending for the missing seeds. Each of a gmin of 1e-11, trapezoidal integration and 2 ns clock edges lets the failing deck of sample 7 run through, which points at a numerical knife edge in the latch's reset rather than at one element. We have not found its cause yet. The read bench takes about 9,400 time points for 5.6 us.
+With a 1 ns clock edge and a 10 ns step limit, the transient stopped with "timestep too small" at a rising clock edge in reset. A 1.5 ns clock edge and a 5 ns step limit ran cleanly at the three corners without mismatch. In the first whole sign-off run, three of twenty trip samples at slow_cold still stopped the same way, 0.6 ns into a rising clock edge. The d_cosim model had no delay of its own, so it used the simulator's 1 ns default. With the delay set to 200 ps those decks ran through, but in the next whole run two other slow_cold samples stopped 0.6 ns into a falling clock edge, where the latch resets and q is registered. A shunt of 1e12 ohm on every node (rshunt) lets both run through, and so did slower clock edges or trapezoidal integration; we keep the shunt, which adds 0.2 pA at ncom. The sign-off run of this landing still lost five of its 246 transient runs this way, all at clock edges: trip samples 7 and 13 and mc samples 19 (6 mV) and 15 (3 mV) at slow_cold, and mc sample 6 (6 mV) at typ. The rows bits_6mv and offset_trimmed therefore stand in signoff/pending for the missing seeds. Each of a gmin of 1e-11, trapezoidal integration and 2 ns clock edges lets the failing deck of sample 7 run through, which points at a numerical knife edge in the latch's reset rather than at one element. The second cut found the cause in the controller library ("Controller outputs that moved with the deck"). The read bench takes about 9,400 time points for 5.6 us.
 
 Fuse-to-fuse settling at the strobe
 -----------------------------------
@@ -51,7 +51,7 @@ The mc deck first sized its fuses 0.28 us after start-up. The large mirror gate 
 Input-referred noise over 1 kHz to 100 MHz
 -------------------------------------------
 
-The noise row is not met. ngspice's inoise_total, the input-referred density integrated from 1 kHz to 100 MHz, is 1.29 mV at slow_cold, 1.42 mV at typ and 1.64 mV at fast_hot against 0.4 mV (noise bench, schematic). The 8 kohm fuse path and the pair's gate capacitance form a pole near 10 to 20 MHz at the input. Above it the source reaches the output less and less, while the pair and the load keep their noise, so the density referred back to the input rises with frequency and the band above 10 MHz makes up most of the total. The plan's 250 uV line assumed 24 nV/rtHz flat to 100 MHz, which this circuit does not have. The same output noise referred through the gain at 1 kHz, which is what a DC margin competes with at the latch, is 76 to 94 uV, and the bench prints it beside the row's figure as vn_dc_referred_uv. Meeting the row as written needs the input pole above about 20 MHz, that is a quarter of today's gate capacitance against the fuse resistance, or a lower source impedance. We leave that for the corners work, together with the settling entry above.
+The noise row is not met. ngspice's inoise_total, the input-referred density integrated from 1 kHz to 100 MHz, is 1.29 mV at slow_cold, 1.42 mV at typ and 1.64 mV at fast_hot against 0.4 mV (noise bench, schematic). The 8 kohm fuse path and the pair's gate capacitance form a pole near 10 to 20 MHz at the input. Above it the source reaches the output less and less, while the pair and the load keep their noise, so the density referred back to the input rises with frequency and the band above 10 MHz makes up most of the total. The plan's 250 uV line assumed 24 nV/rtHz flat to 100 MHz, which this circuit does not have. The same output noise referred through the gain at 1 kHz, which is what a DC margin competes with at the latch, is 76 to 94 uV, and the bench prints it beside the row's figure as vn_dc_referred_uv. Meeting the row as written needs the input pole above about 20 MHz, that is a quarter of today's gate capacitance against the fuse resistance, or a lower source impedance. The second cut refers the noise through the gain the latch sees instead ("Noise referred through the strobe gain").
 
 Trip search on margins below the simulator's accuracy
 -----------------------------------------------------
@@ -76,7 +76,7 @@ Driving the NOR latch straight from the StrongARM outputs gave an offset that de
 Calibration one code high at fast_hot
 -------------------------------------
 
-In the whole sign-off runs, 12 of 20 fast_hot samples calibrated to code 17 although their trip point at code 16 lay within half a step (0.82 mV), and the worst trimmed offset was 1.89 mV against the 2 mV row (sample 9: -0.11 mV untrimmed, -1.89 mV trimmed). The trim steps of the SAR change the DAC current into ``diode``, and the load's diode node carries the gates of both 50u/10u devices, about 10 pF. With gm3 near 250 uS at fast_hot its time constant is about 40 ns, so some 9 % of each trial's change is still missing at the strobe. An unsettled mirror makes a code increase look smaller, so the search keeps one code too many. The reads hold the code, so they do not see it. The row is still met, but with 0.1 mV to spare. Smaller load devices (less gain), a faster load at the same area, or a longer settle before each trial strobe are the options, and they go with the corners work.
+In the whole sign-off runs, 12 of 20 fast_hot samples calibrated to code 17 although their trip point at code 16 lay within half a step (0.82 mV), and the worst trimmed offset was 1.89 mV against the 2 mV row (sample 9: -0.11 mV untrimmed, -1.89 mV trimmed). The trim steps of the SAR change the DAC current into ``diode``, and the load's diode node carries the gates of both 50u/10u devices, about 10 pF. With gm3 near 250 uS at fast_hot its time constant is about 40 ns, so some 9 % of each trial's change is still missing at the strobe. An unsettled mirror makes a code increase look smaller, so the search keeps one code too many. The reads hold the code, so they do not see it. The row is still met, but with 0.1 mV to spare. Smaller load devices (less gain), a faster load at the same area, or a longer settle before each trial strobe are the options. In the second cut Seq holds ``out`` and ``diode`` together while each trial code settles, and the worst trimmed offset at fast_hot fell to 1.19 mV ("Trimmed offset against its budget").
 
 Power-down current at fast_hot
 ------------------------------
@@ -91,12 +91,17 @@ After the controller gained its ``eq`` output, the read bench at typ gave trim c
 Runs lost at clock edges, second cut
 ------------------------------------
 
-With the library above, the mc bench ran all of its 120 schematic runs (20 seeds, three corners, 6 and 3 mV) with no stop, where the first cut lost one to three runs a landing at the same settings (gear, reltol of 1e-4, rshunt of 1e12). A model reading freed memory can raise spurious output events at a clock edge, which force the solver to step onto edges it cannot resolve, and that fits "timestep too small" 0.6 ns into an edge.
+With the library above, the mc bench ran all of its 120 schematic runs (20 seeds, three corners, 6 and 3 mV) and 60 extracted ones at 6 mV with no stop, where the first cut lost one to three runs a landing at the same settings (gear, reltol of 1e-4, rshunt of 1e12). A model reading freed memory can raise spurious output events at a clock edge, which force the solver to step onto edges it cannot resolve, and that fits "timestep too small" 0.6 ns into an edge. One more stop came from the circuit itself: the fuses bench at slow_cold on the extracted core stopped 0.5 ns into the falling edge after an open fuse's strobe, where the 1u Seq closed onto a 0.7 V difference it could not carry (see "Seq too weak for an open fuse"). With the 4u Seq that deck runs through, and so did gear with hysteresis on the bridges, slower bridge edges, a 1 ns cosim delay, trapezoidal integration or a gmin of 1e-11 with the 1u Seq (each still misreading the two -6 mV fuses), which is why single settings looked like cures in the first cut.
 
 Marginal fuses after intact and open ones
 -----------------------------------------
 
-With intact (100 ohm, margin near -160 mV) and open (10 Mohm, ncom at the supply) fuses beside marginal ones, the first cut misread a marginal fuse read right after an extreme one of the other sign. The load's gate node (about 10 pF) had not recovered from the previous read when the next strobe came, although the margin at the input had the right sign. The equalising switch Seq (NMOS 1u/0.13u, about 1.1 kohm at slow_cold) now shorts ``out`` to ``diode`` except from the falling edge before each strobe to the one after it, driven by the controller's ``eq`` output through a kit buffer. The fuses bench (0x96 as intact, +6 mV, open, -6 mV, open, -6 mV, intact, +6 mV) reads every bit at typ, slow_cold and fast_hot. The margins 5 ns before the strobe are +5.46, +5.91 and +5.62 mV for the +6 mV fuse after an intact one (typ, slow_cold, fast_hot), so the input itself still loses up to 9 % of a 166 mV step in 95 ns, while the preamp starts each decision from balance.
+With intact (100 ohm, margin near -160 mV) and open (10 Mohm, ncom at the supply) fuses beside marginal ones, the first cut misread a marginal fuse read right after an extreme one of the other sign. The load's gate node (about 10 pF) had not recovered from the previous read when the next strobe came, although the margin at the input had the right sign. The equalising switch Seq now shorts ``out`` to ``diode`` except from the falling edge before each strobe to the one after it, driven by the controller's ``eq`` output through a kit buffer. The fuses bench (0x96 as intact, +6 mV, open, -6 mV, open, -6 mV, intact, +6 mV) reads every bit at typ, slow_cold and fast_hot on the extracted core with Seq at its final 4u (next entry). The margins 5 ns before the strobe are +5.53, +5.84 and +5.73 mV for the +6 mV fuse after an intact one (typ, slow_cold, fast_hot, one ``signoff sim`` each), so the input itself still loses up to 8 % of a 166 mV step in 95 ns, while the preamp starts each decision from balance.
+
+Seq too weak for an open fuse
+-----------------------------
+
+Seq was first a minimum-width 1u/0.13u NMOS (about 1.1 kohm in its linear region at slow_cold). On the extracted core the fuses bench at slow_cold misread both -6 mV fuses that follow an open one (0xBE for 0x96), and with gear integration the same deck stopped with "timestep too small" at the falling edge after the open fuse's strobe. With ncom at the supply the pair sends the whole tail current (about 40 uA) into ``out``. Seq, with its source at ``diode`` (0.36 V) and 1.08 V on its gate, saturates near 30 uA, so ``out`` stayed 0.4 V above ``diode`` with Seq closed. The DAC nodes behind their steering switches (n4 carries 165 fF of wire on the drawn core) followed ``out`` up to 1.07 V and then discharged into ``out`` over more than 100 ns, which still held ``out`` 50 mV above ``diode`` at the next strobe against a -6 mV input. Seq is now 4u/0.13u in four 1u fingers (about 0.4 kohm at slow_cold). With it the deck runs through, reads 0x96 at every corner, and the margins at the two strobes are -5.98 and -6.01 mV at slow_cold. Its channel charge, about four times larger, lands on ``out`` and ``diode`` in calibration and reads alike.
 
 Leakage into ncom only
 ----------------------
@@ -122,3 +127,14 @@ Preamp gain at fast_hot
 -----------------------
 
 The preamp row is judged at slow_cold, where it holds (31.8 dB, extracted). At fast_hot the gain is 28.9 dB on both the schematic and the extracted core (core_gain deck), because the load's Early voltage falls when hot. The trim step and the noise figure use the gain at each corner, so nothing relies on 30 dB there.
+
+Looser tolerances and the margins at the strobe
+-----------------------------------------------
+
+The plan counted on reltol of 1e-3 with trapezoidal integration to halve the time of a calibrate-and-read run. On the schematic core without wire loads both 1e-3 settings stopped with "timestep too small" at clock edges, and 5e-4 looked safe. On the extracted core, one mc sample at fast_hot moved its +6 mV margins at the strobe by 16, 23 and 25 uV at reltol of 2e-4, 3e-4 and 5e-4 against 1e-4, while 5e-5 and 1e-4 agree within 0.3 uV, and the negative margins moved by only 2.6 uV. That is past the 20 uV we allow for a speed setting, so every deck keeps gear at reltol of 1e-4 with rshunt of 1e12. A run then takes about 7,500 to 12,800 time points.
+
+Trimmed offset against its budget
+---------------------------------
+
+The trip bench prints the input that calibration nulls, V(ncom) - V(nref) with Rcal selected at the end of the settle cycles (``cal_margin_mv``), and the rest of the trimmed offset (``residue_mv``). Over 20 seeds at each corner on the extracted core (trip sweep with the final Seq), the worst trimmed offset is 1.03 mV at typ, 1.34 mV at slow_cold (sample 5) and 1.19 mV at fast_hot, inside the plan's 1.4 mV. The calibration input has a sigma of 0.33 to 0.39 mV. Runs of the reference and mux alone at typ over 20 seeds split it into 0.24 mV from the transistors (mirror branches, cascodes and the two switches) and 0.27 mV from Rcal against Rref (rppd at 2.5 x 77 um, a 0.15 % sigma of their ratio). The residue, which should stay within half a step (0.6 to 0.82 mV), reached 0.98 mV at typ and 0.93 mV at slow_cold for codes 15 and 17, so calibration and the reads also disagree by up to about 0.3 mV (mid-code step and the different input history). Sample 5 at slow_cold combines a calibration input of +0.85 mV with a residue of +0.49 mV. Halving the mismatch share would need four times the area in both the mirror branches and the two resistors, which we have not done while the budget holds.
+

@@ -124,3 +124,91 @@ The first transistor cut changed the plan (sizes of the preamp, bias and mux, Rr
      - recorded
 
 The reviewer also worked these cases and found that they hold: the latch's headroom at slow_cold (inputs at 0.388 V, a decision in 0.48 ns for 1 mV at 1.08 V with its own latch sizing), the cascodes with gates at vss (mirror VSD 0.477 V at slow_cold against a VDsat of 0.255 V), the leakage of minimum-L switches, the settling of ncom alone (0.3 % of a 12 mV step left after 95 ns), the NMOS steering switches, the reset hold in the cosim wrapper with the controller's first clock edges, the sequence counts (valid after 36 edges, 26 in test mode), the trim step of 1.19 to 1.71 mV over corners (spread 1.43:1 over seven corners), the trim reach of 18.0 and 19.2 mV at slow_cold, and the input nodes below 0.2 V (nref at most 0.180 V at slow_cold). It also pointed out that wide single-finger devices are modelled wrongly by this kit, so every device here keeps its fingers at 10 um or less and states their number.
+
+Review of the first cut
+-----------------------
+
+The first cut was read as netlists and waveforms, run again in a clean clone and run with fuse patterns of its own, and the second version of the plan was then reviewed by reading, by one reviewer who had only the specification and the plan. A second reading of the plan by another reviewer found three of the same faults on its own (rows 25 to 27). Each row below names the run that covers it. "Sweep" means ``signoff sim`` of that bench over 20 seeds at each corner on the extracted core, made while designing, and "CI" the sign-off run of this landing.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 3 22 8 25 22 20
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Status
+   * - 16
+     - A +-6 mV fuse read right after an intact (about -150 mV) or open fuse of the other sign misreads at every corner, although the margin at its strobe has the right sign: the load's 10 pF gate node has not recovered in 100 ns
+     - serious
+     - Equalising switch Seq across out and diode, open from the falling edge before each strobe to the one after it, driven by the registered controller output ``eq``; Seq sized to carry the whole tail current (design notes, "Seq too weak for an open fuse")
+     - fuses bench (0x96: intact 100 ohm, +6, open 10 Mohm, -6, open, -6, intact, +6 mV) and the project's row ``fuses`` at every corner; logic bench checks eq on every clock edge of every run
+     - see the results in README.md
+   * - 17
+     - Eight off mux switches leak only out of ncom (23.7 nA each at fast_hot), so calibration trims to a point 1.5 mV off
+     - serious
+     - Eight always-off copies of a mux switch on nref
+     - read, fuses and mc print the leakage of one off switch and of each input
+     - one switch 23.2 nA, each input 182 nA at fast_hot; difference 7.7 nA sigma over 20 seeds (mc sweep), 0.06 mV at the input
+   * - 18
+     - 0xA5 is its own bit reversal, so a reversed select or data bus passes the function rows
+     - serious
+     - Read 0x2B, mc 0x4D, fuses 0x96, logic bench 0x1D and 0xB2, none equal to its own reversal or rotation
+     - planted fault ``select_reversed`` (sel<7:0> reversed at the mux), which must fail function_typ
+     - the patched copy reads 0xD4 at typ (8 bits wrong), checked by hand on a copy; the fault entry runs in CI
+   * - 19
+     - bits_6mv was judged on schematics, and nothing ran mc with the drawn core
+     - serious
+     - The core's layout key in signoff/etfuse.toml, so every bench there simulates the extracted core
+     - bits_6mv, 60 seeds, extracted
+     - 0 misreads in 60 of 60 seeds with the 1u Seq (mc sweep); CI for the final core
+   * - 20
+     - inoise_total counts noise above the input pole that never reaches the decision (1.29 to 1.64 mV)
+     - serious
+     - Output noise at the latch input over 1 kHz to 100 MHz divided by the smaller of the 1 kHz gain and the strobe gain; inoise_total printed beside it
+     - noise row at every corner
+     - 120, 110 and 142 uV (typ, slow_cold, fast_hot), extracted, one ``signoff sim`` each
+   * - 21
+     - Five of 246 transients stopped with "timestep too small" at a clock edge
+     - serious
+     - Two causes found. The controller library ran on a freed VerilatedContext (fixed in the build), and an open fuse with a 1u Seq drove the core into a stop at slow_cold (fixed by the 4u Seq)
+     - every transient of the CI run
+     - 120 of 120 schematic mc runs and 60 of 60 extracted ones ran through with the fixed library; CI for the final core
+   * - 22
+     - CI takes 8.1 h of CPU, 4 h on two cores
+     - serious
+     - Trip search bisecting in one run (1.0 to 1.8 runs a sample); reltol stays at 1e-4 because looser settings moved the margins by more than 20 uV (design notes)
+     - README.md CPU table from the CI run
+     - see README.md
+   * - 23
+     - Device probes such as ``@n.xpre.xm1...[gm]`` are void on the extracted netlist
+     - serious
+     - The preamp and noise decks use node voltages only; the core_gain deck nulls by a DC sweep and reads nodes
+     - preamp_gain and noise on the extracted core; core_gain in signoff/core.toml
+     - 31.8 dB at slow_cold on both (extracted)
+   * - 24
+     - A widened bisection over +-40 mV ends at a 1.25 mV bracket
+     - minor
+     - A further run centred on the bracket, half-width twice the bracket
+     - ``tests/test_search.py`` (widened then narrowed, trip at the window's edge, missing decision, bracket that does not hold)
+     - passes
+   * - 25
+     - (second reading) Off-switch leakage at 125 C breaks the trimmed offset, as row 17
+     - serious
+     - as row 17
+     - as row 17
+     - as row 17
+   * - 26
+     - (second reading) The 6 mV mismatch reads never run on the extracted core, as row 19
+     - serious
+     - as row 19
+     - as row 19
+     - as row 19
+   * - 27
+     - (second reading) 0xA5 is unchanged by bit reversal, as row 18
+     - serious
+     - as row 18
+     - as row 18
+     - as row 18

@@ -1,11 +1,12 @@
-"""Draws the datasheet's plots from fresh schematic runs at typ.
+"""Draws the datasheet's plots from fresh runs with the extracted core.
 
 Generated files: doc/read_typ.png and doc/preamp_gain.png. Run from the
-project root with `python3 doc/plots.py` after `make build`; it takes about
-two minutes of one core.
+project root with `python3 doc/plots.py` after `make build layout`; it extracts
+the core with `signoff extract` and takes about two minutes of one core.
 """
 
 import os
+import subprocess
 import sys
 import tempfile
 from pathlib import Path
@@ -21,7 +22,8 @@ sys.path.insert(0, str(ROOT))
 
 from etfuse.spice import pdk_root, render, run  # noqa: E402
 
-BLOCKS = ["bias", "reference", "mux", "preamp", "dac", "latch"]
+BLOCKS = ["bias", "reference", "mux"]
+EXTRACTED = ROOT / "build" / "extracted" / "core.spice"
 CORNERS = {
     "typ": ("tt", "typ", 1.2, 27),
     "slow_cold": ("ss", "wcs", 1.08, -40),
@@ -42,7 +44,9 @@ def header(folder, corner):
     path = folder / f"header_{corner}.spice"
     path.write_text("\n".join(lines) + "\n")
     netlist = folder / "blocks.spice"
-    netlist.write_text("\n".join((ROOT / "spice" / f"{name}.spice").read_text() for name in BLOCKS))
+    netlist.write_text(
+        "\n".join((ROOT / "spice" / f"{name}.spice").read_text() for name in BLOCKS) + "\n" + EXTRACTED.read_text()
+    )
     stdcells = pdk_root() / "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
     return [path, stdcells, netlist]
 
@@ -79,7 +83,7 @@ def read_plot(folder):
     for axis in axes:
         axis.set_xlim(2.4, 5.3)
         axis.grid(alpha=0.3)
-    figure.suptitle("Calibration and reads of 0xA5 at +-6 mV, typ, schematic (read bench)", fontsize=10)
+    figure.suptitle("Calibration and reads of 0x2B at +-6 mV, typ, extracted core (read bench)", fontsize=10)
     figure.tight_layout()
     figure.savefig(ROOT / "doc" / "read_typ.png", dpi=90)
 
@@ -88,6 +92,8 @@ def gain_plot(folder):
     figure, axis = plt.subplots(figsize=(6, 3.5))
     for corner in CORNERS:
         deck = render((ROOT / "benches" / "preamp.sp").read_text(), header(folder, corner))
+        # the extracted netlist is flat, so an inner net x/n is named x_n
+        deck = deck.replace("xcore.xpre.tail", "xcore.xpre_tail")
         deck = with_dump(deck, "ac dec 10 1 1g\n", "wrdata gain.txt db(v(out)/(v(ncom)-v(nref)))")
         out = folder / f"gain_{corner}"
         run(deck, out, ["gain_db"])
@@ -96,7 +102,7 @@ def gain_plot(folder):
     axis.axhline(30, color="0.5", linestyle="--", linewidth=0.8)
     axis.set_xlabel("frequency (Hz)")
     axis.set_ylabel("gain (dB)")
-    axis.set_title("Preamp gain with its real loads, schematic (preamp bench)", fontsize=10)
+    axis.set_title("Preamp gain with its real loads, extracted core (preamp bench)", fontsize=10)
     axis.grid(alpha=0.3, which="both")
     axis.legend(fontsize=8)
     figure.tight_layout()
@@ -104,6 +110,9 @@ def gain_plot(folder):
 
 
 def main():
+    done = subprocess.run(["signoff", "extract", "signoff/core.toml", "core"], cwd=ROOT)
+    if done.returncode != 0 or not EXTRACTED.is_file():
+        raise SystemExit(f"plots: signoff extract did not write {EXTRACTED}")
     with tempfile.TemporaryDirectory() as name:
         folder = Path(name)
         gain_plot(folder)

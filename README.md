@@ -3,22 +3,24 @@
 etfuse is the self-calibrating eFuse read path of an industrial motor-control chip on IHP SG13G2 (sg13_lv devices, 1.08 to 1.32 V, -40 to 125 C). At power-up it trims its own comparator offset against a calibration resistor, then reads eight trim fuses at a 6 mV sense margin and raises `valid`. A misread corrupts every trim on the chip, so the margins over corners and mismatch are the product.
 
 ```
- vdd ─┬──────────────┬───────────────────────┐
-      │ bias         │                       │
- ibias┤ cascoded     ├─ iref ─ nref ─ Sd ─ Rref ─ vss        (Sd: dummy switch, always on)
-      │ PMOS mirror  ├─ ifus ─ ncom ─┬─ S0..S7 ─ fuse<7:0> ─ (bench fuses) ─ vss
-      │              │               └─ S8 ─ Rcal ─ vss       (Rcal = Rref, rppd 2.5 x 77 um)
+ vdd ─┬──────────────┬──────────────────────┐
+      │ bias         │                      │
+ ibias┤ cascoded     ├─ iref ─ nref ─┬─ Sd ─ Rref ─ vss          (Sd: dummy switch, always on)
+      │ PMOS mirror  │               └─ L0..L7 ─ vss             (off copies of a mux switch)
+      │              ├─ ifus ─ ncom ─┬─ S0..S7 ─ fuse<7:0> ─ (bench fuses) ─ vss
+      │              │               └─ S8 ─ Rcal ─ vss          (Rcal = Rref, rppd 2.5 x 77 um)
       │              ├─ vtail, pbias
       └──────────────┘
-  ncom ─ inp ┐                          ┌─ out ───┐
-             ├ preamp (PMOS pair,  ─────┤         ├─ latch (PMOS StrongARM + NOR SR) ─ q
-  nref ─ inn ┘  NMOS mirror load)       └─ diode ─┘
-                   dac: code<4:0>, round steer unit currents between out and diode
+  ncom ─ inp ┐                         ┌─ out ───┬─ Seq ─┐
+             ├ preamp (PMOS pair, ─────┤         │       ├─ latch (PMOS StrongARM + NOR SR) ─ q
+  nref ─ inn ┘  NMOS mirror load)      └─ diode ─┴───────┘
+                  dac: code<4:0>, round ─ steers unit currents between out and diode
+  sense core (drawn): preamp, dac, latch, Seq
   controller (SystemVerilog in d_cosim): clk, rst_n, q, pd, trim_ovr, trim_in<4:0>
-       -> sel<8:0>, code<4:0>, round, cmp_en, pd_a, valid, data<7:0>, cal_err
+       -> sel<8:0>, code<4:0>, round, cmp_en, eq, pd_a, valid, data<7:0>, cal_err
 ```
 
-The circuits are hand-written SPICE in `spice/`, one block a file. The controller is `rtl/etfuse_ctrl.sv` and runs inside ngspice through d_cosim and Verilator. The benches are plain ngspice decks in `benches/` and two Python command benches (`etfuse/trip.py`, `etfuse/trim.py`). The design is described in `doc/datasheet.rst`, the plan review in `doc/design_review.rst` and the failures met on the way in `doc/design_notes.rst`.
+The circuits are hand-written SPICE in `spice/`, one block a file. The sense core (`spice/core.spice`) is drawn by one Magic script, `layout/core.tcl`, and every bench simulates its extracted netlist. The controller is `rtl/etfuse_ctrl.sv` and runs inside ngspice through d_cosim and Verilator. The benches are plain ngspice decks in `benches/` and two Python command benches (`etfuse/trip.py`, `etfuse/trim.py`) that bisect the trip point inside one run. The design is described in `doc/datasheet.rst`, the plan review in `doc/design_review.rst` and the failures met on the way in `doc/design_notes.rst`.
 
 ## Results
 
@@ -50,14 +52,14 @@ The project needs the `signoff` command (installed on the design machines and in
 
 ## Running it
 
-On a fresh machine that has ngspice 45 with d_cosim, Verilator, Icarus, `signoff` and the IHP kit under `$PDK_ROOT`, from the project root:
+On a fresh machine that has ngspice 45 with d_cosim, Verilator, Icarus, Magic, Netgen, KLayout, `signoff` and the IHP kit under `$PDK_ROOT`, from the project root:
 
 ```
 python3 -m pip install pytest
 make typ test
 ```
 
-The first installs the one package the tests need. The second builds the controller library, runs the read bench at typ and prints the trim code and the data, then runs the Python tests. `make check` is what CI runs: the build, pytest, `signoff run` on every configuration in `signoff/`, and `signoff/pending`. `make corners` runs the read bench at the three corners, `make mc` the calibrate-and-read bench with 20 fixed seeds at each corner and `make logic` the controller's bench and the cosim smoke deck. `make core` is not built yet and fails with that message. The plots in `doc/` are drawn by `python3 doc/plots.py`, which needs matplotlib.
+The first installs the one package the tests need. The second builds the controller library, draws the sense core, runs the read bench at typ on its extracted netlist and prints the trim code and the data, then runs the Python tests. `make check` is what CI runs: the build, the layout, pytest, `signoff run` on every configuration in `signoff/`, and `signoff/pending`. `make corners` runs the read bench at the three corners, `make mc` the calibrate-and-read bench with 20 fixed seeds at each corner, `make logic` the controller's bench and the cosim smoke deck, and `make core` draws the core, runs `signoff run signoff/core.toml` (DRC, LVS, extraction and core_gain) and reruns the read bench at typ on the extracted core. The plots in `doc/` are drawn by `python3 doc/plots.py` (matplotlib) and `doc/layout_plot.py` (the klayout module, in `$PYTHON_EXE`).
 
 ## CPU time
 
