@@ -191,7 +191,8 @@ let t_end[4] = t_sel4
 let t_end[5] = t_sel5
 let t_end[6] = t_sel6
 let t_end[7] = t_sel7
-let t_strobe = t_end - 100n
+* each select falls on the edge that registers q, 50 ns after its strobe
+let t_strobe = t_end - 50n
 let vmargin = v(xdut.ncom) - v(xdut.nref)
 let t_settled0 = t_end[0] - 3n
 let t_probe0 = t_strobe[0] - 5n

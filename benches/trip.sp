@@ -4,6 +4,7 @@ etfuse trip: calibrate or hold a code, then eight reads that bisect the trip poi
 .include $ROOT/benches/trippath.spi
 
 .param center=0 half=0.005
+.param own=0 miss0=0 miss1=0 miss2=0 miss3=0 miss4=0 miss5=0 miss6=0 miss7=0
 .param trim_ovr=0 trim_in=0
 
 * with trim_ovr the controller skips calibration, so the reads and valid come ten cycles early

@@ -1,6 +1,15 @@
 * etfuse trip control: eight reads that bisect the trip point inside one transient
 * parameters as node voltages, so the control block can read them
 Vpar_center par_center 0 {center}
+Vpar_own par_own 0 {own}
+Vpar_miss0 par_miss0 0 {miss0}
+Vpar_miss1 par_miss1 0 {miss1}
+Vpar_miss2 par_miss2 0 {miss2}
+Vpar_miss3 par_miss3 0 {miss3}
+Vpar_miss4 par_miss4 0 {miss4}
+Vpar_miss5 par_miss5 0 {miss5}
+Vpar_miss6 par_miss6 0 {miss6}
+Vpar_miss7 par_miss7 0 {miss7}
 Vpar_half par_half 0 {half}
 Vpar_vdd par_vdd 0 {vdd}
 Vpar_stop par_stop 0 {t_stop}
@@ -18,6 +27,7 @@ set t_stop = "$&stop"
 set t_sample = "$&sample"
 destroy all
 save v(par_center) v(par_half) v(par_vdd) v(par_strobe) v(par_step) v(par_lag)
+save v(par_own) v(par_miss0) v(par_miss1) v(par_miss2) v(par_miss3) v(par_miss4) v(par_miss5) v(par_miss6) v(par_miss7)
 save v(xdut.ncom) v(xdut.nref) v(xdut.xmux.rcal) v(xdut.sel8) @n.xdut.xmux.xrcal.nr1[ibody]
 save v(xdut.q) v(xdut.strobe) v(valid) v(cal_err)
 save v(data0) v(data1) v(data2) v(data3) v(data4) v(data5) v(data6) v(data7)
@@ -44,21 +54,33 @@ end
 let cal_margin_mv = (v(xdut.ncom)[last] - v(xdut.nref)[last]) * 1e3
 echo "cal_margin_mv = $&cal_margin_mv"
 
+* each fuse's own miss from the run before, where there was one
+let own = v(par_own)[0]
+let miss = vector(8)
+let miss[0] = v(par_miss0)[0]
+let miss[1] = v(par_miss1)[0]
+let miss[2] = v(par_miss2)[0]
+let miss[3] = v(par_miss3)[0]
+let miss[4] = v(par_miss4)[0]
+let miss[5] = v(par_miss5)[0]
+let miss[6] = v(par_miss6)[0]
+let miss[7] = v(par_miss7)[0]
+
 * the first two reads sit at the ends of the window
 let request = vector(8)
 let low = v(par_center)[0] - v(par_half)[0]
 let high = v(par_center)[0] + v(par_half)[0]
-let request[0] = low
-let request[1] = high
-let rfuse = (reference + low - switch_drop) / cell_current
+let request[0] = low - own * miss[0]
+let request[1] = high - own * miss[1]
+let rfuse = (reference + request[0] - switch_drop) / cell_current
 alter rf0 = $&rfuse
-let rfuse = (reference + high - switch_drop) / cell_current
+let rfuse = (reference + request[1] - switch_drop) / cell_current
 alter rf1 = $&rfuse
 
 * stop just after each strobe, read q and size the next fuse from the bracket
-* Each request is moved by the miss of the last read (seen minus requested). A fuse is
-* seen at its strobe up to half a mV off its request after a large step, and by nearly
-* the same amount as the last one once the margins are close.
+* Each request is moved by a miss: the last read's (seen minus requested) in a first
+* run, and the fuse's own from the run before in a later one. The last read's miss
+* belongs to another switch, and on some draws it keeps the bracket from closing.
 let k = 0
 while k < 8
   let t_next = t_first + k*t_step + t_lag
@@ -86,7 +108,8 @@ while k < 8
   end
   let after = k + 1
   if k gt 0 and k lt 7
-    let request[after] = (low + high)/2 - (v_seen - request[k])
+    let correction = own * miss[after] + (1 - own) * (v_seen - request[k])
+    let request[after] = (low + high)/2 - correction
     let rfuse = (reference + request[after] - switch_drop) / cell_current
     alter rf$&after = $&rfuse
   end

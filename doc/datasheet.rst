@@ -85,7 +85,7 @@ Operation
      - held
      - off, valid = 1
 
-Select and code change on a rising edge. The clock gate (sg13g2_lgcp_1) passes the next rising edge as the strobe, 100 ns later, and the controller registers q on the falling edge after it. The equaliser Seq shorts ``out`` to ``diode`` at all other times. It opens on the falling edge 50 ns before each strobe and closes on the falling edge 50 ns after it, driven by the controller output ``eq`` (the inverse of cmp_en, registered on the falling edge). While it is closed, both load devices act as one diode carrying the whole tail current, so the load's 10 pF gate node stays at its balanced level whatever the last fuse was, and every decision starts from balance. For example, an open fuse (ncom at the supply) read just before a -6 mV fuse leaves no trace at the next strobe. The NOR latch holds q from the decision to the next strobe, so q is stable for 50 ns either side of that edge. The SAR keeps a trial bit when q = 0. During calibration the rounding unit adds one unit current to ``diode``, which moves the trip point by half a step, so the held code leaves a residue within half a step either way. For example, an offset of +0.6 steps ends at code 15, and one of +0.4 steps stays at code 16. Valid rises 36 rising edges after the release of rst_n (26 in test mode).
+Every step lasts two clock cycles, from one falling edge to the next but one. Select and code change on the falling edge that starts the step, so the fuse node has 150 ns to settle before the strobe. On the next falling edge cmp_en rises, and the clock gate (sg13g2_lgcp_1) passes the rising edge 50 ns later as the strobe. The falling edge 50 ns after the strobe uses q and starts the next step. The equaliser Seq shorts ``out`` to ``diode`` at all other times. It opens on the falling edge 50 ns before each strobe and closes on the falling edge 50 ns after it, driven by the controller output ``eq`` (the inverse of cmp_en, registered on the falling edge). While it is closed, both load devices act as one diode carrying the whole tail current, so the load's 10 pF gate node stays at its balanced level whatever the last fuse was, and every decision starts from balance. For example, a fuse read right after an open one (ncom at the supply) still reads 0 at -1 mV at slow_cold (fuses deck with those margins lowered, extracted core, no mismatch). The NOR latch holds q from the decision to the next strobe, so q is stable for 50 ns either side of the edge that uses it. The SAR keeps a trial bit when q = 0. During calibration the rounding unit adds one unit current to ``diode``, which moves the trip point by half a step, so the held code leaves a residue within half a step either way. For example, an offset of +0.6 steps ends at code 15, and one of +0.4 steps stays at code 16. Valid rises on the falling edge before the 36th rising edge after the release of rst_n (the 26th in test mode), 5.0 us after the start of the supply ramp in the read bench.
 
 Blocks
 ------

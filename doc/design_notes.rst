@@ -138,3 +138,13 @@ Trimmed offset against its budget
 
 The trip bench prints the input that calibration nulls, V(ncom) - V(nref) with Rcal selected at the end of the settle cycles (``cal_margin_mv``), and the rest of the trimmed offset (``residue_mv``). Over 20 seeds at each corner on the extracted core (trip sweep with the final Seq), the worst trimmed offset is 1.03 mV at typ, 1.34 mV at slow_cold (sample 5) and 1.19 mV at fast_hot, inside the plan's 1.4 mV. The calibration input has a sigma of 0.33 to 0.39 mV. Runs of the reference and mux alone at typ over 20 seeds split it into 0.24 mV from the transistors (mirror branches, cascodes and the two switches) and 0.27 mV from Rcal against Rref (rppd at 2.5 x 77 um, a 0.15 % sigma of their ratio). The residue, which should stay within half a step (0.6 to 0.82 mV), reached 0.98 mV at typ and 0.93 mV at slow_cold for codes 15 and 17, so calibration and the reads also disagree by up to about 0.3 mV (mid-code step and the different input history). Sample 5 at slow_cold combines a calibration input of +0.85 mV with a residue of +0.49 mV. Halving the mismatch share would need four times the area in both the mirror branches and the two resistors, which we have not done while the budget holds.
 
+Fuse node history after an open fuse
+------------------------------------
+
+A review of the second cut pointed out that the fuse node had only 50 ns between the select and the opening of Seq. After an open fuse ncom falls from the supply, and the shared mirror gate, which an open fuse lifts by some 30 mV, pulls nref along while it recovers, so the preamp integrates a margin that is still settling. On the extracted core at slow_cold without mismatch we lowered the margins of the two fuses that follow an open one in the fuses deck: they read 1 (wrong) at -1 mV with the estimated 20 fF of wire on ncom, and at -3 mV with 350 fF. The controller's sequencer now runs on the falling edge, so sel and code change on the edge that uses q, 150 ns before the next strobe and 100 ns before Seq opens, with the strobe times and cycle counts unchanged. The same decks then read 0 at -3, -2 and -1 mV with both 20 fF and 350 fF. The logic bench checks that sel and code change exactly 150 ns before every strobe.
+
+Trip search stalled by another fuse's miss
+------------------------------------------
+
+The trip deck corrects each request by the miss of the last read, which belongs to another switch. The same review showed, with a model of the search rules, that on some fixed mismatch draws this keeps the bracket above 0.3 mV in every run, and since a rerun repeats the draw, such a seed fails at every landing. In our own model of the rules (per-fuse misses uniform in +-0.2 mV, printed margins pulled 8 % towards the trip, 20,000 draws) 77 searches failed after 4 runs. A run after the first now corrects each fuse by its own miss in the run before, passed to the deck as parameters, and in the same model no search failed or needed more than 2 runs. ``tests/test_search.py`` keeps one draw that stalls under the old rule and closes in two runs under the new one.
+

@@ -212,3 +212,45 @@ The first cut was read as netlists and waveforms, run again in a clean clone and
      - as row 18
      - as row 18
      - as row 18
+
+Review of the second-cut changes
+--------------------------------
+
+The changes that the second cut made to the plan (Seq's size, the simulator settings, the controller library, the trip search's rules, the drawn core's figures, the patterns, the noise figure, the latch bench and the leakage figures) were written up with their first figures and given, with the specification and the plan, to one reviewer who had no part in the design. It worked cases through them by hand, with a reduced deck of its own on the kit and with a model of the search rules, and reported the faults below. The fixes of rows 28 and 30 changed the plan again, and that change went to a second fresh reviewer (next table).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 3 22 8 25 22 20
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Status
+   * - 28
+     - A -6 mV fuse read right after an open fuse at slow_cold: the fuse node had 50 ns from the select to the opening of Seq, while ncom fell from the supply and the shared mirror gate pulled nref along. In the reviewer's deck the effective margin was -5.3 mV with 50 fF of wire on ncom and +1.2 mV (a misread) with 0.4 pF
+     - serious
+     - The sequencer runs on the falling edge, so sel and code change 150 ns before the strobe and 100 ns before Seq opens
+     - logic bench (sel and code exactly 150 ns before every strobe); fuses deck at slow_cold with the two margins after an open fuse lowered to -1, -2 and -3 mV, with 20 fF and 350 fF on ncom
+     - before the fix the extracted core read 1 at -1 mV (20 fF) and at -3 mV (350 fF); after it, 0 in all six cases. The fuses row holds at every corner (see README.md)
+   * - 29
+     - The margin printed 5 ns before the strobe is not the preamp's input once Seq opens: the output swing couples back through the pair's gate-drain capacitance into the 8 kohm sources, so a steady +-6 mV fuse prints +5.4 to +5.9 mV
+     - minor
+     - None in the circuit. The search brackets on the printed margins, which stay monotonic in the applied margin, and the decisions are judged on the bits read. History loss is judged by lowering a margin until it misreads (row 28), not by the printed figure
+     - read, fuses and mc print the margin at the strobe and at the end of each read
+     - stated in the datasheet
+   * - 30
+     - The trip search corrects each request by the last read's miss, which belongs to another switch; on some fixed draws the bracket never closes below 0.3 mV, and a rerun repeats the draw (0.1 to 0.4 % of searches in the reviewer's model)
+     - serious
+     - Runs after the first correct each fuse by its own miss in the run before; a search with no bracket after 4 runs fails with a message
+     - ``tests/test_search.py``: one draw that stalls under the old rule and closes in two runs under the new one
+     - 77 of 20,000 model draws failed under the old rule, none under the new one
+   * - 31
+     - The trip line of the CPU budget counts runs a sample where each sample needs a trimmed and often a code-16 search
+     - minor
+     - README's CPU table counts runs a sample and CPU a sample from the CI run
+     - README.md CPU table
+     - see README.md
+
+The reviewer also worked these cases and found that they hold: Seq at 4u carries 36 uA at 80 mV and 57 uA at 0.72 V at slow_cold; a +6 mV fuse after an intact one and a -6 mV fuse after an open one at typ and fast_hot; the input and pair headroom (nref at most 0.177 V, pair VSD 0.39 V at fast_hot); the leakage that changes between calibration and a read (one switch, about 20 uV); the feedback through the pair, which attenuates and cannot flip a decision; a trimmed offset of 1.34 mV plus half of the 0.3 mV bracket; the trim bench's windows; the sign conventions of the SAR, the rounding unit and the code-16 prediction; the noise with a strobe gain of 0.5 (at most 188 uV); the patterns against reversal and rotation, and the planted select reversal; Seq's charge injection (a systematic offset that calibration trims).

@@ -31,15 +31,26 @@ class Bisection:
 
     The first two reads sit at the ends of the window. After each read the
     margin seen at its strobe replaces the low end (decision 0) or the high
-    end (decision 1), and the next fuse is requested at the middle, less the miss of
-    the last read (seen minus requested).
+    end (decision 1), and the next fuse is requested at the middle, less a
+    correction for how far its margin will miss the request. A first run takes
+    the miss of the last read (seen minus requested), because nothing is known
+    of the fuses yet. A later run of the same sample takes each fuse's own miss
+    from the run before, since the fuse switches and their mismatch draw repeat,
+    while the last read's miss belongs to another fuse and can keep a bracket
+    from closing.
     """
 
-    def __init__(self, center, half):
+    def __init__(self, center, half, misses=None):
+        if misses is not None and len(misses) != READS:
+            raise ValueError(f"{READS} misses are needed, not {len(misses)}")
+        self.misses = misses
         self.low = center - half
         self.high = center + half
-        self.requests = [self.low, self.high]
+        self.requests = [self.low - self.own(0), self.high - self.own(1)]
         self.count = 0
+
+    def own(self, index):
+        return 0.0 if self.misses is None else self.misses[index]
 
     def record(self, seen, bit):
         index = self.count
@@ -49,13 +60,16 @@ class Bisection:
             self.low = seen
         self.count += 1
         if 0 < index < READS - 1:
-            miss = seen - self.requests[index]
-            self.requests.append((self.low + self.high) / 2 - miss)
+            if self.misses is None:
+                correction = seen - self.requests[index]
+            else:
+                correction = self.misses[index + 1]
+            self.requests.append((self.low + self.high) / 2 - correction)
 
 
-def replay(center, half, pairs):
+def replay(center, half, pairs, misses=None):
     """Margins that the deck should have requested, given what it saw."""
-    bisection = Bisection(center, half)
+    bisection = Bisection(center, half, misses)
     for seen, bit in pairs[: READS - 1]:
         bisection.record(seen, bit)
     return bisection.requests

@@ -38,6 +38,7 @@ class Read:
     code: int
     cal_err: int
     cal_margin: float = 0.0
+    misses: list = None
 
 
 def whole(figures, name, top):
@@ -47,7 +48,7 @@ def whole(figures, name, top):
     return int(value)
 
 
-def interpret(figures, center, half, code=None):
+def interpret(figures, center, half, code=None, misses=None):
     """One run of the trip deck, checked for reads that did what the search assumes."""
     if whole(figures, "valid", 1) != 1:
         raise SpiceError("valid was never asserted, so the reads are not complete")
@@ -75,8 +76,9 @@ def interpret(figures, center, half, code=None):
             raise SpiceError(f"the controller registered bit {i} unlike the decision read at the stop")
         read.pairs.append((figures[f"margin{i}_mv"] * 1e-3, decision))
         requests.append(figures[f"request{i}_mv"] * 1e-3)
+    read.misses = [seen - request for (seen, _), request in zip(read.pairs, requests)]
 
-    expected = replay(center, half, read.pairs)
+    expected = replay(center, half, read.pairs, misses)
     for i, (wanted, made) in enumerate(zip(expected, requests)):
         if abs(wanted - made) > REQUEST_SLACK:
             raise SpiceError(
@@ -99,21 +101,31 @@ class Circuit:
         self.folder = Path(folder).resolve()
         self.includes = bench_includes()
         self.runs = 0
+        self.misses = None
 
     def read(self, center, half, code=None):
-        """Calibrate and read with code None, otherwise read with the code held."""
+        """Calibrate and read with code None, otherwise read with the code held.
+
+        From the second run on, each fuse's request is corrected by its own
+        miss in the run before.
+        """
         overrides = {"center": center, "half": half, "trim_ovr": 0 if code is None else 1}
         if code is not None:
             overrides["trim_in"] = code
+        if self.misses is not None:
+            overrides["own"] = 1
+            overrides.update({f"miss{i}": miss for i, miss in enumerate(self.misses)})
 
         self.runs += 1
         label = "calibrate" if code is None else f"code{code}"
         folder = self.folder / f"run{self.runs:02d}_{label}"
         figures = run(render(self.text, self.includes, overrides), folder, REQUIRED)
         try:
-            return interpret(figures, center, half, code)
+            read = interpret(figures, center, half, code, self.misses)
         except SpiceError as error:
             raise SpiceError(f"{folder}: {error}") from None
+        self.misses = read.misses
+        return read
 
 
 def held(circuit, code):

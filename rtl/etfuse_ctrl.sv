@@ -1,9 +1,10 @@
 // Power-up sequencer of the etfuse read path. After reset it lets the analog
 // path settle, then runs a successive-approximation search on the trim DAC with
 // the calibration resistor selected, and finally reads the eight fuses with the
-// code held and raises valid. Every step takes two cycles: cmp_en is high for
-// the first, so the external clock gate gives one strobe at the second rising
-// edge, and q is registered on the falling edge after it for use at the next step.
+// code held and raises valid. Every step takes two cycles from one falling edge
+// to the next but one: sel and code change on the first, cmp_en is high for the
+// second half so that the external clock gate gives one strobe at the rising
+// edge in its middle, and q is used on the falling edge that ends the step.
 module etfuse_ctrl (
   input  logic       clk,
   input  logic       rst_n,
@@ -39,7 +40,6 @@ module etfuse_ctrl (
   logic [2:0] count;
   logic [4:0] trial;
   logic       override;
-  logic       decision;
   logic       pd_sampled;
 
   // reset synchroniser
@@ -50,23 +50,13 @@ module etfuse_ctrl (
 
   assign reset_n = reset_pipe[1];
 
-  // comparator decision and equaliser
-  // q settles a few ns after the strobe and holds until the next one, so the
-  // falling edge samples it half a cycle away from both. The equaliser opens on
-  // the falling edge before each strobe and closes on the one after it; a gate
-  // of clk and cmp_en would glitch at the strobe, where cmp_en falls just after clk rises.
-  always_ff @(negedge clk or negedge reset_n) begin
-    if (!reset_n) begin
-      decision <= 1'b0;
-      eq       <= 1'b1;
-    end else begin
-      decision <= q;
-      eq       <= ~cmp_en;
-    end
-  end
-
   // sequencer
-  always_ff @(posedge clk or negedge reset_n) begin
+  // q settles a few ns after the strobe and holds until the next one, so the
+  // falling edge 50 ns after the strobe samples it half a cycle away from both.
+  // Sel and code change on that same edge, which gives the fuse node 100 ns to
+  // settle before eq opens the equaliser and 150 ns before the strobe. eq is the
+  // inverse of cmp_en from its own flop; a gate of clk and cmp_en would glitch.
+  always_ff @(negedge clk or negedge reset_n) begin
     if (!reset_n) begin
       phase    <= SETTLE;
       count    <= '0;
@@ -76,6 +66,7 @@ module etfuse_ctrl (
       code     <= CodeMidscale;
       round    <= 1'b1;
       cmp_en   <= 1'b0;
+      eq       <= 1'b1;
       valid    <= 1'b0;
       cal_err  <= 1'b0;
       data     <= '0;
@@ -91,7 +82,6 @@ module etfuse_ctrl (
             end
           end
           if (count == 3'd7) begin
-            cmp_en <= 1'b1;
             if (override) begin
               phase <= READ;
               sel   <= SelectFirst;
@@ -104,8 +94,9 @@ module etfuse_ctrl (
         // one trial bit a step, kept when q is low
         CALIBRATE: begin
           cmp_en <= ~cmp_en;
-          if (!cmp_en) begin
-            code  <= (code & ~(trial & {5{decision}})) | (trial >> 1);
+          eq     <= cmp_en;
+          if (cmp_en) begin
+            code  <= (code & ~(trial & {5{q}})) | (trial >> 1);
             trial <= trial >> 1;
             if (trial[0]) begin
               phase <= READ;
@@ -118,12 +109,14 @@ module etfuse_ctrl (
         // one fuse a step, sel walks up to the calibration resistor
         READ: begin
           cmp_en <= ~cmp_en;
-          if (!cmp_en) begin
-            data <= data | (sel[7:0] & {8{decision}});
+          eq     <= cmp_en;
+          if (cmp_en) begin
+            data <= data | (sel[7:0] & {8{q}});
             sel  <= sel << 1;
             if (sel[7]) begin
               phase   <= DONE;
               cmp_en  <= 1'b0;
+              eq      <= 1'b1;
               valid   <= 1'b1;
               cal_err <= !override && (code == 5'd0 || code == 5'd31);
             end

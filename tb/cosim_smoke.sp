@@ -92,9 +92,9 @@ foreach moment 2.55u 2.75u 2.95u 3.15u 3.35u
 end
 
 * sequence
-meas tran valid_mid find v(avalid) at=5.0u
-meas tran sel_cal_min min v(as8) from=0.1u to=3.4u
-meas tran sel0_read min v(a0) from=3.5u to=3.6u
+meas tran valid_mid find v(avalid) at=4.95u
+meas tran sel_cal_min min v(as8) from=0.1u to=3.39u
+meas tran sel0_read min v(a0) from=3.45u to=3.55u
 meas tran strobe_area integ v(astrobe) from=0 to=6u
 meas tran enable_area integ v(acmp) from=0 to=6u
 meas tran open_area integ v(aeq) from=1.5u to=6u
@@ -108,17 +108,17 @@ if valid_end lt 0.5
 else
   meas tran t_valid when v(avalid)=0.5 rise=1
   print t_valid
-  if t_valid lt 5.05u
+  if t_valid lt 5.0u
     echo "check failed: valid early"
     let pass = 0
   end
-  if t_valid gt 5.06u
+  if t_valid gt 5.01u
     echo "check failed: valid late"
     let pass = 0
   end
 end
 if valid_mid gt 0.5
-  echo "check failed: valid high at 5.0 us"
+  echo "check failed: valid high at 4.95 us"
   let pass = 0
 end
 if sel_cal_min lt 0.5

@@ -149,6 +149,16 @@ module ctrl_tb;
     if (recording && eq !== !cmp_en) eq_errors++;
   end
 
+  // sel and code settle for 150 ns before each strobe
+  int      select_errors = 0;
+  realtime select_changed = 0.0;
+
+  always @(sel or code) select_changed = $realtime;
+
+  always @(posedge strobe) begin
+    if (recording && select_changed > release_time && $realtime - select_changed != 150.0) select_errors++;
+  end
+
   // one-hot and unknown outputs at every clock edge
   bit armed = 1'b0;
   int onehot_errors = 0;
@@ -235,6 +245,7 @@ module ctrl_tb;
     strobe_total = 0;
     onehot_errors = 0;
     eq_errors = 0;
+    select_errors = 0;
     recording = 1'b1;
 
     sequence_ok = 1'b1;
@@ -252,11 +263,11 @@ module ctrl_tb;
       #1;
 
       // expected state after edge n
-      expected_cmp_en = n >= 10 && n < valid_edge && n % 2 == 0;
+      expected_cmp_en = n >= FirstStrobe && n < valid_edge && n % 2 == 1;
       expected_sel    = (n >= read_edge && n < valid_edge) ? 9'h001 << ((n - read_edge) / 2) : 9'h100;
       expected_valid  = n >= valid_edge;
       expected_round  = override ? n < 3 : n < read_edge;
-      expected_pd_a   = n - 1 >= valid_edge && pd_earlier;
+      expected_pd_a   = n >= valid_edge && pd_earlier;
       if (n == read_edge) held_code = code;
       if (n == valid_edge) held_data = data;
 
@@ -296,6 +307,7 @@ module ctrl_tb;
     check({name, ": sequence"}, sequence_ok);
     check({name, ": sel one-hot"}, onehot_errors == 0);
     check({name, ": eq open around each strobe only"}, eq_errors == 0);
+    check({name, ": sel and code 150 ns before each strobe"}, select_errors == 0);
     if (options & Interrupt) return;
 
     check($sformatf("%s: valid at edge %0d", name, valid_edge), first_valid == valid_edge);

@@ -264,3 +264,17 @@ def test_interpret_bad_run_fails(change, code, message):
 def test_figures_print_as_name_equals_number():
     figures = {"offset_trimmed_mv": 0.0988, "trim_code": 18, "offset_untrimmed_signed_mv": -3.0971}
     assert parse(format_figures(figures), figures) == pytest.approx(figures)
+
+
+def test_interpret_keeps_each_fuse_miss():
+    figures = figures_of("trip_read.log")
+    read = interpret(figures, 0.0, WINDOW)
+    assert read.misses[0] == pytest.approx((figures["margin0_mv"] - figures["request0_mv"]) * 1e-3)
+    assert read.misses[7] == pytest.approx((figures["margin7_mv"] - figures["request7_mv"]) * 1e-3)
+    assert len(read.misses) == READS
+
+
+def test_interpret_checks_the_requests_against_own_misses():
+    # the logged run was a first run, so a replay with misses must not match it
+    with pytest.raises(SpiceError, match="read 0 was requested"):
+        interpret(figures_of("trip_read.log"), 0.0, WINDOW, misses=[0.1e-3] * READS)

@@ -231,3 +231,63 @@ def test_inversion_within_the_tolerance_bounds_the_trip():
 def test_bracket_with_one_side_only():
     assert bracket([(1e-3, 1), (2e-3, 1)]) == (None, 1e-3)
     assert bracket([(1e-3, 0), (2e-3, 0)]) == (2e-3, None)
+
+
+# per-fuse corrections in later runs
+
+STALLING_TRIP = -0.3598e-3
+STALLING_MISSES = [m * 1e-3 for m in (0.0912, -0.093, 0.1383, -0.1291, 0.1312, 0.0083, -0.1937, 0.1561)]
+
+
+def fuse_deck(trip, misses, own, contraction=0.08):
+    """A deck whose fuses miss their requests by fixed amounts of their own.
+
+    The printed margin is pulled 8 % towards the trip point, as the preamp's
+    feedback through the pair does once Seq opens. With own set, runs after the
+    first correct each fuse by its own miss in the run before.
+    """
+    last = {}
+
+    def run(center, half):
+        bisection = Bisection(center, half, last.get("misses") if own else None)
+        pairs = []
+        for index in range(READS):
+            request = bisection.requests[index]
+            seen = trip + (1 - contraction) * (request - trip) + misses[index]
+            pairs.append((seen, int(seen > trip)))
+            if index < READS - 1:
+                bisection.record(*pairs[-1])
+        last["misses"] = [seen - request for (seen, _), request in zip(pairs, bisection.requests)]
+        return pairs
+
+    return run
+
+
+def test_replay_corrects_each_fuse_by_its_own_miss():
+    misses = [k * 1e-5 for k in range(1, 9)]
+    pairs = [(-4.9e-3, 0), (5.1e-3, 1), (0.2e-3, 1), (-2.4e-3, 0), (-1.1e-3, 1), (-1.8e-3, 0), (-1.4e-3, 1), (-1.6e-3, 0)]
+    requests = replay(0.0, 5e-3, pairs, misses)
+    assert requests[0] == pytest.approx(-5e-3 - misses[0])
+    assert requests[1] == pytest.approx(5e-3 - misses[1])
+    assert requests[2] == pytest.approx((-4.9e-3 + 5.1e-3) / 2 - misses[2])
+    assert requests[7] == pytest.approx((-1.8e-3 + -1.4e-3) / 2 - misses[7])
+    # without misses the last read's miss moves the next request
+    plain = replay(0.0, 5e-3, pairs)
+    assert plain[2] == pytest.approx((-4.9e-3 + 5.1e-3) / 2 - (5.1e-3 - 5e-3))
+
+
+def test_replay_needs_a_miss_for_every_fuse():
+    with pytest.raises(ValueError, match="8 misses"):
+        replay(0.0, 5e-3, [(0.0, 1)] * 8, [0.0] * 7)
+
+
+def test_last_read_correction_can_stall_a_search():
+    with pytest.raises(SearchError, match="no 0.3 mV bracket after 4 runs"):
+        find_trip(fuse_deck(STALLING_TRIP, STALLING_MISSES, own=False))
+
+
+def test_own_miss_correction_closes_the_same_search():
+    result = find_trip(fuse_deck(STALLING_TRIP, STALLING_MISSES, own=True))
+    assert result.runs <= 2
+    assert result.low <= STALLING_TRIP < result.high
+    assert result.high - result.low <= RESOLUTION
