@@ -9,20 +9,24 @@ Ibref vbench nsink 10u
 XMsd nsink nsink 0 0 sg13_lv_nmos w=8u l=8u as=2.72p ad=2.72p ps=16.7u pd=16.7u
 XMsk ibias nsink 0 0 sg13_lv_nmos w=8u l=8u as=2.72p ad=2.72p ps=16.7u pd=16.7u
 
-* clock and reset through 100 ohm
+* clock and reset through 100 ohm into the pad's capacitance
 Vclk clk_s 0 PULSE(0 {vdd} {t_clock} 1.5n 1.5n 48.5n 100n)
 Rclk clk_s clk 100
+Cpad_clk clk 0 0.5p
 Vrst rst_s 0 PWL(0 0 {t_reset} 0 {t_reset+1n} {vdd})
 Rrst rst_s rst_n 100
+Cpad_rst rst_n 0 0.5p
 
-* static inputs through 1 kohm
+* static inputs through 1 kohm, each pad 0.5 pF
 * pd: an optional pulse during calibration, which must be ignored, and an optional final assertion
 .param pd_pulse=0 pd_final=0 t_pd_on=10n t_pd_off=20n t_pd_final=30n
 Vpd pd_s 0 PWL(0 0 {t_pd_on} 0 {t_pd_on+1n} {vdd*pd_pulse} {t_pd_off} {vdd*pd_pulse} {t_pd_off+1n} 0
 + {t_pd_final} 0 {t_pd_final+1n} {vdd*pd_final})
 Rpd pd_s pd 1k
+Cpad_pd pd 0 0.5p
 Vovr ovr_s 0 {trim_ovr*vdd}
 Rovr ovr_s trim_ovr 1k
+Cpad_ovr trim_ovr 0 0.5p
 Vtin0 tin0_s 0 {vdd*(trim_in-2*floor(trim_in/2))}
 Vtin1 tin1_s 0 {vdd*(floor(trim_in/2)-2*floor(trim_in/4))}
 Vtin2 tin2_s 0 {vdd*(floor(trim_in/4)-2*floor(trim_in/8))}
@@ -33,6 +37,11 @@ Rtin1 tin1_s trim_in1 1k
 Rtin2 tin2_s trim_in2 1k
 Rtin3 tin3_s trim_in3 1k
 Rtin4 tin4_s trim_in4 1k
+Cpad_tin0 trim_in0 0 0.5p
+Cpad_tin1 trim_in1 0 0.5p
+Cpad_tin2 trim_in2 0 0.5p
+Cpad_tin3 trim_in3 0 0.5p
+Cpad_tin4 trim_in4 0 0.5p
 
 * bench fuses, sized in the control block
 .param rf0=8k rf1=8k rf2=8k rf3=8k rf4=8k rf5=8k rf6=8k rf7=8k

@@ -8,9 +8,10 @@ etfuse trip: calibrate or hold a code, then eight reads that bisect the trip poi
 .param trim_ovr=0 trim_in=0
 
 * with trim_ovr the controller skips calibration, so the reads and valid come ten cycles early
-* t_lag puts each stop 30 ns after its strobe, where q has settled and the next fuse is not yet selected
+* t_lag puts each stop 40 ns after its strobe, where q has settled and the next fuse is
+* not yet selected (that comes 50 ns after the strobe)
 .param v_start=1 t_ramp=10n t_clock=50n t_reset=0.3u t_sample=1.2u
-.param t_strobe={2.35u - trim_ovr*1u} t_step=200n t_lag=30n t_stop={3.95u - trim_ovr*1u}
+.param t_strobe={2.35u - trim_ovr*1u} t_step=200n t_lag=40n t_window=4n t_stop={3.95u - trim_ovr*1u}
 
 * Looser tolerances moved the +6 mV margins at fast_hot on the drawn core by 16 to 25 uV
 * (reltol of 2e-4 to 5e-4 against 1e-4 and 5e-5, which agree), so we keep 1e-4.

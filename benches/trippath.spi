@@ -17,16 +17,48 @@ Vpar_sample par_sample 0 {t_sample}
 Vpar_strobe par_strobe 0 {t_strobe}
 Vpar_step par_step 0 {t_step}
 Vpar_lag par_lag 0 {t_lag}
+Vpar_window par_window 0 {t_window}
+
+* one armed stop a window: each is disarmed at its first pause
+Varm_size arm_size 0 1
+Varm0 arm0 0 1
+Varm1 arm1 0 1
+Varm2 arm2 0 1
+Varm3 arm3 0 1
+Varm4 arm4 0 1
+Varm5 arm5 0 1
+Varm6 arm6 0 1
+Varm7 arm7 0 1
 
 .control
-save v(par_stop) v(par_sample)
+save v(par_stop) v(par_sample) v(par_strobe) v(par_step) v(par_lag) v(par_window)
 op
 let stop = v(par_stop)
 let sample = v(par_sample)
 set t_stop = "$&stop"
 set t_sample = "$&sample"
+
+* Every stop is a window, set before the transient starts. ngspice stops on
+* "time = T" only when a time point falls on T to a few ulps, and a latch
+* decision whose own event fell next to T once let a run pass its stop. A window
+* of 4 ns starts on a breakpoint and so holds a point even then. Each window also
+* needs its arm source high, and the first pause in it sets that source low, so
+* it pauses once.
+let window = v(par_window)
+let sample_end = v(par_sample) + window
+stop when time ge $t_sample when time lt $&sample_end when v(arm_size) gt 0.5
+let first_stop = v(par_strobe) + v(par_lag)
+let read_step = v(par_step)
+let k = 0
+while k < 8
+  let t_next = first_stop + k*read_step
+  let t_next_end = t_next + window
+  stop when time ge $&t_next when time lt $&t_next_end when v(arm{$&k}) gt 0.5
+  let k = k + 1
+end
 destroy all
-save v(par_center) v(par_half) v(par_vdd) v(par_strobe) v(par_step) v(par_lag)
+save v(par_center) v(par_half) v(par_vdd) v(par_strobe) v(par_step) v(par_lag) v(par_window) v(par_sample)
+save v(arm_size) v(arm0) v(arm1) v(arm2) v(arm3) v(arm4) v(arm5) v(arm6) v(arm7)
 save v(par_own) v(par_miss0) v(par_miss1) v(par_miss2) v(par_miss3) v(par_miss4) v(par_miss5) v(par_miss6) v(par_miss7)
 save v(xdut.ncom) v(xdut.nref) v(xdut.xmux.rcal) v(xdut.sel8) @n.xdut.xmux.xrcal.nr1[ibody]
 save v(xdut.q) v(xdut.strobe) v(valid) v(cal_err)
@@ -34,13 +66,10 @@ save v(data0) v(data1) v(data2) v(data3) v(data4) v(data5) v(data6) v(data7)
 save v(trim0) v(trim1) v(trim2) v(trim3) v(trim4)
 
 * the cell current, switch drop and reference at the end of the settle cycles size every fuse
-stop when time = $t_sample
 tran 1n $t_stop 0 5n
+alter varm_size dc = 0
 let supply = v(par_vdd)[0]
 let half_supply = supply/2
-let t_first = v(par_strobe)[0]
-let t_step = v(par_step)[0]
-let t_lag = v(par_lag)[0]
 let last = length(time) - 1
 let cell_current = -@n.xdut.xmux.xrcal.nr1[ibody][last]
 let switch_drop = v(xdut.ncom)[last] - v(xdut.xmux.rcal)[last]
@@ -83,9 +112,8 @@ alter rf1 = $&rfuse
 * belongs to another switch, and on some draws it keeps the bracket from closing.
 let k = 0
 while k < 8
-  let t_next = t_first + k*t_step + t_lag
-  stop when time = $&t_next
   resume
+  alter varm$&k dc = 0
   let last = length(time) - 1
   let level = v(xdut.q)[last] / supply
   let bit = level gt 0.5

@@ -85,7 +85,7 @@ Operation
      - held
      - off, valid = 1
 
-Every step lasts two clock cycles, from one falling edge to the next but one. Select and code change on the falling edge that starts the step, so the fuse node has 150 ns to settle before the strobe. On the next falling edge cmp_en rises, and the clock gate (sg13g2_lgcp_1) passes the rising edge 50 ns later as the strobe. The falling edge 50 ns after the strobe uses q and starts the next step. The equaliser Seq shorts ``out`` to ``diode`` at all other times. It opens on the falling edge 50 ns before each strobe and closes on the falling edge 50 ns after it, driven by the controller output ``eq`` (the inverse of cmp_en, registered on the falling edge). While it is closed, both load devices act as one diode carrying the whole tail current, so the load's 10 pF gate node stays at its balanced level whatever the last fuse was, and every decision starts from balance. For example, a fuse read right after an open one (ncom at the supply) still reads 0 at -1 mV at slow_cold (fuses deck with those margins lowered, extracted core, no mismatch). The NOR latch holds q from the decision to the next strobe, so q is stable for 50 ns either side of the edge that uses it. The SAR keeps a trial bit when q = 0. During calibration the rounding unit adds one unit current to ``diode``, which moves the trip point by half a step, so the held code leaves a residue within half a step either way. For example, an offset of +0.6 steps ends at code 15, and one of +0.4 steps stays at code 16. Valid rises on the falling edge before the 36th rising edge after the release of rst_n (the 26th in test mode), 5.0 us after the start of the supply ramp in the read bench.
+Every step lasts two clock cycles, from one falling edge to the next but one. Select and code change on the falling edge that starts the step, so the fuse node has 150 ns to settle before the strobe. On the next falling edge cmp_en rises, and the clock gate (sg13g2_lgcp_1) passes the rising edge 50 ns later as the strobe. The falling edge 50 ns after the strobe uses q and starts the next step. The equaliser Seq shorts ``out`` to ``diode`` at all other times. It opens on the falling edge 50 ns before each strobe and closes on the falling edge 50 ns after it, driven by the controller output ``eq``, the inverse of cmp_en from a flop of its own on the same falling edge. While it is closed, both load devices act as one diode carrying the whole tail current, so the load's 10 pF gate node stays at its balanced level whatever the last fuse was, and every decision starts from balance. For example, a fuse read right after an open one (ncom at the supply) still reads 0 at -1 mV at slow_cold (fuses deck with those margins lowered, extracted core, no mismatch). The NOR latch holds q from the decision to the next strobe, so q is stable for 50 ns either side of the edge that uses it. The SAR keeps a trial bit when q = 0. During calibration the rounding unit adds one unit current to ``diode``, which moves the trip point by half a step, so the held code leaves a residue within half a step either way. For example, an offset of +0.6 steps ends at code 15, and one of +0.4 steps stays at code 16. Valid rises on the falling edge before the 36th rising edge after the release of rst_n (the 26th in test mode), 5.0 us after the start of the supply ramp in the read bench.
 
 Blocks
 ------
@@ -228,7 +228,7 @@ Benches
    * - logic (``tb/ctrl_tb.sv``)
      - the controller around a behavioural front end with a stated offset and step
 
-The trip deck stops 30 ns after each strobe, reads q, sizes the next fuse from the bracket so far and resumes. Its first two reads sit at the ends of a window (+-5 mV), and the Python search in ``etfuse/search.py`` keeps the bracket on the printed margins, runs again when it does not hold or is wider than 0.3 mV, and fails on a missing decision or decisions out of order. Each fuse is an ideal resistor with 50 fF. The decks stop the transient at the end of the settle cycles, where the calibration resistor is selected and nothing switches, read the current through Rcal, V(ncom) - V(rcal) and V(nref), size every fuse so that V(ncom) - V(nref) is its margin when it is read, and resume. They print the margin 5 ns before each strobe (``margin<i>_mv``) and at the end of each read (``settled_margin<i>_mv``). The noise figure is the output noise of out against diode from 1 kHz to 100 MHz divided by the smaller of the gain at 1 kHz and the gain at the strobe, an estimate from .noise, since ngspice has no periodic noise analysis and its devices are silent in a transient. The strobe gain counts because Seq leaves the signal short of its DC level when the latch fires.
+The trip deck stops 40 ns after each strobe, reads q, sizes the next fuse from the bracket so far and resumes, 10 ns before that fuse is selected. Its first two reads sit at the ends of a window (+-5 mV), and the Python search in ``etfuse/search.py`` keeps the bracket on the printed margins, runs again when it does not hold or is wider than 0.3 mV, and fails on a missing decision or decisions out of order. Each fuse is an ideal resistor with 50 fF, and every digital input pin has 0.5 pF of pad behind its source resistance. The decks stop the transient at the end of the settle cycles, where the calibration resistor is selected and nothing switches, read the current through Rcal, V(ncom) - V(rcal) and V(nref), size every fuse so that V(ncom) - V(nref) is its margin when it is read, and resume. They print the margin 5 ns before each strobe (``margin<i>_mv``) and at the end of each read (``settled_margin<i>_mv``). The noise figure is the output noise of out against diode from 1 kHz to 100 MHz divided by the smaller of the gain at 1 kHz and the gain at the strobe, an estimate from .noise, since ngspice has no periodic noise analysis and its devices are silent in a transient. The strobe gain counts because Seq leaves the signal short of its DC level when the latch fires.
 
 Layout
 ------

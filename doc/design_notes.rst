@@ -148,3 +148,13 @@ Trip search stalled by another fuse's miss
 
 The trip deck corrects each request by the miss of the last read, which belongs to another switch. The same review showed, with a model of the search rules, that on some fixed mismatch draws this keeps the bracket above 0.3 mV in every run, and since a rerun repeats the draw, such a seed fails at every landing. In our own model of the rules (per-fuse misses uniform in +-0.2 mV, printed margins pulled 8 % towards the trip, 20,000 draws) 77 searches failed after 4 runs. A run after the first now corrects each fuse by its own miss in the run before, passed to the deck as parameters, and in the same model no search failed or needed more than 2 runs. ``tests/test_search.py`` keeps one draw that stalls under the old rule and closes in two runs under the new one.
 
+A trip run that passed its stop
+-------------------------------
+
+In the first CI run of the second cut, the code-16 run of trip sample 19 at typ read its last decision 199 ns after the strobe, and the search failed on that lag. The stop 30 ns after the seventh read's strobe had not paused the run. ngspice stops on ``time = T`` only when a time point lands on T to within a few ulps. Its breakpoint at T is set only for stops that exist when the transient starts, and here the latch's own decision, close to the trip point, put an event next to T. The trip deck now sets all nine stops before the transient, each as a window of 4 ns that also needs an arm source high (``stop when time ge T when time lt T+4n when v(arm_k) gt 0.5``). The first pause in a window sets its arm source low, so each window pauses exactly once. The stops moved to 40 ns after the strobe, where a slow decision has had more time to settle, and the runner accepts lags of 38 to 49 ns. The same sample then ran through with both runs at 38.9 ns lag.
+
+Timestep too small at a clock edge, third time
+----------------------------------------------
+
+The same CI run lost one of its 120 mc runs (slow_cold, 6 mV, sample 16), 0.64 ns into a falling clock edge, with "timestep too small" and a time step of 6.25e-21 s. The deck is repeatable. At that instant only the bench's clock node and the first stage of the clock buffer are moving: the controller's input still reads high, no bridge has switched, and the latch holds its decision. Any change lets it through, and so does a pause at 1.5995 us with no change at all, so the stop hangs on the integration history right at the edge and not on one element or setting. The clock and reset pins were driven through 100 ohm into nothing but a kit buffer's gate, about 3 fF, a 0.3 ps node. A real pad has some 0.5 pF, so the bench now puts 0.5 pF on clk, rst_n, pd, trim_ovr and trim_in<4:0>, which gives the clock a 50 ps time constant against its 1.5 ns edge. The stopped deck runs through with it and its margins agree within 5 uV with a trapezoidal run of the same deck. Because this stop came once in 250 runs, a clean CI run is the only test we have of the change.
+

@@ -254,3 +254,33 @@ The changes that the second cut made to the plan (Seq's size, the simulator sett
      - see README.md
 
 The reviewer also worked these cases and found that they hold: Seq at 4u carries 36 uA at 80 mV and 57 uA at 0.72 V at slow_cold; a +6 mV fuse after an intact one and a -6 mV fuse after an open one at typ and fast_hot; the input and pair headroom (nref at most 0.177 V, pair VSD 0.39 V at fast_hot); the leakage that changes between calibration and a read (one switch, about 20 uV); the feedback through the pair, which attenuates and cannot flip a decision; a trimmed offset of 1.34 mV plus half of the 0.3 mV bracket; the trim bench's windows; the sign conventions of the SAR, the rounding unit and the code-16 prediction; the noise with a strobe gain of 0.5 (at most 188 uV); the patterns against reversal and rotation, and the planted select reversal; Seq's charge injection (a systematic offset that calibration trims).
+
+Review of the select timing and search corrections
+--------------------------------------------------
+
+The fixes of rows 28 and 30 (sel and code on the falling edge that uses q, and each fuse's own miss in later trip runs) were added to the write-up and given, with the specification and the plan, to a second reviewer who had no part in the design. It modelled the sequencer in Icarus from the written rules, the trip search in Python and the front end in a reduced ngspice deck of its own, and found no serious fault.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 3 22 8 25 22 20
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Status
+   * - 32
+     - The plan still calls eq "the inverse of cmp_en, half a cycle late". With cmp_en now on the falling edge, that rule would close Seq at every strobe (13 of 13 in the reviewer's model, data 0xDB for 0x2B)
+     - minor
+     - eq is the inverse of cmp_en from its own flop on the same falling edge, as built; the datasheet says so
+     - logic bench: eq changes only on falling edges, is low at every strobe and opened exactly 50 ns before it, and equals the inverse of cmp_en after every falling edge
+     - 670 checks, 0 failures
+   * - 33
+     - Each trip sample needs a trimmed search and, unless calibration ends at code 16, a code-16 search, so a sample costs at least two runs in most cases and the plan's trip line of 50 minutes does not hold at the plan's rates
+     - minor
+     - README's CPU table gives runs and CPU a sample from the CI run
+     - README.md CPU table
+     - see README.md
+
+The reviewer also worked these cases and found that they hold, in its own models: reset release, settle, the five calibration strobes (2.55 to 3.35 us), the last calibration step, eight read strobes and valid at 5.00 us; trim_ovr with eight strobes; a reset during the reads followed by a clean sequence; pd before and after valid; the clock gate with cmp_en changing only on falling edges; the SAR and rounding arithmetic; a +-1 mV fuse after an open one with 350 fF on ncom (at most 0.19 mV of input error at the strobe at every corner, against 2.9 to 4.8 mV with the old timing); the leakage of an open fuse's charged pin back into ncom (1.5 nA); and the trip search with the per-fuse rule (no failure in 20,000 draws with trips within +-5 mV of the window centre).

@@ -18,9 +18,9 @@ TOP_CODE = 31
 # place the window of a search with another code held.
 NOMINAL_STEP = 1.42e-3
 
-# q is sampled 30 ns after the strobe, so a lag outside this range means the
-# deck's stops no longer sit where the controller strobes.
-LAG_NS = (20.0, 40.0)
+# q is sampled 40 to 48 ns after the strobe, so a lag outside this range means
+# the deck's stops no longer sit where the controller strobes.
+LAG_NS = (38.0, 49.0)
 SETTLED = 0.1
 REQUEST_SLACK = 1e-6
 

@@ -214,10 +214,10 @@ def test_interpret_trip_run():
     read = interpret(figures_of("trip_read.log"), 0.0, WINDOW)
     assert read.code == 17
     assert read.cal_err == 0
-    assert read.cal_margin == pytest.approx(-0.294267e-3)
-    assert [bit for _, bit in read.pairs] == [0, 1, 1, 0, 0, 1, 1, 0]
-    assert read.pairs[0][0] == pytest.approx(-4.74607e-3)
-    assert read.pairs[7][0] == pytest.approx(-0.81282e-3)
+    assert read.cal_margin == pytest.approx(-0.0641411e-3)
+    assert [bit for _, bit in read.pairs] == [0, 1, 1, 0, 0, 0, 1, 1]
+    assert read.pairs[0][0] == pytest.approx(-4.72197e-3)
+    assert read.pairs[7][0] == pytest.approx(-0.219984e-3)
 
 
 def test_interpret_checks_the_requests_against_the_bisection():

@@ -1,0 +1,64 @@
+"""Prints README.md's CPU table from the run folders of a sign-off run.
+
+Usage: python3 doc/cpu_table.py build/signoff/etfuse
+
+A deck run counts from its deck file to the last write of its log, which is
+one core's time when no more runs share the machine than it has cores. The
+trip and trim benches print the CPU time of their own ngspice runs (cpu_s).
+"""
+
+import re
+import sys
+from pathlib import Path
+
+CPU = re.compile(r"^cpu_s = ([0-9.eE+-]+)\s*$", re.MULTILINE)
+RUNS = re.compile(r"^runs = ([0-9]+)\s*$", re.MULTILINE)
+
+
+def measure(folder):
+    """(runs, seconds) of each run folder of one bench."""
+    results = []
+    for run in sorted(path for path in folder.iterdir() if path.is_dir()):
+        command = run / "command.log"
+        if command.is_file():
+            text = command.read_text(errors="replace")
+            cpu = CPU.search(text)
+            runs = RUNS.search(text)
+            if not cpu or not runs:
+                raise SystemExit(f"cpu_table: {command} has no cpu_s or runs line")
+            results.append((int(runs.group(1)), float(cpu.group(1))))
+            continue
+        deck, log = run / "run.sp", run / "run.log"
+        if not deck.is_file() or not log.is_file():
+            raise SystemExit(f"cpu_table: {run} has neither a command log nor a deck and its log")
+        results.append((1, log.stat().st_mtime - deck.stat().st_mtime))
+    return results
+
+
+def main(argv):
+    if len(argv) != 1:
+        print(__doc__.strip().splitlines()[2], file=sys.stderr)
+        return 2
+    spec = Path(argv[0]) / "spec"
+    if not spec.is_dir():
+        print(f"cpu_table: {spec} is not a folder", file=sys.stderr)
+        return 1
+    print("| bench | samples or runs | ngspice runs | CPU time, all runs | mean a sample | longest sample |")
+    print("|---|---|---|---|---|---|")
+    total = 0.0
+    for bench in sorted(path for path in spec.iterdir() if path.is_dir()):
+        results = measure(bench)
+        if not results:
+            continue
+        seconds = [second for _, second in results]
+        total += sum(seconds)
+        print(
+            f"| {bench.name} | {len(results)} | {sum(runs for runs, _ in results)} | {sum(seconds) / 60:.1f} min "
+            f"| {sum(seconds) / len(seconds):.0f} s | {max(seconds):.0f} s |"
+        )
+    print(f"| all | | | {total / 3600:.2f} h | | |")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv[1:]))
