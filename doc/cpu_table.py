@@ -4,7 +4,8 @@ Usage: python3 doc/cpu_table.py build/signoff/etfuse
 
 A deck run counts from its deck file to the last write of its log, which is
 one core's time when no more runs share the machine than it has cores. The
-trip and trim benches print the CPU time of their own ngspice runs (cpu_s).
+trip and trim benches print the CPU time of their own ngspice runs (cpu_s);
+another command bench counts from its command file to the last write of its log.
 """
 
 import re
@@ -24,9 +25,15 @@ def measure(folder):
             text = command.read_text(errors="replace")
             cpu = CPU.search(text)
             runs = RUNS.search(text)
-            if not cpu or not runs:
-                raise SystemExit(f"cpu_table: {command} has no cpu_s or runs line")
-            results.append((int(runs.group(1)), float(cpu.group(1))))
+            if cpu and runs:
+                results.append((int(runs.group(1)), float(cpu.group(1))))
+                continue
+            if cpu or runs:
+                raise SystemExit(f"cpu_table: {command} has only one of its cpu_s and runs lines")
+            started = run / "command.log.cmd"
+            if not started.is_file():
+                raise SystemExit(f"cpu_table: {run} has no command file")
+            results.append((0, command.stat().st_mtime - started.stat().st_mtime))
             continue
         deck, log = run / "run.sp", run / "run.log"
         if not deck.is_file() or not log.is_file():

@@ -106,7 +106,7 @@ Seq was first a minimum-width 1u/0.13u NMOS (about 1.1 kohm in its linear region
 Leakage into ncom only
 ----------------------
 
-Eight off mux switches leak out of ncom in calibration and reads alike, and nothing matched them on nref, so calibration trimmed the comparator to a point 1.5 mV off at fast_hot. Eight always-off copies of a mux switch (L0 to L7) now hang on nref. At fast_hot one off switch leaks 23.2 nA through its fuse, and each input loses 182 nA beside its resistor. Over the 20 mc seeds at fast_hot the difference between the inputs is -15.5 to +13.3 nA (7.7 nA sigma), which is 0.06 mV sigma at the input through 8 kohm. At typ and slow_cold the leakage is below 1 nA.
+Eight off mux switches leak out of ncom in calibration and reads alike, and nothing matched them on nref, so calibration trimmed the comparator to a point 1.5 mV off at fast_hot. Eight always-off copies of a mux switch (L0 to L7) now hang on nref. At fast_hot one off switch leaks 23.2 nA through its fuse, and each input loses 182 nA beside its resistor. Over the 20 mc seeds at fast_hot in the CI run of this landing the difference between the inputs is -15.5 to +13.3 nA (7.7 nA sigma), which is 0.06 mV sigma at the input through 8 kohm. At typ and slow_cold the leakage is below 1 nA.
 
 Noise referred through the strobe gain
 --------------------------------------
@@ -136,7 +136,7 @@ The plan counted on reltol of 1e-3 with trapezoidal integration to halve the tim
 Trimmed offset against its budget
 ---------------------------------
 
-The trip bench prints the input that calibration nulls, V(ncom) - V(nref) with Rcal selected at the end of the settle cycles (``cal_margin_mv``), and the rest of the trimmed offset (``residue_mv``). Over 20 seeds at each corner on the extracted core (trip sweep with the final Seq), the worst trimmed offset is 1.03 mV at typ, 1.34 mV at slow_cold (sample 5) and 1.19 mV at fast_hot, inside the plan's 1.4 mV. The calibration input has a sigma of 0.33 to 0.39 mV. Runs of the reference and mux alone at typ over 20 seeds split it into 0.24 mV from the transistors (mirror branches, cascodes and the two switches) and 0.27 mV from Rcal against Rref (rppd at 2.5 x 77 um, a 0.15 % sigma of their ratio). The residue, which should stay within half a step (0.6 to 0.82 mV), reached 0.98 mV at typ and 0.93 mV at slow_cold for codes 15 and 17, so calibration and the reads also disagree by up to about 0.3 mV (mid-code step and the different input history). Sample 5 at slow_cold combines a calibration input of +0.85 mV with a residue of +0.49 mV. Halving the mismatch share would need four times the area in both the mirror branches and the two resistors, which we have not done while the budget holds.
+The trip bench prints the input that calibration nulls, V(ncom) - V(nref) with Rcal selected at the end of the settle cycles (``cal_margin_mv``), and the rest of the trimmed offset (``residue_mv``). Over 20 seeds at each corner on the extracted core (the CI run of this landing), the worst trimmed offset is 0.94 mV at typ, 1.34 mV at slow_cold (sample 5) and 1.19 mV at fast_hot, inside the plan's 1.4 mV. The calibration input has a sigma of 0.33 to 0.39 mV. Runs of the reference and mux alone at typ over 20 seeds split it into 0.24 mV from the transistors (mirror branches, cascodes and the two switches) and 0.27 mV from Rcal against Rref (rppd at 2.5 x 77 um, a 0.15 % sigma of their ratio). The residue, which should stay within half a step (0.6 to 0.82 mV), reached 0.98 mV at typ, 0.93 mV at slow_cold and 0.95 mV at fast_hot for codes 15 and 17, so calibration and the reads also disagree by up to about 0.3 mV. We have not split that share further; the mid-code step and the different input history in calibration and reads are the candidates. Sample 5 at slow_cold combines a calibration input of +0.85 mV with a residue of +0.49 mV. Halving the mismatch share would need four times the area in both the mirror branches and the two resistors, which we have not done while the budget holds.
 
 Fuse node history after an open fuse
 ------------------------------------

@@ -1,7 +1,7 @@
 Plan review
 ===========
 
-The plan was reviewed before any design work by reviewers who had only the requirements and the plan, and the plan was fixed before the first circuit. The first table keeps those findings with the test or run that covers each in the project. The second table holds the review of the changes that the first transistor cut made to the plan. Status is as of the sign-off run of this landing, made by ``.ci/run`` in a clean clone.
+The plan was reviewed before any design work by reviewers who had only the requirements and the plan, and the plan was fixed before the first circuit. The first table keeps those findings with the test or run that covers each in the project. The second table holds the review of the changes that the first transistor cut made to the plan. Status is as of the sign-off run of this landing, made by ``.ci/run`` in a clean clone, with the extracted core inside the schematic bias, reference and mux.
 
 Review of the plan
 ------------------
@@ -21,7 +21,7 @@ Review of the plan
      - serious
      - Rounding unit into `diode` during calibration only (a shift of s/2), dumped to vss in the reads
      - `tb/ctrl_tb.sv` (offsets 0, +-0.4 s, +-0.6 s, at s = 1.1, 1.5 and 1.9 mV); row offset_trimmed (trip bench, 20 samples, every corner)
-     - logic bench met (566 checks); offset_trimmed at most 0.87, 1.08 and 1.89 mV (typ, slow_cold, fast_hot) over the seeds that ran, 2 slow_cold seeds lost to a simulator stop (pending)
+     - logic bench met (670 checks); offset_trimmed at most 0.94, 1.34 and 1.19 mV (typ, slow_cold, fast_hot) over 20 of 20 seeds each
    * - 2
      - A NAND SR latch is forced to 1,1 by the PMOS StrongARM's low reset on the registering edge; a tail driven straight from the clock gate evaluates on the wrong phase
      - serious
@@ -32,38 +32,38 @@ Review of the plan
      - Load in strong inversion leaves the pair 0.03 to 0.07 V of VSD and the gain far below 30 dB
      - serious
      - Load near moderate inversion, long (50u/10u), and Rref lengthened to raise the input common mode (see the second table)
-     - preamp bench prints VSD - VDsat of every pair, load and tail device; row preamp_gain
-     - pair 150 mV above VDsat at fast_hot; gain 31.8 dB at slow_cold
+     - preamp bench prints the VSD of the pair, load and tail from node voltages; rows preamp_gain and core_gain
+     - pair VSD 0.38 V at slow_cold; gain 31.8 dB at slow_cold on the extracted core
    * - 4
      - 15 steps at 1.0 mV give 15.0 mV of reach at slow_cold, 14.8 mV after the units' VSD loss
      - serious
      - Step of 1.1 mV or more at slow_cold
      - row trim_reach (trim bench, every corner); the preamp bench prints the step estimate 2 Iu / gm1
-     - step 1.20 mV at slow_cold from the trim bench; trim_reach 18.0 mV at slow_cold, 20.4 typ, 24.6 fast_hot
+     - step 1.20 mV at slow_cold from the trim bench; trim_reach 18.0 mV at slow_cold, 20.6 typ, 24.8 fast_hot
    * - 5
      - Half a 1.7 mV step plus 3 sigma of 0.2 % branches and small rppd resistors gives 3.0 mV of trimmed offset
      - serious
      - Branch outputs of 256 um2 (0.1 % sigma), Rref and Rcal of 2.5 um width
      - row offset_trimmed, 20 samples at every corner
-     - met in the 58 seeds that ran (worst 1.89 mV at fast_hot, where calibration often keeps one code too many, see design notes); 2 seeds pending
+     - met in 60 of 60 seeds, worst 1.34 mV at slow_cold (calibration input 0.33 to 0.39 mV sigma, see design notes)
    * - 6
      - Eight halvings to 0.05 mV span +-6.4 mV, so end codes 15 to 27 mV out converge silently on the window edge
      - serious
      - Bracket checked first, widened to +-40 mV; no flip or non-monotonic decisions fail
-     - `tests/test_search.py`: trips at +0.37, -1.2, +-25, +35, -38.5 mV, one at 45 mV that must fail, a non-monotonic and an inverted comparator that must fail
+     - ``tests/test_search.py``: known trips of both signs inside and beyond the first window, one beyond +-40 mV that must fail, decisions out of order and inverted decisions that must fail, a missing or garbled decision, the run limit
      - passes
    * - 7
      - The bisecting trip bench costs about 250 s a sample and CI about 6.9 h of CPU
      - serious
-     - Eight trial margins a run on the eight fuses; the calibrate-and-read run gives the first eight points
+     - The eight reads of a run bisect the trip point inside it (rows 22 and 30)
      - README.md records each bench's CPU time from this landing's run
-     - recorded
+     - trip 49.8 min for 60 samples, 1.48 runs a sample
    * - 8
      - .noise at the operating point has Rcal selected, so a source in series with a fuse has no path
      - minor
      - Analog blocks without the controller, fuse 0 and code 16 held by bench-driven kit cells
      - noise bench prints noise_gain_db beside vn_uv
-     - 29.9 dB at fast_hot, so the source reaches the output
+     - 29.4 dB at fast_hot, so the source reaches the output
    * - 9
      - 30 dB at slow_cold is the row itself, so any shortfall fails it
      - minor
@@ -75,7 +75,7 @@ Review of the plan
      - minor
      - The bench's bias is an NMOS mirror; pd, honoured only once valid, opens ibias and turns the mirror off
      - powerdown bench: a pd pulse in calibration, then pd after valid; row powerdown_current (stretch)
-     - pd in calibration ignored and data kept (data_errors = 0 after pd); 1.44 uA at fast_hot, stretch row unmet
+     - pd in calibration ignored and data kept (data_errors = 0 after pd); 1.48 uA at fast_hot, stretch row unmet
    * - 11
      - d_cosim draws no supply current, so idd_read_ua leaves the controller out
      - minor
@@ -103,25 +103,25 @@ The first transistor cut changed the plan (sizes of the preamp, bias and mux, Rr
      - serious
      - The row's figure vn_uv is now ngspice's inoise_total over 1 kHz to 100 MHz; the DC-referred figure is printed beside it. Meeting the row needs the input pole (fuse resistance against the pair's gate capacitance) above about 20 MHz
      - noise bench at every corner; row noise
-     - unmet: 1.29 to 1.64 mV, in signoff/pending
+     - replaced by row 20: 110 to 142 uV, met
    * - 13
      - Sizing every fuse from S8's drop gives each fuse a margin error of the current times its switch's Ron difference from S8: sigma 0.074 mV typ and 0.198 mV slow_cold with 4u/0.13u; a trip search ordered by the requested margins would see non-monotonic decisions in 16 % (typ) and 56 % (slow_cold) of samples
      - serious
      - Switches 8u/0.13u; the search brackets on the margins the deck prints 5 ns before each strobe; each fuse's miss in the last run is taken off its next request
      - ``tests/test_benches.py`` (fixed per-fuse misses larger than the last run's spacing); row offset_trimmed with 20 samples
-     - no search failed on the order of its decisions in the 58 trip samples that ran
+     - no search failed on the order of its decisions in the 60 trip samples
    * - 14
      - Minimum-L 4u switches have 212 to 352 ohm and a drop mismatch against Sd of 0.19 mV sigma at slow_cold, which takes the trimmed-offset budget to 1.85 mV of 2 mV
      - minor
      - Switches 8u/0.13u (0.057 mV sigma at slow_cold in the reviewer's runs); leakage doubles to about 22 nA a switch, common to calibration and reads
      - row offset_trimmed, 20 samples at every corner
-     - worst 1.08 mV at slow_cold in the 18 seeds that ran
+     - worst trimmed offset 1.34 mV at slow_cold in 60 of 60 seeds
    * - 15
      - The plan's CPU count (1 calibrated run, 2 runs to narrow, 4 for the untrimmed offset and end codes) does not resolve three end codes, and a sample costs about 240 to 355 s, not 200 s
      - minor
-     - The trim bench runs a full search for each of codes 0, 16 and 31 (4 runs each); the trip bench runs 3 to 7 a sample
+     - The trim bench bisects codes 16, 0 and 31 in about one run each (11 runs at three corners); the trip bench takes one or two runs a sample
      - README.md records each bench's CPU time from this landing's run
-     - recorded
+     - trim 4.8 min at three corners
 
 The reviewer also worked these cases and found that they hold: the latch's headroom at slow_cold (inputs at 0.388 V, a decision in 0.48 ns for 1 mV at 1.08 V with its own latch sizing), the cascodes with gates at vss (mirror VSD 0.477 V at slow_cold against a VDsat of 0.255 V), the leakage of minimum-L switches, the settling of ncom alone (0.3 % of a 12 mV step left after 95 ns), the NMOS steering switches, the reset hold in the cosim wrapper with the controller's first clock edges, the sequence counts (valid after 36 edges, 26 in test mode), the trim step of 1.19 to 1.71 mV over corners (spread 1.43:1 over seven corners), the trim reach of 18.0 and 19.2 mV at slow_cold, and the input nodes below 0.2 V (nref at most 0.180 V at slow_cold). It also pointed out that wide single-finger devices are modelled wrongly by this kit, so every device here keeps its fingers at 10 um or less and states their number.
 
@@ -145,43 +145,43 @@ The first cut was read as netlists and waveforms, run again in a clean clone and
      - serious
      - Equalising switch Seq across out and diode, open from the falling edge before each strobe to the one after it, driven by the registered controller output ``eq``; Seq sized to carry the whole tail current (design notes, "Seq too weak for an open fuse")
      - fuses bench (0x96: intact 100 ohm, +6, open 10 Mohm, -6, open, -6, intact, +6 mV) and the project's row ``fuses`` at every corner; logic bench checks eq on every clock edge of every run
-     - see the results in README.md
+     - fuses row met at typ, slow_cold and fast_hot; logic bench 670 checks, 0 failures
    * - 17
      - Eight off mux switches leak only out of ncom (23.7 nA each at fast_hot), so calibration trims to a point 1.5 mV off
      - serious
      - Eight always-off copies of a mux switch on nref
      - read, fuses and mc print the leakage of one off switch and of each input
-     - one switch 23.2 nA, each input 182 nA at fast_hot; difference 7.7 nA sigma over 20 seeds (mc sweep), 0.06 mV at the input
+     - one switch 20.8 to 26.6 nA, each input about 184 nA at fast_hot; difference 7.7 nA sigma over 20 seeds (mc, CI run), 0.06 mV at the input
    * - 18
      - 0xA5 is its own bit reversal, so a reversed select or data bus passes the function rows
      - serious
      - Read 0x2B, mc 0x4D, fuses 0x96, logic bench 0x1D and 0xB2, none equal to its own reversal or rotation
      - planted fault ``select_reversed`` (sel<7:0> reversed at the mux), which must fail function_typ
-     - the patched copy reads 0xD4 at typ (8 bits wrong), checked by hand on a copy; the fault entry runs in CI
+     - caught in CI: the patched copy reads 0xD4 at typ (8 bits wrong)
    * - 19
      - bits_6mv was judged on schematics, and nothing ran mc with the drawn core
      - serious
      - The core's layout key in signoff/etfuse.toml, so every bench there simulates the extracted core
      - bits_6mv, 60 seeds, extracted
-     - 0 misreads in 60 of 60 seeds with the 1u Seq (mc sweep); CI for the final core
+     - 0 misreads in 60 of 60 seeds at 6 mV and 60 of 60 at 3 mV, extracted core
    * - 20
      - inoise_total counts noise above the input pole that never reaches the decision (1.29 to 1.64 mV)
      - serious
      - Output noise at the latch input over 1 kHz to 100 MHz divided by the smaller of the 1 kHz gain and the strobe gain; inoise_total printed beside it
      - noise row at every corner
-     - 120, 110 and 142 uV (typ, slow_cold, fast_hot), extracted, one ``signoff sim`` each
+     - 120, 110 and 142 uV (typ, slow_cold, fast_hot), extracted core
    * - 21
      - Five of 246 transients stopped with "timestep too small" at a clock edge
      - serious
-     - Two causes found. The controller library ran on a freed VerilatedContext (fixed in the build), and an open fuse with a 1u Seq drove the core into a stop at slow_cold (fixed by the 4u Seq)
+     - Causes found and removed: the controller library ran on a freed VerilatedContext (fixed in the build); an open fuse with a 1u Seq drove the core into a stop at slow_cold (fixed by the 4u Seq); one stop at a clock edge whose pin had only a gate's capacitance (pads of 0.5 pF on every digital input, see design notes)
      - every transient of the CI run
-     - 120 of 120 schematic mc runs and 60 of 60 extracted ones ran through with the fixed library; CI for the final core
+     - every transient of the CI run ran through (120 mc, 89 trip, 11 trim and the other decks)
    * - 22
      - CI takes 8.1 h of CPU, 4 h on two cores
      - serious
      - Trip search bisecting in one run (1.0 to 1.8 runs a sample); reltol stays at 1e-4 because looser settings moved the margins by more than 20 uV (design notes)
      - README.md CPU table from the CI run
-     - see README.md
+     - 2.23 h of CPU for the whole ``.ci/run``, 17.7 minutes on 8 cores
    * - 23
      - Device probes such as ``@n.xpre.xm1...[gm]`` are void on the extracted netlist
      - serious
@@ -233,7 +233,7 @@ The changes that the second cut made to the plan (Seq's size, the simulator sett
      - serious
      - The sequencer runs on the falling edge, so sel and code change 150 ns before the strobe and 100 ns before Seq opens
      - logic bench (sel and code exactly 150 ns before every strobe); fuses deck at slow_cold with the two margins after an open fuse lowered to -1, -2 and -3 mV, with 20 fF and 350 fF on ncom
-     - before the fix the extracted core read 1 at -1 mV (20 fF) and at -3 mV (350 fF); after it, 0 in all six cases. The fuses row holds at every corner (see README.md)
+     - before the fix the extracted core read 1 at -1 mV (20 fF) and at -3 mV (350 fF); after it, 0 in all six cases. The fuses row holds at every corner in CI
    * - 29
      - The margin printed 5 ns before the strobe is not the preamp's input once Seq opens: the output swing couples back through the pair's gate-drain capacitance into the 8 kohm sources, so a steady +-6 mV fuse prints +5.4 to +5.9 mV
      - minor
@@ -251,7 +251,7 @@ The changes that the second cut made to the plan (Seq's size, the simulator sett
      - minor
      - README's CPU table counts runs a sample and CPU a sample from the CI run
      - README.md CPU table
-     - see README.md
+     - trip 89 runs for 60 samples, 49.8 min
 
 The reviewer also worked these cases and found that they hold: Seq at 4u carries 36 uA at 80 mV and 57 uA at 0.72 V at slow_cold; a +6 mV fuse after an intact one and a -6 mV fuse after an open one at typ and fast_hot; the input and pair headroom (nref at most 0.177 V, pair VSD 0.39 V at fast_hot); the leakage that changes between calibration and a read (one switch, about 20 uV); the feedback through the pair, which attenuates and cannot flip a decision; a trimmed offset of 1.34 mV plus half of the 0.3 mV bracket; the trim bench's windows; the sign conventions of the SAR, the rounding unit and the code-16 prediction; the noise with a strobe gain of 0.5 (at most 188 uV); the patterns against reversal and rotation, and the planted select reversal; Seq's charge injection (a systematic offset that calibration trims).
 
@@ -281,6 +281,6 @@ The fixes of rows 28 and 30 (sel and code on the falling edge that uses q, and e
      - minor
      - README's CPU table gives runs and CPU a sample from the CI run
      - README.md CPU table
-     - see README.md
+     - 31 of 60 trip samples took one run and 29 took two; 2.23 h in all, within the 3 h
 
 The reviewer also worked these cases and found that they hold, in its own models: reset release, settle, the five calibration strobes (2.55 to 3.35 us), the last calibration step, eight read strobes and valid at 5.00 us; trim_ovr with eight strobes; a reset during the reads followed by a clean sequence; pd before and after valid; the clock gate with cmp_en changing only on falling edges; the SAR and rounding arithmetic; a +-1 mV fuse after an open one with 350 fF on ncom (at most 0.19 mV of input error at the strobe at every corner, against 2.9 to 4.8 mV with the old timing); the leakage of an open fuse's charged pin back into ncom (1.5 nA); and the trip search with the per-fuse rule (no failure in 20,000 draws with trips within +-5 mV of the window centre).

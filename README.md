@@ -26,23 +26,25 @@ The circuits are hand-written SPICE in `spice/`, one block a file. The sense cor
 
 | row | unit | limit | typ | slow_cold | fast_hot | figure |
 |---|---|---|---|---|---|---|
-| function_typ | bits | at most 0 | 0 | - | - | one run |
-| function | bits | at most 0 | 0 | 0 | 0 | one run |
-| power_up | us | at most 10 | 5.05 | 5.05 | 5.05 | one run |
-| supply_current | uA | at most 160 | 109.3 | - | - | one run |
-| bits_6mv | bits | at most 0 | 0 (19 of 20) | 0 (19 of 20) | 0 (20 of 20) | worst of the seeds that ran |
-| offset_trimmed | mV | at most 2 | 0.87 (20 of 20) | 1.08 (18 of 20) | 1.89 (20 of 20) | worst of the seeds that ran |
-| offset_untrimmed | mV | reported, stretch | 0.79 | 0.76 (18 of 20) | 1.38 | worst of the seeds that ran |
-| trim_reach | mV | at least 15 | 20.4 | 18.0 | 24.6 | one run |
+| function_typ | bits | at most 0 | 0 | - | - | one run, 0x2B |
+| function | bits | at most 0 | 0 | 0 | 0 | one run, 0x2B |
+| fuses (the project's own) | bits | at most 0 | 0 | 0 | 0 | one run, 0x96 with intact and open fuses |
+| power_up | us | at most 10 | 5.00 | 5.00 | 5.00 | one run |
+| supply_current | uA | at most 160 | 109.6 | - | - | one run |
+| bits_6mv | bits | at most 0 | 0 (20 of 20) | 0 (20 of 20) | 0 (20 of 20) | worst of 20 seeds, 0x4D |
+| offset_trimmed | mV | at most 2 | 0.94 | 1.34 | 1.19 | worst of 20 seeds |
+| offset_untrimmed | mV | reported, stretch | 1.42 | 0.93 | 3.28 | worst of 20 seeds |
+| trim_reach | mV | at least 15 | 20.6 | 18.0 | 24.8 | one run |
 | model_step | % | at most 10 | not built | not built | not built | the model is pending |
 | preamp_gain | dB | at least 30 | - | 31.8 | - | one run |
-| noise | uV rms | at most 400 | 1420 | 1288 | 1637 | one run, unmet |
-| bits_3mv | bits | at most 0, stretch | 0 (20 of 20) | 0 (19 of 20) | 0 (20 of 20) | worst of the seeds that ran |
-| powerdown_current | uA | at most 1, stretch | - | - | 1.46 | one run, unmet |
-| logic_bench | failures | at most 0 | 0 of 566 checks | - | - | one run |
+| noise | uV rms | at most 400 | 120 | 110 | 142 | one run |
+| bits_3mv | bits | at most 0, stretch | 0 (20 of 20) | 0 (20 of 20) | 0 (20 of 20) | worst of 20 seeds |
+| powerdown_current | uA | at most 1, stretch | - | - | 1.48 | one run, unmet |
+| logic_bench | failures | at most 0 | 0 of 670 checks | - | - | one run |
+| core_gain (signoff/core.toml) | dB | at least 30 | - | 31.8 | - | one run |
 | reset_test, setup_slack, hold_slack, route_violations | | | not built | | | pending |
 
-Every figure is from the schematic, in the `signoff run signoff/etfuse.toml` that `.ci/run` made in a clean clone of this landing's sources. That run ended at SIGNOFF FAIL, because the missing seeds of bits_6mv and offset_trimmed were not in `signoff/pending` yet. They are listed there now, and every other failing item was listed already, so the same run is expected to end at SIGNOFF OPEN; it has not been run again. Where a seed is missing, its run stopped with "timestep too small" at a clock edge and gave no figure (doc/design_notes.rst). The trim step from the trim bench is 1.20, 1.37 and 1.64 mV at slow_cold, typ and fast_hot. The noise figure is ngspice's input-referred total from 1 kHz to 100 MHz, an estimate from .noise; the same output noise referred through the gain at 1 kHz is 76 to 94 uV.
+Every figure comes from the `signoff run` of `signoff/etfuse.toml` and `signoff/core.toml` that `.ci/run` made in a clean clone of this landing's sources, with only `../shared` beside it and an empty HOME. Every bench simulated the sense core's extracted netlist (Magic, capacitance only) inside the schematic bias, reference and mux; signoff labels such rows "on the schematic" because those three blocks are not drawn. signoff/etfuse.toml ended at SIGNOFF OPEN, with only the items of `signoff/pending` failing, and signoff/core.toml at SIGNOFF PASS (no DRC error, an LVS match, 824 fF of wiring, core_gain 31.8 dB at slow_cold). Every transient ran through: 120 mc runs, 89 trip and 11 trim runs, and the read, fuses, powerdown and noise decks. The trim step from the trim bench is 1.38, 1.20 and 1.65 mV at typ, slow_cold and fast_hot. The noise figure is the output noise at the latch input over 1 kHz to 100 MHz, referred through the smaller of the 1 kHz gain and the strobe gain, an estimate from .noise; ngspice's input-referred total is printed beside it. Both planted faults were caught: the reversed select bus fails function_typ, and the input-pair finger wired to the other input fails LVS.
 
 The supply current is that of the analog path and the kit cells. d_cosim draws no supply current, so the controller's own current is not in it; it will come from the flow's power report once the flow is built.
 
@@ -63,17 +65,19 @@ The first installs the one package the tests need. The second builds the control
 
 ## CPU time
 
-The times below are those of one core for each bench in the CI run of this landing, on 8 cores with eight runs at a time, so a run takes longer than it would alone. The whole `.ci/run` took 61 minutes (7.9 h of CPU), against the plan's 40 minutes and 5.4 h and the 30-minute aim. The trip bench is the longest item: 3 to 10 runs a sample, because the untrimmed search at code 16 adds four runs whenever calibration ends elsewhere, and the leading fuse costs an eighth of each run.
+The times below are those of one core for each bench in the CI run of this landing, on 8 cores with eight runs at a time, drawn up by `python3 doc/cpu_table.py build/signoff/etfuse` from its run folders. The whole `.ci/run` took 17.7 minutes and 2.23 h of CPU (user and system time of every process), against the plan's 3 h; on a 2-core machine that is about 70 minutes if the runs divide evenly between the cores. Every deck keeps reltol at 1e-4, because looser settings moved the margins at the strobe by more than 20 uV on the extracted core (doc/design_notes.rst).
 
-| bench | runs | CPU time, all runs | mean a run | longest run | plan |
-|---|---|---|---|---|---|
-| read | 3 | 4 min | 76 s | 80 s | 61 s a run (5.1 us at 12 s/us) |
-| mc | 120 | 145 min | 72 s | 99 s | about 45 s a run |
-| trip | 60 | 302 min | 302 s | 530 s | about 200 s a sample |
-| trim | 3 | 30 min | 598 s | 609 s | not budgeted |
-| preamp | 1 | 0 min | 4 s | 4 s | not budgeted |
-| noise | 3 | 0 min | 4 s | 4 s | not budgeted |
-| powerdown | 1 | 1 min | 78 s | 78 s | not budgeted |
-| logic | 1 | 0 min | 0 s | 0 s | not budgeted |
-| all | | 8.0 h | | | 5.4 h |
+| bench | samples or runs | ngspice runs | CPU time, all runs | mean a sample | longest sample | plan |
+|---|---|---|---|---|---|---|
+| mc | 120 | 120 | 73.1 min | 37 s | 42 s | 75 min |
+| trip | 60 | 89 | 49.8 min | 50 s | 69 s | 50 min |
+| trim | 3 | 11 | 4.8 min | 95 s | 104 s | 12 min |
+| read | 3 | 3 | 2.1 min | 43 s | 43 s | 8 min with fuses, powerdown, preamp and noise |
+| fuses | 3 | 3 | 1.8 min | 36 s | 36 s | |
+| powerdown | 1 | 1 | 0.7 min | 39 s | 39 s | |
+| noise | 3 | 3 | 0.3 min | 5 s | 6 s | |
+| preamp | 1 | 1 | 0.0 min | 2 s | 2 s | |
+| logic | 1 | Icarus | 0.0 min | 0 s | 0 s | 10 min with build, pytest and faults |
+| all benches | | | 2.21 h | | | 2.75 h |
 
+The rest of the 2.23 h is the build, the layout, pytest, the planted faults (one read at typ and one LVS) and signoff/core.toml, which took about a minute together. A trip sample takes one run when calibration ends at code 16 (31 of 60 samples) and two otherwise.
