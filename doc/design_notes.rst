@@ -101,7 +101,7 @@ With intact (100 ohm, margin near -160 mV) and open (10 Mohm, ncom at the supply
 Seq too weak for an open fuse
 -----------------------------
 
-Seq was first a minimum-width 1u/0.13u NMOS (about 1.1 kohm in its linear region at slow_cold). On the extracted core the fuses bench at slow_cold misread both -6 mV fuses that follow an open one (0xBE for 0x96), and with gear integration the same deck stopped with "timestep too small" at the falling edge after the open fuse's strobe. With ncom at the supply the pair sends the whole tail current (about 40 uA) into ``out``. Seq, with its source at ``diode`` (0.36 V) and 1.08 V on its gate, saturates near 30 uA, so ``out`` stayed 0.4 V above ``diode`` with Seq closed. The DAC nodes behind their steering switches (n4 carries 165 fF of wire on the drawn core) followed ``out`` up to 1.07 V and then discharged into ``out`` over more than 100 ns, which still held ``out`` 50 mV above ``diode`` at the next strobe against a -6 mV input. Seq is now 4u/0.13u in four 1u fingers (about 0.4 kohm at slow_cold). With it the deck runs through, reads 0x96 at every corner, and the margins at the two strobes are -5.98 and -6.01 mV at slow_cold. Its channel charge, about four times larger, lands on ``out`` and ``diode`` in calibration and reads alike.
+Seq was first a minimum-width 1u/0.13u NMOS (about 1.1 kohm in its linear region at slow_cold). On the extracted core the fuses bench at slow_cold misread both -6 mV fuses that follow an open one (0xBE for 0x96), and with gear integration the same deck stopped with "timestep too small" at the falling edge after the open fuse's strobe. With ncom at the supply the pair sends the whole tail current (about 40 uA) into ``out``. Seq, with its source at ``diode`` (0.36 V) and 1.08 V on its gate, carries only 14 to 30 uA (a reviewer's simulation of a 1u device at 0.4 V, and our hand estimate), so ``out`` stayed 0.4 V above ``diode`` with Seq closed. The DAC nodes behind their steering switches (n4 carries 165 fF of wire on the drawn core) followed ``out`` up to 1.07 V and then discharged into ``out`` over more than 100 ns, which still held ``out`` 50 mV above ``diode`` at the next strobe against a -6 mV input. Seq is now 4u/0.13u in four 1u fingers (about 0.4 kohm at slow_cold). With it the deck runs through, reads 0x96 at every corner, and the margins at the two strobes are -5.98 and -6.01 mV at slow_cold. Its channel charge, about four times larger, lands on ``out`` and ``diode`` in calibration and reads alike.
 
 Leakage into ncom only
 ----------------------

@@ -7,7 +7,7 @@ Xlatch out diode clkb q qb vdd vss latch
 
 * Seq, closed while eq is high
 * It must carry the whole tail current (about 40 uA) when a read drives the pair to one side:
-* at 1u it saturated near 30 uA at slow_cold, out stayed 0.4 V above diode, and the DAC
+* at 1u it carried only 14 to 30 uA at slow_cold, out stayed 0.4 V above diode, and the DAC
 * nodes charged from out took over 100 ns to come back. At 4u (four 1u fingers) it is about
 * 0.4 kohm there.
 XSeq out eq diode vss sg13_lv_nmos w=4u l=0.13u ng=4 as=1.36p ad=1.36p ps=10.72u pd=10.72u
