@@ -117,11 +117,22 @@ while k < 8
   let last = length(time) - 1
   let level = v(xdut.q)[last] / supply
   let bit = level gt 0.5
+  * a failed meas keeps the value it had, so each starts from a value it cannot give
+  let t_edge = -1
   meas tran t_edge when v(xdut.strobe)=$&half_supply rise=LAST
+  if t_edge lt 0
+    echo "trip: no strobe found before read $&k"
+    quit 1
+  end
   let lag_ns = (time[last] - t_edge) * 1e9
   let vmargin = v(xdut.ncom) - v(xdut.nref)
   let t_probe = t_edge - 5n
+  let v_seen = 9
   meas tran v_seen find vmargin at=$&t_probe
+  if v_seen gt 8
+    echo "trip: no margin measured at read $&k"
+    quit 1
+  end
   let request_mv = request[k] * 1e3
   let seen_mv = v_seen * 1e3
   echo "request{$&k}_mv = $&request_mv"
