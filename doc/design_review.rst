@@ -57,7 +57,7 @@ Review of the plan
      - serious
      - The eight reads of a run bisect the trip point inside it (rows 22 and 30)
      - README.md records each bench's CPU time from this landing's run
-     - trip 49.0 min for 60 samples, 1.48 runs a sample
+     - trip 45.9 min for 60 samples, 1.48 runs a sample
    * - 8
      - .noise at the operating point has Rcal selected, so a source in series with a fuse has no path
      - minor
@@ -121,7 +121,7 @@ The first transistor cut changed the plan (sizes of the preamp, bias and mux, Rr
      - minor
      - The trim bench bisects codes 16, 0 and 31 in about one run each (11 runs at three corners); the trip bench takes one or two runs a sample
      - README.md records each bench's CPU time from this landing's run
-     - trim 4.8 min at three corners
+     - trim 4.5 min at three corners
 
 The reviewer also worked these cases and found that they hold: the latch's headroom at slow_cold (inputs at 0.388 V, a decision in 0.48 ns for 1 mV at 1.08 V with its own latch sizing), the cascodes with gates at vss (mirror VSD 0.477 V at slow_cold against a VDsat of 0.255 V), the leakage of minimum-L switches, the settling of ncom alone (0.3 % of a 12 mV step left after 95 ns), the NMOS steering switches, the reset hold in the cosim wrapper with the controller's first clock edges, the sequence counts (valid after 36 edges, 26 in test mode), the trim step of 1.19 to 1.71 mV over corners (spread 1.43:1 over seven corners), the trim reach of 18.0 and 19.2 mV at slow_cold, and the input nodes below 0.2 V (nref at most 0.180 V at slow_cold). It also pointed out that wide single-finger devices are modelled wrongly by this kit, so every device here keeps its fingers at 10 um or less and states their number.
 
@@ -181,7 +181,7 @@ The first cut was read as netlists and waveforms, run again in a clean clone and
      - serious
      - Trip search bisecting in one run (1.0 to 1.8 runs a sample); reltol stays at 1e-4 because looser settings moved the margins by more than 20 uV (design notes)
      - README.md CPU table from the CI run
-     - 2.11 h of CPU for the whole ``.ci/run``, 16.7 minutes on 8 cores
+     - 2.03 h of CPU for the whole ``.ci/run``, 16.1 minutes on 8 cores
    * - 23
      - Device probes such as ``@n.xpre.xm1...[gm]`` are void on the extracted netlist
      - serious
@@ -251,7 +251,7 @@ The changes that the second cut made to the plan (Seq's size, the simulator sett
      - minor
      - README's CPU table counts runs a sample and CPU a sample from the CI run
      - README.md CPU table
-     - trip 89 runs for 60 samples, 49.0 min
+     - trip 89 runs for 60 samples, 45.9 min
 
 The reviewer also worked these cases and found that they hold: Seq at 4u carries 36 uA at 80 mV and 57 uA at 0.72 V at slow_cold; a +6 mV fuse after an intact one and a -6 mV fuse after an open one at typ and fast_hot; the input and pair headroom (nref at most 0.177 V, pair VSD 0.39 V at fast_hot); the leakage that changes between calibration and a read (one switch, about 20 uV); the feedback through the pair, which attenuates and cannot flip a decision; a trimmed offset of 1.34 mV plus half of the 0.3 mV bracket; the trim bench's windows; the sign conventions of the SAR, the rounding unit and the code-16 prediction; the noise with a strobe gain of 0.5 (at most 188 uV); the patterns against reversal and rotation, and the planted select reversal; Seq's charge injection (a systematic offset that calibration trims).
 
@@ -281,6 +281,6 @@ The fixes of rows 28 and 30 (sel and code on the falling edge that uses q, and e
      - minor
      - README's CPU table gives runs and CPU a sample from the CI run
      - README.md CPU table
-     - 31 of 60 trip samples took one run and 29 took two; 2.11 h in all, within the 3 h
+     - 31 of 60 trip samples took one run and 29 took two; 2.03 h in all, within the 3 h
 
 The reviewer also worked these cases and found that they hold, in its own models: reset release, settle, the five calibration strobes (2.55 to 3.35 us), the last calibration step, eight read strobes and valid at 5.00 us; trim_ovr with eight strobes; a reset during the reads followed by a clean sequence; pd before and after valid; the clock gate with cmp_en changing only on falling edges; the SAR and rounding arithmetic; a +-1 mV fuse after an open one with 350 fF on ncom (at most 0.19 mV of input error at the strobe at every corner, against 2.9 to 4.8 mV with the old timing); the leakage of an open fuse's charged pin back into ncom (1.5 nA); and the trip search with the per-fuse rule (no failure in 20,000 draws with trips within +-5 mV of the window centre).

@@ -65,19 +65,19 @@ The first installs the one package the tests need. The second builds the control
 
 ## CPU time
 
-The times below are those of one core for each bench in the CI run of this landing, on 8 cores with eight runs at a time, drawn up by `python3 doc/cpu_table.py build/signoff/etfuse` from its run folders. The whole `.ci/run` took 16.7 minutes and 2.11 h of CPU (user and system time of every process), against the plan's 3 h; on a 2-core machine that is about 65 minutes if the runs divide evenly between the cores. Every deck keeps reltol at 1e-4, because looser settings moved the margins at the strobe by more than 20 uV on the extracted core (doc/design_notes.rst).
+The times below are those of one core for each bench in the CI run of this landing, on 8 cores with eight runs at a time, drawn up by `python3 doc/cpu_table.py build/signoff/etfuse` from its run folders. The whole `.ci/run` took 16.1 minutes and 2.03 h of CPU (user and system time of every process), against the plan's 3 h; on a 2-core machine that is about 62 minutes if the runs divide evenly between the cores. Every deck keeps reltol at 1e-4, because looser settings moved the margins at the strobe by more than 20 uV on the extracted core (doc/design_notes.rst).
 
 | bench | samples or runs | ngspice runs | CPU time, all runs | mean a sample | longest sample | plan |
 |---|---|---|---|---|---|---|
-| mc | 120 | 120 | 67.4 min | 34 s | 37 s | 75 min |
-| trip | 60 | 89 | 49.0 min | 49 s | 78 s | 50 min |
-| trim | 3 | 11 | 4.8 min | 96 s | 105 s | 12 min |
+| mc | 120 | 120 | 65.8 min | 33 s | 35 s | 75 min |
+| trip | 60 | 89 | 45.9 min | 46 s | 61 s | 50 min |
+| trim | 3 | 11 | 4.5 min | 90 s | 98 s | 12 min |
 | read | 3 | 3 | 1.8 min | 37 s | 37 s | 8 min with fuses, powerdown, preamp and noise |
-| fuses | 3 | 3 | 1.7 min | 35 s | 35 s | |
+| fuses | 3 | 3 | 1.7 min | 34 s | 34 s | |
 | powerdown | 1 | 1 | 0.6 min | 37 s | 37 s | |
 | noise | 3 | 3 | 0.3 min | 5 s | 6 s | |
-| preamp | 1 | 1 | 0.0 min | 3 s | 3 s | |
+| preamp | 1 | 1 | 0.0 min | 2 s | 2 s | |
 | logic | 1 | Icarus | 0.0 min | 0 s | 0 s | 10 min with build, pytest and faults |
-| all benches | | | 2.09 h | | | 2.75 h |
+| all benches | | | 2.01 h | | | 2.75 h |
 
-The rest of the 2.11 h is the build, the layout, pytest, the planted faults (one read at typ and one LVS) and signoff/core.toml, which took about a minute together. A trip sample takes one run when calibration ends at code 16 (31 of 60 samples) and two otherwise.
+The rest of the 2.03 h is the build, the layout, pytest, the planted faults (one read at typ and one LVS) and signoff/core.toml, which took about a minute together. A trip sample takes one run when calibration ends at code 16 (31 of 60 samples) and two otherwise.
