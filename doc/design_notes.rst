@@ -158,3 +158,13 @@ Timestep too small at a clock edge, third time
 
 The same CI run lost one of its 120 mc runs (slow_cold, 6 mV, sample 16), 0.64 ns into a falling clock edge, with "timestep too small" and a time step of 6.25e-21 s. The deck is repeatable. At that instant only the bench's clock node and the first stage of the clock buffer are moving: the controller's input still reads high, no bridge has switched, and the latch holds its decision. Any change lets it through, and so does a pause at 1.5995 us with no change at all, so the stop hangs on the integration history right at the edge and not on one element or setting. The clock and reset pins were driven through 100 ohm into nothing but a kit buffer's gate, about 3 fF, a 0.3 ps node. A real pad has some 0.5 pF, so the bench now puts 0.5 pF on clk, rst_n, pd, trim_ovr and trim_in<4:0>, which gives the clock a 50 ps time constant against its 1.5 ns edge. The stopped deck runs through with it and its margins agree within 5 uV with a trapezoidal run of the same deck. Because this stop came once in 250 runs, a clean CI run is the only test we have of the change.
 
+
+Drawing the core
+----------------
+
+The first drawings of ``layout/core.tcl`` failed DRC and LVS in six ways, each fixed in the script. The generator's own gate vias broke M2.b, V1.b and M1.b on the devices with joined gates and on the 0.3 um devices that also carry drain vias, so the script draws its own gate vias (``viagate 0``). Lone contact pads were under the minimum metal area (M1.d, M2.d) until every terminal got a larger pad, and the Metal3 pads of the spine vias missed their tracks (M3.d) until the tracks were extended. LVS refused the schematic's estimated wire capacitors as ideal elements, so they left ``spice/core.spice`` once the core was drawn. The first LVS mismatch was one source strip of the input pair left off the tail bus. The latch's gate tracks loaded outp with 12.7 fF against 10.7 fF on outn, and were reordered to 12.8 fF each. When Seq grew to four fingers, their gates were at first four separate labels and LVS found the port eq open; a Metal2 strap now joins them.
+
+A control-language trap in the trip deck
+----------------------------------------
+
+``echo "margin$&k_mv"`` in the trip deck's loop read a vector called ``k_mv`` instead of ``k``, so the figure names came out wrong; ``margin{$&k}_mv`` gives the intended name. Likewise, a ``let`` vector made before a ``tran`` is not visible once the transient's plot is current, which first broke the noise deck's strobe-gain arithmetic, so values that cross from one analysis to the next are kept as variables (``set``).
