@@ -10,7 +10,10 @@ XMsk ibias nsink 0 0 sg13_lv_nmos w=8u l=8u as=2.72p ad=2.72p ps=16.7u pd=16.7u
 * gate drive from kit cells, inputs held by the bench
 Vhigh high 0 {vdd}
 Vlow low 0 0
-Xsel0 sel0 high vdd 0 sg13g2_buf_1
+* fuse 0 selected; the calibration resistor has a source of its own so that a deck can select it
+Vs0 s0 0 {vdd}
+Vs8 s8 0 0
+Xsel0 sel0 s0 vdd 0 sg13g2_buf_1
 Xsel1 sel1 low vdd 0 sg13g2_buf_1
 Xsel2 sel2 low vdd 0 sg13g2_buf_1
 Xsel3 sel3 low vdd 0 sg13g2_buf_1
@@ -18,19 +21,26 @@ Xsel4 sel4 low vdd 0 sg13g2_buf_1
 Xsel5 sel5 low vdd 0 sg13g2_buf_1
 Xsel6 sel6 low vdd 0 sg13g2_buf_1
 Xsel7 sel7 low vdd 0 sg13g2_buf_1
-Xsel8 sel8 low vdd 0 sg13g2_buf_1
-Xcode4 code4 high vdd 0 sg13g2_buf_1
-Xcodeb4 codeb4 high vdd 0 sg13g2_inv_1
-Xcode3 code3 low vdd 0 sg13g2_buf_1
-Xcodeb3 codeb3 low vdd 0 sg13g2_inv_1
-Xcode2 code2 low vdd 0 sg13g2_buf_1
-Xcodeb2 codeb2 low vdd 0 sg13g2_inv_1
-Xcode1 code1 low vdd 0 sg13g2_buf_1
-Xcodeb1 codeb1 low vdd 0 sg13g2_inv_1
-Xcode0 code0 low vdd 0 sg13g2_buf_1
-Xcodeb0 codeb0 low vdd 0 sg13g2_inv_1
-Xround round low vdd 0 sg13g2_buf_1
-Xroundb roundb low vdd 0 sg13g2_inv_1
+Xsel8 sel8 s8 vdd 0 sg13g2_buf_1
+* code 16 and the rounding unit on the dump; each bit has its own source so that a deck can alter it
+Vc4 c4 0 {vdd}
+Vc3 c3 0 0
+Vc2 c2 0 0
+Vc1 c1 0 0
+Vc0 c0 0 0
+Vcr cr 0 0
+Xcode4 code4 c4 vdd 0 sg13g2_buf_1
+Xcodeb4 codeb4 c4 vdd 0 sg13g2_inv_1
+Xcode3 code3 c3 vdd 0 sg13g2_buf_1
+Xcodeb3 codeb3 c3 vdd 0 sg13g2_inv_1
+Xcode2 code2 c2 vdd 0 sg13g2_buf_1
+Xcodeb2 codeb2 c2 vdd 0 sg13g2_inv_1
+Xcode1 code1 c1 vdd 0 sg13g2_buf_1
+Xcodeb1 codeb1 c1 vdd 0 sg13g2_inv_1
+Xcode0 code0 c0 vdd 0 sg13g2_buf_1
+Xcodeb0 codeb0 c0 vdd 0 sg13g2_inv_1
+Xround round cr vdd 0 sg13g2_buf_1
+Xroundb roundb cr vdd 0 sg13g2_inv_1
 Xclkb clkb low vdd 0 sg13g2_inv_1
 * Seq: open at the operating point; a transient closes it at 1 ns and opens it at t_open
 .param t_open=500n
@@ -71,18 +81,3 @@ Cf4 fuse4 0 50f
 Cf5 fuse5 0 50f
 Cf6 fuse6 0 50f
 Cf7 fuse7 0 50f
-
-.control
-* balance the fuse branch against the reference, then null the residual offset with Vin
-op
-let fuse_current = abs(i(vin))
-let correction = (v(nref) - v(ncom)) / fuse_current
-let rf0_balanced = 8k + correction
-alter rf0 = $&rf0_balanced
-dc vin -30m 30m 0.1m
-let split = v(out) - v(diode)
-meas dc v_null when split=0
-set offset_null = "$&v_null"
-alter vin dc = $&v_null
-op
-.endc

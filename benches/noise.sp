@@ -1,5 +1,7 @@
 etfuse noise: output noise at the latch input from 1 kHz to 100 MHz, referred through the gain the latch sees
 .include $ROOT/benches/frontend.spi
+.include $ROOT/benches/balance.spi
+.include $ROOT/benches/null.spi
 
 .control
 * the latch sees out against diode; the input is the source in series with fuse 0

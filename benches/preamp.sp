@@ -1,5 +1,7 @@
 etfuse preamp: operating point and DC gain with the real loads
 .include $ROOT/benches/frontend.spi
+.include $ROOT/benches/balance.spi
+.include $ROOT/benches/null.spi
 
 .control
 * headroom from node voltages; the drawn core has no device probes

@@ -1,4 +1,4 @@
-"""Trim reach and step, from trip points with the code held at 0, 16 and 31."""
+"""Trim reach and step, from trip points with the code held at 0, 16 and 31, beside the model's step."""
 
 import sys
 
@@ -13,9 +13,16 @@ def measure_trim(circuit):
     step = (low.trip - mid.trip) / MID_CODE
     top = find_trip(held(circuit, TOP_CODE), center=mid.trip - (TOP_CODE - MID_CODE) * step)
 
+    step_mv = abs(low.trip - top.trip) / TOP_CODE * 1e3
+
+    # the model's step from the block run at the same corner
+    model_step_mv = circuit.model_step() * 1e3
+
     return {
         "reach_mv": min(abs(low.trip - mid.trip), abs(top.trip - mid.trip)) * 1e3,
-        "step_mv": abs(low.trip - top.trip) / TOP_CODE * 1e3,
+        "step_mv": step_mv,
+        "model_step_mv": model_step_mv,
+        "model_error_pct": abs(model_step_mv - step_mv) / step_mv * 100,
         "trip_code0_mv": low.trip * 1e3,
         "trip_code16_mv": mid.trip * 1e3,
         "trip_code31_mv": top.trip * 1e3,

@@ -7,6 +7,7 @@ import sys
 from dataclasses import dataclass
 from pathlib import Path
 
+from .model import ModelError, Runner
 from .search import READS, WINDOW, SearchError, find_trip, replay
 from .spice import ROOT, SpiceError, bench_includes, render, run
 
@@ -126,6 +127,13 @@ class Circuit:
             raise SpiceError(f"{folder}: {error}") from None
         self.misses = read.misses
         return read
+
+    def model_step(self):
+        """The model's input-referred trim step, from a block run on the same netlist."""
+        try:
+            return Runner(self.folder).blocks().step
+        except ModelError as error:
+            raise SpiceError(f"model block run: {error}") from None
 
 
 def held(circuit, code):

@@ -19,8 +19,9 @@ MISSES_MV = [0.326, -0.482, -0.091, 0.109, 0.053, 0.003, -0.059, -0.023]
 class FakeCircuit:
     """Trip point per held code, read through the deck's halving; calibration lands on a given code."""
 
-    def __init__(self, trips_mv, calibrated, cal_err=0, misses_mv=None, scramble=None):
+    def __init__(self, trips_mv, calibrated, cal_err=0, misses_mv=None, scramble=None, model_step_mv=1.4):
         self.trips = {code: trip * 1e-3 for code, trip in trips_mv.items()}
+        self.model_step_mv = model_step_mv
         self.calibrated = calibrated
         self.cal_err = cal_err
         self.misses = [miss * 1e-3 for miss in (misses_mv or [0.0] * READS)]
@@ -40,6 +41,9 @@ class FakeCircuit:
         if self.scramble:
             pairs = self.scramble(pairs)
         return Read(pairs, used, self.cal_err)
+
+    def model_step(self):
+        return self.model_step_mv * 1e-3
 
     @property
     def codes(self):
@@ -174,6 +178,16 @@ def test_trim_reach_and_step(trips_mv, reach_mv, misses_mv, tolerance_mv):
         assert figures[f"trip_code{code}_mv"] == pytest.approx(trips_mv[code], abs=tolerance_mv)
     assert figures["runs"] == 3
     assert circuit.codes == [16, 0, 31]
+
+
+@pytest.mark.parametrize("ratio", [1.05, 0.8, 1.0])
+def test_trim_model_error(ratio):
+    trips_mv = {0: 21.0, 16: 0.4, 31: -20.9}
+    step_mv = (21.0 + 20.9) / 31
+    circuit = FakeCircuit(trips_mv, calibrated=16, model_step_mv=step_mv * ratio)
+    figures = measure_trim(circuit)
+    assert figures["model_step_mv"] == pytest.approx(step_mv * ratio)
+    assert figures["model_error_pct"] == pytest.approx(abs(ratio - 1) * 100, abs=0.2)
 
 
 def test_trim_with_unequal_halves_widens_the_last_search():

@@ -1,0 +1,571 @@
+"""Read yield against sense margin, from block runs of the read path at one corner."""
+
+import argparse
+import math
+import os
+import re
+import resource
+import subprocess
+import sys
+import time
+import tomllib
+from dataclasses import dataclass, field
+from pathlib import Path
+
+import numpy
+
+from .spice import ROOT, SpiceError, bench_includes, parse, pdk_root, render, run
+
+CONFIG = ROOT / "signoff" / "etfuse.toml"
+LIMITS = ROOT / "signoff" / "etfuse.limits.toml"
+BLOCKS_DECK = ROOT / "benches" / "blocks.sp"
+MISMATCH_DECK = ROOT / "benches" / "mismatch.sp"
+NOISE_DECK = ROOT / "benches" / "noise.sp"
+
+CODES = 32
+MID_CODE = 16
+BITS = 5
+READS_EACH_SIGN = 4
+
+# Short mismatch run: fixed seeds, one ngspice process each, since a run keeps its draw.
+MISMATCH_SEEDS = tuple(range(101, 121))
+RNG_SEED = 1
+SEEDS = 2000
+MARGINS_MV = tuple(x / 2 for x in range(1, 17))
+TARGET_YIELD = 0.999
+
+BLOCK_FIGURES = (
+    ["null_margin", "null_current", "margin_up", "current_up", "margin_down", "current_down"]
+    + ["split_current_up", "split_current_down", "round_current"]
+    + [f"code_current{code}" for code in range(CODES)]
+)
+MISMATCH_FIGURES = (
+    "null_margin",
+    "mirror_ref_current",
+    "mirror_com_current",
+    "resistor_split",
+    "leakage",
+    "reference_level",
+    "calibration_margin",
+)
+NOISE_FIGURES = ("output_noise_uv", "strobe_gain_db", "noise_gain_db", "vn_uv")
+
+# The sections of the kit's corner libraries that carry a mismatch twin.
+MISMATCH_LIBRARIES = re.compile(
+    r"^(\.lib\s+\S*corner(?:MOSlv|MOShv|RES|CAP|HBT)\.lib\s+)(\w+?)(_mismatch)?\s*$", re.IGNORECASE
+)
+SEED_OPTION = re.compile(r"^\.option\s+seed\s*=\s*\d+\s*$", re.IGNORECASE)
+
+
+class ModelError(RuntimeError):
+    pass
+
+
+# Corners
+
+def corners(limits=LIMITS):
+    try:
+        table = tomllib.loads(Path(limits).read_text())
+    except (OSError, tomllib.TOMLDecodeError) as error:
+        raise ModelError(f"cannot read the corners from {limits}: {error}") from None
+    found = table.get("corner", [])
+    if not found:
+        raise ModelError(f"{limits} lists no corners")
+    return found
+
+
+def resolve_corner(name, limits=LIMITS):
+    """The corner named, by its own name or by its process (tt, ss, ff)."""
+    table = corners(limits)
+    for corner in table:
+        if name == corner["name"]:
+            return corner["name"]
+    matches = [corner["name"] for corner in table if corner.get("process") == name]
+    if len(matches) == 1:
+        return matches[0]
+    known = ", ".join(f"{corner['name']} ({corner.get('process', '?')})" for corner in table)
+    if matches:
+        raise ModelError(f"process {name} names corners {', '.join(matches)}; give one of them")
+    raise ModelError(f"unknown corner {name!r}; the corners are {known}")
+
+
+# Block runs
+
+@dataclass
+class Blocks:
+    """Nominal block run: out held at diode, currents into the 0 V source."""
+
+    gm: float
+    gds: float
+    currents: list
+    round_current: float
+    null_margin: float
+
+    @property
+    def unit_current(self):
+        # one code moves one binary unit from diode to out, so the split moves by twice the unit
+        return (self.currents[CODES - 1] - self.currents[0]) / (CODES - 1) / 2
+
+    @property
+    def step(self):
+        """Input-referred trim step, the mean over the whole code range."""
+        return 2 * self.unit_current / self.gm
+
+    @property
+    def gain(self):
+        return self.gm / self.gds
+
+    def trips(self, rounding=False):
+        """Trip point of each code in input margin, for the nominal circuit."""
+        extra = self.round_current - self.currents[MID_CODE] if rounding else 0.0
+        return numpy.array([self.null_margin - (current + extra) / self.gm for current in self.currents])
+
+
+def blocks_from_figures(figures):
+    missing = [name for name in BLOCK_FIGURES if name not in figures]
+    if missing:
+        raise ModelError(f"block run lacks {', '.join(missing)}")
+    gm = (figures["current_up"] - figures["current_down"]) / (figures["margin_up"] - figures["margin_down"])
+    # a positive split pushes current back through Vx, so the conductance is minus its slope
+    gds = -(figures["split_current_up"] - figures["split_current_down"]) / 20e-3
+    if not gm > 0:
+        raise ModelError(f"block run gives a transconductance of {gm:g} S, which cannot trim")
+    if not gds > 0:
+        raise ModelError(f"block run gives an output conductance of {gds:g} S")
+    currents = [figures[f"code_current{code}"] for code in range(CODES)]
+    if any(later <= earlier for earlier, later in zip(currents, currents[1:])):
+        raise ModelError("the DAC's current does not rise with every code")
+    return Blocks(
+        gm=gm,
+        gds=gds,
+        currents=currents,
+        round_current=figures["round_current"],
+        null_margin=figures["null_margin"],
+    )
+
+
+@dataclass
+class Mismatch:
+    """One short mismatch run of the read path's blocks, a draw a seed."""
+
+    offsets: list
+    calibration: list
+    mirror: list
+    resistor: list
+    leakage: list
+    reference_level: float
+
+    @staticmethod
+    def spread(values):
+        return float(numpy.mean(values)), float(numpy.std(values, ddof=1))
+
+
+def mismatch_from_figures(draws):
+    if len(draws) < 2:
+        raise ModelError(f"a mismatch run needs at least 2 draws, not {len(draws)}")
+    for index, figures in enumerate(draws):
+        missing = [name for name in MISMATCH_FIGURES if name not in figures]
+        if missing:
+            raise ModelError(f"mismatch draw {index} lacks {', '.join(missing)}")
+    level = numpy.mean([figures["reference_level"] for figures in draws])
+    return Mismatch(
+        offsets=[figures["null_margin"] for figures in draws],
+        calibration=[figures["calibration_margin"] for figures in draws],
+        # the branch currents' ratio, as a voltage on the reference's level
+        mirror=[(figures["mirror_com_current"] / figures["mirror_ref_current"] - 1) * level for figures in draws],
+        resistor=[figures["resistor_split"] for figures in draws],
+        # leakage of eight off switches at one input; the other input's copies draw their own
+        leakage=[figures["leakage"] * level / 20e-6 for figures in draws],
+        reference_level=float(level),
+    )
+
+
+def noise_from_figures(figures):
+    missing = [name for name in NOISE_FIGURES if name not in figures]
+    if missing:
+        raise ModelError(f"noise run lacks {', '.join(missing)}")
+    strobe_gain = 10 ** (figures["strobe_gain_db"] / 20)
+    return figures["output_noise_uv"] * 1e-6 / strobe_gain, strobe_gain
+
+
+def mismatch_header(text, seed):
+    """The corner's header with every kit section that has one swapped for its mismatch twin."""
+    lines = []
+    swapped = seeded = 0
+    for line in text.splitlines():
+        library = MISMATCH_LIBRARIES.match(line)
+        if library:
+            lines.append(f"{library.group(1)}{library.group(2)}_mismatch")
+            swapped += 1
+        elif SEED_OPTION.match(line):
+            lines.append(f".option seed={seed}")
+            seeded += 1
+        else:
+            lines.append(line)
+    if swapped == 0:
+        raise ModelError("the header loads no corner section of the kit's libraries")
+    if seeded == 0:
+        lines.append(f".option seed={seed}")
+    return "\n".join(lines) + "\n"
+
+
+class Runner:
+    """Block simulations through the bench's header and netlist, a folder a run."""
+
+    def __init__(self, folder):
+        self.folder = Path(folder)
+        self.includes = bench_includes()
+        self.runs = 0
+
+    def run(self, deck, label, includes=None, required=()):
+        self.runs += 1
+        folder = self.folder / f"model{self.runs:02d}_{label}"
+        text = render(Path(deck).read_text(), includes or self.includes)
+        try:
+            return run(text, folder, required)
+        except SpiceError as error:
+            raise ModelError(str(error)) from None
+
+    def blocks(self):
+        return blocks_from_figures(self.run(BLOCKS_DECK, "blocks", required=BLOCK_FIGURES))
+
+    def mismatch(self, seeds=MISMATCH_SEEDS):
+        header = self.includes[0].read_text()
+        draws = []
+        for seed in seeds:
+            path = self.folder / f"header_seed{seed}.spice"
+            path.parent.mkdir(parents=True, exist_ok=True)
+            path.write_text(mismatch_header(header, seed))
+            includes = [path] + self.includes[1:]
+            draws.append(self.run(MISMATCH_DECK, f"mismatch{seed}", includes, MISMATCH_FIGURES))
+        return mismatch_from_figures(draws)
+
+    def noise(self):
+        return noise_from_figures(self.run(NOISE_DECK, "noise", required=NOISE_FIGURES))
+
+
+# The model
+
+@dataclass
+class Parameters:
+    trips: numpy.ndarray
+    calibration_trips: numpy.ndarray
+    offset_sigma: float
+    calibration_mean: float
+    calibration_sigma: float
+    noise: float
+    sources: dict = field(default_factory=dict)
+
+    @property
+    def step(self):
+        return abs(self.trips[0] - self.trips[-1]) / (CODES - 1)
+
+
+def parameters(blocks, mismatch, noise):
+    offset_mean, offset_sigma = Mismatch.spread(mismatch.offsets)
+    mirror_mean, mirror_sigma = Mismatch.spread(mismatch.mirror)
+    resistor_mean, resistor_sigma = Mismatch.spread(mismatch.resistor)
+    whole_mean, whole_sigma = Mismatch.spread(mismatch.calibration)
+    _, leakage_sigma = Mismatch.spread(mismatch.leakage)
+    sigma, strobe_gain = noise
+    return Parameters(
+        trips=blocks.trips(),
+        calibration_trips=blocks.trips(rounding=True),
+        offset_sigma=offset_sigma,
+        calibration_mean=mirror_mean + resistor_mean,
+        calibration_sigma=math.hypot(mirror_sigma, resistor_sigma),
+        noise=sigma,
+        sources={
+            "gm_us": blocks.gm * 1e6,
+            "gds_us": blocks.gds * 1e6,
+            "gain_db": 20 * math.log10(blocks.gain),
+            "unit_current_na": blocks.unit_current * 1e9,
+            "round_shift_mv": (blocks.trips(rounding=True)[MID_CODE] - blocks.trips()[MID_CODE]) * 1e3,
+            "offset_nominal_mv": blocks.null_margin * 1e3,
+            "model_step_mv": blocks.step * 1e3,
+            "offset_mean_mv": offset_mean * 1e3,
+            "offset_sigma_mv": offset_sigma * 1e3,
+            "mirror_sigma_mv": mirror_sigma * 1e3,
+            "resistor_sigma_mv": resistor_sigma * 1e3,
+            "leakage_sigma_mv": leakage_sigma * math.sqrt(2) * 1e3,
+            "calibration_mean_mv": (mirror_mean + resistor_mean) * 1e3,
+            "calibration_sigma_mv": math.hypot(mirror_sigma, resistor_sigma) * 1e3,
+            "calibration_whole_mean_mv": whole_mean * 1e3,
+            "calibration_whole_sigma_mv": whole_sigma * 1e3,
+            "strobe_gain_db": 20 * math.log10(strobe_gain),
+            "noise_uv": sigma * 1e6,
+            "mismatch_draws": len(mismatch.offsets),
+        },
+    )
+
+
+@dataclass
+class Parts:
+    codes: numpy.ndarray
+    trimmed: numpy.ndarray
+    untrimmed: numpy.ndarray
+
+
+def draw_parts(params, seeds, rng_seed=RNG_SEED):
+    """Trip points of many parts, after calibration and with code 16 held.
+
+    Each part shifts every trip point by its own offset, calibrates by the
+    controller's SAR against its calibration input with noise on every
+    decision, and then reads with the code found.
+    """
+    if seeds < 1:
+        raise ModelError(f"the model needs at least 1 seed, not {seeds}")
+    rng = numpy.random.default_rng(rng_seed)
+    offset = params.offset_sigma * rng.standard_normal(seeds)
+    calibration = params.calibration_mean + params.calibration_sigma * rng.standard_normal(seeds)
+    decision_noise = params.noise * rng.standard_normal((BITS, seeds))
+
+    code = numpy.full(seeds, MID_CODE)
+    trial = MID_CODE
+    for bit in range(BITS):
+        high = calibration + decision_noise[bit] > params.calibration_trips[code] + offset
+        code = numpy.where(high, code & ~trial, code)
+        trial >>= 1
+        code = code | trial
+    return Parts(codes=code, trimmed=params.trips[code] + offset, untrimmed=params.trips[MID_CODE] + offset)
+
+
+def normal_cdf(x):
+    return 0.5 * numpy.vectorize(math.erfc)(-numpy.asarray(x) / math.sqrt(2))
+
+
+def read_yield(trips, margin, noise):
+    """Share of parts that read four fuses at +margin and four at -margin right."""
+    trips = numpy.asarray(trips)
+    if noise > 0:
+        one = normal_cdf((margin - trips) / noise)
+        zero = normal_cdf((margin + trips) / noise)
+    else:
+        one = (margin > trips).astype(float)
+        zero = (-margin < trips).astype(float)
+    return float(numpy.mean(one**READS_EACH_SIGN * zero**READS_EACH_SIGN))
+
+
+def margin_at(trips, noise, target=TARGET_YIELD, top=0.1):
+    """Smallest margin with at least the target yield, by bisection."""
+    if read_yield(trips, top, noise) < target:
+        raise ModelError(f"the yield stays below {target} up to {top * 1e3:g} mV")
+    low, high = 0.0, top
+    for _ in range(60):
+        middle = (low + high) / 2
+        if read_yield(trips, middle, noise) >= target:
+            high = middle
+        else:
+            low = middle
+    return high
+
+
+def summary(params, parts):
+    trimmed = numpy.abs(parts.trimmed)
+    return {
+        "model_step_mv": params.step * 1e3,
+        "trimmed_mean_mv": float(numpy.mean(parts.trimmed)) * 1e3,
+        "trimmed_sigma_mv": float(numpy.std(parts.trimmed)) * 1e3,
+        "trimmed_worst_mv": float(numpy.max(trimmed)) * 1e3,
+        "trimmed_p999_mv": float(numpy.quantile(trimmed, TARGET_YIELD)) * 1e3,
+        "untrimmed_sigma_mv": float(numpy.std(parts.untrimmed)) * 1e3,
+        "yield_3mv": read_yield(parts.trimmed, 3e-3, params.noise),
+        "yield_6mv": read_yield(parts.trimmed, 6e-3, params.noise),
+        "margin_999_mv": margin_at(parts.trimmed, params.noise) * 1e3,
+        "untrimmed_margin_999_mv": margin_at(parts.untrimmed, params.noise) * 1e3,
+    }
+
+
+def yield_table(params, parts, margins_mv=MARGINS_MV):
+    rows = []
+    for margin in margins_mv:
+        trimmed = read_yield(parts.trimmed, margin * 1e-3, params.noise)
+        held = read_yield(parts.untrimmed, margin * 1e-3, params.noise)
+        rows.append((margin, trimmed, held))
+    return rows
+
+
+# Reports
+
+SOURCES = {
+    "gm_us": "blocks.sp, current into Vx per volt of margin, 1 mV either side of the null",
+    "gds_us": "blocks.sp, current into Vx per volt across it, 10 mV either side",
+    "gain_db": "gm over gds, for comparison with the preamp bench (not used below)",
+    "unit_current_na": "blocks.sp, currents into Vx at codes 0 and 31",
+    "round_shift_mv": "blocks.sp, current into Vx with the rounding unit on diode",
+    "offset_nominal_mv": "blocks.sp, margin at which no current flows into Vx, code 16",
+    "model_step_mv": "twice the unit current over gm",
+    "offset_mean_mv": "mismatch.sp, the null margin over the mismatch draws",
+    "offset_sigma_mv": "mismatch.sp, the null margin over the mismatch draws",
+    "mirror_sigma_mv": "mismatch.sp, a second bias block's branch currents into sources",
+    "resistor_sigma_mv": "mismatch.sp, a second reference and mux from equal bench currents",
+    "leakage_sigma_mv": "mismatch.sp, off-switch currents into the fuse pins (inside the resistor term)",
+    "calibration_mean_mv": "mirror and resistor terms added",
+    "calibration_sigma_mv": "mirror and resistor terms added in quadrature",
+    "calibration_whole_mean_mv": "mismatch.sp, whole calibration input (a check of the two terms)",
+    "calibration_whole_sigma_mv": "mismatch.sp, whole calibration input (a check of the two terms)",
+    "strobe_gain_db": "noise.sp, out minus diode 50 ns after Seq opens, per volt of input",
+    "noise_uv": "noise.sp, output noise 1 kHz to 100 MHz over the strobe gain",
+    "mismatch_draws": "mismatch.sp, one ngspice process a seed",
+}
+
+
+def format_figures(figures):
+    lines = []
+    for name, value in figures.items():
+        text = str(value) if isinstance(value, int) else f"{value:.6g}"
+        lines.append(f"{name} = {text}")
+    return "\n".join(lines)
+
+
+def report(corner, params, rows, figures, seeds, cpu_blocks, cpu_seeds):
+    lines = [f"etfuse read yield at {corner}, model from block runs, {seeds} seeds", ""]
+    lines.append(f"{'margin (mV)':>12}  {'yield, trimmed':>16}  {'yield, code 16 held':>20}")
+    for margin, trimmed, held in rows:
+        lines.append(f"{margin:12.1f}  {trimmed:16.6f}  {held:20.6f}")
+    lines += ["", "figures"]
+    lines += [f"  {line}" for line in format_figures(figures).splitlines()]
+    lines += ["", "parameters and where they come from"]
+    for name, value in params.sources.items():
+        text = str(value) if isinstance(value, int) else f"{value:.4g}"
+        lines.append(f"  {name:28} {text:>10}  {SOURCES[name]}")
+    lines += [
+        "",
+        f"CPU: block runs {cpu_blocks:.1f} s (ngspice, one core), {seeds} seeds {cpu_seeds:.2f} s (numpy)",
+    ]
+    return "\n".join(lines)
+
+
+def plot(path, corner, params, parts):
+    try:
+        import matplotlib
+
+        matplotlib.use("Agg")
+        import matplotlib.pyplot as pyplot
+    except ImportError:
+        raise ModelError("--plot needs matplotlib (python3 -m pip install matplotlib)") from None
+    margins = numpy.linspace(0.1, 8, 80)
+    figure, axes = pyplot.subplots(figsize=(5, 3.2), dpi=100)
+    for trips, label in ((parts.trimmed, "after calibration"), (parts.untrimmed, "code 16 held")):
+        misses = [max(1 - read_yield(trips, m * 1e-3, params.noise), 1e-7) for m in margins]
+        axes.semilogy(margins, misses, label=label)
+    axes.set_xlabel("sense margin (mV)")
+    axes.set_ylabel("parts with a misread")
+    axes.set_title(f"etfuse model, {corner}, {len(parts.codes)} seeds")
+    axes.grid(True, which="both", alpha=0.3)
+    axes.legend()
+    figure.tight_layout()
+    figure.savefig(path)
+
+
+# Entry points
+
+def cpu_children():
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return usage.ru_utime + usage.ru_stime
+
+
+def cpu_self():
+    usage = resource.getrusage(resource.RUSAGE_SELF)
+    return usage.ru_utime + usage.ru_stime
+
+
+def block_parameters(folder):
+    runner = Runner(folder)
+    return parameters(runner.blocks(), runner.mismatch(), runner.noise())
+
+
+def bench(seeds):
+    """Inside a sign-off bench: block runs at the bench's corner, then the model."""
+    folder = os.environ.get("SIGNOFF_DIR")
+    if not folder:
+        raise ModelError("SIGNOFF_DIR is not set")
+    params = block_parameters(folder)
+    cpu_blocks = cpu_children()
+    start = cpu_self()
+    parts = draw_parts(params, seeds)
+    figures = dict(params.sources)
+    figures.update(summary(params, parts))
+    figures["cpu_blocks_s"] = cpu_blocks
+    figures["cpu_seeds_s"] = cpu_self() - start
+    print(format_figures(figures))
+    for code in range(CODES):
+        print(f"trip_code{code}_mv = {params.trips[code] * 1e3:.6g}")
+        print(f"calibration_trip_code{code}_mv = {params.calibration_trips[code] * 1e3:.6g}")
+
+
+def parameters_from_log(text):
+    """Parameters printed by the model bench, read back from its log."""
+    names = [f"trip_code{code}_mv" for code in range(CODES)]
+    names += [f"calibration_trip_code{code}_mv" for code in range(CODES)]
+    names += list(SOURCES) + ["cpu_blocks_s"]
+    try:
+        figures = parse(text, names)
+    except SpiceError as error:
+        raise ModelError(f"model bench log: {error}") from None
+    sources = {name: figures[name] for name in SOURCES}
+    sources["mismatch_draws"] = int(sources["mismatch_draws"])
+    params = Parameters(
+        trips=numpy.array([figures[f"trip_code{code}_mv"] * 1e-3 for code in range(CODES)]),
+        calibration_trips=numpy.array([figures[f"calibration_trip_code{code}_mv"] * 1e-3 for code in range(CODES)]),
+        offset_sigma=figures["offset_sigma_mv"] * 1e-3,
+        calibration_mean=figures["calibration_mean_mv"] * 1e-3,
+        calibration_sigma=figures["calibration_sigma_mv"] * 1e-3,
+        noise=figures["noise_uv"] * 1e-6,
+        sources=sources,
+    )
+    return params, figures["cpu_blocks_s"]
+
+
+def standalone(corner, folder):
+    """Block runs at one corner through `signoff sim`, which supplies the header and netlist."""
+    if not (ROOT / "build" / "layout" / "core.gds").is_file():
+        subprocess.run(["bash", "layout/draw.sh"], cwd=ROOT, check=False, stdout=subprocess.DEVNULL)
+    command = ["signoff", "sim", str(CONFIG.relative_to(ROOT)), "model", "--corner", corner, "--out", str(folder)]
+    try:
+        process = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
+    except OSError as error:
+        raise ModelError(f"cannot start signoff: {error}") from None
+    log = Path(folder) / "spec" / "model" / corner / "command.log"
+    if process.returncode != 0 or not log.is_file():
+        tail = "\n".join((process.stdout + process.stderr).splitlines()[-8:])
+        raise ModelError(f"the block runs at {corner} failed:\n{tail}")
+    return parameters_from_log(log.read_text())
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python3 -m etfuse.model", description=__doc__)
+    parser.add_argument("--corner", help="a corner's name, or its process (tt, ss, ff)")
+    parser.add_argument("--seeds", type=int, default=SEEDS, help="parts drawn by the model")
+    parser.add_argument("--plot", help="write the yield curve to this PNG")
+    parser.add_argument("--bench", action="store_true", help="run inside a sign-off bench")
+    args = parser.parse_args(argv)
+    try:
+        if args.seeds < 1:
+            raise ModelError(f"--seeds must be at least 1, not {args.seeds}")
+        kit = pdk_root() / "ihp-sg13g2"
+        if not kit.is_dir():
+            raise ModelError(f"the IHP SG13G2 kit is not under {kit.parent}")
+        if args.bench:
+            bench(args.seeds)
+            return 0
+        if not args.corner:
+            raise ModelError("--corner is needed")
+        corner = resolve_corner(args.corner)
+        params, cpu_blocks = standalone(corner, ROOT / "build" / "model" / corner)
+        start = cpu_self()
+        parts = draw_parts(params, args.seeds)
+        rows = yield_table(params, parts)
+        figures = summary(params, parts)
+        cpu_seeds = cpu_self() - start
+        print(report(corner, params, rows, figures, args.seeds, cpu_blocks, cpu_seeds))
+        if args.plot:
+            plot(args.plot, corner, params, parts)
+    except (ModelError, SpiceError) as error:
+        print(f"model: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
