@@ -4,7 +4,7 @@ CONFIG := signoff/etfuse.toml
 CORNERS := typ slow_cold fast_hot
 PYTHON ?= python3
 
-.PHONY: all build typ corners mc test logic layout core check clean
+.PHONY: all build typ corners mc test logic flow layout core check clean
 
 all: build
 
@@ -33,9 +33,16 @@ mc: build layout
 test:
 	$(PYTHON) -m pytest -q tests
 
+# controller: self-checking bench, reset test, cosim smoke deck and the stock flow
 logic:
 	bash tb/logic_bench.sh
+	bash tb/reset_test.sh
 	bash tb/cosim_smoke.sh
+	bash flow/run.sh
+
+# controller through the stock OpenROAD flow: slacks, route violations, power
+flow:
+	bash flow/run.sh
 
 # drawn sense core: Magic layout, its own sign-off, then the read path at typical
 layout:
