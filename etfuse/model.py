@@ -9,7 +9,8 @@ import subprocess
 import sys
 import time
 import tomllib
-from dataclasses import dataclass, field
+from statistics import NormalDist
+from dataclasses import dataclass, field, replace
 from pathlib import Path
 
 import numpy
@@ -93,23 +94,46 @@ def resolve_corner(name, limits=LIMITS):
 
 @dataclass
 class Blocks:
-    """Nominal block run: out held at diode, currents into the 0 V source."""
+    """Nominal block run: out held at diode, currents into the 0 V source Vx.
 
-    gm: float
-    gds: float
+    With out held at diode the mirror splits every imbalance evenly, so Vx
+    carries half the pair's differential current (gm1 / 2 per volt of margin)
+    and one unit current for each code, and a trip point is the margin at
+    which the current through Vx is zero.
+    """
+
+    conductance: float
+    split_conductance: float
     currents: list
     round_current: float
     null_margin: float
 
     @property
+    def gm(self):
+        return 2 * self.conductance
+
+    @property
+    def gds(self):
+        return 2 * self.split_conductance
+
+    @property
     def unit_current(self):
-        # one code moves one binary unit from diode to out, so the split moves by twice the unit
-        return (self.currents[CODES - 1] - self.currents[0]) / (CODES - 1) / 2
+        return (self.currents[CODES - 1] - self.currents[0]) / (CODES - 1)
 
     @property
     def step(self):
-        """Input-referred trim step, the mean over the whole code range."""
+        """Input-referred trim step, 2 Iu / gm1, the mean over the whole code range."""
         return 2 * self.unit_current / self.gm
+
+    @property
+    def steps(self):
+        """Mean step over the whole range and over each half, as the trim bench takes them."""
+        trips = self.trips()
+        return {
+            "full": (trips[0] - trips[CODES - 1]) / (CODES - 1),
+            "low": (trips[0] - trips[MID_CODE]) / MID_CODE,
+            "high": (trips[MID_CODE] - trips[CODES - 1]) / (CODES - 1 - MID_CODE),
+        }
 
     @property
     def gain(self):
@@ -118,26 +142,26 @@ class Blocks:
     def trips(self, rounding=False):
         """Trip point of each code in input margin, for the nominal circuit."""
         extra = self.round_current - self.currents[MID_CODE] if rounding else 0.0
-        return numpy.array([self.null_margin - (current + extra) / self.gm for current in self.currents])
+        return numpy.array([self.null_margin - (current + extra) / self.conductance for current in self.currents])
 
 
 def blocks_from_figures(figures):
     missing = [name for name in BLOCK_FIGURES if name not in figures]
     if missing:
         raise ModelError(f"block run lacks {', '.join(missing)}")
-    gm = (figures["current_up"] - figures["current_down"]) / (figures["margin_up"] - figures["margin_down"])
+    conductance = (figures["current_up"] - figures["current_down"]) / (figures["margin_up"] - figures["margin_down"])
     # a positive split pushes current back through Vx, so the conductance is minus its slope
-    gds = -(figures["split_current_up"] - figures["split_current_down"]) / 20e-3
-    if not gm > 0:
-        raise ModelError(f"block run gives a transconductance of {gm:g} S, which cannot trim")
-    if not gds > 0:
-        raise ModelError(f"block run gives an output conductance of {gds:g} S")
+    split_conductance = -(figures["split_current_up"] - figures["split_current_down"]) / 20e-3
+    if not conductance > 0:
+        raise ModelError(f"block run gives a transconductance of {conductance:g} S, which cannot trim")
+    if not split_conductance > 0:
+        raise ModelError(f"block run gives an output conductance of {split_conductance:g} S")
     currents = [figures[f"code_current{code}"] for code in range(CODES)]
     if any(later <= earlier for earlier, later in zip(currents, currents[1:])):
         raise ModelError("the DAC's current does not rise with every code")
     return Blocks(
-        gm=gm,
-        gds=gds,
+        conductance=conductance,
+        split_conductance=split_conductance,
         currents=currents,
         round_current=figures["round_current"],
         null_margin=figures["null_margin"],
@@ -254,6 +278,7 @@ class Parameters:
     calibration_mean: float
     calibration_sigma: float
     noise: float
+    draws: int = 0
     sources: dict = field(default_factory=dict)
 
     @property
@@ -272,9 +297,10 @@ def parameters(blocks, mismatch, noise):
         trips=blocks.trips(),
         calibration_trips=blocks.trips(rounding=True),
         offset_sigma=offset_sigma,
-        calibration_mean=mirror_mean + resistor_mean,
-        calibration_sigma=math.hypot(mirror_sigma, resistor_sigma),
+        calibration_mean=whole_mean,
+        calibration_sigma=whole_sigma,
         noise=sigma,
+        draws=len(mismatch.offsets),
         sources={
             "gm_us": blocks.gm * 1e6,
             "gds_us": blocks.gds * 1e6,
@@ -288,10 +314,10 @@ def parameters(blocks, mismatch, noise):
             "mirror_sigma_mv": mirror_sigma * 1e3,
             "resistor_sigma_mv": resistor_sigma * 1e3,
             "leakage_sigma_mv": leakage_sigma * math.sqrt(2) * 1e3,
-            "calibration_mean_mv": (mirror_mean + resistor_mean) * 1e3,
-            "calibration_sigma_mv": math.hypot(mirror_sigma, resistor_sigma) * 1e3,
-            "calibration_whole_mean_mv": whole_mean * 1e3,
-            "calibration_whole_sigma_mv": whole_sigma * 1e3,
+            "calibration_mean_mv": whole_mean * 1e3,
+            "calibration_sigma_mv": whole_sigma * 1e3,
+            "calibration_split_mean_mv": (mirror_mean + resistor_mean) * 1e3,
+            "calibration_split_sigma_mv": math.hypot(mirror_sigma, resistor_sigma) * 1e3,
             "strobe_gain_db": 20 * math.log10(strobe_gain),
             "noise_uv": sigma * 1e6,
             "mismatch_draws": len(mismatch.offsets),
@@ -360,8 +386,29 @@ def margin_at(trips, noise, target=TARGET_YIELD, top=0.1):
     return high
 
 
+def sigma_upper_factor(draws, confidence=0.95):
+    """Upper confidence bound of a sigma estimated from this many draws, over the estimate.
+
+    The chi-square quantile comes from the Wilson-Hilferty cube, which is within
+    about 1 % at 19 degrees of freedom.
+    """
+    if draws < 2:
+        raise ModelError(f"a sigma from {draws} draws has no confidence bound")
+    freedom = draws - 1
+    z = NormalDist().inv_cdf((1 - confidence) / 2)
+    quantile = freedom * (1 - 2 / (9 * freedom) + z * math.sqrt(2 / (9 * freedom))) ** 3
+    return math.sqrt(freedom / quantile)
+
+
+def upper(params):
+    """The same parameters with both mismatch sigmas at their upper 95 % bound."""
+    factor = sigma_upper_factor(params.draws)
+    return replace(params, offset_sigma=params.offset_sigma * factor, calibration_sigma=params.calibration_sigma * factor)
+
+
 def summary(params, parts):
     trimmed = numpy.abs(parts.trimmed)
+    bounded = draw_parts(upper(params), len(parts.codes))
     return {
         "model_step_mv": params.step * 1e3,
         "trimmed_mean_mv": float(numpy.mean(parts.trimmed)) * 1e3,
@@ -372,6 +419,8 @@ def summary(params, parts):
         "yield_3mv": read_yield(parts.trimmed, 3e-3, params.noise),
         "yield_6mv": read_yield(parts.trimmed, 6e-3, params.noise),
         "margin_999_mv": margin_at(parts.trimmed, params.noise) * 1e3,
+        "margin_999_upper_mv": margin_at(bounded.trimmed, params.noise) * 1e3,
+        "sigma_upper_factor": sigma_upper_factor(params.draws),
         "untrimmed_margin_999_mv": margin_at(parts.untrimmed, params.noise) * 1e3,
     }
 
@@ -388,10 +437,10 @@ def yield_table(params, parts, margins_mv=MARGINS_MV):
 # Reports
 
 SOURCES = {
-    "gm_us": "blocks.sp, current into Vx per volt of margin, 1 mV either side of the null",
-    "gds_us": "blocks.sp, current into Vx per volt across it, 10 mV either side",
+    "gm_us": "blocks.sp, twice the current into Vx per volt of margin, 1 mV either side of the null",
+    "gds_us": "blocks.sp, twice the current into Vx per volt across it, 10 mV either side",
     "gain_db": "gm over gds, for comparison with the preamp bench (not used below)",
-    "unit_current_na": "blocks.sp, currents into Vx at codes 0 and 31",
+    "unit_current_na": "blocks.sp, currents into Vx at codes 0 and 31, over 31 codes",
     "round_shift_mv": "blocks.sp, current into Vx with the rounding unit on diode",
     "offset_nominal_mv": "blocks.sp, margin at which no current flows into Vx, code 16",
     "model_step_mv": "twice the unit current over gm",
@@ -400,10 +449,10 @@ SOURCES = {
     "mirror_sigma_mv": "mismatch.sp, a second bias block's branch currents into sources",
     "resistor_sigma_mv": "mismatch.sp, a second reference and mux from equal bench currents",
     "leakage_sigma_mv": "mismatch.sp, off-switch currents into the fuse pins (inside the resistor term)",
-    "calibration_mean_mv": "mirror and resistor terms added",
-    "calibration_sigma_mv": "mirror and resistor terms added in quadrature",
-    "calibration_whole_mean_mv": "mismatch.sp, whole calibration input (a check of the two terms)",
-    "calibration_whole_sigma_mv": "mismatch.sp, whole calibration input (a check of the two terms)",
+    "calibration_mean_mv": "mismatch.sp, V(ncom) - V(nref) with Rcal selected, same draws as the offset",
+    "calibration_sigma_mv": "mismatch.sp, V(ncom) - V(nref) with Rcal selected, same draws as the offset",
+    "calibration_split_mean_mv": "mirror and resistor terms added (a check of the whole)",
+    "calibration_split_sigma_mv": "mirror and resistor terms added in quadrature (a check of the whole)",
     "strobe_gain_db": "noise.sp, out minus diode 50 ns after Seq opens, per volt of input",
     "noise_uv": "noise.sp, output noise 1 kHz to 100 MHz over the strobe gain",
     "mismatch_draws": "mismatch.sp, one ngspice process a seed",
@@ -512,6 +561,7 @@ def parameters_from_log(text):
         calibration_mean=figures["calibration_mean_mv"] * 1e-3,
         calibration_sigma=figures["calibration_sigma_mv"] * 1e-3,
         noise=figures["noise_uv"] * 1e-6,
+        draws=sources["mismatch_draws"],
         sources=sources,
     )
     return params, figures["cpu_blocks_s"]

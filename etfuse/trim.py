@@ -13,16 +13,26 @@ def measure_trim(circuit):
     step = (low.trip - mid.trip) / MID_CODE
     top = find_trip(held(circuit, TOP_CODE), center=mid.trip - (TOP_CODE - MID_CODE) * step)
 
-    step_mv = abs(low.trip - top.trip) / TOP_CODE * 1e3
+    steps = {
+        "full": (low.trip - top.trip) / TOP_CODE,
+        "low": (low.trip - mid.trip) / MID_CODE,
+        "high": (mid.trip - top.trip) / (TOP_CODE - MID_CODE),
+    }
 
-    # the model's step from the block run at the same corner
-    model_step_mv = circuit.model_step() * 1e3
+    # The model's steps from the block run at the same corner, over the whole
+    # range and each half, so that a code that lands in the wrong place shows.
+    model = circuit.model_steps()
+    errors = {part: abs(model[part] - steps[part]) / abs(steps[part]) * 100 for part in steps}
 
     return {
         "reach_mv": min(abs(low.trip - mid.trip), abs(top.trip - mid.trip)) * 1e3,
-        "step_mv": step_mv,
-        "model_step_mv": model_step_mv,
-        "model_error_pct": abs(model_step_mv - step_mv) / step_mv * 100,
+        "step_mv": abs(steps["full"]) * 1e3,
+        "step_low_mv": steps["low"] * 1e3,
+        "step_high_mv": steps["high"] * 1e3,
+        "model_step_mv": model["full"] * 1e3,
+        "model_step_low_mv": model["low"] * 1e3,
+        "model_step_high_mv": model["high"] * 1e3,
+        "model_error_pct": max(errors.values()),
         "trip_code0_mv": low.trip * 1e3,
         "trip_code16_mv": mid.trip * 1e3,
         "trip_code31_mv": top.trip * 1e3,

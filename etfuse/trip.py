@@ -128,10 +128,10 @@ class Circuit:
         self.misses = read.misses
         return read
 
-    def model_step(self):
-        """The model's input-referred trim step, from a block run on the same netlist."""
+    def model_steps(self):
+        """The model's input-referred trim steps, from a block run on the same netlist."""
         try:
-            return Runner(self.folder).blocks().step
+            return Runner(self.folder).blocks().steps
         except ModelError as error:
             raise SpiceError(f"model block run: {error}") from None
 

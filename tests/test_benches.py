@@ -42,8 +42,11 @@ class FakeCircuit:
             pairs = self.scramble(pairs)
         return Read(pairs, used, self.cal_err)
 
-    def model_step(self):
-        return self.model_step_mv * 1e-3
+    def model_steps(self):
+        steps = self.model_step_mv
+        if not isinstance(steps, dict):
+            steps = {"full": steps, "low": steps, "high": steps}
+        return {part: step * 1e-3 for part, step in steps.items()}
 
     @property
     def codes(self):
@@ -182,12 +185,22 @@ def test_trim_reach_and_step(trips_mv, reach_mv, misses_mv, tolerance_mv):
 
 @pytest.mark.parametrize("ratio", [1.05, 0.8, 1.0])
 def test_trim_model_error(ratio):
-    trips_mv = {0: 21.0, 16: 0.4, 31: -20.9}
-    step_mv = (21.0 + 20.9) / 31
-    circuit = FakeCircuit(trips_mv, calibrated=16, model_step_mv=step_mv * ratio)
+    trips_mv = {0: 21.7, 16: 0.4, 31: -20.3}
+    step_mv = (21.7 + 20.3) / 31
+    circuit = FakeCircuit(trips_mv, calibrated=16, model_step_mv={"full": step_mv * ratio, "low": 1.33125, "high": 1.38})
     figures = measure_trim(circuit)
+    assert figures["step_low_mv"] == pytest.approx(1.33125, abs=0.01)
+    assert figures["step_high_mv"] == pytest.approx(1.38, abs=0.01)
     assert figures["model_step_mv"] == pytest.approx(step_mv * ratio)
-    assert figures["model_error_pct"] == pytest.approx(abs(ratio - 1) * 100, abs=0.2)
+    assert figures["model_error_pct"] == pytest.approx(abs(ratio - 1) * 100, abs=1.0)
+
+
+def test_trim_model_error_takes_the_worse_half():
+    # equal mean steps, but the model's code 16 sits two steps off
+    trips_mv = {0: 22.4, 16: 0.0, 31: -21.0}
+    circuit = FakeCircuit(trips_mv, calibrated=16, model_step_mv={"full": 1.4, "low": 1.225, "high": 1.587})
+    figures = measure_trim(circuit)
+    assert figures["model_error_pct"] == pytest.approx((1.587 - 1.4) / 1.4 * 100, abs=0.7)
 
 
 def test_trim_with_unequal_halves_widens_the_last_search():

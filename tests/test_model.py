@@ -32,13 +32,20 @@ STEP = 2 * UNIT / GM
 
 
 def ideal_blocks(offset=0.0, unit=UNIT, gm=GM):
-    """A DAC of equal units: code c moves the split by 2 (c - 16) units."""
-    currents = [2 * unit * (code - MID_CODE) for code in range(CODES)]
-    return Blocks(gm=gm, gds=gm / 40, currents=currents, round_current=-unit, null_margin=offset)
+    """A DAC of equal units; Vx carries half of gm1 and one unit a code."""
+    currents = [unit * (code - MID_CODE) for code in range(CODES)]
+    return Blocks(
+        conductance=gm / 2,
+        split_conductance=gm / 80,
+        currents=currents,
+        round_current=-unit / 2,
+        null_margin=offset,
+    )
 
 
 def params_of(blocks, offset_sigma=0.0, calibration_sigma=0.0, noise=0.0, calibration_mean=0.0):
     return Parameters(
+        draws=20,
         trips=blocks.trips(),
         calibration_trips=blocks.trips(rounding=True),
         offset_sigma=offset_sigma,
@@ -53,11 +60,11 @@ def block_figures(blocks):
         "null_margin": blocks.null_margin,
         "null_current": 0.0,
         "margin_up": 1e-3,
-        "current_up": blocks.gm * 1e-3,
+        "current_up": blocks.conductance * 1e-3,
         "margin_down": -1e-3,
-        "current_down": -blocks.gm * 1e-3,
-        "split_current_up": -blocks.gds * 10e-3,
-        "split_current_down": blocks.gds * 10e-3,
+        "current_down": -blocks.conductance * 1e-3,
+        "split_current_up": -blocks.split_conductance * 10e-3,
+        "split_current_down": blocks.split_conductance * 10e-3,
         "round_current": blocks.round_current,
     }
     figures.update({f"code_current{code}": current for code, current in enumerate(blocks.currents)})
@@ -118,7 +125,11 @@ def test_real_block_log_gives_the_step():
     figures = check_log((CASES / "blocks_typ.log").read_bytes(), 0, BLOCK_FIGURES)
     blocks = blocks_from_figures(figures)
     assert blocks.step * 1e3 == pytest.approx(1.377, abs=0.002)
-    assert blocks.gm * 1e6 == pytest.approx(143.4, abs=0.1)
+    assert blocks.gm * 1e6 == pytest.approx(286.9, abs=0.2)
+    assert blocks.unit_current * 1e9 == pytest.approx(197.6, abs=0.2)
+    assert 20 * math.log10(blocks.gain) == pytest.approx(31.34, abs=0.02)
+    steps = blocks.steps
+    assert steps["low"] == pytest.approx(steps["high"], rel=0.01)
 
 
 def test_mismatch_needs_two_draws_and_every_figure():
