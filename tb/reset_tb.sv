@@ -1,9 +1,10 @@
-// Reset test of etfuse_ctrl in Icarus: unknown outputs from power-up to power-down
+// Reset test of etfuse_ctrl in Icarus, on the RTL and on the synthesised netlist
 `timescale 1ns / 1ps
 
-// One controller powered up with every register unknown, run through a whole sequence
+// One controller powered up with every flop unknown, run through three sequences
 module reset_case #(
   parameter string      Name     = "calibrated",
+  parameter bit         Gates    = 1'b0,
   parameter bit         Override = 1'b0,
   parameter logic [4:0] Trim     = 5'd16,
   parameter real        OffsetMv = 0.0
@@ -13,6 +14,11 @@ module reset_case #(
   localparam real        FuseMv   = 6.0;
   localparam logic [7:0] Pattern  = 8'h1D;
   localparam int         MaxEdges = 60;
+  localparam int         MaxBits  = 64;
+
+  localparam logic [8:0] SelectResistor = 9'h100;
+  localparam logic [8:0] SelectFourth   = 9'h008;
+  localparam logic [4:0] CodeMidscale   = 5'd16;
 
   logic       clk;
   logic       rst_n;
@@ -31,23 +37,64 @@ module reset_case #(
   wire        cal_err;
   wire  [7:0] data;
 
-  etfuse_ctrl dut (
-    .clk      (clk),
-    .rst_n    (rst_n),
-    .q        (q),
-    .pd       (pd),
-    .trim_ovr (trim_ovr),
-    .trim_in  (trim_in),
-    .sel      (sel),
-    .code     (code),
-    .round    (round),
-    .cmp_en   (cmp_en),
-    .eq       (eq),
-    .pd_a     (pd_a),
-    .valid    (valid),
-    .cal_err  (cal_err),
-    .data     (data)
-  );
+  // Every flop bit is packed into state. A register is a named field of it,
+  // registered lowest bit first (last in the concatenation) with its value
+  // right after reset.
+  wire   [MaxBits-1:0] state;
+  logic  [MaxBits-1:0] state_reset = '0;
+  string               register_name [MaxBits];
+  int                  register_lsb [MaxBits];
+  int                  register_width [MaxBits];
+  int                  registers = 0;
+  int                  state_bits = 0;
+
+  bit checker_ok = 1'b1;
+
+  task automatic register(input string name, input int width, input logic [15:0] value);
+    if (state_bits + width > MaxBits) begin
+      checker_ok = 1'b0;
+      $display("checker wrong: %s has more flops than the testbench can hold", Name);
+      return;
+    end
+    register_name[registers] = name;
+    register_lsb[registers] = state_bits;
+    register_width[registers] = width;
+    for (int b = 0; b < width; b++) state_reset[state_bits + b] = value[b];
+    registers++;
+    state_bits += width;
+  endtask
+
+  // design under test
+  if (Gates) begin : netlist
+    etfuse_ctrl_gates dut (.*);
+
+    // The flop list is written from the netlist by the test script, since the
+    // instance names change with every synthesis.
+    `include "reset_flops.svh"
+  end else begin : rtl
+    etfuse_ctrl dut (.*);
+
+    assign state = {dut.data, dut.cal_err, dut.valid, dut.pd_a, dut.eq, dut.cmp_en, dut.round, dut.code,
+                    dut.sel, dut.pd_sampled, dut.override, dut.trial, dut.count, dut.reset_pipe, dut.phase};
+
+    initial begin
+      register("phase", 2, 0);
+      register("reset_pipe", 2, 0);
+      register("count", 3, 0);
+      register("trial", 5, 5'b10000);
+      register("override", 1, 0);
+      register("pd_sampled", 1, 0);
+      register("sel", 9, SelectResistor);
+      register("code", 5, CodeMidscale);
+      register("round", 1, 1);
+      register("cmp_en", 1, 0);
+      register("eq", 1, 1);
+      register("pd_a", 1, 0);
+      register("valid", 1, 0);
+      register("cal_err", 1, 0);
+      register("data", 8, 0);
+    end
+  end
 
   // 10 MHz clock
   initial clk = 1'b0;
@@ -73,14 +120,47 @@ module reset_case #(
   // Leave q unknown until the first strobe, because the latch holds through reset.
   always @(posedge strobe) q <= #3 (input_mv() > 0.0);
 
-  // unknown outputs
+  // unknown checks
+  // Every bus is reduced to one bit before it is tested, because $isunknown was
+  // seen to misfire on concatenations in Icarus 13. A z counts as unknown.
+  function automatic bit unknown(input logic [15:0] value);
+    return (^value) === 1'bx;
+  endfunction
+
+  function automatic string field(input int index);
+    string text = "";
+    for (int b = register_width[index] - 1; b >= 0; b--)
+      text = {text, $sformatf("%b", state[register_lsb[index] + b])};
+    return text;
+  endfunction
+
+  // known cases, tried before every sample
+  task automatic check_checker();
+    logic [8:0] partial;
+    partial = SelectResistor;
+    partial[3] = 1'bx;
+    if (unknown(SelectResistor) || unknown(9'h1FF) || unknown(1'b0) || unknown(1'b1) ||
+        !unknown(partial) || !unknown(1'bx) || !unknown(1'bz) || !unknown(9'bz)) begin
+      if (checker_ok)
+        $display("checker wrong: %s flags a known value or misses an unknown one at %0d ns", Name, $time);
+      checker_ok = 1'b0;
+    end
+  endtask
+
+  initial check_checker();
+
+  // unknown outputs and flops
   int  samples = 0;
   int  unknowns = 0;
+  int  register_unknowns = 0;
+  int  reset_checks = 0;
+  int  reset_mismatches = 0;
+  int  completions = 0;
   bit  finished = 1'b0;
-  bit  complete = 1'b0;
   bit  valid_seen = 1'b0;
   bit  pd_a_seen = 1'b0;
   bit  [8:0] reported = '0;
+  bit  [MaxBits-1:0] register_reported = '0;
 
   task automatic note(input int index, input string signal, input logic unknown, input string value);
     if (unknown && !reported[index]) begin
@@ -89,29 +169,79 @@ module reset_case #(
     end
   endtask
 
-  // Reduce each bus to one bit, because $isunknown misfires on some operands in Icarus 13.
   task automatic sample();
-    logic [8:0] unknown;
-    unknown = {(^sel) === 1'bx, (^code) === 1'bx, (^round) === 1'bx, (^cmp_en) === 1'bx, (^eq) === 1'bx,
-               (^pd_a) === 1'bx, (^valid) === 1'bx, (^cal_err) === 1'bx, (^data) === 1'bx};
+    logic [8:0] unknown_output;
+    bit         unknown_register;
+    bit         unknown_field;
+    check_checker();
+    unknown_output = {unknown(sel), unknown(code), unknown(round), unknown(cmp_en), unknown(eq),
+                      unknown(pd_a), unknown(valid), unknown(cal_err), unknown(data)};
+    note(8, "sel", unknown_output[8], $sformatf("%b", sel));
+    note(7, "code", unknown_output[7], $sformatf("%b", code));
+    note(6, "round", unknown_output[6], $sformatf("%b", round));
+    note(5, "cmp_en", unknown_output[5], $sformatf("%b", cmp_en));
+    note(4, "eq", unknown_output[4], $sformatf("%b", eq));
+    note(3, "pd_a", unknown_output[3], $sformatf("%b", pd_a));
+    note(2, "valid", unknown_output[2], $sformatf("%b", valid));
+    note(1, "cal_err", unknown_output[1], $sformatf("%b", cal_err));
+    note(0, "data", unknown_output[0], $sformatf("%b", data));
+
+    unknown_register = 1'b0;
+    for (int r = 0; r < registers; r++) begin
+      unknown_field = 1'b0;
+      for (int b = 0; b < register_width[r]; b++)
+        if (unknown(state[register_lsb[r] + b])) unknown_field = 1'b1;
+      if (unknown_field) begin
+        unknown_register = 1'b1;
+        if (!register_reported[r]) begin
+          register_reported[r] = 1'b1;
+          $display("first unknown: %s flop %s = %s at %0d ns", Name, register_name[r], field(r), $time);
+        end
+      end
+    end
+
     samples++;
-    if (unknown != '0) unknowns++;
-    note(8, "sel", unknown[8], $sformatf("%b", sel));
-    note(7, "code", unknown[7], $sformatf("%b", code));
-    note(6, "round", unknown[6], $sformatf("%b", round));
-    note(5, "cmp_en", unknown[5], $sformatf("%b", cmp_en));
-    note(4, "eq", unknown[4], $sformatf("%b", eq));
-    note(3, "pd_a", unknown[3], $sformatf("%b", pd_a));
-    note(2, "valid", unknown[2], $sformatf("%b", valid));
-    note(1, "cal_err", unknown[1], $sformatf("%b", cal_err));
-    note(0, "data", unknown[0], $sformatf("%b", data));
+    if (unknown_output != '0) unknowns++;
+    if (unknown_register) register_unknowns++;
     if (valid === 1'b1) valid_seen = 1'b1;
     if (pd_a === 1'b1) pd_a_seen = 1'b1;
+  endtask
+
+  // Compare with === so that an unknown bit never matches its reset value.
+  task automatic check_reset(input string when);
+    int wrong_flops;
+    int first;
+    bit wrong_outputs;
+    wrong_outputs = {sel, code, round, cmp_en, eq, pd_a, valid, cal_err, data} !==
+                    {SelectResistor, CodeMidscale, 1'b1, 1'b0, 1'b1, 1'b0, 1'b0, 1'b0, 8'h00};
+    if (wrong_outputs)
+      $display("reset value wrong: %s outputs sel %b code %b round %b cmp_en %b eq %b %s", Name, sel, code, round,
+               cmp_en, eq, $sformatf("pd_a %b valid %b cal_err %b data %b %s", pd_a, valid, cal_err, data, when));
+
+    wrong_flops = 0;
+    first = 0;
+    for (int r = 0; r < registers; r++)
+      for (int b = 0; b < register_width[r]; b++)
+        if (state[register_lsb[r] + b] !== state_reset[register_lsb[r] + b]) begin
+          if (wrong_flops == 0) first = r;
+          wrong_flops++;
+          break;
+        end
+    if (wrong_flops > 0)
+      $display("reset value wrong: %s flop %s = %s, %0d registers off, %s", Name, register_name[first],
+               field(first), wrong_flops, when);
+
+    reset_checks++;
+    if (wrong_outputs || wrong_flops > 0) reset_mismatches++;
   endtask
 
   // 1 ns after every clock edge and halfway to the next
   initial begin
     @(posedge clk);
+    if (registers == 0) begin
+      checker_ok = 1'b0;
+      $display("checker wrong: %s has no flop to check", Name);
+    end
     while (!finished) begin
       #1 sample();
       #24 sample();
@@ -119,19 +249,24 @@ module reset_case #(
     end
   end
 
-  // sequence
-  int edges;
+  // sequence steps
+  // Reset is asserted 20 ns after a rising edge, away from both clock edges, so
+  // that only the asynchronous clear can bring the flops to their reset values.
+  task automatic assert_reset(input string when);
+    @(posedge clk);
+    #20 rst_n = 1'b0;
+    #1 check_reset(when);
+  endtask
 
-  initial begin
-    rst_n    = 1'b0;
-    pd       = 1'b0;
-    trim_ovr = Override;
-    trim_in  = Trim;
-
-    // release on the falling edge at 1.5 us
-    repeat (15) @(negedge clk);
+  task automatic release_reset();
+    repeat (4) @(negedge clk);
     rst_n = 1'b1;
+  endtask
 
+  task automatic complete(input string run);
+    int edges;
+    valid_seen = 1'b0;
+    pd_a_seen = 1'b0;
     edges = 0;
     while (valid !== 1'b1 && edges < MaxEdges) begin
       @(posedge clk);
@@ -145,9 +280,45 @@ module reset_case #(
     pd = 1'b0;
     repeat (8) @(posedge clk);
 
-    complete = valid_seen && pd_a_seen;
-    if (!complete)
-      $display("sequence incomplete: %s valid %b pd_a %b after %0d edges", Name, valid_seen, pd_a_seen, edges);
+    if (valid_seen && pd_a_seen) completions++;
+    else $display("sequence incomplete: %s %s valid %b pd_a %b after %0d edges", Name, run, valid_seen, pd_a_seen,
+                  edges);
+  endtask
+
+  // sequence
+  initial begin
+    int edges;
+    pd       = 1'b0;
+    trim_ovr = Override;
+    trim_in  = Trim;
+
+    // rst_n falls from unknown, so the asynchronous clear sees an edge
+    #10 rst_n = 1'b0;
+    #1 check_reset("after power-up");
+
+    // release on the falling edge at 1.5 us
+    repeat (15) @(negedge clk);
+    rst_n = 1'b1;
+    complete("after power-up");
+
+    // reset again in the power-down state
+    assert_reset("in the power-down state");
+    release_reset();
+
+    // and once more during the reads
+    edges = 0;
+    while (sel !== SelectFourth && edges < MaxEdges) begin
+      @(posedge clk);
+      edges++;
+    end
+    if (sel === SelectFourth) begin
+      assert_reset("during the reads");
+      release_reset();
+      complete("after a reset during the reads");
+    end else begin
+      $display("sequence incomplete: %s second run never read the fourth fuse after %0d edges", Name, edges);
+    end
+
     finished = 1'b1;
   end
 
@@ -156,14 +327,42 @@ endmodule
 
 module reset_tb;
 
+  localparam real StepMv = 1.5;
+
   reset_case #(.Name("calibrated"), .Override(1'b0), .Trim(5'd3), .OffsetMv(4.3)) calibrated ();
-  reset_case #(.Name("trim_ovr"), .Override(1'b1), .Trim(5'd9), .OffsetMv((16 - 9 + 0.3) * 1.5)) override ();
+  reset_case #(.Name("trim_ovr"), .Override(1'b1), .Trim(5'd9), .OffsetMv((16 - 9 + 0.3) * StepMv)) override ();
+  reset_case #(.Name("calibrated_gates"), .Gates(1'b1), .Override(1'b0), .Trim(5'd3), .OffsetMv(4.3))
+    calibrated_gates ();
+  reset_case #(.Name("trim_ovr_gates"), .Gates(1'b1), .Override(1'b1), .Trim(5'd9),
+               .OffsetMv((16 - 9 + 0.3) * StepMv)) override_gates ();
+
+  int outputs_rtl;
+  int outputs_gates;
 
   initial begin
-    wait (calibrated.finished && override.finished);
+    wait (calibrated.finished && override.finished && calibrated_gates.finished && override_gates.finished);
     #1;
-    $display("samples = %0d", calibrated.samples + override.samples);
-    $display("unknown_outputs = %0d", calibrated.unknowns + override.unknowns);
+
+    // A wrong checker would make every figure meaningless, so leave them all out.
+    if (calibrated.checker_ok && override.checker_ok && calibrated_gates.checker_ok && override_gates.checker_ok)
+    begin
+      outputs_rtl = calibrated.unknowns + override.unknowns;
+      outputs_gates = calibrated_gates.unknowns + override_gates.unknowns;
+      $display("samples = %0d", calibrated.samples + override.samples + calibrated_gates.samples +
+               override_gates.samples);
+      $display("unknown_outputs = %0d", outputs_rtl + outputs_gates);
+      $display("unknown_outputs_rtl = %0d", outputs_rtl);
+      $display("unknown_outputs_gates = %0d", outputs_gates);
+      $display("unknown_registers = %0d", calibrated.register_unknowns + override.register_unknowns);
+      $display("unknown_registers_gates = %0d", calibrated_gates.register_unknowns +
+               override_gates.register_unknowns);
+      $display("reset_checks = %0d", calibrated.reset_checks + override.reset_checks +
+               calibrated_gates.reset_checks + override_gates.reset_checks);
+      $display("reset_mismatches = %0d", calibrated.reset_mismatches + override.reset_mismatches +
+               calibrated_gates.reset_mismatches + override_gates.reset_mismatches);
+      $display("sequences = %0d", calibrated.completions + override.completions + calibrated_gates.completions +
+               override_gates.completions);
+    end
     $finish;
   end
 

@@ -1,24 +1,77 @@
 #!/usr/bin/env bash
-# Compile and run the controller's reset test in Icarus, forwarding its figures.
+# Synthesise the controller and run its reset test in Icarus on the RTL and the netlist.
 set -uo pipefail
 
 root="$(cd "$(dirname "${BASH_SOURCE[0]}")/.." && pwd)"
 out="${SIGNOFF_DIR:-$root/build/reset}"
+netlist="$out/etfuse_ctrl_gates.v"
+flops="$out/reset_flops.svh"
 image="$out/reset_tb.vvp"
 log="$out/reset_tb.log"
 
-mkdir -p "$out"
-rm -f "$image" "$log"
-
-if ! command -v iverilog > /dev/null || ! command -v vvp > /dev/null; then
-  echo "reset_test: iverilog or vvp not found" >&2
+fail() {
+  echo "reset_test: $*" >&2
   exit 1
+}
+
+mkdir -p "$out"
+rm -f "$netlist" "$flops" "$image" "$log" "$out/reset_synth.log" "$out/reset_compile.log"
+
+# tools and kit files
+for tool in yosys iverilog vvp; do
+  command -v "$tool" > /dev/null || fail "$tool not found"
+done
+[[ -n "${PDK_ROOT:-}" ]] || fail "PDK_ROOT is not set"
+cells="$PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell"
+liberty="$cells/lib/sg13g2_stdcell_typ_1p20V_25C.lib"
+for file in "$liberty" "$cells/verilog/sg13g2_stdcell.v" "$cells/verilog/sg13g2_udp.v"; do
+  [[ -f "$file" ]] || fail "$file not found"
+done
+
+# netlist
+# The module is renamed so that the RTL and the netlist can be simulated side by side.
+if ! (cd "$root" && yosys -q -l "$out/reset_synth.log" -p "read_slang rtl/etfuse_ctrl.sv; synth -top etfuse_ctrl;
+      dfflibmap -liberty $liberty; abc -liberty $liberty; opt_clean; rename etfuse_ctrl etfuse_ctrl_gates;
+      write_verilog -noattr $netlist") > /dev/null 2>&1 || [[ ! -s "$netlist" ]]; then
+  fail "synthesis failed, see $out/reset_synth.log"
 fi
 
-if ! iverilog -g2012 -Wall -Wno-timescale -o "$image" "$root/tb/reset_tb.sv" "$root/rtl/etfuse_ctrl.sv" \
-    > "$out/reset_compile.log" 2>&1; then
+# flop list of the netlist
+# Only flops with an active-low clear are expected, and their Q is 0 in reset
+# whatever the register's own reset value, because Yosys inverts around them.
+if ! awk '
+    /^  sg13g2_[a-z0-9_]+ .* \($/ { cell = $1; instance = $2; net = ""; next }
+    cell != "" && /^    \.Q\(/ { net = $0; sub(/^    \.Q\(/, "", net); sub(/\),?$/, "", net); next }
+    cell != "" && /^  \);$/ {
+      if (cell ~ /^sg13g2_dfrbpq?_[0-9]+$/) {
+        reference = instance
+        if (reference ~ /^\\/) reference = reference " "
+        label = instance
+        if (net != "") label = net " (" instance ")"
+        gsub(/\\/, "", label)
+        assigns = assigns sprintf("    assign state[%d] = dut.%s.Q;\n", count, reference)
+        registers = registers sprintf("      register(\"%s\", 1, 0);\n", label)
+        count++
+      } else if (cell ~ /^sg13g2_(df|sdf|dl[hl])/) {
+        print "reset_test: the netlist holds " cell " " instance ", which has no plain clear" > "/dev/stderr"
+        bad = 1
+      }
+      cell = ""
+    }
+    END {
+      if (bad || count == 0) exit 1
+      printf "%s\n    initial begin\n%s    end\n", assigns, registers
+    }' "$netlist" > "$flops"; then
+  fail "no usable flop list from $netlist"
+fi
+
+# simulation
+# Icarus reports each ifnone path of the kit's cell models as unsupported and
+# goes on, which is harmless because no timing is simulated here.
+if ! iverilog -g2012 -Wall -Wno-timescale -I "$out" -o "$image" "$root/tb/reset_tb.sv" "$root/rtl/etfuse_ctrl.sv" \
+    "$netlist" "$cells/verilog/sg13g2_stdcell.v" "$cells/verilog/sg13g2_udp.v" > "$out/reset_compile.log" 2>&1; then
   echo "reset_test: compilation failed" >&2
-  cat "$out/reset_compile.log" >&2
+  grep -v 'sorry: ifnone' "$out/reset_compile.log" >&2
   exit 1
 fi
 
@@ -30,26 +83,56 @@ if [[ $status -ne 0 ]]; then
   exit 1
 fi
 
+if grep -q '^checker wrong: ' "$log"; then
+  grep '^checker wrong: ' "$log" >&2
+  fail "the unknown check is wrong, so no figure is given"
+fi
+
 # exactly one of each summary line, then $finish
-samples="$(grep -E '^samples = [0-9]+$' "$log")"
-unknowns="$(grep -E '^unknown_outputs = [0-9]+$' "$log")"
-if [[ $(grep -c '^samples = ' "$log") -ne 1 || $(grep -c '^unknown_outputs = ' "$log") -ne 1 ||
-      -z "$samples" || -z "$unknowns" ]] || ! grep -q '\$finish called' "$log"; then
-  echo "reset_test: summary lines missing or malformed, see $log" >&2
-  exit 1
-fi
-if [[ "${samples#samples = }" -eq 0 ]]; then
-  echo "reset_test: no sample was checked" >&2
-  exit 1
+names=(samples unknown_outputs unknown_outputs_rtl unknown_outputs_gates unknown_registers unknown_registers_gates
+       reset_checks reset_mismatches sequences)
+declare -A figure
+for name in "${names[@]}"; do
+  if [[ $(grep -c "^$name = " "$log") -ne 1 ]] || ! grep -qE "^$name = [0-9]+$" "$log"; then
+    fail "summary line $name missing or malformed, see $log"
+  fi
+  figure[$name]="$(sed -n "s/^$name = //p" "$log")"
+done
+grep -q '\$finish called' "$log" || fail "simulation did not reach \$finish, see $log"
+if (( figure[unknown_outputs] != figure[unknown_outputs_rtl] + figure[unknown_outputs_gates] )); then
+  fail "unknown_outputs is not the sum of the RTL and netlist counts, see $log"
 fi
 
-grep '^first unknown: ' "$log" >&2
-echo "$samples"
-echo "$unknowns"
+grep -E '^(first unknown|reset value wrong): ' "$log" >&2
+for name in "${names[@]}"; do
+  echo "$name = ${figure[$name]}"
+done
 
-# A controller that never reaches valid and pd_a leaves most of the sequence untested.
+# verdict
+# Unknown outputs are left to the sign-off limit. A flop that is unknown or
+# wrong after reset is a design failure, even while every output stays known.
+verdict=0
+declare -A nothing=([samples]="no sample was checked" [reset_checks]="no reset value was checked"
+                    [sequences]="no sequence completed")
+for name in samples reset_checks sequences; do
+  if (( figure[$name] == 0 )); then
+    echo "reset_test: ${nothing[$name]}" >&2
+    verdict=1
+  fi
+done
 if grep -q '^sequence incomplete: ' "$log"; then
-  echo "reset_test: the sequence did not reach valid and power-down, so the count covers only part of it" >&2
+  echo "reset_test: a sequence did not reach valid and power-down, so the count covers only part of it" >&2
   grep '^sequence incomplete: ' "$log" >&2
-  exit 1
+  verdict=1
 fi
+if (( figure[unknown_registers] > 0 || figure[unknown_registers_gates] > 0 )); then
+  echo "reset_test: flops of etfuse_ctrl are unknown after reset (RTL ${figure[unknown_registers]}," \
+       "netlist ${figure[unknown_registers_gates]} samples), so a register is missing from the reset" >&2
+  verdict=1
+fi
+if (( figure[reset_mismatches] > 0 )); then
+  echo "reset_test: ${figure[reset_mismatches]} of ${figure[reset_checks]} reset checks found a flop or output" \
+       "away from its reset value" >&2
+  verdict=1
+fi
+exit $verdict
