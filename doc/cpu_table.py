@@ -4,8 +4,8 @@ Usage: python3 doc/cpu_table.py build/signoff/etfuse
 
 A deck run counts from its deck file to the last write of its log, which is
 one core's time when no more runs share the machine than it has cores. The
-trip and trim benches print the CPU time of their own ngspice runs (cpu_s);
-another command bench counts from its command file to the last write of its log.
+trip, trim, model and flow benches print their own CPU time (cpu_s); another
+command bench counts from its command file to the last write of its log.
 """
 
 import re
@@ -25,11 +25,12 @@ def measure(folder):
             text = command.read_text(errors="replace")
             cpu = CPU.search(text)
             runs = RUNS.search(text)
-            if cpu and runs:
-                results.append((int(runs.group(1)), float(cpu.group(1))))
+            if cpu:
+                # the flow prints its CPU but runs no ngspice
+                results.append((int(runs.group(1)) if runs else 0, float(cpu.group(1))))
                 continue
-            if cpu or runs:
-                raise SystemExit(f"cpu_table: {command} has only one of its cpu_s and runs lines")
+            if runs:
+                raise SystemExit(f"cpu_table: {command} has a runs line but no cpu_s")
             started = run / "command.log.cmd"
             if not started.is_file():
                 raise SystemExit(f"cpu_table: {run} has no command file")

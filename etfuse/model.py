@@ -519,17 +519,13 @@ def cpu_self():
     return usage.ru_utime + usage.ru_stime
 
 
-def block_parameters(folder):
-    runner = Runner(folder)
-    return parameters(runner.blocks(), runner.mismatch(), runner.noise())
-
-
 def bench(seeds):
     """Inside a sign-off bench: block runs at the bench's corner, then the model."""
     folder = os.environ.get("SIGNOFF_DIR")
     if not folder:
         raise ModelError("SIGNOFF_DIR is not set")
-    params = block_parameters(folder)
+    runner = Runner(folder)
+    params = parameters(runner.blocks(), runner.mismatch(), runner.noise())
     cpu_blocks = cpu_children()
     start = cpu_self()
     parts = draw_parts(params, seeds)
@@ -537,6 +533,8 @@ def bench(seeds):
     figures.update(summary(params, parts))
     figures["cpu_blocks_s"] = cpu_blocks
     figures["cpu_seeds_s"] = cpu_self() - start
+    figures["cpu_s"] = cpu_blocks + figures["cpu_seeds_s"]
+    figures["runs"] = runner.runs
     print(format_figures(figures))
     for code in range(CODES):
         print(f"trip_code{code}_mv = {params.trips[code] * 1e3:.6g}")
