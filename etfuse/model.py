@@ -15,7 +15,7 @@ from pathlib import Path
 
 import numpy
 
-from .spice import ROOT, SpiceError, bench_includes, parse, pdk_root, render, run
+from .spice import ROOT, SpiceError, bench_includes, format_figures, parse, pdk_root, render, run
 
 CONFIG = ROOT / "signoff" / "etfuse.toml"
 LIMITS = ROOT / "signoff" / "etfuse.limits.toml"
@@ -459,21 +459,13 @@ SOURCES = {
 }
 
 
-def format_figures(figures):
-    lines = []
-    for name, value in figures.items():
-        text = str(value) if isinstance(value, int) else f"{value:.6g}"
-        lines.append(f"{name} = {text}")
-    return "\n".join(lines)
-
-
 def report(corner, params, rows, figures, seeds, cpu_blocks, cpu_seeds):
     lines = [f"etfuse read yield at {corner}, model from block runs, {seeds} seeds", ""]
     lines.append(f"{'margin (mV)':>12}  {'yield, trimmed':>16}  {'yield, code 16 held':>20}")
     for margin, trimmed, held in rows:
         lines.append(f"{margin:12.1f}  {trimmed:16.6f}  {held:20.6f}")
     lines += ["", "figures"]
-    lines += [f"  {line}" for line in format_figures(figures).splitlines()]
+    lines += [f"  {line}" for line in format_figures(figures, ".6g").splitlines()]
     lines += ["", "parameters and where they come from"]
     for name, value in params.sources.items():
         text = str(value) if isinstance(value, int) else f"{value:.4g}"
@@ -535,7 +527,7 @@ def bench(seeds):
     figures["cpu_seeds_s"] = cpu_self() - start
     figures["cpu_s"] = cpu_blocks + figures["cpu_seeds_s"]
     figures["runs"] = runner.runs
-    print(format_figures(figures))
+    print(format_figures(figures, ".6g"))
     for code in range(CODES):
         print(f"trip_code{code}_mv = {params.trips[code] * 1e3:.6g}")
         print(f"calibration_trip_code{code}_mv = {params.calibration_trips[code] * 1e3:.6g}")

@@ -79,6 +79,15 @@ def bench_includes():
     return paths
 
 
+def format_figures(figures, spec=".4f"):
+    """Figures as 'name = number' lines, integers as they are."""
+    lines = []
+    for name, value in figures.items():
+        text = str(value) if isinstance(value, int) else format(value, spec)
+        lines.append(f"{name} = {text}")
+    return "\n".join(lines)
+
+
 def format_value(value):
     if isinstance(value, bool):
         return str(int(value))

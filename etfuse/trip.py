@@ -9,7 +9,7 @@ from pathlib import Path
 
 from .model import ModelError, Runner
 from .search import READS, WINDOW, SearchError, find_trip, replay
-from .spice import ROOT, SpiceError, bench_includes, render, run
+from .spice import ROOT, SpiceError, bench_includes, format_figures, render, run
 
 DECK = ROOT / "benches" / "trip.sp"
 MID_CODE = 16
@@ -168,14 +168,6 @@ def measure_offsets(circuit):
         "residue_mv": (trimmed.trip - opening.cal_margin) * 1e3,
         "runs": runs,
     }
-
-
-def format_figures(figures):
-    lines = []
-    for name, value in figures.items():
-        text = str(value) if isinstance(value, int) else f"{value:.4f}"
-        lines.append(f"{name} = {text}")
-    return "\n".join(lines)
 
 
 def bench(measure, name, argv=None, circuit=None):
