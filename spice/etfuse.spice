@@ -21,7 +21,13 @@ Aflag [round_d cmp_en_d eq_d pd_a_d valid_d cal_err_d data7_d data6_d data5_d da
 Atrim [code4_d code3_d code2_d code1_d code0_d] [trim4 trim3 trim2 trim1 trim0] etfuse_dac
 
 * clock and decision buffers
-Xib_clk clk_i clk vdd vss sg13g2_buf_1
+* The clock is held high while pd and pd_a are both asserted, so the clock gate and the
+* controller stop in power-down. pd_a rises just after a rising edge, so the clock is caught
+* high. pd falling lets the clock through again at once, and if that happens late in a low
+* phase of the bench clock the controller sees a low pulse of a fraction of a ns. That is
+* harmless, because pd_a is only ever high in the done phase, where every register holds its
+* own value and the clock gate's enable is low.
+Xib_clk clk_i pd pd_a_a clk vdd vss sg13g2_a21o_1
 Xib_q q_i q vdd vss sg13g2_buf_1
 
 * mux selects
