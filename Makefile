@@ -8,10 +8,14 @@ PYTHON ?= python3
 
 all: build
 
-build: build/cosim/etfuse_cosim.so
+build: build/cosim/etfuse_cosim.so build/gates/etfuse_ctrl_gates.spice
 
 build/cosim/etfuse_cosim.so: rtl/etfuse_ctrl.sv rtl/etfuse_cosim.v rtl/build_cosim.sh
 	bash rtl/build_cosim.sh
+
+# the controller as kit cells, whose leakage the power-down bench adds
+build/gates/etfuse_ctrl_gates.spice: rtl/etfuse_ctrl.sv rtl/build_gates.sh etfuse/gates.py
+	bash rtl/build_gates.sh
 
 # whole read path at typical: power-up, reset, calibration and eight reads
 typ: build layout
