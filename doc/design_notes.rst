@@ -168,3 +168,36 @@ A control-language trap in the trip deck
 ----------------------------------------
 
 ``echo "margin$&k_mv"`` in the trip deck's loop read a vector called ``k_mv`` instead of ``k``, so the figure names came out wrong; ``margin{$&k}_mv`` gives the intended name. Likewise, a ``let`` vector made before a ``tran`` is not visible once the transient's plot is current, which first broke the noise deck's strobe-gain arithmetic, so values that cross from one analysis to the next are kept as variables (``set``).
+
+The yield model's block runs
+----------------------------
+
+The first blocks deck took gm from a loop over two sides that compared a loop variable with ``if $side eq 'minus'``. The comparison never held, so both op points were taken 1 mV above the null and the slope came out as 0/0. The two op points are now written out. The same deck first stored the supply as ``set supply = "$&supply"`` and used it in a ``let`` expression, where the quotes stay part of the value and ngspice refused the expression; the value is now set without quotes. Each op point of the front end takes about 0.45 s on the extracted core, because ngspice starts every one with dynamic gmin stepping from scratch (82 times in the blocks run), so the null is found from two op points and a linear solve instead of a 600-point DC sweep, and a third op point checks that less than 1 nA is left in Vx. A draw of the mismatch deck takes about 4 s.
+
+The model's first run from the command line read ``run.log`` under the bench folder of ``signoff sim``, but a command bench writes ``command.log``, so it reported a failed block run although the run was good. It now reads ``command.log``, and a missing log still fails.
+
+The model's untrimmed offset is the preamp's
+--------------------------------------------
+
+The model takes the offset sigma from the DC null of the core at code 16 over 20 mismatch draws, 0.37 to 0.38 mV at the three corners. That is the preamp's offset. The latch's offset divided by the strobe gain, its kickback and the charge of Seq are not in it, because they exist only in a transient. With the code held at 16, the model therefore reads better than with calibration, which only holds for this DC offset. The trip bench's untrimmed offsets are larger (see the datasheet's comparison). This does not bias the trimmed figures much, because calibration removes every static share, but it does make the model's trimmed offsets less spread over a step than they are on the transistors. We kept the parameter as the specification names it and label the model's untrimmed column as the preamp's offset alone.
+
+The controller's reset test
+---------------------------
+
+The first reset test counted only unknown outputs, and a register left out of the reset did not always show. With the reset of ``count`` removed, the X count compared false, the sequencer stayed in settle and every output stayed known, so the test now also fails when a sequence never reaches valid and pd_a. With ``phase``, ``override`` or ``pd_sampled`` left out, the RTL still gave no unknown output, because an unknown case selector matches no item and the registers keep their values. The test now reads every flop by name after reset and fails on any unknown one, drives rst_n from an unknown level to 0 (an initial 0 gives no falling edge, so the asynchronous assert was never exercised), asserts reset again in the middle of the reads and in power-down and compares every output and flop with its reset value, and runs the same sequences on a netlist synthesised by Yosys with the kit's cell models, where an unknown phase does reach the outputs (1060 unknown output samples). The first figure lines printed the times of the first unknowns 1000 times too large, because ``%t`` formats in the simulation precision, so the bench prints ``$time`` with ``%0d``.
+
+The controller's flow
+---------------------
+
+The first parse of OpenSTA's ``report_worst_slack`` read the wrong field, since the line is "worst slack max X", so the script now takes the fourth field and checks that it is a number. The first CPU figure of the flow read zero, because ``times`` inside a command substitution counts only that subshell; the main shell now writes it to a file. The routed controller has 281 cells against the plan's 160: 43 flip-flops, 121 gates, 54 repair and port buffers, and 55 clock buffers and inverters, because the flow gives the falling-edge registers clock inverters of their own. The controller keeps its clock running after valid, so it draws about 27 uA of its 36 uA in the clock tree even when nothing changes. Gating the sequencer's clock once valid is high would save most of it; the RTL has not been changed for it yet.
+
+Power-down current at fast_hot
+------------------------------
+
+The stretch row asks for less than 1 uA in power-down at fast_hot. The first cut drew 1.48 uA there (powerdown bench). We gave every device of a copy of the bench its own 0 V source and found 0.68 uA in the clock path (the input buffer and the clock gate, mostly current through both halves of their first stages while the running clock's 1.5 ns pad edges pass), 0.43 uA in the other 25 kit cells, 0.21 uA in the core, 0.14 uA in the bias (76 nA through the long tail-bias NMOS XMnt from the clamped vtail, 38 nA from the clamped pbias out of the ibias pin) and 3 nA in the reference and mux. Three attempts followed, each on top of the one before:
+
+1. The clock input buffer became ``sg13g2_a21o_1``, so the clock is held high while pd and pd_a are both high: 0.887 uA. The read bench at the three corners kept every datum, valid at 5.001 us and the margins within 5 uV.
+2. Source switches of 1u/0.13u under XMnt and its twin XMnb, and the ibias switch split into two in series: 0.784 uA, and the supply current at typ fell from 109.62 to 109.35 uA.
+3. The 21 select and code cells on a rail behind a PMOS header that opens in power-down: 0.450 uA. It delays select edges by up to 60 ps at slow_cold and lets that rail dip 0.17 V when two selects switch, and it was not run through the mismatch and trip benches, so it was not adopted.
+
+Attempts 1 and 2 are in the design. A review of them then showed that the figure left out the controller, because d_cosim draws no current. We first put a copy of the controller, synthesised by Yosys onto the kit's cells (``rtl/build_gates.sh``), into the power-down deck itself, held in reset with its clock high. Its 195 static cells made the transient so slow that the run had not ended after 21 minutes of CPU, against about 2 minutes without it, so we stopped it. The power-down bench is now a command (``etfuse/powerdown.py``) that runs the unchanged deck and, on the same header and netlist, an op point of that copy (``benches/leakage.sp``), and prints their sum as idd_pd_ua with both parts beside it. An op point of the copy alone gives about 5.5 uA at fast_hot (43 of its cells are flip-flops), so the whole part is far from the stretch row, and the row is printed unmet. Retention flops with a lower leakage, or a controller of fewer flops, would be the next levers; neither was tried. The routed controller has 281 cells against the 195 of this netlist, so its leakage is somewhat higher still.

@@ -284,3 +284,105 @@ The fixes of rows 28 and 30 (sel and code on the falling edge that uses q, and e
      - 31 of 60 trip samples took one run and 29 took two; 2.03 h in all, within the 3 h
 
 The reviewer also worked these cases and found that they hold, in its own models: reset release, settle, the five calibration strobes (2.55 to 3.35 us), the last calibration step, eight read strobes and valid at 5.00 us; trim_ovr with eight strobes; a reset during the reads followed by a clean sequence; pd before and after valid; the clock gate with cmp_en changing only on falling edges; the SAR and rounding arithmetic; a +-1 mV fuse after an open one with 350 fF on ncom (at most 0.19 mV of input error at the strobe at every corner, against 2.9 to 4.8 mV with the old timing); the leakage of an open fuse's charged pin back into ncom (1.5 nA); and the trip search with the per-fuse rule (no failure in 20,000 draws with trips within +-5 mV of the window centre).
+
+Review of the model, the reset test, the flow and the last planted faults
+-------------------------------------------------------------------------
+
+The yield model, the model bench, the trim bench's model step, the reset test, the controller's flow and SDC, the planted SAR and DAC faults and their CPU were written up as changes to the plan and given, with the specification and the plan, to a reviewer who had no part in them. It worked the cases with small numpy models of the SAR and the yield, and a short Icarus deck of its own.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 3 22 8 25 22 20
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Status
+   * - 34
+     - A register left out of the reset and decoded by a case statement keeps every output known in RTL simulation, so a reset test of outputs alone passes while the part can power up in any state; rst_n low from time 0 gives no falling edge, so the asynchronous assert is never exercised
+     - serious
+     - The reset test reads every flop after reset, drives rst_n from an unknown level to 0, asserts reset again during the reads and in power-down and compares every output and flop with its reset value, and runs the same sequences on a netlist synthesised with the kit's cells and their Verilog models
+     - reset bench (``tb/reset_test.sh``): unknown_outputs over both runs, and a failure on any unknown flop or wrong reset value
+     - RESET_STATUS
+   * - 35
+     - The SDC launches sel, code, round, eq and cmp_en on the falling edge while the plan's Operation text has sel and code on the rising edge, so the 45 ns output budget would allow 55 ns
+     - moderate, as reported
+     - None in the SDC: the plan's text predates the select timing of row 28, and every one of these outputs is registered on the falling edge in the RTL. Counted from the rising edge, the 45 ns budget leaves them 5 ns after the falling edge. The plan's Operation text should be restated
+     - flow bench: worst setup slack at the slow corner; logic bench: sel and code change exactly 150 ns before every strobe
+     - FLOW_STATUS
+   * - 36
+     - model_step compares steps over codes 0 to 31 only, which no permutation of the code bits changes, so a model deck with its bits reversed would still agree
+     - moderate
+     - The trim bench also compares the steps over each half of the range (codes 0 to 16 and 16 to 31), which move with the place of code 16, and model_error_pct is the worst of the three
+     - trim bench; ``tests/test_benches.py``: equal mean steps with the model's code 16 two steps off give a 13 % error
+     - MODEL_STATUS
+   * - 37
+     - The mirror and resistor shares come from second copies of the bias, reference and mux, which draw apart from the main path, so their sum is only weakly compared with the whole calibration input (a ratio of two 20-draw sigmas spans 0.63 to 1.59)
+     - moderate
+     - The model's calibration input is the main path's V(ncom) - V(nref) with Rcal selected, from the same draw as its offset. The copies only split it and are printed beside it
+     - model bench: calibration_sigma_mv and calibration_split_sigma_mv
+     - SPLIT_STATUS
+   * - 38
+     - The yield figures mislead: 20 draws leave each sigma within 0.76 to 1.46 times its estimate, 2000 parts cannot resolve ppm, and the 99.9 % margin moves from 1.54 to 1.90 mV with the sigmas alone
+     - moderate
+     - The model also prints the 99.9 % margin with both mismatch sigmas at their upper 95 % bound (1.46 times for 20 draws). The margin is defined at the strobe, as in the trip bench, so input settling is inside it. The datasheet says that the table does not resolve rates below 1 in 2000
+     - model bench: margin_999_upper_mv
+     - UPPER_STATUS
+   * - 39
+     - By the plan's CPU table the additions (model bench, trim's block runs, flow, the DAC fault's redraw and widened searches) bring CI to about 190 min, over the 3 h budget
+     - moderate
+     - None: the plan's table holds targets, not the measured figures. README's CPU table gives each bench's CPU from the CI run
+     - README.md CPU table
+     - CPU_STATUS
+   * - 40
+     - With Vx from out to diode the mirror halves every imbalance, so the current into Vx per volt is gm1 / 2 and per code one unit; printing those as gm and Iu / 2 is off by a factor of 2, although the step is right
+     - minor
+     - The model prints gm1 as twice the measured conductance and Iu as the current change a code; the step is unchanged
+     - ``tests/test_model.py``: the real block log gives gm1 of 286.9 uS, Iu of 197.6 nA and a step of 1.377 mV at typ
+     - fixed
+   * - 41
+     - The model's offset sigma is the DC null of the core, without the latch's offset over the strobe gain, the kickback and Seq's charge
+     - minor
+     - None in the model, whose parameter is the core's mismatch run. Its untrimmed column is labelled as the preamp's offset alone, and the datasheet compares it with the trip bench's
+     - datasheet, comparison of the model with the trip bench
+     - UNTRIM_STATUS
+   * - 42
+     - The mirror share is scaled by a fixed 0.165 V where nref is 0.149 to 0.177 V over the corners
+     - minor
+     - It is scaled by the second reference's own nref level, and it no longer enters the model (row 37)
+     - model bench: mirror_sigma_mv
+     - fixed
+
+The reviewer also worked these cases and found that they hold: the model's SAR and rounding (zero and +-0.49 steps end at code 16, +0.6 steps at 15 and -0.6 steps at 17 in its own model, whose sign of the offset is the reverse of ours), the DAC unit mismatch left out of the model (about 0.03 mV of DNL at the mid code), the planted DAC fault (a reach of 8 steps, 11.2, 9.6 and 13.1 mV, caught without a crash), the planted SAR fault, the q input budget against the clock gate's delay (at most 1.8 ns at slow), the supply current with the controller's (146 uA of 160), the kit's mismatch sections, and the cascodes at the 0.165 V holding level.
+
+Review of the power-down change
+-------------------------------
+
+The clock hold and the bias source switches of the power-down attempts were written up with the split of the current and given, with the specification and the plan, to a reviewer who had no part in them. It worked the cases with small ngspice decks of its own on the kit's cells and devices.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 3 22 8 25 22 20
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Status
+   * - 43
+     - The power-down current leaves out the controller, whose cells d_cosim does not simulate. At fast_hot the reviewer's own decks give 76 to 111 nA a flip-flop, so the 14 flops that keep the data already draw 1.06 uA, and a controller of about 160 cells some 5 uA
+     - serious for the stretch row, which gates nothing
+     - The power-down bench adds the leakage of a copy of the controller synthesised onto the kit's cells, from an op point with the copy held in reset and its clock high, and prints both parts beside the total
+     - powerdown bench (``etfuse/powerdown.py``): idd_pd_ua is idd_pd_analog_ua plus idd_pd_ctrl_ua
+     - PD_STATUS
+   * - 44
+     - With the clock held by pd AND pd_a, releasing pd late in a low phase, or releasing and asserting it again within a cycle, gives clk_i a pulse of 0.29 to 0.70 ns, within 7 to 25 % of the flops' and clock gate's minimum pulse widths
+     - minor
+     - None: pd_a is high only in the done phase, where every register holds its own value and the clock gate's enable is low, and in the reviewer's own deck no datum was lost at any corner. A flop on the raw clock to time pd would have removed the pulse but would toggle in power-down
+     - comment at the clock cell in ``spice/etfuse.spice``
+     - open, accepted
+
+The reviewer also worked these cases and found that they hold: pd asserted with the clock low or high (pd_a rises 0.2 to 0.4 ns after a rising edge, with the clock already high); pd released mid-phase; pd before valid and during calibration (the clock is not held); the held clock and the clock gate's latch (the strobe stays off); the a21o's edges against the buffer's (under 0.1 ns of duty); the source switches' 1.9 to 2.1 mV drop, equal in the twins; the split ibias switch at slow_cold (15 mV lower on the pin); the leakage figures of XMnt and XMsw; and start-up, where nothing can stay off after power-up or after pd falls, since pd_a has an asynchronous reset.
