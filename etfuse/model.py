@@ -156,9 +156,11 @@ def blocks_from_figures(figures):
         raise ModelError(f"block run gives a transconductance of {conductance:g} S, which cannot trim")
     if not split_conductance > 0:
         raise ModelError(f"block run gives an output conductance of {split_conductance:g} S")
+    # A DAC that is not monotonic is modelled as it is, code by code; only one that
+    # falls over its whole range, which no SAR can trim, is refused.
     currents = [figures[f"code_current{code}"] for code in range(CODES)]
-    if any(later <= earlier for earlier, later in zip(currents, currents[1:])):
-        raise ModelError("the DAC's current does not rise with every code")
+    if not currents[-1] > currents[0]:
+        raise ModelError("the DAC's current does not rise from code 0 to code 31")
     return Blocks(
         conductance=conductance,
         split_conductance=split_conductance,

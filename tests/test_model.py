@@ -103,9 +103,24 @@ def test_block_result_with_a_figure_missing_fails(name):
 
 def test_block_result_with_a_reversed_dac_fails():
     figures = block_figures(ideal_blocks())
-    figures["code_current20"], figures["code_current21"] = figures["code_current21"], figures["code_current20"]
+    for code in range(CODES):
+        figures[f"code_current{code}"] = -figures[f"code_current{code}"]
     with pytest.raises(ModelError, match="does not rise"):
         blocks_from_figures(figures)
+
+
+def test_a_dac_with_a_short_msb_is_modelled_as_it_is():
+    # the MSB with 8 units in place of 16, as in the planted DAC fault
+    blocks = ideal_blocks()
+    currents = [UNIT * ((code % 16) + 8 * (code // 16) - MID_CODE) for code in range(CODES)]
+    figures = block_figures(blocks)
+    figures.update({f"code_current{code}": current for code, current in enumerate(currents)})
+    short = blocks_from_figures(figures)
+    assert short.step == pytest.approx(STEP * 23 / 31)
+    assert short.steps["low"] == pytest.approx(STEP * 8 / 16)
+    assert short.steps["high"] == pytest.approx(STEP)
+    # code 16 now trips 8 steps above code 15's neighbour rather than one below it
+    assert short.trips()[16] - short.trips()[15] == pytest.approx(7 * STEP)
 
 
 def test_block_result_with_the_wrong_sign_of_gm_fails():
