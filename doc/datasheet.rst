@@ -3,7 +3,7 @@ etfuse datasheet
 
 etfuse reads eight trim fuses at power-up. A cascoded PMOS mirror drives 20 uA into a reference resistor and, through a 9:1 NMOS mux, into one fuse at a time. A PMOS-input preamp amplifies the difference between the fuse side (``ncom``) and the reference side (``nref``), and a PMOS-input StrongARM latch decides it. Before the reads, the controller selects a calibration resistor equal to the reference and runs a five-bit successive-approximation search on a current DAC at the preamp output, so that the comparator trips at zero margin. It then holds the code, reads the eight fuses, one every two clock cycles, and raises ``valid``.
 
-The margin of a fuse is V(ncom) - V(nref) when that fuse is selected. A blown fuse has a higher resistance than the reference, so it reads 1. The sense core (preamp, DAC, latch and the equalising switch Seq) is drawn, and every figure here comes from runs with its extracted netlist inside the schematic bias, reference and mux, unless it says otherwise. Each figure names the run that made it.
+A yield model built from block runs at each corner predicts the share of parts that read right at a given margin (see Yield model). The margin of a fuse is V(ncom) - V(nref) when that fuse is selected. A blown fuse has a higher resistance than the reference, so it reads 1. The sense core (preamp, DAC, latch and the equalising switch Seq) is drawn, and every figure here comes from runs with its extracted netlist inside the schematic bias, reference and mux, unless it says otherwise. Each figure names the run that made it.
 
 Pins
 ----
@@ -28,7 +28,7 @@ Pins
      - asynchronous assert, release synchronised by two flops
    * - pd
      - in
-     - ignored until valid; then opens ibias and turns the analog path off, with data and code kept
+     - ignored until valid; then opens ibias, turns the analog path off and holds the clock, with data and code kept
    * - trim_ovr, trim_in<4:0>
      - in
      - test mode: calibration is skipped and trim_in is held for the reads
@@ -90,7 +90,7 @@ Every step lasts two clock cycles, from one falling edge to the next but one. Se
 Blocks
 ------
 
-**Bias** (``spice/bias.spice``). The ibias pin feeds a PMOS diode (16u/8u) below its cascode. The reference and fuse branches are 32u/8u each (256 um2 at gm/Id near 5, for a 0.1 % sigma branch match), each with a 16u/0.5u cascode. The cascode gates sit at vss: with the outputs under 0.2 V this leaves the mirror device 0.45 V or more at 1.08 V. An NMOS branch of 2.5 uA makes the tail bias from a 1/16 replica of the tail. The DAC units hang on the mirror gate ``pbias``. In power-down a series switch opens the pin and clamps pull ``pbias`` and ``vtail`` to vdd.
+**Bias** (``spice/bias.spice``). The ibias pin feeds a PMOS diode (16u/8u) below its cascode. The reference and fuse branches are 32u/8u each (256 um2 at gm/Id near 5, for a 0.1 % sigma branch match), each with a 16u/0.5u cascode. The cascode gates sit at vss: with the outputs under 0.2 V this leaves the mirror device 0.45 V or more at 1.08 V. An NMOS branch of 2.5 uA makes the tail bias from a 1/16 replica of the tail. The DAC units hang on the mirror gate ``pbias``. In power-down two switches in series open the pin, clamps pull ``pbias`` and ``vtail`` to vdd, and source switches of 1u/0.13u under the NMOS bias diode and the tail-bias device lift their sources, which cuts the leakage that the clamps would drive through them. In normal operation the twin source switches drop about 2 mV each, so the mirror is unchanged.
 
 **Reference and mux** (``spice/reference.spice``, ``spice/mux.spice``). Rref and Rcal are rppd 2.5 x 77 um (8.0 kohm), so nref sits at 0.157 to 0.177 V over the corners. The nine mux switches and the always-on dummy switch in the reference branch are NMOS 8u/0.13u in two fingers. At minimum length the halo implant keeps the off-state leakage near 23 nA a switch at fast_hot, against hundreds of nA at L = 0.5u, and 8u keeps the drop mismatch against the calibration switch near 0.06 mV sigma (both figures from the mismatch runs of the review of the first-cut changes). Eight switches are off in calibration and in every read, and eight always-off copies of a mux switch (L0 to L7) take the same leakage out of nref. At fast_hot each input loses about 182 nA, and the difference between them has a sigma of 7.7 nA over 20 seeds (mc runs of the CI run, extracted core), 0.06 mV at the input.
 
@@ -102,7 +102,174 @@ Blocks
 
 **Latch**. A PMOS-input StrongARM with its tail on ``clkb``, the inverted strobe, and NMOS reset devices on every regenerative node. A NOR set-reset latch made of hand-written transistors holds q while both StrongARM outputs are low, and an inverter the size of sg13g2_inv_1 drives a kit buffer into the controller.
 
-**Controller** (``rtl/etfuse_ctrl.sv``). A two-flop reset synchroniser, a phase and step counter, the SAR register, the data register and the pd synchroniser. It maps to 160 cells on sg13g2_stdcell. In simulation it runs in d_cosim through ``rtl/etfuse_cosim.v``, which packs its ports into one input and one output vector. The top cell ``spice/etfuse.spice`` places XSPICE bridges with explicit edges and delays and kit cells between the controller and every analog gate.
+**Controller** (``rtl/etfuse_ctrl.sv``). A two-flop reset synchroniser, a phase and step counter, the SAR register, the data register and the pd synchroniser. Yosys maps it to 195 cells on sg13g2_stdcell (43 flip-flops), and the stock OpenROAD flow routes it in 281, with its port and repair buffers and a clock tree (see Controller timing). In simulation it runs in d_cosim through ``rtl/etfuse_cosim.v``, which packs its ports into one input and one output vector. The top cell ``spice/etfuse.spice`` places XSPICE bridges with explicit edges and delays and kit cells between the controller and every analog gate. The clock enters through ``sg13g2_a21o_1``, which holds it high while pd and pd_a are both high, so the controller and the clock gate see no edge in power-down.
+
+Controller timing
+-----------------
+
+The controller goes through the kit's stock OpenROAD flow (``flow/run.sh``, ORFS on ``ihp-sg13g2``) with the constraints of ``flow/etfuse_ctrl.sdc``, and is timed after routing with OpenSTA, one Liberty corner a session, with a 5 % derate on every delay. Every budget counts from the rising clock edge, where the strobe fires, at the mean clock arrival.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Budget
+     - Reason
+   * - clk
+     - 100 ns, 0.2 ns setup and 0.05 ns hold uncertainty
+     - 10 MHz from the bench, through a bridge and a kit cell
+   * - q
+     - arrives at most 10 ns after the strobe
+     - the latch decides a few ns after the strobe, and the falling edge 50 ns later samples it
+   * - sel, code, round, eq, cmp_en
+     - settled at most 45 ns after the rising edge
+     - launched on the falling edge, so they settle within 5 ns of it, which leaves the fuse node 95 of its 100 ns before Seq opens
+   * - rst_n, pd, trim_ovr, trim_in
+     - 20 ns
+     - slow bench pins, synchronised inside (rst_n, pd) or held from reset
+   * - valid, cal_err, data, pd_a
+     - 20 ns
+     - read once valid is high; the bias follows pd_a over microseconds
+
+The routed controller has 281 cells (43 flip-flops, 121 gates, 54 port and repair buffers and 55 clock buffers and inverters, since each falling-edge register gets its own clock inverter). In the CI run the worst setup slack at the slow Liberty corner (1.08 V, 125 C) is 4.23 ns, on the code and select outputs against their 5 ns, the worst hold slack at the fast corner (1.32 V, -40 C) is 0.108 ns, from pd_sampled to pd_a, and the detailed route has no violation. The flow extracts one set of parasitics, so both corners are timed with the same RC. Its power report at typical gives 43.7 uW at 1.2 V and 10 MHz (36.4 uA), with every net but the clock toggling once in four cycles; the clock tree alone takes about 27 uA, because the clock keeps running after valid. The analog supply current of 109.3 uA does not hold it, since d_cosim draws no current, so the part draws about 146 uA while reading.
+
+The reset test (``tb/reset_test.sh``) powers the controller up with every register unknown, both as RTL and as a netlist synthesised onto the kit's cells with their Verilog models, asserts reset from an unknown level, runs a calibrated sequence and a test-mode sequence, asserts reset again during the reads and in power-down, and checks every output and flop 1 ns after every clock edge and halfway to the next. In the CI run none of 2198 samples held an unknown output or flop, and all 12 reset checks found their reset values.
+
+Yield model
+-----------
+
+The model (``etfuse/model.py``) predicts the read yield against the sense margin at one corner from block runs at that corner. It reads as follows for each of N parts, drawn with a fixed generator seed:
+
+1. The trip point of code c on the nominal circuit is t(c) = m0 - I(c) / G, where G is the current through a 0 V source Vx from ``out`` to ``diode`` per volt of margin, I(c) is that current at code c and m0 is the margin at which no current flows at code 16. With the rounding unit on ``diode``, as in calibration, each trip point moves by half a step. The mirror splits every imbalance evenly, so G is gm1 / 2 and one code moves one unit current Iu through Vx, and the step is 2 Iu / gm1.
+2. The part's offset o, drawn from N(0, sigma_offset), moves every trip point.
+3. The calibration input c, drawn from N(mu_cal, sigma_cal), is what the comparator sees with Rcal selected. It holds the mirror, Rcal against Rref, switch and leakage terms.
+4. The SAR runs as the controller does, from code 16 with the rounding unit on. Each of its five decisions is q = (c + n > t_cal(code) + o), with noise n drawn from N(0, sigma_n), and a trial bit is cleared when q = 1.
+5. The trimmed trip point is T = t(code) + o. A fuse at margin m reads 1 with probability Phi((m - T) / sigma_n), and a part reads four fuses at +m and four at -m right with probability Phi((m - T) / sigma_n)^4 Phi((m + T) / sigma_n)^4. The read yield is its mean over the parts.
+
+The parameters come from three decks that the model runs through the same runner, header and netlist as the CI benches, so every one of them sees the extracted core.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - Deck
+     - How
+   * - G, I(c) for every code, the rounding current, m0, gds
+     - ``benches/blocks.sp``
+     - the noise deck's front end with Seq open and Vx from out to diode; op points at the null, 1 mV either side of it, 10 mV across Vx, and at each code
+   * - sigma_offset
+     - ``benches/mismatch.sp``, 20 fixed seeds
+     - the null margin m0 at code 16 of each draw
+   * - mu_cal, sigma_cal
+     - ``benches/mismatch.sp``, the same draws
+     - V(ncom) - V(nref) with Rcal selected; its split into a mirror term (a second bias block into sources) and a resistor, switch and leakage term (a second reference and mux from equal bench currents) is printed beside it
+   * - sigma_n
+     - ``benches/noise.sp``
+     - the output noise from 1 kHz to 100 MHz over the strobe gain, since Seq leaves the signal short of its DC level when the latch fires
+
+The mismatch draws use the kit's mismatch sections in the same header as the CI's own samples, one ngspice process a seed. ``python3 -m etfuse.model --corner ss --seeds 2000`` runs the model bench at slow_cold through ``signoff sim`` and prints the yield table from 0.5 to 8 mV, with the parameters, their sources and the CPU time of the block runs and of the draws. ``--plot FILE`` writes the curve. The same block runs go into the trim bench, which compares the model's step with the transistors' over the whole code range and over each half (row model_step).
+
+.. list-table:: Model parameters and figures, model bench at each corner (``signoff sim`` of the CI commit, extracted core)
+   :header-rows: 1
+
+   * - Figure
+     - typ
+     - slow_cold
+     - fast_hot
+   * - gm1 (uS)
+     - 286
+     - 313
+     - 251
+   * - Iu (nA)
+     - 197
+     - 187
+     - 205
+   * - gm1 / gds (dB)
+     - 31.3
+     - 31.9
+     - 29.4
+   * - step (mV)
+     - 1.380
+     - 1.194
+     - 1.636
+   * - sigma_offset (mV, 20 draws)
+     - 0.379
+     - 0.383
+     - 0.371
+   * - sigma_cal (mV, 20 draws)
+     - 0.249
+     - 0.278
+     - 0.257
+   * - mirror and resistor terms (mV, from the copies)
+     - 0.217, 0.324
+     - 0.269, 0.358
+     - 0.173, 0.289
+   * - sigma_n (uV)
+     - 120
+     - 110
+     - 142
+   * - trimmed offset sigma, 2000 parts (mV)
+     - 0.43
+     - 0.43
+     - 0.44
+   * - margin for 99.9 % yield (mV)
+     - 1.54
+     - 1.58
+     - 1.76
+   * - the same, both sigmas at their upper 95 % bound (mV)
+     - 1.90
+     - 1.85
+     - 2.01
+   * - yield at 3 and at 6 mV
+     - 1, 1
+     - 1, 1
+     - 1, 1
+
+The margin for 99.9 % yield is under 2.1 mV at every corner, with both mismatch sigmas at the top of their 95 % range, against the 6 mV sense margin of the product. With 2000 parts the table cannot show rates below about 1 in 2000, so a yield of 1 at 3 and 6 mV means that no part of the 2000 comes near a misread there, not a ppm figure. The mirror and resistor terms come from second copies of those blocks, which draw apart from the main path, so their sum in quadrature (0.39, 0.45 and 0.34 mV) differs from the main path's whole calibration input by as much as two 20-draw sigmas can. The model uses the whole. At fast_hot the leakage share of one input is 0.07 mV.
+
+.. image:: trim_transfer.png
+
+Trip point against the held code at the three corners: the model's 32 codes from its block runs (lines) and the trim bench's searches at codes 0, 16 and 31 on the transistors (circles), from the CI run, drawn by ``doc/results_plots.py``. The dotted lines are the 15 mV reach of the specification.
+
+.. image:: offsets.png
+
+Offsets over the 60 CI seeds of the trip bench (20 a corner, extracted core): before trim (code 16 held, open circles) and after calibration (filled), drawn by ``doc/results_plots.py``. The dotted lines are the 2 mV row.
+
+.. image:: yield.png
+
+Share of parts that read four fuses at +m and four at -m right, against the margin m: the model with 2000 parts a corner (lines, from the model bench of the CI run) and, for the transistors, the share of the 20 trip-bench seeds of each corner whose trimmed trip point lies inside +-m (dashed steps, without noise), drawn by ``doc/results_plots.py``. The mc bench read every one of its 20 seeds right at 3 and 6 mV at every corner.
+
+The model and the transistors compare as follows on the CI seeds (trip bench, 20 seeds a corner, extracted core) and 2000 model parts (model bench of the same commit):
+
+.. list-table:: Trimmed offset, model against trip bench
+   :header-rows: 1
+
+   * - Corner
+     - Model mean, sigma (mV)
+     - Trip bench mean, sigma (mV)
+     - Model worst of 20, median and 90 % (mV)
+     - Trip bench worst of 20 (mV)
+     - Untrimmed sigma, model and trip bench (mV)
+   * - typ
+     - 0.03, 0.43
+     - 0.30, 0.49
+     - 0.96, 1.20
+     - 1.06
+     - 0.38, 0.71
+   * - slow_cold
+     - 0.04, 0.43
+     - 0.39, 0.42
+     - 0.93, 1.19
+     - 1.27
+     - 0.39, 0.51
+   * - fast_hot
+     - 0.02, 0.44
+     - -0.03, 0.52
+     - 1.12, 1.41
+     - 1.17
+     - 0.37, 1.66
+
+The spread of the trimmed offsets agrees within the sampling error of 20 seeds (the true sigma lies within 0.76 to 1.46 times a 20-draw estimate). Their centre does not at typ and slow_cold: the transistors' trimmed trip points sit 0.3 to 0.4 mV above the model's. This is the share where the calibration and the reads disagree in a transient, which the trip bench's ``residue_mv`` (trimmed trip point less the calibration input at the strobe) shows with a mean of 0.25 and 0.33 mV at typ and slow_cold and -0.10 mV at fast_hot, and which has not been split into its causes. No DC block run can see it. That shift is why the trip bench's worst seed at slow_cold (1.27 mV) lies above the model's 90 % point. The untrimmed offsets differ more, above all at fast_hot, because the model's offset is the preamp's DC null alone, without the latch's offset over the strobe gain, its kickback and Seq's charge. Calibration removes every static share, so this matters to the trimmed figures only through how the residue spreads over a step. The trim steps agree within 1.1 % at every corner, over the whole range and over each half (trim bench in CI).
 
 Results
 -------
@@ -137,7 +304,13 @@ Results
    * - supply_current (analog path and kit cells)
      - uA
      - at most 160
-     - 109.6
+     - 109.3
+     - -
+     - -
+   * - controller current (flow's power report, 1.2 V, 10 MHz)
+     - uA
+     - -
+     - 36.4
      - -
      - -
    * - bits_6mv, worst of 20 seeds
@@ -149,15 +322,15 @@ Results
    * - offset_trimmed, worst of 20 seeds
      - mV
      - at most 2
-     - 0.94
-     - 1.34
-     - 1.19
-   * - offset_untrimmed (stretch), worst of 20 seeds
+     - 1.06
+     - 1.27
+     - 1.17
+   * - offset_untrimmed, worst of 20 seeds
      - mV
      - reported
-     - 1.42
-     - 0.93
-     - 3.28
+     - 1.34
+     - 1.20
+     - 3.75
    * - trim_reach
      - mV
      - at least 15
@@ -166,16 +339,22 @@ Results
      - 24.8
    * - trim step (trim bench)
      - mV
-     -
-     - 1.38
-     - 1.20
-     - 1.65
+     - -
+     - 1.385
+     - 1.201
+     - 1.652
+   * - model_step, worst of the whole range and each half
+     - %
+     - at most 10
+     - 1.01
+     - 0.53
+     - 1.01
    * - preamp_gain
      - dB
      - at least 30
-     - 31.2 (sim)
+     - 31.3 (sim)
      - 31.8
-     - 28.9 (sim)
+     - 29.4 (sim)
    * - noise, 1 kHz to 100 MHz through the strobe gain
      - uV rms
      - at most 400
@@ -188,14 +367,44 @@ Results
      - 0
      - 0
      - 0
-   * - powerdown_current (stretch)
+   * - powerdown_current (stretch), read path and controller
      - uA
      - at most 1
      - -
      - -
-     - 1.48
+     - 6.27 (0.78 and 5.49)
+   * - logic_bench
+     - failures
+     - at most 0
+     - 0 of 670
+     - -
+     - -
+   * - reset_test
+     - unknown outputs
+     - at most 0
+     - 0 of 2198
+     - -
+     - -
+   * - setup_slack (slow Liberty)
+     - ns
+     - at least 0
+     - 4.23
+     - -
+     - -
+   * - hold_slack (fast Liberty)
+     - ns
+     - at least 0
+     - 0.108
+     - -
+     - -
+   * - route_violations
+     - -
+     - at most 0
+     - 0
+     - -
+     - -
 
-Every figure comes from the sign-off run of this landing, made by ``.ci/run`` in a clean clone, with the extracted core inside the schematic bias, reference and mux, except those marked (sim). Those come from the core_gain deck (``signoff/core.toml``) run at that corner with ``signoff sim`` while designing, since the gain row is judged at slow_cold alone. The controller's bench passes all 670 checks. The model's step agreement, the reset test and the flow are not built yet. The power-down current misses the stretch row, from the leakage of the kit cells and the large mirror devices at 125 C.
+Every figure comes from the sign-off run of this landing, made by ``.ci/run`` in a clean clone, with the extracted core inside the schematic bias, reference and mux, except those marked (sim). Those are the model bench's gm1 / gds at that corner (``signoff sim`` of the same commit), since the gain row is judged at slow_cold alone. The controller rows are digital and have no corner; the slacks are those of the routed netlist at the named Liberty corner. The powerdown row misses its stretch limit: the read path draws 0.78 uA at fast_hot, and the controller's cells leak 5.49 uA (an op point of its synthesised netlist on the kit's cells), which d_cosim alone would not show. Three of the four planted faults were caught in that run; the fourth, the DAC's MSB with half its fingers, stopped the trim bench through a guard in the model, which was then removed, and caught by trim_reach in a later ``signoff sim`` of the final commit (see README).
 
 .. image:: read_typ.png
 
@@ -229,10 +438,18 @@ Benches
      - .noise of out against diode with fuse 0 and code 16 held by kit cells, and the gain at the strobe from two short transients
    * - core_gain (``benches/core_gain.sp``, ``signoff/core.toml``)
      - the core alone with the fuse-path source impedance on its inputs, code 16 held, Seq open and the latch idle
-   * - powerdown (``benches/powerdown.sp``)
-     - a pd pulse during calibration, then pd after valid
+   * - powerdown (``etfuse/powerdown.py``, ``benches/powerdown.sp``, ``benches/leakage.sp``)
+     - a pd pulse during calibration, then pd after valid; the controller's leakage from an op point of its gate netlist on the kit's cells, held in reset with the clock high, is added to the read path's current
+   * - trim (model step)
+     - the model's block run on the same netlist, and its step over the whole code range and over each half against the trip searches
+   * - model (``etfuse/model.py``)
+     - the block runs of the yield model (``benches/blocks.sp``, 20 draws of ``benches/mismatch.sp``, ``benches/noise.sp``) and 2000 parts; no row reads it
    * - logic (``tb/ctrl_tb.sv``)
      - the controller around a behavioural front end with a stated offset and step
+   * - reset (``tb/reset_tb.sv``)
+     - the controller and its synthesised netlist from unknown registers through reset, a calibrated sequence, a test-mode sequence, a second reset and power-down; counts unknown outputs and flops
+   * - flow (``flow/run.sh``)
+     - the stock OpenROAD flow on the controller, then OpenSTA at the slow and fast Liberty corners and a power report at typical
 
 The trip deck stops 40 ns after each strobe, reads q, sizes the next fuse from the bracket so far and resumes, 10 ns before that fuse is selected. Its first two reads sit at the ends of a window (+-5 mV), and the Python search in ``etfuse/search.py`` keeps the bracket on the printed margins, runs again when it does not hold or is wider than 0.3 mV, and fails on a missing decision or decisions out of order. Each fuse is an ideal resistor with 50 fF, and every digital input pin has 0.5 pF of pad behind its source resistance. The decks stop the transient at the end of the settle cycles, where the calibration resistor is selected and nothing switches, read the current through Rcal, V(ncom) - V(rcal) and V(nref), size every fuse so that V(ncom) - V(nref) is its margin when it is read, and resume. They print the margin 5 ns before each strobe (``margin<i>_mv``) and at the end of each read (``settled_margin<i>_mv``). The noise figure is the output noise of out against diode from 1 kHz to 100 MHz divided by the smaller of the gain at 1 kHz and the gain at the strobe, an estimate from .noise, since ngspice has no periodic noise analysis and its devices are silent in a transient. The strobe gain counts because Seq leaves the signal short of its DC level when the latch fires.
 

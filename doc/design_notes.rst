@@ -201,3 +201,15 @@ The stretch row asks for less than 1 uA in power-down at fast_hot. The first cut
 3. The 21 select and code cells on a rail behind a PMOS header that opens in power-down: 0.450 uA. It delays select edges by up to 60 ps at slow_cold and lets that rail dip 0.17 V when two selects switch, and it was not run through the mismatch and trip benches, so it was not adopted.
 
 Attempts 1 and 2 are in the design. A review of them then showed that the figure left out the controller, because d_cosim draws no current. We first put a copy of the controller, synthesised by Yosys onto the kit's cells (``rtl/build_gates.sh``), into the power-down deck itself, held in reset with its clock high. Its 195 static cells made the transient so slow that the run had not ended after 21 minutes of CPU, against about 2 minutes without it, so we stopped it. The power-down bench is now a command (``etfuse/powerdown.py``) that runs the unchanged deck and, on the same header and netlist, an op point of that copy (``benches/leakage.sp``), and prints their sum as idd_pd_ua with both parts beside it. An op point of the copy alone gives about 5.5 uA at fast_hot (43 of its cells are flip-flops), so the whole part is far from the stretch row, and the row is printed unmet. Retention flops with a lower leakage, or a controller of fewer flops, would be the next levers; neither was tried. The routed controller has 281 cells against the 195 of this netlist, so its leakage is somewhat higher still.
+
+The model bench in CI
+---------------------
+
+The model bench was meant to give CI's own block runs at every corner, but ``signoff run`` runs only the benches that a row reads, and no row reads the model bench (its note says "not run, as no row uses them: model"). Its block deck still runs in CI inside the trim bench, which judges the model's step, and the model's other figures in the datasheet come from ``signoff sim`` of the same commit at the three corners. A project row on the model's margin would bring the whole bench into CI, at 2 to 3 minutes of CPU a corner on the machine of the CI run.
+
+The second stretch row, reads at +-3 mV, was met at every corner and seed in the CI run (mc bench, 20 seeds a corner), so no attempt was made on it.
+
+The planted DAC fault stopped the trim bench
+--------------------------------------------
+
+In the CI run of this landing the planted MSB with half its unit fingers was not counted as caught. With it, code 16 steers 8 units where code 15 steers 15, so the DAC is not monotonic, and the model's block run refused such a DAC ("the DAC's current does not rise with every code"). The trim bench then exited before it printed trim_reach, and a run that gives no value is no catch. A DAC that is not monotonic is a circuit to be modelled, not a broken result, so the model now takes the currents code by code as they are and refuses only a DAC whose current falls from code 0 to code 31, which no SAR can trim. ``tests/test_model.py`` models the short MSB (a mean step of 23/31 of the unit's, a lower half of 8/16).

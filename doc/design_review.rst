@@ -305,37 +305,37 @@ The yield model, the model bench, the trim bench's model step, the reset test, t
      - serious
      - The reset test reads every flop after reset, drives rst_n from an unknown level to 0, asserts reset again during the reads and in power-down and compares every output and flop with its reset value, and runs the same sequences on a netlist synthesised with the kit's cells and their Verilog models
      - reset bench (``tb/reset_test.sh``): unknown_outputs over both runs, and a failure on any unknown flop or wrong reset value
-     - RESET_STATUS
+     - met: 0 unknown outputs in 2198 samples, 0 unknown flops, 12 of 12 reset checks
    * - 35
      - The SDC launches sel, code, round, eq and cmp_en on the falling edge while the plan's Operation text has sel and code on the rising edge, so the 45 ns output budget would allow 55 ns
      - moderate, as reported
      - None in the SDC: the plan's text predates the select timing of row 28, and every one of these outputs is registered on the falling edge in the RTL. Counted from the rising edge, the 45 ns budget leaves them 5 ns after the falling edge. The plan's Operation text should be restated
      - flow bench: worst setup slack at the slow corner; logic bench: sel and code change exactly 150 ns before every strobe
-     - FLOW_STATUS
+     - met: setup slack 4.23 ns, hold slack 0.108 ns, 0 route violations
    * - 36
      - model_step compares steps over codes 0 to 31 only, which no permutation of the code bits changes, so a model deck with its bits reversed would still agree
      - moderate
      - The trim bench also compares the steps over each half of the range (codes 0 to 16 and 16 to 31), which move with the place of code 16, and model_error_pct is the worst of the three
      - trim bench; ``tests/test_benches.py``: equal mean steps with the model's code 16 two steps off give a 13 % error
-     - MODEL_STATUS
+     - met: 1.01, 0.53 and 1.01 % at typ, slow_cold and fast_hot
    * - 37
      - The mirror and resistor shares come from second copies of the bias, reference and mux, which draw apart from the main path, so their sum is only weakly compared with the whole calibration input (a ratio of two 20-draw sigmas spans 0.63 to 1.59)
      - moderate
      - The model's calibration input is the main path's V(ncom) - V(nref) with Rcal selected, from the same draw as its offset. The copies only split it and are printed beside it
      - model bench: calibration_sigma_mv and calibration_split_sigma_mv
-     - SPLIT_STATUS
+     - fixed: the whole input has 0.25 to 0.28 mV sigma, the copies' sum 0.34 to 0.45 mV (model bench, signoff sim of the CI commit)
    * - 38
      - The yield figures mislead: 20 draws leave each sigma within 0.76 to 1.46 times its estimate, 2000 parts cannot resolve ppm, and the 99.9 % margin moves from 1.54 to 1.90 mV with the sigmas alone
      - moderate
      - The model also prints the 99.9 % margin with both mismatch sigmas at their upper 95 % bound (1.46 times for 20 draws). The margin is defined at the strobe, as in the trip bench, so input settling is inside it. The datasheet says that the table does not resolve rates below 1 in 2000
      - model bench: margin_999_upper_mv
-     - UPPER_STATUS
+     - fixed: 1.85 to 2.01 mV at the upper bound, against 1.54 to 1.76 mV (model bench, signoff sim of the CI commit)
    * - 39
      - By the plan's CPU table the additions (model bench, trim's block runs, flow, the DAC fault's redraw and widened searches) bring CI to about 190 min, over the 3 h budget
      - moderate
      - None: the plan's table holds targets, not the measured figures. README's CPU table gives each bench's CPU from the CI run
      - README.md CPU table
-     - CPU_STATUS
+     - 9.72 h on the machine of the CI run, which ran the same decks about 4.5 times slower than the previous landing's; about 2.2 h scaled to that machine
    * - 40
      - With Vx from out to diode the mirror halves every imbalance, so the current into Vx per volt is gm1 / 2 and per code one unit; printing those as gm and Iu / 2 is off by a factor of 2, although the step is right
      - minor
@@ -347,7 +347,7 @@ The yield model, the model bench, the trim bench's model step, the reset test, t
      - minor
      - None in the model, whose parameter is the core's mismatch run. Its untrimmed column is labelled as the preamp's offset alone, and the datasheet compares it with the trip bench's
      - datasheet, comparison of the model with the trip bench
-     - UNTRIM_STATUS
+     - open: the model's untrimmed sigma is 0.37 to 0.39 mV, the trip bench's 0.51 to 1.66 mV
    * - 42
      - The mirror share is scaled by a fixed 0.165 V where nref is 0.149 to 0.177 V over the corners
      - minor
@@ -377,7 +377,7 @@ The clock hold and the bias source switches of the power-down attempts were writ
      - serious for the stretch row, which gates nothing
      - The power-down bench adds the leakage of a copy of the controller synthesised onto the kit's cells, from an op point with the copy held in reset and its clock high, and prints both parts beside the total
      - powerdown bench (``etfuse/powerdown.py``): idd_pd_ua is idd_pd_analog_ua plus idd_pd_ctrl_ua
-     - PD_STATUS
+     - fixed: 6.27 uA at fast_hot (0.78 read path, 5.49 controller); the stretch row is unmet
    * - 44
      - With the clock held by pd AND pd_a, releasing pd late in a low phase, or releasing and asserting it again within a cycle, gives clk_i a pulse of 0.29 to 0.70 ns, within 7 to 25 % of the flops' and clock gate's minimum pulse widths
      - minor

@@ -1,9 +1,12 @@
 """Draws the datasheet's trim, offset and yield plots from a sign-off run of signoff/etfuse.toml.
 
 Generated files: doc/trim_transfer.png, doc/offsets.png and doc/yield.png. Run
-from the project root as `python3 doc/results_plots.py build/signoff/etfuse`
-after `signoff run signoff/etfuse.toml`; it runs no simulation, and prints the
-comparison of the model's trimmed offsets with the trip bench's.
+from the project root as `python3 doc/results_plots.py RUN [MODEL_RUN]` with RUN
+the folder of `signoff run signoff/etfuse.toml` (build/signoff/etfuse) and
+MODEL_RUN that of `signoff sim signoff/etfuse.toml model --corner
+typ,slow_cold,fast_hot`, since no row reads the model bench and `signoff run`
+leaves it out. It runs no simulation, and prints the comparison of the model's
+trimmed offsets with the trip bench's.
 """
 
 import re
@@ -46,10 +49,13 @@ def samples(run, bench, corner):
     return found
 
 
-def load(run):
+def load(run, model_run):
     data = {}
     for corner in CORNERS:
-        params, _ = parameters_from_log((run / "spec" / "model" / corner / "command.log").read_text())
+        log = model_run / "spec" / "model" / corner / "command.log"
+        if not log.is_file():
+            raise SystemExit(f"results_plots: {log} is missing")
+        params, _ = parameters_from_log(log.read_text())
         trim = figures(run / "spec" / "trim" / corner / "command.log", TRIM_FIGURES)
         trips = [figures(folder / "command.log", TRIP_FIGURES) for folder in samples(run, "trip", corner)]
         data[corner] = {
@@ -134,10 +140,10 @@ def comparison(data):
 
 
 def main(argv):
-    if len(argv) != 1:
-        raise SystemExit("usage: python3 doc/results_plots.py RUN_FOLDER")
+    if len(argv) not in (1, 2):
+        raise SystemExit("usage: python3 doc/results_plots.py RUN [MODEL_RUN]")
     run = Path(argv[0])
-    data = load(run)
+    data = load(run, Path(argv[-1]))
     trim_transfer(data, ROOT / "doc" / "trim_transfer.png")
     offsets(data, ROOT / "doc" / "offsets.png")
     yield_curves(data, ROOT / "doc" / "yield.png")

@@ -20,7 +20,7 @@ etfuse is the self-calibrating eFuse read path of an industrial motor-control ch
        -> sel<8:0>, code<4:0>, round, cmp_en, eq, pd_a, valid, data<7:0>, cal_err
 ```
 
-The circuits are hand-written SPICE in `spice/`, one block a file. The sense core (`spice/core.spice`) is drawn by one Magic script, `layout/core.tcl`, and every bench simulates its extracted netlist. The controller is `rtl/etfuse_ctrl.sv` and runs inside ngspice through d_cosim and Verilator. The benches are plain ngspice decks in `benches/` and two Python command benches (`etfuse/trip.py`, `etfuse/trim.py`) that bisect the trip point inside one run. The design is described in `doc/datasheet.rst`, the plan review in `doc/design_review.rst` and the failures met on the way in `doc/design_notes.rst`.
+The circuits are hand-written SPICE in `spice/`, one block a file. The sense core (`spice/core.spice`) is drawn by one Magic script, `layout/core.tcl`, and every bench simulates its extracted netlist. The controller is `rtl/etfuse_ctrl.sv`. It runs inside ngspice through d_cosim and Verilator, and goes through the kit's stock OpenROAD flow (`flow/`). The benches are plain ngspice decks in `benches/` and Python command benches in `etfuse/`: the trip and trim benches bisect the trip point inside one run, the model bench runs the yield model's block simulations, and the power-down bench adds the controller's leakage as kit cells. The design is described in `doc/datasheet.rst`, the plan reviews in `doc/design_review.rst` and the failures met on the way in `doc/design_notes.rst`.
 
 ## Results
 
@@ -30,23 +30,28 @@ The circuits are hand-written SPICE in `spice/`, one block a file. The sense cor
 | function | bits | at most 0 | 0 | 0 | 0 | one run, 0x2B |
 | fuses (the project's own) | bits | at most 0 | 0 | 0 | 0 | one run, 0x96 with intact and open fuses |
 | power_up | us | at most 10 | 5.00 | 5.00 | 5.00 | one run |
-| supply_current | uA | at most 160 | 109.6 | - | - | one run |
+| supply_current | uA | at most 160 | 109.3 | - | - | one run, analog path and kit cells |
 | bits_6mv | bits | at most 0 | 0 (20 of 20) | 0 (20 of 20) | 0 (20 of 20) | worst of 20 seeds, 0x4D |
-| offset_trimmed | mV | at most 2 | 0.94 | 1.34 | 1.19 | worst of 20 seeds |
-| offset_untrimmed | mV | reported, stretch | 1.42 | 0.93 | 3.28 | worst of 20 seeds |
+| offset_trimmed | mV | at most 2 | 1.06 | 1.27 | 1.17 | worst of 20 seeds |
+| offset_untrimmed | mV | reported | 1.34 | 1.20 | 3.75 | worst of 20 seeds |
 | trim_reach | mV | at least 15 | 20.6 | 18.0 | 24.8 | one run |
-| model_step | % | at most 10 | not built | not built | not built | the model is pending |
+| model_step | % | at most 10 | 1.01 | 0.53 | 1.01 | worst of the whole range and each half |
 | preamp_gain | dB | at least 30 | - | 31.8 | - | one run |
-| noise | uV rms | at most 400 | 120 | 110 | 142 | one run |
+| noise | uV rms | at most 400 | 120 | 110 | 142 | one run, estimate from .noise |
 | bits_3mv | bits | at most 0, stretch | 0 (20 of 20) | 0 (20 of 20) | 0 (20 of 20) | worst of 20 seeds |
-| powerdown_current | uA | at most 1, stretch | - | - | 1.48 | one run, unmet |
+| powerdown_current | uA | at most 1, stretch | - | - | 6.27 | one run, unmet: 0.78 analog path and 5.49 controller leakage |
 | logic_bench | failures | at most 0 | 0 of 670 checks | - | - | one run |
+| reset_test | unknown outputs | at most 0 | 0 of 2198 samples | - | - | RTL and synthesised netlist |
+| setup_slack | ns | at least 0 | 4.23 | - | - | routed, slow Liberty (1.08 V, 125 C), 5 % derate |
+| hold_slack | ns | at least 0 | 0.108 | - | - | routed, fast Liberty (1.32 V, -40 C), 5 % derate |
+| route_violations | | at most 0 | 0 | - | - | detailed route, 281 cells |
 | core_gain (signoff/core.toml) | dB | at least 30 | - | 31.8 | - | one run |
-| reset_test, setup_slack, hold_slack, route_violations | | | not built | | | pending |
 
-Every figure comes from the `signoff run` of `signoff/etfuse.toml` and `signoff/core.toml` that `.ci/run` made in a clean clone of this landing's sources, with only `../shared` beside it and an empty HOME. Every bench simulated the sense core's extracted netlist (Magic, capacitance only) inside the schematic bias, reference and mux; signoff labels such rows "on the schematic" because those three blocks are not drawn. signoff/etfuse.toml ended at SIGNOFF OPEN, with only the items of `signoff/pending` failing, and signoff/core.toml at SIGNOFF PASS (no DRC error, an LVS match, 824 fF of wiring, core_gain 31.8 dB at slow_cold). Every transient ran through: 120 mc runs, 89 trip and 11 trim runs, and the read, fuses, powerdown and noise decks. The trim step from the trim bench is 1.38, 1.20 and 1.65 mV at typ, slow_cold and fast_hot. The noise figure is the output noise at the latch input over 1 kHz to 100 MHz, referred through the smaller of the 1 kHz gain and the strobe gain, an estimate from .noise; ngspice's input-referred total is printed beside it. Both planted faults were caught: the reversed select bus fails function_typ, and the input-pair finger wired to the other input fails LVS.
+Every figure comes from the `signoff run` of `signoff/etfuse.toml` and `signoff/core.toml` that `.ci/run` made in a clean clone of this landing's sources, with only `../shared` beside it and an empty HOME. Every analog bench simulated the sense core's extracted netlist (Magic, capacitance only) inside the schematic bias, reference and mux; signoff labels such rows "on the schematic" because those three blocks are not drawn. signoff/core.toml ended at SIGNOFF PASS (no DRC error, an LVS match, core_gain 31.8 dB at slow_cold, its planted pair fault caught). signoff/etfuse.toml ended at SIGNOFF FAIL, and `.ci/run` with it, on one item only: every row of the specification was met, with the stretch powerdown row printed unmet, but the planted DAC fault was not counted as caught (see below). Every transient ran through: 120 mc runs, 94 trip and 11 trim runs, and the read, fuses, powerdown and noise decks. The trim step from the trim bench is 1.38, 1.20 and 1.65 mV at typ, slow_cold and fast_hot, and the model's step from its block run is 1.38, 1.19 and 1.64 mV. The noise figure is the output noise at the latch input over 1 kHz to 100 MHz, referred through the smaller of the 1 kHz gain and the strobe gain, an estimate from .noise. Of the four planted faults, three were caught in that run: the reversed select bus failed function_typ, the SAR kept its trial bits on the wrong sense of q and failed logic_bench, and the input-pair finger wired to the other input failed LVS. The fourth, the DAC's MSB drawn and netlisted with half its unit fingers, was not counted, because the model's block run refused a DAC that is not monotonic and the trim bench stopped before it printed trim_reach. The model now takes such a DAC as it is (doc/design_notes.rst). With the patch applied to a copy of the final commit, `signoff sim signoff/etfuse.toml trim` at the three corners gives trim_reach 11.2, 9.6 and 13.2 mV (missed at every corner), and the model's step follows the fault (1.02 mV at typ against 1.03 mV on the transistors, from 1.38 mV without it). The whole of `.ci/run` was not run again after this fix, so no clean CI run of the final commit exists yet.
 
-The supply current is that of the analog path and the kit cells. d_cosim draws no supply current, so the controller's own current is not in it; it will come from the flow's power report once the flow is built.
+The supply current is that of the analog path and the kit cells, because d_cosim draws no current. The flow's power report gives the controller's own: 43.7 uW at 1.2 V and 10 MHz, or 36.4 uA, with every net but the clock toggling once in four cycles (its clock tree alone is about 27 uA). The part as a whole therefore draws about 146 uA while reading, within the 160 uA row, which judges the analog figure. In power-down the bench adds the leakage of the controller as kit cells (an op point of its synthesised netlist, held in reset with the clock high), 5.49 uA at fast_hot, to the read path's 0.78 uA, so the stretch row is unmet at 6.27 uA.
+
+The yield model's bench (`model`) has no row of its own, so `signoff run` leaves it out, and the model's figures in the datasheet come from `signoff sim` of the same commit at the three corners. Its block deck does run in CI inside the trim bench, which judges the model's step.
 
 ## Sign-off
 
@@ -54,30 +59,34 @@ The project needs the `signoff` command (installed on the design machines and in
 
 ## Running it
 
-On a fresh machine that has ngspice 45 with d_cosim, Verilator, Icarus, Magic, Netgen, KLayout, `signoff` and the IHP kit under `$PDK_ROOT`, from the project root:
+On a fresh machine that has ngspice 45 with d_cosim, Verilator, Icarus, Yosys, OpenROAD with its flow in `$FLOW_HOME`, Magic, Netgen, KLayout, `signoff` and the IHP kit under `$PDK_ROOT`, from the project root:
 
 ```
-python3 -m pip install pytest
+python3 -m pip install pytest numpy matplotlib
 make typ test
 ```
 
-The first installs the one package the tests need. The second builds the controller library, draws the sense core, runs the read bench at typ on its extracted netlist and prints the trim code and the data, then runs the Python tests. `make check` is what CI runs: the build, the layout, pytest, `signoff run` on every configuration in `signoff/`, and `signoff/pending`. `make corners` runs the read bench at the three corners, `make mc` the calibrate-and-read bench with 20 fixed seeds at each corner, `make logic` the controller's bench and the cosim smoke deck, and `make core` draws the core, runs `signoff run signoff/core.toml` (DRC, LVS, extraction and core_gain) and reruns the read bench at typ on the extracted core. The plots in `doc/` are drawn by `python3 doc/plots.py` (matplotlib) and `doc/layout_plot.py` (the klayout module, in `$PYTHON_EXE`).
+The first installs the packages that the tests, the model and the plots import. The second builds the controller library and its gate netlist, draws the sense core, runs the read bench at typ on its extracted netlist and prints the trim code and the data, then runs the Python tests. `make check` is what CI runs: the build, the layout, pytest, `signoff run` on every configuration in `signoff/`, and `signoff/pending`. `make corners` runs the read bench at the three corners, `make mc` the calibrate-and-read bench with 20 fixed seeds at each corner, `make logic` the controller's bench, the reset test, the cosim smoke deck and the flow, `make flow` the flow alone, and `make core` draws the core, runs `signoff run signoff/core.toml` (DRC, LVS, extraction and core_gain) and reruns the read bench at typ on the extracted core.
+
+`python3 -m etfuse.model --corner ss --seeds 2000` prints the model's read yield against sense margin at slow_cold (a corner's own name or its process, tt, ss or ff), with its parameters, where each came from, and the CPU time of its block runs and of its draws apart. It runs its block simulations through `signoff sim`, about 3 minutes of one core on the machine of the CI run below, and `--plot FILE` writes the curve. The plots in `doc/` are drawn by `python3 doc/plots.py` (reruns of the read and preamp benches), `python3 doc/results_plots.py build/signoff/etfuse` (from a sign-off run) and `doc/layout_plot.py` (the klayout module, in `$PYTHON_EXE`).
 
 ## CPU time
 
-The times below are those of one core for each bench in the CI run of this landing, on 8 cores with eight runs at a time, drawn up by `python3 doc/cpu_table.py build/signoff/etfuse` from its run folders. The whole `.ci/run` took 16.1 minutes and 2.03 h of CPU (user and system time of every process), against the plan's 3 h; on a 2-core machine that is about 62 minutes if the runs divide evenly between the cores. Every deck keeps reltol at 1e-4, because looser settings moved the margins at the strobe by more than 20 uV on the extracted core (doc/design_notes.rst).
+The times below are those of one core for each bench in the CI run of this landing, on 8 cores with eight runs at a time, drawn up by `python3 doc/cpu_table.py build/signoff/etfuse` from its run folders. The whole `.ci/run` took 96.6 minutes and 9.72 h of CPU (user and system time of every process). That machine is much slower than the one of the previous landing's CI run: the same mc deck took 154 s a sample against 33 s there, the noise deck 21 s against 5 s and the read deck 168 s against 37 s, about 4.5 times in all. Scaled by that, the run is about 2.2 h of CPU on the earlier machine, within the plan's 3 h, but the budget was not measured on a machine of that speed in this landing. Every deck keeps reltol at 1e-4, because looser settings moved the margins at the strobe by more than 20 uV on the extracted core (doc/design_notes.rst).
 
-| bench | samples or runs | ngspice runs | CPU time, all runs | mean a sample | longest sample | plan |
-|---|---|---|---|---|---|---|
-| mc | 120 | 120 | 65.8 min | 33 s | 35 s | 75 min |
-| trip | 60 | 89 | 45.9 min | 46 s | 61 s | 50 min |
-| trim | 3 | 11 | 4.5 min | 90 s | 98 s | 12 min |
-| read | 3 | 3 | 1.8 min | 37 s | 37 s | 8 min with fuses, powerdown, preamp and noise |
-| fuses | 3 | 3 | 1.7 min | 34 s | 34 s | |
-| powerdown | 1 | 1 | 0.6 min | 37 s | 37 s | |
-| noise | 3 | 3 | 0.3 min | 5 s | 6 s | |
-| preamp | 1 | 1 | 0.0 min | 2 s | 2 s | |
-| logic | 1 | Icarus | 0.0 min | 0 s | 0 s | 10 min with build, pytest and faults |
-| all benches | | | 2.01 h | | | 2.75 h |
+| bench | samples or runs | ngspice runs | CPU time, all runs | mean a sample | longest sample |
+|---|---|---|---|---|---|
+| mc | 120 | 120 | 307.8 min | 154 s | 194 s |
+| trip | 60 | 94 | 191.3 min | 191 s | 268 s |
+| trim | 3 | 11 | 22.1 min | 442 s | 487 s |
+| read | 3 | 3 | 8.4 min | 168 s | 171 s |
+| fuses | 3 | 3 | 5.3 min | 106 s | 112 s |
+| powerdown | 1 | 2 | 2.3 min | 137 s | 137 s |
+| flow | 1 | OpenROAD | 2.2 min | 132 s | 132 s |
+| noise | 3 | 3 | 1.0 min | 21 s | 24 s |
+| preamp | 1 | 1 | 0.1 min | 6 s | 6 s |
+| reset | 1 | Icarus | 0.0 min | 2 s | 2 s |
+| logic | 1 | Icarus | 0.0 min | 0 s | 0 s |
+| all benches | | | 9.01 h | | |
 
-The rest of the 2.03 h is the build, the layout, pytest, the planted faults (one read at typ and one LVS) and signoff/core.toml, which took about a minute together. A trip sample takes one run when calibration ends at code 16 (31 of 60 samples) and two otherwise.
+The trim bench's figures include its block run for the model's step (19 to 31 s of it a corner here). The rest of the 9.72 h is the build, the layout, pytest, signoff/core.toml and the planted faults, of which the DAC fault's trim searches at three corners took most (27 minutes of the run's wall time). The model bench is not run by `signoff run`, because no row reads it; `python3 -m etfuse.model` took 115 to 172 s of CPU for its block runs at a corner and under 0.5 s for its 2000 draws on the same machine. A trip sample takes one run when calibration ends at code 16 (26 of 60 samples) and two otherwise.
