@@ -213,3 +213,8 @@ The planted DAC fault stopped the trim bench
 --------------------------------------------
 
 In the CI run of this landing the planted MSB with half its unit fingers was not counted as caught. With it, code 16 steers 8 units where code 15 steers 15, so the DAC is not monotonic, and the model's block run refused such a DAC ("the DAC's current does not rise with every code"). The trim bench then exited before it printed trim_reach, and a run that gives no value is no catch. A DAC that is not monotonic is a circuit to be modelled, not a broken result, so the model now takes the currents code by code as they are and refuses only a DAC whose current falls from code 0 to code 31, which no SAR can trim. ``tests/test_model.py`` models the short MSB (a mean step of 23/31 of the unit's, a lower half of 8/16).
+
+The model's gm and unit current at half their size
+--------------------------------------------------
+
+The model's first cut printed the current into Vx per volt of margin as gm1 and half the current change a code as Iu (143 uS and 99 nA at typ). With out held at diode the mirror splits every imbalance evenly, so Vx carries gm1 / 2 per volt and one whole unit a code; the step, their ratio, was right, but the two parameters were half of what the circuit has. The model now prints gm1 as twice the measured conductance and Iu as the change a code (287 uS and 198 nA at typ, against about 0.19 uA a unit from the DAC's own sizing). The same review showed that the mirror and resistor terms, taken from second copies of those blocks, draw apart from the main path, so the model now takes the main path's whole calibration input and prints the split only beside it.

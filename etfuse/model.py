@@ -562,7 +562,9 @@ def parameters_from_log(text):
 def standalone(corner, folder):
     """Block runs at one corner through `signoff sim`, which supplies the header and netlist."""
     if not (ROOT / "build" / "layout" / "core.gds").is_file():
-        subprocess.run(["bash", "layout/draw.sh"], cwd=ROOT, check=False, stdout=subprocess.DEVNULL)
+        drawn = subprocess.run(["bash", "layout/draw.sh"], cwd=ROOT, stdout=subprocess.DEVNULL)
+        if drawn.returncode != 0:
+            raise ModelError("the sense core could not be drawn (bash layout/draw.sh failed)")
     command = ["signoff", "sim", str(CONFIG.relative_to(ROOT)), "model", "--corner", corner, "--out", str(folder)]
     try:
         process = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
