@@ -34,13 +34,18 @@ mc: build layout
 	  $(SIGNOFF) sim $(CONFIG) mc --corner $$corner --samples 20 || exit 1; \
 	done
 
-test:
+# the power-down test reads the controller's gate netlist
+test: build
 	$(PYTHON) -m pytest -q tests
 
 # controller: self-checking bench, reset test, cosim smoke deck and the stock flow
+# Both scripts print their failure counts and leave the verdict to sign-off, so
+# the counts are read here.
 logic:
-	bash tb/logic_bench.sh
-	bash tb/reset_test.sh
+	@out=$$(bash tb/logic_bench.sh) || exit 1; echo "$$out"; \
+	  echo "$$out" | grep -qx 'failures = 0' || { echo "logic: the controller's bench has failures" >&2; exit 1; }
+	@out=$$(bash tb/reset_test.sh) || exit 1; echo "$$out"; \
+	  echo "$$out" | grep -qx 'unknown_outputs = 0' || { echo "logic: the reset test found unknown outputs" >&2; exit 1; }
 	bash tb/cosim_smoke.sh
 	bash flow/run.sh
 

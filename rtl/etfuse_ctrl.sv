@@ -5,6 +5,8 @@
 // to the next but one: sel and code change on the first, cmp_en is high for the
 // second half so that the external clock gate gives one strobe at the rising
 // edge in its middle, and q is used on the falling edge that ends the step.
+// Valid rises one cycle after the last read, so data and cal_err are settled
+// when a consumer latches them on its rising edge.
 module etfuse_ctrl (
   input  logic       clk,
   input  logic       rst_n,
@@ -117,13 +119,12 @@ module etfuse_ctrl (
               phase   <= DONE;
               cmp_en  <= 1'b0;
               eq      <= 1'b1;
-              valid   <= 1'b1;
               cal_err <= !override && (code == 5'd0 || code == 5'd31);
             end
           end
         end
 
-        DONE: ;
+        DONE: valid <= 1'b1;
       endcase
     end
   end

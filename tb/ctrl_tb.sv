@@ -4,11 +4,14 @@
 module ctrl_tb;
 
   // Rising edges come at 50 + 100 k ns and rst_n is released on a falling edge,
-  // so rising edge n after release comes 50 + 100 (n - 1) ns after it. Valid is
-  // expected after edge 36 (5.05 us for a release at 1.5 us), or edge 26 with trim_ovr.
+  // so rising edge n after release comes 50 + 100 (n - 1) ns after it. The reads
+  // end after edge 36 (5.05 us for a release at 1.5 us), or edge 26 with trim_ovr,
+  // and valid follows one cycle later.
   localparam int EdgesNormal   = 60;
-  localparam int ValidNormal   = 36;
-  localparam int ValidOverride = 26;
+  localparam int DoneNormal    = 36;
+  localparam int DoneOverride  = 26;
+  localparam int ValidNormal   = DoneNormal + 1;
+  localparam int ValidOverride = DoneOverride + 1;
   localparam int ReadNormal    = 20;
   localparam int ReadOverride  = 10;
   localparam int FirstStrobe   = 11;
@@ -159,6 +162,13 @@ module ctrl_tb;
     if (recording && select_changed > release_time && $realtime - select_changed != 150.0) select_errors++;
   end
 
+  // data and cal_err settle a cycle before valid rises
+  realtime data_changed = 0.0;
+  realtime valid_rose = 0.0;
+
+  always @(data or cal_err) data_changed = $realtime;
+  always @(posedge valid) valid_rose = $realtime;
+
   // one-hot and unknown outputs at every clock edge
   bit armed = 1'b0;
   int onehot_errors = 0;
@@ -202,7 +212,7 @@ module ctrl_tb;
   task automatic run(input string name, input real offset, input real step, input logic [7:0] bits,
                      input bit override, input logic [4:0] trim, input int expected_code,
                      input bit expected_error, input bit read_check, input int options);
-    int         read_edge, valid_edge, edges, strobes_expected, trial, next_trial, bit_index;
+    int         read_edge, done_edge, valid_edge, edges, strobes_expected, trial, next_trial, bit_index;
     int         expected_cmp_en, expected_valid, expected_round, expected_pd_a, first_valid;
     logic [8:0] expected_sel;
     logic [4:0] held_code;
@@ -212,8 +222,9 @@ module ctrl_tb;
     int         n, k;
 
     read_edge  = override ? ReadOverride : ReadNormal;
+    done_edge  = override ? DoneOverride : DoneNormal;
     valid_edge = override ? ValidOverride : ValidNormal;
-    strobes_expected = (valid_edge - FirstStrobe + 1) / 2;
+    strobes_expected = (done_edge - FirstStrobe + 1) / 2;
     edges = (options & Interrupt) ? 25 : EdgesNormal;
     if (!override) begin
       fraction = offset / step - $floor(offset / step);
@@ -263,8 +274,8 @@ module ctrl_tb;
       #1;
 
       // expected state after edge n
-      expected_cmp_en = n >= FirstStrobe && n < valid_edge && n % 2 == 1;
-      expected_sel    = (n >= read_edge && n < valid_edge) ? 9'h001 << ((n - read_edge) / 2) : 9'h100;
+      expected_cmp_en = n >= FirstStrobe && n < done_edge && n % 2 == 1;
+      expected_sel    = (n >= read_edge && n < done_edge) ? 9'h001 << ((n - read_edge) / 2) : 9'h100;
       expected_valid  = n >= valid_edge;
       expected_round  = override ? n < 3 : n < read_edge;
       expected_pd_a   = n >= valid_edge && pd_earlier;
@@ -311,6 +322,7 @@ module ctrl_tb;
     if (options & Interrupt) return;
 
     check($sformatf("%s: valid at edge %0d", name, valid_edge), first_valid == valid_edge);
+    check({name, ": data settled a cycle before valid"}, valid_rose - data_changed >= 100.0);
 
     // one strobe a step, a full clock pulse at the second edge of the step
     strobe_ok = strobe_total == strobes_expected;

@@ -263,7 +263,7 @@ module reset_case #(
     rst_n = 1'b1;
   endtask
 
-  task automatic complete(input string run);
+  task automatic complete(input string run, input bit stay_down);
     int edges;
     valid_seen = 1'b0;
     pd_a_seen = 1'b0;
@@ -279,6 +279,16 @@ module reset_case #(
     repeat (4) @(posedge clk);
     pd = 1'b0;
     repeat (8) @(posedge clk);
+
+    // power-down again, held into the next reset
+    if (stay_down) begin
+      pd = 1'b1;
+      repeat (4) @(posedge clk);
+      if (pd_a !== 1'b1) begin
+        $display("sequence incomplete: %s %s pd_a %b with pd held after valid", Name, run, pd_a);
+        pd_a_seen = 1'b0;
+      end
+    end
 
     if (valid_seen && pd_a_seen) completions++;
     else $display("sequence incomplete: %s %s valid %b pd_a %b after %0d edges", Name, run, valid_seen, pd_a_seen,
@@ -299,11 +309,12 @@ module reset_case #(
     // release on the falling edge at 1.5 us
     repeat (15) @(negedge clk);
     rst_n = 1'b1;
-    complete("after power-up");
+    complete("after power-up", 1'b1);
 
-    // reset again in the power-down state
+    // reset again in the power-down state, pd and pd_a high
     assert_reset("in the power-down state");
     release_reset();
+    pd = 1'b0;
 
     // and once more during the reads
     edges = 0;
@@ -314,7 +325,7 @@ module reset_case #(
     if (sel === SelectFourth) begin
       assert_reset("during the reads");
       release_reset();
-      complete("after a reset during the reads");
+      complete("after a reset during the reads", 1'b0);
     end else begin
       $display("sequence incomplete: %s second run never read the fourth fuse after %0d edges", Name, edges);
     end
