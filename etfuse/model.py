@@ -282,6 +282,10 @@ class Parameters:
     noise: float
     draws: int = 0
     sources: dict = field(default_factory=dict)
+    offset_mean: float = 0.0
+    offset_draws: int = 0
+    residue: float = 0.0
+    trip_run: object = None
 
     @property
     def step(self):
@@ -303,6 +307,7 @@ def parameters(blocks, mismatch, noise):
         calibration_sigma=whole_sigma,
         noise=sigma,
         draws=len(mismatch.offsets),
+        offset_draws=len(mismatch.offsets),
         sources={
             "gm_us": blocks.gm * 1e6,
             "gds_us": blocks.gds * 1e6,
@@ -332,6 +337,7 @@ class Parts:
     codes: numpy.ndarray
     trimmed: numpy.ndarray
     untrimmed: numpy.ndarray
+    calibration: numpy.ndarray = None
 
 
 def draw_parts(params, seeds, rng_seed=RNG_SEED):
@@ -339,23 +345,29 @@ def draw_parts(params, seeds, rng_seed=RNG_SEED):
 
     Each part shifts every trip point by its own offset, calibrates by the
     controller's SAR against its calibration input with noise on every
-    decision, and then reads with the code found.
+    decision, and then reads with the code found. The residue moves the trip
+    points that calibration sees against those of the reads.
     """
     if seeds < 1:
         raise ModelError(f"the model needs at least 1 seed, not {seeds}")
     rng = numpy.random.default_rng(rng_seed)
-    offset = params.offset_sigma * rng.standard_normal(seeds)
+    offset = params.offset_mean + params.offset_sigma * rng.standard_normal(seeds)
     calibration = params.calibration_mean + params.calibration_sigma * rng.standard_normal(seeds)
     decision_noise = params.noise * rng.standard_normal((BITS, seeds))
 
     code = numpy.full(seeds, MID_CODE)
     trial = MID_CODE
     for bit in range(BITS):
-        high = calibration + decision_noise[bit] > params.calibration_trips[code] + offset
+        high = calibration + decision_noise[bit] > params.calibration_trips[code] + offset - params.residue
         code = numpy.where(high, code & ~trial, code)
         trial >>= 1
         code = code | trial
-    return Parts(codes=code, trimmed=params.trips[code] + offset, untrimmed=params.trips[MID_CODE] + offset)
+    return Parts(
+        codes=code,
+        trimmed=params.trips[code] + offset,
+        untrimmed=params.trips[MID_CODE] + offset,
+        calibration=calibration,
+    )
 
 
 def normal_cdf(x):
@@ -404,34 +416,191 @@ def sigma_upper_factor(draws, confidence=0.95):
 
 def upper(params):
     """The same parameters with both mismatch sigmas at their upper 95 % bound."""
-    factor = sigma_upper_factor(params.draws)
-    return replace(params, offset_sigma=params.offset_sigma * factor, calibration_sigma=params.calibration_sigma * factor)
+    offset_factor = sigma_upper_factor(params.offset_draws or params.draws)
+    calibration_factor = sigma_upper_factor(params.draws)
+    return replace(
+        params,
+        offset_sigma=params.offset_sigma * offset_factor,
+        calibration_sigma=params.calibration_sigma * calibration_factor,
+    )
 
+
+# Trip bench runs
+
+TRIP_FIGURES = (
+    "offset_trimmed_mv",
+    "offset_untrimmed_mv",
+    "offset_trimmed_signed_mv",
+    "offset_untrimmed_signed_mv",
+    "trim_code",
+    "cal_err",
+    "cal_margin_mv",
+    "residue_mv",
+)
+SAMPLE_FOLDER = re.compile(r"^(?P<corner>.+)_sample_(?P<sample>\d+)$")
+# the trip bench prints four decimals
+PRINTED = 2e-4
+
+
+@dataclass
+class TripRun:
+    """The trip bench's samples at one corner, signed figures in volts."""
+
+    folder: Path
+    corner: str
+    samples: list
+    untrimmed: numpy.ndarray
+    trimmed: numpy.ndarray
+    calibration: numpy.ndarray
+    residue: numpy.ndarray
+    codes: list
+
+
+def trip_sample(text, label):
+    """The figures of one trip sample's command.log, checked against each other."""
+    try:
+        figures = parse(text, TRIP_FIGURES)
+    except SpiceError as error:
+        raise ModelError(f"{label}: {error}") from None
+    for name in ("trimmed", "untrimmed"):
+        signed = figures[f"offset_{name}_signed_mv"]
+        if abs(abs(signed) - figures[f"offset_{name}_mv"]) > PRINTED:
+            raise ModelError(f"{label}: offset_{name}_mv is not the magnitude of offset_{name}_signed_mv")
+    residue = figures["offset_trimmed_signed_mv"] - figures["cal_margin_mv"]
+    if abs(residue - figures["residue_mv"]) > 2 * PRINTED:
+        raise ModelError(f"{label}: residue_mv is not the trimmed trip point less cal_margin_mv")
+    code = figures["trim_code"]
+    if code != int(code) or not 0 <= code < CODES:
+        raise ModelError(f"{label}: trim_code {code:g} is not a code")
+    return figures
+
+
+def trip_from_logs(logs, folder, corner):
+    """A trip run from its samples' logs, a mapping of sample number to raw log bytes."""
+    if len(logs) < 2:
+        raise ModelError(f"{folder} holds {len(logs)} trip samples at {corner}; a sigma needs at least 2")
+    numbers = sorted(logs)
+    expected = list(range(1, len(numbers) + 1))
+    if numbers != expected:
+        gaps = sorted(set(range(1, numbers[-1] + 1)) - set(numbers))
+        raise ModelError(f"{folder}: trip sample {gaps[0]} at {corner} is missing")
+    samples = []
+    for number in numbers:
+        label = f"{folder}, {corner} sample {number}"
+        raw = logs[number]
+        if raw is None:
+            raise ModelError(f"{label}: command.log is missing")
+        if b"\0" in raw:
+            raise ModelError(f"{label}: command.log is garbled (NUL bytes)")
+        try:
+            text = raw.decode("utf-8")
+        except UnicodeDecodeError as error:
+            raise ModelError(f"{label}: command.log is garbled ({error})") from None
+        samples.append(trip_sample(text, label))
+    column = lambda name: numpy.array([figures[name] for figures in samples]) * 1e-3
+    return TripRun(
+        folder=Path(folder),
+        corner=corner,
+        samples=numbers,
+        untrimmed=column("offset_untrimmed_signed_mv"),
+        trimmed=column("offset_trimmed_signed_mv"),
+        calibration=column("cal_margin_mv"),
+        residue=column("residue_mv"),
+        codes=[int(figures["trim_code"]) for figures in samples],
+    )
+
+
+def read_trip_run(folder, corner):
+    """The trip bench's samples at one corner, from a sign-off or `signoff sim` output folder."""
+    folder = Path(folder)
+    if not folder.is_dir():
+        raise ModelError(f"trip run folder {folder} does not exist")
+    bench = next((place for place in (folder / "spec" / "trip", folder / "trip", folder) if place.is_dir()), None)
+    logs = {}
+    plain = False
+    for entry in sorted(bench.iterdir()):
+        if not entry.is_dir():
+            continue
+        if entry.name == corner:
+            plain = True
+        match = SAMPLE_FOLDER.match(entry.name)
+        if match and match["corner"] == corner:
+            log = entry / "command.log"
+            logs[int(match["sample"])] = log.read_bytes() if log.is_file() else None
+    if not logs:
+        if plain:
+            raise ModelError(f"{bench} holds a run at {corner} without mismatch samples")
+        raise ModelError(f"{bench} holds no trip samples at {corner}")
+    return trip_from_logs(logs, bench, corner)
+
+
+def trip_parameters(params, trip):
+    """The model with its untrimmed offset and residue from a trip run at the same corner.
+
+    The block runs keep the trip points of the codes against code 16's; the trip
+    run's code-16 trip point, a transient read, stands in for the DC null and
+    brings the latch, kickback and Seq's charge with it.
+    """
+    base = params.trips[MID_CODE]
+    sources = dict(params.sources)
+    sources.update(
+        {
+            "trip_samples": len(trip.samples),
+            "untrimmed_mean_mv": float(numpy.mean(trip.untrimmed)) * 1e3,
+            "untrimmed_sigma_mv": float(numpy.std(trip.untrimmed, ddof=1)) * 1e3,
+            "residue_mean_mv": float(numpy.mean(trip.residue)) * 1e3,
+            "residue_sigma_mv": float(numpy.std(trip.residue, ddof=1)) * 1e3,
+            "trip_calibration_mean_mv": float(numpy.mean(trip.calibration)) * 1e3,
+            "trip_calibration_sigma_mv": float(numpy.std(trip.calibration, ddof=1)) * 1e3,
+            "trip_trimmed_mean_mv": float(numpy.mean(trip.trimmed)) * 1e3,
+            "trip_trimmed_sigma_mv": float(numpy.std(trip.trimmed, ddof=1)) * 1e3,
+        }
+    )
+    return replace(
+        params,
+        trips=params.trips - base,
+        calibration_trips=params.calibration_trips - base,
+        offset_mean=float(numpy.mean(trip.untrimmed)),
+        offset_sigma=float(numpy.std(trip.untrimmed, ddof=1)),
+        offset_draws=len(trip.samples),
+        residue=float(numpy.mean(trip.residue)),
+        trip_run=trip,
+        sources=sources,
+    )
+
+
+# Results
 
 def summary(params, parts):
     trimmed = numpy.abs(parts.trimmed)
     bounded = draw_parts(upper(params), len(parts.codes))
-    return {
+    figures = {
         "model_step_mv": params.step * 1e3,
         "trimmed_mean_mv": float(numpy.mean(parts.trimmed)) * 1e3,
         "trimmed_sigma_mv": float(numpy.std(parts.trimmed)) * 1e3,
         "trimmed_worst_mv": float(numpy.max(trimmed)) * 1e3,
         "trimmed_p999_mv": float(numpy.quantile(trimmed, TARGET_YIELD)) * 1e3,
-        "untrimmed_sigma_mv": float(numpy.std(parts.untrimmed)) * 1e3,
+        "residue_model_mean_mv": float(numpy.mean(parts.trimmed - parts.calibration)) * 1e3,
+        "residue_model_sigma_mv": float(numpy.std(parts.trimmed - parts.calibration)) * 1e3,
         "yield_3mv": read_yield(parts.trimmed, 3e-3, params.noise),
         "yield_6mv": read_yield(parts.trimmed, 6e-3, params.noise),
         "margin_999_mv": margin_at(parts.trimmed, params.noise) * 1e3,
         "margin_999_upper_mv": margin_at(bounded.trimmed, params.noise) * 1e3,
         "sigma_upper_factor": sigma_upper_factor(params.draws),
-        "untrimmed_margin_999_mv": margin_at(parts.untrimmed, params.noise) * 1e3,
     }
+    # the DC null alone misses the latch and the switching, so the held part is left out without a trip run
+    if params.trip_run is not None:
+        figures["untrimmed_sigma_mv"] = float(numpy.std(parts.untrimmed)) * 1e3
+        figures["untrimmed_margin_999_mv"] = margin_at(parts.untrimmed, params.noise) * 1e3
+        figures["untrimmed_margin_999_upper_mv"] = margin_at(bounded.untrimmed, params.noise) * 1e3
+    return figures
 
 
 def yield_table(params, parts, margins_mv=MARGINS_MV):
     rows = []
     for margin in margins_mv:
         trimmed = read_yield(parts.trimmed, margin * 1e-3, params.noise)
-        held = read_yield(parts.untrimmed, margin * 1e-3, params.noise)
+        held = read_yield(parts.untrimmed, margin * 1e-3, params.noise) if params.trip_run is not None else None
         rows.append((margin, trimmed, held))
     return rows
 
@@ -459,19 +628,59 @@ SOURCES = {
     "noise_uv": "noise.sp, output noise 1 kHz to 100 MHz over the strobe gain",
     "mismatch_draws": "mismatch.sp, one ngspice process a seed",
 }
+TRIP_SOURCES = {
+    "trip_samples": "trip bench samples at this corner",
+    "untrimmed_mean_mv": "trip bench, offset_untrimmed_signed_mv, code 16 held",
+    "untrimmed_sigma_mv": "trip bench, offset_untrimmed_signed_mv, code 16 held",
+    "residue_mean_mv": "trip bench, residue_mv, trimmed trip point less the calibration input",
+    "residue_sigma_mv": "trip bench, residue_mv (a check: the model's own spread is below)",
+    "trip_calibration_mean_mv": "trip bench, cal_margin_mv (a check of mismatch.sp's)",
+    "trip_calibration_sigma_mv": "trip bench, cal_margin_mv (a check of mismatch.sp's)",
+    "trip_trimmed_mean_mv": "trip bench, offset_trimmed_signed_mv (a check of the model)",
+    "trip_trimmed_sigma_mv": "trip bench, offset_trimmed_signed_mv (a check of the model)",
+}
 
 
-def report(corner, params, rows, figures, seeds, cpu_blocks, cpu_seeds):
+def model_parameters(params, block_run):
+    """What the model draws from, with the run that gave each."""
+    trip = params.trip_run
+    if trip is None:
+        held = f"{block_run}, mismatch.sp DC null (no trip run given)"
+        residue = "none (no trip run given)"
+    else:
+        held = f"{trip.folder}, {trip.corner} samples 1 to {len(trip.samples)}, offset_untrimmed_signed_mv"
+        residue = f"{trip.folder}, {trip.corner} samples 1 to {len(trip.samples)}, residue_mv"
+    return [
+        ("trim step (mV)", params.step * 1e3, f"{block_run}, blocks.sp"),
+        ("untrimmed offset mean (mV)", (params.trips[MID_CODE] + params.offset_mean) * 1e3, held),
+        ("untrimmed offset sigma (mV)", params.offset_sigma * 1e3, held),
+        ("calibration input mean (mV)", params.calibration_mean * 1e3, f"{block_run}, mismatch.sp"),
+        ("calibration input sigma (mV)", params.calibration_sigma * 1e3, f"{block_run}, mismatch.sp"),
+        ("residue, reads against calibration (mV)", params.residue * 1e3, residue),
+        ("noise at a decision (uV)", params.noise * 1e6, f"{block_run}, noise.sp"),
+    ]
+
+
+def report(corner, params, rows, figures, seeds, cpu_blocks, cpu_seeds, block_run="block runs"):
     lines = [f"etfuse read yield at {corner}, model from block runs, {seeds} seeds", ""]
-    lines.append(f"{'margin (mV)':>12}  {'yield, trimmed':>16}  {'yield, code 16 held':>20}")
-    for margin, trimmed, held in rows:
-        lines.append(f"{margin:12.1f}  {trimmed:16.6f}  {held:20.6f}")
+    held = params.trip_run is not None
+    header = f"{'margin (mV)':>12}  {'yield, trimmed':>16}"
+    lines.append(header + (f"  {'yield, code 16 held':>20}" if held else ""))
+    for margin, trimmed, untrimmed in rows:
+        line = f"{margin:12.1f}  {trimmed:16.6f}"
+        lines.append(line + (f"  {untrimmed:20.6f}" if held else ""))
+    if not held:
+        lines.append("(code 16 held is left out: without a trip run the untrimmed offset is the DC null alone)")
+    lines += ["", "model parameters"]
+    for name, value, source in model_parameters(params, block_run):
+        lines.append(f"  {name:40} {value:>9.4g}  {source}")
     lines += ["", "figures"]
     lines += [f"  {line}" for line in format_figures(figures, ".6g").splitlines()]
-    lines += ["", "parameters and where they come from"]
+    lines += ["", "block and trip run figures"]
+    described = dict(SOURCES, **TRIP_SOURCES)
     for name, value in params.sources.items():
         text = str(value) if isinstance(value, int) else f"{value:.4g}"
-        lines.append(f"  {name:28} {text:>10}  {SOURCES[name]}")
+        lines.append(f"  {name:28} {text:>10}  {described[name]}")
     lines += [
         "",
         f"CPU: block runs {cpu_blocks:.1f} s (ngspice, one core), {seeds} seeds {cpu_seeds:.2f} s (numpy)",
@@ -489,7 +698,10 @@ def plot(path, corner, params, parts):
         raise ModelError("--plot needs matplotlib (python3 -m pip install matplotlib)") from None
     margins = numpy.linspace(0.1, 8, 80)
     figure, axes = pyplot.subplots(figsize=(5, 3.2), dpi=100)
-    for trips, label in ((parts.trimmed, "after calibration"), (parts.untrimmed, "code 16 held")):
+    curves = [(parts.trimmed, "after calibration")]
+    if params.trip_run is not None:
+        curves.append((parts.untrimmed, "code 16 held"))
+    for trips, label in curves:
         misses = [max(1 - read_yield(trips, m * 1e-3, params.noise), 1e-7) for m in margins]
         axes.semilogy(margins, misses, label=label)
     axes.set_xlabel("sense margin (mV)")
@@ -554,6 +766,7 @@ def parameters_from_log(text):
         calibration_sigma=figures["calibration_sigma_mv"] * 1e-3,
         noise=figures["noise_uv"] * 1e-6,
         draws=sources["mismatch_draws"],
+        offset_draws=sources["mismatch_draws"],
         sources=sources,
     )
     return params, figures["cpu_blocks_s"]
@@ -581,6 +794,7 @@ def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m etfuse.model", description=__doc__)
     parser.add_argument("--corner", help="a corner's name, or its process (tt, ss, ff)")
     parser.add_argument("--seeds", type=int, default=SEEDS, help="parts drawn by the model")
+    parser.add_argument("--trip", help="trip bench output folder, for the untrimmed offset and the residue")
     parser.add_argument("--plot", help="write the yield curve to this PNG")
     parser.add_argument("--bench", action="store_true", help="run inside a sign-off bench")
     args = parser.parse_args(argv)
@@ -591,18 +805,26 @@ def main(argv=None):
         if not kit.is_dir():
             raise ModelError(f"the IHP SG13G2 kit is not under {kit.parent}")
         if args.bench:
+            if args.trip:
+                raise ModelError("--trip is for the command line; a sign-off bench simulates what it prints")
             bench(args.seeds)
             return 0
         if not args.corner:
             raise ModelError("--corner is needed")
         corner = resolve_corner(args.corner)
-        params, cpu_blocks = standalone(corner, ROOT / "build" / "model" / corner)
+        # read the trip run first, so a bad folder fails before the block runs
+        trip = read_trip_run(args.trip, corner) if args.trip else None
+        folder = ROOT / "build" / "model" / corner
+        params, cpu_blocks = standalone(corner, folder)
+        if trip is not None:
+            params = trip_parameters(params, trip)
         start = cpu_self()
         parts = draw_parts(params, args.seeds)
         rows = yield_table(params, parts)
         figures = summary(params, parts)
         cpu_seeds = cpu_self() - start
-        print(report(corner, params, rows, figures, args.seeds, cpu_blocks, cpu_seeds))
+        block_run = f"{folder.relative_to(ROOT)}/spec/model/{corner}"
+        print(report(corner, params, rows, figures, args.seeds, cpu_blocks, cpu_seeds, block_run))
         if args.plot:
             plot(args.plot, corner, params, parts)
     except (ModelError, SpiceError) as error:

@@ -11,6 +11,7 @@ from etfuse.model import (
     CODES,
     MID_CODE,
     Blocks,
+    Mismatch,
     ModelError,
     Parameters,
     blocks_from_figures,
@@ -18,11 +19,20 @@ from etfuse.model import (
     margin_at,
     mismatch_from_figures,
     mismatch_header,
+    noise_from_figures,
+    parameters,
     parameters_from_log,
+    read_trip_run,
     read_yield,
     resolve_corner,
+    sigma_upper_factor,
+    summary,
+    trip_from_logs,
+    trip_parameters,
+    upper,
+    yield_table,
 )
-from etfuse.spice import SpiceError, check_log
+from etfuse.spice import SpiceError, check_log, format_figures
 
 CASES = Path(__file__).parent / "cases"
 
@@ -43,7 +53,7 @@ def ideal_blocks(offset=0.0, unit=UNIT, gm=GM):
     )
 
 
-def params_of(blocks, offset_sigma=0.0, calibration_sigma=0.0, noise=0.0, calibration_mean=0.0):
+def params_of(blocks, offset_sigma=0.0, calibration_sigma=0.0, noise=0.0, calibration_mean=0.0, **extra):
     return Parameters(
         draws=20,
         trips=blocks.trips(),
@@ -52,6 +62,7 @@ def params_of(blocks, offset_sigma=0.0, calibration_sigma=0.0, noise=0.0, calibr
         calibration_mean=calibration_mean,
         calibration_sigma=calibration_sigma,
         noise=noise,
+        **extra,
     )
 
 
@@ -315,3 +326,283 @@ def test_missing_kit_fails(tmp_path, monkeypatch, capsys):
     monkeypatch.delenv("PDK_ROOT")
     assert model.main(["--corner", "ss"]) == 1
     assert "PDK_ROOT is not set" in capsys.readouterr().err
+
+
+# known answers for every step on the way to a yield
+
+def phi(x):
+    return NormalDist().cdf(x)
+
+
+@pytest.mark.parametrize("trip", [0.5e-3, -0.5e-3])
+def test_read_yield_of_one_part_with_noise(trip):
+    # a trip 0.5 mV off centre, 1 mV margin and 0.2 mV noise: one side reads at 2.5 sigma, the other at 7.5
+    expected = phi(2.5) ** 4 * phi(7.5) ** 4
+    assert read_yield([trip], 1e-3, 0.2e-3) == pytest.approx(expected, rel=1e-12)
+
+
+def test_read_yield_averages_over_parts():
+    expected = (phi(2.5) ** 4 * phi(7.5) ** 4 + phi(5.0) ** 8) / 2
+    assert read_yield([0.5e-3, 0.0], 1e-3, 0.2e-3) == pytest.approx(expected, rel=1e-12)
+
+
+def test_read_yield_counts_each_side_four_times():
+    # at zero trip each read is right with Phi(1), so eight reads give Phi(1) ** 8
+    assert read_yield([0.0], 0.2e-3, 0.2e-3) == pytest.approx(phi(1.0) ** 8, rel=1e-12)
+
+
+def test_margin_at_without_noise_is_the_worst_trip():
+    assert margin_at([0.2e-3, -0.7e-3, 0.4e-3], 0.0, target=0.6) == pytest.approx(0.4e-3, abs=1e-12)
+    assert margin_at([0.2e-3, -0.7e-3, 0.4e-3], 0.0, target=0.9) == pytest.approx(0.7e-3, abs=1e-12)
+
+
+def test_margin_at_beyond_its_range_fails():
+    with pytest.raises(ModelError, match="stays below"):
+        margin_at([0.2], 0.0)
+
+
+def test_noise_is_the_output_noise_over_the_strobe_gain():
+    figures = {"output_noise_uv": 1000.0, "strobe_gain_db": 20.0, "noise_gain_db": 30.0, "vn_uv": 31.6}
+    sigma, gain = noise_from_figures(figures)
+    assert gain == pytest.approx(10.0)
+    assert sigma == pytest.approx(100e-6)
+    figures["strobe_gain_db"] = 26.0206
+    assert noise_from_figures(figures)[0] == pytest.approx(50e-6, rel=1e-4)
+
+
+def test_noise_run_with_a_figure_missing_fails():
+    with pytest.raises(ModelError, match="strobe_gain_db"):
+        noise_from_figures({"output_noise_uv": 1000.0, "noise_gain_db": 30.0, "vn_uv": 31.6})
+
+
+@pytest.mark.parametrize("draws, factor", [(20, 1.4606), (10, 1.8256), (100, 1.1607)])
+def test_sigma_upper_factor_is_the_chi_square_bound(draws, factor):
+    # sqrt((n - 1) / chi2 at 2.5 %), from the tables: 8.907 for 19, 2.700 for 9, 73.36 for 99 degrees
+    assert sigma_upper_factor(draws) == pytest.approx(factor, rel=0.01)
+
+
+def test_sigma_upper_factor_needs_two_draws():
+    with pytest.raises(ModelError, match="no confidence bound"):
+        sigma_upper_factor(1)
+
+
+def test_upper_bounds_each_sigma_by_its_own_draws():
+    params = params_of(ideal_blocks(), offset_sigma=1e-3, calibration_sigma=0.5e-3, noise=0.1e-3, offset_draws=10)
+    bounded = upper(params)
+    assert bounded.offset_sigma == pytest.approx(1e-3 * sigma_upper_factor(10))
+    assert bounded.calibration_sigma == pytest.approx(0.5e-3 * sigma_upper_factor(20))
+    assert bounded.noise == params.noise
+    assert bounded.offset_mean == params.offset_mean
+
+
+def mismatch_of(offsets, calibration):
+    count = len(offsets)
+    return Mismatch(
+        offsets=offsets,
+        calibration=calibration,
+        mirror=[0.0] * count,
+        resistor=[0.0] * count,
+        leakage=[0.0] * count,
+        reference_level=0.16,
+    )
+
+
+def test_parameters_take_each_spread_from_its_own_run():
+    blocks = ideal_blocks(offset=0.3e-3)
+    mismatch = mismatch_of([1e-3, 3e-3, 2e-3], [-0.2e-3, 0.2e-3, 0.6e-3])
+    params = parameters(blocks, mismatch, (120e-6, 10.0))
+    assert params.offset_sigma == pytest.approx(1e-3)
+    assert params.offset_mean == 0.0
+    assert params.calibration_mean == pytest.approx(0.2e-3)
+    assert params.calibration_sigma == pytest.approx(0.4e-3)
+    assert params.noise == pytest.approx(120e-6)
+    assert params.draws == params.offset_draws == 3
+    assert params.trips == pytest.approx(blocks.trips())
+    assert params.calibration_trips == pytest.approx(blocks.trips(rounding=True))
+    assert params.calibration_trips[MID_CODE] - params.trips[MID_CODE] == pytest.approx(STEP / 2)
+    assert params.sources["offset_mean_mv"] == pytest.approx(2.0)
+    assert params.sources["strobe_gain_db"] == pytest.approx(20.0)
+    assert params.sources["model_step_mv"] == pytest.approx(STEP * 1e3)
+
+
+def test_model_bench_log_gives_the_printed_parameters():
+    params, _ = parameters_from_log((CASES / "model_bench.log").read_text())
+    assert params.offset_sigma == pytest.approx(0.378004e-3)
+    assert params.calibration_mean == pytest.approx(-0.0161845e-3)
+    assert params.calibration_sigma == pytest.approx(0.317811e-3)
+    assert params.noise == pytest.approx(119.887e-6)
+    assert params.draws == params.offset_draws == 20
+    assert params.trips[0] == pytest.approx(22.0382e-3)
+    assert params.calibration_trips[0] == pytest.approx(22.7269e-3)
+
+
+def test_offset_mean_moves_every_part():
+    params = params_of(ideal_blocks(offset=0.3e-3), offset_mean=1.0e-3)
+    parts = draw_parts(params, 5)
+    assert parts.untrimmed == pytest.approx(numpy.full(5, 1.3e-3))
+
+
+def test_decision_noise_sets_the_share_of_the_last_code():
+    # 20 mV steps, so only the decision between codes 16 and 17 sits within reach of the noise,
+    # 0.1 mV from an offset of half a step; code 17 is kept with Phi(0.1 / sigma)
+    blocks = ideal_blocks(unit=1e-6)
+    step = 2 * 1e-6 / GM
+    for noise, share in ((0.1e-3, phi(1.0)), (0.2e-3, phi(0.5)), (0.05e-3, phi(2.0))):
+        parts = draw_parts(params_of(blocks, noise=noise, calibration_mean=-(step / 2 + 0.1e-3)), 40000)
+        assert set(parts.codes) <= {16, 17}
+        assert numpy.mean(parts.codes == 17) == pytest.approx(share, abs=0.01)
+
+
+def test_calibration_sees_its_own_trips_not_the_reads():
+    # the rounding unit moves every calibration trip half a step, so an input 0.4 steps
+    # below the code-16 trip point keeps code 16 and 0.6 steps below moves to code 17
+    blocks = ideal_blocks()
+    near = draw_parts(params_of(blocks, calibration_mean=-0.4 * STEP), 1)
+    far = draw_parts(params_of(blocks, calibration_mean=-0.6 * STEP), 1)
+    assert (near.codes[0], far.codes[0]) == (16, 17)
+    assert near.trimmed[0] == pytest.approx(0.0, abs=1e-12)
+    assert far.trimmed[0] == pytest.approx(-STEP)
+
+
+@pytest.mark.parametrize("residue", [0.3e-3, -0.3e-3])
+def test_residue_moves_the_reads_against_calibration(residue):
+    # a 0.1 mV step leaves the trimmed trip within 0.05 mV of calibration plus the residue
+    blocks = ideal_blocks(unit=5e-9)
+    step = 2 * 5e-9 / GM
+    params = params_of(blocks, offset_sigma=0.5e-3, calibration_sigma=0.3e-3, residue=residue)
+    parts = draw_parts(params, 2000)
+    inside = numpy.abs(parts.codes - MID_CODE) < 14
+    left = parts.trimmed[inside] - parts.calibration[inside] - residue
+    assert numpy.max(numpy.abs(left)) <= step / 2 * (1 + 1e-6)
+    assert numpy.mean(parts.trimmed - parts.calibration) == pytest.approx(residue, abs=0.02e-3)
+
+
+# trip bench runs
+
+def trip_log(untrimmed_mv, trimmed_mv, cal_margin_mv, code=16):
+    figures = {
+        "offset_trimmed_mv": abs(trimmed_mv),
+        "offset_untrimmed_mv": abs(untrimmed_mv),
+        "offset_trimmed_signed_mv": trimmed_mv,
+        "offset_untrimmed_signed_mv": untrimmed_mv,
+        "trim_code": code,
+        "cal_err": 0,
+        "cal_margin_mv": cal_margin_mv,
+        "residue_mv": trimmed_mv - cal_margin_mv,
+        "runs": 2,
+        "cpu_s": 300.0,
+    }
+    return (format_figures(figures) + "\n").encode()
+
+
+SAMPLES = {1: (1.0, 0.4, 0.1, 16), 2: (-2.0, 0.2, -0.3, 14), 3: (4.0, -0.3, -0.8, 19)}
+
+
+def trip_logs():
+    return {number: trip_log(*values) for number, values in SAMPLES.items()}
+
+
+def test_trip_run_gives_each_figure_signed():
+    trip = trip_from_logs(trip_logs(), "run", "typ")
+    assert trip.samples == [1, 2, 3]
+    assert trip.untrimmed == pytest.approx([1e-3, -2e-3, 4e-3])
+    assert trip.trimmed == pytest.approx([0.4e-3, 0.2e-3, -0.3e-3])
+    assert trip.calibration == pytest.approx([0.1e-3, -0.3e-3, -0.8e-3])
+    assert trip.residue == pytest.approx([0.3e-3, 0.5e-3, 0.5e-3])
+    assert trip.codes == [16, 14, 19]
+
+
+def write_run(root, logs, corner="typ"):
+    for number, raw in logs.items():
+        folder = root / "spec" / "trip" / f"{corner}_sample_{number}"
+        folder.mkdir(parents=True)
+        if raw is not None:
+            (folder / "command.log").write_bytes(raw)
+    return root
+
+
+@pytest.mark.parametrize("place", ["", "spec", "spec/trip"])
+def test_trip_run_is_found_from_any_level_of_the_output(tmp_path, place):
+    write_run(tmp_path, trip_logs())
+    write_run(tmp_path, {1: trip_log(9.0, 0.0, 0.0), 2: trip_log(-9.0, 0.0, 0.0)}, corner="fast_hot")
+    start = tmp_path / place if place != "spec" else tmp_path
+    trip = read_trip_run(start, "typ")
+    assert trip.untrimmed == pytest.approx([1e-3, -2e-3, 4e-3])
+    assert read_trip_run(start, "fast_hot").untrimmed == pytest.approx([9e-3, -9e-3])
+
+
+def test_trip_parameters_replace_the_null_and_add_the_residue():
+    params = params_of(ideal_blocks(offset=0.3e-3), offset_sigma=0.38e-3, calibration_sigma=0.3e-3)
+    trip = trip_from_logs(trip_logs(), "run", "typ")
+    model = trip_parameters(params, trip)
+    assert model.trips[MID_CODE] == pytest.approx(0.0, abs=1e-15)
+    assert model.trips - model.trips[MID_CODE] == pytest.approx(params.trips - params.trips[MID_CODE])
+    assert model.calibration_trips - model.trips == pytest.approx(params.calibration_trips - params.trips)
+    assert model.offset_mean == pytest.approx(1e-3)
+    assert model.offset_sigma == pytest.approx(3e-3)
+    assert model.offset_draws == 3
+    assert model.residue == pytest.approx(1.3e-3 / 3)
+    assert model.calibration_sigma == params.calibration_sigma
+    assert model.draws == params.draws
+    assert model.sources["untrimmed_sigma_mv"] == pytest.approx(3.0)
+    parts = draw_parts(model, 4000)
+    assert numpy.mean(parts.untrimmed) == pytest.approx(1e-3, abs=0.15e-3)
+    assert numpy.std(parts.untrimmed) == pytest.approx(3e-3, rel=0.05)
+
+
+def test_held_figures_need_a_trip_run():
+    params = params_of(ideal_blocks(), offset_sigma=0.4e-3, calibration_sigma=0.3e-3, noise=0.1e-3)
+    parts = draw_parts(params, 200)
+    assert "untrimmed_sigma_mv" not in summary(params, parts)
+    assert all(held is None for _, _, held in yield_table(params, parts))
+    model = trip_parameters(params, trip_from_logs(trip_logs(), "run", "typ"))
+    parts = draw_parts(model, 200)
+    figures = summary(model, parts)
+    assert figures["untrimmed_sigma_mv"] == pytest.approx(numpy.std(parts.untrimmed) * 1e3)
+    assert figures["untrimmed_margin_999_upper_mv"] > figures["untrimmed_margin_999_mv"]
+    assert all(held is not None for _, _, held in yield_table(model, parts))
+
+
+@pytest.mark.parametrize(
+    "change, message",
+    [
+        ({2: None}, "sample 2: command.log is missing"),
+        ({2: b"offset_trimmed_mv = 0.1\n"}, "figure offset_untrimmed_mv is missing"),
+        ({3: trip_log(4.0, -0.3, -0.8).replace(b"residue_mv = 0.5", b"residue_mv = x0.5")}, "residue_mv is not a number"),
+        ({3: trip_log(4.0, -0.3, -0.8).replace(b"residue_mv = 0.5", b"residue_mv = 0.9")}, "residue_mv is not the trimmed"),
+        ({1: trip_log(1.0, 0.4, 0.1).replace(b"offset_untrimmed_mv = 1.0", b"offset_untrimmed_mv = 1.3")}, "not the magnitude"),
+        ({1: trip_log(1.0, 0.4, 0.1, code=32)}, "trim_code 32 is not a code"),
+        ({1: b"offset\0_trimmed_mv = 0.1\n"}, "garbled"),
+        ({1: b"\xff\xfe offset"}, "garbled"),
+    ],
+)
+def test_broken_trip_sample_fails(change, message):
+    logs = trip_logs()
+    logs.update(change)
+    with pytest.raises(ModelError, match=message):
+        trip_from_logs(logs, "run", "typ")
+
+
+def test_trip_run_with_a_gap_fails(tmp_path):
+    logs = trip_logs()
+    del logs[2]
+    with pytest.raises(ModelError, match="trip sample 2 at typ is missing"):
+        read_trip_run(write_run(tmp_path, logs), "typ")
+
+
+def test_trip_run_needs_two_samples_at_the_corner(tmp_path):
+    write_run(tmp_path, {1: trip_log(1.0, 0.4, 0.1)})
+    with pytest.raises(ModelError, match="at least 2"):
+        read_trip_run(tmp_path, "typ")
+    with pytest.raises(ModelError, match="no trip samples at slow_cold"):
+        read_trip_run(tmp_path, "slow_cold")
+    (tmp_path / "spec" / "trip" / "fast_hot").mkdir()
+    with pytest.raises(ModelError, match="without mismatch samples"):
+        read_trip_run(tmp_path, "fast_hot")
+
+
+def test_missing_trip_folder_fails_before_the_block_runs(tmp_path, capsys):
+    assert model.main(["--corner", "tt", "--trip", str(tmp_path / "none")]) == 1
+    captured = capsys.readouterr()
+    assert "does not exist" in captured.err
+    assert captured.out == ""
