@@ -46,8 +46,12 @@ if [[ ! -s "$library" ]]; then
   tail -n 20 vlnggen.log >&2
   exit 1
 fi
-if ! grep -q -- "-c -o verilator_shim.o $shim/src/verilator_shim.cpp" vlnggen.log; then
-  echo "build_cosim: vlnggen did not compile the shim copy in $shim, see $out/vlnggen.log" >&2
+# The compiler's dependency file names the source the shim object was built from.
+# The compile line in vlnggen.log cannot stand in for it, since make -s silences it.
+object="etfuse_cosim_obj_dir/verilator_shim.o"
+if [[ ! -s "$object" ]] ||
+   ! head -n 1 "${object%.o}.d" 2>/dev/null | grep -q -- "^verilator_shim.o: $shim/src/verilator_shim.cpp"; then
+  echo "build_cosim: $out/$object was not compiled from the shim copy in $shim" >&2
   exit 1
 fi
 
