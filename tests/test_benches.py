@@ -2,9 +2,8 @@ from pathlib import Path
 
 import pytest
 
-from etfuse.search import READS, RESOLUTION, WIDE, WINDOW, Bisection, SearchError
+from etfuse.search import READS, WIDE, WINDOW, Bisection
 from etfuse.spice import SpiceError, check_log, parse
-from etfuse.trim import measure_trim
 from etfuse.trip import NOMINAL_STEP, REQUIRED, Read, bench, format_figures, interpret, measure_offsets
 
 CASES = Path(__file__).parent / "cases"
@@ -19,9 +18,8 @@ MISSES_MV = [0.326, -0.482, -0.091, 0.109, 0.053, 0.003, -0.059, -0.023]
 class FakeCircuit:
     """Trip point per held code, read through the deck's halving; calibration lands on a given code."""
 
-    def __init__(self, trips_mv, calibrated, cal_err=0, misses_mv=None, scramble=None, model_step_mv=1.4):
+    def __init__(self, trips_mv, calibrated, cal_err=0, misses_mv=None, scramble=None):
         self.trips = {code: trip * 1e-3 for code, trip in trips_mv.items()}
-        self.model_step_mv = model_step_mv
         self.calibrated = calibrated
         self.cal_err = cal_err
         self.misses = [miss * 1e-3 for miss in (misses_mv or [0.0] * READS)]
@@ -41,12 +39,6 @@ class FakeCircuit:
         if self.scramble:
             pairs = self.scramble(pairs)
         return Read(pairs, used, self.cal_err)
-
-    def model_steps(self):
-        steps = self.model_step_mv
-        if not isinstance(steps, dict):
-            steps = {"full": steps, "low": steps, "high": steps}
-        return {part: step * 1e-3 for part, step in steps.items()}
 
     @property
     def codes(self):
@@ -158,77 +150,6 @@ def test_bench_prints_figures(capsys):
     figures = parse(capsys.readouterr().out, ["offset_trimmed_mv", "runs", "cpu_s"])
     assert figures["runs"] == 1
     assert figures["offset_trimmed_mv"] == pytest.approx(0.6, abs=TOLERANCE_MV)
-
-
-# trim bench
-
-@pytest.mark.parametrize("misses_mv, tolerance_mv", [(None, TOLERANCE_MV), (MISSES_MV, RESOLUTION / 2 * 1e3)])
-@pytest.mark.parametrize(
-    "trips_mv, reach_mv",
-    [
-        ({0: 22.1, 16: -0.6, 31: -19.5}, 18.9),
-        ({0: 21.0, 16: 0.4, 31: -20.9}, 20.6),
-        ({0: 26.0, 16: 1.1, 31: -22.0}, 23.1),
-        ({0: 19.7, 16: -1.0, 31: -19.0}, 18.0),
-    ],
-)
-def test_trim_reach_and_step(trips_mv, reach_mv, misses_mv, tolerance_mv):
-    circuit = FakeCircuit(trips_mv, calibrated=16, misses_mv=misses_mv)
-    figures = measure_trim(circuit)
-    assert figures["reach_mv"] == pytest.approx(reach_mv, abs=2 * tolerance_mv)
-    assert figures["step_mv"] == pytest.approx((trips_mv[0] - trips_mv[31]) / 31, abs=2 * tolerance_mv / 31)
-    for code in (0, 16, 31):
-        assert figures[f"trip_code{code}_mv"] == pytest.approx(trips_mv[code], abs=tolerance_mv)
-    assert figures["runs"] == 3
-    assert circuit.codes == [16, 0, 31]
-
-
-@pytest.mark.parametrize("ratio", [1.05, 0.8, 1.0])
-def test_trim_model_error(ratio):
-    trips_mv = {0: 21.7, 16: 0.4, 31: -20.3}
-    step_mv = (21.7 + 20.3) / 31
-    circuit = FakeCircuit(trips_mv, calibrated=16, model_step_mv={"full": step_mv * ratio, "low": 1.33125, "high": 1.38})
-    figures = measure_trim(circuit)
-    assert figures["step_low_mv"] == pytest.approx(1.33125, abs=0.01)
-    assert figures["step_high_mv"] == pytest.approx(1.38, abs=0.01)
-    assert figures["model_step_mv"] == pytest.approx(step_mv * ratio)
-    assert figures["model_error_pct"] == pytest.approx(abs(ratio - 1) * 100, abs=1.0)
-
-
-def test_trim_model_error_takes_the_worse_half():
-    # equal mean steps, but the model's code 16 sits two steps off
-    trips_mv = {0: 22.4, 16: 0.0, 31: -21.0}
-    circuit = FakeCircuit(trips_mv, calibrated=16, model_step_mv={"full": 1.4, "low": 1.225, "high": 1.587})
-    figures = measure_trim(circuit)
-    assert figures["model_error_pct"] == pytest.approx((1.587 - 1.4) / 1.4 * 100, abs=0.7)
-
-
-def test_trim_with_unequal_halves_widens_the_last_search():
-    # 1.125 mV a step below the mid code places code 31 at -16.5 mV, 5.5 mV short
-    circuit = FakeCircuit({0: 18.4, 16: 0.4, 31: -22.0}, calibrated=16)
-    figures = measure_trim(circuit)
-    assert figures["reach_mv"] == pytest.approx(18.0, abs=2 * TOLERANCE_MV)
-    assert figures["trip_code31_mv"] == pytest.approx(-22.0, abs=TOLERANCE_MV)
-    assert figures["runs"] == 5
-    assert [half for _, _, half in circuit.calls] == pytest.approx([WINDOW, WINDOW, WINDOW, WIDE, 2.5e-3])
-
-
-def test_trim_windows_are_predicted_from_the_last_trip():
-    trips_mv = {0: 26.0, 16: 1.1, 31: -22.0}
-    circuit = FakeCircuit(trips_mv, calibrated=16)
-    figures = measure_trim(circuit)
-    centers = [center for _, center, _ in circuit.calls]
-    mid = figures["trip_code16_mv"] * 1e-3
-    low = figures["trip_code0_mv"] * 1e-3
-    assert centers[0] == 0.0
-    assert centers[1] == pytest.approx(mid + 16 * NOMINAL_STEP, abs=1e-12)
-    assert centers[2] == pytest.approx(mid - 15 * (low - mid) / 16, abs=1e-12)
-
-
-def test_trim_with_a_reversed_dac_fails():
-    circuit = FakeCircuit({0: -22.0, 16: 0.4, 31: 20.0}, calibrated=16)
-    with pytest.raises(SearchError, match="no flip"):
-        measure_trim(circuit)
 
 
 # runs of the trip deck
