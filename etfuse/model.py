@@ -9,7 +9,6 @@ import subprocess
 import sys
 import time
 import tomllib
-from statistics import NormalDist
 from dataclasses import dataclass, field, replace
 from pathlib import Path
 
@@ -400,18 +399,37 @@ def margin_at(trips, noise, target=TARGET_YIELD, top=0.1):
     return high
 
 
-def sigma_upper_factor(draws, confidence=0.95):
-    """Upper confidence bound of a sigma estimated from this many draws, over the estimate.
+def chi_square_cdf(x, freedom):
+    """Regularised lower incomplete gamma P(freedom / 2, x / 2), from its power series."""
+    if x <= 0:
+        return 0.0
+    shape, half = freedom / 2, x / 2
+    term = total = 1.0 / shape
+    for count in range(1, 2000):
+        term *= half / (shape + count)
+        total += term
+        if term < total * 1e-15:
+            break
+    return min(1.0, total * math.exp(shape * math.log(half) - half - math.lgamma(shape)))
 
-    The chi-square quantile comes from the Wilson-Hilferty cube, which is within
-    about 1 % at 19 degrees of freedom.
-    """
+
+def chi_square_quantile(probability, freedom):
+    low, high = 0.0, freedom + 20 * math.sqrt(2 * freedom) + 20
+    for _ in range(200):
+        middle = (low + high) / 2
+        if chi_square_cdf(middle, freedom) < probability:
+            low = middle
+        else:
+            high = middle
+    return (low + high) / 2
+
+
+def sigma_upper_factor(draws, confidence=0.95):
+    """Upper confidence bound of a sigma estimated from this many draws, over the estimate."""
     if draws < 2:
         raise ModelError(f"a sigma from {draws} draws has no confidence bound")
     freedom = draws - 1
-    z = NormalDist().inv_cdf((1 - confidence) / 2)
-    quantile = freedom * (1 - 2 / (9 * freedom) + z * math.sqrt(2 / (9 * freedom))) ** 3
-    return math.sqrt(freedom / quantile)
+    return math.sqrt(freedom / chi_square_quantile((1 - confidence) / 2, freedom))
 
 
 def upper(params):
@@ -662,7 +680,8 @@ def model_parameters(params, block_run):
 
 
 def report(corner, params, rows, figures, seeds, cpu_blocks, cpu_seeds, block_run="block runs"):
-    lines = [f"etfuse read yield at {corner}, model from block runs, {seeds} seeds", ""]
+    runs = "block runs" if params.trip_run is None else "block runs and a trip run"
+    lines = [f"etfuse read yield at {corner}, model from {runs}, {seeds} seeds", ""]
     held = params.trip_run is not None
     header = f"{'margin (mV)':>12}  {'yield, trimmed':>16}"
     lines.append(header + (f"  {'yield, code 16 held':>20}" if held else ""))

@@ -1,4 +1,5 @@
 import math
+import statistics
 from pathlib import Path
 from statistics import NormalDist
 
@@ -375,10 +376,16 @@ def test_noise_run_with_a_figure_missing_fails():
         noise_from_figures({"output_noise_uv": 1000.0, "noise_gain_db": 30.0, "vn_uv": 31.6})
 
 
-@pytest.mark.parametrize("draws, factor", [(20, 1.4606), (10, 1.8256), (100, 1.1607)])
+@pytest.mark.parametrize("draws, factor", [(20, 1.4606), (10, 1.8256), (100, 1.1617), (3, 6.2847), (2, 31.910)])
 def test_sigma_upper_factor_is_the_chi_square_bound(draws, factor):
-    # sqrt((n - 1) / chi2 at 2.5 %), from the tables: 8.907 for 19, 2.700 for 9, 73.36 for 99 degrees
-    assert sigma_upper_factor(draws) == pytest.approx(factor, rel=0.01)
+    # sqrt((n - 1) / chi2 at 2.5 %), from the tables: 8.9065 for 19, 2.7004 for 9, 73.361 for 99,
+    # 0.05064 for 2 and 0.000982 for 1 degree of freedom
+    assert sigma_upper_factor(draws) == pytest.approx(factor, rel=1e-3)
+
+
+@pytest.mark.parametrize("probability, freedom, quantile", [(0.975, 19, 32.852), (0.5, 1, 0.45494), (0.025, 99, 73.361)])
+def test_chi_square_quantile_against_the_tables(probability, freedom, quantile):
+    assert model.chi_square_quantile(probability, freedom) == pytest.approx(quantile, rel=1e-4)
 
 
 def test_sigma_upper_factor_needs_two_draws():
@@ -405,6 +412,40 @@ def mismatch_of(offsets, calibration):
         leakage=[0.0] * count,
         reference_level=0.16,
     )
+
+
+def test_parameters_report_every_block_and_mismatch_figure():
+    blocks = ideal_blocks(offset=0.3e-3)
+    mismatch = mismatch_of([1e-3, 3e-3, 2e-3], [-0.2e-3, 0.2e-3, 0.6e-3])
+    mismatch.mirror = [0.0, 0.2e-3, 0.4e-3]
+    mismatch.resistor = [0.4e-3, 0.1e-3, -0.2e-3]
+    mismatch.leakage = [0.0, 0.1e-3, 0.2e-3]
+    sources = parameters(blocks, mismatch, (120e-6, 10.0)).sources
+    expected = {
+        "gm_us": 100.0,
+        "gds_us": 2.5,
+        "gain_db": 20 * math.log10(40),
+        "unit_current_na": 100.0,
+        "round_shift_mv": 1.0,
+        "offset_nominal_mv": 0.3,
+        "model_step_mv": 2.0,
+        "offset_mean_mv": 2.0,
+        "offset_sigma_mv": 1.0,
+        "mirror_sigma_mv": 0.2,
+        "resistor_sigma_mv": 0.3,
+        # one input's leakage, and the other input's copies draw their own
+        "leakage_sigma_mv": 0.1 * math.sqrt(2),
+        "calibration_mean_mv": 0.2,
+        "calibration_sigma_mv": 0.4,
+        "calibration_split_mean_mv": 0.3,
+        "calibration_split_sigma_mv": math.hypot(0.2, 0.3),
+        "strobe_gain_db": 20.0,
+        "noise_uv": 120.0,
+        "mismatch_draws": 3,
+    }
+    assert set(sources) == set(expected)
+    for name, value in expected.items():
+        assert sources[name] == pytest.approx(value), name
 
 
 def test_parameters_take_each_spread_from_its_own_run():
@@ -495,7 +536,7 @@ def trip_log(untrimmed_mv, trimmed_mv, cal_margin_mv, code=16):
     return (format_figures(figures) + "\n").encode()
 
 
-SAMPLES = {1: (1.0, 0.4, 0.1, 16), 2: (-2.0, 0.2, -0.3, 14), 3: (4.0, -0.3, -0.8, 19)}
+SAMPLES = {1: (1.0, 0.4, 0.1, 16), 2: (-2.0, 0.2, -0.3, 14), 3: (7.0, -0.3, -0.8, 19)}
 
 
 def trip_logs():
@@ -505,11 +546,12 @@ def trip_logs():
 def test_trip_run_gives_each_figure_signed():
     trip = trip_from_logs(trip_logs(), "run", "typ")
     assert trip.samples == [1, 2, 3]
-    assert trip.untrimmed == pytest.approx([1e-3, -2e-3, 4e-3])
+    assert trip.untrimmed == pytest.approx([1e-3, -2e-3, 7e-3])
     assert trip.trimmed == pytest.approx([0.4e-3, 0.2e-3, -0.3e-3])
     assert trip.calibration == pytest.approx([0.1e-3, -0.3e-3, -0.8e-3])
     assert trip.residue == pytest.approx([0.3e-3, 0.5e-3, 0.5e-3])
     assert trip.codes == [16, 14, 19]
+    assert (trip.corner, trip.folder) == ("typ", Path("run"))
 
 
 def write_run(root, logs, corner="typ"):
@@ -527,7 +569,7 @@ def test_trip_run_is_found_from_any_level_of_the_output(tmp_path, place):
     write_run(tmp_path, {1: trip_log(9.0, 0.0, 0.0), 2: trip_log(-9.0, 0.0, 0.0)}, corner="fast_hot")
     start = tmp_path / place if place != "spec" else tmp_path
     trip = read_trip_run(start, "typ")
-    assert trip.untrimmed == pytest.approx([1e-3, -2e-3, 4e-3])
+    assert trip.untrimmed == pytest.approx([1e-3, -2e-3, 7e-3])
     assert read_trip_run(start, "fast_hot").untrimmed == pytest.approx([9e-3, -9e-3])
 
 
@@ -538,16 +580,38 @@ def test_trip_parameters_replace_the_null_and_add_the_residue():
     assert model.trips[MID_CODE] == pytest.approx(0.0, abs=1e-15)
     assert model.trips - model.trips[MID_CODE] == pytest.approx(params.trips - params.trips[MID_CODE])
     assert model.calibration_trips - model.trips == pytest.approx(params.calibration_trips - params.trips)
-    assert model.offset_mean == pytest.approx(1e-3)
-    assert model.offset_sigma == pytest.approx(3e-3)
+    # mean 2 and sigma sqrt(21) mV, where the median would give 1 mV
+    assert model.offset_mean == pytest.approx(2e-3)
+    assert model.offset_sigma == pytest.approx(math.sqrt(21) * 1e-3)
     assert model.offset_draws == 3
     assert model.residue == pytest.approx(1.3e-3 / 3)
     assert model.calibration_sigma == params.calibration_sigma
     assert model.draws == params.draws
-    assert model.sources["untrimmed_sigma_mv"] == pytest.approx(3.0)
     parts = draw_parts(model, 4000)
-    assert numpy.mean(parts.untrimmed) == pytest.approx(1e-3, abs=0.15e-3)
-    assert numpy.std(parts.untrimmed) == pytest.approx(3e-3, rel=0.05)
+    assert numpy.mean(parts.untrimmed) == pytest.approx(2e-3, abs=0.25e-3)
+    assert numpy.std(parts.untrimmed) == pytest.approx(math.sqrt(21) * 1e-3, rel=0.05)
+
+
+def test_trip_parameters_report_each_spread_of_the_run():
+    params = params_of(ideal_blocks(), offset_sigma=0.38e-3, calibration_sigma=0.3e-3)
+    sources = trip_parameters(params, trip_from_logs(trip_logs(), "run", "typ")).sources
+    columns = {
+        "untrimmed": [1.0, -2.0, 7.0],
+        "residue": [0.3, 0.5, 0.5],
+        "trip_calibration": [0.1, -0.3, -0.8],
+        "trip_trimmed": [0.4, 0.2, -0.3],
+    }
+    assert sources["trip_samples"] == 3
+    for name, values in columns.items():
+        assert sources[f"{name}_mean_mv"] == pytest.approx(statistics.mean(values)), name
+        assert sources[f"{name}_sigma_mv"] == pytest.approx(statistics.stdev(values)), name
+
+
+def test_trip_sample_at_either_end_of_the_codes_is_read():
+    logs = trip_logs()
+    logs[2] = trip_log(-30.0, -0.5, -0.4, code=0)
+    logs[3] = trip_log(30.0, 0.5, 0.3, code=31)
+    assert trip_from_logs(logs, "run", "typ").codes == [16, 0, 31]
 
 
 def test_held_figures_need_a_trip_run():
@@ -555,7 +619,8 @@ def test_held_figures_need_a_trip_run():
     parts = draw_parts(params, 200)
     assert "untrimmed_sigma_mv" not in summary(params, parts)
     assert all(held is None for _, _, held in yield_table(params, parts))
-    model = trip_parameters(params, trip_from_logs(trip_logs(), "run", "typ"))
+    logs = {number: trip_log(untrimmed, 0.2, 0.0) for number, untrimmed in enumerate([0.5, -0.3, 0.1, 0.9, -0.6], 1)}
+    model = trip_parameters(params, trip_from_logs(logs, "run", "typ"))
     parts = draw_parts(model, 200)
     figures = summary(model, parts)
     assert figures["untrimmed_sigma_mv"] == pytest.approx(numpy.std(parts.untrimmed) * 1e3)
@@ -568,8 +633,8 @@ def test_held_figures_need_a_trip_run():
     [
         ({2: None}, "sample 2: command.log is missing"),
         ({2: b"offset_trimmed_mv = 0.1\n"}, "figure offset_untrimmed_mv is missing"),
-        ({3: trip_log(4.0, -0.3, -0.8).replace(b"residue_mv = 0.5", b"residue_mv = x0.5")}, "residue_mv is not a number"),
-        ({3: trip_log(4.0, -0.3, -0.8).replace(b"residue_mv = 0.5", b"residue_mv = 0.9")}, "residue_mv is not the trimmed"),
+        ({3: trip_log(7.0, -0.3, -0.8).replace(b"residue_mv = 0.5", b"residue_mv = x0.5")}, "residue_mv is not a number"),
+        ({3: trip_log(7.0, -0.3, -0.8).replace(b"residue_mv = 0.5", b"residue_mv = 0.9")}, "residue_mv is not the trimmed"),
         ({1: trip_log(1.0, 0.4, 0.1).replace(b"offset_untrimmed_mv = 1.0", b"offset_untrimmed_mv = 1.3")}, "not the magnitude"),
         ({1: trip_log(1.0, 0.4, 0.1, code=32)}, "trim_code 32 is not a code"),
         ({1: b"offset\0_trimmed_mv = 0.1\n"}, "garbled"),
