@@ -671,3 +671,13 @@ def test_missing_trip_folder_fails_before_the_block_runs(tmp_path, capsys):
     captured = capsys.readouterr()
     assert "does not exist" in captured.err
     assert captured.out == ""
+
+
+def test_trip_run_of_three_samples_at_typ():
+    # signoff sim of the trip bench at typ, 3 samples, extracted core
+    trip = read_trip_run(CASES / "trip_typ", "typ")
+    assert trip.untrimmed == pytest.approx([-1.0004e-3, 0.2003e-3, -1.0684e-3])
+    assert trip.codes == [15, 16, 15]
+    params = trip_parameters(params_of(ideal_blocks()), trip)
+    assert params.residue * 1e3 == pytest.approx((-0.1078 + 0.2157 + 0.5981) / 3)
+    assert params.offset_sigma * 1e3 == pytest.approx(0.71369, abs=1e-4)
