@@ -515,7 +515,10 @@ def trip_from_logs(logs, folder, corner):
         except UnicodeDecodeError as error:
             raise ModelError(f"{label}: command.log is garbled ({error})") from None
         samples.append(trip_sample(text, label))
-    column = lambda name: numpy.array([figures[name] for figures in samples]) * 1e-3
+
+    def column(name):
+        return numpy.array([figures[name] for figures in samples]) * 1e-3
+
     return TripRun(
         folder=Path(folder),
         corner=corner,
@@ -651,11 +654,11 @@ TRIP_SOURCES = {
     "untrimmed_mean_mv": "trip bench, offset_untrimmed_signed_mv, code 16 held",
     "untrimmed_sigma_mv": "trip bench, offset_untrimmed_signed_mv, code 16 held",
     "residue_mean_mv": "trip bench, residue_mv, trimmed trip point less the calibration input",
-    "residue_sigma_mv": "trip bench, residue_mv (a check: the model's own spread is below)",
+    "residue_sigma_mv": "trip bench, residue_mv (a check of residue_model_sigma_mv)",
     "trip_calibration_mean_mv": "trip bench, cal_margin_mv (a check of mismatch.sp's)",
     "trip_calibration_sigma_mv": "trip bench, cal_margin_mv (a check of mismatch.sp's)",
-    "trip_trimmed_mean_mv": "trip bench, offset_trimmed_signed_mv (a check of the model)",
-    "trip_trimmed_sigma_mv": "trip bench, offset_trimmed_signed_mv (a check of the model)",
+    "trip_trimmed_mean_mv": "trip bench, offset_trimmed_signed_mv (a check of trimmed_mean_mv)",
+    "trip_trimmed_sigma_mv": "trip bench, offset_trimmed_signed_mv (a check of trimmed_sigma_mv)",
 }
 
 
