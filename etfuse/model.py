@@ -1,4 +1,4 @@
-"""Read yield against sense margin, from block runs of the read path at one corner."""
+"""Read yield against sense margin, from block runs of the read path at one corner and the trip bench's samples there."""
 
 import argparse
 import math
