@@ -87,6 +87,8 @@ def main(argv=None):
     except SpiceError as error:
         print(f"trim: {error}", file=sys.stderr)
         return 1
+    # one DC run and the model's block run
+    figures["runs"] = 2
     usage = resource.getrusage(resource.RUSAGE_CHILDREN)
     figures["cpu_s"] = usage.ru_utime + usage.ru_stime
     print(NOTE)
