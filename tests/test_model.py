@@ -357,6 +357,12 @@ def test_margin_at_without_noise_is_the_worst_trip():
     assert margin_at([0.2e-3, -0.7e-3, 0.4e-3], 0.0, target=0.9) == pytest.approx(0.7e-3, abs=1e-12)
 
 
+def test_margin_at_takes_a_yield_equal_to_the_target():
+    # two of three parts read right from 0.4 mV on, and every part from 0.7 mV on
+    assert margin_at([0.2e-3, -0.7e-3, 0.4e-3], 0.0, target=2 / 3) == pytest.approx(0.4e-3, abs=1e-12)
+    assert margin_at([0.2e-3, -0.7e-3, 0.4e-3], 0.0, target=1.0) == pytest.approx(0.7e-3, abs=1e-12)
+
+
 def test_margin_at_beyond_its_range_fails():
     with pytest.raises(ModelError, match="stays below"):
         margin_at([0.2], 0.0)
@@ -420,7 +426,7 @@ def test_parameters_report_every_block_and_mismatch_figure():
     mismatch.mirror = [0.0, 0.2e-3, 0.4e-3]
     mismatch.resistor = [0.4e-3, 0.1e-3, -0.2e-3]
     mismatch.leakage = [0.0, 0.1e-3, 0.2e-3]
-    sources = parameters(blocks, mismatch, (120e-6, 10.0)).sources
+    sources = parameters(blocks, mismatch, (120e-6, 100.0)).sources
     expected = {
         "gm_us": 100.0,
         "gds_us": 2.5,
@@ -439,7 +445,7 @@ def test_parameters_report_every_block_and_mismatch_figure():
         "calibration_sigma_mv": 0.4,
         "calibration_split_mean_mv": 0.3,
         "calibration_split_sigma_mv": math.hypot(0.2, 0.3),
-        "strobe_gain_db": 20.0,
+        "strobe_gain_db": 40.0,
         "noise_uv": 120.0,
         "mismatch_draws": 3,
     }
@@ -635,6 +641,7 @@ def test_held_figures_need_a_trip_run():
         ({2: b"offset_trimmed_mv = 0.1\n"}, "figure offset_untrimmed_mv is missing"),
         ({3: trip_log(7.0, -0.3, -0.8).replace(b"residue_mv = 0.5", b"residue_mv = x0.5")}, "residue_mv is not a number"),
         ({3: trip_log(7.0, -0.3, -0.8).replace(b"residue_mv = 0.5", b"residue_mv = 0.9")}, "residue_mv is not the trimmed"),
+        ({3: trip_log(7.0, -0.3, -0.8).replace(b"residue_mv = 0.5000", b"residue_mv = 0.5006")}, "residue_mv is not the trimmed"),
         ({1: trip_log(1.0, 0.4, 0.1).replace(b"offset_untrimmed_mv = 1.0", b"offset_untrimmed_mv = 1.3")}, "not the magnitude"),
         ({1: trip_log(1.0, 0.4, 0.1, code=32)}, "trim_code 32 is not a code"),
         ({1: b"offset\0_trimmed_mv = 0.1\n"}, "garbled"),
