@@ -393,110 +393,173 @@ proc switch_block {y0} {
 }
 
 # ---------------------------------------------------------------------------------------------
-# DAC: the unit sources in one row with a dummy at each end. Each bit is split into halves
-# placed symmetrically about the fixed unit, with bit 0 and the rounding unit either side of it.
-# Gates join on a pbias bus over the row, sources and drains leave downwards to a channel.
+# DAC: 33 unit sources in a 3 x 11 array inside a ring of dummy units. Every bit is placed point
+# symmetric about the array's centre, where bit 0 sits, with the fixed and rounding units just
+# above and below it. Each column carries its bit lines on vertical Metal4, the drains reach
+# them by short Metal3 stubs, and the lines meet on Metal3 collection tracks under the array.
+
+# column offsets of the bit lines, kept clear of the risers to the switches at -10 to 10 um
+array set bit_line_x {n4 -7.0 n3 -4.5 n2 -3.0 n1 -1.5 n0 0.0 diode 1.0 nr 4.5}
+
+proc dac_unit {name x y drain} {
+    global bit_line_x
+    mos $name pmos $x $y 0.5 16 1 conn_gates 1 topc 1 botc 0 viagate 0
+    lassign [strip $name 0] xd yd
+    lassign [gate $name 0] xg yg
+    set xv [expr {$x + 6.0}]
+    via1 $xv $yg
+    if {$drain eq "vdd"} {
+        # dummy: drain and gate strapped to the source line
+        rect metal2 [expr {$x - 8.29}] [expr {$yg - 0.13}] [expr {$x + 8.32}] [expr {$yg + 0.13}]
+        rect metal2 [expr {$xd - 0.1}] [expr {$yd - 0.22}] [expr {$xd + 0.1}] [expr {$yg + 0.13}]
+        return
+    }
+    rect metal2 [expr {$xd - 0.1}] [expr {$yd - 0.6}] [expr {$xd + 0.1}] [expr {$yd + 0.22}]
+    via2 $xd $yd
+    set xb [expr {$x + $bit_line_x($drain)}]
+    rect metal3 [expr {$xd - 0.15}] [expr {$yd - 0.13}] [expr {$xb + 0.15}] [expr {$yd + 0.13}]
+    return [list $xb $yd]
+}
 
 proc dac_block {y0} {
-    global at
-    # tracks from the bottom: diode, n0 and nr, n1 to n4, vdd over the ring
-    set d6 $y0
-    for {set k 5} {$k >= 0} {incr k -1} { set d$k [expr {$d6 + (6 - $k) * 0.5}] }
-    set yrow [expr {$d0 + 1.5}]
-    set top [expr {$yrow + 1.5}]
+    global at bit_line_x
+    set pitch_x 18.5
+    set pitch_y 2.0
 
-    # name, fingers, drain net, drain on the odd strips (or the even ones, mirrored)
-    set row {
-        XMdl  1 vdd   odd
-        XMu4a 8 n4    odd
-        XMu3a 4 n3    odd
-        XMu2a 2 n2    odd
-        XMu1a 1 n1    odd
-        XMu0  1 n0    odd
-        XMuf  1 diode odd
-        XMur  1 nr    even
-        XMu1b 1 n1    even
-        XMu2b 2 n2    odd
-        XMu3b 4 n3    odd
-        XMu4b 8 n4    odd
-        XMdr  1 vdd   even
+    # collection tracks from the bottom, then the ring with vdd over it
+    set nets {diode nr n0 n1 n2 n3 n4}
+    set k 0
+    foreach n $nets { set y_collect($n) [expr {$y0 + $k * 1.0}]; incr k }
+    set y_ring [expr {$y0 + 7.5}]
+    set y_first [expr {$y_ring + 2.0}]
+
+    # upper half of the active array, row 0 (the centre row) to row 5, columns -1 to 1;
+    # the lower half is its point reflection, except that the rounding unit faces the fixed one
+    set upper {
+        {n1 n0    n1}
+        {n2 diode n2}
+        {n4 n3    n4}
+        {n4 n4    n3}
+        {n3 n4    n4}
+        {n4 n3    n4}
     }
-    set options {conn_gates 1 topc 1 botc 0 viagate 0}
-    set space 0.6
-    set width [expr {-$space}]
-    foreach {name nf drain side} $row {
-        set width [expr {$width + [dict get [device_cell pmos 0.5 16 $nf {*}$options] width] + $space}]
-    }
-    set x [expr {-$width / 2.0}]
-    foreach {name nf drain side} $row {
-        set half [expr {[dict get [device_cell pmos 0.5 16 $nf {*}$options] width] / 2.0}]
-        set x [expr {$x + $half}]
-        mos $name pmos $x $yrow 0.5 16 $nf {*}$options
-        for {set j 0} {$j <= $nf} {incr j} {
-            set odd [expr {$j % 2}]
-            set is_drain [expr {$side eq "odd" ? $odd : !$odd}]
-            lappend pins([expr {$is_drain ? $drain : "vdd"}]) [sd_pin $name $j -1]
-        }
-        if {$drain eq "vdd"} {
-            lassign [gate_tap $name 0] xg yg
-            lassign [strip $name [expr {$side eq "odd" ? 0 : 1}]] xs ys
-            rect metal2 $xs [expr {$yg - 0.145}] $xg [expr {$yg + 0.145}]
-            rect metal2 [expr {$xs - 0.1}] $ys [expr {$xs + 0.1}] [expr {$yg + 0.145}]
-        } else {
-            for {set i 0} {$i < $nf} {incr i} {
-                lassign [gate_tap $name $i] xg ypbias
-                via2 $xg $ypbias
-                lappend gates $xg
+    for {set r -5} {$r <= 5} {incr r} {
+        for {set c -1} {$c <= 1} {incr c} {
+            if {$r >= 0} {
+                set n [lindex $upper $r [expr {$c + 1}]]
+            } else {
+                set n [lindex $upper [expr {-$r}] [expr {1 - $c}]]
             }
+            if {$r == -1 && $c == 0} { set n nr }
+            set kind($c,$r) $n
         }
-        set x [expr {$x + $half + $space}]
     }
-    set left [expr {-$width / 2.0 - 1.0}]
-    set right [expr {$width / 2.0 + 1.0}]
-    ring n $left $d0 $right $top
 
-    track $ypbias $gates
-    set xl [expr {[lindex $gates 0] + 2.0}]
-    label_on pbias metal3 $xl $ypbias $xl $ypbias
-    net $d0 $pins(vdd) [list $left $right]
-    foreach x [list $left $right] { ring_tap $x $d0 }
-    foreach {n y} [list n4 $d1 n3 $d2 n2 $d3 n1 $d4 n0 $d5 nr $d5] {
-        lassign $at(riser_$n) x yswitch
-        net $y $pins($n) $x
-        riser $x [list $y $yswitch]
+    # units and the ring of dummies, columns -2 to 2 and rows -6 to 6
+    for {set r -6} {$r <= 6} {incr r} {
+        set y [expr {$y_first + ($r + 6) * $pitch_y}]
+        for {set c -2} {$c <= 2} {incr c} {
+            set x [expr {$c * $pitch_x}]
+            set n [expr {[info exists kind($c,$r)] ? $kind($c,$r) : "vdd"}]
+            set pin [dac_unit "XDu_[expr {$c + 2}]_[expr {$r + 6}]" $x $y $n]
+            if {$n ne "vdd"} { lappend stubs($n,$c) $pin }
+        }
     }
-    net $d6 $pins(diode) $at(x_diode)
-    set at(dac_diode) $d6
-    set at(dac_vdd) $d0
+    set y_last [expr {$y_first + 12 * $pitch_y}]
+    set y_top_active [expr {$y_last - $pitch_y}]
+    set y_bottom_active [expr {$y_first + $pitch_y}]
+
+    set cell_half [expr {[dict get [device_cell pmos 0.5 16 1 conn_gates 1 topc 1 botc 0 viagate 0] width] / 2.0}]
+    set left [expr {-2 * $pitch_x - $cell_half - 1.0}]
+    set right [expr {2 * $pitch_x + $cell_half + 1.0}]
+    set top [expr {$y_last + 2.0}]
+    ring n $left $y_ring $right $top
+
+    # pbias: a Metal2 line down each active column, joined over the top active row
+    set y_pbias [expr {$y_top_active + 1.0}]
+    set gate_y [expr {[dev XDu_2_6 gate_y]}]
+    set pbias_xs {}
+    foreach c {-1 0 1} {
+        set xv [expr {$c * $pitch_x + 6.0}]
+        rect metal2 [expr {$xv - 0.1}] [expr {$y_bottom_active + $gate_y - 0.15}] \
+            [expr {$xv + 0.1}] [expr {$y_pbias + 0.145}]
+        via2 $xv $y_pbias
+        lappend pbias_xs $xv
+    }
+    track $y_pbias $pbias_xs
+    label_on pbias metal3 [lindex $pbias_xs 1] $y_pbias [lindex $pbias_xs 1] $y_pbias
+
+    # vdd: a Metal2 line over each column's sources, down to the track on the ring
+    set vdd_xs [list $left $right]
+    foreach c {-2 -1 0 1 2} {
+        set xs [expr {$c * $pitch_x + 8.19}]
+        rect metal2 [expr {$xs - 0.13}] [expr {$y_ring - 0.145}] [expr {$xs + 0.13}] \
+            [expr {$y_last + $gate_y + 0.13}]
+        via2 $xs $y_ring
+        lappend vdd_xs $xs
+    }
+    track $y_ring $vdd_xs
+    foreach x [list $left $right] { ring_tap $x $y_ring }
+
+    # bit lines down each column onto the collection tracks, and risers down to the switches
+    foreach n $nets {
+        if {$n eq "diode"} {
+            set x_down $at(x_diode)
+        } else {
+            lassign $at(riser_$n) x_down y_switch
+        }
+        set xs [list $x_down]
+        foreach c {-1 0 1} {
+            if {![info exists stubs($n,$c)]} continue
+            set x_line [lindex $stubs($n,$c) 0 0]
+            set ys [list $y_collect($n)]
+            foreach pin $stubs($n,$c) { lappend ys [lindex $pin 1] }
+            riser $x_line $ys
+            lappend xs $x_line
+        }
+        track $y_collect($n) $xs
+        if {$n ne "diode"} { riser $x_down [list $y_collect($n) $y_switch] }
+    }
+
+    set at(dac_diode) $y_collect(diode)
+    set at(dac_vdd) $y_ring
+    set at(dac_left) $left
 }
 
 # ---------------------------------------------------------------------------------------------
 # Preamp: tail and input pair in one n-well, the mirror load below them. The pair is eight
 # two-finger units in the order ABBAABBA (A is XM1 on inp, B is XM2 on inn), each unit's
-# fingers sharing its drain, with a dummy finger on the tail at each end. The load is
-# interdigitated ABBAABBAAB with each drain on a separate strip.
+# fingers sharing its drain, with a dummy finger on the tail at each end. The load is four
+# two-finger units in the order ABBA (A is XM3 on diode, B is XM4 on out), each unit's
+# fingers sharing its drain, with a dummy finger on vss at each end.
 
 proc preamp_block {y0} {
     global at
-    set yload [expr {$y0 + 6.5}]
-    set ypair [expr {$yload + 15.5}]
+    set yload [expr {$y0 + 8.0}]
+    set ypair [expr {$yload + 17.0}]
 
-    # load, gates on diode
-    mos XM34 nmos 0 $yload 10 10 10 conn_gates 1 viagate 0
-    foreach j {0 1 2 3 4 5 6 7 8 9 10} net {diode vss out vss diode vss diode vss out vss out} {
+    # load and its dummies, active gates on diode
+    mos XM34 nmos 0 $yload 12.5 10 10
+    foreach j {0 1 2 3 4 5 6 7 8 9 10} net {vss vss diode vss out vss out vss diode vss vss} {
         lappend load($net) [strip XM34 $j]
     }
+    tie_dummy XM34 0 0
+    tie_dummy XM34 9 10
     set load_edge [expr {[dev XM34 width] / 2.0 + 1.0}]
     set ends [list -$load_edge $load_edge]
-    ring p -$load_edge $y0 $load_edge [expr {$yload + 6.5}]
+    ring p -$load_edge $y0 $load_edge [expr {$yload + 8.0}]
     set yvss [expr {$yload + 2.0}]
     net $yvss $load(vss) $ends
     foreach x $ends { ring_tap $x $yvss }
     net $yload $load(diode) $at(x_diode)
     net [expr {$yload - 2.0}] $load(out) $at(x_out)
-    lassign [gate_tap XM34 5] xg ygate
-    via2 $xg $ygate
-    track $ygate [list $xg $at(x_diode)]
+    set gates [list $at(x_diode)]
+    for {set i 1} {$i <= 8} {incr i} {
+        lassign [gate XM34 $i] xg ygate
+        via2 $xg $ygate
+        lappend gates $xg
+    }
+    track $ygate $gates
 
     # input pair and its dummies
     mos XM12 pmos 0 $ypair 8 2 18
@@ -602,7 +665,7 @@ riser $at(x_diode) [list $at(dac_diode) $at(switch_diode) $at(pair_diode) $at(lo
 # supply spines left of the load
 set xvdd [expr {$at(load_left) - 3.5}]
 set xvss [expr {$xvdd - 3.0}]
-spine $xvdd [list $at(latch_vdd) $at(latch_left) $at(pair_vdd) $at(pair_left) $at(dac_vdd) $xvdd]
+spine $xvdd [list $at(latch_vdd) $at(latch_left) $at(pair_vdd) $at(pair_left) $at(dac_vdd) $at(dac_left)]
 spine $xvss [list $at(latch_vss) $at(latch_left) $at(load_vss) $at(load_left) \
     $at(switch_vss) $at(switch_left)]
 

@@ -25,10 +25,10 @@ XM1 diode inp tail vdd sg13_lv_pmos w=64u l=2u ng=8 as=10.9p ad=10.9p ps=70.8u p
 XM2 out   inn tail vdd sg13_lv_pmos w=64u l=2u ng=8 as=10.9p ad=10.9p ps=70.8u pd=70.8u
 * other half of the pair, its own instance so the two mismatch
 
-XM3 diode diode vss vss sg13_lv_nmos w=50u l=10u ng=5 as=8.5p ad=8.5p ps=55u pd=55u
+XM3 diode diode vss vss sg13_lv_nmos w=50u l=10u ng=4 as=8.5p ad=8.5p ps=54u pd=54u
 * the load's Early voltage sets the gain; long L, and W chosen so that
 * VGS3 leaves the pair 50 mV above VDsat at fast_hot
-XM4 out   diode vss vss sg13_lv_nmos w=50u l=10u ng=5 as=8.5p ad=8.5p ps=55u pd=55u
+XM4 out   diode vss vss sg13_lv_nmos w=50u l=10u ng=4 as=8.5p ad=8.5p ps=54u pd=54u
 * mirror half of the load
 .ends preamp
 
