@@ -16,9 +16,7 @@ PNG = ROOT / "doc/core_layout.png"
 
 # kit GDS layers shown: Activ, GatPoly, Metal1 to Metal4, NWell
 SHOWN = {1, 5, 8, 10, 30, 50, 31}
-WIDTH = 1600
-# the preamp, switches and latch sit within this distance of the middle
-CENTRE_UM = 66.0
+WIDTH = 1200
 
 
 def render(view, box, height):
@@ -49,18 +47,9 @@ def main():
         info = layout.get_info(index) if index >= 0 else None
         layer.visible = info is not None and info.layer in SHOWN and info.datatype == 0
 
-    # The DAC row makes the cell long and flat: the whole cell above, its middle below.
     box = layout.top_cell().dbbox().enlarged(2.0, 2.0)
-    whole_height = int(WIDTH * box.height() / box.width()) + 20
-    whole = render(view, box, whole_height)
-    centre = db.DBox(-CENTRE_UM, box.bottom, CENTRE_UM, box.top)
-    centre_height = int(WIDTH * centre.height() / centre.width())
-    middle = render(view, centre, centre_height)
-
-    # a buffer's bytes are its width and height (32-bit little-endian) and then its pixels
-    size = WIDTH.to_bytes(4, "little") + (whole_height + centre_height).to_bytes(4, "little")
-    pixels = lay.PixelBuffer.from_bytes(size + whole.to_bytes()[8:] + middle.to_bytes()[8:])
-    pixels.write_png(str(PNG))
+    height = int(WIDTH * box.height() / box.width())
+    render(view, box, height).write_png(str(PNG))
     print(f"layout_plot: wrote {PNG} ({PNG.stat().st_size // 1024} kB)")
 
 
