@@ -4,7 +4,7 @@ CONFIG := signoff/etfuse.toml
 CORNERS := typ slow_cold fast_hot
 PYTHON ?= python3
 
-.PHONY: all build typ corners mc test logic flow layout core check clean
+.PHONY: all build typ corners mc test logic flow layout core centroid check clean
 
 all: build
 
@@ -55,6 +55,10 @@ layout:
 core: layout build
 	$(SIGNOFF) run signoff/core.toml
 	$(SIGNOFF) sim $(CONFIG) read --corner typ
+
+# pair, load and DAC bits of the drawn core about their array centres, from a flat extraction
+centroid: layout
+	$(PYTHON) -m etfuse.centroid
 
 # everything CI runs: build, tests, every configuration in signoff/, and the open items
 check: build layout test
