@@ -26,8 +26,9 @@ XM2 out   inn tail vdd sg13_lv_pmos w=64u l=2u ng=8 as=10.9p ad=10.9p ps=70.8u p
 * other half of the pair, its own instance so the two mismatch
 
 XM3 diode diode vss vss sg13_lv_nmos w=50u l=10u ng=4 as=8.5p ad=8.5p ps=54u pd=54u
-* the load's Early voltage sets the gain; long L, and W chosen so that
-* VGS3 leaves the pair 50 mV above VDsat at fast_hot
+* the load's Early voltage sets the gain; long L, and W chosen so that VGS3 leaves the pair
+* 155 mV above VDsat at fast_hot (VSD 355 mV, VDsat 200 mV; preamp deck, extracted layout)
+* four fingers, so that the layout can draw the two halves ABBA
 XM4 out   diode vss vss sg13_lv_nmos w=50u l=10u ng=4 as=8.5p ad=8.5p ps=54u pd=54u
 * mirror half of the load
 .ends preamp
@@ -35,8 +36,9 @@ XM4 out   diode vss vss sg13_lv_nmos w=50u l=10u ng=4 as=8.5p ad=8.5p ps=54u pd=
 * trim DAC: binary units steered between out and diode
 .subckt dac code0 code1 code2 code3 code4 codeb0 codeb1 codeb2 codeb3 codeb4 round roundb out diode pbias vdd vss
 
-* unit sources, 0.5u/16u on the mirror gate at about 0.18 uA; bit k is one device of 2^k unit fingers
-* step s = 2 Iu / gm1, about 1.2 mV at slow_cold and 1.75 mV at fast_hot
+* unit sources, 0.5u/16u on the mirror gate at 187 to 205 nA; bit k is one device of 2^k unit fingers
+* step s = 2 Iu / gm1: 1.20 mV at slow_cold (trim bench) and 1.64 mV at fast_hot (model bench),
+* unit currents from the model bench at each corner, all on the extracted layout
 XMu0 n0 pbias vdd vdd sg13_lv_pmos w=0.5u l=16u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 XMu1 n1 pbias vdd vdd sg13_lv_pmos w=1u l=16u ng=2 as=0.34p ad=0.34p ps=3.36u pd=3.36u
 XMu2 n2 pbias vdd vdd sg13_lv_pmos w=2u l=16u ng=4 as=0.68p ad=0.68p ps=6.72u pd=6.72u
@@ -58,7 +60,7 @@ XMb2 n2 codeb2 diode vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u 
 XMo3 n3 code3  out   vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 XMb3 n3 codeb3 diode vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 XMo4 n4 code4  out   vss sg13_lv_nmos w=1u   l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-* MSB carries 2.7 uA, so twice as wide
+* MSB carries 3.0 to 3.3 uA (16 units, model bench over the corners), so twice as wide
 XMb4 n4 codeb4 diode vss sg13_lv_nmos w=1u   l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMro nr round  diode vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 XMrd nr roundb vss   vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
