@@ -405,7 +405,7 @@ proc dac_unit {name x y drain} {
     global bit_line_x
     mos $name pmos $x $y 0.5 16 1 conn_gates 1 topc 1 botc 0 viagate 0
     lassign [strip $name 0] xd yd
-    lassign [gate $name 0] xg yg
+    set yg [lindex [gate $name 0] 1]
     set xv [expr {$x + 6.0}]
     via1 $xv $yg
     if {$drain eq "vdd"} {
