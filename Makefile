@@ -54,8 +54,10 @@ flow:
 	bash flow/run.sh
 
 # drawn sense core: Magic layout, its own sign-off, then the read path at typical
+# the benches simulate the extraction with its shorted dummies dropped and wide fingers merged
 layout:
 	bash layout/draw.sh
+	bash layout/simnet.sh
 
 core: layout build
 	$(SIGNOFF) run signoff/core.toml
@@ -66,7 +68,7 @@ centroid: layout
 	$(PYTHON) -m etfuse.centroid
 
 # everything CI runs: build, tests, every configuration in signoff/, and the open items
-check: build layout test
+check: build layout test centroid
 	@status=0; \
 	for config in $$(ls signoff/*.toml | grep -v '\.limits\.toml$$'); do \
 	  $(SIGNOFF) run $$config || status=1; \
