@@ -13,15 +13,24 @@ Vlow low 0 0
 * fuse 0 selected; the calibration resistor has a source of its own so that a deck can select it
 Vs0 s0 0 {vdd}
 Vs8 s8 0 0
-Xsel0 sel0 s0 vdd 0 sg13g2_buf_1
-Xsel1 sel1 low vdd 0 sg13g2_buf_1
-Xsel2 sel2 low vdd 0 sg13g2_buf_1
-Xsel3 sel3 low vdd 0 sg13g2_buf_1
-Xsel4 sel4 low vdd 0 sg13g2_buf_1
-Xsel5 sel5 low vdd 0 sg13g2_buf_1
-Xsel6 sel6 low vdd 0 sg13g2_buf_1
-Xsel7 sel7 low vdd 0 sg13g2_buf_1
-Xsel8 sel8 s8 vdd 0 sg13g2_buf_1
+Xselb0 selb0 s0 vdd 0 sg13g2_inv_1
+Xsel0 sel0 selb0 vdd 0 sg13g2_inv_1
+Xselb1 selb1 low vdd 0 sg13g2_inv_1
+Xsel1 sel1 selb1 vdd 0 sg13g2_inv_1
+Xselb2 selb2 low vdd 0 sg13g2_inv_1
+Xsel2 sel2 selb2 vdd 0 sg13g2_inv_1
+Xselb3 selb3 low vdd 0 sg13g2_inv_1
+Xsel3 sel3 selb3 vdd 0 sg13g2_inv_1
+Xselb4 selb4 low vdd 0 sg13g2_inv_1
+Xsel4 sel4 selb4 vdd 0 sg13g2_inv_1
+Xselb5 selb5 low vdd 0 sg13g2_inv_1
+Xsel5 sel5 selb5 vdd 0 sg13g2_inv_1
+Xselb6 selb6 low vdd 0 sg13g2_inv_1
+Xsel6 sel6 selb6 vdd 0 sg13g2_inv_1
+Xselb7 selb7 low vdd 0 sg13g2_inv_1
+Xsel7 sel7 selb7 vdd 0 sg13g2_inv_1
+Xselb8 selb8 s8 vdd 0 sg13g2_inv_1
+Xsel8 sel8 selb8 vdd 0 sg13g2_inv_1
 * code 16 and the rounding unit on the dump; each bit has its own source so that a deck can alter it
 Vc4 c4 0 {vdd}
 Vc3 c3 0 0
@@ -52,7 +61,8 @@ Xpdb pdb low vdd 0 sg13g2_inv_1
 * the analog path as in the top cell
 Xbias ibias nref ncom vtail pbias pd pdb vdd 0 bias
 Xref nref 0 vdd reference
-Xmux ncom fuse0 fuse1 fuse2 fuse3 fuse4 fuse5 fuse6 fuse7 sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 sel8 0 mux
+Xmux ncom fuse0 fuse1 fuse2 fuse3 fuse4 fuse5 fuse6 fuse7 sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 sel8
++ selb0 selb1 selb2 selb3 selb4 selb5 selb6 selb7 selb8 0 mux
 Xcore ncom nref out diode vtail pbias code0 code1 code2 code3 code4 codeb0 codeb1 codeb2 codeb3 codeb4 round roundb clkb eq q qb vdd 0 core
 Xqbuf qbuf q vdd 0 sg13g2_buf_1
 

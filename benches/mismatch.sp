@@ -15,7 +15,8 @@ Xbias2 ibias2 hold_ref hold_com vtail2 pbias2 pd pdb vdd 0 bias
 Iref3 vdd nref3 {iref_bench}
 Icom3 vdd ncom3 {iref_bench}
 Xref3 nref3 0 vdd reference
-Xmux3 ncom3 pin0 pin1 pin2 pin3 pin4 pin5 pin6 pin7 low low low low low low low low high 0 mux
+Xmux3 ncom3 pin0 pin1 pin2 pin3 pin4 pin5 pin6 pin7 low low low low low low low low high
++ high high high high high high high high low 0 mux
 Vpin0 pin0 0 0
 Vpin1 pin1 0 0
 Vpin2 pin2 0 0
@@ -25,13 +26,22 @@ Vpin5 pin5 0 0
 Vpin6 pin6 0 0
 Vpin7 pin7 0 0
 
+* leakage share: a third mux with ncom held at the reference's level and fuse 0 selected
+* onto a pin at the same level, so that the source on ncom carries what the eight off first
+* halves (S1 to S8) leak into their grounded midpoints, and part of S0's open shunt
+.param leak_level=0.165
+Vcom4 ncom4 0 {leak_level}
+Vtop4 top4 0 {leak_level}
+Xmux4 ncom4 top4 pin1 pin2 pin3 pin4 pin5 pin6 pin7 high low low low low low low low low
++ low high high high high high high high high 0 mux
+
 .control
 * the bias copy and the second reference, at the null
 echo "mirror_ref_current = $&i(vhold_ref)"
 echo "mirror_com_current = $&i(vhold_com)"
 let resistor_split = v(ncom3) - v(nref3)
 echo "resistor_split = $&resistor_split"
-let leakage = i(vpin0) + i(vpin1) + i(vpin2) + i(vpin3) + i(vpin4) + i(vpin5) + i(vpin6) + i(vpin7)
+let leakage = -i(vcom4)
 echo "leakage = $&leakage"
 echo "reference_level = $&v(nref3)"
 

@@ -38,6 +38,7 @@ save v(par_pd) v(par_pd_time) v(par_vdd) v(par_m0) v(par_m1) v(par_m2) v(par_m3)
 save v(par_f0) v(par_f1) v(par_f2) v(par_f3) v(par_f4) v(par_f5) v(par_f6) v(par_f7)
 save v(xdut.ncom) v(xdut.nref) v(xdut.xmux.rcal) v(xdut.sel8) @n.xdut.xmux.xrcal.nr1[ibody]
 save @n.xdut.xref.xrref.nr1[ibody] @n.xdut.xbias.xmfc.nsg13_lv_pmos[ids] @n.xdut.xbias.xmrc.nsg13_lv_pmos[ids]
+save @n.xdut.xmux.xa0.nsg13_lv_nmos[ids] @n.xdut.xref.xl0.nsg13_lv_nmos[ids]
 save v(fuse0) v(fuse1) v(fuse2) v(fuse3) v(fuse4) v(fuse5) v(fuse6) v(fuse7)
 save v(valid) v(cal_err) v(data0) v(data1) v(data2) v(data3) v(data4) v(data5) v(data6) v(data7)
 save v(trim0) v(trim1) v(trim2) v(trim3) v(trim4) v(xdut.q) v(xdut.strobe)
@@ -68,14 +69,19 @@ end
 let cal_margin_mv = (v(xdut.ncom)[last] - v(xdut.nref)[last]) * 1e3
 echo "cal_margin_mv = $&cal_margin_mv"
 
-* leakage in calibration: one off switch through its fuse, and what each input
-* loses beside its resistor (the mirror branch less the resistor current)
+* leakage in calibration: an off first half into its midpoint, its copy on nref, what
+* reaches the fuse pin behind it, and what each input loses beside its resistor (the
+* mirror branch less the resistor current)
 let fuse_resistance = @rf0[resistance]
-let leak_switch_na = v(fuse0)[last] / fuse_resistance * 1e9
+let leak_switch_na = @n.xdut.xmux.xa0.nsg13_lv_nmos[ids][last] * 1e9
+let leak_copy_na = @n.xdut.xref.xl0.nsg13_lv_nmos[ids][last] * 1e9
+let leak_pin_na = v(fuse0)[last] / fuse_resistance * 1e9
 let leak_ncom_na = (abs(@n.xdut.xbias.xmfc.nsg13_lv_pmos[ids][last]) - cell_current) * 1e9
 let leak_nref_na = (abs(@n.xdut.xbias.xmrc.nsg13_lv_pmos[ids][last]) + @n.xdut.xref.xrref.nr1[ibody][last]) * 1e9
 let leak_difference_na = leak_ncom_na - leak_nref_na
 echo "leak_switch_na = $&leak_switch_na"
+echo "leak_copy_na = $&leak_copy_na"
+echo "leak_pin_na = $&leak_pin_na"
 echo "leak_ncom_na = $&leak_ncom_na"
 echo "leak_nref_na = $&leak_nref_na"
 echo "leak_difference_na = $&leak_difference_na"

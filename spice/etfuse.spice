@@ -31,15 +31,27 @@ Xib_clk clk_i pd pd_a_a clk vdd vss sg13g2_a21o_1
 Xib_q q_i q vdd vss sg13g2_buf_1
 
 * mux selects
-Xsel0 sel0 sel0_a vdd vss sg13g2_buf_1
-Xsel1 sel1 sel1_a vdd vss sg13g2_buf_1
-Xsel2 sel2 sel2_a vdd vss sg13g2_buf_1
-Xsel3 sel3 sel3_a vdd vss sg13g2_buf_1
-Xsel4 sel4 sel4_a vdd vss sg13g2_buf_1
-Xsel5 sel5 sel5_a vdd vss sg13g2_buf_1
-Xsel6 sel6 sel6_a vdd vss sg13g2_buf_1
-Xsel7 sel7 sel7_a vdd vss sg13g2_buf_1
-Xsel8 sel8 sel8_a vdd vss sg13g2_buf_1
+* The first inverter gives the shunt's drive and the second the halves', so a newly
+* selected shunt opens before its halves close. On the way out the shunt closes one gate
+* delay before the halves open, and only the small shunt's current leaves ncom meanwhile.
+Xselb0 selb0 sel0_a vdd vss sg13g2_inv_1
+Xsel0 sel0 selb0 vdd vss sg13g2_inv_1
+Xselb1 selb1 sel1_a vdd vss sg13g2_inv_1
+Xsel1 sel1 selb1 vdd vss sg13g2_inv_1
+Xselb2 selb2 sel2_a vdd vss sg13g2_inv_1
+Xsel2 sel2 selb2 vdd vss sg13g2_inv_1
+Xselb3 selb3 sel3_a vdd vss sg13g2_inv_1
+Xsel3 sel3 selb3 vdd vss sg13g2_inv_1
+Xselb4 selb4 sel4_a vdd vss sg13g2_inv_1
+Xsel4 sel4 selb4 vdd vss sg13g2_inv_1
+Xselb5 selb5 sel5_a vdd vss sg13g2_inv_1
+Xsel5 sel5 selb5 vdd vss sg13g2_inv_1
+Xselb6 selb6 sel6_a vdd vss sg13g2_inv_1
+Xsel6 sel6 selb6 vdd vss sg13g2_inv_1
+Xselb7 selb7 sel7_a vdd vss sg13g2_inv_1
+Xsel7 sel7 selb7 vdd vss sg13g2_inv_1
+Xselb8 selb8 sel8_a vdd vss sg13g2_inv_1
+Xsel8 sel8 selb8 vdd vss sg13g2_inv_1
 
 * trim code, true and complement
 Xcode0 code0 code0_a vdd vss sg13g2_buf_1
@@ -69,7 +81,8 @@ Xpdb pdb pd_a_a vdd vss sg13g2_inv_1
 * analog path
 Xbias ibias nref ncom vtail pbias pd_an pdb vdd vss bias
 Xref nref vss vdd reference
-Xmux ncom fuse0 fuse1 fuse2 fuse3 fuse4 fuse5 fuse6 fuse7 sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 sel8 vss mux
+Xmux ncom fuse0 fuse1 fuse2 fuse3 fuse4 fuse5 fuse6 fuse7 sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 sel8
++ selb0 selb1 selb2 selb3 selb4 selb5 selb6 selb7 selb8 vss mux
 Xcore ncom nref out diode vtail pbias code0 code1 code2 code3 code4 codeb0 codeb1 codeb2 codeb3 codeb4 round roundb clkb eq q qb vdd vss core
 
 * wire loads between blocks
@@ -90,6 +103,15 @@ Cw_sel5 sel5 vss 5f
 Cw_sel6 sel6 vss 5f
 Cw_sel7 sel7 vss 5f
 Cw_sel8 sel8 vss 5f
+Cw_selb0 selb0 vss 3f
+Cw_selb1 selb1 vss 3f
+Cw_selb2 selb2 vss 3f
+Cw_selb3 selb3 vss 3f
+Cw_selb4 selb4 vss 3f
+Cw_selb5 selb5 vss 3f
+Cw_selb6 selb6 vss 3f
+Cw_selb7 selb7 vss 3f
+Cw_selb8 selb8 vss 3f
 Cw_code0 code0 vss 4f
 Cw_code1 code1 vss 4f
 Cw_code2 code2 vss 4f
