@@ -5,6 +5,11 @@ etfuse trip: calibrate or hold a code, then eight reads that bisect the trip poi
 
 .param center=0 half=0.005
 .param own=0 miss0=0 miss1=0 miss2=0 miss3=0 miss4=0 miss5=0 miss6=0 miss7=0
+* others: resistance of every fuse not being read, from the start (0 leaves the bench values)
+.param others=0
+.param rf1={others > 0 ? others : 8k} rf2={others > 0 ? others : 8k} rf3={others > 0 ? others : 8k}
+.param rf4={others > 0 ? others : 8k} rf5={others > 0 ? others : 8k} rf6={others > 0 ? others : 8k}
+.param rf7={others > 0 ? others : 8k}
 .param trim_ovr=0 trim_in=0
 
 * with trim_ovr the controller skips calibration, so the reads and valid come ten cycles early

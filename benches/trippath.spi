@@ -11,6 +11,7 @@ Vpar_miss5 par_miss5 0 {miss5}
 Vpar_miss6 par_miss6 0 {miss6}
 Vpar_miss7 par_miss7 0 {miss7}
 Vpar_half par_half 0 {half}
+Vpar_others par_others 0 {others}
 Vpar_vdd par_vdd 0 {vdd}
 Vpar_stop par_stop 0 {t_stop}
 Vpar_sample par_sample 0 {t_sample}
@@ -59,7 +60,7 @@ end
 destroy all
 save v(par_center) v(par_half) v(par_vdd) v(par_strobe) v(par_step) v(par_lag) v(par_window) v(par_sample)
 save v(arm_size) v(arm0) v(arm1) v(arm2) v(arm3) v(arm4) v(arm5) v(arm6) v(arm7)
-save v(par_own) v(par_miss0) v(par_miss1) v(par_miss2) v(par_miss3) v(par_miss4) v(par_miss5) v(par_miss6) v(par_miss7)
+save v(par_others) v(par_own) v(par_miss0) v(par_miss1) v(par_miss2) v(par_miss3) v(par_miss4) v(par_miss5) v(par_miss6) v(par_miss7)
 save v(xdut.ncom) v(xdut.nref) v(xdut.xmux.rcal) v(xdut.sel8) @n.xdut.xmux.xrcal.nr1[ibody]
 save v(xdut.q) v(xdut.strobe) v(valid) v(cal_err)
 save v(data0) v(data1) v(data2) v(data3) v(data4) v(data5) v(data6) v(data7)
@@ -83,6 +84,13 @@ end
 let cal_margin_mv = (v(xdut.ncom)[last] - v(xdut.nref)[last]) * 1e3
 echo "cal_margin_mv = $&cal_margin_mv"
 
+* what turns a trip margin into the fuse resistance at which a read flips
+let switch_drop_mv = switch_drop * 1e3
+let cell_current_ua = cell_current * 1e6
+echo "reference_v = $&reference"
+echo "switch_drop_mv = $&switch_drop_mv"
+echo "cell_current_ua = $&cell_current_ua"
+
 * each fuse's own miss from the run before, where there was one
 let own = v(par_own)[0]
 let miss = vector(8)
@@ -103,8 +111,15 @@ let request[0] = low - own * miss[0]
 let request[1] = high - own * miss[1]
 let rfuse = (reference + request[0] - switch_drop) / cell_current
 alter rf0 = $&rfuse
-let rfuse = (reference + request[1] - switch_drop) / cell_current
-alter rf1 = $&rfuse
+let rfuse_second = (reference + request[1] - switch_drop) / cell_current
+
+* With others set, every fuse but the one being read or about to be read stands at that
+* resistance, so fuse 1 gets its value only after read 0, and each fuse returns to it at
+* the stop after the next read, once it has been deselected for 190 ns.
+let others = v(par_others)[0]
+if others le 0
+  alter rf1 = $&rfuse_second
+end
 
 * stop just after each strobe, read q and size the next fuse from the bracket
 * Each request is moved by a miss: the last read's (seen minus requested) in a first
@@ -146,6 +161,14 @@ while k < 8
     let low = v_seen
   end
   let after = k + 1
+  if others gt 0
+    if k eq 0
+      alter rf1 = $&rfuse_second
+    else
+      let before = k - 1
+      alter rf$&before = $&others
+    end
+  end
   if k gt 0 and k lt 7
     let correction = own * miss[after] + (1 - own) * (v_seen - request[k])
     let request[after] = (low + high)/2 - correction

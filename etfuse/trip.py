@@ -29,8 +29,12 @@ REQUIRED = (
     [f"{name}{i}{unit}" for i in range(READS) for name, unit in (
         ("request", "_mv"), ("margin", "_mv"), ("decision", ""), ("level", ""), ("lag", "_ns"), ("bit", ""),
     )]
-    + ["trim_code", "cal_err", "valid", "cal_margin_mv"]
+    + ["trim_code", "cal_err", "valid", "cal_margin_mv", "reference_v", "switch_drop_mv", "cell_current_ua"]
 )
+
+# fuses around the one being read in the pattern bench
+INTACT = 100.0
+OPEN = 10e6
 
 
 @dataclass
@@ -40,6 +44,13 @@ class Read:
     cal_err: int
     cal_margin: float = 0.0
     misses: list = None
+    reference: float = 0.0
+    switch_drop: float = 0.0
+    cell_current: float = 0.0
+
+    def resistance(self, margin):
+        """Fuse resistance that puts ncom at margin above nref, as the deck sizes its fuses."""
+        return (self.reference + margin - self.switch_drop) / self.cell_current
 
 
 def whole(figures, name, top):
@@ -58,7 +69,15 @@ def interpret(figures, center, half, code=None, misses=None):
         code=whole(figures, "trim_code", TOP_CODE),
         cal_err=whole(figures, "cal_err", 1),
         cal_margin=figures["cal_margin_mv"] * 1e-3,
+        reference=figures["reference_v"],
+        switch_drop=figures["switch_drop_mv"] * 1e-3,
+        cell_current=figures["cell_current_ua"] * 1e-6,
     )
+    if read.cell_current <= 0 or read.reference <= 0:
+        raise SpiceError(
+            f"cell current {figures['cell_current_ua']:g} uA and reference {read.reference:g} V "
+            "give no fuse resistance"
+        )
     if code is not None and read.code != code:
         raise SpiceError(f"trim code {read.code} was read back while {code} was held")
 
@@ -103,6 +122,7 @@ class Circuit:
         self.includes = bench_includes()
         self.runs = 0
         self.misses = None
+        self.others = None
 
     def read(self, center, half, code=None):
         """Calibrate and read with code None, otherwise read with the code held.
@@ -113,12 +133,16 @@ class Circuit:
         overrides = {"center": center, "half": half, "trim_ovr": 0 if code is None else 1}
         if code is not None:
             overrides["trim_in"] = code
+        if self.others is not None:
+            overrides["others"] = self.others
         if self.misses is not None:
             overrides["own"] = 1
             overrides.update({f"miss{i}": miss for i, miss in enumerate(self.misses)})
 
         self.runs += 1
         label = "calibrate" if code is None else f"code{code}"
+        if self.others is not None:
+            label += f"_others{self.others:g}"
         folder = self.folder / f"run{self.runs:02d}_{label}"
         figures = run(render(self.text, self.includes, overrides), folder, REQUIRED)
         try:
@@ -127,6 +151,11 @@ class Circuit:
             raise SpiceError(f"{folder}: {error}") from None
         self.misses = read.misses
         return read
+
+    def set_pattern(self, others):
+        """Every fuse but the one being read at others ohms; the misses of another pattern do not carry over."""
+        self.others = others
+        self.misses = None
 
     def model_steps(self):
         """The model's input-referred trim steps, from a block run on the same netlist."""
@@ -143,10 +172,14 @@ def held(circuit, code):
     return search_run
 
 
-def measure_offsets(circuit):
+def trimmed_trip(circuit):
     opening = circuit.read(0.0, WINDOW)
+    return opening, find_trip(held(circuit, opening.code), first=opening.pairs)
+
+
+def measure_offsets(circuit):
+    opening, trimmed = trimmed_trip(circuit)
     code = opening.code
-    trimmed = find_trip(held(circuit, code), first=opening.pairs)
 
     # at the mid code the trimmed search already is the untrimmed one
     if code == MID_CODE:
@@ -166,8 +199,33 @@ def measure_offsets(circuit):
         "cal_err": opening.cal_err,
         "cal_margin_mv": opening.cal_margin * 1e3,
         "residue_mv": (trimmed.trip - opening.cal_margin) * 1e3,
+        "trip_kohm": opening.resistance(trimmed.trip) * 1e-3,
         "runs": runs,
     }
+
+
+def measure_patterns(circuit):
+    """Trimmed trip with every other fuse intact, then with every other fuse open."""
+    figures = {}
+    trips = {}
+    margins = {}
+    runs = 0
+    for name, others in (("intact", INTACT), ("open", OPEN)):
+        circuit.set_pattern(others)
+        opening, trimmed = trimmed_trip(circuit)
+        trips[name] = trimmed.trip
+        margins[name] = opening.cal_margin
+        runs += trimmed.runs
+        figures[f"trip_{name}_mv"] = trimmed.trip * 1e3
+        figures[f"trip_{name}_kohm"] = opening.resistance(trimmed.trip) * 1e-3
+        figures[f"cal_margin_{name}_mv"] = opening.cal_margin * 1e3
+        figures[f"trim_code_{name}"] = opening.code
+        figures[f"cal_err_{name}"] = opening.cal_err
+    figures["offset_open_mv"] = abs(trips["open"]) * 1e3
+    figures["shift_mv"] = (trips["open"] - trips["intact"]) * 1e3
+    figures["cal_shift_mv"] = (margins["open"] - margins["intact"]) * 1e3
+    figures["runs"] = runs
+    return figures
 
 
 def bench(measure, name, argv=None, circuit=None):
@@ -187,6 +245,9 @@ def bench(measure, name, argv=None, circuit=None):
 
 
 def main(argv=None):
+    argv = list(sys.argv[1:] if argv is None else argv)
+    if argv[:1] == ["--patterns"]:
+        return bench(measure_patterns, "trip", argv[1:])
     return bench(measure_offsets, "trip", argv)
 
 

@@ -4,7 +4,8 @@
 * deselected. A first half then always sees ncom against a grounded midpoint, so what it
 * leaks no longer depends on the fuse behind it. Minimum L, because the halo implant leaves
 * far less off-state leakage there than at longer L. Two 16u halves drop what one 8u switch
-* did (about 110 to 160 ohm), and the 0.5u shunt only has to sink one first half's leakage.
+* did (101 ohm either way at fast_hot, trip bench on the schematic), and the 0.5u shunt only
+* has to sink one first half's leakage.
 
 * fuse 0
 XA0 ncom  sel0  mid0 vss sg13_lv_nmos w=16u l=0.13u ng=4 as=4.08p ad=2.72p ps=26.0u pd=17.4u

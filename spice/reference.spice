@@ -10,8 +10,8 @@ XRref rtop vss vss rppd w=2.5u l=77u b=0
 
 * leakage copies
 * Eight first halves are off on ncom in calibration and in every read, each from ncom into
-* its grounded midpoint (about 50 nA at fast_hot), so nref loses the same through eight off
-* copies of a first half into vss.
+* its grounded midpoint (46 nA each at fast_hot, read bench on the schematic), so nref loses
+* the same through eight off copies of a first half into vss.
 XL0 nref vss vss vss sg13_lv_nmos w=16u l=0.13u ng=4 as=4.08p ad=2.72p ps=26.0u pd=17.4u
 XL1 nref vss vss vss sg13_lv_nmos w=16u l=0.13u ng=4 as=4.08p ad=2.72p ps=26.0u pd=17.4u
 XL2 nref vss vss vss sg13_lv_nmos w=16u l=0.13u ng=4 as=4.08p ad=2.72p ps=26.0u pd=17.4u

@@ -5,7 +5,18 @@ import pytest
 from etfuse.search import READS, RESOLUTION, WIDE, WINDOW, Bisection, SearchError
 from etfuse.spice import SpiceError, check_log, parse
 from etfuse.trim import measure_trim
-from etfuse.trip import NOMINAL_STEP, REQUIRED, Read, bench, format_figures, interpret, measure_offsets
+from etfuse.trip import (
+    INTACT,
+    NOMINAL_STEP,
+    OPEN,
+    REQUIRED,
+    Read,
+    bench,
+    format_figures,
+    interpret,
+    measure_offsets,
+    measure_patterns,
+)
 
 CASES = Path(__file__).parent / "cases"
 
@@ -14,6 +25,11 @@ TOLERANCE_MV = 10 / 2**6 / 2 + 1e-9
 
 # misses of a real run (seen minus requested), in mV
 MISSES_MV = [0.326, -0.482, -0.091, 0.109, 0.053, 0.003, -0.059, -0.023]
+
+# nref, switch drop and Rcal's current at the end of settle, as a typ run gives them
+REFERENCE = 0.165
+SWITCH_DROP = 2.6e-3
+CELL_CURRENT = 20e-6
 
 
 class FakeCircuit:
@@ -27,6 +43,7 @@ class FakeCircuit:
         self.misses = [miss * 1e-3 for miss in (misses_mv or [0.0] * READS)]
         self.scramble = scramble
         self.calls = []
+        self.others = None
 
     def read(self, center, half, code=None):
         self.calls.append((code, center, half))
@@ -40,7 +57,7 @@ class FakeCircuit:
             pairs.append((seen, bit))
         if self.scramble:
             pairs = self.scramble(pairs)
-        return Read(pairs, used, self.cal_err)
+        return Read(pairs, used, self.cal_err, reference=REFERENCE, switch_drop=SWITCH_DROP, cell_current=CELL_CURRENT)
 
     def model_steps(self):
         steps = self.model_step_mv
@@ -58,6 +75,26 @@ def offset_chain(offset_mv, step_mv):
     return {code: offset_mv - (code - 16) * step_mv for code in range(32)}
 
 
+class PatternCircuit(FakeCircuit):
+    """Calibration lands on its own code and margin for each resistance of the other fuses."""
+
+    def __init__(self, trips_mv, codes, cal_margins_mv):
+        super().__init__(trips_mv, calibrated=None)
+        self.codes_by_pattern = codes
+        self.cal_margins = {others: margin * 1e-3 for others, margin in cal_margins_mv.items()}
+        self.patterns = []
+
+    def set_pattern(self, others):
+        self.others = others
+
+    def read(self, center, half, code=None):
+        self.patterns.append(self.others)
+        self.calibrated = self.codes_by_pattern[self.others]
+        read = super().read(center, half, code)
+        read.cal_margin = self.cal_margins[self.others]
+        return read
+
+
 # trip bench
 
 def test_offsets_positive():
@@ -70,6 +107,8 @@ def test_offsets_positive():
     assert figures["trim_code"] == 18
     assert figures["runs"] == 2
     assert circuit.codes == [None, 16]
+    # (0.165 V + 0.1 mV - 2.6 mV) / 20 uA
+    assert figures["trip_kohm"] == pytest.approx(8.125, abs=TOLERANCE_MV / 20e-6 * 1e-6)
 
 
 def test_offsets_negative():
@@ -81,6 +120,8 @@ def test_offsets_negative():
     assert figures["offset_untrimmed_signed_mv"] == pytest.approx(-4.4, abs=TOLERANCE_MV)
     assert figures["trim_code"] == 14
     assert figures["runs"] == 2
+    # (0.165 V - 1.4 mV - 2.6 mV) / 20 uA
+    assert figures["trip_kohm"] == pytest.approx(8.05, abs=TOLERANCE_MV / 20e-6 * 1e-6)
 
 
 @pytest.mark.parametrize("code, offset_mv", [(18, 3.1), (14, -4.4)])
@@ -245,6 +286,11 @@ def test_interpret_trip_run():
     assert [bit for _, bit in read.pairs] == [0, 1, 1, 0, 0, 0, 1, 1]
     assert read.pairs[0][0] == pytest.approx(-4.72197e-3)
     assert read.pairs[7][0] == pytest.approx(-0.219984e-3)
+    assert read.reference == pytest.approx(0.163897)
+    assert read.switch_drop == pytest.approx(2.10274e-3)
+    assert read.cell_current == pytest.approx(20.23e-6)
+    # (0.163897 V - 2.10274 mV) / 20.23 uA at zero margin
+    assert read.resistance(0.0) == pytest.approx(7997.8, abs=0.1)
 
 
 def test_interpret_checks_the_requests_against_the_bisection():
@@ -305,3 +351,61 @@ def test_interpret_checks_the_requests_against_own_misses():
     # the logged run was a first run, so a replay with misses must not match it
     with pytest.raises(SpiceError, match="read 0 was requested"):
         interpret(figures_of("trip_read.log"), 0.0, WINDOW, misses=[0.1e-3] * READS)
+
+
+# trip resistance and the fuse-pattern bench
+
+@pytest.mark.parametrize("margin, kohm", [(0.0, 8.12), (1e-3, 8.17), (-1e-3, 8.07)])
+def test_trip_resistance(margin, kohm):
+    read = Read([], 16, 0, reference=REFERENCE, switch_drop=SWITCH_DROP, cell_current=CELL_CURRENT)
+    assert read.resistance(margin) == pytest.approx(kohm * 1e3, abs=1e-6)
+    # half the current is twice the resistance
+    read.cell_current = CELL_CURRENT / 2
+    assert read.resistance(margin) == pytest.approx(2 * kohm * 1e3, abs=1e-6)
+
+
+@pytest.mark.parametrize(
+    "codes, margins_mv, shift_mv",
+    [
+        # open fuses leak less, so calibration lands a code lower and the trip moves up a step
+        ({INTACT: 16, OPEN: 15}, {INTACT: 0.02, OPEN: 1.21}, 1.5),
+        ({INTACT: 15, OPEN: 16}, {INTACT: 1.21, OPEN: 0.02}, -1.5),
+    ],
+)
+def test_patterns_shift_both_ways(codes, margins_mv, shift_mv):
+    circuit = PatternCircuit(offset_chain(0.3, 1.5), codes, margins_mv)
+    figures = measure_patterns(circuit)
+    trips = {others: 0.3 - (code - 16) * 1.5 for others, code in codes.items()}
+    assert figures["trip_intact_mv"] == pytest.approx(trips[INTACT], abs=TOLERANCE_MV)
+    assert figures["trip_open_mv"] == pytest.approx(trips[OPEN], abs=TOLERANCE_MV)
+    assert figures["offset_open_mv"] == pytest.approx(abs(trips[OPEN]), abs=TOLERANCE_MV)
+    assert figures["shift_mv"] == pytest.approx(shift_mv, abs=2 * TOLERANCE_MV)
+    assert figures["cal_shift_mv"] == pytest.approx(margins_mv[OPEN] - margins_mv[INTACT])
+    assert figures["trim_code_open"] == codes[OPEN]
+    kohm = (REFERENCE + trips[OPEN] * 1e-3 - SWITCH_DROP) / CELL_CURRENT * 1e-3
+    assert figures["trip_open_kohm"] == pytest.approx(kohm, abs=TOLERANCE_MV / 20e-6 * 1e-6)
+    # intact first, then open, each from a calibration run
+    assert circuit.patterns[0] == INTACT and circuit.patterns[-1] == OPEN
+    assert circuit.codes.count(None) == 2
+
+
+def test_patterns_without_a_flip_give_no_figure(capsys):
+    circuit = PatternCircuit({16: 0.0, 17: 55.0}, {INTACT: 16, OPEN: 17}, {INTACT: 0.0, OPEN: 0.0})
+    assert bench(measure_patterns, "trip", [], circuit) == 1
+    output = capsys.readouterr()
+    assert output.out == ""
+    assert "no flip" in output.err
+
+
+def test_trip_run_without_cell_current_fails():
+    figures = figures_of("trip_read.log")
+    figures["cell_current_ua"] = 0.0
+    with pytest.raises(SpiceError, match="give no fuse resistance"):
+        interpret(figures, 0.0, WINDOW)
+
+
+def test_trip_log_without_reference_fails():
+    text = (CASES / "trip_read.log").read_text()
+    text = "\n".join(line for line in text.splitlines() if not line.startswith("reference_v"))
+    with pytest.raises(SpiceError, match="reference_v is missing"):
+        check_log(text.encode(), 0, REQUIRED)
