@@ -4,9 +4,11 @@ import math
 import os
 import re
 import subprocess
+import tomllib
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
+CONFIG = ROOT / "signoff" / "etfuse.toml"
 
 STDCELLS = "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
 OSDI_FOLDER = "ihp-sg13g2/libs.tech/ngspice/osdi"
@@ -50,7 +52,19 @@ def pdk_root():
     return Path(value)
 
 
-def spiceinit(kit=True):
+def configured_init(config=CONFIG):
+    """The [spice] init lines of the sign-off configuration, which its deck benches get too."""
+    try:
+        data = tomllib.loads(Path(config).read_text())
+    except (OSError, UnicodeDecodeError, tomllib.TOMLDecodeError) as error:
+        raise SpiceError(f"cannot read the simulator settings of {config}: {error}") from None
+    lines = data.get("spice", {}).get("init", [])
+    if not isinstance(lines, list) or not all(isinstance(line, str) for line in lines):
+        raise SpiceError(f"[spice] init of {config} is not a list of lines")
+    return lines
+
+
+def spiceinit(kit=True, config=CONFIG):
     lines = list(SETTINGS)
     if kit:
         folder = pdk_root() / OSDI_FOLDER
@@ -59,6 +73,7 @@ def spiceinit(kit=True):
             if not path.is_file():
                 raise SpiceError(f"OSDI model {path} is missing")
             lines.append(f"osdi {path}")
+    lines += configured_init(config)
     return "\n".join(lines) + "\n"
 
 

@@ -3,53 +3,55 @@
 * Each input is a T-switch: two series halves with a shunt from the midpoint to vss while
 * deselected. A first half then always sees ncom against a grounded midpoint, so what it
 * leaks no longer depends on the fuse behind it. Minimum L, because the halo implant leaves
-* far less off-state leakage there than at longer L. Two 16u halves drop what one 8u switch
-* did (101 ohm either way at fast_hot, trip bench on the schematic), and the 0.5u shunt only
-* has to sink one first half's leakage.
+* far less off-state leakage there than at longer L. The first half is narrow, 9u, because
+* the leakage mismatch between the inputs grows with the root of its width: 9.0 nA sigma for
+* eight halves against eight copies at fast_hot, against 12.2 nA with 16u (op points, 100
+* seeds). The second half is 72u, so that the pair drops what one 8u switch did
+* (1/9 + 1/72 = 2/16), and the 0.5u shunt only has to sink one first half's leakage.
 
 * fuse 0
-XA0 ncom  sel0  mid0 vss sg13_lv_nmos w=16u l=0.13u ng=4 as=4.08p ad=2.72p ps=26.0u pd=17.4u
-XB0 mid0  sel0  fuse0 vss sg13_lv_nmos w=16u l=0.13u ng=4 as=4.08p ad=2.72p ps=26.0u pd=17.4u
+XA0 ncom  sel0  mid0 vss sg13_lv_nmos w=9u l=0.13u ng=2 as=3.06p ad=1.53p ps=19.36u pd=9.68u
+XB0 mid0  sel0  fuse0 vss sg13_lv_nmos w=72u l=0.13u ng=16 as=13.77p ad=12.24p ps=87.12u pd=77.44u
 XG0 mid0  selb0 vss   vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 
 * fuse 1
-XA1 ncom  sel1  mid1 vss sg13_lv_nmos w=16u l=0.13u ng=4 as=4.08p ad=2.72p ps=26.0u pd=17.4u
-XB1 mid1  sel1  fuse1 vss sg13_lv_nmos w=16u l=0.13u ng=4 as=4.08p ad=2.72p ps=26.0u pd=17.4u
+XA1 ncom  sel1  mid1 vss sg13_lv_nmos w=9u l=0.13u ng=2 as=3.06p ad=1.53p ps=19.36u pd=9.68u
+XB1 mid1  sel1  fuse1 vss sg13_lv_nmos w=72u l=0.13u ng=16 as=13.77p ad=12.24p ps=87.12u pd=77.44u
 XG1 mid1  selb1 vss   vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 
 * fuse 2
-XA2 ncom  sel2  mid2 vss sg13_lv_nmos w=16u l=0.13u ng=4 as=4.08p ad=2.72p ps=26.0u pd=17.4u
-XB2 mid2  sel2  fuse2 vss sg13_lv_nmos w=16u l=0.13u ng=4 as=4.08p ad=2.72p ps=26.0u pd=17.4u
+XA2 ncom  sel2  mid2 vss sg13_lv_nmos w=9u l=0.13u ng=2 as=3.06p ad=1.53p ps=19.36u pd=9.68u
+XB2 mid2  sel2  fuse2 vss sg13_lv_nmos w=72u l=0.13u ng=16 as=13.77p ad=12.24p ps=87.12u pd=77.44u
 XG2 mid2  selb2 vss   vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 
 * fuse 3
-XA3 ncom  sel3  mid3 vss sg13_lv_nmos w=16u l=0.13u ng=4 as=4.08p ad=2.72p ps=26.0u pd=17.4u
-XB3 mid3  sel3  fuse3 vss sg13_lv_nmos w=16u l=0.13u ng=4 as=4.08p ad=2.72p ps=26.0u pd=17.4u
+XA3 ncom  sel3  mid3 vss sg13_lv_nmos w=9u l=0.13u ng=2 as=3.06p ad=1.53p ps=19.36u pd=9.68u
+XB3 mid3  sel3  fuse3 vss sg13_lv_nmos w=72u l=0.13u ng=16 as=13.77p ad=12.24p ps=87.12u pd=77.44u
 XG3 mid3  selb3 vss   vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 
 * fuse 4
-XA4 ncom  sel4  mid4 vss sg13_lv_nmos w=16u l=0.13u ng=4 as=4.08p ad=2.72p ps=26.0u pd=17.4u
-XB4 mid4  sel4  fuse4 vss sg13_lv_nmos w=16u l=0.13u ng=4 as=4.08p ad=2.72p ps=26.0u pd=17.4u
+XA4 ncom  sel4  mid4 vss sg13_lv_nmos w=9u l=0.13u ng=2 as=3.06p ad=1.53p ps=19.36u pd=9.68u
+XB4 mid4  sel4  fuse4 vss sg13_lv_nmos w=72u l=0.13u ng=16 as=13.77p ad=12.24p ps=87.12u pd=77.44u
 XG4 mid4  selb4 vss   vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 
 * fuse 5
-XA5 ncom  sel5  mid5 vss sg13_lv_nmos w=16u l=0.13u ng=4 as=4.08p ad=2.72p ps=26.0u pd=17.4u
-XB5 mid5  sel5  fuse5 vss sg13_lv_nmos w=16u l=0.13u ng=4 as=4.08p ad=2.72p ps=26.0u pd=17.4u
+XA5 ncom  sel5  mid5 vss sg13_lv_nmos w=9u l=0.13u ng=2 as=3.06p ad=1.53p ps=19.36u pd=9.68u
+XB5 mid5  sel5  fuse5 vss sg13_lv_nmos w=72u l=0.13u ng=16 as=13.77p ad=12.24p ps=87.12u pd=77.44u
 XG5 mid5  selb5 vss   vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 
 * fuse 6
-XA6 ncom  sel6  mid6 vss sg13_lv_nmos w=16u l=0.13u ng=4 as=4.08p ad=2.72p ps=26.0u pd=17.4u
-XB6 mid6  sel6  fuse6 vss sg13_lv_nmos w=16u l=0.13u ng=4 as=4.08p ad=2.72p ps=26.0u pd=17.4u
+XA6 ncom  sel6  mid6 vss sg13_lv_nmos w=9u l=0.13u ng=2 as=3.06p ad=1.53p ps=19.36u pd=9.68u
+XB6 mid6  sel6  fuse6 vss sg13_lv_nmos w=72u l=0.13u ng=16 as=13.77p ad=12.24p ps=87.12u pd=77.44u
 XG6 mid6  selb6 vss   vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 
 * fuse 7
-XA7 ncom  sel7  mid7 vss sg13_lv_nmos w=16u l=0.13u ng=4 as=4.08p ad=2.72p ps=26.0u pd=17.4u
-XB7 mid7  sel7  fuse7 vss sg13_lv_nmos w=16u l=0.13u ng=4 as=4.08p ad=2.72p ps=26.0u pd=17.4u
+XA7 ncom  sel7  mid7 vss sg13_lv_nmos w=9u l=0.13u ng=2 as=3.06p ad=1.53p ps=19.36u pd=9.68u
+XB7 mid7  sel7  fuse7 vss sg13_lv_nmos w=72u l=0.13u ng=16 as=13.77p ad=12.24p ps=87.12u pd=77.44u
 XG7 mid7  selb7 vss   vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 
 * calibration input
-XA8 ncom  sel8  mid8 vss sg13_lv_nmos w=16u l=0.13u ng=4 as=4.08p ad=2.72p ps=26.0u pd=17.4u
-XB8 mid8  sel8  rcal  vss sg13_lv_nmos w=16u l=0.13u ng=4 as=4.08p ad=2.72p ps=26.0u pd=17.4u
+XA8 ncom  sel8  mid8 vss sg13_lv_nmos w=9u l=0.13u ng=2 as=3.06p ad=1.53p ps=19.36u pd=9.68u
+XB8 mid8  sel8  rcal  vss sg13_lv_nmos w=72u l=0.13u ng=16 as=13.77p ad=12.24p ps=87.12u pd=77.44u
 XG8 mid8  selb8 vss   vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 
 XRcal rcal vss vss rppd w=2.5u l=77u b=0

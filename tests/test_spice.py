@@ -62,10 +62,13 @@ def test_spiceinit_lists_kit_models(tmp_path, monkeypatch):
     for name in ("mosvar", "psp103", "psp103_nqs", "r3_cmc"):
         (folder / f"{name}.osdi").write_text("")
     monkeypatch.setenv("PDK_ROOT", str(tmp_path))
-    lines = spiceinit().splitlines()
+    config = tmp_path / "etfuse.toml"
+    config.write_text('[spice]\ninit = ["set xtrtol=50"]\n')
+    lines = spiceinit(config=config).splitlines()
     assert lines[:4] == ["set num_threads=1", "set ng_nomodcheck", "set norefvalue", "set numdgt=10"]
-    assert lines[4:] == [f"osdi {folder}/{name}.osdi" for name in ("mosvar", "psp103", "psp103_nqs", "r3_cmc")]
-    assert spiceinit(kit=False).splitlines() == lines[:4]
+    assert lines[4:8] == [f"osdi {folder}/{name}.osdi" for name in ("mosvar", "psp103", "psp103_nqs", "r3_cmc")]
+    assert lines[8:] == ["set xtrtol=50"]
+    assert spiceinit(kit=False, config=config).splitlines() == lines[:4] + lines[8:]
 
     (folder / "psp103.osdi").unlink()
     with pytest.raises(SpiceError, match="psp103.osdi"):
@@ -151,3 +154,23 @@ def test_broken_deck_fails_in_ngspice(tmp_path, name, message):
     deck = render((CASES / name).read_text())
     with pytest.raises(SpiceError, match=message):
         run(deck, tmp_path, ["vout"], kit=False)
+
+
+def test_spiceinit_takes_the_configured_settings():
+    assert "set xtrtol=50" in spiceinit(kit=False).splitlines()
+
+
+@pytest.mark.parametrize("text, message", [
+    ("[spice]\ninit = 7\n", "not a list"),
+    ("[spice]\ninit = [\"set xtrtol=50\"\n", "cannot read"),
+])
+def test_spiceinit_fails_on_garbled_settings(tmp_path, text, message):
+    config = tmp_path / "etfuse.toml"
+    config.write_text(text)
+    with pytest.raises(SpiceError, match=message):
+        spiceinit(kit=False, config=config)
+
+
+def test_spiceinit_fails_without_configuration(tmp_path):
+    with pytest.raises(SpiceError, match="cannot read"):
+        spiceinit(kit=False, config=tmp_path / "none.toml")
