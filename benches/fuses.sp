@@ -13,5 +13,5 @@ etfuse fuses: intact and open fuses beside marginal ones, each marginal read rig
 .param trim_ovr=0 trim_in=0
 .param v_start=1 t_ramp=10n t_clock=50n t_reset=0.3u t_sample=1.2u t_stop=3.95u
 
-.option method=gear reltol=1e-4 rshunt=1e12
+.option method=trap reltol=1e-4 rshunt=1e12
 .end

@@ -12,5 +12,5 @@ etfuse mc: calibrate and read 0x4D at plus and minus margin, supply already up
 .param v_start=1 t_ramp=10n t_clock=50n t_reset=0.3u
 .param t_sample=1.2u t_stop={3.95u - trim_ovr*1u}
 
-.option method=gear reltol=1e-4 rshunt=1e12
+.option method=trap reltol=1e-4 rshunt=1e12
 .end

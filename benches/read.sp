@@ -9,5 +9,5 @@ etfuse read: supply ramp, reset, calibration and eight reads of 0x2B
 .param trim_ovr=0 trim_in=0
 .param v_start=0 t_ramp=1u t_clock=1.05u t_reset=1.5u t_sample=2.4u t_stop=5.6u
 
-.option method=gear reltol=1e-4 rshunt=1e12
+.option method=trap reltol=1e-4 rshunt=1e12
 .end

@@ -14,5 +14,5 @@ etfuse resistances: fuses of fixed resistance either side of the threshold besid
 .param trim_ovr=0 trim_in=0
 .param v_start=1 t_ramp=10n t_clock=50n t_reset=0.3u t_sample=1.2u t_stop=3.95u
 
-.option method=gear reltol=1e-4 rshunt=1e12
+.option method=trap reltol=1e-4 rshunt=1e12
 .end

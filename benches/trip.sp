@@ -20,5 +20,5 @@ etfuse trip: calibrate or hold a code, then eight reads that bisect the trip poi
 
 * Looser tolerances moved the +6 mV margins at fast_hot on the drawn core by 16 to 25 uV
 * (reltol of 2e-4 to 5e-4 against 1e-4 and 5e-5, which agree), so we keep 1e-4.
-.option method=gear reltol=1e-4 rshunt=1e12
+.option method=trap reltol=1e-4 rshunt=1e12
 .end

@@ -3,7 +3,7 @@ etfuse datasheet
 
 etfuse reads eight trim fuses at power-up. A cascoded PMOS mirror drives 20 uA into a reference resistor and, through a 9:1 NMOS mux, into one fuse at a time. A PMOS-input preamp amplifies the difference between the fuse side (``ncom``) and the reference side (``nref``), and a PMOS-input StrongARM latch decides it. Before the reads, the controller selects a calibration resistor equal to the reference and runs a five-bit successive-approximation search on a current DAC at the preamp output, so that the comparator trips at zero margin. It then holds the code, reads the eight fuses, one every two clock cycles, and raises ``valid``.
 
-A yield model built from block runs at each corner predicts the share of parts that read right at a given margin (see Yield model). The margin of a fuse is V(ncom) - V(nref) when that fuse is selected. A blown fuse has a higher resistance than the reference, so it reads 1. The sense core (preamp, DAC, latch and the equalising switch Seq) is drawn, and every figure here comes from runs with its extracted netlist inside the schematic bias, reference and mux, unless it says otherwise. Each figure names the run that made it.
+A yield model built from block runs at each corner predicts the share of parts that read right at a given margin (see Yield model). The margin of a fuse is V(ncom) - V(nref) when that fuse is selected. A blown fuse has a higher resistance than the reference, so it reads 1. The sense core (preamp, DAC, latch and the equalising switch Seq) is drawn, and every figure here comes from runs with its extracted netlist inside the schematic bias, reference and mux, unless it says otherwise. The benches simulate Magic's extraction with its shorted dummies dropped and its wide parallel fingers merged (see Benches). Each figure names the run that made it.
 
 Pins
 ----
@@ -37,7 +37,7 @@ Pins
      - one pin a fuse; each fuse returns to vss
    * - data<7:0>
      - out
-     - the fuse bits
+     - the fuse bits, settled one cycle before valid rises
    * - trim<4:0>
      - out
      - the held trim code
@@ -85,14 +85,14 @@ Operation
      - held
      - off, valid = 1
 
-Every step lasts two clock cycles, from one falling edge to the next but one. Select and code change on the falling edge that starts the step, so the fuse node has 150 ns to settle before the strobe. On the next falling edge cmp_en rises, and the clock gate (sg13g2_lgcp_1) passes the rising edge 50 ns later as the strobe. The falling edge 50 ns after the strobe uses q and starts the next step. The equaliser Seq shorts ``out`` to ``diode`` at all other times. It opens on the falling edge 50 ns before each strobe and closes on the falling edge 50 ns after it, driven by the controller output ``eq``, the inverse of cmp_en from a flop of its own on the same falling edge. While it is closed, both load devices act as one diode carrying the whole tail current, so the load's 10 pF gate node stays at its balanced level whatever the last fuse was, and every decision starts from balance. For example, a fuse read right after an open one (ncom at the supply) still reads 0 at -1 mV at slow_cold (fuses deck with those margins lowered, extracted core, no mismatch). The NOR latch holds q from the decision to the next strobe, so q is stable for 50 ns either side of the edge that uses it. The SAR keeps a trial bit when q = 0. During calibration the rounding unit adds one unit current to ``diode``, which moves the trip point by half a step, so the held code leaves a residue within half a step either way. For example, an offset of +0.6 steps ends at code 15, and one of +0.4 steps stays at code 16. Valid rises on the falling edge before the 36th rising edge after the release of rst_n (the 26th in test mode), 5.0 us after the start of the supply ramp in the read bench.
+Every step lasts two clock cycles, from one falling edge to the next but one. Select and code change on the falling edge that starts the step, so the fuse node has 150 ns to settle before the strobe. On the next falling edge cmp_en rises, and the clock gate (sg13g2_lgcp_1) passes the rising edge 50 ns later as the strobe. The falling edge 50 ns after the strobe uses q and starts the next step. The equaliser Seq shorts ``out`` to ``diode`` at all other times. It opens on the falling edge 50 ns before each strobe and closes on the falling edge 50 ns after it, driven by the controller output ``eq``, the inverse of cmp_en from a flop of its own on the same falling edge. While it is closed, both load devices act as one diode carrying the whole tail current, so the load's 10 pF gate node stays at its balanced level whatever the last fuse was, and every decision starts from balance. For example, a fuse read right after an open one (ncom at the supply) still reads 0 at -1 mV at slow_cold (fuses deck with those margins lowered, extracted core, no mismatch). The NOR latch holds q from the decision to the next strobe, so q is stable for 50 ns either side of the edge that uses it. The SAR keeps a trial bit when q = 0. During calibration the rounding unit adds one unit current to ``diode``, which moves the trip point by half a step, so the held code leaves a residue within half a step either way. For example, an offset of +0.6 steps ends at code 15, and one of +0.4 steps stays at code 16. Data and cal_err take their final values on the falling edge that ends the last read, and valid rises one cycle later, on the falling edge before the 37th rising edge after the release of rst_n (the 27th in test mode), 5.1 us after the start of the supply ramp in the read bench. A consumer that latches the data on valid's rising edge therefore sees them settled for 100 ns.
 
 Blocks
 ------
 
 **Bias** (``spice/bias.spice``). The ibias pin feeds a PMOS diode (16u/8u) below its cascode. The reference and fuse branches are 32u/8u each (256 um2 at gm/Id near 5, for a 0.1 % sigma branch match), each with a 16u/0.5u cascode. The cascode gates sit at vss: with the outputs under 0.2 V this leaves the mirror device 0.45 V or more at 1.08 V. An NMOS branch of 2.5 uA makes the tail bias from a 1/16 replica of the tail. The DAC units hang on the mirror gate ``pbias``. In power-down two switches in series open the pin, clamps pull ``pbias`` and ``vtail`` to vdd, and source switches of 1u/0.13u under the NMOS bias diode and the tail-bias device lift their sources, which cuts the leakage that the clamps would drive through them. In normal operation the twin source switches drop about 2 mV each, so the mirror is unchanged.
 
-**Reference and mux** (``spice/reference.spice``, ``spice/mux.spice``). Rref and Rcal are rppd 2.5 x 77 um (8.0 kohm), so nref sits at 0.157 to 0.177 V over the corners. The nine mux switches and the always-on dummy switch in the reference branch are NMOS 8u/0.13u in two fingers. At minimum length the halo implant keeps the off-state leakage near 23 nA a switch at fast_hot, against hundreds of nA at L = 0.5u, and 8u keeps the drop mismatch against the calibration switch near 0.06 mV sigma (both figures from the mismatch runs of the review of the first-cut changes). Eight switches are off in calibration and in every read, and eight always-off copies of a mux switch (L0 to L7) take the same leakage out of nref. At fast_hot each input loses about 182 nA, and the difference between them has a sigma of 7.7 nA over 20 seeds (mc runs of the CI run, extracted core), 0.06 mV at the input.
+**Reference and mux** (``spice/reference.spice``, ``spice/mux.spice``). Rref and Rcal are rppd 2.5 x 77 um (8.0 kohm), so nref sits at 0.153 to 0.173 V over the corners. Each of the nine mux inputs is a T-switch: a first half of 9u/0.13u from ncom to a midpoint, a second half of 72u/0.13u from the midpoint to the fuse pin (or Rcal), and a shunt of 0.5u/0.13u that holds the midpoint at vss while the input is deselected. The pair has the series resistance of one 8u switch (1/9 + 1/72 = 2/16), about 100 ohm. An off first half therefore always sees ncom against a grounded midpoint, and what it leaks no longer depends on the fuse behind it: with the seven other fuses open (10 Mohm) the trimmed trip point moves by -0.0004 mV at fast_hot, against +1.55 mV with the single switches of the second cut (patterns bench, schematic front end, extracted core, no mismatch). The reference branch carries a copy of a selected T-switch (Sd), so nref has the same drop, and eight always-off copies of a first half (L0 to L7), so nref loses what the eight off first halves take from ncom. Minimum length keeps the leakage low, because the halo implant raises the threshold there. The first half is only 9u because the mismatch of that leakage grows with the root of its width: eight first halves against their copies differ by 9.0 nA sigma at fast_hot (op points, 100 seeds), 0.07 mV at the input, against 12.2 nA with 16u halves. Each select and its complement come from two chained sg13g2_inv_1, the first driving the shunt and the second the halves, so a newly selected shunt opens before its halves close. On deselection the shunt closes about 0.2 ns before the halves open, which leaves no error at the next strobe that the benches can see.
 
 **Sense core** (``spice/core.spice``, drawn by ``layout/core.tcl``). The cell ``core`` holds the preamp, the DAC, the latch and Seq. Seq is an NMOS of 4u/0.13u in four fingers, about 0.4 kohm at slow_cold, wide enough to carry the whole tail current when a read drives the pair to one side.
 
@@ -141,12 +141,12 @@ Yield model
 The model (``etfuse/model.py``) predicts the read yield against the sense margin at one corner from block runs at that corner. It reads as follows for each of N parts, drawn with a fixed generator seed:
 
 1. The trip point of code c on the nominal circuit is t(c) = m0 - I(c) / G, where G is the current through a 0 V source Vx from ``out`` to ``diode`` per volt of margin, I(c) is that current at code c and m0 is the margin at which no current flows at code 16. With the rounding unit on ``diode``, as in calibration, each trip point moves by half a step. The mirror splits every imbalance evenly, so G is gm1 / 2 and one code moves one unit current Iu through Vx, and the step is 2 Iu / gm1.
-2. The part's offset o, drawn from N(0, sigma_offset), moves every trip point.
+2. The part's offset o, drawn from N(mu_offset, sigma_offset), moves every trip point.
 3. The calibration input c, drawn from N(mu_cal, sigma_cal), is what the comparator sees with Rcal selected. It holds the mirror, Rcal against Rref, switch and leakage terms.
-4. The SAR runs as the controller does, from code 16 with the rounding unit on. Each of its five decisions is q = (c + n > t_cal(code) + o), with noise n drawn from N(0, sigma_n), and a trial bit is cleared when q = 1.
+4. The SAR runs as the controller does, from code 16 with the rounding unit on. Each of its five decisions is q = (c + n > t_cal(code) + o - r), with noise n drawn from N(0, sigma_n) and r the mean residue between calibration and the reads, and a trial bit is cleared when q = 1.
 5. The trimmed trip point is T = t(code) + o. A fuse at margin m reads 1 with probability Phi((m - T) / sigma_n), and a part reads four fuses at +m and four at -m right with probability Phi((m - T) / sigma_n)^4 Phi((m + T) / sigma_n)^4. The read yield is its mean over the parts.
 
-The parameters come from three decks that the model runs through the same runner, header and netlist as the CI benches, so every one of them sees the extracted core.
+The step and the trip points of the codes come from three decks that the model runs through the same runner, header and netlist as the CI benches, so every one of them sees the extracted core. The untrimmed offset and the residue cannot come from a DC run, because the latch's offset over the strobe gain, its kickback and Seq's charge exist only in a transient. With ``--trip FOLDER`` the model takes them from the trip bench's samples at the same corner in a sign-off or ``signoff sim`` output folder: mu_offset and sigma_offset from ``offset_untrimmed_signed_mv`` and r from the mean of ``residue_mv``, the trimmed trip point less the calibration input of each sample. It fails on a missing folder, corner, sample or figure, on fewer than two samples, and on figures that disagree with each other. Without ``--trip`` (as in the model bench that ``signoff sim`` runs) it prints only the trimmed figures, with the offset of the DC null at code 16.
 
 .. list-table::
    :header-rows: 1
@@ -430,8 +430,12 @@ Benches
      - calibration and reads of 0x4D with the supply already up, at +-6 and +-3 mV, 20 fixed seeds at each corner
    * - trip (``etfuse/trip.py``, ``benches/trip.sp``)
      - a calibrate-and-read run whose eight reads bisect the trip point, then the same with code 16 held unless calibration ended there
-   * - trim (``etfuse/trim.py``)
-     - trip points with codes 16, 0 and 31 held, bisected the same way
+   * - trim (``etfuse/trim.py``, ``benches/trimdc.sp``)
+     - DC trip points of the bias, front end and core with codes 16, 0 and 31 held and out held at diode through a 0 V source, found by a 2 mV sweep and a 20 uV sweep across the zero of its current
+   * - resistances (``benches/resistances.sp``)
+     - 0xA9 as open, 7.0 kohm, intact, 9.0 kohm, 3.0 kohm, open, 7.0 kohm, 9.0 kohm at every corner, each 7.0 and 9.0 kohm fuse read right after an extreme one of the other sign; the project's row ``fixed_resistances``
+   * - patterns (``etfuse/trip.py --patterns``)
+     - the trimmed trip point searched twice at fast_hot, with every fuse but the one being read intact (100 ohm) and then open (10 Mohm), and the shift between them; the project's row ``offset_open_fuses``
    * - preamp (``benches/preamp.sp``)
      - operating point, VSD of the pair, load and tail from node voltages, DC gain with the real loads
    * - noise (``benches/noise.sp``)
@@ -451,6 +455,8 @@ Benches
    * - flow (``flow/run.sh``)
      - the stock OpenROAD flow on the controller, then OpenSTA at the slow and fast Liberty corners and a power report at typical
 
+The trip bench also prints the read threshold in ohms, ``trip_kohm``, the fuse resistance at which the read flips: Rcal's own resistance with its switch plus the trimmed trip point over the fuse current. The trim bench's DC trip points stand for the transient ones because the strobe gain scales the input and the DAC alike, so a difference of trip points, the reach and the step, is the same. On the second cut's netlist the transient searches gave a reach of 20.63, 18.01 and 24.78 mV (typ, slow_cold, fast_hot) and the DC searches 20.77, 17.98 and 24.63 mV, with the steps within 0.7 % (``signoff sim`` of each trim bench at each corner, extracted core), in 101 s of CPU for the three corners against 1222 s.
+
 The trip deck stops 40 ns after each strobe, reads q, sizes the next fuse from the bracket so far and resumes, 10 ns before that fuse is selected. Its first two reads sit at the ends of a window (+-5 mV), and the Python search in ``etfuse/search.py`` keeps the bracket on the printed margins, runs again when it does not hold or is wider than 0.3 mV, and fails on a missing decision or decisions out of order. Each fuse is an ideal resistor with 50 fF, and every digital input pin has 0.5 pF of pad behind its source resistance. The decks stop the transient at the end of the settle cycles, where the calibration resistor is selected and nothing switches, read the current through Rcal, V(ncom) - V(rcal) and V(nref), size every fuse so that V(ncom) - V(nref) is its margin when it is read, and resume. They print the margin 5 ns before each strobe (``margin<i>_mv``) and at the end of each read (``settled_margin<i>_mv``). The noise figure is the output noise of out against diode from 1 kHz to 100 MHz divided by the smaller of the gain at 1 kHz and the gain at the strobe, an estimate from .noise, since ngspice has no periodic noise analysis and its devices are silent in a transient. The strobe gain counts because Seq leaves the signal short of its DC level when the latch fires.
 
 Layout
@@ -458,4 +464,38 @@ Layout
 
 .. image:: core_layout.png
 
-The sense core, 596 x 68 um, drawn by ``layout/core.tcl`` from the kit's Magic device generators and shown by ``doc/layout_plot.py``. From the top: the DAC units in one row with a dummy at each end (each bit split about the fixed unit), the steering switches and Seq, the input pair (common centroid in two-finger units with a dummy at each end) beside its tail, the NMOS load (interdigitated), and the latch, mirrored about its own tail. Guard rings surround every device row. ``signoff run signoff/core.toml`` finds no DRC error, matches LVS, and extracts 818 fF of wiring. The long DAC row puts 165 fF on the bit node n4, which slows ``out`` (bandwidth 2.6 MHz at slow_cold, against 6.7 MHz on the schematic) and brings the strobe gain to half the 1 kHz gain.
+The sense core, 114 x 101 um, drawn by ``layout/core.tcl`` from the kit's Magic device generators and shown by ``doc/layout_plot.py``. From the top:
+
+- the DAC, its 33 unit sources in a 3 x 11 array inside a ring of 32 dummy units, each bit placed point-symmetric about the array's centre, where bit 0 sits, with the fixed and rounding units one row above and below it; each column carries its bit lines on Metal4, so no bit wire is longer than a few tens of microns;
+- the steering switches and Seq, in one row;
+- the input pair, eight two-finger units in the order A B B A A B B A with a dummy finger at each end, beside its tail;
+- the NMOS load, four two-finger units of 12.5u/10u in the order A B B A (A on diode, B on out) with a dummy finger at each end;
+- the latch, mirrored about its own tail.
+
+Guard rings surround every device row. ``signoff run signoff/core.toml`` finds no DRC error, matches LVS, and extracts 531 fF of wiring. ``python3 -m etfuse.centroid`` extracts the layout flat with Magic, reads each device's position and nets, and finds the centroids of the pair's two halves, the load's two halves and every DAC bit at their array's centre (0.000 um against a tolerance of 0.1 um), with a dummy at every end of each array. It runs in ``make check``, and the planted fault ``pair_interleaved`` (the pair drawn A B A B, which passes DRC, LVS and core_gain) must fail it.
+
+The array replaced a DAC drawn as one row of 596 um, whose bit wires ran beside the supply and each other along the whole row:
+
+.. list-table:: Extracted core at slow_cold, before and after the DAC array (``signoff extract``, preamp and noise benches, ``signoff sim`` on each layout)
+   :header-rows: 1
+
+   * - Figure
+     - One-row DAC
+     - Array DAC
+   * - wiring on n4 / n3
+     - 165.5 / 82.6 fF
+     - 16.5 / 16.9 fF
+   * - wiring on pbias
+     - 191.2 fF
+     - 119.9 fF
+   * - whole core
+     - 824 fF
+     - 531 fF
+   * - preamp bandwidth
+     - 2.55 MHz
+     - 5.13 MHz (6.7 MHz on the schematic)
+   * - strobe gain over the 1 kHz gain
+     - 0.48
+     - 0.69
+
+The remaining gap to the schematic's bandwidth is out's own wiring (36.8 fF, 15.7 fF of it to diode).

@@ -1,7 +1,7 @@
 Design notes
 ============
 
-Each entry is a failure met while building the read path, with its cause and the fix. Figures are from single schematic runs at the named corner unless stated otherwise. The entries from the first cut come first, those of the second cut (equaliser, leakage copies, drawn core) after them.
+Each entry is a failure met while building the read path, with its cause and the fix. Figures are from single schematic runs at the named corner unless stated otherwise. The entries from the first cut come first, those of the second cut (equaliser, leakage copies, drawn core) after them, and those of the third cut (T-switches, the redrawn core, the model's offset and the simulation cost) last.
 
 Preamp gain far below the plan
 ------------------------------
@@ -218,3 +218,31 @@ The model's gm and unit current at half their size
 --------------------------------------------------
 
 The model's first cut printed the current into Vx per volt of margin as gm1 and half the current change a code as Iu (143 uS and 99 nA at typ). With out held at diode the mirror splits every imbalance evenly, so Vx carries gm1 / 2 per volt and one whole unit a code; the step, their ratio, was right, but the two parameters were half of what the circuit has. The model now prints gm1 as twice the measured conductance and Iu as the change a code (287 uS and 198 nA at typ, against about 0.19 uA a unit from the DAC's own sizing). The same review showed that the mirror and resistor terms, taken from second copies of those blocks, draw apart from the main path, so the model now takes the main path's whole calibration input and prints the split only beside it.
+
+
+Leakage copies that tracked only intact fuses
+---------------------------------------------
+
+With single mux switches, an off switch leaks from ncom into its fuse pin by an amount that depends on the pin: about 23 nA at fast_hot into an intact fuse and much less into an open one, while the copies L0 to L7 on nref always took the intact-fuse share. With the seven other fuses at 10 Mohm the calibration input moved by +0.94 mV and calibration ended one code lower (15), so the trimmed trip point moved from -0.35 to +1.20 mV, a shift of +1.55 mV (patterns bench on the second cut at fast_hot, schematic front end, extracted core, no mismatch). Each mux input is now a T-switch: two series NMOS and a shunt from their midpoint to vss while the input is deselected, so every off first half sees ncom against a grounded midpoint whatever the fuse. Sd is a copy of a selected T-switch and L0 to L7 are copies of a first half. The same bench gives a shift of -0.0004 mV.
+
+T-switch halves and the leakage match
+-------------------------------------
+
+The first T-switches had two equal 16u/0.13u halves, the drop of one 8u switch. Eight off first halves against eight copies then leak with a difference of 12.2 nA sigma at fast_hot (op points, 100 seeds), against the 10 nA that keeps it under 0.08 mV, because the leakage mismatch grows with the root of a first half's width (the old 8u switches gave 8.0 nA). Longer channels are worse (16u/0.5u leaks 390 nA with 48 nA sigma). The first half is now 9u and the second 72u, which keeps the series resistance of the pair (1/9 + 1/72 = 2/16) and gives 9.0 nA sigma over the same 100 seeds.
+
+Data and valid on the same edge
+-------------------------------
+
+The controller set data<7>, cal_err and valid on the same falling edge, so a consumer that latches the data on valid's rising edge raced bit 7. Valid now rises on the next falling edge, one cycle after the last decision, and power-up to valid is 5.10 us in the read bench. The logic bench times every change of data or cal_err against the rising edge of valid and fails under 100 ns; the old controller fails that check in 17 of its runs.
+
+Checks that reported and passed
+-------------------------------
+
+``make logic`` printed "failures = 208" with the planted SAR fault and exited 0, because the logic bench leaves the verdict to sign-off. The target now reads the failure count of the logic bench and the unknown-output count of the reset test and fails on any nonzero one. The reset test's reset "in the power-down state" came after pd had been released, so pd and pd_a were both low. The first sequence now ends with pd held high until pd_a is seen high, and reset is asserted there. pytest failed in a fresh clone because the power-down test reads the controller's gate netlist, so ``make test`` now builds first. ``make -s build`` failed because ``rtl/build_cosim.sh`` looked for the shim's compile line, which ``-s`` silences in Verilator's sub-make, and it now checks the object's dependency file instead.
+
+Simulation cost
+---------------
+
+The last CI run took 227 times the CPU of one mc sample. Every deck holds XSPICE bridges and the controller, and ngspice then cuts the truncation-error tolerance trtol to 1 for the whole circuit. With ``set xtrtol`` we give it back: on the mc deck over three corners, three seeds and both margins (18 runs) neither 7 nor 50 changed a decision, and the margins at the strobe moved by at most 1.95 and 4.03 uV against trtol of 1. Nominal runs at typ and fast_hot took 0.64 of the time at 50 that they took at 7. Looser reltol was not adopted: 1e-3 was within 11 uV on 17 runs and stopped the eighteenth with "timestep too small" (slow_cold, 3 mV, seed 3, at 3.35 us). The command benches write their own start-up files, so they missed the setting until the runner took the configuration's ``[spice] init`` lines as well.
+
+Magic writes one device a finger, and the redrawn core has 150 of them, 34 of them dummies with every terminal on one net. The benches now simulate a netlist made from that extraction by ``etfuse.fingers``: it drops those dummies, which carry no current and no charge, and merges parallel fingers of equal nets, W and L into one instance with m. The kit scales delvto and factuo by 1/sqrt(m w l), so a merged device keeps its fingers' statistics, but it draws w and l once an instance (4 nm and 2 nm sigma), so merged fingers would share that draw. The merge is therefore limited to devices whose draw is at most 0.1 % of W and of L: the pair, the tail and the load are merged, the 0.5u DAC units (0.8 % of W) and the 1u Seq fingers are not. 88 instances remain. At typ without mismatch the merged netlist moved the margins at the strobe by at most 1 uV, and the preamp gain and bandwidth agree with Magic's netlist to the printed digits (31.82 dB, 5.13 MHz at slow_cold).

@@ -386,3 +386,139 @@ The clock hold and the bias source switches of the power-down attempts were writ
      - open, accepted
 
 The reviewer also worked these cases and found that they hold: pd asserted with the clock low or high (pd_a rises 0.2 to 0.4 ns after a rising edge, with the clock already high); pd released mid-phase; pd before valid and during calibration (the clock is not held); the held clock and the clock gate's latch (the strobe stays off); the a21o's edges against the buffer's (under 0.1 ns of duty); the source switches' 1.9 to 2.1 mV drop, equal in the twins; the split ibias switch at slow_cold (15 mV lower on the pin); the leakage figures of XMnt and XMsw; and start-up, where nothing can stay off after power-up or after pd falls, since pd_a has an asynchronous reset.
+
+Review of the second cut
+------------------------
+
+The second cut was read as netlists, layout and waveforms, its model and controller were run as a new user would run them, its tests were mutated and one mc sample was profiled. Its findings, rows 45 to 55, changed the plan into its third version, which the third cut builds.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 3 22 8 25 22 20
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Status
+   * - 45
+     - The leakage copies track only intact fuses: an off switch leaks 23 nA from ncom into an intact fuse and far less into an open pin, while L0 to L7 always take the intact share, so with seven open fuses at fast_hot the trimmed trip point moves by about +1.2 mV
+     - serious
+     - T-switches in the mux (first half 9u, second half 72u, shunt 0.5u on selb), Sd a copy of an on T-switch, L0 to L7 copies of a first half
+     - patterns bench, row offset_open_fuses at fast_hot (trimmed trip with every other fuse open), with the shift against all intact
+     - STATUS45
+   * - 46
+     - The read threshold in ohms is never stated: 7.3 kohm at fast_hot, 8.7 kohm at slow_cold, so a fuse blown only to 5 kohm reads 0 at every corner and nothing tells the user
+     - serious
+     - The trip bench prints trip_kohm; a deck of fixed 3.0, 7.0 and 9.0 kohm fuses beside intact and open ones at every corner; the datasheet states the resistances that read right. The margin-read modes are not built yet (signoff/pending)
+     - row fixed_resistances (resistances bench, every corner); trip_kohm in the trip bench
+     - STATUS46
+   * - 47
+     - The NMOS load is drawn A B B A A A A B B B, with centroids 18.7 um apart and no end dummies, while the script's comment and the datasheet claim otherwise
+     - serious
+     - Four two-finger units of 12.5u/10u a half in the order A B B A with end dummies, since five fingers a half cannot be common-centroid when neighbours share a drain
+     - ``python3 -m etfuse.centroid`` in ``make check``
+     - STATUS47
+   * - 48
+     - The DAC is one row 596 um long: 165 fF on n4, 191 fF on pbias, the preamp's bandwidth at slow_cold falls from 6.7 to 2.6 MHz and the strobe gain to half the 1 kHz gain
+     - serious
+     - A 3 x 11 common-centroid unit array in a ring of 32 dummy units, bit lines on Metal4 by column
+     - centroid check; noise bench's strobe gain; preamp bench's bandwidth; core_gain
+     - n4 16.5 fF, pbias 119.9 fF, 5.13 MHz and a strobe gain of 0.69 of the 1 kHz gain at slow_cold (``signoff sim`` on each layout); STATUS48
+   * - 49
+     - No check sees how matched devices are arranged: a pair drawn A B A B passes DRC, LVS, extraction and every row
+     - serious
+     - The project's centroid check (device positions and nets from a flat Magic extraction) with a planted fault that interleaves the pair
+     - fault pair_interleaved in ``signoff/core.toml``, whose command is the centroid check
+     - STATUS49
+   * - 50
+     - The model's tests cannot catch a factor of 2 or a sign: 12 of 21 single-line changes pass every test
+     - serious
+     - Known-answer tests of every function on the user's path, each listed slip among them
+     - pytest; one pass of single-line slips over the model
+     - 373 of 394 slips caught, every listed one among them; the 21 survivors are equivalent or change only exact ties
+   * - 51
+     - The model's offset does not come from CI's runs: its untrimmed sigma is the preamp's DC null alone, so the held part reads better than the trimmed one, and the residue between calibration and the reads is left out
+     - serious
+     - ``--trip FOLDER`` takes the untrimmed mean and sigma and the residue from the trip bench's samples at the same corner; without it only the trimmed figures are printed
+     - pytest (trip-log reader, known answers); the datasheet's yield table from the CI run's trip folders
+     - STATUS51
+   * - 52
+     - ``make logic`` passes with a broken controller: the planted SAR fault prints failures = 208 and exits 0
+     - minor
+     - The target reads the failure count of the logic bench and the unknown count of the reset test
+     - ``make logic`` on a copy with the SAR fault applied
+     - exits 2 with "the controller's bench has failures"
+   * - 53
+     - valid and data<7> change on the same edge, so a consumer latching on valid races bit 7
+     - minor
+     - Valid rises one cycle after the last read
+     - logic bench: every change of data and cal_err at least 100 ns before valid's rising edge
+     - STATUS53
+   * - 54
+     - CI costs 227 times one mc sample: trtol cut to 1 by the XSPICE devices, one extracted device a finger, and transient trim searches
+     - serious
+     - ``set xtrtol`` checked over three corners, three seeds and both margins; the extraction with shorted dummies dropped and wide fingers merged; the trim reach from DC trip points
+     - README's CPU table, from the final CI run, in units of one mc sample of the second cut on the same machine
+     - STATUS54
+   * - 55
+     - The reset test never resets from power-down: at the reset labelled so, pd and pd_a are both 0
+     - minor
+     - The first sequence ends with pd held until pd_a is high, and reset is asserted there
+     - reset test (RTL and synthesised netlist)
+     - STATUS55
+
+Review of the third-cut changes
+-------------------------------
+
+The changes that the third cut makes to the plan (the T-switches and their drivers, valid a cycle later, the redrawn core, the simulation netlist with merged fingers, the simulator setting, the DC trim bench, the model's offset from the trip runs, the new benches and the CPU budget) were written up with their first figures and given, with the specification and the plan, to a reviewer who had no part in them. It worked the cases with small ngspice decks of its own on the kit and small Python models.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 3 22 8 25 22 20
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Status
+   * - 56
+     - The CPU budget fails by the plan's own figures: 120 mc runs and 94 trip runs at 0.575 of the old sample already come to 123 units against 114, and the T-switches add 20 PSP devices to every run
+     - serious
+     - Measured side by side on the final netlist at typ and fast_hot, and the simulator setting chosen on those figures
+     - README's CPU table from the final CI run
+     - STATUS56
+   * - 57
+     - The yield model reads another bench's results (the trip bench's run folders), so a model run alone has none, and a 20-sample sigma spans 0.76 to 1.46 of the true one at 95 %
+     - serious
+     - Kept as the specification's model asks (parameters from CI's runs at the same corner): the model bench inside sign-off prints only the trimmed figures, and the command line reads a named trip run and fails when it is missing; the datasheet gives the margin with both sigmas at their upper 95 % bound
+     - pytest of the trip-log reader; datasheet yield table
+     - open, accepted
+   * - 58
+     - The corners pair each resistor corner with the temperature that partly cancels it: at rppd wcs and 125 C the threshold is 8.97 kohm and at bcs and -40 C 7.13 kohm (20 uA, single devices), so a 9.0 kohm fuse is only 28 ohm (0.6 mV) above it
+     - minor
+     - The datasheet states the guaranteed resistances at the benches' corners and the wider span of the skew pairings (intact at most 6.8 kohm, blown at least 9.3 kohm over them)
+     - datasheet, Read threshold
+     - fixed in the datasheet; no bench runs the skew pairings
+   * - 59
+     - xtrtol was checked on 18 mc runs only, which bounds a stop rate below 15 % at 95 %, and the decks that stopped before were not rerun
+     - minor
+     - The final CI run, with every transient of every bench, is the wider test; a stop there fails CI
+     - the final CI run
+     - STATUS59
+   * - 60
+     - At deselection the shunt closes about 0.2 to 0.27 ns before the halves open and ties ncom to vss through them for that time
+     - minor
+     - None: the error 150 ns later is below 21 uV in every hand-over the reviewer ran (100 ohm, 8 kohm and 10 Mohm fuses at three corners); the comment at the select drivers says so
+     - comment in ``spice/etfuse.spice``; fuses and resistances benches
+     - open, accepted
+   * - 61
+     - The leakage budget is stated on eight first halves against eight copies (10.4 to 12.2 nA sigma for 4u and 16u fingers), while calibration absorbs that difference and what reaches a read is S8's first half against S_i's, 3.3 to 3.8 nA (0.03 mV)
+     - minor
+     - The datasheet gives both figures
+     - datasheet, Reference and mux
+     - fixed in the datasheet
+
+The reviewer also worked these cases and found that they hold: the T-switch hand-overs (margin error 150 ns after a select change of -10 to -21 uV from 100 ohm to 8 kohm, under 0.3 uV the other way, 0.7 to 1.3 uV after an open fuse), seven open fuses at fast_hot (ncom - nref moves by 8.4 nV), the switch drop (about 3 mV at slow_cold) and nref at most 0.173 V, the margin modes' thresholds with the T-switch drops (+3.4 % and -3.0 %), the merge of the pair's fingers (a current sigma of 0.328 % merged against 0.356 % for eight separate fingers over 200 samples), the DC trim bench against the transient reach (within 0.7 %), the SAR with rounding over the corners' steps, power-up at 5.10 us, the DAC array's symmetry and the strobe gain's consistency with a single pole at 5.13 MHz, and about 0.2 uA more in power-down from the select inverters.

@@ -5,10 +5,11 @@ etfuse is the self-calibrating eFuse read path of an industrial motor-control ch
 ```
  vdd ─┬──────────────┬──────────────────────┐
       │ bias         │                      │
- ibias┤ cascoded     ├─ iref ─ nref ─┬─ Sd ─ Rref ─ vss          (Sd: dummy switch, always on)
-      │ PMOS mirror  │               └─ L0..L7 ─ vss             (off copies of a mux switch)
+ ibias┤ cascoded     ├─ iref ─ nref ─┬─ Sd ─ Rref ─ vss          (Sd: copy of an on T-switch)
+      │ PMOS mirror  │               └─ L0..L7 ─ vss             (off copies of a first half)
       │              ├─ ifus ─ ncom ─┬─ S0..S7 ─ fuse<7:0> ─ (bench fuses) ─ vss
       │              │               └─ S8 ─ Rcal ─ vss          (Rcal = Rref, rppd 2.5 x 77 um)
+      │              │                 S0..S8: T-switches (9u and 72u halves), midpoint to vss when off
       │              ├─ vtail, pbias
       └──────────────┘
   ncom ─ inp ┐                         ┌─ out ───┬─ Seq ─┐
