@@ -157,7 +157,11 @@ def test_broken_deck_fails_in_ngspice(tmp_path, name, message):
 
 
 def test_spiceinit_takes_the_configured_settings():
-    assert "set xtrtol=50" in spiceinit(kit=False).splitlines()
+    import tomllib
+    from etfuse.spice import CONFIG
+    configured = tomllib.loads(CONFIG.read_text())["spice"]["init"]
+    assert any(line.startswith("set xtrtol=") for line in configured)
+    assert spiceinit(kit=False).splitlines()[4:] == configured
 
 
 @pytest.mark.parametrize("text, message", [
