@@ -243,6 +243,8 @@ Checks that reported and passed
 Simulation cost
 ---------------
 
-The last CI run took 227 times the CPU of one mc sample. Every deck holds XSPICE bridges and the controller, and ngspice then cuts the truncation-error tolerance trtol to 1 for the whole circuit. With ``set xtrtol`` we give it back: on the mc deck over three corners, three seeds and both margins (18 runs) neither 7 nor 50 changed a decision, and the margins at the strobe moved by at most 1.95 and 4.03 uV against trtol of 1. Nominal runs at typ and fast_hot took 0.64 of the time at 50 that they took at 7. Looser reltol was not adopted: 1e-3 was within 11 uV on 17 runs and stopped the eighteenth with "timestep too small" (slow_cold, 3 mV, seed 3, at 3.35 us). The command benches write their own start-up files, so they missed the setting until the runner took the configuration's ``[spice] init`` lines as well.
+The last CI run took 227 times the CPU of one mc sample. Every deck holds XSPICE bridges and the controller, and ngspice then cuts the truncation-error tolerance trtol to 1 for the whole circuit. With ``set xtrtol`` we give it back. On the mc deck over three corners, three seeds and both margins (18 runs against gear at trtol 1, the second cut's netlist) neither 7 nor 50 changed a decision, and the margins at the strobe moved by at most 1.95 and 4.03 uV. Nominal runs at typ and fast_hot took 0.64 of the time at 50 that they took at 7. On the third cut's netlist, though, 50 stopped two of about 21 runs with "timestep too small" at a strobe (read and powerdown decks at typ, 0.8 to 1.0 ns into the clock's rising edge, where the latch fires), and 25 stopped one of 10 mc runs the same way (typ, 6 mV, seed 4). The stopped read deck ran through at 1, 7 and 25, and the stopped mc deck at 7 and with trapezoidal integration at 25, but not with a minimum breakpoint spacing of 10 ps, so the stop hangs on the step history at the latch's decision, as before. Looser reltol was not adopted either: 1e-3 was within 11 uV on 17 runs and stopped the eighteenth at a strobe (slow_cold, 3 mV, seed 3, 3.35 us).
+
+We kept trtol at 7 and moved every transient deck from gear to trapezoidal integration at the same reltol of 1e-4. Over the same 18 mc runs against the second cut's settings no decision changed, no run stopped, and the margins at the strobe moved by at most 14.9 uV (fast_hot, 6 mV, seed 3). On the third cut's netlist a nominal mc run took 0.80 of the time with trapezoidal integration at typ and 0.77 at fast_hot (two runs each, side by side). The command benches write their own start-up files, so they missed the trtol setting until the runner took the configuration's ``[spice] init`` lines as well.
 
 Magic writes one device a finger, and the redrawn core has 150 of them, 34 of them dummies with every terminal on one net. The benches now simulate a netlist made from that extraction by ``etfuse.fingers``: it drops those dummies, which carry no current and no charge, and merges parallel fingers of equal nets, W and L into one instance with m. The kit scales delvto and factuo by 1/sqrt(m w l), so a merged device keeps its fingers' statistics, but it draws w and l once an instance (4 nm and 2 nm sigma), so merged fingers would share that draw. The merge is therefore limited to devices whose draw is at most 0.1 % of W and of L: the pair, the tail and the load are merged, the 0.5u DAC units (0.8 % of W) and the 1u Seq fingers are not. 88 instances remain. At typ without mismatch the merged netlist moved the margins at the strobe by at most 1 uV, and the preamp gain and bandwidth agree with Magic's netlist to the printed digits (31.82 dB, 5.13 MHz at slow_cold).

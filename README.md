@@ -21,7 +21,7 @@ etfuse is the self-calibrating eFuse read path of an industrial motor-control ch
        -> sel<8:0>, code<4:0>, round, cmp_en, eq, pd_a, valid, data<7:0>, cal_err
 ```
 
-The circuits are hand-written SPICE in `spice/`, one block a file. The sense core (`spice/core.spice`) is drawn by one Magic script, `layout/core.tcl`, and every bench simulates its extracted netlist. The controller is `rtl/etfuse_ctrl.sv`. It runs inside ngspice through d_cosim and Verilator, and goes through the kit's stock OpenROAD flow (`flow/`). The benches are plain ngspice decks in `benches/` and Python command benches in `etfuse/`: the trip and trim benches bisect the trip point inside one run, the model bench runs the yield model's block simulations, and the power-down bench adds the controller's leakage as kit cells. The design is described in `doc/datasheet.rst`, the plan reviews in `doc/design_review.rst` and the failures met on the way in `doc/design_notes.rst`.
+The circuits are hand-written SPICE in `spice/`, one block a file. The sense core (`spice/core.spice`) is drawn by one Magic script, `layout/core.tcl`, and every bench simulates its extracted netlist, with shorted dummies dropped and wide parallel fingers merged by `etfuse/fingers.py`. `python3 -m etfuse.centroid` checks from a flat extraction that the input pair, the load and every DAC bit are common-centroid with dummies at their ends. The controller is `rtl/etfuse_ctrl.sv`. It runs inside ngspice through d_cosim and Verilator, and goes through the kit's stock OpenROAD flow (`flow/`). The benches are plain ngspice decks in `benches/` and Python command benches in `etfuse/`: the trip bench bisects the trip point inside one run, the trim bench finds DC trip points of the front end and core with the code held, the model bench runs the yield model's block simulations, and the power-down bench adds the controller's leakage as kit cells. The design is described in `doc/datasheet.rst`, the plan reviews in `doc/design_review.rst` and the failures met on the way in `doc/design_notes.rst`.
 
 ## Results
 
