@@ -1,6 +1,9 @@
 """Prints README.md's CPU table from the run folders of a sign-off run.
 
-Usage: python3 doc/cpu_table.py build/signoff/etfuse
+Usage: python3 doc/cpu_table.py build/signoff/etfuse [SECONDS]
+
+SECONDS, when given, is the CPU of one mc sample at the second cut's settings
+on the same machine, and the table then gives every bench in those units.
 
 A deck run counts from its deck file to the last write of its log, which is
 one core's time when no more runs share the machine than it has cores. The
@@ -44,15 +47,25 @@ def measure(folder):
 
 
 def main(argv):
-    if len(argv) != 1:
+    if len(argv) not in (1, 2):
         print(__doc__.strip().splitlines()[2], file=sys.stderr)
         return 2
+    unit = None
+    if len(argv) == 2:
+        try:
+            unit = float(argv[1])
+        except ValueError:
+            unit = 0.0
+        if not unit > 0:
+            print(f"cpu_table: the unit must be a positive number of seconds, not {argv[1]!r}", file=sys.stderr)
+            return 2
     spec = Path(argv[0]) / "spec"
     if not spec.is_dir():
         print(f"cpu_table: {spec} is not a folder", file=sys.stderr)
         return 1
-    print("| bench | samples or runs | ngspice runs | CPU time, all runs | mean a sample | longest sample |")
-    print("|---|---|---|---|---|---|")
+    extra = " units |" if unit else ""
+    print("| bench | samples or runs | ngspice runs | CPU time, all runs | mean a sample | longest sample |" + extra)
+    print("|---|---|---|---|---|---|" + ("---|" if unit else ""))
     total = 0.0
     for bench in sorted(path for path in spec.iterdir() if path.is_dir()):
         results = measure(bench)
@@ -60,11 +73,13 @@ def main(argv):
             continue
         seconds = [second for _, second in results]
         total += sum(seconds)
+        units = f" {sum(seconds) / unit:.1f} |" if unit else ""
         print(
             f"| {bench.name} | {len(results)} | {sum(runs for runs, _ in results)} | {sum(seconds) / 60:.1f} min "
-            f"| {sum(seconds) / len(seconds):.0f} s | {max(seconds):.0f} s |"
+            f"| {sum(seconds) / len(seconds):.0f} s | {max(seconds):.0f} s |" + units
         )
-    print(f"| all | | | {total / 3600:.2f} h | | |")
+    units = f" {total / unit:.1f} |" if unit else ""
+    print(f"| all benches | | | {total / 3600:.2f} h | | |" + units)
     return 0
 
 

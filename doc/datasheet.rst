@@ -87,12 +87,35 @@ Operation
 
 Every step lasts two clock cycles, from one falling edge to the next but one. Select and code change on the falling edge that starts the step, so the fuse node has 150 ns to settle before the strobe. On the next falling edge cmp_en rises, and the clock gate (sg13g2_lgcp_1) passes the rising edge 50 ns later as the strobe. The falling edge 50 ns after the strobe uses q and starts the next step. The equaliser Seq shorts ``out`` to ``diode`` at all other times. It opens on the falling edge 50 ns before each strobe and closes on the falling edge 50 ns after it, driven by the controller output ``eq``, the inverse of cmp_en from a flop of its own on the same falling edge. While it is closed, both load devices act as one diode carrying the whole tail current, so the load's 10 pF gate node stays at its balanced level whatever the last fuse was, and every decision starts from balance. For example, a fuse read right after an open one (ncom at the supply) still reads 0 at -1 mV at slow_cold (fuses deck with those margins lowered, extracted core, no mismatch). The NOR latch holds q from the decision to the next strobe, so q is stable for 50 ns either side of the edge that uses it. The SAR keeps a trial bit when q = 0. During calibration the rounding unit adds one unit current to ``diode``, which moves the trip point by half a step, so the held code leaves a residue within half a step either way. For example, an offset of +0.6 steps ends at code 15, and one of +0.4 steps stays at code 16. Data and cal_err take their final values on the falling edge that ends the last read, and valid rises one cycle later, on the falling edge before the 37th rising edge after the release of rst_n (the 27th in test mode), 5.1 us after the start of the supply ramp in the read bench. A consumer that latches the data on valid's rising edge therefore sees them settled for 100 ns.
 
+Read threshold
+--------------
+
+A fuse reads 1 when its resistance, seen through its own T-switch, is above the read threshold, which is Rcal seen through the trip point: Rcal with its switch plus the trimmed trip point over the fuse current. Rcal is rppd, so the threshold follows the resistor's process corner and temperature, about 7.3 kohm at fast_hot and 8.7 kohm at slow_cold. The trip bench prints it for every sample as ``trip_kohm``:
+
+.. list-table:: Read threshold, trip bench of the CI run (20 seeds a corner, schematic front end, extracted core)
+   :header-rows: 1
+
+   * - Corner
+     - Threshold, least to greatest
+     - Trimmed trip point, worst
+   * - typ (tt, 1.2 V, 27 C, rppd typical)
+     - 7.97 to 8.04 kohm
+     - 0.92 mV
+   * - slow_cold (ss, 1.08 V, -40 C, rppd wcs)
+     - 8.69 to 8.75 kohm
+     - 0.82 mV
+   * - fast_hot (ff, 1.32 V, 125 C, rppd bcs)
+     - 7.31 to 7.40 kohm
+     - 1.33 mV
+
+A fuse of 7.0 kohm or less reads 0 and one of 9.0 kohm or more reads 1 at the three corners of the benches (resistances bench, 0xA9 read without error at every corner, each 7.0 and 9.0 kohm fuse right after an extreme one of the other sign). The closest margins there are -7.2 mV for 7.0 kohm at fast_hot and +5.5 mV for 9.0 kohm at slow_cold. A fuse blown only to 3.0 kohm reads 0 at every corner, like an intact one. The corners pair each resistor corner with the temperature that partly cancels it. Between them, the threshold spans about 7.13 kohm (rppd bcs at -40 C) to 8.97 kohm (wcs at 125 C) on single resistors at 20 uA, where a 9.0 kohm fuse has only 0.6 mV of margin, so over the whole supply and temperature range the guaranteed values are at most 6.8 kohm for an intact fuse and at least 9.3 kohm for a blown one (the span plus 6 mV of margin either way). No bench runs those skew pairings.
+
 Blocks
 ------
 
 **Bias** (``spice/bias.spice``). The ibias pin feeds a PMOS diode (16u/8u) below its cascode. The reference and fuse branches are 32u/8u each (256 um2 at gm/Id near 5, for a 0.1 % sigma branch match), each with a 16u/0.5u cascode. The cascode gates sit at vss: with the outputs under 0.2 V this leaves the mirror device 0.45 V or more at 1.08 V. An NMOS branch of 2.5 uA makes the tail bias from a 1/16 replica of the tail. The DAC units hang on the mirror gate ``pbias``. In power-down two switches in series open the pin, clamps pull ``pbias`` and ``vtail`` to vdd, and source switches of 1u/0.13u under the NMOS bias diode and the tail-bias device lift their sources, which cuts the leakage that the clamps would drive through them. In normal operation the twin source switches drop about 2 mV each, so the mirror is unchanged.
 
-**Reference and mux** (``spice/reference.spice``, ``spice/mux.spice``). Rref and Rcal are rppd 2.5 x 77 um (8.0 kohm), so nref sits at 0.153 to 0.173 V over the corners. Each of the nine mux inputs is a T-switch: a first half of 9u/0.13u from ncom to a midpoint, a second half of 72u/0.13u from the midpoint to the fuse pin (or Rcal), and a shunt of 0.5u/0.13u that holds the midpoint at vss while the input is deselected. The pair has the series resistance of one 8u switch (1/9 + 1/72 = 2/16), about 100 ohm. An off first half therefore always sees ncom against a grounded midpoint, and what it leaks no longer depends on the fuse behind it: with the seven other fuses open (10 Mohm) the trimmed trip point moves by -0.0004 mV at fast_hot, against +1.55 mV with the single switches of the second cut (patterns bench, schematic front end, extracted core, no mismatch). The reference branch carries a copy of a selected T-switch (Sd), so nref has the same drop, and eight always-off copies of a first half (L0 to L7), so nref loses what the eight off first halves take from ncom. Minimum length keeps the leakage low, because the halo implant raises the threshold there. The first half is only 9u because the mismatch of that leakage grows with the root of its width: eight first halves against their copies differ by 9.0 nA sigma at fast_hot (op points, 100 seeds), 0.07 mV at the input, against 12.2 nA with 16u halves. Each select and its complement come from two chained sg13g2_inv_1, the first driving the shunt and the second the halves, so a newly selected shunt opens before its halves close. On deselection the shunt closes about 0.2 ns before the halves open, which leaves no error at the next strobe that the benches can see.
+**Reference and mux** (``spice/reference.spice``, ``spice/mux.spice``). Rref and Rcal are rppd 2.5 x 77 um (8.0 kohm), so nref sits at 0.153 to 0.173 V over the corners. Each of the nine mux inputs is a T-switch: a first half of 9u/0.13u from ncom to a midpoint, a second half of 72u/0.13u from the midpoint to the fuse pin (or Rcal), and a shunt of 0.5u/0.13u that holds the midpoint at vss while the input is deselected. The pair has the series resistance of one 8u switch (1/9 + 1/72 = 2/16), about 100 ohm. An off first half therefore always sees ncom against a grounded midpoint, and what it leaks no longer depends on the fuse behind it: with the seven other fuses open (10 Mohm) the trimmed trip point moves by -0.0004 mV at fast_hot, against +1.55 mV with the single switches of the second cut (patterns bench, schematic front end, extracted core, no mismatch). The reference branch carries a copy of a selected T-switch (Sd), so nref has the same drop, and eight always-off copies of a first half (L0 to L7), so nref loses what the eight off first halves take from ncom. Minimum length keeps the leakage low, because the halo implant raises the threshold there. The first half is only 9u because the mismatch of that leakage grows with the root of its width: eight first halves against their copies differ by 9.0 nA sigma at fast_hot (op points, 100 seeds), 0.07 mV at the input, against 12.2 nA with 16u halves. Calibration takes that difference out, since the same eight first halves are off in calibration and in every read but one, so what reaches a read is the calibration input's first half against the selected fuse's, about 3.3 to 3.8 nA sigma (0.03 mV) by a single-device estimate of the plan review. Each select and its complement come from two chained sg13g2_inv_1, the first driving the shunt and the second the halves, so a newly selected shunt opens before its halves close. On deselection the shunt closes about 0.2 ns before the halves open, which leaves no error at the next strobe that the benches can see.
 
 **Sense core** (``spice/core.spice``, drawn by ``layout/core.tcl``). The cell ``core`` holds the preamp, the DAC, the latch and Seq. Seq is an NMOS of 4u/0.13u in four fingers, about 0.4 kohm at slow_cold, wide enough to carry the whole tail current when a read drives the pair to one side.
 
@@ -102,7 +125,7 @@ Blocks
 
 **Latch**. A PMOS-input StrongARM with its tail on ``clkb``, the inverted strobe, and NMOS reset devices on every regenerative node. A NOR set-reset latch made of hand-written transistors holds q while both StrongARM outputs are low, and an inverter the size of sg13g2_inv_1 drives a kit buffer into the controller.
 
-**Controller** (``rtl/etfuse_ctrl.sv``). A two-flop reset synchroniser, a phase and step counter, the SAR register, the data register and the pd synchroniser. Yosys maps it to 195 cells on sg13g2_stdcell (43 flip-flops), and the stock OpenROAD flow routes it in 281, with its port and repair buffers and a clock tree (see Controller timing). In simulation it runs in d_cosim through ``rtl/etfuse_cosim.v``, which packs its ports into one input and one output vector. The top cell ``spice/etfuse.spice`` places XSPICE bridges with explicit edges and delays and kit cells between the controller and every analog gate. The clock enters through ``sg13g2_a21o_1``, which holds it high while pd and pd_a are both high, so the controller and the clock gate see no edge in power-down.
+**Controller** (``rtl/etfuse_ctrl.sv``). A two-flop reset synchroniser, a phase and step counter, the SAR register, the data register and the pd synchroniser. Yosys maps it to 200 cells on sg13g2_stdcell (44 flip-flops), and the stock OpenROAD flow routes it in 261, with its port and repair buffers and a clock tree (see Controller timing). In simulation it runs in d_cosim through ``rtl/etfuse_cosim.v``, which packs its ports into one input and one output vector. The top cell ``spice/etfuse.spice`` places XSPICE bridges with explicit edges and delays and kit cells between the controller and every analog gate. The clock enters through ``sg13g2_a21o_1``, which holds it high while pd and pd_a are both high, so the controller and the clock gate see no edge in power-down.
 
 Controller timing
 -----------------
@@ -131,9 +154,9 @@ The controller goes through the kit's stock OpenROAD flow (``flow/run.sh``, ORFS
      - 20 ns
      - read once valid is high; the bias follows pd_a over microseconds
 
-The routed controller has 281 cells (43 flip-flops, 121 gates, 54 port and repair buffers and 55 clock buffers and inverters, since each falling-edge register gets its own clock inverter). In the CI run the worst setup slack at the slow Liberty corner (1.08 V, 125 C) is 4.23 ns, on the code and select outputs against their 5 ns, the worst hold slack at the fast corner (1.32 V, -40 C) is 0.108 ns, from pd_sampled to pd_a, and the detailed route has no violation. The flow extracts one set of parasitics, so both corners are timed with the same RC. Its power report at typical gives 43.7 uW at 1.2 V and 10 MHz (36.4 uA), with every net but the clock toggling once in four cycles; the clock tree alone takes about 27 uA, because the clock keeps running after valid. The analog supply current of 109.3 uA does not hold it, since d_cosim draws no current, so the part draws about 146 uA while reading.
+The routed controller has 261 cells, the synthesised 200 with their port and repair buffers and a clock tree, in which each falling-edge register gets its own clock inverter. In the CI run the worst setup slack at the slow Liberty corner (1.08 V, 125 C) is 4.24 ns, on the code and select outputs against their 5 ns, the worst hold slack at the fast corner (1.32 V, -40 C) is 0.117 ns, and the detailed route has no violation. The flow extracts one set of parasitics, so both corners are timed with the same RC. Its power report at typical gives 44.0 uW at 1.2 V and 10 MHz (36.7 uA), with every net but the clock toggling once in four cycles; most of it is the clock tree, because the clock keeps running after valid. The analog supply current of 109.8 uA does not hold it, since d_cosim draws no current, so the part draws about 147 uA while reading.
 
-The reset test (``tb/reset_test.sh``) powers the controller up with every register unknown, both as RTL and as a netlist synthesised onto the kit's cells with their Verilog models, asserts reset from an unknown level, runs a calibrated sequence and a test-mode sequence, asserts reset again during the reads and in power-down, and checks every output and flop 1 ns after every clock edge and halfway to the next. In the CI run none of 2198 samples held an unknown output or flop, and all 12 reset checks found their reset values.
+The reset test (``tb/reset_test.sh``) powers the controller up with every register unknown, both as RTL and as a netlist synthesised onto the kit's cells with their Verilog models, asserts reset from an unknown level, runs a calibrated sequence and a test-mode sequence, asserts reset again during the reads and in power-down (with pd and pd_a high), and checks every output and flop 1 ns after every clock edge and halfway to the next. In the CI run none of 2294 samples held an unknown output or flop, and all 12 reset checks found their reset values.
 
 Yield model
 -----------
@@ -169,7 +192,7 @@ The step and the trip points of the codes come from three decks that the model r
 
 The mismatch draws use the kit's mismatch sections in the same header as the CI's own samples, one ngspice process a seed. ``python3 -m etfuse.model --corner ss --seeds 2000`` runs the model bench at slow_cold through ``signoff sim`` and prints the yield table from 0.5 to 8 mV, with the parameters, their sources and the CPU time of the block runs and of the draws. ``--plot FILE`` writes the curve. The same block runs go into the trim bench, which compares the model's step with the transistors' over the whole code range and over each half (row model_step).
 
-.. list-table:: Model parameters and figures, model bench at each corner (``signoff sim`` of the CI commit, extracted core)
+.. list-table:: Model parameters and figures at each corner (``python3 -m etfuse.model --seeds 2000 --trip build/signoff/etfuse`` on the CI commit, extracted core; trip samples of the CI run)
    :header-rows: 1
 
    * - Figure
@@ -178,7 +201,7 @@ The mismatch draws use the kit's mismatch sections in the same header as the CI'
      - fast_hot
    * - gm1 (uS)
      - 286
-     - 313
+     - 314
      - 251
    * - Iu (nA)
      - 197
@@ -187,49 +210,69 @@ The mismatch draws use the kit's mismatch sections in the same header as the CI'
    * - gm1 / gds (dB)
      - 31.3
      - 31.9
-     - 29.4
+     - 29.1
    * - step (mV)
-     - 1.380
+     - 1.379
      - 1.194
-     - 1.636
-   * - sigma_offset (mV, 20 draws)
-     - 0.379
-     - 0.383
-     - 0.371
-   * - sigma_cal (mV, 20 draws)
-     - 0.249
-     - 0.278
-     - 0.257
-   * - mirror and resistor terms (mV, from the copies)
-     - 0.217, 0.324
-     - 0.269, 0.358
-     - 0.173, 0.289
+     - 1.635
+   * - untrimmed offset, mean (mV, trip bench, 20 seeds)
+     - -0.13
+     - -0.01
+     - -0.68
+   * - untrimmed offset, sigma (mV, trip bench, 20 seeds)
+     - 0.67
+     - 0.49
+     - 1.87
+   * - residue of the reads against calibration, mean (mV, trip bench)
+     - 0.08
+     - 0.11
+     - -0.13
+   * - sigma_cal (mV, 20 draws of mismatch.sp)
+     - 0.32
+     - 0.35
+     - 0.31
    * - sigma_n (uV)
-     - 120
-     - 110
-     - 142
-   * - trimmed offset sigma, 2000 parts (mV)
-     - 0.43
-     - 0.43
-     - 0.44
-   * - margin for 99.9 % yield (mV)
-     - 1.54
-     - 1.58
-     - 1.76
-   * - the same, both sigmas at their upper 95 % bound (mV)
+     - 113
+     - 101
+     - 135
+   * - trimmed offset, mean, 2000 parts (mV)
+     - 0.07
+     - 0.10
+     - -0.15
+   * - trimmed offset, sigma, 2000 parts (mV)
+     - 0.52
+     - 0.49
+     - 0.59
+   * - margin for 99.9 % yield, trimmed (mV)
+     - 1.75
+     - 1.73
      - 1.90
-     - 1.85
-     - 2.01
-   * - yield at 3 and at 6 mV
-     - 1, 1
-     - 1, 1
-     - 1, 1
+   * - the same, both sigmas at their upper 95 % bound (mV)
+     - 2.26
+     - 2.20
+     - 2.22
+   * - margin for 99.9 % yield, code 16 held (mV)
+     - 2.39
+     - 1.77
+     - 6.49
+   * - the same, sigma at its upper 95 % bound (mV)
+     - 3.45
+     - 2.52
+     - 9.43
+   * - yield at 3 mV
+     - 1
+     - 1
+     - 1
+   * - yield at 6 mV
+     - 1
+     - 1
+     - 1
 
-The margin for 99.9 % yield is under 2.1 mV at every corner, with both mismatch sigmas at the top of their 95 % range, against the 6 mV sense margin of the product. With 2000 parts the table cannot show rates below about 1 in 2000, so a yield of 1 at 3 and 6 mV means that no part of the 2000 comes near a misread there, not a ppm figure. The mirror and resistor terms come from second copies of those blocks, which draw apart from the main path, so their sum in quadrature (0.39, 0.45 and 0.34 mV) differs from the main path's whole calibration input by as much as two 20-draw sigmas can. The model uses the whole. At fast_hot the leakage share of one input is 0.07 mV.
+The margin for 99.9 % yield after trim is 1.73 to 1.90 mV over the corners, and 2.20 to 2.26 mV with both mismatch sigmas at the top of their 95 % range, against the 6 mV sense margin of the product. With the untrimmed offset now from the trip bench, the held part reads worse than the trimmed one at every corner (2.39, 1.77 and 6.49 mV), most of all at fast_hot, where the untrimmed sigma is 1.86 mV. With 2000 parts the table cannot show rates below about 1 in 2000, so a yield of 1 at 3 and 6 mV means that no part of the 2000 comes near a misread there, not a ppm figure. Without ``--trip`` the model takes the untrimmed offset from the DC null of the block runs (0.42 mV sigma at typ), which leaves out the latch's offset over the strobe gain, its kickback and Seq's charge, so only the trimmed figures are printed then.
 
 .. image:: trim_transfer.png
 
-Trip point against the held code at the three corners: the model's 32 codes from its block runs (lines) and the trim bench's searches at codes 0, 16 and 31 on the transistors (circles), from the CI run, drawn by ``doc/results_plots.py``. The dotted lines are the 15 mV reach of the specification.
+Trip point against the held code at the three corners: the model's 32 codes from its block runs, moved to the trip bench's code-16 mean (lines), and the trim bench's DC trip points at codes 0, 16 and 31 on the transistors (circles), from the CI run, drawn by ``doc/results_plots.py``. The dotted lines are the 15 mV reach of the specification.
 
 .. image:: offsets.png
 
@@ -237,39 +280,27 @@ Offsets over the 60 CI seeds of the trip bench (20 a corner, extracted core): be
 
 .. image:: yield.png
 
-Share of parts that read four fuses at +m and four at -m right, against the margin m: the model with 2000 parts a corner (lines, from the model bench of the CI run) and, for the transistors, the share of the 20 trip-bench seeds of each corner whose trimmed trip point lies inside +-m (dashed steps, without noise), drawn by ``doc/results_plots.py``. The mc bench read every one of its 20 seeds right at 3 and 6 mV at every corner.
+Share of parts that read four fuses at +m and four at -m right, against the margin m: the model with 2000 parts a corner (lines) and, for the transistors, the share of the 20 trip-bench seeds of each corner whose trimmed trip point lies inside +-m (dashed steps, without noise), drawn by ``doc/results_plots.py`` from the CI run and the model bench of the same commit. The mc bench read every one of its 20 seeds right at 3 and 6 mV at every corner.
 
-The model and the transistors compare as follows on the CI seeds (trip bench, 20 seeds a corner, extracted core) and 2000 model parts (model bench of the same commit):
+The trimmed offsets of the model and of the trip bench compare as follows (mean and sigma in mV; the trip bench's 20 seeds against the model's 2000 parts):
 
 .. list-table:: Trimmed offset, model against trip bench
    :header-rows: 1
 
    * - Corner
-     - Model mean, sigma (mV)
-     - Trip bench mean, sigma (mV)
-     - Model worst of 20, median and 90 % (mV)
-     - Trip bench worst of 20 (mV)
-     - Untrimmed sigma, model and trip bench (mV)
+     - Model, mean and sigma
+     - Trip bench, mean and sigma
    * - typ
-     - 0.03, 0.43
-     - 0.30, 0.49
-     - 0.96, 1.20
-     - 1.06
-     - 0.38, 0.71
+     - 0.07, 0.52
+     - 0.09, 0.44
    * - slow_cold
-     - 0.04, 0.43
-     - 0.39, 0.42
-     - 0.93, 1.19
-     - 1.27
-     - 0.39, 0.51
+     - 0.10, 0.49
+     - 0.11, 0.37
    * - fast_hot
-     - 0.02, 0.44
-     - -0.03, 0.52
-     - 1.12, 1.41
-     - 1.17
-     - 0.37, 1.66
+     - -0.15, 0.59
+     - -0.11, 0.60
 
-The spread of the trimmed offsets agrees within the sampling error of 20 seeds (the true sigma lies within 0.76 to 1.46 times a 20-draw estimate). Their centre does not at typ and slow_cold: the transistors' trimmed trip points sit 0.3 to 0.4 mV above the model's. This is the share where the calibration and the reads disagree in a transient, which the trip bench's ``residue_mv`` (trimmed trip point less the calibration input at the strobe) shows with a mean of 0.25 and 0.33 mV at typ and slow_cold and -0.10 mV at fast_hot, and which has not been split into its causes. No DC block run can see it. That shift is why the trip bench's worst seed at slow_cold (1.27 mV) lies above the model's 90 % point. The untrimmed offsets differ more, above all at fast_hot, because the model's offset is the preamp's DC null alone, without the latch's offset over the strobe gain, its kickback and Seq's charge. Calibration removes every static share, so this matters to the trimmed figures only through how the residue spreads over a step. The trim steps agree within 1.1 % at every corner, over the whole range and over each half (trim bench in CI).
+The centres now agree within 0.04 mV, since the model carries the trip bench's residue, and the spreads agree within the sampling error of 20 seeds (the true sigma lies within 0.76 to 1.46 times a 20-draw estimate). The model's spread is the larger at typ and slow_cold (0.52 and 0.49 mV against 0.44 and 0.37 mV), which errs on the safe side and has not been split into its causes. The trim steps agree within 0.37 % at every corner, over the whole range and over each half (trim bench in CI).
 
 Results
 -------
@@ -295,106 +326,154 @@ Results
      - 0
      - 0
      - 0
+   * - fixed_resistances (0xA9 with 3.0, 7.0 and 9.0 kohm, intact and open fuses)
+     - bits
+     - at most 0
+     - 0
+     - 0
+     - 0
+   * - offset_open_fuses (trimmed trip with every other fuse open)
+     - mV
+     - at most 2
+     - -
+     - -
+     - 0.33
+   * - shift of that trip from all intact (second cut: +1.55)
+     - mV
+     - -
+     - -
+     - -
+     - -0.0001
    * - power_up
      - us
      - at most 10
-     - 5.00
-     - 5.00
-     - 5.00
+     - 5.10
+     - 5.10
+     - 5.10
    * - supply_current (analog path and kit cells)
      - uA
      - at most 160
-     - 109.3
-     - -
-     - -
+     - 109.8
+     - 102.4
+     - 116.2
    * - controller current (flow's power report, 1.2 V, 10 MHz)
      - uA
      - -
-     - 36.4
+     - 36.7
      - -
      - -
-   * - bits_6mv, worst of 20 seeds
+   * - bits_6mv (misreads, worst of 20 seeds)
      - bits
      - at most 0
      - 0
      - 0
      - 0
-   * - offset_trimmed, worst of 20 seeds
+   * - bits_3mv (stretch, worst of 20 seeds)
+     - bits
+     - at most 0
+     - 0
+     - 0
+     - 0
+   * - offset_trimmed (worst of 20 seeds)
      - mV
      - at most 2
-     - 1.06
-     - 1.27
-     - 1.17
-   * - offset_untrimmed, worst of 20 seeds
-     - mV
-     - reported
-     - 1.34
-     - 1.20
-     - 3.75
-   * - trim_reach
-     - mV
-     - at least 15
-     - 20.6
-     - 18.0
-     - 24.8
-   * - trim step (trim bench)
+     - 0.92
+     - 0.82
+     - 1.33
+   * - trimmed offset, mean and sigma of 20 seeds
      - mV
      - -
-     - 1.385
-     - 1.201
-     - 1.652
-   * - model_step, worst of the whole range and each half
+     - 0.09, 0.44
+     - 0.11, 0.37
+     - -0.11, 0.60
+   * - offset_untrimmed (worst of 20 seeds)
+     - mV
+     - reported
+     - 1.76
+     - 1.02
+     - 7.09
+   * - read threshold (trip_kohm over 20 seeds)
+     - kohm
+     - stated
+     - 7.97 to 8.04
+     - 8.69 to 8.75
+     - 7.31 to 7.40
+   * - trim_reach (DC trip points)
+     - mV
+     - at least 15
+     - 20.8
+     - 18.0
+     - 24.6
+   * - trim step, transistors (DC)
+     - mV
+     - -
+     - 1.384
+     - 1.198
+     - 1.641
+   * - model_step (worst of whole range and halves)
      - %
      - at most 10
-     - 1.01
-     - 0.53
-     - 1.01
+     - 0.34
+     - 0.37
+     - 0.36
    * - preamp_gain
      - dB
      - at least 30
-     - 31.3 (sim)
+     - -
      - 31.8
-     - 29.4 (sim)
-   * - noise, 1 kHz to 100 MHz through the strobe gain
+     - -
+   * - preamp bandwidth
+     - MHz
+     - -
+     - -
+     - 5.12
+     - -
+   * - noise (estimate from .noise)
      - uV rms
      - at most 400
-     - 120
-     - 110
-     - 142
-   * - bits_3mv (stretch), worst of 20 seeds
-     - bits
-     - at most 0
-     - 0
-     - 0
-     - 0
-   * - powerdown_current (stretch), read path and controller
+     - 113
+     - 101
+     - 135
+   * - strobe gain over the 1 kHz gain
+     - -
+     - -
+     - 0.69
+     - 0.69
+     - 0.65
+   * - leakage difference between the inputs, Rcal selected, sigma of 20 seeds
+     - nA
+     - 10 (budget)
+     - 0.11
+     - 0.01
+     - 12.3
+   * - powerdown_current (stretch)
      - uA
      - at most 1
      - -
      - -
-     - 6.27 (0.78 and 5.49)
+     - 6.46
    * - logic_bench
      - failures
      - at most 0
-     - 0 of 670
+     - 0 of 721
      - -
      - -
    * - reset_test
      - unknown outputs
      - at most 0
-     - 0 of 2198
+     - 0 of 2294
      - -
      - -
-   * - setup_slack (slow Liberty)
+   * - setup_slack (slow Liberty, 5 % derate)
      - ns
      - at least 0
-     - 4.23
+     - 4.24
      - -
      - -
-   * - hold_slack (fast Liberty)
+   * - hold_slack (fast Liberty, 5 % derate)
      - ns
      - at least 0
-     - 0.108
+     - 0.117
      - -
      - -
    * - route_violations
@@ -403,12 +482,18 @@ Results
      - 0
      - -
      - -
+   * - core_gain (signoff/core.toml)
+     - dB
+     - at least 30
+     - -
+     - 31.8
+     - -
 
-Every figure comes from the sign-off run of this landing, made by ``.ci/run`` in a clean clone, with the extracted core inside the schematic bias, reference and mux, except those marked (sim). Those are the model bench's gm1 / gds at that corner (``signoff sim`` of the same commit), since the gain row is judged at slow_cold alone. The controller rows are digital and have no corner; the slacks are those of the routed netlist at the named Liberty corner. The powerdown row misses its stretch limit: the read path draws 0.78 uA at fast_hot, and the controller's cells leak 5.49 uA (an op point of its synthesised netlist on the kit's cells), which d_cosim alone would not show. Three of the four planted faults were caught in that run; the fourth, the DAC's MSB with half its fingers, stopped the trim bench through a guard in the model, which was then removed, and caught by trim_reach in a later ``signoff sim`` of the final commit (see README).
+Every figure comes from the sign-off run of commit a363363, made by ``.ci/run`` in a clean clone, with the extracted core (shorted dummies dropped, wide fingers merged) inside the schematic bias, reference and mux, except the second cut's shift, which comes from the same patterns bench on the second cut's netlist, and the bandwidth, which the preamp bench prints beside the gain. The supply current at slow_cold and fast_hot is the read bench's own figure; the row judges typ. The controller rows are digital and have no corner; the slacks are those of the routed netlist at the named Liberty corner. The powerdown row misses its stretch limit: the read path draws 0.86 uA at fast_hot, and the controller's cells leak 5.60 uA (an op point of its synthesised netlist on the kit's cells), which d_cosim alone would not show. The leakage difference at fast_hot is over its budget of 10 nA; calibration removes it, since seven of the eight first halves that are off in calibration stay off in every read, and it stands in ``signoff/pending``. All five planted faults were caught in that run.
 
 .. image:: read_typ.png
 
-The calibration and the eight reads of 0x2B at typ with the extracted core, from ``doc/plots.py``, which reruns the read bench. The margin seen at the preamp input dips at every fuse change, when the unselected fuse's 50 fF takes its share of ncom's charge, and settles before the strobe. Out against diode is held at zero by Seq and grows only in the 100 ns around each strobe.
+The calibration and the eight reads of 0x2B at typ with the extracted core, from ``doc/plots.py``, which reruns the read bench on the CI commit. The margin seen at the preamp input leaves the plot at every fuse change, when the old input's shunt closes a gate delay before its halves open and the new fuse's pin and midpoint take their share of ncom's charge, and settles before the strobe. Out against diode is held at zero by Seq and grows only in the 100 ns around each strobe.
 
 .. image:: preamp_gain.png
 
@@ -423,13 +508,13 @@ Benches
    * - Bench
      - What it does
    * - read (``benches/read.sp``)
-     - 1 us supply ramp, reset released at 1.5 us, calibration and eight reads of 0x2B at +-6 mV; prints the leakage of one off switch and of each input
+     - 1 us supply ramp, reset released at 1.5 us, calibration and eight reads of 0x2B at +-6 mV; prints the leakage of one off first half, of one copy on nref and of each input
    * - fuses (``benches/fuses.sp``)
      - 0x96 as intact (100 ohm), +6 mV, open (10 Mohm), -6 mV, open, -6 mV, intact, +6 mV, so every marginal fuse follows an extreme one of the other sign; the project's row ``fuses``
    * - mc (``benches/mc.sp``)
      - calibration and reads of 0x4D with the supply already up, at +-6 and +-3 mV, 20 fixed seeds at each corner
    * - trip (``etfuse/trip.py``, ``benches/trip.sp``)
-     - a calibrate-and-read run whose eight reads bisect the trip point, then the same with code 16 held unless calibration ended there
+     - a calibrate-and-read run whose eight reads bisect the trip point, then the same with code 16 held unless calibration ended there; prints the read threshold in ohms (``trip_kohm``)
    * - trim (``etfuse/trim.py``, ``benches/trimdc.sp``)
      - DC trip points of the bias, front end and core with codes 16, 0 and 31 held and out held at diode through a 0 V source, found by a 2 mV sweep and a 20 uV sweep across the zero of its current
    * - resistances (``benches/resistances.sp``)
@@ -445,7 +530,7 @@ Benches
    * - powerdown (``etfuse/powerdown.py``, ``benches/powerdown.sp``, ``benches/leakage.sp``)
      - a pd pulse during calibration, then pd after valid; the controller's leakage from an op point of its gate netlist on the kit's cells, held in reset with the clock high, is added to the read path's current
    * - trim (model step)
-     - the model's block run on the same netlist, and its step over the whole code range and over each half against the trip searches
+     - the model's block run on the same netlist, and its step over the whole code range and over each half against the DC trip points
    * - model (``etfuse/model.py``)
      - the block runs of the yield model (``benches/blocks.sp``, 20 draws of ``benches/mismatch.sp``, ``benches/noise.sp``) and 2000 parts; no row reads it
    * - logic (``tb/ctrl_tb.sv``)

@@ -230,6 +230,36 @@ T-switch halves and the leakage match
 
 The first T-switches had two equal 16u/0.13u halves, the drop of one 8u switch. Eight off first halves against eight copies then leak with a difference of 12.2 nA sigma at fast_hot (op points, 100 seeds), against the 10 nA that keeps it under 0.08 mV, because the leakage mismatch grows with the root of a first half's width (the old 8u switches gave 8.0 nA). Longer channels are worse (16u/0.5u leaks 390 nA with 48 nA sigma). The first half is now 9u and the second 72u, which keeps the series resistance of the pair (1/9 + 1/72 = 2/16) and gives 9.0 nA sigma over the same 100 seeds.
 
+Load that could not be common-centroid
+--------------------------------------
+
+The NMOS load was drawn as five fingers a half in the order A B B A A A A B B B, so its halves' centroids sat 18.7 um apart with no end dummies. Neighbouring fingers share a drain strip, so each half comes in units of two fingers, and five fingers a half leaves five units in ten places, which no order puts on a common centroid. Each half is now four fingers of 12.5u/10u in the order A B B A with a dummy finger on vss at each end, the same 50u/10u.
+
+The one-row DAC and the preamp's bandwidth
+------------------------------------------
+
+The DAC's 596 um row put 165 fF on n4, most of it from the n4 track running 0.5 um beside the vdd and n3 tracks along the whole row. That halved the preamp's bandwidth at slow_cold (2.55 MHz) and cut the strobe gain to 0.48 of the 1 kHz gain. The 3 x 11 array in a ring of dummies, with bit lines on Metal4 by column, brings n4 to 16.5 fF, the bandwidth to 5.13 MHz and the strobe gain to 0.69 (``signoff extract``, preamp and noise benches at slow_cold). The remaining gap to the schematic's 6.7 MHz is out's own 36.8 fF of wiring, 15.7 fF of it to diode, which was not worked on.
+
+The centroid check's first extractions
+--------------------------------------
+
+Flattening the layout with the device cells' labels named the nets D, S and G after the generator's port labels, so the check flattens with ``-nolabels -dotoplabels`` and sees the top cell's nets. Offsets of zero printed as -0.000 or +0.000 depending on the order of the devices, from the rounding of the sums, so offsets are rounded to 1e-6 um and a test checks that the report does not change when the devices are reversed. In the planted DAC fault the four empty MSB places cannot hold dummy units, because a dummy's strap would short pbias to vdd where the pbias line runs down every active column, so they are left empty.
+
+The trim bench's transient searches
+-----------------------------------
+
+The trim bench bisected the trip point in transient runs at codes 16, 0 and 31, about 7 minutes of CPU a corner (22 minutes in CI, and 27 minutes of CI's wall time again under the planted DAC fault), although the reach and the step are differences of trip points that the strobe gain scales alike. It now finds DC trip points of the bias, front end and core with the code held and out held at diode through a 0 V source. The first DC deck swept 1203 points at about 17 ms each (20 s a corner); a 2 mV sweep followed by a 20 uV sweep across the zero crossing takes 306 points and about 8 s. A ``meas ... cross=2`` that was meant to show a single crossing fails by design and prints "Error:", which the runner counts as an ngspice error, so that check was dropped (the fine sweep shows the crossing), and a ``let`` counter made in the DC plot was out of sight once ``op`` made a new plot, so the deck uses ``repeat``.
+
+The model's confidence bound and its tests
+------------------------------------------
+
+The Wilson-Hilferty form of the chi-square quantile behind the upper bound of a sigma failed with a math domain error at one degree of freedom and read 8.75 instead of 6.28 at three draws, so the bound now uses the exact quantile (series and bisection), which agrees with the tables to 1e-4. The model's tests let 87 of 413 single-line slips pass at first: most touched printed figures that no test read, and some tests used data whose mean equalled its median or a gain of exactly 10, which hid a slip. Known-answer tests now cover every printed figure, and a second pass caught 373 of 394 slips, every slip named in the review among them; the 21 that pass are equivalent to the original or change only exact ties.
+
+The inputs' leakage difference in the CI run
+--------------------------------------------
+
+With the 9u first halves the read deck's leakage difference between the inputs with Rcal selected (each input's mirror current less its resistor's) has a sigma of 12.3 nA at fast_hot over the CI run's 20 mc seeds, against the 10 nA budget and the 9.0 nA of the op points of the first halves alone. The read deck's figure holds everything that leaves each input node beside its resistor (the first halves, the selected T-switch's shunt and junctions, the pair's gates), and 20 seeds put the true sigma between 0.76 and 1.46 times the estimate (95 %), so the gap has not been split into its causes. Calibration removes this share, because seven of the eight first halves that are off in calibration stay off in every read, and the trimmed trip points at fast_hot (1.33 mV worst over the same seeds) and the open-fuse shift (-0.0001 mV) show no trace of it. The row stands in ``signoff/pending`` with this figure, after one attempt.
+
 Data and valid on the same edge
 -------------------------------
 
@@ -248,3 +278,12 @@ The last CI run took 227 times the CPU of one mc sample. Every deck holds XSPICE
 We kept trtol at 7 and moved every transient deck from gear to trapezoidal integration at the same reltol of 1e-4. Over the same 18 mc runs against the second cut's settings no decision changed, no run stopped, and the margins at the strobe moved by at most 14.9 uV (fast_hot, 6 mV, seed 3). On the third cut's netlist a nominal mc run took 0.80 of the time with trapezoidal integration at typ and 0.77 at fast_hot (two runs each, side by side). The command benches write their own start-up files, so they missed the trtol setting until the runner took the configuration's ``[spice] init`` lines as well.
 
 Magic writes one device a finger, and the redrawn core has 150 of them, 34 of them dummies with every terminal on one net. The benches now simulate a netlist made from that extraction by ``etfuse.fingers``: it drops those dummies, which carry no current and no charge, and merges parallel fingers of equal nets, W and L into one instance with m. The kit scales delvto and factuo by 1/sqrt(m w l), so a merged device keeps its fingers' statistics, but it draws w and l once an instance (4 nm and 2 nm sigma), so merged fingers would share that draw. The merge is therefore limited to devices whose draw is at most 0.1 % of W and of L: the pair, the tail and the load are merged, the 0.5u DAC units (0.8 % of W) and the 1u Seq fingers are not. 88 instances remain. At typ without mismatch the merged netlist moved the margins at the strobe by at most 1 uV, and the preamp gain and bandwidth agree with Magic's netlist to the printed digits (31.82 dB, 5.13 MHz at slow_cold).
+
+Plan figures that the third cut shows wrong
+-------------------------------------------
+
+- The plan puts a 16u/0.13u first half's leakage at about 63 nA at fast_hot. The read bench on the schematic front end gives 46 nA for 16u and 27.3 nA for the 9u first half now drawn (CI run).
+- The plan expects eight first halves against their copies to differ by under 10 nA sigma, as the single switches' 7.7 nA did. Equal 16u halves give 12.2 nA (op points, 100 seeds), the 9u halves 9.0 nA there and 12.3 nA in the read deck over the CI run's 20 seeds at fast_hot (see above).
+- The plan says that merged parallel fingers keep the statistics because the kit's mismatch scales with m w l. That holds for delvto and factuo, but the width and length draws (4 nm and 2 nm) are made once an instance and are not scaled by m, so only wide fingers are merged.
+- The plan gives the controller as 195 cells after synthesis and 281 routed. With valid a cycle later the CI run's flow has 200 and 261.
+- The plan measures the pair's headroom at 149 mV above VDsat at fast_hot. The redrawn core gives 155 mV (VSD 355 mV against a VDsat of 200 mV, preamp deck with a device probe on a copy of its deck).

@@ -407,31 +407,31 @@ The second cut was read as netlists, layout and waveforms, its model and control
      - serious
      - T-switches in the mux (first half 9u, second half 72u, shunt 0.5u on selb), Sd a copy of an on T-switch, L0 to L7 copies of a first half
      - patterns bench, row offset_open_fuses at fast_hot (trimmed trip with every other fuse open), with the shift against all intact
-     - STATUS45
+     - offset_open_fuses 0.33 mV at fast_hot, shift -0.0001 mV against +1.55 mV on the second cut (CI run of a363363)
    * - 46
      - The read threshold in ohms is never stated: 7.3 kohm at fast_hot, 8.7 kohm at slow_cold, so a fuse blown only to 5 kohm reads 0 at every corner and nothing tells the user
      - serious
      - The trip bench prints trip_kohm; a deck of fixed 3.0, 7.0 and 9.0 kohm fuses beside intact and open ones at every corner; the datasheet states the resistances that read right. The margin-read modes are not built yet (signoff/pending)
      - row fixed_resistances (resistances bench, every corner); trip_kohm in the trip bench
-     - STATUS46
+     - fixed_resistances met at every corner (0xA9); threshold 7.31 to 8.75 kohm over the corners (CI run); margin modes open
    * - 47
      - The NMOS load is drawn A B B A A A A B B B, with centroids 18.7 um apart and no end dummies, while the script's comment and the datasheet claim otherwise
      - serious
      - Four two-finger units of 12.5u/10u a half in the order A B B A with end dummies, since five fingers a half cannot be common-centroid when neighbours share a drain
      - ``python3 -m etfuse.centroid`` in ``make check``
-     - STATUS47
+     - every group at 0.000 um with dummies at every end (``make check`` of the CI run)
    * - 48
      - The DAC is one row 596 um long: 165 fF on n4, 191 fF on pbias, the preamp's bandwidth at slow_cold falls from 6.7 to 2.6 MHz and the strobe gain to half the 1 kHz gain
      - serious
      - A 3 x 11 common-centroid unit array in a ring of 32 dummy units, bit lines on Metal4 by column
      - centroid check; noise bench's strobe gain; preamp bench's bandwidth; core_gain
-     - n4 16.5 fF, pbias 119.9 fF, 5.13 MHz and a strobe gain of 0.69 of the 1 kHz gain at slow_cold (``signoff sim`` on each layout); STATUS48
+     - n4 16.5 fF, pbias 119.9 fF, 5.13 MHz and a strobe gain of 0.69 of the 1 kHz gain at slow_cold (``signoff sim`` on each layout); core_gain 31.8 dB in the CI run
    * - 49
      - No check sees how matched devices are arranged: a pair drawn A B A B passes DRC, LVS, extraction and every row
      - serious
      - The project's centroid check (device positions and nets from a flat Magic extraction) with a planted fault that interleaves the pair
      - fault pair_interleaved in ``signoff/core.toml``, whose command is the centroid check
-     - STATUS49
+     - caught in the CI run (pair halves 2.38 um off the centre), with DRC, LVS and core_gain passing on the faulty layout
    * - 50
      - The model's tests cannot catch a factor of 2 or a sign: 12 of 21 single-line changes pass every test
      - serious
@@ -443,7 +443,7 @@ The second cut was read as netlists, layout and waveforms, its model and control
      - serious
      - ``--trip FOLDER`` takes the untrimmed mean and sigma and the residue from the trip bench's samples at the same corner; without it only the trimmed figures are printed
      - pytest (trip-log reader, known answers); the datasheet's yield table from the CI run's trip folders
-     - STATUS51
+     - the model reads the CI run's trip samples; datasheet yield table from them
    * - 52
      - ``make logic`` passes with a broken controller: the planted SAR fault prints failures = 208 and exits 0
      - minor
@@ -455,19 +455,19 @@ The second cut was read as netlists, layout and waveforms, its model and control
      - minor
      - Valid rises one cycle after the last read
      - logic bench: every change of data and cal_err at least 100 ns before valid's rising edge
-     - STATUS53
+     - logic bench met, 0 of 721 checks failed (CI run)
    * - 54
      - CI costs 227 times one mc sample: trtol cut to 1 by the XSPICE devices, one extracted device a finger, and transient trim searches
      - serious
      - ``set xtrtol`` checked over three corners, three seeds and both margins; the extraction with shorted dummies dropped and wide fingers merged; the trim reach from DC trip points
      - README's CPU table, from the final CI run, in units of one mc sample of the second cut on the same machine
-     - STATUS54
+     - see README's CPU table
    * - 55
      - The reset test never resets from power-down: at the reset labelled so, pd and pd_a are both 0
      - minor
      - The first sequence ends with pd held until pd_a is high, and reset is asserted there
      - reset test (RTL and synthesised netlist)
-     - STATUS55
+     - reset test met, 12 of 12 reset checks and 0 unknown outputs in 2294 samples (CI run)
 
 Review of the third-cut changes
 -------------------------------
@@ -489,7 +489,7 @@ The changes that the third cut makes to the plan (the T-switches and their drive
      - serious
      - Measured side by side on the final netlist at typ and fast_hot, and the simulator setting chosen on those figures
      - README's CPU table from the final CI run
-     - STATUS56
+     - see README's CPU table
    * - 57
      - The yield model reads another bench's results (the trip bench's run folders), so a model run alone has none, and a 20-sample sigma spans 0.76 to 1.46 of the true one at 95 %
      - serious
@@ -507,7 +507,7 @@ The changes that the third cut makes to the plan (the T-switches and their drive
      - minor
      - The final CI run, with every transient of every bench, is the wider test; a stop there fails CI
      - the final CI run
-     - STATUS59
+     - no transient stopped in the CI run (120 mc, 82 trip and every other deck)
    * - 60
      - At deselection the shunt closes about 0.2 to 0.27 ns before the halves open and ties ncom to vss through them for that time
      - minor

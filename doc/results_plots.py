@@ -5,7 +5,8 @@ from the project root as `python3 doc/results_plots.py RUN [MODEL_RUN]` with RUN
 the folder of `signoff run signoff/etfuse.toml` (build/signoff/etfuse) and
 MODEL_RUN that of `signoff sim signoff/etfuse.toml model --corner
 typ,slow_cold,fast_hot`, since no row reads the model bench and `signoff run`
-leaves it out. It runs no simulation, and prints the comparison of the model's
+leaves it out. The model takes its untrimmed offset and residue from RUN's trip
+samples. It runs no simulation, and prints the comparison of the model's
 trimmed offsets with the trip bench's.
 """
 
@@ -22,7 +23,7 @@ import numpy as np  # noqa: E402
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
-from etfuse.model import CODES, draw_parts, parameters_from_log, read_yield  # noqa: E402
+from etfuse.model import CODES, draw_parts, parameters_from_log, read_trip_run, read_yield, trip_parameters  # noqa: E402
 from etfuse.spice import parse  # noqa: E402
 
 CORNERS = ("typ", "slow_cold", "fast_hot")
@@ -56,6 +57,8 @@ def load(run, model_run):
         if not log.is_file():
             raise SystemExit(f"results_plots: {log} is missing")
         params, _ = parameters_from_log(log.read_text())
+        # the untrimmed offset and the residue from the same run's trip samples
+        params = trip_parameters(params, read_trip_run(run, corner))
         trim = figures(run / "spec" / "trim" / corner / "command.log", TRIM_FIGURES)
         trips = [figures(folder / "command.log", TRIP_FIGURES) for folder in samples(run, "trip", corner)]
         data[corner] = {

@@ -640,7 +640,7 @@ SOURCES = {
     "offset_sigma_mv": "mismatch.sp, the null margin over the mismatch draws",
     "mirror_sigma_mv": "mismatch.sp, a second bias block's branch currents into sources",
     "resistor_sigma_mv": "mismatch.sp, a second reference and mux from equal bench currents",
-    "leakage_sigma_mv": "mismatch.sp, off-switch currents into the fuse pins (inside the resistor term)",
+    "leakage_sigma_mv": "mismatch.sp, eight off first halves from a held ncom (inside the resistor term)",
     "calibration_mean_mv": "mismatch.sp, V(ncom) - V(nref) with Rcal selected, same draws as the offset",
     "calibration_sigma_mv": "mismatch.sp, V(ncom) - V(nref) with Rcal selected, same draws as the offset",
     "calibration_split_mean_mv": "mirror and resistor terms added (a check of the whole)",

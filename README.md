@@ -30,29 +30,32 @@ The circuits are hand-written SPICE in `spice/`, one block a file. The sense cor
 | function_typ | bits | at most 0 | 0 | - | - | one run, 0x2B |
 | function | bits | at most 0 | 0 | 0 | 0 | one run, 0x2B |
 | fuses (the project's own) | bits | at most 0 | 0 | 0 | 0 | one run, 0x96 with intact and open fuses |
-| power_up | us | at most 10 | 5.00 | 5.00 | 5.00 | one run |
-| supply_current | uA | at most 160 | 109.3 | - | - | one run, analog path and kit cells |
+| fixed_resistances (the project's own) | bits | at most 0 | 0 | 0 | 0 | one run, 0xA9 with 3.0, 7.0 and 9.0 kohm, intact and open fuses |
+| offset_open_fuses (the project's own) | mV | at most 2 | - | - | 0.33 | one run; shift from all intact -0.0001 mV, against +1.55 mV on the second cut |
+| power_up | us | at most 10 | 5.10 | 5.10 | 5.10 | one run |
+| supply_current | uA | at most 160 | 109.8 | - | - | one run, analog path and kit cells |
 | bits_6mv | bits | at most 0 | 0 (20 of 20) | 0 (20 of 20) | 0 (20 of 20) | worst of 20 seeds, 0x4D |
-| offset_trimmed | mV | at most 2 | 1.06 | 1.27 | 1.17 | worst of 20 seeds |
-| offset_untrimmed | mV | reported | 1.34 | 1.20 | 3.75 | worst of 20 seeds |
-| trim_reach | mV | at least 15 | 20.6 | 18.0 | 24.8 | one run |
-| model_step | % | at most 10 | 1.01 | 0.53 | 1.01 | worst of the whole range and each half |
+| offset_trimmed | mV | at most 2 | 0.92 | 0.82 | 1.33 | worst of 20 seeds |
+| offset_untrimmed | mV | reported | 1.76 | 1.02 | 7.09 | worst of 20 seeds |
+| read threshold (printed) | kohm | stated | 7.97 to 8.04 | 8.69 to 8.75 | 7.31 to 7.40 | trip_kohm over 20 seeds |
+| trim_reach | mV | at least 15 | 20.8 | 18.0 | 24.6 | one run, DC trip points |
+| model_step | % | at most 10 | 0.34 | 0.37 | 0.36 | worst of the whole range and each half |
 | preamp_gain | dB | at least 30 | - | 31.8 | - | one run |
-| noise | uV rms | at most 400 | 120 | 110 | 142 | one run, estimate from .noise |
+| noise | uV rms | at most 400 | 113 | 101 | 135 | one run, estimate from .noise |
 | bits_3mv | bits | at most 0, stretch | 0 (20 of 20) | 0 (20 of 20) | 0 (20 of 20) | worst of 20 seeds |
-| powerdown_current | uA | at most 1, stretch | - | - | 6.27 | one run, unmet: 0.78 analog path and 5.49 controller leakage |
-| logic_bench | failures | at most 0 | 0 of 670 checks | - | - | one run |
-| reset_test | unknown outputs | at most 0 | 0 of 2198 samples | - | - | RTL and synthesised netlist |
-| setup_slack | ns | at least 0 | 4.23 | - | - | routed, slow Liberty (1.08 V, 125 C), 5 % derate |
-| hold_slack | ns | at least 0 | 0.108 | - | - | routed, fast Liberty (1.32 V, -40 C), 5 % derate |
-| route_violations | | at most 0 | 0 | - | - | detailed route, 281 cells |
+| powerdown_current | uA | at most 1, stretch | - | - | 6.46 | one run, unmet: 0.86 analog path and 5.60 controller leakage |
+| logic_bench | failures | at most 0 | 0 of 721 checks | - | - | one run |
+| reset_test | unknown outputs | at most 0 | 0 of 2294 samples | - | - | RTL and synthesised netlist |
+| setup_slack | ns | at least 0 | 4.24 | - | - | routed, slow Liberty (1.08 V, 125 C), 5 % derate |
+| hold_slack | ns | at least 0 | 0.117 | - | - | routed, fast Liberty (1.32 V, -40 C), 5 % derate |
+| route_violations | | at most 0 | 0 | - | - | detailed route, 261 cells |
 | core_gain (signoff/core.toml) | dB | at least 30 | - | 31.8 | - | one run |
 
-Every figure comes from the `signoff run` of `signoff/etfuse.toml` and `signoff/core.toml` that `.ci/run` made in a clean clone of this landing's sources, with only `../shared` beside it and an empty HOME. Every analog bench simulated the sense core's extracted netlist (Magic, capacitance only) inside the schematic bias, reference and mux; signoff labels such rows "on the schematic" because those three blocks are not drawn. signoff/core.toml ended at SIGNOFF PASS (no DRC error, an LVS match, core_gain 31.8 dB at slow_cold, its planted pair fault caught). signoff/etfuse.toml ended at SIGNOFF FAIL, and `.ci/run` with it, on one item only: every row of the specification was met, with the stretch powerdown row printed unmet, but the planted DAC fault was not counted as caught (see below). Every transient ran through: 120 mc runs, 94 trip and 11 trim runs, and the read, fuses, powerdown and noise decks. The trim step from the trim bench is 1.38, 1.20 and 1.65 mV at typ, slow_cold and fast_hot, and the model's step from its block run is 1.38, 1.19 and 1.64 mV. The noise figure is the output noise at the latch input over 1 kHz to 100 MHz, referred through the smaller of the 1 kHz gain and the strobe gain, an estimate from .noise. Of the four planted faults, three were caught in that run: the reversed select bus failed function_typ, the SAR kept its trial bits on the wrong sense of q and failed logic_bench, and the input-pair finger wired to the other input failed LVS. The fourth, the DAC's MSB drawn and netlisted with half its unit fingers, was not counted, because the model's block run refused a DAC that is not monotonic and the trim bench stopped before it printed trim_reach. The model now takes such a DAC as it is (doc/design_notes.rst). With the patch applied to a copy of the final commit, `signoff sim signoff/etfuse.toml trim` at the three corners gives trim_reach 11.2, 9.6 and 13.2 mV (missed at every corner), and the model's step follows the fault (1.02 mV at typ against 1.03 mV on the transistors, from 1.38 mV without it). The whole of `.ci/run` was not run again after this fix, so no clean CI run of the final commit exists yet.
+Every figure comes from the `signoff run` of `signoff/etfuse.toml` and `signoff/core.toml` that `.ci/run` made in a clean clone of commit a363363, with only `../shared` beside it and an empty HOME, except the second cut's shift in the offset_open_fuses row, which comes from the same patterns bench run on the second cut's netlist (`signoff sim` at fast_hot). Every analog bench simulated the sense core's extracted netlist (Magic, capacitance only, with shorted dummies dropped and wide parallel fingers merged) inside the schematic bias, reference and mux; signoff labels such rows "on the schematic" because those three blocks are not drawn. Both configurations ended at SIGNOFF PASS, and every row of the specification was met but the stretch powerdown row. All five planted faults were caught: the reversed select bus failed function_typ, the SAR kept its trial bits on the wrong sense of q and failed logic_bench, the DAC's MSB with half its unit fingers failed trim_reach, the input-pair finger wired to the other input failed LVS, and the pair drawn A B A B failed the project's centroid check while DRC, LVS and core_gain passed. No transient stopped: 120 mc runs, 82 trip runs, and the read, fuses, resistances, patterns and powerdown decks ran through. The noise figure is the output noise at the latch input over 1 kHz to 100 MHz, referred through the smaller of the 1 kHz gain and the strobe gain, an estimate from .noise.
 
-The supply current is that of the analog path and the kit cells, because d_cosim draws no current. The flow's power report gives the controller's own: 43.7 uW at 1.2 V and 10 MHz, or 36.4 uA, with every net but the clock toggling once in four cycles (its clock tree alone is about 27 uA). The part as a whole therefore draws about 146 uA while reading, within the 160 uA row, which judges the analog figure. In power-down the bench adds the leakage of the controller as kit cells (an op point of its synthesised netlist, held in reset with the clock high), 5.49 uA at fast_hot, to the read path's 0.78 uA, so the stretch row is unmet at 6.27 uA.
+The supply current is that of the analog path and the kit cells, because d_cosim draws no current. The flow's power report gives the controller's own: 44.0 uW at 1.2 V and 10 MHz, or 36.7 uA, with every net but the clock toggling once in four cycles. The part as a whole therefore draws about 147 uA while reading, within the 160 uA row, which judges the analog figure. In power-down the bench adds the leakage of the controller as kit cells (an op point of its synthesised netlist, held in reset with the clock high), 5.60 uA at fast_hot, to the read path's 0.86 uA, so the stretch row is unmet at 6.46 uA. `signoff/pending` lists it with the other open items, among them the inputs' leakage difference with Rcal selected (12.3 nA sigma at fast_hot over the 20 mc seeds, against a budget of 10 nA) and the blocks and modes not built yet.
 
-The yield model's bench (`model`) has no row of its own, so `signoff run` leaves it out, and the model's figures in the datasheet come from `signoff sim` of the same commit at the three corners. Its block deck does run in CI inside the trim bench, which judges the model's step.
+The yield model's bench (`model`) has no row of its own, so `signoff run` leaves it out, and the model's figures in the datasheet come from `signoff sim` of the same commit at the three corners, with the untrimmed offset and residue from this run's trip samples.
 
 ## Sign-off
 
@@ -67,27 +70,39 @@ python3 -m pip install pytest numpy matplotlib
 make typ test
 ```
 
-The first installs the packages that the tests, the model and the plots import. The second builds the controller library and its gate netlist, draws the sense core, runs the read bench at typ on its extracted netlist and prints the trim code and the data, then runs the Python tests. `make check` is what CI runs: the build, the layout, pytest, `signoff run` on every configuration in `signoff/`, and `signoff/pending`. `make corners` runs the read bench at the three corners, `make mc` the calibrate-and-read bench with 20 fixed seeds at each corner, `make logic` the controller's bench, the reset test, the cosim smoke deck and the flow, `make flow` the flow alone, and `make core` draws the core, runs `signoff run signoff/core.toml` (DRC, LVS, extraction and core_gain) and reruns the read bench at typ on the extracted core.
+The first installs the packages that the tests, the model and the plots import. The second builds the controller library and its gate netlist, draws the sense core, runs the read bench at typ on its extracted netlist and prints the trim code and the data, then runs the Python tests. `make check` is what CI runs: the build, the layout and its simulation netlist, pytest, the centroid check, `signoff run` on every configuration in `signoff/`, and `signoff/pending`. `make corners` runs the read bench at the three corners, `make mc` the calibrate-and-read bench with 20 fixed seeds at each corner, `make logic` the controller's bench, the reset test (failing on any failed check or unknown output), the cosim smoke deck and the flow, `make centroid` the centroid check of the drawn core, `make flow` the flow alone, and `make core` draws the core, runs `signoff run signoff/core.toml` (DRC, LVS, extraction and core_gain) and reruns the read bench at typ on the extracted core.
 
-`python3 -m etfuse.model --corner ss --seeds 2000` prints the model's read yield against sense margin at slow_cold (a corner's own name or its process, tt, ss or ff), with its parameters, where each came from, and the CPU time of its block runs and of its draws apart. It runs its block simulations through `signoff sim`, about 3 minutes of one core on the machine of the CI run below, and `--plot FILE` writes the curve. The plots in `doc/` are drawn by `python3 doc/plots.py` (reruns of the read and preamp benches), `python3 doc/results_plots.py build/signoff/etfuse` (from a sign-off run) and `doc/layout_plot.py` (the klayout module, in `$PYTHON_EXE`).
+`python3 -m etfuse.model --corner ss --seeds 2000` prints the model's read yield against sense margin at slow_cold (a corner's own name or its process, tt, ss or ff), with its parameters, where each came from, and the CPU time of its block runs and of its draws apart. With `--trip build/signoff/etfuse` it takes the untrimmed offset and the residue between calibration and the reads from the trip bench's samples of a sign-off run at the same corner, and adds the held-code column; without it the offset is the preamp's DC null and only the trimmed figures are printed. It runs its block simulations through `signoff sim`, about 3 minutes of one core on the machine of the CI run below, and `--plot FILE` writes the curve. The plots in `doc/` are drawn by `python3 doc/plots.py` (reruns of the read and preamp benches), `python3 doc/results_plots.py build/signoff/etfuse` (from a sign-off run) and `doc/layout_plot.py` (the klayout module, in `$PYTHON_EXE`).
 
 ## CPU time
 
-The times below are those of one core for each bench in the CI run of this landing, on 8 cores with eight runs at a time, drawn up by `python3 doc/cpu_table.py build/signoff/etfuse` from its run folders. The whole `.ci/run` took 96.6 minutes and 9.72 h of CPU (user and system time of every process). That machine is much slower than the one of the previous landing's CI run: the same mc deck took 154 s a sample against 33 s there, the noise deck 21 s against 5 s and the read deck 168 s against 37 s, about 4.5 times in all. Scaled by that, the run is about 2.2 h of CPU on the earlier machine, within the plan's 3 h, but the budget was not measured on a machine of that speed in this landing. Every deck keeps reltol at 1e-4, because looser settings moved the margins at the strobe by more than 20 uV on the extracted core (doc/design_notes.rst).
+The whole `.ci/run` of commit a363363 took 36.4 minutes on 8 cores and 16,013 s of CPU (user and system time of every process, from `/usr/bin/time`). The budget is stated in units of one mc sample at the second cut's settings (commit 45ab351) on the same machine, because machines here differ by up to 4.5 times in speed. Measured side by side on this machine (typ, no mismatch, whole `signoff sim` process):
 
-| bench | samples or runs | ngspice runs | CPU time, all runs | mean a sample | longest sample |
-|---|---|---|---|---|---|
-| mc | 120 | 120 | 307.8 min | 154 s | 194 s |
-| trip | 60 | 94 | 191.3 min | 191 s | 268 s |
-| trim | 3 | 11 | 22.1 min | 442 s | 487 s |
-| read | 3 | 3 | 8.4 min | 168 s | 171 s |
-| fuses | 3 | 3 | 5.3 min | 106 s | 112 s |
-| powerdown | 1 | 2 | 2.3 min | 137 s | 137 s |
-| flow | 1 | OpenROAD | 2.2 min | 132 s | 132 s |
-| noise | 3 | 3 | 1.0 min | 21 s | 24 s |
-| preamp | 1 | 1 | 0.1 min | 6 s | 6 s |
-| reset | 1 | Icarus | 0.0 min | 2 s | 2 s |
-| logic | 1 | Icarus | 0.0 min | 0 s | 0 s |
-| all benches | | | 9.01 h | | |
+| run | second cut | this landing | ratio |
+|---|---|---|---|
+| one mc sample, alone (median of 2, in turn) | 135.5 s | 62.9 s | 0.464 |
+| one trip sample, alone (median of 2, in turn) | 136.0 s | 66.6 s | 0.482 |
+| one mc sample, eight sharing the machine (mean of 8) | 166 s | 84.5 s | 0.509 |
 
-The trim bench's figures include its block run for the model's step (19 to 31 s of it a corner here). The rest of the 9.72 h is the build, the layout, pytest, signoff/core.toml and the planted faults, of which the DAC fault's trim searches at three corners took most (27 minutes of the run's wall time). The model bench is not run by `signoff run`, because no row reads it; `python3 -m etfuse.model` took 115 to 172 s of CPU for its block runs at a corner and under 0.5 s for its 2000 draws on the same machine. A trip sample takes one run when calibration ends at code 16 (26 of 60 samples) and two otherwise.
+The CI run, like the last landing's 227 units (9.72 h against its own in-run mean of 154 s), runs eight simulations at a time, so its unit is the loaded one: 16,013 s is 96.5 units of 166 s, against a budget of 114. Against the unloaded sample of 135.5 s it would be 118 units. The savings come from four changes: ngspice's default trtol of 7 in place of the 1 that XSPICE devices force, trapezoidal integration in the transient decks at the same reltol of 1e-4, and the simulation netlist of the core with its 34 shorted dummies dropped and its wide fingers merged (88 instances of Magic's 150), and the trim bench's DC searches (design notes, "Simulation cost").
+
+The table below gives one core's time for each bench in that CI run, drawn up by `python3 doc/cpu_table.py build/signoff/etfuse 166` from its run folders: a deck run counts from its deck file to the last write of its log, and the trip, trim, patterns and flow benches print their own CPU. Units are those of 166 s.
+
+| bench | samples or runs | ngspice runs | CPU time, all runs | mean a sample | longest sample | units |
+|---|---|---|---|---|---|---|
+| flow | 1 | 0 | 2.8 min | 166 s | 166 s | 1.0 |
+| fuses | 3 | 3 | 4.1 min | 81 s | 84 s | 1.5 |
+| logic | 1 | 0 | 0.0 min | 0 s | 0 s | 0.0 |
+| mc | 120 | 120 | 151.4 min | 76 s | 91 s | 54.7 |
+| noise | 3 | 3 | 1.0 min | 21 s | 26 s | 0.4 |
+| patterns | 1 | 2 | 2.3 min | 140 s | 140 s | 0.8 |
+| powerdown | 1 | 2 | 1.6 min | 96 s | 96 s | 0.6 |
+| preamp | 1 | 1 | 0.1 min | 8 s | 8 s | 0.0 |
+| read | 3 | 3 | 4.4 min | 88 s | 95 s | 1.6 |
+| reset | 1 | 0 | 0.0 min | 2 s | 2 s | 0.0 |
+| resistances | 3 | 3 | 3.9 min | 79 s | 86 s | 1.4 |
+| trim | 3 | 6 | 1.6 min | 33 s | 44 s | 0.6 |
+| trip | 60 | 82 | 89.3 min | 89 s | 145 s | 32.3 |
+| all benches | | | 4.38 h | | | 95.0 |
+
+The rest of the run is the build, the layout, pytest, the centroid check, signoff/core.toml and the planted faults (the reversed select bus reruns the read bench at typ, the DAC fault the trim bench at three corners). The model bench is not run by `signoff run`, because no row reads it. A trip sample takes one run when calibration ends at code 16 (38 of 60 samples) and two otherwise.
