@@ -277,7 +277,7 @@ The last CI run took 227 times the CPU of one mc sample. Every deck holds XSPICE
 
 We kept trtol at 7 and moved every transient deck from gear to trapezoidal integration at the same reltol of 1e-4. Over the same 18 mc runs against the second cut's settings no decision changed, no run stopped, and the margins at the strobe moved by at most 14.9 uV (fast_hot, 6 mV, seed 3). On the third cut's netlist a nominal mc run took 0.80 of the time with trapezoidal integration at typ and 0.77 at fast_hot (two runs each, side by side). The command benches write their own start-up files, so they missed the trtol setting until the runner took the configuration's ``[spice] init`` lines as well.
 
-Magic writes one device a finger, and the redrawn core has 150 of them, 34 of them dummies with every terminal on one net. The benches now simulate a netlist made from that extraction by ``etfuse.fingers``: it drops those dummies, which carry no current and no charge, and merges parallel fingers of equal nets, W and L into one instance with m. The kit scales delvto and factuo by 1/sqrt(m w l), so a merged device keeps its fingers' statistics, but it draws w and l once an instance (4 nm and 2 nm sigma), so merged fingers would share that draw. The merge is therefore limited to devices whose draw is at most 0.1 % of W and of L: the pair, the tail and the load are merged, the 0.5u DAC units (0.8 % of W) and the 1u Seq fingers are not. 88 instances remain. At typ without mismatch the merged netlist moved the margins at the strobe by at most 1 uV, and the preamp gain and bandwidth agree with Magic's netlist to the printed digits (31.82 dB, 5.13 MHz at slow_cold).
+Magic writes one device a finger, and the redrawn core has 150 of them, 34 of them dummies with every terminal on one net. The benches now simulate a netlist made from that extraction by ``etfuse.fingers``: it drops those dummies, which carry no current and no charge, and merges parallel fingers of equal nets, W and L into one instance with m. The kit scales delvto and factuo by 1/sqrt(m w l), so a merged device keeps its fingers' statistics, but it draws w and l once an instance (4 nm and 2 nm sigma), so merged fingers would share that draw. The merge is therefore limited to devices whose draw is at most 0.1 % of W and of L: the pair, the tail and the load are merged, the 0.5u DAC units (0.8 % of W) and the 1u Seq fingers are not. 88 instances remain. At typ without mismatch the merged netlist of the second cut's layout moved the margins at the strobe by at most 1 uV, and on the redrawn core the preamp gain and bandwidth agree with Magic's netlist to the printed digits (31.82 dB, 5.13 MHz at slow_cold). A seed of the merged netlist draws its mismatch apart from the same seed of the per-finger one, so a seed-by-seed comparison does not apply to this change; the review of the third-cut changes compared the statistics instead (an 8u/2u PMOS at 20 uA, 200 samples at slow_cold: a current sigma of 0.328 % as one instance with m = 8 against 0.356 % as eight fingers).
 
 Plan figures that the third cut shows wrong
 -------------------------------------------
