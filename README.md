@@ -84,7 +84,7 @@ The whole `.ci/run` of commit a363363 took 36.4 minutes on 8 cores and 16,013 s 
 | one trip sample, alone (median of 2, in turn) | 136.0 s | 66.6 s | 0.482 |
 | one mc sample, eight sharing the machine (mean of 8) | 166 s | 84.5 s | 0.509 |
 
-The CI run, like the last landing's 227 units (9.72 h against its own in-run mean of 154 s), runs eight simulations at a time, so its unit is the loaded one: 16,013 s is 96.5 units of 166 s, against a budget of 114. Against the unloaded sample of 135.5 s it would be 118 units. A second whole run on commit c37270e, which changed only the documents and their generators, took 38.0 minutes and 16,662 s (100.4 units of 166 s) and gave the same figures and verdicts. The savings come from four changes: ngspice's default trtol of 7 in place of the 1 that XSPICE devices force, trapezoidal integration in the transient decks at the same reltol of 1e-4, and the simulation netlist of the core with its 34 shorted dummies dropped and its wide fingers merged (88 instances of Magic's 150), and the trim bench's DC searches (design notes, "Simulation cost").
+The CI run, like the last landing's 227 units (9.72 h against its own in-run mean of 154 s), runs eight simulations at a time, so its unit is the loaded one: 16,013 s is 96.5 units of 166 s, against a budget of 114. Against the unloaded sample of 135.5 s it would be 118 units. A second whole run on commit c37270e, which changed only the documents and their generators, took 38.0 minutes and 16,662 s (100.4 units of 166 s) and gave the same figures and verdicts, and a third on commit fe1e26e (the centroid tests rewritten) took 42.6 minutes and 18,594 s (112 units of 166 s), with the same verdicts. The spread of 16,013 to 18,594 s between identical runs is the machine's, so the budget of 114 units holds with little room on this machine. The savings come from four changes: ngspice's default trtol of 7 in place of the 1 that XSPICE devices force, trapezoidal integration in the transient decks at the same reltol of 1e-4, and the simulation netlist of the core with its 34 shorted dummies dropped and its wide fingers merged (88 instances of Magic's 150), and the trim bench's DC searches (design notes, "Simulation cost").
 
 The table below gives one core's time for each bench in that CI run, drawn up by `python3 doc/cpu_table.py build/signoff/etfuse 166` from its run folders: a deck run counts from its deck file to the last write of its log, and the trip, trim, patterns and flow benches print their own CPU. Units are those of 166 s.
 
