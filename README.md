@@ -51,7 +51,7 @@ The circuits are hand-written SPICE in `spice/`, one block a file. The sense cor
 | route_violations | | at most 0 | 0 | - | - | detailed route, 261 cells |
 | core_gain (signoff/core.toml) | dB | at least 30 | - | 31.8 | - | one run |
 
-Every figure comes from the `signoff run` of `signoff/etfuse.toml` and `signoff/core.toml` that `.ci/run` made in a clean clone of commit a363363, with only `../shared` beside it and an empty HOME, except the second cut's shift in the offset_open_fuses row, which comes from the same patterns bench run on the second cut's netlist (`signoff sim` at fast_hot). Every analog bench simulated the sense core's extracted netlist (Magic, capacitance only, with shorted dummies dropped and wide parallel fingers merged) inside the schematic bias, reference and mux; signoff labels such rows "on the schematic" because those three blocks are not drawn. Both configurations ended at SIGNOFF PASS, and every row of the specification was met but the stretch powerdown row. All five planted faults were caught: the reversed select bus failed function_typ, the SAR kept its trial bits on the wrong sense of q and failed logic_bench, the DAC's MSB with half its unit fingers failed trim_reach, the input-pair finger wired to the other input failed LVS, and the pair drawn A B A B failed the project's centroid check while DRC, LVS and core_gain passed. No transient stopped: 120 mc runs, 82 trip runs, and the read, fuses, resistances, patterns and powerdown decks ran through. The noise figure is the output noise at the latch input over 1 kHz to 100 MHz, referred through the smaller of the 1 kHz gain and the strobe gain, an estimate from .noise.
+Every figure comes from the `signoff run` of `signoff/etfuse.toml` and `signoff/core.toml` that `.ci/run` made in a clean clone of commit a363363 (the final run on fe1e26e gave the same figures), with only `../shared` beside it and an empty HOME, except the second cut's shift in the offset_open_fuses row, which comes from the same patterns bench run on the second cut's netlist (`signoff sim` at fast_hot). Every analog bench simulated the sense core's extracted netlist (Magic, capacitance only, with shorted dummies dropped and wide parallel fingers merged) inside the schematic bias, reference and mux; signoff labels such rows "on the schematic" because those three blocks are not drawn. Both configurations ended at SIGNOFF PASS, and every row of the specification was met but the stretch powerdown row. All five planted faults were caught: the reversed select bus failed function_typ, the SAR kept its trial bits on the wrong sense of q and failed logic_bench, the DAC's MSB with half its unit fingers failed trim_reach, the input-pair finger wired to the other input failed LVS, and the pair drawn A B A B failed the project's centroid check while DRC, LVS and core_gain passed. No transient stopped: 120 mc runs, 82 trip runs, and the read, fuses, resistances, patterns and powerdown decks ran through. The noise figure is the output noise at the latch input over 1 kHz to 100 MHz, referred through the smaller of the 1 kHz gain and the strobe gain, an estimate from .noise.
 
 The supply current is that of the analog path and the kit cells, because d_cosim draws no current. The flow's power report gives the controller's own: 44.0 uW at 1.2 V and 10 MHz, or 36.7 uA, with every net but the clock toggling once in four cycles. The part as a whole therefore draws about 147 uA while reading, within the 160 uA row, which judges the analog figure. In power-down the bench adds the leakage of the controller as kit cells (an op point of its synthesised netlist, held in reset with the clock high), 5.60 uA at fast_hot, to the read path's 0.86 uA, so the stretch row is unmet at 6.46 uA. `signoff/pending` lists it with the other open items, among them the inputs' leakage difference with Rcal selected (12.3 nA sigma at fast_hot over the 20 mc seeds, against a budget of 10 nA) and the blocks and modes not built yet.
 
@@ -76,7 +76,7 @@ The first installs the packages that the tests, the model and the plots import. 
 
 ## CPU time
 
-The whole `.ci/run` of commit a363363 took 36.4 minutes on 8 cores and 16,013 s of CPU (user and system time of every process, from `/usr/bin/time`). The budget is stated in units of one mc sample at the second cut's settings (commit 45ab351) on the same machine, because machines here differ by up to 4.5 times in speed. Measured side by side on this machine (typ, no mismatch, whole `signoff sim` process):
+The final `.ci/run`, on commit fe1e26e in a clean clone, took 42.6 minutes on 8 cores and 18,594 s of CPU (user and system time of every process, from `/usr/bin/time`). The budget is stated in units of one mc sample at the second cut's settings (commit 45ab351) on the same machine, because machines here differ by up to 4.5 times in speed. Measured side by side on this machine (typ, no mismatch, whole `signoff sim` process):
 
 | run | second cut | this landing | ratio |
 |---|---|---|---|
@@ -84,25 +84,25 @@ The whole `.ci/run` of commit a363363 took 36.4 minutes on 8 cores and 16,013 s 
 | one trip sample, alone (median of 2, in turn) | 136.0 s | 66.6 s | 0.482 |
 | one mc sample, eight sharing the machine (mean of 8) | 166 s | 84.5 s | 0.509 |
 
-The CI run, like the last landing's 227 units (9.72 h against its own in-run mean of 154 s), runs eight simulations at a time, so its unit is the loaded one: 16,013 s is 96.5 units of 166 s, against a budget of 114. Against the unloaded sample of 135.5 s it would be 118 units. A second whole run on commit c37270e, which changed only the documents and their generators, took 38.0 minutes and 16,662 s (100.4 units of 166 s) and gave the same figures and verdicts, and a third on commit fe1e26e (the centroid tests rewritten) took 42.6 minutes and 18,594 s (112 units of 166 s), with the same verdicts. The spread of 16,013 to 18,594 s between identical runs is the machine's, so the budget of 114 units holds with little room on this machine. The savings come from four changes: ngspice's default trtol of 7 in place of the 1 that XSPICE devices force, trapezoidal integration in the transient decks at the same reltol of 1e-4, and the simulation netlist of the core with its 34 shorted dummies dropped and its wide fingers merged (88 instances of Magic's 150), and the trim bench's DC searches (design notes, "Simulation cost").
+The CI run, like the last landing's 227 units (9.72 h against its own in-run mean of 154 s), runs eight simulations at a time, so its unit is the loaded one: 18,594 s is 112 units of 166 s, against a budget of 114. Against the unloaded sample of 135.5 s it would be 137 units, over the budget. Two earlier whole runs of the same netlist and settings (commits a363363 and c37270e, which differ from fe1e26e only in documents and tests) took 16,013 s and 16,662 s (96.5 and 100.4 units) with the same figures and verdicts, so the spread between runs is the machine's, and the budget holds with little room on this machine. The savings come from four changes: ngspice's default trtol of 7 in place of the 1 that XSPICE devices force, trapezoidal integration in the transient decks at the same reltol of 1e-4, the simulation netlist of the core with its 34 shorted dummies dropped and its wide fingers merged (88 instances of Magic's 150), and the trim bench's DC searches (design notes, "Simulation cost").
 
-The table below gives one core's time for each bench in that CI run, drawn up by `python3 doc/cpu_table.py build/signoff/etfuse 166` from its run folders: a deck run counts from its deck file to the last write of its log, and the trip, trim, patterns and flow benches print their own CPU. Units are those of 166 s.
+The table below gives one core's time for each bench in that final CI run, drawn up by `python3 doc/cpu_table.py build/signoff/etfuse 166` from its run folders: a deck run counts from its deck file to the last write of its log, and the trip, trim, patterns and flow benches print their own CPU. Units are those of 166 s.
 
 | bench | samples or runs | ngspice runs | CPU time, all runs | mean a sample | longest sample | units |
 |---|---|---|---|---|---|---|
-| flow | 1 | 0 | 2.8 min | 166 s | 166 s | 1.0 |
-| fuses | 3 | 3 | 4.1 min | 81 s | 84 s | 1.5 |
+| flow | 1 | 0 | 3.0 min | 181 s | 181 s | 1.1 |
+| fuses | 3 | 3 | 4.4 min | 88 s | 93 s | 1.6 |
 | logic | 1 | 0 | 0.0 min | 0 s | 0 s | 0.0 |
-| mc | 120 | 120 | 151.4 min | 76 s | 91 s | 54.7 |
-| noise | 3 | 3 | 1.0 min | 21 s | 26 s | 0.4 |
-| patterns | 1 | 2 | 2.3 min | 140 s | 140 s | 0.8 |
-| powerdown | 1 | 2 | 1.6 min | 96 s | 96 s | 0.6 |
-| preamp | 1 | 1 | 0.1 min | 8 s | 8 s | 0.0 |
-| read | 3 | 3 | 4.4 min | 88 s | 95 s | 1.6 |
+| mc | 120 | 120 | 172.9 min | 86 s | 101 s | 62.5 |
+| noise | 3 | 3 | 1.1 min | 23 s | 26 s | 0.4 |
+| patterns | 1 | 2 | 2.6 min | 154 s | 154 s | 0.9 |
+| powerdown | 1 | 2 | 1.9 min | 114 s | 114 s | 0.7 |
+| preamp | 1 | 1 | 0.1 min | 9 s | 9 s | 0.1 |
+| read | 3 | 3 | 4.8 min | 96 s | 103 s | 1.7 |
 | reset | 1 | 0 | 0.0 min | 2 s | 2 s | 0.0 |
-| resistances | 3 | 3 | 3.9 min | 79 s | 86 s | 1.4 |
-| trim | 3 | 6 | 1.6 min | 33 s | 44 s | 0.6 |
-| trip | 60 | 82 | 89.3 min | 89 s | 145 s | 32.3 |
-| all benches | | | 4.38 h | | | 95.0 |
+| resistances | 3 | 3 | 4.1 min | 82 s | 85 s | 1.5 |
+| trim | 3 | 6 | 1.6 min | 32 s | 41 s | 0.6 |
+| trip | 60 | 82 | 108.4 min | 108 s | 159 s | 39.2 |
+| all benches | | | 5.08 h | | | 110.3 |
 
 The rest of the run is the build, the layout, pytest, the centroid check, signoff/core.toml and the planted faults (the reversed select bus reruns the read bench at typ, the DAC fault the trim bench at three corners). The model bench is not run by `signoff run`, because no row reads it. A trip sample takes one run when calibration ends at code 16 (38 of 60 samples) and two otherwise.
