@@ -1,4 +1,4 @@
-"""Common-centroid check of the drawn core's matched devices, from a flat Magic extraction."""
+"""Common-centroid and mirror checks of the drawn core's matched devices, from a flat Magic extraction."""
 
 import argparse
 import math
@@ -16,7 +16,14 @@ FOLDER = ROOT / "build" / "centroid"
 # neighbour 2 um away in the DAC), and exact placements give zero on the 5 nm grid.
 TOLERANCE_UM = 0.1
 MISS = "off the array centre"
+UNENDED = "no dummy at the end"
+UNMIRRORED = "not mirrored about the tail"
+UNEQUAL = "unequal sizes"
 BITS = 5
+
+# the latch's inputs (its p half on out), strobe and supplies, as the core's labels name them
+LATCH_INPUTS = ("out", "diode")
+STROBE = "clkb"
 
 # line kinds that Magic writes into a .ext file
 KNOWN = {
@@ -50,6 +57,22 @@ class Device:
 
     def on(self, net):
         return net in self.terminals
+
+
+def need(members, name):
+    if not members:
+        raise ExtractionError(f"no devices for {name}")
+    return members
+
+
+def single(nets, name):
+    if len(nets) != 1:
+        raise ExtractionError(f"no single {name} ({sorted(nets)})")
+    return next(iter(nets))
+
+
+def other_nets(members, *known):
+    return {net for device in members for net in device.terminals if net not in known}
 
 
 def parse(text):
@@ -104,7 +127,10 @@ def parse_device(fields, unit, number):
         w, l = values["w"], values["l"]
     except (IndexError, KeyError, ValueError) as error:
         raise ExtractionError(f"line {number}: unreadable device ({error})")
-    return Device(model, x, y, w, l, gate, (first, second))
+    # Magic gives the lower-left corner of the channel, and every device in the core is drawn
+    # with its gate vertical (l along x). Mirrored devices need the centre, since their corners
+    # are not mirror images of each other.
+    return Device(model, x + l / 2.0, y + w / 2.0, w, l, gate, (first, second))
 
 
 def switch_node(devices, gate):
@@ -137,9 +163,73 @@ def groups(devices):
     node = switch_node(devices, "round")
     found.append(("dac rounding", [device for device in units if device.on(node)], False))
     for name, members, checked in found:
-        if not members:
-            raise ExtractionError(f"no devices for {name}")
+        need(members, name)
     return found
+
+
+def latch_pairs(devices):
+    """The tail and the matched pairs of the latch as (name, half on out, half on diode).
+
+    Every device is found by its nets, never by its size or place, so that the latch can be
+    resized or given more fingers without a change here."""
+    pmos = [device for device in devices if device.model.endswith("pmos")]
+    nmos = [device for device in devices if device.model.endswith("nmos")]
+    tail = need([device for device in pmos if device.gate == STROBE and device.on("vdd")], "latch tail")
+    tail_node = single(other_nets(tail, "vdd"), "latch tail node")
+
+    # input pair, then the cross-coupled PMOS on its drains
+    halves = []
+    for net in LATCH_INPUTS:
+        inputs = need([device for device in pmos if device.gate == net and device.on(tail_node)],
+                      f"latch input on {net}")
+        drain = single(other_nets(inputs, tail_node), f"drain of the latch input on {net}")
+        cross = need([device for device in pmos if device.on(drain) and not device.on(tail_node)],
+                     f"latch cross PMOS on the {net} half")
+        output = single(other_nets(cross, drain), f"output of the latch's {net} half")
+        halves.append(dict(net=net, drain=drain, output=output, input=inputs, cross_pmos=cross))
+    for half, other in zip(halves, halves[::-1]):
+        if {device.gate for device in half["cross_pmos"]} != {other["output"]}:
+            raise ExtractionError(f"the latch cross PMOS of the {half['net']} half is not gated "
+                                  "by the other half's output")
+
+    # the rest of each half, by the nets found above
+    for half, other in zip(halves, halves[::-1]):
+        net, drain, output = half["net"], half["drain"], half["output"]
+        half["cross_nmos"] = [device for device in nmos if device.gate == other["output"]
+                              and device.on(output) and device.on("vss")]
+        half["dummy"] = [device for device in pmos if device.gate == net and not device.on(tail_node)]
+        half["reset_out"] = [device for device in nmos if device.gate == STROBE
+                             and device.on(output) and device.on("vss")]
+        half["reset_drain"] = [device for device in nmos if device.gate == STROBE
+                               and device.on(drain) and device.on("vss")]
+        half["inverter_nmos"] = [device for device in nmos if device.gate == output
+                                 and device.on("vss") and not device.on(other["output"])]
+        half["inverter_pmos"] = [device for device in pmos if device.gate == output and device.on("vdd")]
+    for half in halves:
+        for key in ("cross_nmos", "dummy", "reset_out", "reset_drain", "inverter_nmos", "inverter_pmos"):
+            need(half[key], f"latch {key.replace('_', ' ')} on the {half['net']} half")
+        if other_nets(half["inverter_nmos"], "vss") != other_nets(half["inverter_pmos"], "vdd"):
+            raise ExtractionError(f"the latch inverters on the {half['net']} half's output "
+                                  "do not share one output")
+
+    keys = ("input", "cross_pmos", "cross_nmos", "dummy", "reset_out", "reset_drain", "inverter_nmos",
+            "inverter_pmos")
+    first, second = halves
+    return tail, [(f"latch {key.replace('_', ' ')}", first[key], second[key]) for key in keys]
+
+
+def mirror(first, second, axis, tolerance):
+    """Offset of the second half from the mirror image of the first, and the pair's misses."""
+    (x1, y1), (x2, y2) = centroid(first), centroid(second)
+    dx = round(x1 + x2 - 2.0 * axis, 6) + 0.0
+    dy = round(y2 - y1, 6) + 0.0
+    offset = math.hypot(dx, dy)
+    faults = []
+    if sorted(device.size for device in first) != sorted(device.size for device in second):
+        faults.append(UNEQUAL)
+    if offset > tolerance:
+        faults.append(UNMIRRORED)
+    return offset, dx, dy, faults
 
 
 def centroid(members):
@@ -176,8 +266,14 @@ def exposed_actives(array):
 
 def check(devices, tolerance=TOLERANCE_UM):
     """Report lines and the number of misses."""
+    lines, kinds = report(devices, tolerance)
+    return lines, len(kinds)
+
+
+def report(devices, tolerance=TOLERANCE_UM):
+    """Report lines and the kind of each miss."""
     lines = []
-    misses = 0
+    kinds = []
     worst = 0.0
     arrays = {}
     for name, members, checked in groups(devices):
@@ -191,7 +287,8 @@ def check(devices, tolerance=TOLERANCE_UM):
         if checked:
             worst = max(worst, offset)
             verdict = "ok" if offset <= tolerance else MISS
-            misses += verdict != "ok"
+            if verdict != "ok":
+                kinds.append(MISS)
         else:
             verdict = "not a matched group"
         lines.append(f"{name:13s} {len(members):3d} devices  offset {offset:7.3f} um "
@@ -202,13 +299,27 @@ def check(devices, tolerance=TOLERANCE_UM):
         dummies = sum(device.dummy for device in array)
         label = f"{size[0]} {size[1]:g}/{size[2]:g} um"
         if exposed:
-            misses += 1
+            kinds.append(UNENDED)
             lines.append(f"ends of {label}: {len(exposed)} active devices at an end, "
-                         f"{dummies} dummies  no dummy at the end")
+                         f"{dummies} dummies  {UNENDED}")
         else:
             lines.append(f"ends of {label}: {dummies} dummies, every end a dummy  ok")
-    lines.append(f"worst offset {worst:.3f} um, tolerance {tolerance:g} um, {misses} misses")
-    return lines, misses
+
+    # latch pairs about the tail's centre line
+    tail, pairs = latch_pairs(devices)
+    axis = centroid(tail)[0]
+    lines.append(f"latch tail    {len(tail):3d} fingers  axis at x {axis:+.3f} um")
+    worst_mirror = 0.0
+    for name, first, second in pairs:
+        offset, dx, dy, faults = mirror(first, second, axis, tolerance)
+        worst_mirror = max(worst_mirror, offset)
+        kinds += faults
+        lines.append(f"{name:19s} {len(first):2d} + {len(second):2d} fingers  mirror offset {offset:7.3f} um "
+                     f"(dx {dx:+.3f}, dy {dy:+.3f})  {', '.join(faults) or 'ok'}")
+
+    lines.append(f"worst offset {worst:.3f} um, worst mirror offset {worst_mirror:.3f} um, "
+                 f"tolerance {tolerance:g} um, {len(kinds)} misses")
+    return lines, kinds
 
 
 def extract(gds, folder, cell="core"):
@@ -257,13 +368,14 @@ def main(argv=None):
             text = ext.read_text()
         except OSError as error:
             raise ExtractionError(f"cannot read {ext}: {error.strerror}")
-        lines, misses = check(parse(text), args.tolerance)
+        lines, kinds = report(parse(text), args.tolerance)
     except ExtractionError as error:
         print(f"centroid: {error}", file=sys.stderr)
         return 2
     print("\n".join(lines))
-    if misses:
-        print(f"centroid: {misses} misses, matched devices {MISS} or not ended by dummies")
+    if kinds:
+        counts = ", ".join(f"{kinds.count(kind)} {kind}" for kind in dict.fromkeys(kinds))
+        print(f"centroid: {len(kinds)} misses ({counts})")
         return 1
     return 0
 

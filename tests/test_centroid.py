@@ -2,7 +2,8 @@ from pathlib import Path
 
 import pytest
 
-from etfuse.centroid import MISS, Device, ExtractionError, check, exposed_actives, main, parse
+from etfuse.centroid import (MISS, UNEQUAL, UNMIRRORED, Device, ExtractionError, check, exposed_actives,
+                             main, parse)
 
 # Flat extractions written here, in the form Magic writes: a scale line of 0.005 um a unit and
 # one device line a finger, with its position, size, gate and channel terminals.
@@ -92,6 +93,67 @@ def row_dac_lines(pitch=3.58):
     return [unit_line(pitch * k, 40, nodes.get(k) if 0 < k < 34 else None) for k in range(35)]
 
 
+# One half of the latch as drawn, left of the tail: name, model, x of its centre, w, l, gate and
+# channel terminals. The other half is its mirror image, with the nets of the other side.
+LATCH_HALF = [
+    ("inverter pmos", "pmos", -10.0, 0.8, 0.13, "outp", ("clrb", "vdd")),
+    ("inverter nmos", "nmos", -10.0, 0.3, 0.13, "outp", ("clrb", "vss")),
+    ("nor input pmos", "pmos", -12.0, 0.6, 0.13, "clrb", ("clr", "vdd")),
+    ("nor input nmos", "nmos", -12.0, 0.3, 0.13, "clrb", ("clr", "vss")),
+    ("cross pmos", "pmos", -6.0, 1.0, 0.26, "outn", ("outp", "drainp")),
+    ("cross nmos", "nmos", -6.0, 0.6, 0.18, "outn", ("outp", "vss")),
+    ("input", "pmos", -4.0, 2.0, 0.2, "inp", ("drainp", "tail")),
+    ("reset drain", "nmos", -4.0, 0.3, 0.13, "clkb", ("drainp", "vss")),
+    ("dummy", "pmos", -2.0, 1.0, 0.2, "inp", ("clkb", "clkb")),
+    ("reset out", "nmos", -2.0, 0.3, 0.13, "clkb", ("outp", "vss")),
+]
+LATCH_NETS = {
+    "p": {"inp": "out", "outp": "xlatch_outp", "outn": "xlatch_outn", "drainp": "xlatch_drainp",
+          "clrb": "xlatch_clrb", "clr": "xlatch_clr"},
+    "n": {"inp": "diode", "outp": "xlatch_outn", "outn": "xlatch_outp", "drainp": "xlatch_drainn",
+          "clrb": "xlatch_setb", "clr": "xlatch_set"},
+}
+LATCH_PAIRS = ["input", "cross pmos", "cross nmos", "dummy", "reset out", "reset drain", "inverter nmos",
+               "inverter pmos"]
+ROW_Y = {"pmos": 13.2, "nmos": 1.9}
+
+
+def fingers_at(model, x, y, w, l, gate, terminals, fingers, moved=None):
+    """Finger lines of one device centred on x, y; moved is (finger, dx) or None."""
+    lines = []
+    pitch = l + 0.38
+    for finger in range(fingers):
+        xf = x + (finger - (fingers - 1) / 2.0) * pitch
+        if moved and moved[0] == finger:
+            xf += moved[1]
+        lines.append(device_line(f"sg13_lv_{model}", xf - l / 2.0, y - w / 2.0, w, l, gate, *terminals))
+    return lines
+
+
+def latch_lines(fingers=1, axis=0.0, changes=None, drop=(), tail=None, copied=False):
+    """The latch's matched devices in two mirrored halves about a tail at x = axis, or with the
+    right half a copy of the left moved by 14 um.
+
+    changes maps (name, half) to a dict of dx, dy, w, l, fingers, finger (a finger and its dx) or gate."""
+    changes = changes or {}
+    tail = tail or {}
+    lines = fingers_at("pmos", axis + tail.get("dx", 0.0), ROW_Y["pmos"], 6.0, 0.13, "clkb",
+                       ("xlatch_tail", "vdd"), tail.get("fingers", fingers), tail.get("finger"))
+    for half, side in (("p", -1.0), ("n", 1.0)):
+        nets = dict(LATCH_NETS[half], tail="xlatch_tail")
+        for name, model, x, w, l, gate, terminals in LATCH_HALF:
+            if (name, half) in drop:
+                continue
+            change = changes.get((name, half), {})
+            gate = nets.get(change.get("gate", gate), gate)
+            terminals = [nets.get(net, net) for net in terminals]
+            place = axis + x + 14.0 if copied and half == "n" else axis - side * x
+            lines += fingers_at(model, place + change.get("dx", 0.0),
+                                ROW_Y[model] + change.get("dy", 0.0), change.get("w", w), change.get("l", l),
+                                gate, terminals, change.get("fingers", fingers), change.get("finger"))
+    return lines
+
+
 def extraction(*parts, scale="scale 1000 1 0.5"):
     lines = ["timestamp 0", "version 8.3", "tech ihp-sg13g2", "style ngspice()", scale]
     for part in parts:
@@ -100,11 +162,13 @@ def extraction(*parts, scale="scale 1000 1 0.5"):
 
 
 GOOD_LOAD = "AABBBBAA"
-GOOD = extraction(pair_lines("ABBAABBA"), load_lines(GOOD_LOAD), switch_lines(), array_dac_lines())
-REORDERED = extraction(pair_lines("ABABABAB"), load_lines(GOOD_LOAD), switch_lines(), array_dac_lines())
+GOOD = extraction(pair_lines("ABBAABBA"), load_lines(GOOD_LOAD), switch_lines(), array_dac_lines(), latch_lines())
+REORDERED = extraction(pair_lines("ABABABAB"), load_lines(GOOD_LOAD), switch_lines(), array_dac_lines(),
+                       latch_lines())
 ROW_DAC = extraction(pair_lines("ABBAABBA"), load_lines("ABBAAAABBB", w=10, dummies=False), switch_lines(),
-                     row_dac_lines())
-MISSING = extraction(pair_lines("ABBAABBA"), load_lines(GOOD_LOAD, skip="A"), switch_lines(), array_dac_lines())
+                     row_dac_lines(), latch_lines())
+MISSING = extraction(pair_lines("ABBAABBA"), load_lines(GOOD_LOAD, skip="A"), switch_lines(), array_dac_lines(),
+                     latch_lines())
 # a device line cut after its first channel terminal
 GARBLED = "\n".join(line.rsplit(" ", 3)[0] if index == 6 else line
                       for index, line in enumerate(GOOD.splitlines())) + "\n"
@@ -133,6 +197,26 @@ def read(text):
     return parse(text)
 
 
+def core_with(latch):
+    """The good core with the latch given in place of its own."""
+    return parse(extraction(pair_lines("ABBAABBA"), load_lines(GOOD_LOAD), switch_lines(), array_dac_lines(),
+                            latch))
+
+
+def mirrors(lines):
+    """Finger counts, dx, dy and verdict of each latch pair line, by pair name."""
+    found = {}
+    for line in lines:
+        if "fingers  mirror offset" not in line:
+            continue
+        name = line[:19].strip().removeprefix("latch ")
+        counts = tuple(int(count) for count in line[19:].split("fingers")[0].split("+"))
+        dx = float(line.split("dx ")[1].split(",")[0])
+        dy = float(line.split("dy ")[1].split(")")[0])
+        found[name] = (counts, dx, dy, line.split(")  ")[1])
+    return found
+
+
 def test_common_centroid_core_passes():
     lines, misses = check(read(GOOD))
     assert misses == 0
@@ -143,6 +227,7 @@ def test_common_centroid_core_passes():
     assert found["dac fixed"] == (0.0, 2.0, "not a matched group")
     assert found["dac rounding"] == (0.0, -2.0, "not a matched group")
     assert "32 dummies, every end a dummy  ok" in "\n".join(lines)
+    assert mirrors(lines) == {name: ((1, 1), 0.0, 0.0, "ok") for name in LATCH_PAIRS}
 
 
 def test_interleaved_pair_is_a_miss():
@@ -227,3 +312,129 @@ def test_miss_exits_nonzero_and_says_so(capsys, tmp_path):
     assert main(["--ext", str(write(tmp_path, REORDERED))]) == 1
     assert MISS in capsys.readouterr().out
     assert main(["--ext", str(write(tmp_path, GOOD, "good.ext"))]) == 0
+
+
+# latch
+
+
+@pytest.mark.parametrize("fingers", [1, 2, 3])
+@pytest.mark.parametrize("axis", [0.0, 7.5])
+def test_symmetric_latch_passes(fingers, axis):
+    lines, misses = check(core_with(latch_lines(fingers=fingers, axis=axis)))
+    assert misses == 0
+    assert mirrors(lines) == {name: ((fingers, fingers), 0.0, 0.0, "ok") for name in LATCH_PAIRS}
+    assert f"fingers  axis at x {axis:+.3f} um" in "\n".join(lines)
+
+
+@pytest.mark.parametrize("half, move, dx, dy", [
+    ("n", {"dx": 0.3}, 0.3, 0.0),
+    ("p", {"dx": 0.3}, 0.3, 0.0),
+    ("n", {"dx": -0.25}, -0.25, 0.0),
+    ("n", {"dy": 0.2}, 0.0, 0.2),
+    ("p", {"dy": 0.2}, 0.0, -0.2),
+])
+def test_moved_latch_device_is_a_miss(half, move, dx, dy):
+    lines, misses = check(core_with(latch_lines(changes={("reset out", half): move})))
+    found = mirrors(lines)
+    assert found["reset out"] == ((1, 1), dx, dy, UNMIRRORED)
+    assert all(found[name][3] == "ok" for name in LATCH_PAIRS if name != "reset out")
+    assert misses == 1
+    assert f"worst mirror offset {abs(dx) + abs(dy):.3f} um" in lines[-1]
+
+
+def test_latch_tolerance_is_applied():
+    devices = core_with(latch_lines(changes={("cross nmos", "n"): {"dx": 0.15}}))
+    assert check(devices, tolerance=0.14)[1] == 1
+    assert check(devices, tolerance=0.16)[1] == 0
+
+
+@pytest.mark.parametrize("fingers, change, counts", [
+    (1, {"w": 0.7}, (1, 1)),
+    (1, {"l": 0.2}, (1, 1)),
+    (2, {"w": 1.2, "fingers": 1}, (1, 2)),
+])
+def test_resized_latch_device_is_a_miss(fingers, change, counts):
+    """Each change keeps the device's centre; the last is one finger as wide as its partner's two."""
+    lines, misses = check(core_with(latch_lines(fingers=fingers, changes={("cross nmos", "p"): change})))
+    assert mirrors(lines)["cross nmos"] == (counts, 0.0, 0.0, UNEQUAL)
+    assert misses == 1
+
+
+def test_finger_centroid_is_the_mean():
+    """A finger moved by 0.16 or 0.24 um moves its two-finger device by half that."""
+    inside = latch_lines(fingers=2, changes={("input", "n"): {"finger": (0, 0.16)}})
+    lines, misses = check(core_with(inside))
+    assert mirrors(lines)["input"] == ((2, 2), 0.08, 0.0, "ok")
+    assert misses == 0
+    outside = latch_lines(fingers=2, changes={("input", "n"): {"finger": (1, 0.24)}})
+    lines, misses = check(core_with(outside))
+    assert mirrors(lines)["input"] == ((2, 2), 0.12, 0.0, UNMIRRORED)
+    assert misses == 1
+
+
+@pytest.mark.parametrize("tail, dx", [
+    ({"dx": 0.3}, -0.6),
+    ({"fingers": 2, "finger": (1, 0.4)}, -0.4),
+])
+def test_axis_is_the_tail_centre(tail, dx):
+    lines, misses = check(core_with(latch_lines(tail=tail)))
+    found = mirrors(lines)
+    assert {found[name][1:] for name in LATCH_PAIRS} == {(dx, 0.0, UNMIRRORED)}
+    assert misses == len(LATCH_PAIRS)
+
+
+def test_copied_half_is_a_miss():
+    lines, misses = check(core_with(latch_lines(copied=True)))
+    found = mirrors(lines)
+    expected = {"input": 6.0, "cross pmos": 2.0, "cross nmos": 2.0, "dummy": 10.0, "reset out": 10.0,
+                "reset drain": 6.0, "inverter nmos": -6.0, "inverter pmos": -6.0}
+    assert {name: found[name][1:] for name in LATCH_PAIRS} == {
+        name: (dx, 0.0, UNMIRRORED) for name, dx in expected.items()}
+    assert misses == len(LATCH_PAIRS)
+
+
+def test_latch_result_does_not_depend_on_device_order():
+    devices = core_with(latch_lines(fingers=2, changes={("dummy", "p"): {"finger": (0, 0.3)}}))
+    assert check(devices) == check(list(reversed(devices)))
+
+
+@pytest.mark.parametrize("drop, message", [
+    (("reset out", "n"), "no devices for latch reset out on the diode half"),
+    (("reset drain", "p"), "no devices for latch reset drain on the out half"),
+    (("dummy", "n"), "no devices for latch dummy on the diode half"),
+    (("cross nmos", "p"), "no devices for latch cross nmos on the out half"),
+    (("inverter pmos", "n"), "no devices for latch inverter pmos on the diode half"),
+    (("input", "n"), "no devices for latch input on diode"),
+    (("cross pmos", "p"), "no devices for latch cross PMOS on the out half"),
+])
+def test_missing_latch_partner_fails(drop, message, capsys, tmp_path):
+    text = extraction(pair_lines("ABBAABBA"), load_lines(GOOD_LOAD), switch_lines(), array_dac_lines(),
+                      latch_lines(drop={drop}))
+    with pytest.raises(ExtractionError, match=message):
+        check(parse(text))
+    assert main(["--ext", str(write(tmp_path, text))]) == 2
+    assert message in capsys.readouterr().err
+
+
+def test_core_without_latch_fails():
+    text = extraction(pair_lines("ABBAABBA"), load_lines(GOOD_LOAD), switch_lines(), array_dac_lines())
+    with pytest.raises(ExtractionError, match="no devices for latch tail"):
+        check(parse(text))
+
+
+@pytest.mark.parametrize("changes, message", [
+    ({("cross pmos", "p"): {"gate": "outp"}}, "cross PMOS of the out half is not gated by the other"),
+    # the diode half's inverter NMOS moved onto the other output joins the out half's inverter
+    ({("inverter nmos", "n"): {"gate": "outn"}}, "inverters on the out half's output do not share"),
+])
+def test_miswired_latch_fails(changes, message):
+    with pytest.raises(ExtractionError, match=message):
+        check(core_with(latch_lines(changes=changes)))
+
+
+def test_latch_miss_is_named(capsys, tmp_path):
+    text = extraction(pair_lines("ABBAABBA"), load_lines(GOOD_LOAD), switch_lines(), array_dac_lines(),
+                      latch_lines(changes={("input", "p"): {"dx": 0.5, "w": 2.5}}))
+    assert main(["--ext", str(write(tmp_path, text))]) == 1
+    summary = capsys.readouterr().out.splitlines()[-1]
+    assert summary == f"centroid: 2 misses (1 {UNEQUAL}, 1 {UNMIRRORED})"
