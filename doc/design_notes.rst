@@ -245,6 +245,11 @@ The centroid check's first extractions
 
 Flattening the layout with the device cells' labels named the nets D, S and G after the generator's port labels, so the check flattens with ``-nolabels -dotoplabels`` and sees the top cell's nets. Offsets of zero printed as -0.000 or +0.000 depending on the order of the devices, from the rounding of the sums, so offsets are rounded to 1e-6 um and a test checks that the report does not change when the devices are reversed. In the planted DAC fault the four empty MSB places cannot hold dummy units, because a dummy's strap would short pbias to vdd where the pbias line runs down every active column, so they are left empty.
 
+The latch's mirror check and the planted DAC fault
+--------------------------------------------------
+
+Magic gives each device's place as the lower-left corner of its channel. That is enough for the arrays, whose devices share one size, but the corners of two mirrored devices are one channel length away from being mirror images. The latch's input pair (corners at -4.1 and +3.9 um about a tail at 0) would have read 0.2 um off, twice the tolerance, so the check takes each channel's centre, which moves an array's devices and its centre alike. In the DAC, exchanging two of rows 2 to 5 of one half moves no centroid, because each of those rows holds one bit 3 unit and two bit 4 units and every unit keeps its column. An exchange of rows 2 and 3 of the upper half was drawn and passes the check. A linear gradient cancels in it as before, so the planted fault exchanges rows 1 and 2 instead, which moves bits 2, 3 and 4.
+
 The trim bench's transient searches
 -----------------------------------
 
