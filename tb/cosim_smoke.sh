@@ -25,6 +25,11 @@ if grep -q 'failed to load simulation binary' "$run/cosim_smoke.log"; then
   echo "cosim_smoke: d_cosim did not load $library" >&2
   exit 1
 fi
+if grep -q '^ *meas .* failed!$' "$run/cosim_smoke.log"; then
+  grep '^ *meas .* failed!$' "$run/cosim_smoke.log" >&2
+  echo "smoke = fail"
+  exit 1
+fi
 if [[ $status -ne 0 ]] || ! grep -qx 'smoke = pass' "$run/cosim_smoke.log"; then
   echo "smoke = fail"
   exit 1

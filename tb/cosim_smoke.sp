@@ -57,68 +57,141 @@ acomparator decide_digital strobe null null q null comparator
 + v(ad7) v(ad6) v(ad5) v(ad4) v(ad3) v(ad2) v(ad1) v(ad0)
 
 .control
-tran 1n 6u 0 5n
+* sequence timing
+* Falling edges are counted from the release edge (edge 0): edges 0 and 1 wait
+* for the synchroniser, 2 to 9 settle, 10 to 19 make the five trials and 20 to
+* 35 the eight reads, and valid rises on the one after, 2 + 8 + 10 + 16 = 36
+* periods after release (5.10 us). Release and period follow the two d_pwm sources.
+let period = 100n
+let release = 1.5u
+let synchroniser = 2
+let settle = 8
+let trials = 5
+let fuses = 8
+let first_trial = synchroniser + settle
+let first_read = first_trial + 2 * trials
+let valid_edge = first_read + 2 * fuses
+let valid_time = release + valid_edge * period
+let valid_latest = valid_time + 10n
+
+* measurement times
+* The last trial's edge already selects fuse 0, so sel[8] is checked up to
+* 10 ns before it.
+let trial_strobes = release + (first_trial + 2 * vector(trials) + 0.5) * period
+let calibration_end = release + (first_read - 1) * period - 10n
+let read_strobe = release + (first_read + 0.5) * period
+let read_open = read_strobe - period
+let valid_before = valid_time - period / 2
+let stop = valid_time + 9 * period
+let end_time = stop - period
+let run_length = stop - release
+
+tran 1n $&stop 0 5n
 let pass = 1
 
+* Every measure starts from -1, which none of them can give, and is tested
+* before use, because a failed meas keeps the value its vector had before.
+
 * outputs at the end
-meas tran valid_end find v(avalid) at=5.9u
+let valid_end = -1
+meas tran valid_end find v(avalid) at=$&end_time
+if valid_end lt 0
+  echo "check failed: no value of valid at the end"
+  let pass = 0
+end
 let code = 0
 let data = 0
 foreach name ac4 ac3 ac2 ac1 ac0
-  meas tran bit find v($name) at=5.9u
+  let bit = -1
+  meas tran bit find v($name) at=$&end_time
+  if bit lt 0
+    echo "check failed: no value of $name at the end"
+    let pass = 0
+  end
   let code = 2 * code + (bit gt 0.5)
 end
 foreach name ad7 ad6 ad5 ad4 ad3 ad2 ad1 ad0
-  meas tran bit find v($name) at=5.9u
+  let bit = -1
+  meas tran bit find v($name) at=$&end_time
+  if bit lt 0
+    echo "check failed: no value of $name at the end"
+    let pass = 0
+  end
   let data = 2 * data + (bit gt 0.5)
 end
-meas tran cal_err_end find v(acal) at=5.9u
+let cal_err_end = -1
+meas tran cal_err_end find v(acal) at=$&end_time
+if cal_err_end lt 0
+  echo "check failed: no value of cal_err at the end"
+  let pass = 0
+end
 
 * trial codes at the five calibration strobes
 compose expected_trials values 16 8 12 14 13
 let step = 0
-foreach moment 2.55u 2.75u 2.95u 3.15u 3.35u
+while step lt trials
+  let moment = trial_strobes[step]
   let trial = 0
   foreach name ac4 ac3 ac2 ac1 ac0
-    meas tran bit find v($name) at=$moment
+    let bit = -1
+    meas tran bit find v($name) at=$&moment
+    if bit lt 0
+      echo "check failed: no value of $name at $&moment"
+      let pass = 0
+    end
     let trial = 2 * trial + (bit gt 0.5)
   end
-  echo "trial at $moment = $&trial"
+  echo "trial at $&moment = $&trial"
   if trial ne expected_trials[step]
-    echo "check failed: trial code at $moment"
+    echo "check failed: trial code at $&moment"
     let pass = 0
   end
   let step = step + 1
 end
 
 * sequence
-meas tran valid_mid find v(avalid) at=4.95u
-meas tran sel_cal_min min v(as8) from=0.1u to=3.39u
-meas tran sel0_read min v(a0) from=3.45u to=3.55u
-meas tran strobe_area integ v(astrobe) from=0 to=6u
-meas tran enable_area integ v(acmp) from=0 to=6u
-meas tran open_area integ v(aeq) from=1.5u to=6u
-let opens = (4.5u - open_area) / 100n
-let strobes = strobe_area / 50n
-let enables = enable_area / 100n
+let valid_mid = -1
+meas tran valid_mid find v(avalid) at=$&valid_before
+let sel_cal_min = -1
+meas tran sel_cal_min min v(as8) from=0.1u to=$&calibration_end
+let sel0_read = -1
+meas tran sel0_read min v(a0) from=$&read_open to=$&read_strobe
+let strobe_area = -1
+meas tran strobe_area integ v(astrobe) from=0 to=$&stop
+let enable_area = -1
+meas tran enable_area integ v(acmp) from=0 to=$&stop
+let open_area = -1
+meas tran open_area integ v(aeq) from=$&release to=$&stop
+if valid_mid lt 0 or sel_cal_min lt 0 or sel0_read lt 0 or strobe_area lt 0 or enable_area lt 0 or open_area lt 0
+  echo "check failed: a sequence measure gave no value"
+  let pass = 0
+end
+let opens = (run_length - open_area) / period
+let strobes = strobe_area / (period / 2)
+let enables = enable_area / period
 
 if valid_end lt 0.5
   echo "check failed: valid never rose"
   let pass = 0
 else
+  let t_valid = -1
   meas tran t_valid when v(avalid)=0.5 rise=1
   print t_valid
-  if t_valid lt 5.0u
+  if t_valid lt 0
+    echo "check failed: no time of valid"
+    let pass = 0
+  end
+  if t_valid lt valid_time
     echo "check failed: valid early"
     let pass = 0
   end
-  if t_valid gt 5.01u
+  if t_valid gt valid_latest
     echo "check failed: valid late"
     let pass = 0
   end
 end
 if valid_mid gt 0.5
-  echo "check failed: valid high at 4.95 us"
+  echo "check failed: valid high half a cycle before its edge"
   let pass = 0
 end
 if sel_cal_min lt 0.5
@@ -129,15 +202,15 @@ if sel0_read lt 0.5
   echo "check failed: fuse 0 not selected in the first read"
   let pass = 0
 end
-if abs(strobes - 13) gt 0.1
+if abs(strobes - trials - fuses) gt 0.1
   echo "check failed: strobe count"
   let pass = 0
 end
-if abs(enables - 13) gt 0.1
+if abs(enables - trials - fuses) gt 0.1
   echo "check failed: cmp_en pulse count"
   let pass = 0
 end
-if abs(opens - 13) gt 0.1
+if abs(opens - trials - fuses) gt 0.1
   echo "check failed: eq open time"
   let pass = 0
 end
