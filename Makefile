@@ -67,9 +67,10 @@ core: layout build
 centroid: layout
 	$(PYTHON) -m etfuse.centroid
 
-# everything CI runs: build, tests, every configuration in signoff/, and the open items
+# everything CI runs: build, tests, the cosim smoke deck, every configuration in signoff/, and the open items
 check: build layout test centroid
 	@status=0; \
+	echo "== tb/cosim_smoke.sh"; bash tb/cosim_smoke.sh || status=1; \
 	for config in $$(ls signoff/*.toml | grep -v '\.limits\.toml$$'); do \
 	  $(SIGNOFF) run $$config || status=1; \
 	done; \
