@@ -3,10 +3,10 @@
 
 module ctrl_tb;
 
-  // Rising edges come at 50 + 100 k ns and rst_n is released on a falling edge,
-  // so rising edge n after release comes 50 + 100 (n - 1) ns after it. The reads
-  // end after edge 36 (5.05 us for a release at 1.5 us), or edge 26 with trim_ovr,
-  // and valid follows one cycle later.
+  // Rising edges come at 50 + 100 k ns. A sequence is counted from the falling
+  // edge before the rising edge that takes the release, so rising edge n comes
+  // 50 + 100 (n - 1) ns after it. The reads end after edge 36 (5.05 us for a
+  // release at 1.5 us), or edge 26 with trim_ovr, and valid follows one cycle later.
   localparam int EdgesNormal   = 60;
   localparam int DoneNormal    = 36;
   localparam int DoneOverride  = 26;
@@ -17,11 +17,15 @@ module ctrl_tb;
   localparam int FirstStrobe   = 11;
 
   // options of a run
-  localparam int PdEarly        = 1;
-  localparam int PdHeld         = 2;
-  localparam int PdAfter        = 4;
-  localparam int ToggleOverride = 8;
-  localparam int Interrupt      = 16;
+  localparam int PdEarly            = 1;
+  localparam int PdHeld             = 2;
+  localparam int PdAfter            = 4;
+  localparam int ToggleOverride     = 8;
+  localparam int Interrupt          = 16;
+  localparam int ReleaseBefore      = 32;
+  localparam int ReleaseAt          = 64;
+  localparam int ReleaseNonblocking = 128;
+  localparam int ReleaseAfter       = 256;
 
   logic       clk = 1'b0;
   logic       rst_n = 1'b0;
@@ -208,16 +212,38 @@ module ctrl_tb;
     return code_value;
   endfunction
 
+  // outputs expected after rising edge n of a sequence
+  function automatic bit sequence_matches(input int n, input bit override, input logic [4:0] trim,
+                                          input logic [4:0] held_code);
+    int         read_edge, done_edge, valid_edge;
+    bit         expected_cmp_en, expected_valid, expected_round;
+    logic [8:0] expected_sel;
+    read_edge  = override ? ReadOverride : ReadNormal;
+    done_edge  = override ? DoneOverride : DoneNormal;
+    valid_edge = override ? ValidOverride : ValidNormal;
+    expected_cmp_en = n >= FirstStrobe && n < done_edge && n % 2 == 1;
+    expected_sel    = (n >= read_edge && n < done_edge) ? 9'h001 << ((n - read_edge) / 2) : 9'h100;
+    expected_valid  = n >= valid_edge;
+    expected_round  = override ? n < 3 : n < read_edge;
+    if (cmp_en !== expected_cmp_en || sel !== expected_sel || valid !== expected_valid || round !== expected_round)
+      return 1'b0;
+    if (n < 3 && code !== 5'd16) return 1'b0;
+    if (override && n >= 3 && code !== trim) return 1'b0;
+    if (!override && n < 10 && code !== 5'd16) return 1'b0;
+    if (n > read_edge && code !== held_code) return 1'b0;
+    return 1'b1;
+  endfunction
+
   // one power-up sequence
   task automatic run(input string name, input real offset, input real step, input logic [7:0] bits,
                      input bit override, input logic [4:0] trim, input int expected_code,
                      input bit expected_error, input bit read_check, input int options);
     int         read_edge, done_edge, valid_edge, edges, strobes_expected, trial, next_trial, bit_index;
-    int         expected_cmp_en, expected_valid, expected_round, expected_pd_a, first_valid;
-    logic [8:0] expected_sel;
+    int         expected_pd_a, first_valid;
     logic [4:0] held_code;
     logic [7:0] held_data;
     bit         pd_before, pd_earlier, reset_ok, sequence_ok, strobe_ok, trial_ok, pd_ok, hold_ok, pd_after_ok;
+    bit         undecided, taken_early, early_ok, late_ok;
     real        fraction;
     int         n, k;
 
@@ -249,10 +275,36 @@ module ctrl_tb;
     reset_ok &= at_reset_values();
     check({name, ": reset values"}, reset_ok);
 
-    // release on a falling edge
-    @(negedge clk);
-    rst_n = 1'b1;
-    release_time = $realtime;
+    // Release. The synchroniser takes rst_n on the first rising edge at or after
+    // it, and release_time is the falling edge just before that rising edge. On
+    // the rising edge itself either edge may take it, so release_time starts at
+    // the later one until the outputs tell.
+    undecided = 1'b0;
+    taken_early = 1'b0;
+    if (options & ReleaseBefore) begin
+      @(negedge clk);
+      release_time = $realtime;
+      #49 rst_n = 1'b1;
+    end else if (options & ReleaseAt) begin
+      @(negedge clk);
+      release_time = $realtime + 100.0;
+      #50 rst_n = 1'b1;
+      undecided = 1'b1;
+    end else if (options & ReleaseNonblocking) begin
+      @(posedge clk);
+      rst_n <= 1'b1;
+      release_time = $realtime + 50.0;
+      undecided = 1'b1;
+    end else if (options & ReleaseAfter) begin
+      @(posedge clk);
+      #1 rst_n = 1'b1;
+      @(negedge clk);
+      release_time = $realtime;
+    end else begin
+      @(negedge clk);
+      rst_n = 1'b1;
+      release_time = $realtime;
+    end
     strobe_total = 0;
     onehot_errors = 0;
     eq_errors = 0;
@@ -269,28 +321,37 @@ module ctrl_tb;
     held_code   = 5'd16;
     held_data   = 8'h00;
 
-    for (n = 1; n <= edges; n++) begin
+    n = 0;
+    while (n < edges) begin
       @(posedge clk);
       #1;
+      n++;
+
+      // release on a rising edge, taken there or one edge later
+      if (undecided) begin
+        late_ok  = sequence_matches(n, override, trim, held_code);
+        early_ok = sequence_matches(n + 1, override, trim, held_code);
+        if (early_ok != late_ok) begin
+          undecided = 1'b0;
+          if (early_ok) begin
+            taken_early = 1'b1;
+            release_time -= 100.0;
+            n++;
+          end
+        end
+      end
 
       // expected state after edge n
-      expected_cmp_en = n >= FirstStrobe && n < done_edge && n % 2 == 1;
-      expected_sel    = (n >= read_edge && n < done_edge) ? 9'h001 << ((n - read_edge) / 2) : 9'h100;
-      expected_valid  = n >= valid_edge;
-      expected_round  = override ? n < 3 : n < read_edge;
-      expected_pd_a   = n >= valid_edge && pd_earlier;
+      expected_pd_a = n >= valid_edge && pd_earlier;
       if (n == read_edge) held_code = code;
       if (n == valid_edge) held_data = data;
 
-      if (cmp_en !== expected_cmp_en[0] || sel !== expected_sel || valid !== expected_valid[0] ||
-          round !== expected_round[0]) begin
-        if (sequence_ok) $display("%s: edge %0d sel %h cmp_en %b valid %b round %b", name, n, sel, cmp_en, valid, round);
+      if (!sequence_matches(n, override, trim, held_code)) begin
+        if (sequence_ok)
+          $display("%s: edge %0d sel %h code %0d cmp_en %b valid %b round %b", name, n, sel, code, cmp_en, valid,
+                   round);
         sequence_ok = 1'b0;
       end
-      if (n < 3 && code !== 5'd16) sequence_ok = 1'b0;
-      if (override && n >= 3 && code !== trim) sequence_ok = 1'b0;
-      if (!override && n < 10 && code !== 5'd16) sequence_ok = 1'b0;
-      if (n >= read_edge && code !== held_code) sequence_ok = 1'b0;
       if (valid === 1'b1 && first_valid == 0) first_valid = n;
 
       if (pd_a !== expected_pd_a[0]) pd_ok = 1'b0;
@@ -316,6 +377,11 @@ module ctrl_tb;
     recording = 1'b0;
 
     check({name, ": sequence"}, sequence_ok);
+    if (options & (ReleaseAt | ReleaseNonblocking)) begin
+      check({name, ": started on the release edge or the next"}, !undecided);
+      if (taken_early) $display("%s: taken on the release edge", name);
+      else if (!undecided) $display("%s: taken on the next rising edge", name);
+    end
     check({name, ": sel one-hot"}, onehot_errors == 0);
     check({name, ": eq open around each strobe only"}, eq_errors == 0);
     check({name, ": sel and code 150 ns before each strobe"}, select_errors == 0);
@@ -364,15 +430,21 @@ module ctrl_tb;
     $fatal(1);
   end
 
-  real  steps [3];
-  real  offsets [5];
-  int   trims [5];
+  real   steps [3];
+  real   offsets [5];
+  int    trims [5];
+  int    releases [5];
+  string release_names [5];
   string label;
 
   initial begin
     steps   = '{1.1, 1.5, 1.9};
     offsets = '{0.0, 4.3, -7.7, 12.9, -13.1};
     trims   = '{16, 0, 31, 9, 22};
+    releases      = '{0, ReleaseBefore, ReleaseAt, ReleaseNonblocking, ReleaseAfter};
+    release_names = '{"release on a falling edge", "release 1 ns before a rising edge",
+                      "release at a rising edge", "nonblocking release at a rising edge",
+                      "release 1 ns after a rising edge"};
 
     // Rounding. A trial keeps its bit while offset + (code - 16) s - s/2 is not
     // above zero, so the search ends at the code nearest 16 - offset / s. At
@@ -430,6 +502,17 @@ module ctrl_tb;
     run("interrupted in the reads", 5.0, 1.5, 8'h1D, 0, 0, 0, 0, 0, Interrupt);
     check("interrupted in the reads: outputs left mid-read", valid === 1'b0 && sel[8] === 1'b0);
     run("after the interruption", 5.0, 1.5, 8'h1D, 0, 0, nearest_code(5.0, 1.5), 0, 1, 0);
+
+    // Release near a rising edge. Releases 1 ns before and after the edge start
+    // a cycle apart, and one on the edge may start on either cycle. Every one
+    // must give the code and data of a release on a falling edge.
+    foreach (releases[j]) begin
+      run({"0x1D, offset 4.3 mV, ", release_names[j]}, 4.3, 1.5, 8'h1D, 0, 0, nearest_code(4.3, 1.5), 0, 1,
+          releases[j]);
+      run({"override, trim_in 9, 0xB2, ", release_names[j]}, (16 - 9 + 0.3) * 1.5, 1.5, 8'hB2, 1, 5'd9, 9, 0, 1,
+          releases[j]);
+      run({"override, trim_in 16, ", release_names[j]}, 0.3 * 1.5, 1.5, 8'h1D, 1, 5'd16, 16, 0, 1, releases[j]);
+    end
 
     check("no unknown output after the first clock edge in reset", unknown_errors == 0);
 
