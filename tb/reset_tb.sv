@@ -1,7 +1,7 @@
 // Reset test of etfuse_ctrl in Icarus, on the RTL and on the synthesised netlist
 `timescale 1ns / 1ps
 
-// One controller powered up with every flop unknown, run through three sequences
+// One controller powered up with every flop unknown, run through seven sequences
 module reset_case #(
   parameter string      Name     = "calibrated",
   parameter bit         Gates    = 1'b0,
@@ -249,6 +249,52 @@ module reset_case #(
     end
   end
 
+  // sequence results
+  // start_time is the falling edge that a sequence counts from, the one before
+  // the rising edge that takes the release. A release on a rising edge may be
+  // taken on the next one instead, so start_either allows one cycle more.
+  realtime    start_time = 0.0;
+  bit         start_either = 1'b0;
+  realtime    valid_rose = 0.0;
+  bit         reference_set = 1'b0;
+  realtime    reference_taken;
+  logic [4:0] reference_code;
+  logic [7:0] reference_data;
+  logic       reference_error;
+  int         result_checks = 0;
+  int         result_mismatches = 0;
+
+  always @(posedge valid) valid_rose = $realtime;
+
+  // The first sequence gives the reference, and its data must be the pattern.
+  task automatic check_result(input string run);
+    realtime taken;
+    bit      timing_ok;
+    taken = valid_rose - start_time;
+    result_checks++;
+    if (!reference_set) begin
+      reference_set   = 1'b1;
+      reference_taken = taken;
+      reference_code  = code;
+      reference_data  = data;
+      reference_error = cal_err;
+      if (data !== Pattern) begin
+        result_mismatches++;
+        $display("result wrong: %s %s data %b against the pattern %b", Name, run, data, Pattern);
+      end
+      return;
+    end
+    timing_ok = taken == reference_taken || (start_either && taken == reference_taken + 100.0);
+    if (start_either && taken == reference_taken) $display("release taken: %s %s on the edge itself", Name, run);
+    if (start_either && taken != reference_taken) $display("release taken: %s %s on the next edge", Name, run);
+    if (!timing_ok || code !== reference_code || data !== reference_data || cal_err !== reference_error) begin
+      result_mismatches++;
+      $display("result wrong: %s %s valid %0d ns after its start, code %b data %b cal_err %b, %s", Name, run,
+               $rtoi(taken), code, data, cal_err, $sformatf("against %0d ns, %b %b %b", $rtoi(reference_taken),
+               reference_code, reference_data, reference_error));
+    end
+  endtask
+
   // sequence steps
   // Reset is asserted 20 ns after a rising edge, away from both clock edges, so
   // that only the asynchronous clear can bring the flops to their reset values.
@@ -261,6 +307,29 @@ module reset_case #(
   task automatic release_reset();
     repeat (4) @(negedge clk);
     rst_n = 1'b1;
+    start_time = $realtime;
+    start_either = 1'b0;
+  endtask
+
+  // Near a rising edge: 1 ns before it, in its time step ahead of the clock and
+  // after it (nonblocking), and 1 ns after it.
+  task automatic release_near_edge(input int mode);
+    repeat (3) @(negedge clk);
+    start_time = $realtime;
+    start_either = mode == 1 || mode == 2;
+    case (mode)
+      0: #49 rst_n = 1'b1;
+      1: #50 rst_n = 1'b1;
+      2: begin
+        @(posedge clk);
+        rst_n <= 1'b1;
+      end
+      default: begin
+        @(posedge clk);
+        #1 rst_n = 1'b1;
+        start_time += 100.0;
+      end
+    endcase
   endtask
 
   task automatic complete(input string run, input bit stay_down);
@@ -272,6 +341,7 @@ module reset_case #(
       @(posedge clk);
       edges++;
     end
+    if (valid === 1'b1) check_result(run);
 
     // power-down request after valid
     repeat (4) @(posedge clk);
@@ -296,6 +366,9 @@ module reset_case #(
   endtask
 
   // sequence
+  string near_edge [4] = '{"1 ns before a rising edge", "at a rising edge", "at a rising edge, nonblocking",
+                           "1 ns after a rising edge"};
+
   initial begin
     int edges;
     pd       = 1'b0;
@@ -309,6 +382,7 @@ module reset_case #(
     // release on the falling edge at 1.5 us
     repeat (15) @(negedge clk);
     rst_n = 1'b1;
+    start_time = $realtime;
     complete("after power-up", 1'b1);
 
     // reset again in the power-down state, pd and pd_a high
@@ -328,6 +402,13 @@ module reset_case #(
       complete("after a reset during the reads", 1'b0);
     end else begin
       $display("sequence incomplete: %s second run never read the fourth fuse after %0d edges", Name, edges);
+    end
+
+    // releases near a rising edge
+    foreach (near_edge[mode]) begin
+      assert_reset({"before a release ", near_edge[mode]});
+      release_near_edge(mode);
+      complete({"after a release ", near_edge[mode]}, 1'b0);
     end
 
     finished = 1'b1;
@@ -373,6 +454,10 @@ module reset_tb;
                calibrated_gates.reset_mismatches + override_gates.reset_mismatches);
       $display("sequences = %0d", calibrated.completions + override.completions + calibrated_gates.completions +
                override_gates.completions);
+      $display("result_checks = %0d", calibrated.result_checks + override.result_checks +
+               calibrated_gates.result_checks + override_gates.result_checks);
+      $display("result_mismatches = %0d", calibrated.result_mismatches + override.result_mismatches +
+               calibrated_gates.result_mismatches + override_gates.result_mismatches);
     end
     $finish;
   end

@@ -90,7 +90,7 @@ fi
 
 # exactly one of each summary line, then $finish
 names=(samples unknown_outputs unknown_outputs_rtl unknown_outputs_gates unknown_registers unknown_registers_gates
-       reset_checks reset_mismatches sequences)
+       reset_checks reset_mismatches sequences result_checks result_mismatches)
 declare -A figure
 for name in "${names[@]}"; do
   if [[ $(grep -c "^$name = " "$log") -ne 1 ]] || ! grep -qE "^$name = [0-9]+$" "$log"; then
@@ -103,7 +103,7 @@ if (( figure[unknown_outputs] != figure[unknown_outputs_rtl] + figure[unknown_ou
   fail "unknown_outputs is not the sum of the RTL and netlist counts, see $log"
 fi
 
-grep -E '^(first unknown|reset value wrong): ' "$log" >&2
+grep -E '^(first unknown|reset value wrong|result wrong): ' "$log" >&2
 for name in "${names[@]}"; do
   echo "$name = ${figure[$name]}"
 done
@@ -113,8 +113,8 @@ done
 # wrong after reset is a design failure, even while every output stays known.
 verdict=0
 declare -A nothing=([samples]="no sample was checked" [reset_checks]="no reset value was checked"
-                    [sequences]="no sequence completed")
-for name in samples reset_checks sequences; do
+                    [sequences]="no sequence completed" [result_checks]="no sequence's data and code were checked")
+for name in samples reset_checks sequences result_checks; do
   if (( figure[$name] == 0 )); then
     echo "reset_test: ${nothing[$name]}" >&2
     verdict=1
@@ -128,6 +128,11 @@ fi
 if (( figure[unknown_registers] > 0 || figure[unknown_registers_gates] > 0 )); then
   echo "reset_test: flops of etfuse_ctrl are unknown after reset (RTL ${figure[unknown_registers]}," \
        "netlist ${figure[unknown_registers_gates]} samples), so a register is missing from the reset" >&2
+  verdict=1
+fi
+if (( figure[result_mismatches] > 0 )); then
+  echo "reset_test: ${figure[result_mismatches]} of ${figure[result_checks]} sequences ended with other data, code" \
+       "or valid time than the first" >&2
   verdict=1
 fi
 if (( figure[reset_mismatches] > 0 )); then
