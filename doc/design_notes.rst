@@ -270,6 +270,11 @@ Checks that reported and passed
 
 ``make logic`` printed "failures = 208" with the planted SAR fault and exited 0, because the logic bench leaves the verdict to sign-off. The target now reads the failure count of the logic bench and the unknown-output count of the reset test and fails on any nonzero one. The reset test's reset "in the power-down state" came after pd had been released, so pd and pd_a were both low. The first sequence now ends with pd held high until pd_a is seen high, and reset is asserted there. pytest failed in a fresh clone because the power-down test reads the controller's gate netlist, so ``make test`` now builds first. ``make -s build`` failed because ``rtl/build_cosim.sh`` looked for the shim's compile line, which ``-s`` silences in Verilator's sub-make, and it now checks the object's dependency file instead.
 
+The smoke deck after valid moved
+--------------------------------
+
+``make logic`` stopped in a fresh clone with "check failed: valid late", because the cosim smoke deck still expected valid at 5.00 us after valid had moved a cycle later (5.10 us), and CI never ran the deck. The deck now derives every time it measures from the sequence's cycle counts (2 + 8 + 10 + 16 edges after release, valid on the next), starts each measure from a sentinel so that a failed meas cannot pass on its old value, and ``make check`` runs it. The logic bench and the reset test had released rst_n on falling edges only, and the reset test passed with the synchroniser clocked on the falling edge. Both now also release 1 ns before, at and 1 ns after a rising edge, and that synchroniser fails them.
+
 Simulation cost
 ---------------
 
