@@ -30,7 +30,7 @@ READS_EACH_SIGN = 4
 # Short mismatch run: fixed seeds, one ngspice process each, since a run keeps its draw.
 MISMATCH_SEEDS = tuple(range(101, 121))
 RNG_SEED = 1
-SEEDS = 2000
+SEEDS = 200000
 MARGINS_MV = tuple(x / 2 for x in range(1, 17))
 TARGET_YIELD = 0.999
 
@@ -284,11 +284,22 @@ class Parameters:
     offset_mean: float = 0.0
     offset_draws: int = 0
     residue: float = 0.0
+    residue_sigma: float = 0.0
+    residue_draws: int = 0
     trip_run: object = None
 
     @property
     def step(self):
         return abs(self.trips[0] - self.trips[-1]) / (CODES - 1)
+
+    @property
+    def residue_spread(self):
+        """Residue sigma that each part draws: the trip run's, less the rounding of one code, step / sqrt(12).
+
+        The trip run's residue already holds the rounding to the nearest code,
+        which the model's own SAR makes again, so only the rest is drawn.
+        """
+        return math.sqrt(max(0.0, self.residue_sigma**2 - self.step**2 / 12))
 
 
 def parameters(blocks, mismatch, noise):
@@ -344,8 +355,10 @@ def draw_parts(params, seeds, rng_seed=RNG_SEED):
 
     Each part shifts every trip point by its own offset, calibrates by the
     controller's SAR against its calibration input with noise on every
-    decision, and then reads with the code found. The residue moves the trip
-    points that calibration sees against those of the reads.
+    decision, and then reads with the code found. Its own residue, drawn with
+    the trip run's mean and the spread of Parameters.residue_spread, moves the
+    trip points that calibration sees against those of the reads, so a part
+    trims to within half a step of its calibration input plus its residue.
     """
     if seeds < 1:
         raise ModelError(f"the model needs at least 1 seed, not {seeds}")
@@ -353,11 +366,12 @@ def draw_parts(params, seeds, rng_seed=RNG_SEED):
     offset = params.offset_mean + params.offset_sigma * rng.standard_normal(seeds)
     calibration = params.calibration_mean + params.calibration_sigma * rng.standard_normal(seeds)
     decision_noise = params.noise * rng.standard_normal((BITS, seeds))
+    residue = params.residue + params.residue_spread * rng.standard_normal(seeds)
 
     code = numpy.full(seeds, MID_CODE)
     trial = MID_CODE
     for bit in range(BITS):
-        high = calibration + decision_noise[bit] > params.calibration_trips[code] + offset - params.residue
+        high = calibration + decision_noise[bit] > params.calibration_trips[code] + offset - residue
         code = numpy.where(high, code & ~trial, code)
         trial >>= 1
         code = code | trial
@@ -369,8 +383,17 @@ def draw_parts(params, seeds, rng_seed=RNG_SEED):
     )
 
 
+ERFC = numpy.frompyfunc(math.erfc, 1, 1)
+
+
 def normal_cdf(x):
-    return 0.5 * numpy.vectorize(math.erfc)(-numpy.asarray(x) / math.sqrt(2))
+    # math.erfc takes one element at a time, so the many parts far from the margin, where
+    # Phi is 1 to double precision (above 9), skip it.
+    x = numpy.asarray(x, dtype=float)
+    result = numpy.ones_like(x)
+    below = x < 9
+    result[below] = 0.5 * ERFC(-x[below] / math.sqrt(2)).astype(float)
+    return result
 
 
 def read_yield(trips, margin, noise):
@@ -433,13 +456,15 @@ def sigma_upper_factor(draws, confidence=0.95):
 
 
 def upper(params):
-    """The same parameters with both mismatch sigmas at their upper 95 % bound."""
+    """The same parameters with the mismatch sigmas and the residue's at their upper 95 % bound."""
     offset_factor = sigma_upper_factor(params.offset_draws or params.draws)
     calibration_factor = sigma_upper_factor(params.draws)
+    residue_factor = sigma_upper_factor(params.residue_draws) if params.residue_draws else 1.0
     return replace(
         params,
         offset_sigma=params.offset_sigma * offset_factor,
         calibration_sigma=params.calibration_sigma * calibration_factor,
+        residue_sigma=params.residue_sigma * residue_factor,
     )
 
 
@@ -462,7 +487,12 @@ PRINTED = 2e-4
 
 @dataclass
 class TripRun:
-    """The trip bench's samples at one corner, signed figures in volts."""
+    """The trip bench's samples at one corner, signed figures in volts.
+
+    A sample whose calibration ran out of codes (cal_err 1) keeps its held and
+    trimmed trip points, but its residue is that of a part the DAC cannot
+    reach, so it is left out of the residue and listed in saturated.
+    """
 
     folder: Path
     corner: str
@@ -472,6 +502,7 @@ class TripRun:
     calibration: numpy.ndarray
     residue: numpy.ndarray
     codes: list
+    saturated: list = field(default_factory=list)
 
 
 def trip_sample(text, label):
@@ -490,6 +521,13 @@ def trip_sample(text, label):
     code = figures["trim_code"]
     if code != int(code) or not 0 <= code < CODES:
         raise ModelError(f"{label}: trim_code {code:g} is not a code")
+
+    # the controller flags exactly the calibrations that end on code 0 or 31
+    flag = figures["cal_err"]
+    if flag not in (0, 1):
+        raise ModelError(f"{label}: cal_err {flag:g} is not a flag")
+    if bool(flag) != (code in (0, CODES - 1)):
+        raise ModelError(f"{label}: cal_err {flag:g} with trim_code {code:g}, which the controller cannot give")
     return figures
 
 
@@ -516,9 +554,16 @@ def trip_from_logs(logs, folder, corner):
             raise ModelError(f"{label}: command.log is garbled ({error})") from None
         samples.append(trip_sample(text, label))
 
-    def column(name):
-        return numpy.array([figures[name] for figures in samples]) * 1e-3
+    def column(name, chosen=samples):
+        return numpy.array([figures[name] for figures in chosen]) * 1e-3
 
+    saturated = [number for number, figures in zip(numbers, samples) if figures["cal_err"]]
+    reached = [figures for figures in samples if not figures["cal_err"]]
+    if len(reached) < 2:
+        raise ModelError(
+            f"{folder}: {len(saturated)} of {len(numbers)} trip samples at {corner} have cal_err 1, "
+            "which leaves fewer than 2 for the residue"
+        )
     return TripRun(
         folder=Path(folder),
         corner=corner,
@@ -526,8 +571,9 @@ def trip_from_logs(logs, folder, corner):
         untrimmed=column("offset_untrimmed_signed_mv"),
         trimmed=column("offset_trimmed_signed_mv"),
         calibration=column("cal_margin_mv"),
-        residue=column("residue_mv"),
+        residue=column("residue_mv", reached),
         codes=[int(figures["trim_code"]) for figures in samples],
+        saturated=saturated,
     )
 
 
@@ -560,17 +606,21 @@ def trip_parameters(params, trip):
 
     The block runs keep the trip points of the codes against code 16's; the trip
     run's code-16 trip point, a transient read, stands in for the DC null and
-    brings the latch, kickback and Seq's charge with it.
+    brings the latch, kickback and Seq's charge with it. The residue's mean and
+    sigma come from the samples that calibration brought within reach.
     """
     base = params.trips[MID_CODE]
+    residue_sigma = float(numpy.std(trip.residue, ddof=1))
     sources = dict(params.sources)
     sources.update(
         {
             "trip_samples": len(trip.samples),
+            "trip_saturated": len(trip.saturated),
             "untrimmed_mean_mv": float(numpy.mean(trip.untrimmed)) * 1e3,
             "untrimmed_sigma_mv": float(numpy.std(trip.untrimmed, ddof=1)) * 1e3,
             "residue_mean_mv": float(numpy.mean(trip.residue)) * 1e3,
-            "residue_sigma_mv": float(numpy.std(trip.residue, ddof=1)) * 1e3,
+            "residue_error_mv": residue_sigma / math.sqrt(len(trip.residue)) * 1e3,
+            "residue_sigma_mv": residue_sigma * 1e3,
             "trip_calibration_mean_mv": float(numpy.mean(trip.calibration)) * 1e3,
             "trip_calibration_sigma_mv": float(numpy.std(trip.calibration, ddof=1)) * 1e3,
             "trip_trimmed_mean_mv": float(numpy.mean(trip.trimmed)) * 1e3,
@@ -585,6 +635,8 @@ def trip_parameters(params, trip):
         offset_sigma=float(numpy.std(trip.untrimmed, ddof=1)),
         offset_draws=len(trip.samples),
         residue=float(numpy.mean(trip.residue)),
+        residue_sigma=residue_sigma,
+        residue_draws=len(trip.residue),
         trip_run=trip,
         sources=sources,
     )
@@ -611,6 +663,7 @@ def summary(params, parts):
     }
     # the DC null alone misses the latch and the switching, so the held part is left out without a trip run
     if params.trip_run is not None:
+        figures["residue_spread_mv"] = params.residue_spread * 1e3
         figures["untrimmed_sigma_mv"] = float(numpy.std(parts.untrimmed)) * 1e3
         figures["untrimmed_margin_999_mv"] = margin_at(parts.untrimmed, params.noise) * 1e3
         figures["untrimmed_margin_999_upper_mv"] = margin_at(bounded.untrimmed, params.noise) * 1e3
@@ -651,9 +704,11 @@ SOURCES = {
 }
 TRIP_SOURCES = {
     "trip_samples": "trip bench samples at this corner",
+    "trip_saturated": "trip bench samples with cal_err 1, left out of the residue",
     "untrimmed_mean_mv": "trip bench, offset_untrimmed_signed_mv, code 16 held",
     "untrimmed_sigma_mv": "trip bench, offset_untrimmed_signed_mv, code 16 held",
     "residue_mean_mv": "trip bench, residue_mv, trimmed trip point less the calibration input",
+    "residue_error_mv": "standard error of residue_mean_mv, its sigma over the root of its samples",
     "residue_sigma_mv": "trip bench, residue_mv (a check of residue_model_sigma_mv)",
     "trip_calibration_mean_mv": "trip bench, cal_margin_mv (a check of mismatch.sp's)",
     "trip_calibration_sigma_mv": "trip bench, cal_margin_mv (a check of mismatch.sp's)",
@@ -667,19 +722,38 @@ def model_parameters(params, block_run):
     trip = params.trip_run
     if trip is None:
         held = f"{block_run}, mismatch.sp DC null (no trip run given)"
-        residue = "none (no trip run given)"
     else:
         held = f"{trip.folder}, {trip.corner} samples 1 to {len(trip.samples)}, offset_untrimmed_signed_mv"
-        residue = f"{trip.folder}, {trip.corner} samples 1 to {len(trip.samples)}, residue_mv"
-    return [
+    rows = [
         ("trim step (mV)", params.step * 1e3, f"{block_run}, blocks.sp"),
         ("untrimmed offset mean (mV)", (params.trips[MID_CODE] + params.offset_mean) * 1e3, held),
         ("untrimmed offset sigma (mV)", params.offset_sigma * 1e3, held),
+    ]
+    if trip is not None:
+        residue = f"{trip.folder}, {trip.corner}, the {len(trip.residue)} samples with cal_err 0, residue_mv"
+        error = params.residue_sigma / math.sqrt(params.residue_draws)
+        rows += [
+            ("residue mean, reads against calibration (mV)", params.residue * 1e3, residue),
+            ("residue mean, standard error (mV)", error * 1e3, residue),
+            ("residue sigma (mV)", params.residue_sigma * 1e3, residue),
+            ("residue sigma drawn a part (mV)", params.residue_spread * 1e3, "residue sigma less step / sqrt(12)"),
+        ]
+    rows += [
         ("calibration input mean (mV)", params.calibration_mean * 1e3, f"{block_run}, mismatch.sp"),
         ("calibration input sigma (mV)", params.calibration_sigma * 1e3, f"{block_run}, mismatch.sp"),
-        ("residue, reads against calibration (mV)", params.residue * 1e3, residue),
         ("noise at a decision (uV)", params.noise * 1e6, f"{block_run}, noise.sp"),
     ]
+    return rows
+
+
+def left_out(trip):
+    """The line that lists the trip samples left out of the residue."""
+    total = len(trip.samples)
+    if not trip.saturated:
+        return f"trip samples left out of the residue (cal_err 1): none of {total}"
+    numbers = ", ".join(str(number) for number in trip.saturated)
+    plural = "s" if len(trip.saturated) > 1 else ""
+    return f"trip samples left out of the residue (cal_err 1): {len(trip.saturated)} of {total} (sample{plural} {numbers})"
 
 
 def report(corner, params, rows, figures, seeds, cpu_blocks, cpu_seeds, block_run="block runs"):
@@ -695,7 +769,9 @@ def report(corner, params, rows, figures, seeds, cpu_blocks, cpu_seeds, block_ru
         lines.append("(code 16 held is left out: without a trip run the untrimmed offset is the DC null alone)")
     lines += ["", "model parameters"]
     for name, value, source in model_parameters(params, block_run):
-        lines.append(f"  {name:40} {value:>9.4g}  {source}")
+        lines.append(f"  {name:44} {value:>9.4g}  {source}")
+    if held:
+        lines.append(f"  {left_out(params.trip_run)}")
     lines += ["", "figures"]
     lines += [f"  {line}" for line in format_figures(figures, ".6g").splitlines()]
     lines += ["", "block and trip run figures"]
@@ -818,6 +894,7 @@ def main(argv=None):
     parser.add_argument("--seeds", type=int, default=SEEDS, help="parts drawn by the model")
     parser.add_argument("--trip", help="trip bench output folder, for the untrimmed offset and the residue")
     parser.add_argument("--plot", help="write the yield curve to this PNG")
+    parser.add_argument("--out", help="folder for the block runs (default build/model/CORNER)")
     parser.add_argument("--bench", action="store_true", help="run inside a sign-off bench")
     args = parser.parse_args(argv)
     try:
@@ -836,7 +913,7 @@ def main(argv=None):
         corner = resolve_corner(args.corner)
         # read the trip run first, so a bad folder fails before the block runs
         trip = read_trip_run(args.trip, corner) if args.trip else None
-        folder = ROOT / "build" / "model" / corner
+        folder = Path(args.out).resolve() if args.out else ROOT / "build" / "model" / corner
         params, cpu_blocks = standalone(corner, folder)
         if trip is not None:
             params = trip_parameters(params, trip)
@@ -845,7 +922,9 @@ def main(argv=None):
         rows = yield_table(params, parts)
         figures = summary(params, parts)
         cpu_seeds = cpu_self() - start
-        block_run = f"{folder.relative_to(ROOT)}/spec/model/{corner}"
+        block_run = folder / "spec" / "model" / corner
+        if block_run.is_relative_to(ROOT):
+            block_run = block_run.relative_to(ROOT)
         print(report(corner, params, rows, figures, args.seeds, cpu_blocks, cpu_seeds, block_run))
         if args.plot:
             plot(args.plot, corner, params, parts)

@@ -1,4 +1,5 @@
 import math
+from dataclasses import replace
 import statistics
 from pathlib import Path
 from statistics import NormalDist
@@ -33,7 +34,7 @@ from etfuse.model import (
     upper,
     yield_table,
 )
-from etfuse.spice import SpiceError, check_log, format_figures
+from etfuse.spice import SpiceError, check_log, format_figures, parse
 
 CASES = Path(__file__).parent / "cases"
 
@@ -526,14 +527,17 @@ def test_residue_moves_the_reads_against_calibration(residue):
 
 # trip bench runs
 
-def trip_log(untrimmed_mv, trimmed_mv, cal_margin_mv, code=16):
+def trip_log(untrimmed_mv, trimmed_mv, cal_margin_mv, code=16, cal_err=None):
+    # the controller flags a calibration that ends on code 0 or 31
+    if cal_err is None:
+        cal_err = int(code in (0, 31))
     figures = {
         "offset_trimmed_mv": abs(trimmed_mv),
         "offset_untrimmed_mv": abs(untrimmed_mv),
         "offset_trimmed_signed_mv": trimmed_mv,
         "offset_untrimmed_signed_mv": untrimmed_mv,
         "trim_code": code,
-        "cal_err": 0,
+        "cal_err": cal_err,
         "cal_margin_mv": cal_margin_mv,
         "residue_mv": trimmed_mv - cal_margin_mv,
         "runs": 2,
@@ -613,11 +617,49 @@ def test_trip_parameters_report_each_spread_of_the_run():
         assert sources[f"{name}_sigma_mv"] == pytest.approx(statistics.stdev(values)), name
 
 
-def test_trip_sample_at_either_end_of_the_codes_is_read():
+def test_saturated_samples_are_listed_and_left_out_of_the_residue():
+    # sample 4 ran out of codes at 0 (cal_err 1) and trims to 14 mV, 14.1 mV off its calibration input
     logs = trip_logs()
-    logs[2] = trip_log(-30.0, -0.5, -0.4, code=0)
-    logs[3] = trip_log(30.0, 0.5, 0.3, code=31)
-    assert trip_from_logs(logs, "run", "typ").codes == [16, 0, 31]
+    logs[4] = trip_log(-30.0, 14.0, -0.1, code=0)
+    trip = trip_from_logs(logs, "run", "typ")
+    assert trip.codes == [16, 14, 19, 0]
+    assert trip.saturated == [4]
+    assert trip.residue == pytest.approx([0.3e-3, 0.5e-3, 0.5e-3])
+    # its held and trimmed trip points are still those of a part
+    assert trip.untrimmed == pytest.approx([1e-3, -2e-3, 7e-3, -30e-3])
+    assert trip.trimmed[3] == pytest.approx(14e-3)
+    params = trip_parameters(params_of(ideal_blocks()), trip)
+    assert params.residue == pytest.approx(1.3e-3 / 3)
+    assert params.residue_draws == 3
+    assert params.offset_draws == 4
+    assert params.sources["trip_saturated"] == 1
+    assert model.left_out(trip) == "trip samples left out of the residue (cal_err 1): 1 of 4 (sample 4)"
+    logs[5] = trip_log(25.0, -12.0, 0.2, code=31)
+    assert model.left_out(trip_from_logs(logs, "run", "typ")).endswith(": 2 of 5 (samples 4, 5)")
+    assert model.left_out(trip_from_logs(trip_logs(), "run", "typ")).endswith(": none of 3")
+
+
+def test_trip_run_with_too_few_samples_in_reach_fails():
+    logs = trip_logs()
+    logs[2] = trip_log(-30.0, -14.0, -0.4, code=0)
+    logs[3] = trip_log(30.0, 12.0, 0.3, code=31)
+    with pytest.raises(ModelError, match="2 of 3 trip samples at typ have cal_err 1"):
+        trip_from_logs(logs, "run", "typ")
+
+
+@pytest.mark.parametrize("code, cal_err", [(0, 0), (31, 0), (16, 1), (1, 1), (30, 1)])
+def test_cal_err_that_does_not_follow_the_code_fails(code, cal_err):
+    logs = trip_logs()
+    logs[2] = trip_log(-2.0, 0.2, -0.3, code=code, cal_err=cal_err)
+    with pytest.raises(ModelError, match=f"sample 2: cal_err {cal_err} with trim_code {code}"):
+        trip_from_logs(logs, "run", "typ")
+
+
+def test_cal_err_that_is_not_a_flag_fails():
+    logs = trip_logs()
+    logs[1] = trip_log(1.0, 0.4, 0.1, cal_err=2)
+    with pytest.raises(ModelError, match="cal_err 2 is not a flag"):
+        trip_from_logs(logs, "run", "typ")
 
 
 def test_held_figures_need_a_trip_run():
@@ -688,3 +730,277 @@ def test_trip_run_of_three_samples_at_typ():
     params = trip_parameters(params_of(ideal_blocks()), trip)
     assert params.residue * 1e3 == pytest.approx((-0.1078 + 0.2157 + 0.5981) / 3)
     assert params.offset_sigma * 1e3 == pytest.approx(0.71369, abs=1e-4)
+
+
+# the reported figures, worked by hand
+
+# With 20 mV steps every part below keeps code 16, so its trimmed trip point is its offset.
+WIDE = 1e-6
+WIDE_STEP = 2 * WIDE / GM
+
+
+def margin_of_one_part(trip, noise, target=0.999):
+    """Margin at which one part's eight reads are right with the target probability, by bisection."""
+    low, high = 0.0, abs(trip) + 20 * noise
+    for _ in range(100):
+        middle = (low + high) / 2
+        if phi((middle - trip) / noise) ** 4 * phi((middle + trip) / noise) ** 4 >= target:
+            high = middle
+        else:
+            low = middle
+    return high
+
+
+def alike():
+    """Every part trims to -2 mV, and reads with 1 mV of noise."""
+    return params_of(ideal_blocks(offset=-2e-3, unit=WIDE), noise=1e-3)
+
+
+def spread():
+    """Trimmed trip points that are the offsets, normal with 0.5 mV sigma, and no noise."""
+    return params_of(ideal_blocks(unit=WIDE), offset_sigma=0.5e-3)
+
+
+def test_summary_of_parts_that_are_alike():
+    params = alike()
+    figures = summary(params, draw_parts(params, 1000))
+    assert figures["model_step_mv"] == pytest.approx(20.0)
+    assert figures["trimmed_mean_mv"] == pytest.approx(-2.0)
+    assert figures["trimmed_sigma_mv"] == pytest.approx(0.0, abs=1e-9)
+    assert figures["trimmed_worst_mv"] == pytest.approx(2.0)
+    # the magnitude's quantile; the signed trip points would give -2 mV
+    assert figures["trimmed_p999_mv"] == pytest.approx(2.0)
+    assert figures["residue_model_mean_mv"] == pytest.approx(-2.0)
+    assert figures["residue_model_sigma_mv"] == pytest.approx(0.0, abs=1e-9)
+    # at 3 mV one side reads at 5 sigma and the other at 1 sigma; at 6 mV at 8 and 4 sigma
+    assert figures["yield_3mv"] == pytest.approx(phi(5.0) ** 4 * phi(1.0) ** 4, rel=1e-9)
+    assert figures["yield_6mv"] == pytest.approx(phi(8.0) ** 4 * phi(4.0) ** 4, rel=1e-9)
+    margin = margin_of_one_part(-2.0, 1.0)
+    assert margin == pytest.approx(5.48, abs=0.01)
+    assert figures["margin_999_mv"] == pytest.approx(margin, rel=1e-6)
+    # no sigma to bound
+    assert figures["margin_999_upper_mv"] == pytest.approx(margin, rel=1e-6)
+    assert figures["sigma_upper_factor"] == pytest.approx(1.4606, rel=1e-3)
+    assert "untrimmed_sigma_mv" not in figures
+
+
+def test_summary_of_normal_offsets():
+    params = spread()
+    parts = draw_parts(params, model.SEEDS)
+    assert set(parts.codes) == {MID_CODE}
+    figures = summary(params, parts)
+    assert figures["trimmed_mean_mv"] == pytest.approx(0.0, abs=0.01)
+    assert figures["trimmed_sigma_mv"] == pytest.approx(0.5, rel=0.01)
+    # 99.9 % of the magnitudes lie within 3.29 sigma, of the signed values within 3.09 sigma
+    assert figures["trimmed_p999_mv"] == pytest.approx(3.2905 * 0.5, rel=0.02)
+    assert 4.0 * 0.5 < figures["trimmed_worst_mv"] < 6.0 * 0.5
+    assert figures["margin_999_mv"] == pytest.approx(3.2905 * 0.5, rel=0.02)
+    # the bound draws the same normals with the offset sigma 1.4606 times larger
+    assert figures["margin_999_upper_mv"] == pytest.approx(1.4606 * figures["margin_999_mv"], rel=1e-3)
+    assert figures["residue_model_mean_mv"] == pytest.approx(0.0, abs=0.01)
+    assert figures["residue_model_sigma_mv"] == pytest.approx(0.5, rel=0.01)
+
+
+def held_logs():
+    """Held trips with mean 0 and sigma sqrt(2.5) mV; sample 5 ran out of codes at 0."""
+    logs = {
+        number: trip_log(untrimmed, trimmed, 0.1)
+        for number, (untrimmed, trimmed) in enumerate([(1.0, 0.4), (-1.0, 0.0), (2.0, 0.6), (-2.0, 0.2)], 1)
+    }
+    logs[5] = trip_log(0.0, 14.0, 0.0, code=0)
+    return logs
+
+
+def test_summary_of_the_held_code():
+    params = trip_parameters(spread(), trip_from_logs(held_logs(), "run", "typ"))
+    parts = draw_parts(params, model.SEEDS)
+    figures = summary(params, parts)
+    sigma = math.sqrt(2.5)
+    assert figures["untrimmed_sigma_mv"] == pytest.approx(sigma, rel=0.01)
+    assert figures["untrimmed_margin_999_mv"] == pytest.approx(3.2905 * sigma, rel=0.02)
+    # five samples, so the bound is sqrt(4 / 0.48442) times the sigma
+    factor = math.sqrt(4 / 0.48442)
+    assert sigma_upper_factor(5) == pytest.approx(factor, rel=1e-4)
+    assert figures["untrimmed_margin_999_upper_mv"] == pytest.approx(factor * figures["untrimmed_margin_999_mv"], rel=1e-3)
+    # a residue sigma of 0.258 mV is all rounding of a 20 mV step
+    assert figures["residue_spread_mv"] == 0.0
+
+
+def test_residue_mean_comes_with_its_standard_error():
+    trip = trip_from_logs(held_logs(), "run", "typ")
+    sources = trip_parameters(spread(), trip).sources
+    # residues 0.3, -0.1, 0.5 and 0.1 mV; sample 5's 14 mV is left out
+    assert sources["residue_mean_mv"] == pytest.approx(0.2)
+    assert sources["residue_sigma_mv"] == pytest.approx(math.sqrt(0.2 / 3))
+    assert sources["residue_error_mv"] == pytest.approx(math.sqrt(0.2 / 3) / 2)
+    assert sources["trip_samples"] == 5
+    assert sources["trip_saturated"] == 1
+    assert sources["untrimmed_mean_mv"] == pytest.approx(0.0)
+
+
+def figures_section(text):
+    """The report's figures, from its heading to the blank line after them."""
+    lines = text.splitlines()
+    start = lines.index("figures") + 1
+    end = lines.index("", start)
+    return parse("\n".join(lines[start:end]))
+
+
+def report_of(params, seeds):
+    parts = draw_parts(params, seeds)
+    return model.report("typ", params, yield_table(params, parts), summary(params, parts), seeds, 12.5, 0.5)
+
+
+def test_report_prints_the_figures_of_parts_that_are_alike():
+    text = report_of(alike(), 1000)
+    printed = figures_section(text)
+    expected = {
+        "model_step_mv": 20.0,
+        "trimmed_mean_mv": -2.0,
+        "trimmed_worst_mv": 2.0,
+        "trimmed_p999_mv": 2.0,
+        "residue_model_mean_mv": -2.0,
+        "yield_3mv": phi(5.0) ** 4 * phi(1.0) ** 4,
+        "yield_6mv": phi(8.0) ** 4 * phi(4.0) ** 4,
+        "margin_999_mv": margin_of_one_part(-2.0, 1.0),
+        "margin_999_upper_mv": margin_of_one_part(-2.0, 1.0),
+    }
+    for name, value in expected.items():
+        assert printed[name] == pytest.approx(value, rel=1e-5), name
+    assert abs(printed["trimmed_sigma_mv"]) < 1e-9
+
+    # the yield table, margin and yield after calibration
+    rows = {}
+    for line in text.splitlines()[3:19]:
+        margin, trimmed = line.split()
+        rows[float(margin)] = float(trimmed)
+    assert sorted(rows) == [x / 2 for x in range(1, 17)]
+    for margin, trimmed in rows.items():
+        assert trimmed == pytest.approx(phi(margin + 2) ** 4 * phi(margin - 2) ** 4, abs=1e-6), margin
+    assert text.splitlines()[0] == "etfuse read yield at typ, model from block runs, 1000 seeds"
+
+
+def test_report_prints_the_held_code_and_the_residue():
+    params = trip_parameters(spread(), trip_from_logs(held_logs(), "run", "typ"))
+    text = report_of(params, 20000)
+    printed = figures_section(text)
+    assert printed["untrimmed_sigma_mv"] == pytest.approx(math.sqrt(2.5), rel=0.02)
+    assert printed["untrimmed_margin_999_upper_mv"] == pytest.approx(
+        math.sqrt(4 / 0.48442) * printed["untrimmed_margin_999_mv"], rel=1e-3
+    )
+    lines = {line[:46].strip(): line[46:].split()[0] for line in text.splitlines() if line.startswith("  ") and "(mV)" in line}
+    assert float(lines["residue mean, reads against calibration (mV)"]) == pytest.approx(0.2, rel=1e-3)
+    assert float(lines["residue mean, standard error (mV)"]) == pytest.approx(math.sqrt(0.2 / 3) / 2, rel=1e-3)
+    assert float(lines["residue sigma (mV)"]) == pytest.approx(math.sqrt(0.2 / 3), rel=1e-3)
+    assert float(lines["untrimmed offset sigma (mV)"]) == pytest.approx(math.sqrt(2.5), rel=1e-3)
+    assert "  trip samples left out of the residue (cal_err 1): 1 of 5 (sample 5)" in text.splitlines()
+    # each row carries the held yield of normal offsets with no noise, 2 Phi(m / sigma) - 1
+    for line in text.splitlines()[3:19]:
+        margin, _, held = (float(word) for word in line.split())
+        assert held == pytest.approx(2 * phi(margin / math.sqrt(2.5)) - 1, abs=0.01), margin
+
+
+def bench_log(params, sources):
+    """What the model bench prints, as the command line reads it back."""
+    figures = dict(sources, cpu_blocks_s=12.5)
+    for code in range(CODES):
+        figures[f"trip_code{code}_mv"] = params.trips[code] * 1e3
+        figures[f"calibration_trip_code{code}_mv"] = params.calibration_trips[code] * 1e3
+    return format_figures(figures, ".9g") + "\n"
+
+
+def fake_signoff(monkeypatch, text):
+    """Stands in for `signoff sim`, writing the bench log where the corner of its command puts it."""
+    commands = []
+
+    def run(command, **_):
+        commands.append(command)
+        if command[0] == "signoff":
+            corner = command[command.index("--corner") + 1]
+            folder = Path(command[command.index("--out") + 1]) / "spec" / "model" / corner
+            folder.mkdir(parents=True)
+            (folder / "command.log").write_text(text)
+        return model.subprocess.CompletedProcess(command, 0, "", "")
+
+    monkeypatch.setattr(model.subprocess, "run", run)
+    return commands
+
+
+@pytest.mark.parametrize("name, corner", [("ss", "slow_cold"), ("fast_hot", "fast_hot"), ("tt", "typ")])
+def test_block_runs_are_made_at_the_corner_asked_for(name, corner, tmp_path, monkeypatch, capsys):
+    params = alike()
+    sources = {name: 0.0 for name in model.SOURCES}
+    sources.update(offset_sigma_mv=0.0, calibration_mean_mv=0.0, calibration_sigma_mv=0.0, noise_uv=1000.0)
+    sources["mismatch_draws"] = 20
+    commands = fake_signoff(monkeypatch, bench_log(params, sources))
+    assert model.main(["--corner", name, "--seeds", "1000", "--out", str(tmp_path)]) == 0
+    command = [words for words in commands if words[0] == "signoff"]
+    assert command == [["signoff", "sim", "signoff/etfuse.toml", "model", "--corner", corner, "--out", str(tmp_path)]]
+    text = capsys.readouterr().out
+    assert text.splitlines()[0] == f"etfuse read yield at {corner}, model from block runs, 1000 seeds"
+    assert f"{tmp_path}/spec/model/{corner}, blocks.sp" in text
+    printed = figures_section(text)
+    assert printed["yield_6mv"] == pytest.approx(phi(8.0) ** 4 * phi(4.0) ** 4, rel=1e-5)
+    assert printed["margin_999_mv"] == pytest.approx(margin_of_one_part(-2.0, 1.0), rel=1e-5)
+
+
+def test_failed_block_runs_fail(tmp_path, monkeypatch, capsys):
+    def run(command, **_):
+        failed = int(command[0] == "signoff")
+        return model.subprocess.CompletedProcess(command, failed, "", "stopped")
+
+    monkeypatch.setattr(model.subprocess, "run", run)
+    assert model.main(["--corner", "ss", "--out", str(tmp_path)]) == 1
+    assert "the block runs at slow_cold failed" in capsys.readouterr().err
+
+
+# the residue's spread
+
+@pytest.mark.parametrize("sigma, step, spread", [(0.5e-3, 1e-3, math.sqrt(0.25 - 1 / 12) * 1e-3), (0.2e-3, 1e-3, 0.0)])
+def test_residue_spread_is_what_the_rounding_leaves(sigma, step, spread):
+    params = params_of(ideal_blocks(unit=step * GM / 2), residue_sigma=sigma)
+    assert params.step == pytest.approx(step)
+    assert params.residue_spread == pytest.approx(spread, abs=1e-12)
+
+
+def test_each_part_draws_its_own_residue():
+    # a 0.2 mV step reaches 3.2 mV either way, beyond every part here, and rounds by step / sqrt(12);
+    # the part draws the rest, so its residue has the trip run's sigma
+    blocks = ideal_blocks(unit=10e-9)
+    params = params_of(blocks, offset_sigma=0.2e-3, calibration_sigma=0.2e-3, residue=0.2e-3, residue_sigma=0.4e-3)
+    parts = draw_parts(params, 20000)
+    assert 0 < min(parts.codes) and max(parts.codes) < 31
+    residue = parts.trimmed - parts.calibration
+    assert numpy.mean(residue) == pytest.approx(0.2e-3, abs=0.01e-3)
+    assert numpy.std(residue) == pytest.approx(0.4e-3, rel=0.02)
+    still = draw_parts(replace(params, residue_sigma=0.0), 20000)
+    assert numpy.std(still.trimmed - still.calibration) == pytest.approx(params.step / math.sqrt(12), rel=0.05)
+
+
+def test_residue_spread_widens_the_trimmed_margin_and_its_bound():
+    # a 0.5 mV step, so that the bound's 1.2 mV sigma stays well inside the reach of 8 mV
+    blocks = ideal_blocks(unit=25e-9)
+    params = params_of(blocks, offset_sigma=0.2e-3, calibration_sigma=0.3e-3, residue_draws=5)
+    plain = summary(params, draw_parts(params, model.SEEDS))
+    wide = replace(params, residue_sigma=0.4e-3)
+    figures = summary(wide, draw_parts(wide, model.SEEDS))
+    # without a residue the trimmed trip is the calibration input and the rounding of a step
+    assert plain["margin_999_mv"] == pytest.approx(3.2905 * math.hypot(0.3, 0.5 / math.sqrt(12)), rel=0.02)
+    # with one, calibration input and residue add in quadrature to 0.5 mV sigma, rounding and all
+    assert figures["margin_999_mv"] == pytest.approx(3.2905 * 0.5, rel=0.02)
+    bound = math.hypot(0.3 * sigma_upper_factor(20), 0.4 * sigma_upper_factor(5))
+    assert figures["margin_999_upper_mv"] == pytest.approx(3.2905 * bound, rel=0.02)
+
+
+def test_upper_bounds_the_residue_by_its_own_samples():
+    params = params_of(ideal_blocks(), residue_sigma=0.4e-3, residue_draws=5)
+    assert upper(params).residue_sigma == pytest.approx(0.4e-3 * sigma_upper_factor(5))
+    assert upper(params_of(ideal_blocks())).residue_sigma == 0.0
+
+
+def test_margin_of_many_parts_holds_from_one_generator_seed_to_the_next():
+    # the model bench's parameters at typ; 2000 parts moved the margin by about 0.3 mV between seeds
+    params, _ = parameters_from_log((CASES / "model_bench.log").read_text())
+    margins = [margin_at(draw_parts(params, model.SEEDS, rng_seed=seed).trimmed, params.noise) for seed in (1, 2, 3)]
+    assert model.SEEDS >= 200000
+    assert max(margins) - min(margins) < 0.03e-3
