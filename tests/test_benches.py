@@ -201,17 +201,17 @@ def figures_of(name):
 
 def test_interpret_trip_run():
     read = interpret(figures_of("trip_read.log"), 0.0, WINDOW)
-    assert read.code == 17
+    assert read.code == 16
     assert read.cal_err == 0
-    assert read.cal_margin == pytest.approx(-0.0641411e-3)
-    assert [bit for _, bit in read.pairs] == [0, 1, 1, 0, 0, 0, 1, 1]
-    assert read.pairs[0][0] == pytest.approx(-4.72197e-3)
-    assert read.pairs[7][0] == pytest.approx(-0.219984e-3)
-    assert read.reference == pytest.approx(0.163897)
-    assert read.switch_drop == pytest.approx(2.10274e-3)
-    assert read.cell_current == pytest.approx(20.23e-6)
-    # (0.163897 V - 2.10274 mV) / 20.23 uA at zero margin
-    assert read.resistance(0.0) == pytest.approx(7997.8, abs=0.1)
+    assert read.cal_margin == pytest.approx(0.403736e-3)
+    assert [bit for _, bit in read.pairs] == [0, 1, 1, 0, 0, 0, 0, 0]
+    assert read.pairs[0][0] == pytest.approx(-4.65298e-3)
+    assert read.pairs[7][0] == pytest.approx(0.170144e-3)
+    assert read.reference == pytest.approx(0.164896)
+    assert read.switch_drop == pytest.approx(2.10071e-3)
+    assert read.cell_current == pytest.approx(20.3778e-6)
+    # (0.164896 V - 2.10071 mV) / 20.3778 uA at zero margin
+    assert read.resistance(0.0) == pytest.approx(7988.9, abs=0.1)
 
 
 def test_interpret_checks_the_requests_against_the_bisection():
@@ -226,12 +226,17 @@ def test_interpret_checks_the_requests_against_the_bisection():
 
 
 @pytest.mark.parametrize(
-    "name, message",
-    [("trip_missing.log", "decision3 is missing"), ("trip_garbled.log", "margin5_mv is not a number")],
+    "old, new, message",
+    [
+        (b"decision3 = 0\n", b"", "decision3 is missing"),
+        (b"margin5_mv = -0.310063\n", b"margin5_mv = -0.310#063\n", "margin5_mv is not a number"),
+    ],
 )
-def test_broken_trip_log_fails(name, message):
+def test_broken_trip_log_fails(old, new, message):
+    raw = (CASES / "trip_read.log").read_bytes()
+    assert raw.count(old) == 1
     with pytest.raises(SpiceError, match=message):
-        figures_of(name)
+        check_log(raw.replace(old, new), 0, REQUIRED)
 
 
 @pytest.mark.parametrize(
@@ -240,11 +245,11 @@ def test_broken_trip_log_fails(name, message):
         ({"valid": 0}, None, "valid"),
         ({"decision4": 0.5}, None, "decision4"),
         ({"trim_code": 32}, None, "trim_code"),
-        ({}, 16, "held"),
+        ({}, 15, "held"),
         ({"lag3_ns": 228.9}, None, "read 3 stopped 228.9 ns"),
         ({"lag3_ns": 12.0}, None, "read 3 stopped 12.0 ns"),
         ({"level6": 0.45}, None, "decision 6 had not settled"),
-        ({"level6": 0.02}, None, "decision 6 = 1 does not match"),
+        ({"level6": 0.98}, None, "decision 6 = 0 does not match"),
         ({"bit2": 0}, None, "registered bit 2"),
     ],
 )

@@ -143,19 +143,27 @@ def test_block_result_with_the_wrong_sign_of_gm_fails():
         blocks_from_figures(figures)
 
 
-@pytest.mark.parametrize("name", ["blocks_garbled.log", "blocks_missing.log"])
-def test_broken_block_log_fails(name):
-    with pytest.raises(SpiceError):
-        check_log((CASES / name).read_bytes(), 0, BLOCK_FIGURES)
+@pytest.mark.parametrize(
+    "old, new, message",
+    [
+        (b"margin_up = 0.00100321", b"margin_up = 1.00321e-03 V", "margin_up is not a number"),
+        (b"code_current7 = -1.77629E-06\n", b"", "code_current7 is missing"),
+    ],
+)
+def test_broken_block_log_fails(old, new, message):
+    raw = (CASES / "blocks_typ.log").read_bytes()
+    assert raw.count(old) == 1
+    with pytest.raises(SpiceError, match=message):
+        check_log(raw.replace(old, new), 0, BLOCK_FIGURES)
 
 
 def test_real_block_log_gives_the_step():
     figures = check_log((CASES / "blocks_typ.log").read_bytes(), 0, BLOCK_FIGURES)
     blocks = blocks_from_figures(figures)
-    assert blocks.step * 1e3 == pytest.approx(1.377, abs=0.002)
-    assert blocks.gm * 1e6 == pytest.approx(286.9, abs=0.2)
-    assert blocks.unit_current * 1e9 == pytest.approx(197.6, abs=0.2)
-    assert 20 * math.log10(blocks.gain) == pytest.approx(31.34, abs=0.02)
+    assert blocks.step * 1e3 == pytest.approx(1.3795, abs=0.0002)
+    assert blocks.gm * 1e6 == pytest.approx(286.15, abs=0.02)
+    assert blocks.unit_current * 1e9 == pytest.approx(197.37, abs=0.02)
+    assert 20 * math.log10(blocks.gain) == pytest.approx(31.338, abs=0.002)
     steps = blocks.steps
     assert steps["low"] == pytest.approx(steps["high"], rel=0.01)
 
@@ -475,13 +483,13 @@ def test_parameters_take_each_spread_from_its_own_run():
 
 def test_model_bench_log_gives_the_printed_parameters():
     params, _ = parameters_from_log((CASES / "model_bench.log").read_text())
-    assert params.offset_sigma == pytest.approx(0.378004e-3)
-    assert params.calibration_mean == pytest.approx(-0.0161845e-3)
-    assert params.calibration_sigma == pytest.approx(0.317811e-3)
-    assert params.noise == pytest.approx(119.887e-6)
+    assert params.offset_sigma == pytest.approx(0.417987e-3)
+    assert params.calibration_mean == pytest.approx(-0.0169872e-3)
+    assert params.calibration_sigma == pytest.approx(0.321202e-3)
+    assert params.noise == pytest.approx(113.199e-6)
     assert params.draws == params.offset_draws == 20
-    assert params.trips[0] == pytest.approx(22.0382e-3)
-    assert params.calibration_trips[0] == pytest.approx(22.7269e-3)
+    assert params.trips[0] == pytest.approx(22.0703e-3)
+    assert params.calibration_trips[0] == pytest.approx(22.7601e-3)
 
 
 def test_offset_mean_moves_every_part():
@@ -722,14 +730,18 @@ def test_missing_trip_folder_fails_before_the_block_runs(tmp_path, capsys):
     assert captured.out == ""
 
 
-def test_trip_run_of_three_samples_at_typ():
-    # signoff sim of the trip bench at typ, 3 samples, extracted core
+def test_trip_run_of_two_samples_at_typ():
+    # signoff sim of the trip bench at typ, 2 samples, extracted core
     trip = read_trip_run(CASES / "trip_typ", "typ")
-    assert trip.untrimmed == pytest.approx([-1.0004e-3, 0.2003e-3, -1.0684e-3])
-    assert trip.codes == [15, 16, 15]
+    assert trip.untrimmed == pytest.approx([0.2690e-3, 0.2945e-3])
+    assert trip.codes == [16, 16]
+    assert trip.saturated == []
     params = trip_parameters(params_of(ideal_blocks()), trip)
-    assert params.residue * 1e3 == pytest.approx((-0.1078 + 0.2157 + 0.5981) / 3)
-    assert params.offset_sigma * 1e3 == pytest.approx(0.71369, abs=1e-4)
+    assert params.residue * 1e3 == pytest.approx((-0.1347 + 0.5580) / 2)
+    # two samples differ by d, so their sigma is d / sqrt(2) and its standard error d / 2
+    assert params.residue_sigma * 1e3 == pytest.approx(0.6927 / math.sqrt(2))
+    assert params.sources["residue_error_mv"] == pytest.approx(0.6927 / 2)
+    assert params.offset_sigma * 1e3 == pytest.approx(0.0255 / math.sqrt(2))
 
 
 # the reported figures, worked by hand

@@ -21,6 +21,33 @@ def log(name):
     return (CASES / name).read_bytes()
 
 
+# read.log with one fault each, as the runner must refuse it
+BROKEN = {
+    "missing": [(b"bit5 = 1\n", b"")],
+    "nonnumeric": [(b"trim_code = 16\n", b"trim_code = \n")],
+    "nan": [(b"margin3_mv = 5.4813\n", b"margin3_mv = nan\n")],
+    "garbled": [(b"bit3 = 1\nbit4 = 0\n", b"bit3 = 1bit4 = 0\n")],
+    "binary": [(b"bit1 = 1\n", b"bit1 = 1\n\0\0\xff\xfe")],
+    "duplicate": [(b"valid = 1\n", b"valid = 1\nvalid = 0\n")],
+    "error": [(b"valid = 1\n", b"valid = 1\nError: measure  t_valid  when(WHEN) : out of interval\n")],
+    "timestep": [
+        (
+            b"No. of Data Rows : 5414\n",
+            b"doAnalyses: TRAN:  Timestep too small; time = 1.84e-06, timestep = 1.25e-20\n\ntran simulation(s) aborted\n",
+        )
+    ],
+    "no_analysis": [(b"No. of Data Rows : 1\n", b""), (b"No. of Data Rows : 5414\n", b"")],
+}
+
+
+def broken(name):
+    raw = log("read.log")
+    for old, new in BROKEN[name]:
+        assert raw.count(old) == 1, old
+        raw = raw.replace(old, new)
+    return raw
+
+
 # rendering
 
 def test_render_places_includes_and_overrides():
@@ -94,31 +121,33 @@ def test_bench_includes_order(tmp_path, monkeypatch):
 
 def test_good_log():
     figures = check_log(log("read.log"), 0, ["bit0", "bit3", "trim_code", "valid", "t_valid_us"])
-    assert figures["bit0"] == 0
-    assert figures["bit3"] == 1
-    assert figures["trim_code"] == 17
-    assert figures["margin0_mv"] == -14.002
-    assert figures["t_valid_us"] == 5.0612
+    assert figures["bit0"] == 1
+    assert figures["bit2"] == 0
+    assert figures["trim_code"] == 16
+    assert figures["data"] == 0x2B
+    assert figures["margin0_mv"] == 5.48199
+    assert figures["t_valid_us"] == 5.10139
 
 
 @pytest.mark.parametrize(
     "name, message",
     [
-        ("read_missing.log", "bit5 is missing"),
-        ("read_nonnumeric.log", "trim_code is not a number"),
-        ("read_nan.log", "margin3_mv is not finite"),
-        ("read_garbled.log", "bit3 is not a number"),
-        ("read_binary.log", "garbled"),
-        ("read_duplicate.log", "valid is printed with different values"),
-        ("read_error.log", "Error: measure"),
-        ("read_timestep.log", "Timestep too small"),
-        ("read_no_analysis.log", "no analysis"),
+        ("missing", "bit5 is missing"),
+        ("nonnumeric", "trim_code is not a number"),
+        ("nan", "margin3_mv is not finite"),
+        ("garbled", "bit3 is not a number"),
+        ("binary", "garbled"),
+        ("duplicate", "valid is printed with different values"),
+        ("error", "Error: measure"),
+        ("timestep", "Timestep too small"),
+        ("no_analysis", "no analysis"),
     ],
 )
 def test_bad_log_fails(name, message):
     required = [f"bit{i}" for i in range(8)] + [f"margin{i}_mv" for i in range(8)] + ["trim_code", "valid"]
+    check_log(log("read.log"), 0, required)
     with pytest.raises(SpiceError, match=message):
-        check_log(log(name), 0, required)
+        check_log(broken(name), 0, required)
 
 
 @pytest.mark.parametrize("marker", ERROR_MARKERS)

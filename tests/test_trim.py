@@ -112,25 +112,27 @@ def test_dc_log_gives_the_three_trip_points():
     # the DC run at typ on the extracted core
     figures = check_log((CASES / "trimdc_typ.log").read_bytes(), 0, REQUIRED)
     trips = {code: figures[f"trip_code{code}_mv"] * 1e-3 for code in (0, 16, 31)}
-    assert trips[0] == pytest.approx(22.141e-3)
-    assert trips[31] == pytest.approx(-20.7666e-3)
-    result = measure_trim(trips, even(1.3797))
-    assert result["reach_mv"] == pytest.approx(20.7655, abs=1e-3)
-    assert result["step_mv"] == pytest.approx(1.3841, abs=1e-4)
-    assert result["model_error_pct"] == pytest.approx(0.336, abs=0.01)
+    assert trips[0] == pytest.approx(22.1375e-3)
+    assert trips[31] == pytest.approx(-20.7628e-3)
+    result = measure_trim(trips, even(1.3795))
+    assert result["reach_mv"] == pytest.approx(20.7617, abs=1e-3)
+    assert result["step_mv"] == pytest.approx(1.3839, abs=1e-4)
+    assert result["model_error_pct"] == pytest.approx(0.3335, abs=0.01)
 
 
 @pytest.mark.parametrize(
-    "name, message",
+    "old, new, message",
     [
-        ("trimdc_missing.log", "trip_code31_mv is missing"),
-        ("trimdc_garbled.log", "trip_code0_mv is not a number"),
-        ("trimdc_error.log", "ngspice error"),
+        (b"trip_code31_mv = -20.7628\n", b"", "trip_code31_mv is missing"),
+        (b"trip_code0_mv = 22.1375\n", b"trip_code0_mv = 22.1-375\n", "trip_code0_mv is not a number"),
+        (b"trip_code0_mv = 22.1375\n", b"Error: no trip point within 50m of the null at code 0\n", "ngspice error"),
     ],
 )
-def test_broken_dc_log_fails(name, message):
+def test_broken_dc_log_fails(old, new, message):
+    raw = (CASES / "trimdc_typ.log").read_bytes()
+    assert raw.count(old) == 1
     with pytest.raises(SpiceError, match=message):
-        check_log((CASES / name).read_bytes(), 0, REQUIRED)
+        check_log(raw.replace(old, new), 0, REQUIRED)
 
 
 def test_bench_without_its_folder_fails(monkeypatch, capsys):

@@ -1,4 +1,4 @@
-resistor divider for the runner
+resistor divider, written by hand for tests/test_spice.py (test_divider_runs_in_ngspice)
 .include $ROOT/tests/cases/divider_load.spice
 .param rtop=1k rbot=1k
 vin in 0 1.2

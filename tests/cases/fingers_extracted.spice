@@ -1,4 +1,4 @@
-* pair, extracted by Magic
+* pair in the form of Magic's extraction, written by hand for tests/test_fingers.py
 .subckt pair inp inn outp outn tail vdd vss
 X0 tail inp outp vdd sg13_lv_pmos ad=1p pd=5u as=2p ps=6u w=8u l=2u pre_layout=0
 X1 outp inp tail vdd sg13_lv_pmos ad=3p pd=7u as=4p ps=8u w=8u l=2u pre_layout=0
