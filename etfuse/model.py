@@ -292,15 +292,6 @@ class Parameters:
     def step(self):
         return abs(self.trips[0] - self.trips[-1]) / (CODES - 1)
 
-    @property
-    def residue_spread(self):
-        """Residue sigma that each part draws: the trip run's, less the rounding of one code, step / sqrt(12).
-
-        The trip run's residue already holds the rounding to the nearest code,
-        which the model's own SAR makes again, so only the rest is drawn.
-        """
-        return math.sqrt(max(0.0, self.residue_sigma**2 - self.step**2 / 12))
-
 
 def parameters(blocks, mismatch, noise):
     offset_mean, offset_sigma = Mismatch.spread(mismatch.offsets)
@@ -348,17 +339,38 @@ class Parts:
     trimmed: numpy.ndarray
     untrimmed: numpy.ndarray
     calibration: numpy.ndarray = None
+    residue_spread: float = 0.0
+
+
+def in_reach(codes):
+    """Parts whose calibration ended inside the codes, those that the controller leaves cal_err low."""
+    return (codes > 0) & (codes < CODES - 1)
+
+
+def calibrate(params, offset, calibration, decision_noise, residue):
+    """The codes that the controller's SAR finds, one decision a bit from code 16 down."""
+    code = numpy.full(len(offset), MID_CODE)
+    trial = MID_CODE
+    for bit in range(BITS):
+        high = calibration + decision_noise[bit] > params.calibration_trips[code] + offset - residue
+        code = numpy.where(high, code & ~trial, code)
+        trial >>= 1
+        code = code | trial
+    return code
 
 
 def draw_parts(params, seeds, rng_seed=RNG_SEED):
     """Trip points of many parts, after calibration and with code 16 held.
 
-    Each part shifts every trip point by its own offset, calibrates by the
-    controller's SAR against its calibration input with noise on every
-    decision, and then reads with the code found. Its own residue, drawn with
-    the trip run's mean and the spread of Parameters.residue_spread, moves the
-    trip points that calibration sees against those of the reads, so a part
-    trims to within half a step of its calibration input plus its residue.
+    Each part shifts every trip point by its own offset, calibrates against
+    its calibration input with noise on every decision, and then reads with
+    the code found. Its own residue moves the trip points that calibration
+    sees against those of the reads. The residue is drawn with the trip run's
+    mean, and with the share of the trip run's variance that the rounding to
+    a code does not already give: the trip run's residue holds that rounding,
+    and the SAR here rounds again, so its variance over the same parts,
+    calibrated without noise or spread, is taken off first. As in the trip
+    run, parts that run out of codes are left out of that variance.
     """
     if seeds < 1:
         raise ModelError(f"the model needs at least 1 seed, not {seeds}")
@@ -366,20 +378,19 @@ def draw_parts(params, seeds, rng_seed=RNG_SEED):
     offset = params.offset_mean + params.offset_sigma * rng.standard_normal(seeds)
     calibration = params.calibration_mean + params.calibration_sigma * rng.standard_normal(seeds)
     decision_noise = params.noise * rng.standard_normal((BITS, seeds))
-    residue = params.residue + params.residue_spread * rng.standard_normal(seeds)
+    unit_residue = rng.standard_normal(seeds)
 
-    code = numpy.full(seeds, MID_CODE)
-    trial = MID_CODE
-    for bit in range(BITS):
-        high = calibration + decision_noise[bit] > params.calibration_trips[code] + offset - residue
-        code = numpy.where(high, code & ~trial, code)
-        trial >>= 1
-        code = code | trial
+    rounded = calibrate(params, offset, calibration, numpy.zeros((BITS, seeds)), params.residue)
+    inside = in_reach(rounded)
+    rounding = float(numpy.var((params.trips[rounded] + offset - calibration)[inside])) if inside.any() else 0.0
+    spread = math.sqrt(max(0.0, params.residue_sigma**2 - rounding))
+    code = calibrate(params, offset, calibration, decision_noise, params.residue + spread * unit_residue)
     return Parts(
         codes=code,
         trimmed=params.trips[code] + offset,
         untrimmed=params.trips[MID_CODE] + offset,
         calibration=calibration,
+        residue_spread=spread,
     )
 
 
@@ -647,14 +658,18 @@ def trip_parameters(params, trip):
 def summary(params, parts):
     trimmed = numpy.abs(parts.trimmed)
     bounded = draw_parts(upper(params), len(parts.codes))
+    inside = in_reach(parts.codes)
+    if not inside.any():
+        raise ModelError("every part runs out of codes in calibration")
+    residue = (parts.trimmed - parts.calibration)[inside]
     figures = {
         "model_step_mv": params.step * 1e3,
         "trimmed_mean_mv": float(numpy.mean(parts.trimmed)) * 1e3,
         "trimmed_sigma_mv": float(numpy.std(parts.trimmed)) * 1e3,
         "trimmed_worst_mv": float(numpy.max(trimmed)) * 1e3,
         "trimmed_p999_mv": float(numpy.quantile(trimmed, TARGET_YIELD)) * 1e3,
-        "residue_model_mean_mv": float(numpy.mean(parts.trimmed - parts.calibration)) * 1e3,
-        "residue_model_sigma_mv": float(numpy.std(parts.trimmed - parts.calibration)) * 1e3,
+        "residue_model_mean_mv": float(numpy.mean(residue)) * 1e3,
+        "residue_model_sigma_mv": float(numpy.std(residue)) * 1e3,
         "yield_3mv": read_yield(parts.trimmed, 3e-3, params.noise),
         "yield_6mv": read_yield(parts.trimmed, 6e-3, params.noise),
         "margin_999_mv": margin_at(parts.trimmed, params.noise) * 1e3,
@@ -663,7 +678,7 @@ def summary(params, parts):
     }
     # the DC null alone misses the latch and the switching, so the held part is left out without a trip run
     if params.trip_run is not None:
-        figures["residue_spread_mv"] = params.residue_spread * 1e3
+        figures["residue_spread_mv"] = parts.residue_spread * 1e3
         figures["untrimmed_sigma_mv"] = float(numpy.std(parts.untrimmed)) * 1e3
         figures["untrimmed_margin_999_mv"] = margin_at(parts.untrimmed, params.noise) * 1e3
         figures["untrimmed_margin_999_upper_mv"] = margin_at(bounded.untrimmed, params.noise) * 1e3
@@ -736,7 +751,6 @@ def model_parameters(params, block_run):
             ("residue mean, reads against calibration (mV)", params.residue * 1e3, residue),
             ("residue mean, standard error (mV)", error * 1e3, residue),
             ("residue sigma (mV)", params.residue_sigma * 1e3, residue),
-            ("residue sigma drawn a part (mV)", params.residue_spread * 1e3, "residue sigma less step / sqrt(12)"),
         ]
     rows += [
         ("calibration input mean (mV)", params.calibration_mean * 1e3, f"{block_run}, mismatch.sp"),

@@ -834,7 +834,7 @@ def test_summary_of_the_held_code():
     factor = math.sqrt(4 / 0.48442)
     assert sigma_upper_factor(5) == pytest.approx(factor, rel=1e-4)
     assert figures["untrimmed_margin_999_upper_mv"] == pytest.approx(factor * figures["untrimmed_margin_999_mv"], rel=1e-3)
-    # a residue sigma of 0.258 mV is all rounding of a 20 mV step
+    # with code 16 kept, the rounding is the offset itself, 1.58 mV sigma, beyond the residue's 0.258 mV
     assert figures["residue_spread_mv"] == 0.0
 
 
@@ -968,11 +968,20 @@ def test_failed_block_runs_fail(tmp_path, monkeypatch, capsys):
 
 # the residue's spread
 
-@pytest.mark.parametrize("sigma, step, spread", [(0.5e-3, 1e-3, math.sqrt(0.25 - 1 / 12) * 1e-3), (0.2e-3, 1e-3, 0.0)])
-def test_residue_spread_is_what_the_rounding_leaves(sigma, step, spread):
-    params = params_of(ideal_blocks(unit=step * GM / 2), residue_sigma=sigma)
-    assert params.step == pytest.approx(step)
-    assert params.residue_spread == pytest.approx(spread, abs=1e-12)
+@pytest.mark.parametrize(
+    "unit, calibration_sigma, residue_sigma, spread",
+    [
+        # inputs spread over many 1 mV codes round uniformly, by step / sqrt(12)
+        (50e-9, 3e-3, 0.5e-3, math.sqrt(0.5**2 - 1 / 12) * 1e-3),
+        (50e-9, 3e-3, 0.2e-3, 0.0),
+        # every input within one 20 mV code keeps code 16, so the rounding is the input itself
+        (WIDE, 0.1e-3, 0.3e-3, math.sqrt(0.3**2 - 0.1**2) * 1e-3),
+    ],
+)
+def test_residue_spread_is_what_the_rounding_leaves(unit, calibration_sigma, residue_sigma, spread):
+    params = params_of(ideal_blocks(unit=unit), calibration_sigma=calibration_sigma, residue_sigma=residue_sigma)
+    parts = draw_parts(params, model.SEEDS)
+    assert parts.residue_spread == pytest.approx(spread, rel=0.01, abs=1e-12)
 
 
 def test_each_part_draws_its_own_residue():
