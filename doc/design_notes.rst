@@ -279,6 +279,11 @@ We kept trtol at 7 and moved every transient deck from gear to trapezoidal integ
 
 Magic writes one device a finger, and the redrawn core has 150 of them, 34 of them dummies with every terminal on one net. The benches now simulate a netlist made from that extraction by ``etfuse.fingers``: it drops those dummies, which carry no current and no charge, and merges parallel fingers of equal nets, W and L into one instance with m. The kit scales delvto and factuo by 1/sqrt(m w l), so a merged device keeps its fingers' statistics, but it draws w and l once an instance (4 nm and 2 nm sigma), so merged fingers would share that draw. The merge is therefore limited to devices whose draw is at most 0.1 % of W and of L: the pair, the tail and the load are merged, the 0.5u DAC units (0.8 % of W) and the 1u Seq fingers are not. 88 instances remain. At typ without mismatch the merged netlist of the second cut's layout moved the margins at the strobe by at most 1 uV, and on the redrawn core the preamp gain and bandwidth agree with Magic's netlist to the printed digits (31.82 dB, 5.13 MHz at slow_cold). A seed of the merged netlist draws its mismatch apart from the same seed of the per-finger one, so a seed-by-seed comparison does not apply to this change; the review of the third-cut changes compared the statistics instead (an 8u/2u PMOS at 20 uA, 200 samples at slow_cold: a current sigma of 0.328 % as one instance with m = 8 against 0.356 % as eight fingers).
 
+The model's residue spread
+--------------------------
+
+Drawing each part's residue with the trip run's whole sigma would count the rounding to a code twice, because the trip run's residue already holds it and the model's SAR rounds again. Our first fix took off step / sqrt(12), the rounding of inputs spread evenly over many codes, and that took off too much. At typ the calibration input (0.32 mV sigma) spreads over less than one step (1.38 mV), so most parts keep code 16 and round by their own input, and the model's residue came out at 0.43 mV sigma against the trip run's 0.49 mV (the two trip samples at typ in ``tests/cases``). The model now calibrates the same parts once without noise or spread, takes the variance of that residue off the trip run's and draws the rest, so its residue sigma follows the trip run's (0.51 mV with the decision noise). Parts that run out of codes are left out on both sides, as the trip samples with cal_err 1 are.
+
 Plan figures that the third cut shows wrong
 -------------------------------------------
 
