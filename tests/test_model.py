@@ -1025,3 +1025,21 @@ def test_margin_of_many_parts_holds_from_one_generator_seed_to_the_next():
     margins = [margin_at(draw_parts(params, model.SEEDS, rng_seed=seed).trimmed, params.noise) for seed in (1, 2, 3)]
     assert model.SEEDS >= 200000
     assert max(margins) - min(margins) < 0.03e-3
+
+
+def test_residue_figures_leave_out_parts_that_run_out_of_codes():
+    # offsets of 20 mV sigma against a reach of about 31 mV: some 12 % of parts end on code 0 or 31,
+    # and the rest round evenly over 2 mV steps, by step / sqrt(12)
+    params = params_of(ideal_blocks(), offset_sigma=20e-3)
+    parts = draw_parts(params, 20000)
+    saturated = numpy.mean(~model.in_reach(parts.codes))
+    assert saturated == pytest.approx(2 * (1 - phi(31 / 20)), abs=0.02)
+    figures = summary(params, parts)
+    assert figures["residue_model_mean_mv"] == pytest.approx(0.0, abs=0.03)
+    assert figures["residue_model_sigma_mv"] == pytest.approx(2 / math.sqrt(12), rel=0.03)
+
+
+def test_summary_of_parts_that_all_run_out_of_codes_fails():
+    params = params_of(ideal_blocks(offset=50e-3))
+    with pytest.raises(ModelError, match="every part runs out of codes"):
+        summary(params, draw_parts(params, 10))
