@@ -210,13 +210,13 @@ proc col {i} { expr {2.0 * ($i - 8)} }
 proc latch_block {y0} {
     global at
 
-    # rows and tracks from the bottom: down1 and down2 under the NMOS row, g1 to g7 between
+    # rows and tracks from the bottom: down1 and down2 under the NMOS row, g1 to g9 between
     # the rows, up1 to up4 over the PMOS row; the supply tracks run over the rings
     set n_vss $y0
-    set yn [expr {$y0 + 2.0}]
-    set n_top [expr {$yn + 2.0}]
-    set g7 [expr {$n_top + 0.8}]
-    for {set k 6} {$k >= 1} {incr k -1} { set g$k [expr {$g7 + (7 - $k) * 0.5}] }
+    set yn [expr {$y0 + 2.5}]
+    set n_top [expr {$yn + 2.5}]
+    set g9 [expr {$n_top + 0.8}]
+    for {set k 8} {$k >= 1} {incr k -1} { set g$k [expr {$g9 + (9 - $k) * 0.5}] }
     set p_bot [expr {$g1 + 0.8}]
     set yp [expr {$p_bot + 4.5}]
     set p_vdd [expr {$yp + 4.5}]
@@ -231,13 +231,13 @@ proc latch_block {y0} {
         xstate_up_drive     1    0.13 {state_stack vdd}          xstate_pull_drive  0.5  0.13 {state vss}
         xclr_pmos           0.6  0.13 {clr vdd}                  xclr_nmos          0.3  0.13 {clr vss}
         xclrb_pmos          0.8  0.13 {clrb vdd}                 xclrb_nmos         0.3  0.13 {clrb vss}
-        xcrossp_pmos        1    0.26 {outp drainp}              xcrossp_nmos       0.6  0.18 {outp vss}
-        xinputp             2    0.2  {drainp tail}              xreset_drainp      0.3  0.13 {drainp vss}
-        xdummyp             1    0.2  {clkb clkb}                xreset_outp        0.3  0.13 {outp vss}
-        xtail               6    0.13 {tail vdd}                 {}                 {}   {}   {}
-        xdummyn             1    0.2  {clkb clkb}                xreset_outn        0.3  0.13 {vss outn}
-        xinputn             2    0.2  {tail drainn}              xreset_drainn      0.3  0.13 {vss drainn}
-        xcrossn_pmos        1    0.26 {drainn outn}              xcrossn_nmos       0.6  0.18 {vss outn}
+        xcrossp_pmos        2    0.4  {outp drainp}              xcrossp_nmos       2    0.5  {outp vss}
+        xinputp             6    0.4  {drainp tail}              xreset_drainp      0.3  0.13 {drainp vss}
+        xdummyp             1.2  0.4  {clkb clkb}                xreset_outp        0.3  0.13 {outp vss}
+        xtail               1    0.5  {tail vdd}                 {}                 {}   {}   {}
+        xdummyn             1.2  0.4  {clkb clkb}                xreset_outn        0.3  0.13 {vss outn}
+        xinputn             6    0.4  {tail drainn}              xreset_drainn      0.3  0.13 {vss drainn}
+        xcrossn_pmos        2    0.4  {drainn outn}              xcrossn_nmos       2    0.5  {vss outn}
         xsetb_pmos          0.8  0.13 {vdd setb}                 xsetb_nmos         0.3  0.13 {vss setb}
         xset_pmos           0.6  0.13 {vdd set}                  xset_nmos          0.3  0.13 {vss set}
         xstateb_up_drive    1    0.13 {vdd stateb_stack}         xstateb_pull_drive 0.5  0.13 {vss stateb}
@@ -292,36 +292,39 @@ proc latch_block {y0} {
         rect metal2 [expr {$x - 0.1}] $yb [expr {$x + 0.1}] $yt
         set gate_line($i) [list $x $yt]
     }
-    # outp and outn side by side, each next to the state node of its half
-    foreach {name y cols} {stateb 2 {0 1} outp 3 {4 11} outn 4 {5 12} state 5 {15 16}
-                           clr 6 {2} clrb 6 {3} setb 6 {13} set 6 {14}} {
+    # outp and outn side by side, an empty track between them and the inputs, and the short
+    # control segments and another empty track between them and the state nodes. With state
+    # and stateb on the neighbouring tracks the latch kept its last decision by 4.4 mV at its
+    # inputs.
+    foreach {name y cols} {outp 3 {4 11} outn 4 {5 12} clr 5 {2} clrb 5 {3} setb 5 {13}
+                           set 5 {14} stateb 7 {0 1} state 8 {15 16}} {
         set pins {}
         foreach i $cols { lappend pins $gate_line($i) }
         net [set g$y] $pins $riser_x($name)
     }
     net $g1 [list [lindex $p_gate(6) 0] [lindex $p_gate(7) 0]] $riser_x(inp)
     net $g1 [list [lindex $p_gate(9) 0] [lindex $p_gate(10) 0]] $riser_x(inn)
-    net $g7 [list [lindex $p_gate(8) 0] [lindex $n_gate(6) 0] [lindex $n_gate(7) 0] \
+    net $g9 [list [lindex $p_gate(8) 0] [lindex $n_gate(6) 0] [lindex $n_gate(7) 0] \
         [lindex $n_gate(9) 0] [lindex $n_gate(10) 0]] $riser_x(clkb)
 
     # risers
     foreach name {q qb} { riser $riser_x($name) [list $up1 $down1] }
-    riser $riser_x(state) [list $up2 $g5 $down1]
-    riser $riser_x(stateb) [list $up2 $g2 $down1]
-    foreach name {clr set} { riser $riser_x($name) [list $up2 $g6 $down1] }
-    foreach name {clrb setb} { riser $riser_x($name) [list $up1 $g6 $down1] }
+    riser $riser_x(state) [list $up2 $g8 $down1]
+    riser $riser_x(stateb) [list $up2 $g7 $down1]
+    foreach name {clr set} { riser $riser_x($name) [list $up2 $g5 $down1] }
+    foreach name {clrb setb} { riser $riser_x($name) [list $up1 $g5 $down1] }
     riser $riser_x(outp) [list $up2 $g3 $down2]
     riser $riser_x(outn) [list $up2 $g4 $down2]
     riser $riser_x(drainp) [list $up1 $down1]
     riser $riser_x(drainn) [list $up1 $down1]
-    riser $riser_x(clkb) [list $up4 $g7]
+    riser $riser_x(clkb) [list $up4 $g9]
 
     set at(latch_inputs) $g1
     set at(latch_vdd) $p_vdd
     set at(latch_vss) $n_vss
     set at(latch_left) [lindex $ends 0]
     set at(latch_top) [expr {$up4 + 0.5}]
-    set at(latch_clkb) [list $riser_x(clkb) [expr {($up4 + $g7) / 2.0}]]
+    set at(latch_clkb) [list $riser_x(clkb) [expr {($up4 + $g9) / 2.0}]]
     set at(latch_q) [list $riser_x(q) [expr {($up1 + $down1) / 2.0}]]
     set at(latch_qb) [list $riser_x(qb) [expr {($up1 + $down1) / 2.0}]]
 }

@@ -70,29 +70,37 @@ XMrd nr roundb vss   vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u 
 .subckt latch inp inn clkb q qb vdd vss
 
 * StrongARM, evaluates while clkb is low
-* wide, drops under 10 mV, so the pair keeps nearly all of vdd - V(inp) as VSG at slow_cold
-xtail tail clkb vdd vdd sg13_lv_pmos w=6u l=0.13u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u
-* 0.4 um2, speed at slow_cold against kickback; L above minimum to cut the dL share of offset
-xinputp drainp inp tail vdd sg13_lv_pmos w=2u l=0.2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+* The latch's own offset reaches the input divided by the preamp's gain at the strobe, 18 V/V
+* at fast_hot (latch bench), so its devices are sized for offset. A cross pair's mismatch
+* reaches the latch input scaled by the input pair's Id/gm over the cross device's VT, about
+* 2 at fast_hot when the tail is a strong switch (0.6u/0.18u cross NMOS gave 25 mV sigma at the
+* latch and a -7.1 mV trip on one seed). Narrow and long, so the tail limits the current and the
+* pair evaluates near threshold: 1u/0.5u gives 0.16 mV sigma at the input at fast_hot and
+* decides 2 mV within 4.8 ns at slow_cold (latch bench, extracted, 20 seeds); 0.5u/0.5u
+* took 6 ns there
+xtail tail clkb vdd vdd sg13_lv_pmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+* 2.4 um2, 2.0 mV sigma for the pair at the latch, against 10 fF more on out
+xinputp drainp inp tail vdd sg13_lv_pmos w=6u l=0.4u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u
 * matches xinputp
-xinputn drainn inn tail vdd sg13_lv_pmos w=2u l=0.2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-* small load on the pair drains; L of 0.26 um because its offset reaches the input almost 1:1 at 0.20 V
-xcrossp_pmos outp outn drainp vdd sg13_lv_pmos w=1u l=0.26u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xinputn drainn inn tail vdd sg13_lv_pmos w=6u l=0.4u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u
+* 0.8 um2, 3.5 mV sigma for the pair, about half of it at the latch input with the limited tail
+xcrossp_pmos outp outn drainp vdd sg13_lv_pmos w=2u l=0.4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 * matches xcrossp_pmos
-xcrossn_pmos outn outp drainn vdd sg13_lv_pmos w=1u l=0.26u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-* narrow for a light output node, which sets the regeneration speed
-xcrossp_nmos outp outn vss vss sg13_lv_nmos w=0.6u l=0.18u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
+xcrossn_pmos outn outp drainn vdd sg13_lv_pmos w=2u l=0.4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+* 1 um2, 5.5 mV sigma for the pair; these set most of the latch's offset, which was
+* 2.5 to 2.9 mV sigma at the latch with this sizing at fast_hot (latch bench, extracted)
+xcrossp_nmos outp outn vss vss sg13_lv_nmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 * matches xcrossp_nmos
-xcrossn_nmos outn outp vss vss sg13_lv_nmos w=0.6u l=0.18u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
+xcrossn_nmos outn outp vss vss sg13_lv_nmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
 * kickback cancellation
 * Each dummy is a PMOS capacitor on clkb. Its channel charge leaves the input while the pair's arrives,
 * so about half of the common-mode kick cancels. A full-size copy acts before the tail does and leaves a
 * larger offset when the two inputs have unequal source impedance (preamp out against diode).
 * half the pair's width
-xdummyp clkb inp clkb vdd sg13_lv_pmos w=1u l=0.2u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xdummyp clkb inp clkb vdd sg13_lv_pmos w=1.2u l=0.4u ng=1 as=0.408p ad=0.408p ps=3.08u pd=3.08u
 * matches xdummyp
-xdummyn clkb inn clkb vdd sg13_lv_pmos w=1u l=0.2u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xdummyn clkb inn clkb vdd sg13_lv_pmos w=1.2u l=0.4u ng=1 as=0.408p ad=0.408p ps=3.08u pd=3.08u
 
 * reset, clkb high
 * The pair drains are cleared as well, so that no charge from the previous decision is left on them.
