@@ -11,7 +11,7 @@ etfuse fuses: intact and open fuses beside marginal ones, each marginal read rig
 .param m4=1 m5={-margin} m6=-1 m7={margin}
 .param fixed0={intact} fixed2={open} fixed4={open} fixed6={intact}
 .param trim_ovr=0 trim_in=0
-.param v_start=1 t_ramp=10n t_clock=50n t_reset=0.3u t_sample=1.2u t_stop=3.95u
+.param v_start=1 t_ramp=10n t_clock=50n t_reset=0.3u t_sample=1.06u t_stop=3.95u
 
 .option method=trap reltol=1e-4 rshunt=1e12
 .end

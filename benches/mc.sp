@@ -10,7 +10,7 @@ etfuse mc: calibrate and read 0x4D at plus and minus margin, supply already up
 
 * with trim_ovr the controller skips calibration, so the reads and valid come ten cycles early
 .param v_start=1 t_ramp=10n t_clock=50n t_reset=0.3u
-.param t_sample=1.2u t_stop={3.95u - trim_ovr*1u}
+.param t_sample=1.06u t_stop={3.95u - trim_ovr*1u}
 
 .option method=trap reltol=1e-4 rshunt=1e12
 .end

@@ -25,8 +25,8 @@ Vpar_pd par_pd 0 {pd_final}
 Vpar_pd_time par_pd_time 0 {t_pd_final}
 
 .control
-* the run stops at the end of the settle cycles, the quietest point with the calibration
-* resistor selected, and sizes the fuses from it
+* the run stops in the settle cycles, 90 ns before their own strobe, the quietest point with
+* the calibration resistor selected, and sizes the fuses from it
 save v(par_stop) v(par_sample)
 op
 let stop = v(par_stop)

@@ -15,7 +15,7 @@ etfuse trip: calibrate or hold a code, then eight reads that bisect the trip poi
 * with trim_ovr the controller skips calibration, so the reads and valid come ten cycles early
 * t_lag puts each stop 40 ns after its strobe, where q has settled and the next fuse is
 * not yet selected (that comes 50 ns after the strobe)
-.param v_start=1 t_ramp=10n t_clock=50n t_reset=0.3u t_sample=1.2u
+.param v_start=1 t_ramp=10n t_clock=50n t_reset=0.3u t_sample=1.06u
 .param t_strobe={2.35u - trim_ovr*1u} t_step=200n t_lag=40n t_window=4n t_stop={3.95u - trim_ovr*1u}
 
 * Looser tolerances moved the +6 mV margins at fast_hot on the drawn core by 16 to 25 uV

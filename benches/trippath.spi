@@ -66,7 +66,7 @@ save v(xdut.q) v(xdut.strobe) v(valid) v(cal_err)
 save v(data0) v(data1) v(data2) v(data3) v(data4) v(data5) v(data6) v(data7)
 save v(trim0) v(trim1) v(trim2) v(trim3) v(trim4)
 
-* the cell current, switch drop and reference at the end of the settle cycles size every fuse
+* the cell current, switch drop and reference in the settle cycles, before their strobe, size every fuse
 tran 1n $t_stop 0 5n
 alter varm_size dc = 0
 let supply = v(par_vdd)[0]

@@ -83,7 +83,17 @@ module etfuse_ctrl (
               round <= 1'b0;
             end
           end
+          // The last settle step strobes once and drops the decision, so that the first
+          // trial follows a decision 200 ns before it, as every later trial and read does.
+          // After the idle settle cycles the latch's tail had sagged further, and the first
+          // trial alone decided up to 0.4 mV away from the reads at slow_cold.
+          if (count == 3'd6) begin
+            cmp_en <= 1'b1;
+            eq     <= 1'b0;
+          end
           if (count == 3'd7) begin
+            cmp_en <= 1'b0;
+            eq     <= 1'b1;
             if (override) begin
               phase <= READ;
               sel   <= SelectFirst;

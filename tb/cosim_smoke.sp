@@ -61,11 +61,14 @@ acomparator decide_digital strobe null null q null comparator
 * Falling edges are counted from the release edge (edge 0): edges 0 and 1 wait
 * for the synchroniser, 2 to 9 settle, 10 to 19 make the five trials and 20 to
 * 35 the eight reads, and valid rises on the one after, 2 + 8 + 10 + 16 = 36
-* periods after release (5.10 us). Release and period follow the two d_pwm sources.
+* periods after release (5.10 us). The last settle step, edges 8 to 9, strobes
+* once at 2.35 us and its decision is dropped. Release and period follow the two
+* d_pwm sources.
 let period = 100n
 let release = 1.5u
 let synchroniser = 2
 let settle = 8
+let settle_strobes = 1
 let trials = 5
 let fuses = 8
 let first_trial = synchroniser + settle
@@ -77,6 +80,9 @@ let valid_latest = valid_time + 10n
 * measurement times
 * The last trial's edge already selects fuse 0, so sel[8] is checked up to
 * 10 ns before it.
+let settle_step = release + (first_trial - 2) * period
+let settle_step_end = settle_step + period
+let settle_end = release + first_trial * period
 let trial_strobes = release + (first_trial + 2 * vector(trials) + 0.5) * period
 let calibration_end = release + (first_read - 1) * period - 10n
 let read_strobe = release + (first_read + 0.5) * period
@@ -170,6 +176,34 @@ let opens = (run_length - open_area) / period
 let strobes = strobe_area / (period / 2)
 let enables = enable_area / period
 
+* settle strobe, alone in the settle phase and inside its last step
+let settle_strobe_area = -1
+meas tran settle_strobe_area integ v(astrobe) from=$&release to=$&settle_end
+let settle_enable_area = -1
+meas tran settle_enable_area integ v(acmp) from=$&release to=$&settle_end
+let settle_open_area = -1
+meas tran settle_open_area integ v(aeq) from=$&release to=$&settle_end
+let step_strobe_area = -1
+meas tran step_strobe_area integ v(astrobe) from=$&settle_step to=$&settle_step_end
+let step_enable_area = -1
+meas tran step_enable_area integ v(acmp) from=$&settle_step to=$&settle_step_end
+let step_open_area = -1
+meas tran step_open_area integ v(aeq) from=$&settle_step to=$&settle_step_end
+if settle_strobe_area lt 0 or settle_enable_area lt 0 or settle_open_area lt 0
+  echo "check failed: a settle measure gave no value"
+  let pass = 0
+end
+if step_strobe_area lt 0 or step_enable_area lt 0 or step_open_area lt 0
+  echo "check failed: a settle step measure gave no value"
+  let pass = 0
+end
+let settle_strobes_seen = settle_strobe_area / (period / 2)
+let settle_enables = settle_enable_area / period
+let settle_opens = (settle_end - release - settle_open_area) / period
+let step_strobes = step_strobe_area / (period / 2)
+let step_enables = step_enable_area / period
+let step_opens = (period - step_open_area) / period
+
 if valid_end lt 0.5
   echo "check failed: valid never rose"
   let pass = 0
@@ -202,16 +236,28 @@ if sel0_read lt 0.5
   echo "check failed: fuse 0 not selected in the first read"
   let pass = 0
 end
-if abs(strobes - trials - fuses) gt 0.1
+if abs(strobes - settle_strobes - trials - fuses) gt 0.1
   echo "check failed: strobe count"
   let pass = 0
 end
-if abs(enables - trials - fuses) gt 0.1
+if abs(enables - settle_strobes - trials - fuses) gt 0.1
   echo "check failed: cmp_en pulse count"
   let pass = 0
 end
-if abs(opens - trials - fuses) gt 0.1
+if abs(opens - settle_strobes - trials - fuses) gt 0.1
   echo "check failed: eq open time"
+  let pass = 0
+end
+if abs(settle_strobes_seen - settle_strobes) gt 0.1 or abs(step_strobes - settle_strobes) gt 0.1
+  echo "check failed: settle strobe"
+  let pass = 0
+end
+if abs(settle_enables - settle_strobes) gt 0.1 or abs(step_enables - settle_strobes) gt 0.1
+  echo "check failed: settle cmp_en pulse"
+  let pass = 0
+end
+if abs(settle_opens - settle_strobes) gt 0.1 or abs(step_opens - settle_strobes) gt 0.1
+  echo "check failed: settle eq open time"
   let pass = 0
 end
 if code ne 12
@@ -228,6 +274,7 @@ if cal_err_end gt 0.5
 end
 
 print code data strobes enables opens valid_end cal_err_end
+print settle_strobes_seen settle_enables settle_opens step_strobes step_enables step_opens
 if pass = 1
   echo "smoke = pass"
 else

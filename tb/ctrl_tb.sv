@@ -5,8 +5,10 @@ module ctrl_tb;
 
   // Rising edges come at 50 + 100 k ns. A sequence is counted from the falling
   // edge before the rising edge that takes the release, so rising edge n comes
-  // 50 + 100 (n - 1) ns after it. The reads end after edge 36 (5.05 us for a
-  // release at 1.5 us), or edge 26 with trim_ovr, and valid follows one cycle later.
+  // 50 + 100 (n - 1) ns after it. The last settle step strobes once at edge 9,
+  // and the trials or reads strobe from edge 11. The reads end after edge 36
+  // (5.05 us for a release at 1.5 us), or edge 26 with trim_ovr, and valid
+  // follows one cycle later.
   localparam int EdgesNormal   = 60;
   localparam int DoneNormal    = 36;
   localparam int DoneOverride  = 26;
@@ -14,6 +16,7 @@ module ctrl_tb;
   localparam int ValidOverride = DoneOverride + 1;
   localparam int ReadNormal    = 20;
   localparam int ReadOverride  = 10;
+  localparam int SettleStrobe  = 9;
   localparam int FirstStrobe   = 11;
 
   // options of a run
@@ -85,7 +88,16 @@ module ctrl_tb;
   endfunction
 
   // The latch powers up in an unknown state and holds each decision until the next strobe.
-  always @(posedge strobe) q <= #3 (input_mv() > 0.0);
+  // The first decision after a release is taken from settle_q instead of the input,
+  // and every case runs with both values, because the controller must drop it.
+  logic settle_q = 1'b0;
+  bit   settle_pending = 1'b0;
+
+  always @(posedge strobe) begin
+    if (settle_pending) q <= #3 settle_q;
+    else                q <= #3 (input_mv() > 0.0);
+    settle_pending = 1'b0;
+  end
 
   // counting
   int checks = 0;
@@ -98,6 +110,12 @@ module ctrl_tb;
       $display("FAILED %s", name);
     end
   endtask
+
+  // sel and code settle for 150 ns before each strobe, checked in the strobe record
+  int      select_errors = 0;
+  realtime select_changed = 0.0;
+
+  always @(sel or code) select_changed = $realtime;
 
   // strobe record
   localparam int StrobeSlots = 32;
@@ -120,6 +138,13 @@ module ctrl_tb;
         strobe_sel[strobe_total]      = sel;
         strobe_round[strobe_total]    = round;
         strobe_decision[strobe_total] = input_mv() > 0.0;
+      end
+
+      // The settle strobe's decision is dropped, so sel and code need only be held
+      // for 150 ns or more before it.
+      if (select_changed > release_time) begin
+        if (strobe_total == 0 ? $realtime - select_changed < 150.0 : $realtime - select_changed != 150.0)
+          select_errors++;
       end
       strobe_total++;
     end
@@ -154,16 +179,6 @@ module ctrl_tb;
   always @(negedge clk) begin
     #1;
     if (recording && eq !== !cmp_en) eq_errors++;
-  end
-
-  // sel and code settle for 150 ns before each strobe
-  int      select_errors = 0;
-  realtime select_changed = 0.0;
-
-  always @(sel or code) select_changed = $realtime;
-
-  always @(posedge strobe) begin
-    if (recording && select_changed > release_time && $realtime - select_changed != 150.0) select_errors++;
   end
 
   // data and cal_err settle a cycle before valid rises
@@ -221,7 +236,7 @@ module ctrl_tb;
     read_edge  = override ? ReadOverride : ReadNormal;
     done_edge  = override ? DoneOverride : DoneNormal;
     valid_edge = override ? ValidOverride : ValidNormal;
-    expected_cmp_en = n >= FirstStrobe && n < done_edge && n % 2 == 1;
+    expected_cmp_en = n == SettleStrobe || (n >= FirstStrobe && n < done_edge && n % 2 == 1);
     expected_sel    = (n >= read_edge && n < done_edge) ? 9'h001 << ((n - read_edge) / 2) : 9'h100;
     expected_valid  = n >= valid_edge;
     expected_round  = override ? n < 3 : n < read_edge;
@@ -235,9 +250,9 @@ module ctrl_tb;
   endfunction
 
   // one power-up sequence
-  task automatic run(input string name, input real offset, input real step, input logic [7:0] bits,
-                     input bit override, input logic [4:0] trim, input int expected_code,
-                     input bit expected_error, input bit read_check, input int options);
+  task automatic run_once(input string name, input real offset, input real step, input logic [7:0] bits,
+                          input bit override, input logic [4:0] trim, input int expected_code,
+                          input bit expected_error, input bit read_check, input int options);
     int         read_edge, done_edge, valid_edge, edges, strobes_expected, trial, next_trial, bit_index;
     int         expected_pd_a, first_valid;
     logic [4:0] held_code;
@@ -250,7 +265,7 @@ module ctrl_tb;
     read_edge  = override ? ReadOverride : ReadNormal;
     done_edge  = override ? DoneOverride : DoneNormal;
     valid_edge = override ? ValidOverride : ValidNormal;
-    strobes_expected = (done_edge - FirstStrobe + 1) / 2;
+    strobes_expected = 1 + (done_edge - FirstStrobe + 1) / 2;
     edges = (options & Interrupt) ? 25 : EdgesNormal;
     if (!override) begin
       fraction = offset / step - $floor(offset / step);
@@ -264,6 +279,7 @@ module ctrl_tb;
     rst_n = 1'b0;
     #1;
     reset_ok = at_reset_values();
+    settle_pending = 1'b1;
     offset_mv = offset;
     step_mv   = step;
     pattern   = bits;
@@ -390,26 +406,33 @@ module ctrl_tb;
     check($sformatf("%s: valid at edge %0d", name, valid_edge), first_valid == valid_edge);
     check({name, ": data settled a cycle before valid"}, valid_rose - data_changed >= 100.0);
 
-    // one strobe a step, a full clock pulse at the second edge of the step
+    // One strobe a step, a full clock pulse at the second edge of the step. Strobe
+    // 0 is the settle strobe, and the trials or reads follow from strobe 1.
     strobe_ok = strobe_total == strobes_expected;
     for (k = 0; k < strobes_expected && k < strobe_total && k < StrobeSlots; k++) begin
-      if (strobe_time[k] != release_time + 50.0 + 100.0 * (FirstStrobe + 2 * k - 1)) strobe_ok = 1'b0;
+      if (strobe_time[k] != release_time + 50.0 + 100.0 * ((k == 0 ? SettleStrobe : FirstStrobe + 2 * (k - 1)) - 1))
+        strobe_ok = 1'b0;
       if (strobe_width[k] != 50.0) strobe_ok = 1'b0;
     end
     check({name, ": one strobe a step"}, strobe_ok);
 
+    // settle strobe, on the calibration resistor with the start code
+    check({name, ": settle strobe"}, strobe_total > 0 && strobe_sel[0] === 9'h100 &&
+          strobe_code[0] === (override ? trim : 5'd16) && strobe_round[0] === !override);
+
     // trial codes, one bit a step from the MSB, and the fuse reads
     trial_ok = strobe_total == strobes_expected;
     trial = 16;
-    for (k = 0; k < strobes_expected && k < strobe_total && k < StrobeSlots; k++) begin
-      if (!override && k < 5) begin
-        bit_index = 4 - k;
+    for (k = 1; k < strobes_expected && k < strobe_total && k < StrobeSlots; k++) begin
+      if (!override && k <= 5) begin
+        bit_index = 5 - k;
         if (strobe_code[k] !== trial[4:0] || strobe_sel[k] !== 9'h100 || strobe_round[k] !== 1'b1) trial_ok = 1'b0;
         next_trial = strobe_decision[k] ? trial & ~(1 << bit_index) : trial;
         if (bit_index > 0) next_trial |= 1 << (bit_index - 1);
         trial = next_trial;
       end else begin
-        if (strobe_sel[k] !== 9'h001 << (override ? k : k - 5) || strobe_round[k] !== 1'b0 || strobe_code[k] !== held_code)
+        if (strobe_sel[k] !== 9'h001 << (override ? k - 1 : k - 6) || strobe_round[k] !== 1'b0 ||
+            strobe_code[k] !== held_code)
           trial_ok = 1'b0;
       end
     end
@@ -421,6 +444,17 @@ module ctrl_tb;
     check({name, ": pd_a"}, pd_ok);
     check({name, ": outputs held after valid"}, hold_ok && sel === 9'h100 && cmp_en === 1'b0);
     if (options & PdAfter) check({name, ": pd after valid"}, pd_after_ok);
+  endtask
+
+  // each case with the settle decision at 0 and at 1
+  task automatic run(input string name, input real offset, input real step, input logic [7:0] bits,
+                     input bit override, input logic [4:0] trim, input int expected_code,
+                     input bit expected_error, input bit read_check, input int options);
+    for (int value = 0; value < 2; value++) begin
+      settle_q = value[0];
+      run_once($sformatf("%s, settle q %0d", name, value), offset, step, bits, override, trim, expected_code,
+               expected_error, read_check, options);
+    end
   endtask
 
   // watchdog, in simulated time
