@@ -228,6 +228,21 @@ def measure_patterns(circuit):
     return figures
 
 
+def measure_ends(circuit):
+    """Transient trip points with codes 16, 0 and 31 held, beside the trim bench's DC ones."""
+    trips = {}
+    runs = 0
+    for code in (MID_CODE, 0, TOP_CODE):
+        predicted = trips.get(MID_CODE, 0.0) - (code - MID_CODE) * NOMINAL_STEP
+        search = find_trip(held(circuit, code), center=predicted)
+        trips[code] = search.trip
+        runs += search.runs
+    figures = {f"trip_code{code}_mv": trip * 1e3 for code, trip in trips.items()}
+    figures["reach_mv"] = min(trips[0] - trips[MID_CODE], trips[MID_CODE] - trips[TOP_CODE]) * 1e3
+    figures["runs"] = runs
+    return figures
+
+
 def bench(measure, name, argv=None, circuit=None):
     parser = argparse.ArgumentParser(prog=f"python3 -m etfuse.{name}")
     parser.add_argument("--deck", default=str(DECK), help="trip deck")
@@ -248,6 +263,8 @@ def main(argv=None):
     argv = list(sys.argv[1:] if argv is None else argv)
     if argv[:1] == ["--patterns"]:
         return bench(measure_patterns, "trip", argv[1:])
+    if argv[:1] == ["--ends"]:
+        return bench(measure_ends, "trip", argv[1:])
     return bench(measure_offsets, "trip", argv)
 
 
