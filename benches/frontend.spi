@@ -72,7 +72,7 @@ Cw_nref nref 0 20f
 Cw_vtail vtail 0 10f
 Cw_pbias pbias 0 20f
 
-* fuse 0 with the input source in series; the other fuses blown
+* fuse 0 with the input source in series; the other fuses at 8 kohm, near the threshold
 .param rf0=8k
 Rf0 fuse0 fin {rf0}
 Cf0 fuse0 0 50f

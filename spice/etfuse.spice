@@ -33,7 +33,10 @@ Xib_q q_i q vdd vss sg13g2_buf_1
 * mux selects
 * The first inverter gives the shunt's drive and the second the halves', so a newly
 * selected shunt opens before its halves close. On the way out the shunt closes one gate
-* delay before the halves open, and only the small shunt's current leaves ncom meanwhile.
+* delay (0.2 to 0.27 ns) before the halves open, and for that time the shunt ties ncom to
+* vss through the first half. The error it leaves at the next strobe, 150 ns later, was
+* under 21 uV in the hand-overs of the plan review (100 ohm, 8 kohm and 10 Mohm fuses at
+* three corners).
 Xselb0 selb0 sel0_a vdd vss sg13g2_inv_1
 Xsel0 sel0 selb0 vdd vss sg13g2_inv_1
 Xselb1 selb1 sel1_a vdd vss sg13g2_inv_1

@@ -7,7 +7,8 @@
 * the leakage mismatch between the inputs grows with the root of its width: 9.0 nA sigma for
 * eight halves against eight copies at fast_hot, against 12.2 nA with 16u (op points, 100
 * seeds). The second half is 72u, so that the pair drops what one 8u switch did
-* (1/9 + 1/72 = 2/16), and the 0.5u shunt only has to sink one first half's leakage.
+* (1/9 + 1/72 = 2/16). The 0.5u shunt sinks one first half's leakage from ncom and the
+* second half's from the pin, which an open fuse leaves high.
 
 * fuse 0
 XA0 ncom  sel0  mid0 vss sg13_lv_nmos w=9u l=0.13u ng=2 as=3.06p ad=1.53p ps=19.36u pd=9.68u
