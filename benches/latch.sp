@@ -37,7 +37,7 @@ Xclkb clkb stb vdd 0 sg13g2_inv_1
 Xqbuf qbuf q vdd 0 sg13g2_buf_1
 
 * fuse side: the input source in series with a resistor that the control block balances;
-* the input sits 1 mV above the null until 250 ns and 1 mV below it after
+* the input sits 1 mV above balance until 250 ns and 1 mV below it after
 .param rin=8k
 Rin ncom fin {rin}
 Vin fin delta 0
@@ -78,21 +78,13 @@ Varm10 arm10 0 1
 Varm11 arm11 0 1
 
 .control
-* fuse side balanced against the reference, then the input at the null
+* Fuse side balanced against the reference. The preamp's own offset (0.4 mV sigma) is
+* not nulled, because the strobe gain is taken from the difference of the two steps.
 alter vdelta pwl = [ 0 0 1 0 ]
 op
 let correction = (v(nref) - v(ncom)) / abs(i(vin))
 let rin_balanced = 8k + correction
 alter rin = $&rin_balanced
-dc vin -30m 30m 0.1m
-let split = v(out) - v(diode)
-let v_null = 9
-meas dc v_null when split=0
-if v_null gt 8
-  echo "latch: no null found"
-  quit 1
-end
-alter vin dc = $&v_null
 alter vdelta pwl = [ 0 1m 250n 1m 250.3n -1m ]
 
 save v(out) v(diode) v(q) v(vdd) v(arm_force)
@@ -112,7 +104,7 @@ end
 tran 1n 1810n 0 5n
 alter varm_force dc = 0
 
-* strobe gain: out against diode 50 ns after Seq opens, at 1 mV above and below the null
+* strobe gain: out against diode 50 ns after Seq opens, at 1 mV above and below balance
 let vsplit = v(out) - v(diode)
 let split_plus = 9
 let split_minus = 9
@@ -125,7 +117,7 @@ end
 let strobe_gain = (split_plus - split_minus) / 2m
 
 * kickback: the largest change of out against diode in the 6 ns after the first strobe,
-* with the preamp driving them at 1 mV below the null
+* with the preamp driving them at 1 mV below balance
 let split_before = 9
 meas tran split_before find vsplit at=549n
 if split_before gt 8
