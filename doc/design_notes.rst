@@ -294,6 +294,60 @@ The model's residue spread
 
 Drawing each part's residue with the trip run's whole sigma would count the rounding to a code twice, because the trip run's residue already holds it and the model's SAR rounds again. Our first fix took off step / sqrt(12), the rounding of inputs spread evenly over many codes, and that took off too much. At typ the calibration input (0.32 mV sigma) spreads over less than one step (1.38 mV), so most parts keep code 16 and round by their own input, and the model's residue came out at 0.43 mV sigma against the trip run's 0.49 mV (the two trip samples at typ in ``tests/cases``). The model now calibrates the same parts once without noise or spread, takes the variance of that residue off the trip run's and draws the rest, so its residue sigma follows the trip run's (0.51 mV with the decision noise). Parts that run out of codes are left out on both sides, as the trip samples with cal_err 1 are.
 
+The latch's offset at the strobe
+--------------------------------
+
+On the third cut, seed 9 at fast_hot had an untrimmed trip point of -7.09 mV and calibrated to code 12, while every other seed stayed within 2.2 mV. The latch's cross-coupled NMOS (0.6u/0.18u) of that seed were 48 mV apart, and the latch's own offset reaches the input divided by the preamp's gain at the strobe, not by its DC gain. That gain is 18 V/V at fast_hot in the latch bench (25 at typ, 27 at slow_cold). With the old 6u/0.13u tail switch the input pair evaluated with about 0.8 V of overdrive at fast_hot, so a cross pair's mismatch reached the latch inputs about twice over. The latch bench (inputs forced, 20 seeds, extracted core) gave that sizing 25 mV sigma at the latch at fast_hot, with two seeds beyond its +-60 mV bracket, which is 1.4 mV at the input against the plan's 0.5 mV.
+
+We made three attempts, each over 20 seeds at fast_hot, where the share is largest.
+
+- Larger devices alone (input pair 6u/0.4u, cross PMOS 2u/0.4u, cross NMOS 2u/0.5u, tail 3u/0.5u) gave 7.75 mV at the latch and 0.38 mV sigma at the input (schematic core).
+- A tail narrowed to 1u/1u, so that it limits the current and the pair evaluates near threshold, gave 3.85 mV and 0.19 mV (schematic). On the drawn core a 0.5u/0.5u tail gave 0.14 mV, but the decisions took 5.8 to 6.1 ns at slow_cold, beyond the plan's 5 ns.
+- A 1u/0.5u tail, which is built, gives 0.077, 0.067 and 0.157 mV sigma at the input (typ, slow_cold, fast_hot) and decides 2 mV past the trip in at most 3.1, 4.6 and 2.8 ns (latch bench, extracted core, 20 seeds).
+
+Over the trip bench's 20 seeds the worst untrimmed offset is now 0.77, 0.86 and 0.75 mV (typ, slow_cold, fast_hot), against 1.76, 1.02 and 7.09 mV on the third cut (``signoff sim`` of the trip bench on the extracted core; the CI run's figures are in the README). The redrawn core numbers its devices differently, so seed 9 of the drawn core is now another draw. On the schematic core, whose device order did not change, seed 9 at fast_hot gives the before and after of one draw (see below).
+
+The latch bench, again
+----------------------
+
+An earlier latch bench drove the latch inputs through 200 kohm and was dropped, because ``diode`` is the gate of the diode-connected load, which sinks microamps there. The new bench forces ``out`` and ``diode`` through 10 ohm, which swamps the load's current, and takes the strobe gain in the same run before the forcing resistors are switched in. It bisects the trip over ten decisions 100 ns apart and then times a decision 2 mV past the trip after one 20 mV the other way. Trapezoidal integration stopped one typ seed at a strobe with "timestep too small", so the deck uses gear, and reltol 1e-3 moved the trip by one bisection step and the decision time by 10 %, so it keeps 1e-4.
+
+Kickback after the tail was narrowed
+------------------------------------
+
+With the narrower tail the tail node swings less at the strobe and lifts the pair's gates less through their capacitance, while the dummy devices on clkb still pull the inputs down as clkb falls. The high-impedance ``out`` follows more than ``diode``, so the untrimmed trip points at fast_hot moved to +1.3 to +2.6 mV over 20 seeds, most parts calibrated to code 17, and every trip sample took two runs. Nominal trip runs at fast_hot on the schematic core gave +3.0, +0.5 and -0.9 mV with dummies of 3u, 1.5u and 0.7u. The built 1.2u/0.4u dummies give -0.24 mV at typ, -0.18 mV at slow_cold and -0.17 mV at fast_hot on the extracted core, and 17 to 19 of 20 seeds a corner keep code 16 (trip bench, 20 seeds).
+
+The latch kept its last decision
+--------------------------------
+
+Bisections with forced inputs, one with a decision of 0 before every trial decision and one with a 1, put the drawn latch's trip after a 0 about 4.4 mV above its trip after a 1 (3.8 to 4.9 mV over 18 of 20 seeds at fast_hot, the other two outside the bracket), while the schematic latch showed no such shift. In the layout the outp and outn tracks ran beside the stateb and state tracks at 0.5 um pitch, 2.8 fF each, and the state nodes move only when a decision differs from the last one. With those two capacitors deleted from the extracted netlist the shift fell to 0 to 0.23 mV on four seeds. The gate channel now holds an empty track between the outputs and the input tracks, and the short control segments and another empty track between the outputs and the state tracks, so outn couples 0.54 fF to stateb and outp 0.13 fF. The shift is within the bisection's 0.23 mV on six seeds. Over a strobe gain of 18 the old 4.4 mV moved a trial by about 0.24 mV at the input depending on the decision before it, which is the size of the calibration misses that the third cut's review reported.
+
+The first trial after the settle cycles
+---------------------------------------
+
+With the new latch and dummies, a nominal trip run at slow_cold calibrated to code 15 although code 16's trip point was -0.21 mV (code 15 gave +0.95 mV, a residue of 0.95 mV against a half step of 0.60 mV). Only the first trial, the MSB at code 16, decided wrong. It is the only decision with no decision 200 ns before it, because the latch sits in reset through the eight settle cycles. The controller now strobes once in the last settle step and drops that decision, so that every trial and every read has a decision 200 ns before it. The same run then keeps code 16, with a residue of -0.22 mV. Power-up stays at 5.10 us, since the strobe falls inside the settle cycles. The decks sized their fuses at 1.2 us (2.4 us in the read bench), 50 ns after that new strobe, where its kickback moved the calibration input by 38 uV, so they now sample 90 ns before it.
+
+Calibration on the nearest code
+-------------------------------
+
+Over 20 seeds a corner (trip bench, extracted core, ``signoff sim`` of this cut) the residue between calibration and the reads now spans -0.56 to +0.63 mV at typ, -0.58 to +0.50 mV at slow_cold and -0.55 to +0.66 mV at fast_hot, inside half a step at each corner (0.69, 0.60 and 0.82 mV), so every held code is the nearest one to the calibration input. The third cut's residue reached 0.72, 0.59 and 0.99 mV. The attempts, with the worst trimmed offset of 20 seeds that each left:
+
+- The latch resized and its outputs moved off the state tracks (1u/0.5u tail, 3u dummies): 1.20 mV at fast_hot, with the residue at -0.90 to +0.66 mV, one seed 0.08 mV beyond half a step.
+- The 1.2u dummies: a nominal run at slow_cold ended one code off (above).
+- The settle strobe: 0.68, 0.73 and 0.81 mV (typ, slow_cold, fast_hot), within the 1.0 mV aimed at, against 0.92, 0.82 and 1.33 mV on the third cut.
+
+The trimmed offset is the calibration input (Rcal against Rref, the mirror branches and the switches, 0.21 to 0.25 mV sigma here) plus the residue, so a seed whose calibration input is large and lands near half a step from a code can still exceed 1.0 mV. With a 1.64 mV step at fast_hot that needs 0.2 mV or more of calibration input with a residue near 0.8 mV of the same sign.
+
+The preamp's bandwidth after the latch grew
+-------------------------------------------
+
+The latch's input pair went from 2u/0.2u to 6u/0.4u and loads ``out`` and ``diode`` with its gates. At slow_cold the preamp's bandwidth is now 4.97 MHz on the extracted core against 7.10 MHz on the schematic at code 16, and 4.58 MHz against 6.71 MHz at code 31 (preamp bench, ``signoff sim``), where the third cut gave 5.12 against 7.44 MHz and 4.72 against 7.03 MHz. ``out`` carries 37.0 fF of wiring. The strobe gain at slow_cold is 27 V/V, 0.71 of the 1 kHz gain. We did not space or shield n4's line, because the latch's share at the input is now a third of its budget at fast_hot and the gain at the strobe is no longer what limits it.
+
+Transient trip points at the end codes
+--------------------------------------
+
+The trim bench finds the trip points of codes 0, 16 and 31 from DC balances. A transient search of the same codes on the trip deck with the code held (``signoff sim signoff/etfuse.toml trim_transient --corner slow_cold``, four runs, 237 s of CPU) gives 18.945, -0.300 and -18.259 mV, a reach of 17.96 mV and a step of 1.2001 mV, against 19.177, 0.000 and -17.972 mV, 17.97 mV and 1.1984 mV from the DC balances. The reach and step agree within 0.1 % and 0.14 %, and the transient points sit 0.23 to 0.30 mV below the DC ones at every code, the strobe terms (the latch's offset, kickback and Seq's charge) that a DC balance leaves out.
+
 Plan figures that the third cut shows wrong
 -------------------------------------------
 

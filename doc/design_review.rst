@@ -522,3 +522,73 @@ The changes that the third cut makes to the plan (the T-switches and their drive
      - fixed in the datasheet
 
 The reviewer also worked these cases and found that they hold: the T-switch hand-overs (margin error 150 ns after a select change of -10 to -21 uV from 100 ohm to 8 kohm, under 0.3 uV the other way, 0.7 to 1.3 uV after an open fuse), seven open fuses at fast_hot (ncom - nref moves by 8.4 nV), the switch drop (about 3 mV at slow_cold) and nref at most 0.173 V, the margin modes' thresholds with the T-switch drops (+3.4 % and -3.0 %), the merge of the pair's fingers (a current sigma of 0.328 % merged against 0.356 % for eight separate fingers over 200 samples), the DC trim bench against the transient reach (within 0.7 %), the SAR with rounding over the corners' steps, power-up at 5.10 us, the DAC array's symmetry and the strobe gain's consistency with a single pole at 5.13 MHz, and about 0.2 uA more in power-down from the select inverters.
+
+Review of the third cut
+-----------------------
+
+The third cut was read as netlists, layout and waveforms, its mismatch outlier was reproduced in static and one-strobe decks, its core was run through its own sign-off, its model and controller were run as a new user would run them, and its tests were given single-line slips. Its findings, rows 62 to 70, changed the plan's latch and offset budgets. No requirement was eased.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 3 22 8 25 22 20
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Status
+   * - 62
+     - The latch's offset reaches the input through a strobe gain of about 12 to 18 V/V: seed 9 at fast_hot trips at -7.09 mV untrimmed and calibrates to code 12, because its cross-coupled NMOS (0.6u/0.18u) are 48 mV apart
+     - serious
+     - Latch sized for offset: a 1u/0.5u tail that limits the evaluation current, input pair 6u/0.4u, cross PMOS 2u/0.4u, cross NMOS 2u/0.5u, dummies 1.2u/0.4u; the latch bench of its own offset with forced inputs
+     - rows latch_offset (sigma of the share at the input, at most 0.5 mV) and latch_decision (at most 5 ns), 20 seeds a corner; offset_untrimmed
+     - latch_offset 0.077, 0.067 and 0.157 mV; latch_decision at most 3.1, 4.6 and 2.8 ns; worst untrimmed offset 0.77, 0.86 and 0.75 mV (typ, slow_cold, fast_hot)
+   * - 63
+     - Calibration can end one code from the nearest: fast_hot seed 1 keeps code 15 although code 16 is 0.64 mV from zero against a half step of 0.82 mV, and the residue spans -0.82 to +0.99 mV over 20 seeds
+     - serious
+     - The latch's outputs drawn away from the state tracks (their coupling made the latch keep its last decision by 4.4 mV), and one strobe in the last settle step so that the first trial has a decision 200 ns before it as every other decision has; the model draws each part's residue with the trip run's spread
+     - row offset_trimmed; the trip bench's residue_mv; the logic bench and the smoke deck (the settle strobe, its decision dropped)
+     - residue within half a step at every corner (-0.56 to +0.63, -0.58 to +0.50 and -0.55 to +0.66 mV); worst trimmed offset 0.68, 0.73 and 0.81 mV
+   * - 64
+     - ``make logic`` fails in a fresh clone: the smoke deck still expects valid at 5.00 to 5.01 us and CI never runs it
+     - serious
+     - The smoke deck's timing from the controller's cycle counts in one place, every measure started from a sentinel, the deck in ``make check``; the logic bench and the reset test also release rst_n 1 ns before, at and 1 ns after a rising edge
+     - ``make check`` (smoke deck); ``make logic`` in a fresh clone
+     - ``make logic`` exits 0 in a fresh clone; smoke deck passes in ``make check``
+   * - 65
+     - The model's reported figures are never tested: yield_6mv at 3 mV, trimmed_sigma doubled, margin_999_upper from the nominal parts, trimmed_p999 on signed trips and block runs at the wrong corner each pass every test
+     - serious
+     - Known-answer tests of the summary and the report from hand-built parameters, and a test of the corner that the block runs are given
+     - pytest
+     - each listed slip fails at least one test (applied one at a time to a scratch copy)
+   * - 66
+     - The trip reader takes saturated samples: code 0 with cal_err 1 and a 14 mV trimmed trip moves the residue mean to 4.87 mV, and the fixture gives codes 0 and 31 cal_err 0
+     - minor
+     - Samples with cal_err 1 are listed and left out of the residue; a cal_err that does not follow its code fails; the fixture's cal_err follows its code
+     - pytest
+     - fixed
+   * - 67
+     - The 99.9 % margins are finer than 2000 parts resolve: over 20 generator seeds at ss the margin spans 1.56 to 1.84 mV
+     - minor
+     - 200,000 parts (1.647 to 1.670 mV over the same 20 generator seeds); the residue with its standard error
+     - pytest; the datasheet's yield table
+     - fixed
+   * - 68
+     - The preamp's bandwidth figures and their cause are stale (7.44 against 5.12 MHz at slow_cold, 7.03 against 4.72 MHz at code 31)
+     - minor
+     - Restated on this cut's netlists: 7.10 against 4.97 MHz at code 16 and 6.71 against 4.58 MHz at code 31, the latch's larger input pair taking about 0.15 MHz. n4's line was not spaced, because the strobe gain no longer limits the latch's share
+     - preamp bench on each netlist at slow_cold
+     - restated in the design notes
+   * - 69
+     - The centroid check does not see the latch, and only one layout fault is planted
+     - minor
+     - The latch's eight matched pairs, found by their nets, checked for size and mirror symmetry about the tail; faults load_aabb and dac_rows_swapped
+     - faults in ``signoff/core.toml`` (command: the centroid check)
+     - both faults caught with DRC and LVS passing on the faulty layouts
+   * - 70
+     - Generated test fixtures do not name their generator, and ``trip_read.log`` predates the simulator settings
+     - minor
+     - Every fixture in ``tests/cases`` names its command and commit, or its test, on its first line; garbled and missing cases are written by the tests; the trip fixtures regenerated
+     - pytest
+     - fixed
