@@ -23,12 +23,11 @@ import numpy as np  # noqa: E402
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
-from etfuse.model import CODES, draw_parts, parameters_from_log, read_trip_run, read_yield, trip_parameters  # noqa: E402
+from etfuse.model import CODES, SEEDS, draw_parts, parameters_from_log, read_trip_run, read_yield, trip_parameters  # noqa: E402
 from etfuse.spice import parse  # noqa: E402
 
 CORNERS = ("typ", "slow_cold", "fast_hot")
 COLOURS = {"typ": "tab:blue", "slow_cold": "tab:green", "fast_hot": "tab:red"}
-SEEDS = 2000
 GROUP = 20
 TRIP_FIGURES = ("offset_trimmed_signed_mv", "offset_untrimmed_signed_mv")
 TRIM_FIGURES = ("trip_code0_mv", "trip_code16_mv", "trip_code31_mv", "step_mv", "model_step_mv")
