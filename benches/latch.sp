@@ -76,6 +76,8 @@ Varm8 arm8 0 1
 Varm9 arm9 0 1
 Varm10 arm10 0 1
 Varm11 arm11 0 1
+Varm12 arm12 0 1
+Varm13 arm13 0 1
 
 .control
 * Fuse side balanced against the reference. The preamp's own offset (0.4 mV sigma) is
@@ -89,19 +91,20 @@ alter vdelta pwl = [ 0 1m 250n 1m 250.3n -1m ]
 
 save v(out) v(diode) v(q) v(vdd) v(arm_force)
 + v(arm0) v(arm1) v(arm2) v(arm3) v(arm4) v(arm5) v(arm6) v(arm7) v(arm8) v(arm9) v(arm10) v(arm11)
++ v(arm12) v(arm13)
 
 * stops: after the strobe gain and the kickback, then 60 ns after each forced strobe, with
 * the latch back in reset
 stop when time ge 610n when time lt 614n when v(arm_force) gt 0.5
 let k = 0
-while k < 12
+while k < 14
   let t_next = 710n + k * 100n
   let t_next_end = t_next + 4n
   stop when time ge $&t_next when time lt $&t_next_end when v(arm{$&k}) gt 0.5
   let k = k + 1
 end
 
-tran 1n 1810n 0 5n
+tran 1n 2010n 0 5n
 alter varm_force dc = 0
 
 * strobe gain: out against diode 50 ns after Seq opens, at 1 mV above and below balance
@@ -139,13 +142,14 @@ alter rforce_out = 10
 alter rforce_diode = 10
 
 * The bracket's ends are decided first, so a trip outside it fails instead of
-* converging on an end; eight halvings follow, then a decision 20 mV below the trip
-* and one 2 mV above it, four times the last bracket, for the regeneration time.
+* converging on an end; eight halvings follow. For the decision time, a decision 20 mV
+* below the trip is followed by one 2 mV above it (four times the last bracket), then
+* the same mirrored, so that q is timed rising and falling.
 let low = -60m
 let high = 60m
 let k = 0
 let split = low
-while k < 12
+while k < 14
   let v_out = common + split / 2
   let v_diode = common - split / 2
   alter vforce_out dc = $&v_out
@@ -186,21 +190,40 @@ while k < 12
   if k eq 11
     let split = trip + 2m
   end
+  if k eq 12
+    let split = trip + 20m
+  end
+  if k eq 13
+    let split = trip - 2m
+  end
 end
 resume
 
 let t_rise = -1
-meas tran t_rise when v(q)=$&half_supply rise=1 from=1750n
+meas tran t_rise when v(q)=$&half_supply rise=1 from=1750n to=1800n
 if t_rise lt 0
-  echo "latch: q did not rise at 2 mV past the trip"
+  echo "latch: q did not rise at 2 mV above the trip"
   quit 1
 end
-let decide_ns = (t_rise - 1750n) * 1e9
+let t_fall = -1
+meas tran t_fall when v(q)=$&half_supply fall=1 from=1950n to=2000n
+if t_fall lt 0
+  echo "latch: q did not fall at 2 mV below the trip"
+  quit 1
+end
+let rise_ns = (t_rise - 1750n) * 1e9
+let fall_ns = (t_fall - 1950n) * 1e9
+let decide_ns = rise_ns
+if fall_ns gt rise_ns
+  let decide_ns = fall_ns
+end
 let latch_offset_mv = trip * 1e3
 let latch_share_mv = latch_offset_mv / strobe_gain
 echo "latch_offset_mv = $&latch_offset_mv"
 echo "strobe_gain = $&strobe_gain"
 echo "latch_share_mv = $&latch_share_mv"
+echo "decide_rise_ns = $&rise_ns"
+echo "decide_fall_ns = $&fall_ns"
 echo "decide_ns = $&decide_ns"
 let kick_mv = kick_max * 1e3
 echo "kick_mv = $&kick_mv"

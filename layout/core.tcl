@@ -234,7 +234,7 @@ proc latch_block {y0} {
         xcrossp_pmos        2    0.4  {outp drainp}              xcrossp_nmos       2    0.5  {outp vss}
         xinputp             6    0.4  {drainp tail}              xreset_drainp      0.3  0.13 {drainp vss}
         xdummyp             1.2  0.4  {clkb clkb}                xreset_outp        0.3  0.13 {outp vss}
-        xtail               1    0.5  {tail vdd}                 {}                 {}   {}   {}
+        xtail               1.5  0.5  {tail vdd}                 {}                 {}   {}   {}
         xdummyn             1.2  0.4  {clkb clkb}                xreset_outn        0.3  0.13 {vss outn}
         xinputn             6    0.4  {tail drainn}              xreset_drainn      0.3  0.13 {vss drainn}
         xcrossn_pmos        2    0.4  {drainn outn}              xcrossn_nmos       2    0.5  {vss outn}

@@ -75,10 +75,10 @@ XMrd nr roundb vss   vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u 
 * reaches the latch input scaled by the input pair's Id/gm over the cross device's VT, about
 * 2 at fast_hot when the tail is a strong switch (0.6u/0.18u cross NMOS gave 25 mV sigma at the
 * latch and a -7.1 mV trip on one seed). Narrow and long, so the tail limits the current and the
-* pair evaluates near threshold: 1u/0.5u gives 0.16 mV sigma at the input at fast_hot and
-* decides 2 mV within 4.8 ns at slow_cold (latch bench, extracted, 20 seeds); 0.5u/0.5u
-* took 6 ns there
-xtail tail clkb vdd vdd sg13_lv_pmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+* pair evaluates near threshold: 1.5u/0.5u gives 0.24 mV sigma at the input at fast_hot and
+* decides 2 mV past its trip within 4.6 ns at slow_cold, q rising or falling (latch bench,
+* extracted, 20 seeds). 1u/0.5u gave 0.16 mV but 4.9 ns with q falling, 0.5u/0.5u 6 ns.
+xtail tail clkb vdd vdd sg13_lv_pmos w=1.5u l=0.5u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u
 * 2.4 um2, 2.0 mV sigma for the pair at the latch, against 10 fF more on out
 xinputp drainp inp tail vdd sg13_lv_pmos w=6u l=0.4u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u
 * matches xinputp
@@ -87,8 +87,7 @@ xinputn drainn inn tail vdd sg13_lv_pmos w=6u l=0.4u ng=1 as=2.04p ad=2.04p ps=1
 xcrossp_pmos outp outn drainp vdd sg13_lv_pmos w=2u l=0.4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 * matches xcrossp_pmos
 xcrossn_pmos outn outp drainn vdd sg13_lv_pmos w=2u l=0.4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-* 1 um2, 5.5 mV sigma for the pair; these set most of the latch's offset, which was
-* 2.5 to 2.9 mV sigma at the latch with this sizing at fast_hot (latch bench, extracted)
+* 1 um2, 5.5 mV sigma for the pair; these set most of the latch's offset at fast_hot
 xcrossp_nmos outp outn vss vss sg13_lv_nmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 * matches xcrossp_nmos
 xcrossn_nmos outn outp vss vss sg13_lv_nmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
