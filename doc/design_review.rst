@@ -592,3 +592,45 @@ The third cut was read as netlists, layout and waveforms, its mismatch outlier w
      - Every fixture in ``tests/cases`` names its command and commit, or its test, on its first line; garbled and missing cases are written by the tests; the trip fixtures regenerated
      - pytest
      - fixed
+
+Review of the fourth-cut changes
+--------------------------------
+
+The changes of the fourth cut to the plan (the latch's sizes and its layout rule, the strobe in the last settle step, the latch bench) were reviewed by one reviewer who had only the specification and the changed plan, and who worked cases on single kit devices and a schematic latch and preamp of their own. The review was made after these changes were built, not before. It found no serious fault. Its four minor findings are rows 71 to 74.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 3 22 8 25 22 20
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Status
+   * - 71
+     - With outp and outn side by side the two outputs have different neighbours, so their coupling differs: 0.2 fF more from clkb onto one output moves the latch's trip by -13.2 mV at fast_hot and -3.1 mV at slow_cold (reviewer's schematic latch), about 1.1 mV at the input
+     - minor
+     - None: the drawn core's couplings differ by 0.41 fF (outn to stateb 0.54 fF, outp to stateb 0.13 fF) and by under 0.12 fF to the supplies, and the untrimmed trip points without mismatch are -0.23, -0.30 and -0.33 mV (typ, slow_cold, fast_hot), inside the 3 mV untrimmed budget and far inside the trim reach
+     - rows offset_untrimmed and trim_reach; the centroid check's latch pairs
+     - open, accepted
+   * - 72
+     - The latch bench timed a decision with q rising only, and a worst is picked from one order
+     - minor
+     - The bench times q rising (2 mV above the trip after 20 mV below) and falling (mirrored) and prints the worse. The falling edge was the slower, 4.92 against 4.50 ns at slow_cold without mismatch, so the tail was widened from 1u to 1.5u
+     - row latch_decision
+     - fixed
+   * - 73
+     - A bisection converges silently on an end when the trip lies outside its bracket, and the forced common mode matters
+     - minor
+     - Already in the bench: a +-60 mV bracket whose ends are decided first and fail the run when they agree, and the common mode forced at the corner's own diode voltage, read from the same run
+     - latch bench
+     - held
+   * - 74
+     - The decision time with forced inputs is not the one the latch sees in use, where the preamp's high-impedance out moves by tens of mV within 1 ns of the strobe (kickback)
+     - minor
+     - None: the row is the latch's own decision time, and the bench prints the kickback of a preamp-driven decision beside it (37 to 82 mV over the corners). The kick is common to calibration and the reads, and the reads are judged by rows function and bits_6mv
+     - rows latch_decision, function, bits_6mv
+     - open, accepted
+
+The reviewer also worked these cases and found that they hold: the latch's decision within 5 ns at every corner on their schematic latch (1.8 to 3.3 ns); its offset at the input under the plan's 0.5 mV with the plan's strobe gain (0.37 mV at fast_hot); the latch's gate load, about 3 % of the strobe gain; the settle strobe's kick onto nref (13.7 mV at fast_hot, 0.1 uV by the next opening of Seq); a code step from 16 to 31 under trim_ovr settling to 0.01 uV in 150 ns; the phase counts (valid still 5.1 us after the supply ramp) and reset or pd during the settle strobe. Their schematic did not reproduce the first trial's difference that the settle strobe removes; the trip runs of the drawn core show it (design notes, "The first trial after the settle cycles").
