@@ -303,9 +303,10 @@ We made three attempts, each over 20 seeds at fast_hot, where the share is large
 
 - Larger devices alone (input pair 6u/0.4u, cross PMOS 2u/0.4u, cross NMOS 2u/0.5u, tail 3u/0.5u) gave 7.75 mV at the latch and 0.38 mV sigma at the input (schematic core).
 - A tail narrowed to 1u/1u, so that it limits the current and the pair evaluates near threshold, gave 3.85 mV and 0.19 mV (schematic). On the drawn core a 0.5u/0.5u tail gave 0.14 mV, but the decisions took 5.8 to 6.1 ns at slow_cold, beyond the plan's 5 ns.
-- A 1u/0.5u tail, which is built, gives 0.077, 0.067 and 0.157 mV sigma at the input (typ, slow_cold, fast_hot) and decides 2 mV past the trip in at most 3.1, 4.6 and 2.8 ns (latch bench, extracted core, 20 seeds).
+- A 1u/0.5u tail gives 0.077, 0.067 and 0.157 mV sigma at the input (typ, slow_cold, fast_hot) and decides 2 mV past the trip with q rising in at most 3.1, 4.6 and 2.8 ns (latch bench, extracted core, 20 seeds). With q falling, which the SR latch reaches a stage later, it took 4.92 ns at slow_cold without mismatch.
+- The built 1.5u/0.5u tail decides in at most 4.54 ns at slow_cold, q rising or falling, and gives 0.086 mV sigma at slow_cold and 0.237 mV at fast_hot (latch bench, extracted core, 20 seeds); the README gives the CI run's figures at every corner.
 
-Over the trip bench's 20 seeds the worst untrimmed offset is now 0.77, 0.86 and 0.75 mV (typ, slow_cold, fast_hot), against 1.76, 1.02 and 7.09 mV on the third cut (``signoff sim`` of the trip bench on the extracted core; the CI run's figures are in the README). The redrawn core numbers its devices differently, so seed 9 of the drawn core is now another draw. On the schematic core, whose device order did not change, seed 9 at fast_hot gives the before and after of one draw (see below).
+With the 1u/0.5u tail the worst untrimmed offset over the trip bench's 20 seeds was 0.77, 0.86 and 0.75 mV (typ, slow_cold, fast_hot), against 1.76, 1.02 and 7.09 mV on the third cut (``signoff sim`` of the trip bench on the extracted core). The README gives the CI run's figures for the built 1.5u/0.5u tail. The redrawn core numbers its devices differently, so seed 9 of the drawn core is now another draw. On the schematic core, whose device order did not change, seed 9 at fast_hot is one draw before and after: the third cut's latch gives an untrimmed trip point of -2.21 mV, code 14 and a trimmed offset of 1.06 mV (residue 0.88 mV, beyond half a step), and the built latch -0.26 mV, code 16 and -0.26 mV (``signoff sim`` of the trip bench with ``--schematic``, samples 1 to 9, on each commit).
 
 The latch bench, again
 ----------------------
