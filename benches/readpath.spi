@@ -27,10 +27,17 @@ Vpar_pd_time par_pd_time 0 {t_pd_final}
 .control
 * the run stops in the settle cycles, 90 ns before their own strobe, the quietest point with
 * the calibration resistor selected, and sizes the fuses from it
-save v(par_stop) v(par_sample)
+save v(par_stop) v(par_sample) v(par_vdd)
 op
 let stop = v(par_stop)
 let sample = v(par_sample)
+* Gear at slow_cold: trapezoidal integration stopped an mc run there with "timestep too
+* small" at a clock edge in each of the last two CI runs (slow_cold, 3 mV seed 15 and 6 mV
+* seed 9), and both run through with gear. Trapezoidal stays at typ and fast_hot for speed.
+let supply_op = v(par_vdd)
+if supply_op lt 1.1
+  option method=gear
+end
 set t_stop = "$&stop"
 set t_sample = "$&sample"
 destroy all

@@ -32,10 +32,17 @@ Varm6 arm6 0 1
 Varm7 arm7 0 1
 
 .control
-save v(par_stop) v(par_sample) v(par_strobe) v(par_step) v(par_lag) v(par_window)
+save v(par_stop) v(par_sample) v(par_strobe) v(par_step) v(par_lag) v(par_window) v(par_vdd)
 op
 let stop = v(par_stop)
 let sample = v(par_sample)
+* Gear at slow_cold: trapezoidal integration stopped an mc run there with "timestep too
+* small" at a clock edge in each of the last two CI runs (slow_cold, 3 mV seed 15 and 6 mV
+* seed 9), and both run through with gear. Trapezoidal stays at typ and fast_hot for speed.
+let supply_op = v(par_vdd)
+if supply_op lt 1.1
+  option method=gear
+end
 set t_stop = "$&stop"
 set t_sample = "$&sample"
 
