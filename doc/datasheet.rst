@@ -65,7 +65,7 @@ Operation
      - 16
      - on
    * - settle
-     - 8
+     - 8, the last two a strobe whose decision is dropped
      - Rcal
      - 16
      - on
@@ -85,7 +85,7 @@ Operation
      - held
      - off, valid = 1
 
-Every step lasts two clock cycles, from one falling edge to the next but one. Select and code change on the falling edge that starts the step, so the fuse node has 150 ns to settle before the strobe. On the next falling edge cmp_en rises, and the clock gate (sg13g2_lgcp_1) passes the rising edge 50 ns later as the strobe. The falling edge 50 ns after the strobe uses q and starts the next step. The equaliser Seq shorts ``out`` to ``diode`` at all other times. It opens on the falling edge 50 ns before each strobe and closes on the falling edge 50 ns after it, driven by the controller output ``eq``, the inverse of cmp_en from a flop of its own on the same falling edge. While it is closed, both load devices act as one diode carrying the whole tail current, so the load's 10 pF gate node stays at its balanced level whatever the last fuse was, and every decision starts from balance. For example, a fuse read right after an open one (ncom at the supply) still reads 0 at -1 mV at slow_cold (fuses deck with those margins lowered, extracted core, no mismatch). The NOR latch holds q from the decision to the next strobe, so q is stable for 50 ns either side of the edge that uses it. The SAR keeps a trial bit when q = 0. During calibration the rounding unit adds one unit current to ``diode``, which moves the trip point by half a step, so the held code leaves a residue within half a step either way. For example, an offset of +0.6 steps ends at code 15, and one of +0.4 steps stays at code 16. Data and cal_err take their final values on the falling edge that ends the last read, and valid rises one cycle later, on the falling edge before the 37th rising edge after the release of rst_n (the 27th in test mode), 5.1 us after the start of the supply ramp in the read bench. A consumer that latches the data on valid's rising edge therefore sees them settled for 100 ns.
+Every step lasts two clock cycles, from one falling edge to the next but one. The last step of the settle phase is a step like a trial's, with Seq open and one strobe, but its decision is dropped. It gives the first trial (or, with trim_ovr, the first read) a decision 200 ns before it, as every later trial and read has. Without it the first trial followed the eight settle cycles with the latch in reset and decided apart from the others, by up to 0.4 mV at slow_cold (design notes, "The first trial after the settle cycles"). Select and code change on the falling edge that starts the step, so the fuse node has 150 ns to settle before the strobe. On the next falling edge cmp_en rises, and the clock gate (sg13g2_lgcp_1) passes the rising edge 50 ns later as the strobe. The falling edge 50 ns after the strobe uses q and starts the next step. The equaliser Seq shorts ``out`` to ``diode`` at all other times. It opens on the falling edge 50 ns before each strobe and closes on the falling edge 50 ns after it, driven by the controller output ``eq``, the inverse of cmp_en from a flop of its own on the same falling edge. While it is closed, both load devices act as one diode carrying the whole tail current, so the load's 10 pF gate node stays at its balanced level whatever the last fuse was, and every decision starts from balance. For example, a fuse read right after an open one (ncom at the supply) still reads 0 at -1 mV at slow_cold (fuses deck with those margins lowered, extracted core, no mismatch). The NOR latch holds q from the decision to the next strobe, so q is stable for 50 ns either side of the edge that uses it. The SAR keeps a trial bit when q = 0. During calibration the rounding unit adds one unit current to ``diode``, which moves the trip point by half a step, so the held code leaves a residue within half a step either way. For example, an offset of +0.6 steps ends at code 15, and one of +0.4 steps stays at code 16. Data and cal_err take their final values on the falling edge that ends the last read, and valid rises one cycle later, on the falling edge before the 37th rising edge after the release of rst_n (the 27th in test mode), 5.1 us after the start of the supply ramp in the read bench. A consumer that latches the data on valid's rising edge therefore sees them settled for 100 ns.
 
 Read threshold
 --------------
@@ -100,15 +100,15 @@ A fuse reads 1 when its resistance, seen through its own T-switch, is above the 
      - Trimmed trip point, worst
    * - typ (tt, 1.2 V, 27 C, rppd typical)
      - 7.97 to 8.04 kohm
-     - 0.92 mV
+     - 0.68 mV
    * - slow_cold (ss, 1.08 V, -40 C, rppd wcs)
-     - 8.69 to 8.75 kohm
-     - 0.82 mV
+     - 8.68 to 8.75 kohm
+     - 0.65 mV
    * - fast_hot (ff, 1.32 V, 125 C, rppd bcs)
-     - 7.31 to 7.40 kohm
-     - 1.33 mV
+     - 7.31 to 7.39 kohm
+     - 0.76 mV
 
-A fuse of 7.0 kohm or less reads 0 and one of 9.0 kohm or more reads 1 at the three corners of the benches (resistances bench, 0xA9 read without error at every corner, each 7.0 and 9.0 kohm fuse right after an extreme one of the other sign). The closest margins there are -7.2 mV for 7.0 kohm at fast_hot and +5.5 mV for 9.0 kohm at slow_cold. A fuse blown only to 3.0 kohm reads 0 at every corner, like an intact one. The corners pair each resistor corner with the temperature that partly cancels it. Between them, the threshold spans about 7.13 kohm (rppd bcs at -40 C) to 8.97 kohm (wcs at 125 C) on single resistors at 20 uA, where a 9.0 kohm fuse has only 0.6 mV of margin, so over the whole supply and temperature range the guaranteed values are at most 6.8 kohm for an intact fuse and at least 9.3 kohm for a blown one (the span plus 6 mV of margin either way). No bench runs those skew pairings.
+A fuse of 7.0 kohm or less reads 0 and one of 9.0 kohm or more reads 1 at the three corners of the benches (resistances bench, 0xA9 read without error at every corner, each 7.0 and 9.0 kohm fuse right after an extreme one of the other sign). The closest margins there are -7.3 mV for 7.0 kohm at fast_hot and +5.5 mV for 9.0 kohm at slow_cold. A fuse blown only to 3.0 kohm reads 0 at every corner, like an intact one. The corners pair each resistor corner with the temperature that partly cancels it. Between them, the threshold spans about 7.13 kohm (rppd bcs at -40 C) to 8.97 kohm (wcs at 125 C) on single resistors at 20 uA, where a 9.0 kohm fuse has only 0.6 mV of margin, so over the whole supply and temperature range the guaranteed values are at most 6.8 kohm for an intact fuse and at least 9.3 kohm for a blown one (the span plus 6 mV of margin either way). No bench runs those skew pairings.
 
 Blocks
 ------
@@ -123,9 +123,37 @@ Blocks
 
 **DAC**. Units of 0.5u/16u on ``pbias`` (about 0.19 uA each) in groups of 1, 2, 4, 8 and 16 are steered by NMOS switches to ``out`` (code bit 1) or ``diode`` (code bit 0). One fixed unit on ``diode`` makes code 16 the zero point. The rounding unit goes to ``diode`` during calibration and to vss otherwise. Moving one unit from ``diode`` to ``out`` changes the output current by 2 Iu, so the input-referred step is s = 2 Iu / gm1.
 
-**Latch**. A PMOS-input StrongARM with its tail on ``clkb``, the inverted strobe, and NMOS reset devices on every regenerative node. A NOR set-reset latch made of hand-written transistors holds q while both StrongARM outputs are low, and an inverter the size of sg13g2_inv_1 drives a kit buffer into the controller.
+**Latch**. A PMOS-input StrongARM with its tail on ``clkb``, the inverted strobe, and NMOS reset devices on every regenerative node. A NOR set-reset latch made of hand-written transistors holds q while both StrongARM outputs are low, and an inverter the size of sg13g2_inv_1 drives a kit buffer into the controller. The latch's own offset reaches the input divided by the preamp's gain at the strobe (18 V/V at fast_hot, 25 at typ, 27 at slow_cold), so its devices are sized for offset as well as speed. The tail is a narrow 1u/0.5u device that limits the evaluation current, so the 6u/0.4u input pair evaluates near threshold and the cross-coupled pairs (PMOS 2u/0.4u, NMOS 2u/0.5u) reach the latch inputs at about half their mismatch. Two PMOS capacitors of 1.2u/0.4u on clkb, one on each input, cancel the common kick of the strobe on the high-impedance ``out`` against the low-impedance ``diode``, which sets the untrimmed trip point's mean near zero. The table gives the latch bench's figures (extracted core, 20 seeds a corner, CI run).
 
-**Controller** (``rtl/etfuse_ctrl.sv``). A two-flop reset synchroniser, a phase and step counter, the SAR register, the data register and the pd synchroniser. Yosys maps it to 200 cells on sg13g2_stdcell (44 flip-flops), and the stock OpenROAD flow routes it in 261, with its port and repair buffers and a clock tree (see Controller timing). In simulation it runs in d_cosim through ``rtl/etfuse_cosim.v``, which packs its ports into one input and one output vector. The top cell ``spice/etfuse.spice`` places XSPICE bridges with explicit edges and delays and kit cells between the controller and every analog gate. The clock enters through ``sg13g2_a21o_1``, which holds it high while pd and pd_a are both high, so the controller and the clock gate see no edge in power-down.
+.. list-table:: Latch bench, CI run
+   :header-rows: 1
+
+   * - Figure
+     - typ
+     - slow_cold
+     - fast_hot
+   * - latch's own offset at its inputs, sigma
+     - 2.74 mV
+     - 2.31 mV
+     - 4.26 mV
+   * - strobe gain, mean
+     - 25.2 V/V
+     - 26.9 V/V
+     - 18.1 V/V
+   * - share at the preamp input, sigma (row latch_offset, at most 0.5 mV)
+     - 0.109 mV
+     - 0.085 mV
+     - 0.237 mV
+   * - decision 2 mV past the trip, q rising or falling, worst (row latch_decision, at most 5 ns)
+     - 3.06 ns
+     - 4.54 ns
+     - 2.62 ns
+   * - kickback on out against diode in the 6 ns after a preamp-driven strobe
+     - 63 to 69 mV
+     - 37 to 45 mV
+     - 80 to 88 mV
+
+**Controller** (``rtl/etfuse_ctrl.sv``). A two-flop reset synchroniser, a phase and step counter, the SAR register, the data register and the pd synchroniser. Yosys maps it to 172 cells on sg13g2_stdcell (44 flip-flops, the flow's synthesis statistics in the CI run), and the stock OpenROAD flow routes it in 272, with its port and repair buffers and a clock tree (see Controller timing). In simulation it runs in d_cosim through ``rtl/etfuse_cosim.v``, which packs its ports into one input and one output vector. The top cell ``spice/etfuse.spice`` places XSPICE bridges with explicit edges and delays and kit cells between the controller and every analog gate. The clock enters through ``sg13g2_a21o_1``, which holds it high while pd and pd_a are both high, so the controller and the clock gate see no edge in power-down.
 
 Controller timing
 -----------------
@@ -154,9 +182,9 @@ The controller goes through the kit's stock OpenROAD flow (``flow/run.sh``, ORFS
      - 20 ns
      - read once valid is high; the bias follows pd_a over microseconds
 
-The routed controller has 261 cells, the synthesised 200 with their port and repair buffers and a clock tree, in which each falling-edge register gets its own clock inverter. In the CI run the worst setup slack at the slow Liberty corner (1.08 V, 125 C) is 4.24 ns, on the code and select outputs against their 5 ns, the worst hold slack at the fast corner (1.32 V, -40 C) is 0.117 ns, and the detailed route has no violation. The flow extracts one set of parasitics, so both corners are timed with the same RC. Its power report at typical gives 44.0 uW at 1.2 V and 10 MHz (36.7 uA), with every net but the clock toggling once in four cycles; most of it is the clock tree, because the clock keeps running after valid. The analog supply current of 109.8 uA does not hold it, since d_cosim draws no current, so the part draws about 147 uA while reading.
+The routed controller has 272 cells, the synthesised 172 with their port and repair buffers and a clock tree, in which each falling-edge register gets its own clock inverter. In the CI run the worst setup slack at the slow Liberty corner (1.08 V, 125 C) is 4.25 ns, on the code and select outputs against their 5 ns, the worst hold slack at the fast corner (1.32 V, -40 C) is 0.112 ns, and the detailed route has no violation. The flow extracts one set of parasitics, so both corners are timed with the same RC. Its power report at typical gives 44.1 uW at 1.2 V and 10 MHz (36.8 uA), with every net but the clock toggling once in four cycles; most of it is the clock tree, because the clock keeps running after valid. The analog supply current of 110.1 uA does not hold it, since d_cosim draws no current, so the part draws about 147 uA while reading.
 
-The reset test (``tb/reset_test.sh``) powers the controller up with every register unknown, both as RTL and as a netlist synthesised onto the kit's cells with their Verilog models, asserts reset from an unknown level, runs a calibrated sequence and a test-mode sequence, asserts reset again during the reads and in power-down (with pd and pd_a high), and checks every output and flop 1 ns after every clock edge and halfway to the next. In the CI run none of 2294 samples held an unknown output or flop, and all 12 reset checks found their reset values.
+The reset test (``tb/reset_test.sh``) powers the controller up with every register unknown, both as RTL and as a netlist synthesised onto the kit's cells with their Verilog models, asserts reset from an unknown level, runs a calibrated sequence and a test-mode sequence, asserts reset again during the reads and in power-down (with pd and pd_a high), releases it 1 ns before, at and 1 ns after a rising clock edge as well as on falling edges, and checks every output and flop 1 ns after every clock edge and halfway to the next. Every finished sequence must give the first one's data, code and cal_err, with valid the same time after its release. In the CI run none of 5599 samples held an unknown output or flop, all 28 reset checks found their reset values, and none of 24 result checks differed.
 
 Yield model
 -----------
@@ -166,10 +194,10 @@ The model (``etfuse/model.py``) predicts the read yield against the sense margin
 1. The trip point of code c on the nominal circuit is t(c) = m0 - I(c) / G, where G is the current through a 0 V source Vx from ``out`` to ``diode`` per volt of margin, I(c) is that current at code c and m0 is the margin at which no current flows at code 16. With the rounding unit on ``diode``, as in calibration, each trip point moves by half a step. The mirror splits every imbalance evenly, so G is gm1 / 2 and one code moves one unit current Iu through Vx, and the step is 2 Iu / gm1.
 2. The part's offset o, drawn from N(mu_offset, sigma_offset), moves every trip point.
 3. The calibration input c, drawn from N(mu_cal, sigma_cal), is what the comparator sees with Rcal selected. It holds the mirror, Rcal against Rref, switch and leakage terms.
-4. The SAR runs as the controller does, from code 16 with the rounding unit on. Each of its five decisions is q = (c + n > t_cal(code) + o - r), with noise n drawn from N(0, sigma_n) and r the mean residue between calibration and the reads, and a trial bit is cleared when q = 1.
+4. The SAR runs as the controller does, from code 16 with the rounding unit on. Each of its five decisions is q = (c + n > t_cal(code) + o - r), with noise n drawn from N(0, sigma_n), and a trial bit is cleared when q = 1. The residue r between calibration and the reads is drawn for each part from N(mu_r, sigma_r'). The trip run's residue already holds the rounding to a code, which the SAR here rounds again, so sigma_r'^2 is the trip run's residue variance less that of the model's own rounding on the same parts (calibrated once without noise or spread).
 5. The trimmed trip point is T = t(code) + o. A fuse at margin m reads 1 with probability Phi((m - T) / sigma_n), and a part reads four fuses at +m and four at -m right with probability Phi((m - T) / sigma_n)^4 Phi((m + T) / sigma_n)^4. The read yield is its mean over the parts.
 
-The step and the trip points of the codes come from three decks that the model runs through the same runner, header and netlist as the CI benches, so every one of them sees the extracted core. The untrimmed offset and the residue cannot come from a DC run, because the latch's offset over the strobe gain, its kickback and Seq's charge exist only in a transient. With ``--trip FOLDER`` the model takes them from the trip bench's samples at the same corner in a sign-off or ``signoff sim`` output folder: mu_offset and sigma_offset from ``offset_untrimmed_signed_mv`` and r from the mean of ``residue_mv``, the trimmed trip point less the calibration input of each sample. It fails on a missing folder, corner, sample or figure, on fewer than two samples, and on figures that disagree with each other. Without ``--trip`` (as in the model bench that ``signoff sim`` runs) it prints only the trimmed figures, with the offset of the DC null at code 16.
+The step and the trip points of the codes come from three decks that the model runs through the same runner, header and netlist as the CI benches, so every one of them sees the extracted core. The untrimmed offset and the residue cannot come from a DC run, because the latch's offset over the strobe gain, its kickback and Seq's charge exist only in a transient. With ``--trip FOLDER`` the model takes them from the trip bench's samples at the same corner in a sign-off or ``signoff sim`` output folder: mu_offset and sigma_offset from ``offset_untrimmed_signed_mv``, and mu_r and the residue's spread from ``residue_mv``, the trimmed trip point less the calibration input of each sample, over the samples with cal_err 0. Samples whose calibration ran out of codes (cal_err 1) are listed with their count and left out of the residue, and a cal_err that does not follow its code (1 exactly at codes 0 and 31) fails. It fails on a missing folder, corner, sample or figure, on fewer than two samples, and on figures that disagree with each other. Without ``--trip`` (as in the model bench that ``signoff sim`` runs) it prints only the trimmed figures, with the offset of the DC null at code 16.
 
 .. list-table::
    :header-rows: 1
@@ -190,9 +218,9 @@ The step and the trip points of the codes come from three decks that the model r
      - ``benches/noise.sp``
      - the output noise from 1 kHz to 100 MHz over the strobe gain, since Seq leaves the signal short of its DC level when the latch fires
 
-The mismatch draws use the kit's mismatch sections in the same header as the CI's own samples, one ngspice process a seed. ``python3 -m etfuse.model --corner ss --seeds 2000`` runs the model bench at slow_cold through ``signoff sim`` and prints the yield table from 0.5 to 8 mV, with the parameters, their sources and the CPU time of the block runs and of the draws. ``--plot FILE`` writes the curve. The same block runs go into the trim bench, which compares the model's step with the transistors' over the whole code range and over each half (row model_step).
+The mismatch draws use the kit's mismatch sections in the same header as the CI's own samples, one ngspice process a seed. ``python3 -m etfuse.model --corner ss --seeds 2000`` runs the model bench at slow_cold with 2000 parts (200,000 without ``--seeds``, as in the tables below) through ``signoff sim`` and prints the yield table from 0.5 to 8 mV, with the parameters, their sources and the CPU time of the block runs and of the draws. ``--plot FILE`` writes the curve. The same block runs go into the trim bench, which compares the model's step with the transistors' over the whole code range and over each half (row model_step).
 
-.. list-table:: Model parameters and figures at each corner (``python3 -m etfuse.model --seeds 2000 --trip build/signoff/etfuse`` on the CI commit, extracted core; trip samples of the CI run)
+.. list-table:: Model parameters and figures at each corner (``python3 -m etfuse.model --trip build/signoff/etfuse``, 200,000 parts, on the CI commit, extracted core; trip samples of the CI run)
    :header-rows: 1
 
    * - Figure
@@ -216,17 +244,21 @@ The mismatch draws use the kit's mismatch sections in the same header as the CI'
      - 1.194
      - 1.635
    * - untrimmed offset, mean (mV, trip bench, 20 seeds)
-     - -0.13
-     - -0.01
-     - -0.68
+     - -0.31
+     - -0.30
+     - -0.31
    * - untrimmed offset, sigma (mV, trip bench, 20 seeds)
-     - 0.67
-     - 0.49
-     - 1.87
+     - 0.42
+     - 0.40
+     - 0.50
    * - residue of the reads against calibration, mean (mV, trip bench)
-     - 0.08
-     - 0.11
-     - -0.13
+     - -0.04 (standard error 0.08)
+     - -0.06 (0.07)
+     - 0.00 (0.09)
+   * - residue, sigma (mV, trip bench); the spread drawn for each part beyond the model's own rounding
+     - 0.37; 0
+     - 0.32; 0
+     - 0.42; 0
    * - sigma_cal (mV, 20 draws of mismatch.sp)
      - 0.32
      - 0.35
@@ -235,30 +267,30 @@ The mismatch draws use the kit's mismatch sections in the same header as the CI'
      - 113
      - 101
      - 135
-   * - trimmed offset, mean, 2000 parts (mV)
-     - 0.07
-     - 0.10
-     - -0.15
-   * - trimmed offset, sigma, 2000 parts (mV)
-     - 0.52
-     - 0.49
-     - 0.59
+   * - trimmed offset, mean, 200,000 parts (mV)
+     - -0.07
+     - -0.09
+     - -0.04
+   * - trimmed offset, sigma, 200,000 parts (mV)
+     - 0.51
+     - 0.50
+     - 0.56
    * - margin for 99.9 % yield, trimmed (mV)
-     - 1.75
-     - 1.73
-     - 1.90
+     - 1.71
+     - 1.69
+     - 1.83
    * - the same, both sigmas at their upper 95 % bound (mV)
-     - 2.26
-     - 2.20
-     - 2.22
+     - 2.41
+     - 2.41
+     - 2.57
    * - margin for 99.9 % yield, code 16 held (mV)
-     - 2.39
-     - 1.77
-     - 6.49
+     - 1.78
+     - 1.68
+     - 2.06
    * - the same, sigma at its upper 95 % bound (mV)
-     - 3.45
-     - 2.52
-     - 9.43
+     - 2.39
+     - 2.26
+     - 2.79
    * - yield at 3 mV
      - 1
      - 1
@@ -268,7 +300,7 @@ The mismatch draws use the kit's mismatch sections in the same header as the CI'
      - 1
      - 1
 
-The margin for 99.9 % yield after trim is 1.73 to 1.90 mV over the corners, and 2.20 to 2.26 mV with both mismatch sigmas at the top of their 95 % range, against the 6 mV sense margin of the product. With the untrimmed offset now from the trip bench, the held part reads worse than the trimmed one at every corner (2.39, 1.77 and 6.49 mV), most of all at fast_hot, where the untrimmed sigma is 1.86 mV. With 2000 parts the table cannot show rates below about 1 in 2000, so a yield of 1 at 3 and 6 mV means that no part of the 2000 comes near a misread there, not a ppm figure. Without ``--trip`` the model takes the untrimmed offset from the DC null of the block runs (0.42 mV sigma at typ), which leaves out the latch's offset over the strobe gain, its kickback and Seq's charge, so only the trimmed figures are printed then.
+The margin for 99.9 % yield after trim is 1.69 to 1.83 mV over the corners, and 2.41 to 2.57 mV with the mismatch and residue sigmas at the top of their 95 % range, against the 6 mV sense margin of the product. The trip run's residue spread (0.32 to 0.42 mV) is no wider than the model's own rounding to a code gives, so no spread is added to it. With the latch sized for offset the untrimmed sigma is 0.40 to 0.50 mV, and a part held at code 16 now reads almost as well as a trimmed one (1.68 to 2.06 mV, against 1.77 to 6.49 mV on the third cut). With 200,000 parts the table cannot show rates below about 1 in 200,000, so a yield of 1 at 3 and 6 mV means that no part of the 200,000 comes near a misread there, not a ppm figure. Without ``--trip`` the model takes the untrimmed offset from the DC null of the block runs (0.32 mV sigma at typ), which leaves out the latch's offset over the strobe gain, its kickback and Seq's charge, so only the trimmed figures are printed then.
 
 .. image:: trim_transfer.png
 
@@ -280,9 +312,9 @@ Offsets over the 60 CI seeds of the trip bench (20 a corner, extracted core): be
 
 .. image:: yield.png
 
-Share of parts that read four fuses at +m and four at -m right, against the margin m: the model with 2000 parts a corner (lines) and, for the transistors, the share of the 20 trip-bench seeds of each corner whose trimmed trip point lies inside +-m (dashed steps, without noise), drawn by ``doc/results_plots.py`` from the CI run and the model bench of the same commit. The mc bench read every one of its 20 seeds right at 3 and 6 mV at every corner.
+Share of parts that read four fuses at +m and four at -m right, against the margin m: the model with 200,000 parts a corner (lines) and, for the transistors, the share of the 20 trip-bench seeds of each corner whose trimmed trip point lies inside +-m (dashed steps, without noise), drawn by ``doc/results_plots.py`` from the CI run and the model bench of the same commit. The mc bench read every one of its 20 seeds right at 3 and 6 mV at every corner.
 
-The trimmed offsets of the model and of the trip bench compare as follows (mean and sigma in mV; the trip bench's 20 seeds against the model's 2000 parts):
+The trimmed offsets of the model and of the trip bench compare as follows (mean and sigma in mV; the trip bench's 20 seeds against the model's 200,000 parts):
 
 .. list-table:: Trimmed offset, model against trip bench
    :header-rows: 1
@@ -291,16 +323,16 @@ The trimmed offsets of the model and of the trip bench compare as follows (mean 
      - Model, mean and sigma
      - Trip bench, mean and sigma
    * - typ
-     - 0.07, 0.52
-     - 0.09, 0.44
+     - -0.07, 0.51
+     - -0.03, 0.47
    * - slow_cold
-     - 0.10, 0.49
-     - 0.11, 0.37
+     - -0.09, 0.50
+     - -0.06, 0.43
    * - fast_hot
-     - -0.15, 0.59
-     - -0.11, 0.60
+     - -0.04, 0.56
+     - 0.02, 0.51
 
-The centres now agree within 0.04 mV, since the model carries the trip bench's residue, and the spreads agree within the sampling error of 20 seeds (the true sigma lies within 0.76 to 1.46 times a 20-draw estimate). The model's spread is the larger at typ and slow_cold (0.52 and 0.49 mV against 0.44 and 0.37 mV), which errs on the safe side and has not been split into its causes. The trim steps agree within 0.37 % at every corner, over the whole range and over each half (trim bench in CI).
+The centres agree within 0.06 mV, since the model carries the trip bench's residue, and the spreads agree within the sampling error of 20 seeds (the true sigma lies within 0.76 to 1.46 times a 20-draw estimate). The model's spread is the larger at every corner (0.50 to 0.56 mV against 0.43 to 0.51 mV), which errs on the safe side and has not been split into its causes. The trim steps agree within 0.37 % at every corner, over the whole range and over each half (trim bench in CI).
 
 Results
 -------
@@ -343,7 +375,7 @@ Results
      - -
      - -
      - -
-     - -0.0001
+     - 0.0006
    * - power_up
      - us
      - at most 10
@@ -353,13 +385,13 @@ Results
    * - supply_current (analog path and kit cells)
      - uA
      - at most 160
-     - 109.8
-     - 102.4
-     - 116.2
+     - 110.1
+     - 102.6
+     - 116.6
    * - controller current (flow's power report, 1.2 V, 10 MHz)
      - uA
      - -
-     - 36.7
+     - 36.8
      - -
      - -
    * - bits_6mv (misreads, worst of 20 seeds)
@@ -377,27 +409,45 @@ Results
    * - offset_trimmed (worst of 20 seeds)
      - mV
      - at most 2
-     - 0.92
-     - 0.82
-     - 1.33
+     - 0.68
+     - 0.65
+     - 0.76
    * - trimmed offset, mean and sigma of 20 seeds
      - mV
      - -
-     - 0.09, 0.44
-     - 0.11, 0.37
-     - -0.11, 0.60
+     - -0.03, 0.47
+     - -0.06, 0.43
+     - 0.02, 0.51
    * - offset_untrimmed (worst of 20 seeds)
      - mV
      - reported
-     - 1.76
-     - 1.02
-     - 7.09
+     - 1.00
+     - 0.95
+     - 1.14
+   * - residue, calibration to reads (least to greatest of 20 seeds; half a step is 0.69, 0.60, 0.82)
+     - mV
+     - -
+     - -0.59 to 0.59
+     - -0.53 to 0.48
+     - -0.73 to 0.54
+   * - latch_offset (sigma of 20 seeds, latch's offset over the strobe gain)
+     - mV
+     - at most 0.5
+     - 0.109
+     - 0.085
+     - 0.237
+   * - latch_decision (worst of 20 seeds, q rising or falling)
+     - ns
+     - at most 5
+     - 3.06
+     - 4.54
+     - 2.62
    * - read threshold (trip_kohm over 20 seeds)
      - kohm
      - stated
      - 7.97 to 8.04
-     - 8.69 to 8.75
-     - 7.31 to 7.40
+     - 8.68 to 8.75
+     - 7.31 to 7.39
    * - trim_reach (DC trip points)
      - mV
      - at least 15
@@ -426,7 +476,7 @@ Results
      - MHz
      - -
      - -
-     - 5.12
+     - 4.97
      - -
    * - noise (estimate from .noise)
      - uV rms
@@ -437,9 +487,9 @@ Results
    * - strobe gain over the 1 kHz gain
      - -
      - -
-     - 0.69
-     - 0.69
-     - 0.65
+     - 0.68
+     - 0.68
+     - 0.64
    * - leakage difference between the inputs, Rcal selected, sigma of 20 seeds
      - nA
      - 10 (budget)
@@ -451,29 +501,29 @@ Results
      - at most 1
      - -
      - -
-     - 6.46
+     - 6.53
    * - logic_bench
      - failures
      - at most 0
-     - 0 of 721
+     - 0 of 2003
      - -
      - -
    * - reset_test
      - unknown outputs
      - at most 0
-     - 0 of 2294
+     - 0 of 5599
      - -
      - -
    * - setup_slack (slow Liberty, 5 % derate)
      - ns
      - at least 0
-     - 4.24
+     - 4.25
      - -
      - -
    * - hold_slack (fast Liberty, 5 % derate)
      - ns
      - at least 0
-     - 0.117
+     - 0.112
      - -
      - -
    * - route_violations
@@ -489,7 +539,7 @@ Results
      - 31.8
      - -
 
-Every figure comes from the sign-off run of commit a363363, made by ``.ci/run`` in a clean clone, with the extracted core (shorted dummies dropped, wide fingers merged) inside the schematic bias, reference and mux, except the second cut's shift, which comes from the same patterns bench on the second cut's netlist, and the bandwidth, which the preamp bench prints beside the gain. The supply current at slow_cold and fast_hot is the read bench's own figure; the row judges typ. The controller rows are digital and have no corner; the slacks are those of the routed netlist at the named Liberty corner. The powerdown row misses its stretch limit: the read path draws 0.86 uA at fast_hot, and the controller's cells leak 5.60 uA (an op point of its synthesised netlist on the kit's cells), which d_cosim alone would not show. The leakage difference at fast_hot is over its budget of 10 nA; calibration removes it, since seven of the eight first halves that are off in calibration stay off in every read, and it stands in ``signoff/pending``. All five planted faults were caught in that run.
+Every figure comes from the sign-off run of commit 61cb8cb, made by ``.ci/run`` in a clean clone, with the extracted core (shorted dummies dropped, wide fingers merged) inside the schematic bias, reference and mux, except the second cut's shift in the row's label, which comes from the same patterns bench on the second cut's netlist, and the bandwidth, which the preamp bench prints beside the gain. The supply current at slow_cold and fast_hot is the read bench's own figure; the row judges typ. The controller rows are digital and have no corner; the slacks are those of the routed netlist at the named Liberty corner. The powerdown row misses its stretch limit: the read path draws 0.80 uA at fast_hot, and the controller's cells leak 5.73 uA (an op point of its synthesised netlist on the kit's cells), which d_cosim alone would not show. The leakage difference at fast_hot is over its budget of 10 nA; calibration removes it, since seven of the eight first halves that are off in calibration stay off in every read, and it stands in ``signoff/pending``. All seven planted faults were caught in that run.
 
 .. image:: read_typ.png
 
@@ -521,6 +571,10 @@ Benches
      - 0xA9 as open, 7.0 kohm, intact, 9.0 kohm, 3.0 kohm, open, 7.0 kohm, 9.0 kohm at every corner, each 7.0 and 9.0 kohm fuse read right after an extreme one of the other sign; the project's row ``fixed_resistances``
    * - patterns (``etfuse/trip.py --patterns``)
      - the trimmed trip point searched twice at fast_hot, with every fuse but the one being read intact (100 ohm) and then open (10 Mohm), and the shift between them; the project's row ``offset_open_fuses``
+   * - latch (``benches/latch.sp``)
+     - bias, reference and core with a bench resistor on the fuse side; the strobe gain from two 50 ns openings of Seq at 1 mV either side of balance; then ``out`` and ``diode`` forced through 10 ohm, the latch's trip bisected over ten decisions 100 ns apart inside a +-60 mV bracket, and one decision 2 mV past the trip after one 20 mV the other way for the decision time; the kickback in the 6 ns after a preamp-driven strobe; 20 seeds at each corner, the project's rows ``latch_offset`` and ``latch_decision``
+   * - trim_transient (``etfuse/trip.py --ends``)
+     - transient trip points with codes 16, 0 and 31 held, on the trip deck; run by ``signoff sim`` at one corner beside the trim bench's DC points; no row reads it
    * - preamp (``benches/preamp.sp``)
      - operating point, VSD of the pair, load and tail from node voltages, DC gain with the real loads
    * - noise (``benches/noise.sp``)
@@ -532,7 +586,7 @@ Benches
    * - trim (model step)
      - the model's block run on the same netlist, and its step over the whole code range and over each half against the DC trip points
    * - model (``etfuse/model.py``)
-     - the block runs of the yield model (``benches/blocks.sp``, 20 draws of ``benches/mismatch.sp``, ``benches/noise.sp``) and 2000 parts; no row reads it
+     - the block runs of the yield model (``benches/blocks.sp``, 20 draws of ``benches/mismatch.sp``, ``benches/noise.sp``) and 200,000 parts; no row reads it
    * - logic (``tb/ctrl_tb.sv``)
      - the controller around a behavioural front end with a stated offset and step
    * - reset (``tb/reset_tb.sv``)
@@ -549,15 +603,15 @@ Layout
 
 .. image:: core_layout.png
 
-The sense core, 114 x 101 um, drawn by ``layout/core.tcl`` from the kit's Magic device generators and shown by ``doc/layout_plot.py``. From the top:
+The sense core, 114 x 103 um, drawn by ``layout/core.tcl`` from the kit's Magic device generators and shown by ``doc/layout_plot.py``. From the top:
 
 - the DAC, its 33 unit sources in a 3 x 11 array inside a ring of 32 dummy units, each bit placed point-symmetric about the array's centre, where bit 0 sits, with the fixed and rounding units one row above and below it; each column carries its bit lines on Metal4, so no bit wire is longer than a few tens of microns;
 - the steering switches and Seq, in one row;
 - the input pair, eight two-finger units in the order A B B A A B B A with a dummy finger at each end, beside its tail;
 - the NMOS load, four two-finger units of 12.5u/10u in the order A B B A (A on diode, B on out) with a dummy finger at each end;
-- the latch, mirrored about its own tail.
+- the latch, mirrored about its own tail, with the outp and outn tracks of its gate channel side by side, an empty track between them and the input tracks, and the control segments and another empty track between them and the state tracks. With the state tracks beside them (2.8 fF each) the latch kept its last decision by 4.4 mV at its inputs; now outn couples 0.54 fF to stateb and the shift is within 0.23 mV (design notes, "The latch kept its last decision").
 
-Guard rings surround every device row. ``signoff run signoff/core.toml`` finds no DRC error, matches LVS, and extracts 531 fF of wiring. ``python3 -m etfuse.centroid`` extracts the layout flat with Magic, reads each device's position and nets, and finds the centroids of the pair's two halves, the load's two halves and every DAC bit at their array's centre (0.000 um against a tolerance of 0.1 um), with a dummy at every end of each array. It runs in ``make check``, and the planted fault ``pair_interleaved`` (the pair drawn A B A B, which passes DRC, LVS and core_gain) must fail it.
+Guard rings surround every device row. ``signoff run signoff/core.toml`` finds no DRC error, matches LVS, and extracts 531 fF of wiring. ``python3 -m etfuse.centroid`` extracts the layout flat with Magic, reads each device's position and nets, and finds the centroids of the pair's two halves, the load's two halves and every DAC bit at their array's centre (0.000 um against a tolerance of 0.1 um), with a dummy at every end of each array. It also finds the latch's eight matched pairs by their nets (input pair, cross-coupled PMOS and NMOS, kickback dummies, the two kinds of reset switch and both devices of the output inverters) and checks that each pair's halves are the same size and mirror each other about the tail's centre line (0.000 um). It runs in ``make check``, and three planted faults must fail it while DRC and LVS pass: ``pair_interleaved`` (the pair drawn A B A B, which passes core_gain too), ``load_aabb`` (the load drawn A A B B) and ``dac_rows_swapped`` (two rows of one DAC half exchanged, which moves bits 2 to 4 off the centre).
 
 The array replaced a DAC drawn as one row of 596 um, whose bit wires ran beside the supply and each other along the whole row:
 
@@ -583,4 +637,4 @@ The array replaced a DAC drawn as one row of 596 um, whose bit wires ran beside 
      - 0.48
      - 0.69
 
-The remaining gap to the schematic's bandwidth is out's own wiring (36.8 fF, 15.7 fF of it to diode).
+The remaining gap to the schematic's bandwidth is out's own wiring (36.8 fF, 15.7 fF of it to diode). With the latch resized for offset, the bandwidth at slow_cold is 4.97 MHz extracted against 7.10 MHz on the schematic at code 16, and 4.58 against 6.71 MHz at code 31 (preamp bench, ``signoff sim`` on each netlist); the latch's 6u/0.4u input pair takes about 0.15 MHz of it.

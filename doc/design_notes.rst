@@ -316,7 +316,7 @@ An earlier latch bench drove the latch inputs through 200 kohm and was dropped, 
 Kickback after the tail was narrowed
 ------------------------------------
 
-With the narrower tail the tail node swings less at the strobe and lifts the pair's gates less through their capacitance, while the dummy devices on clkb still pull the inputs down as clkb falls. The high-impedance ``out`` follows more than ``diode``, so the untrimmed trip points at fast_hot moved to +1.3 to +2.6 mV over 20 seeds, most parts calibrated to code 17, and every trip sample took two runs. Nominal trip runs at fast_hot on the schematic core gave +3.0, +0.5 and -0.9 mV with dummies of 3u, 1.5u and 0.7u. The built 1.2u/0.4u dummies give -0.24 mV at typ, -0.18 mV at slow_cold and -0.17 mV at fast_hot on the extracted core, and 17 to 19 of 20 seeds a corner keep code 16 (trip bench, 20 seeds).
+With the narrower tail the tail node swings less at the strobe and lifts the pair's gates less through their capacitance, while the dummy devices on clkb still pull the inputs down as clkb falls. The high-impedance ``out`` follows more than ``diode``, so the untrimmed trip points at fast_hot moved to +1.3 to +2.6 mV over 20 seeds, most parts calibrated to code 17, and every trip sample took two runs. Nominal trip runs at fast_hot on the schematic core gave +3.0, +0.5 and -0.9 mV with dummies of 3u, 1.5u and 0.7u. The built 1.2u/0.4u dummies give -0.24 mV at typ, -0.18 mV at slow_cold and -0.17 mV at fast_hot without mismatch on the extracted core with the 1u tail, and -0.23, -0.30 and -0.33 mV with the built 1.5u tail. In the CI run 16 of 20 seeds keep code 16 at each corner.
 
 The latch kept its last decision
 --------------------------------
@@ -331,11 +331,11 @@ With the new latch and dummies, a nominal trip run at slow_cold calibrated to co
 Calibration on the nearest code
 -------------------------------
 
-Over 20 seeds a corner (trip bench, extracted core, ``signoff sim`` of this cut) the residue between calibration and the reads now spans -0.56 to +0.63 mV at typ, -0.58 to +0.50 mV at slow_cold and -0.55 to +0.66 mV at fast_hot, inside half a step at each corner (0.69, 0.60 and 0.82 mV), so every held code is the nearest one to the calibration input. The third cut's residue reached 0.72, 0.59 and 0.99 mV. The attempts, with the worst trimmed offset of 20 seeds that each left:
+Over 20 seeds a corner (trip bench, extracted core, the CI run of this cut) the residue between calibration and the reads now spans -0.59 to +0.59 mV at typ, -0.53 to +0.48 mV at slow_cold and -0.73 to +0.54 mV at fast_hot, inside half a step at each corner (0.69, 0.60 and 0.82 mV), so every held code is the nearest one to the calibration input. The third cut's residue reached 0.72, 0.59 and 0.99 mV. The attempts, with the worst trimmed offset of 20 seeds that each left:
 
 - The latch resized and its outputs moved off the state tracks (1u/0.5u tail, 3u dummies): 1.20 mV at fast_hot, with the residue at -0.90 to +0.66 mV, one seed 0.08 mV beyond half a step.
 - The 1.2u dummies: a nominal run at slow_cold ended one code off (above).
-- The settle strobe: 0.68, 0.73 and 0.81 mV (typ, slow_cold, fast_hot), within the 1.0 mV aimed at, against 0.92, 0.82 and 1.33 mV on the third cut.
+- The settle strobe: 0.68, 0.73 and 0.81 mV (typ, slow_cold, fast_hot), within the 1.0 mV aimed at, against 0.92, 0.82 and 1.33 mV on the third cut. With the 1.5u tail built after the decision-time check the CI run gives 0.68, 0.65 and 0.76 mV.
 
 The trimmed offset is the calibration input (Rcal against Rref, the mirror branches and the switches, 0.21 to 0.25 mV sigma here) plus the residue, so a seed whose calibration input is large and lands near half a step from a code can still exceed 1.0 mV. With a 1.64 mV step at fast_hot that needs 0.2 mV or more of calibration input with a residue near 0.8 mV of the same sign.
 
@@ -349,6 +349,11 @@ Transient trip points at the end codes
 
 The trim bench finds the trip points of codes 0, 16 and 31 from DC balances. A transient search of the same codes on the trip deck with the code held (``signoff sim signoff/etfuse.toml trim_transient --corner slow_cold``, four runs, 237 s of CPU) gives 18.945, -0.300 and -18.259 mV, a reach of 17.96 mV and a step of 1.2001 mV, against 19.177, 0.000 and -17.972 mV, 17.97 mV and 1.1984 mV from the DC balances. The reach and step agree within 0.1 % and 0.14 %, and the transient points sit 0.23 to 0.30 mV below the DC ones at every code, the strobe terms (the latch's offset, kickback and Seq's charge) that a DC balance leaves out.
 
+Runs lost at clock edges, fourth cut
+------------------------------------
+
+In the whole CI run of the latch's first sizing one mc run stopped with "timestep too small" (slow_cold, 3 mV, seed 15, at 2.451 us), and in the run after the tail was widened another (slow_cold, 6 mV, seed 9, at 3.651 us). Both stops sit 1.17 to 1.19 ns into a rising clock edge with no strobe, 50 ns after a select change, and ngspice records no node. Each stop repeats on a rerun of its deck. ITL4 of 100 did not help, and gear, a trtol of 1 (no xtrtol) and a charge tolerance of 1e-16 each ran the 6 mV deck through, in 1.21, 1.61 and 2.22 times the CPU that trapezoidal integration would have taken to the end (52.9 s to the stop at 3.65 of 3.95 us). Gear over every deck would have cost about a fifth of the CI run's CPU, so the read and trip decks now switch to gear in their control block when the supply is under 1.1 V, that is at slow_cold alone, where every stop of the last two runs was (and most of the first cut's). Trapezoidal integration stays at typ and fast_hot. Gear was the second cut's setting, and the third cut's check of trapezoidal against it moved the margins at the strobe by at most 14.9 uV. On the nominal slow_cold trip run the untrimmed trip point moved by 4 uV (-0.301 to -0.297 mV). A control-block ``option`` is needed, because ngspice ignored an ``.option`` line inside ``.if``.
+
 Plan figures that the third cut shows wrong
 -------------------------------------------
 
@@ -357,3 +362,10 @@ Plan figures that the third cut shows wrong
 - The plan says that merged parallel fingers keep the statistics because the kit's mismatch scales with m w l. That holds for delvto and factuo, but the width and length draws (4 nm and 2 nm) are made once an instance and are not scaled by m, so only wide fingers are merged.
 - The plan gives the controller as 195 cells after synthesis and 281 routed. With valid a cycle later the CI run's flow has 200 and 261.
 - The plan measures the pair's headroom at 149 mV above VDsat at fast_hot. The redrawn core gives 155 mV (VSD 355 mV against a VDsat of 200 mV, preamp deck with a device probe on a copy of its deck).
+
+Plan figures that the fourth cut shows wrong
+--------------------------------------------
+
+- The plan gives the preamp's gain at the strobe as about 12 V/V at fast_hot. The latch bench measures 18.1 V/V there (25.2 at typ, 26.9 at slow_cold), and the noise bench 0.64 of the 1 kHz gain of 28.5 V/V, both with out and diode driven by the preamp alone and 50 ns after Seq opens (CI run).
+- The plan gives the controller as 200 cells after synthesis and 261 routed. With the settle strobe the CI run's flow reports 172 cells in its synthesis statistics (44 flip-flops) and 272 routed.
+- The plan's power-up budget names 5.00 us as measured. The read bench gives 5.10 us at every corner, since valid rises a cycle after the last read; the settle strobe added nothing to it.

@@ -541,15 +541,15 @@ The third cut was read as netlists, layout and waveforms, its mismatch outlier w
    * - 62
      - The latch's offset reaches the input through a strobe gain of about 12 to 18 V/V: seed 9 at fast_hot trips at -7.09 mV untrimmed and calibrates to code 12, because its cross-coupled NMOS (0.6u/0.18u) are 48 mV apart
      - serious
-     - Latch sized for offset: a 1u/0.5u tail that limits the evaluation current, input pair 6u/0.4u, cross PMOS 2u/0.4u, cross NMOS 2u/0.5u, dummies 1.2u/0.4u; the latch bench of its own offset with forced inputs
+     - Latch sized for offset: a 1.5u/0.5u tail that limits the evaluation current, input pair 6u/0.4u, cross PMOS 2u/0.4u, cross NMOS 2u/0.5u, dummies 1.2u/0.4u; the latch bench of its own offset with forced inputs
      - rows latch_offset (sigma of the share at the input, at most 0.5 mV) and latch_decision (at most 5 ns), 20 seeds a corner; offset_untrimmed
-     - latch_offset 0.077, 0.067 and 0.157 mV; latch_decision at most 3.1, 4.6 and 2.8 ns; worst untrimmed offset 0.77, 0.86 and 0.75 mV (typ, slow_cold, fast_hot)
+     - latch_offset 0.109, 0.085 and 0.237 mV; latch_decision at most 3.06, 4.54 and 2.62 ns; worst untrimmed offset 1.00, 0.95 and 1.14 mV (typ, slow_cold, fast_hot; CI run)
    * - 63
      - Calibration can end one code from the nearest: fast_hot seed 1 keeps code 15 although code 16 is 0.64 mV from zero against a half step of 0.82 mV, and the residue spans -0.82 to +0.99 mV over 20 seeds
      - serious
      - The latch's outputs drawn away from the state tracks (their coupling made the latch keep its last decision by 4.4 mV), and one strobe in the last settle step so that the first trial has a decision 200 ns before it as every other decision has; the model draws each part's residue with the trip run's spread
      - row offset_trimmed; the trip bench's residue_mv; the logic bench and the smoke deck (the settle strobe, its decision dropped)
-     - residue within half a step at every corner (-0.56 to +0.63, -0.58 to +0.50 and -0.55 to +0.66 mV); worst trimmed offset 0.68, 0.73 and 0.81 mV
+     - residue within half a step at every corner (-0.59 to +0.59, -0.53 to +0.48 and -0.73 to +0.54 mV against 0.69, 0.60 and 0.82 mV); worst trimmed offset 0.68, 0.65 and 0.76 mV (CI run)
    * - 64
      - ``make logic`` fails in a fresh clone: the smoke deck still expects valid at 5.00 to 5.01 us and CI never runs it
      - serious

@@ -21,7 +21,7 @@ etfuse is the self-calibrating eFuse read path of an industrial motor-control ch
        -> sel<8:0>, code<4:0>, round, cmp_en, eq, pd_a, valid, data<7:0>, cal_err
 ```
 
-The circuits are hand-written SPICE in `spice/`, one block a file. The sense core (`spice/core.spice`) is drawn by one Magic script, `layout/core.tcl`, and every bench simulates its extracted netlist, with shorted dummies dropped and wide parallel fingers merged by `etfuse/fingers.py`. `python3 -m etfuse.centroid` checks from a flat extraction that the input pair, the load and every DAC bit are common-centroid with dummies at their ends. The controller is `rtl/etfuse_ctrl.sv`. It runs inside ngspice through d_cosim and Verilator, and goes through the kit's stock OpenROAD flow (`flow/`). The benches are plain ngspice decks in `benches/` and Python command benches in `etfuse/`: the trip bench bisects the trip point inside one run, the trim bench finds DC trip points of the front end and core with the code held, the model bench runs the yield model's block simulations, and the power-down bench adds the controller's leakage as kit cells. The design is described in `doc/datasheet.rst`, the plan reviews in `doc/design_review.rst` and the failures met on the way in `doc/design_notes.rst`.
+The circuits are hand-written SPICE in `spice/`, one block a file. The sense core (`spice/core.spice`) is drawn by one Magic script, `layout/core.tcl`, and every bench simulates its extracted netlist, with shorted dummies dropped and wide parallel fingers merged by `etfuse/fingers.py`. `python3 -m etfuse.centroid` checks from a flat extraction that the input pair, the load and every DAC bit are common-centroid with dummies at their ends, and that the latch's matched pairs mirror about its tail. The controller is `rtl/etfuse_ctrl.sv`. It runs inside ngspice through d_cosim and Verilator, and goes through the kit's stock OpenROAD flow (`flow/`). The benches are plain ngspice decks in `benches/` and Python command benches in `etfuse/`: the trip bench bisects the trip point inside one run, the latch bench forces the latch's inputs and bisects its own trip point, the trim bench finds DC trip points of the front end and core with the code held, the model bench runs the yield model's block simulations, and the power-down bench adds the controller's leakage as kit cells. The design is described in `doc/datasheet.rst`, the plan reviews in `doc/design_review.rst` and the failures met on the way in `doc/design_notes.rst`.
 
 ## Results
 
@@ -31,31 +31,36 @@ The circuits are hand-written SPICE in `spice/`, one block a file. The sense cor
 | function | bits | at most 0 | 0 | 0 | 0 | one run, 0x2B |
 | fuses (the project's own) | bits | at most 0 | 0 | 0 | 0 | one run, 0x96 with intact and open fuses |
 | fixed_resistances (the project's own) | bits | at most 0 | 0 | 0 | 0 | one run, 0xA9 with 3.0, 7.0 and 9.0 kohm, intact and open fuses |
-| offset_open_fuses (the project's own) | mV | at most 2 | - | - | 0.33 | one run; shift from all intact -0.0001 mV, against +1.55 mV on the second cut |
+| offset_open_fuses (the project's own) | mV | at most 2 | - | - | 0.33 | one run; against all intact, the calibration input moves by under 0.1 uV and the trimmed trip point by 0.6 uV, well inside the search's 0.3 mV bracket |
 | power_up | us | at most 10 | 5.10 | 5.10 | 5.10 | one run |
-| supply_current | uA | at most 160 | 109.8 | - | - | one run, analog path and kit cells |
+| supply_current | uA | at most 160 | 110.1 | - | - | one run, analog path and kit cells |
 | bits_6mv | bits | at most 0 | 0 (20 of 20) | 0 (20 of 20) | 0 (20 of 20) | worst of 20 seeds, 0x4D |
-| offset_trimmed | mV | at most 2 | 0.92 | 0.82 | 1.33 | worst of 20 seeds |
-| offset_untrimmed | mV | reported | 1.76 | 1.02 | 7.09 | worst of 20 seeds |
-| read threshold (printed) | kohm | stated | 7.97 to 8.04 | 8.69 to 8.75 | 7.31 to 7.40 | trip_kohm over 20 seeds |
+| offset_trimmed | mV | at most 2 | 0.68 | 0.65 | 0.76 | worst of 20 seeds (third cut: 0.92, 0.82, 1.33) |
+| offset_untrimmed | mV | reported | 1.00 | 0.95 | 1.14 | worst of 20 seeds (third cut: 1.76, 1.02, 7.09) |
+| residue, calibration to reads | mV | within half a step | -0.59 to 0.59 | -0.53 to 0.48 | -0.73 to 0.54 | 20 seeds; half steps 0.69, 0.60, 0.82 |
+| latch_offset (the project's own) | mV | at most 0.5 | 0.109 | 0.085 | 0.237 | sigma of 20 seeds of the latch's offset over the strobe gain (25.2, 26.9, 18.1 V/V) |
+| latch_decision (the project's own) | ns | at most 5 | 3.06 | 4.54 | 2.62 | worst of 20 seeds, q rising or falling, 2 mV past the latch's trip |
+| read threshold (printed) | kohm | stated | 7.97 to 8.04 | 8.68 to 8.75 | 7.31 to 7.39 | trip_kohm over 20 seeds |
 | trim_reach | mV | at least 15 | 20.8 | 18.0 | 24.6 | one run, DC trip points |
 | model_step | % | at most 10 | 0.34 | 0.37 | 0.36 | worst of the whole range and each half |
 | preamp_gain | dB | at least 30 | - | 31.8 | - | one run |
 | noise | uV rms | at most 400 | 113 | 101 | 135 | one run, estimate from .noise |
 | bits_3mv | bits | at most 0, stretch | 0 (20 of 20) | 0 (20 of 20) | 0 (20 of 20) | worst of 20 seeds |
-| powerdown_current | uA | at most 1, stretch | - | - | 6.46 | one run, unmet: 0.86 analog path and 5.60 controller leakage |
-| logic_bench | failures | at most 0 | 0 of 721 checks | - | - | one run |
-| reset_test | unknown outputs | at most 0 | 0 of 2294 samples | - | - | RTL and synthesised netlist |
-| setup_slack | ns | at least 0 | 4.24 | - | - | routed, slow Liberty (1.08 V, 125 C), 5 % derate |
-| hold_slack | ns | at least 0 | 0.117 | - | - | routed, fast Liberty (1.32 V, -40 C), 5 % derate |
-| route_violations | | at most 0 | 0 | - | - | detailed route, 261 cells |
+| powerdown_current | uA | at most 1, stretch | - | - | 6.53 | one run, unmet: 0.80 analog path and 5.73 controller leakage |
+| logic_bench | failures | at most 0 | 0 of 2003 checks | - | - | one run |
+| reset_test | unknown outputs | at most 0 | 0 of 5599 samples | - | - | RTL and synthesised netlist, 28 reset checks, 24 result checks |
+| setup_slack | ns | at least 0 | 4.25 | - | - | routed, slow Liberty (1.08 V, 125 C), 5 % derate |
+| hold_slack | ns | at least 0 | 0.112 | - | - | routed, fast Liberty (1.32 V, -40 C), 5 % derate |
+| route_violations | | at most 0 | 0 | - | - | detailed route, 272 cells |
 | core_gain (signoff/core.toml) | dB | at least 30 | - | 31.8 | - | one run |
 
-Every figure comes from the `signoff run` of `signoff/etfuse.toml` and `signoff/core.toml` that `.ci/run` made in a clean clone of commit a363363 (the final run on fe1e26e gave the same figures), with only `../shared` beside it and an empty HOME, except the second cut's shift in the offset_open_fuses row, which comes from the same patterns bench run on the second cut's netlist (`signoff sim` at fast_hot). Every analog bench simulated the sense core's extracted netlist (Magic, capacitance only, with shorted dummies dropped and wide parallel fingers merged) inside the schematic bias, reference and mux; signoff labels such rows "on the schematic" because those three blocks are not drawn. Both configurations ended at SIGNOFF PASS, and every row of the specification was met but the stretch powerdown row. All five planted faults were caught: the reversed select bus failed function_typ, the SAR kept its trial bits on the wrong sense of q and failed logic_bench, the DAC's MSB with half its unit fingers failed trim_reach, the input-pair finger wired to the other input failed LVS, and the pair drawn A B A B failed the project's centroid check while DRC, LVS and core_gain passed. No transient stopped: 120 mc runs, 82 trip runs, and the read, fuses, resistances, patterns and powerdown decks ran through. The noise figure is the output noise at the latch input over 1 kHz to 100 MHz, referred through the smaller of the 1 kHz gain and the strobe gain, an estimate from .noise.
+Every figure comes from the `signoff run` of `signoff/etfuse.toml` and `signoff/core.toml` that `.ci/run` made in a clean clone of commit 61cb8cb, with only `../shared` beside it and an empty HOME, except the third cut's figures in brackets, which come from the last landing's CI run. Every analog bench simulated the sense core's extracted netlist (Magic, capacitance only, with shorted dummies dropped and wide parallel fingers merged) inside the schematic bias, reference and mux; signoff labels such rows "on the schematic" because those three blocks are not drawn. Both configurations ended at SIGNOFF PASS, and every row of the specification was met but the stretch powerdown row. All seven planted faults were caught: the reversed select bus failed function_typ, the SAR kept its trial bits on the wrong sense of q and failed logic_bench, the DAC's MSB with half its unit fingers failed trim_reach, the input-pair finger wired to the other input failed LVS, and the pair drawn A B A B, the load drawn A A B B and two rows of one DAC half exchanged each failed the project's centroid check while DRC and LVS passed. No transient stopped: 120 mc runs, 72 trip runs, 60 latch runs, and the read, fuses, resistances, patterns and powerdown decks ran through. The noise figure is the output noise at the latch input over 1 kHz to 100 MHz, referred through the smaller of the 1 kHz gain and the strobe gain, an estimate from .noise.
 
-The supply current is that of the analog path and the kit cells, because d_cosim draws no current. The flow's power report gives the controller's own: 44.0 uW at 1.2 V and 10 MHz, or 36.7 uA, with every net but the clock toggling once in four cycles. The part as a whole therefore draws about 147 uA while reading, within the 160 uA row, which judges the analog figure. In power-down the bench adds the leakage of the controller as kit cells (an op point of its synthesised netlist, held in reset with the clock high), 5.60 uA at fast_hot, to the read path's 0.86 uA, so the stretch row is unmet at 6.46 uA. `signoff/pending` lists it with the other open items, among them the inputs' leakage difference with Rcal selected (12.3 nA sigma at fast_hot over the 20 mc seeds, against a budget of 10 nA) and the blocks and modes not built yet.
+The latch's offset used to reach the input through a small strobe gain. On the third cut, seed 9 at fast_hot tripped at -7.09 mV untrimmed and calibrated to code 12. The latch is now sized for offset, with a tail that limits its current, and the latch bench shows its share at the input. The redrawn core numbers its devices anew, so the drawn core's seed 9 is now another draw (-0.86 mV untrimmed, code 15, +0.68 mV trimmed in this run). On the schematic core, whose device order is unchanged, seed 9 at fast_hot is one draw before and after: the third cut's latch gives -2.21 mV untrimmed, code 14 and 1.06 mV trimmed, and this latch -0.26 mV, code 16 and -0.26 mV (`signoff sim` of the trip bench with `--schematic` on each commit). Calibration now decides as a read does: the latch no longer keeps its last decision (its outputs were drawn away from the state tracks), and the last settle step strobes once so that the first trial has a decision 200 ns before it, so every held code is the nearest one (see the residue row). The read and trip decks integrate with gear at slow_cold, where trapezoidal integration had stopped one mc run at a clock edge in each of the two CI runs before this one (design notes, "Runs lost at clock edges, fourth cut").
 
-The yield model's bench (`model`) has no row of its own, so `signoff run` leaves it out, and the model's figures in the datasheet come from `signoff sim` of the same commit at the three corners, with the untrimmed offset and residue from this run's trip samples.
+The supply current is that of the analog path and the kit cells, because d_cosim draws no current. The flow's power report gives the controller's own: 44.1 uW at 1.2 V and 10 MHz, or 36.8 uA, with every net but the clock toggling once in four cycles. The part as a whole therefore draws about 147 uA while reading, within the 160 uA row, which judges the analog figure. In power-down the bench adds the leakage of the controller as kit cells (an op point of its synthesised netlist, held in reset with the clock high), 5.73 uA at fast_hot, to the read path's 0.80 uA, so the stretch row is unmet at 6.53 uA. `signoff/pending` lists it with the other open items, among them the inputs' leakage difference with Rcal selected (12.3 nA sigma at fast_hot over the 20 mc seeds, against a budget of 10 nA) and the blocks and modes not built yet.
+
+The yield model's bench (`model`) and the transient end-code bench (`trim_transient`) have no row of their own, so `signoff run` leaves them out. The model's figures in the datasheet come from `python3 -m etfuse.model --trip` on the same commit at the three corners, with the untrimmed offset and residue from this run's trip samples.
 
 ## Sign-off
 
@@ -72,37 +77,30 @@ make typ test
 
 The first installs the packages that the tests, the model and the plots import. The second builds the controller library and its gate netlist, draws the sense core, runs the read bench at typ on its extracted netlist and prints the trim code and the data, then runs the Python tests. `make check` is what CI runs: the build, the layout and its simulation netlist, pytest, the centroid check, `signoff run` on every configuration in `signoff/`, and `signoff/pending`. `make corners` runs the read bench at the three corners, `make mc` the calibrate-and-read bench with 20 fixed seeds at each corner, `make logic` the controller's bench, the reset test (failing on any failed check or unknown output), the cosim smoke deck and the flow, `make centroid` the centroid check of the drawn core, `make flow` the flow alone, and `make core` draws the core, runs `signoff run signoff/core.toml` (DRC, LVS, extraction and core_gain) and reruns the read bench at typ on the extracted core.
 
-`python3 -m etfuse.model --corner ss --seeds 2000` prints the model's read yield against sense margin at slow_cold (a corner's own name or its process, tt, ss or ff), with its parameters, where each came from, and the CPU time of its block runs and of its draws apart. With `--trip build/signoff/etfuse` it takes the untrimmed offset and the residue between calibration and the reads from the trip bench's samples of a sign-off run at the same corner, and adds the held-code column; without it the offset is the preamp's DC null and only the trimmed figures are printed. It runs its block simulations through `signoff sim`, about 3 minutes of one core on the machine of the CI run below, and `--plot FILE` writes the curve. The plots in `doc/` are drawn by `python3 doc/plots.py` (reruns of the read and preamp benches), `python3 doc/results_plots.py build/signoff/etfuse` (from a sign-off run) and `doc/layout_plot.py` (the klayout module, in `$PYTHON_EXE`).
+`python3 -m etfuse.model --corner ss --seeds 2000` prints the model's read yield against sense margin at slow_cold (a corner's own name or its process, tt, ss or ff) from 2000 drawn parts, with its parameters, where each came from, and the CPU time of its block runs and of its draws apart. Without `--seeds` it draws 200,000 parts, which the datasheet's 99.9 % margins use (about 3 s of draws). With `--trip build/signoff/etfuse` it takes the untrimmed offset and the residue between calibration and the reads (mean and spread) from the trip bench's samples of a sign-off run at the same corner, lists the samples whose calibration ran out of codes (cal_err 1) and leaves them out of the residue, and adds the held-code column; without it the offset is the preamp's DC null and only the trimmed figures are printed. It runs its block simulations through `signoff sim` in `build/model/CORNER` (or `--out FOLDER`), about 4 minutes of one core on the machine of the CI run below, and `--plot FILE` writes the curve. The plots in `doc/` are drawn by `python3 doc/plots.py` (reruns of the read and preamp benches), `python3 doc/results_plots.py build/signoff/etfuse` (from a sign-off run) and `doc/layout_plot.py` (the klayout module, in `$PYTHON_EXE`).
 
 ## CPU time
 
-The final `.ci/run`, on commit fe1e26e in a clean clone, took 42.6 minutes on 8 cores and 18,594 s of CPU (user and system time of every process, from `/usr/bin/time`). The budget is stated in units of one mc sample at the second cut's settings (commit 45ab351) on the same machine, because machines here differ by up to 4.5 times in speed. Measured side by side on this machine (typ, no mismatch, whole `signoff sim` process):
+The final `.ci/run`, on commit 61cb8cb in a clean clone, took 36.2 minutes on 8 cores and 16,614 s of CPU (user and system time of every process, from `/usr/bin/time`). The budget is stated in units of one mc sample at the second cut's settings (commit 45ab351) on the same machine, because machines here differ by up to 4.5 times in speed. CI runs eight simulations at a time, so the unit is the loaded one: eight copies of that sample (typ, no mismatch, whole `signoff sim` process) run together on this machine took 156.6 to 162.6 s each, 160.7 s on average (two other simulations shared the machine for part of that time). The whole run is therefore 103.4 units, against a budget of 114. With the last landing's loaded unit of 166 s it would be 100.1 units. The latch bench adds 60 runs of about 13 s, and calibration that now ends at code 16 in 48 of 60 samples (38 on the third cut) saves ten trip runs. Gear at slow_cold costs about a third more on those runs than trapezoidal integration (slow_cold trip sample 3 took 93 s, against 70 s with trapezoidal integration in the CI run before this one).
 
-| run | second cut | this landing | ratio |
-|---|---|---|---|
-| one mc sample, alone (median of 2, in turn) | 135.5 s | 62.9 s | 0.464 |
-| one trip sample, alone (median of 2, in turn) | 136.0 s | 66.6 s | 0.482 |
-| one mc sample, eight sharing the machine (mean of 8) | 166 s | 84.5 s | 0.509 |
-
-The CI run, like the last landing's 227 units (9.72 h against its own in-run mean of 154 s), runs eight simulations at a time, so its unit is the loaded one: 18,594 s is 112 units of 166 s, against a budget of 114. Against the unloaded sample of 135.5 s it would be 137 units, over the budget. Two earlier whole runs of the same netlist and settings (commits a363363 and c37270e, which differ from fe1e26e only in documents and tests) took 16,013 s and 16,662 s (96.5 and 100.4 units) with the same figures and verdicts, so the spread between runs is the machine's, and the budget holds with little room on this machine. The savings come from four changes: ngspice's default trtol of 7 in place of the 1 that XSPICE devices force, trapezoidal integration in the transient decks at the same reltol of 1e-4, the simulation netlist of the core with its 34 shorted dummies dropped and its wide fingers merged (88 instances of Magic's 150), and the trim bench's DC searches (design notes, "Simulation cost").
-
-The table below gives one core's time for each bench in that final CI run, drawn up by `python3 doc/cpu_table.py build/signoff/etfuse 166` from its run folders: a deck run counts from its deck file to the last write of its log, and the trip, trim, patterns and flow benches print their own CPU. Units are those of 166 s.
+The table below gives one core's time for each bench in that final CI run, drawn up by `python3 doc/cpu_table.py build/signoff/etfuse 160.7` from its run folders: a deck run counts from its deck file to the last write of its log, and the trip, trim, patterns and flow benches print their own CPU. Units are those of 160.7 s.
 
 | bench | samples or runs | ngspice runs | CPU time, all runs | mean a sample | longest sample | units |
 |---|---|---|---|---|---|---|
-| flow | 1 | 0 | 3.0 min | 181 s | 181 s | 1.1 |
-| fuses | 3 | 3 | 4.4 min | 88 s | 93 s | 1.6 |
+| flow | 1 | 0 | 2.5 min | 148 s | 148 s | 0.9 |
+| fuses | 3 | 3 | 3.9 min | 78 s | 85 s | 1.5 |
+| latch | 60 | 60 | 12.9 min | 13 s | 19 s | 4.8 |
 | logic | 1 | 0 | 0.0 min | 0 s | 0 s | 0.0 |
-| mc | 120 | 120 | 172.9 min | 86 s | 101 s | 62.5 |
-| noise | 3 | 3 | 1.1 min | 23 s | 26 s | 0.4 |
-| patterns | 1 | 2 | 2.6 min | 154 s | 154 s | 0.9 |
-| powerdown | 1 | 2 | 1.9 min | 114 s | 114 s | 0.7 |
+| mc | 120 | 120 | 148.9 min | 74 s | 108 s | 55.6 |
+| noise | 3 | 3 | 1.2 min | 24 s | 24 s | 0.4 |
+| patterns | 1 | 2 | 2.2 min | 129 s | 129 s | 0.8 |
+| powerdown | 1 | 2 | 1.6 min | 94 s | 94 s | 0.6 |
 | preamp | 1 | 1 | 0.1 min | 9 s | 9 s | 0.1 |
-| read | 3 | 3 | 4.8 min | 96 s | 103 s | 1.7 |
+| read | 3 | 3 | 3.3 min | 66 s | 75 s | 1.2 |
 | reset | 1 | 0 | 0.0 min | 2 s | 2 s | 0.0 |
-| resistances | 3 | 3 | 4.1 min | 82 s | 85 s | 1.5 |
-| trim | 3 | 6 | 1.6 min | 32 s | 41 s | 0.6 |
-| trip | 60 | 82 | 108.4 min | 108 s | 159 s | 39.2 |
-| all benches | | | 5.08 h | | | 110.3 |
+| resistances | 3 | 3 | 3.7 min | 73 s | 82 s | 1.4 |
+| trim | 3 | 6 | 1.7 min | 33 s | 42 s | 0.6 |
+| trip | 60 | 72 | 91.9 min | 92 s | 164 s | 34.3 |
+| all benches | | | 4.56 h | | | 102.2 |
 
-The rest of the run is the build, the layout, pytest, the centroid check, signoff/core.toml and the planted faults (the reversed select bus reruns the read bench at typ, the DAC fault the trim bench at three corners). The model bench is not run by `signoff run`, because no row reads it. A trip sample takes one run when calibration ends at code 16 (38 of 60 samples) and two otherwise.
+The rest of the run is the build, the layout, pytest, the centroid check, the cosim smoke deck, signoff/core.toml and the planted faults (the reversed select bus reruns the read bench at typ, the DAC fault the trim bench at three corners, and the three layout faults redraw the core for the centroid check). The model and trim_transient benches are not run by `signoff run`, because no row reads them. A trip sample takes one run when calibration ends at code 16 (48 of 60 samples) and two otherwise.
