@@ -93,10 +93,11 @@ xcrossp_nmos outp outn vss vss sg13_lv_nmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p p
 xcrossn_nmos outn outp vss vss sg13_lv_nmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
 * kickback cancellation
-* Each dummy is a PMOS capacitor on clkb. Its channel charge leaves the input while the pair's arrives,
-* so about half of the common-mode kick cancels. A full-size copy acts before the tail does and leaves a
-* larger offset when the two inputs have unequal source impedance (preamp out against diode).
-* half the pair's width
+* Each dummy is a PMOS capacitor on clkb. Its channel charge leaves the input while the pair's arrives.
+* The high-impedance out follows more than diode, so the dummies set the mean of the untrimmed trip
+* point: with the current-limited tail, 3u, 1.5u and 0.7u dummies put it at +3.0, +0.5 and -0.9 mV at
+* fast_hot (trip bench, schematic). A fifth of the pair's width leaves -0.23 to -0.33 mV on the
+* extracted core over the corners
 xdummyp clkb inp clkb vdd sg13_lv_pmos w=1.2u l=0.4u ng=1 as=0.408p ad=0.408p ps=3.08u pd=3.08u
 * matches xdummyp
 xdummyn clkb inn clkb vdd sg13_lv_pmos w=1.2u l=0.4u ng=1 as=0.408p ad=0.408p ps=3.08u pd=3.08u
