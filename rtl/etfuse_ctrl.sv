@@ -85,8 +85,8 @@ module etfuse_ctrl (
           end
           // The last settle step strobes once and drops the decision, so that the first
           // trial follows a decision 200 ns before it, as every later trial and read does.
-          // After the idle settle cycles the latch's tail had sagged further, and the first
-          // trial alone decided up to 0.4 mV away from the reads at slow_cold.
+          // Without it the first trial, the only decision after a long reset, decided
+          // 0.4 mV or more away from the reads at slow_cold and ended one code off.
           if (count == 3'd6) begin
             cmp_en <= 1'b1;
             eq     <= 1'b0;
