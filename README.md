@@ -81,26 +81,26 @@ The first installs the packages that the tests, the model and the plots import. 
 
 ## CPU time
 
-The final `.ci/run`, on commit 61cb8cb in a clean clone, took 36.2 minutes on 8 cores and 16,614 s of CPU (user and system time of every process, from `/usr/bin/time`). The budget is stated in units of one mc sample at the second cut's settings (commit 45ab351) on the same machine, because machines here differ by up to 4.5 times in speed. CI runs eight simulations at a time, so the unit is the loaded one: eight copies of that sample (typ, no mismatch, whole `signoff sim` process) run together on this machine took 156.6 to 162.6 s each, 160.7 s on average (two other simulations shared the machine for part of that time). The whole run is therefore 103.4 units, against a budget of 114. With the last landing's loaded unit of 166 s it would be 100.1 units. The latch bench adds 60 runs of about 13 s, and calibration that now ends at code 16 in 48 of 60 samples (38 on the third cut) saves ten trip runs. Gear at slow_cold costs about a third more on those runs than trapezoidal integration (slow_cold trip sample 3 took 93 s, against 70 s with trapezoidal integration in the CI run before this one).
+The final `.ci/run`, on commit 92177dd in a clean clone, took 38.8 minutes on 8 cores and 17,774 s of CPU (user and system time of every process, from `/usr/bin/time`), with the same figures and verdicts as the run of 61cb8cb that the results above come from (the commits between them change documents and comments only). That earlier run took 16,614 s, so the spread between identical runs on this machine is about 7 %. The budget is stated in units of one mc sample at the second cut's settings (commit 45ab351) on the same machine, because machines here differ by up to 4.5 times in speed. CI runs eight simulations at a time, so the unit is the loaded one: eight copies of that sample (typ, no mismatch, whole `signoff sim` process) run together on this machine took 156.6 to 162.6 s each, 160.7 s on average (two other simulations shared the machine for part of that time). The final run is therefore 110.6 units and the earlier one 103.4, against a budget of 114. With the last landing's loaded unit of 166 s they would be 107.1 and 100.1 units. The latch bench adds 60 runs of about 13 s, and calibration that now ends at code 16 in 48 of 60 samples (38 on the third cut) saves ten trip runs. Gear at slow_cold costs about a third more on those runs than trapezoidal integration (slow_cold trip sample 3 took 93 s, against 70 s with trapezoidal integration in the CI run before 61cb8cb).
 
-The table below gives one core's time for each bench in that final CI run, drawn up by `python3 doc/cpu_table.py build/signoff/etfuse 160.7` from its run folders: a deck run counts from its deck file to the last write of its log, and the trip, trim, patterns and flow benches print their own CPU. Units are those of 160.7 s.
+The table below gives one core's time for each bench in the final CI run, drawn up by `python3 doc/cpu_table.py build/signoff/etfuse 160.7` from its run folders: a deck run counts from its deck file to the last write of its log, and the trip, trim, patterns and flow benches print their own CPU. Units are those of 160.7 s.
 
 | bench | samples or runs | ngspice runs | CPU time, all runs | mean a sample | longest sample | units |
 |---|---|---|---|---|---|---|
-| flow | 1 | 0 | 2.5 min | 148 s | 148 s | 0.9 |
-| fuses | 3 | 3 | 3.9 min | 78 s | 85 s | 1.5 |
-| latch | 60 | 60 | 12.9 min | 13 s | 19 s | 4.8 |
+| flow | 1 | 0 | 2.4 min | 146 s | 146 s | 0.9 |
+| fuses | 3 | 3 | 3.9 min | 78 s | 86 s | 1.5 |
+| latch | 60 | 60 | 15.3 min | 15 s | 20 s | 5.7 |
 | logic | 1 | 0 | 0.0 min | 0 s | 0 s | 0.0 |
-| mc | 120 | 120 | 148.9 min | 74 s | 108 s | 55.6 |
-| noise | 3 | 3 | 1.2 min | 24 s | 24 s | 0.4 |
-| patterns | 1 | 2 | 2.2 min | 129 s | 129 s | 0.8 |
-| powerdown | 1 | 2 | 1.6 min | 94 s | 94 s | 0.6 |
-| preamp | 1 | 1 | 0.1 min | 9 s | 9 s | 0.1 |
-| read | 3 | 3 | 3.3 min | 66 s | 75 s | 1.2 |
+| mc | 120 | 120 | 154.3 min | 77 s | 98 s | 57.6 |
+| noise | 3 | 3 | 1.0 min | 20 s | 22 s | 0.4 |
+| patterns | 1 | 2 | 2.7 min | 163 s | 163 s | 1.0 |
+| powerdown | 1 | 2 | 1.4 min | 87 s | 87 s | 0.5 |
+| preamp | 1 | 1 | 0.1 min | 6 s | 6 s | 0.0 |
+| read | 3 | 3 | 4.2 min | 85 s | 97 s | 1.6 |
 | reset | 1 | 0 | 0.0 min | 2 s | 2 s | 0.0 |
-| resistances | 3 | 3 | 3.7 min | 73 s | 82 s | 1.4 |
-| trim | 3 | 6 | 1.7 min | 33 s | 42 s | 0.6 |
-| trip | 60 | 72 | 91.9 min | 92 s | 164 s | 34.3 |
-| all benches | | | 4.56 h | | | 102.2 |
+| resistances | 3 | 3 | 3.9 min | 78 s | 82 s | 1.4 |
+| trim | 3 | 6 | 1.4 min | 28 s | 40 s | 0.5 |
+| trip | 60 | 72 | 101.3 min | 101 s | 185 s | 37.8 |
+| all benches | | | 4.87 h | | | 109.0 |
 
 The rest of the run is the build, the layout, pytest, the centroid check, the cosim smoke deck, signoff/core.toml and the planted faults (the reversed select bus reruns the read bench at typ, the DAC fault the trim bench at three corners, and the three layout faults redraw the core for the centroid check). The model and trim_transient benches are not run by `signoff run`, because no row reads them. A trip sample takes one run when calibration ends at code 16 (48 of 60 samples) and two otherwise.
