@@ -3,6 +3,8 @@ SIGNOFF ?= signoff
 CONFIG := signoff/etfuse.toml
 CORNERS := typ slow_cold fast_hot
 PYTHON ?= python3
+# blocks drawn by layout/CELL.tcl, each with its own signoff/CELL.toml
+DRAWN := core
 
 .PHONY: all build typ corners mc test logic flow layout core centroid check clean
 
@@ -56,8 +58,8 @@ flow:
 # drawn sense core: Magic layout, its own sign-off, then the read path at typical
 # the benches simulate the extraction with its shorted dummies dropped and wide fingers merged
 layout:
-	bash layout/draw.sh
-	bash layout/simnet.sh
+	bash layout/draw.sh $(DRAWN)
+	bash layout/simnet.sh $(DRAWN)
 
 core: layout build
 	$(SIGNOFF) run signoff/core.toml
@@ -65,7 +67,7 @@ core: layout build
 
 # pair, load and DAC bits of the drawn core about their array centres, from a flat extraction
 centroid: layout
-	$(PYTHON) -m etfuse.centroid
+	@for cell in $(DRAWN); do $(PYTHON) -m etfuse.centroid --cell $$cell || exit 1; done
 
 # everything CI runs: build, tests, the cosim smoke deck, every configuration in signoff/, and the open items
 check: build layout test centroid

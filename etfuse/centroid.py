@@ -1,6 +1,7 @@
 """Common-centroid and mirror checks of the drawn core's matched devices, from a flat Magic extraction."""
 
 import argparse
+import importlib
 import math
 import os
 import shlex
@@ -356,19 +357,35 @@ def extract(gds, folder, cell="core"):
     return ext
 
 
+def reporter(cell):
+    """The check of one drawn block: the core's here, every other block's in etfuse.centroid_CELL."""
+    if cell == "core":
+        return report
+    if not cell.isidentifier():
+        raise ExtractionError(f"no centroid check for a cell named {cell!r}")
+    try:
+        module = importlib.import_module(f"etfuse.centroid_{cell}")
+    except ModuleNotFoundError:
+        raise ExtractionError(f"no centroid check for the cell {cell}")
+    return module.report
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m etfuse.centroid")
+    parser.add_argument("--cell", default="core", help="the drawn block to check")
     parser.add_argument("--ext", help="a flat .ext file to read in place of extracting the layout")
-    parser.add_argument("--gds", default=str(GDS))
+    parser.add_argument("--gds", help="default: build/layout/CELL.gds")
     parser.add_argument("--tolerance", type=float, default=TOLERANCE_UM, help="um")
     args = parser.parse_args(argv)
     try:
-        ext = Path(args.ext) if args.ext else extract(args.gds, FOLDER)
+        judge = reporter(args.cell)
+        gds = args.gds or str(GDS.with_name(f"{args.cell}.gds"))
+        ext = Path(args.ext) if args.ext else extract(gds, FOLDER / args.cell, args.cell)
         try:
             text = ext.read_text()
         except OSError as error:
             raise ExtractionError(f"cannot read {ext}: {error.strerror}")
-        lines, kinds = report(parse(text), args.tolerance)
+        lines, kinds = judge(parse(text), args.tolerance)
     except ExtractionError as error:
         print(f"centroid: {error}", file=sys.stderr)
         return 2

@@ -1,5 +1,5 @@
 #!/usr/bin/env bash
-# Draws the sense core with Magic in batch into build/layout/core.gds
+# Draws the named blocks (default: every drawn block) with Magic in batch into build/layout/CELL.gds
 set -euo pipefail
 cd "$(dirname "$0")/.."
 
@@ -12,16 +12,21 @@ tech_dir=$PDK_ROOT/ihp-sg13g2/libs.tech/magic
 [ -f "$tech_dir/ihp-sg13g2.magicrc" ] || fail "the kit's $tech_dir/ihp-sg13g2.magicrc is missing"
 [ -f "$tech_dir/ihp-sg13g2-fet.tcl" ] || fail "the kit's device generators $tech_dir/ihp-sg13g2-fet.tcl are missing"
 
+cells=("$@")
+[ ${#cells[@]} -gt 0 ] || cells=(core)
 mkdir -p build/layout
-rm -f build/layout/core.gds
-# stdin from /dev/null: after a script error Magic would otherwise wait for commands
-if ! magic -dnull -noconsole -rcfile "$tech_dir/ihp-sg13g2.magicrc" layout/core.tcl \
-        </dev/null >build/layout/magic.log 2>&1; then
-    tail -n 20 build/layout/magic.log >&2
-    fail "Magic failed; see build/layout/magic.log"
-fi
-if [ ! -s build/layout/core.gds ]; then
-    grep -i -m 5 "error" build/layout/magic.log >&2 || true
-    fail "Magic wrote no build/layout/core.gds; see build/layout/magic.log"
-fi
-echo "draw.sh: build/layout/core.gds"
+for cell in "${cells[@]}"; do
+    [ -f "layout/$cell.tcl" ] || fail "no layout script layout/$cell.tcl"
+    rm -f "build/layout/$cell.gds"
+    # stdin from /dev/null: after a script error Magic would otherwise wait for commands
+    if ! magic -dnull -noconsole -rcfile "$tech_dir/ihp-sg13g2.magicrc" "layout/$cell.tcl" \
+            </dev/null >"build/layout/$cell.magic.log" 2>&1; then
+        tail -n 20 "build/layout/$cell.magic.log" >&2
+        fail "Magic failed on $cell; see build/layout/$cell.magic.log"
+    fi
+    if [ ! -s "build/layout/$cell.gds" ]; then
+        grep -i -m 5 "error" "build/layout/$cell.magic.log" >&2 || true
+        fail "Magic wrote no build/layout/$cell.gds; see build/layout/$cell.magic.log"
+    fi
+    echo "draw.sh: build/layout/$cell.gds"
+done
