@@ -42,6 +42,13 @@ Cpad_tin1 trim_in1 0 0.5p
 Cpad_tin2 trim_in2 0 0.5p
 Cpad_tin3 trim_in3 0 0.5p
 Cpad_tin4 trim_in4 0 0.5p
+.param margin=0
+Vmar0 mar0_s 0 {vdd*(margin-2*floor(margin/2))}
+Vmar1 mar1_s 0 {vdd*(floor(margin/2)-2*floor(margin/4))}
+Rmar0 mar0_s margin0 1k
+Rmar1 mar1_s margin1 1k
+Cpad_mar0 margin0 0 0.5p
+Cpad_mar1 margin1 0 0.5p
 
 * bench fuses, sized in the control block
 .param rf0=8k rf1=8k rf2=8k rf3=8k rf4=8k rf5=8k rf6=8k rf7=8k
@@ -79,7 +86,7 @@ Ct4 trim4 0 20f
 Cvalid valid 0 20f
 Ccalerr cal_err 0 20f
 
-Xdut vdd 0 ibias clk rst_n pd trim_ovr trim_in0 trim_in1 trim_in2 trim_in3 trim_in4
+Xdut vdd 0 ibias clk rst_n pd trim_ovr trim_in0 trim_in1 trim_in2 trim_in3 trim_in4 margin0 margin1
 + fuse0 fuse1 fuse2 fuse3 fuse4 fuse5 fuse6 fuse7
 + data0 data1 data2 data3 data4 data5 data6 data7
 + trim0 trim1 trim2 trim3 trim4 valid cal_err etfuse

@@ -6,7 +6,8 @@
 // second half so that the external clock gate gives one strobe at the rising
 // edge in its middle, and q is used on the falling edge that ends the step.
 // Valid rises one cycle after the last read, so data and cal_err are settled
-// when a consumer latches them on its rising edge.
+// when a consumer latches them on its rising edge. A margin mode sampled after
+// reset moves the fuse current during the reads only, through imode.
 module etfuse_ctrl (
   input  logic       clk,
   input  logic       rst_n,
@@ -14,12 +15,14 @@ module etfuse_ctrl (
   input  logic       pd,
   input  logic       trim_ovr,
   input  logic [4:0] trim_in,
+  input  logic [1:0] margin,
   output logic [8:0] sel,
   output logic [4:0] code,
   output logic       round,
   output logic       cmp_en,
   output logic       eq,
   output logic       pd_a,
+  output logic [1:0] imode,
   output logic       valid,
   output logic       cal_err,
   output logic [7:0] data
@@ -42,6 +45,7 @@ module etfuse_ctrl (
   logic [2:0] count;
   logic [4:0] trial;
   logic       override;
+  logic [1:0] mode;
   logic       pd_sampled;
 
   // reset synchroniser
@@ -64,6 +68,8 @@ module etfuse_ctrl (
       count    <= '0;
       trial    <= 5'b10000;
       override <= 1'b0;
+      mode     <= '0;
+      imode    <= '0;
       sel      <= SelectResistor;
       code     <= CodeMidscale;
       round    <= 1'b1;
@@ -78,6 +84,8 @@ module etfuse_ctrl (
           count <= count + 3'd1;
           if (count == 3'd0) begin
             override <= trim_ovr;
+            // 11 is not a mode and reads as normal
+            mode     <= (margin == 2'b11) ? 2'b00 : margin;
             if (trim_ovr) begin
               code  <= trim_in;
               round <= 1'b0;
@@ -97,6 +105,7 @@ module etfuse_ctrl (
             if (override) begin
               phase <= READ;
               sel   <= SelectFirst;
+              imode <= mode;
             end else begin
               phase <= CALIBRATE;
             end
@@ -113,6 +122,7 @@ module etfuse_ctrl (
             if (trial[0]) begin
               phase <= READ;
               sel   <= SelectFirst;
+              imode <= mode;
               round <= 1'b0;
             end
           end
@@ -127,6 +137,7 @@ module etfuse_ctrl (
             sel  <= sel << 1;
             if (sel[7]) begin
               phase   <= DONE;
+              imode   <= 2'b00;
               cmp_en  <= 1'b0;
               eq      <= 1'b1;
               cal_err <= !override && (code == 5'd0 || code == 5'd31);

@@ -1,9 +1,8 @@
-* etfuse bias: reference mirror, tail and DAC bias from ibias
-.subckt bias ibias nref ncom vtail pbias pd pdb vdd vss
+* etfuse bias: reference and fuse branches, tail and DAC bias from ibias
+.subckt bias ibias nref ncom vtail pbias pd pdb imode0 imode0b imode1 imode1b vdd vss
 
-* input diode, gate tied below its cascode
+* input diode, gate tied below its cascode, so that it sees the same VSD as every unit
 XMd    xd    pbias vdd   vdd sg13_lv_pmos w=16u l=8u ng=2 as=2.72p ad=2.72p ps=17.4u pd=17.4u
-* half of one output device, same L, so both outputs see the same VSD as the diode
 XMdc   pbias vss   xd    vdd sg13_lv_pmos w=8u  l=0.5u ng=1 as=2.72p ad=2.72p ps=16.7u pd=16.7u
 * cascode gates sit at vss: with outputs under 0.2 V this leaves the mirror 0.45 V or more at 1.08 V
 XMsw   pbias pdb   swmid vss sg13_lv_nmos w=4u  l=0.13u ng=1 as=1.36p ad=1.36p ps=8.7u pd=8.7u
@@ -11,18 +10,34 @@ XMsw2  swmid pdb   ibias vss sg13_lv_nmos w=4u  l=0.13u ng=1 as=1.36p ad=1.36p p
 * series switch opens the pin in power-down, as two devices in series: with both off the
 * middle node rises, which cuts the leakage from the clamped pbias into the pin
 
-* reference and fuse branches, 20 uA each
-XMr    xr    pbias vdd   vdd sg13_lv_pmos w=32u l=8u ng=4 as=5.44p ad=5.44p ps=34.7u pd=34.7u
-* 256 um2 at gm/Id near 5 for 0.1% branch match
-XMf    xf    pbias vdd   vdd sg13_lv_pmos w=32u l=8u ng=4 as=5.44p ad=5.44p ps=34.7u pd=34.7u
-* twin of XMr, its own instance so the pair mismatches
-XMrc   nref  vss   xr    vdd sg13_lv_pmos w=16u l=0.5u ng=2 as=2.72p ad=2.72p ps=17.4u pd=17.4u
-* cascode keeps the branch current flat over the node voltage
-XMfc   ncom  vss   xf    vdd sg13_lv_pmos w=16u l=0.5u ng=2 as=2.72p ad=2.72p ps=17.4u pd=17.4u
+* Both branches are built of 10 uA units, each a copy of the diode with its own cascode, so
+* that the margin modes can move the fuse current in steps. 16u/8u at gm/Id near 5 gives
+* 0.1 % sigma between two units and two. Steered units keep their current flowing into a
+* dump while off, so their drain node and pbias stay put when a mode switches.
+
+* reference branch, two units
+XMr0   xr0   pbias vdd   vdd sg13_lv_pmos w=16u l=8u ng=2 as=2.72p ad=2.72p ps=17.4u pd=17.4u
+XMr0c  nref  vss   xr0   vdd sg13_lv_pmos w=8u  l=0.5u ng=1 as=2.72p ad=2.72p ps=16.7u pd=16.7u
+XMr1   xr1   pbias vdd   vdd sg13_lv_pmos w=16u l=8u ng=2 as=2.72p ad=2.72p ps=17.4u pd=17.4u
+XMr1c  nref  vss   xr1   vdd sg13_lv_pmos w=8u  l=0.5u ng=1 as=2.72p ad=2.72p ps=16.7u pd=16.7u
+
+* fuse branch: unit 0 always on, unit 1 off at the high threshold (imode0),
+* units 2 and 3 on at the low threshold (imode1)
+XMf0   xf0   pbias vdd   vdd sg13_lv_pmos w=16u l=8u ng=2 as=2.72p ad=2.72p ps=17.4u pd=17.4u
+XMf0c  ncom  vss   xf0   vdd sg13_lv_pmos w=8u  l=0.5u ng=1 as=2.72p ad=2.72p ps=16.7u pd=16.7u
+XMf1   xf1   pbias vdd   vdd sg13_lv_pmos w=16u l=8u ng=2 as=2.72p ad=2.72p ps=17.4u pd=17.4u
+XMf1c  ncom  imode0  xf1 vdd sg13_lv_pmos w=8u  l=0.5u ng=1 as=2.72p ad=2.72p ps=16.7u pd=16.7u
+XMf1d  vss   imode0b xf1 vdd sg13_lv_pmos w=8u  l=0.5u ng=1 as=2.72p ad=2.72p ps=16.7u pd=16.7u
+XMf2   xf2   pbias vdd   vdd sg13_lv_pmos w=16u l=8u ng=2 as=2.72p ad=2.72p ps=17.4u pd=17.4u
+XMf2c  ncom  imode1b xf2 vdd sg13_lv_pmos w=8u  l=0.5u ng=1 as=2.72p ad=2.72p ps=16.7u pd=16.7u
+XMf2d  vss   imode1  xf2 vdd sg13_lv_pmos w=8u  l=0.5u ng=1 as=2.72p ad=2.72p ps=16.7u pd=16.7u
+XMf3   xf3   pbias vdd   vdd sg13_lv_pmos w=16u l=8u ng=2 as=2.72p ad=2.72p ps=17.4u pd=17.4u
+XMf3c  ncom  imode1b xf3 vdd sg13_lv_pmos w=8u  l=0.5u ng=1 as=2.72p ad=2.72p ps=16.7u pd=16.7u
+XMf3d  vss   imode1  xf3 vdd sg13_lv_pmos w=8u  l=0.5u ng=1 as=2.72p ad=2.72p ps=16.7u pd=16.7u
 
 * NMOS bias, 2.5 uA
 XMb    nbias pbias vdd   vdd sg13_lv_pmos w=4u  l=8u ng=1 as=1.36p ad=1.36p ps=8.7u pd=8.7u
-* eighth of an output device
+* quarter of a unit
 XMnb   nbias nbias nbsrc vss sg13_lv_nmos w=4u  l=4u ng=1 as=1.36p ad=1.36p ps=8.7u pd=8.7u
 * long L for a quiet NMOS reference
 XMnbs  nbsrc pdb   vss   vss sg13_lv_nmos w=1u  l=0.13u ng=1 as=0.34p ad=0.34p ps=2.7u pd=2.7u
@@ -42,11 +57,9 @@ XMpu1  pbias pdb   vdd   vdd sg13_lv_pmos w=1u  l=0.13u ng=1 as=0.34p ad=0.34p p
 XMpu2  vtail pdb   vdd   vdd sg13_lv_pmos w=1u  l=0.13u ng=1 as=0.34p ad=0.34p ps=2.7u pd=2.7u
 XMpn   nbias pd    vss   vss sg13_lv_nmos w=1u  l=0.13u ng=1 as=0.34p ad=0.34p ps=2.7u pd=2.7u
 
-* wire loads
+* wire loads until the cell is drawn
 Cw1 pbias vss 30f
 Cw2 vtail vss 10f
 Cw4 nbias vss 5f
-Cw5 xr    vss 3f
-Cw6 xf    vss 3f
 Cw7 xd    vss 3f
 .ends bias

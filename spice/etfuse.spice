@@ -1,10 +1,10 @@
 * etfuse top: analog read path, controller and the kit cells between them
-.subckt etfuse vdd vss ibias clk rst_n pd trim_ovr trim_in0 trim_in1 trim_in2 trim_in3 trim_in4 fuse0 fuse1 fuse2 fuse3 fuse4 fuse5 fuse6 fuse7 data0 data1 data2 data3 data4 data5 data6 data7 trim0 trim1 trim2 trim3 trim4 valid cal_err
+.subckt etfuse vdd vss ibias clk rst_n pd trim_ovr trim_in0 trim_in1 trim_in2 trim_in3 trim_in4 margin0 margin1 fuse0 fuse1 fuse2 fuse3 fuse4 fuse5 fuse6 fuse7 data0 data1 data2 data3 data4 data5 data6 data7 trim0 trim1 trim2 trim3 trim4 valid cal_err
 
 * controller
 * d_cosim binds the first node of a vector to its most significant bit
-Actrl [clk_d rst_n_d q_d pd_d trim_ovr_d trim_in4_d trim_in3_d trim_in2_d trim_in1_d trim_in0_d]
-+ [sel8_d sel7_d sel6_d sel5_d sel4_d sel3_d sel2_d sel1_d sel0_d code4_d code3_d code2_d code1_d code0_d round_d cmp_en_d eq_d pd_a_d valid_d cal_err_d data7_d data6_d data5_d data4_d data3_d data2_d data1_d data0_d] etfuse_ctrl
+Actrl [clk_d rst_n_d q_d pd_d trim_ovr_d trim_in4_d trim_in3_d trim_in2_d trim_in1_d trim_in0_d margin1_d margin0_d]
++ [sel8_d sel7_d sel6_d sel5_d sel4_d sel3_d sel2_d sel1_d sel0_d code4_d code3_d code2_d code1_d code0_d round_d cmp_en_d eq_d pd_a_d imode1_d imode0_d valid_d cal_err_d data7_d data6_d data5_d data4_d data3_d data2_d data1_d data0_d] etfuse_ctrl
 * outputs 200 ps after an input event; with the 1 ns default the transient stalled
 * at clock edges in mismatch runs at slow_cold
 .model etfuse_ctrl d_cosim simulation="$ROOT/build/cosim/etfuse_cosim.so" delay=200p
@@ -12,11 +12,12 @@ Actrl [clk_d rst_n_d q_d pd_d trim_ovr_d trim_in4_d trim_in3_d trim_in2_d trim_i
 * bridges, edges and delays set explicitly
 .model etfuse_adc adc_bridge in_low={0.5*vdd} in_high={0.5*vdd} rise_delay=50p fall_delay=50p
 .model etfuse_dac dac_bridge out_low=0 out_high={vdd} out_undef={0.5*vdd} input_load=1f t_rise=150p t_fall=150p
-Ain [clk_i rst_n q_i pd trim_ovr trim_in4 trim_in3 trim_in2 trim_in1 trim_in0] [clk_d rst_n_d q_d pd_d trim_ovr_d trim_in4_d trim_in3_d trim_in2_d trim_in1_d trim_in0_d] etfuse_adc
+Ain [clk_i rst_n q_i pd trim_ovr trim_in4 trim_in3 trim_in2 trim_in1 trim_in0 margin1 margin0]
++ [clk_d rst_n_d q_d pd_d trim_ovr_d trim_in4_d trim_in3_d trim_in2_d trim_in1_d trim_in0_d margin1_d margin0_d] etfuse_adc
 Aout [sel8_d sel7_d sel6_d sel5_d sel4_d sel3_d sel2_d sel1_d sel0_d code4_d code3_d code2_d code1_d code0_d]
 + [sel8_a sel7_a sel6_a sel5_a sel4_a sel3_a sel2_a sel1_a sel0_a code4_a code3_a code2_a code1_a code0_a] etfuse_dac
-Aflag [round_d cmp_en_d eq_d pd_a_d valid_d cal_err_d data7_d data6_d data5_d data4_d data3_d data2_d data1_d data0_d]
-+ [round_a cmp_en_a eq_a pd_a_a valid cal_err data7 data6 data5 data4 data3 data2 data1 data0] etfuse_dac
+Aflag [round_d cmp_en_d eq_d pd_a_d imode1_d imode0_d valid_d cal_err_d data7_d data6_d data5_d data4_d data3_d data2_d data1_d data0_d]
++ [round_a cmp_en_a eq_a pd_a_a imode1_a imode0_a valid cal_err data7 data6 data5 data4 data3 data2 data1 data0] etfuse_dac
 * trim pins carry the held code
 Atrim [code4_d code3_d code2_d code1_d code0_d] [trim4 trim3 trim2 trim1 trim0] etfuse_dac
 
@@ -81,11 +82,16 @@ Xeq eq eq_a vdd vss sg13g2_buf_1
 Xpd pd_an pd_a_a vdd vss sg13g2_buf_1
 Xpdb pdb pd_a_a vdd vss sg13g2_inv_1
 
+* margin mode: fuse-branch steering, true and complement
+Ximode0 imode0 imode0_a vdd vss sg13g2_buf_1
+Ximodeb0 imode0b imode0_a vdd vss sg13g2_inv_1
+Ximode1 imode1 imode1_a vdd vss sg13g2_buf_1
+Ximodeb1 imode1b imode1_a vdd vss sg13g2_inv_1
+
 * analog path
-Xbias ibias nref ncom vtail pbias pd_an pdb vdd vss bias
-Xref nref vss vdd reference
-Xmux ncom fuse0 fuse1 fuse2 fuse3 fuse4 fuse5 fuse6 fuse7 sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 sel8
-+ selb0 selb1 selb2 selb3 selb4 selb5 selb6 selb7 selb8 vss mux
+Xbias ibias nref ncom vtail pbias pd_an pdb imode0 imode0b imode1 imode1b vdd vss bias
+Xfront ncom nref fuse0 fuse1 fuse2 fuse3 fuse4 fuse5 fuse6 fuse7 sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 sel8
++ selb0 selb1 selb2 selb3 selb4 selb5 selb6 selb7 selb8 vdd vss front
 Xcore ncom nref out diode vtail pbias code0 code1 code2 code3 code4 codeb0 codeb1 codeb2 codeb3 codeb4 round roundb clkb eq q qb vdd vss core
 
 * wire loads between blocks
@@ -129,4 +135,8 @@ Cw_round round vss 3f
 Cw_roundb roundb vss 3f
 Cw_pd_an pd_an vss 5f
 Cw_pdb pdb vss 5f
+Cw_imode0 imode0 vss 5f
+Cw_imode0b imode0b vss 5f
+Cw_imode1 imode1 vss 5f
+Cw_imode1b imode1b vss 5f
 .ends etfuse

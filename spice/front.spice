@@ -1,5 +1,30 @@
-* etfuse fuse mux: eight fuse T-switches and the calibration resistor
-.subckt mux ncom fuse0 fuse1 fuse2 fuse3 fuse4 fuse5 fuse6 fuse7 sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 sel8 selb0 selb1 selb2 selb3 selb4 selb5 selb6 selb7 selb8 vss
+* etfuse front end: reference branch and fuse mux, drawn as one cell
+.subckt front ncom nref fuse0 fuse1 fuse2 fuse3 fuse4 fuse5 fuse6 fuse7 sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 sel8 selb0 selb1 selb2 selb3 selb4 selb5 selb6 selb7 selb8 vdd vss
+
+* reference branch
+XSdA nref vdd  dmid vss sg13_lv_nmos w=9u l=0.13u ng=2 as=3.06p ad=1.53p ps=19.36u pd=9.68u
+XSdB dmid vdd  rtop vss sg13_lv_nmos w=72u l=0.13u ng=16 as=13.77p ad=12.24p ps=87.12u pd=77.44u
+XSdG dmid vss  vss  vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+* copy of a selected mux T-switch, both halves on and its shunt off, so both branches
+* carry the same switch drop and lose the same through the shunt
+XRref rtop vss vss rppd w=2.5u l=77u b=0
+* 8.0 kohm: 20 uA puts nref near 0.165 V, which lifts the pair source for headroom at fast_hot
+
+* leakage copies
+* Eight first halves are off on ncom in calibration and in every read, each from ncom into
+* its grounded midpoint (about 28 nA each at fast_hot, op points), so nref loses
+* the same through eight off copies of a first half into vss.
+XL0 nref vss vss vss sg13_lv_nmos w=9u l=0.13u ng=2 as=3.06p ad=1.53p ps=19.36u pd=9.68u
+XL1 nref vss vss vss sg13_lv_nmos w=9u l=0.13u ng=2 as=3.06p ad=1.53p ps=19.36u pd=9.68u
+XL2 nref vss vss vss sg13_lv_nmos w=9u l=0.13u ng=2 as=3.06p ad=1.53p ps=19.36u pd=9.68u
+XL3 nref vss vss vss sg13_lv_nmos w=9u l=0.13u ng=2 as=3.06p ad=1.53p ps=19.36u pd=9.68u
+XL4 nref vss vss vss sg13_lv_nmos w=9u l=0.13u ng=2 as=3.06p ad=1.53p ps=19.36u pd=9.68u
+XL5 nref vss vss vss sg13_lv_nmos w=9u l=0.13u ng=2 as=3.06p ad=1.53p ps=19.36u pd=9.68u
+XL6 nref vss vss vss sg13_lv_nmos w=9u l=0.13u ng=2 as=3.06p ad=1.53p ps=19.36u pd=9.68u
+XL7 nref vss vss vss sg13_lv_nmos w=9u l=0.13u ng=2 as=3.06p ad=1.53p ps=19.36u pd=9.68u
+
+
+* fuse mux
 * Each input is a T-switch: two series halves with a shunt from the midpoint to vss while
 * deselected. A first half then always sees ncom against a grounded midpoint, so what it
 * leaks no longer depends on the fuse behind it. Minimum L, because the halo implant leaves
@@ -58,8 +83,10 @@ XG8 mid8  selb8 vss   vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=
 XRcal rcal vss vss rppd w=2.5u l=77u b=0
 * equal to Rref by geometry
 
-* wire loads
-* ncom runs past nine first halves
-Cw1 ncom vss 30f
-Cw2 rcal vss 5f
-.ends mux
+* wire loads until the cell is drawn
+* nref runs past the eight copies as ncom runs past the mux
+Cw1 nref vss 30f
+Cw2 rtop vss 5f
+Cw3 ncom vss 30f
+Cw4 rcal vss 5f
+.ends front
