@@ -1,5 +1,5 @@
 etfuse latch: the latch's own offset with out and diode forced, and its share at the preamp input
-* bias, reference and core; the fuse side is a bench resistor, balanced against the reference
+* bias, front end and core; the fuse side is a bench resistor, balanced against the reference
 Vsup vdd 0 {vdd}
 
 * bias sink, 10 uA mirrored by NMOS from a bench rail
@@ -43,8 +43,41 @@ Rin ncom fin {rin}
 Vin fin delta 0
 Vdelta delta 0 PWL(0 1m 250n 1m 250.3n -1m)
 
-Xbias ibias nref ncom vtail pbias pd pdb vdd 0 bias
-Xref nref 0 vdd reference
+* front end with every input deselected, so ncom carries its nine off T-switches
+Rsel0 0 sel0 1k
+Rselb0 high selb0 1k
+Rsel1 0 sel1 1k
+Rselb1 high selb1 1k
+Rsel2 0 sel2 1k
+Rselb2 high selb2 1k
+Rsel3 0 sel3 1k
+Rselb3 high selb3 1k
+Rsel4 0 sel4 1k
+Rselb4 high selb4 1k
+Rsel5 0 sel5 1k
+Rselb5 high selb5 1k
+Rsel6 0 sel6 1k
+Rselb6 high selb6 1k
+Rsel7 0 sel7 1k
+Rselb7 high selb7 1k
+Rsel8 0 sel8 1k
+Rselb8 high selb8 1k
+Rfuse0 fuse0 0 8k
+Rfuse1 fuse1 0 8k
+Rfuse2 fuse2 0 8k
+Rfuse3 fuse3 0 8k
+Rfuse4 fuse4 0 8k
+Rfuse5 fuse5 0 8k
+Rfuse6 fuse6 0 8k
+Rfuse7 fuse7 0 8k
+Rim0 0 imode0 1k
+Rimb0 high imode0b 1k
+Rim1 0 imode1 1k
+Rimb1 high imode1b 1k
+
+Xbias ibias nref ncom vtail pbias pd pdb imode0 imode0b imode1 imode1b vdd 0 bias
+Xfront ncom nref fuse0 fuse1 fuse2 fuse3 fuse4 fuse5 fuse6 fuse7 sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 sel8
++ selb0 selb1 selb2 selb3 selb4 selb5 selb6 selb7 selb8 vdd 0 front
 Xcore ncom nref out diode vtail pbias code0 code1 code2 code3 code4 codeb0 codeb1 codeb2 codeb3 codeb4 round roundb clkb eq q qb vdd 0 core
 
 * wire loads, as estimated in the top cell

@@ -50,16 +50,24 @@ Rmar1 mar1_s margin1 1k
 Cpad_mar0 margin0 0 0.5p
 Cpad_mar1 margin1 0 0.5p
 
-* bench fuses, sized in the control block
+* bench fuses, sized in the control block, each returned through its own ammeter
 .param rf0=8k rf1=8k rf2=8k rf3=8k rf4=8k rf5=8k rf6=8k rf7=8k
-Rf0 fuse0 0 {rf0}
-Rf1 fuse1 0 {rf1}
-Rf2 fuse2 0 {rf2}
-Rf3 fuse3 0 {rf3}
-Rf4 fuse4 0 {rf4}
-Rf5 fuse5 0 {rf5}
-Rf6 fuse6 0 {rf6}
-Rf7 fuse7 0 {rf7}
+Rf0 fuse0 fam0 {rf0}
+Vam0 fam0 0 0
+Rf1 fuse1 fam1 {rf1}
+Vam1 fam1 0 0
+Rf2 fuse2 fam2 {rf2}
+Vam2 fam2 0 0
+Rf3 fuse3 fam3 {rf3}
+Vam3 fam3 0 0
+Rf4 fuse4 fam4 {rf4}
+Vam4 fam4 0 0
+Rf5 fuse5 fam5 {rf5}
+Vam5 fam5 0 0
+Rf6 fuse6 fam6 {rf6}
+Vam6 fam6 0 0
+Rf7 fuse7 fam7 {rf7}
+Vam7 fam7 0 0
 Cf0 fuse0 0 50f
 Cf1 fuse1 0 50f
 Cf2 fuse2 0 50f

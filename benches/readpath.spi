@@ -23,6 +23,14 @@ Vpar_stop par_stop 0 {t_stop}
 Vpar_sample par_sample 0 {t_sample}
 Vpar_pd par_pd 0 {pd_final}
 Vpar_pd_time par_pd_time 0 {t_pd_final}
+Vpar_ovr par_ovr 0 {trim_ovr}
+
+* one stop in the first marginal fuse's read, disarmed at its pause
+Varm_second arm_second 0 1
+
+* the calibration resistor's value at this corner, from a bench copy of it without mismatch
+Icopy 0 copy_top 20u
+XRcopy copy_top 0 0 rppd w=2.5u l=77u b=0 mm_ok=0
 
 .control
 * the run stops in the settle cycles, 90 ns before their own strobe, the quietest point with
@@ -43,9 +51,8 @@ set t_sample = "$&sample"
 destroy all
 save v(par_pd) v(par_pd_time) v(par_vdd) v(par_m0) v(par_m1) v(par_m2) v(par_m3) v(par_m4) v(par_m5) v(par_m6) v(par_m7)
 save v(par_f0) v(par_f1) v(par_f2) v(par_f3) v(par_f4) v(par_f5) v(par_f6) v(par_f7)
-save v(xdut.ncom) v(xdut.nref) v(xdut.xmux.rcal) v(xdut.sel8) @n.xdut.xmux.xrcal.nr1[ibody]
-save @n.xdut.xref.xrref.nr1[ibody] @n.xdut.xbias.xmfc.nsg13_lv_pmos[ids] @n.xdut.xbias.xmrc.nsg13_lv_pmos[ids]
-save @n.xdut.xmux.xa0.nsg13_lv_nmos[ids] @n.xdut.xref.xl0.nsg13_lv_nmos[ids]
+save v(xdut.ncom) v(xdut.nref) v(xdut.xfront.rcal) v(xdut.sel8) v(copy_top) v(par_ovr) v(arm_second)
+save i(vam0) i(vam1) i(vam2) i(vam3) i(vam4) i(vam5) i(vam6) i(vam7)
 save v(fuse0) v(fuse1) v(fuse2) v(fuse3) v(fuse4) v(fuse5) v(fuse6) v(fuse7)
 save v(valid) v(cal_err) v(data0) v(data1) v(data2) v(data3) v(data4) v(data5) v(data6) v(data7)
 save v(trim0) v(trim1) v(trim2) v(trim3) v(trim4) v(xdut.q) v(xdut.strobe)
@@ -63,8 +70,9 @@ let m[5] = v(par_m5)[0]
 let m[6] = v(par_m6)[0]
 let m[7] = v(par_m7)[0]
 let last = length(time) - 1
-let cell_current = -@n.xdut.xmux.xrcal.nr1[ibody][last]
-let switch_drop = v(xdut.ncom)[last] - v(xdut.xmux.rcal)[last]
+let copy_resistance = v(copy_top)[last] / 20u
+let cell_current = v(xdut.xfront.rcal)[last] / copy_resistance
+let switch_drop = v(xdut.ncom)[last] - v(xdut.xfront.rcal)[last]
 let reference = v(xdut.nref)[last]
 let selected = v(xdut.sel8)[last]
 if selected lt supply/2
@@ -76,23 +84,6 @@ end
 let cal_margin_mv = (v(xdut.ncom)[last] - v(xdut.nref)[last]) * 1e3
 echo "cal_margin_mv = $&cal_margin_mv"
 
-* leakage in calibration: an off first half into its midpoint, its copy on nref, what
-* reaches the fuse pin behind it, and what each input loses beside its resistor (the
-* mirror branch less the resistor current)
-let fuse_resistance = @rf0[resistance]
-let leak_switch_na = @n.xdut.xmux.xa0.nsg13_lv_nmos[ids][last] * 1e9
-let leak_copy_na = @n.xdut.xref.xl0.nsg13_lv_nmos[ids][last] * 1e9
-let leak_pin_na = v(fuse0)[last] / fuse_resistance * 1e9
-let leak_ncom_na = (abs(@n.xdut.xbias.xmfc.nsg13_lv_pmos[ids][last]) - cell_current) * 1e9
-let leak_nref_na = (abs(@n.xdut.xbias.xmrc.nsg13_lv_pmos[ids][last]) + @n.xdut.xref.xrref.nr1[ibody][last]) * 1e9
-let leak_difference_na = leak_ncom_na - leak_nref_na
-echo "leak_switch_na = $&leak_switch_na"
-echo "leak_copy_na = $&leak_copy_na"
-echo "leak_pin_na = $&leak_pin_na"
-echo "leak_ncom_na = $&leak_ncom_na"
-echo "leak_nref_na = $&leak_nref_na"
-echo "leak_difference_na = $&leak_difference_na"
-
 let fixed = vector(8)
 let fixed[0] = v(par_f0)[0]
 let fixed[1] = v(par_f1)[0]
@@ -102,24 +93,89 @@ let fixed[4] = v(par_f4)[0]
 let fixed[5] = v(par_f5)[0]
 let fixed[6] = v(par_f6)[0]
 let fixed[7] = v(par_f7)[0]
+* First pass: every marginal fuse from the copy's value, which misses the calibration
+* resistor's own mismatch draw (about 0.1 %, or 0.2 mV at the fuse node).
 let sized = (reference + m - switch_drop) / cell_current
 let rfuse = (fixed gt 0) * fixed + (fixed le 0) * sized
-let rfuse0 = rfuse[0]
-alter rf0 = $&rfuse0
-let rfuse1 = rfuse[1]
-alter rf1 = $&rfuse1
-let rfuse2 = rfuse[2]
-alter rf2 = $&rfuse2
-let rfuse3 = rfuse[3]
-alter rf3 = $&rfuse3
-let rfuse4 = rfuse[4]
-alter rf4 = $&rfuse4
-let rfuse5 = rfuse[5]
-alter rf5 = $&rfuse5
-let rfuse6 = rfuse[6]
-alter rf6 = $&rfuse6
-let rfuse7 = rfuse[7]
-alter rf7 = $&rfuse7
+let k = 0
+while k < 8
+  let value = rfuse[k]
+  alter rf$&k = $&value
+  let k = k + 1
+end
+
+* Second pass, 60 ns into the first marginal fuse's read: that fuse's own current and
+* switch drop size it and every later marginal fuse, 90 ns before its strobe.
+let first = -1
+let k = 7
+while k ge 0
+  if fixed[k] le 0
+    let first = k
+  end
+  let k = k - 1
+end
+if first ge 0
+  let read_start = 1.2u - v(par_ovr)[0] * 1u
+  let t_second = v(par_sample)[0] + read_start + first * 200n
+  let t_second_end = t_second + 4n
+  stop when time ge $&t_second when time lt $&t_second_end when v(arm_second) gt 0.5
+  resume
+  alter varm_second dc = 0
+  let last = length(time) - 1
+  let pins = vector(8)
+  let pins[0] = v(fuse0)[last]
+  let pins[1] = v(fuse1)[last]
+  let pins[2] = v(fuse2)[last]
+  let pins[3] = v(fuse3)[last]
+  let pins[4] = v(fuse4)[last]
+  let pins[5] = v(fuse5)[last]
+  let pins[6] = v(fuse6)[last]
+  let pins[7] = v(fuse7)[last]
+  let currents = vector(8)
+  let currents[0] = i(vam0)[last]
+  let currents[1] = i(vam1)[last]
+  let currents[2] = i(vam2)[last]
+  let currents[3] = i(vam3)[last]
+  let currents[4] = i(vam4)[last]
+  let currents[5] = i(vam5)[last]
+  let currents[6] = i(vam6)[last]
+  let currents[7] = i(vam7)[last]
+  let selects = vector(8)
+  let selects[0] = v(xdut.sel0)[last]
+  let selects[1] = v(xdut.sel1)[last]
+  let selects[2] = v(xdut.sel2)[last]
+  let selects[3] = v(xdut.sel3)[last]
+  let selects[4] = v(xdut.sel4)[last]
+  let selects[5] = v(xdut.sel5)[last]
+  let selects[6] = v(xdut.sel6)[last]
+  let selects[7] = v(xdut.sel7)[last]
+  let on_time = time[last]
+  if selects[first] lt supply/2 or on_time lt t_second
+    echo "bench: fuse $&first is not selected at the second sizing"
+    echo "bench_error = 1"
+    quit 1
+  end
+  let fuse_current = currents[first]
+  let fuse_drop = v(xdut.ncom)[last] - pins[first]
+  let sizing_error_pct = (fuse_current / cell_current - 1) * 100
+  echo "sizing_error_pct = $&sizing_error_pct"
+  let cell_current = fuse_current
+  let switch_drop = fuse_drop
+  let reference = v(xdut.nref)[last]
+  let sized = (reference + m - switch_drop) / cell_current
+  let k = first
+  while k < 8
+    if fixed[k] le 0
+      let value = sized[k]
+      alter rf$&k = $&value
+    end
+    let k = k + 1
+  end
+end
+let cell_current_ua = cell_current * 1e6
+let switch_drop_mv = switch_drop * 1e3
+echo "cell_current_ua = $&cell_current_ua"
+echo "switch_drop_mv = $&switch_drop_mv"
 resume
 let supply = v(par_vdd)[0]
 let half = supply/2

@@ -20,6 +20,10 @@ Vpar_step par_step 0 {t_step}
 Vpar_lag par_lag 0 {t_lag}
 Vpar_window par_window 0 {t_window}
 
+* the calibration resistor's value at this corner, from a bench copy of it without mismatch
+Icopy 0 copy_top 20u
+XRcopy copy_top 0 0 rppd w=2.5u l=77u b=0 mm_ok=0
+
 * one armed stop a window: each is disarmed at its first pause
 Varm_size arm_size 0 1
 Varm0 arm0 0 1
@@ -68,19 +72,22 @@ destroy all
 save v(par_center) v(par_half) v(par_vdd) v(par_strobe) v(par_step) v(par_lag) v(par_window) v(par_sample)
 save v(arm_size) v(arm0) v(arm1) v(arm2) v(arm3) v(arm4) v(arm5) v(arm6) v(arm7)
 save v(par_others) v(par_own) v(par_miss0) v(par_miss1) v(par_miss2) v(par_miss3) v(par_miss4) v(par_miss5) v(par_miss6) v(par_miss7)
-save v(xdut.ncom) v(xdut.nref) v(xdut.xmux.rcal) v(xdut.sel8) @n.xdut.xmux.xrcal.nr1[ibody]
+save v(xdut.ncom) v(xdut.nref) v(xdut.xfront.rcal) v(xdut.sel8) v(copy_top) v(fuse0) i(vam0)
 save v(xdut.q) v(xdut.strobe) v(valid) v(cal_err)
 save v(data0) v(data1) v(data2) v(data3) v(data4) v(data5) v(data6) v(data7)
 save v(trim0) v(trim1) v(trim2) v(trim3) v(trim4)
 
-* the cell current, switch drop and reference in the settle cycles, before their strobe, size every fuse
+* The cell current, switch drop and reference in the settle cycles, before their strobe, size
+* the first two fuses. The copy misses the calibration resistor's own mismatch draw (about
+* 0.1 %), so read 0's own current and drop through fuse 0 size every later one.
 tran 1n $t_stop 0 5n
 alter varm_size dc = 0
 let supply = v(par_vdd)[0]
 let half_supply = supply/2
 let last = length(time) - 1
-let cell_current = -@n.xdut.xmux.xrcal.nr1[ibody][last]
-let switch_drop = v(xdut.ncom)[last] - v(xdut.xmux.rcal)[last]
+let copy_resistance = v(copy_top)[last] / 20u
+let cell_current = v(xdut.xfront.rcal)[last] / copy_resistance
+let switch_drop = v(xdut.ncom)[last] - v(xdut.xfront.rcal)[last]
 let reference = v(xdut.nref)[last]
 if v(xdut.sel8)[last] lt half_supply
   echo "bench_error = 1"
@@ -91,12 +98,6 @@ end
 let cal_margin_mv = (v(xdut.ncom)[last] - v(xdut.nref)[last]) * 1e3
 echo "cal_margin_mv = $&cal_margin_mv"
 
-* what turns a trip margin into the fuse resistance at which a read flips
-let switch_drop_mv = switch_drop * 1e3
-let cell_current_ua = cell_current * 1e6
-echo "reference_v = $&reference"
-echo "switch_drop_mv = $&switch_drop_mv"
-echo "cell_current_ua = $&cell_current_ua"
 
 * each fuse's own miss from the run before, where there was one
 let own = v(par_own)[0]
@@ -154,6 +155,29 @@ while k < 8
   if v_seen gt 8
     echo "trip: no margin measured at read $&k"
     quit 1
+  end
+  if k eq 0
+    let i_seen = 0
+    let pin_seen = 9
+    meas tran i_seen find i(vam0) at=$&t_probe
+    meas tran pin_seen find v(fuse0) at=$&t_probe
+    if i_seen le 0 or pin_seen gt 8
+      echo "trip: no fuse 0 current measured at read 0"
+      quit 1
+    end
+    let ncom_seen = 0
+    meas tran ncom_seen find v(xdut.ncom) at=$&t_probe
+    let cell_current = i_seen
+    let switch_drop = ncom_seen - pin_seen
+    let reference = 0
+    meas tran reference find v(xdut.nref) at=$&t_probe
+
+    * what turns a trip margin into the fuse resistance at which a read flips
+    let switch_drop_mv = switch_drop * 1e3
+    let cell_current_ua = cell_current * 1e6
+    echo "reference_v = $&reference"
+    echo "switch_drop_mv = $&switch_drop_mv"
+    echo "cell_current_ua = $&cell_current_ua"
   end
   let request_mv = request[k] * 1e3
   let seen_mv = v_seen * 1e3
