@@ -1,6 +1,9 @@
 * etfuse under test: supply, bias sink, clock, reset, static inputs, bench fuses and output loads
 * supply through the package
-Vsup vsup 0 DC {vdd} PWL(0 {vdd*v_start} {t_ramp} {vdd})
+* optional steps of dv_cal and dv_read with 10 ns edges, after the ramp
+.param dv_cal=0 dv_read=0 t_step_cal=100u t_step_read=200u
+Vsup vsup 0 DC {vdd} PWL(0 {vdd*v_start} {t_ramp} {vdd} {t_step_cal} {vdd} {t_step_cal+10n} {vdd+dv_cal}
++ {t_step_read} {vdd+dv_cal} {t_step_read+10n} {vdd+dv_cal+dv_read})
 Rsup vsup vdd 0.5
 
 * bias sink, 10 uA mirrored by NMOS from a bench rail
@@ -42,9 +45,9 @@ Cpad_tin1 trim_in1 0 0.5p
 Cpad_tin2 trim_in2 0 0.5p
 Cpad_tin3 trim_in3 0 0.5p
 Cpad_tin4 trim_in4 0 0.5p
-.param margin=0
-Vmar0 mar0_s 0 {vdd*(margin-2*floor(margin/2))}
-Vmar1 mar1_s 0 {vdd*(floor(margin/2)-2*floor(margin/4))}
+.param margin_mode=0
+Vmar0 mar0_s 0 {vdd*(margin_mode-2*floor(margin_mode/2))}
+Vmar1 mar1_s 0 {vdd*(floor(margin_mode/2)-2*floor(margin_mode/4))}
 Rmar0 mar0_s margin0 1k
 Rmar1 mar1_s margin1 1k
 Cpad_mar0 margin0 0 0.5p

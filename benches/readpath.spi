@@ -104,8 +104,9 @@ while k < 8
   let k = k + 1
 end
 
-* Second pass, 60 ns into the first marginal fuse's read: that fuse's own current and
-* switch drop size it and every later marginal fuse, 90 ns before its strobe.
+* Second pass, 5 ns before the first marginal fuse's read ends: that fuse's own current and
+* switch drop, settled, size every later marginal fuse. Earlier in the read, ncom still
+* charges its 0.5 pF, which put the measured current 0.06 % high 60 ns after the select.
 let first = -1
 let k = 7
 while k ge 0
@@ -116,8 +117,8 @@ while k ge 0
 end
 if first ge 0
   let read_start = 1.2u - v(par_ovr)[0] * 1u
-  let t_second = v(par_sample)[0] + read_start + first * 200n
-  let t_second_end = t_second + 4n
+  let t_second = v(par_sample)[0] + read_start + 135n + first * 200n
+  let t_second_end = t_second + 2n
   stop when time ge $&t_second when time lt $&t_second_end when v(arm_second) gt 0.5
   resume
   alter varm_second dc = 0
@@ -163,7 +164,7 @@ if first ge 0
   let switch_drop = fuse_drop
   let reference = v(xdut.nref)[last]
   let sized = (reference + m - switch_drop) / cell_current
-  let k = first
+  let k = first + 1
   while k < 8
     if fixed[k] le 0
       let value = sized[k]

@@ -88,6 +88,8 @@ let last = length(time) - 1
 let copy_resistance = v(copy_top)[last] / 20u
 let cell_current = v(xdut.xfront.rcal)[last] / copy_resistance
 let switch_drop = v(xdut.ncom)[last] - v(xdut.xfront.rcal)[last]
+let rcal_kohm = copy_resistance * 1e-3
+echo "rcal_kohm = $&rcal_kohm"
 let reference = v(xdut.nref)[last]
 if v(xdut.sel8)[last] lt half_supply
   echo "bench_error = 1"

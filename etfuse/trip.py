@@ -29,12 +29,16 @@ REQUIRED = (
     [f"{name}{i}{unit}" for i in range(READS) for name, unit in (
         ("request", "_mv"), ("margin", "_mv"), ("decision", ""), ("level", ""), ("lag", "_ns"), ("bit", ""),
     )]
-    + ["trim_code", "cal_err", "valid", "cal_margin_mv", "reference_v", "switch_drop_mv", "cell_current_ua"]
+    + ["trim_code", "cal_err", "valid", "cal_margin_mv", "reference_v", "switch_drop_mv", "cell_current_ua",
+       "rcal_kohm"]
 )
 
 # fuses around the one being read in the pattern bench
 INTACT = 100.0
 OPEN = 10e6
+
+# margin<1:0> of each test mode, and the read threshold it aims at in units of Rcal
+MODES = {"high": (1, 2.0), "low": (2, 0.5)}
 
 
 @dataclass
@@ -47,6 +51,7 @@ class Read:
     reference: float = 0.0
     switch_drop: float = 0.0
     cell_current: float = 0.0
+    rcal: float = 0.0
 
     def resistance(self, margin):
         """Fuse resistance that puts ncom at margin above nref, as the deck sizes its fuses."""
@@ -72,6 +77,7 @@ def interpret(figures, center, half, code=None, misses=None):
         reference=figures["reference_v"],
         switch_drop=figures["switch_drop_mv"] * 1e-3,
         cell_current=figures["cell_current_ua"] * 1e-6,
+        rcal=figures["rcal_kohm"] * 1e3,
     )
     if read.cell_current <= 0 or read.reference <= 0:
         raise SpiceError(
@@ -123,6 +129,7 @@ class Circuit:
         self.runs = 0
         self.misses = None
         self.others = None
+        self.margin = 0
 
     def read(self, center, half, code=None):
         """Calibrate and read with code None, otherwise read with the code held.
@@ -135,6 +142,8 @@ class Circuit:
             overrides["trim_in"] = code
         if self.others is not None:
             overrides["others"] = self.others
+        if self.margin:
+            overrides["margin_mode"] = self.margin
         if self.misses is not None:
             overrides["own"] = 1
             overrides.update({f"miss{i}": miss for i, miss in enumerate(self.misses)})
@@ -143,6 +152,8 @@ class Circuit:
         label = "calibrate" if code is None else f"code{code}"
         if self.others is not None:
             label += f"_others{self.others:g}"
+        if self.margin:
+            label += f"_margin{self.margin}"
         folder = self.folder / f"run{self.runs:02d}_{label}"
         figures = run(render(self.text, self.includes, overrides), folder, REQUIRED)
         try:
@@ -155,6 +166,11 @@ class Circuit:
     def set_pattern(self, others):
         """Every fuse but the one being read at others ohms; the misses of another pattern do not carry over."""
         self.others = others
+        self.misses = None
+
+    def set_margin(self, margin):
+        """Read in a margin mode from the next run on; a mode's misses belong to its own fuse current."""
+        self.margin = margin
         self.misses = None
 
     def model_steps(self):
@@ -228,6 +244,28 @@ def measure_patterns(circuit):
     return figures
 
 
+def measure_modes(circuit):
+    """Trimmed trip resistance in each margin mode, against its aim in units of the calibration resistor."""
+    figures = {}
+    runs = 0
+    for name, (margin, ratio) in MODES.items():
+        circuit.set_margin(margin)
+        opening, trimmed = trimmed_trip(circuit)
+        runs += trimmed.runs
+        trip = opening.resistance(trimmed.trip)
+        aim = ratio * opening.rcal
+        error = (trip / aim - 1) * 100
+        figures[f"trip_{name}_kohm"] = trip * 1e-3
+        figures[f"aim_{name}_kohm"] = aim * 1e-3
+        figures[f"{name}_error_signed_pct"] = error
+        figures[f"{name}_error_pct"] = abs(error)
+        figures[f"cell_current_{name}_ua"] = opening.cell_current * 1e6
+        figures[f"trim_code_{name}"] = opening.code
+    figures["rcal_kohm"] = opening.rcal * 1e-3
+    figures["runs"] = runs
+    return figures
+
+
 def measure_ends(circuit):
     """Transient trip points with codes 16, 0 and 31 held, beside the trim bench's DC ones."""
     trips = {}
@@ -263,6 +301,8 @@ def main(argv=None):
     argv = list(sys.argv[1:] if argv is None else argv)
     if argv[:1] == ["--patterns"]:
         return bench(measure_patterns, "trip", argv[1:])
+    if argv[:1] == ["--modes"]:
+        return bench(measure_modes, "trip", argv[1:])
     if argv[:1] == ["--ends"]:
         return bench(measure_ends, "trip", argv[1:])
     return bench(measure_offsets, "trip", argv)

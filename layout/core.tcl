@@ -482,5 +482,7 @@ foreach name {clkb q qb} {
 }
 
 gds write core
+# abstract for the level above: pins on their labelled shapes, the rest as obstruction
+lef write core.lef -hide
 puts "core: wrote [file join [pwd] core.gds]"
 quit -noprompt

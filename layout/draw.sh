@@ -17,7 +17,7 @@ cells=("$@")
 mkdir -p build/layout
 for cell in "${cells[@]}"; do
     [ -f "layout/$cell.tcl" ] || fail "no layout script layout/$cell.tcl"
-    rm -f "build/layout/$cell.gds"
+    rm -f "build/layout/$cell.gds" "build/layout/$cell.lef"
     # stdin from /dev/null: after a script error Magic would otherwise wait for commands
     if ! magic -dnull -noconsole -rcfile "$tech_dir/ihp-sg13g2.magicrc" "layout/$cell.tcl" \
             </dev/null >"build/layout/$cell.magic.log" 2>&1; then
