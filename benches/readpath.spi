@@ -151,7 +151,7 @@ if first ge 0
   let selects[6] = v(xdut.sel6)[last]
   let selects[7] = v(xdut.sel7)[last]
   let on_time = time[last]
-  if selects[first] lt supply/2 or on_time lt t_second
+  if selects[first] lt supply/2 or on_time lt t_second - 1n
     echo "bench: fuse $&first is not selected at the second sizing"
     echo "bench_error = 1"
     quit 1

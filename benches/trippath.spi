@@ -19,6 +19,7 @@ Vpar_strobe par_strobe 0 {t_strobe}
 Vpar_step par_step 0 {t_step}
 Vpar_lag par_lag 0 {t_lag}
 Vpar_window par_window 0 {t_window}
+Vpar_mode par_mode 0 {margin_mode}
 
 * the calibration resistor's value at this corner, from a bench copy of it without mismatch
 Icopy 0 copy_top 20u
@@ -69,7 +70,7 @@ while k < 8
   let k = k + 1
 end
 destroy all
-save v(par_center) v(par_half) v(par_vdd) v(par_strobe) v(par_step) v(par_lag) v(par_window) v(par_sample)
+save v(par_mode) v(par_center) v(par_half) v(par_vdd) v(par_strobe) v(par_step) v(par_lag) v(par_window) v(par_sample)
 save v(arm_size) v(arm0) v(arm1) v(arm2) v(arm3) v(arm4) v(arm5) v(arm6) v(arm7)
 save v(par_others) v(par_own) v(par_miss0) v(par_miss1) v(par_miss2) v(par_miss3) v(par_miss4) v(par_miss5) v(par_miss6) v(par_miss7)
 save v(xdut.ncom) v(xdut.nref) v(xdut.xfront.rcal) v(xdut.sel8) v(copy_top) v(fuse0) i(vam0)
@@ -90,6 +91,12 @@ let cell_current = v(xdut.xfront.rcal)[last] / copy_resistance
 let switch_drop = v(xdut.ncom)[last] - v(xdut.xfront.rcal)[last]
 let rcal_kohm = copy_resistance * 1e-3
 echo "rcal_kohm = $&rcal_kohm"
+
+* the reads of a margin mode run at half (01) or twice (10) the calibration's fuse current
+let mode = v(par_mode)[0]
+let mode_scale = 1 - 0.5 * (mode eq 1) + (mode eq 2)
+let cell_current = cell_current * mode_scale
+let switch_drop = switch_drop * mode_scale
 let reference = v(xdut.nref)[last]
 if v(xdut.sel8)[last] lt half_supply
   echo "bench_error = 1"
