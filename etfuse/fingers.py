@@ -21,6 +21,11 @@ SCALE = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3}
 # and the load (10u/10u) are, a 0.5u/16u DAC unit (0.8 % of its width) is not.
 DIMENSION_SHARE = 1e-3
 
+# With switches set, minimum-length fingers are merged too. Their length draw (2 nm of
+# 0.13 um) moves only a switch's on-resistance, by 1.5 % of about 100 ohm, or 30 uV at
+# 20 uA, and the schematic draws it once for the whole device as well.
+SWITCH_LENGTH = 0.13e-6
+
 
 class FingerError(RuntimeError):
     pass
@@ -91,11 +96,13 @@ class Device:
         return number(self.params.get(f"{kind}{own}", "0"))
 
 
-def mergeable(device, sigmas):
+def mergeable(device, sigmas, switches=False):
     kind = MODELS.get(device.model)
     if kind is None:
         return False
     width, length = number(device.params["w"]), number(device.params["l"])
+    if switches and abs(length - SWITCH_LENGTH) < 1e-9:
+        return True
     return sigmas[(kind, "dw")] <= DIMENSION_SHARE * width and sigmas[(kind, "dl")] <= DIMENSION_SHARE * length
 
 
@@ -121,7 +128,7 @@ def merge(group):
     return " ".join(words)
 
 
-def simulation_netlist(text, sigmas):
+def simulation_netlist(text, sigmas, switches=False):
     """The netlist with shorted dummies dropped and parallel fingers merged, and counts of both."""
     lines = text.splitlines()
     if any(line.startswith("+") for line in lines):
@@ -143,7 +150,7 @@ def simulation_netlist(text, sigmas):
             if device.shorted:
                 shorted += 1
                 continue
-            key = device.key() if mergeable(device, sigmas) else (device.name,)
+            key = device.key() if mergeable(device, sigmas, switches) else (device.name,)
             groups.setdefault(key, []).append(device)
         elif line.lower().startswith(".ends"):
             section = tail
@@ -162,12 +169,14 @@ def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m etfuse.fingers", description=__doc__)
     parser.add_argument("extraction", help="Magic's extracted netlist of the block")
     parser.add_argument("output", help="the simulation netlist to write")
+    parser.add_argument("--switches", action="store_true",
+                        help="merge minimum-length fingers too, for a block whose minimum-length devices are switches")
     args = parser.parse_args(argv)
     try:
         source = Path(args.extraction)
         if not source.is_file():
             raise FingerError(f"no extraction at {source}")
-        lines, counts = simulation_netlist(source.read_text(), dimension_sigmas())
+        lines, counts = simulation_netlist(source.read_text(), dimension_sigmas(), args.switches)
     except FingerError as error:
         print(f"fingers: {error}", file=sys.stderr)
         return 1

@@ -4,6 +4,9 @@
 set -euo pipefail
 cd "$(dirname "$0")/.."
 
+# the front end's minimum-length devices are all switches
+declare -A merge=([front]=--switches)
+
 cells=("$@")
 [ ${#cells[@]} -gt 0 ] || cells=(core)
 mkdir -p build/layout
@@ -15,5 +18,5 @@ for cell in "${cells[@]}"; do
       exit 1
     }
     [[ -s build/extracted/$cell.spice ]] || { echo "simnet: no build/extracted/$cell.spice" >&2; exit 1; }
-    python3 -m etfuse.fingers "build/extracted/$cell.spice" "build/layout/${cell}_sim.spice"
+    python3 -m etfuse.fingers ${merge[$cell]:-} "build/extracted/$cell.spice" "build/layout/${cell}_sim.spice"
 done

@@ -84,3 +84,25 @@ def test_kit_dimension_sigmas():
 def test_missing_kit_library_fails(tmp_path):
     with pytest.raises(FingerError, match="mismatch library"):
         dimension_sigmas(tmp_path)
+
+
+SWITCHES = """* switch fingers, extracted
+.subckt sw a b g vss
+X0 a g b vss sg13_lv_nmos ad=1p pd=5u as=2p ps=6u w=4.5u l=0.13u
+X1 b g a vss sg13_lv_nmos ad=3p pd=7u as=4p ps=8u w=4.5u l=0.13u
+X2 a g b vss sg13_lv_nmos ad=1p pd=5u as=2p ps=6u w=4.5u l=0.2u
+X3 a g b vss sg13_lv_nmos ad=1p pd=5u as=2p ps=6u w=4.5u l=0.2u
+.ends sw
+"""
+
+
+def test_minimum_length_switch_fingers_merge_only_when_asked():
+    _, counts = simulation_netlist(SWITCHES, SIGMAS)
+    assert counts["instances"] == 4
+
+    lines, counts = simulation_netlist(SWITCHES, SIGMAS, switches=True)
+    found = devices(lines)
+    # the 0.13u pair merges, the 0.2u pair keeps its own draws
+    assert counts["instances"] == 3
+    assert params(found["X0"])["m"] == "2"
+    assert "X2" in found and "X3" in found and "X1" not in found
