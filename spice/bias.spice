@@ -57,9 +57,4 @@ XMpu1  pbias pdb   vdd   vdd sg13_lv_pmos w=1u  l=0.13u ng=1 as=0.34p ad=0.34p p
 XMpu2  vtail pdb   vdd   vdd sg13_lv_pmos w=1u  l=0.13u ng=1 as=0.34p ad=0.34p ps=2.7u pd=2.7u
 XMpn   nbias pd    vss   vss sg13_lv_nmos w=1u  l=0.13u ng=1 as=0.34p ad=0.34p ps=2.7u pd=2.7u
 
-* wire loads until the cell is drawn
-Cw1 pbias vss 30f
-Cw2 vtail vss 10f
-Cw4 nbias vss 5f
-Cw7 xd    vss 3f
 .ends bias
