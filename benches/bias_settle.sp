@@ -4,6 +4,8 @@ etfuse bias settle: branch currents and vtail after pd falls, front end and core
 
 .param t_pd=200n t_stop=5.2u
 Vsup vdd 0 {vdd}
+* the block's own supply, so that its power-down current is seen apart from the loads'
+Vbias vdd_bias 0 {vdd}
 Vhigh high 0 {vdd}
 Vlow low 0 0
 
@@ -23,7 +25,7 @@ Ximodeb0 imode0b low vdd 0 sg13g2_inv_1
 Ximode1 imode1 low vdd 0 sg13g2_buf_1
 Ximodeb1 imode1b low vdd 0 sg13g2_inv_1
 
-Xbias ibias nref ncom vtail pbias pd pdb imode0 imode0b imode1 imode1b vdd 0 bias
+Xbias ibias nref ncom vtail pbias pd pdb imode0 imode0b imode1 imode1b vdd_bias 0 bias
 
 * ammeters between the bias outputs and the loads
 Vmref nref nref_load 0
@@ -79,7 +81,7 @@ Xcore ncom_load nref_load out diode vtail pbias code0 code1 code2 code3 code4 co
 Xqbuf qbuf q vdd 0 sg13g2_buf_1
 
 .option method=gear reltol=1e-4
-.save i(vmref) i(vmcom) v(vtail) v(pbias) v(pd)
+.save i(vmref) i(vmcom) v(vtail) v(pbias) v(pd) i(vbias)
 
 .control
 set num_threads=1
@@ -101,6 +103,8 @@ meas tran ifus_early avg i(vmcom) from=4.4u to=4.8u
 meas tran iref_early avg i(vmref) from=4.4u to=4.8u
 let t_pd_fall = -1
 meas tran t_pd_fall when v(pd)=0.6 fall=1
+let idd_pd = 1
+meas tran idd_pd avg i(vbias) from=100n to=190n
 
 if ifus_final < 1u or iref_final < 1u or t_pd_fall < 0
   echo "bias_settle: no branch current at the end of the run, or pd never fell, so no settling time is printed"
@@ -130,6 +134,8 @@ let settle_ns = max(max(fus_ns, ref_ns), tail_ns)
 let ifus_ua = ifus_final * 1e6
 let iref_ua = iref_final * 1e6
 let ratio = ifus_final / iref_final
+let ratio_error_ppm = (ratio - 1) * 1e6
+let idd_pd_na = -idd_pd * 1e9
 let vtail_v = vtail_final
 echo "fus_ns = $&fus_ns"
 echo "ref_ns = $&ref_ns"
@@ -137,6 +143,10 @@ echo "tail_ns = $&tail_ns"
 echo "ifus_ua = $&ifus_ua"
 echo "iref_ua = $&iref_ua"
 echo "ratio = $&ratio"
+echo "ratio_error_ppm = $&ratio_error_ppm"
+if idd_pd < 0.5
+  echo "idd_pd_na = $&idd_pd_na"
+end
 echo "vtail_v = $&vtail_v"
 echo "drift_ppm = $&drift_ppm"
 if drift_ppm > 100
