@@ -53,6 +53,9 @@ XMtd   vtail vtail vdd   vdd sg13_lv_pmos w=5u  l=2u ng=1 as=1.7p ad=1.7p ps=10.
 
 
 * power-down clamps
+* After pd falls, pbias settles with the diode's 1/gm on about 10 pF of unit and DAC gates
+* (180 ns at typ), so the branches reach 0.1 % in 1.39 to 1.75 us on the extracted block,
+* against the 800 ns settle phase.
 XMpu1  pbias pdb   vdd   vdd sg13_lv_pmos w=1u  l=0.13u ng=1 as=0.34p ad=0.34p ps=2.7u pd=2.7u
 XMpu2  vtail pdb   vdd   vdd sg13_lv_pmos w=1u  l=0.13u ng=1 as=0.34p ad=0.34p ps=2.7u pd=2.7u
 XMpn   nbias pd    vss   vss sg13_lv_nmos w=1u  l=0.13u ng=1 as=0.34p ad=0.34p ps=2.7u pd=2.7u
