@@ -31,24 +31,24 @@ array set y_c {pbias -34.0 swmid -34.6 ibias -35.2 nbias -35.8 nbsrc -36.4 ntsrc
 
 # risers, supply spines and the cell's left and right edges
 array set riser_x {pbias -2.0 nbias -3.0 vtail 11.5}
-set x_vdd -73.0
-set x_vss -76.0
-set x_left -79.0
-set x_right 74.0
+set x_vdd -46.0
+set x_vss -49.0
+set x_left -52.0
+set x_right 47.0
 set to_vdd [expr {$x_vdd - 0.6}]
 set to_vss [expr {$x_vss - 0.6}]
 
 proc pins_add {net pin} { lappend ::pins($net) $pin }
 
 # ---------------------------------------------------------------------------------------------
-# Mirror array: one 16-finger PMOS, 8u/8u a finger, in the order
+# Mirror array: one 16-finger PMOS, 4u/4u a finger, in the order
 #   dummy f2 f2 r0 r0 f0 f0 d d f1 f1 r1 r1 f3 f3 dummy
 # so that r0+r1, f0+f1, f2+f3 and the diode share the array's centre. Each unit's two fingers
 # share its drain strip and neighbouring units share their vdd strips; the gates are contacted
 # on top only, which leaves the bottom free for the drains to leave downwards.
 
 set unit_strips {f2 2 r0 4 f0 6 d 8 f1 10 r1 12 f3 14}
-mos XMA pmos 0 $y_array 8 8 16 topc 1 botc 0
+mos XMA pmos 0 $y_array 4 4 16 topc 1 botc 0
 tie_dummy XMA 0 0
 tie_dummy XMA 15 16
 foreach j {0 1 3 5 7 9 11 13 15 16} { lappend vdd_array [strip XMA $j] }
@@ -95,12 +95,12 @@ foreach {unit out drain gate dump dump_gate} $cascodes {
     }
 }
 
-# small PMOS in the gaps of the cascode row: name x w l, strip nets, gate net
+# small PMOS in the gaps of the cascode row and beyond its ends: name x w l, strip nets, gate net
 set small_pmos {
-    XMb   -8.38  4 8    {vdd nbias}  pbias
-    XMtd   8.38  5 2    {vdd vtail}  vtail
-    XMpu1 -25.14 1 0.13 {vdd pbias}  pdb
-    XMpu2  25.14 1 0.13 {vdd vtail}  pdb
+    XMb   -33.0  4 8    {vdd nbias}  pbias
+    XMtd   32.0  5 2    {vdd vtail}  vtail
+    XMpu1 -13.14 1 0.13 {vdd pbias}  pdb
+    XMpu2  13.14 1 0.13 {vdd vtail}  pdb
 }
 foreach {name x w l nets gate} $small_pmos {
     mos $name pmos $x $y_cascode $w $l 1 topc 0 botc 1 viagate 0
@@ -109,8 +109,8 @@ foreach {name x w l nets gate} $small_pmos {
 }
 
 # n-well ring round the array and the cascode row, tapped where the vdd tracks cross it
-set ring_left -69.0
-set ring_right 69.0
+set ring_left -42.0
+set ring_right 42.0
 ring n $ring_left -20.5 $ring_right 6.0
 
 # channel A

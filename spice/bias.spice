@@ -2,7 +2,7 @@
 .subckt bias ibias nref ncom vtail pbias pd pdb imode0 imode0b imode1 imode1b vdd vss
 
 * input diode, gate tied below its cascode, so that it sees the same VSD as every unit
-XMd    xd    pbias vdd   vdd sg13_lv_pmos w=16u l=8u ng=2 as=2.72p ad=2.72p ps=17.4u pd=17.4u
+XMd    xd    pbias vdd   vdd sg13_lv_pmos w=8u l=4u ng=2 as=1.36p ad=1.36p ps=9.4u pd=9.4u
 XMdc   pbias vss   xd    vdd sg13_lv_pmos w=8u  l=0.5u ng=1 as=2.72p ad=2.72p ps=16.7u pd=16.7u
 * cascode gates sit at vss: with outputs under 0.2 V this leaves the mirror 0.45 V or more at 1.08 V
 XMsw   pbias pdb   swmid vss sg13_lv_nmos w=4u  l=0.13u ng=1 as=1.36p ad=1.36p ps=8.7u pd=8.7u
@@ -11,27 +11,31 @@ XMsw2  swmid pdb   ibias vss sg13_lv_nmos w=4u  l=0.13u ng=1 as=1.36p ad=1.36p p
 * middle node rises, which cuts the leakage from the clamped pbias into the pin
 
 * Both branches are built of 10 uA units, each a copy of the diode with its own cascode, so
-* that the margin modes can move the fuse current in steps. 16u/8u at gm/Id near 5 gives
-* 0.1 % sigma between two units and two. Steered units keep their current flowing into a
-* dump while off, so their drain node and pbias stay put when a mode switches.
+* that the margin modes can move the fuse current in steps. The units are 8u/4u (gm/Id near
+* 5), a quarter of the area that 0.1 % sigma between two units and two would need, because
+* pbias must settle within the 800 ns settle phase (see the clamps). The branch mismatch,
+* about 0.2 % sigma, moves the calibration input by 0.33 mV sigma and not the threshold in
+* resistance, since the fuse branch carries the same current in calibration and reads.
+* Steered units keep their current flowing into a dump while off, so their drain node and
+* pbias stay put when a mode switches.
 
 * reference branch, two units
-XMr0   xr0   pbias vdd   vdd sg13_lv_pmos w=16u l=8u ng=2 as=2.72p ad=2.72p ps=17.4u pd=17.4u
+XMr0   xr0   pbias vdd   vdd sg13_lv_pmos w=8u l=4u ng=2 as=1.36p ad=1.36p ps=9.4u pd=9.4u
 XMr0c  nref  vss   xr0   vdd sg13_lv_pmos w=8u  l=0.5u ng=1 as=2.72p ad=2.72p ps=16.7u pd=16.7u
-XMr1   xr1   pbias vdd   vdd sg13_lv_pmos w=16u l=8u ng=2 as=2.72p ad=2.72p ps=17.4u pd=17.4u
+XMr1   xr1   pbias vdd   vdd sg13_lv_pmos w=8u l=4u ng=2 as=1.36p ad=1.36p ps=9.4u pd=9.4u
 XMr1c  nref  vss   xr1   vdd sg13_lv_pmos w=8u  l=0.5u ng=1 as=2.72p ad=2.72p ps=16.7u pd=16.7u
 
 * fuse branch: unit 0 always on, unit 1 off at the high threshold (imode0),
 * units 2 and 3 on at the low threshold (imode1)
-XMf0   xf0   pbias vdd   vdd sg13_lv_pmos w=16u l=8u ng=2 as=2.72p ad=2.72p ps=17.4u pd=17.4u
+XMf0   xf0   pbias vdd   vdd sg13_lv_pmos w=8u l=4u ng=2 as=1.36p ad=1.36p ps=9.4u pd=9.4u
 XMf0c  ncom  vss   xf0   vdd sg13_lv_pmos w=8u  l=0.5u ng=1 as=2.72p ad=2.72p ps=16.7u pd=16.7u
-XMf1   xf1   pbias vdd   vdd sg13_lv_pmos w=16u l=8u ng=2 as=2.72p ad=2.72p ps=17.4u pd=17.4u
+XMf1   xf1   pbias vdd   vdd sg13_lv_pmos w=8u l=4u ng=2 as=1.36p ad=1.36p ps=9.4u pd=9.4u
 XMf1c  ncom  imode0  xf1 vdd sg13_lv_pmos w=8u  l=0.5u ng=1 as=2.72p ad=2.72p ps=16.7u pd=16.7u
 XMf1d  vss   imode0b xf1 vdd sg13_lv_pmos w=8u  l=0.5u ng=1 as=2.72p ad=2.72p ps=16.7u pd=16.7u
-XMf2   xf2   pbias vdd   vdd sg13_lv_pmos w=16u l=8u ng=2 as=2.72p ad=2.72p ps=17.4u pd=17.4u
+XMf2   xf2   pbias vdd   vdd sg13_lv_pmos w=8u l=4u ng=2 as=1.36p ad=1.36p ps=9.4u pd=9.4u
 XMf2c  ncom  imode1b xf2 vdd sg13_lv_pmos w=8u  l=0.5u ng=1 as=2.72p ad=2.72p ps=16.7u pd=16.7u
 XMf2d  vss   imode1  xf2 vdd sg13_lv_pmos w=8u  l=0.5u ng=1 as=2.72p ad=2.72p ps=16.7u pd=16.7u
-XMf3   xf3   pbias vdd   vdd sg13_lv_pmos w=16u l=8u ng=2 as=2.72p ad=2.72p ps=17.4u pd=17.4u
+XMf3   xf3   pbias vdd   vdd sg13_lv_pmos w=8u l=4u ng=2 as=1.36p ad=1.36p ps=9.4u pd=9.4u
 XMf3c  ncom  imode1b xf3 vdd sg13_lv_pmos w=8u  l=0.5u ng=1 as=2.72p ad=2.72p ps=16.7u pd=16.7u
 XMf3d  vss   imode1  xf3 vdd sg13_lv_pmos w=8u  l=0.5u ng=1 as=2.72p ad=2.72p ps=16.7u pd=16.7u
 
@@ -53,9 +57,9 @@ XMtd   vtail vtail vdd   vdd sg13_lv_pmos w=5u  l=2u ng=1 as=1.7p ad=1.7p ps=10.
 
 
 * power-down clamps
-* After pd falls, pbias settles with the diode's 1/gm on about 10 pF of unit and DAC gates
-* (180 ns at typ), so the branches reach 0.1 % in 1.39 to 1.75 us on the extracted block,
-* against the 800 ns settle phase.
+* After pd falls, pbias slews from vdd on the pin's 10 uA and then settles with the diode's
+* 1/gm on the unit and DAC gates. With 16u/8u units (about 10 pF, 180 ns at typ) the branches
+* reached 0.1 % in 1.39 to 1.75 us on the extracted block; with 8u/4u units, 0.62 to 0.78 us.
 XMpu1  pbias pdb   vdd   vdd sg13_lv_pmos w=1u  l=0.13u ng=1 as=0.34p ad=0.34p ps=2.7u pd=2.7u
 XMpu2  vtail pdb   vdd   vdd sg13_lv_pmos w=1u  l=0.13u ng=1 as=0.34p ad=0.34p ps=2.7u pd=2.7u
 XMpn   nbias pd    vss   vss sg13_lv_nmos w=1u  l=0.13u ng=1 as=0.34p ad=0.34p ps=2.7u pd=2.7u
