@@ -7,8 +7,11 @@ XSdB dmid vdd  rtop vss sg13_lv_nmos w=72u l=0.13u ng=16 as=13.77p ad=12.24p ps=
 XSdG dmid vss  vss  vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 * copy of a selected mux T-switch, both halves on and its shunt off, so both branches
 * carry the same switch drop and lose the same through the shunt
-XRref rtop vss vss rppd w=2.5u l=77u b=0
 * 8.0 kohm: 20 uA puts nref near 0.165 V, which lifts the pair source for headroom at fast_hot
+* Rref and Rcal are two series strips each, drawn D A B B A D (A Rref, B Rcal, D a dummy
+* strip on vss). Two 38.4u strips give what one 77u strip did, with the extra heads.
+XRref1 rtop    ref_mid vss rppd w=2.5u l=38.4u b=0
+XRref2 ref_mid vss     vss rppd w=2.5u l=38.4u b=0
 
 * leakage copies
 * Eight first halves are off on ncom in calibration and in every read, each from ncom into
@@ -80,13 +83,12 @@ XA8 ncom  sel8  mid8 vss sg13_lv_nmos w=9u l=0.13u ng=2 as=3.06p ad=1.53p ps=19.
 XB8 mid8  sel8  rcal  vss sg13_lv_nmos w=72u l=0.13u ng=16 as=13.77p ad=12.24p ps=87.12u pd=77.44u
 XG8 mid8  selb8 vss   vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 
-XRcal rcal vss vss rppd w=2.5u l=77u b=0
 * equal to Rref by geometry
+XRcal1 rcal    cal_mid vss rppd w=2.5u l=38.4u b=0
+XRcal2 cal_mid vss     vss rppd w=2.5u l=38.4u b=0
 
-* wire loads until the cell is drawn
-* nref runs past the eight copies as ncom runs past the mux
-Cw1 nref vss 30f
-Cw2 rtop vss 5f
-Cw3 ncom vss 30f
-Cw4 rcal vss 5f
+* end dummies of the resistor array
+XRd1 vss vss vss rppd w=2.5u l=38.4u b=0
+XRd2 vss vss vss rppd w=2.5u l=38.4u b=0
+
 .ends front
