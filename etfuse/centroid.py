@@ -109,7 +109,8 @@ def parse(text):
 
 def parse_device(fields, unit, number):
     # device CLASS MODEL x0 y0 x1 y1 NAME=VALUE... substrate (node length attributes)...
-    if fields[0] != "device" or fields[1] != "msubckt":
+    # A resistor has the same fields, its body node in the gate's place.
+    if fields[0] != "device" or fields[1] not in ("msubckt", "rsubckt"):
         raise ExtractionError(f"line {number}: a {fields[0]} of class {fields[1]} is not read here")
     try:
         model = fields[2]
@@ -130,7 +131,9 @@ def parse_device(fields, unit, number):
         raise ExtractionError(f"line {number}: unreadable device ({error})")
     # Magic gives the lower-left corner of the channel, and every device in the core is drawn
     # with its gate vertical (l along x). Mirrored devices need the centre, since their corners
-    # are not mirror images of each other.
+    # are not mirror images of each other. Resistor strips are drawn vertical (l along y).
+    if fields[1] == "rsubckt":
+        return Device(model, x + w / 2.0, y + l / 2.0, w, l, gate, (first, second))
     return Device(model, x + l / 2.0, y + w / 2.0, w, l, gate, (first, second))
 
 

@@ -226,18 +226,19 @@ label_on vdd metal2 [expr {$x - 0.1}] [expr {$y_top - 0.5}] [expr {$x + 0.1}] $y
 gds write front
 lef write front
 
-# Magic's GDS has no EXTBlock over rppd, so it is added here over the whole array, 0.18 um past
-# the poly
-set extblock [list [expr {$res_left - 0.18}] [expr {$res_bottom - 0.18}] \
-    [expr {$res_right + 0.18}] [expr {$res_top + 0.18}]]
+# Magic's GDS has no EXTBlock over rppd, so it is added here to each resistor cell, 0.18 um
+# past its poly. In the top cell it would serve KLayout, but a hierarchical read by Magic would
+# then find poly in the resistor cells and no resistors.
 exec $env(PYTHON_EXE) -c {
-import sys
 import klayout.db as db
 layout = db.Layout()
 layout.read("front.gds")
-x0, y0, x1, y1 = (round(float(v) * 1000) for v in sys.argv[1:])
-layout.top_cell().shapes(layout.layer(111, 0)).insert(db.Box(x0, y0, x1, y1))
+poly = layout.layer(5, 0)
+extblock = layout.layer(111, 0)
+for cell in layout.each_cell():
+    if cell.name.startswith("rppd"):
+        cell.shapes(extblock).insert(cell.bbox_per_layer(poly).enlarged(180, 180))
 layout.write("front.gds")
-} {*}$extblock
+}
 puts "front: wrote [file join [pwd] front.gds]"
 quit -noprompt
