@@ -75,15 +75,9 @@ def offset_from(point, members):
 
 
 def unended(strips):
-    """Strips that are not dummies and sit at an end of the array, in each direction it spans."""
-    exposed = []
-    for axis in ("x", "y"):
-        values = sorted({round(getattr(strip, axis), 3) for strip in strips})
-        if len(values) < 2:
-            continue
-        exposed += [strip for strip in strips
-                    if round(getattr(strip, axis), 3) in (values[0], values[-1]) and not is_dummy(strip)]
-    return exposed
+    """Strips that are not dummies at either end of the row of strips."""
+    values = sorted({round(strip.x, 3) for strip in strips})
+    return [strip for strip in strips if round(strip.x, 3) in (values[0], values[-1]) and not is_dummy(strip)]
 
 
 def copy_offsets(originals, copies):
