@@ -24,11 +24,9 @@ set t_dmid -3.5
 set t_mid -4.0
 set t_fuse -4.5
 set t_rtop -5.0
-set t_shield_ncom -5.5
-set t_ncom -6.0
-set t_shield_nref -6.5
-set t_nref -7.0
-set t_vss -7.5
+set t_ncom -6.5
+set t_nref -8.0
+set t_vss -9.5
 
 # gate channel
 set g_sel 3.5
@@ -101,6 +99,23 @@ lappend gates(vdd) [gate_pin XSdA 1] [gate_pin XSdB 1]
 set row_right [expr {8 * $slot_pitch + $at_sd_second + 4.23}]
 
 # ---------------------------------------------------------------------------------------------
+# Clamps left of the row, in an n-well on vdd: each a PMOS from its input to vss, gated by the
+# other input. Gates go up to short tracks and down again on Metal4 to the other input's track.
+
+set x_clamp_ncom -11.0
+set x_clamp_nref -7.0
+set x_clamp_gate_ncom -9.0
+set x_clamp_gate_nref -5.5
+set c_gate_ncom 3.0
+set c_gate_nref 3.5
+foreach {name x input} [list XCcom $x_clamp_ncom ncom XCref $x_clamp_nref nref] {
+    mos $name pmos $x $y_row 2 0.13 1 topc 1 botc 0 viagate 0
+    strips $name vss $input
+}
+net $c_gate_ncom [list [gate_pin XCcom 1]] [list $x_clamp_gate_ncom]
+net $c_gate_nref [list [gate_pin XCref 1]] [list $x_clamp_gate_nref]
+
+# ---------------------------------------------------------------------------------------------
 # Rref and Rcal: each two series strips of 38.4 um, in the order D A B B A D with A for Rref,
 # B for Rcal and a dummy at each end. Both strips of a resistor meet at the far end; the
 # near ends carry rtop or rcal and vss, down to the tracks under the row.
@@ -165,7 +180,11 @@ ring p $ring_res_left $t_vss $ring_res_right $f_vss
 net $f_vss $res_far_pins(vss) [list $ring_res_left $ring_res_right]
 foreach x [list $ring_res_left $ring_res_right] { ring_tap $x $f_vss }
 
-set x_edge_left [expr {$ring_left - 0.8}]
+set ring_clamp_left -13.0
+set ring_clamp_right -4.8
+ring n $ring_clamp_left -2.5 $ring_clamp_right $g_vdd
+ring_tap $ring_clamp_right $g_vdd
+set x_edge_left [expr {$ring_clamp_left - 1.2}]
 set y_top [expr {$f_vss + 1.0}]
 set y_bottom [expr {$t_vss - 1.0}]
 
@@ -188,14 +207,16 @@ stub {*}[lindex $res_near_pins(rcal) 0] $t_fuse
 net $t_rtop $pins(rtop) [list $res_x(XRref1)]
 stub {*}[lindex $res_near_pins(rtop) 0] $t_rtop
 
-# Both inputs run from the left edge to the same end, each with vss on either side, so that
-# they see the same wiring and neither couples to the other.
-net $t_ncom $pins(ncom) [list $x_edge_left $row_right]
-net $t_nref $pins(nref) [list $x_edge_left $row_right]
-set x_vss_riser [expr {$ring_left + 1.5}]
-foreach y [list $t_shield_ncom $t_shield_nref] { track $y [list $x_vss_riser $row_right] }
-label_on ncom metal3 $x_edge_left $t_ncom $x_edge_left $t_ncom
-label_on nref metal3 $x_edge_left $t_nref $x_edge_left $t_nref
+# Both inputs run over the same span, 1.5 um from any other track, since their capacitance
+# sets the settling after a select change (shields beside them cost 8 ns at slow_cold).
+set x_input_left [expr {$x_clamp_ncom - 0.5}]
+set x_input_right [expr {[lindex [strip XSdA 2] 0] + 0.5}]
+net $t_ncom $pins(ncom) [list $x_input_left $x_input_right]
+net $t_nref $pins(nref) [list $x_input_left $x_input_right]
+label_on ncom metal3 $x_input_left $t_ncom $x_input_left $t_ncom
+riser $x_clamp_gate_ncom [list $c_gate_ncom $t_nref]
+riser $x_clamp_gate_nref [list $c_gate_nref $t_ncom]
+label_on nref metal3 $x_input_left $t_nref $x_input_left $t_nref
 
 # vss over the bottom of both rings
 set vss_pins $pins(vss)
@@ -216,9 +237,10 @@ for {set i 0} {$i <= 8} {incr i} {
     rect metal2 [expr {$x - 0.1}] $y [expr {$x + 0.1}] $y_top
     label_on selb$i metal2 [expr {$x - 0.1}] [expr {$y_top - 0.5}] [expr {$x + 0.1}] $y_top
 }
+set x_vss_riser [expr {$ring_left + 1.5}]
 net $g_vss $gates(vss) [list $x_vss_riser]
-riser $x_vss_riser [list $g_vss $t_shield_ncom $t_shield_nref $t_vss]
-net $g_vdd $gates(vdd)
+riser $x_vss_riser [list $g_vss $t_vss]
+net $g_vdd $gates(vdd) [list $ring_clamp_right]
 lassign [lindex $gates(vdd) 0] x y
 rect metal2 [expr {$x - 0.1}] $g_vdd [expr {$x + 0.1}] $y_top
 label_on vdd metal2 [expr {$x - 0.1}] [expr {$y_top - 0.5}] [expr {$x + 0.1}] $y_top

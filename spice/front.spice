@@ -27,6 +27,16 @@ XL6 nref vss vss vss sg13_lv_nmos w=9u l=0.13u ng=2 as=3.06p ad=1.53p ps=19.36u 
 XL7 nref vss vss vss sg13_lv_nmos w=9u l=0.13u ng=2 as=3.06p ad=1.53p ps=19.36u pd=9.68u
 
 
+* clamps
+* An open fuse takes ncom to vdd, and without a clamp its way back after the next select took
+* 104 ns at slow_cold, over the 100 ns that a read gives (front_settle bench, extracted).
+* Each input has a PMOS to vss gated by the other input, which holds ncom near nref + |VTP|
+* (about 0.5 V at slow_cold) and settles in 96 ns there. With the inputs together both are off
+* and alike, so the threshold stays put: each passes 0.06 nA into its input at fast_hot
+* (op point, 0.146 V). While an intact fuse is read, the one on nref draws 4 nA from it.
+XCcom vss nref ncom vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XCref vss ncom nref vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+
 * fuse mux
 * Each input is a T-switch: two series halves with a shunt from the midpoint to vss while
 * deselected. A first half then always sees ncom against a grounded midpoint, so what it
