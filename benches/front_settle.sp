@@ -127,21 +127,21 @@ while k < 2
   let from = start[k]
   let to = stop[k]
   let tail = to - 20n
-  let level = 1e3
-  meas tran level avg margin from=$&tail to=$&to
-  if abs(level) > 0.5
+  let step_final = 1e3
+  meas tran step_final avg margin from=$&tail to=$&to
+  if abs(step_final) > 0.5
     echo "front_settle: no final margin after step $&k"
     let failed = 1
   else
-    let final[k] = level
-    let error = abs(margin - level)
-    let crossing = -1
-    meas tran crossing when error=$&band fall=last from=$&from to=$&to
-    if crossing < from
+    let final[k] = step_final
+    let error = abs(margin - step_final)
+    let step_settled = -1
+    meas tran step_settled when error=$&band fall=last from=$&from to=$&to
+    if step_settled < from
       echo "front_settle: the margin never enters the band after step $&k"
       let failed = 1
     else
-      let settle[k] = (crossing - from) * 1e9
+      let settle[k] = (step_settled - from) * 1e9
     end
   end
   let k = k + 1
