@@ -53,17 +53,9 @@ proc strips {name even odd} {
     }
 }
 
-# gate pin of a device, taken up on Metal2 to a height
-proc gate_up {name ytop} {
-    lassign [gate_pin $name 1] x y
-    rect metal2 [expr {$x - 0.1}] $y [expr {$x + 0.1}] $ytop
-    list $x $y
-}
-
 set top front
 load $top
 
-set x_end [expr {9 * $slot_pitch + 8.0}]
 for {set i 0} {$i <= 8} {incr i} {
     set x0 [expr {$i * $slot_pitch}]
     first_half XA$i [expr {$x0 + $at_first}]
@@ -71,13 +63,11 @@ for {set i 0} {$i <= 8} {incr i} {
     second_half XB$i [expr {$x0 + $at_second}]
     if {$i < 8} {
         first_half XL$i [expr {$x0 + $at_copy}]
-        set copy XL$i
         set pin fuse$i
     } else {
         first_half XSdA [expr {$x0 + $at_copy}]
         shunt XSdG [expr {$x0 + $at_sd_shunt}]
         second_half XSdB [expr {$x0 + $at_sd_second}]
-        set copy XSdA
         set pin rcal
     }
     strips XA$i mid$i ncom
@@ -156,8 +146,6 @@ foreach name $order {
 }
 set res_left [expr {$res_x0 + $res_bx0}]
 set res_right [expr {$res_x0 + 5 * $res_pitch + $res_bx1}]
-set res_bottom [expr {$y_res + $res_by0}]
-set res_top [expr {$y_res + $res_by1}]
 
 # far ends
 set y_far [expr {$y_res + $res_far}]
