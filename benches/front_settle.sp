@@ -136,13 +136,19 @@ while k < 2
     let final[k] = step_final
     let error = abs(margin - step_final)
     let step_settled = -1
+    let step_tail_error = 1
     meas tran step_settled when error=$&band fall=last from=$&from to=$&to
+    meas tran step_tail_error max error from=$&tail to=$&to
+    * two tests, since ngspice reads "else if" as a plain else
     if step_settled < from
       echo "front_settle: the margin never enters the band after step $&k"
       let failed = 1
-    else
-      let settle[k] = (step_settled - from) * 1e9
     end
+    if step_tail_error > band
+      echo "front_settle: the margin is still moving at the end of step $&k"
+      let failed = 1
+    end
+    let settle[k] = (step_settled - from) * 1e9
   end
   let k = k + 1
 end
