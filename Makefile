@@ -4,7 +4,7 @@ CONFIG := signoff/etfuse.toml
 CORNERS := typ slow_cold fast_hot
 PYTHON ?= python3
 # blocks drawn by layout/CELL.tcl, each with its own signoff/CELL.toml
-DRAWN := core bias
+DRAWN := core bias front
 
 .PHONY: all build typ corners mc test logic flow layout core centroid check clean
 

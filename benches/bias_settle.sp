@@ -1,5 +1,5 @@
 etfuse bias settle: branch currents and vtail after pd falls, front end and core as loads
-.include $ROOT/spice/front.spice
+.include $ROOT/build/layout/front_sim.spice
 .include $ROOT/build/layout/core_sim.spice
 
 .param t_pd=200n t_stop=5.2u

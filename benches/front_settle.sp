@@ -1,6 +1,6 @@
 etfuse front settle: V(ncom) - V(nref) after a select change to Rcal, from an intact and from an open fuse
-.include $ROOT/spice/bias.spice
-.include $ROOT/spice/core.spice
+.include $ROOT/build/layout/bias_sim.spice
+.include $ROOT/build/layout/core_sim.spice
 
 Vsup vdd 0 {vdd}
 Vhigh high 0 {vdd}

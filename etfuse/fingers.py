@@ -12,6 +12,7 @@ MISMATCH_LIBRARY = Path("ihp-sg13g2/libs.tech/ngspice/models/sg13g2_moslv_mismat
 PARAM = re.compile(r"^\.param\s+sg13g2_(lv_nmos|lv_pmos)_(dw|dl)_mm\s*=\s*(\S+)", re.IGNORECASE)
 MODELS = {"sg13_lv_nmos": "lv_nmos", "sg13_lv_pmos": "lv_pmos"}
 AREAS = ("as", "ad", "ps", "pd")
+PASSED = {"rppd", "rsil", "rhigh", "cap_cmim"}
 SCALE = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3}
 
 # The kit draws delvto and factuo over sqrt(m w l), so one device with m keeps
@@ -96,6 +97,22 @@ class Device:
         return number(self.params.get(f"{kind}{own}", "0"))
 
 
+def model_of(line):
+    """A subcircuit instance's model: the last word before its NAME=VALUE parameters."""
+    words = [word for word in line.split()[1:] if "=" not in word]
+    if not words:
+        raise FingerError(f"a device line names no model: {line!r}")
+    return words[-1]
+
+
+class Passed:
+    def __init__(self, line):
+        self.line = line
+
+    def raw(self):
+        return self.line
+
+
 def mergeable(device, sigmas, switches=False):
     kind = MODELS.get(device.model)
     if kind is None:
@@ -146,6 +163,10 @@ def simulation_netlist(text, sigmas, switches=False):
         if line.upper().startswith("X"):
             section = body
             devices += 1
+            if model_of(line) in PASSED:
+                # resistors and capacitors pass through as Magic wrote them
+                groups.setdefault((line.split()[0],), []).append(Passed(line))
+                continue
             device = Device(line)
             if device.shorted:
                 shorted += 1

@@ -106,3 +106,18 @@ def test_minimum_length_switch_fingers_merge_only_when_asked():
     assert counts["instances"] == 3
     assert params(found["X0"])["m"] == "2"
     assert "X2" in found and "X3" in found and "X1" not in found
+
+
+def test_resistors_pass_through_unchanged():
+    text = """* resistors, extracted
+.subckt res a b vss
+X0 a mid vss rppd l=38.4u w=2.5u
+X1 mid b vss rppd l=38.4u w=2.5u
+X2 vss vss vss rppd l=38.4u w=2.5u
+X3 a b a vss sg13_lv_nmos ad=1p pd=5u as=2p ps=6u w=4.5u l=0.5u
+.ends res
+"""
+    lines, counts = simulation_netlist(text, SIGMAS)
+    assert "X0 a mid vss rppd l=38.4u w=2.5u" in lines
+    assert "X1 mid b vss rppd l=38.4u w=2.5u" in lines
+    assert counts == {"devices": 4, "shorted": 0, "instances": 4}
