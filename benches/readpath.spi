@@ -24,13 +24,17 @@ Vpar_sample par_sample 0 {t_sample}
 Vpar_pd par_pd 0 {pd_final}
 Vpar_pd_time par_pd_time 0 {t_pd_final}
 Vpar_ovr par_ovr 0 {trim_ovr}
+.param second_sizing=1
+Vpar_second par_second 0 {second_sizing}
 
 * one stop in the first marginal fuse's read, disarmed at its pause
 Varm_second arm_second 0 1
 
-* the calibration resistor's value at this corner, from a bench copy of it without mismatch
+* the calibration resistor's value at this corner, from a bench copy of it without mismatch,
+* drawn as it is: two series strips of 2.5u x 38.4u
 Icopy 0 copy_top 20u
-XRcopy copy_top 0 0 rppd w=2.5u l=77u b=0 mm_ok=0
+XRcopy1 copy_top copy_mid 0 rppd w=2.5u l=38.4u b=0 mm_ok=0
+XRcopy2 copy_mid 0 0 rppd w=2.5u l=38.4u b=0 mm_ok=0
 
 .control
 * the run stops in the settle cycles, 90 ns before their own strobe, the quietest point with
@@ -51,7 +55,7 @@ set t_sample = "$&sample"
 destroy all
 save v(par_pd) v(par_pd_time) v(par_vdd) v(par_m0) v(par_m1) v(par_m2) v(par_m3) v(par_m4) v(par_m5) v(par_m6) v(par_m7)
 save v(par_f0) v(par_f1) v(par_f2) v(par_f3) v(par_f4) v(par_f5) v(par_f6) v(par_f7)
-save v(xdut.ncom) v(xdut.nref) v(xdut.xfront.rcal) v(xdut.sel8) v(copy_top) v(par_ovr) v(arm_second)
+save v(xdut.ncom) v(xdut.nref) v(xdut.xfront.rcal) v(xdut.sel8) v(copy_top) v(par_ovr) v(par_second) v(arm_second)
 save i(vam0) i(vam1) i(vam2) i(vam3) i(vam4) i(vam5) i(vam6) i(vam7)
 save v(fuse0) v(fuse1) v(fuse2) v(fuse3) v(fuse4) v(fuse5) v(fuse6) v(fuse7)
 save v(valid) v(cal_err) v(data0) v(data1) v(data2) v(data3) v(data4) v(data5) v(data6) v(data7)
@@ -107,6 +111,9 @@ end
 * Second pass, 5 ns before the first marginal fuse's read ends: that fuse's own current and
 * switch drop, settled, size every later marginal fuse. Earlier in the read, ncom still
 * charges its 0.5 pF, which put the measured current 0.06 % high 60 ns after the select.
+* It runs only where that read follows the calibration or another marginal fuse, since an
+* intact or open fuse before it, or a supply step (second_sizing 0), leaves pbias and so the
+* branch currents still moving at its end.
 let first = -1
 let k = 7
 while k ge 0
@@ -115,7 +122,13 @@ while k ge 0
   end
   let k = k - 1
 end
-if first ge 0
+let quiet = v(par_second)[0] gt 0.5
+if first gt 0
+  if fixed[first - 1] gt 0
+    let quiet = 0
+  end
+end
+if first ge 0 and quiet
   let read_start = 1.2u - v(par_ovr)[0] * 1u
   let t_second = v(par_sample)[0] + read_start + 135n + first * 200n
   let t_second_end = t_second + 2n

@@ -15,6 +15,10 @@ etfuse supply step: 50 mV steps with 10 ns edges in calibration and in the reads
 .param dv_cal={vdd < 1.2 ? 0.05 : -0.05} dv_read={-dv_cal}
 .param t_step_cal=2.05u t_step_read=2.65u
 
+* the calibration step still moves the branch currents at the end of read 0, so every fuse
+* is sized from the settle cycles alone
+.param second_sizing=0
+
 .option method=trap reltol=1e-4 rshunt=1e12
 
 .control

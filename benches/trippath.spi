@@ -21,9 +21,11 @@ Vpar_lag par_lag 0 {t_lag}
 Vpar_window par_window 0 {t_window}
 Vpar_mode par_mode 0 {margin_mode}
 
-* the calibration resistor's value at this corner, from a bench copy of it without mismatch
+* the calibration resistor's value at this corner, from a bench copy of it without mismatch,
+* drawn as it is: two series strips of 2.5u x 38.4u
 Icopy 0 copy_top 20u
-XRcopy copy_top 0 0 rppd w=2.5u l=77u b=0 mm_ok=0
+XRcopy1 copy_top copy_mid 0 rppd w=2.5u l=38.4u b=0 mm_ok=0
+XRcopy2 copy_mid 0 0 rppd w=2.5u l=38.4u b=0 mm_ok=0
 
 * one armed stop a window: each is disarmed at its first pause
 Varm_size arm_size 0 1
