@@ -19,13 +19,12 @@ Vpd pd_a 0 PWL(0 {vdd} {t_pd} {vdd} {t_pd + 0.2n} 0)
 Xpd pd pd_a vdd 0 sg13g2_buf_1
 Xpdb pdb pd_a vdd 0 sg13g2_inv_1
 
-* normal reads: unit 1 into ncom, units 2 and 3 on the dump
+* normal reads: unit 1 into ncom, units 2 and 3 off
 Ximode0 imode0 low vdd 0 sg13g2_buf_1
 Ximodeb0 imode0b low vdd 0 sg13g2_inv_1
-Ximode1 imode1 low vdd 0 sg13g2_buf_1
 Ximodeb1 imode1b low vdd 0 sg13g2_inv_1
 
-Xbias ibias nref ncom vtail pbias pd pdb imode0 imode0b imode1 imode1b vdd_bias 0 bias
+Xbias ibias nref ncom vtail pbias pd pdb imode0 imode0b imode1b imode1b vdd_bias 0 bias
 
 * ammeters between the bias outputs and the loads
 Vmref nref nref_load 0

@@ -9,7 +9,7 @@ Ibref high nsink 10u
 XMsd nsink nsink 0 0 sg13_lv_nmos w=8u l=8u as=2.72p ad=2.72p ps=16.7u pd=16.7u
 XMsk pbias nsink 0 0 sg13_lv_nmos w=8u l=8u as=2.72p ad=2.72p ps=16.7u pd=16.7u
 XMst vtail nsink 0 0 sg13_lv_nmos w=2u l=8u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XMd xd pbias vdd vdd sg13_lv_pmos w=16u l=8u ng=2 as=2.72p ad=2.72p ps=17.4u pd=17.4u
+XMd xd pbias vdd vdd sg13_lv_pmos w=8u l=4u ng=2 as=1.36p ad=1.36p ps=9.4u pd=9.4u
 XMdc pbias 0 xd vdd sg13_lv_pmos w=8u l=0.5u ng=1 as=2.72p ad=2.72p ps=16.7u pd=16.7u
 XMtd vtail vtail vdd vdd sg13_lv_pmos w=5u l=2u ng=1 as=1.7p ad=1.7p ps=10.7u pd=10.7u
 Cw_vtail vtail 0 10f

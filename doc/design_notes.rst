@@ -369,3 +369,41 @@ Plan figures that the fourth cut shows wrong
 - The plan gives the preamp's gain at the strobe as about 12 V/V at fast_hot. The latch bench measures 18.1 V/V there (25.2 at typ, 26.9 at slow_cold), and the noise bench 0.64 of the 1 kHz gain of 28.5 V/V, both with out and diode driven by the preamp alone and 50 ns after Seq opens (CI run).
 - The plan gives the controller as 200 cells after synthesis and 261 routed. With the settle strobe the CI run's flow reports 172 cells in its synthesis statistics (44 flip-flops) and 272 routed.
 - The plan's power-up budget names 5.00 us as measured. The read bench gives 5.10 us at every corner, since valid rises a cycle after the last read; the settle strobe added nothing to it.
+
+The bias after pd falls
+-----------------------
+
+Drawn with the third version's 16u/8u units, the bias settled too slowly for its 800 ns row. After pd falls, pbias slews down from vdd on the pin's 10 uA and then settles on the diode's 1/gm, with about 10 pF of unit and DAC gates on it, a time constant of about 180 ns at typ. 0.1 % of a branch current is only 0.2 mV of pbias, so the branches took 1.54, 1.39 and 1.75 us at typ, slow_cold and fast_hot (bias_settle bench on the extracted block, the front end and core as loads). Explored at typ with ideal parts and not kept:
+
+- A series resistor of 300 kohm to 3 Mohm between the diode's drain and pbias with a pull-down switched by its drop: 2.07 us and slower, because the resistor then limits the pin's own discharge.
+- An ideal clamp of pbias at its final value in power-down, or 10 mV or 30 mV above it, or 10 mV below: 649, 506, 869 and 806 ns. Even a perfect start lands about 7 mV off when pd falls (switch charge and the pin node), and then settles with the same time constant.
+- A kick in proportion to pbias's fall rate (0.5 pF through a mirror gain of 12 to 16): pbias undershot by 38 mV and was still drifting at 5 us.
+- A 20 uA pin with a two-unit diode: 835 and 956 ns at typ and fast_hot, and it changes the ibias pin.
+
+The units are now 8u/4u, a quarter of the area at the same W/L, so gm/Id stays near 5 and the diode's gm is unchanged while pbias carries less than half the capacitance. The extracted bias settles in 683, 618 and 777 ns. This costs branch match, which the plan had at 0.1 % sigma. It is about 0.2 % now (0.26 % at slow_cold on single units), which does not move the read threshold in resistance, because the fuse branch carries the same current in calibration and in every read. In the margin frame the mismatch enters the calibration input, 0.33 to 0.43 mV sigma over the corners against about 0.17 mV before.
+
+The front end after an open fuse
+--------------------------------
+
+An open fuse takes ncom to the supply. On the drawn front end its way back to within 0.1 mV after the next select took 104 ns at slow_cold against the 100 ns that a read gives the fuse node, and 108 ns while ncom and nref ran beside vss shields, which doubled those tracks' capacitance. The settling is an RC one, about 11 ns, mostly the core's input pair on ncom, and an ideal clamp at 0.49 V still left 97.5 ns. The tracks are now spaced instead of shielded, and each input has a PMOS to vss gated by the other input, so ncom cannot rise more than about |VTP| above nref. The open step then settles in 98.1 ns at slow_cold on the extracted front end with the drawn bias and core as loads (front_settle bench), 85.6 and 79.8 ns at typ and fast_hot. With the inputs together both clamps are off and alike, so they pass 0.06 nA each at fast_hot and do not move the threshold. While an intact fuse is read, the clamp on nref draws 4 nA from it.
+
+Two slips in the front end's layout were caught on the way. XSdG was first placed on top of XB8, which DRC reported and LVS saw as a short of sel8 to vdd. And Magic's GDS carried no EXTBlock over the resistors; adding it in the top cell with KLayout satisfied DRC and LVS, but the centroid check, which reads the GDS hierarchically, then found no resistor at all. EXTBlock now goes inside each rppd cell.
+
+The cosim wrapper after the margin pins
+---------------------------------------
+
+When margin<1:0> joined the controller, the input vector grew to 12 bits and rst_n moved from din[8] to din[10]. The wrapper still held its reset values while din[8] was low, which is now pd, so every output stayed at its reset value, and the read bench's valid never rose. The wrapper now holds them on din[10].
+
+Fuse sizing without device probes
+---------------------------------
+
+The decks used to size every marginal fuse from the current through Rcal, read with a device probe in the settle cycles. The drawn front end renumbers its devices, so the decks now take that current from Rcal's node voltage over a bench copy of Rcal (two strips of 2.5u x 38.4u without mismatch, at the same corner), which misses only Rcal's own mismatch draw, about 0.16 % or 0.26 mV at the fuse node. Where the first marginal fuse is read right after the calibration or another marginal fuse, the deck then measures that fuse's own current and switch drop through a bench ammeter at the end of its read, and sizes every later marginal fuse from them. Three slips on the way:
+
+- Measured 60 ns into the read, the fuse current was 0.06 % high at typ, because ncom was still charging its 0.5 pF. The measurement moved to 5 ns before the read ends.
+- The stop time was compared with the time the run stopped at, which ngspice had rounded to six digits, so a correct stop looked early and voided the run. The comparison now allows 1 ns.
+- After an intact fuse both branch currents were still 2.65 % low at the end of the next read at slow_cold, and after the supply step 0.65 % low at fast_hot. Both branches move together, so the margins move by a few uV only, but a current measured there sizes the later fuses from a disturbed value. The second sizing is now skipped where an intact or open fuse precedes the first marginal one, and in the supply-step bench.
+
+The margin modes' first reads
+-----------------------------
+
+The trip deck sized the first two reads of a margin mode at the calibration's 20 uA, so at the high threshold they landed at -84 and -79 mV instead of the window's ends, and the search needed a third run. The deck now scales the settle cycles' current and switch drop by the mode's current, and each mode takes two runs.

@@ -1,5 +1,5 @@
 * etfuse bias: reference and fuse branches, tail and DAC bias from ibias
-.subckt bias ibias nref ncom vtail pbias pd pdb imode0 imode0b imode1 imode1b vdd vss
+.subckt bias ibias nref ncom vtail pbias pd pdb imode0 imode0b imode1b dumpb vdd vss
 
 * input diode, gate tied below its cascode, so that it sees the same VSD as every unit
 XMd    xd    pbias vdd   vdd sg13_lv_pmos w=8u l=4u ng=2 as=1.36p ad=1.36p ps=9.4u pd=9.4u
@@ -14,10 +14,11 @@ XMsw2  swmid pdb   ibias vss sg13_lv_nmos w=4u  l=0.13u ng=1 as=1.36p ad=1.36p p
 * that the margin modes can move the fuse current in steps. The units are 8u/4u (gm/Id near
 * 5), a quarter of the area that 0.1 % sigma between two units and two would need, because
 * pbias must settle within the 800 ns settle phase (see the clamps). The branch mismatch,
-* about 0.2 % sigma, moves the calibration input by 0.33 mV sigma and not the threshold in
-* resistance, since the fuse branch carries the same current in calibration and reads.
-* Steered units keep their current flowing into a dump while off, so their drain node and
-* pbias stay put when a mode switches.
+* about 0.2 % sigma, moves the calibration input and not the threshold in resistance, since
+* the fuse branch carries the same current in calibration and in every read.
+* A steered unit keeps its current flowing into a dump while it is off in a read, so its
+* drain node and pbias stay put when a mode switches. Units 2 and 3 are off altogether
+* unless the low threshold was sampled, to save their 20 uA in normal reads.
 
 * reference branch, two units
 XMr0   xr0   pbias vdd   vdd sg13_lv_pmos w=8u l=4u ng=2 as=1.36p ad=1.36p ps=9.4u pd=9.4u
@@ -25,8 +26,9 @@ XMr0c  nref  vss   xr0   vdd sg13_lv_pmos w=8u  l=0.5u ng=1 as=2.72p ad=2.72p ps
 XMr1   xr1   pbias vdd   vdd sg13_lv_pmos w=8u l=4u ng=2 as=1.36p ad=1.36p ps=9.4u pd=9.4u
 XMr1c  nref  vss   xr1   vdd sg13_lv_pmos w=8u  l=0.5u ng=1 as=2.72p ad=2.72p ps=16.7u pd=16.7u
 
-* fuse branch: unit 0 always on, unit 1 off at the high threshold (imode0),
-* units 2 and 3 on at the low threshold (imode1)
+* fuse branch: unit 0 always on, unit 1 on the dump at the high threshold (imode0), units 2
+* and 3 into ncom at the low threshold (imode1b low) and on the dump before and after its reads
+* (dumpb low)
 XMf0   xf0   pbias vdd   vdd sg13_lv_pmos w=8u l=4u ng=2 as=1.36p ad=1.36p ps=9.4u pd=9.4u
 XMf0c  ncom  vss   xf0   vdd sg13_lv_pmos w=8u  l=0.5u ng=1 as=2.72p ad=2.72p ps=16.7u pd=16.7u
 XMf1   xf1   pbias vdd   vdd sg13_lv_pmos w=8u l=4u ng=2 as=1.36p ad=1.36p ps=9.4u pd=9.4u
@@ -34,14 +36,14 @@ XMf1c  ncom  imode0  xf1 vdd sg13_lv_pmos w=8u  l=0.5u ng=1 as=2.72p ad=2.72p ps
 XMf1d  vss   imode0b xf1 vdd sg13_lv_pmos w=8u  l=0.5u ng=1 as=2.72p ad=2.72p ps=16.7u pd=16.7u
 XMf2   xf2   pbias vdd   vdd sg13_lv_pmos w=8u l=4u ng=2 as=1.36p ad=1.36p ps=9.4u pd=9.4u
 XMf2c  ncom  imode1b xf2 vdd sg13_lv_pmos w=8u  l=0.5u ng=1 as=2.72p ad=2.72p ps=16.7u pd=16.7u
-XMf2d  vss   imode1  xf2 vdd sg13_lv_pmos w=8u  l=0.5u ng=1 as=2.72p ad=2.72p ps=16.7u pd=16.7u
+XMf2d  vss   dumpb   xf2 vdd sg13_lv_pmos w=8u  l=0.5u ng=1 as=2.72p ad=2.72p ps=16.7u pd=16.7u
 XMf3   xf3   pbias vdd   vdd sg13_lv_pmos w=8u l=4u ng=2 as=1.36p ad=1.36p ps=9.4u pd=9.4u
 XMf3c  ncom  imode1b xf3 vdd sg13_lv_pmos w=8u  l=0.5u ng=1 as=2.72p ad=2.72p ps=16.7u pd=16.7u
-XMf3d  vss   imode1  xf3 vdd sg13_lv_pmos w=8u  l=0.5u ng=1 as=2.72p ad=2.72p ps=16.7u pd=16.7u
+XMf3d  vss   dumpb   xf3 vdd sg13_lv_pmos w=8u  l=0.5u ng=1 as=2.72p ad=2.72p ps=16.7u pd=16.7u
 
 * NMOS bias, 2.5 uA
-XMb    nbias pbias vdd   vdd sg13_lv_pmos w=4u  l=8u ng=1 as=1.36p ad=1.36p ps=8.7u pd=8.7u
-* quarter of a unit
+XMb    nbias pbias vdd   vdd sg13_lv_pmos w=2u  l=4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+* a quarter of a unit's W/L in a quarter of its area, so it adds little to pbias
 XMnb   nbias nbias nbsrc vss sg13_lv_nmos w=4u  l=4u ng=1 as=1.36p ad=1.36p ps=8.7u pd=8.7u
 * long L for a quiet NMOS reference
 XMnbs  nbsrc pdb   vss   vss sg13_lv_nmos w=1u  l=0.13u ng=1 as=0.34p ad=0.34p ps=2.7u pd=2.7u
@@ -60,6 +62,8 @@ XMtd   vtail vtail vdd   vdd sg13_lv_pmos w=5u  l=2u ng=1 as=1.7p ad=1.7p ps=10.
 * After pd falls, pbias slews from vdd on the pin's 10 uA and then settles with the diode's
 * 1/gm on the unit and DAC gates. With 16u/8u units (about 10 pF, 180 ns at typ) the branches
 * reached 0.1 % in 1.39 to 1.75 us on the extracted block; with 8u/4u units, 0.62 to 0.78 us.
+* A 100 kohm feed to the DAC's gates did not help: the DAC then draws its charge through the
+* feed for longer, and the branches took 1.83 to 1.88 us with 11.3u/5.65u units.
 XMpu1  pbias pdb   vdd   vdd sg13_lv_pmos w=1u  l=0.13u ng=1 as=0.34p ad=0.34p ps=2.7u pd=2.7u
 XMpu2  vtail pdb   vdd   vdd sg13_lv_pmos w=1u  l=0.13u ng=1 as=0.34p ad=0.34p ps=2.7u pd=2.7u
 XMpn   nbias pd    vss   vss sg13_lv_nmos w=1u  l=0.13u ng=1 as=0.34p ad=0.34p ps=2.7u pd=2.7u
