@@ -3,7 +3,7 @@ etfuse datasheet
 
 etfuse reads eight trim fuses at power-up. A cascoded PMOS mirror drives 20 uA into a reference resistor and, through a 9:1 NMOS mux, into one fuse at a time. A PMOS-input preamp amplifies the difference between the fuse side (``ncom``) and the reference side (``nref``), and a PMOS-input StrongARM latch decides it. Before the reads, the controller selects a calibration resistor equal to the reference and runs a five-bit successive-approximation search on a current DAC at the preamp output, so that the comparator trips at zero margin. It then holds the code, reads the eight fuses, one every two clock cycles, and raises ``valid``.
 
-A yield model built from block runs at each corner predicts the share of parts that read right at a given margin (see Yield model). The margin of a fuse is V(ncom) - V(nref) when that fuse is selected. A blown fuse has a higher resistance than the reference, so it reads 1. The sense core (preamp, DAC, latch and the equalising switch Seq) is drawn, and every figure here comes from runs with its extracted netlist inside the schematic bias, reference and mux, unless it says otherwise. The benches simulate Magic's extraction with its shorted dummies dropped and its wide parallel fingers merged (see Benches). Each figure names the run that made it.
+A yield model built from block runs at each corner predicts the share of parts that read right at a given margin (see Yield model). The margin of a fuse is V(ncom) - V(nref) when that fuse is selected. A blown fuse has a higher resistance than the reference, so it reads 1. The sense core (preamp, DAC, latch and the equalising switch Seq), the bias and the front end (reference branch and mux) are drawn, and every figure here comes from runs with their extracted netlists, unless it says otherwise. The benches simulate Magic's extraction with its shorted dummies dropped and its wide parallel fingers merged (see Benches). Each figure names the run that made it.
 
 Pins
 ----
@@ -32,6 +32,9 @@ Pins
    * - trim_ovr, trim_in<4:0>
      - in
      - test mode: calibration is skipped and trim_in is held for the reads
+   * - margin<1:0>
+     - in
+     - test mode, sampled after reset release: 00 normal read, 01 high threshold (fuse current 10 uA, trip at 2 Rcal), 10 low threshold (40 uA, trip at Rcal/2), 11 reads as normal; calibration always runs at 20 uA
    * - fuse<7:0>
      - analog
      - one pin a fuse; each fuse returns to vss
@@ -113,9 +116,11 @@ A fuse of 7.0 kohm or less reads 0 and one of 9.0 kohm or more reads 1 at the th
 Blocks
 ------
 
-**Bias** (``spice/bias.spice``). The ibias pin feeds a PMOS diode (16u/8u) below its cascode. The reference and fuse branches are 32u/8u each (256 um2 at gm/Id near 5, for a 0.1 % sigma branch match), each with a 16u/0.5u cascode. The cascode gates sit at vss: with the outputs under 0.2 V this leaves the mirror device 0.45 V or more at 1.08 V. An NMOS branch of 2.5 uA makes the tail bias from a 1/16 replica of the tail. The DAC units hang on the mirror gate ``pbias``. In power-down two switches in series open the pin, clamps pull ``pbias`` and ``vtail`` to vdd, and source switches of 1u/0.13u under the NMOS bias diode and the tail-bias device lift their sources, which cuts the leakage that the clamps would drive through them. In normal operation the twin source switches drop about 2 mV each, so the mirror is unchanged.
+**Bias** (``spice/bias.spice``, drawn by ``layout/bias.tcl``). The ibias pin feeds a PMOS diode (8u/4u) below its cascode. Both branches are built of copies of it, 10 uA units of 8u/4u, each with its own 8u/0.5u cascode: two units into nref, and four into ncom. Unit 0 always feeds ncom, unit 1 feeds ncom except at the high threshold, where its current goes to a dump (vss) through a second cascode, and units 2 and 3 are off except in the low-threshold mode, where they run into the dump through calibration and into ncom during the reads. A steered unit's drain node does not move when its current changes path, so pbias sees no kick when a mode switches. The cascode gates sit at vss in use: with the outputs under 0.2 V this leaves the mirror device 0.45 V or more at 1.08 V. The units are drawn as one 16-finger array in the order dummy f2 f2 r0 r0 f0 f0 d d f1 f1 r1 r1 f3 f3 dummy, so that the reference pair, the normal fuse pair, the low-threshold pair and the diode share one centre. An NMOS branch of 2.5 uA makes the tail bias from a 1/16 replica of the tail. The DAC units hang on the mirror gate ``pbias``. In power-down two switches in series open the pin, clamps pull ``pbias`` and ``vtail`` to vdd, and source switches of 1u/0.13u under the NMOS bias diode and the tail-bias device lift their sources, which cuts the leakage that the clamps would drive through them.
 
-**Reference and mux** (``spice/reference.spice``, ``spice/mux.spice``). Rref and Rcal are rppd 2.5 x 77 um (8.0 kohm), so nref sits at 0.153 to 0.173 V over the corners. Each of the nine mux inputs is a T-switch: a first half of 9u/0.13u from ncom to a midpoint, a second half of 72u/0.13u from the midpoint to the fuse pin (or Rcal), and a shunt of 0.5u/0.13u that holds the midpoint at vss while the input is deselected. The pair has the series resistance of one 8u switch (1/9 + 1/72 = 2/16), about 100 ohm. An off first half therefore always sees ncom against a grounded midpoint, and what it leaks no longer depends on the fuse behind it: with the seven other fuses open (10 Mohm) the trimmed trip point moves by -0.0004 mV at fast_hot, against +1.55 mV with the single switches of the second cut (patterns bench, schematic front end, extracted core, no mismatch). The reference branch carries a copy of a selected T-switch (Sd), so nref has the same drop, and eight always-off copies of a first half (L0 to L7), so nref loses what the eight off first halves take from ncom. Minimum length keeps the leakage low, because the halo implant raises the threshold there. The first half is only 9u because the mismatch of that leakage grows with the root of its width: eight first halves against their copies differ by 9.0 nA sigma at fast_hot (op points, 100 seeds), 0.07 mV at the input, against 12.2 nA with 16u halves. Calibration takes that difference out, since the same eight first halves are off in calibration and in every read but one, so what reaches a read is the calibration input's first half against the selected fuse's, about 3.3 to 3.8 nA sigma (0.03 mV) by a single-device estimate of the plan review. Each select and its complement come from two chained sg13g2_inv_1, the first driving the shunt and the second the halves, so a newly selected shunt opens before its halves close. On deselection the shunt closes about 0.2 ns before the halves open, which leaves no error at the next strobe that the benches can see.
+The unit size is set by the settling after pd falls, not by matching. pbias slews from vdd on the pin's 10 uA and then settles on the diode's 1/gm, and 0.1 % of a branch current is only 0.2 mV of pbias. With 16u/8u units (0.1 % sigma between two units and two) it carried about 10 pF and the branches took 1.39 to 1.75 us, against the 800 ns settle phase. With 8u/4u units they take 0.62 to 0.78 us (bias_settle, below). The branch mismatch is then about 0.2 % sigma. It does not move the read threshold in resistance, because the fuse branch carries the same current in calibration and in every read, but it enters the calibration input in the margin frame (the model's mirror share, 0.55 mV sigma at slow_cold; see Yield model).
+
+**Front end** (``spice/front.spice``, drawn by ``layout/front.tcl``). The reference branch and the mux are one cell. Rref and Rcal are rppd, each two series strips of 2.5 x 38.4 um (8.0 kohm), drawn in the order dummy, Rref, Rcal, Rcal, Rref, dummy, so that their match, which is the read threshold and which calibration cannot see, comes from a common centroid. nref sits at 0.153 to 0.173 V over the corners. Each of the nine mux inputs is a T-switch: a first half of 9u/0.13u from ncom to a midpoint, a second half of 72u/0.13u from the midpoint to the fuse pin (or Rcal), and a shunt of 0.5u/0.13u that holds the midpoint at vss while the input is deselected. The pair has the series resistance of one 8u switch (1/9 + 1/72 = 2/16), about 100 ohm. An off first half therefore always sees ncom against a grounded midpoint, and what it leaks no longer depends on the fuse behind it: with the seven other fuses open (10 Mohm) the trimmed trip point moves by -0.0004 mV at fast_hot, against +1.55 mV with the single switches of the second cut (patterns bench, schematic front end, extracted core, no mismatch). The reference branch carries a copy of a selected T-switch (Sd), so nref has the same drop, and eight always-off copies of a first half (L0 to L7), so nref loses what the eight off first halves take from ncom. Minimum length keeps the leakage low, because the halo implant raises the threshold there. The first half is only 9u because the mismatch of that leakage grows with the root of its width: eight first halves against their copies differ by 9.0 nA sigma at fast_hot (op points, 100 seeds), 0.07 mV at the input, against 12.2 nA with 16u halves. Calibration takes that difference out, since the same eight first halves are off in calibration and in every read but one, so what reaches a read is the calibration input's first half against the selected fuse's, about 3.3 to 3.8 nA sigma (0.03 mV) by a single-device estimate of the plan review. Each select and its complement come from two chained sg13g2_inv_1, the first driving the shunt and the second the halves, so a newly selected shunt opens before its halves close. On deselection the shunt closes about 0.2 ns before the halves open, which leaves no error at the next strobe that the benches can see. The mux row holds nine slots, each with a first half on ncom, its copy on nref 2.32 um beside it (Sd in slot 8), the shunt and the second half, so that ncom and nref run over the same span past the same devices. Each input also has a 2u/0.13u PMOS to vss gated by the other input. It keeps ncom within about |VTP| of nref when an open fuse pulls ncom up, which brings the next read's fuse node back within 0.1 mV in 98 ns at slow_cold instead of 104 ns (front_settle, below). With the inputs together both clamps are off and alike (0.06 nA each at fast_hot), so they do not move the threshold.
 
 **Sense core** (``spice/core.spice``, drawn by ``layout/core.tcl``). The cell ``core`` holds the preamp, the DAC, the latch and Seq. Seq is an NMOS of 4u/0.13u in four fingers, about 0.4 kohm at slow_cold, wide enough to carry the whole tail current when a read drives the pair to one side.
 

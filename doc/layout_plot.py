@@ -1,6 +1,6 @@
-"""Generates doc/core_layout.png from the drawn core (build/layout/core.gds).
+"""Generates doc/CELL_layout.png for every drawn block (build/layout/CELL.gds).
 
-Run from the project root with `$PYTHON_EXE doc/layout_plot.py` after `make layout`.
+Run from the project root with `$PYTHON_EXE doc/layout_plot.py [CELL ...]` after `make layout`.
 """
 
 import os
@@ -11,8 +11,7 @@ import klayout.db as db
 import klayout.lay as lay
 
 ROOT = Path(__file__).resolve().parents[1]
-GDS = ROOT / "build/layout/core.gds"
-PNG = ROOT / "doc/core_layout.png"
+CELLS = ("core", "bias", "front")
 
 # kit GDS layers shown: Activ, GatPoly, Metal1 to Metal4, NWell
 SHOWN = {1, 5, 8, 10, 30, 50, 31}
@@ -24,9 +23,11 @@ def render(view, box, height):
     return view.get_pixels(WIDTH, height)
 
 
-def main():
-    if not GDS.is_file():
-        sys.exit(f"layout_plot: {GDS} is missing, run make layout first")
+def plot(cell):
+    gds = ROOT / f"build/layout/{cell}.gds"
+    png = ROOT / f"doc/{cell}_layout.png"
+    if not gds.is_file():
+        sys.exit(f"layout_plot: {gds} is missing, run make layout first")
     pdk = os.environ.get("PDK_ROOT")
     if not pdk:
         sys.exit("layout_plot: PDK_ROOT is not set")
@@ -35,7 +36,7 @@ def main():
         sys.exit(f"layout_plot: the kit's layer properties {lyp} are missing")
 
     view = lay.LayoutView()
-    view.load_layout(str(GDS), True)
+    view.load_layout(str(gds), True)
     view.load_layer_props(str(lyp))
     view.max_hier()
     view.set_config("background-color", "#ffffff")
@@ -49,8 +50,13 @@ def main():
 
     box = layout.top_cell().dbbox().enlarged(2.0, 2.0)
     height = int(WIDTH * box.height() / box.width())
-    render(view, box, height).write_png(str(PNG))
-    print(f"layout_plot: wrote {PNG} ({PNG.stat().st_size // 1024} kB)")
+    render(view, box, height).write_png(str(png))
+    print(f"layout_plot: wrote {png} ({png.stat().st_size // 1024} kB)")
+
+
+def main():
+    for cell in sys.argv[1:] or CELLS:
+        plot(cell)
 
 
 if __name__ == "__main__":
