@@ -29,6 +29,7 @@ module ctrl_tb;
   localparam int ReleaseAt          = 64;
   localparam int ReleaseNonblocking = 128;
   localparam int ReleaseAfter       = 256;
+  localparam int ToggleMargin       = 512;
 
   logic       clk = 1'b0;
   logic       rst_n = 1'b0;
@@ -36,6 +37,7 @@ module ctrl_tb;
   logic       pd = 1'b0;
   logic       trim_ovr = 1'b0;
   logic [4:0] trim_in = 5'd0;
+  logic [1:0] margin = 2'b00;
 
   wire  [8:0] sel;
   wire  [4:0] code;
@@ -43,6 +45,7 @@ module ctrl_tb;
   wire        cmp_en;
   wire        eq;
   wire        pd_a;
+  wire  [1:0] imode;
   wire        valid;
   wire        cal_err;
   wire  [7:0] data;
@@ -56,35 +59,69 @@ module ctrl_tb;
     .pd       (pd),
     .trim_ovr (trim_ovr),
     .trim_in  (trim_in),
+    .margin   (margin),
     .sel      (sel),
     .code     (code),
     .round    (round),
     .cmp_en   (cmp_en),
     .eq       (eq),
     .pd_a     (pd_a),
+    .imode    (imode),
     .valid    (valid),
     .cal_err  (cal_err),
     .data     (data)
   );
 
   // front end model
+  // Each fuse is a resistance in units of Rcal. The fuse branch carries 20 uA
+  // times current_scale(), so Rcal gives 160 mV at ncom in a normal read, and a
+  // fuse at 1 +- 6 / 160 Rcal is the +-6 mV fuse of the reads. imode[0] halves
+  // the current and imode[1] doubles it, and a wrong imode while Rcal is
+  // selected moves the calibration by 80 mV or more.
+  localparam real RcalMv = 160.0;
+
   real        offset_mv = 0.0;
   real        step_mv = 1.5;
-  logic [7:0] pattern = 8'h1D;
+  real        fuse_ratio [8];
   logic       gate;
   wire        strobe = clk & gate;
 
   always @(clk or cmp_en) if (!clk) gate = cmp_en;
 
+  function automatic real current_scale(input logic [1:0] mode);
+    case (mode)
+      2'b01:   return 0.5;
+      2'b10:   return 2.0;
+      2'b00:   return 1.0;
+      default: return 0.0;
+    endcase
+  endfunction
+
   function automatic real input_mv();
     real    total;
+    real    scale;
     integer trim;
     total = offset_mv;
-    for (int i = 0; i < 8; i++) if (sel[i]) total += pattern[i] ? 6.0 : -6.0;
+    scale = current_scale(imode);
+    for (int i = 0; i < 8; i++) if (sel[i]) total += (scale * fuse_ratio[i] - 1.0) * RcalMv;
+    if (sel[8]) total += (scale - 1.0) * RcalMv;
     trim = code;
     total += (trim - 16) * step_mv;
     if (round) total -= step_mv / 2.0;
     return total;
+  endfunction
+
+  task automatic set_pattern(input logic [7:0] bits);
+    for (int i = 0; i < 8; i++) fuse_ratio[i] = 1.0 + (bits[i] ? 6.0 : -6.0) / RcalMv;
+  endtask
+
+  // Fuses for the margin modes: 0.3 to 3.5 Rcal, none within 10 % of 0.5, 1 or 2 Rcal.
+  real margin_ratio [8] = '{0.3, 0.7, 1.4, 2.8, 0.45, 0.9, 1.8, 3.5};
+
+  function automatic logic [7:0] margin_data(input logic [1:0] mode);
+    logic [7:0] bits;
+    for (int i = 0; i < 8; i++) bits[i] = current_scale(mode == 2'b11 ? 2'b00 : mode) * margin_ratio[i] > 1.0;
+    return bits;
   endfunction
 
   // The latch powers up in an unknown state and holds each decision until the next strobe.
@@ -127,6 +164,7 @@ module ctrl_tb;
   logic [4:0] strobe_code [StrobeSlots];
   logic [8:0] strobe_sel [StrobeSlots];
   logic       strobe_round [StrobeSlots];
+  logic [1:0] strobe_imode [StrobeSlots];
   logic       strobe_decision [StrobeSlots];
 
   always @(posedge strobe) begin
@@ -137,6 +175,7 @@ module ctrl_tb;
         strobe_code[strobe_total]     = code;
         strobe_sel[strobe_total]      = sel;
         strobe_round[strobe_total]    = round;
+        strobe_imode[strobe_total]    = imode;
         strobe_decision[strobe_total] = input_mv() > 0.0;
       end
 
@@ -165,6 +204,17 @@ module ctrl_tb;
   always @(eq) begin
     if (recording && $realtime != last_falling) eq_errors++;
     if (eq === 1'b0) eq_opened = $realtime;
+  end
+
+  // imode moves only on a falling edge that also moves sel
+  int      imode_errors = 0;
+  realtime sel_changed = -1.0;
+
+  always @(sel) sel_changed = $realtime;
+
+  always @(imode) begin
+    #0;
+    if (recording && ($realtime != last_falling || $realtime != sel_changed)) imode_errors++;
   end
 
   always @(posedge strobe) begin
@@ -202,10 +252,11 @@ module ctrl_tb;
     #1;
     if (armed) begin
       // $isunknown of a concatenation misfires in Icarus 13 here, so reduce the bits instead.
-      if ((^{sel, code, round, cmp_en, eq, pd_a, valid, cal_err, data}) === 1'bx) begin
+      if ((^{sel, code, round, cmp_en, eq, pd_a, imode, valid, cal_err, data}) === 1'bx) begin
         if (unknown_errors == 0)
-          $display("unknown output at %0t: sel %b code %b round %b cmp_en %b eq %b pd_a %b valid %b cal_err %b data %b",
-                   $time, sel, code, round, cmp_en, eq, pd_a, valid, cal_err, data);
+          $display("unknown output at %0t: sel %b code %b round %b cmp_en %b eq %b pd_a %b imode %b valid %b %s",
+                   $time, sel, code, round, cmp_en, eq, pd_a, imode, valid,
+                   $sformatf("cal_err %b data %b", cal_err, data));
         unknown_errors++;
       end
       if (!$onehot(sel)) onehot_errors++;
@@ -214,7 +265,7 @@ module ctrl_tb;
 
   function automatic bit at_reset_values();
     return sel === 9'h100 && code === 5'd16 && round === 1'b1 && cmp_en === 1'b0 && eq === 1'b1 &&
-           pd_a === 1'b0 && valid === 1'b0 && cal_err === 1'b0 && data === 8'h00;
+           pd_a === 1'b0 && imode === 2'b00 && valid === 1'b0 && cal_err === 1'b0 && data === 8'h00;
   endfunction
 
   // Final code of a search with the rounding unit, the code whose read residue
@@ -228,6 +279,8 @@ module ctrl_tb;
   endfunction
 
   // outputs expected after rising edge n of a sequence
+  logic [1:0] active_mode = 2'b00;
+
   function automatic bit sequence_matches(input int n, input bit override, input logic [4:0] trim,
                                           input logic [4:0] held_code);
     int         read_edge, done_edge, valid_edge;
@@ -242,6 +295,7 @@ module ctrl_tb;
     expected_round  = override ? n < 3 : n < read_edge;
     if (cmp_en !== expected_cmp_en || sel !== expected_sel || valid !== expected_valid || round !== expected_round)
       return 1'b0;
+    if (imode !== ((n >= read_edge && n < done_edge) ? active_mode : 2'b00)) return 1'b0;
     if (n < 3 && code !== 5'd16) return 1'b0;
     if (override && n >= 3 && code !== trim) return 1'b0;
     if (!override && n < 10 && code !== 5'd16) return 1'b0;
@@ -252,7 +306,8 @@ module ctrl_tb;
   // one power-up sequence
   task automatic run_once(input string name, input real offset, input real step, input logic [7:0] bits,
                           input bit override, input logic [4:0] trim, input int expected_code,
-                          input bit expected_error, input bit read_check, input int options);
+                          input bit expected_error, input bit read_check, input int options,
+                          input logic [1:0] mode);
     int         read_edge, done_edge, valid_edge, edges, strobes_expected, trial, next_trial, bit_index;
     int         expected_pd_a, first_valid;
     logic [4:0] held_code;
@@ -282,9 +337,10 @@ module ctrl_tb;
     settle_pending = 1'b1;
     offset_mv = offset;
     step_mv   = step;
-    pattern   = bits;
     trim_ovr  = override;
     trim_in   = trim;
+    margin    = mode;
+    active_mode = mode == 2'b11 ? 2'b00 : mode;
     pd        = (options & PdHeld) != 0;
     repeat (4) @(posedge clk);
     #1;
@@ -323,6 +379,7 @@ module ctrl_tb;
     end
     strobe_total = 0;
     onehot_errors = 0;
+    imode_errors = 0;
     eq_errors = 0;
     select_errors = 0;
     recording = 1'b1;
@@ -364,8 +421,8 @@ module ctrl_tb;
 
       if (!sequence_matches(n, override, trim, held_code)) begin
         if (sequence_ok)
-          $display("%s: edge %0d sel %h code %0d cmp_en %b valid %b round %b", name, n, sel, code, cmp_en, valid,
-                   round);
+          $display("%s: edge %0d sel %h code %0d cmp_en %b valid %b round %b imode %b", name, n, sel, code, cmp_en,
+                   valid, round, imode);
         sequence_ok = 1'b0;
       end
       if (valid === 1'b1 && first_valid == 0) first_valid = n;
@@ -376,6 +433,10 @@ module ctrl_tb;
       // stimulus for the next edge
       if (options & ToggleOverride) begin
         if (n == 4) trim_ovr = !override;
+      end
+      if (options & ToggleMargin) begin
+        if (n == 4) margin = mode + 2'd1;
+        if (n == 30) margin = ~mode;
       end
       if (options & PdEarly) begin
         if (n == 12) pd = 1'b1;
@@ -400,6 +461,7 @@ module ctrl_tb;
     end
     check({name, ": sel one-hot"}, onehot_errors == 0);
     check({name, ": eq open around each strobe only"}, eq_errors == 0);
+    check({name, ": imode moves with sel on a falling edge"}, imode_errors == 0);
     check({name, ": sel and code 150 ns before each strobe"}, select_errors == 0);
     if (options & Interrupt) return;
 
@@ -418,7 +480,8 @@ module ctrl_tb;
 
     // settle strobe, on the calibration resistor with the start code
     check({name, ": settle strobe"}, strobe_total > 0 && strobe_sel[0] === 9'h100 &&
-          strobe_code[0] === (override ? trim : 5'd16) && strobe_round[0] === !override);
+          strobe_code[0] === (override ? trim : 5'd16) && strobe_round[0] === !override &&
+          strobe_imode[0] === 2'b00);
 
     // trial codes, one bit a step from the MSB, and the fuse reads
     trial_ok = strobe_total == strobes_expected;
@@ -426,13 +489,15 @@ module ctrl_tb;
     for (k = 1; k < strobes_expected && k < strobe_total && k < StrobeSlots; k++) begin
       if (!override && k <= 5) begin
         bit_index = 5 - k;
-        if (strobe_code[k] !== trial[4:0] || strobe_sel[k] !== 9'h100 || strobe_round[k] !== 1'b1) trial_ok = 1'b0;
+        if (strobe_code[k] !== trial[4:0] || strobe_sel[k] !== 9'h100 || strobe_round[k] !== 1'b1 ||
+            strobe_imode[k] !== 2'b00)
+          trial_ok = 1'b0;
         next_trial = strobe_decision[k] ? trial & ~(1 << bit_index) : trial;
         if (bit_index > 0) next_trial |= 1 << (bit_index - 1);
         trial = next_trial;
       end else begin
         if (strobe_sel[k] !== 9'h001 << (override ? k - 1 : k - 6) || strobe_round[k] !== 1'b0 ||
-            strobe_code[k] !== held_code)
+            strobe_code[k] !== held_code || strobe_imode[k] !== active_mode)
           trial_ok = 1'b0;
       end
     end
@@ -442,7 +507,7 @@ module ctrl_tb;
     check($sformatf("%s: cal_err %0d", name, expected_error), cal_err === expected_error);
     if (read_check) check($sformatf("%s: data %h", name, bits), data === bits);
     check({name, ": pd_a"}, pd_ok);
-    check({name, ": outputs held after valid"}, hold_ok && sel === 9'h100 && cmp_en === 1'b0);
+    check({name, ": outputs held after valid"}, hold_ok && sel === 9'h100 && cmp_en === 1'b0 && imode === 2'b00);
     if (options & PdAfter) check({name, ": pd after valid"}, pd_after_ok);
   endtask
 
@@ -450,10 +515,22 @@ module ctrl_tb;
   task automatic run(input string name, input real offset, input real step, input logic [7:0] bits,
                      input bit override, input logic [4:0] trim, input int expected_code,
                      input bit expected_error, input bit read_check, input int options);
+    set_pattern(bits);
     for (int value = 0; value < 2; value++) begin
       settle_q = value[0];
       run_once($sformatf("%s, settle q %0d", name, value), offset, step, bits, override, trim, expected_code,
-               expected_error, read_check, options);
+               expected_error, read_check, options, 2'b00);
+    end
+  endtask
+
+  // a margin mode on the fuses of margin_ratio, which read differently in every mode
+  task automatic run_margin(input string name, input logic [1:0] mode, input real offset, input bit override,
+                            input logic [4:0] trim, input int expected_code, input int options);
+    foreach (fuse_ratio[i]) fuse_ratio[i] = margin_ratio[i];
+    for (int value = 0; value < 2; value++) begin
+      settle_q = value[0];
+      run_once($sformatf("%s, margin %b, settle q %0d", name, mode, value), offset, 1.5, margin_data(mode), override,
+               trim, expected_code, 1'b0, 1'b1, options, mode);
     end
   endtask
 
@@ -547,6 +624,30 @@ module ctrl_tb;
           releases[j]);
       run({"override, trim_in 16, ", release_names[j]}, 0.3 * 1.5, 1.5, 8'h1D, 1, 5'd16, 16, 0, 1, releases[j]);
     end
+
+    // Margin modes. The fuses read 0x88 at the high threshold, 0xCC as normal (also
+    // for 11) and 0xEE at the low threshold, while calibration runs at 20 uA in every mode.
+    check("margin fuses read apart in the modes", margin_data(2'b01) == 8'h88 && margin_data(2'b00) == 8'hCC &&
+          margin_data(2'b10) == 8'hEE && margin_data(2'b11) == 8'hCC);
+    for (int mode = 0; mode < 4; mode++) begin
+      run_margin("calibrated, offset 4.3 mV", mode[1:0], 4.3, 1'b0, 5'd0, nearest_code(4.3, 1.5), 0);
+      run_margin("override, trim_in 9", mode[1:0], (16 - 9 + 0.3) * 1.5, 1'b1, 5'd9, 9, 0);
+      run_margin("margin changed after release", mode[1:0], -2.0, 1'b0, 5'd0, nearest_code(-2.0, 1.5), ToggleMargin);
+      run_margin("override, margin changed after release", mode[1:0], 0.3 * 1.5, 1'b1, 5'd16, 16, ToggleMargin);
+      run_margin("pd after valid", mode[1:0], 2.0, 1'b0, 5'd0, nearest_code(2.0, 1.5), PdAfter);
+      foreach (releases[j]) begin
+        if (releases[j] == 0) continue;
+        run_margin({"calibrated, ", release_names[j]}, mode[1:0], 4.3, 1'b0, 5'd0, nearest_code(4.3, 1.5),
+                   releases[j]);
+        run_margin({"override, trim_in 22, ", release_names[j]}, mode[1:0], (16 - 22 + 0.3) * 1.5, 1'b1, 5'd22, 22,
+                   releases[j] | ToggleMargin);
+      end
+    end
+
+    // a mode taken at one release stays until the next reset, then the next one counts
+    run_margin("high threshold", 2'b01, 1.0, 1'b0, 5'd0, nearest_code(1.0, 1.5), 0);
+    run_margin("low threshold after it", 2'b10, 1.0, 1'b0, 5'd0, nearest_code(1.0, 1.5), 0);
+    run_margin("normal after it", 2'b00, 1.0, 1'b0, 5'd0, nearest_code(1.0, 1.5), 0);
 
     check("no unknown output after the first clock edge in reset", unknown_errors == 0);
 
