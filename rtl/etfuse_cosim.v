@@ -32,6 +32,6 @@ module etfuse_cosim (
   // do, so the operating point sees the calibration resistor, code 16 and Seq closed.
   localparam logic [29:0] RESET_OUT = {9'b1_0000_0000, 5'd16, 1'b1, 1'b0, 1'b1, 1'b0, 2'b00, 1'b0, 1'b0, 8'd0};
 
-  assign dout = din[8] ? controller_out : RESET_OUT;
+  assign dout = din[10] ? controller_out : RESET_OUT;
 
 endmodule

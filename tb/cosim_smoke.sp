@@ -13,14 +13,15 @@ areset control rst_n reset_source
 .model reset_source d_pwm(cntl_array=[0 1] dc_array=[0.85 0.85] frequency=100e3
 + init_phase=0 rise_delay=100p fall_delay=100p)
 
-* static inputs
+* static inputs, margin 10 (low threshold)
 vlow low 0 0
-astatic [low low low low low low low] [pd trim_ovr t4 t3 t2 t1 t0] to_digital
+vhigh high 0 1
+astatic [low low low low low low low high low] [pd trim_ovr t4 t3 t2 t1 t0 margin1 margin0] to_digital
 .model to_digital adc_bridge(in_low=0.5 in_high=0.5 rise_delay=100p fall_delay=100p)
 
 * controller
-acontroller [clk rst_n q pd trim_ovr t4 t3 t2 t1 t0]
-+ [s8 s7 s6 s5 s4 s3 s2 s1 s0 c4 c3 c2 c1 c0 round cmp_en eq pd_a valid cal_err
+acontroller [clk rst_n q pd trim_ovr t4 t3 t2 t1 t0 margin1 margin0]
++ [s8 s7 s6 s5 s4 s3 s2 s1 s0 c4 c3 c2 c1 c0 round cmp_en eq pd_a im1 im0 valid cal_err
 + d7 d6 d5 d4 d3 d2 d1 d0] null controller
 .model controller d_cosim simulation="@COSIM_LIBRARY@" delay=500p
 
@@ -35,16 +36,22 @@ astrobe [clk gate] strobe gate_and
 
 * front end
 * Offset 5.4 mV and step 1.5 mV (3.6 steps) trim to code 12 with a residue of
-* -0.6 mV in the reads, and the fuses carry +6 mV or -6 mV for the pattern 0x1D.
+* -0.6 mV in the reads. Fuses 0 to 7 are 0.3, 0.7, 1.4, 2.8, 0.45, 0.9, 1.8 and
+* 3.5 Rcal, and Rcal gives 160 mV at 20 uA. The fuse current is 20 uA scaled by
+* scale, so the low threshold reads 0xEE where a normal read gives 0xCC, and
+* imode away from 00 with Rcal selected moves calibration by 80 mV or more.
 aanalog [s7 s6 s5 s4 s3 s2 s1 s0 c4 c3 c2 c1 c0 round cmp_en eq strobe valid cal_err s8
-+ d7 d6 d5 d4 d3 d2 d1 d0]
++ d7 d6 d5 d4 d3 d2 d1 d0 im1 im0]
 + [a7 a6 a5 a4 a3 a2 a1 a0 ac4 ac3 ac2 ac1 ac0 around acmp aeq astrobe avalid acal as8
-+ ad7 ad6 ad5 ad4 ad3 ad2 ad1 ad0] to_analog
++ ad7 ad6 ad5 ad4 ad3 ad2 ad1 ad0 aim1 aim0] to_analog
 .model to_analog dac_bridge(out_low=0 out_high=1 out_undef=0.5 t_rise=1n t_fall=1n)
+bscale scale 0 v = 1 - 0.5 * v(aim0) + v(aim1)
 bmargin margin 0 v = 5.4m
 + + 1.5m * (16*v(ac4) + 8*v(ac3) + 4*v(ac2) + 2*v(ac1) + v(ac0) - 16)
 + - 0.75m * v(around)
-+ + 6m * (v(a0) - v(a1) + v(a2) + v(a3) + v(a4) - v(a5) - v(a6) - v(a7))
++ + 160m * (v(a0) * (0.3 * v(scale) - 1) + v(a1) * (0.7 * v(scale) - 1) + v(a2) * (1.4 * v(scale) - 1)
++ + v(a3) * (2.8 * v(scale) - 1) + v(a4) * (0.45 * v(scale) - 1) + v(a5) * (0.9 * v(scale) - 1)
++ + v(a6) * (1.8 * v(scale) - 1) + v(a7) * (3.5 * v(scale) - 1) + v(as8) * (v(scale) - 1))
 bdecide decide 0 v = u(v(margin))
 adecide [decide] [decide_digital] to_digital
 acomparator decide_digital strobe null null q null comparator
@@ -52,7 +59,7 @@ acomparator decide_digital strobe null null q null comparator
 + fall_delay=100p ic=0)
 
 .options noinit
-.save v(aeq) v(avalid) v(acmp) v(astrobe) v(as8) v(a0) v(acal) v(margin)
+.save v(aeq) v(avalid) v(acmp) v(astrobe) v(as8) v(a0) v(a7) v(acal) v(margin) v(aim1) v(aim0)
 + v(ac4) v(ac3) v(ac2) v(ac1) v(ac0)
 + v(ad7) v(ad6) v(ad5) v(ad4) v(ad3) v(ad2) v(ad1) v(ad0)
 
@@ -87,6 +94,7 @@ let trial_strobes = release + (first_trial + 2 * vector(trials) + 0.5) * period
 let calibration_end = release + (first_read - 1) * period - 10n
 let read_strobe = release + (first_read + 0.5) * period
 let read_open = read_strobe - period
+let reads_end = release + (valid_edge - 1) * period
 let valid_before = valid_time - period / 2
 let stop = valid_time + 9 * period
 let end_time = stop - period
@@ -264,16 +272,56 @@ if code ne 12
   echo "check failed: code"
   let pass = 0
 end
-if data ne 29
+if data ne 238
   echo "check failed: data"
   let pass = 0
 end
+
+* imode: 10 from the edge that selects fuse 0 to the edge that leaves fuse 7, 00 elsewhere
+let imode1_before = -1
+meas tran imode1_before max v(aim1) from=0 to=$&calibration_end
+let imode1_reads = -1
+meas tran imode1_reads min v(aim1) from=$&read_open to=$&reads_end
+let imode1_end = -1
+meas tran imode1_end find v(aim1) at=$&end_time
+let imode0_max = -1
+meas tran imode0_max max v(aim0) from=0 to=$&stop
+let imode_rise = -1
+meas tran imode_rise when v(aim1)=0.5 rise=1
+let sel0_rise = -1
+meas tran sel0_rise when v(a0)=0.5 rise=1
+let imode_fall = -1
+meas tran imode_fall when v(aim1)=0.5 fall=1
+let sel7_fall = -1
+meas tran sel7_fall when v(a7)=0.5 fall=1
+if imode1_before lt 0 or imode1_reads lt 0 or imode1_end lt 0 or imode0_max lt 0
+  echo "check failed: an imode measure gave no value"
+  let pass = 0
+end
+if imode_rise lt 0 or sel0_rise lt 0 or imode_fall lt 0 or sel7_fall lt 0
+  echo "check failed: an imode edge was not found"
+  let pass = 0
+end
+if imode1_before gt 0.5 or imode1_end gt 0.5 or imode0_max gt 0.5
+  echo "check failed: imode away from 00 outside the reads"
+  let pass = 0
+end
+if imode1_reads lt 0.5
+  echo "check failed: imode not 10 through the reads"
+  let pass = 0
+end
+if abs(imode_rise - sel0_rise) gt 1n or abs(imode_fall - sel7_fall) gt 1n
+  echo "check failed: imode not on the edges of the first and last read"
+  let pass = 0
+end
+let imode_skew_ns = max(abs(imode_rise - sel0_rise), abs(imode_fall - sel7_fall)) * 1e9
 if cal_err_end gt 0.5
   echo "check failed: cal_err"
   let pass = 0
 end
 
 print code data strobes enables opens valid_end cal_err_end
+print imode1_before imode1_reads imode1_end imode0_max imode_skew_ns
 print settle_strobes_seen settle_enables settle_opens step_strobes step_enables step_opens
 if pass = 1
   echo "smoke = pass"

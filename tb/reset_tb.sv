@@ -7,12 +7,16 @@ module reset_case #(
   parameter bit         Gates    = 1'b0,
   parameter bit         Override = 1'b0,
   parameter logic [4:0] Trim     = 5'd16,
+  parameter logic [1:0] Margin   = 2'b00,
   parameter real        OffsetMv = 0.0
 );
 
   localparam real        StepMv   = 1.5;
   localparam real        FuseMv   = 6.0;
+  localparam real        RcalMv   = 160.0;
   localparam logic [7:0] Pattern  = 8'h1D;
+  // the +-6 mV fuses all read 0 at the high threshold and 1 at the low one
+  localparam logic [7:0] Expected = Margin == 2'b01 ? 8'h00 : Margin == 2'b10 ? 8'hFF : Pattern;
   localparam int         MaxEdges = 60;
   localparam int         MaxBits  = 64;
 
@@ -26,6 +30,7 @@ module reset_case #(
   logic       pd;
   logic       trim_ovr;
   logic [4:0] trim_in;
+  logic [1:0] margin;
 
   wire  [8:0] sel;
   wire  [4:0] code;
@@ -33,6 +38,7 @@ module reset_case #(
   wire        cmp_en;
   wire        eq;
   wire        pd_a;
+  wire  [1:0] imode;
   wire        valid;
   wire        cal_err;
   wire  [7:0] data;
@@ -74,8 +80,9 @@ module reset_case #(
   end else begin : rtl
     etfuse_ctrl dut (.*);
 
-    assign state = {dut.data, dut.cal_err, dut.valid, dut.pd_a, dut.eq, dut.cmp_en, dut.round, dut.code,
-                    dut.sel, dut.pd_sampled, dut.override, dut.trial, dut.count, dut.reset_pipe, dut.phase};
+    assign state = {dut.data, dut.cal_err, dut.valid, dut.imode, dut.pd_a, dut.eq, dut.cmp_en, dut.round,
+                    dut.code, dut.sel, dut.pd_sampled, dut.mode, dut.override, dut.trial, dut.count, dut.reset_pipe,
+                    dut.phase};
 
     initial begin
       register("phase", 2, 0);
@@ -83,6 +90,7 @@ module reset_case #(
       register("count", 3, 0);
       register("trial", 5, 5'b10000);
       register("override", 1, 0);
+      register("mode", 2, 0);
       register("pd_sampled", 1, 0);
       register("sel", 9, SelectResistor);
       register("code", 5, CodeMidscale);
@@ -90,6 +98,7 @@ module reset_case #(
       register("cmp_en", 1, 0);
       register("eq", 1, 1);
       register("pd_a", 1, 0);
+      register("imode", 2, 0);
       register("valid", 1, 0);
       register("cal_err", 1, 0);
       register("data", 8, 0);
@@ -106,11 +115,16 @@ module reset_case #(
 
   always @(clk or cmp_en) if (!clk) gate = cmp_en;
 
+  // imode[0] halves the fuse current and imode[1] doubles it
   function automatic real input_mv();
     real    total;
+    real    scale;
     integer trim;
     total = OffsetMv;
-    for (int i = 0; i < 8; i++) if (sel[i]) total += Pattern[i] ? FuseMv : -FuseMv;
+    scale = imode == 2'b01 ? 0.5 : imode == 2'b10 ? 2.0 : imode == 2'b00 ? 1.0 : 0.0;
+    for (int i = 0; i < 8; i++)
+      if (sel[i]) total += (scale * (1.0 + (Pattern[i] ? FuseMv : -FuseMv) / RcalMv) - 1.0) * RcalMv;
+    if (sel[8]) total += (scale - 1.0) * RcalMv;
     trim = code;
     total += (trim - 16) * StepMv;
     if (round) total -= StepMv / 2.0;
@@ -159,7 +173,7 @@ module reset_case #(
   bit  finished = 1'b0;
   bit  valid_seen = 1'b0;
   bit  pd_a_seen = 1'b0;
-  bit  [8:0] reported = '0;
+  bit  [9:0] reported = '0;
   bit  [MaxBits-1:0] register_reported = '0;
 
   task automatic note(input int index, input string signal, input logic unknown, input string value);
@@ -170,12 +184,13 @@ module reset_case #(
   endtask
 
   task automatic sample();
-    logic [8:0] unknown_output;
+    logic [9:0] unknown_output;
     bit         unknown_register;
     bit         unknown_field;
     check_checker();
-    unknown_output = {unknown(sel), unknown(code), unknown(round), unknown(cmp_en), unknown(eq),
+    unknown_output = {unknown(imode), unknown(sel), unknown(code), unknown(round), unknown(cmp_en), unknown(eq),
                       unknown(pd_a), unknown(valid), unknown(cal_err), unknown(data)};
+    note(9, "imode", unknown_output[9], $sformatf("%b", imode));
     note(8, "sel", unknown_output[8], $sformatf("%b", sel));
     note(7, "code", unknown_output[7], $sformatf("%b", code));
     note(6, "round", unknown_output[6], $sformatf("%b", round));
@@ -212,11 +227,12 @@ module reset_case #(
     int wrong_flops;
     int first;
     bit wrong_outputs;
-    wrong_outputs = {sel, code, round, cmp_en, eq, pd_a, valid, cal_err, data} !==
-                    {SelectResistor, CodeMidscale, 1'b1, 1'b0, 1'b1, 1'b0, 1'b0, 1'b0, 8'h00};
+    wrong_outputs = {sel, code, round, cmp_en, eq, pd_a, imode, valid, cal_err, data} !==
+                    {SelectResistor, CodeMidscale, 1'b1, 1'b0, 1'b1, 1'b0, 2'b00, 1'b0, 1'b0, 8'h00};
     if (wrong_outputs)
       $display("reset value wrong: %s outputs sel %b code %b round %b cmp_en %b eq %b %s", Name, sel, code, round,
-               cmp_en, eq, $sformatf("pd_a %b valid %b cal_err %b data %b %s", pd_a, valid, cal_err, data, when));
+               cmp_en, eq, $sformatf("pd_a %b imode %b valid %b cal_err %b data %b %s", pd_a, imode, valid, cal_err,
+               data, when));
 
     wrong_flops = 0;
     first = 0;
@@ -278,9 +294,9 @@ module reset_case #(
       reference_code  = code;
       reference_data  = data;
       reference_error = cal_err;
-      if (data !== Pattern) begin
+      if (data !== Expected) begin
         result_mismatches++;
-        $display("result wrong: %s %s data %b against the pattern %b", Name, run, data, Pattern);
+        $display("result wrong: %s %s data %b against %b", Name, run, data, Expected);
       end
       return;
     end
@@ -374,6 +390,7 @@ module reset_case #(
     pd       = 1'b0;
     trim_ovr = Override;
     trim_in  = Trim;
+    margin   = Margin;
 
     // rst_n falls from unknown, so the asynchronous clear sees an edge
     #10 rst_n = 1'b0;
@@ -421,11 +438,12 @@ module reset_tb;
 
   localparam real StepMv = 1.5;
 
-  reset_case #(.Name("calibrated"), .Override(1'b0), .Trim(5'd3), .OffsetMv(4.3)) calibrated ();
-  reset_case #(.Name("trim_ovr"), .Override(1'b1), .Trim(5'd9), .OffsetMv((16 - 9 + 0.3) * StepMv)) override ();
-  reset_case #(.Name("calibrated_gates"), .Gates(1'b1), .Override(1'b0), .Trim(5'd3), .OffsetMv(4.3))
-    calibrated_gates ();
-  reset_case #(.Name("trim_ovr_gates"), .Gates(1'b1), .Override(1'b1), .Trim(5'd9),
+  reset_case #(.Name("calibrated"), .Override(1'b0), .Trim(5'd3), .Margin(2'b10), .OffsetMv(4.3)) calibrated ();
+  reset_case #(.Name("trim_ovr"), .Override(1'b1), .Trim(5'd9), .Margin(2'b01), .OffsetMv((16 - 9 + 0.3) * StepMv))
+    override ();
+  reset_case #(.Name("calibrated_gates"), .Gates(1'b1), .Override(1'b0), .Trim(5'd3), .Margin(2'b10),
+               .OffsetMv(4.3)) calibrated_gates ();
+  reset_case #(.Name("trim_ovr_gates"), .Gates(1'b1), .Override(1'b1), .Trim(5'd9), .Margin(2'b01),
                .OffsetMv((16 - 9 + 0.3) * StepMv)) override_gates ();
 
   int outputs_rtl;
