@@ -1,4 +1,4 @@
-"""Power-down current of the whole part: the read path's bench, plus the controller's leakage as gates."""
+"""Power-down current of the whole part: the read path's bench, plus the controller's as gates."""
 
 import os
 import resource
@@ -10,6 +10,8 @@ from .spice import ROOT, SpiceError, bench_includes, format_figures, render, run
 DECK = ROOT / "benches" / "powerdown.sp"
 LEAKAGE = ROOT / "benches" / "leakage.sp"
 GATES = ROOT / "build" / "gates" / "etfuse_ctrl_gates.spice"
+LEAKAGE_FIGURES = ["idd_ctrl_ua", "idd_read_ctrl_ua", "idd_valid_ctrl_ua", "retention_errors", "done_errors",
+                   "vddv_pd_v", "vddv_droop_mv"]
 
 
 def measure(folder):
@@ -17,11 +19,19 @@ def measure(folder):
         raise SpiceError(f"{GATES} is missing; run make build")
     includes = bench_includes()
     figures = run(render(DECK.read_text(), includes), folder / "powerdown", ["idd_pd_ua", "data_errors", "valid"])
-    leakage = run(render(LEAKAGE.read_text(), includes), folder / "leakage", ["idd_ctrl_ua"])
+    leakage = run(render(LEAKAGE.read_text(), includes), folder / "leakage", LEAKAGE_FIGURES)
+
+    # A controller that loses an output in power-down has no power-down current worth adding.
+    lost = int(leakage["retention_errors"] + leakage["done_errors"])
+    if lost:
+        raise SpiceError(f"the controller's gates lost {lost} outputs across power-down; see {folder / 'leakage'}")
+
     analog = figures.pop("idd_pd_ua")
     figures["idd_pd_analog_ua"] = analog
     figures["idd_pd_ctrl_ua"] = leakage["idd_ctrl_ua"]
     figures["idd_pd_ua"] = analog + leakage["idd_ctrl_ua"]
+    for name in ("idd_read_ctrl_ua", "idd_valid_ctrl_ua", "vddv_pd_v", "vddv_droop_mv"):
+        figures[name] = leakage[name]
     return figures
 
 

@@ -61,6 +61,7 @@ run_sta typ "$platform_dir/lib/sg13g2_stdcell_typ_1p20V_25C.lib"
 need_file "$sta_reports/setup_slow.rpt"
 need_file "$sta_reports/hold_fast.rpt"
 need_file "$sta_reports/power_typ.rpt"
+need_file "$sta_reports/power_valid_typ.rpt"
 need_file "$sta_reports/cells.rpt"
 setup=$(awk '$1 == "worst" && $2 == "slack" && $3 == "max" {print $4}' "$sta_reports/setup_slow.rpt")
 hold=$(awk '$1 == "worst" && $2 == "slack" && $3 == "min" {print $4}' "$sta_reports/hold_fast.rpt")
@@ -84,6 +85,12 @@ number power_w "$power_w"
 power_uw=$(awk -v p="$power_w" 'BEGIN {printf "%.3f", p * 1e6}')
 idd_ua=$(awk -v p="$power_w" 'BEGIN {printf "%.3f", p * 1e6 / 1.2}')
 awk -v p="$power_w" 'BEGIN {exit !(p > 0)}' || fail "power report gives no positive total ($power_w W)"
+power_valid_w=$(awk '$1 == "Total" {print $5; exit}' "$sta_reports/power_valid_typ.rpt")
+number power_valid_w "$power_valid_w"
+power_valid_uw=$(awk -v p="$power_valid_w" 'BEGIN {printf "%.3f", p * 1e6}')
+idd_valid_ua=$(awk -v p="$power_valid_w" 'BEGIN {printf "%.3f", p * 1e6 / 1.2}')
+awk -v p="$power_valid_w" -v r="$power_w" 'BEGIN {exit !(p > 0 && p < r)}' \
+  || fail "power after valid ($power_valid_w W) is not positive and below the power while reading ($power_w W)"
 
 cells=$(awk '$1 == "cells" {print $2}' "$sta_reports/cells.rpt")
 number cells "$cells"
@@ -103,5 +110,7 @@ echo "hold_slack_ns = $hold"
 echo "route_violations = $violations"
 echo "power_uw = $power_uw"
 echo "idd_ua = $idd_ua"
+echo "power_valid_uw = $power_valid_uw"
+echo "idd_valid_ua = $idd_valid_ua"
 echo "cells = $cells"
 echo "cpu_s = $cpu_s"

@@ -30,6 +30,10 @@ if {[catch {
       # comparator runs, the rest of the state at most once a step.
       set_power_activity -global -activity 0.25 -duty 0.5
       report_power -digits 6 > $reports/power_typ.rpt
+
+      # After valid the sequencer is held in reset and only the clock moves.
+      set_power_activity -global -activity 0 -duty 0.5
+      report_power -digits 6 > $reports/power_valid_typ.rpt
       set count [open $reports/cells.rpt w]
       puts $count "cells [llength [get_cells *]]"
       close $count

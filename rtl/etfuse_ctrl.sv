@@ -8,6 +8,14 @@
 // Valid rises one cycle after the last read, so data and cal_err are settled
 // when a consumer latches them on its rising edge. A margin mode sampled after
 // reset moves the fuse current during the reads only, through imode.
+//
+// The controller has two supply domains. The sequencer sits on a virtual supply
+// behind a header that pd_a opens, and everything here in etfuse_ctrl is on the
+// always-on supply: the reset and pd synchronisers, one retention flop for each
+// bit of data, code, valid and cal_err, and the clamps on every sequencer output.
+// The retention flops copy the sequencer's results until valid, and once valid
+// is held the clamps give the outputs of the done phase and the sequencer is kept
+// in reset, so it can lose its supply and come back without changing any output.
 module etfuse_ctrl (
   input  logic       clk,
   input  logic       rst_n,
@@ -28,6 +36,164 @@ module etfuse_ctrl (
   output logic [7:0] data
 );
 
+  logic [1:0] reset_pipe;
+  logic       reset_n;
+  logic       sequencer_reset_n;
+  logic       pd_sampled;
+  logic       held;
+  logic       held_n;
+
+  logic [8:0] seq_sel;
+  logic [4:0] seq_code;
+  logic       seq_round;
+  logic       seq_cmp_en;
+  logic       seq_eq;
+  logic [1:0] seq_imode;
+  logic       seq_valid;
+  logic       seq_cal_err;
+  logic [7:0] seq_data;
+
+  logic [4:0] code_in;
+  logic       valid_in;
+  logic       cal_err_in;
+  logic [7:0] data_in;
+
+  logic [4:0] code_kept;
+  logic       cal_err_kept;
+  logic [7:0] data_kept;
+
+  // reset synchroniser
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) reset_pipe <= '0;
+    else        reset_pipe <= {reset_pipe[0], 1'b1};
+  end
+
+  assign reset_n = reset_pipe[1];
+
+  // gated domain
+  assign held_n = ~held;
+  assign sequencer_reset_n = reset_n & held_n;
+
+  etfuse_ctrl_sequencer sequencer (
+    .clk      (clk),
+    .reset_n  (sequencer_reset_n),
+    .q        (q),
+    .trim_ovr (trim_ovr),
+    .trim_in  (trim_in),
+    .margin   (margin),
+    .sel      (seq_sel),
+    .code     (seq_code),
+    .round    (seq_round),
+    .cmp_en   (seq_cmp_en),
+    .eq       (seq_eq),
+    .imode    (seq_imode),
+    .valid    (seq_valid),
+    .cal_err  (seq_cal_err),
+    .data     (seq_data)
+  );
+
+  // isolation, at the values of the done phase
+  for (genvar i = 0; i < 8; i++) begin : sel_clamp
+    etfuse_ctrl_clamp_low clamp (.a(seq_sel[i]), .held_n(held_n), .y(sel[i]));
+  end
+  etfuse_ctrl_clamp_high sel8_clamp (.a(seq_sel[8]), .held(held), .y(sel[8]));
+  etfuse_ctrl_clamp_low round_clamp (.a(seq_round), .held_n(held_n), .y(round));
+  etfuse_ctrl_clamp_low cmp_en_clamp (.a(seq_cmp_en), .held_n(held_n), .y(cmp_en));
+  etfuse_ctrl_clamp_high eq_clamp (.a(seq_eq), .held(held), .y(eq));
+  for (genvar i = 0; i < 2; i++) begin : imode_clamp
+    etfuse_ctrl_clamp_low clamp (.a(seq_imode[i]), .held_n(held_n), .y(imode[i]));
+  end
+  for (genvar i = 0; i < 5; i++) begin : code_clamp
+    etfuse_ctrl_clamp_low clamp (.a(seq_code[i]), .held_n(held_n), .y(code_in[i]));
+  end
+  for (genvar i = 0; i < 8; i++) begin : data_clamp
+    etfuse_ctrl_clamp_low clamp (.a(seq_data[i]), .held_n(held_n), .y(data_in[i]));
+  end
+  etfuse_ctrl_clamp_low valid_clamp (.a(seq_valid), .held_n(held_n), .y(valid_in));
+  etfuse_ctrl_clamp_low cal_err_clamp (.a(seq_cal_err), .held_n(held_n), .y(cal_err_in));
+
+  // retention
+  // Each flop follows its sequencer output one falling edge late until it has
+  // copied valid, and the outputs come from the sequencer until then, so every
+  // output keeps the sequencer's timing.
+  always_ff @(negedge clk or negedge reset_n) begin
+    if (!reset_n) begin
+      held         <= 1'b0;
+      code_kept    <= '0;
+      cal_err_kept <= 1'b0;
+      data_kept    <= '0;
+    end else if (!held) begin
+      held         <= valid_in;
+      code_kept    <= code_in;
+      cal_err_kept <= cal_err_in;
+      data_kept    <= data_in;
+    end
+  end
+
+  assign valid   = held | valid_in;
+  assign code    = held ? code_kept : code_in;
+  assign cal_err = held ? cal_err_kept : cal_err_in;
+  assign data    = held ? data_kept : data_in;
+
+  // power-down, honoured once valid
+  always_ff @(posedge clk or negedge reset_n) begin
+    if (!reset_n) begin
+      pd_sampled <= 1'b0;
+      pd_a       <= 1'b0;
+    end else begin
+      pd_sampled <= pd;
+      pd_a       <= pd_sampled & valid;
+    end
+  end
+
+  // Header gate of the sequencer's supply. pd_a can rise half a cycle before the
+  // retention flops have copied valid, so the header also waits for held.
+  (* keep *) logic sleep;
+  assign sleep = pd_a & held;
+
+endmodule
+
+
+// A sequencer output that reads 0 while held. The held input blocks the NMOS
+// stack and pulls the output low, so an unpowered sequencer draws no current here.
+module etfuse_ctrl_clamp_low (
+  input  logic a,
+  input  logic held_n,
+  output logic y
+);
+  assign y = a & held_n;
+endmodule
+
+
+// A sequencer output that reads 1 while held, in the same way
+module etfuse_ctrl_clamp_high (
+  input  logic a,
+  input  logic held,
+  output logic y
+);
+  assign y = a | held;
+endmodule
+
+
+// Sequencer, on the gated supply
+module etfuse_ctrl_sequencer (
+  input  logic       clk,
+  input  logic       reset_n,
+  input  logic       q,
+  input  logic       trim_ovr,
+  input  logic [4:0] trim_in,
+  input  logic [1:0] margin,
+  output logic [8:0] sel,
+  output logic [4:0] code,
+  output logic       round,
+  output logic       cmp_en,
+  output logic       eq,
+  output logic [1:0] imode,
+  output logic       valid,
+  output logic       cal_err,
+  output logic [7:0] data
+);
+
   localparam logic [8:0] SelectResistor = 9'h100;
   localparam logic [8:0] SelectFirst    = 9'h001;
   localparam logic [4:0] CodeMidscale   = 5'd16;
@@ -40,21 +206,10 @@ module etfuse_ctrl (
   } phase_t;
 
   phase_t     phase;
-  logic [1:0] reset_pipe;
-  logic       reset_n;
   logic [2:0] count;
   logic [4:0] trial;
   logic       override;
   logic [1:0] mode;
-  logic       pd_sampled;
-
-  // reset synchroniser
-  always_ff @(posedge clk or negedge rst_n) begin
-    if (!rst_n) reset_pipe <= '0;
-    else        reset_pipe <= {reset_pipe[0], 1'b1};
-  end
-
-  assign reset_n = reset_pipe[1];
 
   // sequencer
   // q settles a few ns after the strobe and holds until the next one, so the
@@ -147,17 +302,6 @@ module etfuse_ctrl (
 
         DONE: valid <= 1'b1;
       endcase
-    end
-  end
-
-  // power-down, honoured once valid
-  always_ff @(posedge clk or negedge reset_n) begin
-    if (!reset_n) begin
-      pd_sampled <= 1'b0;
-      pd_a       <= 1'b0;
-    end else begin
-      pd_sampled <= pd;
-      pd_a       <= pd_sampled & valid;
     end
   end
 

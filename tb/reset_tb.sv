@@ -18,7 +18,7 @@ module reset_case #(
   // the +-6 mV fuses all read 0 at the high threshold and 1 at the low one
   localparam logic [7:0] Expected = Margin == 2'b01 ? 8'h00 : Margin == 2'b10 ? 8'hFF : Pattern;
   localparam int         MaxEdges = 60;
-  localparam int         MaxBits  = 64;
+  localparam int         MaxBits  = 96;
 
   localparam logic [8:0] SelectResistor = 9'h100;
   localparam logic [8:0] SelectFourth   = 9'h008;
@@ -80,28 +80,34 @@ module reset_case #(
   end else begin : rtl
     etfuse_ctrl dut (.*);
 
-    assign state = {dut.data, dut.cal_err, dut.valid, dut.imode, dut.pd_a, dut.eq, dut.cmp_en, dut.round,
-                    dut.code, dut.sel, dut.pd_sampled, dut.mode, dut.override, dut.trial, dut.count, dut.reset_pipe,
-                    dut.phase};
+    assign state = {dut.data_kept, dut.cal_err_kept, dut.code_kept, dut.held, dut.pd_a, dut.pd_sampled,
+                    dut.reset_pipe, dut.sequencer.data, dut.sequencer.cal_err, dut.sequencer.valid,
+                    dut.sequencer.imode, dut.sequencer.eq, dut.sequencer.cmp_en, dut.sequencer.round,
+                    dut.sequencer.code, dut.sequencer.sel, dut.sequencer.mode, dut.sequencer.override,
+                    dut.sequencer.trial, dut.sequencer.count, dut.sequencer.phase};
 
     initial begin
       register("phase", 2, 0);
-      register("reset_pipe", 2, 0);
       register("count", 3, 0);
       register("trial", 5, 5'b10000);
       register("override", 1, 0);
       register("mode", 2, 0);
-      register("pd_sampled", 1, 0);
       register("sel", 9, SelectResistor);
       register("code", 5, CodeMidscale);
       register("round", 1, 1);
       register("cmp_en", 1, 0);
       register("eq", 1, 1);
-      register("pd_a", 1, 0);
       register("imode", 2, 0);
       register("valid", 1, 0);
       register("cal_err", 1, 0);
       register("data", 8, 0);
+      register("reset_pipe", 2, 0);
+      register("pd_sampled", 1, 0);
+      register("pd_a", 1, 0);
+      register("held", 1, 0);
+      register("code_kept", 5, 0);
+      register("cal_err_kept", 1, 0);
+      register("data_kept", 8, 0);
     end
   end
 

@@ -29,8 +29,9 @@ for file in "$liberty" "$cells/verilog/sg13g2_stdcell.v" "$cells/verilog/sg13g2_
 done
 
 # netlist
-# The module is renamed so that the RTL and the netlist can be simulated side by side.
-if ! (cd "$root" && yosys -q -l "$out/reset_synth.log" -p "read_slang rtl/etfuse_ctrl.sv; synth -top etfuse_ctrl;
+# The module is renamed so that the RTL and the netlist can be simulated side by side,
+# and flattened so that the flop list below reads one module.
+if ! (cd "$root" && yosys -q -l "$out/reset_synth.log" -p "read_slang rtl/etfuse_ctrl.sv; synth -top etfuse_ctrl -flatten;
       dfflibmap -liberty $liberty; abc -liberty $liberty; opt_clean; rename etfuse_ctrl etfuse_ctrl_gates;
       write_verilog -noattr $netlist") > /dev/null 2>&1 || [[ ! -s "$netlist" ]]; then
   fail "synthesis failed, see $out/reset_synth.log"
