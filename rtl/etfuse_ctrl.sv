@@ -103,14 +103,13 @@ module etfuse_ctrl (
   for (genvar i = 0; i < 2; i++) begin : imode_clamp
     etfuse_ctrl_clamp_low clamp (.a(seq_imode[i]), .held_n(held_n), .y(imode[i]));
   end
-  for (genvar i = 0; i < 5; i++) begin : code_clamp
-    etfuse_ctrl_clamp_low clamp (.a(seq_code[i]), .held_n(held_n), .y(code_in[i]));
-  end
-  for (genvar i = 0; i < 8; i++) begin : data_clamp
-    etfuse_ctrl_clamp_low clamp (.a(seq_data[i]), .held_n(held_n), .y(data_in[i]));
-  end
-  etfuse_ctrl_clamp_low valid_clamp (.a(seq_valid), .held_n(held_n), .y(valid_in));
-  etfuse_ctrl_clamp_low cal_err_clamp (.a(seq_cal_err), .held_n(held_n), .y(cal_err_in));
+
+  // The results need no clamp of their own: each enters a mux or an OR gate whose held
+  // input blocks it, which the gate netlist's isolation check confirms.
+  assign code_in    = seq_code;
+  assign data_in    = seq_data;
+  assign valid_in   = seq_valid;
+  assign cal_err_in = seq_cal_err;
 
   // retention
   // Each flop follows its sequencer output one falling edge late until it has
