@@ -8,10 +8,10 @@ etfuse controller leakage: the controller as gates on the kit's cells, in power-
 * copied (held), pd and pd_a high, code 13 and data 0x1D kept, cal_err low. The sequencer
 * is behind its header, and its supply settles during the transient.
 .param state_reset_pipe0=1 state_reset_pipe1=1 state_held=1 state_pd_sampled=1 state_pd_a=1
-.param state_cal_err_kept=0
-.param state_code_kept4=0 state_code_kept3=1 state_code_kept2=1 state_code_kept1=0 state_code_kept0=1
-.param state_data_kept7=0 state_data_kept6=0 state_data_kept5=0 state_data_kept4=1
-.param state_data_kept3=1 state_data_kept2=1 state_data_kept1=0 state_data_kept0=1
+.param state_cal_err=0
+.param state_code4=0 state_code3=1 state_code2=1 state_code1=0 state_code0=1
+.param state_data7=0 state_data6=0 state_data5=0 state_data4=1
+.param state_data3=1 state_data2=1 state_data1=0 state_data0=1
 
 * supply, with the controller's ammeter
 Vsup vdd 0 {vdd}

@@ -189,14 +189,17 @@ def pd_values(module, held):
     return values
 
 
-def check_isolation(modules, module_name, bit, values, where):
-    """A floating bit may only reach a kit cell's input whose blocking pin has its blocking value."""
+def check_isolation(modules, module_name, bit, values, where, gated=()):
+    """A floating bit may only reach a kit cell's input whose blocking pin has its blocking value,
+    or another gated instance, which is off with it."""
     module = modules[module_name]
     for name, port in module["ports"].items():
         if port["direction"] == "output" and bit in port["bits"]:
             raise SpiceError(f"{where} reaches output {name} of {module_name} without isolation")
     for instance, cell, pin, index in readers(module, bit):
         kind = cell["type"]
+        if instance in gated:
+            continue
         if is_design(modules, kind):
             child = modules[kind]
             child_bit = child["ports"][pin]["bits"][index]
@@ -230,7 +233,7 @@ def check_domains(modules, top, gated, held):
             if port["direction"] != "output":
                 continue
             for index, bit in enumerate(cell["connections"][port_name]):
-                check_isolation(modules, top, bit, values, f"{instance}.{port_name}[{index}]")
+                check_isolation(modules, top, bit, values, f"{instance}.{port_name}[{index}]", gated)
 
 
 def to_spice(netlist, kit_cells, top, name, gated=(), sleep=None, held=None):
@@ -249,9 +252,12 @@ def to_spice(netlist, kit_cells, top, name, gated=(), sleep=None, held=None):
     return "\n".join(lines) + "\n"
 
 
-# storage nodes of the kit's flop: the slave (net5, with net2 its complement) holds Q while
-# the flop's CLK is low, the master (net4, with net6) while it is high
-FLOP_NODES = {"sg13g2_dfrbpq_1": (("net5", 1), ("net2", 0), ("net4", 1), ("net6", 0))}
+# storage nodes of the kit's flop and latch, with the value each takes for Q = 1: the flop's
+# slave (net5, net2) holds Q while its CLK is low, its master (net4, net6) while CLK is high
+FLOP_NODES = {
+    "sg13g2_dfrbpq_1": (("net5", 1), ("net2", 0), ("net4", 1), ("net6", 0)),
+    "sg13g2_dlhq_1": (("qint", 1), ("qint_b", 0)),
+}
 
 
 def register_name(module, bit):

@@ -23,8 +23,8 @@ if ! (cd "$root" && yosys -q -l "$out/synth.log" -p "read_liberty -lib $liberty;
   exit 1
 fi
 
-# sequencer behind the header, held at 1 and held_n at 0 whenever sleep is high
+# sequencer and its result inverters behind the header, held at 1 and held_n at 0 whenever sleep is high
 (cd "$root" && python3 -m etfuse.gates "$out/etfuse_ctrl.json" etfuse_ctrl etfuse_ctrl_gates \
-  "$out/etfuse_ctrl_gates.spice" --gated sequencer --sleep sleep --held held=1 --held held_n=0 \
+  "$out/etfuse_ctrl_gates.spice" --gated sequencer --gated result_invert --sleep sleep --held held=1 --held held_n=0 \
   --state "$out/etfuse_ctrl_gates_state.spice" --state-instance xctrl)
 echo "$out/etfuse_ctrl_gates.spice"

@@ -10,12 +10,11 @@
 // reset moves the fuse current during the reads only, through imode.
 //
 // The controller has two supply domains. The sequencer sits on a virtual supply
-// behind a header that pd_a opens, and everything here in etfuse_ctrl is on the
-// always-on supply: the reset and pd synchronisers, one retention flop for each
-// bit of data, code, valid and cal_err, and the clamps on every sequencer output.
-// The retention flops copy the sequencer's results until valid, and once valid
-// is held the clamps give the outputs of the done phase and the sequencer is kept
-// in reset, so it can lose its supply and come back without changing any output.
+// behind a header that opens in power-down, and everything in etfuse_ctrl itself
+// is on the always-on supply: the reset and pd synchronisers, the held flop that
+// retains valid, a latch for each bit of data, code and cal_err, and clamps that
+// give the done phase's values on the analog outputs once held is set. The
+// sequencer can then lose its supply and come back without changing an output.
 module etfuse_ctrl (
   input  logic       clk,
   input  logic       rst_n,
@@ -42,6 +41,7 @@ module etfuse_ctrl (
   logic       pd_sampled;
   logic       held;
   logic       held_n;
+  (* keep *) logic sleep;
 
   logic [8:0] seq_sel;
   logic [4:0] seq_code;
@@ -53,6 +53,8 @@ module etfuse_ctrl (
   logic       seq_cal_err;
   logic [7:0] seq_data;
 
+  logic [13:0] result_n;
+  logic [13:0] result_in;
   logic [4:0] code_in;
   logic       valid_in;
   logic       cal_err_in;
@@ -71,8 +73,11 @@ module etfuse_ctrl (
   assign reset_n = reset_pipe[1];
 
   // gated domain
+  // The sequencer is reset while its supply is off, not from held, so that its results
+  // stay put until the latches have closed. It comes back from power-down in no known
+  // state and is reset again only by rst_n, which changes no output while held is high.
   assign held_n = ~held;
-  assign sequencer_reset_n = reset_n & held_n;
+  assign sequencer_reset_n = reset_n & ~sleep;
 
   etfuse_ctrl_sequencer sequencer (
     .clk      (clk),
@@ -104,35 +109,40 @@ module etfuse_ctrl (
     etfuse_ctrl_clamp_low clamp (.a(seq_imode[i]), .held_n(held_n), .y(imode[i]));
   end
 
-  // The results need no clamp of their own: each enters a mux or an OR gate whose held
-  // input blocks it, which the gate netlist's isolation check confirms.
-  assign code_in    = seq_code;
-  assign data_in    = seq_data;
-  assign valid_in   = seq_valid;
-  assign cal_err_in = seq_cal_err;
+  // The results are inverted on the gated supply and clamped by NAND gates, whose two
+  // off NMOS in series leak far less in power-down than an AND gate. valid needs no
+  // clamp, since every gate it enters is blocked by held.
+  etfuse_ctrl_invert #(.Width(14)) result_invert (
+    .a({seq_cal_err, seq_code, seq_data}),
+    .y(result_n)
+  );
+  for (genvar i = 0; i < 14; i++) begin : result_clamp
+    etfuse_ctrl_clamp_nand clamp (.a_n(result_n[i]), .held_n(held_n), .y(result_in[i]));
+  end
+  assign {cal_err_in, code_in, data_in} = result_in;
+  assign valid_in = seq_valid;
 
   // retention
-  // Each flop follows its sequencer output one falling edge late until it has
-  // copied valid, and the outputs come from the sequencer until then, so every
-  // output keeps the sequencer's timing.
+  // One latch a result bit, transparent until held rises on the falling edge after
+  // valid, so the outputs follow the sequencer without a cycle of delay. held is the
+  // retained valid.
   always_ff @(negedge clk or negedge reset_n) begin
-    if (!reset_n) begin
-      held         <= 1'b0;
-      code_kept    <= '0;
-      cal_err_kept <= 1'b0;
-      data_kept    <= '0;
-    end else if (!held) begin
-      held         <= valid_in;
-      code_kept    <= code_in;
-      cal_err_kept <= cal_err_in;
-      data_kept    <= data_in;
+    if (!reset_n) held <= 1'b0;
+    else          held <= held | valid_in;
+  end
+
+  always_latch begin
+    if (!held) begin
+      code_kept    = code_in;
+      cal_err_kept = cal_err_in;
+      data_kept    = data_in;
     end
   end
 
   assign valid   = held | valid_in;
-  assign code    = held ? code_kept : code_in;
-  assign cal_err = held ? cal_err_kept : cal_err_in;
-  assign data    = held ? data_kept : data_in;
+  assign code    = code_kept;
+  assign cal_err = cal_err_kept;
+  assign data    = data_kept;
 
   // power-down, honoured once valid
   always_ff @(posedge clk or negedge reset_n) begin
@@ -145,9 +155,8 @@ module etfuse_ctrl (
     end
   end
 
-  // Header gate of the sequencer's supply. pd_a can rise half a cycle before the
-  // retention flops have copied valid, so the header also waits for held.
-  (* keep *) logic sleep;
+  // Header gate of the sequencer's supply. pd_a can rise half a cycle before held,
+  // so the header also waits for it.
   assign sleep = pd_a & held;
 
 endmodule
@@ -171,6 +180,27 @@ module etfuse_ctrl_clamp_high (
   output logic y
 );
   assign y = a | held;
+endmodule
+
+
+// An inverted sequencer output that reads 1 while held
+module etfuse_ctrl_clamp_nand (
+  input  logic a_n,
+  input  logic held_n,
+  output logic y
+);
+  assign y = ~(a_n & held_n);
+endmodule
+
+
+// Inverters on the gated supply
+module etfuse_ctrl_invert #(
+  parameter int Width = 1
+) (
+  input  logic [Width-1:0] a,
+  output logic [Width-1:0] y
+);
+  assign y = ~a;
 endmodule
 
 

@@ -231,6 +231,53 @@ module ctrl_tb;
     if (recording && eq !== !cmp_en) eq_errors++;
   end
 
+  // Power-off model of the gated supply. The sequencer's outputs are unknown while
+  // its header is open, and its registers come back unknown (all but the phase, whose
+  // enum type takes no unknown in Icarus), so an output that is
+  // not clamped or retained goes unknown and is counted below.
+  int sleeps = 0;
+
+  always @(dut.sleep) begin
+    if (dut.sleep === 1'b1) begin
+      sleeps++;
+      force dut.seq_sel = 'x;
+      force dut.seq_code = 'x;
+      force dut.seq_round = 1'bx;
+      force dut.seq_cmp_en = 1'bx;
+      force dut.seq_eq = 1'bx;
+      force dut.seq_imode = 'x;
+      force dut.seq_valid = 1'bx;
+      force dut.seq_cal_err = 1'bx;
+      force dut.seq_data = 'x;
+    end else if (dut.sleep === 1'b0 && sleeps > 0) begin
+      release dut.seq_sel;
+      release dut.seq_code;
+      release dut.seq_round;
+      release dut.seq_cmp_en;
+      release dut.seq_eq;
+      release dut.seq_imode;
+      release dut.seq_valid;
+      release dut.seq_cal_err;
+      release dut.seq_data;
+    end
+    // A reset that ends the power-down holds the sequencer at its reset values instead.
+    if (dut.sleep === 1'b0 && sleeps > 0 && dut.reset_n === 1'b1) begin
+      dut.sequencer.count    = 'x;
+      dut.sequencer.trial    = 'x;
+      dut.sequencer.override = 1'bx;
+      dut.sequencer.mode     = 'x;
+      dut.sequencer.imode    = 'x;
+      dut.sequencer.sel      = 'x;
+      dut.sequencer.code     = 'x;
+      dut.sequencer.round    = 1'bx;
+      dut.sequencer.cmp_en   = 1'bx;
+      dut.sequencer.eq       = 1'bx;
+      dut.sequencer.valid    = 1'bx;
+      dut.sequencer.cal_err  = 1'bx;
+      dut.sequencer.data     = 'x;
+    end
+  end
+
   // data and cal_err settle a cycle before valid rises
   realtime data_changed = 0.0;
   realtime valid_rose = 0.0;
@@ -316,6 +363,7 @@ module ctrl_tb;
     bit         undecided, taken_early, early_ok, late_ok;
     real        fraction;
     int         n, k;
+    int         sleeps_before;
 
     read_edge  = override ? ReadOverride : ReadNormal;
     done_edge  = override ? DoneOverride : DoneNormal;
@@ -384,6 +432,7 @@ module ctrl_tb;
     select_errors = 0;
     recording = 1'b1;
 
+    sleeps_before = sleeps;
     sequence_ok = 1'b1;
     pd_ok       = 1'b1;
     hold_ok     = 1'b1;
@@ -508,7 +557,7 @@ module ctrl_tb;
     if (read_check) check($sformatf("%s: data %h", name, bits), data === bits);
     check({name, ": pd_a"}, pd_ok);
     check({name, ": outputs held after valid"}, hold_ok && sel === 9'h100 && cmp_en === 1'b0 && imode === 2'b00);
-    if (options & PdAfter) check({name, ": pd after valid"}, pd_after_ok);
+    if (options & PdAfter) check({name, ": pd after valid"}, pd_after_ok && sleeps > sleeps_before);
   endtask
 
   // each case with the settle decision at 0 and at 1

@@ -56,6 +56,14 @@ module reset_case #(
 
   bit checker_ok = 1'b1;
 
+  bit                  register_open [MaxBits];
+
+  // a latch open in reset, whose value there is its input's
+  task automatic register_latch(input string name);
+    register_open[registers] = 1'b1;
+    register(name, 1, 0);
+  endtask
+
   task automatic register(input string name, input int width, input logic [15:0] value);
     if (state_bits + width > MaxBits) begin
       checker_ok = 1'b0;
@@ -105,7 +113,7 @@ module reset_case #(
       register("pd_sampled", 1, 0);
       register("pd_a", 1, 0);
       register("held", 1, 0);
-      register("code_kept", 5, 0);
+      register("code_kept", 5, CodeMidscale);
       register("cal_err_kept", 1, 0);
       register("data_kept", 8, 0);
     end
@@ -244,7 +252,7 @@ module reset_case #(
     first = 0;
     for (int r = 0; r < registers; r++)
       for (int b = 0; b < register_width[r]; b++)
-        if (state[register_lsb[r] + b] !== state_reset[register_lsb[r] + b]) begin
+        if (!register_open[r] && state[register_lsb[r] + b] !== state_reset[register_lsb[r] + b]) begin
           if (wrong_flops == 0) first = r;
           wrong_flops++;
           break;

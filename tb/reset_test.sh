@@ -40,6 +40,8 @@ fi
 # flop list of the netlist
 # Only flops with an active-low clear are expected, and their Q is 0 in reset
 # whatever the register's own reset value, because Yosys inverts around them.
+# The retention latches have no clear: they are open in reset and follow the
+# sequencer, so they are checked for unknowns only.
 if ! awk '
     /^  sg13g2_[a-z0-9_]+ .* \($/ { cell = $1; instance = $2; net = ""; next }
     cell != "" && /^    \.Q\(/ { net = $0; sub(/^    \.Q\(/, "", net); sub(/\),?$/, "", net); next }
@@ -52,6 +54,15 @@ if ! awk '
         gsub(/\\/, "", label)
         assigns = assigns sprintf("    assign state[%d] = dut.%s.Q;\n", count, reference)
         registers = registers sprintf("      register(\"%s\", 1, 0);\n", label)
+        count++
+      } else if (cell ~ /^sg13g2_dlhq_[0-9]+$/) {
+        label = instance
+        if (net != "") label = net " (" instance ")"
+        gsub(/\\/, "", label)
+        reference = instance
+        if (reference ~ /^\\/) reference = reference " "
+        assigns = assigns sprintf("    assign state[%d] = dut.%s.Q;\n", count, reference)
+        registers = registers sprintf("      register_latch(\"%s\");\n", label)
         count++
       } else if (cell ~ /^sg13g2_(df|sdf|dl[hl])/) {
         print "reset_test: the netlist holds " cell " " instance ", which has no plain clear" > "/dev/stderr"
