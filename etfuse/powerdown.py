@@ -10,8 +10,7 @@ from .spice import ROOT, SpiceError, bench_includes, format_figures, render, run
 DECK = ROOT / "benches" / "powerdown.sp"
 LEAKAGE = ROOT / "benches" / "leakage.sp"
 GATES = ROOT / "build" / "gates" / "etfuse_ctrl_gates.spice"
-LEAKAGE_FIGURES = ["idd_ctrl_ua", "idd_read_ctrl_ua", "idd_valid_ctrl_ua", "retention_errors", "done_errors",
-                   "vddv_pd_v", "vddv_droop_mv"]
+LEAKAGE_FIGURES = ["idd_ctrl_ua", "idd_drift_pct", "output_errors", "vddv_pd_v"]
 
 
 def measure(folder):
@@ -22,16 +21,16 @@ def measure(folder):
     leakage = run(render(LEAKAGE.read_text(), includes), folder / "leakage", LEAKAGE_FIGURES)
 
     # A controller that loses an output in power-down has no power-down current worth adding.
-    lost = int(leakage["retention_errors"] + leakage["done_errors"])
+    lost = int(leakage["output_errors"])
     if lost:
-        raise SpiceError(f"the controller's gates lost {lost} outputs across power-down; see {folder / 'leakage'}")
+        raise SpiceError(f"the controller's gates lost {lost} outputs in power-down; see {folder / 'leakage'}")
 
     analog = figures.pop("idd_pd_ua")
     figures["idd_pd_analog_ua"] = analog
     figures["idd_pd_ctrl_ua"] = leakage["idd_ctrl_ua"]
     figures["idd_pd_ua"] = analog + leakage["idd_ctrl_ua"]
-    for name in ("idd_read_ctrl_ua", "idd_valid_ctrl_ua", "vddv_pd_v", "vddv_droop_mv"):
-        figures[name] = leakage[name]
+    figures["idd_pd_ctrl_drift_pct"] = leakage["idd_drift_pct"]
+    figures["vddv_pd_v"] = leakage["vddv_pd_v"]
     return figures
 
 

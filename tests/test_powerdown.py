@@ -7,8 +7,7 @@ from etfuse.spice import SpiceError
 
 
 def leakage(**changes):
-    figures = {"idd_ctrl_ua": 5.5, "idd_read_ctrl_ua": 41.0, "idd_valid_ctrl_ua": 9.0, "retention_errors": 0.0,
-               "done_errors": 0.0, "vddv_pd_v": 0.2, "vddv_droop_mv": 12.0}
+    figures = {"idd_ctrl_ua": 5.5, "idd_drift_pct": 0.4, "output_errors": 0.0, "vddv_pd_v": 0.2}
     figures.update(changes)
     return figures
 
@@ -37,8 +36,8 @@ def test_power_down_adds_the_controller_leakage(monkeypatch, tmp_path):
     assert figures["idd_pd_ua"] == pytest.approx(6.28)
     assert figures["idd_pd_analog_ua"] == pytest.approx(0.78)
     assert figures["idd_pd_ctrl_ua"] == pytest.approx(5.5)
-    assert figures["idd_read_ctrl_ua"] == pytest.approx(41.0)
-    assert figures["idd_valid_ctrl_ua"] == pytest.approx(9.0)
+    assert figures["idd_pd_ctrl_drift_pct"] == pytest.approx(0.4)
+    assert figures["vddv_pd_v"] == pytest.approx(0.2)
     assert figures["t_valid_us"] == 5.0
 
 
@@ -50,18 +49,18 @@ def test_power_down_keeps_the_analog_and_controller_shares_apart(monkeypatch, tm
     assert figures["idd_pd_ua"] == pytest.approx(1.03)
 
 
-@pytest.mark.parametrize("name", ["retention_errors", "done_errors"])
-def test_power_down_with_a_lost_output_fails(monkeypatch, tmp_path, name):
-    fake_runs(monkeypatch, leakage(**{name: 1.0}))
-    with pytest.raises(SpiceError, match="lost 1 outputs"):
+@pytest.mark.parametrize("count", [1.0, 3.0])
+def test_power_down_with_a_lost_output_fails(monkeypatch, tmp_path, count):
+    fake_runs(monkeypatch, leakage(output_errors=count))
+    with pytest.raises(SpiceError, match=f"lost {int(count)} outputs"):
         powerdown.measure(tmp_path)
 
 
 def test_power_down_without_a_controller_figure_fails(monkeypatch, tmp_path):
     figures = leakage()
-    del figures["retention_errors"]
+    del figures["output_errors"]
     fake_runs(monkeypatch, figures)
-    with pytest.raises(SpiceError, match="retention_errors is missing"):
+    with pytest.raises(SpiceError, match="output_errors is missing"):
         powerdown.measure(tmp_path)
 
 
