@@ -24,7 +24,7 @@ retention latches         one per bit of data, code and cal_err, open until held
 clamps                    one per analog output (sel, round, cmp_en, eq, imode),
                           giving the done phase's values while held is high
 result clamps             NAND gates in front of the latches
-header                    thick-oxide PMOS ``sg13_hv_pmos`` 100u/0.4u in ten fingers,
+header                    thick-oxide PMOS ``sg13_hv_pmos`` 400u/0.4u in 40 fingers,
                           off while ``sleep = pd_a & held``
 ========================  ==========================================================
 
@@ -90,6 +90,7 @@ no.    change                                               controller  total
 2      as 1, without the 15 clamps in front of the muxes    2.61 uA     3.41 uA
 3      latches open until held instead of flops and         1.82 uA     2.62 uA
        muxes, NAND clamps on inverted results
+3a     as 3, with the header widened from 100u to 400u      1.85 uA     2.65 uA
 =====  ===================================================  ==========  ==========
 
 Attempt 0 is the netlist with the margin modes (48 flops, 215 cells), which is
@@ -109,6 +110,16 @@ Attempt 3 stores each result in a latch, which leaks about 55 nA against a flop
 and its mux at about 135 nA, and needs no output mux because the latch is open
 until held. What remains is 14 latches (0.77 uA), 5 flops (0.47 uA), the 14
 analog-output clamps (0.25 uA), and a few gates.
+
+Attempt 3a is the design as it stands. The header was first drawn at 100u. A
+transient of the gate netlist from reset release at fast_hot (a deck run by hand
+and not kept) drew 1.7 mA on the first clock edges after release and pulled the
+virtual supply 236 mV down. At 400u the same edges drew 3.4 mA and the dip was
+96 mV, for 30 uA on average, which costs 30 nA of leakage. Both runs stopped
+with "timestep too small" on the virtual supply node a few edges later (at 0.6
+and 0.4 us), so the dip over a whole sequence, and at slow_cold, is not known.
+A decoupling capacitor on the virtual supply would help both and leaks nothing
+in power-down, since it sits behind the header; it has not been tried.
 
 The stretch row (1 uA in all) stays unmet. It leaves the controller 0.20 uA,
 about 13 nA for each of its 15 retained bits with the synchronisers and clamps
