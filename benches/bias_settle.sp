@@ -24,7 +24,7 @@ Ximode0 imode0 low vdd 0 sg13g2_buf_1
 Ximodeb0 imode0b low vdd 0 sg13g2_inv_1
 Ximodeb1 imode1b low vdd 0 sg13g2_inv_1
 
-Xbias ibias nref ncom vtail pbias pd pdb imode0 imode0b imode1b imode1b vdd_bias 0 bias
+Xbias ibias nref ncom vtail pbias pd pdb imode0 imode0b imode1b vdd_bias 0 bias
 
 * ammeters between the bias outputs and the loads
 Vmref nref nref_load 0

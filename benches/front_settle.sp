@@ -80,7 +80,7 @@ Cf5 fuse5 0 50f
 Cf6 fuse6 0 50f
 Cf7 fuse7 0 50f
 
-Xbias ibias nref ncom vtail pbias pd pdb imode0 imode0b imode1b imode1b vdd 0 bias
+Xbias ibias nref ncom vtail pbias pd pdb imode0 imode0b imode1b vdd 0 bias
 Xfront ncom nref fuse0 fuse1 fuse2 fuse3 fuse4 fuse5 fuse6 fuse7 sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 sel8
 + selb0 selb1 selb2 selb3 selb4 selb5 selb6 selb7 selb8 vdd 0 front
 Xcore ncom nref out diode vtail pbias code0 code1 code2 code3 code4 codeb0 codeb1 codeb2 codeb3 codeb4

@@ -7,7 +7,7 @@ etfuse model mismatch: core offset and the calibration input of one mismatch dra
 Vhold_ref hold_ref 0 0.165
 Vhold_com hold_com 0 0.165
 XMsk2 ibias2 nsink 0 0 sg13_lv_nmos w=8u l=8u as=2.72p ad=2.72p ps=16.7u pd=16.7u
-Xbias2 ibias2 hold_ref hold_com vtail2 pbias2 pd pdb imode0 imode0b imode1b imode1b vdd 0 bias
+Xbias2 ibias2 hold_ref hold_com vtail2 pbias2 pd pdb imode0 imode0b imode1b vdd 0 bias
 
 * resistor and switch share: a second front end from equal bench currents,
 * the calibration resistor selected and every fuse pin held at vss through a source

@@ -29,8 +29,7 @@ REQUIRED = (
     [f"{name}{i}{unit}" for i in range(READS) for name, unit in (
         ("request", "_mv"), ("margin", "_mv"), ("decision", ""), ("level", ""), ("lag", "_ns"), ("bit", ""),
     )]
-    + ["trim_code", "cal_err", "valid", "cal_margin_mv", "reference_v", "switch_drop_mv", "cell_current_ua",
-       "rcal_kohm"]
+    + ["trim_code", "cal_err", "valid", "cal_margin_mv", "reference_v", "switch_drop_mv", "cell_current_ua"]
 )
 
 # fuses around the one being read in the pattern bench
@@ -77,7 +76,7 @@ def interpret(figures, center, half, code=None, misses=None):
         reference=figures["reference_v"],
         switch_drop=figures["switch_drop_mv"] * 1e-3,
         cell_current=figures["cell_current_ua"] * 1e-6,
-        rcal=figures["rcal_kohm"] * 1e3,
+        rcal=figures.get("rcal_kohm", 0.0) * 1e3,
     )
     if read.cell_current <= 0 or read.reference <= 0:
         raise SpiceError(
@@ -251,6 +250,8 @@ def measure_modes(circuit):
     for name, (margin, ratio) in MODES.items():
         circuit.set_margin(margin)
         opening, trimmed = trimmed_trip(circuit)
+        if opening.rcal <= 0:
+            raise SpiceError("the trip deck printed no rcal_kohm, so a mode's threshold has no aim")
         runs += trimmed.runs
         trip = opening.resistance(trimmed.trip)
         aim = ratio * opening.rcal

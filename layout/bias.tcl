@@ -23,7 +23,7 @@ set y_vdd_array 1.5
 set y_units -5.5
 array set y_a {ncom -6.1 nref -6.7 vss -7.3 pbias -7.9 vdd -8.5 nbias -9.1 vtail -9.7}
 set y_cascode -15.0
-array set y_b {vss -21.7 imode0 -22.3 imode0b -22.9 imode1b -23.5 dumpb -24.1 pdb -24.7 pd -25.3
+array set y_b {vss -21.7 imode0 -22.3 imode0b -22.9 imode1b -23.5 pdb -24.7 pd -25.3
                pbias -25.9 vtail -26.5 nbias -27.1}
 set y_nmos -31.0
 array set y_c {pbias -34.0 swmid -34.6 ibias -35.2 nbias -35.8 nbsrc -36.4 ntsrc -37.0 vtail -37.6
@@ -78,8 +78,8 @@ set cascodes {
     r1 XMr1c nref  vss     {}    {}
     f0 XMf0c ncom  vss     {}    {}
     f1 XMf1c ncom  imode0  XMf1d imode0b
-    f2 XMf2c ncom  imode1b XMf2d dumpb
-    f3 XMf3c ncom  imode1b XMf3d dumpb
+    f2 XMf2c ncom  imode1b {}    {}
+    f3 XMf3c ncom  imode1b {}    {}
 }
 foreach {unit out drain gate dump dump_gate} $cascodes {
     set x $unit_x($unit)
@@ -157,7 +157,7 @@ ring p $pring_left $y_c(vss) $pring_right -27.7
 
 # channel B
 net $y_b(vss) $pins(gate_vss) $to_vss
-foreach name {imode0 imode0b imode1b dumpb pdb pd} {
+foreach name {imode0 imode0b imode1b pdb pd} {
     net $y_b($name) $pins(gate_$name) $x_left
     label_on $name metal3 $x_left $y_b($name) $x_left $y_b($name)
 }

@@ -1,5 +1,5 @@
 * etfuse bias: reference and fuse branches, tail and DAC bias from ibias
-.subckt bias ibias nref ncom vtail pbias pd pdb imode0 imode0b imode1b dumpb vdd vss
+.subckt bias ibias nref ncom vtail pbias pd pdb imode0 imode0b imode1b vdd vss
 
 * input diode, gate tied below its cascode, so that it sees the same VSD as every unit
 XMd    xd    pbias vdd   vdd sg13_lv_pmos w=8u l=4u ng=2 as=1.36p ad=1.36p ps=9.4u pd=9.4u
@@ -16,9 +16,11 @@ XMsw2  swmid pdb   ibias vss sg13_lv_nmos w=4u  l=0.13u ng=1 as=1.36p ad=1.36p p
 * pbias must settle within the 800 ns settle phase (see the clamps). The branch mismatch,
 * about 0.2 % sigma, moves the calibration input and not the threshold in resistance, since
 * the fuse branch carries the same current in calibration and in every read.
-* A steered unit keeps its current flowing into a dump while it is off in a read, so its
-* drain node and pbias stay put when a mode switches. Units 2 and 3 are off altogether
-* unless the low threshold was sampled, to save their 20 uA in normal reads.
+* Unit 1 keeps its current flowing into a dump while it is off in a high-threshold read, so
+* its drain node and pbias stay put. Units 2 and 3 are off except in the low-threshold reads,
+* to save their 20 uA in every other read. They turn on into ncom with fuse 0's select, which
+* kicks pbias for both branches alike: the low threshold came out within 2.1 % of Rcal/2 at
+* fast_hot and slow_cold either way (margin bench), against 2.1 to 2.2 % with a dump before.
 
 * reference branch, two units
 XMr0   xr0   pbias vdd   vdd sg13_lv_pmos w=8u l=4u ng=2 as=1.36p ad=1.36p ps=9.4u pd=9.4u
@@ -27,8 +29,7 @@ XMr1   xr1   pbias vdd   vdd sg13_lv_pmos w=8u l=4u ng=2 as=1.36p ad=1.36p ps=9.
 XMr1c  nref  vss   xr1   vdd sg13_lv_pmos w=8u  l=0.5u ng=1 as=2.72p ad=2.72p ps=16.7u pd=16.7u
 
 * fuse branch: unit 0 always on, unit 1 on the dump at the high threshold (imode0), units 2
-* and 3 into ncom at the low threshold (imode1b low) and on the dump before and after its reads
-* (dumpb low)
+* and 3 into ncom at the low threshold (imode1b low)
 XMf0   xf0   pbias vdd   vdd sg13_lv_pmos w=8u l=4u ng=2 as=1.36p ad=1.36p ps=9.4u pd=9.4u
 XMf0c  ncom  vss   xf0   vdd sg13_lv_pmos w=8u  l=0.5u ng=1 as=2.72p ad=2.72p ps=16.7u pd=16.7u
 XMf1   xf1   pbias vdd   vdd sg13_lv_pmos w=8u l=4u ng=2 as=1.36p ad=1.36p ps=9.4u pd=9.4u
@@ -36,10 +37,8 @@ XMf1c  ncom  imode0  xf1 vdd sg13_lv_pmos w=8u  l=0.5u ng=1 as=2.72p ad=2.72p ps
 XMf1d  vss   imode0b xf1 vdd sg13_lv_pmos w=8u  l=0.5u ng=1 as=2.72p ad=2.72p ps=16.7u pd=16.7u
 XMf2   xf2   pbias vdd   vdd sg13_lv_pmos w=8u l=4u ng=2 as=1.36p ad=1.36p ps=9.4u pd=9.4u
 XMf2c  ncom  imode1b xf2 vdd sg13_lv_pmos w=8u  l=0.5u ng=1 as=2.72p ad=2.72p ps=16.7u pd=16.7u
-XMf2d  vss   dumpb   xf2 vdd sg13_lv_pmos w=8u  l=0.5u ng=1 as=2.72p ad=2.72p ps=16.7u pd=16.7u
 XMf3   xf3   pbias vdd   vdd sg13_lv_pmos w=8u l=4u ng=2 as=1.36p ad=1.36p ps=9.4u pd=9.4u
 XMf3c  ncom  imode1b xf3 vdd sg13_lv_pmos w=8u  l=0.5u ng=1 as=2.72p ad=2.72p ps=16.7u pd=16.7u
-XMf3d  vss   dumpb   xf3 vdd sg13_lv_pmos w=8u  l=0.5u ng=1 as=2.72p ad=2.72p ps=16.7u pd=16.7u
 
 * NMOS bias, 2.5 uA
 XMb    nbias pbias vdd   vdd sg13_lv_pmos w=2u  l=4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u

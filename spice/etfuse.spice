@@ -86,10 +86,9 @@ Xpdb pdb pd_a_a vdd vss sg13g2_inv_1
 Ximode0 imode0 imode0_a vdd vss sg13g2_buf_1
 Ximodeb0 imode0b imode0_a vdd vss sg13g2_inv_1
 Ximodeb1 imode1b imode1_a vdd vss sg13g2_inv_1
-Xdumpb dumpb vss vdd vss sg13g2_inv_1
 
 * analog path
-Xbias ibias nref ncom vtail pbias pd_an pdb imode0 imode0b imode1b dumpb vdd vss bias
+Xbias ibias nref ncom vtail pbias pd_an pdb imode0 imode0b imode1b vdd vss bias
 Xfront ncom nref fuse0 fuse1 fuse2 fuse3 fuse4 fuse5 fuse6 fuse7 sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 sel8
 + selb0 selb1 selb2 selb3 selb4 selb5 selb6 selb7 selb8 vdd vss front
 Xcore ncom nref out diode vtail pbias code0 code1 code2 code3 code4 codeb0 codeb1 codeb2 codeb3 codeb4 round roundb clkb eq q qb vdd vss core
@@ -137,6 +136,5 @@ Cw_pd_an pd_an vss 5f
 Cw_pdb pdb vss 5f
 Cw_imode0 imode0 vss 5f
 Cw_imode0b imode0b vss 5f
-Cw_dumpb dumpb vss 5f
 Cw_imode1b imode1b vss 5f
 .ends etfuse

@@ -14,6 +14,7 @@ from etfuse.trip import (
     format_figures,
     interpret,
     measure_offsets,
+    measure_modes,
     measure_patterns,
 )
 
@@ -335,3 +336,50 @@ def test_trip_log_without_reference_fails():
     text = "\n".join(line for line in text.splitlines() if not line.startswith("reference_v"))
     with pytest.raises(SpiceError, match="reference_v is missing"):
         check_log(text.encode(), 0, REQUIRED)
+
+
+class ModeCircuit(FakeCircuit):
+    """Each margin mode reads at its own fuse current and lands its trip at its own margin."""
+
+    def __init__(self, trips_mv, currents_ua, rcal_kohm):
+        super().__init__(offset_chain(0.0, 1.5), calibrated=16)
+        self.mode_trips = trips_mv
+        self.currents = currents_ua
+        self.rcal = rcal_kohm * 1e3
+        self.margins = []
+
+    def set_margin(self, margin):
+        self.margin = margin
+
+    def read(self, center, half, code=None):
+        self.margins.append(self.margin)
+        self.trips = {code: trip * 1e-3 for code, trip in offset_chain(self.mode_trips[self.margin], 1.5).items()}
+        read = super().read(center, half, code)
+        read.cell_current = self.currents[self.margin] * 1e-6
+        read.rcal = self.rcal
+        return read
+
+
+@pytest.mark.parametrize("high_mv, low_mv", [(0.4, -0.6), (-0.6, 0.4)])
+def test_modes_aim_at_twice_and_half_rcal(high_mv, low_mv):
+    circuit = ModeCircuit({1: high_mv, 2: low_mv}, {1: 10.0, 2: 40.0}, 8.0)
+    figures = measure_modes(circuit)
+    high = (REFERENCE + high_mv * 1e-3 - SWITCH_DROP) / 10e-6
+    low = (REFERENCE + low_mv * 1e-3 - SWITCH_DROP) / 40e-6
+    assert figures["trip_high_kohm"] == pytest.approx(high * 1e-3, abs=TOLERANCE_MV / 10e-6 * 1e-6)
+    assert figures["trip_low_kohm"] == pytest.approx(low * 1e-3, abs=TOLERANCE_MV / 40e-6 * 1e-6)
+    assert figures["aim_high_kohm"] == pytest.approx(16.0)
+    assert figures["aim_low_kohm"] == pytest.approx(4.0)
+    assert figures["high_error_signed_pct"] == pytest.approx((high / 16e3 - 1) * 100, abs=0.05)
+    assert figures["low_error_signed_pct"] == pytest.approx((low / 4e3 - 1) * 100, abs=0.05)
+    assert figures["high_error_pct"] == pytest.approx(abs(figures["high_error_signed_pct"]))
+    assert figures["low_error_pct"] == pytest.approx(abs(figures["low_error_signed_pct"]))
+    # high first, then low, each from a calibration run in its own mode
+    assert circuit.margins[0] == 1 and circuit.margins[-1] == 2
+    assert circuit.codes.count(None) == 2
+
+
+def test_modes_without_rcal_fail(capsys):
+    circuit = ModeCircuit({1: 0.0, 2: 0.0}, {1: 10.0, 2: 40.0}, 0.0)
+    assert bench(measure_modes, "trip", [], circuit) == 1
+    assert "no rcal_kohm" in capsys.readouterr().err
