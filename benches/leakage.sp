@@ -71,8 +71,10 @@ let idd_early = -1
 meas tran idd_early avg i(vctrl) from=1u to=2u
 let idd_late = -1
 meas tran idd_late avg i(vctrl) from=2u to=3u
-let vddv_pd_v = -1
-meas tran vddv_pd_v find v(xctrl.vddv) at=2.99u
+* meas prints its own result, so the figure takes another name
+let vddv_seen = -1
+meas tran vddv_seen find v(xctrl.vddv) at=2.99u
+let vddv_pd_v = vddv_seen
 if idd_early lt -0.5 or idd_late lt -0.5 or vddv_pd_v lt -0.5
   echo "leakage: a current or virtual supply measure gave no value"
   let pass = 0

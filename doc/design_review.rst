@@ -634,3 +634,57 @@ The changes of the fourth cut to the plan (the latch's sizes and its layout rule
      - open, accepted
 
 The reviewer also worked these cases and found that they hold: the latch's decision within 5 ns at every corner on their schematic latch (1.8 to 3.3 ns); its offset at the input under the plan's 0.5 mV with the plan's strobe gain (0.37 mV at fast_hot); the latch's gate load, about 3 % of the strobe gain; the settle strobe's kick onto nref (13.7 mV at fast_hot, 0.1 uV by the next opening of Seq); a code step from 16 to 31 under trim_ovr settling to 0.01 uV in 150 ns; the phase counts (valid still 5.1 us after the supply ramp) and reset or pd during the settle strobe. Their schematic did not reproduce the first trial's difference that the settle strobe removes; the trip runs of the drawn core show it (design notes, "The first trial after the settle cycles").
+
+Review of the fifth-cut changes
+-------------------------------
+
+The fifth cut draws the bias and the front end, adds the margin modes, the supply-step bench and the controller's power-down split, and sizes the benches' fuses without device probes. One reviewer who had only the specification and the changed plan (the bias in 10 uA units of 8u/4u with steering, the controller's margin sampling and imode, the front end as one cell, the margin-mode thresholds, the new fuse sizing and supply-step bench, and the power-down header) worked cases on single kit devices, a reduced bias circuit of their own and by hand. The review started once the bias had been drawn with the third version's 16u/8u units and its settling had missed, and before the 8u/4u units, the steering of units 2 and 3 and the new fuse sizing were committed. It found two serious faults, three moderate ones and one minor one, rows 75 to 80.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 3 22 8 25 22 20
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Status
+   * - 75
+     - With units 2 and 3 running into the dump in every normal read, the analog path draws 130 uA at typ and the controller its own 36 uA (flow power report), 166 uA in all against the 160 uA row, which passes only because d_cosim draws no current
+     - serious
+     - Units 2 and 3 are off except in the low-threshold reads, where they turn on into ncom with fuse 0's select. The low threshold lands within 2.1 % of Rcal/2 at fast_hot and slow_cold either way (margin bench)
+     - row supply_current (analog path); README's sum with the flow's controller figure
+     - fixed (CI run, README)
+   * - 76
+     - A header that cuts the sequencer's supply leaves every gated output (sel, round, cmp_en, eq, imode, pd_a) floating towards mid-rail, where a kit inverter draws about 50 uA, and the sequencer wakes in no known state with no reset, so it can strobe and overwrite the kept data
+     - serious
+     - The header waits for held (the retained valid) as well as pd_a; every analog output passes an always-on clamp that gives the done phase's value while held is high; the results are kept in latches on vdd behind NAND clamps; the sequencer is held in reset while asleep and restarts only on rst_n, which changes no output while held is high. ``etfuse/gates.py`` stops the build on any gated output that reaches an always-on input through a gate that does not isolate it
+     - logic bench (the sequencer's outputs forced unknown while asleep and its registers unknown on wake-up), reset test, power-down bench
+     - partly fixed: entry and exit are checked on the RTL only; no transistor-level transient of the header and the gated cells through a whole sequence was run
+   * - 77
+     - 8u/4u units match to 0.22, 0.26 and 0.18 % sigma (typ, slow_cold, fast_hot, two units against two, 400 instances), so the calibration input reaches about 0.52 mV sigma at slow_cold, and half a step plus 3 sigma exceeds the 2 mV trimmed-offset row, with a chance of a few per cent that one of the 60 fixed seeds does
+     - moderate
+     - None that keeps the 800 ns settling: 16u/8u units settle in 1.39 to 1.75 us, 11.3u/5.65u units behind a 100 kohm DAC feed in 1.83 to 1.88 us (design notes, "The bias after pd falls"). The rows judge the 20 seeds a corner, and the model gives the share of parts beyond 2 mV
+     - rows offset_trimmed and bits_6mv; the model's trimmed 99.9 % margin
+     - open, accepted; figures in README and the datasheet's yield model
+   * - 78
+     - The bench copy of Rcal was one 77 um strip while Rcal is drawn as series strips, each adding two heads of 14 ohm, so with four strips the first marginal fuse would sit 1.7 mV low
+     - moderate
+     - The copy is drawn as Rcal is, two strips of 2.5u x 38.4u in series
+     - decks' ``sizing_error_pct``; the margins printed at each strobe
+     - fixed
+   * - 79
+     - The second sizing takes the fuse current at the end of the first marginal read, which after an open or intact fuse, or after a supply step, still carries the bias's recovery, so every later fuse would be sized off
+     - moderate
+     - The second sizing runs only where the first marginal read follows the calibration or another marginal fuse, and not in the supply-step bench. After an intact fuse the currents were 2.65 % low at the end of the next read at slow_cold, which moves ncom and nref together and the margin by a few uV
+     - fuses, resistances and supply_step benches
+     - fixed
+   * - 80
+     - Kit flops and latches kept on vdd leak 55 to 96 nA each at fast_hot, so fifteen retained bits alone take 0.8 to 1.4 uA, and with the read path's 0.80 uA the stretch row's 1 uA cannot be met with kit retention cells
+     - minor
+     - None: three split attempts are recorded, and the best leaves 1.85 uA in the controller and 2.65 uA in all
+     - row powerdown_current (stretch)
+     - open, unmet (stretch)
+
+The reviewer also worked these cases and found that they hold: the bias with 8u/4u units settles in 0.60 to 0.73 us in their reduced model, against the drawn block's 0.62 to 0.78 us; the mirror's headroom at slow_cold (unit VSD 0.465 V, the ncom cascode 0.44 V); the off steering cascodes, off by 0.47 V at slow_cold and leaking about 1 nA each at fast_hot; a mode switch with 0.3 ns of skew, back within 1.2 uV at the strobe; the margin thresholds, with the leakage term that the plan's first-order formulas leave out (2.2 % of 10 uA at fast_hot), within 2.5 % of 2 Rcal and 1.7 % of Rcal/2; the fuse node's settling at 2 Rcal, 0.65 mV at the strobe against the 8 mV that 5 % means; the supply step with an ideal bias sink, 1.8 uV on ncom - nref; and the controller's imode timing and margin sampling.
