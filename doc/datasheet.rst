@@ -90,6 +90,8 @@ Operation
 
 Every step lasts two clock cycles, from one falling edge to the next but one. The last step of the settle phase is a step like a trial's, with Seq open and one strobe, but its decision is dropped. It gives the first trial (or, with trim_ovr, the first read) a decision 200 ns before it, as every later trial and read has. Without it the first trial followed the eight settle cycles with the latch in reset and decided apart from the others, by 0.4 mV or more at slow_cold, where it ended one code off (design notes, "The first trial after the settle cycles"). Select and code change on the falling edge that starts the step, so the fuse node has 150 ns to settle before the strobe. On the next falling edge cmp_en rises, and the clock gate (sg13g2_lgcp_1) passes the rising edge 50 ns later as the strobe. The falling edge 50 ns after the strobe uses q and starts the next step. The equaliser Seq shorts ``out`` to ``diode`` at all other times. It opens on the falling edge 50 ns before each strobe and closes on the falling edge 50 ns after it, driven by the controller output ``eq``, the inverse of cmp_en from a flop of its own on the same falling edge. While it is closed, both load devices act as one diode carrying the whole tail current, so the load's 10 pF gate node stays at its balanced level whatever the last fuse was, and every decision starts from balance. For example, a fuse read right after an open one (ncom at the supply) still reads 0 at -1 mV at slow_cold (fuses deck with those margins lowered, extracted core, no mismatch). The NOR latch holds q from the decision to the next strobe, so q is stable for 50 ns either side of the edge that uses it. The SAR keeps a trial bit when q = 0. During calibration the rounding unit adds one unit current to ``diode``, which moves the trip point by half a step, so the held code leaves a residue within half a step either way. For example, an offset of +0.6 steps ends at code 15, and one of +0.4 steps stays at code 16. Data and cal_err take their final values on the falling edge that ends the last read, and valid rises one cycle later, on the falling edge before the 37th rising edge after the release of rst_n (the 27th in test mode), 5.1 us after the start of the supply ramp in the read bench. A consumer that latches the data on valid's rising edge therefore sees them settled for 100 ns.
 
+In a margin mode, sampled from margin<1:0> with trim_ovr after reset release, the controller's imode<1:0> changes the fuse current during the eight reads only. It changes on the falling edge that selects fuse 0 and returns to 00 on the edge that enters done, so calibration always runs at 20 uA and the held code is the normal one. At the high threshold (01) unit 1 of the fuse branch goes to its dump and 10 uA reach ncom. At the low threshold (10) units 2 and 3 turn on into ncom and 40 uA reach it. A read trips where ncom equals its calibration level, near nref, so the threshold moves to about 2 Rcal or Rcal/2 (see Margin modes).
+
 Read threshold
 --------------
 
