@@ -565,7 +565,7 @@ Benches
    * - Bench
      - What it does
    * - read (``benches/read.sp``)
-     - 1 us supply ramp, reset released at 1.5 us, calibration and eight reads of 0x2B at +-6 mV; prints the leakage of one off first half, of one copy on nref and of each input
+     - 1 us supply ramp, reset released at 1.5 us, calibration and eight reads of 0x2B at +-6 mV
    * - fuses (``benches/fuses.sp``)
      - 0x96 as intact (100 ohm), +6 mV, open (10 Mohm), -6 mV, open, -6 mV, intact, +6 mV, so every marginal fuse follows an extreme one of the other sign; the project's row ``fuses``
    * - mc (``benches/mc.sp``)
@@ -578,8 +578,16 @@ Benches
      - 0xA9 as open, 7.0 kohm, intact, 9.0 kohm, 3.0 kohm, open, 7.0 kohm, 9.0 kohm at every corner, each 7.0 and 9.0 kohm fuse read right after an extreme one of the other sign; the project's row ``fixed_resistances``
    * - patterns (``etfuse/trip.py --patterns``)
      - the trimmed trip point searched twice at fast_hot, with every fuse but the one being read intact (100 ohm) and then open (10 Mohm), and the shift between them; the project's row ``offset_open_fuses``
+   * - margin (``etfuse/trip.py --modes``)
+     - the trimmed trip point searched as the trip bench does, with margin<1:0> at 01 and then at 10, turned into a resistance with the fuse current of that mode's reads, against 2 Rcal and Rcal/2, where Rcal is the bench copy's value at the corner; the project's rows ``margin_high`` and ``margin_low``
+   * - supply_step (``benches/supply_step.sp``)
+     - calibration and reads of 0x4D at +-6 mV with the supply stepped by 50 mV in 10 ns, 100 ns before the strobe of the last calibration trial and 100 ns before that of read 2, up and back down at slow_cold and down and back up at fast_hot; prints the margin at each strobe; the project's row ``supply_step``
+   * - bias_settle (``benches/bias_settle.sp``, ``signoff/bias.toml``)
+     - the drawn bias with the drawn front end (calibration resistor selected) and core (code 16) as loads, pd falling after the block has sat in power-down; both branch currents through 0 V sources and vtail, against their final values at 5.2 us
+   * - front_settle (``benches/front_settle.sp``, ``signoff/front.toml``)
+     - the drawn front end fed by the drawn bias and loaded by the drawn core, selects from kit inverters; a step to Rcal from an intact fuse and one from an open fuse, each timed until V(ncom) - V(nref) stays within 0.1 mV of its final value
    * - latch (``benches/latch.sp``)
-     - bias, reference and core with a bench resistor on the fuse side; the strobe gain from two 50 ns openings of Seq at 1 mV either side of balance; then ``out`` and ``diode`` forced through 10 ohm, the latch's trip bisected over ten decisions 100 ns apart inside a +-60 mV bracket, and one decision 2 mV past the trip after one 20 mV the other way for the decision time; the kickback in the 6 ns after a preamp-driven strobe; 20 seeds at each corner, the project's rows ``latch_offset`` and ``latch_decision``
+     - bias, front end (every input deselected) and core with a bench resistor on the fuse side; the strobe gain from two 50 ns openings of Seq at 1 mV either side of balance; then ``out`` and ``diode`` forced through 10 ohm, the latch's trip bisected over ten decisions 100 ns apart inside a +-60 mV bracket, and one decision 2 mV past the trip after one 20 mV the other way for the decision time; the kickback in the 6 ns after a preamp-driven strobe; 20 seeds at each corner, the project's rows ``latch_offset`` and ``latch_decision``
    * - trim_transient (``etfuse/trip.py --ends``)
      - transient trip points with codes 16, 0 and 31 held, on the trip deck; run by ``signoff sim`` at one corner beside the trim bench's DC points; no row reads it
    * - preamp (``benches/preamp.sp``)
@@ -589,7 +597,7 @@ Benches
    * - core_gain (``benches/core_gain.sp``, ``signoff/core.toml``)
      - the core alone with the fuse-path source impedance on its inputs, code 16 held, Seq open and the latch idle
    * - powerdown (``etfuse/powerdown.py``, ``benches/powerdown.sp``, ``benches/leakage.sp``)
-     - a pd pulse during calibration, then pd after valid; the controller's leakage from an op point of its gate netlist on the kit's cells, held in reset with the clock high, is added to the read path's current
+     - a pd pulse during calibration, then pd after valid; the controller's leakage from a transient of its gate netlist on the kit's cells in the power-down state (sequencer behind its header, results in their retention latches, clock high) is added to the read path's current
    * - trim (model step)
      - the model's block run on the same netlist, and its step over the whole code range and over each half against the DC trip points
    * - model (``etfuse/model.py``)
@@ -603,7 +611,7 @@ Benches
 
 The trip bench also prints the read threshold in ohms, ``trip_kohm``, the fuse resistance at which the read flips: Rcal's own resistance with its switch plus the trimmed trip point over the fuse current. The trim bench's DC trip points stand for the transient ones because the strobe gain scales the input and the DAC alike, so a difference of trip points, the reach and the step, is the same. On the second cut's netlist the transient searches gave a reach of 20.63, 18.01 and 24.78 mV (typ, slow_cold, fast_hot) and the DC searches 20.77, 17.98 and 24.63 mV, with the steps within 0.7 % (``signoff sim`` of each trim bench at each corner, extracted core), in 101 s of CPU for the three corners against 1222 s.
 
-The trip deck stops 40 ns after each strobe, reads q, sizes the next fuse from the bracket so far and resumes, 10 ns before that fuse is selected. Its first two reads sit at the ends of a window (+-5 mV), and the Python search in ``etfuse/search.py`` keeps the bracket on the printed margins, runs again when it does not hold or is wider than 0.3 mV, and fails on a missing decision or decisions out of order. Each fuse is an ideal resistor with 50 fF, and every digital input pin has 0.5 pF of pad behind its source resistance. The decks stop the transient at the end of the settle cycles, where the calibration resistor is selected and nothing switches, read the current through Rcal, V(ncom) - V(rcal) and V(nref), size every fuse so that V(ncom) - V(nref) is its margin when it is read, and resume. They print the margin 5 ns before each strobe (``margin<i>_mv``) and at the end of each read (``settled_margin<i>_mv``). The noise figure is the output noise of out against diode from 1 kHz to 100 MHz divided by the smaller of the gain at 1 kHz and the gain at the strobe, an estimate from .noise, since ngspice has no periodic noise analysis and its devices are silent in a transient. The strobe gain counts because Seq leaves the signal short of its DC level when the latch fires.
+The trip deck stops 40 ns after each strobe, reads q, sizes the next fuse from the bracket so far and resumes, 10 ns before that fuse is selected. Its first two reads sit at the ends of a window (+-5 mV), and the Python search in ``etfuse/search.py`` keeps the bracket on the printed margins, runs again when it does not hold or is wider than 0.3 mV, and fails on a missing decision or decisions out of order. Each fuse is an ideal resistor with 50 fF, and every digital input pin has 0.5 pF of pad behind its source resistance. The decks stop the transient at the end of the settle cycles, where the calibration resistor is selected and nothing switches, and size every fuse so that V(ncom) - V(nref) is its margin when it is read. The drawn blocks renumber their devices, so no deck probes a device current. The fuse current is Rcal's node voltage over the resistance of a bench copy of Rcal (two rppd strips of 2.5u x 38.4u without mismatch, at the same corner), and the switch drop is V(ncom) - V(rcal). The copy misses Rcal's own mismatch draw, about 0.16 % or 0.26 mV at the fuse node. Where the first marginal fuse follows the calibration or another marginal fuse, the deck stops again 5 ns before that read ends, takes the fuse's own current and drop through a bench ammeter, and sizes every later marginal fuse from them (``sizing_error_pct`` prints how far the copy was off). After an intact or open fuse, or a supply step, the bias is still recovering at that point, so the settle cycles' figures size every fuse. They print the margin 5 ns before each strobe (``margin<i>_mv``) and at the end of each read (``settled_margin<i>_mv``). The noise figure is the output noise of out against diode from 1 kHz to 100 MHz divided by the smaller of the gain at 1 kHz and the gain at the strobe, an estimate from .noise, since ngspice has no periodic noise analysis and its devices are silent in a transient. The strobe gain counts because Seq leaves the signal short of its DC level when the latch fires.
 
 Layout
 ------
@@ -645,3 +653,13 @@ The array replaced a DAC drawn as one row of 596 um, whose bit wires ran beside 
      - 0.69
 
 The remaining gap to the schematic's bandwidth is out's own wiring (36.8 fF, 15.7 fF of it to diode). With the latch resized for offset, the bandwidth at slow_cold is 4.97 MHz extracted against 7.10 MHz on the schematic at code 16, and 4.58 against 6.71 MHz at code 31 (preamp bench, ``signoff sim`` on each netlist); the latch's 6u/0.4u input pair takes about 0.15 MHz of it.
+
+.. image:: bias_layout.png
+
+The bias, drawn by ``layout/bias.tcl``. The diode and the six branch units are one 16-finger PMOS of 4u/4u a finger in the order dummy f2 f2 r0 r0 f0 f0 d d f1 f1 r1 r1 f3 f3 dummy, each unit's two fingers sharing its drain strip, so that the reference pair, the normal fuse pair, the low-threshold pair and the diode share the array's centre. Each cascode sits under its unit's drain, with unit 1's dump cascode beside its own, and the small PMOS devices in the gaps and at the ends of that row. The NMOS bias, tail-bias and power-down devices are a row below, in a ring of their own. ``python3 -m etfuse.centroid --cell bias`` finds each unit by the branch its cascode reaches, and checks that the groups share the centre with a dummy at each end (0.000 um).
+
+.. image:: front_layout.png
+
+The front end, drawn by ``layout/front.tcl``. The mux row has nine slots, each with a first half on ncom, its copy on nref 2.32 um beside it (Sd in the calibration input's slot), the shunt and the 72u second half, so that ncom and nref run the same length past the same devices, spaced 1.5 um from every other track. The two clamps sit in an n-well ring at the left end. Rref and Rcal are six rppd strips of 2.5u x 38.4u at the right, in the order dummy, Rref, Rcal, Rcal, Rref, dummy, with each resistor's two strips joined at the far end; the resistor array sets the cell's height, so the select lines run up to the top edge. Magic writes rppd without EXTBlock, which the script adds inside each resistor cell with KLayout. ``python3 -m etfuse.centroid --cell front`` checks that Rref's and Rcal's strips share the array's centre between dummy strips, and that the nref row is the ncom row shifted by one pitch. The planted fault ``front_rcal_beside`` draws Rcal's strips beside Rref's, which DRC and LVS pass and the centroid check fails.
+
+Each drawn block has a LEF abstract that Magic writes beside its GDS (pins on their labelled shapes, the rest as obstruction), which signoff's lef check judges in the block's own configuration.

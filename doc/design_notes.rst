@@ -407,3 +407,24 @@ The margin modes' first reads
 -----------------------------
 
 The trip deck sized the first two reads of a margin mode at the calibration's 20 uA, so at the high threshold they landed at -84 and -79 mV instead of the window's ends, and the search needed a third run. The deck now scales the settle cycles' current and switch drop by the mode's current, and each mode takes two runs.
+
+Power-down with the sequencer behind a header
+---------------------------------------------
+
+The controller's kit cells leaked 6.10 uA at fast_hot with the margin modes (48 flops), against the stretch row's 1 uA for the whole part. The sequencer now sits on a virtual supply behind a 400u/0.4u thick-oxide PMOS header that opens once pd_a and the retained valid are both high, and the results, the pd synchroniser and the clamps on every analog output stay on vdd. The attempts, each as the controller's share at fast_hot and the total with the read path's 0.80 uA (the leakage deck run alone through its own runner, the record in ``doc/powerdown_attempts.rst``):
+
+- Whole controller on vdd, in reset: 6.10 and 6.90 uA.
+- Sequencer behind the header, 19 always-on flops, a mux on each result and AND or OR clamps on all 29 sequencer outputs: 2.88 and 3.68 uA.
+- The same without the 15 clamps in front of the muxes, which a mux with its select held already isolates: 2.61 and 3.41 uA.
+- Latches that stay open until valid is retained, in place of the flops and muxes, with the results inverted on the gated side and clamped by NAND gates, whose two off NMOS in series leak 1.4 nA where an AND gate leaks 18 nA: 1.82 and 2.62 uA. A 400u header, so that the virtual supply dips by 96 mV rather than 236 mV on the first clock edges after reset, gives 1.85 and 2.65 uA.
+
+The row stays unmet. A kit flop in its power-down state leaks about 95 nA and a latch about 55 nA at fast_hot, so the 15 retained bits alone take 0.8 to 1.4 uA. The kit's bus keeper (sg13g2_sighold, 4.2 nA) written through a tri-state inverter is the one storage element that could meet it, and it was not tried. The sequencer is held in reset while asleep and comes back only on rst_n, which changes no output while the results are held, and the logic bench forces its outputs unknown while it sleeps. No transient of the header and the gated cells through a whole power-up and power-down was run, because one microsecond of it on the gate netlist took 300 s of CPU, so the leakage deck starts in the power-down state.
+
+Plan figures that the fifth cut shows wrong
+-------------------------------------------
+
+- The plan sizes the bias units at 16u/8u for a 0.1 % sigma branch match. Drawn that way, the bias misses its 800 ns settling (1.39 to 1.75 us), so the units are 8u/4u and the branch match is about 0.2 % sigma (0.26 % at slow_cold on single units). It moves the calibration input, not the read threshold in resistance.
+- The plan keeps units 2 and 3 of the fuse branch on the dump in every normal read, 130 uA at typ for the analog path. With the controller's own current that is over the 160 uA row, so those units are off except in the low-threshold reads, and the read bench gives 110.9 uA.
+- The plan puts about 8 pF on pbias. With 16u/8u units and the DAC it was about 10 pF on the drawn block.
+- The plan gives the controller as 200 cells after synthesis and 261 routed. With the power-down split the flow routes 384 cells, and the leakage netlist holds 54 always-on and 196 gated cells.
+- The plan's power-down line gives 6.27 uA. The power-down bench now gives about 2.7 uA at fast_hot, of which 1.85 uA is the controller.

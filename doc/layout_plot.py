@@ -1,6 +1,7 @@
 """Generates doc/CELL_layout.png for every drawn block (build/layout/CELL.gds).
 
-Run from the project root with `$PYTHON_EXE doc/layout_plot.py [CELL ...]` after `make layout`.
+Run from the project root with `$PYTHON_EXE doc/layout_plot.py [--out FOLDER] [CELL ...]` after
+`make layout`; FOLDER defaults to doc.
 """
 
 import os
@@ -23,9 +24,9 @@ def render(view, box, height):
     return view.get_pixels(WIDTH, height)
 
 
-def plot(cell):
+def plot(cell, folder):
     gds = ROOT / f"build/layout/{cell}.gds"
-    png = ROOT / f"doc/{cell}_layout.png"
+    png = folder / f"{cell}_layout.png"
     if not gds.is_file():
         sys.exit(f"layout_plot: {gds} is missing, run make layout first")
     pdk = os.environ.get("PDK_ROOT")
@@ -55,8 +56,18 @@ def plot(cell):
 
 
 def main():
-    for cell in sys.argv[1:] or CELLS:
-        plot(cell)
+    args = sys.argv[1:]
+    folder = ROOT / "doc"
+    if args[:1] == ["--out"]:
+        if len(args) < 2:
+            sys.exit("layout_plot: --out needs a folder")
+        folder = Path(args[1]).resolve()
+        folder.mkdir(parents=True, exist_ok=True)
+        args = args[2:]
+    for cell in args or CELLS:
+        if cell not in CELLS:
+            sys.exit(f"layout_plot: {cell} is not a drawn block ({', '.join(CELLS)})")
+        plot(cell, folder)
 
 
 if __name__ == "__main__":
