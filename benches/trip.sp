@@ -18,7 +18,9 @@ etfuse trip: calibrate or hold a code, then eight reads that bisect the trip poi
 .param v_start=1 t_ramp=10n t_clock=50n t_reset=0.3u t_sample=1.06u
 .param t_strobe={2.35u - trim_ovr*1u} t_step=200n t_lag=40n t_window=4n t_stop={3.95u - trim_ovr*1u}
 
-* Looser tolerances moved the +6 mV margins at fast_hot on the drawn core by 16 to 25 uV
-* (reltol of 2e-4 to 5e-4 against 1e-4 and 5e-5, which agree), so we keep 1e-4.
-.option method=trap reltol=1e-4 rshunt=1e12
+* reltol of 2e-4 with KLU, as in the mc deck: over three seeds at each corner and both
+* margins of that deck, every decision and code was unchanged and the margins at the strobe
+* moved by 2.4 uV at most against reltol of 1e-4 (fifth cut). On the second cut's drawn core,
+* 2e-4 to 5e-4 without KLU had moved them by 16 to 25 uV at fast_hot.
+.option method=trap reltol=2e-4 rshunt=1e12 klu
 .end

@@ -31,28 +31,33 @@ The circuits are hand-written SPICE in `spice/`, one block a file. The three ana
 | function | bits | at most 0 | 0 | 0 | 0 | one run, 0x2B |
 | fuses (the project's own) | bits | at most 0 | 0 | 0 | 0 | one run, 0x96 with intact and open fuses |
 | fixed_resistances (the project's own) | bits | at most 0 | 0 | 0 | 0 | one run, 0xA9 with 3.0, 7.0 and 9.0 kohm, intact and open fuses |
-| offset_open_fuses (the project's own) | mV | at most 2 | - | - | 0.33 | one run; against all intact, the calibration input moves by under 0.1 uV and the trimmed trip point by 0.6 uV, well inside the search's 0.3 mV bracket |
+| offset_open_fuses (the project's own) | mV | at most 2 | - | - | 0.30 | one run; the same trip point (to 1 uV) with every other fuse intact |
+| supply_step (the project's own) | bits | at most 0 | - | 0 | 0 | one run, 0x4D with 50 mV steps in calibration and in the reads |
+| margin_high (the project's own) | % | at most 5 | 0.29 | 0.42 | 1.19 | one run, trip at 16.06, 17.51 and 14.88 kohm against 2 Rcal |
+| margin_low (the project's own) | % | at most 5 | 1.65 | 2.09 | 2.11 | one run, trip at 3.94, 4.27 and 3.60 kohm against Rcal/2, each below it |
 | power_up | us | at most 10 | 5.10 | 5.10 | 5.10 | one run |
-| supply_current | uA | at most 160 | 110.1 | - | - | one run, analog path and kit cells |
+| supply_current | uA | at most 160 | 110.9 | - | - | one run, analog path and kit cells |
 | bits_6mv | bits | at most 0 | 0 (20 of 20) | 0 (20 of 20) | 0 (20 of 20) | worst of 20 seeds, 0x4D |
-| offset_trimmed | mV | at most 2 | 0.68 | 0.65 | 0.76 | worst of 20 seeds (third cut: 0.92, 0.82, 1.33) |
-| offset_untrimmed | mV | reported | 1.00 | 0.95 | 1.14 | worst of 20 seeds (third cut: 1.76, 1.02, 7.09) |
-| residue, calibration to reads | mV | within half a step | -0.59 to 0.59 | -0.53 to 0.48 | -0.73 to 0.54 | 20 seeds; half steps 0.69, 0.60, 0.82 |
-| latch_offset (the project's own) | mV | at most 0.5 | 0.109 | 0.085 | 0.237 | sigma of 20 seeds of the latch's offset over the strobe gain (25.2, 26.9, 18.1 V/V) |
-| latch_decision (the project's own) | ns | at most 5 | 3.06 | 4.54 | 2.62 | worst of 20 seeds, q rising or falling, 2 mV past the latch's trip |
-| read threshold (printed) | kohm | stated | 7.97 to 8.04 | 8.68 to 8.75 | 7.31 to 7.39 | trip_kohm over 20 seeds |
-| trim_reach | mV | at least 15 | 20.8 | 18.0 | 24.6 | one run, DC trip points |
-| model_step | % | at most 10 | 0.34 | 0.37 | 0.36 | worst of the whole range and each half |
+| offset_trimmed | mV | at most 2 | 0.88 | 0.88 | 1.03 | worst of 20 seeds (fourth cut: 0.68, 0.65, 0.76) |
+| offset_untrimmed | mV | reported | 0.98 | 1.00 | 1.05 | worst of 20 seeds (fourth cut: 1.00, 0.95, 1.14) |
+| residue, calibration to reads | mV | within half a step | -0.69 to 0.65 | -0.56 to 0.60 | -0.70 to 0.69 | 20 seeds; half steps 0.69, 0.60, 0.82 |
+| latch_offset (the project's own) | mV | at most 0.5 | 0.126 | 0.084 | 0.309 | sigma of 20 seeds of the latch's offset over the strobe gain (25.0 to 25.5, 26.5 to 27.2, 16.8 to 20.0 V/V) |
+| latch_decision (the project's own) | ns | at most 5 | 3.05 | 4.53 | 2.62 | worst of 20 seeds, q rising or falling, 2 mV past the latch's trip |
+| read threshold (printed) | kohm | stated | 7.96 to 8.04 | 8.67 to 8.74 | 7.31 to 7.40 | trip_kohm over 20 seeds |
+| trim_reach | mV | at least 15 | 20.0 | 17.4 | 23.6 | one run, DC trip points |
+| model_step | % | at most 10 | 0.31 | 0.34 | 0.33 | worst of the whole range and each half |
 | preamp_gain | dB | at least 30 | - | 31.8 | - | one run |
-| noise | uV rms | at most 400 | 113 | 101 | 135 | one run, estimate from .noise |
+| noise | uV rms | at most 400 | 114 | 102 | 136 | one run, estimate from .noise |
 | bits_3mv | bits | at most 0, stretch | 0 (20 of 20) | 0 (20 of 20) | 0 (20 of 20) | worst of 20 seeds |
-| powerdown_current | uA | at most 1, stretch | - | - | 6.53 | one run, unmet: 0.80 analog path and 5.73 controller leakage |
-| logic_bench | failures | at most 0 | 0 of 2003 checks | - | - | one run |
+| powerdown_current | uA | at most 1, stretch | - | - | 2.68 | one run, unmet: 0.84 analog path and 1.85 controller leakage |
+| logic_bench | failures | at most 0 | 0 of 3938 checks | - | - | one run |
 | reset_test | unknown outputs | at most 0 | 0 of 5599 samples | - | - | RTL and synthesised netlist, 28 reset checks, 24 result checks |
-| setup_slack | ns | at least 0 | 4.25 | - | - | routed, slow Liberty (1.08 V, 125 C), 5 % derate |
-| hold_slack | ns | at least 0 | 0.112 | - | - | routed, fast Liberty (1.32 V, -40 C), 5 % derate |
-| route_violations | | at most 0 | 0 | - | - | detailed route, 272 cells |
+| setup_slack | ns | at least 0 | 3.39 | - | - | routed, slow Liberty (1.08 V, 125 C), 5 % derate |
+| hold_slack | ns | at least 0 | 0.113 | - | - | routed, fast Liberty (1.32 V, -40 C), 5 % derate |
+| route_violations | | at most 0 | 0 | - | - | detailed route, 384 cells |
 | core_gain (signoff/core.toml) | dB | at least 30 | - | 31.8 | - | one run |
+| bias_settle (signoff/bias.toml) | ns | at most 800 | 681 | 616 | 775 | one run, branches within 0.1 %, vtail within 1 mV (vtail 562, 513, 642 ns) |
+| front_settle (signoff/front.toml) | ns | at most 100 | 88.1 | 98.5 | 80.2 | one run, the worse of the steps from an open fuse (this one) and from an intact one (73.9, 82.1, 66.8 ns) |
 
 Every figure comes from the `signoff run` of `signoff/etfuse.toml` and `signoff/core.toml` that `.ci/run` made in a clean clone of commit 61cb8cb, with only `../shared` beside it and an empty HOME, except the third cut's figures in brackets, which come from the last landing's CI run. Every analog bench simulated the sense core's extracted netlist (Magic, capacitance only, with shorted dummies dropped and wide parallel fingers merged) inside the schematic bias, reference and mux; signoff labels such rows "on the schematic" because those three blocks are not drawn. Both configurations ended at SIGNOFF PASS, and every row of the specification was met but the stretch powerdown row. All seven planted faults were caught: the reversed select bus failed function_typ, the SAR kept its trial bits on the wrong sense of q and failed logic_bench, the DAC's MSB with half its unit fingers failed trim_reach, the input-pair finger wired to the other input failed LVS, and the pair drawn A B A B, the load drawn A A B B and two rows of one DAC half exchanged each failed the project's centroid check while DRC and LVS passed. No transient stopped: 120 mc runs, 72 trip runs, 60 latch runs, and the read, fuses, resistances, patterns and powerdown decks ran through. The noise figure is the output noise at the latch input over 1 kHz to 100 MHz, referred through the smaller of the 1 kHz gain and the strobe gain, an estimate from .noise.
 
