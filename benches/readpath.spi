@@ -108,7 +108,8 @@ while k < 8
   let k = k + 1
 end
 
-* Second pass, 5 ns before the first marginal fuse's read ends: that fuse's own current and
+* Second pass, 2 to 8 ns before the first marginal fuse's read ends (a window longer than the
+* 5 ns step limit): that fuse's own current and
 * switch drop, settled, size every later marginal fuse. Earlier in the read, ncom still
 * charges its 0.5 pF, which put the measured current 0.06 % high 60 ns after the select.
 * It runs only where that read follows the calibration or another marginal fuse, since an
@@ -130,8 +131,8 @@ if first gt 0
 end
 if first ge 0 and quiet
   let read_start = 1.2u - v(par_ovr)[0] * 1u
-  let t_second = v(par_sample)[0] + read_start + 135n + first * 200n
-  let t_second_end = t_second + 2n
+  let t_second = v(par_sample)[0] + read_start + 132n + first * 200n
+  let t_second_end = t_second + 6n
   stop when time ge $&t_second when time lt $&t_second_end when v(arm_second) gt 0.5
   resume
   alter varm_second dc = 0

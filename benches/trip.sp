@@ -16,7 +16,10 @@ etfuse trip: calibrate or hold a code, then eight reads that bisect the trip poi
 * t_lag puts each stop 40 ns after its strobe, where q has settled and the next fuse is
 * not yet selected (that comes 50 ns after the strobe)
 .param v_start=1 t_ramp=10n t_clock=50n t_reset=0.3u t_sample=1.06u
-.param t_strobe={2.35u - trim_ovr*1u} t_step=200n t_lag=40n t_window=4n t_stop={3.95u - trim_ovr*1u}
+* Each stop is a window of 6 ns, longer than the 5 ns step limit: with reltol of 2e-4 a
+* 5 ns step once passed a 4 ns window at slow_cold, and the run read its first decision a
+* strobe late.
+.param t_strobe={2.35u - trim_ovr*1u} t_step=200n t_lag=40n t_window=6n t_stop={3.95u - trim_ovr*1u}
 
 * reltol of 2e-4 with KLU, as in the mc deck: over three seeds at each corner and both
 * margins of that deck, every decision and code was unchanged and the margins at the strobe

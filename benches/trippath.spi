@@ -56,7 +56,7 @@ set t_sample = "$&sample"
 * Every stop is a window, set before the transient starts. ngspice stops on
 * "time = T" only when a time point falls on T to a few ulps, and a latch
 * decision whose own event fell next to T once let a run pass its stop. A window
-* of 4 ns starts on a breakpoint and so holds a point even then. Each window also
+* longer than the step limit holds a point even then. Each window also
 * needs its arm source high, and the first pause in it sets that source low, so
 * it pauses once.
 let window = v(par_window)

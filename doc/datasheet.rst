@@ -115,6 +115,43 @@ A fuse reads 1 when its resistance, seen through its own T-switch, is above the 
 
 A fuse of 7.0 kohm or less reads 0 and one of 9.0 kohm or more reads 1 at the three corners of the benches (resistances bench, 0xA9 read without error at every corner, each 7.0 and 9.0 kohm fuse right after an extreme one of the other sign). The closest margins there are -7.3 mV for 7.0 kohm at fast_hot and +5.5 mV for 9.0 kohm at slow_cold. A fuse blown only to 3.0 kohm reads 0 at every corner, like an intact one. The corners pair each resistor corner with the temperature that partly cancels it. Between them, the threshold spans about 7.13 kohm (rppd bcs at -40 C) to 8.97 kohm (wcs at 125 C) on single resistors at 20 uA, where a 9.0 kohm fuse has only 0.6 mV of margin, so over the whole supply and temperature range the guaranteed values are at most 6.8 kohm for an intact fuse and at least 9.3 kohm for a blown one (the span plus 6 mV of margin either way). No bench runs those skew pairings.
 
+Margin modes
+------------
+
+The margin modes screen the fuses at test. margin<1:0> is sampled with trim_ovr after reset release, calibration runs at 20 uA as always, and only the reads change their fuse current, so the threshold moves while ncom at the threshold stays where nref is.
+
+.. list-table:: Trimmed trip resistance in each mode, CI run: the margin bench without mismatch, and the trip bench's 20 seeds for the normal mode; the error is against the aim with Rcal from the bench copy at each corner (8.01, 8.72 and 7.35 kohm)
+   :header-rows: 1
+
+   * - margin<1:0>
+     - Fuse current
+     - Aim
+     - typ
+     - slow_cold
+     - fast_hot
+   * - 00 (normal)
+     - 20 uA
+     - Rcal
+     - 7.96 to 8.04 kohm (20 seeds)
+     - 8.67 to 8.74 kohm
+     - 7.31 to 7.40 kohm
+   * - 01 (high threshold)
+     - 10 uA
+     - 2 Rcal
+     - 16.06 kohm (+0.29 %)
+     - 17.51 kohm (+0.42 %)
+     - 14.88 kohm (+1.19 %)
+   * - 10 (low threshold)
+     - 40 uA
+     - Rcal/2
+     - 3.94 kohm (-1.65 %)
+     - 4.27 kohm (-2.09 %)
+     - 3.60 kohm (-2.11 %)
+
+The rows ``margin_high`` and ``margin_low`` hold each threshold within 5 % of its aim at every corner. The high threshold lands above 2 Rcal because the T-switch's drop and the leakage of the eight off first halves (about 0.22 uA at fast_hot, 2.2 % of 10 uA) are a larger share of the smaller current, and the low threshold below Rcal/2 for the same reason. At the low threshold units 2 and 3 of the fuse branch turn on with fuse 0's select, which kicks pbias for both branches alike; it has decayed by fuse 0's strobe far enough that fuse 0 reads as the others do.
+
+A tester reads the part three times, each after a reset with the mode on margin<1:0>: normally, at the high threshold and at the low one. A fuse that reads 1 normally and 0 at the high threshold is blown to between Rcal and about 2 Rcal, a weak blow that may not stay above the threshold over life and temperature, so it is blown again or the part is rejected. A fuse that reads 0 normally and 1 at the low threshold is an intact link above about Rcal/2, a damaged or partly blown link. A good part reads the same data in all three modes.
+
 Blocks
 ------
 
@@ -160,7 +197,7 @@ The unit size is set by the settling after pd falls, not by matching. pbias slew
      - 37 to 45 mV
      - 80 to 88 mV
 
-**Controller** (``rtl/etfuse_ctrl.sv``). A two-flop reset synchroniser, a phase and step counter, the SAR register, the data register and the pd synchroniser. Yosys maps it to 172 cells on sg13g2_stdcell (44 flip-flops, the flow's synthesis statistics in the CI run), and the stock OpenROAD flow routes it in 272, with its port and repair buffers and a clock tree (see Controller timing). In simulation it runs in d_cosim through ``rtl/etfuse_cosim.v``, which packs its ports into one input and one output vector. The top cell ``spice/etfuse.spice`` places XSPICE bridges with explicit edges and delays and kit cells between the controller and every analog gate. The clock enters through ``sg13g2_a21o_1``, which holds it high while pd and pd_a are both high, so the controller and the clock gate see no edge in power-down.
+**Controller** (``rtl/etfuse_ctrl.sv``). A two-flop reset synchroniser, a phase and step counter, the SAR register, the margin-mode register, the data register and the pd synchroniser. For power-down it is split in two. The sequencer (phases, SAR and reads) sits on a virtual supply behind a thick-oxide header (sg13_hv_pmos 400u/0.4u) that opens once pd_a and the retained valid are both high. The reset and pd synchronisers, the retained valid, one retention latch for each bit of data, code and cal_err, and an always-on clamp on every analog output stay on vdd, so the outputs keep the done phase's values while the sequencer has no supply. The sequencer is held in reset while asleep and restarts only on rst_n. The stock OpenROAD flow, which flattens the design into one supply, synthesises it to 268 cells (49 flip-flops, the flow's synthesis statistics in the CI run) and routes it in 384, with its port and repair buffers and a clock tree (see Controller timing); the gate netlist of the power-down bench keeps the split, with 54 always-on and 196 gated cells. In simulation it runs in d_cosim through ``rtl/etfuse_cosim.v``, which packs its ports into one input and one output vector. The top cell ``spice/etfuse.spice`` places XSPICE bridges with explicit edges and delays and kit cells between the controller and every analog gate. The clock enters through ``sg13g2_a21o_1``, which holds it high while pd and pd_a are both high, so the controller and the clock gate see no edge in power-down.
 
 Controller timing
 -----------------
@@ -392,13 +429,13 @@ Results
    * - supply_current (analog path and kit cells)
      - uA
      - at most 160
-     - 110.1
-     - 102.6
-     - 116.6
-   * - controller current (flow's power report, 1.2 V, 10 MHz)
+     - 110.9
+     - 103.3
+     - 117.7
+   * - controller current (flow's power report, 1.2 V, 10 MHz), reading and after valid
      - uA
      - -
-     - 36.8
+     - 42.8, 30.3
      - -
      - -
    * - bits_6mv (misreads, worst of 20 seeds)
@@ -458,21 +495,21 @@ Results
    * - trim_reach (DC trip points)
      - mV
      - at least 15
-     - 20.8
-     - 18.0
-     - 24.6
+     - 20.0
+     - 17.4
+     - 23.6
    * - trim step, transistors (DC)
      - mV
      - -
-     - 1.384
-     - 1.198
-     - 1.641
+     - 1.333
+     - 1.158
+     - 1.574
    * - model_step (worst of whole range and halves)
      - %
      - at most 10
+     - 0.31
      - 0.34
-     - 0.37
-     - 0.36
+     - 0.33
    * - preamp_gain
      - dB
      - at least 30
@@ -483,21 +520,21 @@ Results
      - MHz
      - -
      - -
-     - 4.97
+     - 4.98
      - -
    * - noise (estimate from .noise)
      - uV rms
      - at most 400
-     - 113
-     - 101
-     - 135
+     - 114
+     - 102
+     - 136
    * - strobe gain over the 1 kHz gain
      - -
      - -
      - 0.68
-     - 0.68
+     - 0.69
      - 0.64
-   * - leakage difference between the inputs, Rcal selected, sigma of 20 seeds
+   * - leakage difference between the inputs, Rcal selected, sigma of 20 seeds (fourth cut, schematic front end)
      - nA
      - 10 (budget)
      - 0.11
@@ -508,11 +545,11 @@ Results
      - at most 1
      - -
      - -
-     - 6.53
+     - 2.68
    * - logic_bench
      - failures
      - at most 0
-     - 0 of 2003
+     - 0 of 3938
      - -
      - -
    * - reset_test
@@ -524,13 +561,13 @@ Results
    * - setup_slack (slow Liberty, 5 % derate)
      - ns
      - at least 0
-     - 4.25
+     - 3.39
      - -
      - -
    * - hold_slack (fast Liberty, 5 % derate)
      - ns
      - at least 0
-     - 0.112
+     - 0.113
      - -
      - -
    * - route_violations
@@ -545,8 +582,38 @@ Results
      - -
      - 31.8
      - -
+   * - margin_high (trip against 2 Rcal, margin<1:0> = 01)
+     - %
+     - at most 5
+     - 0.29
+     - 0.42
+     - 1.19
+   * - margin_low (trip against Rcal/2, margin<1:0> = 10)
+     - %
+     - at most 5
+     - 1.65
+     - 2.09
+     - 2.11
+   * - supply_step (0x4D, 50 mV steps in calibration and reads)
+     - bits
+     - at most 0
+     - -
+     - 0
+     - 0
+   * - bias_settle (signoff/bias.toml)
+     - ns
+     - at most 800
+     - 681
+     - 616
+     - 775
+   * - front_settle (signoff/front.toml)
+     - ns
+     - at most 100
+     - 88.1
+     - 98.5
+     - 80.2
 
-Every figure comes from the sign-off run of commit 61cb8cb, made by ``.ci/run`` in a clean clone, with the extracted core (shorted dummies dropped, wide fingers merged) inside the schematic bias, reference and mux, except the second cut's shift in the row's label, which comes from the same patterns bench on the second cut's netlist, and the bandwidth, which the preamp bench prints beside the gain. The supply current at slow_cold and fast_hot is the read bench's own figure; the row judges typ. The controller rows are digital and have no corner; the slacks are those of the routed netlist at the named Liberty corner. The powerdown row misses its stretch limit: the read path draws 0.80 uA at fast_hot, and the controller's cells leak 5.73 uA (an op point of its synthesised netlist on the kit's cells), which d_cosim alone would not show. The leakage difference at fast_hot is over its budget of 10 nA; calibration removes it, since seven of the eight first halves that are off in calibration stay off in every read, and it stands in ``signoff/pending``. All seven planted faults were caught in that run.
+Every figure comes from the sign-off runs of commit 091093e, made by ``.ci/run`` in a clean clone, with the extracted core, bias and front end (shorted dummies dropped, parallel fingers merged), except the leakage difference, which is the fourth cut's, measured with device probes on the schematic front end, and the bandwidth, which the preamp bench prints beside the gain. The supply current at slow_cold and fast_hot is the read bench's own figure; the row judges typ. The controller rows are digital and have no corner; the slacks are those of the routed netlist at the named Liberty corner. The powerdown row misses its stretch limit: the read path draws 0.84 uA at fast_hot, and the controller's cells leak 1.85 uA with the sequencer behind its header (a transient of its gate netlist in the power-down state), which d_cosim alone would not show. All eight planted faults were caught in that run.
 
 .. image:: read_typ.png
 

@@ -59,11 +59,11 @@ The circuits are hand-written SPICE in `spice/`, one block a file. The three ana
 | bias_settle (signoff/bias.toml) | ns | at most 800 | 681 | 616 | 775 | one run, branches within 0.1 %, vtail within 1 mV (vtail 562, 513, 642 ns) |
 | front_settle (signoff/front.toml) | ns | at most 100 | 88.1 | 98.5 | 80.2 | one run, the worse of the steps from an open fuse (this one) and from an intact one (73.9, 82.1, 66.8 ns) |
 
-Every figure comes from the `signoff run` of `signoff/etfuse.toml` and `signoff/core.toml` that `.ci/run` made in a clean clone of commit 61cb8cb, with only `../shared` beside it and an empty HOME, except the third cut's figures in brackets, which come from the last landing's CI run. Every analog bench simulated the sense core's extracted netlist (Magic, capacitance only, with shorted dummies dropped and wide parallel fingers merged) inside the schematic bias, reference and mux; signoff labels such rows "on the schematic" because those three blocks are not drawn. Both configurations ended at SIGNOFF PASS, and every row of the specification was met but the stretch powerdown row. All seven planted faults were caught: the reversed select bus failed function_typ, the SAR kept its trial bits on the wrong sense of q and failed logic_bench, the DAC's MSB with half its unit fingers failed trim_reach, the input-pair finger wired to the other input failed LVS, and the pair drawn A B A B, the load drawn A A B B and two rows of one DAC half exchanged each failed the project's centroid check while DRC and LVS passed. No transient stopped: 120 mc runs, 72 trip runs, 60 latch runs, and the read, fuses, resistances, patterns and powerdown decks ran through. The noise figure is the output noise at the latch input over 1 kHz to 100 MHz, referred through the smaller of the 1 kHz gain and the strobe gain, an estimate from .noise.
+Every figure comes from the `signoff run` of `signoff/etfuse.toml`, `core.toml`, `bias.toml` and `front.toml` that `.ci/run` made in a clean clone of commit 091093e, with only `../shared` beside it and an empty HOME, except the fourth cut's figures in brackets, which come from the last landing's CI run. Every analog bench simulated the extracted netlists of the three drawn blocks (Magic, capacitance only, with shorted dummies dropped and parallel fingers merged); signoff labels a row "on the schematic" where a deck also holds kit standard cells, which have no layout of their own. All four configurations ended at SIGNOFF PASS, and every row of the specification was met but the stretch powerdown row. All eight planted faults were caught: the reversed select bus failed function_typ, the SAR kept its trial bits on the wrong sense of q and failed logic_bench, the DAC's MSB with half its unit fingers failed trim_reach, the input-pair finger wired to the other input failed LVS, and the pair drawn A B A B, the load drawn A A B B, two rows of one DAC half exchanged and Rcal's strips drawn beside Rref's each failed the project's centroid check while DRC and LVS passed. No transient stopped. The noise figure is the output noise at the latch input over 1 kHz to 100 MHz, referred through the smaller of the 1 kHz gain and the strobe gain, an estimate from .noise.
 
-The latch's offset used to reach the input through a small strobe gain. On the third cut, seed 9 at fast_hot tripped at -7.09 mV untrimmed and calibrated to code 12. The latch is now sized for offset, with a tail that limits its current, and the latch bench shows its share at the input. The redrawn core numbers its devices anew, so the drawn core's seed 9 is now another draw (-0.86 mV untrimmed, code 15, +0.68 mV trimmed in this run). On the schematic core, whose device order is unchanged, seed 9 at fast_hot is one draw before and after: the third cut's latch gives -2.21 mV untrimmed, code 14 and 1.06 mV trimmed, and this latch -0.26 mV, code 16 and -0.26 mV (`signoff sim` of the trip bench with `--schematic` on each commit). Calibration now decides as a read does: the latch no longer keeps its last decision (its outputs were drawn away from the state tracks), and the last settle step strobes once so that the first trial has a decision 200 ns before it, so every held code is the nearest one (see the residue row). The read and trip decks integrate with gear at slow_cold, where trapezoidal integration had stopped one mc run at a clock edge in each of the two CI runs before this one (design notes, "Runs lost at clock edges, fourth cut").
+The bias and the front end are now drawn. The bias's units are 8u/4u rather than the plan's 16u/8u, because with 16u/8u units pbias took 1.39 to 1.75 us to bring both branches within 0.1 % after pd fell, against the 800 ns of the settle phase. The smaller units cost branch match (about 0.2 % sigma), which moves the calibration input and so the trimmed offsets (worst 0.88, 0.88 and 1.03 mV against 0.68, 0.65 and 0.76 mV on the fourth cut), and not the read threshold in resistance. The front end has a PMOS clamp on each input, gated by the other, so that ncom comes back from an open fuse within the 100 ns that a read gives it. The margin modes move only the reads' fuse current, to 10 or 40 uA, and the thresholds land within 1.2 % of 2 Rcal and 2.1 % of Rcal/2 (rows margin_high and margin_low). The supply-step bench steps vdd by 50 mV in 10 ns just before the last calibration trial and before a read, and every bit reads right at slow_cold and fast_hot.
 
-The supply current is that of the analog path and the kit cells, because d_cosim draws no current. The flow's power report gives the controller's own: 44.1 uW at 1.2 V and 10 MHz, or 36.8 uA, with every net but the clock toggling once in four cycles. The part as a whole therefore draws about 147 uA while reading, within the 160 uA row, which judges the analog figure. In power-down the bench adds the leakage of the controller as kit cells (an op point of its synthesised netlist, held in reset with the clock high), 5.73 uA at fast_hot, to the read path's 0.80 uA, so the stretch row is unmet at 6.53 uA. `signoff/pending` lists it with the other open items, among them the inputs' leakage difference with Rcal selected (12.3 nA sigma at fast_hot over the 20 mc seeds, against a budget of 10 nA) and the blocks and modes not built yet.
+The supply current is that of the analog path and the kit cells, because d_cosim draws no current. The flow's power report gives the controller's own: 51.4 uW at 1.2 V and 10 MHz, or 42.8 uA, with every net but the clock toggling once in four cycles, and 36.4 uW (30.3 uA) after valid, where only the clock runs. The part as a whole therefore draws about 154 uA while reading, within the 160 uA row, which judges the analog figure. Units 2 and 3 of the fuse branch are off except in the low-threshold reads, since running them into a dump in every read would put the part at about 172 uA. In power-down the bench adds the leakage of the controller as kit cells to the read path's 0.84 uA. The sequencer now sits behind a thick-oxide header and the results in retention latches, so the controller's share at fast_hot is 1.85 uA (6.10 uA with the whole controller on vdd), and the stretch row is unmet at 2.68 uA. The attempts are in the design notes ("Power-down with the sequencer behind a header") and in `doc/powerdown_attempts.rst`. `signoff/pending` lists this row with the other open items, among them the inputs' leakage difference with Rcal selected (12.3 nA sigma at fast_hot in the fourth cut's run, which the decks of the drawn front end can no longer probe) and etfuse64.
 
 The yield model's bench (`model`) and the transient end-code bench (`trim_transient`) have no row of their own, so `signoff run` leaves them out. The model's figures in the datasheet come from `python3 -m etfuse.model --trip` on the same commit at the three corners, with the untrimmed offset and residue from this run's trip samples.
 
