@@ -97,23 +97,23 @@ Read threshold
 
 A fuse reads 1 when its resistance, seen through its own T-switch, is above the read threshold, which is Rcal seen through the trip point: Rcal with its switch plus the trimmed trip point over the fuse current. Rcal is rppd, so the threshold follows the resistor's process corner and temperature, about 7.3 kohm at fast_hot and 8.7 kohm at slow_cold. The trip bench prints it for every sample as ``trip_kohm``:
 
-.. list-table:: Read threshold, trip bench of the CI run (20 seeds a corner, schematic front end, extracted core)
+.. list-table:: Read threshold, trip bench of the CI run (20 seeds a corner, extracted core, bias and front end)
    :header-rows: 1
 
    * - Corner
      - Threshold, least to greatest
      - Trimmed trip point, worst
    * - typ (tt, 1.2 V, 27 C, rppd typical)
-     - 7.97 to 8.04 kohm
-     - 0.68 mV
+     - 7.96 to 8.04 kohm
+     - 0.88 mV
    * - slow_cold (ss, 1.08 V, -40 C, rppd wcs)
-     - 8.68 to 8.75 kohm
-     - 0.65 mV
+     - 8.67 to 8.74 kohm
+     - 0.88 mV
    * - fast_hot (ff, 1.32 V, 125 C, rppd bcs)
-     - 7.31 to 7.39 kohm
-     - 0.76 mV
+     - 7.31 to 7.40 kohm
+     - 1.08 mV
 
-A fuse of 7.0 kohm or less reads 0 and one of 9.0 kohm or more reads 1 at the three corners of the benches (resistances bench, 0xA9 read without error at every corner, each 7.0 and 9.0 kohm fuse right after an extreme one of the other sign). The closest margins there are -7.3 mV for 7.0 kohm at fast_hot and +5.5 mV for 9.0 kohm at slow_cold. A fuse blown only to 3.0 kohm reads 0 at every corner, like an intact one. The corners pair each resistor corner with the temperature that partly cancels it. Between them, the threshold spans about 7.13 kohm (rppd bcs at -40 C) to 8.97 kohm (wcs at 125 C) on single resistors at 20 uA, where a 9.0 kohm fuse has only 0.6 mV of margin, so over the whole supply and temperature range the guaranteed values are at most 6.8 kohm for an intact fuse and at least 9.3 kohm for a blown one (the span plus 6 mV of margin either way). No bench runs those skew pairings.
+A fuse of 7.0 kohm or less reads 0 and one of 9.0 kohm or more reads 1 at the three corners of the benches (resistances bench, 0xA9 read without error at every corner, each 7.0 and 9.0 kohm fuse right after an extreme one of the other sign). The closest margins there are -7.0 mV for 7.0 kohm at fast_hot and +5.3 mV for 9.0 kohm at slow_cold. A fuse blown only to 3.0 kohm reads 0 at every corner, like an intact one. The corners pair each resistor corner with the temperature that partly cancels it. Between them, the threshold spans about 7.13 kohm (rppd bcs at -40 C) to 8.97 kohm (wcs at 125 C) on single resistors at 20 uA, where a 9.0 kohm fuse has only 0.6 mV of margin, so over the whole supply and temperature range the guaranteed values are at most 6.8 kohm for an intact fuse and at least 9.3 kohm for a blown one (the span plus 6 mV of margin either way). No bench runs those skew pairings.
 
 Margin modes
 ------------
@@ -413,13 +413,13 @@ Results
      - at most 2
      - -
      - -
-     - 0.33
+     - 0.30
    * - shift of that trip from all intact (second cut: +1.55)
      - mV
      - -
      - -
      - -
-     - 0.0006
+     - -0.0008
    * - power_up
      - us
      - at most 10
@@ -453,45 +453,45 @@ Results
    * - offset_trimmed (worst of 20 seeds)
      - mV
      - at most 2
-     - 0.68
-     - 0.65
-     - 0.76
+     - 0.88
+     - 0.88
+     - 1.08
    * - trimmed offset, mean and sigma of 20 seeds
      - mV
      - -
-     - -0.03, 0.47
-     - -0.06, 0.43
-     - 0.02, 0.51
+     - -0.09, 0.46
+     - -0.02, 0.42
+     - 0.06, 0.57
    * - offset_untrimmed (worst of 20 seeds)
      - mV
      - reported
+     - 0.98
      - 1.00
-     - 0.95
-     - 1.14
+     - 1.05
    * - residue, calibration to reads (least to greatest of 20 seeds; half a step is 0.69, 0.60, 0.82)
      - mV
      - -
-     - -0.59 to 0.59
-     - -0.53 to 0.48
-     - -0.73 to 0.54
+     - -0.69 to 0.65
+     - -0.56 to 0.60
+     - -0.70 to 0.75
    * - latch_offset (sigma of 20 seeds, latch's offset over the strobe gain)
      - mV
      - at most 0.5
-     - 0.109
-     - 0.085
-     - 0.237
+     - 0.126
+     - 0.084
+     - 0.309
    * - latch_decision (worst of 20 seeds, q rising or falling)
      - ns
      - at most 5
-     - 3.06
-     - 4.54
+     - 3.05
+     - 4.53
      - 2.62
    * - read threshold (trip_kohm over 20 seeds)
      - kohm
      - stated
-     - 7.97 to 8.04
-     - 8.68 to 8.75
-     - 7.31 to 7.39
+     - 7.96 to 8.04
+     - 8.67 to 8.74
+     - 7.31 to 7.40
    * - trim_reach (DC trip points)
      - mV
      - at least 15
@@ -613,7 +613,7 @@ Results
      - 98.5
      - 80.2
 
-Every figure comes from the sign-off runs of commit 091093e, made by ``.ci/run`` in a clean clone, with the extracted core, bias and front end (shorted dummies dropped, parallel fingers merged), except the leakage difference, which is the fourth cut's, measured with device probes on the schematic front end, and the bandwidth, which the preamp bench prints beside the gain. The supply current at slow_cold and fast_hot is the read bench's own figure; the row judges typ. The controller rows are digital and have no corner; the slacks are those of the routed netlist at the named Liberty corner. The powerdown row misses its stretch limit: the read path draws 0.84 uA at fast_hot, and the controller's cells leak 1.85 uA with the sequencer behind its header (a transient of its gate netlist in the power-down state), which d_cosim alone would not show. All eight planted faults were caught in that run.
+Every figure comes from the sign-off runs of commit 89806eb, made by ``.ci/run`` in a clean clone, with the extracted core, bias and front end (shorted dummies dropped, parallel fingers merged), except the leakage difference, which is the fourth cut's, measured with device probes on the schematic front end, and the bandwidth, which the preamp bench prints beside the gain. The supply current at slow_cold and fast_hot is the read bench's own figure; the row judges typ. The controller rows are digital and have no corner; the slacks are those of the routed netlist at the named Liberty corner. The powerdown row misses its stretch limit: the read path draws 0.84 uA at fast_hot, and the controller's cells leak 1.85 uA with the sequencer behind its header (a transient of its gate netlist in the power-down state), which d_cosim alone would not show. All eight planted faults were caught in that run.
 
 .. image:: read_typ.png
 

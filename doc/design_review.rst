@@ -1,7 +1,7 @@
 Plan review
 ===========
 
-The plan was reviewed before any design work by reviewers who had only the requirements and the plan, and the plan was fixed before the first circuit. The first table keeps those findings with the test or run that covers each in the project. The second table holds the review of the changes that the first transistor cut made to the plan. Each table's status column is as of the sign-off run of the landing that added the table, and the last table is as of this landing's run (commit 091093e), made by ``.ci/run`` in a clean clone with the extracted core, bias and front end. Figures in older rows that this landing changed are in the README and the datasheet.
+The plan was reviewed before any design work by reviewers who had only the requirements and the plan, and the plan was fixed before the first circuit. The first table keeps those findings with the test or run that covers each in the project. The second table holds the review of the changes that the first transistor cut made to the plan. Each table's status column is as of the sign-off run of the landing that added the table, and the last table is as of this landing's run (commit 89806eb), made by ``.ci/run`` in a clean clone with the extracted core, bias and front end. Figures in older rows that this landing changed are in the README and the datasheet.
 
 Review of the plan
 ------------------

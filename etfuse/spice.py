@@ -191,23 +191,32 @@ def parse(text, required=()):
     return figures
 
 
-def check_log(raw, returncode=0, required=()):
-    """Figures from a log, or SpiceError for a run that cannot be trusted."""
-    if returncode != 0:
-        raise SpiceError(f"ngspice exited with status {returncode}")
+def decoded(raw):
     if b"\0" in raw:
         raise SpiceError("log is garbled (NUL bytes)")
     try:
-        text = raw.decode("utf-8")
+        return raw.decode("utf-8")
     except UnicodeDecodeError as error:
         raise SpiceError(f"log is garbled ({error})") from None
 
-    for line in text.splitlines():
+
+def check_log(raw, returncode=0, required=(), errors=b""):
+    """Figures from a log, or SpiceError for a run that cannot be trusted.
+
+    errors is what ngspice wrote to its standard error, kept apart so that its
+    notes cannot split a figure's line; error markers are looked for in both.
+    """
+    if returncode != 0:
+        raise SpiceError(f"ngspice exited with status {returncode}")
+    text = decoded(raw)
+    both = text + "\n" + decoded(errors)
+
+    for line in both.splitlines():
         for marker in ERROR_MARKERS:
             if marker in line:
                 raise SpiceError(f"ngspice error: {line.strip()}")
 
-    if ANALYSIS_MARKER not in text:
+    if ANALYSIS_MARKER not in both:
         raise SpiceError("the deck ran no analysis")
     return parse(text, required)
 
@@ -219,19 +228,22 @@ def run(deck, folder, required=(), kit=True):
     (folder / ".spiceinit").write_text(spiceinit(kit))
     (folder / "deck.sp").write_text(deck)
     log = folder / "ngspice.log"
+    notes = folder / "ngspice.err"
+    # Standard error goes to a file of its own: merged, a gmin-stepping note once split
+    # a figure's line in two and the figure was lost.
     try:
-        with open(log, "wb") as output:
+        with open(log, "wb") as output, open(notes, "wb") as errors:
             process = subprocess.run(
                 ["ngspice", "-b", "deck.sp"],
                 cwd=folder,
                 stdin=subprocess.DEVNULL,
                 stdout=output,
-                stderr=subprocess.STDOUT,
+                stderr=errors,
             )
     except OSError as error:
         raise SpiceError(f"cannot start ngspice: {error}") from None
     try:
-        return check_log(log.read_bytes(), process.returncode, required)
+        return check_log(log.read_bytes(), process.returncode, required, notes.read_bytes())
     except SpiceError as error:
         raise SpiceError(f"{log}: {error}") from None
 

@@ -207,3 +207,15 @@ def test_spiceinit_fails_on_garbled_settings(tmp_path, text, message):
 def test_spiceinit_fails_without_configuration(tmp_path):
     with pytest.raises(SpiceError, match="cannot read"):
         spiceinit(kit=False, config=tmp_path / "none.toml")
+
+
+def test_notes_on_standard_error_do_not_split_a_figure():
+    out = b"reference_level = 0.177416\nNo. of Data Rows : 1\n"
+    notes = b"Note: Starting dynamic gmin stepping\nNote: Dynamic gmin stepping completed\n"
+    assert check_log(out, 0, ["reference_level"], notes)["reference_level"] == pytest.approx(0.177416)
+
+
+def test_an_error_on_standard_error_fails():
+    out = b"reference_level = 0.177416\nNo. of Data Rows : 1\n"
+    with pytest.raises(SpiceError, match="ngspice error"):
+        check_log(out, 0, ["reference_level"], b"Error: incomplete or empty netlist\n")

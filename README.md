@@ -31,16 +31,16 @@ The circuits are hand-written SPICE in `spice/`, one block a file. The three ana
 | function | bits | at most 0 | 0 | 0 | 0 | one run, 0x2B |
 | fuses (the project's own) | bits | at most 0 | 0 | 0 | 0 | one run, 0x96 with intact and open fuses |
 | fixed_resistances (the project's own) | bits | at most 0 | 0 | 0 | 0 | one run, 0xA9 with 3.0, 7.0 and 9.0 kohm, intact and open fuses |
-| offset_open_fuses (the project's own) | mV | at most 2 | - | - | 0.30 | one run; the same trip point (to 1 uV) with every other fuse intact |
+| offset_open_fuses (the project's own) | mV | at most 2 | - | - | 0.30 | one run; with every other fuse intact the trip point lies 0.8 uV higher |
 | supply_step (the project's own) | bits | at most 0 | - | 0 | 0 | one run, 0x4D with 50 mV steps in calibration and in the reads |
 | margin_high (the project's own) | % | at most 5 | 0.29 | 0.42 | 1.19 | one run, trip at 16.06, 17.51 and 14.88 kohm against 2 Rcal |
 | margin_low (the project's own) | % | at most 5 | 1.65 | 2.09 | 2.11 | one run, trip at 3.94, 4.27 and 3.60 kohm against Rcal/2, each below it |
 | power_up | us | at most 10 | 5.10 | 5.10 | 5.10 | one run |
 | supply_current | uA | at most 160 | 110.9 | - | - | one run, analog path and kit cells |
 | bits_6mv | bits | at most 0 | 0 (20 of 20) | 0 (20 of 20) | 0 (20 of 20) | worst of 20 seeds, 0x4D |
-| offset_trimmed | mV | at most 2 | 0.88 | 0.88 | 1.03 | worst of 20 seeds (fourth cut: 0.68, 0.65, 0.76) |
+| offset_trimmed | mV | at most 2 | 0.88 | 0.88 | 1.08 | worst of 20 seeds (fourth cut: 0.68, 0.65, 0.76) |
 | offset_untrimmed | mV | reported | 0.98 | 1.00 | 1.05 | worst of 20 seeds (fourth cut: 1.00, 0.95, 1.14) |
-| residue, calibration to reads | mV | within half a step | -0.69 to 0.65 | -0.56 to 0.60 | -0.70 to 0.69 | 20 seeds; half steps 0.69, 0.60, 0.82 |
+| residue, calibration to reads | mV | within half a step | -0.69 to 0.65 | -0.56 to 0.60 | -0.70 to 0.75 | 20 seeds; half steps 0.69, 0.60, 0.82 |
 | latch_offset (the project's own) | mV | at most 0.5 | 0.126 | 0.084 | 0.309 | sigma of 20 seeds of the latch's offset over the strobe gain (25.0 to 25.5, 26.5 to 27.2, 16.8 to 20.0 V/V) |
 | latch_decision (the project's own) | ns | at most 5 | 3.05 | 4.53 | 2.62 | worst of 20 seeds, q rising or falling, 2 mV past the latch's trip |
 | read threshold (printed) | kohm | stated | 7.96 to 8.04 | 8.67 to 8.74 | 7.31 to 7.40 | trip_kohm over 20 seeds |
@@ -59,9 +59,9 @@ The circuits are hand-written SPICE in `spice/`, one block a file. The three ana
 | bias_settle (signoff/bias.toml) | ns | at most 800 | 681 | 616 | 775 | one run, branches within 0.1 %, vtail within 1 mV (vtail 562, 513, 642 ns) |
 | front_settle (signoff/front.toml) | ns | at most 100 | 88.1 | 98.5 | 80.2 | one run, the worse of the steps from an open fuse (this one) and from an intact one (73.9, 82.1, 66.8 ns) |
 
-Every figure comes from the `signoff run` of `signoff/etfuse.toml`, `core.toml`, `bias.toml` and `front.toml` that `.ci/run` made in a clean clone of commit 091093e, with only `../shared` beside it and an empty HOME, except the fourth cut's figures in brackets, which come from the last landing's CI run. Every analog bench simulated the extracted netlists of the three drawn blocks (Magic, capacitance only, with shorted dummies dropped and parallel fingers merged); signoff labels a row "on the schematic" where a deck also holds kit standard cells, which have no layout of their own. All four configurations ended at SIGNOFF PASS, and every row of the specification was met but the stretch powerdown row. All eight planted faults were caught: the reversed select bus failed function_typ, the SAR kept its trial bits on the wrong sense of q and failed logic_bench, the DAC's MSB with half its unit fingers failed trim_reach, the input-pair finger wired to the other input failed LVS, and the pair drawn A B A B, the load drawn A A B B, two rows of one DAC half exchanged and Rcal's strips drawn beside Rref's each failed the project's centroid check while DRC and LVS passed. No transient stopped. The noise figure is the output noise at the latch input over 1 kHz to 100 MHz, referred through the smaller of the 1 kHz gain and the strobe gain, an estimate from .noise.
+Every figure comes from the `signoff run` of `signoff/etfuse.toml`, `core.toml`, `bias.toml` and `front.toml` that `.ci/run` made in a clean clone of commit 89806eb, with only `../shared` beside it and an empty HOME, except the fourth cut's figures in brackets, which come from the last landing's CI run. Every analog bench simulated the extracted netlists of the three drawn blocks (Magic, capacitance only, with shorted dummies dropped and parallel fingers merged); signoff labels a row "on the schematic" where a deck also holds kit standard cells, which have no layout of their own. All four configurations ended at SIGNOFF PASS, and every row of the specification was met but the stretch powerdown row. All eight planted faults were caught: the reversed select bus failed function_typ, the SAR kept its trial bits on the wrong sense of q and failed logic_bench, the DAC's MSB with half its unit fingers failed trim_reach, the input-pair finger wired to the other input failed LVS, and the pair drawn A B A B, the load drawn A A B B, two rows of one DAC half exchanged and Rcal's strips drawn beside Rref's each failed the project's centroid check while DRC and LVS passed. No transient stopped. The noise figure is the output noise at the latch input over 1 kHz to 100 MHz, referred through the smaller of the 1 kHz gain and the strobe gain, an estimate from .noise.
 
-The bias and the front end are now drawn. The bias's units are 8u/4u rather than the plan's 16u/8u, because with 16u/8u units pbias took 1.39 to 1.75 us to bring both branches within 0.1 % after pd fell, against the 800 ns of the settle phase. The smaller units cost branch match (about 0.2 % sigma), which moves the calibration input and so the trimmed offsets (worst 0.88, 0.88 and 1.03 mV against 0.68, 0.65 and 0.76 mV on the fourth cut), and not the read threshold in resistance. The front end has a PMOS clamp on each input, gated by the other, so that ncom comes back from an open fuse within the 100 ns that a read gives it. The margin modes move only the reads' fuse current, to 10 or 40 uA, and the thresholds land within 1.2 % of 2 Rcal and 2.1 % of Rcal/2 (rows margin_high and margin_low). The supply-step bench steps vdd by 50 mV in 10 ns just before the last calibration trial and before a read, and every bit reads right at slow_cold and fast_hot.
+The bias and the front end are now drawn. The bias's units are 8u/4u rather than the plan's 16u/8u, because with 16u/8u units pbias took 1.39 to 1.75 us to bring both branches within 0.1 % after pd fell, against the 800 ns of the settle phase. The smaller units cost branch match (about 0.2 % sigma), which moves the calibration input and so the trimmed offsets (worst 0.88, 0.88 and 1.08 mV against 0.68, 0.65 and 0.76 mV on the fourth cut), and not the read threshold in resistance. The front end has a PMOS clamp on each input, gated by the other, so that ncom comes back from an open fuse within the 100 ns that a read gives it. The margin modes move only the reads' fuse current, to 10 or 40 uA, and the thresholds land within 1.2 % of 2 Rcal and 2.1 % of Rcal/2 (rows margin_high and margin_low). The supply-step bench steps vdd by 50 mV in 10 ns just before the last calibration trial and before a read, and every bit reads right at slow_cold and fast_hot.
 
 The supply current is that of the analog path and the kit cells, because d_cosim draws no current. The flow's power report gives the controller's own: 51.4 uW at 1.2 V and 10 MHz, or 42.8 uA, with every net but the clock toggling once in four cycles, and 36.4 uW (30.3 uA) after valid, where only the clock runs. The part as a whole therefore draws about 154 uA while reading, within the 160 uA row, which judges the analog figure. Units 2 and 3 of the fuse branch are off except in the low-threshold reads, since running them into a dump in every read would put the part at about 172 uA. In power-down the bench adds the leakage of the controller as kit cells to the read path's 0.84 uA. The sequencer now sits behind a thick-oxide header and the results in retention latches, so the controller's share at fast_hot is 1.85 uA (6.10 uA with the whole controller on vdd), and the stretch row is unmet at 2.68 uA. The attempts are in the design notes ("Power-down with the sequencer behind a header") and in `doc/powerdown_attempts.rst`. `signoff/pending` lists this row with the other open items, among them the inputs' leakage difference with Rcal selected (12.3 nA sigma at fast_hot in the fourth cut's run, which the decks of the drawn front end can no longer probe) and etfuse64.
 
@@ -86,26 +86,28 @@ The first installs the packages that the tests, the model and the plots import. 
 
 ## CPU time
 
-The final `.ci/run`, on commit 92177dd in a clean clone, took 38.8 minutes on 8 cores and 17,774 s of CPU (user and system time of every process, from `/usr/bin/time`), with the same figures and verdicts as the run of 61cb8cb that the results above come from (the commits between them change documents and comments only). That earlier run took 16,614 s, so the spread between identical runs on this machine is about 7 %. The budget is stated in units of one mc sample at the second cut's settings (commit 45ab351) on the same machine, because machines here differ by up to 4.5 times in speed. CI runs eight simulations at a time, so the unit is the loaded one: eight copies of that sample (typ, no mismatch, whole `signoff sim` process) run together on this machine took 156.6 to 162.6 s each, 160.7 s on average (two other simulations shared the machine for part of that time). The final run is therefore 110.6 units and the earlier one 103.4, against a budget of 114. With the last landing's loaded unit of 166 s they would be 107.1 and 100.1 units. The latch bench adds 60 runs of about 13 s, and calibration that now ends at code 16 in 48 of 60 samples (38 on the third cut) saves ten trip runs. Gear at slow_cold costs about a third more on those runs than trapezoidal integration (slow_cold trip sample 3 took 93 s, against 70 s with trapezoidal integration in the CI run before 61cb8cb).
+The final `.ci/run`, on commit 89806eb in a clean clone with only `../shared` beside it and an empty HOME, took 44.0 minutes on 8 cores and 18,340 s of CPU (user and system time of every process, from `/usr/bin/time`). The budget is stated in units of one mc sample at the second cut's settings (commit 45ab351) on the same machine, because machines here differ by up to 4.5 times in speed. CI runs eight simulations at a time, so the unit is the loaded one: eight copies of that sample (typ, no mismatch, whole `signoff sim` process) run together on this machine took 142.9 to 159.7 s of CPU each, 152.8 s on average. The final run is therefore 120.0 units, against a budget of 130. The first whole run of this cut, with the bias and front end drawn and every deck at reltol 1e-4, took 21,709 s (142 units). The drawn bias's coupling capacitances cost most of the rise (design notes, "Simulation cost, fifth cut"), and the mc and trip decks now run at reltol 2e-4 with KLU, checked over three seeds at every corner. A second run on that setting lost one trip sample, whose stop window a 5 ns step passed; the windows are now longer than the step limit, and the final run lost none. Model runs for the datasheet shared the machine for the last four minutes of the final run; they add no CPU to its figure.
 
-The table below gives one core's time for each bench in the final CI run, drawn up by `python3 doc/cpu_table.py build/signoff/etfuse 160.7` from its run folders: a deck run counts from its deck file to the last write of its log, and the trip, trim, patterns and flow benches print their own CPU. Units are those of 160.7 s.
+The table below gives one core's time for each bench of `signoff/etfuse.toml` in the final CI run, drawn up by `python3 doc/cpu_table.py build/signoff/etfuse 152.8` from its run folders: a deck run counts from its deck file to the last write of its log, and the trip, trim, patterns, margin and flow benches print their own CPU. Units are those of 152.8 s.
 
 | bench | samples or runs | ngspice runs | CPU time, all runs | mean a sample | longest sample | units |
 |---|---|---|---|---|---|---|
-| flow | 1 | 0 | 2.4 min | 146 s | 146 s | 0.9 |
-| fuses | 3 | 3 | 3.9 min | 78 s | 86 s | 1.5 |
-| latch | 60 | 60 | 15.3 min | 15 s | 20 s | 5.7 |
-| logic | 1 | 0 | 0.0 min | 0 s | 0 s | 0.0 |
-| mc | 120 | 120 | 154.3 min | 77 s | 98 s | 57.6 |
-| noise | 3 | 3 | 1.0 min | 20 s | 22 s | 0.4 |
-| patterns | 1 | 2 | 2.7 min | 163 s | 163 s | 1.0 |
-| powerdown | 1 | 2 | 1.4 min | 87 s | 87 s | 0.5 |
+| flow | 1 | 0 | 3.7 min | 223 s | 223 s | 1.5 |
+| fuses | 3 | 3 | 5.0 min | 101 s | 118 s | 2.0 |
+| latch | 60 | 60 | 21.7 min | 22 s | 25 s | 8.5 |
+| logic | 1 | 0 | 0.0 min | 2 s | 2 s | 0.0 |
+| margin | 3 | 6 | 8.1 min | 161 s | 190 s | 3.2 |
+| mc | 120 | 120 | 150.9 min | 75 s | 106 s | 59.2 |
+| noise | 3 | 3 | 1.0 min | 20 s | 24 s | 0.4 |
+| patterns | 1 | 2 | 2.5 min | 151 s | 151 s | 1.0 |
+| powerdown | 1 | 2 | 2.6 min | 153 s | 153 s | 1.0 |
 | preamp | 1 | 1 | 0.1 min | 6 s | 6 s | 0.0 |
-| read | 3 | 3 | 4.2 min | 85 s | 97 s | 1.6 |
-| reset | 1 | 0 | 0.0 min | 2 s | 2 s | 0.0 |
-| resistances | 3 | 3 | 3.9 min | 78 s | 82 s | 1.4 |
-| trim | 3 | 6 | 1.4 min | 28 s | 40 s | 0.5 |
-| trip | 60 | 72 | 101.3 min | 101 s | 185 s | 37.8 |
-| all benches | | | 4.87 h | | | 109.0 |
+| read | 3 | 3 | 5.6 min | 112 s | 125 s | 2.2 |
+| reset | 1 | 0 | 0.1 min | 5 s | 5 s | 0.0 |
+| resistances | 3 | 3 | 5.0 min | 100 s | 115 s | 2.0 |
+| supply_step | 2 | 2 | 3.7 min | 111 s | 122 s | 1.5 |
+| trim | 3 | 6 | 1.3 min | 25 s | 27 s | 0.5 |
+| trip | 60 | 75 | 87.6 min | 88 s | 155 s | 34.4 |
+| all benches | | | 4.98 h | | | 117.3 |
 
-The rest of the run is the build, the layout, pytest, the centroid check, the cosim smoke deck, signoff/core.toml and the planted faults (the reversed select bus reruns the read bench at typ, the DAC fault the trim bench at three corners, and the three layout faults redraw the core for the centroid check). The model and trim_transient benches are not run by `signoff run`, because no row reads them. A trip sample takes one run when calibration ends at code 16 (48 of 60 samples) and two otherwise.
+The block configurations add 0.5 units (bias_settle, three runs of about 23 s), 0.4 units (front_settle) and under 0.1 units (core_gain). The rest of the run is the build, the layouts and their extraction, pytest, the centroid checks, the cosim smoke deck, DRC, LVS and LEF of the three blocks, and the planted faults (the reversed select bus reruns the read bench at typ, the DAC fault the trim bench at three corners, and the four layout faults redraw a block for the centroid check). The model and trim_transient benches are not run by `signoff run`, because no row reads them. A trip sample takes one run when calibration ends at code 16 (45 of 60 samples) and two otherwise.
