@@ -264,7 +264,7 @@ The step and the trip points of the codes come from three decks that the model r
 
 The mismatch draws use the kit's mismatch sections in the same header as the CI's own samples, one ngspice process a seed. ``python3 -m etfuse.model --corner ss --seeds 2000`` runs the model bench at slow_cold with 2000 parts (200,000 without ``--seeds``, as in the tables below) through ``signoff sim`` and prints the yield table from 0.5 to 8 mV, with the parameters, their sources and the CPU time of the block runs and of the draws. ``--plot FILE`` writes the curve. The same block runs go into the trim bench, which compares the model's step with the transistors' over the whole code range and over each half (row model_step).
 
-.. list-table:: Model parameters and figures at each corner (``python3 -m etfuse.model --trip build/signoff/etfuse``, 200,000 parts, on the CI commit, extracted core; trip samples of the CI run)
+.. list-table:: Model parameters and figures at each corner (``python3 -m etfuse.model --trip build/signoff/etfuse``, 200,000 parts, on the CI commit with the runner's standard-error fix, extracted blocks; trip samples of the CI run)
    :header-rows: 1
 
    * - Figure
@@ -272,79 +272,83 @@ The mismatch draws use the kit's mismatch sections in the same header as the CI'
      - slow_cold
      - fast_hot
    * - gm1 (uS)
-     - 286
-     - 314
-     - 251
+     - 289
+     - 317
+     - 254
    * - Iu (nA)
-     - 197
-     - 187
-     - 205
+     - 192
+     - 183
+     - 199
    * - gm1 / gds (dB)
-     - 31.3
+     - 31.4
      - 31.9
      - 29.1
    * - step (mV)
-     - 1.379
-     - 1.194
-     - 1.635
+     - 1.329
+     - 1.154
+     - 1.570
    * - untrimmed offset, mean (mV, trip bench, 20 seeds)
-     - -0.31
-     - -0.30
-     - -0.31
+     - -0.37
+     - -0.36
+     - -0.34
    * - untrimmed offset, sigma (mV, trip bench, 20 seeds)
-     - 0.42
-     - 0.40
-     - 0.50
+     - 0.37
+     - 0.36
+     - 0.41
    * - residue of the reads against calibration, mean (mV, trip bench)
-     - -0.04 (standard error 0.08)
-     - -0.06 (0.07)
-     - 0.00 (0.09)
+     - 0.01 (standard error 0.09)
+     - 0.10 (standard error 0.08)
+     - -0.00 (standard error 0.10)
    * - residue, sigma (mV, trip bench); the spread drawn for each part beyond the model's own rounding
-     - 0.37; 0
-     - 0.32; 0
-     - 0.42; 0
+     - 0.42; 0.17
+     - 0.38; 0.18
+     - 0.44; 0.00
    * - sigma_cal (mV, 20 draws of mismatch.sp)
-     - 0.32
-     - 0.35
-     - 0.31
-   * - sigma_n (uV)
-     - 113
-     - 101
-     - 135
-   * - trimmed offset, mean, 200,000 parts (mV)
-     - -0.07
-     - -0.09
-     - -0.04
-   * - trimmed offset, sigma, 200,000 parts (mV)
-     - 0.51
-     - 0.50
      - 0.56
+     - 0.64
+     - 0.50
+   * - mirror share of it (mV, a second bias block into sources)
+     - 0.36
+     - 0.45
+     - 0.29
+   * - sigma_n (uV)
+     - 114
+     - 102
+     - 136
+   * - trimmed offset, mean, 200,000 parts (mV)
+     - -0.03
+     - 0.04
+     - 0.06
+   * - trimmed offset, sigma, 200,000 parts (mV)
+     - 0.71
+     - 0.75
+     - 0.69
    * - margin for 99.9 % yield, trimmed (mV)
-     - 1.71
-     - 1.69
-     - 1.83
-   * - the same, both sigmas at their upper 95 % bound (mV)
-     - 2.41
-     - 2.41
+     - 2.38
      - 2.57
+     - 2.29
+   * - the same, both sigmas at their upper 95 % bound (mV)
+     - 3.49
+     - 3.72
+     - 3.35
    * - margin for 99.9 % yield, code 16 held (mV)
-     - 1.78
-     - 1.68
-     - 2.06
+     - 1.66
+     - 1.61
+     - 1.81
    * - the same, sigma at its upper 95 % bound (mV)
-     - 2.39
-     - 2.26
-     - 2.79
+     - 2.19
+     - 2.13
+     - 2.40
    * - yield at 3 mV
-     - 1
-     - 1
-     - 1
+     - 0.999984
+     - 0.999876
+     - 0.99999
    * - yield at 6 mV
      - 1
      - 1
      - 1
 
-The margin for 99.9 % yield after trim is 1.69 to 1.83 mV over the corners, and 2.41 to 2.57 mV with the mismatch and residue sigmas at the top of their 95 % range, against the 6 mV sense margin of the product. The trip run's residue spread (0.32 to 0.42 mV) is no wider than the model's own rounding to a code gives, so no spread is added to it. With the latch sized for offset the untrimmed sigma is 0.40 to 0.50 mV, and a part held at code 16 now reads almost as well as a trimmed one (1.68 to 2.06 mV, against 1.77 to 6.49 mV on the third cut). With 200,000 parts the table cannot show rates below about 1 in 200,000, so a yield of 1 at 3 and 6 mV means that no part of the 200,000 comes near a misread there, not a ppm figure. Without ``--trip`` the model takes the untrimmed offset from the DC null of the block runs (0.32 mV sigma at typ), which leaves out the latch's offset over the strobe gain, its kickback and Seq's charge, so only the trimmed figures are printed then.
+The margin for 99.9 % yield after trim is 2.29 to 2.57 mV over the corners, and 3.35 to 3.72 mV with the mismatch and residue sigmas at the top of their 95 % range, against the 6 mV sense margin of the product. On the fourth cut it was 1.69 to 1.83 mV. The rise comes from the calibration input, whose sigma in the model's mismatch draws is now 0.50 to 0.56 mV, of which the bias's branch match (8u/4u units) gives 0.29 to 0.45 mV; the trip bench's own calibration inputs spread less (0.30 mV sigma at typ), so the model errs on the safe side here. A part held at code 16 now reads better in the model than a trimmed one (1.61 to 1.81 mV), since its untrimmed offset over the trip bench's seeds (0.36 to 0.41 mV sigma) holds no calibration input. The trip run's residue spread is drawn beyond the model's own rounding where it is wider (0.17 and 0.18 mV at typ and slow_cold, none at fast_hot). With 200,000 parts the table cannot show rates below about 1 in 200,000, so a yield of 1 at 6 mV means that no part of the 200,000 comes near a misread there, not a ppm figure. Without ``--trip`` the model takes the untrimmed offset from the DC null of the block runs, which leaves out the latch's offset over the strobe gain, its kickback and Seq's charge, so only the trimmed figures are printed then.
 
 .. image:: trim_transfer.png
 
@@ -367,16 +371,16 @@ The trimmed offsets of the model and of the trip bench compare as follows (mean 
      - Model, mean and sigma
      - Trip bench, mean and sigma
    * - typ
-     - -0.07, 0.51
-     - -0.03, 0.47
+     - -0.03, 0.71
+     - -0.09, 0.46
    * - slow_cold
-     - -0.09, 0.50
-     - -0.06, 0.43
+     - 0.04, 0.75
+     - -0.02, 0.42
    * - fast_hot
-     - -0.04, 0.56
-     - 0.02, 0.51
+     - 0.06, 0.69
+     - 0.06, 0.57
 
-The centres agree within 0.06 mV, since the model carries the trip bench's residue, and the spreads agree within the sampling error of 20 seeds (the true sigma lies within 0.76 to 1.46 times a 20-draw estimate). The model's spread is the larger at every corner (0.50 to 0.56 mV against 0.43 to 0.51 mV), which errs on the safe side and has not been split into its causes. The trim steps agree within 0.37 % at every corner, over the whole range and over each half (trim bench in CI).
+The centres agree within 0.1 mV, since the model carries the trip bench's residue. The model's spread is the larger at every corner (0.69 to 0.75 mV against 0.42 to 0.57 mV), more than the sampling error of 20 seeds allows (the true sigma lies within 0.76 to 1.46 times a 20-draw estimate), because its calibration input from the mismatch deck is wider than the trip runs'. That errs on the safe side, and its cause has not been split further. The trim steps agree within 0.34 % at every corner, over the whole range and over each half (trim bench in CI).
 
 Results
 -------
