@@ -435,3 +435,8 @@ Simulation cost, fifth cut
 With the bias and the front end drawn, the first whole CI run took 21,709 s of CPU, 142 units of one mc sample at the second cut's settings (152.8 s on this machine with eight copies running), against a budget of 130. An mc run at typ took 90.6 s of CPU with all three blocks extracted, 87.6 s with the front end on its schematic and 72.8 s with the bias on its schematic. The drawn bias costs most of it through its coupling capacitances: the same netlist with each coupling capacitor moved to ground on both sides took 78.7 s. We kept the coupling and changed the mc and trip decks to reltol 2e-4 with KLU. Over seeds 1 to 3 at each corner and both margins of the mc deck, every decision, code and data word was the same as in that CI run, and the margins at the strobe moved by 2.4 uV at most. In the next CI run, trip sample 16 at slow_cold read its first decision a strobe late and failed: a 5 ns step, the step limit, had passed the 4 ns window of the stop after read 0's strobe, which the looser tolerance now allowed. The trip deck's stop windows are now 6 ns, and the read deck's second-sizing window too, so that no step can pass one.
 
 At slow_cold the fuse current measured at the end of the first read is 2.7 % below the calibration resistor's current in the settle cycles (``sizing_error_pct`` in the read bench, up to 3.1 % over the mc seeds), against 0.02 to 0.25 % at typ and fast_hot. Both branches move together, so the margins at the strobe stay within 0.3 mV of their targets there (read bench, -5.73 mV for a -6 mV fuse), and the second sizing takes the read's own value. We did not find the cause.
+
+The deck runner's merged output
+-------------------------------
+
+``python3 -m etfuse.model --corner ss`` failed on mismatch draw 105 with "figure reference_level is missing", although the deck had printed it. The runner sent ngspice's standard error into the same file as its output, and a gmin-stepping note on standard error landed in the middle of that figure's line. The same draw failed the same way in a second run. The runner (``etfuse/spice.py``) now keeps standard error in a file of its own, reads figures from the output alone and looks for error markers in both. The trip, margin, patterns and power-down benches use the same runner, and none of them lost a figure in the CI runs of this cut.
