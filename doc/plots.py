@@ -1,8 +1,8 @@
-"""Draws the datasheet's plots from fresh runs with the extracted core.
+"""Draws the datasheet's plots from fresh runs with the drawn blocks' extracted netlists.
 
 Generated files: doc/read_typ.png and doc/preamp_gain.png. Run from the
-project root with `python3 doc/plots.py` after `make build layout`; it extracts
-the core with `signoff extract` and takes about two minutes of one core.
+project root with `python3 doc/plots.py` after `make build`; it draws and extracts
+the blocks with `make layout` and takes about three minutes of one core.
 """
 
 import os
@@ -22,8 +22,8 @@ sys.path.insert(0, str(ROOT))
 
 from etfuse.spice import pdk_root, render, run  # noqa: E402
 
-BLOCKS = ["bias", "reference", "mux"]
-EXTRACTED = ROOT / "build" / "extracted" / "core.spice"
+# the drawn blocks as every bench simulates them
+BLOCKS = [ROOT / "build" / "layout" / f"{name}_sim.spice" for name in ("core", "bias", "front")]
 CORNERS = {
     "typ": ("tt", "typ", 1.2, 27),
     "slow_cold": ("ss", "wcs", 1.08, -40),
@@ -44,9 +44,10 @@ def header(folder, corner):
     path = folder / f"header_{corner}.spice"
     path.write_text("\n".join(lines) + "\n")
     netlist = folder / "blocks.spice"
-    netlist.write_text(
-        "\n".join((ROOT / "spice" / f"{name}.spice").read_text() for name in BLOCKS) + "\n" + EXTRACTED.read_text()
-    )
+    for block in BLOCKS:
+        if not block.is_file():
+            raise SystemExit(f"plots: {block} is missing; run make layout")
+    netlist.write_text("\n".join(block.read_text() for block in BLOCKS) + "\n")
     stdcells = pdk_root() / "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
     return [path, stdcells, netlist]
 
@@ -62,7 +63,7 @@ def read_plot(folder):
     deck = deck.replace("stop when time", "save v(xdut.out) v(xdut.diode)\nstop when time", 1)
     deck = with_dump(
         deck,
-        "resume\n",
+        "let half = supply/2\n",
         "wrdata read.txt v(xdut.ncom)-v(xdut.nref) v(xdut.out)-v(xdut.diode) v(xdut.strobe) v(xdut.q) v(valid)",
     )
     run(deck, folder / "read", ["data", "trim_code"])
@@ -110,9 +111,9 @@ def gain_plot(folder):
 
 
 def main():
-    done = subprocess.run(["signoff", "extract", "signoff/core.toml", "core"], cwd=ROOT)
-    if done.returncode != 0 or not EXTRACTED.is_file():
-        raise SystemExit(f"plots: signoff extract did not write {EXTRACTED}")
+    done = subprocess.run(["make", "layout"], cwd=ROOT)
+    if done.returncode != 0:
+        raise SystemExit("plots: make layout failed")
     with tempfile.TemporaryDirectory() as name:
         folder = Path(name)
         gain_plot(folder)
