@@ -155,7 +155,7 @@ A tester reads the part three times, each after a reset with the mode on margin<
 Blocks
 ------
 
-**Bias** (``spice/bias.spice``, drawn by ``layout/bias.tcl``). The ibias pin feeds a PMOS diode (8u/4u) below its cascode. Both branches are built of copies of it, 10 uA units of 8u/4u, each with its own 8u/0.5u cascode: two units into nref, and four into ncom. Unit 0 always feeds ncom, unit 1 feeds ncom except at the high threshold, where its current goes to a dump (vss) through a second cascode, and units 2 and 3 are off except in the low-threshold mode, where they run into the dump through calibration and into ncom during the reads. A steered unit's drain node does not move when its current changes path, so pbias sees no kick when a mode switches. The cascode gates sit at vss in use: with the outputs under 0.2 V this leaves the mirror device 0.45 V or more at 1.08 V. The units are drawn as one 16-finger array in the order dummy f2 f2 r0 r0 f0 f0 d d f1 f1 r1 r1 f3 f3 dummy, so that the reference pair, the normal fuse pair, the low-threshold pair and the diode share one centre. An NMOS branch of 2.5 uA makes the tail bias from a 1/16 replica of the tail. The DAC units hang on the mirror gate ``pbias``. In power-down two switches in series open the pin, clamps pull ``pbias`` and ``vtail`` to vdd, and source switches of 1u/0.13u under the NMOS bias diode and the tail-bias device lift their sources, which cuts the leakage that the clamps would drive through them.
+**Bias** (``spice/bias.spice``, drawn by ``layout/bias.tcl``). The ibias pin feeds a PMOS diode (8u/4u) below its cascode. Both branches are built of copies of it, 10 uA units of 8u/4u, each with its own 8u/0.5u cascode: two units into nref, and four into ncom. Unit 0 always feeds ncom, unit 1 feeds ncom except at the high threshold, where its current goes to a dump (vss) through a second cascode, and units 2 and 3 are off except in the low-threshold reads, where they turn on into ncom with fuse 0's select. Unit 1's drain node does not move when its current changes path, so pbias sees no kick at the high threshold. Units 2 and 3 kick pbias for both branches alike when they turn on, which the low threshold's figure includes. The cascode gates sit at vss in use: with the outputs under 0.2 V this leaves the mirror device 0.45 V or more at 1.08 V. The units are drawn as one 16-finger array in the order dummy f2 f2 r0 r0 f0 f0 d d f1 f1 r1 r1 f3 f3 dummy, so that the reference pair, the normal fuse pair, the low-threshold pair and the diode share one centre. An NMOS branch of 2.5 uA makes the tail bias from a 1/16 replica of the tail. The DAC units hang on the mirror gate ``pbias``. In power-down two switches in series open the pin, clamps pull ``pbias`` and ``vtail`` to vdd, and source switches of 1u/0.13u under the NMOS bias diode and the tail-bias device lift their sources, which cuts the leakage that the clamps would drive through them.
 
 The unit size is set by the settling after pd falls, not by matching. pbias slews from vdd on the pin's 10 uA and then settles on the diode's 1/gm, and 0.1 % of a branch current is only 0.2 mV of pbias. With 16u/8u units (0.1 % sigma between two units and two) it carried about 10 pF and the branches took 1.39 to 1.75 us, against the 800 ns settle phase. With 8u/4u units they take 0.62 to 0.78 us (bias_settle, below). The branch mismatch is then about 0.2 % sigma. It does not move the read threshold in resistance, because the fuse branch carries the same current in calibration and in every read, but it enters the calibration input in the margin frame (the model's mirror share, 0.55 mV sigma at slow_cold; see Yield model).
 

@@ -440,3 +440,11 @@ The deck runner's merged output
 -------------------------------
 
 ``python3 -m etfuse.model --corner ss`` failed on mismatch draw 105 with "figure reference_level is missing", although the deck had printed it. The runner sent ngspice's standard error into the same file as its output, and a gmin-stepping note on standard error landed in the middle of that figure's line. The same draw failed the same way in a second run. The runner (``etfuse/spice.py``) now keeps standard error in a file of its own, reads figures from the output alone and looks for error markers in both. The trip, margin, patterns and power-down benches use the same runner, and none of them lost a figure in the CI runs of this cut.
+
+Smaller slips of the fifth cut
+------------------------------
+
+- A 100 kohm feed from pbias to the DAC's gates, meant to take their capacitance off pbias while it settles, made it slower: the DAC then drew its charge through the feed for longer, and with 11.3u/5.65u units the branches took 1.83 to 1.88 us. It was dropped.
+- The planted select fault's patch still edited the reference and mux instances after they became one front-end cell, so it no longer applied. It was written anew against the front end's instance.
+- The power-down leakage deck printed the virtual supply's figure twice, once from ``meas`` and once from ``echo``, with different rounding, and the runner refused it as two values. The measure now takes another name.
+- ``doc/plots.py`` still read the removed reference and mux schematics. It now simulates the drawn blocks' netlists.

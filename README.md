@@ -8,7 +8,7 @@ etfuse is the self-calibrating eFuse read path of an industrial motor-control ch
  ibias┤ cascoded     ├─ iref, 2 units ─ nref ─┬─ Sd ─ Rref ─ vss       (Sd: copy of an on T-switch)
       │ PMOS mirror  │                        └─ L0..L7 ─ vss          (off copies of a first half)
       │ of 10 uA     ├─ ifus, 1, 2 or 4 units ─ ncom ─┬─ S0..S7 ─ fuse<7:0> ─ (bench fuses) ─ vss
-      │ units        │  (imode0, imode1b, dumpb)      └─ S8 ─ Rcal ─ vss     (Rcal = Rref, rppd)
+      │ units        │  (imode0, imode0b, imode1b)    └─ S8 ─ Rcal ─ vss     (Rcal = Rref, rppd)
       │              │     front end (drawn): Sd, Rref, L0..L7, S0..S8, Rcal, clamps on ncom and nref
       │              ├─ vtail, pbias
       └──────────────┘
@@ -18,7 +18,7 @@ etfuse is the self-calibrating eFuse read path of an industrial motor-control ch
                   dac: code<4:0>, round ─ steers unit currents between out and diode
   sense core (drawn): preamp, dac, latch, Seq
   controller (SystemVerilog in d_cosim): clk, rst_n, q, pd, trim_ovr, trim_in<4:0>, margin<1:0>
-       -> sel<8:0>, code<4:0>, round, cmp_en, eq, pd_a, imode<1:0>, dump, valid, data<7:0>, cal_err
+       -> sel<8:0>, code<4:0>, round, cmp_en, eq, pd_a, imode<1:0>, valid, data<7:0>, cal_err
 ```
 
 The circuits are hand-written SPICE in `spice/`, one block a file. The three analog blocks are drawn by Magic scripts in `layout/` (`core.tcl`, `bias.tcl`, `front.tcl`, on shared helpers in `lib.tcl`), each with its own sign-off configuration (`signoff/core.toml`, `bias.toml`, `front.toml`) and a LEF abstract that Magic writes beside its GDS. Every bench simulates their extracted netlists, with shorted dummies dropped and wide parallel fingers merged by `etfuse/fingers.py`. `python3 -m etfuse.centroid --cell CELL` checks each drawn block from a flat extraction: in the core, the input pair, the load and every DAC bit are common-centroid with dummies at their ends and the latch's matched pairs mirror about its tail; in the bias, the reference units, the fuse units and the diode share the mirror array's centre with a dummy at each end; in the front end, Rref's and Rcal's strips share their centroid between dummy strips and the copies on nref sit beside their switches on ncom. The controller is `rtl/etfuse_ctrl.sv`. It runs inside ngspice through d_cosim and Verilator, and goes through the kit's stock OpenROAD flow (`flow/`). The benches are plain ngspice decks in `benches/` and Python command benches in `etfuse/`: the trip bench bisects the trip point inside one run, the margin bench does the same in each margin mode, the latch bench forces the latch's inputs and bisects its own trip point, the trim bench finds DC trip points of the front end and core with the code held, the model bench runs the yield model's block simulations, and the power-down bench adds the controller's leakage as kit cells. The design is described in `doc/datasheet.rst`, the plan reviews in `doc/design_review.rst` and the failures met on the way in `doc/design_notes.rst`.
