@@ -1,0 +1,133 @@
+etfuse64 array: preset pattern, far-corner fuse programmed and verified, then a read of all 64
+.include $ROOT/spice/efuse.spice
+.include $ROOT/spice/fusecell.spice
+.include $ROOT/spice/column.spice
+.include $ROOT/spice/rowdriver.spice
+.include $ROOT/spice/wellswitch.spice
+.include $ROOT/spice/array64.spice
+.include $ROOT/spice/refcal64.spice
+.include $ROOT/spice/etfuse64.spice
+.include $ROOT/benches/pins64.spi
+
+* pattern by row, column 0 first: I intact, B blown to 50 kohm, P and M blown to 6 mV above and
+* below the threshold; every marginal fuse is read right after an extreme one of the other sign
+* row 0: I P B M I P B M
+* row 1: B M I P B M I P
+* row 2: I P B M I P B M
+* row 3: B M I P B M I P
+* row 4: I P B M I P B M
+* row 5: B M I P B M I P
+* row 6: I P B M I P B M
+* row 7: I P B M I P B I
+* fuse 63 starts intact and is programmed to 50 kohm
+.param rbp=8.3k rbm=7.7k margin=0.006
+.param rb0=50k pb0=0 rb1={rbp} pb1=1 rb2=50k pb2=1 rb3={rbm} pb3=1 rb4=50k pb4=0 rb5={rbp} pb5=1 rb6=50k pb6=1 rb7={rbm} pb7=1
+.param rb8=50k pb8=1 rb9={rbm} pb9=1 rb10=50k pb10=0 rb11={rbp} pb11=1 rb12=50k pb12=1 rb13={rbm} pb13=1 rb14=50k pb14=0 rb15={rbp} pb15=1
+.param rb16=50k pb16=0 rb17={rbp} pb17=1 rb18=50k pb18=1 rb19={rbm} pb19=1 rb20=50k pb20=0 rb21={rbp} pb21=1 rb22=50k pb22=1 rb23={rbm} pb23=1
+.param rb24=50k pb24=1 rb25={rbm} pb25=1 rb26=50k pb26=0 rb27={rbp} pb27=1 rb28=50k pb28=1 rb29={rbm} pb29=1 rb30=50k pb30=0 rb31={rbp} pb31=1
+.param rb32=50k pb32=0 rb33={rbp} pb33=1 rb34=50k pb34=1 rb35={rbm} pb35=1 rb36=50k pb36=0 rb37={rbp} pb37=1 rb38=50k pb38=1 rb39={rbm} pb39=1
+.param rb40=50k pb40=1 rb41={rbm} pb41=1 rb42=50k pb42=0 rb43={rbp} pb43=1 rb44=50k pb44=1 rb45={rbm} pb45=1 rb46=50k pb46=0 rb47={rbp} pb47=1
+.param rb48=50k pb48=0 rb49={rbp} pb49=1 rb50=50k pb50=1 rb51={rbm} pb51=1 rb52=50k pb52=0 rb53={rbp} pb53=1 rb54=50k pb54=1 rb55={rbm} pb55=1
+.param rb56=50k pb56=0 rb57={rbp} pb57=1 rb58=50k pb58=1 rb59={rbm} pb59=1 rb60=50k pb60=0 rb61={rbp} pb61=1 rb62=50k pb62=1 rb63=50k pb63=0
+
+.param prog_mode=1 prog_addr=63
+.param t_ramp=1u t_clock=1.05u t_reset=1.5u t_go=3.8u t_reset2=11.2u t_stop=28.4u
+
+.option method=trap reltol=2e-4 rshunt=1e12 klu
+
+.control
+* marginal fuses from the bench copies and the calibration leg's current, with both supplies up
+alterparam v_start=1
+reset
+op
+let copy_resistance = v(copy_top) / 20u
+let link_resistance = v(link_top) / 1m
+let leg_current = (v(xdut.xrefcal.bl8) - v(xdut.xrefcal.f8)) / copy_resistance
+let margin_ohm = 0.006 / leg_current
+let r_plus = copy_resistance + margin_ohm - link_resistance
+let r_minus = copy_resistance - margin_ohm - link_resistance
+echo "rcal_kohm = $&copy_resistance"
+echo "link_ohm = $&link_resistance"
+let leg_current_ua = leg_current * 1e6
+echo "leg_current_ua = $&leg_current_ua"
+if leg_current lt 10u
+  echo "bench: no current in the calibration leg at the sizing op"
+  quit 1
+end
+alterparam rbp = $&r_plus
+alterparam rbm = $&r_minus
+alterparam v_start=0
+reset
+
+save v(valid) v(cal_err) v(prog_done) v(prog_ok) v(trim0) v(trim1) v(trim2) v(trim3) v(trim4) i(vsup) i(vqsup)
+save v(data0) v(data1) v(data2) v(data3) v(data4) v(data5) v(data6) v(data7) v(data8) v(data9) v(data10) v(data11) v(data12) v(data13) v(data14) v(data15) v(data16) v(data17) v(data18) v(data19) v(data20) v(data21) v(data22) v(data23) v(data24) v(data25) v(data26) v(data27) v(data28) v(data29) v(data30) v(data31) v(data32) v(data33) v(data34) v(data35) v(data36) v(data37) v(data38) v(data39) v(data40) v(data41) v(data42) v(data43) v(data44) v(data45) v(data46) v(data47) v(data48) v(data49) v(data50) v(data51) v(data52) v(data53) v(data54) v(data55) v(data56) v(data57) v(data58) v(data59) v(data60) v(data61) v(data62) v(data63)
+tran 1n $&t_stop 0 5n
+
+* prog_ok at the end of the program phase, data at the end of the read
+let expected = vector(64)
+let expected[1] = 1
+let expected[2] = 1
+let expected[5] = 1
+let expected[6] = 1
+let expected[8] = 1
+let expected[11] = 1
+let expected[12] = 1
+let expected[15] = 1
+let expected[17] = 1
+let expected[18] = 1
+let expected[21] = 1
+let expected[22] = 1
+let expected[24] = 1
+let expected[27] = 1
+let expected[28] = 1
+let expected[31] = 1
+let expected[33] = 1
+let expected[34] = 1
+let expected[37] = 1
+let expected[38] = 1
+let expected[40] = 1
+let expected[43] = 1
+let expected[44] = 1
+let expected[47] = 1
+let expected[49] = 1
+let expected[50] = 1
+let expected[53] = 1
+let expected[54] = 1
+let expected[57] = 1
+let expected[58] = 1
+let expected[61] = 1
+let expected[62] = 1
+let expected[63] = 1
+meas tran ok_at_reset find v(prog_ok) at=11.1u
+meas tran done_at_reset find v(prog_done) at=11.1u
+let prog_ok = (ok_at_reset gt 0.5) * (done_at_reset gt 0.5)
+echo "prog_ok = $&prog_ok"
+let last = length(time) - 1
+let errors = 0
+let k = 0
+while k < 64
+  let bit = v(data$&k)[last] gt 0.5
+  if bit ne expected[k]
+    let errors = errors + 1
+    echo "bench: bit $&k reads $&bit"
+  end
+  let k = k + 1
+end
+let valid_end = v(valid)[last] gt 0.5
+if valid_end lt 0.5
+  let errors = 64
+end
+echo "data_errors = $&errors"
+let code = (v(trim0)[last] gt 0.5) + 2*(v(trim1)[last] gt 0.5) + 4*(v(trim2)[last] gt 0.5) + 8*(v(trim3)[last] gt 0.5) + 16*(v(trim4)[last] gt 0.5)
+echo "trim_code = $&code"
+let cal_error = v(cal_err)[last] gt 0.5
+echo "cal_err = $&cal_error"
+meas tran t_valid when v(valid)=0.5 rise=1 from=11.5u
+* the bench's ramp and reset take t_reset (1.5 us) before the read's own reset release
+let t_valid_us = (t_valid - 11.5u + 1.5u) * 1e6
+echo "t_valid_us = $&t_valid_us"
+meas tran i_read avg i(vsup) from=14u to=$&t_valid
+let idd_read_ua = -i_read * 1e6
+echo "idd_read_ua = $&idd_read_ua"
+.endc
+.end

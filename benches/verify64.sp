@@ -1,0 +1,49 @@
+etfuse64 verify: a fuse that blows only to 10 kohm fails its verify and reads 1 in a normal read
+.include $ROOT/spice/efuse.spice
+.include $ROOT/spice/fusecell.spice
+.include $ROOT/spice/column.spice
+.include $ROOT/spice/rowdriver.spice
+.include $ROOT/spice/wellswitch.spice
+.include $ROOT/spice/array64.spice
+.include $ROOT/spice/refcal64.spice
+.include $ROOT/spice/etfuse64.spice
+.include $ROOT/benches/pins64.spi
+
+* fuse 0 (row 0, column 0) is read first after the read's calibration, so the run stops once
+* its bit is in; every other fuse is intact
+.param rb0=10k pb0=0
+.param rb1=50k rb2=50k rb3=50k rb4=50k rb5=50k rb6=50k rb7=50k rb8=50k rb9=50k rb10=50k rb11=50k
++ rb12=50k rb13=50k rb14=50k rb15=50k rb16=50k rb17=50k rb18=50k rb19=50k rb20=50k rb21=50k rb22=50k
++ rb23=50k rb24=50k rb25=50k rb26=50k rb27=50k rb28=50k rb29=50k rb30=50k rb31=50k rb32=50k rb33=50k
++ rb34=50k rb35=50k rb36=50k rb37=50k rb38=50k rb39=50k rb40=50k rb41=50k rb42=50k rb43=50k rb44=50k
++ rb45=50k rb46=50k rb47=50k rb48=50k rb49=50k rb50=50k rb51=50k rb52=50k rb53=50k rb54=50k rb55=50k
++ rb56=50k rb57=50k rb58=50k rb59=50k rb60=50k rb61=50k rb62=50k rb63=50k
+.param pb1=0 pb2=0 pb3=0 pb4=0 pb5=0 pb6=0 pb7=0 pb8=0 pb9=0 pb10=0 pb11=0 pb12=0 pb13=0 pb14=0
++ pb15=0 pb16=0 pb17=0 pb18=0 pb19=0 pb20=0 pb21=0 pb22=0 pb23=0 pb24=0 pb25=0 pb26=0 pb27=0 pb28=0
++ pb29=0 pb30=0 pb31=0 pb32=0 pb33=0 pb34=0 pb35=0 pb36=0 pb37=0 pb38=0 pb39=0 pb40=0 pb41=0 pb42=0
++ pb43=0 pb44=0 pb45=0 pb46=0 pb47=0 pb48=0 pb49=0 pb50=0 pb51=0 pb52=0 pb53=0 pb54=0 pb55=0 pb56=0
++ pb57=0 pb58=0 pb59=0 pb60=0 pb61=0 pb62=0 pb63=0
+
+.param prog_mode=1 prog_addr=0
+.param t_ramp=1u t_clock=1.05u t_reset=1.5u t_go=3.8u t_reset2=11.2u t_stop=14.2u
+
+.option method=trap reltol=2e-4 rshunt=1e12 klu
+
+.control
+save v(valid) v(prog_done) v(prog_ok) v(data0)
+tran 1n $&t_stop 0 5n
+
+* the verify's outcome just before the second reset, the fuse's bit at the end
+meas tran ok_at_reset find v(prog_ok) at=11.1u
+meas tran done_at_reset find v(prog_done) at=11.1u
+let done = done_at_reset gt 0.5
+if done lt 0.5
+  echo "bench: prog_done did not rise before the second reset"
+end
+let prog_ok = (ok_at_reset gt 0.5) + (done lt 0.5)
+echo "prog_ok = $&prog_ok"
+let last = length(time) - 1
+let normal_bit = v(data0)[last] gt 0.5
+echo "normal_bit = $&normal_bit"
+.endc
+.end
