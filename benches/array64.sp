@@ -31,37 +31,43 @@ etfuse64 array: preset pattern, far-corner fuse programmed and verified, then a 
 .param rb56=50k pb56=0 rb57={rbp} pb57=1 rb58=50k pb58=1 rb59={rbm} pb59=1 rb60=50k pb60=0 rb61={rbp} pb61=1 rb62=50k pb62=1 rb63=50k pb63=0
 
 .param prog_mode=1 prog_addr=63
-.param t_ramp=1u t_clock=1.05u t_reset=1.5u t_go=3.8u t_reset2=11.2u t_stop=28.4u
+.param t_ramp=1u t_clock=1.05u t_reset=1.5u t_go=3.8u t_reset2=11.2u
 
 .option method=trap reltol=2e-4 rshunt=1e12 klu
 
 .control
-* marginal fuses from the bench copies and the calibration leg's current, with both supplies up
-alterparam v_start=1
-reset
-op
-let copy_resistance = v(copy_top) / 20u
-let link_resistance = v(link_top) / 1m
-let leg_current = (v(xdut.xrefcal.bl8) - v(xdut.xrefcal.f8)) / copy_resistance
+* marginal fuses from the bench copies and the normal leg's current, read at the end of a
+* short run to just before reset release, where the reset values hold that leg selected
+save v(copy_top) v(link_top) v(xdut.xrefcal.bl8) v(xdut.xrefcal.f8) v(xdut.csel8)
+tran 1n 1.45u 0 5n
+let last = length(time) - 1
+let copy_resistance = v(copy_top)[last] / 20u
+let link_resistance = v(link_top)[last] / 1m
+let leg_current = (v(xdut.xrefcal.bl8)[last] - v(xdut.xrefcal.f8)[last]) / copy_resistance
 let margin_ohm = 0.006 / leg_current
 let r_plus = copy_resistance + margin_ohm - link_resistance
 let r_minus = copy_resistance - margin_ohm - link_resistance
-echo "rcal_kohm = $&copy_resistance"
+let rcal_kohm = copy_resistance / 1k
+echo "rcal_kohm = $&rcal_kohm"
 echo "link_ohm = $&link_resistance"
 let leg_current_ua = leg_current * 1e6
 echo "leg_current_ua = $&leg_current_ua"
+if v(xdut.csel8)[last] lt 0.5
+  echo "bench: the normal leg is not selected at the sizing point"
+  quit 1
+end
 if leg_current lt 10u
-  echo "bench: no current in the calibration leg at the sizing op"
+  echo "bench: no current in the calibration leg at the sizing point"
   quit 1
 end
 alterparam rbp = $&r_plus
 alterparam rbm = $&r_minus
-alterparam v_start=0
 reset
+destroy all
 
 save v(valid) v(cal_err) v(prog_done) v(prog_ok) v(trim0) v(trim1) v(trim2) v(trim3) v(trim4) i(vsup) i(vqsup)
 save v(data0) v(data1) v(data2) v(data3) v(data4) v(data5) v(data6) v(data7) v(data8) v(data9) v(data10) v(data11) v(data12) v(data13) v(data14) v(data15) v(data16) v(data17) v(data18) v(data19) v(data20) v(data21) v(data22) v(data23) v(data24) v(data25) v(data26) v(data27) v(data28) v(data29) v(data30) v(data31) v(data32) v(data33) v(data34) v(data35) v(data36) v(data37) v(data38) v(data39) v(data40) v(data41) v(data42) v(data43) v(data44) v(data45) v(data46) v(data47) v(data48) v(data49) v(data50) v(data51) v(data52) v(data53) v(data54) v(data55) v(data56) v(data57) v(data58) v(data59) v(data60) v(data61) v(data62) v(data63)
-tran 1n $&t_stop 0 5n
+tran 1n 28.4u 0 5n
 
 * prog_ok at the end of the program phase, data at the end of the read
 let expected = vector(64)

@@ -8,7 +8,7 @@ etfuse64 leakage: normal trip resistance with every other fuse intact and then b
 .include $ROOT/spice/refcal64.spice
 
 * read path held in one state: a calibration leg, or fuse 63 (row 7, column 7) at rb63
-.param cal=1 mode=0 vq={vqps} rb63=8k pb63=1 pblank=0
+.param cal=1 mode=0 vq={vqps} rb63=8k pb63=1 pblank=0 rblank=10Meg
 
 Vdd vdd 0 {vdd}
 Vqps vqps 0 {vq}
@@ -93,7 +93,7 @@ Vcp6 colp_in6 0 0
 Vwp7 wlp_in7 0 0
 Vcp7 colp_in7 0 0
 
-* the other 63 fuses intact (pblank 0) or blown to 50 kohm (pblank 1)
+* the other 63 fuses intact (pblank 0) or open (pblank 1, 10 Mohm), which cuts their cells off bl
 Xarray ncom wlr_in0 wlr_in1 wlr_in2 wlr_in3 wlr_in4 wlr_in5 wlr_in6 wlr_in7 wlp_in0 wlp_in1 wlp_in2
 + wlp_in3 wlp_in4 wlp_in5 wlp_in6 wlp_in7 colp_in0 colp_in1 colp_in2 colp_in3 colp_in4 colp_in5
 + colp_in6 colp_in7 csel0 csel1 csel2 csel3 csel4 csel5 csel6 csel7 cselb0 cselb1 cselb2 cselb3
@@ -106,7 +106,16 @@ Xarray ncom wlr_in0 wlr_in1 wlr_in2 wlr_in3 wlr_in4 wlr_in5 wlr_in6 wlr_in7 wlp_
 + pb36={pblank} pb37={pblank} pb38={pblank} pb39={pblank} pb40={pblank} pb41={pblank} pb42={pblank}
 + pb43={pblank} pb44={pblank} pb45={pblank} pb46={pblank} pb47={pblank} pb48={pblank} pb49={pblank}
 + pb50={pblank} pb51={pblank} pb52={pblank} pb53={pblank} pb54={pblank} pb55={pblank} pb56={pblank}
-+ pb57={pblank} pb58={pblank} pb59={pblank} pb60={pblank} pb61={pblank} pb62={pblank}
++ pb57={pblank} pb58={pblank} pb59={pblank} pb60={pblank} pb61={pblank} pb62={pblank} rb0={rblank}
++ rb1={rblank} rb2={rblank} rb3={rblank} rb4={rblank} rb5={rblank} rb6={rblank} rb7={rblank}
++ rb8={rblank} rb9={rblank} rb10={rblank} rb11={rblank} rb12={rblank} rb13={rblank} rb14={rblank}
++ rb15={rblank} rb16={rblank} rb17={rblank} rb18={rblank} rb19={rblank} rb20={rblank} rb21={rblank}
++ rb22={rblank} rb23={rblank} rb24={rblank} rb25={rblank} rb26={rblank} rb27={rblank} rb28={rblank}
++ rb29={rblank} rb30={rblank} rb31={rblank} rb32={rblank} rb33={rblank} rb34={rblank} rb35={rblank}
++ rb36={rblank} rb37={rblank} rb38={rblank} rb39={rblank} rb40={rblank} rb41={rblank} rb42={rblank}
++ rb43={rblank} rb44={rblank} rb45={rblank} rb46={rblank} rb47={rblank} rb48={rblank} rb49={rblank}
++ rb50={rblank} rb51={rblank} rb52={rblank} rb53={rblank} rb54={rblank} rb55={rblank} rb56={rblank}
++ rb57={rblank} rb58={rblank} rb59={rblank} rb60={rblank} rb61={rblank} rb62={rblank}
 
 * bench copies at this corner, without mismatch: Rcal as drawn and an intact link
 Icopy 0 copy_top 20u
@@ -118,39 +127,63 @@ Xlink link_top 0 efuse
 .option rshunt=1e12
 
 .control
+* Each op opens a plot of its own, so every value is kept in a variable at once.
 op
 let rcal = v(copy_top) / 20u
 let link = v(link_top) / 1m
+let r_low = 0.97 * rcal - link
+let r_high = 1.03 * rcal - link
+set rcal = "$&rcal"
+set link = "$&link"
+set r_low = "$&r_low"
+set r_high = "$&r_high"
+
+* normal leg
 alterparam mode = 0
 alterparam cal = 1
 reset
 op
 let v_leg = v(ncom)
-let leg_current = (v(xrefcal.bl8) - v(xrefcal.f8)) / rcal
-let r_low = 0.97 * rcal - link
-let r_high = 1.03 * rcal - link
-let trips = vector(2)
-let p = 0
-while p < 2
-  alterparam pblank = $&p
-  alterparam cal = 0
-  alterparam rb63 = $&r_low
-  reset
-  op
-  let v_low = v(ncom)
-  alterparam rb63 = $&r_high
-  reset
-  op
-  let v_high = v(ncom)
-  let trips[p] = r_low + (v_leg - v_low) / (v_high - v_low) * (r_high - r_low) + link
-  let p = p + 1
-end
-let shift_ohm = trips[1] - trips[0]
-let shift_mv = abs(shift_ohm * leg_current) * 1e3
-let intact_kohm = trips[0] / 1k
-let blown_kohm = trips[1] / 1k
-echo "trip_intact_kohm = $&intact_kohm"
-echo "trip_blown_kohm = $&blown_kohm"
+let leg_current = (v(xrefcal.bl8) - v(xrefcal.f8)) / $rcal
+set v_leg = "$&v_leg"
+set leg_current = "$&leg_current"
+
+* fuse 63 with every other fuse intact
+alterparam pblank = 0
+alterparam cal = 0
+alterparam rb63 = $r_low
+reset
+op
+let v_low = v(ncom)
+set v_low = "$&v_low"
+alterparam rb63 = $r_high
+reset
+op
+let v_high = v(ncom)
+let trip_intact = $r_low + ($v_leg - $v_low) / (v_high - $v_low) * ($r_high - $r_low) + $link
+set trip_intact = "$&trip_intact"
+let trip_kohm = trip_intact / 1k
+echo "trip_intact_kohm = $&trip_kohm"
+
+* fuse 63 with every other fuse blown
+alterparam pblank = 1
+alterparam cal = 0
+alterparam rb63 = $r_low
+reset
+op
+let v_low = v(ncom)
+set v_low = "$&v_low"
+alterparam rb63 = $r_high
+reset
+op
+let v_high = v(ncom)
+let trip_blown = $r_low + ($v_leg - $v_low) / (v_high - $v_low) * ($r_high - $r_low) + $link
+set trip_blown = "$&trip_blown"
+let trip_kohm = trip_blown / 1k
+echo "trip_blown_kohm = $&trip_kohm"
+
+let shift_ohm = $trip_blown - $trip_intact
+let shift_mv = abs(shift_ohm * $leg_current) * 1e3
 echo "shift_ohm = $&shift_ohm"
 echo "shift_mv = $&shift_mv"
 .endc

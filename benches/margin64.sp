@@ -8,7 +8,7 @@ etfuse64 margin: trip resistance of each margin mode against its target, vqps at
 .include $ROOT/spice/refcal64.spice
 
 * read path held in one state: a calibration leg, or fuse 63 (row 7, column 7) at rb63
-.param cal=1 mode=0 vq={vqps} rb63=8k pb63=1 pblank=0
+.param cal=1 mode=0 vq={vqps} rb63=8k pb63=1 pblank=0 rblank=10Meg
 
 Vdd vdd 0 {vdd}
 Vqps vqps 0 {vq}
@@ -93,7 +93,7 @@ Vcp6 colp_in6 0 0
 Vwp7 wlp_in7 0 0
 Vcp7 colp_in7 0 0
 
-* the other 63 fuses intact (pblank 0) or blown to 50 kohm (pblank 1)
+* the other 63 fuses intact (pblank 0) or open (pblank 1, 10 Mohm), which cuts their cells off bl
 Xarray ncom wlr_in0 wlr_in1 wlr_in2 wlr_in3 wlr_in4 wlr_in5 wlr_in6 wlr_in7 wlp_in0 wlp_in1 wlp_in2
 + wlp_in3 wlp_in4 wlp_in5 wlp_in6 wlp_in7 colp_in0 colp_in1 colp_in2 colp_in3 colp_in4 colp_in5
 + colp_in6 colp_in7 csel0 csel1 csel2 csel3 csel4 csel5 csel6 csel7 cselb0 cselb1 cselb2 cselb3
@@ -106,7 +106,16 @@ Xarray ncom wlr_in0 wlr_in1 wlr_in2 wlr_in3 wlr_in4 wlr_in5 wlr_in6 wlr_in7 wlp_
 + pb36={pblank} pb37={pblank} pb38={pblank} pb39={pblank} pb40={pblank} pb41={pblank} pb42={pblank}
 + pb43={pblank} pb44={pblank} pb45={pblank} pb46={pblank} pb47={pblank} pb48={pblank} pb49={pblank}
 + pb50={pblank} pb51={pblank} pb52={pblank} pb53={pblank} pb54={pblank} pb55={pblank} pb56={pblank}
-+ pb57={pblank} pb58={pblank} pb59={pblank} pb60={pblank} pb61={pblank} pb62={pblank}
++ pb57={pblank} pb58={pblank} pb59={pblank} pb60={pblank} pb61={pblank} pb62={pblank} rb0={rblank}
++ rb1={rblank} rb2={rblank} rb3={rblank} rb4={rblank} rb5={rblank} rb6={rblank} rb7={rblank}
++ rb8={rblank} rb9={rblank} rb10={rblank} rb11={rblank} rb12={rblank} rb13={rblank} rb14={rblank}
++ rb15={rblank} rb16={rblank} rb17={rblank} rb18={rblank} rb19={rblank} rb20={rblank} rb21={rblank}
++ rb22={rblank} rb23={rblank} rb24={rblank} rb25={rblank} rb26={rblank} rb27={rblank} rb28={rblank}
++ rb29={rblank} rb30={rblank} rb31={rblank} rb32={rblank} rb33={rblank} rb34={rblank} rb35={rblank}
++ rb36={rblank} rb37={rblank} rb38={rblank} rb39={rblank} rb40={rblank} rb41={rblank} rb42={rblank}
++ rb43={rblank} rb44={rblank} rb45={rblank} rb46={rblank} rb47={rblank} rb48={rblank} rb49={rblank}
++ rb50={rblank} rb51={rblank} rb52={rblank} rb53={rblank} rb54={rblank} rb55={rblank} rb56={rblank}
++ rb57={rblank} rb58={rblank} rb59={rblank} rb60={rblank} rb61={rblank} rb62={rblank}
 
 * bench copies at this corner, without mismatch: Rcal as drawn and an intact link
 Icopy 0 copy_top 20u
@@ -119,70 +128,178 @@ Xlink link_top 0 efuse
 
 .control
 * ncom with the mode's leg selected, then with fuse 63 at 0.95 and 1.05 of the target; ncom is
-* linear in the fuse's resistance, and calibration trims the comparator to the leg's level
+* linear in the fuse's resistance, and calibration trims the comparator to the leg's level.
+* Each op opens a plot of its own, so every value is kept in a variable at once.
 op
 let rcal = v(copy_top) / 20u
 let link = v(link_top) / 1m
-let vqlist = vector(2)
-let vqlist[1] = 3.6
-let q = 0
-while q < 2
-  let vq_now = vqlist[q]
-  alterparam vq = $&vq_now
-  let m = 1
-  while m < 3
-    let target = 2 * rcal
-    if m eq 2
-      let target = rcal / 2
-    end
-    alterparam mode = $&m
-    alterparam cal = 1
-    reset
-    op
-    let v_leg = v(ncom)
-    let r_low = 0.95 * target - link
-    let r_high = 1.05 * target - link
-    alterparam cal = 0
-    alterparam rb63 = $&r_low
-    reset
-    op
-    let v_low = v(ncom)
-    alterparam rb63 = $&r_high
-    reset
-    op
-    let v_high = v(ncom)
-    let r_trip = r_low + (v_leg - v_low) / (v_high - v_low) * (r_high - r_low) + link
-    let error_pct = (r_trip / target - 1) * 100
-    let error_abs = abs(error_pct)
-    let trip_kohm = r_trip / 1k
-    if m eq 1
-      if q eq 0
-        echo "high_trip_kohm_vqps0 = $&trip_kohm"
-        echo "high_signed_pct_vqps0 = $&error_pct"
-        echo "high_error_pct_vqps0 = $&error_abs"
-      else
-        echo "high_trip_kohm_vqps36 = $&trip_kohm"
-        echo "high_signed_pct_vqps36 = $&error_pct"
-        echo "high_error_pct_vqps36 = $&error_abs"
-      end
-    else
-      if q eq 0
-        echo "low_trip_kohm_vqps0 = $&trip_kohm"
-        echo "low_signed_pct_vqps0 = $&error_pct"
-        echo "low_error_pct_vqps0 = $&error_abs"
-      else
-        echo "low_trip_kohm_vqps36 = $&trip_kohm"
-        echo "low_signed_pct_vqps36 = $&error_pct"
-        echo "low_error_pct_vqps36 = $&error_abs"
-      end
-    end
-    let ncom_mv = v_leg * 1e3
-    let nref_mv = v(nref) * 1e3
-    echo "bench: mode $&m vqps $&vq_now ncom at the leg $&ncom_mv mV, nref $&nref_mv mV"
-    let m = m + 1
-  end
-  let q = q + 1
-end
-echo "rcal_kohm = $&rcal"
+set rcal = "$&rcal"
+set link = "$&link"
+let rcal_kohm = rcal / 1k
+echo "rcal_kohm = $&rcal_kohm"
+
+* mode 1, vqps 0 V
+alterparam vq = 0
+alterparam mode = 1
+alterparam cal = 1
+reset
+op
+let v_leg = v(ncom)
+let ncom_mv = v(ncom) * 1e3
+let nref_mv = v(nref) * 1e3
+echo "high_ncom_mv_vqps0 = $&ncom_mv"
+echo "high_nref_mv_vqps0 = $&nref_mv"
+set ncom_high_vqps0 = "$&ncom_mv"
+set nref_high_vqps0 = "$&nref_mv"
+let demand_mv = ncom_mv - nref_mv
+echo "high_trim_demand_mv_vqps0 = $&demand_mv"
+let r_low = 0.95 * 2 * $rcal - $link
+let r_high = 1.05 * 2 * $rcal - $link
+set v_leg = "$&v_leg"
+set r_low = "$&r_low"
+set r_high = "$&r_high"
+alterparam cal = 0
+alterparam rb63 = $r_low
+reset
+op
+let v_low = v(ncom)
+set v_low = "$&v_low"
+alterparam rb63 = $r_high
+reset
+op
+let v_high = v(ncom)
+let r_trip = $r_low + ($v_leg - $v_low) / (v_high - $v_low) * ($r_high - $r_low) + $link
+let signed_pct = (r_trip / (2 * $rcal) - 1) * 100
+let error_pct = abs(signed_pct)
+let trip_kohm = r_trip / 1k
+echo "high_trip_kohm_vqps0 = $&trip_kohm"
+echo "high_signed_pct_vqps0 = $&signed_pct"
+echo "high_error_pct_vqps0 = $&error_pct"
+
+* mode 2, vqps 0 V
+alterparam vq = 0
+alterparam mode = 2
+alterparam cal = 1
+reset
+op
+let v_leg = v(ncom)
+let ncom_mv = v(ncom) * 1e3
+let nref_mv = v(nref) * 1e3
+echo "low_ncom_mv_vqps0 = $&ncom_mv"
+echo "low_nref_mv_vqps0 = $&nref_mv"
+set ncom_low_vqps0 = "$&ncom_mv"
+set nref_low_vqps0 = "$&nref_mv"
+let demand_mv = ncom_mv - nref_mv
+echo "low_trim_demand_mv_vqps0 = $&demand_mv"
+let r_low = 0.95 * 0.5 * $rcal - $link
+let r_high = 1.05 * 0.5 * $rcal - $link
+set v_leg = "$&v_leg"
+set r_low = "$&r_low"
+set r_high = "$&r_high"
+alterparam cal = 0
+alterparam rb63 = $r_low
+reset
+op
+let v_low = v(ncom)
+set v_low = "$&v_low"
+alterparam rb63 = $r_high
+reset
+op
+let v_high = v(ncom)
+let r_trip = $r_low + ($v_leg - $v_low) / (v_high - $v_low) * ($r_high - $r_low) + $link
+let signed_pct = (r_trip / (0.5 * $rcal) - 1) * 100
+let error_pct = abs(signed_pct)
+let trip_kohm = r_trip / 1k
+echo "low_trip_kohm_vqps0 = $&trip_kohm"
+echo "low_signed_pct_vqps0 = $&signed_pct"
+echo "low_error_pct_vqps0 = $&error_pct"
+
+* mode 1, vqps 3.6 V
+alterparam vq = 3.6
+alterparam mode = 1
+alterparam cal = 1
+reset
+op
+let v_leg = v(ncom)
+let ncom_mv = v(ncom) * 1e3
+let nref_mv = v(nref) * 1e3
+echo "high_ncom_mv_vqps36 = $&ncom_mv"
+echo "high_nref_mv_vqps36 = $&nref_mv"
+set ncom_high_vqps36 = "$&ncom_mv"
+set nref_high_vqps36 = "$&nref_mv"
+let demand_mv = ncom_mv - nref_mv
+echo "high_trim_demand_mv_vqps36 = $&demand_mv"
+let r_low = 0.95 * 2 * $rcal - $link
+let r_high = 1.05 * 2 * $rcal - $link
+set v_leg = "$&v_leg"
+set r_low = "$&r_low"
+set r_high = "$&r_high"
+alterparam cal = 0
+alterparam rb63 = $r_low
+reset
+op
+let v_low = v(ncom)
+set v_low = "$&v_low"
+alterparam rb63 = $r_high
+reset
+op
+let v_high = v(ncom)
+let r_trip = $r_low + ($v_leg - $v_low) / (v_high - $v_low) * ($r_high - $r_low) + $link
+let signed_pct = (r_trip / (2 * $rcal) - 1) * 100
+let error_pct = abs(signed_pct)
+let trip_kohm = r_trip / 1k
+echo "high_trip_kohm_vqps36 = $&trip_kohm"
+echo "high_signed_pct_vqps36 = $&signed_pct"
+echo "high_error_pct_vqps36 = $&error_pct"
+
+* mode 2, vqps 3.6 V
+alterparam vq = 3.6
+alterparam mode = 2
+alterparam cal = 1
+reset
+op
+let v_leg = v(ncom)
+let ncom_mv = v(ncom) * 1e3
+let nref_mv = v(nref) * 1e3
+echo "low_ncom_mv_vqps36 = $&ncom_mv"
+echo "low_nref_mv_vqps36 = $&nref_mv"
+set ncom_low_vqps36 = "$&ncom_mv"
+set nref_low_vqps36 = "$&nref_mv"
+let demand_mv = ncom_mv - nref_mv
+echo "low_trim_demand_mv_vqps36 = $&demand_mv"
+let r_low = 0.95 * 0.5 * $rcal - $link
+let r_high = 1.05 * 0.5 * $rcal - $link
+set v_leg = "$&v_leg"
+set r_low = "$&r_low"
+set r_high = "$&r_high"
+alterparam cal = 0
+alterparam rb63 = $r_low
+reset
+op
+let v_low = v(ncom)
+set v_low = "$&v_low"
+alterparam rb63 = $r_high
+reset
+op
+let v_high = v(ncom)
+let r_trip = $r_low + ($v_leg - $v_low) / (v_high - $v_low) * ($r_high - $r_low) + $link
+let signed_pct = (r_trip / (0.5 * $rcal) - 1) * 100
+let error_pct = abs(signed_pct)
+let trip_kohm = r_trip / 1k
+echo "low_trip_kohm_vqps36 = $&trip_kohm"
+echo "low_signed_pct_vqps36 = $&signed_pct"
+echo "low_error_pct_vqps36 = $&error_pct"
+* the inputs' highest level at a threshold, against the core's 0.2 V of headroom
+let levels = vector(8)
+let levels[0] = $ncom_high_vqps0
+let levels[1] = $ncom_low_vqps0
+let levels[2] = $ncom_high_vqps36
+let levels[3] = $ncom_low_vqps36
+let levels[4] = $nref_high_vqps0
+let levels[5] = $nref_low_vqps0
+let levels[6] = $nref_high_vqps36
+let levels[7] = $nref_low_vqps36
+let input_max_mv = vecmax(levels)
+echo "input_max_mv = $&input_max_mv"
 .endc
 .end
