@@ -1,4 +1,4 @@
-etfuse64 program: one pulse on fuse 63, then vqps and vdd each ramped down and up with the other present
+etfuse64 program: one pulse on fuse 63, then vqps ramped with vdd present, vdd with vqps present, and vqps with vdd at 0 V
 .include $ROOT/spice/efuse.spice
 .include $ROOT/spice/fusecell.spice
 .include $ROOT/spice/column.spice
@@ -9,13 +9,16 @@ etfuse64 program: one pulse on fuse 63, then vqps and vdd each ramped down and u
 .param t_colp=0.5u t_cycle=100n t_pulse=5u t_ramp=2u t_edge=0.2n
 .param t_wlp={t_colp+t_cycle} t_wlp_off={t_wlp+t_pulse} t_colp_off={t_wlp_off+t_cycle}
 .param t_vqps_down=6u t_vqps_up={t_vqps_down+t_ramp+0.5u}
-.param t_vdd_down={t_vqps_up+t_ramp+0.5u} t_vdd_up={t_vdd_down+t_ramp+0.5u}
-.param t_stop={t_vdd_up+t_ramp+0.5u}
+.param t_vdd_down={t_vqps_up+t_ramp+0.5u}
+.param t_vqps_off={t_vdd_down+t_ramp+0.5u} t_vqps_on={t_vqps_off+t_ramp+0.5u}
+.param t_vdd_up={t_vqps_on+t_ramp+0.5u} t_stop={t_vdd_up+t_ramp+0.5u}
 
 * supplies, vqps through its pad and bond wire
+* while vdd is at 0 V, vqps goes down and up once more: the level shifters' inputs mean
+* nothing then, and the array must hold itself off from vqps alone
 Vdd vdd 0 PWL(0 {vdd} {t_vdd_down} {vdd} {t_vdd_down+t_ramp} 0 {t_vdd_up} 0 {t_vdd_up+t_ramp} {vdd})
 Vqps_pin vqps_pin 0 PWL(0 {vqps} {t_vqps_down} {vqps} {t_vqps_down+t_ramp} 0 {t_vqps_up} 0
-+ {t_vqps_up+t_ramp} {vqps})
++ {t_vqps_up+t_ramp} {vqps} {t_vqps_off} {vqps} {t_vqps_off+t_ramp} 0 {t_vqps_on} 0 {t_vqps_on+t_ramp} {vqps})
 Rqps vqps_pin vqps 0.5
 Vss vss 0 0
 Xwell vdd vqps vmax wellswitch
@@ -108,7 +111,11 @@ while k < 64
   let k = k + 1
 end
 save v(vdd) v(vss) v(vqps) v(vmax) v(ncom)
-save v(xarr.bl7) v(xarr.wlp7_7) v(xarr.colp_h7)
+let k = 0
+while k < 8
+  save v(xarr.wlp{$&k}) v(xarr.colp_h{$&k})
+  let k = k + 1
+end
 
 * terminals of the thin-oxide devices: eight columns, then eight row drivers
 let block = 0
@@ -140,7 +147,7 @@ while block < 16
   let block = block + 1
 end
 
-tran 1n $t_stop 0 10n
+tran 1n $t_stop 0 50n
 
 * program current of fuse 63, blow off
 let t_wlp = $t_wlp
@@ -192,6 +199,36 @@ while k < 64
   let k = k + 1
 end
 let disturb_ua = disturb * 1e6
+
+* hold-off with vdd missing: every wlp low and every Pc gate at vqps or above
+let missing = -1
+let missing = v(vdd) lt 0.2
+if vecmax(missing) < 0.5
+  echo "program: no samples with vdd at 0 V"
+  quit 1
+end
+let hold_wlp = -1
+let hold_pc = -10
+let k = 0
+while k < 8
+  let wlp_high = -1
+  let wlp_high = vecmax(v(xarr.wlp{$&k}) * missing)
+  let pc_open = -10
+  let pc_open = vecmax((v(vqps) - v(xarr.colp_h{$&k})) * missing - 10 * (1 - missing))
+  if wlp_high < -0.5 or pc_open < -9
+    echo "program: no wlp or Pc gate for line $&k"
+    quit 1
+  end
+  if wlp_high > hold_wlp
+    let hold_wlp = wlp_high
+  end
+  if pc_open > hold_pc
+    let hold_pc = pc_open
+  end
+  let k = k + 1
+end
+let hold_wlp_mv = hold_wlp * 1e3
+let hold_pc_v = hold_pc
 
 * thin-oxide stress: largest voltage between two terminals of one device, whole run
 let stress = -1
@@ -254,6 +291,8 @@ echo "t_above_10ma_us = $&t_above_10ma_us"
 echo "disturb_ua = $&disturb_ua"
 echo "stress_v = $&stress_v"
 echo "* worst thin-oxide device: $stress_device"
+echo "hold_wlp_mv = $&hold_wlp_mv"
+echo "hold_pc_v = $&hold_pc_v"
 rusage all
 .endc
 .end
