@@ -17,12 +17,16 @@ Vcol bl_col 0 0.16
 Vncom ncom 0 0.16
 Xcol bl_col ncom colp_h csel cselb colp vmax vqps vdd 0 column
 
+* Pc alone, gate on vmax as colp_h holds it
+Vpc bl_pc 0 0.16
+XPc bl_pc vmax vqps vmax sg13_hv_pmos w=200u l=0.45u ng=20 as=37.4p ad=34p ps=227.5u pd=206.8u
+
 * one cell of an unselected row
 Vcell bl_cell 0 0.16
 Xcell bl_cell 0 0 0 fusecell
 
 .option method=gear reltol=1e-4
-.save i(vcol) i(vcell) i(vqps)
+.save i(vcol) i(vcell) i(vpc) i(vncom)
 .tran 1n 1u
 
 .control
@@ -31,7 +35,11 @@ let last = length(time) - 1
 * positive into bl
 let column_na = i(vcol)[last] * 1e9
 let cell_na = i(vcell)[last] * 1e9
+let pc_na = i(vpc)[last] * 1e9
+let ncom_na = i(vncom)[last] * 1e9
 echo "column_into_bl_na = $&column_na"
+echo "pc_into_bl_na = $&pc_na"
+echo "column_into_ncom_na = $&ncom_na"
 echo "cell_into_bl_na = $&cell_na"
 .endc
 .end
