@@ -23,8 +23,9 @@ XNn2 hold    colp vss     vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p
 XNh bl hold vss vss sg13_hv_nmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 * read isolation: rd stays a threshold below vdd while bl is at vqps
-* 120u: 3 mV at 20 uA, gate 1.08 V, slow_cold
-XMi rd vdd bl vss sg13_hv_nmos w=120u l=0.45u ng=12 as=23.8p ad=20.4p ps=144.8u pd=124.1u
+* 240u: about 1.6 mV at 20 uA, gate 1.08 V, slow_cold; with 120u, ncom sat at 199 mV at
+* the low threshold at slow_hot, with 12 mV for the trim to take up
+XMi rd vdd bl vss sg13_hv_nmos w=240u l=0.45u ng=24 as=47.6p ad=40.8p ps=289.6u pd=248.2u
 
 * mux T-switch as in the etfuse front end
 XSa ncom csel  mid vss sg13_lv_nmos w=9u l=0.13u ng=2 as=3.06p ad=1.53p ps=19.36u pd=9.68u

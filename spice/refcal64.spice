@@ -5,7 +5,7 @@
 XSdA nref vdd dmid vss sg13_lv_nmos w=9u l=0.13u ng=2
 XSdB dmid vdd rd_ref vss sg13_lv_nmos w=72u l=0.13u ng=16
 XSdG dmid vss vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
-XMiR rd_ref vdd bl_ref vss sg13_hv_nmos w=120u l=0.45u ng=12
+XMiR rd_ref vdd bl_ref vss sg13_hv_nmos w=240u l=0.45u ng=24
 XRref1 bl_ref ref_mid vss rppd w=2.5u l=38.4u b=0
 XRref2 ref_mid f_ref vss rppd w=2.5u l=38.4u b=0
 XMrR f_ref vdd vss vss sg13_hv_nmos w=40u l=0.45u ng=4
@@ -30,7 +30,7 @@ XCref vss ncom nref vdd sg13_lv_pmos w=2u l=0.13u ng=1
 XA8 ncom csel8 mid8 vss sg13_lv_nmos w=9u l=0.13u ng=2
 XB8 mid8 csel8 rd8 vss sg13_lv_nmos w=72u l=0.13u ng=16
 XG8 mid8 cselb8 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
-XMi8 rd8 vdd bl8 vss sg13_hv_nmos w=120u l=0.45u ng=12
+XMi8 rd8 vdd bl8 vss sg13_hv_nmos w=240u l=0.45u ng=24
 XPc8 bl8 vmax vqps vmax sg13_hv_pmos w=200u l=0.45u ng=20
 XPd8 bl8 vss vss vss sg13_hv_nmos w=1u l=1u ng=1
 XCp8 bl8 vss vss vss sg13_hv_nmos w=280u l=0.45u ng=28
@@ -44,7 +44,7 @@ XMr8 f8 vdd vss vss sg13_hv_nmos w=40u l=0.45u ng=4
 XA9 ncom csel9 mid9 vss sg13_lv_nmos w=9u l=0.13u ng=2
 XB9 mid9 csel9 rd9 vss sg13_lv_nmos w=72u l=0.13u ng=16
 XG9 mid9 cselb9 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
-XMi9 rd9 vdd bl9 vss sg13_hv_nmos w=120u l=0.45u ng=12
+XMi9 rd9 vdd bl9 vss sg13_hv_nmos w=240u l=0.45u ng=24
 XPc9 bl9 vmax vqps vmax sg13_hv_pmos w=200u l=0.45u ng=20
 XPd9 bl9 vss vss vss sg13_hv_nmos w=1u l=1u ng=1
 XCp9 bl9 vss vss vss sg13_hv_nmos w=280u l=0.45u ng=28
@@ -60,7 +60,7 @@ XMr9 f9 vdd vss vss sg13_hv_nmos w=40u l=0.45u ng=4
 XA10 ncom csel10 mid10 vss sg13_lv_nmos w=9u l=0.13u ng=2
 XB10 mid10 csel10 rd10 vss sg13_lv_nmos w=72u l=0.13u ng=16
 XG10 mid10 cselb10 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
-XMi10 rd10 vdd bl10 vss sg13_hv_nmos w=120u l=0.45u ng=12
+XMi10 rd10 vdd bl10 vss sg13_hv_nmos w=240u l=0.45u ng=24
 XPc10 bl10 vmax vqps vmax sg13_hv_pmos w=200u l=0.45u ng=20
 XPd10 bl10 vss vss vss sg13_hv_nmos w=1u l=1u ng=1
 XCp10 bl10 vss vss vss sg13_hv_nmos w=280u l=0.45u ng=28
