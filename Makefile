@@ -10,10 +10,13 @@ DRAWN := core bias front
 
 all: build
 
-build: build/cosim/etfuse_cosim.so build/gates/etfuse_ctrl_gates.spice
+build: build/cosim/etfuse_cosim.so build/cosim/etfuse64_cosim.so build/gates/etfuse_ctrl_gates.spice
 
 build/cosim/etfuse_cosim.so: rtl/etfuse_ctrl.sv rtl/etfuse_cosim.v rtl/build_cosim.sh
 	bash rtl/build_cosim.sh
+
+build/cosim/etfuse64_cosim.so: rtl/etfuse64_ctrl.sv rtl/etfuse64_cosim.v rtl/build_cosim.sh
+	bash rtl/build_cosim.sh etfuse64
 
 # the controller as kit cells, whose leakage the power-down bench adds
 build/gates/etfuse_ctrl_gates.spice: rtl/etfuse_ctrl.sv rtl/build_gates.sh etfuse/gates.py
