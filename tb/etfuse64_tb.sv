@@ -1,0 +1,776 @@
+// Self-checking testbench of etfuse64_ctrl around a behavioural fuse array, comparator and clock gate
+`timescale 1ns / 1ps
+
+module etfuse64_tb;
+
+  // Falling edges come at 100 k ns and the release is on one of them, so edge m of
+  // a sequence is the falling edge 100 m ns after the release. The sequencer's first
+  // edge out of reset is edge 2, where the settle steps start.
+  localparam int MaxEdges   = 800;
+  localparam int StrobeMax  = 400;
+  localparam int FirstEdge  = 2;
+  localparam int RowEdges   = 18;
+  localparam int PulseEdges = 50;
+
+  localparam logic [10:0] LegNormal = 11'b001_0000_0000;
+  localparam logic [10:0] LegHigh   = 11'b010_0000_0000;
+  localparam logic [10:0] LegLow    = 11'b100_0000_0000;
+
+  logic       clk = 1'b0;
+  logic       rst_n = 1'b0;
+  logic       q;
+  logic       pd = 1'b0;
+  logic       trim_ovr = 1'b0;
+  logic [4:0] trim_in = 5'd0;
+  logic       prog_en = 1'b0;
+  logic       prog_go = 1'b0;
+  logic [5:0] addr = 6'd0;
+  logic [1:0] margin = 2'b00;
+
+  wire  [7:0]  wlr;
+  wire  [7:0]  wlp;
+  wire  [7:0]  col_prog;
+  wire  [10:0] csel;
+  wire  [4:0]  code;
+  wire         round;
+  wire         cmp_en;
+  wire         eq;
+  wire         pd_a;
+  wire  [1:0]  imode;
+  wire         valid;
+  wire         cal_err;
+  wire         prog_done;
+  wire         prog_ok;
+  wire  [63:0] data;
+  wire  [113:0] dout;
+
+  always #50 clk = ~clk;
+
+  etfuse64_ctrl dut (.*);
+
+  etfuse64_cosim wrapper (
+    .din  ({clk, rst_n, q, pd, trim_ovr, trim_in, prog_en, prog_go, addr, margin}),
+    .dout (dout)
+  );
+
+  // analog side
+  // Resistances are in units of Rcal, which gives 160 mV at 20 uA. The fuse
+  // current is 20 uA scaled by imode, the reference stays at 20 uA, and every path
+  // has a series resistance of 0.1 Rcal (switches, Mi and Mr) at the fuse current.
+  // Calibrating a margin mode at 20 uA, or on another leg, moves its threshold by
+  // 5 % or more, which the fuses at 2.05 and 0.475 Rcal read.
+  localparam real RcalMv = 160.0;
+  localparam real Series = 0.1;
+
+  real offset_mv = 0.0;
+  real step_mv = 1.5;
+  real fuse [64];
+  real blown_ratio = 6.25;
+  logic settle_q = 1'b0;
+
+  logic gate;
+  wire  strobe = clk & gate;
+
+  always @(clk or cmp_en) if (!clk) gate = cmp_en;
+
+  function automatic real current_scale(input logic [1:0] mode);
+    case (mode)
+      2'b00:   return 1.0;
+      2'b01:   return 0.5;
+      2'b10:   return 2.0;
+      default: return 0.0;
+    endcase
+  endfunction
+
+  function automatic real threshold(input logic [1:0] mode);
+    return mode == 2'b01 ? 2.0 : mode == 2'b10 ? 0.5 : 1.0;
+  endfunction
+
+  // the selected path's resistance, or a negative value when the selection is not one path
+  function automatic real selected_ratio();
+    int row_index;
+    if ($countones(csel) != 1) return -1.0;
+    if (csel[8]) return 1.0;
+    if (csel[9]) return 2.0;
+    if (csel[10]) return 0.5;
+    if ($countones(wlr) != 1) return -1.0;
+    row_index = 0;
+    for (int r = 0; r < 8; r++) if (wlr[r]) row_index = r;
+    for (int c = 0; c < 8; c++) if (csel[c]) return fuse[8 * row_index + c];
+    return -1.0;
+  endfunction
+
+  function automatic real input_mv(input real ratio);
+    integer trim;
+    trim = code;
+    return offset_mv + RcalMv * (current_scale(imode) * (ratio + Series) - (1.0 + Series)) +
+           (trim - 16) * step_mv - (round ? step_mv / 2.0 : 0.0);
+  endfunction
+
+  // residue at a mode's own leg before trimming
+  function automatic real leg_mv(input logic [1:0] mode);
+    return RcalMv * (current_scale(mode) * (threshold(mode) + Series) - (1.0 + Series));
+  endfunction
+
+  // comparator
+  // The first decision after a row change, and the first after a long pause, are
+  // taken from settle_q, because the controller must drop both.
+  realtime last_strobe = -1.0e9;
+  bit      wlr_moved = 1'b0;
+
+  always @(wlr) wlr_moved = 1'b1;
+
+  // strobe record
+  bit         recording = 1'b0;
+  realtime    release_time = 0.0;
+  int         strobe_total = 0;
+  int         strobe_edge [StrobeMax];
+  logic [4:0] strobe_code [StrobeMax];
+  logic       strobe_decision [StrobeMax];
+  bit         strobe_stale [StrobeMax];
+
+  always @(posedge strobe) begin : comparator
+    real  ratio;
+    bit   stale;
+    logic decision;
+    ratio = selected_ratio();
+    stale = $realtime - last_strobe > 300.0 || wlr_moved;
+    if (ratio < 0.0) decision = 1'bx;
+    else if (stale)  decision = settle_q;
+    else             decision = input_mv(ratio) > 0.0;
+    q <= #3 decision;
+    if (recording && strobe_total < StrobeMax) begin
+      strobe_edge[strobe_total]     = $rtoi(($realtime - release_time - 50.0) / 100.0);
+      strobe_code[strobe_total]     = code;
+      strobe_decision[strobe_total] = decision;
+      strobe_stale[strobe_total]    = stale;
+    end
+    if (recording) strobe_total++;
+    last_strobe = $realtime;
+    wlr_moved = 1'b0;
+  end
+
+  // blow model: a fuse whose row and column lines are both high takes blown_ratio
+  always @(wlp or col_prog) begin
+    for (int r = 0; r < 8; r++)
+      for (int c = 0; c < 8; c++)
+        if (wlp[r] === 1'b1 && col_prog[c] === 1'b1) fuse[8 * r + c] = blown_ratio;
+  end
+
+  // counting
+  int checks = 0;
+  int failures = 0;
+
+  task automatic check(input string name, input bit ok);
+    checks++;
+    if (!ok) begin
+      failures++;
+      $display("FAILED %s", name);
+    end
+  endtask
+
+  // expected outputs after each edge of a sequence
+  typedef struct packed {
+    logic [10:0] csel;
+    logic [7:0]  wlr;
+    logic [7:0]  wlp;
+    logic [7:0]  col_prog;
+    logic [1:0]  imode;
+    logic        cmp_en;
+    logic        round;
+    logic        valid;
+    logic        prog_done;
+    logic        trial;
+    logic        first_trial;
+  } state_t;
+
+  state_t expected [MaxEdges];
+  int     filled = 0;
+
+  function automatic state_t reset_state();
+    state_t s;
+    s = '0;
+    s.csel  = LegNormal;
+    s.round = 1'b1;
+    return s;
+  endfunction
+
+  function automatic logic [10:0] leg(input logic [1:0] mode);
+    return mode == 2'b01 ? LegHigh : mode == 2'b10 ? LegLow : LegNormal;
+  endfunction
+
+  // settle steps and the search from edge start, on a mode's leg; returns the edge
+  // after the trim, where the reads or the wait begin
+  function automatic int fill_trim(input int start, input logic [1:0] mode, input bit override, input state_t base);
+    state_t s;
+    int     last;
+    s = base;
+    s.csel  = leg(mode);
+    s.imode = mode;
+    s.wlr   = '0;
+    s.round = !override;
+    for (int m = start; m < start + 8; m++) begin
+      s.cmp_en = m == start + 6;
+      expected[m] = s;
+    end
+    if (override) return start + 7;
+    for (int m = start + 7; m < start + 17; m++) begin
+      s.cmp_en      = (m - start - 7) % 2 == 1;
+      s.trial       = s.cmp_en;
+      s.first_trial = m == start + 8;
+      expected[m] = s;
+    end
+    return start + 17;
+  endfunction
+
+  // a row's settle step, then reads of columns first to last
+  function automatic void fill_row(input int start, input int row_index, input int first, input int last,
+                                   input state_t base);
+    state_t s;
+    s = base;
+    s.wlr   = 8'd1 << row_index;
+    s.round = 1'b0;
+    for (int k = 0; k <= last - first + 1; k++) begin
+      s.csel = 11'd1 << (k == 0 ? first : first + k - 1);
+      for (int j = 0; j < 2; j++) begin
+        s.cmp_en = j == 1;
+        expected[start + 2 * k + j] = s;
+      end
+    end
+  endfunction
+
+  function automatic void fill_from(input int start, input state_t s);
+    for (int m = start; m < MaxEdges; m++) expected[m] = s;
+  endfunction
+
+  // read mode; returns the edge of valid
+  function automatic int fill_read(input logic [1:0] mode, input bit override);
+    state_t s;
+    int     rows;
+    s = reset_state();
+    for (int m = 0; m < FirstEdge; m++) expected[m] = s;
+    rows = fill_trim(FirstEdge, mode, override, s);
+    s = expected[rows - 1];
+    s.trial = 1'b0;
+    s.first_trial = 1'b0;
+    for (int r = 0; r < 8; r++) fill_row(rows + RowEdges * r, r, 0, 7, s);
+    s = '0;
+    s.csel = LegNormal;
+    fill_from(rows + 8 * RowEdges, s);
+    s.valid = 1'b1;
+    fill_from(rows + 8 * RowEdges + 1, s);
+    return rows + 8 * RowEdges + 1;
+  endfunction
+
+  // program mode up to the wait; returns its first edge
+  function automatic int fill_program_start(input bit override);
+    state_t s;
+    int     idle;
+    s = reset_state();
+    for (int m = 0; m < FirstEdge; m++) expected[m] = s;
+    idle = fill_trim(FirstEdge, 2'b00, override, s);
+    s = '0;
+    s.csel = LegNormal;
+    fill_from(idle, s);
+    return idle;
+  endfunction
+
+  // one pulse from the edge where col_prog rises; returns the edge of prog_done
+  function automatic int fill_pulse(input int start, input logic [5:0] target, input bit override);
+    state_t s;
+    int     verify;
+    s = '0;
+    s.csel = LegNormal;
+    s.col_prog = 8'd1 << target[2:0];
+    for (int m = start; m <= start + PulseEdges + 1; m++) begin
+      s.wlp = (m > start && m <= start + PulseEdges) ? 8'd1 << target[5:3] : 8'd0;
+      expected[m] = s;
+    end
+    s = '0;
+    s.csel  = LegHigh;
+    s.imode = 2'b01;
+    s.round = !override;
+    expected[start + PulseEdges + 2] = s;
+    verify = fill_trim(start + PulseEdges + 3, 2'b01, override, s);
+    s = expected[verify - 1];
+    s.trial = 1'b0;
+    s.first_trial = 1'b0;
+    fill_row(verify, target[5:3], target[2:0], target[2:0], s);
+    s = '0;
+    s.csel = LegNormal;
+    fill_from(verify + 4, s);
+    s.prog_done = 1'b1;
+    fill_from(verify + 5, s);
+    return verify + 5;
+  endfunction
+
+  // reset values, and the wrapper's outputs beside the controller's
+  localparam logic [113:0] ResetOut = {8'h00, 8'h00, 8'h00, LegNormal, 5'd16, 1'b1, 1'b0, 1'b1, 1'b0, 2'b00,
+                                       1'b0, 1'b0, 1'b0, 1'b0, 64'd0};
+
+  wire [113:0] packed_out = {wlr, wlp, col_prog, csel, code, round, cmp_en, eq, pd_a, imode, valid, cal_err,
+                             prog_done, prog_ok, data};
+
+  function automatic bit at_reset_values();
+    return packed_out === ResetOut && dout === ResetOut;
+  endfunction
+
+  // at every clock edge and between them
+  int wrapper_errors = 0;
+  int select_errors = 0;
+  int line_errors = 0;
+  int edge_errors = 0;
+  bit program_run = 1'b0;
+  int program_errors = 0;
+  realtime last_falling = -1.0;
+
+  always @(negedge clk) last_falling = $realtime;
+
+  always @(clk) begin
+    #1;
+    if (rst_n === 1'b1 && dout !== packed_out) wrapper_errors++;
+    if ($countones(csel) > 1 || $countones(wlr) > 1 || $countones(wlp) > 1 || $countones(col_prog) > 1)
+      select_errors++;
+    if ((^packed_out) === 1'bx) select_errors++;
+    if (!program_run && (wlp !== 8'd0 || col_prog !== 8'd0)) line_errors++;
+    if (program_run && (valid !== 1'b0 || data !== 64'd0)) program_errors++;
+  end
+
+  // Outputs move only on falling edges, apart from pd_a and a reset.
+  always @(wlr or wlp or col_prog or csel or code or round or cmp_en or eq or imode or valid or cal_err or
+           prog_done or prog_ok or data) begin
+    if (recording && rst_n === 1'b1 && $realtime != last_falling) edge_errors++;
+  end
+
+  // per-edge comparison
+  int      sequence_errors = 0;
+  realtime wlp_rose, wlp_fell, col_rose, col_fell;
+
+  always @(posedge (|wlp)) wlp_rose = $realtime;
+  always @(negedge (|wlp)) wlp_fell = $realtime;
+  always @(posedge (|col_prog)) col_rose = $realtime;
+  always @(negedge (|col_prog)) col_fell = $realtime;
+
+  task automatic compare(input string name, input int m);
+    state_t e;
+    bit     ok;
+    e = expected[m];
+    ok = csel === e.csel && wlr === e.wlr && wlp === e.wlp && col_prog === e.col_prog && imode === e.imode &&
+         cmp_en === e.cmp_en && eq === !e.cmp_en && round === e.round && valid === e.valid &&
+         prog_done === e.prog_done;
+    if (!ok) begin
+      if (sequence_errors == 0)
+        $display("%s: edge %0d csel %b wlr %b wlp %b col_prog %b imode %b cmp_en %b round %b valid %b %s", name, m,
+                 csel, wlr, wlp, col_prog, imode, cmp_en, round, valid,
+                 $sformatf("prog_done %b, expected csel %b wlr %b wlp %b col_prog %b imode %b cmp_en %b round %b",
+                           prog_done, e.csel, e.wlr, e.wlp, e.col_prog, e.imode, e.cmp_en, e.round));
+      sequence_errors++;
+    end
+  endtask
+
+  // Search codes at each trial strobe from the decisions, as the SAR with its
+  // rounding unit must take them, and the decisions dropped where expected.
+  function automatic bit search_ok(input int from, input int to);
+    int  trial, bit_index;
+    bit  ok;
+    state_t e;
+    ok = 1'b1;
+    trial = 16;
+    bit_index = 4;
+    for (int k = 0; k < strobe_total && k < StrobeMax; k++) begin
+      if (strobe_edge[k] < from || strobe_edge[k] >= to) continue;
+      e = expected[strobe_edge[k]];
+      if (!e.cmp_en) ok = 1'b0;
+      if (!e.trial) continue;
+      if (e.first_trial) begin
+        trial = 16;
+        bit_index = 4;
+      end
+      if (strobe_code[k] !== trial[4:0] || strobe_stale[k]) ok = 1'b0;
+      if (strobe_decision[k]) trial &= ~(1 << bit_index);
+      if (bit_index > 0) trial |= 1 << (bit_index - 1);
+      bit_index--;
+    end
+    return ok;
+  endfunction
+
+  // The settle strobe of each trim and the first strobe of each row are the stale ones.
+  function automatic int stale_strobes();
+    int count;
+    count = 0;
+    for (int k = 0; k < strobe_total && k < StrobeMax; k++) if (strobe_stale[k]) count++;
+    return count;
+  endfunction
+
+  function automatic int nearest_code(input real residue);
+    int code_value;
+    code_value = 16 - $rtoi($floor(residue / step_mv + 0.5));
+    if (code_value < 0) code_value = 0;
+    if (code_value > 31) code_value = 31;
+    return code_value;
+  endfunction
+
+  task automatic note_tie(input string name, input real residue);
+    real fraction;
+    fraction = residue / step_mv - $floor(residue / step_mv);
+    if (fraction > 0.4 && fraction < 0.6 && residue > -16.0 * step_mv && residue < 15.0 * step_mv)
+      $display("setup: %s trims near a tie", name);
+  endtask
+
+  // fuse tables
+  // Eight resistances, each 5 % or more from the thresholds of 0.5, 1 and 2 Rcal,
+  // placed by a fixed-seed generator. Table 1 is table 0 moved by four levels, so
+  // every fuse reads the other way in a normal read.
+  real levels [8] = '{0.0125, 0.475, 0.6, 0.95, 1.05, 1.95, 2.05, 6.25};
+  int  level_index [64];
+
+  initial begin : generator
+    int seed;
+    seed = 12345;
+    for (int i = 0; i < 64; i++) begin
+      seed = (seed * 1103515245 + 12345) & 32'h7fffffff;
+      level_index[i] = (seed >> 16) % 8;
+    end
+  end
+
+  task automatic load_table(input int table_index);
+    for (int i = 0; i < 64; i++) fuse[i] = levels[(level_index[i] + 4 * table_index) % 8];
+  endtask
+
+  function automatic logic [63:0] expected_data(input logic [1:0] mode);
+    logic [63:0] bits;
+    for (int i = 0; i < 64; i++) bits[i] = fuse[i] > threshold(mode == 2'b11 ? 2'b00 : mode);
+    return bits;
+  endfunction
+
+  // sequence steps
+  // Reset is asserted 20 ns after a falling edge, away from both clock edges.
+  task automatic assert_reset();
+    @(negedge clk);
+    #20 rst_n = 1'b0;
+    #1;
+  endtask
+
+  task automatic release_reset();
+    repeat (4) @(negedge clk);
+    rst_n = 1'b1;
+    release_time = $realtime;
+    strobe_total = 0;
+    sequence_errors = 0;
+    edge_errors = 0;
+    select_errors = 0;
+    line_errors = 0;
+    wrapper_errors = 0;
+    program_errors = 0;
+    recording = 1'b1;
+  endtask
+
+  // one read sequence
+  localparam int PdHeld    = 1;
+  localparam int Interrupt = 2;
+  localparam int NoData    = 4;
+
+  task automatic run_read(input string name, input logic [1:0] mode, input bit override, input logic [4:0] trim,
+                          input real offset, input int table_index, input bit settle_value, input int options);
+    logic [1:0]  active;
+    int          valid_edge, expected_code, rows, n;
+    bit          expected_error, reset_ok, hold_ok, pd_ok;
+    logic [63:0] bits, valid_data;
+    logic [4:0]  held_code;
+
+    active = mode == 2'b11 ? 2'b00 : mode;
+    offset_mv = offset;
+    load_table(table_index);
+    bits = expected_data(mode);
+    expected_code = override ? trim : nearest_code(offset + leg_mv(active));
+    expected_error = !override && (expected_code == 0 || expected_code == 31);
+    if (!override) note_tie(name, offset + leg_mv(active));
+
+    assert_reset();
+    reset_ok = at_reset_values();
+    program_run = 1'b0;
+    settle_q = settle_value;
+    trim_ovr = override;
+    trim_in  = trim;
+    margin   = mode;
+    prog_en  = 1'b0;
+    prog_go  = 1'b0;
+    pd       = (options & PdHeld) != 0;
+    repeat (3) @(posedge clk);
+    #1 reset_ok &= at_reset_values();
+    check({name, ": reset values"}, reset_ok);
+
+    valid_edge = fill_read(active, override);
+    rows = override ? FirstEdge + 7 : FirstEdge + 17;
+    release_reset();
+
+    // prog_go and margin are ignored once the read has started
+    hold_ok = 1'b1;
+    pd_ok = 1'b1;
+    for (n = 1; n < valid_edge + 8; n++) begin
+      @(negedge clk);
+      #1 compare(name, n);
+      if (n == 5) margin = ~mode;
+      if (n == 30) begin
+        prog_go = 1'b1;
+        addr = 6'd9;
+      end
+      if (n == 90) prog_go = 1'b0;
+      if ((options & Interrupt) && n == rows + 3 * RowEdges + 5) break;
+      if (n == rows) held_code = code;
+      if (n >= rows && code !== held_code) hold_ok = 1'b0;
+      if (n >= valid_edge - 1 && ((data !== bits && !(options & NoData)) || cal_err !== expected_error))
+        hold_ok = 1'b0;
+      if (n >= valid_edge && data !== valid_data) hold_ok = 1'b0;
+      if (n == valid_edge - 1) valid_data = data;
+      if (n < valid_edge && pd_a !== 1'b0) pd_ok = 1'b0;
+      if (n >= valid_edge + 1 && pd_a !== ((options & PdHeld) != 0)) pd_ok = 1'b0;
+    end
+    recording = 1'b0;
+
+    check({name, ": sequence"}, sequence_errors == 0);
+    check({name, ": at most one csel, wlr, wlp and col_prog high, no unknown output"}, select_errors == 0);
+    check({name, ": outputs move on falling edges only"}, edge_errors == 0);
+    check({name, ": wrapper outputs"}, wrapper_errors == 0);
+    check({name, ": wlp and col_prog low in a read"}, line_errors == 0);
+    if (options & Interrupt) return;
+
+    check({name, ": search codes and dropped decisions"}, search_ok(0, MaxEdges));
+    check({name, ": one dropped decision at the settle and each row start"}, stale_strobes() == 9);
+    check({name, ": strobe count"}, strobe_total == (override ? 73 : 78));
+    check($sformatf("%s: code %0d", name, expected_code), code === expected_code[4:0]);
+    check($sformatf("%s: cal_err %0d", name, expected_error), cal_err === expected_error);
+    if (!(options & NoData)) check($sformatf("%s: data %h", name, bits), data === bits);
+    check({name, ": code held in the reads, data and cal_err a cycle before valid and held"}, hold_ok);
+    check({name, ": pd_a"}, pd_ok);
+  endtask
+
+  // program mode
+  // Each pulse is asked for 30 ns after a falling edge, so that prog_go passes two
+  // synchroniser flops and its edge detector on the next three falling edges.
+  task automatic run_program(input string name, input bit override, input logic [4:0] trim, input real offset,
+                             input bit settle_value);
+    int         idle, n, start, done, asked, pulses, expected_code;
+    bit         reset_ok, ok, timing_ok, target_ok, clear_ok, lines_ok;
+    bit         expected_ok;
+    logic [5:0] targets [3];
+    real        results [3];
+    int         expected_pulses;
+
+    targets = '{6'd63, 6'd10, 6'd45};
+    results = '{6.25, 1.95, 2.05};
+    offset_mv = offset;
+    load_table(0);
+    if (!override) begin
+      note_tie({name, ", normal leg"}, offset + leg_mv(2'b00));
+      note_tie({name, ", high leg"}, offset + leg_mv(2'b01));
+    end
+
+    assert_reset();
+    reset_ok = at_reset_values();
+    program_run = 1'b1;
+    settle_q = settle_value;
+    trim_ovr = override;
+    trim_in  = trim;
+    margin   = 2'b01;
+    prog_en  = 1'b1;
+    prog_go  = 1'b0;
+    pd       = 1'b1;
+    repeat (3) @(posedge clk);
+    #1 reset_ok &= at_reset_values();
+    check({name, ": reset values"}, reset_ok);
+
+    idle = fill_program_start(override);
+    release_reset();
+
+    // an edge in the power-up calibration is dropped
+    n = 0;
+    while (n < idle + 4) begin
+      @(negedge clk);
+      n++;
+      #1 compare(name, n);
+      if (n == 4) #29 prog_go = 1'b1;
+      if (n == idle - 3) prog_go = 1'b0;
+    end
+    expected_code = override ? trim : nearest_code(offset + leg_mv(2'b00));
+    check($sformatf("%s: calibrated on the normal leg to code %0d, then waiting", name, expected_code),
+          sequence_errors == 0 && code === expected_code[4:0] &&
+          cal_err === (!override && (expected_code == 0 || expected_code == 31)));
+
+    pulses = 0;
+    for (int k = 0; k < 3; k++) begin
+      blown_ratio = results[k];
+      addr = targets[k];
+      asked = n;
+      #29 prog_go = 1'b1;
+      start = 0;
+      while (start == 0 && n < asked + 4) begin
+        @(negedge clk);
+        n++;
+        #1;
+        if (col_prog !== 8'd0) start = n;
+        else compare(name, n);
+      end
+      check($sformatf("%s, pulse %0d: col_prog on the third edge after prog_go", name, k), start - asked == 3);
+      if (start == 0) break;
+      pulses++;
+      done = fill_pulse(start, targets[k], override);
+      compare(name, n);
+      clear_ok = prog_done === 1'b0 && prog_ok === 1'b0;
+      target_ok = col_prog === 8'd1 << targets[k][2:0];
+      lines_ok = 1'b1;
+      expected_ok = results[k] > 2.0;
+
+      // prog_go falls and rises again in the pulse, falling again there for the first
+      // one and staying high into the wait for the second; it stays high for the last
+      while (n < done + 6) begin
+        @(negedge clk);
+        n++;
+        #1 compare(name, n);
+        if (wlp !== 8'd0 && wlp !== 8'd1 << targets[k][5:3]) lines_ok = 1'b0;
+        if (col_prog !== 8'd0 && col_prog !== 8'd1 << targets[k][2:0]) lines_ok = 1'b0;
+        if (k < 2 && n == start + 20) prog_go = 1'b0;
+        if (k < 2 && n == start + 30) prog_go = 1'b1;
+        if (k == 0 && n == start + 40) prog_go = 1'b0;
+        if (k == 1 && n == done + 5) prog_go = 1'b0;
+        if (n == start + 1) target_ok &= wlp === 8'd1 << targets[k][5:3];
+        if (n < done && prog_done !== 1'b0) clear_ok = 1'b0;
+        if (n < done - 1 && prog_ok !== 1'b0) clear_ok = 1'b0;
+        if (n >= done - 1 && prog_ok !== expected_ok) clear_ok = 1'b0;
+      end
+
+      timing_ok = wlp_fell - wlp_rose == 100.0 * PulseEdges && wlp_rose - col_rose == 100.0 &&
+                  col_fell - wlp_fell == 100.0;
+      check($sformatf("%s, pulse %0d: wlp %0d cycles, col_prog a cycle either side", name, k, PulseEdges), timing_ok);
+      check($sformatf("%s, pulse %0d: row %0d and column %0d", name, k, targets[k][5:3], targets[k][2:0]),
+            target_ok && lines_ok);
+      check($sformatf("%s, pulse %0d: prog_done and prog_ok cleared at the pulse, prog_ok a cycle before prog_done",
+                      name, k), clear_ok);
+      check($sformatf("%s, pulse %0d: verify on the high leg and the fuse", name, k), sequence_errors == 0);
+      check($sformatf("%s, pulse %0d: prog_ok %0d", name, k, expected_ok), prog_ok === expected_ok &&
+            prog_done === 1'b1);
+    end
+    check({name, ": pulse count"}, pulses == 3);
+
+    // no pulse from the edges seen while busy, nor from prog_go held high
+    repeat (80) begin
+      @(negedge clk);
+      n++;
+      #1 compare(name, n);
+    end
+    prog_go = 1'b0;
+    recording = 1'b0;
+
+    check({name, ": search codes and dropped decisions"}, search_ok(0, MaxEdges));
+    check({name, ": dropped decisions at each settle and row start"}, stale_strobes() == 1 + 2 * pulses);
+    check({name, ": at most one csel, wlr, wlp and col_prog high, no unknown output"}, select_errors == 0);
+    check({name, ": outputs move on falling edges only"}, edge_errors == 0);
+    check({name, ": wrapper outputs"}, wrapper_errors == 0);
+    check({name, ": valid and data 0, pd_a 0"}, program_errors == 0 && pd_a === 1'b0);
+    check({name, ": sequence to the end"}, sequence_errors == 0);
+    pd = 1'b0;
+  endtask
+
+  // reset in the middle of a pulse
+  task automatic run_reset_in_pulse(input string name);
+    int  n, idle;
+    bit  ok;
+    offset_mv = 1.9;
+    load_table(0);
+    assert_reset();
+    program_run = 1'b1;
+    trim_ovr = 1'b0;
+    prog_en  = 1'b1;
+    prog_go  = 1'b0;
+    addr     = 6'd27;
+    idle = fill_program_start(1'b0);
+    release_reset();
+    for (n = 1; n < idle + 3; n++) @(negedge clk);
+    prog_go = 1'b1;
+    repeat (25) @(negedge clk);
+    ok = wlp === 8'd1 << 3 && col_prog === 8'd1 << 3;
+    #37 rst_n = 1'b0;
+    #0.001;
+    check({name, ": wlp and col_prog high before the reset"}, ok);
+    check({name, ": wlp and col_prog fall with rst_n"}, wlp === 8'd0 && col_prog === 8'd0 && dout[105:90] === '0);
+    check({name, ": reset values"}, at_reset_values());
+    recording = 1'b0;
+    prog_go = 1'b0;
+  endtask
+
+  // watchdog, in simulated time
+  initial begin
+    #50ms;
+    $display("watchdog expired");
+    $fatal(1);
+  end
+
+  string label;
+
+  initial begin
+    // setup: each mode's data tells the row and column order apart, and the tables differ in every bit
+    for (int table_index = 0; table_index < 2; table_index++) begin
+      load_table(table_index);
+      for (int mode = 0; mode < 3; mode++) begin : order
+        logic [63:0] bits, swapped, reversed;
+        bits = expected_data(mode[1:0]);
+        for (int r = 0; r < 8; r++)
+          for (int c = 0; c < 8; c++) begin
+            swapped[8 * c + r]  = bits[8 * r + c];
+            reversed[8 * (7 - r) + c] = bits[8 * r + c];
+          end
+        check($sformatf("setup: table %0d mode %0d tells rows from columns and their order", table_index, mode),
+              bits != swapped && bits != reversed && bits != 64'd0 && bits != '1);
+      end
+    end
+    load_table(0);
+    begin : complement
+      logic [63:0] first;
+      first = expected_data(2'b00);
+      load_table(1);
+      check("setup: the tables are complements in a normal read", expected_data(2'b00) == ~first);
+    end
+
+    // reads in each margin mode, calibrated and with trim_ovr
+    for (int mode = 0; mode < 4; mode++) begin
+      for (int table_index = 0; table_index < 2; table_index++) begin
+        for (int value = 0; value < 2; value++) begin
+          label = $sformatf("margin %b, table %0d, settle q %0d", mode[1:0], table_index, value);
+          run_read({label, ", offset 1.9 mV"}, mode[1:0], 1'b0, 5'd0, 1.9, table_index, value[0], 0);
+          run_read({label, ", offset -3.5 mV"}, mode[1:0], 1'b0, 5'd0, -3.5, table_index, value[0], 0);
+        end
+      end
+      // With trim_ovr the code is trim_in, which here leaves 0.3 steps of residue.
+      run_read($sformatf("margin %b, trim_ovr 12", mode[1:0]), mode[1:0], 1'b1, 5'd12,
+               (16 - 12 + 0.3) * 1.5 - leg_mv(mode == 3 ? 2'b00 : mode[1:0]), 0, 1'b0, 0);
+    end
+    run_read("trim_ovr 0", 2'b00, 1'b1, 5'd0, (16 + 0.3) * 1.5, 1, 1'b1, 0);
+    run_read("trim_ovr 31", 2'b00, 1'b1, 5'd31, (16 - 31 + 0.3) * 1.5, 1, 1'b0, 0);
+
+    // cal_err at both ends of the trim, where the data are not the pattern
+    run_read("offset +40 mV", 2'b00, 1'b0, 5'd0, 40.0, 0, 1'b0, NoData);
+    run_read("offset -40 mV", 2'b00, 1'b0, 5'd0, -40.0, 0, 1'b1, NoData);
+    run_read("low threshold, offset +20 mV", 2'b10, 1'b0, 5'd0, 20.0, 1, 1'b0, NoData);
+    run_read("high threshold, offset -20 mV", 2'b01, 1'b0, 5'd0, -20.0, 1, 1'b0, NoData);
+
+    // pd held from reset, honoured once valid
+    run_read("pd held", 2'b01, 1'b0, 5'd0, 1.9, 1, 1'b1, PdHeld);
+
+    // reset in the reads, then a clean read
+    run_read("interrupted in row 3", 2'b00, 1'b0, 5'd0, 1.9, 0, 1'b0, Interrupt);
+    run_read("after the interruption", 2'b00, 1'b0, 5'd0, 1.9, 0, 1'b0, 0);
+
+    // program mode
+    run_program("program, offset 1.9 mV, settle q 0", 1'b0, 5'd0, 1.9, 1'b0);
+    run_program("program, offset -3.5 mV, settle q 1", 1'b0, 5'd0, -3.5, 1'b1);
+    run_program("program, trim_ovr 21", 1'b1, 5'd21, (16 - 21 - 0.2) * 1.5 - leg_mv(2'b01), 1'b0);
+    run_reset_in_pulse("reset in a pulse");
+    run_program("program after a reset in a pulse", 1'b0, 5'd0, 1.9, 1'b1);
+    run_read("read after program mode", 2'b10, 1'b0, 5'd0, 1.9, 0, 1'b1, 0);
+
+    $display("checks = %0d", checks);
+    $display("failures = %0d", failures);
+    $finish;
+  end
+
+endmodule
