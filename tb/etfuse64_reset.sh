@@ -1,0 +1,144 @@
+#!/usr/bin/env bash
+# Synthesise the etfuse64 controller and run its reset test in Icarus on the RTL and the netlist.
+set -uo pipefail
+
+root="$(cd "$(dirname "${BASH_SOURCE[0]}")/.." && pwd)"
+out="${SIGNOFF_DIR:-$root/build/reset64}"
+netlist="$out/etfuse64_ctrl_gates.v"
+flops="$out/etfuse64_reset_flops.svh"
+image="$out/etfuse64_reset_tb.vvp"
+log="$out/etfuse64_reset_tb.log"
+
+fail() {
+  echo "etfuse64_reset: $*" >&2
+  exit 1
+}
+
+mkdir -p "$out"
+rm -f "$netlist" "$flops" "$image" "$log" "$out/reset_synth.log" "$out/reset_compile.log"
+
+# tools and kit files
+for tool in yosys iverilog vvp; do
+  command -v "$tool" > /dev/null || fail "$tool not found"
+done
+[[ -n "${PDK_ROOT:-}" ]] || fail "PDK_ROOT is not set"
+cells="$PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell"
+liberty="$cells/lib/sg13g2_stdcell_typ_1p20V_25C.lib"
+for file in "$liberty" "$cells/verilog/sg13g2_stdcell.v" "$cells/verilog/sg13g2_udp.v"; do
+  [[ -f "$file" ]] || fail "$file not found"
+done
+
+# netlist
+# The module is renamed so that the RTL and the netlist can be simulated side by side,
+# and flattened so that the flop list below reads one module.
+if ! (cd "$root" && yosys -q -l "$out/reset_synth.log" -p "read_slang rtl/etfuse64_ctrl.sv; synth -top etfuse64_ctrl -flatten;
+      dfflibmap -liberty $liberty; abc -liberty $liberty; opt_clean; rename etfuse64_ctrl etfuse64_ctrl_gates;
+      write_verilog -noattr $netlist") > /dev/null 2>&1 || [[ ! -s "$netlist" ]]; then
+  fail "synthesis failed, see $out/reset_synth.log"
+fi
+
+# flop list of the netlist
+# Only flops with an active-low clear are expected, and their Q is 0 in reset
+# whatever the register's own reset value, because Yosys inverts around them.
+if ! awk '
+    /^  sg13g2_[a-z0-9_]+ .* \($/ { cell = $1; instance = $2; net = ""; next }
+    cell != "" && /^    \.Q\(/ { net = $0; sub(/^    \.Q\(/, "", net); sub(/\),?$/, "", net); next }
+    cell != "" && /^  \);$/ {
+      if (cell ~ /^sg13g2_dfrbpq?_[0-9]+$/) {
+        reference = instance
+        if (reference ~ /^\\/) reference = reference " "
+        label = instance
+        if (net != "") label = net " (" instance ")"
+        gsub(/\\/, "", label)
+        assigns = assigns sprintf("    assign state[%d] = dut.%s.Q;\n", count, reference)
+        registers = registers sprintf("      register(\"%s\", 1, 0);\n", label)
+        count++
+      } else if (cell ~ /^sg13g2_(df|sdf|dl[hl])/) {
+        print "etfuse64_reset: the netlist holds " cell " " instance ", which has no plain clear" > "/dev/stderr"
+        bad = 1
+      }
+      cell = ""
+    }
+    END {
+      if (bad || count == 0) exit 1
+      printf "%s\n    initial begin\n%s    end\n", assigns, registers
+    }' "$netlist" > "$flops"; then
+  fail "no usable flop list from $netlist"
+fi
+
+# simulation
+# Icarus reports each ifnone path of the kit's cell models as unsupported and
+# goes on, which is harmless because no timing is simulated here.
+if ! iverilog -g2012 -Wall -Wno-timescale -I "$out" -o "$image" "$root/tb/etfuse64_reset_tb.sv" "$root/rtl/etfuse64_ctrl.sv" \
+    "$netlist" "$cells/verilog/sg13g2_stdcell.v" "$cells/verilog/sg13g2_udp.v" > "$out/reset_compile.log" 2>&1; then
+  echo "etfuse64_reset: compilation failed" >&2
+  grep -v 'sorry: ifnone' "$out/reset_compile.log" >&2
+  exit 1
+fi
+
+(cd "$out" && vvp -n "$image" > "$log" 2>&1)
+status=$?
+if [[ $status -ne 0 ]]; then
+  echo "etfuse64_reset: simulation ended with status $status" >&2
+  tail -n 20 "$log" >&2
+  exit 1
+fi
+
+if grep -q '^checker wrong: ' "$log"; then
+  grep '^checker wrong: ' "$log" >&2
+  fail "the unknown check is wrong, so no figure is given"
+fi
+
+# exactly one of each summary line, then $finish
+names=(samples unknown_outputs unknown_outputs_rtl unknown_outputs_gates unknown_registers unknown_registers_gates
+       reset_checks reset_mismatches sequences result_checks result_mismatches)
+declare -A figure
+for name in "${names[@]}"; do
+  if [[ $(grep -c "^$name = " "$log") -ne 1 ]] || ! grep -qE "^$name = [0-9]+$" "$log"; then
+    fail "summary line $name missing or malformed, see $log"
+  fi
+  figure[$name]="$(sed -n "s/^$name = //p" "$log")"
+done
+grep -q '\$finish called' "$log" || fail "simulation did not reach \$finish, see $log"
+if (( figure[unknown_outputs] != figure[unknown_outputs_rtl] + figure[unknown_outputs_gates] )); then
+  fail "unknown_outputs is not the sum of the RTL and netlist counts, see $log"
+fi
+
+grep -E '^(first unknown|reset value wrong|result wrong): ' "$log" >&2
+for name in "${names[@]}"; do
+  echo "$name = ${figure[$name]}"
+done
+
+# verdict
+# Unknown outputs are left to the sign-off limit. A flop that is unknown or
+# wrong after reset is a design failure, even while every output stays known.
+verdict=0
+declare -A nothing=([samples]="no sample was checked" [reset_checks]="no reset value was checked"
+                    [sequences]="no sequence completed" [result_checks]="no sequence's data and code were checked")
+for name in samples reset_checks sequences result_checks; do
+  if (( figure[$name] == 0 )); then
+    echo "etfuse64_reset: ${nothing[$name]}" >&2
+    verdict=1
+  fi
+done
+if grep -q '^sequence incomplete: ' "$log"; then
+  echo "etfuse64_reset: a sequence did not reach valid or prog_done, so the count covers only part of it" >&2
+  grep '^sequence incomplete: ' "$log" >&2
+  verdict=1
+fi
+if (( figure[unknown_registers] > 0 || figure[unknown_registers_gates] > 0 )); then
+  echo "etfuse64_reset: flops of etfuse64_ctrl are unknown after reset (RTL ${figure[unknown_registers]}," \
+       "netlist ${figure[unknown_registers_gates]} samples), so a register is missing from the reset" >&2
+  verdict=1
+fi
+if (( figure[result_mismatches] > 0 )); then
+  echo "etfuse64_reset: ${figure[result_mismatches]} of ${figure[result_checks]} sequences ended with other data, code" \
+       "or valid time than the first" >&2
+  verdict=1
+fi
+if (( figure[reset_mismatches] > 0 )); then
+  echo "etfuse64_reset: ${figure[reset_mismatches]} of ${figure[reset_checks]} reset checks found a flop or output" \
+       "away from its reset value" >&2
+  verdict=1
+fi
+exit $verdict
