@@ -1,20 +1,35 @@
 #!/usr/bin/env bash
-# etfuse_ctrl through the stock OpenROAD flow, then its timing, routing and power figures
+# A controller through the stock OpenROAD flow, then its timing, routing and power figures
+# usage: flow/run.sh [etfuse_ctrl | etfuse64_ctrl]
 set -euo pipefail
-
-root=$(cd "$(dirname "${BASH_SOURCE[0]}")/.." && pwd)
-flow_home=${FLOW_HOME:-/opt/orfs/flow}
-work=$root/build/flow
-platform_dir=$flow_home/platforms/ihp-sg13g2
-results=$work/results/ihp-sg13g2/etfuse_ctrl/base
-logs=$work/logs/ihp-sg13g2/etfuse_ctrl/base
-reports=$work/reports/ihp-sg13g2/etfuse_ctrl/base
-sta_reports=$work/sta
 
 fail() {
   echo "flow: $*" >&2
   exit 1
 }
+
+root=$(cd "$(dirname "${BASH_SOURCE[0]}")/.." && pwd)
+flow_home=${FLOW_HOME:-/opt/orfs/flow}
+design=${1:-etfuse_ctrl}
+case $design in
+  etfuse_ctrl)
+    config=$root/flow/config.mk
+    work=$root/build/flow
+    ;;
+  etfuse64_ctrl)
+    config=$root/flow/etfuse64_config.mk
+    work=$root/build/flow_etfuse64_ctrl
+    ;;
+  *)
+    fail "unknown design '$design', expected etfuse_ctrl or etfuse64_ctrl"
+    ;;
+esac
+sdc=$root/flow/$design.sdc
+platform_dir=$flow_home/platforms/ihp-sg13g2
+results=$work/results/ihp-sg13g2/$design/base
+logs=$work/logs/ihp-sg13g2/$design/base
+reports=$work/reports/ihp-sg13g2/$design/base
+sta_reports=$work/sta
 
 need_file() {
   [[ -s $1 ]] || fail "missing or empty: $1"
@@ -29,13 +44,15 @@ for tool in make yosys openroad sta klayout; do
   command -v "$tool" > /dev/null || fail "$tool not found"
 done
 need_file "$flow_home/Makefile"
+need_file "$config"
+need_file "$sdc"
 
 # stock flow
 rm -rf "$work"
 mkdir -p "$work" "$sta_reports"
-echo "flow: ORFS on etfuse_ctrl, log in $work/orfs.log" >&2
+echo "flow: ORFS on $design, log in $work/orfs.log" >&2
 if ! (cd "$work" && make -f "$flow_home/Makefile" FLOW_HOME="$flow_home" \
-  DESIGN_CONFIG="$root/flow/config.mk" WORK_HOME="$work" finish) > "$work/orfs.log" 2>&1; then
+  DESIGN_CONFIG="$config" WORK_HOME="$work" finish) > "$work/orfs.log" 2>&1; then
   tail -n 20 "$work/orfs.log" >&2
   fail "ORFS failed, see $work/orfs.log"
 fi
@@ -46,8 +63,8 @@ need_file "$logs/6_report.log"
 
 # sign-off timing, one corner a session
 run_sta() {
-  STA_CORNER=$1 STA_LIB=$2 STA_RESULTS=$results STA_REPORTS=$sta_reports \
-    ETFUSE_SDC=$root/flow/etfuse_ctrl.sdc \
+  STA_CORNER=$1 STA_LIB=$2 STA_RESULTS=$results STA_REPORTS=$sta_reports STA_DESIGN=$design \
+    ETFUSE_SDC=$sdc \
     sta -no_init -no_splash -exit "$root/flow/sta.tcl" > "$sta_reports/sta_$1.log" 2>&1 \
     || fail "sta at the $1 corner failed, see $sta_reports/sta_$1.log"
   if grep -q '^Error' "$sta_reports/sta_$1.log"; then

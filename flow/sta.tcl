@@ -1,4 +1,4 @@
-# routed etfuse_ctrl at one Liberty corner
+# routed controller at one Liberty corner
 set results $::env(STA_RESULTS)
 set reports $::env(STA_REPORTS)
 set corner $::env(STA_CORNER)
@@ -6,7 +6,7 @@ set corner $::env(STA_CORNER)
 if {[catch {
   read_liberty $::env(STA_LIB)
   read_verilog $results/6_final.v
-  link_design etfuse_ctrl
+  link_design $::env(STA_DESIGN)
 
   # The SPEF is read after the SDC, because a load set later would be timed
   # without the parasitics until the SPEF was read again.
