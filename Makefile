@@ -6,7 +6,7 @@ PYTHON ?= python3
 # blocks drawn by layout/CELL.tcl, each with its own signoff/CELL.toml
 DRAWN := core bias front
 
-.PHONY: all build typ corners mc test logic flow layout core centroid check clean
+.PHONY: all build typ corners mc test logic logic64 flow layout core centroid check clean
 
 all: build
 
@@ -53,6 +53,14 @@ logic:
 	  echo "$$out" | grep -qx 'unknown_outputs = 0' || { echo "logic: the reset test found unknown outputs" >&2; exit 1; }
 	bash tb/cosim_smoke.sh
 	bash flow/run.sh
+
+# etfuse64's controller: its bench, its reset test and the stock flow
+logic64:
+	@out=$$(bash tb/etfuse64_logic.sh) || exit 1; echo "$$out"; \
+	  echo "$$out" | grep -qx 'failures = 0' || { echo "logic64: the controller's bench has failures" >&2; exit 1; }
+	@out=$$(bash tb/etfuse64_reset.sh) || exit 1; echo "$$out"; \
+	  echo "$$out" | grep -qx 'unknown_outputs = 0' || { echo "logic64: the reset test found unknown outputs" >&2; exit 1; }
+	bash flow/run.sh etfuse64_ctrl
 
 # controller through the stock OpenROAD flow: slacks, route violations, power
 flow:
