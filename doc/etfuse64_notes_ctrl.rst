@@ -51,6 +51,31 @@ In program mode the controller calibrates on the normal leg with imode 00 and th
 
 From prog_go to prog_done this is about 7.7 us. With trim_ovr the search is left out and prog_done comes 10 edges earlier. We clear prog_ok with prog_done at the start of a pulse, so that a result is never read from the pulse before.
 
+Flow
+----
+
+``bash flow/run.sh etfuse64_ctrl`` runs the stock flow with ``flow/etfuse64_config.mk`` and ``flow/etfuse64_ctrl.sdc`` in ``build/flow_etfuse64_ctrl``, beside etfuse_ctrl's ``build/flow``. The constraints are etfuse_ctrl's, with wlr, wlp, col_prog and imode among the analog outputs and prog_done, prog_ok, prog_en, prog_go, addr and margin among the bench pins.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - value
+   * - worst setup slack, slow corner
+     - 4.228 ns
+   * - worst hold slack, fast corner
+     - 0.112 ns
+   * - detailed-route violations
+     - 0
+   * - cells, routed (148 flip-flops in synthesis)
+     - 1039
+   * - power at typical while reading, every net toggling once in four cycles
+     - 185.4 uW (154.5 uA)
+   * - power at typical after valid, clock only
+     - 142.2 uW (118.5 uA)
+
+The power is about three times etfuse_ctrl's, and nearly all of it is the clock into the 148 flip-flops, of which 64 hold data. Added to the analog path's current, it would not fit the 160 uA that the plan allows the part while reading. A gated clock for the data register, or data held in latches opened by wlr and csel, is the likely fix. Neither was tried.
+
 Failures met
 ------------
 

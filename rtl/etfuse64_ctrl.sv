@@ -1,9 +1,9 @@
-// Controller of etfuse64. In a read it lets the analog path settle, trims the
-// comparator against the margin mode's own calibration leg at that mode's current,
-// then reads the 64 fuses row by row with the code held and raises valid. In
-// program mode it calibrates and waits, and each prog_go edge gives one 50-cycle
-// pulse on the fuse at addr, then a calibration and a read of that fuse at the high
-// threshold, whose decision is prog_ok. Steps take two cycles as in etfuse_ctrl.
+// Sequencer of etfuse64's read and program paths. In a read it lets the analog path
+// settle, trims the comparator against the margin mode's own calibration leg at that
+// mode's current, then reads the 64 fuses row by row with the code held and raises
+// valid. In program mode it calibrates and waits, and each prog_go edge gives one
+// 50-cycle pulse on the fuse at addr, followed by a calibration and a read of that
+// fuse at the high threshold whose decision is prog_ok.
 module etfuse64_ctrl (
   input  logic        clk,
   input  logic        rst_n,
