@@ -31,9 +31,9 @@ etfuse64 array: preset pattern, far-corner fuse programmed and verified, then a 
 .param rb56=50k pb56=0 rb57={rbp} pb57=1 rb58=50k pb58=1 rb59={rbm} pb59=1 rb60=50k pb60=0 rb61={rbp} pb61=1 rb62=50k pb62=1 rb63=50k pb63=0
 
 .param prog_mode=1 prog_addr=63
-.param t_ramp=1u t_clock=1.05u t_reset=1.5u t_go=3.8u t_reset2=11.2u
+.param t_ramp=1u t_clock=1.05u t_reset=1.5u t_go=3.6u t_reset2=11.7u
 
-.option method=trap reltol=2e-4 rshunt=1e12 klu
+.option method=gear reltol=2e-4 rshunt=1e12 klu
 
 .control
 * marginal fuses from the bench copies and the normal leg's current, read at the end of a
@@ -67,7 +67,7 @@ destroy all
 
 save v(valid) v(cal_err) v(prog_done) v(prog_ok) v(trim0) v(trim1) v(trim2) v(trim3) v(trim4) i(vsup) i(vqsup)
 save v(data0) v(data1) v(data2) v(data3) v(data4) v(data5) v(data6) v(data7) v(data8) v(data9) v(data10) v(data11) v(data12) v(data13) v(data14) v(data15) v(data16) v(data17) v(data18) v(data19) v(data20) v(data21) v(data22) v(data23) v(data24) v(data25) v(data26) v(data27) v(data28) v(data29) v(data30) v(data31) v(data32) v(data33) v(data34) v(data35) v(data36) v(data37) v(data38) v(data39) v(data40) v(data41) v(data42) v(data43) v(data44) v(data45) v(data46) v(data47) v(data48) v(data49) v(data50) v(data51) v(data52) v(data53) v(data54) v(data55) v(data56) v(data57) v(data58) v(data59) v(data60) v(data61) v(data62) v(data63)
-tran 1n 28.4u 0 5n
+tran 1n 28.7u 0 5n
 
 * prog_ok at the end of the program phase, data at the end of the read
 let expected = vector(64)
@@ -104,8 +104,8 @@ let expected[58] = 1
 let expected[61] = 1
 let expected[62] = 1
 let expected[63] = 1
-meas tran ok_at_reset find v(prog_ok) at=11.1u
-meas tran done_at_reset find v(prog_done) at=11.1u
+meas tran ok_at_reset find v(prog_ok) at=11.65u
+meas tran done_at_reset find v(prog_done) at=11.65u
 let prog_ok = (ok_at_reset gt 0.5) * (done_at_reset gt 0.5)
 echo "prog_ok = $&prog_ok"
 let last = length(time) - 1
@@ -128,11 +128,11 @@ let code = (v(trim0)[last] gt 0.5) + 2*(v(trim1)[last] gt 0.5) + 4*(v(trim2)[las
 echo "trim_code = $&code"
 let cal_error = v(cal_err)[last] gt 0.5
 echo "cal_err = $&cal_error"
-meas tran t_valid when v(valid)=0.5 rise=1 from=11.5u
+meas tran t_valid when v(valid)=0.5 rise=1 from=12.0u
 * the bench's ramp and reset take t_reset (1.5 us) before the read's own reset release
-let t_valid_us = (t_valid - 11.5u + 1.5u) * 1e6
+let t_valid_us = (t_valid - 12.0u + 1.5u) * 1e6
 echo "t_valid_us = $&t_valid_us"
-meas tran i_read avg i(vsup) from=14u to=$&t_valid
+meas tran i_read avg i(vsup) from=14.5u to=$&t_valid
 let idd_read_ua = -i_read * 1e6
 echo "idd_read_ua = $&idd_read_ua"
 .endc

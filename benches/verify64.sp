@@ -25,17 +25,17 @@ etfuse64 verify: a fuse that blows only to 10 kohm fails its verify and reads 1 
 + pb57=0 pb58=0 pb59=0 pb60=0 pb61=0 pb62=0 pb63=0
 
 .param prog_mode=1 prog_addr=0
-.param t_ramp=1u t_clock=1.05u t_reset=1.5u t_go=3.8u t_reset2=11.2u
+.param t_ramp=1u t_clock=1.05u t_reset=1.5u t_go=3.6u t_reset2=11.7u
 
-.option method=trap reltol=2e-4 rshunt=1e12 klu
+.option method=gear reltol=2e-4 rshunt=1e12 klu
 
 .control
 save v(valid) v(prog_done) v(prog_ok) v(data0)
-tran 1n 14.2u 0 5n
+tran 1n 14.6u 0 5n
 
 * the verify's outcome just before the second reset, the fuse's bit at the end
-meas tran ok_at_reset find v(prog_ok) at=11.1u
-meas tran done_at_reset find v(prog_done) at=11.1u
+meas tran ok_at_reset find v(prog_ok) at=11.65u
+meas tran done_at_reset find v(prog_done) at=11.65u
 let done = done_at_reset gt 0.5
 if done lt 0.5
   echo "bench: prog_done did not rise before the second reset"
