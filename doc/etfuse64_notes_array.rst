@@ -40,7 +40,7 @@ wlp stays within 2 mV of vss in both supply ramps at sf_cold, and sign-off took 
 Leakage into bl that depends on the pattern
 -------------------------------------------
 
-This one is not fixed. An intact cell on an unselected row draws 4.18 nA from a bl at 0.16 V at fast_hot (bl_leak bench, run with vqps at 3.6 V and with `--at vqps=0`). A blown cell cuts itself off, so seven intact cells against seven blown ones move bl's leakage by 29 nA, nearly three times the 10 nA budget, and half a column's copy in the calibration path would still leave 15 nA. A source line for the unselected rows near bl's level during reads is the likely fix, and it has to be sized with the program return. The constant part, for the calibration path's copies, is in the table.
+This one was fixed later with longer channels in Mp and Mr (see etfuse64_notes_leakage.rst). The figures below are for the first cut. An intact cell on an unselected row draws 4.18 nA from a bl at 0.16 V at fast_hot (bl_leak bench, run with vqps at 3.6 V and with `--at vqps=0`). A blown cell cuts itself off, so seven intact cells against seven blown ones move bl's leakage by 29 nA, nearly three times the 10 nA budget, and half a column's copy in the calibration path would still leave 15 nA. A source line for the unselected rows near bl's level during reads is the likely fix, and it has to be sized with the program return. The constant part, for the calibration path's copies, is in the table.
 
 .. list-table:: Leakage into a bl held at 0.16 V, fast_hot (positive into bl)
    :header-rows: 1

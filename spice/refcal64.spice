@@ -2,13 +2,15 @@
 .subckt refcal64 ncom nref csel8 cselb8 csel9 cselb9 csel10 cselb10 vmax vqps vdd vss
 
 * reference: Sd, Mi and Mr copies around Rref
+* Mr and Mp copies, and Cp and Cr (three and a half cells' off Mp and Mr), follow
+* the cell's sizes: 80u/0.65u and 56u/0.65u
 XSdA nref vdd dmid vss sg13_lv_nmos w=9u l=0.13u ng=2
 XSdB dmid vdd rd_ref vss sg13_lv_nmos w=72u l=0.13u ng=16
 XSdG dmid vss vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
 XMiR rd_ref vdd bl_ref vss sg13_hv_nmos w=240u l=0.45u ng=24
 XRref1 bl_ref ref_mid vss rppd w=2.5u l=38.4u b=0
 XRref2 ref_mid f_ref vss rppd w=2.5u l=38.4u b=0
-XMrR f_ref vdd vss vss sg13_hv_nmos w=40u l=0.45u ng=4
+XMrR f_ref vdd vss vss sg13_hv_nmos w=56u l=0.65u ng=4
 
 * first halves of the ten off switches on ncom
 XL0 nref vss vss vss sg13_lv_nmos w=9u l=0.13u ng=2
@@ -33,12 +35,12 @@ XG8 mid8 cselb8 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
 XMi8 rd8 vdd bl8 vss sg13_hv_nmos w=240u l=0.45u ng=24
 XPc8 bl8 vmax vqps vmax sg13_hv_pmos w=200u l=0.45u ng=20
 XPd8 bl8 vss vss vss sg13_hv_nmos w=1u l=1u ng=1
-XCp8 bl8 vss vss vss sg13_hv_nmos w=280u l=0.45u ng=28
-XCr8 bl8 vss vss vss sg13_hv_nmos w=140u l=0.45u ng=7
+XCp8 bl8 vss vss vss sg13_hv_nmos w=280u l=0.65u ng=28
+XCr8 bl8 vss vss vss sg13_hv_nmos w=196u l=0.65u ng=7
 XRc8a bl8 c8a vss rppd w=2.5u l=38.4u b=0
 XRc8b c8a f8 vss rppd w=2.5u l=38.4u b=0
-XMp8 f8 vss vss vss sg13_hv_nmos w=80u l=0.45u ng=8
-XMr8 f8 vdd vss vss sg13_hv_nmos w=40u l=0.45u ng=4
+XMp8 f8 vss vss vss sg13_hv_nmos w=80u l=0.65u ng=8
+XMr8 f8 vdd vss vss sg13_hv_nmos w=56u l=0.65u ng=4
 
 * leg 9: 2 Rcal, high threshold at 10 uA
 XA9 ncom csel9 mid9 vss sg13_lv_nmos w=9u l=0.13u ng=2
@@ -47,14 +49,14 @@ XG9 mid9 cselb9 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
 XMi9 rd9 vdd bl9 vss sg13_hv_nmos w=240u l=0.45u ng=24
 XPc9 bl9 vmax vqps vmax sg13_hv_pmos w=200u l=0.45u ng=20
 XPd9 bl9 vss vss vss sg13_hv_nmos w=1u l=1u ng=1
-XCp9 bl9 vss vss vss sg13_hv_nmos w=280u l=0.45u ng=28
-XCr9 bl9 vss vss vss sg13_hv_nmos w=140u l=0.45u ng=7
+XCp9 bl9 vss vss vss sg13_hv_nmos w=280u l=0.65u ng=28
+XCr9 bl9 vss vss vss sg13_hv_nmos w=196u l=0.65u ng=7
 XRc9a bl9 c9a vss rppd w=2.5u l=38.4u b=0
 XRc9b c9a c9b vss rppd w=2.5u l=38.4u b=0
 XRc9c c9b c9c vss rppd w=2.5u l=38.4u b=0
 XRc9d c9c f9 vss rppd w=2.5u l=38.4u b=0
-XMp9 f9 vss vss vss sg13_hv_nmos w=80u l=0.45u ng=8
-XMr9 f9 vdd vss vss sg13_hv_nmos w=40u l=0.45u ng=4
+XMp9 f9 vss vss vss sg13_hv_nmos w=80u l=0.65u ng=8
+XMr9 f9 vdd vss vss sg13_hv_nmos w=56u l=0.65u ng=4
 
 * leg 10: Rcal/2, low threshold at 40 uA
 XA10 ncom csel10 mid10 vss sg13_lv_nmos w=9u l=0.13u ng=2
@@ -63,12 +65,12 @@ XG10 mid10 cselb10 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
 XMi10 rd10 vdd bl10 vss sg13_hv_nmos w=240u l=0.45u ng=24
 XPc10 bl10 vmax vqps vmax sg13_hv_pmos w=200u l=0.45u ng=20
 XPd10 bl10 vss vss vss sg13_hv_nmos w=1u l=1u ng=1
-XCp10 bl10 vss vss vss sg13_hv_nmos w=280u l=0.45u ng=28
-XCr10 bl10 vss vss vss sg13_hv_nmos w=140u l=0.45u ng=7
+XCp10 bl10 vss vss vss sg13_hv_nmos w=280u l=0.65u ng=28
+XCr10 bl10 vss vss vss sg13_hv_nmos w=196u l=0.65u ng=7
 XRc10a bl10 c10a vss rppd w=2.5u l=38.4u b=0
 XRc10b c10a f10 vss rppd w=2.5u l=38.4u b=0
 XRc10c bl10 c10c vss rppd w=2.5u l=38.4u b=0
 XRc10d c10c f10 vss rppd w=2.5u l=38.4u b=0
-XMp10 f10 vss vss vss sg13_hv_nmos w=80u l=0.45u ng=8
-XMr10 f10 vdd vss vss sg13_hv_nmos w=40u l=0.45u ng=4
+XMp10 f10 vss vss vss sg13_hv_nmos w=80u l=0.65u ng=8
+XMr10 f10 vdd vss vss sg13_hv_nmos w=56u l=0.65u ng=4
 .ends refcal64
