@@ -8,7 +8,7 @@ etfuse64 leakage: normal trip resistance with every other fuse intact and then b
 .include $ROOT/spice/refcal64.spice
 
 * read path held in one state: a calibration leg, or fuse 63 (row 7, column 7) at rb63
-.param cal=1 mode=0 vq={vqps} rb63=8k pb63=1 pblank=0 rblank=10Meg
+.param cal=1 mode=0 vq={vqps} rb63=8k pb63=1 pblank=0 rblank=1T
 
 Vdd vdd 0 {vdd}
 Vqps vqps 0 {vq}
@@ -93,7 +93,8 @@ Vcp6 colp_in6 0 0
 Vwp7 wlp_in7 0 0
 Vcp7 colp_in7 0 0
 
-* the other 63 fuses intact (pblank 0) or open (pblank 1, 10 Mohm), which cuts their cells off bl
+* the other 63 fuses intact (pblank 0) or open (pblank 1, 1 Tohm), which cuts their cells off bl;
+* through 10 Mohm a cell's leakage still flows, since it drops only about 40 mV there
 Xarray ncom wlr_in0 wlr_in1 wlr_in2 wlr_in3 wlr_in4 wlr_in5 wlr_in6 wlr_in7 wlp_in0 wlp_in1 wlp_in2
 + wlp_in3 wlp_in4 wlp_in5 wlp_in6 wlp_in7 colp_in0 colp_in1 colp_in2 colp_in3 colp_in4 colp_in5
 + colp_in6 colp_in7 csel0 csel1 csel2 csel3 csel4 csel5 csel6 csel7 cselb0 cselb1 cselb2 cselb3
