@@ -109,6 +109,9 @@ idd_valid_ua=$(awk -v p="$power_valid_w" 'BEGIN {printf "%.3f", p * 1e6 / 1.2}')
 awk -v p="$power_valid_w" -v r="$power_w" 'BEGIN {exit !(p > 0 && p < r)}' \
   || fail "power after valid ($power_valid_w W) is not positive and below the power while reading ($power_w W)"
 
+need_file "$sta_reports/activity_typ.rpt"
+sed 's/^/flow: activity of /' "$sta_reports/activity_typ.rpt" >&2
+
 cells=$(awk '$1 == "cells" {print $2}' "$sta_reports/cells.rpt")
 number cells "$cells"
 [[ $cells -gt 0 ]] || fail "no cells in the final netlist"

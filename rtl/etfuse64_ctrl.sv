@@ -3,7 +3,9 @@
 // mode's current, then reads the 64 fuses row by row with the code held and raises
 // valid. In program mode it calibrates and waits, and each prog_go edge gives one
 // 50-cycle pulse on the fuse at addr, followed by a calibration and a read of that
-// fuse at the high threshold whose decision is prog_ok.
+// fuse at the high threshold whose decision is prog_ok. Each group of registers runs on
+// a gated copy of the clock that passes only the edges on which the group can change,
+// so after valid only the power-down flops see the clock.
 module etfuse64_ctrl (
   input  logic        clk,
   input  logic        rst_n,
@@ -82,6 +84,44 @@ module etfuse64_ctrl (
   logic [2:0] row;
   logic [2:0] column;
 
+  phase_t      phase_next;
+  logic [5:0]  count_next;
+  logic [4:0]  trial_next;
+  logic        override_next;
+  logic        program_mode_next;
+  logic        verify_next;
+  logic [2:0]  row_next;
+  logic [2:0]  column_next;
+  logic [7:0]  wlr_next;
+  logic [7:0]  wlp_next;
+  logic [7:0]  col_prog_next;
+  logic [10:0] csel_next;
+  logic [4:0]  code_next;
+  logic        round_next;
+  logic        cmp_en_next;
+  logic        eq_next;
+  logic [1:0]  imode_next;
+  logic        valid_next;
+  logic        cal_err_next;
+  logic        prog_done_next;
+  logic        prog_ok_next;
+  logic [63:0] data_next;
+
+  logic       step_enable;
+  logic       column_enable;
+  logic       row_enable;
+  logic       calibration_enable;
+  logic       program_enable;
+  logic [7:0] data_enable;
+
+  logic       step_clock;
+  logic       column_clock;
+  logic       row_clock;
+  logic       calibration_clock;
+  logic       program_clock;
+  logic       go_clock;
+  logic [7:0] data_clock;
+
   logic [1:0] start_mode;
   logic [4:0] trial_code;
   logic       search_end;
@@ -107,7 +147,11 @@ module etfuse64_ctrl (
   end
 
   // prog_go synchroniser and edge
-  always_ff @(negedge clk or negedge reset_n) begin
+  // It runs only in program mode, which is set on edge 2. Its three flops are full
+  // again long before the first wait, so the edges it finds are those of a free run.
+  etfuse64_clock_gate go_gate (.clk, .enable(program_mode), .gated_clock(go_clock));
+
+  always_ff @(posedge go_clock or negedge reset_n) begin
     if (!reset_n) begin
       go_pipe <= '0;
       go_last <= 1'b0;
@@ -126,166 +170,303 @@ module etfuse64_ctrl (
   assign search_end = phase == CALIBRATE && cmp_en && trial[0];
   assign trimmed    = search_end || (phase == SETTLE && count == 6'd7 && override);
 
-  // sequencer
+  // next state
   // Every output changes on a falling edge, so that the strobe at the rising edge
   // in the middle of a step's second cycle sees them settled for 150 ns, and q is
   // taken on the falling edge 50 ns after it.
-  always_ff @(negedge clk or negedge reset_n) begin
+  always_comb begin
+    phase_next        = phase;
+    count_next        = count;
+    trial_next        = trial;
+    override_next     = override;
+    program_mode_next = program_mode;
+    verify_next       = verify;
+    row_next          = row;
+    column_next       = column;
+    wlr_next          = wlr;
+    wlp_next          = wlp;
+    col_prog_next     = col_prog;
+    csel_next         = csel;
+    code_next         = code;
+    round_next        = round;
+    cmp_en_next       = cmp_en;
+    eq_next           = eq;
+    imode_next        = imode;
+    valid_next        = valid;
+    cal_err_next      = cal_err;
+    prog_done_next    = prog_done;
+    prog_ok_next      = prog_ok;
+    data_next         = data;
+
+    case (phase)
+      // The mode's leg and current are set on the first edge, so that the settle
+      // strobe and the first trial see the path as every later trial does.
+      SETTLE: begin
+        count_next = count + 6'd1;
+        if (count == 6'd0 && !verify) begin
+          override_next     = trim_ovr;
+          program_mode_next = prog_en;
+          imode_next        = start_mode;
+          csel_next         = calibration_leg(start_mode);
+          if (trim_ovr) begin
+            code_next  = trim_in;
+            round_next = 1'b0;
+          end
+        end
+        // one strobe whose decision is dropped
+        if (count == 6'd6) begin
+          cmp_en_next = 1'b1;
+          eq_next     = 1'b0;
+        end
+        if (count == 6'd7) begin
+          cmp_en_next = 1'b0;
+          eq_next     = 1'b1;
+          count_next  = '0;
+          phase_next  = CALIBRATE;
+        end
+      end
+
+      // one trial bit a step, kept when q is low
+      CALIBRATE: begin
+        cmp_en_next = ~cmp_en;
+        eq_next     = cmp_en;
+        if (cmp_en) begin
+          code_next  = trial_code;
+          trial_next = trial >> 1;
+        end
+      end
+
+      // The first step of a row strobes once and drops the decision, while bl and
+      // the cell's node follow wlr.
+      ROW: begin
+        cmp_en_next = ~cmp_en;
+        eq_next     = cmp_en;
+        if (cmp_en) phase_next = READ;
+      end
+
+      READ: begin
+        cmp_en_next = ~cmp_en;
+        eq_next     = cmp_en;
+        if (cmp_en) begin
+          if (verify) begin
+            prog_ok_next = q;
+            phase_next   = FINISH;
+            wlr_next     = '0;
+            csel_next    = calibration_leg(ModeNormal);
+            imode_next   = ModeNormal;
+          end else begin
+            data_next[{row, column}] = q;
+            column_next = column + 3'd1;
+            csel_next   = column_select(column + 3'd1);
+            if (column == 3'd7) begin
+              row_next = row + 3'd1;
+              if (row == 3'd7) begin
+                phase_next = DONE;
+                wlr_next   = '0;
+                csel_next  = calibration_leg(ModeNormal);
+                imode_next = ModeNormal;
+              end else begin
+                phase_next = ROW;
+                wlr_next   = decode(row + 3'd1);
+              end
+            end
+          end
+        end
+      end
+
+      DONE: valid_next = 1'b1;
+
+      IDLE: begin
+        if (go_edge) begin
+          row_next       = addr[5:3];
+          column_next    = addr[2:0];
+          col_prog_next  = decode(addr[2:0]);
+          prog_done_next = 1'b0;
+          prog_ok_next   = 1'b0;
+          count_next     = '0;
+          phase_next     = PULSE;
+        end
+      end
+
+      // col_prog leads wlp by a cycle and trails it by one, so that the column's
+      // switch never turns on or off while its fuse carries the pulse.
+      PULSE: begin
+        count_next = count + 6'd1;
+        if (count == 6'd0) wlp_next = decode(row);
+        if (count == PulseCycles) wlp_next = '0;
+        if (count == PulseCycles + 6'd1) begin
+          col_prog_next = '0;
+          count_next    = '0;
+          verify_next   = 1'b1;
+          phase_next    = SETTLE;
+          imode_next    = ModeHigh;
+          csel_next     = calibration_leg(ModeHigh);
+          if (!override) begin
+            code_next  = CodeMidscale;
+            round_next = 1'b1;
+            trial_next = TrialFirst;
+          end
+        end
+      end
+
+      FINISH: begin
+        prog_done_next = 1'b1;
+        verify_next    = 1'b0;
+        phase_next     = IDLE;
+      end
+    endcase
+
+    // end of the trim, calibrated or loaded
+    if (trimmed) begin
+      round_next = 1'b0;
+      if (search_end) cal_err_next = trial_code == 5'd0 || trial_code == 5'd31;
+      if (program_mode && !verify) begin
+        phase_next = IDLE;
+      end else begin
+        phase_next = ROW;
+        wlr_next   = decode(row);
+        csel_next  = column_select(column);
+      end
+    end
+  end
+
+  // clock enables
+  // Each enable covers every edge on which a register of its group is written
+  // above. It comes from flops of the falling edge and is latched while clk is high.
+  assign step_enable        = !valid && !(phase == IDLE && !go_edge);
+  assign column_enable      = (phase == READ && cmp_en) || (phase == SETTLE && count == 6'd0) || trimmed
+                              || (phase == PULSE && count == PulseCycles + 6'd1) || (phase == IDLE && go_edge);
+  assign row_enable         = (phase == READ && cmp_en && (verify || column == 3'd7)) || trimmed
+                              || (phase == IDLE && go_edge);
+  assign calibration_enable = phase == SETTLE || (phase == CALIBRATE && cmp_en) || phase == PULSE
+                              || phase == FINISH || (phase == IDLE && go_edge)
+                              || (phase == READ && cmp_en && (verify || (column == 3'd7 && row == 3'd7)));
+  assign program_enable     = phase == PULSE || phase == FINISH || (phase == IDLE && go_edge)
+                              || (phase == READ && cmp_en && verify);
+
+  // data, one gate a row
+  for (genvar r = 0; r < 8; r++) begin : data_row
+    logic [7:0] bits;
+
+    assign data_enable[r]  = phase == READ && cmp_en && !verify && row == r;
+    assign data[8*r +: 8] = bits;
+
+    etfuse64_clock_gate gate (.clk, .enable(data_enable[r]), .gated_clock(data_clock[r]));
+
+    always_ff @(posedge data_clock[r] or negedge reset_n) begin
+      if (!reset_n) bits <= '0;
+      else          bits <= data_next[8*r +: 8];
+    end
+  end
+
+  etfuse64_clock_gate step_gate (.clk, .enable(step_enable), .gated_clock(step_clock));
+  etfuse64_clock_gate column_gate (.clk, .enable(column_enable), .gated_clock(column_clock));
+  etfuse64_clock_gate row_gate (.clk, .enable(row_enable), .gated_clock(row_clock));
+  etfuse64_clock_gate calibration_gate (.clk, .enable(calibration_enable), .gated_clock(calibration_clock));
+  etfuse64_clock_gate program_gate (.clk, .enable(program_enable), .gated_clock(program_clock));
+
+  // phase and strobe
+  always_ff @(posedge step_clock or negedge reset_n) begin
     if (!reset_n) begin
-      phase        <= SETTLE;
+      phase  <= SETTLE;
+      cmp_en <= 1'b0;
+      eq     <= 1'b1;
+      valid  <= 1'b0;
+    end else begin
+      phase  <= phase_next;
+      cmp_en <= cmp_en_next;
+      eq     <= eq_next;
+      valid  <= valid_next;
+    end
+  end
+
+  // column and its switch
+  always_ff @(posedge column_clock or negedge reset_n) begin
+    if (!reset_n) begin
+      column <= '0;
+      csel   <= calibration_leg(ModeNormal);
+    end else begin
+      column <= column_next;
+      csel   <= csel_next;
+    end
+  end
+
+  // row and its read line
+  always_ff @(posedge row_clock or negedge reset_n) begin
+    if (!reset_n) begin
+      row <= '0;
+      wlr <= '0;
+    end else begin
+      row <= row_next;
+      wlr <= wlr_next;
+    end
+  end
+
+  // trim, mode and counter
+  always_ff @(posedge calibration_clock or negedge reset_n) begin
+    if (!reset_n) begin
       count        <= '0;
       trial        <= TrialFirst;
       override     <= 1'b0;
       program_mode <= 1'b0;
       verify       <= 1'b0;
-      row          <= '0;
-      column       <= '0;
-      wlr          <= '0;
-      wlp          <= '0;
-      col_prog     <= '0;
-      csel         <= calibration_leg(ModeNormal);
       code         <= CodeMidscale;
       round        <= 1'b1;
-      cmp_en       <= 1'b0;
-      eq           <= 1'b1;
       imode        <= ModeNormal;
-      valid        <= 1'b0;
       cal_err      <= 1'b0;
-      prog_done    <= 1'b0;
-      prog_ok      <= 1'b0;
-      data         <= '0;
     end else begin
-      case (phase)
-        // The mode's leg and current are set on the first edge, so that the settle
-        // strobe and the first trial see the path as every later trial does.
-        SETTLE: begin
-          count <= count + 6'd1;
-          if (count == 6'd0 && !verify) begin
-            override     <= trim_ovr;
-            program_mode <= prog_en;
-            imode        <= start_mode;
-            csel         <= calibration_leg(start_mode);
-            if (trim_ovr) begin
-              code  <= trim_in;
-              round <= 1'b0;
-            end
-          end
-          // one strobe whose decision is dropped
-          if (count == 6'd6) begin
-            cmp_en <= 1'b1;
-            eq     <= 1'b0;
-          end
-          if (count == 6'd7) begin
-            cmp_en <= 1'b0;
-            eq     <= 1'b1;
-            count  <= '0;
-            phase  <= CALIBRATE;
-          end
-        end
-
-        // one trial bit a step, kept when q is low
-        CALIBRATE: begin
-          cmp_en <= ~cmp_en;
-          eq     <= cmp_en;
-          if (cmp_en) begin
-            code  <= trial_code;
-            trial <= trial >> 1;
-          end
-        end
-
-        // The first step of a row strobes once and drops the decision, while bl and
-        // the cell's node follow wlr.
-        ROW: begin
-          cmp_en <= ~cmp_en;
-          eq     <= cmp_en;
-          if (cmp_en) phase <= READ;
-        end
-
-        READ: begin
-          cmp_en <= ~cmp_en;
-          eq     <= cmp_en;
-          if (cmp_en) begin
-            if (verify) begin
-              prog_ok <= q;
-              phase   <= FINISH;
-              wlr     <= '0;
-              csel    <= calibration_leg(ModeNormal);
-              imode   <= ModeNormal;
-            end else begin
-              data[{row, column}] <= q;
-              column <= column + 3'd1;
-              csel   <= column_select(column + 3'd1);
-              if (column == 3'd7) begin
-                row <= row + 3'd1;
-                if (row == 3'd7) begin
-                  phase <= DONE;
-                  wlr   <= '0;
-                  csel  <= calibration_leg(ModeNormal);
-                  imode <= ModeNormal;
-                end else begin
-                  phase <= ROW;
-                  wlr   <= decode(row + 3'd1);
-                end
-              end
-            end
-          end
-        end
-
-        DONE: valid <= 1'b1;
-
-        IDLE: begin
-          if (go_edge) begin
-            row       <= addr[5:3];
-            column    <= addr[2:0];
-            col_prog  <= decode(addr[2:0]);
-            prog_done <= 1'b0;
-            prog_ok   <= 1'b0;
-            count     <= '0;
-            phase     <= PULSE;
-          end
-        end
-
-        // col_prog leads wlp by a cycle and trails it by one, so that the column's
-        // switch never turns on or off while its fuse carries the pulse.
-        PULSE: begin
-          count <= count + 6'd1;
-          if (count == 6'd0) wlp <= decode(row);
-          if (count == PulseCycles) wlp <= '0;
-          if (count == PulseCycles + 6'd1) begin
-            col_prog <= '0;
-            count    <= '0;
-            verify   <= 1'b1;
-            phase    <= SETTLE;
-            imode    <= ModeHigh;
-            csel     <= calibration_leg(ModeHigh);
-            if (!override) begin
-              code  <= CodeMidscale;
-              round <= 1'b1;
-              trial <= TrialFirst;
-            end
-          end
-        end
-
-        FINISH: begin
-          prog_done <= 1'b1;
-          verify    <= 1'b0;
-          phase     <= IDLE;
-        end
-      endcase
-
-      // end of the trim, calibrated or loaded
-      if (trimmed) begin
-        round <= 1'b0;
-        if (search_end) cal_err <= trial_code == 5'd0 || trial_code == 5'd31;
-        if (program_mode && !verify) begin
-          phase <= IDLE;
-        end else begin
-          phase <= ROW;
-          wlr   <= decode(row);
-          csel  <= column_select(column);
-        end
-      end
+      count        <= count_next;
+      trial        <= trial_next;
+      override     <= override_next;
+      program_mode <= program_mode_next;
+      verify       <= verify_next;
+      code         <= code_next;
+      round        <= round_next;
+      imode        <= imode_next;
+      cal_err      <= cal_err_next;
     end
   end
+
+  // program pulse and result
+  always_ff @(posedge program_clock or negedge reset_n) begin
+    if (!reset_n) begin
+      wlp       <= '0;
+      col_prog  <= '0;
+      prog_done <= 1'b0;
+      prog_ok   <= 1'b0;
+    end else begin
+      wlp       <= wlp_next;
+      col_prog  <= col_prog_next;
+      prog_done <= prog_done_next;
+      prog_ok   <= prog_ok_next;
+    end
+  end
+
+endmodule
+
+// Clock for flops of clk's falling edge that passes only the edges with enable high.
+// gated_clock rises at those edges and is low otherwise, so its flops use posedge.
+// The flow gets the kit's latch gate on the inverted clock, the simulators a model of it.
+module etfuse64_clock_gate (
+  input  logic clk,
+  input  logic enable,
+  output logic gated_clock
+);
+
+  logic clk_n;
+
+  assign clk_n = ~clk;
+
+`ifdef SYNTHESIS
+  sg13g2_lgcp_1 latch (.CLK(clk_n), .GATE(enable), .GCLK(gated_clock));
+`else
+  logic enable_latched;
+
+  always_latch begin
+    if (!clk_n) enable_latched = enable;
+  end
+
+  assign gated_clock = clk_n & enable_latched;
+`endif
 
 endmodule

@@ -30,8 +30,10 @@ done
 
 # netlist
 # The module is renamed so that the RTL and the netlist can be simulated side by side,
-# and flattened so that the flop list below reads one module.
-if ! (cd "$root" && yosys -q -l "$out/reset_synth.log" -p "read_slang rtl/etfuse64_ctrl.sv; synth -top etfuse64_ctrl -flatten;
+# and flattened so that the flop list below reads one module. The kit's cells are read
+# first and SYNTHESIS is defined, as in the flow, so that the clock gates are kit cells.
+if ! (cd "$root" && yosys -q -l "$out/reset_synth.log" -p "read_liberty -lib $liberty; read_slang -D SYNTHESIS rtl/etfuse64_ctrl.sv;
+      synth -top etfuse64_ctrl -flatten;
       dfflibmap -liberty $liberty; abc -liberty $liberty; opt_clean; rename etfuse64_ctrl etfuse64_ctrl_gates;
       write_verilog -noattr $netlist") > /dev/null 2>&1 || [[ ! -s "$netlist" ]]; then
   fail "synthesis failed, see $out/reset_synth.log"

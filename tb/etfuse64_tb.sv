@@ -474,7 +474,7 @@ module etfuse64_tb;
                           input real offset, input int table_index, input bit settle_value, input int options);
     logic [1:0]  active;
     int          valid_edge, expected_code, rows, n;
-    bit          expected_error, reset_ok, hold_ok, pd_ok;
+    bit          expected_error, reset_ok, hold_ok, pd_ok, capture_ok;
     logic [63:0] bits, valid_data;
     logic [4:0]  held_code;
 
@@ -507,9 +507,14 @@ module etfuse64_tb;
     // prog_go and margin are ignored once the read has started
     hold_ok = 1'b1;
     pd_ok = 1'b1;
+    capture_ok = 1'b1;
     for (n = 1; n < valid_edge + 8; n++) begin
       @(negedge clk);
       #1 compare(name, n);
+      // Each row's data flops have a clock gate of their own, so every bit is checked
+      // to be 0 up to the falling edge that ends its read and its value from then on.
+      for (int i = 0; i < 64; i++)
+        if (data[i] !== (n >= rows + RowEdges * (i / 8) + 2 * (i % 8) + 4 ? bits[i] : 1'b0)) capture_ok = 1'b0;
       if (n == 5) margin = ~mode;
       if (n == 30) begin
         prog_go = 1'b1;
@@ -541,6 +546,7 @@ module etfuse64_tb;
     check($sformatf("%s: code %0d", name, expected_code), code === expected_code[4:0]);
     check($sformatf("%s: cal_err %0d", name, expected_error), cal_err === expected_error);
     if (!(options & NoData)) check($sformatf("%s: data %h", name, bits), data === bits);
+    if (!(options & NoData)) check({name, ": each bit taken on the edge that ends its read"}, capture_ok);
     check({name, ": code held in the reads, data and cal_err a cycle before valid and held"}, hold_ok);
     check({name, ": pd_a"}, pd_ok);
   endtask
