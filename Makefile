@@ -88,6 +88,7 @@ check: build layout test centroid
 	  $(SIGNOFF) run $$config || status=1; \
 	done; \
 	echo "== doc/cpu_table.py"; $(PYTHON) doc/cpu_table.py build/signoff/etfuse || status=1; \
+	$(PYTHON) doc/cpu_table.py build/signoff/etfuse64 || status=1; \
 	echo "== doc/layout_plot.py"; $${PYTHON_EXE:-python3} doc/layout_plot.py --out build/plots || status=1; \
 	echo "== signoff/pending"; cat signoff/pending; \
 	exit $$status

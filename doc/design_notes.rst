@@ -1,7 +1,7 @@
 Design notes
 ============
 
-Each entry is a failure met while building the read path, with its cause and the fix. Figures are from single schematic runs at the named corner unless stated otherwise. The entries from the first cut come first, those of the second cut (equaliser, leakage copies, drawn core) after them, and those of the third cut (T-switches, the redrawn core, the model's offset and the simulation cost) last.
+Each entry is a failure met while building the read path, with its cause and the fix. Figures are from single schematic runs at the named corner unless stated otherwise. The entries from the first cut come first, those of the second cut (equaliser, leakage copies, drawn core) after them, and those of the third cut (T-switches, the redrawn core, the model's offset and the simulation cost) last. The etfuse64 entries come at the end.
 
 Preamp gain far below the plan
 ------------------------------
@@ -448,3 +448,360 @@ Smaller slips of the fifth cut
 - The planted select fault's patch still edited the reference and mux instances after they became one front-end cell, so it no longer applied. It was written anew against the front end's instance.
 - The power-down leakage deck printed the virtual supply's figure twice, once from ``meas`` and once from ``echo``, with different rounding, and the runner refused it as two values. The measure now takes another name.
 - ``doc/plots.py`` still read the removed reference and mux schematics. It now simulates the drawn blocks' netlists.
+
+
+etfuse64: the array
+-------------------
+
+The array is 64 fuse cells on eight bit lines. A cell is an rsil link (0.5u x 6.1u, 100 ohm at 27 C) from bl to f, with the program device Mp and the read device Mr from f to the row's return line (80u/0.45u and 40u/0.45u at first, now 80u/0.65u and 56u/0.65u, see "etfuse64: the bl leakage"). Each column has its program switch Pc (200u/0.45u) from vqps, a weak bl pull-down, the read isolation device Mi (120u/0.45u at first, now 240u/0.45u, see "The low threshold's headroom" below) and the etfuse mux T-switch. The row driver has one level shifter on vmax for wlp and a thin-oxide buffer for wlr. Every level shifter carries its own vdd detector of hv devices on vmax, which pulls the shifter's true output to vss while vdd is missing, so wlp stays low and Pc's gate stays at vmax from vqps alone.
+
+The entries below are the failures met on the first cut, with their cause and the fix. Figures are from single schematic runs (`signoff sim`) at the named corner.
+
+The low threshold's headroom
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+In the low-threshold mode the fuse branch and leg 10 carry 40 uA while the reference carries 20 uA, so the comparator must trim the difference between the path's series drops at the two currents, and ncom sits highest. With Mi at 120u the margin bench gave ncom at 199.3 mV at the low threshold at slow_hot, against the core's 0.2 V of input headroom, and 12.1 mV for the trim to take up (nref 187.1 mV). Mi's drop grows faster than its current, because its source rises and its gate-source voltage falls. With Mi at 240u in the column and in every copy, ncom is at 195.6 mV and the trim demand 10.2 mV there (margin bench, slow_hot), within the trim's 15 mV a side. Mi carries no leakage into bl of its own that the copies do not hold, so the wider device costs only bl capacitance.
+
+Disturb current at the edges of the program pulse
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The first program run at typ gave 281 uA through the other seven fuses of column 7 and up to 146 uA through the other seven fuses of row 7, against 100 uA. Both were charge currents of about a nanosecond. The level shifter's 10u NMOS pulled Pc's gate down in about 1 ns, so bl rose 3 V almost at once, and each cell's f node (about 70 fF of Mp and Mr drain) followed it through its link. The 20u output stage of the row driver raised wlp in 3 ns, and the gate-drain capacitance of each Mp in the row pushed its f node up against the link to a grounded bl.
+
+Pc's gate is now driven by its own inverter on vmax with a weak pull-down (0.3u/10u), so Pc's gate-drain capacitance holds the gate on a plateau while bl rises, and bl takes tens of ns. The wlp output stage is weak on purpose (1u/1u PMOS, 1u/2u NMOS), which stretches wlp's edges to 30 to 90 ns. The disturb figure is now 13.7 uA at typ and 18.9 uA at sf_cold, the worst of the five corners, and wlp still reaches vqps within 50 mV 63 ns after its input at sf_cold.
+
+A weak bl pull-down
+~~~~~~~~~~~~~~~~~~~
+
+The bl pull-down must not be strong either. When vdd returns after a ramp with vqps present, bl has floated up on Pc's off current, and a strong pull-down would discharge the column's f nodes through their links in the same way. The pull-down is a 1u/1u hv NMOS, which passes at most 16 to 30 uA over the corners (gate at vdd, drain at 3.6 V, operating points).
+
+Thin-oxide overshoot at the column's NOR
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The largest thin-oxide stress is not from vqps. It is the NOR that drives the bl pull-down in column 7, whose output kicks 49 mV above vdd at the rising edge of colp through the input PMOS's gate-drain capacitance. That is 1.369 V at fast_hot against 1.45 V. Every node that sees vqps stays on hv devices, and rd stays below 0.91 V at fast_hot while bl is at vqps.
+
+Blow model counting a million times too slowly
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The first blow model charged its 1 uF time counter with 1 uA, which counts 1 V a second, so a 10 mA link never blew. The counter is now 1 pF, which counts 1 V a microsecond, and a 10 mA test link blew 1.01 us after its current started. Near the end of the count the counter keeps running on its own up to a clamp, because a link whose current falls while its resistance rises would otherwise stop halfway.
+
+Bench values lost with the operating point
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The program deck reads its pulse times from the operating point and then runs the transient. `destroy all` removed those vectors, and an `if` on an expression that cannot be evaluated is simply false in ngspice, so the deck ran on with no pulse window. The times now cross the `destroy` as string variables, and every measured vector is first set to a value that fails its own test.
+
+wlp_ramp_mv judged as a misprinted unit
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+wlp stays within 2 mV of vss in both supply ramps at sf_cold, and sign-off took a figure that far under the 100 mV row as one printed without its prefix. The row_driver bench now lists it in `as_printed`.
+
+Leakage into bl that depends on the pattern
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+This one was fixed later with longer channels in Mp and Mr ("etfuse64: the bl leakage" below). The figures below are for the first cut. An intact cell on an unselected row draws 4.18 nA from a bl at 0.16 V at fast_hot (bl_leak bench, run with vqps at 3.6 V and with `--at vqps=0`). A blown cell cuts itself off, so seven intact cells against seven blown ones move bl's leakage by 29 nA, nearly three times the 10 nA budget, and half a column's copy in the calibration path would still leave 15 nA. A source line for the unselected rows near bl's level during reads is the likely fix, and it has to be sized with the program return. The constant part, for the calibration path's copies, is in the table.
+
+.. list-table:: Leakage into a bl held at 0.16 V, fast_hot (positive into bl)
+   :header-rows: 1
+
+   * - source
+     - vqps 3.6 V
+     - vqps 0 V
+   * - Pc alone, gate at vmax
+     - 22.7 nA
+     - 0.65 nA
+   * - the selected column (Pc, the off pull-down, the T-switch's gate current through Mi)
+     - 31.1 nA
+     - 9.0 nA
+   * - the same column into ncom
+     - 5.7 nA
+     - 5.7 nA
+   * - one intact cell of an unselected row
+     - -4.18 nA
+     - -4.18 nA
+
+etfuse64: the bl leakage
+------------------------
+
+While one cell is read, the other seven cells of its column hang on bl through their links. An intact one holds its f node at bl's level (about 0.16 V at the threshold), and its off Mp and Mr leak into vss. A cell whose link is open cuts itself off, so the share of the read current lost to the column depends on the pattern. The budget for that share is 10 nA at fast_hot, which is 0.08 mV across Rcal (the `pattern_leakage` row, judged by the leakage bench).
+
+We kept the cell's topology and lengthened the channels of Mp and Mr, which cuts their off current by more than their on resistance grows. The calibration and reference legs copy the new sizes.
+
+.. list-table:: Cell devices
+   :header-rows: 1
+
+   * - device
+     - before
+     - now
+   * - Mp (gate wlp)
+     - 80u/0.45u
+     - 80u/0.65u
+   * - Mr (gate wlr)
+     - 40u/0.45u
+     - 56u/0.65u
+   * - Cr copy in each calibration leg (three and a half cells' Mr)
+     - 140u/0.45u
+     - 196u/0.65u
+
+Mp, Cp and the Mr copies in refcal64 change their length the same way. No port list changes.
+
+Why a 10 Mohm open hides the problem
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The leakage bench blows every other fuse to 10 Mohm. At fast_hot an intact cell of the old sizes leaks 4.17 nA, and that current barely depends on Mp's and Mr's drain voltage once it is above about 0.1 V. A 10 Mohm link therefore only drops about 40 mV, its f node sits at 0.117 V and the cell still draws 4.0 nA. The bench printed a shift of 0.0088 mV for the old cell, and the row was met before any change.
+
+A link that opens completely behaves differently. Run outside sign-off, the same deck with the other fuses at 1 Tohm gave a shift of 0.217 mV (0.208 mV at 1 Gohm) for the old cell, which is the 29 nA that the plan expects. The attempts below are judged on both figures, and the 1 Tohm one is the figure that counts for a part whose fuses open fully.
+
+Off current and on resistance against length
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+We measured single sg13_hv_nmos devices of 10u: off current at ff, 125 C with 0.16 V on the drain, and on current at ss, 125 C with 3.0 V on the gate and 0.3 V on the drain. Off current falls steeply from 0.45u to 0.6u and is flat beyond, while on resistance grows with length, so the ratio is best near 0.65u, where it is 2.4 times better than at 0.45u.
+
+.. list-table:: sg13_hv_nmos 10u, single devices
+   :header-rows: 1
+
+   * - L
+     - off current, ff 125 C
+     - on current relative to 0.45u, ss 125 C
+   * - 0.45u
+     - 0.348 nA
+     - 1.00
+   * - 0.55u
+     - 0.133 nA
+     - 0.80
+   * - 0.65u
+     - 0.096 nA
+     - 0.67
+   * - 0.8u
+     - 0.096 nA
+     - 0.54
+
+Mr's drop at 20 uA with its gate at 1.08 V is 3.15 mV for 40u/0.45u at ss, -40 C, 4.31 mV for 48u/0.65u and 3.71 mV for 56u/0.65u.
+
+Attempt 1: Mp 80u/0.65u, Mr 48u/0.65u
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Mp keeps its width and takes the longer channel. The program current at slow_hot falls from the 12 mA of the first cut to 11.6 mA, which still leaves the pulse above 10 mA for 4.93 us. Mr went to 48u/0.65u, for a third of the old off current.
+
+.. list-table:: Attempt 1
+   :header-rows: 1
+
+   * - figure
+     - corner
+     - value
+     - limit
+   * - shift_mv, bench (10 Mohm opens)
+     - fast_hot
+     - 0.00041
+     - 0.08
+   * - shift_mv, 1 Tohm opens
+     - fast_hot
+     - 0.064
+     - 0.08
+   * - t_above_10ma_us, disturb_ua, stress_v
+     - slow_hot
+     - 4.93, 8.34, 1.130
+     - 4, 100, 1.45
+   * - t_above_10ma_us, disturb_ua, stress_v
+     - fast_hot
+     - 4.99, 15.6, 1.369
+     - 4, 100, 1.45
+   * - largest error_pct, input_max_mv
+     - typ
+     - 0.21, 173.9
+     - 5, 200
+   * - input_max_mv
+     - slow_hot
+     - 198.2
+     - 200
+
+Every figure was met, but Mr's drop grew by 1.2 mV at 20 uA, and at the low threshold (40 uA) slow_hot's input headroom went from 195.6 mV to 198.2 mV. That left under 2 mV to the 200 mV row, so we widened Mr instead of keeping it. Note that the sign-off took the bench's shift, under a microvolt, as a misprinted unit, so the leakage bench lists `shift_mv` in `as_printed`.
+
+Attempt 2: Mp 80u/0.65u, Mr 56u/0.65u (adopted)
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Mr is widened to 56u, so its drop is 3.7 mV at slow_cold and its off current is 0.55 times that of 40u/0.45u. An intact cell now leaks 1.30 nA at fast_hot (bl_leak bench), against 1.23 nA with Mr at 48u and 4.18 nA with the old cell.
+
+.. list-table:: Attempt 2
+   :header-rows: 1
+
+   * - figure
+     - corner
+     - value
+     - limit
+   * - shift_mv, bench (10 Mohm opens)
+     - fast_hot
+     - 0.00021
+     - 0.08
+   * - shift_mv, 1 Tohm opens
+     - fast_hot
+     - 0.067
+     - 0.08
+   * - t_above_10ma_us, disturb_ua, stress_v
+     - slow_hot
+     - 4.93, 8.78, 1.130
+     - 4, 100, 1.45
+   * - t_above_10ma_us, disturb_ua, stress_v
+     - fast_hot
+     - 4.99, 16.4, 1.369
+     - 4, 100, 1.45
+   * - largest error_pct, input_max_mv
+     - typ
+     - 0.21, 173.0
+     - 5, 200
+   * - input_max_mv
+     - slow_hot
+     - 196.4
+     - 200
+
+With fully open links the shift is 0.067 mV, so the margin to the row is small. A source line for the unselected rows, held near bl's level during reads, would remove most of what is left, but it needs a buffered copy of bl_ref, a footer for each row that passes the 10 mA pulse, and copies of that footer in the legs. It was not tried.
+
+The array, verify and row_driver benches were not rerun for this change, and neither were the margin bench's other corners.
+
+etfuse64: the controller
+------------------------
+
+The controller (``rtl/etfuse64_ctrl.sv``) keeps etfuse's two-cycle step: csel, wlr and code change on a falling edge, eq opens and the strobe comes in the step's second cycle, and q is taken on the falling edge that ends the step. Everything but the reset synchroniser and pd_a runs on the falling edge. It has no power-down header and no retention latches, since its outputs simply hold once valid is high.
+
+Clock gating
+~~~~~~~~~~~~
+
+The sequencer's next state is computed in one combinational block, and its registers are split into groups, each clocked through a gate of its own (``etfuse64_clock_gate``). A gate passes only the falling edges on which its group can change, so a group's outputs still move on exactly the edges they moved on before. In synthesis the gate is the kit's ``sg13g2_lgcp_1`` on the inverted clock, so its output rises at clk's falling edge and the gated flops are rising-edge flops. Icarus and Verilator read a latch and an AND gate of the same function in its place. The enable is latched while clk is high, and it comes only from falling-edge flops, never from q.
+
+.. list-table::
+   :header-rows: 1
+
+   * - gate
+     - registers
+     - enabled on
+     - edges of a calibrated read
+   * - step_gate
+     - phase, cmp_en, eq, valid
+     - every edge until valid, except the program-mode wait without a prog_go edge
+     - 163
+   * - column_gate
+     - column, csel
+     - the end of each read step, the first settle edge, the end of the trim and of a pulse, a prog_go edge
+     - 66
+   * - row_gate
+     - row, wlr
+     - the end of a row's last read or of the verify read, the end of the trim, a prog_go edge
+     - 9
+   * - calibration_gate
+     - count, trial, code, round, override, program_mode, verify, imode, cal_err
+     - settle, each trial's end, pulse and finish, a prog_go edge, the last read and the verify read
+     - 14
+   * - program_gate
+     - wlp, col_prog, prog_done, prog_ok
+     - pulse and finish, a prog_go edge, the verify read
+     - 0
+   * - go_gate
+     - prog_go synchroniser and edge detector
+     - program mode
+     - 0
+   * - data_row[r].gate
+     - data bits 8r to 8r + 7
+     - the end of each read step of row r
+     - 8
+
+After valid no gate passes an edge, and only the reset synchroniser, pd_sampled and pd_a see the clock. The prog_go synchroniser starts on edge 3, when program_mode is set. It is full again by edge 5, well before the first wait at edge 10, so the edges it reports are those of a free-running one.
+
+The logic testbench checks every data bit against its reset value up to the falling edge that ends its read, and against its read value from that edge on, because a row gate that passed the wrong edge would otherwise show only in the final word. A random comparison of about 400 reset and program sequences against the ungated controller gave identical outputs in both Icarus and Verilator. In simulation it runs through ``rtl/etfuse64_cosim.v``, built into ``build/cosim/etfuse64_cosim.so`` by ``bash rtl/build_cosim.sh etfuse64``.
+
+Sequence
+~~~~~~~~
+
+Edges are counted as falling edges after a release on a falling edge. The sequencer's first edge is edge 2.
+
+.. list-table::
+   :header-rows: 1
+
+   * - step
+     - edges (calibrated)
+     - edges (trim_ovr)
+   * - settle on the mode's leg, one strobe dropped at edge 8
+     - 2 to 9
+     - 2 to 9
+   * - SAR search, five trials
+     - 9 to 19
+     - none
+   * - rows 0 to 7, each a settle step with wlr and csel<0> and eight reads
+     - 19 to 163
+     - 9 to 153
+   * - valid
+     - 164
+     - 154
+
+A calibrated read therefore gives valid 16.4 us after the release at 10 MHz. The mode's leg (csel<8>, <9> or <10>) and imode are set on edge 2, so the settle strobe and the first trial see the same leg and current as the later trials. cal_err is set when the search ends, not when the reads end as in etfuse. It is settled long before valid either way.
+
+In program mode the controller calibrates on the normal leg with imode 00 and then waits with csel<8> and eq high. prog_go passes two synchroniser flops and an edge detector, so col_prog rises on the third falling edge after prog_go rises (edge P). An edge that comes while the controller is busy is dropped, and prog_go held high gives one pulse only.
+
+.. list-table::
+   :header-rows: 1
+
+   * - edge
+     - event
+   * - P
+     - addr latched, col_prog<col> high, prog_done and prog_ok cleared
+   * - P + 1 to P + 51
+     - wlp<row> high for 50 cycles
+   * - P + 52
+     - col_prog low, csel<9> and imode 01
+   * - P + 53 to P + 70
+     - settle (one strobe dropped) and SAR search on the high leg
+   * - P + 70 to P + 74
+     - settle step and one read of the fuse with wlr<row> and csel<col>, prog_ok = q at P + 74
+   * - P + 75
+     - prog_done high, back to the wait
+
+From prog_go to prog_done this is about 7.7 us. With trim_ovr the search is left out and prog_done comes 10 edges earlier. We clear prog_ok with prog_done at the start of a pulse, so that a result is never read from the pulse before.
+
+Flow
+~~~~
+
+``bash flow/run.sh etfuse64_ctrl`` runs the stock flow with ``flow/etfuse64_config.mk`` and ``flow/etfuse64_ctrl.sdc`` in ``build/flow_etfuse64_ctrl``, beside etfuse_ctrl's ``build/flow``. The constraints are etfuse_ctrl's, with wlr, wlp, col_prog and imode among the analog outputs and prog_done, prog_ok, prog_en, prog_go, addr and margin among the bench pins.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - value
+   * - worst setup slack, slow corner
+     - 4.148 ns
+   * - worst hold slack, fast corner
+     - 0.113 ns
+   * - detailed-route violations
+     - 0
+   * - cells, routed (148 flip-flops and 14 clock gates in synthesis)
+     - 943
+   * - power at typical while reading
+     - 76.4 uW (63.7 uA)
+   * - power at typical after valid
+     - 16.5 uW (13.8 uA)
+
+Before the clock gates the same flow gave 4.228 ns and 0.112 ns of slack, 1039 cells, 185.4 uW (154.5 uA) while reading and 142.2 uW (118.5 uA) after valid.
+
+The power figures come from ``flow/sta.tcl``. While reading, every net off the clock network toggles once in four cycles with a duty of 0.5, and after valid it holds still. Each clock gate's output is given the share of the 164 cycles of a calibrated read (release to valid) on which it passes an edge, as listed in the clock gating table, and none after valid. OpenSTA's global activity setting would give every gated branch the full clock rate, so the same net activity is set on each pin instead, and ``flow/run.sh`` prints the activity of each gate. On the ungated netlist this per-pin setting gives exactly the figures of the global one.
+
+After valid, what is left is the clock tree to the four free-running flops and to the 14 gates, each of which still sees every edge on its CLK pin. While reading, about 26 uW is combinational logic and much of the 28 uW of flip-flop power is D and Q nets toggling, both from the assumed net activity. Most of that logic sits behind gates that pass few edges (a data flop can change once a read), so the real figure is lower, but it is above the 40 uA that the plan leaves the controller. A tighter activity for the nets of gated flops, from a simulation of the netlist, would be the next step. It was not tried.
+
+Failures met
+~~~~~~~~~~~~
+
+**Wide output vector in vlnggen.** The first build of the etfuse64 library stopped in g++ with "macro VL_DATA passed 5 arguments, but takes just 4". Verilator declares the 114-bit dout as ``VL_OUTW(&dout,113,0,4)``, and vlnggen turns that into a ``VL_DATA`` call with a word count that the shim's macros do not take. The shim also reads each port bit as ``value & (1 << i)``, which is wrong for any bit above 31. ``rtl/build_cosim.sh`` now patches its copy of the shim so that every port bit goes through helpers that also take Verilator's wide type, and it fails when a line it patches is not found. The etfuse library is built the same way, and its smoke deck still passes (code 12, data 0xEE, valid at 5.10 us).
+
+**Two controller instances in one deck.** A small deck with one etfuse64 controller in read mode and one in program mode crashed ngspice at load time with a segmentation fault, after "Duplicate value 1 in cm_irreversible()". The same deck with two etfuse controllers crashed in the same way. We did not find the cause. Note that the shim keeps its previous output values in one static array, which two instances of one library would share even if they loaded. Each deck must therefore hold one controller. The two modes were then checked in two separate decks, and both ran (valid at 17.90 us with the expected bits, a 5.00 us wlp pulse and prog_done at 11.80 us).
+
+**Icarus on struct members.** Icarus 13 stopped with an assertion in ``elab_expr.cc`` on ``expected[strobe_edge[k]].cmp_en``, a member select on an array of packed structs indexed by another array. The testbench copies the element into a local variable first.
+
+**Testbench gaps found by mutants.** We ran the testbench against about twenty edited copies of the controller. A synchroniser of one flop passed, because the bench accepted col_prog two or three edges after prog_go. It now requires the third edge, with prog_go raised 30 ns after a falling edge. An edge kept while busy and acted on in the wait also passed at first, because prog_go was always low again when the wait came back. Now prog_go falls and rises again during the second pulse and stays high into the wait, and a queued pulse then fails the sequence.
+
+**Fault check on a copy.** The first check of ``tests/faults/etfuse64_pulse_short.patch`` on a copy under ``build/`` gave no failure. ``git apply`` run inside a folder of the worktree skips every path outside that folder without a word, so the copy was never patched. With ``patch -p1`` the logic bench gives 28 failures, and ``signoff run signoff/etfuse64.toml --only faults`` catches the fault by spec:logic_bench.
+
+**Instance named cell.** The first version of the clock gate named its kit instance ``cell``, and read_slang stopped with "expected a declaration name", because ``cell`` is a SystemVerilog keyword. The instance is now ``latch``.
+
+**Kit cell unknown to the reset test.** ``tb/etfuse64_reset.sh`` synthesised the RTL with read_slang alone, which gave "unknown module 'sg13g2_lgcp_1'". The script now reads the kit's Liberty as blackboxes first and defines SYNTHESIS, as the flow does, so its netlist holds the same 14 gates as the flow's.
+
+**Gated clocks at the full rate in the power report.** In a small netlist of one lgcp gate and four flops, OpenSTA gave the gated flops the same clock power as the free-running ones under ``set_power_activity -global``, whatever activity was set on the gate's enable or output. With a global activity set it skips the propagation that scales a gate's output by its enable. The power section of ``flow/sta.tcl`` therefore sets the activity pin by pin, as described above.
+
+**Fault patch context.** With the sequencer in next-state form the pulse line reads ``wlp_next = '0``, so ``git apply --check`` rejected ``tests/faults/etfuse64_pulse_short.patch``. It was rewritten against the new RTL with the same change (wlp ends at count 49). It applies, and the logic testbench on a patched copy gives 28 failures.
+
+**Several processes on one vector in Verilator.** The first data rows wrote slices of ``data`` from eight always_ff blocks, and Verilator warned MULTIDRIVEN on it. Each row now holds its own eight bits, and ``data`` is assigned from them.

@@ -688,3 +688,97 @@ The fifth cut draws the bias and the front end, adds the margin modes, the suppl
      - open, unmet (stretch)
 
 The reviewer also worked these cases and found that they hold: the bias with 8u/4u units settles in 0.60 to 0.73 us in their reduced model, against the drawn block's 0.62 to 0.78 us; the mirror's headroom at slow_cold (unit VSD 0.465 V, the ncom cascode 0.44 V); the off steering cascodes, off by 0.47 V at slow_cold and leaking about 1 nA each at fast_hot; a mode switch with 0.3 ns of skew, back within 1.2 uV at the strobe; the margin thresholds, with the leakage term that the plan's first-order formulas leave out (2.2 % of 10 uA at fast_hot), within 2.5 % of 2 Rcal and 1.7 % of Rcal/2; the fuse node's settling at 2 Rcal, 0.65 mV at the strobe against the 8 mV that 5 % means; the supply step with an ideal bias sink, 1.8 uV on ncom - nref; and the controller's imode timing and margin sampling.
+
+Review of the etfuse64 plan
+---------------------------
+
+etfuse64's plan was reviewed with the third version of etfuse's, by one reviewer who had only the specification and the plans and checked numbers on single kit devices. Rows 81 to 85 are that review's findings on the array (its rows 32 to 36), with the cover that etfuse64's first cut gives them. The status is as of the sign-off run of this landing, on schematic netlists of the array blocks with etfuse's extracted bias and core.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 3 22 8 25 22 20
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Status
+   * - 81
+     - With vqps 3.0 V at ss, 125 C, a 100u hv PMOS, a 200 ohm fuse and a 40u hv NMOS pass 8.25 mA, just above the blow model's 8 mA, and that corner was not among the five
+     - serious
+     - Pc 200u/0.45u and Mp 80u (now 80u/0.65u, for the leakage of row 85); slow_hot (ss, 1.08 V, 125 C, wcs, vqps 3.0 V) is a corner
+     - program bench at every corner, row program_current (10 mA or more for 4 us of the 5 us pulse, blow model off, the link at the corner's intact value, 146 ohm at slow_hot)
+     - STATUS81
+   * - 82
+     - Mi (20u) and Mr drop 26 mV at slow_cold, beyond the 18 mV trim reach, so calibration ends in cal_err and ncom sits at 0.203 V
+     - serious
+     - Rref behind copies of Sd, Mi and Mr (spice/refcal64.spice); Mi 240u/0.45u (1.6 mV), Mr 56u/0.65u (3.7 mV at 20 uA, slow_cold)
+     - row array_function at slow_cold; margin bench's input levels, row input_headroom
+     - STATUS82
+   * - 83
+     - At 20u/0.45u Mi's drop moves 0.19 mV per mV of VT, so the column against its copy gives 0.62 mV sigma, not calibrated
+     - serious
+     - Mi 240u/0.45u, copied in the reference and each leg
+     - path_match bench, row path_mismatch (sigma over 20 seeds at slow_cold of fuse 63's Sc, Mi, Mr and wire drops against the normal leg's copies)
+     - STATUS83
+   * - 84
+     - The series drops scale with the fuse current, so with the normal code held the low threshold is 15 % and the high one 9 % off; with vqps at 0 V Pc's drain junction draws 1.5 uA from bl at fast_hot
+     - serious
+     - Each margin mode calibrated on its own leg (2 Rcal or Rcal/2 of Rcal's strips, behind the same copies) at its own current; Pc's n-well on vmax from the well switch
+     - margin bench at every corner with vqps at 0 V and at 3.6 V, rows margin_high_vqps0, margin_high_vqps, margin_low_vqps0, margin_low_vqps; verify bench (a calibration on leg 9 at 10 uA in a transient)
+     - STATUS84
+   * - 85
+     - Seven intact cells leak 16.7 nA at fast_hot and Pc 12.5 nA, against 10 nA for the part that depends on the pattern
+     - serious
+     - Copies of the constant part in each leg and in the reference path (Pc on vqps, the off pull-down, half a column's Mp and Mr); Mp and Mr at L = 0.65u, where the off current falls 3.6 times against 0.67 of the on current, so an intact cell leaks 1.30 nA instead of 4.18 nA
+     - leakage bench at fast_hot with every other fuse intact and then open (1 Tohm), row pattern_leakage; program bench for the path's current
+     - STATUS85
+
+Review of the etfuse64 first cut's changes
+------------------------------------------
+
+The first cut changed etfuse64's plan in its calibration path (three legs, and each margin mode calibrated on its own leg at its own current), the controller's ports (csel<10:0>), the verify sequence, the read order with a settle step at each row's start, and the bl pull-downs, which hold every column that is neither read nor programmed. These changes were written into the plan and given, with the specification, to one reviewer who had no part in the design. It worked cases by hand and with 17 short ngspice runs of its own on single devices and a reduced read path. The review ran while the array's blocks and the controller were being written, and before the reference, the legs, the top netlist and the benches were. Its findings are rows 86 to 90.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 3 22 8 25 22 20
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Status
+   * - 86
+     - In the low-threshold mode the leg carries 40 uA against the reference's 20 uA, so the series drops (Mi's above all, 10.65 mV at 40 uA at slow_cold with 120u) are not matched: ncom reaches 206.9 mV at the threshold at slow_hot, and the trim must take up 13.4 to 14.1 mV, one-sided
+     - serious
+     - Mi doubled to 240u/0.45u in the column and its copies, which leaves ncom at 196.4 mV and 10.2 mV to trim at slow_hot in the margin bench; the reviewer's fix of a reference current that follows the mode would change etfuse's bias, which etfuse64 reuses unchanged. The trim's reach is at least 15 mV a side (etfuse's row trim_reach, 17.4 mV at slow_cold)
+     - margin bench, row input_headroom and the printed trim demand of each mode at every corner
+     - STATUS86
+   * - 87
+     - One intact cell leaks 3.32 nA at fast_hot (ours: 4.18 nA), so seven of them against seven open ones differ by 23 nA, and half a column's copy leaves 11.6 nA; Pc injects 21.5 nA with vqps at 3.6 V and 0.67 nA at 0 V, not 12 nA
+     - moderate
+     - Mp and Mr at L = 0.65u (row 85); each leg's Pc copy sits on vqps, so either vqps is copied
+     - leakage bench at fast_hot, row pattern_leakage; margin rows at both vqps
+     - STATUS87
+   * - 88
+     - prog_go, addr during a pulse, a verify or the first calibration, and reset in a pulse, were undefined: a second edge could restart the counter or move wlp and col_prog to another fuse
+     - moderate
+     - addr latched at the accepted edge, prog_go through two flops and an edge detector, edges ignored from reset until prog_done and while prog_go stays high, prog_done and prog_ok cleared at the accepted edge, wlp and col_prog cleared at once by reset
+     - logic bench (three pulses, edges while busy and held high, reset in a pulse)
+     - STATUS88
+   * - 89
+     - With up to 1 us for wlp to rise, 10 mA could flow for only 4.0 us of the pulse, and one cycle of guard is shorter than a level shifter's delay
+     - minor
+     - None in the sequence: the shifters switch in tens of ns (wlp within 50 mV of vqps 63 ns after its input at sf_cold), which the program bench measures at every corner
+     - program bench (time above 10 mA), row_driver bench at sf_cold
+     - STATUS89
+   * - 90
+     - The array bench (about 28.6 us), the verify bench and a margin bench of transient calibrations at five corners would exceed the 60 units of CPU
+     - minor
+     - Margin, leakage and path match as DC operating points; the verify bench stops once the weak fuse's normal read is in; MAXSTEP_FIX
+     - README's CPU table for etfuse64, from the CI run
+     - STATUS90
+
+The reviewer also worked these cases and found that they hold: each mode's threshold is its leg's resistance whatever the unit ratios and the series drops are, and the strips' heads scale with them; ten off switches sit on ncom in calibration and in the reads alike; the 64-bit read takes 72 steps, 18.2 us from the supply ramp's start in their count; a column's bl starts from vss after its pull-down and settles within 0.2 mV in 100 ns at 20 uA and 0.7 mV in 150 ns at 10 uA (slow_cold, seven intact cells, their own deck), within the 150 ns from select to strobe; and ncom at the threshold is at most 186 mV in the high-threshold mode and 192.8 mV in the normal one.

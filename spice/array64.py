@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 """Writes spice/array64.spice: 64 fuse cells, 8 columns, 8 row drivers and the wire loads
 of an 8 x 8 floor plan."""
+import sys
 from pathlib import Path
 
 ROWS = COLUMNS = 8
@@ -38,7 +39,7 @@ def segment(lines, name, a, b, length, width, sheet):
     lines.append(f"C{name} {b} vss {capacitance(length, width):.3g}f")
 
 
-def main():
+def main(target=Path(__file__).with_name("array64.spice")):
     ports = ["ncom"]
     ports += [f"wlr_in{r}" for r in range(ROWS)]
     ports += [f"wlp_in{r}" for r in range(ROWS)]
@@ -121,8 +122,8 @@ def main():
         out.append("")
 
     out.append(".ends array64")
-    Path(__file__).with_name("array64.spice").write_text("\n".join(out) + "\n")
+    Path(target).write_text("\n".join(out) + "\n")
 
 
 if __name__ == "__main__":
-    main()
+    main(*sys.argv[1:])
