@@ -33,7 +33,7 @@ etfuse64 array: preset pattern, far-corner fuse programmed and verified, then a 
 .param prog_mode=1 prog_addr=63
 .param t_ramp=1u t_clock=1.05u t_reset=1.5u t_go=3.6u t_reset2=11.7u
 
-.option method=gear reltol=5e-4 rshunt=1e12 klu
+.option method=gear reltol=5e-4 rshunt=1e10 klu
 
 .control
 * marginal fuses from the bench copies and the normal leg's current, read at the end of a

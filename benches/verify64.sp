@@ -27,7 +27,7 @@ etfuse64 verify: a fuse that blows only to 10 kohm fails its verify and reads 1 
 .param prog_mode=1 prog_addr=0
 .param t_ramp=1u t_clock=1.05u t_reset=1.5u t_go=3.6u t_reset2=11.7u
 
-.option method=gear reltol=5e-4 rshunt=1e12 klu
+.option method=gear reltol=5e-4 rshunt=1e10 klu
 
 .control
 save v(valid) v(prog_done) v(prog_ok) v(data0)
