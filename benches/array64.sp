@@ -33,7 +33,12 @@ etfuse64 array: preset pattern, far-corner fuse programmed and verified, then a 
 .param prog_mode=1 prog_addr=63
 .param t_ramp=1u t_clock=1.05u t_reset=1.5u t_go=3.6u t_reset2=11.7u
 
-.option method=gear reltol=5e-4 rshunt=1e10 klu
+* Supplies stand at their levels from the operating point on, with reset held for 1.5 us. A
+* 1 us ramp from 0 V stopped runs with "timestep too small" at two corners in the ramp, and
+* the ramps are the program bench's. rshunt 1e10 and the sparse solver carried runs past
+* rising clock edges where 1e12 and KLU stopped.
+.param v_start=1
+.option method=gear reltol=5e-4 rshunt=1e10
 
 .control
 * marginal fuses from the bench copies and the normal leg's current, read at the end of a
@@ -129,7 +134,7 @@ echo "trim_code = $&code"
 let cal_error = v(cal_err)[last] gt 0.5
 echo "cal_err = $&cal_error"
 meas tran t_valid when v(valid)=0.5 rise=1 from=12.0u
-* the bench's ramp and reset take t_reset (1.5 us) before the read's own reset release
+* the supplies stand 1.5 us (t_reset) before the first reset release, which a power-up read adds
 let t_valid_us = (t_valid - 12.0u + 1.5u) * 1e6
 echo "t_valid_us = $&t_valid_us"
 meas tran i_read avg i(vsup) from=14.5u to=$&t_valid

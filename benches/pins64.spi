@@ -1,6 +1,5 @@
 * etfuse64 under test: supplies, bias sink, clock, reset, program and static inputs, output loads
-* supplies through the package; v_start lifts both ramps to their ends for the sizing op
-.param v_start=0
+* supplies through the package, each ramped from v_start of its level (the deck sets v_start)
 Vsup vsup 0 PWL(0 {vdd*v_start} {t_ramp} {vdd})
 Rsup vsup vdd 0.5
 Vqsup vqsup 0 PWL(0 {vqps*v_start} {t_ramp} {vqps})

@@ -27,7 +27,12 @@ etfuse64 verify: a fuse that blows only to 10 kohm fails its verify and reads 1 
 .param prog_mode=1 prog_addr=0
 .param t_ramp=1u t_clock=1.05u t_reset=1.5u t_go=3.6u t_reset2=11.7u
 
-.option method=gear reltol=5e-4 rshunt=1e10 klu
+* Supplies stand at their levels from the operating point on, with reset held for 1.5 us. A
+* 1 us ramp from 0 V stopped runs with "timestep too small" at two corners in the ramp, and
+* the ramps are the program bench's. rshunt 1e10 and the sparse solver carried runs past
+* rising clock edges where 1e12 and KLU stopped.
+.param v_start=1
+.option method=gear reltol=5e-4 rshunt=1e10
 
 .control
 save v(valid) v(prog_done) v(prog_ok) v(data0)
