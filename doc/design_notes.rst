@@ -805,3 +805,31 @@ Failures met
 **Fault patch context.** With the sequencer in next-state form the pulse line reads ``wlp_next = '0``, so ``git apply --check`` rejected ``tests/faults/etfuse64_pulse_short.patch``. It was rewritten against the new RTL with the same change (wlp ends at count 49). It applies, and the logic testbench on a patched copy gives 28 failures.
 
 **Several processes on one vector in Verilator.** The first data rows wrote slices of ``data`` from eight always_ff blocks, and Verilator warned MULTIDRIVEN on it. Each row now holds its own eight bits, and ``data`` is assigned from them.
+
+etfuse64: the benches
+---------------------
+
+Operating point before the reset values
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The array bench first sized its marginal links from an operating point with both supplies up, reading the normal leg's current. It found 52 pA in the leg: at the operating point d_cosim's outputs are still 0, not the reset values that the wrapper holds while rst_n is low, so no leg was selected. The bench now reads the leg's current at the end of a short transient to just before reset release, where the reset values hold leg 8 selected (20.25 uA at typ), and then sets the links with alterparam and runs the whole sequence.
+
+Values lost at each operating point
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The margin bench's first version kept its loop counters and trip points in vectors, and every ``op`` opened a new plot in which they no longer existed, so ``alterparam`` got an empty value and was skipped. Each value is now copied into a string variable right after its operating point, as the etfuse decks do across ``destroy``.
+
+Timestep too small in the array decks
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The array and verify decks stopped with "timestep too small" in about one run in three: with trapezoidal integration at 16.05 us at typ, with gear and KLU at rising clock edges (1.25, 1.45 and 3.15 us at typ) and inside the 1 us supply ramp from 0 V (0.365 us at sf_cold, 0.47 us at slow_cold, 0.655 us at slow_hot). ngspice recorded no cause. The same deck passed or stopped with small changes that should not matter, such as a stop time of 3 us instead of 4 us or a marginal link's value changed by a few ohms, and a rerun of the failing sf_cold ramp that saved every node passed, so we could not find the node. Without the blow model's behavioural sources the ramp stopped as well, so they are not the cause. rshunt at 1e10 instead of 1e12 carried the verify deck past its 3.15 us edge, and the sparse solver in place of KLU carried the sf_cold ramp through. The array and verify decks now also start with their supplies up from the operating point and hold reset for 1.5 us, since the supply ramps are the program bench's (2 us ramps, which ran at every corner with the sparse solver). power_up counts from reset release and adds those 1.5 us.
+
+Simulation cost
+~~~~~~~~~~~~~~~
+
+The first array run took 12 minutes of CPU for 16 us at reltol 2e-4 and 5 ns, about twice etfuse's cost per simulated microsecond, which would have put etfuse64's benches near 80 units against 60. Device evaluation is 86 % of it (638 of 743 s of the verify bench), so a larger step limit bought nothing (743 s at 5 ns, 751 s at 10 ns). The kit's rsil links and the blow model's sources take 4 % and 9 % of the first 3 us. reltol 5e-4 took 97 s for those 3 us against 148 s at 2e-4, and the benches now run at 5e-4. The array bench's figures are bits, prog_ok and times, whose smallest margin is 6 mV. We did not compare a whole array run at the two settings.
+
+Read path offsets the legs do not copy
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The path match bench gives fuse 63's series drops at the threshold 0.17 mV above the normal leg's copies on average at slow_cold (20 seeds, 0.07 to 0.30 mV), with 0.065 mV sigma. The sigma is the devices' mismatch, within the plan's 0.1 mV for Mi and 0.07 mV for Mr. The mean is the bl and return wires of the far cell (4.3 ohm of bl and 3.9 ohm of return in the array's floor plan), which the plan's offset budget does not list and which calibration does not remove. It moves with the cell's position in the array.

@@ -709,7 +709,7 @@ etfuse64's plan was reviewed with the third version of etfuse's, by one reviewer
      - serious
      - Pc 200u/0.45u and Mp 80u (now 80u/0.65u, for the leakage of row 85); slow_hot (ss, 1.08 V, 125 C, wcs, vqps 3.0 V) is a corner
      - program bench at every corner, row program_current (10 mA or more for 4 us of the 5 us pulse, blow model off, the link at the corner's intact value, 146 ohm at slow_hot)
-     - STATUS81
+     - met at every corner: 10 mA or more for 4.93 us (slow_hot, least 11.59 mA) to 5.00 us (sf_cold) of the 5 us pulse
    * - 82
      - Mi (20u) and Mr drop 26 mV at slow_cold, beyond the 18 mV trim reach, so calibration ends in cal_err and ncom sits at 0.203 V
      - serious
@@ -721,19 +721,19 @@ etfuse64's plan was reviewed with the third version of etfuse's, by one reviewer
      - serious
      - Mi 240u/0.45u, copied in the reference and each leg
      - path_match bench, row path_mismatch (sigma over 20 seeds at slow_cold of fuse 63's Sc, Mi, Mr and wire drops against the normal leg's copies)
-     - STATUS83
+     - met: 0.065 mV sigma over 20 seeds at slow_cold; the mean, 0.17 mV, is the bl and return wires, which the legs do not copy and the plan's offset budget leaves out
    * - 84
      - The series drops scale with the fuse current, so with the normal code held the low threshold is 15 % and the high one 9 % off; with vqps at 0 V Pc's drain junction draws 1.5 uA from bl at fast_hot
      - serious
      - Each margin mode calibrated on its own leg (2 Rcal or Rcal/2 of Rcal's strips, behind the same copies) at its own current; Pc's n-well on vmax from the well switch
      - margin bench at every corner with vqps at 0 V and at 3.6 V, rows margin_high_vqps0, margin_high_vqps, margin_low_vqps0, margin_low_vqps; verify bench (a calibration on leg 9 at 10 uA in a transient)
-     - STATUS84
+     - met: within 0.06 % of 2 Rcal and 0.22 % of Rcal/2 at every corner and both vqps (operating points, so without the trim's half step); the verify's calibration on leg 9 ran in the verify bench at every corner
    * - 85
      - Seven intact cells leak 16.7 nA at fast_hot and Pc 12.5 nA, against 10 nA for the part that depends on the pattern
      - serious
      - Copies of the constant part in each leg and in the reference path (Pc on vqps, the off pull-down, half a column's Mp and Mr); Mp and Mr at L = 0.65u, where the off current falls 3.6 times against 0.67 of the on current, so an intact cell leaks 1.30 nA instead of 4.18 nA
      - leakage bench at fast_hot with every other fuse intact and then open (1 Tohm), row pattern_leakage; program bench for the path's current
-     - STATUS85
+     - met: 0.067 mV at fast_hot (3.3 ohm of trip); the program path still gives 4.93 us at 10 mA or more at slow_hot
 
 Review of the etfuse64 first cut's changes
 ------------------------------------------
@@ -755,29 +755,29 @@ The first cut changed etfuse64's plan in its calibration path (three legs, and e
      - serious
      - Mi doubled to 240u/0.45u in the column and its copies, which leaves ncom at 196.4 mV and 10.2 mV to trim at slow_hot in the margin bench; the reviewer's fix of a reference current that follows the mode would change etfuse's bias, which etfuse64 reuses unchanged. The trim's reach is at least 15 mV a side (etfuse's row trim_reach, 17.4 mV at slow_cold)
      - margin bench, row input_headroom and the printed trim demand of each mode at every corner
-     - STATUS86
+     - partly fixed: ncom at most 196.4 mV (slow_hot) and a trim demand of at most 10.6 mV in the margin bench; no transient calibrates on leg 10, which stays open
    * - 87
      - One intact cell leaks 3.32 nA at fast_hot (ours: 4.18 nA), so seven of them against seven open ones differ by 23 nA, and half a column's copy leaves 11.6 nA; Pc injects 21.5 nA with vqps at 3.6 V and 0.67 nA at 0 V, not 12 nA
      - moderate
      - Mp and Mr at L = 0.65u (row 85); each leg's Pc copy sits on vqps, so either vqps is copied
      - leakage bench at fast_hot, row pattern_leakage; margin rows at both vqps
-     - STATUS87
+     - fixed: 0.067 mV at fast_hot; the reads at vqps 0 V and 3.6 V differ by under 0.01 % in threshold
    * - 88
      - prog_go, addr during a pulse, a verify or the first calibration, and reset in a pulse, were undefined: a second edge could restart the counter or move wlp and col_prog to another fuse
      - moderate
      - addr latched at the accepted edge, prog_go through two flops and an edge detector, edges ignored from reset until prog_done and while prog_go stays high, prog_done and prog_ok cleared at the accepted edge, wlp and col_prog cleared at once by reset
      - logic bench (three pulses, edges while busy and held high, reset in a pulse)
-     - STATUS88
+     - fixed: logic bench 0 failures of 795 checks, reset test 0 unknown outputs
    * - 89
      - With up to 1 us for wlp to rise, 10 mA could flow for only 4.0 us of the pulse, and one cycle of guard is shorter than a level shifter's delay
      - minor
      - None in the sequence: the shifters switch in tens of ns (wlp within 50 mV of vqps 63 ns after its input at sf_cold), which the program bench measures at every corner
      - program bench (time above 10 mA), row_driver bench at sf_cold
-     - STATUS89
+     - holds: 4.93 to 5.00 us at 10 mA or more over the five corners
    * - 90
      - The array bench (about 28.6 us), the verify bench and a margin bench of transient calibrations at five corners would exceed the 60 units of CPU
      - minor
-     - Margin, leakage and path match as DC operating points; the verify bench stops once the weak fuse's normal read is in; MAXSTEP_FIX
+     - Margin, leakage and path match as DC operating points; the verify bench stops once the weak fuse's normal read is in, and the array and verify benches run at reltol 5e-4, which took 97 s of CPU for the first 3 us of the verify bench against 148 s at 2e-4 (a larger step limit bought nothing: 743 s and 751 s for the whole verify bench at 5 and 10 ns)
      - README's CPU table for etfuse64, from the CI run
      - STATUS90
 

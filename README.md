@@ -67,6 +67,55 @@ The supply current is that of the analog path and the kit cells, because d_cosim
 
 The yield model's bench (`model`) and the transient end-code bench (`trim_transient`) have no row of their own, so `signoff run` leaves them out. The model's figures in the datasheet come from `python3 -m etfuse.model --trip` at the three corners on the commit after it, which keeps ngspice's standard error apart in the deck runner (design notes, "The deck runner's merged output"), with the untrimmed offset and residue from this run's trip samples.
 
+## etfuse64
+
+etfuse64 is the next product of the family: 64 fuses inside the IP, programmed once at test through a 3.3 V path (vqps) and read at every power-up by etfuse's self-calibrating read path. It reuses etfuse's drawn bias and sense core unchanged and adds the fuse array with its row and column circuits, a reference and three calibration legs whose series devices copy a fuse's own, and a controller that reads 64 bits, programs one fuse at a time and verifies it with a read at the high margin threshold. This first cut is schematic: the new blocks are hand-written netlists in `spice/` (`efuse`, `fusecell`, `column`, `wellswitch`, `rowdriver`, `array64`, written by `spice/array64.py`, `refcal64` and the top `etfuse64`), and nothing of the array is drawn yet. The controller is `rtl/etfuse64_ctrl.sv`. `signoff/etfuse64.toml` judges it at five corners (typ, slow_cold, fast_hot, slow_hot and sf_cold, each with its own vqps), and the datasheet's second part describes it.
+
+```
+ vqps ─┬─ well switch ─ vmax = max(vdd, vqps)   (n-wells of Pc and the level shifters)
+       │
+       ├─ Pc0..Pc7 (hv PMOS, gate from a level shifter on vmax, on for the column being programmed)
+       │     │
+       │    bl_c ─┬─ link(r,c) ─ f ─┬─ Mp (hv NMOS, gate wlp_r) ─ vss        64 cells, r, c = 0..7
+       │          │                 └─ Mr (hv NMOS, gate wlr_r) ─ vss
+       │          ├─ pull-down (hv NMOS, on unless the column is read or programmed)
+       │          └─ Mi_c (hv NMOS, gate at vdd) ─ rd_c ─ Sc_c (T-switch, csel<c>) ─┐
+       │                                                                          ncom ── core ── q
+  legs 8, 9, 10: ncom ─ T-switch (csel<8..10>) ─ Mi copy ─ Rcal, 2 Rcal, Rcal/2 ─ Mr copy ─ vss
+  reference:     nref ─ Sd (on) ─ Mi copy ─ Rref ─ Mr copy ─ vss
+  row drivers:   wlp_r = vqps while the row is programmed (level shifter, vdd detector); wlr_r = vdd while read
+  bias and sense core: etfuse's, drawn and extracted; the fuse branch gives 10, 20 or 40 uA by margin mode
+  controller (SystemVerilog in d_cosim): clk, rst_n, q, pd, trim_ovr, trim_in<4:0>, prog_en, prog_go, addr<5:0>, margin<1:0>
+       -> wlr<7:0>, wlp<7:0>, col_prog<7:0>, csel<10:0>, code<4:0>, round, cmp_en, eq, pd_a, imode<1:0>,
+          valid, cal_err, prog_done, prog_ok, data<63:0>
+```
+
+| row | unit | limit | typ | slow_cold | fast_hot | slow_hot | sf_cold | figure |
+|---|---|---|---|---|---|---|---|---|
+| array_function_typ | bits | at most 0 | A_TYP | - | - | - | - | one run: preset pattern, fuse 63 programmed and verified, then a read of all 64 |
+| array_function | bits | at most 0 | A_TYP | A_SC | A_FH | A_SH | A_SF | the same run at each corner |
+| power_up (the project's own) | us | at most 20 | PU_TYP | PU_SC | PU_FH | PU_SH | PU_SF | reset release to valid, plus 1.5 us from the supplies to reset release |
+| program_verify (the project's own) | | at least 1 | PV_TYP | PV_SC | PV_FH | PV_SH | PV_SF | prog_ok after fuse 63's pulse in the array run |
+| program_current (the project's own) | us | at least 4 | 4.99 | 4.98 | 4.99 | 4.93 | 5.00 | time of the 5 us pulse at 10 mA or more, blow model off; least current 18.96, 17.94, 18.60, 11.59, 26.06 mA |
+| program_disturb (the project's own) | uA | at most 100 | 16.4 | 14.8 | 16.4 | 8.8 | 21.8 | largest current through another fuse in the pulse, or any fuse in the supply ramps |
+| thin_oxide_stress (the project's own) | V | at most 1.45 | 1.254 | 1.152 | 1.369 | 1.130 | 1.143 | largest voltage across two terminals of a thin-oxide device, pulse and ramps |
+| verify_normal_read (the project's own) | | at least 1 | VN_TYP | VN_SC | VN_FH | VN_SH | VN_SF | a link blown only to 10 kohm, its bit in a normal read |
+| verify_rejects (the project's own) | | at most 0 | VR_TYP | VR_SC | VR_FH | VR_SH | VR_SF | prog_ok after that pulse |
+| margin_high_vqps0, margin_high_vqps (the project's own) | % | at most 5 | 0.05, 0.05 | 0.05, 0.05 | 0.01, 0.01 | 0.04, 0.04 | 0.05, 0.05 | trip against 2 Rcal, vqps at 0 V and at 3.6 V: 16.00, 17.43, 14.70, 17.94, 15.86 kohm |
+| margin_low_vqps0, margin_low_vqps (the project's own) | % | at most 5 | 0.21, 0.21 | 0.21, 0.21 | 0.22, 0.22 | 0.19, 0.19 | 0.22, 0.22 | trip against Rcal/2, vqps at 0 V and at 3.6 V: 3.99, 4.35, 3.67, 4.48, 3.96 kohm |
+| input_headroom (the project's own) | mV | at most 200 | 173.0 | 187.6 | 162.3 | 196.4 | IH_SF | ncom at the low threshold; the trim takes up 5.5, 8.8, 6.3, 10.6 and 7.4 mV there |
+| pattern_leakage (the project's own) | mV | at most 0.08 | - | - | 0.067 | - | - | trip move between every other fuse intact and open (1 Tohm), 3.3 ohm |
+| path_mismatch (the project's own) | mV | at most 0.12 | - | 0.065 | - | - | - | sigma of 20 seeds; mean 0.17 mV, from the wires that the legs do not copy |
+| wlp_rise (the project's own) | us | at most 1 | - | - | - | - | 0.085 | wlp within 50 mV of vqps after its input edge; falls in 39 ns |
+| wlp_off_ramp (the project's own) | mV | at most 100 | - | - | - | - | 1.3 | highest wlp while either supply ramps |
+| logic_bench | failures | at most 0 | 0 of 795 checks | - | - | - | - | one run |
+| reset_test | unknown outputs | at most 0 | 0 | - | - | - | - | RTL and synthesised netlist |
+| setup_slack | ns | at least 0 | 4.15 | - | - | - | - | routed, slow Liberty, 5 % derate |
+| hold_slack | ns | at least 0 | 0.113 | - | - | - | - | routed, fast Liberty, 5 % derate |
+| route_violations | | at most 0 | 0 | - | - | - | - | detailed route, 943 cells |
+
+Every figure comes from `signoff sim` runs of `signoff/etfuse64.toml` made before the final CI run, on commit CI64COMMIT's netlists, checked against that CI run; the array's new blocks are schematic netlists, and etfuse's bias and core are their extractions. MARGINNOTE The margin bench takes each mode's trip from operating points with the code and selects held: ncom with the mode's leg selected, against ncom with fuse 63 at 0.95 and 1.05 of the target, since calibration trims the comparator to the leg's level. Its errors are therefore what the leg's copies and the leakage leave, and the comparator's own offset and the trim's half step are not in them (about 0.3 % of 2 Rcal at 10 uA). No transient calibrates on leg 10, so the low threshold's 40 uA calibration has not been run as a sequence. `signoff/pending` lists that, and the supply current: with clock gates the controller takes 63.7 uA in the flow's power report (before them 154.5 uA), so the part draws about 175 uA while reading, beyond the plan's 160 uA, which no row judges.
+
 ## Sign-off
 
 The project needs the `signoff` command (installed on the design machines and in CI), which judges every row of the specification from the project's own benches. Its last line is the verdict, and only SIGNOFF PASS is signed off. Every item that is not met or not built yet stands in `signoff/pending`, which CI prints.
