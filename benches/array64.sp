@@ -75,7 +75,7 @@ save v(data0) v(data1) v(data2) v(data3) v(data4) v(data5) v(data6) v(data7) v(d
 tran 1n 28.7u 0 5n
 
 * prog_ok at the end of the program phase, data at the end of the read
-let expected = vector(64)
+let expected = vector(64) * 0
 let expected[1] = 1
 let expected[2] = 1
 let expected[5] = 1
