@@ -3,7 +3,7 @@ etfuse datasheet
 
 etfuse reads eight trim fuses at power-up. A cascoded PMOS mirror drives 20 uA into a reference resistor and, through a 9:1 NMOS mux, into one fuse at a time. A PMOS-input preamp amplifies the difference between the fuse side (``ncom``) and the reference side (``nref``), and a PMOS-input StrongARM latch decides it. Before the reads, the controller selects a calibration resistor equal to the reference and runs a five-bit successive-approximation search on a current DAC at the preamp output, so that the comparator trips at zero margin. It then holds the code, reads the eight fuses, one every two clock cycles, and raises ``valid``.
 
-A yield model built from block runs at each corner predicts the share of parts that read right at a given margin (see Yield model). The margin of a fuse is V(ncom) - V(nref) when that fuse is selected. A blown fuse has a higher resistance than the reference, so it reads 1. The sense core (preamp, DAC, latch and the equalising switch Seq), the bias and the front end (reference branch and mux) are drawn, and every figure here comes from runs with their extracted netlists, unless it says otherwise. The benches simulate Magic's extraction with its shorted dummies dropped and its wide parallel fingers merged (see Benches). Each figure names the run that made it.
+A yield model built from block runs at each corner predicts the share of parts that read right at a given margin (see Yield model). The margin of a fuse is V(ncom) - V(nref) when that fuse is selected. A blown fuse has a higher resistance than the reference, so it reads 1. The sense core (preamp, DAC, latch and the equalising switch Seq), the bias and the front end (reference branch and mux) are drawn, and every figure here comes from runs with their extracted netlists, unless it says otherwise. The benches simulate Magic's extraction with its shorted dummies dropped and its wide parallel fingers merged (see Benches). Each figure names the run that made it. The second part, etfuse64, describes the 64-fuse product that reuses this read path.
 
 Pins
 ----
@@ -734,3 +734,438 @@ The bias, drawn by ``layout/bias.tcl``. The diode and the six branch units are o
 The front end, drawn by ``layout/front.tcl``. The mux row has nine slots, each with a first half on ncom, its copy on nref 2.32 um beside it (Sd in the calibration input's slot), the shunt and the 72u second half, so that ncom and nref run the same length past the same devices, spaced 1.5 um from every other track. The two clamps sit in an n-well ring at the left end. Rref and Rcal are six rppd strips of 2.5u x 38.4u at the right, in the order dummy, Rref, Rcal, Rcal, Rref, dummy, with each resistor's two strips joined at the far end; the resistor array sets the cell's height, so the select lines run up to the top edge. Magic writes rppd without EXTBlock, which the script adds inside each resistor cell with KLayout. ``python3 -m etfuse.centroid --cell front`` checks that Rref's and Rcal's strips share the array's centre between dummy strips, and that the nref row is the ncom row shifted by one pitch. The planted fault ``front_rcal_beside`` draws Rcal's strips beside Rref's, which DRC and LVS pass and the centroid check fails.
 
 Each drawn block has a LEF abstract that Magic writes beside its GDS (pins on their labelled shapes, the rest as obstruction), which signoff's lef check judges in the block's own configuration.
+
+
+etfuse64
+========
+
+etfuse64 holds 64 fuses inside the IP. They are programmed once at test through a 3.3 V path and read at every power-up by etfuse's read path: the same bias and sense core, unchanged and as drawn, with the fuses, their row and column circuits, a reference and three calibration legs in place of etfuse's front end. This first cut is schematic netlists for the new blocks, with etfuse's extracted bias and core. Nothing of the array is drawn yet.
+
+A cell is a silicided poly link (the kit's rsil, 0.5u x 6.1u, 100 ohm at 27 C) from its column's bit line bl to its node f, and two 3.3 V NMOS from f to vss: Mp (80u/0.65u, gate wlp) carries the program current and Mr (56u/0.65u, gate wlr) the read current. A column has its program switch Pc (3.3 V PMOS, 200u/0.45u, from vqps, n-well on vmax), a weak bl pull-down, the read isolation device Mi (240u/0.45u, gate on vdd), which keeps the thin-oxide switch behind it below vdd - VT while bl is at vqps, and the T-switch Sc of etfuse's mux onto ncom. A fuse reads 1 when its link is above the calibration resistor Rcal (about 8 kohm): ncom carries the fuse branch's current through Sc, Mi, the link and Mr, and calibration has trimmed the comparator against Rcal through copies of the same Sc, Mi and Mr.
+
+The kit has no fuse. The link is modelled as the rsil resistor in series with a stated blow model (``efuse_blow``): once the link has carried 8 mA or more for 1 us in all, its resistance becomes r_blown, an instance parameter that the benches set (50 kohm by default).
+
+Pins
+----
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pin
+     - Direction
+     - Function
+   * - vdd, vss
+     - supply
+     - 1.08 to 1.32 V
+   * - vqps
+     - supply
+     - program supply, 3.0 to 3.6 V while programming; a read is right with vqps at 0 V or at 3.0 to 3.6 V
+   * - ibias, clk, rst_n, pd, trim_ovr, trim_in<4:0>
+     - in
+     - as in etfuse
+   * - prog_en
+     - in
+     - sampled at reset release; 1 selects program mode, in which no power-up read is made
+   * - prog_go
+     - in
+     - a rising edge starts one program pulse on the fuse at addr; it passes two flops, and edges while a pulse or its verify runs are ignored
+   * - addr<5:0>
+     - in
+     - fuse to program, row in addr<5:3> and column in addr<2:0>; latched about 300 ns after prog_go rises, so it must be stable by then
+   * - margin<1:0>
+     - in
+     - sampled at reset release: 00 normal read, 01 high threshold (10 uA, trip at 2 Rcal), 10 low threshold (40 uA, trip at Rcal/2), 11 reads as normal; ignored in program mode
+   * - data<63:0>
+     - out
+     - fuse 8 r + c in bit 8 r + c, settled before valid rises
+   * - trim<4:0>, valid, cal_err
+     - out
+     - as in etfuse; cal_err also follows the verify's calibration in program mode
+   * - prog_done, prog_ok
+     - out
+     - the pulse and its verify read have ended; the verify read at the high threshold gave 1
+
+Read
+----
+
+A read follows etfuse's sequence. After reset release the controller lets the path settle for eight cycles with the mode's leg selected, calibrates against that leg with the five-trial search, then reads the 64 fuses row by row with the code held, two cycles a fuse. Each row starts with one settle step, with the row's wlr raised and column 0 selected and its strobe dropped, so the read takes 72 steps, and valid rises 16.4 us after reset release (17.9 us after the start of the bench's 1 us supply ramp). wlr of a row stays at vdd for its eight reads, and every column that is neither read nor programmed has its bl held at vss.
+
+Margin modes
+------------
+
+Each mode calibrates on its own leg at its own current, so the series drops of Sc, Mi and Mr are copied at the current of the reads, and the threshold is the leg's resistance. The legs are built of Rcal's strips (rppd 2.5u x 38.4u): two in series for Rcal, four in series for 2 Rcal, and two pairs in parallel for Rcal/2. The reference branch stays at 20 uA through Rref, so in the low-threshold mode the comparator trims the difference between the leg's drops at 40 uA and the reference's at 20 uA, and in the high one the difference at 10 uA.
+
+.. list-table::
+   :header-rows: 1
+
+   * - margin<1:0>
+     - fuse current
+     - leg
+     - threshold
+   * - 00, 11
+     - 20 uA
+     - csel<8>, Rcal
+     - Rcal
+   * - 01
+     - 10 uA
+     - csel<9>, 2 Rcal
+     - 2 Rcal
+   * - 10
+     - 40 uA
+     - csel<10>, Rcal/2
+     - Rcal/2
+
+The margin bench gives these thresholds from operating points (signoff run of ``signoff/etfuse64.toml``, schematic array with the extracted bias and core). The trip is where ncom with fuse 63 selected crosses ncom with the mode's leg selected, to which calibration trims the comparator, so the figures leave out the trim's half step and the comparator's noise. The trim demand is ncom minus nref with the leg selected, which the calibration must take up; the trim reaches at least 15 mV a side (etfuse's row trim_reach).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Rcal
+     - high threshold (error)
+     - low threshold (error)
+     - ncom at the low threshold
+     - trim demand, high and low
+   * - typ
+     - 8.01 kohm
+     - 16.00 kohm (-0.05 %)
+     - 3.99 kohm (-0.21 %)
+     - 173.0 mV
+     - -2.7 and 5.5 mV
+   * - slow_cold
+     - 8.72 kohm
+     - 17.43 kohm (-0.05 %)
+     - 4.35 kohm (-0.21 %)
+     - 187.6 mV
+     - -4.2 and 8.8 mV
+   * - fast_hot
+     - 7.35 kohm
+     - 14.70 kohm (-0.01 %)
+     - 3.67 kohm (-0.22 %)
+     - 162.2 mV
+     - -4.2 and 6.2 mV
+   * - slow_hot
+     - 8.97 kohm
+     - 17.94 kohm (-0.04 %)
+     - 4.48 kohm (-0.19 %)
+     - 196.4 mV
+     - -5.2 and 10.6 mV
+   * - sf_cold
+     - 7.93 kohm
+     - 15.86 kohm (-0.05 %)
+     - 3.96 kohm (-0.22 %)
+     - 172.2 mV
+     - -3.6 and 7.4 mV
+
+The figures are for vqps at 0 V. With vqps at 3.6 V the thresholds move by under 0.01 % and ncom by under 0.5 mV, since each leg's copy of Pc sits on vqps as the column's own does.
+
+Program sequence
+----------------
+
+With prog_en high at reset release, the controller settles and calibrates on the normal leg, then waits with csel<8> selected and no strobe. A tester programs one fuse at a time:
+
+1. Set addr, then raise prog_go. The edge passes two flops, and on the third falling clock edge (edge P) the controller latches addr, clears prog_done and prog_ok, and raises col_prog of the column, which turns its Pc on through the column's level shifter.
+2. From edge P + 1 to P + 51 wlp of the row is at vqps, so Mp of the addressed cell conducts for exactly 50 cycles (5 us at 10 MHz). The other columns' bl stay at vss and the other rows' Mp stay off.
+3. At P + 52 col_prog falls. The controller selects leg 9 at 10 uA, settles for eight cycles and calibrates, then makes one settle step and one read step of the fuse at the high threshold.
+4. At P + 75 (about 7.7 us after prog_go) prog_done rises, with prog_ok = 1 if the fuse read above 2 Rcal.
+
+A fuse that blew only to a few kohm reads 1 in a normal read and 0 in the verify, so the tester programs it again or rejects the part. A new prog_go edge is taken only once prog_done has risen. Reset at any time drops wlp and col_prog at once.
+
+Power sequencing
+----------------
+
+vdd and vqps may come up and go down in either order. Every level shifter of the program path (the row drivers' wlp and the columns' Pc gates) carries a detector of 3.3 V devices on vmax = max(vdd, vqps), which holds wlp at vss and Pc's gate at vmax while vdd is missing, so no fuse carries a program current unless the controller asks for it. The well switch keeps Pc's n-well on the higher supply, so Pc's drain junction stays off with vqps at 0 V. Every device that a node at vqps can reach is a 3.3 V device, and no thin-oxide device sees more than 1.45 V between two of its terminals in a pulse or in these ramps.
+
+Programming needs vdd within 1.08 to 1.32 V and vqps within 3.0 to 3.6 V for the whole pulse. A read is right with vqps at 0 V or at 3.0 to 3.6 V, and vqps should not move during the reads.
+
+The program bench runs one pulse on fuse 63 and then each supply ramp (2 us ramps, the array's inputs at vdd levels from the bench), at each corner:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - least current in the pulse's middle 4 us
+     - time at 10 mA or more
+     - largest other current
+     - largest thin-oxide stress
+     - wlp while vqps ramps with vdd at 0 V
+   * - typ
+     - 18.96 mA
+     - 4.99 us
+     - 16.4 uA
+     - 1.254 V
+     - 11.3 mV
+   * - slow_cold
+     - 17.94 mA
+     - 4.98 us
+     - 14.8 uA
+     - 1.152 V
+     - 2.2 mV
+   * - fast_hot
+     - 18.60 mA
+     - 4.99 us
+     - 16.4 uA
+     - 1.369 V
+     - 13.1 mV
+   * - slow_hot
+     - 11.59 mA
+     - 4.93 us
+     - 8.8 uA
+     - 1.130 V
+     - 12.5 mV
+   * - sf_cold
+     - 26.06 mA
+     - 5.00 us
+     - 21.8 uA
+     - 1.143 V
+     - 5.2 mV
+
+The pulse runs with the selected link's blow model off, so that the path's current shows over the whole pulse, and with the link at the corner's intact value (146 ohm at slow_hot). The largest thin-oxide stress is not from vqps: it is the column NOR that drives the bl pull-down, whose output kicks about 50 mV above vdd on col_prog's edge.
+
+Results
+-------
+
+The rows of ``signoff/etfuse64.toml`` with their figures at the five corners, from the sign-off run that ``.ci/run`` made on commit b9c3821 (schematic array blocks, etfuse's extracted bias and core). The limits of the two locked rows are the specification's, the others the project's own.
+
+.. list-table::
+   :header-rows: 1
+
+   * - row
+     - unit
+     - limit
+     - typ
+     - slow_cold
+     - fast_hot
+     - slow_hot
+     - sf_cold
+     - figure
+   * - array_function_typ
+     - bits
+     - at most 0
+     - 0
+     - -
+     - -
+     - -
+     - -
+     - one run: preset pattern, fuse 63 programmed and verified, then a read of all 64
+   * - array_function
+     - bits
+     - at most 0
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+     - the same run at each corner
+   * - power_up (the project's own)
+     - us
+     - at most 20
+     - 17.90
+     - 17.90
+     - 17.90
+     - 17.90
+     - 17.90
+     - reset release to valid, plus 1.5 us from the supplies to reset release
+   * - program_verify (the project's own)
+     -  
+     - at least 1
+     - 1
+     - 1
+     - 1
+     - 1
+     - 1
+     - prog_ok after fuse 63's pulse in the array run
+   * - program_current (the project's own)
+     - us
+     - at least 4
+     - 4.99
+     - 4.98
+     - 4.99
+     - 4.93
+     - 5.00
+     - time of the 5 us pulse at 10 mA or more, blow model off; least current 18.96, 17.94, 18.60, 11.59, 26.06 mA
+   * - program_disturb (the project's own)
+     - uA
+     - at most 100
+     - 16.4
+     - 14.8
+     - 16.4
+     - 8.8
+     - 21.8
+     - largest current through another fuse in the pulse, or any fuse in the supply ramps
+   * - thin_oxide_stress (the project's own)
+     - V
+     - at most 1.45
+     - 1.254
+     - 1.152
+     - 1.369
+     - 1.130
+     - 1.143
+     - largest voltage across two terminals of a thin-oxide device, pulse and ramps
+   * - verify_normal_read (the project's own)
+     -  
+     - at least 1
+     - 1
+     - 1
+     - 1
+     - 1
+     - 1
+     - a link blown only to 10 kohm, its bit in a normal read
+   * - verify_rejects (the project's own)
+     -  
+     - at most 0
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+     - prog_ok after that pulse
+   * - margin_high_vqps0, margin_high_vqps (the project's own)
+     - %
+     - at most 5
+     - 0.05, 0.05
+     - 0.05, 0.05
+     - 0.01, 0.01
+     - 0.04, 0.04
+     - 0.05, 0.05
+     - trip against 2 Rcal, vqps at 0 V and at 3.6 V: 16.00, 17.43, 14.70, 17.94, 15.86 kohm
+   * - margin_low_vqps0, margin_low_vqps (the project's own)
+     - %
+     - at most 5
+     - 0.21, 0.21
+     - 0.21, 0.21
+     - 0.22, 0.22
+     - 0.19, 0.19
+     - 0.22, 0.22
+     - trip against Rcal/2, vqps at 0 V and at 3.6 V: 3.99, 4.35, 3.67, 4.48, 3.96 kohm
+   * - input_headroom (the project's own)
+     - mV
+     - at most 200
+     - 173.0
+     - 187.6
+     - 162.3
+     - 196.4
+     - 172.2
+     - ncom at the low threshold; the trim takes up 5.5, 8.8, 6.3, 10.6 and 7.4 mV there
+   * - pattern_leakage (the project's own)
+     - mV
+     - at most 0.08
+     - -
+     - -
+     - 0.067
+     - -
+     - -
+     - trip move between every other fuse intact and open (1 Tohm), 3.3 ohm
+   * - path_mismatch (the project's own)
+     - mV
+     - at most 0.12
+     - -
+     - 0.065
+     - -
+     - -
+     - -
+     - sigma of 20 seeds; mean 0.17 mV, from the wires that the legs do not copy
+   * - wlp_rise (the project's own)
+     - us
+     - at most 1
+     - -
+     - -
+     - -
+     - -
+     - 0.085
+     - wlp within 50 mV of vqps after its input edge; falls in 39 ns
+   * - wlp_off_ramp (the project's own)
+     - mV
+     - at most 100
+     - -
+     - -
+     - -
+     - -
+     - 1.3
+     - highest wlp while either supply ramps
+   * - logic_bench
+     - failures
+     - at most 0
+     - 0 of 795 checks
+     - -
+     - -
+     - -
+     - -
+     - one run
+   * - reset_test
+     - unknown outputs
+     - at most 0
+     - 0
+     - -
+     - -
+     - -
+     - -
+     - RTL and synthesised netlist
+   * - setup_slack
+     - ns
+     - at least 0
+     - 4.15
+     - -
+     - -
+     - -
+     - -
+     - routed, slow Liberty, 5 % derate
+   * - hold_slack
+     - ns
+     - at least 0
+     - 0.113
+     - -
+     - -
+     - -
+     - -
+     - routed, fast Liberty, 5 % derate
+   * - route_violations
+     -  
+     - at most 0
+     - 0
+     - -
+     - -
+     - -
+     - -
+     - detailed route, 943 cells
+
+The read path's supply current in the array run is 109.6 uA at typ (analog path and kit cells, averaged over the reads from 14.5 us to valid; 100.8 to 119.9 uA over the corners). d_cosim draws none, and the flow's power report gives the controller 63.7 uA while reading and 13.8 uA after valid, so the part takes about 173 uA while reading, over the plan's 160 uA.
+
+Benches
+-------
+
+Every etfuse64 bench is a plain ngspice deck in ``benches/``, run by ``signoff/etfuse64.toml`` at the five corners of its specification unless the table says otherwise. The decks include the new blocks' netlists, and signoff supplies etfuse's extracted bias and core.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - What it runs
+     - Corners
+   * - array (``array64.sp``)
+     - supply ramp with vqps, program mode: calibration, one pulse on fuse 63 (intact before it) and its verify; reset, then a read of all 64 with a preset pattern of intact links, links blown to 50 kohm and links 6 mV above and below the threshold, each marginal one read right after an extreme one of the other sign. The marginal links are sized from bench copies of Rcal and of an intact link and from the normal leg's current, read at the end of a short run to just before reset release
+     - all five
+   * - program (``program64.sp``)
+     - one 5 us pulse on fuse 63 with its blow model off, every other fuse intact; vqps ramped down and up with vdd present, vdd ramped with vqps present, and vqps ramped with vdd at 0 V (2 us ramps); the array's inputs driven by the bench
+     - all five
+   * - verify (``verify64.sp``)
+     - program mode, one pulse on fuse 0 whose link blows only to 10 kohm, its verify; reset, and the run stops once fuse 0's normal read is in
+     - all five
+   * - margin (``margin64.sp``)
+     - operating points of the read path with code and selects held: ncom with each margin mode's leg selected, and with fuse 63 at 0.95 and 1.05 of the mode's target, vqps at 0 V and at 3.6 V; the trip is where ncom crosses the leg's level, to which calibration trims the comparator
+     - all five
+   * - leakage (``leakage64.sp``)
+     - the same operating points in the normal mode, with every other fuse intact and then open (1 Tohm)
+     - fast_hot, where leakage is largest
+   * - path_match (``path_match64.sp``)
+     - operating points of fuse 63's Sc, Mi, Mr and wire drops at the threshold against the normal leg's copies, 20 seeds with mismatch
+     - slow_cold, where the series devices' drops are largest
+   * - row_driver (``row_driver64.sp``)
+     - one row driver with its row's eight Mp gates and wire; wlp's rise and fall, and wlp while each supply ramps with the other at 0 V or present
+     - sf_cold, where the level shifter's NMOS is weakest against its PMOS
+   * - bl_leak (``bl_leak64.sp``)
+     - leakage into a bl held at 0.16 V from one column and one intact cell, for the legs' copies; no row reads it, so it runs under ``signoff sim`` only
+     - any
+   * - logic, reset, flow
+     - the controller's self-checking bench (``tb/etfuse64_logic.sh``), its Icarus reset test (``tb/etfuse64_reset.sh``) and the stock flow (``bash flow/run.sh etfuse64_ctrl``)
+     - none

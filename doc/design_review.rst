@@ -715,7 +715,7 @@ etfuse64's plan was reviewed with the third version of etfuse's, by one reviewer
      - serious
      - Rref behind copies of Sd, Mi and Mr (spice/refcal64.spice); Mi 240u/0.45u (1.6 mV), Mr 56u/0.65u (3.7 mV at 20 uA, slow_cold)
      - row array_function at slow_cold; margin bench's input levels, row input_headroom
-     - STATUS82
+     - met: the array read gave no wrong bit at slow_cold or any other corner, with calibration at code 16 at every corner; nref, the level of the normal threshold, is at most 185.8 mV and ncom at the low threshold at most 196.4 mV (slow_hot, margin bench)
    * - 83
      - At 20u/0.45u Mi's drop moves 0.19 mV per mV of VT, so the column against its copy gives 0.62 mV sigma, not calibrated
      - serious

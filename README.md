@@ -92,18 +92,18 @@ etfuse64 is the next product of the family: 64 fuses inside the IP, programmed o
 
 | row | unit | limit | typ | slow_cold | fast_hot | slow_hot | sf_cold | figure |
 |---|---|---|---|---|---|---|---|---|
-| array_function_typ | bits | at most 0 | A_TYP | - | - | - | - | one run: preset pattern, fuse 63 programmed and verified, then a read of all 64 |
-| array_function | bits | at most 0 | A_TYP | A_SC | A_FH | A_SH | A_SF | the same run at each corner |
-| power_up (the project's own) | us | at most 20 | PU_TYP | PU_SC | PU_FH | PU_SH | PU_SF | reset release to valid, plus 1.5 us from the supplies to reset release |
-| program_verify (the project's own) | | at least 1 | PV_TYP | PV_SC | PV_FH | PV_SH | PV_SF | prog_ok after fuse 63's pulse in the array run |
+| array_function_typ | bits | at most 0 | 0 | - | - | - | - | one run: preset pattern, fuse 63 programmed and verified, then a read of all 64 |
+| array_function | bits | at most 0 | 0 | 0 | 0 | 0 | 0 | the same run at each corner |
+| power_up (the project's own) | us | at most 20 | 17.90 | 17.90 | 17.90 | 17.90 | 17.90 | reset release to valid, plus 1.5 us from the supplies to reset release |
+| program_verify (the project's own) | | at least 1 | 1 | 1 | 1 | 1 | 1 | prog_ok after fuse 63's pulse in the array run |
 | program_current (the project's own) | us | at least 4 | 4.99 | 4.98 | 4.99 | 4.93 | 5.00 | time of the 5 us pulse at 10 mA or more, blow model off; least current 18.96, 17.94, 18.60, 11.59, 26.06 mA |
 | program_disturb (the project's own) | uA | at most 100 | 16.4 | 14.8 | 16.4 | 8.8 | 21.8 | largest current through another fuse in the pulse, or any fuse in the supply ramps |
 | thin_oxide_stress (the project's own) | V | at most 1.45 | 1.254 | 1.152 | 1.369 | 1.130 | 1.143 | largest voltage across two terminals of a thin-oxide device, pulse and ramps |
-| verify_normal_read (the project's own) | | at least 1 | VN_TYP | VN_SC | VN_FH | VN_SH | VN_SF | a link blown only to 10 kohm, its bit in a normal read |
-| verify_rejects (the project's own) | | at most 0 | VR_TYP | VR_SC | VR_FH | VR_SH | VR_SF | prog_ok after that pulse |
+| verify_normal_read (the project's own) | | at least 1 | 1 | 1 | 1 | 1 | 1 | a link blown only to 10 kohm, its bit in a normal read |
+| verify_rejects (the project's own) | | at most 0 | 0 | 0 | 0 | 0 | 0 | prog_ok after that pulse |
 | margin_high_vqps0, margin_high_vqps (the project's own) | % | at most 5 | 0.05, 0.05 | 0.05, 0.05 | 0.01, 0.01 | 0.04, 0.04 | 0.05, 0.05 | trip against 2 Rcal, vqps at 0 V and at 3.6 V: 16.00, 17.43, 14.70, 17.94, 15.86 kohm |
 | margin_low_vqps0, margin_low_vqps (the project's own) | % | at most 5 | 0.21, 0.21 | 0.21, 0.21 | 0.22, 0.22 | 0.19, 0.19 | 0.22, 0.22 | trip against Rcal/2, vqps at 0 V and at 3.6 V: 3.99, 4.35, 3.67, 4.48, 3.96 kohm |
-| input_headroom (the project's own) | mV | at most 200 | 173.0 | 187.6 | 162.3 | 196.4 | IH_SF | ncom at the low threshold; the trim takes up 5.5, 8.8, 6.3, 10.6 and 7.4 mV there |
+| input_headroom (the project's own) | mV | at most 200 | 173.0 | 187.6 | 162.3 | 196.4 | 172.2 | ncom at the low threshold; the trim takes up 5.5, 8.8, 6.3, 10.6 and 7.4 mV there |
 | pattern_leakage (the project's own) | mV | at most 0.08 | - | - | 0.067 | - | - | trip move between every other fuse intact and open (1 Tohm), 3.3 ohm |
 | path_mismatch (the project's own) | mV | at most 0.12 | - | 0.065 | - | - | - | sigma of 20 seeds; mean 0.17 mV, from the wires that the legs do not copy |
 | wlp_rise (the project's own) | us | at most 1 | - | - | - | - | 0.085 | wlp within 50 mV of vqps after its input edge; falls in 39 ns |
@@ -114,7 +114,7 @@ etfuse64 is the next product of the family: 64 fuses inside the IP, programmed o
 | hold_slack | ns | at least 0 | 0.113 | - | - | - | - | routed, fast Liberty, 5 % derate |
 | route_violations | | at most 0 | 0 | - | - | - | - | detailed route, 943 cells |
 
-Every figure comes from `signoff sim` runs of `signoff/etfuse64.toml` made before the final CI run, on commit CI64COMMIT's netlists, checked against that CI run; the array's new blocks are schematic netlists, and etfuse's bias and core are their extractions. MARGINNOTE The margin bench takes each mode's trip from operating points with the code and selects held: ncom with the mode's leg selected, against ncom with fuse 63 at 0.95 and 1.05 of the target, since calibration trims the comparator to the leg's level. Its errors are therefore what the leg's copies and the leakage leave, and the comparator's own offset and the trim's half step are not in them (about 0.3 % of 2 Rcal at 10 uA). No transient calibrates on leg 10, so the low threshold's 40 uA calibration has not been run as a sequence. `signoff/pending` lists that, and the supply current: with clock gates the controller takes 63.7 uA in the flow's power report (before them 154.5 uA), so the part draws about 175 uA while reading, beyond the plan's 160 uA, which no row judges.
+Every figure comes from the `signoff run` of `signoff/etfuse64.toml` that `.ci/run` made in a clean clone of commit b9c3821, with only `../shared` beside it. The new blocks are schematic netlists, and etfuse's bias and core are their extractions. Every row is met at every corner. The array read gave no wrong bit at any corner, its calibration ended at code 16 at each, fuse 63 verified with prog_ok 1, and valid rose 16.40 us after reset release. The array bench's supplies stand from the operating point with reset held for 1.5 us, which power_up adds, because runs with a 1 us ramp from 0 V stopped with "timestep too small" (design notes, "Timestep too small in the array decks"); the program bench runs the supply ramps. The margin bench takes each mode's trip from operating points with the code and selects held: ncom with the mode's leg selected, against ncom with fuse 63 at 0.95 and 1.05 of the target, since calibration trims the comparator to the leg's level. Its errors are therefore what the leg's copies and the leakage leave, and the comparator's own offset and the trim's half step are not in them (about 0.3 % of 2 Rcal at 10 uA). No transient calibrates on leg 10, so the low threshold's 40 uA calibration has not been run as a sequence. `signoff/pending` lists that, and the supply current: with clock gates the controller takes 63.7 uA in the flow's power report (before them 154.5 uA), so the part draws about 173 uA while reading (109.6 uA of analog path and kit cells in the array run at typ), beyond the plan's 160 uA, which no row judges.
 
 ## Sign-off
 
@@ -131,7 +131,7 @@ make typ test
 
 The first installs the packages that the tests, the model and the plots import. The second builds the controller library and its gate netlist, draws the sense core, the bias and the front end, runs the read bench at typ on their extracted netlists and prints the trim code and the data, then runs the Python tests. `make check` is what CI runs: the build, the layouts and their simulation netlists, pytest, the centroid checks, `signoff run` on every configuration in `signoff/` (the three drawn blocks, `etfuse.toml` and `etfuse64.toml`), the CPU tables of both products' runs, and `signoff/pending`. `make corners` runs the read bench at the three corners, `make mc` the calibrate-and-read bench with 20 fixed seeds at each corner, `make logic` the controller's bench, the reset test (failing on any failed check or unknown output), the cosim smoke deck and the flow, `make centroid` the centroid checks of the three drawn blocks, `make flow` the flow alone, and `make core` draws the core, runs `signoff run signoff/core.toml` (DRC, LVS, extraction and core_gain) and reruns the read bench at typ on the extracted core.
 
-For etfuse64, `make logic64` runs its controller's bench, its reset test and its flow, and `signoff sim signoff/etfuse64.toml array --corner typ` runs the array bench at typ: the preset pattern, the far-corner fuse programmed and verified, then a reset and a read of all 64 (about ARRAYMIN minutes of one core). Any other bench of `signoff/etfuse64.toml` runs the same way at any of its five corners. `python3 spice/array64.py` writes `spice/array64.spice` from the floor plan's figures in the script.
+For etfuse64, `make logic64` runs its controller's bench, its reset test and its flow, and `signoff sim signoff/etfuse64.toml array --corner typ` runs the array bench at typ: the preset pattern, the far-corner fuse programmed and verified, then a reset and a read of all 64 (about 25 minutes of one core). Any other bench of `signoff/etfuse64.toml` runs the same way at any of its five corners. `python3 spice/array64.py` writes `spice/array64.spice` from the floor plan's figures in the script.
 
 `python3 -m etfuse.model --corner ss --seeds 2000` prints the model's read yield against sense margin at slow_cold (a corner's own name or its process, tt, ss or ff) from 2000 drawn parts, with its parameters, where each came from, and the CPU time of its block runs and of its draws apart. Without `--seeds` it draws 200,000 parts, which the datasheet's 99.9 % margins use (about 3 s of draws). With `--trip build/signoff/etfuse` it takes the untrimmed offset and the residue between calibration and the reads (mean and spread) from the trip bench's samples of a sign-off run at the same corner, lists the samples whose calibration ran out of codes (cal_err 1) and leaves them out of the residue, and adds the held-code column; without it the offset is the preamp's DC null and only the trimmed figures are printed. It runs its block simulations through `signoff sim` in `build/model/CORNER` (or `--out FOLDER`), about 4 minutes of one core on the machine of the CI run below, and `--plot FILE` writes the curve. The plots in `doc/` are drawn by `python3 doc/plots.py` (reruns of the read and preamp benches), `python3 doc/results_plots.py build/signoff/etfuse` (from a sign-off run) and `doc/layout_plot.py` (the klayout module, in `$PYTHON_EXE`).
 
