@@ -779,6 +779,6 @@ The first cut changed etfuse64's plan in its calibration path (three legs, and e
      - minor
      - Margin, leakage and path match as DC operating points; the verify bench stops once the weak fuse's normal read is in, and the array and verify benches run at reltol 5e-4, which took 97 s of CPU for the first 3 us of the verify bench against 148 s at 2e-4 (a larger step limit bought nothing: 743 s and 751 s for the whole verify bench at 5 and 10 ns)
      - README's CPU table for etfuse64, from the CI run
-     - STATUS90
+     - unmet: 88.1 units for etfuse64's benches in the final CI run (array 53.8, verify 21.4) against 60, and 94.7 minutes for the whole CI against 90; in signoff/pending
 
 The reviewer also worked these cases and found that they hold: each mode's threshold is its leg's resistance whatever the unit ratios and the series drops are, and the strips' heads scale with them; ten off switches sit on ncom in calibration and in the reads alike; the 64-bit read takes 72 steps, 18.2 us from the supply ramp's start in their count; a column's bl starts from vss after its pull-down and settles within 0.2 mV in 100 ns at 20 uA and 0.7 mV in 150 ns at 10 uA (slow_cold, seven intact cells, their own deck), within the 150 ns from select to strobe; and ncom at the threshold is at most 186 mV in the high-threshold mode and 192.8 mV in the normal one.

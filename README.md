@@ -59,7 +59,7 @@ The circuits are hand-written SPICE in `spice/`, one block a file. The three ana
 | bias_settle (signoff/bias.toml) | ns | at most 800 | 681 | 616 | 775 | one run, branches within 0.1 %, vtail within 1 mV (vtail 562, 513, 642 ns) |
 | front_settle (signoff/front.toml) | ns | at most 100 | 88.1 | 98.5 | 80.2 | one run, the worse of the steps from an open fuse (this one) and from an intact one (73.9, 82.1, 66.8 ns) |
 
-Every figure comes from the `signoff run` of `signoff/etfuse.toml`, `core.toml`, `bias.toml` and `front.toml` that `.ci/run` made in a clean clone of commit 89806eb, with only `../shared` beside it and an empty HOME, except the fourth cut's figures in brackets, which come from the last landing's CI run. Every analog bench simulated the extracted netlists of the three drawn blocks (Magic, capacitance only, with shorted dummies dropped and parallel fingers merged); signoff labels a row "on the schematic" where a deck also holds kit standard cells, which have no layout of their own. All four configurations ended at SIGNOFF PASS, and every row of the specification was met but the stretch powerdown row. All eight planted faults were caught: the reversed select bus failed function_typ, the SAR kept its trial bits on the wrong sense of q and failed logic_bench, the DAC's MSB with half its unit fingers failed trim_reach, the input-pair finger wired to the other input failed LVS, and the pair drawn A B A B, the load drawn A A B B, two rows of one DAC half exchanged and Rcal's strips drawn beside Rref's each failed the project's centroid check while DRC and LVS passed. No transient stopped. The noise figure is the output noise at the latch input over 1 kHz to 100 MHz, referred through the smaller of the 1 kHz gain and the strobe gain, an estimate from .noise.
+Every figure comes from the `signoff run` of `signoff/etfuse.toml`, `core.toml`, `bias.toml` and `front.toml` that `.ci/run` made in a clean clone of commit b9c3821, with only `../shared` beside it and an empty HOME (every figure as in the last landing's run of commit 89806eb), except the fourth cut's figures in brackets, which come from that cut's CI run. Every analog bench simulated the extracted netlists of the three drawn blocks (Magic, capacitance only, with shorted dummies dropped and parallel fingers merged); signoff labels a row "on the schematic" where a deck also holds kit standard cells, which have no layout of their own. All five configurations, with `etfuse64.toml`, ended at SIGNOFF PASS, and every row of the specification was met but the stretch powerdown row. All eight planted faults were caught: the reversed select bus failed function_typ, the SAR kept its trial bits on the wrong sense of q and failed logic_bench, the DAC's MSB with half its unit fingers failed trim_reach, the input-pair finger wired to the other input failed LVS, and the pair drawn A B A B, the load drawn A A B B, two rows of one DAC half exchanged and Rcal's strips drawn beside Rref's each failed the project's centroid check while DRC and LVS passed. No transient stopped. The noise figure is the output noise at the latch input over 1 kHz to 100 MHz, referred through the smaller of the 1 kHz gain and the strobe gain, an estimate from .noise.
 
 The bias and the front end are now drawn. The bias's units are 8u/4u rather than the plan's 16u/8u, because with 16u/8u units pbias took 1.39 to 1.75 us to bring both branches within 0.1 % after pd fell, against the 800 ns of the settle phase. The smaller units cost branch match (about 0.2 % sigma), which moves the calibration input and so the trimmed offsets (worst 0.88, 0.88 and 1.08 mV against 0.68, 0.65 and 0.76 mV on the fourth cut), and not the read threshold in resistance. The front end has a PMOS clamp on each input, gated by the other, so that ncom comes back from an open fuse within the 100 ns that a read gives it. The margin modes move only the reads' fuse current, to 10 or 40 uA, and the thresholds land within 1.2 % of 2 Rcal and 2.1 % of Rcal/2 (rows margin_high and margin_low). The supply-step bench steps vdd by 50 mV in 10 ns just before the last calibration trial and before a read, and every bit reads right at slow_cold and fast_hot.
 
@@ -137,28 +137,46 @@ For etfuse64, `make logic64` runs its controller's bench, its reset test and its
 
 ## CPU time
 
-The final `.ci/run`, on commit 89806eb in a clean clone with only `../shared` beside it and an empty HOME, took 44.0 minutes on 8 cores and 18,340 s of CPU (user and system time of every process, from `/usr/bin/time`). The budget is stated in units of one mc sample at the second cut's settings (commit 45ab351) on the same machine, because machines here differ by up to 4.5 times in speed. CI runs eight simulations at a time, so the unit is the loaded one: eight copies of that sample (typ, no mismatch, whole `signoff sim` process) run together on this machine took 142.9 to 159.7 s of CPU each, 152.8 s on average. The final run is therefore 120.0 units, against a budget of 130. The first whole run of this cut, with the bias and front end drawn and every deck at reltol 1e-4, took 21,709 s (142 units). The drawn bias's coupling capacitances cost most of the rise (design notes, "Simulation cost, fifth cut"), and the mc and trip decks now run at reltol 2e-4 with KLU, checked over three seeds at every corner. A second run on that setting lost one trip sample, whose stop window a 5 ns step passed; the windows are now longer than the step limit, and the final run lost none. Model runs for the datasheet shared the machine for the last four minutes of the final run; they add no CPU to its figure.
+The final `.ci/run`, on commit b9c3821 in a clean clone with only `../shared` beside it and an empty HOME, exited 0 after 94.7 minutes on 8 cores and 34,291 s of CPU (user and system time of every process, from `/usr/bin/time`). That is over the 90 minutes that CI may take, and some of it is ours: in its last 13 minutes, while etfuse64's flow and faults and the front end ran, the machine also ran our measurement of the unit below, the first time by mistake with 20 mismatch samples a copy. The budget is stated in units of one mc sample at the second cut's settings (commit 45ab351) on the same machine, because machines here differ by up to 4.5 times in speed. CI runs eight simulations at a time, so the unit is the loaded one: eight copies of that sample (typ, no mismatch, whole `signoff sim` process) run together on this machine took 179.6 to 187.7 s of CPU each, 182.8 s on average, with the end of the CI run sharing the machine for their first two minutes. The last landing measured 152.8 s on its machine. The final run is therefore 187.6 units: 107.5 for etfuse's benches, 88.1 for etfuse64's, and the rest the build, the layouts, pytest, the centroid checks and the block configurations. etfuse64's benches exceed their 60 units, and `signoff/pending` lists it.
 
-The table below gives one core's time for each bench of `signoff/etfuse.toml` in the final CI run, drawn up by `python3 doc/cpu_table.py build/signoff/etfuse 152.8` from its run folders: a deck run counts from its deck file to the last write of its log, and the trip, trim, patterns, margin and flow benches print their own CPU. Units are those of 152.8 s.
+The tables below give one core's time for each bench in the final CI run, drawn up by `python3 doc/cpu_table.py build/signoff/etfuse 182.8` (and `build/signoff/etfuse64`) from its run folders: a deck run counts from its deck file to the last write of its log, and the trip, trim, patterns, margin and flow benches of etfuse print their own CPU. Units are those of 182.8 s. Where the machine was shared, a deck's time from file to log is longer than its CPU.
 
 | bench | samples or runs | ngspice runs | CPU time, all runs | mean a sample | longest sample | units |
 |---|---|---|---|---|---|---|
-| flow | 1 | 0 | 3.7 min | 223 s | 223 s | 1.5 |
-| fuses | 3 | 3 | 5.0 min | 101 s | 118 s | 2.0 |
-| latch | 60 | 60 | 21.7 min | 22 s | 25 s | 8.5 |
-| logic | 1 | 0 | 0.0 min | 2 s | 2 s | 0.0 |
-| margin | 3 | 6 | 8.1 min | 161 s | 190 s | 3.2 |
-| mc | 120 | 120 | 150.9 min | 75 s | 106 s | 59.2 |
-| noise | 3 | 3 | 1.0 min | 20 s | 24 s | 0.4 |
-| patterns | 1 | 2 | 2.5 min | 151 s | 151 s | 1.0 |
-| powerdown | 1 | 2 | 2.6 min | 153 s | 153 s | 1.0 |
-| preamp | 1 | 1 | 0.1 min | 6 s | 6 s | 0.0 |
-| read | 3 | 3 | 5.6 min | 112 s | 125 s | 2.2 |
+| flow | 1 | 0 | 4.3 min | 256 s | 256 s | 1.4 |
+| fuses | 3 | 3 | 7.4 min | 148 s | 169 s | 2.4 |
+| latch | 60 | 60 | 33.4 min | 33 s | 47 s | 11.0 |
+| logic | 1 | 0 | 0.0 min | 1 s | 1 s | 0.0 |
+| margin | 3 | 6 | 8.4 min | 168 s | 196 s | 2.8 |
+| mc | 120 | 120 | 170.8 min | 85 s | 133 s | 56.1 |
+| noise | 3 | 3 | 1.1 min | 23 s | 23 s | 0.4 |
+| patterns | 1 | 2 | 2.8 min | 171 s | 171 s | 0.9 |
+| powerdown | 1 | 2 | 3.0 min | 177 s | 177 s | 1.0 |
+| preamp | 1 | 1 | 0.1 min | 7 s | 7 s | 0.0 |
+| read | 3 | 3 | 4.9 min | 98 s | 112 s | 1.6 |
 | reset | 1 | 0 | 0.1 min | 5 s | 5 s | 0.0 |
-| resistances | 3 | 3 | 5.0 min | 100 s | 115 s | 2.0 |
-| supply_step | 2 | 2 | 3.7 min | 111 s | 122 s | 1.5 |
-| trim | 3 | 6 | 1.3 min | 25 s | 27 s | 0.5 |
-| trip | 60 | 75 | 87.6 min | 88 s | 155 s | 34.4 |
-| all benches | | | 4.98 h | | | 117.3 |
+| resistances | 3 | 3 | 7.3 min | 146 s | 164 s | 2.4 |
+| supply_step | 2 | 2 | 3.6 min | 108 s | 119 s | 1.2 |
+| trim | 3 | 6 | 1.4 min | 28 s | 29 s | 0.5 |
+| trip | 60 | 75 | 78.8 min | 79 s | 150 s | 25.9 |
+| all benches | | | 5.46 h | | | 107.5 |
 
-The block configurations add 0.5 units (bias_settle, three runs of about 23 s), 0.4 units (front_settle) and under 0.1 units (core_gain). The rest of the run is the build, the layouts and their extraction, pytest, the centroid checks, the cosim smoke deck, DRC, LVS and LEF of the three blocks, and the planted faults (the reversed select bus reruns the read bench at typ, the DAC fault the trim bench at three corners, and the four layout faults redraw a block for the centroid check). The model and trim_transient benches are not run by `signoff run`, because no row reads them. A trip sample takes one run when calibration ends at code 16 (45 of 60 samples) and two otherwise.
+The block configurations' benches (bias_settle, front_settle and core_gain) are not in these tables. The model and trim_transient benches are not run by `signoff run`, because no row reads them. A trip sample takes one run when calibration ends at code 16 and two otherwise.
+
+etfuse64's benches:
+
+| bench | samples or runs | ngspice runs | CPU time, all runs | mean a sample | longest sample | units |
+|---|---|---|---|---|---|---|
+| array | 5 | 5 | 163.6 min | 1963 s | 2080 s | 53.7 |
+| flow | 1 | 0 | 9.0 min | 539 s | 539 s | 2.9 |
+| leakage | 1 | 1 | 1.1 min | 69 s | 69 s | 0.4 |
+| logic | 1 | 0 | 0.1 min | 5 s | 5 s | 0.0 |
+| margin | 5 | 5 | 9.7 min | 117 s | 144 s | 3.2 |
+| path_match | 20 | 20 | 14.6 min | 44 s | 57 s | 4.8 |
+| program | 5 | 5 | 4.5 min | 54 s | 60 s | 1.5 |
+| reset | 1 | 0 | 0.5 min | 31 s | 31 s | 0.2 |
+| row_driver | 1 | 1 | 0.1 min | 3 s | 3 s | 0.0 |
+| verify | 5 | 5 | 65.1 min | 782 s | 829 s | 21.4 |
+| all benches | | | 4.47 h | | | 88.1 |
+
+The array bench is two thirds of it: about 28.7 us of the whole array, bias, core and controller at 10 MHz, one program pulse with its verify and one read of all 64, at about 68 s of CPU a simulated microsecond. Device evaluation is 86 % of a run's time (design notes, "Simulation cost"). The faults add the program bench at five corners under the Mi fault and one logic bench run.
