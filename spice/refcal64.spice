@@ -4,15 +4,18 @@
 * reference: Sd, Mi and Mr copies around Rref
 * Mr and Mp copies, and Cp and Cr (three and a half cells' off Mp and Mr), follow
 * the cell's sizes: 80u/0.65u and 56u/0.65u
+* Sd: etfuse's on T-switch, 9u and 72u halves, so nref drops what a selected Sc drops
 XSdA nref vdd dmid vss sg13_lv_nmos w=9u l=0.13u ng=2
 XSdB dmid vdd rd_ref vss sg13_lv_nmos w=72u l=0.13u ng=16
 XSdG dmid vss vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
+* Mi copy 240u/0.45u and Mr copy 56u/0.65u, the column's and the cell's sizes, gates on vdd
 XMiR rd_ref vdd bl_ref vss sg13_hv_nmos w=240u l=0.45u ng=24
+* Rref: two of Rcal's 2.5u x 38.4u strips, so it matches leg 8
 XRref1 bl_ref ref_mid vss rppd w=2.5u l=38.4u b=0
 XRref2 ref_mid f_ref vss rppd w=2.5u l=38.4u b=0
 XMrR f_ref vdd vss vss sg13_hv_nmos w=56u l=0.65u ng=4
 
-* first halves of the ten off switches on ncom
+* first halves of the ten off switches on ncom, 9u each as in Sc
 XL0 nref vss vss vss sg13_lv_nmos w=9u l=0.13u ng=2
 XL1 nref vss vss vss sg13_lv_nmos w=9u l=0.13u ng=2
 XL2 nref vss vss vss sg13_lv_nmos w=9u l=0.13u ng=2
@@ -24,11 +27,14 @@ XL7 nref vss vss vss sg13_lv_nmos w=9u l=0.13u ng=2
 XL8 nref vss vss vss sg13_lv_nmos w=9u l=0.13u ng=2
 XL9 nref vss vss vss sg13_lv_nmos w=9u l=0.13u ng=2
 
-* input clamps, each gated by the other input
+* input clamps, each gated by the other input; 2u, as in etfuse's front end
 XCcom vss nref ncom vdd sg13_lv_pmos w=2u l=0.13u ng=1
 XCref vss ncom nref vdd sg13_lv_pmos w=2u l=0.13u ng=1
 
 * leg 8: Rcal, normal reads
+* each leg: Sc's halves, Mi and Mr at the column's and cell's sizes; Pc (200u, gate and well on
+* vmax, source on vqps) and the 1u/1u pull-down, off, copy the selected column's leakage into bl;
+* Cp and Cr are three and a half cells' off Mp and Mr, half of the column's other seven cells
 XA8 ncom csel8 mid8 vss sg13_lv_nmos w=9u l=0.13u ng=2
 XB8 mid8 csel8 rd8 vss sg13_lv_nmos w=72u l=0.13u ng=16
 XG8 mid8 cselb8 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
