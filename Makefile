@@ -25,12 +25,12 @@ build/gates/etfuse_ctrl_gates.spice: rtl/etfuse_ctrl.sv rtl/build_gates.sh etfus
 # whole read path at typical: power-up, reset, calibration and eight reads
 typ: build layout
 	$(SIGNOFF) sim $(CONFIG) read --corner typ
-	@$(PYTHON) -m etfuse.report build/signoff/etfuse.sim.read/spec/read/typ/run.log
+	@$(PYTHON) -m etfuse.report build/signoff/etfuse.sim.read/spec/read/typ/read/ngspice.log
 
 corners: build layout
 	@for corner in $(CORNERS); do \
 	  $(SIGNOFF) sim $(CONFIG) read --corner $$corner || exit 1; \
-	  $(PYTHON) -m etfuse.report build/signoff/etfuse.sim.read/spec/read/$$corner/run.log || exit 1; \
+	  $(PYTHON) -m etfuse.report build/signoff/etfuse.sim.read/spec/read/$$corner/read/ngspice.log || exit 1; \
 	done
 
 # 20 fixed-seed mismatch runs of the short calibrate-and-read bench at each corner
@@ -81,14 +81,30 @@ centroid: layout
 	@for cell in $(DRAWN); do $(PYTHON) -m etfuse.centroid --cell $$cell || exit 1; done
 
 # everything CI runs: build, tests, the cosim smoke deck, every configuration in signoff/, and the open items
+# The configurations run side by side, each into its own log, which is printed whole in a fixed order.
+CONFIGS = $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+
 check: build layout test centroid
-	@status=0; \
+	@status=0; mkdir -p build/logs; \
 	echo "== tb/cosim_smoke.sh"; bash tb/cosim_smoke.sh || status=1; \
-	for config in $$(ls signoff/*.toml | grep -v '\.limits\.toml$$'); do \
-	  $(SIGNOFF) run $$config || status=1; \
+	$(PYTHON) doc/cpu_sampler.py build/logs/ngspice_cpu.tsv & sampler=$$!; \
+	pids=""; \
+	for config in $(CONFIGS); do \
+	  name=$$(basename $$config .toml); \
+	  $(SIGNOFF) run $$config > build/logs/$$name.log 2>&1 & pids="$$pids $$!:$$name"; \
 	done; \
-	echo "== doc/cpu_table.py"; $(PYTHON) doc/cpu_table.py build/signoff/etfuse || status=1; \
-	$(PYTHON) doc/cpu_table.py build/signoff/etfuse64 || status=1; \
+	for entry in $$pids; do \
+	  wait $${entry%%:*} || { echo "check: signoff run of $${entry#*:} failed" >&2; status=1; }; \
+	done; \
+	kill -TERM $$sampler; wait $$sampler || { echo "check: the CPU sampler failed" >&2; status=1; }; \
+	for config in $(CONFIGS); do \
+	  name=$$(basename $$config .toml); \
+	  echo "== signoff run $$config"; cat build/logs/$$name.log; \
+	done; \
+	echo "== doc/cpu_table.py"; \
+	for name in etfuse etfuse64 core bias front; do \
+	  $(PYTHON) doc/cpu_table.py build/signoff/$$name --cpu build/logs/ngspice_cpu.tsv || status=1; \
+	done; \
 	echo "== doc/layout_plot.py"; $${PYTHON_EXE:-python3} doc/layout_plot.py --out build/plots || status=1; \
 	echo "== signoff/pending"; cat signoff/pending; \
 	exit $$status

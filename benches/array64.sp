@@ -9,8 +9,9 @@ etfuse64 array: preset pattern, far-corner fuse programmed and verified, then a 
 .include $ROOT/spice/etfuse64.spice
 .include $ROOT/benches/pins64.spi
 
-* pattern by row, column 0 first: I intact, B blown to 50 kohm, P and M blown to 6 mV above and
-* below the threshold; every marginal fuse is read right after an extreme one of the other sign
+* pattern by row, column 0 first: I intact, B blown to 50 kohm, W blown weakly to 10 kohm, P and
+* M blown to 6 mV above and below the threshold; every marginal fuse is read right after an
+* extreme one of the other sign
 * row 0: I P B M I P B M
 * row 1: B M I P B M I P
 * row 2: I P B M I P B M
@@ -18,7 +19,7 @@ etfuse64 array: preset pattern, far-corner fuse programmed and verified, then a 
 * row 4: I P B M I P B M
 * row 5: B M I P B M I P
 * row 6: I P B M I P B M
-* row 7: I P B M I P B I
+* row 7: I P B M I P W I
 * fuse 63 starts intact and is programmed to 50 kohm
 .param rbp=8.3k rbm=7.7k margin=0.006
 .param rb0=50k pb0=0 rb1={rbp} pb1=1 rb2=50k pb2=1 rb3={rbm} pb3=1 rb4=50k pb4=0 rb5={rbp} pb5=1 rb6=50k pb6=1 rb7={rbm} pb7=1
@@ -28,21 +29,25 @@ etfuse64 array: preset pattern, far-corner fuse programmed and verified, then a 
 .param rb32=50k pb32=0 rb33={rbp} pb33=1 rb34=50k pb34=1 rb35={rbm} pb35=1 rb36=50k pb36=0 rb37={rbp} pb37=1 rb38=50k pb38=1 rb39={rbm} pb39=1
 .param rb40=50k pb40=1 rb41={rbm} pb41=1 rb42=50k pb42=0 rb43={rbp} pb43=1 rb44=50k pb44=1 rb45={rbm} pb45=1 rb46=50k pb46=0 rb47={rbp} pb47=1
 .param rb48=50k pb48=0 rb49={rbp} pb49=1 rb50=50k pb50=1 rb51={rbm} pb51=1 rb52=50k pb52=0 rb53={rbp} pb53=1 rb54=50k pb54=1 rb55={rbm} pb55=1
-.param rb56=50k pb56=0 rb57={rbp} pb57=1 rb58=50k pb58=1 rb59={rbm} pb59=1 rb60=50k pb60=0 rb61={rbp} pb61=1 rb62=50k pb62=1 rb63=50k pb63=0
+.param rb56=50k pb56=0 rb57={rbp} pb57=1 rb58=50k pb58=1 rb59={rbm} pb59=1 rb60=50k pb60=0 rb61={rbp} pb61=1 rb62=10k pb62=1 rb63=50k pb63=0
 
+* The controller finishes program mode's calibration at 3.4 us and takes a prog_go edge from
+* 3.2 us on, so prog_go rises at 3.35 us. prog_done rises at 11.1 us, 0.4 us before the
+* second reset, and valid at 28.2 us, 0.3 us before the end.
 .param prog_mode=1 prog_addr=63
-.param t_ramp=1u t_clock=1.05u t_reset=1.5u t_go=3.6u t_reset2=11.7u
+.param t_ramp=1u t_clock=1.05u t_reset=1.5u t_go=3.35u t_reset2=11.5u
 
 * Supplies stand at their levels from the operating point on, with reset held for 1.5 us. A
 * 1 us ramp from 0 V stopped runs with "timestep too small" at two corners in the ramp, and
 * the ramps are the program bench's. rshunt 1e10 and the sparse solver carried runs past
-* rising clock edges where 1e12 and KLU stopped.
+* rising clock edges where 1e12 and KLU stopped (KLU stopped this deck at fast_hot at 12.85 us
+* and at sf_cold at 16.0 us).
 .param v_start=1
 .option method=gear reltol=5e-4 rshunt=1e10
 
 .control
-* marginal fuses from the bench copies and the normal leg's current, read at the end of a
-* short run to just before reset release, where the reset values hold that leg selected
+* marginal links sized from the bench copies and the normal leg's current, read at the end of
+* a short run to just before reset release, where the reset values hold that leg selected
 save v(copy_top) v(link_top) v(xdut.xrefcal.bl8) v(xdut.xrefcal.f8) v(xdut.csel8)
 tran 1n 1.45u 0 5n
 let last = length(time) - 1
@@ -67,12 +72,13 @@ if leg_current lt 10u
 end
 alterparam rbp = $&r_plus
 alterparam rbm = $&r_minus
+
 reset
 destroy all
 
 save v(valid) v(cal_err) v(prog_done) v(prog_ok) v(trim0) v(trim1) v(trim2) v(trim3) v(trim4) i(vsup) i(vqsup)
 save v(data0) v(data1) v(data2) v(data3) v(data4) v(data5) v(data6) v(data7) v(data8) v(data9) v(data10) v(data11) v(data12) v(data13) v(data14) v(data15) v(data16) v(data17) v(data18) v(data19) v(data20) v(data21) v(data22) v(data23) v(data24) v(data25) v(data26) v(data27) v(data28) v(data29) v(data30) v(data31) v(data32) v(data33) v(data34) v(data35) v(data36) v(data37) v(data38) v(data39) v(data40) v(data41) v(data42) v(data43) v(data44) v(data45) v(data46) v(data47) v(data48) v(data49) v(data50) v(data51) v(data52) v(data53) v(data54) v(data55) v(data56) v(data57) v(data58) v(data59) v(data60) v(data61) v(data62) v(data63)
-tran 1n 28.7u 0 5n
+tran 1n 28.5u 0 5n
 
 * prog_ok at the end of the program phase, data at the end of the read
 let expected = vector(64) * 0
@@ -109,8 +115,8 @@ let expected[58] = 1
 let expected[61] = 1
 let expected[62] = 1
 let expected[63] = 1
-meas tran ok_at_reset find v(prog_ok) at=11.65u
-meas tran done_at_reset find v(prog_done) at=11.65u
+meas tran ok_at_reset find v(prog_ok) at=11.45u
+meas tran done_at_reset find v(prog_done) at=11.45u
 let prog_ok = (ok_at_reset gt 0.5) * (done_at_reset gt 0.5)
 echo "prog_ok = $&prog_ok"
 let last = length(time) - 1
@@ -129,15 +135,20 @@ if valid_end lt 0.5
   let errors = 64
 end
 echo "data_errors = $&errors"
+
+* the 10 kohm link's bit in this normal read
+let weak_bit = (v(data62)[last] gt 0.5) * valid_end
+echo "weak_bit = $&weak_bit"
 let code = (v(trim0)[last] gt 0.5) + 2*(v(trim1)[last] gt 0.5) + 4*(v(trim2)[last] gt 0.5) + 8*(v(trim3)[last] gt 0.5) + 16*(v(trim4)[last] gt 0.5)
 echo "trim_code = $&code"
 let cal_error = v(cal_err)[last] gt 0.5
 echo "cal_err = $&cal_error"
-meas tran t_valid when v(valid)=0.5 rise=1 from=12.0u
-* the supplies stand 1.5 us (t_reset) before the first reset release, which a power-up read adds
-let t_valid_us = (t_valid - 12.0u + 1.5u) * 1e6
+meas tran t_valid when v(valid)=0.5 rise=1 from=11.8u
+* counted from the second reset's release at 11.8 us, plus the 1.5 us (t_reset) from the
+* supplies to the first reset release that a power-up read adds
+let t_valid_us = (t_valid - 11.8u + 1.5u) * 1e6
 echo "t_valid_us = $&t_valid_us"
-meas tran i_read avg i(vsup) from=14.5u to=$&t_valid
+meas tran i_read avg i(vsup) from=14.3u to=$&t_valid
 let idd_read_ua = -i_read * 1e6
 echo "idd_read_ua = $&idd_read_ua"
 .endc

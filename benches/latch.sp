@@ -262,6 +262,8 @@ echo "kick_mv = $&kick_mv"
 rusage all
 .endc
 
-* gear: trapezoidal integration stopped one typ seed at a strobe with "timestep too small"
-.option method=gear reltol=1e-4 rshunt=1e12
+* Gear, since trapezoidal integration stopped one typ seed at a strobe with "timestep too
+* small". reltol 2e-4 left every decision as at 1e-4 over seeds 1 to 3 at typ, slow_cold and
+* fast_hot (design notes, "Simulation cost of the CI run").
+.option method=gear reltol=2e-4 rshunt=1e12
 .end

@@ -26,6 +26,8 @@ Vpar_pd_time par_pd_time 0 {t_pd_final}
 Vpar_ovr par_ovr 0 {trim_ovr}
 .param second_sizing=1
 Vpar_second par_second 0 {second_sizing}
+.param gear=0
+Vpar_gear par_gear 0 {gear}
 
 * one stop in the first marginal fuse's read, disarmed at its pause
 Varm_second arm_second 0 1
@@ -39,17 +41,17 @@ XRcopy2 copy_mid 0 0 rppd w=2.5u l=38.4u b=0 mm_ok=0
 .control
 * the run stops in the settle cycles, 90 ns before their own strobe, the quietest point with
 * the calibration resistor selected, and sizes the fuses from it
-save v(par_stop) v(par_sample) v(par_vdd)
+save v(par_stop) v(par_sample) v(par_gear)
 op
 let stop = v(par_stop)
 let sample = v(par_sample)
-* Gear at slow_cold: trapezoidal integration stopped an mc run there with "timestep too
-* small" at a clock edge in each of the last two CI runs (slow_cold, 3 mV seed 15 and 6 mV
-* seed 9), and both run through with gear. Trapezoidal stays at typ and fast_hot for speed.
-let supply_op = v(par_vdd)
-if supply_op lt 1.1
+* gear=1 comes from the runner (etfuse.spice.run), which reruns a deck once with it after
+* a "timestep too small" stop under the deck's own trapezoidal integration
+let gear_op = v(par_gear)
+if gear_op gt 0.5
   option method=gear
 end
+echo "gear = $&gear_op"
 set t_stop = "$&stop"
 set t_sample = "$&sample"
 destroy all
@@ -372,4 +374,5 @@ if pd_asserted gt 0.5
   let idd_pd_ua = -i_pd * 1e6
   echo "idd_pd_ua = $&idd_pd_ua"
 end
+rusage all
 .endc

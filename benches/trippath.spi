@@ -20,6 +20,8 @@ Vpar_step par_step 0 {t_step}
 Vpar_lag par_lag 0 {t_lag}
 Vpar_window par_window 0 {t_window}
 Vpar_mode par_mode 0 {margin_mode}
+.param gear=0
+Vpar_gear par_gear 0 {gear}
 
 * the calibration resistor's value at this corner, from a bench copy of it without mismatch,
 * drawn as it is: two series strips of 2.5u x 38.4u
@@ -39,17 +41,17 @@ Varm6 arm6 0 1
 Varm7 arm7 0 1
 
 .control
-save v(par_stop) v(par_sample) v(par_strobe) v(par_step) v(par_lag) v(par_window) v(par_vdd)
+save v(par_stop) v(par_sample) v(par_strobe) v(par_step) v(par_lag) v(par_window) v(par_gear)
 op
 let stop = v(par_stop)
 let sample = v(par_sample)
-* Gear at slow_cold: trapezoidal integration stopped an mc run there with "timestep too
-* small" at a clock edge in each of the last two CI runs (slow_cold, 3 mV seed 15 and 6 mV
-* seed 9), and both run through with gear. Trapezoidal stays at typ and fast_hot for speed.
-let supply_op = v(par_vdd)
-if supply_op lt 1.1
+* gear=1 comes from the runner (etfuse.spice.run), which reruns a deck once with it after
+* a "timestep too small" stop under the deck's own trapezoidal integration
+let gear_op = v(par_gear)
+if gear_op gt 0.5
   option method=gear
 end
+echo "gear = $&gear_op"
 set t_stop = "$&stop"
 set t_sample = "$&sample"
 

@@ -9,8 +9,8 @@ etfuse64 verify: a fuse that blows only to 10 kohm fails its verify and reads 1 
 .include $ROOT/spice/etfuse64.spice
 .include $ROOT/benches/pins64.spi
 
-* fuse 0 (row 0, column 0) is read first after the read's calibration, so the run stops once
-* its bit is in; every other fuse is intact
+* fuse 0 (row 0, column 0) blows only to 10 kohm; every other fuse is intact. The run ends
+* 0.1 us after the rise of prog_done that follows the pulse and its verify read (11.1 us).
 .param rb0=10k pb0=0
 .param rb1=50k rb2=50k rb3=50k rb4=50k rb5=50k rb6=50k rb7=50k rb8=50k rb9=50k rb10=50k rb11=50k
 + rb12=50k rb13=50k rb14=50k rb15=50k rb16=50k rb17=50k rb18=50k rb19=50k rb20=50k rb21=50k rb22=50k
@@ -25,30 +25,27 @@ etfuse64 verify: a fuse that blows only to 10 kohm fails its verify and reads 1 
 + pb57=0 pb58=0 pb59=0 pb60=0 pb61=0 pb62=0 pb63=0
 
 .param prog_mode=1 prog_addr=0
-.param t_ramp=1u t_clock=1.05u t_reset=1.5u t_go=3.6u t_reset2=11.7u
+.param t_ramp=1u t_clock=1.05u t_reset=1.5u t_go=3.35u
 
 * Supplies stand at their levels from the operating point on, with reset held for 1.5 us. A
 * 1 us ramp from 0 V stopped runs with "timestep too small" at two corners in the ramp, and
 * the ramps are the program bench's. rshunt 1e10 and the sparse solver carried runs past
-* rising clock edges where 1e12 and KLU stopped.
+* rising clock edges where 1e12 and KLU stopped (KLU stopped this deck at fast_hot at 2.55 us).
 .param v_start=1
 .option method=gear reltol=5e-4 rshunt=1e10
 
 .control
-save v(valid) v(prog_done) v(prog_ok) v(data0)
-tran 1n 14.6u 0 5n
+save v(valid) v(prog_done) v(prog_ok)
+tran 1n 11.2u 0 5n
 
-* the verify's outcome just before the second reset, the fuse's bit at the end
-meas tran ok_at_reset find v(prog_ok) at=11.65u
-meas tran done_at_reset find v(prog_done) at=11.65u
-let done = done_at_reset gt 0.5
-if done lt 0.5
-  echo "bench: prog_done did not rise before the second reset"
-end
-let prog_ok = (ok_at_reset gt 0.5) + (done lt 0.5)
-echo "prog_ok = $&prog_ok"
+* prog_done must rise after the pulse, which ends 5.1 us after the edge that takes prog_go
 let last = length(time) - 1
-let normal_bit = v(data0)[last] gt 0.5
-echo "normal_bit = $&normal_bit"
+meas tran done_after_pulse find v(prog_done) at=9u
+let done = (v(prog_done)[last] gt 0.5) * (done_after_pulse lt 0.5)
+if done lt 0.5
+  echo "bench: prog_done did not rise after the pulse"
+end
+let prog_ok = (v(prog_ok)[last] gt 0.5) + (done lt 0.5)
+echo "prog_ok = $&prog_ok"
 .endc
 .end

@@ -7,7 +7,8 @@ on the same machine, and the table then gives every bench in those units.
 
 A deck run counts from its deck file to the last write of its log, which is
 one core's time when no more runs share the machine than it has cores. The
-trip, trim, model and flow benches print their own CPU time (cpu_s); another
+read-path, trip, trim, model and flow benches print their own CPU time
+(cpu_s), and a gear rerun after a stop counts as one more ngspice run; another
 command bench counts from its command file to the last write of its log.
 """
 
@@ -17,23 +18,49 @@ from pathlib import Path
 
 CPU = re.compile(r"^cpu_s = ([0-9.eE+-]+)\s*$", re.MULTILINE)
 RUNS = re.compile(r"^runs = ([0-9]+)\s*$", re.MULTILINE)
+RERUNS = re.compile(r"^gear_reruns = ([0-9]+)\s*$", re.MULTILINE)
 
 
-def measure(folder):
+def samples(path):
+    """(working folder, CPU seconds) of each ngspice process in a sampler file."""
+    result = []
+    for number, line in enumerate(Path(path).read_text().splitlines(), 1):
+        fields = line.split("\t")
+        try:
+            result.append((fields[1], float(fields[0])))
+        except (IndexError, ValueError):
+            raise SystemExit(f"cpu_table: {path} line {number} is not 'seconds<TAB>folder<TAB>command'") from None
+    return result
+
+
+def sampled(run, processes):
+    """CPU seconds and count of the ngspice processes in run's folder or below it."""
+    folder = str(run.resolve())
+    found = [seconds for cwd, seconds in processes if cwd == folder or cwd.startswith(folder + "/")]
+    return sum(found), len(found)
+
+
+def measure(folder, processes=None):
     """(runs, seconds) of each run folder of one bench."""
     results = []
     for run in sorted(path for path in folder.iterdir() if path.is_dir()):
+        seconds, count = sampled(run, processes) if processes is not None else (0.0, 0)
         command = run / "command.log"
         if command.is_file():
             text = command.read_text(errors="replace")
             cpu = CPU.search(text)
             runs = RUNS.search(text)
+            reruns = RERUNS.search(text)
             if cpu:
                 # the flow prints its CPU but runs no ngspice
-                results.append((int(runs.group(1)) if runs else 0, float(cpu.group(1))))
+                count = (int(runs.group(1)) if runs else 0) + (int(reruns.group(1)) if reruns else 0)
+                results.append((count, float(cpu.group(1))))
                 continue
             if runs:
                 raise SystemExit(f"cpu_table: {command} has a runs line but no cpu_s")
+            if count:
+                results.append((count, seconds))
+                continue
             started = run / "command.log.cmd"
             if not started.is_file():
                 raise SystemExit(f"cpu_table: {run} has no command file")
@@ -42,11 +69,24 @@ def measure(folder):
         deck, log = run / "run.sp", run / "run.log"
         if not deck.is_file() or not log.is_file():
             raise SystemExit(f"cpu_table: {run} has neither a command log nor a deck and its log")
+        if processes is not None:
+            if not count:
+                raise SystemExit(f"cpu_table: no ngspice process of {run} was sampled")
+            results.append((count, seconds))
+            continue
         results.append((1, log.stat().st_mtime - deck.stat().st_mtime))
     return results
 
 
 def main(argv):
+    processes = None
+    if "--cpu" in argv:
+        at = argv.index("--cpu")
+        if at + 1 >= len(argv):
+            print(__doc__.strip().splitlines()[2], file=sys.stderr)
+            return 2
+        processes = samples(argv[at + 1])
+        argv = argv[:at] + argv[at + 2:]
     if len(argv) not in (1, 2):
         print(__doc__.strip().splitlines()[2], file=sys.stderr)
         return 2
@@ -68,7 +108,7 @@ def main(argv):
     print("|---|---|---|---|---|---|" + ("---|" if unit else ""))
     total = 0.0
     for bench in sorted(path for path in spec.iterdir() if path.is_dir()):
-        results = measure(bench)
+        results = measure(bench, processes)
         if not results:
             continue
         seconds = [second for _, second in results]

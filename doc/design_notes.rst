@@ -441,6 +441,65 @@ The deck runner's merged output
 
 ``python3 -m etfuse.model --corner ss`` failed on mismatch draw 105 with "figure reference_level is missing", although the deck had printed it. The runner sent ngspice's standard error into the same file as its output, and a gmin-stepping note on standard error landed in the middle of that figure's line. The same draw failed the same way in a second run. The runner (``etfuse/spice.py``) now keeps standard error in a file of its own, reads figures from the output alone and looks for error markers in both. The trip, margin, patterns and power-down benches use the same runner, and none of them lost a figure in the CI runs of this cut.
 
+Trapezoidal integration at slow_cold, with one gear rerun
+---------------------------------------------------------
+
+The read and trip decks switched to gear at slow_cold in the fourth cut ("Runs lost at clock edges, fourth cut"), and gear takes 37 % more Newton iterations there than trapezoidal integration (mc runs below). The decks now run trapezoidal integration at every corner. A run that stops with "timestep too small" is run once more in the same folder with the deck parameter ``gear=1``, which the control blocks of ``benches/readpath.spi`` and ``benches/trippath.spi`` turn into ``option method=gear`` before the transient. The project's runner (``etfuse.spice.run``) does this, so the trip, patterns, margin, trim_transient, power-down and model benches all get it. The stopped run's deck and logs are kept beside the rerun as ``stopped.sp``, ``stopped.log`` and ``stopped.err``, the bench prints a line starting with "gear rerun" on its standard output and counts the reruns in ``gear_reruns``, and a run that stops under gear as well fails its bench. A deck without the parameter, or one already on gear, is not rerun.
+
+signoff voids a deck bench on any ngspice error, so a deck bench cannot be rerun this way. The read, fuses, mc, resistances and supply_step benches are therefore command benches now (``python3 -m etfuse.deck DECK``) on the same runner. They print every figure that they printed as deck benches, plus ``gear``, ``cpu_s``, ``runs`` and ``gear_reruns``. The mc bench takes its margin from ``SIGNOFF_MARGIN``, because the header's ``.param margin`` comes before the deck's own line, and the deck's value would win over it. The decks keep their reltol, KLU and rshunt settings.
+
+Only slow_cold changes method, so we checked the change there. The gear figures come from a worktree of the previous commit, where the decks still switched to gear at slow_cold, run with ``signoff sim``. Its extracted netlists were identical to this change's. The trapezoidal figures come from this change. All of them were simulated on the extracted core, bias and front end. CPU is ngspice's own analysis time (``rusage``) while the machine was shared with up to nine other runs, so the iteration counts are the better measure of cost.
+
+.. list-table:: Trapezoidal against gear at slow_cold, one run or sample each
+   :header-rows: 1
+
+   * - run
+     - data, code (both methods)
+     - largest change of a margin at the strobe
+     - iterations, trapezoidal / gear
+     - CPU, trapezoidal / gear
+   * - mc 6 mV, seeds 1, 2, 3
+     - 0x4D, codes 16, 15, 16
+     - 10.9, 9.2, 10.3 uV
+     - 18,710 / 25,707, 18,652 / 25,787, 18,484 / 25,440
+     - 43 / 60, 48 / 56, 47 / 65 s
+   * - mc 3 mV, seeds 1, 2, 3
+     - 0x4D, codes 16, 15, 16
+     - 5.1, 7.6, 4.1 uV
+     - 18,454 / 25,507, 18,767 / 25,717, 18,874 / 25,312
+     - 46 / 64, 53 / 62, 51 / 65 s
+   * - trip, seeds 1, 2, 3
+     - codes 16, 15, 16
+     - 6.7, 8.7, 7.0 uV
+     - 18,671 / 25,686, 32,553 / 43,901, 18,331 / 25,201
+     - 39 / 53, 68 / 87, 45 / 52 s (the bench's cpu_s)
+   * - read
+     - 0x2B, 16
+     - 9.7 uV
+     - 26,798 / 33,907
+     - 51 / 71 s
+   * - fuses
+     - 0x96, 16
+     - 6.2 uV on the +-6 mV fuses
+     - 24,570 / 30,806
+     - 45 / 68 s
+   * - resistances
+     - 0xA9, 16
+     - 1.5 uV on the 9.0 kohm fuses
+     - 24,495 / 31,081
+     - 48 / 60 s
+   * - supply_step
+     - 0x4D, 16
+     - 7.6 uV
+     - 24,143 / 30,099
+     - 48 / 61 s
+
+No run stopped. Every data word, code, cal_err, misread and bit was the same under both methods at fixed margins, and trapezoidal integration took 0.73 of gear's iterations and 0.77 of its CPU over the six mc pairs. The fixed fuses far from the threshold moved more in absolute terms, because their margins are large. The resistances bench's 7.0 kohm fuses (-34.8 mV) moved by up to 20.3 uV, its 3.0 kohm fuse by 31 uV, and the intact and open fuses of both benches by up to 29 and 116 uV (0.02 % of +669 mV). Their bits did not change.
+
+The trip bench's search places its reads where the decisions change, so a few microvolts can turn one. In seed 2 the last read of the search with code 16 held fell at -0.7799 mV under trapezoidal integration and read 1, and at -0.7886 mV under gear and read 0. Both outcomes fit one trip point between those two margins, but the bracket's middle, which is the printed untrimmed offset, moved from -0.6881 to -0.8336 mV. That is within the search's bracket of about 0.16 mV. The trimmed offsets, which the offset_trimmed row judges, moved by 1.2 uV at most.
+
+To see that the switch takes effect, we ran the 6 mV deck of seed 1 from this change with ``gear=1``. It gave exactly the gear run of the previous commit, with 25,707 iterations and the same margins to the printed digit, against 18,710 iterations under trapezoidal integration. The command bench therefore draws the same mismatch as the deck bench did. The two stops that brought in gear at slow_cold (mc seed 9 at 6 mV and seed 15 at 3 mV, fourth cut) did not come back. Both decks ran through under trapezoidal integration on this netlist, one run each through the runner. A rerun after a real stop has therefore been met only in the runner's tests. The power-down bench's read-path deck also ran through at slow_cold under trapezoidal integration (0x71, no data errors, one run). We did not run typ or fast_hot, whose method did not change, nor seeds above 3, nor the patterns, margin and trim_transient benches at slow_cold.
+
 Smaller slips of the fifth cut
 ------------------------------
 

@@ -5,7 +5,7 @@ import resource
 import sys
 from pathlib import Path
 
-from .spice import ROOT, SpiceError, bench_includes, format_figures, render, run
+from .spice import ROOT, SpiceError, bench_includes, format_figures, gear_reruns, render, run
 
 DECK = ROOT / "benches" / "powerdown.sp"
 LEAKAGE = ROOT / "benches" / "leakage.sp"
@@ -46,6 +46,7 @@ def main():
     usage = resource.getrusage(resource.RUSAGE_CHILDREN)
     figures["cpu_s"] = usage.ru_utime + usage.ru_stime
     figures["runs"] = 2
+    figures["gear_reruns"] = len(gear_reruns)
     print(format_figures(figures, ".6g"))
     return 0
 

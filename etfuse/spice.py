@@ -29,6 +29,14 @@ ERROR_MARKERS = (
     "Fatal",
 )
 
+STOP_MARKER = "timestep too small"
+
+# the deck parameter that switches a read-family deck to gear in its control block
+GEAR_PARAM = re.compile(r"^\s*\.param\s+gear\s*=\s*(\S+)\s*$", re.IGNORECASE | re.MULTILINE)
+
+# files of a run that stopped, kept beside its gear rerun
+STOPPED = {"deck.sp": "stopped.sp", "ngspice.log": "stopped.log", "ngspice.err": "stopped.err"}
+
 # ngspice prints this once for every analysis that has finished, in batch and
 # control mode alike, and never when the deck stops before an analysis.
 ANALYSIS_MARKER = "No. of Data Rows"
@@ -43,6 +51,14 @@ FIGURE_VALUE = re.compile(
 
 class SpiceError(RuntimeError):
     pass
+
+
+class Stopped(SpiceError):
+    pass
+
+
+# folders of this process's runs that stopped and were rerun with gear
+gear_reruns = []
 
 
 def pdk_root():
@@ -135,15 +151,9 @@ def inline(lines, root, depth=0):
     return result
 
 
-def render(deck, includes=(), overrides=None, root=ROOT):
-    lines = inline(deck.splitlines(), root)
-    if not lines:
-        raise SpiceError("empty deck")
-
-    # includes after the title line
-    body = [lines[0]] + [f".include {path}" for path in includes] + lines[1:]
-
-    # overrides just before .end, where a later .param wins
+def with_params(lines, overrides):
+    """Lines with .param overrides just before .end, where a later .param wins."""
+    body = list(lines)
     params = [f".param {name}={format_value(value)}" for name, value in (overrides or {}).items()]
     end = len(body)
     for i in range(len(body) - 1, 0, -1):
@@ -152,7 +162,17 @@ def render(deck, includes=(), overrides=None, root=ROOT):
             end = i
             break
     body[end:end] = params
-    return "\n".join(body) + "\n"
+    return body
+
+
+def render(deck, includes=(), overrides=None, root=ROOT):
+    lines = inline(deck.splitlines(), root)
+    if not lines:
+        raise SpiceError("empty deck")
+
+    # includes after the title line
+    body = [lines[0]] + [f".include {path}" for path in includes] + lines[1:]
+    return "\n".join(with_params(body, overrides)) + "\n"
 
 
 def parse(text, required=()):
@@ -221,9 +241,27 @@ def check_log(raw, returncode=0, required=(), errors=b""):
     return parse(text, required)
 
 
-def run(deck, folder, required=(), kit=True):
-    """Write a rendered deck into folder, run ngspice there and return its figures."""
-    folder = Path(folder)
+def stop_line(*streams):
+    """The line that reports a "timestep too small" stop, or None."""
+    for raw in streams:
+        for line in raw.decode("utf-8", "replace").splitlines():
+            if STOP_MARKER in line.lower():
+                return line.strip()
+    return None
+
+
+def gear_switch(deck):
+    """True for a deck that holds the gear parameter and still runs trapezoidal."""
+    values = GEAR_PARAM.findall(deck)
+    if not values:
+        return False
+    try:
+        return float(values[-1]) == 0
+    except ValueError:
+        return False
+
+
+def simulate(deck, folder, required, kit):
     folder.mkdir(parents=True, exist_ok=True)
     (folder / ".spiceinit").write_text(spiceinit(kit))
     (folder / "deck.sp").write_text(deck)
@@ -243,7 +281,43 @@ def run(deck, folder, required=(), kit=True):
     except OSError as error:
         raise SpiceError(f"cannot start ngspice: {error}") from None
     try:
-        return check_log(log.read_bytes(), process.returncode, required, notes.read_bytes())
+        raw, noted = log.read_bytes(), notes.read_bytes()
+    except OSError as error:
+        raise SpiceError(f"{log}: cannot read the log: {error.strerror}") from None
+    stop = stop_line(raw, noted)
+    if stop:
+        raise Stopped(f"{log}: ngspice error: {stop}")
+    try:
+        return check_log(raw, process.returncode, required, noted)
     except SpiceError as error:
         raise SpiceError(f"{log}: {error}") from None
 
+
+def run(deck, folder, required=(), kit=True):
+    """Write a rendered deck into folder, run ngspice there and return its figures.
+
+    A deck that holds the gear parameter and stops with "timestep too small" is
+    run once more in the same folder with gear=1. The stopped run's files are
+    kept as stopped.sp, stopped.log and stopped.err, and a stop under gear fails.
+    """
+    folder = Path(folder)
+    try:
+        return simulate(deck, folder, required, kit)
+    except Stopped:
+        if not gear_switch(deck):
+            raise
+
+    for name, kept in STOPPED.items():
+        if (folder / name).exists():
+            (folder / name).replace(folder / kept)
+    gear_reruns.append(folder)
+    print(
+        f"gear rerun: {folder} stopped with \"timestep too small\" under trapezoidal integration "
+        "and is run once more with gear",
+        flush=True,
+    )
+    deck = "\n".join(with_params(deck.splitlines(), {"gear": 1})) + "\n"
+    try:
+        return simulate(deck, folder, required, kit)
+    except Stopped as error:
+        raise SpiceError(f"{error}, under gear too (the trapezoidal run's log is {folder / 'stopped.log'})") from None

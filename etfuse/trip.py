@@ -9,7 +9,7 @@ from pathlib import Path
 
 from .model import ModelError, Runner
 from .search import READS, WINDOW, SearchError, find_trip, replay
-from .spice import ROOT, SpiceError, bench_includes, format_figures, render, run
+from .spice import ROOT, SpiceError, bench_includes, format_figures, gear_reruns, render, run
 
 DECK = ROOT / "benches" / "trip.sp"
 MID_CODE = 16
@@ -294,6 +294,7 @@ def bench(measure, name, argv=None, circuit=None):
         return 1
     usage = resource.getrusage(resource.RUSAGE_CHILDREN)
     figures["cpu_s"] = usage.ru_utime + usage.ru_stime
+    figures["gear_reruns"] = len(gear_reruns)
     print(format_figures(figures))
     return 0
 

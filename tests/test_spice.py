@@ -219,3 +219,125 @@ def test_an_error_on_standard_error_fails():
     out = b"reference_level = 0.177416\nNo. of Data Rows : 1\n"
     with pytest.raises(SpiceError, match="ngspice error"):
         check_log(out, 0, ["reference_level"], b"Error: incomplete or empty netlist\n")
+
+
+# gear rerun after a stop
+
+GOOD = b"vout = 0.9\nNo. of Data Rows : 25\n"
+STOP = b"doAnalyses: TRAN:  Timestep too small; time = 1.84e-06, timestep = 1.25e-20\n\ntran simulation(s) aborted\n"
+SWITCHED = "title\n.param gear=0\nr1 a 0 1k\n.end\n"
+
+
+@pytest.fixture
+def reruns():
+    from etfuse import spice
+    spice.gear_reruns.clear()
+    yield spice.gear_reruns
+    spice.gear_reruns.clear()
+
+
+def fake_ngspice(monkeypatch, *logs):
+    """ngspice that writes the given (stdout, stderr, status) once a call, and keeps the decks."""
+    from etfuse import spice
+    decks = []
+    queue = list(logs)
+
+    def fake_run(command, cwd, stdin, stdout, stderr):
+        decks.append((Path(cwd) / "deck.sp").read_text())
+        out, err, status = queue.pop(0)
+        stdout.write(out)
+        stderr.write(err)
+        return spice.subprocess.CompletedProcess(command, status)
+
+    monkeypatch.setattr(spice.subprocess, "run", fake_run)
+    return decks
+
+
+def test_stop_is_rerun_once_with_gear(tmp_path, monkeypatch, capsys, reruns):
+    decks = fake_ngspice(monkeypatch, (STOP, b"", 1), (GOOD, b"", 0))
+    figures = run(SWITCHED, tmp_path, ["vout"], kit=False)
+    assert figures["vout"] == pytest.approx(0.9)
+    assert len(decks) == 2
+    assert decks[0] == SWITCHED
+    assert decks[1].splitlines()[-2:] == [".param gear=1", ".end"]
+    assert (tmp_path / "stopped.log").read_bytes() == STOP
+    assert (tmp_path / "stopped.sp").read_text() == SWITCHED
+    assert (tmp_path / "ngspice.log").read_bytes() == GOOD
+    assert reruns == [tmp_path]
+    out = capsys.readouterr().out
+    assert "gear rerun" in out and "=" not in out
+
+
+def test_stop_on_standard_error_is_rerun(tmp_path, monkeypatch, reruns):
+    decks = fake_ngspice(monkeypatch, (b"No. of Data Rows : 3\n", STOP, 0), (GOOD, b"", 0))
+    assert run(SWITCHED, tmp_path, ["vout"], kit=False)["vout"] == pytest.approx(0.9)
+    assert len(decks) == 2
+
+
+def test_stop_under_gear_too_fails(tmp_path, monkeypatch, reruns):
+    decks = fake_ngspice(monkeypatch, (STOP, b"", 0), (STOP, b"", 0))
+    with pytest.raises(SpiceError, match="under gear too"):
+        run(SWITCHED, tmp_path, ["vout"], kit=False)
+    assert len(decks) == 2
+    assert reruns == [tmp_path]
+
+
+def test_rerun_with_a_garbled_log_fails(tmp_path, monkeypatch, reruns):
+    fake_ngspice(monkeypatch, (STOP, b"", 0), (b"vout = 0.9\n\0\0\xff", b"", 0))
+    with pytest.raises(SpiceError, match="garbled"):
+        run(SWITCHED, tmp_path, ["vout"], kit=False)
+
+
+def test_rerun_without_its_figure_fails(tmp_path, monkeypatch, reruns):
+    fake_ngspice(monkeypatch, (STOP, b"", 0), (b"No. of Data Rows : 25\n", b"", 0))
+    with pytest.raises(SpiceError, match="vout is missing"):
+        run(SWITCHED, tmp_path, ["vout"], kit=False)
+
+
+def test_stop_without_the_gear_parameter_is_not_rerun(tmp_path, monkeypatch, reruns):
+    decks = fake_ngspice(monkeypatch, (STOP, b"", 0), (GOOD, b"", 0))
+    with pytest.raises(SpiceError, match="Timestep too small"):
+        run("title\nr1 a 0 1k\n.end\n", tmp_path, ["vout"], kit=False)
+    assert len(decks) == 1
+    assert reruns == []
+
+
+def test_stop_of_a_deck_already_on_gear_is_not_rerun(tmp_path, monkeypatch, reruns):
+    decks = fake_ngspice(monkeypatch, (STOP, b"", 0))
+    with pytest.raises(SpiceError, match="Timestep too small"):
+        run(SWITCHED.replace(".end", ".param gear=1\n.end"), tmp_path, ["vout"], kit=False)
+    assert len(decks) == 1
+
+
+def test_other_errors_are_not_rerun(tmp_path, monkeypatch, reruns):
+    decks = fake_ngspice(monkeypatch, (GOOD + b"Error: measure  t_valid  when(WHEN) : out of interval\n", b"", 0))
+    with pytest.raises(SpiceError, match="Error: measure"):
+        run(SWITCHED, tmp_path, ["vout"], kit=False)
+    assert len(decks) == 1
+
+
+def test_missing_log_fails(tmp_path, monkeypatch, reruns):
+    from etfuse import spice
+
+    def fake_run(command, cwd, stdin, stdout, stderr):
+        (Path(cwd) / "ngspice.log").unlink()
+        return spice.subprocess.CompletedProcess(command, 0)
+
+    monkeypatch.setattr(spice.subprocess, "run", fake_run)
+    with pytest.raises(SpiceError, match="cannot read the log"):
+        run(SWITCHED, tmp_path, ["vout"], kit=False)
+
+
+def test_empty_log_fails(tmp_path, monkeypatch, reruns):
+    fake_ngspice(monkeypatch, (b"", b"", 0))
+    with pytest.raises(SpiceError, match="no analysis"):
+        run(SWITCHED, tmp_path, ["vout"], kit=False)
+
+
+@pytest.mark.parametrize("name", ["readpath.spi", "trippath.spi"])
+def test_read_family_decks_carry_the_gear_switch(name):
+    text = (ROOT / "benches" / name).read_text()
+    assert ".param gear=0" in text
+    assert "Vpar_gear par_gear 0 {gear}" in text
+    assert "option method=gear" in text
+    assert "supply_op" not in text
