@@ -91,7 +91,7 @@ check: build layout test centroid
 	pids=""; \
 	for config in $(CONFIGS); do \
 	  name=$$(basename $$config .toml); \
-	  $(SIGNOFF) run $$config > build/logs/$$name.log 2>&1 & pids="$$pids $$!:$$name"; \
+	  MAKEFLAGS= MFLAGS= $(SIGNOFF) run $$config > build/logs/$$name.log 2>&1 & pids="$$pids $$!:$$name"; \
 	done; \
 	for entry in $$pids; do \
 	  wait $${entry%%:*} || { echo "check: signoff run of $${entry#*:} failed" >&2; status=1; }; \
@@ -105,6 +105,9 @@ check: build layout test centroid
 	for name in etfuse etfuse64 core bias front; do \
 	  $(PYTHON) doc/cpu_table.py build/signoff/$$name --cpu build/logs/ngspice_cpu.tsv || status=1; \
 	done; \
+	awk -F '\t' -v inside="$(CURDIR)/build/signoff/" '{ all += $$1; if (index($$2, inside) != 1) other += $$1 } \
+	  END { printf "ngspice CPU: %.0f s in all, %.0f s of it outside build/signoff (the faults)\n", all, other }' \
+	  build/logs/ngspice_cpu.tsv || status=1; \
 	echo "== doc/layout_plot.py"; $${PYTHON_EXE:-python3} doc/layout_plot.py --out build/plots || status=1; \
 	echo "== signoff/pending"; cat signoff/pending; \
 	exit $$status

@@ -40,10 +40,11 @@ etfuse64 array: preset pattern, far-corner fuse programmed and verified, then a 
 * Supplies stand at their levels from the operating point on, with reset held for 1.5 us. A
 * 1 us ramp from 0 V stopped runs with "timestep too small" at two corners in the ramp, and
 * the ramps are the program bench's. rshunt 1e10 and the sparse solver carried runs past
-* rising clock edges where 1e12 and KLU stopped (KLU stopped this deck at fast_hot at 12.85 us
-* and at sf_cold at 16.0 us).
+* rising clock edges where 1e12 and KLU stopped. With vqps at 3.3 V the run stopped at fast_hot
+* at 12.85 us and at sf_cold at 16.0 us whatever the solver, reltol or method, and at the same
+* phase when the timeline moved; abstol 1e-11 in place of 1e-12 carries both through.
 .param v_start=1
-.option method=gear reltol=5e-4 rshunt=1e10
+.option method=gear reltol=5e-4 rshunt=1e10 abstol=1e-11
 
 .control
 * marginal links sized from the bench copies and the normal leg's current, read at the end of

@@ -759,7 +759,7 @@ Pins
      - 1.08 to 1.32 V
    * - vqps
      - supply
-     - program supply, 3.0 to 3.6 V while programming; a read is right with vqps at 0 V or at 3.0 to 3.6 V
+     - program supply, 3.0 to 3.3 V while programming, the rating of the 3.3 V devices; a read is right with vqps at 0 V or at 3.0 to 3.3 V
    * - ibias, clk, rst_n, pd, trim_ovr, trim_in<4:0>
      - in
      - as in etfuse
@@ -876,7 +876,7 @@ Power sequencing
 
 vdd and vqps may come up and go down in either order. Every level shifter of the program path (the row drivers' wlp and the columns' Pc gates) carries a detector of 3.3 V devices on vmax = max(vdd, vqps), which holds wlp at vss and Pc's gate at vmax while vdd is missing, so no fuse carries a program current unless the controller asks for it. The well switch keeps Pc's n-well on the higher supply, so Pc's drain junction stays off with vqps at 0 V. Every device that a node at vqps can reach is a 3.3 V device, and no thin-oxide device sees more than 1.45 V between two of its terminals in a pulse or in these ramps.
 
-Programming needs vdd within 1.08 to 1.32 V and vqps within 3.0 to 3.6 V for the whole pulse. A read is right with vqps at 0 V or at 3.0 to 3.6 V, and vqps should not move during the reads.
+Programming needs vdd within 1.08 to 1.32 V and vqps within 3.0 to 3.3 V for the whole pulse. The kit rates its 3.3 V devices at a gate-source voltage of 3.3 V at most (process specification, sections 2.4 and 2.5), so the corners run vqps at 3.0 V (slow_cold, slow_hot) and 3.3 V (typ, fast_hot, sf_cold). A read is right with vqps at 0 V or at 3.0 to 3.3 V, and vqps should not move during the reads.
 
 The program bench runs one pulse on fuse 63 and then each supply ramp (2 us ramps, the array's inputs at vdd levels from the bench), at each corner:
 
@@ -1143,13 +1143,13 @@ Every etfuse64 bench is a plain ngspice deck in ``benches/``, run by ``signoff/e
      - What it runs
      - Corners
    * - array (``array64.sp``)
-     - supply ramp with vqps, program mode: calibration, one pulse on fuse 63 (intact before it) and its verify; reset, then a read of all 64 with a preset pattern of intact links, links blown to 50 kohm and links 6 mV above and below the threshold, each marginal one read right after an extreme one of the other sign. The marginal links are sized from bench copies of Rcal and of an intact link and from the normal leg's current, read at the end of a short run to just before reset release
+     - supplies up from the operating point with reset held for 1.5 us, program mode: calibration, one pulse on fuse 63 (intact before it) and its verify; reset, then a read of all 64 with a preset pattern of intact links, links blown to 50 kohm, one link blown weakly to 10 kohm (fuse 62) and links 6 mV above and below the threshold, each marginal one read right after an extreme one of the other sign. The marginal links are sized from bench copies of Rcal and of an intact link and from the normal leg's current, read at the end of a short run to just before reset release
      - all five
    * - program (``program64.sp``)
      - one 5 us pulse on fuse 63 with its blow model off, every other fuse intact; vqps ramped down and up with vdd present, vdd ramped with vqps present, and vqps ramped with vdd at 0 V (2 us ramps); the array's inputs driven by the bench
      - all five
    * - verify (``verify64.sp``)
-     - program mode, one pulse on fuse 0 whose link blows only to 10 kohm, its verify; reset, and the run stops once fuse 0's normal read is in
+     - program mode, one pulse on fuse 0 whose link blows only to 10 kohm and its verify; the run ends 0.1 us after the rise of prog_done that follows the pulse. The normal read of a 10 kohm link is fuse 62 of the array bench
      - all five
    * - margin (``margin64.sp``)
      - operating points of the read path with code and selects held: ncom with each margin mode's leg selected, and with fuse 63 at 0.95 and 1.05 of the mode's target, vqps at 0 V and at 3.6 V; the trip is where ncom crosses the leg's level, to which calibration trims the comparator

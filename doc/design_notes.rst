@@ -441,65 +441,6 @@ The deck runner's merged output
 
 ``python3 -m etfuse.model --corner ss`` failed on mismatch draw 105 with "figure reference_level is missing", although the deck had printed it. The runner sent ngspice's standard error into the same file as its output, and a gmin-stepping note on standard error landed in the middle of that figure's line. The same draw failed the same way in a second run. The runner (``etfuse/spice.py``) now keeps standard error in a file of its own, reads figures from the output alone and looks for error markers in both. The trip, margin, patterns and power-down benches use the same runner, and none of them lost a figure in the CI runs of this cut.
 
-Trapezoidal integration at slow_cold, with one gear rerun
----------------------------------------------------------
-
-The read and trip decks switched to gear at slow_cold in the fourth cut ("Runs lost at clock edges, fourth cut"), and gear takes 37 % more Newton iterations there than trapezoidal integration (mc runs below). The decks now run trapezoidal integration at every corner. A run that stops with "timestep too small" is run once more in the same folder with the deck parameter ``gear=1``, which the control blocks of ``benches/readpath.spi`` and ``benches/trippath.spi`` turn into ``option method=gear`` before the transient. The project's runner (``etfuse.spice.run``) does this, so the trip, patterns, margin, trim_transient, power-down and model benches all get it. The stopped run's deck and logs are kept beside the rerun as ``stopped.sp``, ``stopped.log`` and ``stopped.err``, the bench prints a line starting with "gear rerun" on its standard output and counts the reruns in ``gear_reruns``, and a run that stops under gear as well fails its bench. A deck without the parameter, or one already on gear, is not rerun.
-
-signoff voids a deck bench on any ngspice error, so a deck bench cannot be rerun this way. The read, fuses, mc, resistances and supply_step benches are therefore command benches now (``python3 -m etfuse.deck DECK``) on the same runner. They print every figure that they printed as deck benches, plus ``gear``, ``cpu_s``, ``runs`` and ``gear_reruns``. The mc bench takes its margin from ``SIGNOFF_MARGIN``, because the header's ``.param margin`` comes before the deck's own line, and the deck's value would win over it. The decks keep their reltol, KLU and rshunt settings.
-
-Only slow_cold changes method, so we checked the change there. The gear figures come from a worktree of the previous commit, where the decks still switched to gear at slow_cold, run with ``signoff sim``. Its extracted netlists were identical to this change's. The trapezoidal figures come from this change. All of them were simulated on the extracted core, bias and front end. CPU is ngspice's own analysis time (``rusage``) while the machine was shared with up to nine other runs, so the iteration counts are the better measure of cost.
-
-.. list-table:: Trapezoidal against gear at slow_cold, one run or sample each
-   :header-rows: 1
-
-   * - run
-     - data, code (both methods)
-     - largest change of a margin at the strobe
-     - iterations, trapezoidal / gear
-     - CPU, trapezoidal / gear
-   * - mc 6 mV, seeds 1, 2, 3
-     - 0x4D, codes 16, 15, 16
-     - 10.9, 9.2, 10.3 uV
-     - 18,710 / 25,707, 18,652 / 25,787, 18,484 / 25,440
-     - 43 / 60, 48 / 56, 47 / 65 s
-   * - mc 3 mV, seeds 1, 2, 3
-     - 0x4D, codes 16, 15, 16
-     - 5.1, 7.6, 4.1 uV
-     - 18,454 / 25,507, 18,767 / 25,717, 18,874 / 25,312
-     - 46 / 64, 53 / 62, 51 / 65 s
-   * - trip, seeds 1, 2, 3
-     - codes 16, 15, 16
-     - 6.7, 8.7, 7.0 uV
-     - 18,671 / 25,686, 32,553 / 43,901, 18,331 / 25,201
-     - 39 / 53, 68 / 87, 45 / 52 s (the bench's cpu_s)
-   * - read
-     - 0x2B, 16
-     - 9.7 uV
-     - 26,798 / 33,907
-     - 51 / 71 s
-   * - fuses
-     - 0x96, 16
-     - 6.2 uV on the +-6 mV fuses
-     - 24,570 / 30,806
-     - 45 / 68 s
-   * - resistances
-     - 0xA9, 16
-     - 1.5 uV on the 9.0 kohm fuses
-     - 24,495 / 31,081
-     - 48 / 60 s
-   * - supply_step
-     - 0x4D, 16
-     - 7.6 uV
-     - 24,143 / 30,099
-     - 48 / 61 s
-
-No run stopped. Every data word, code, cal_err, misread and bit was the same under both methods at fixed margins, and trapezoidal integration took 0.73 of gear's iterations and 0.77 of its CPU over the six mc pairs. The fixed fuses far from the threshold moved more in absolute terms, because their margins are large. The resistances bench's 7.0 kohm fuses (-34.8 mV) moved by up to 20.3 uV, its 3.0 kohm fuse by 31 uV, and the intact and open fuses of both benches by up to 29 and 116 uV (0.02 % of +669 mV). Their bits did not change.
-
-The trip bench's search places its reads where the decisions change, so a few microvolts can turn one. In seed 2 the last read of the search with code 16 held fell at -0.7799 mV under trapezoidal integration and read 1, and at -0.7886 mV under gear and read 0. Both outcomes fit one trip point between those two margins, but the bracket's middle, which is the printed untrimmed offset, moved from -0.6881 to -0.8336 mV. That is within the search's bracket of about 0.16 mV. The trimmed offsets, which the offset_trimmed row judges, moved by 1.2 uV at most.
-
-To see that the switch takes effect, we ran the 6 mV deck of seed 1 from this change with ``gear=1``. It gave exactly the gear run of the previous commit, with 25,707 iterations and the same margins to the printed digit, against 18,710 iterations under trapezoidal integration. The command bench therefore draws the same mismatch as the deck bench did. The two stops that brought in gear at slow_cold (mc seed 9 at 6 mV and seed 15 at 3 mV, fourth cut) did not come back. Both decks ran through under trapezoidal integration on this netlist, one run each through the runner. A rerun after a real stop has therefore been met only in the runner's tests. The power-down bench's read-path deck also ran through at slow_cold under trapezoidal integration (0x71, no data errors, one run). We did not run typ or fast_hot, whose method did not change, nor seeds above 3, nor the patterns, margin and trim_transient benches at slow_cold.
-
 Smaller slips of the fifth cut
 ------------------------------
 
@@ -892,3 +833,107 @@ Read path offsets the legs do not copy
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 The path match bench gives fuse 63's series drops at the threshold 0.17 mV above the normal leg's copies on average at slow_cold (20 seeds, 0.07 to 0.30 mV), with 0.065 mV sigma. The sigma is the devices' mismatch, within the plan's 0.1 mV for Mi and 0.07 mV for Mr. The mean is the bl and return wires of the far cell (4.3 ohm of bl and 3.9 ohm of return in the array's floor plan), which the plan's offset budget does not list and which calibration does not remove. It moves with the cell's position in the array.
+
+Simulation cost, sixth cut
+--------------------------
+
+The CI run of etfuse64's first cut took 94.7 minutes and 34,291 s of CPU, 187.6 units of 182.8 s, against 70 minutes and 153 units, and the array row alone was one 31 to 35 minute run of one core at each corner. The entries below are what we tried to bring that down without changing a row, a corner, a sample count, a pattern or a fuse value, and what each check of a changed setting showed (every corner, at least three seeds, every decision unchanged and the margins at the strobe within 20 uV). The CPU figures of single runs were taken while the machine was shared, so they are only a guide, and the README gives the final CI run's.
+
+Trapezoidal integration at slow_cold, with one gear rerun
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The read and trip decks switched to gear at slow_cold in the fourth cut ("Runs lost at clock edges, fourth cut"), and gear takes 37 % more Newton iterations there than trapezoidal integration (mc runs below). The decks now run trapezoidal integration at every corner. A run that stops with "timestep too small" is run once more in the same folder with the deck parameter ``gear=1``, which the control blocks of ``benches/readpath.spi`` and ``benches/trippath.spi`` turn into ``option method=gear`` before the transient. The project's runner (``etfuse.spice.run``) does this, so the trip, patterns, margin, trim_transient, power-down and model benches all get it. The stopped run's deck and logs are kept beside the rerun as ``stopped.sp``, ``stopped.log`` and ``stopped.err``, the bench prints a line starting with "gear rerun" on its standard output and counts the reruns in ``gear_reruns``, and a run that stops under gear as well fails its bench. A deck without the parameter, or one already on gear, is not rerun.
+
+signoff voids a deck bench on any ngspice error, so a deck bench cannot be rerun this way. The read, fuses, mc, resistances and supply_step benches are therefore command benches now (``python3 -m etfuse.deck DECK``) on the same runner. They print every figure that they printed as deck benches, plus ``gear``, ``cpu_s``, ``runs`` and ``gear_reruns``. The mc bench takes its margin from ``SIGNOFF_MARGIN``, because the header's ``.param margin`` comes before the deck's own line, and the deck's value would win over it. The decks keep their reltol, KLU and rshunt settings.
+
+Only slow_cold changes method, so we checked the change there. The gear figures come from a worktree of the previous commit, where the decks still switched to gear at slow_cold, run with ``signoff sim``. Its extracted netlists were identical to this change's. The trapezoidal figures come from this change. All of them were simulated on the extracted core, bias and front end. CPU is ngspice's own analysis time (``rusage``) while the machine was shared with up to nine other runs, so the iteration counts are the better measure of cost.
+
+.. list-table:: Trapezoidal against gear at slow_cold, one run or sample each
+   :header-rows: 1
+
+   * - run
+     - data, code (both methods)
+     - largest change of a margin at the strobe
+     - iterations, trapezoidal / gear
+     - CPU, trapezoidal / gear
+   * - mc 6 mV, seeds 1, 2, 3
+     - 0x4D, codes 16, 15, 16
+     - 10.9, 9.2, 10.3 uV
+     - 18,710 / 25,707, 18,652 / 25,787, 18,484 / 25,440
+     - 43 / 60, 48 / 56, 47 / 65 s
+   * - mc 3 mV, seeds 1, 2, 3
+     - 0x4D, codes 16, 15, 16
+     - 5.1, 7.6, 4.1 uV
+     - 18,454 / 25,507, 18,767 / 25,717, 18,874 / 25,312
+     - 46 / 64, 53 / 62, 51 / 65 s
+   * - trip, seeds 1, 2, 3
+     - codes 16, 15, 16
+     - 6.7, 8.7, 7.0 uV
+     - 18,671 / 25,686, 32,553 / 43,901, 18,331 / 25,201
+     - 39 / 53, 68 / 87, 45 / 52 s (the bench's cpu_s)
+   * - read
+     - 0x2B, 16
+     - 9.7 uV
+     - 26,798 / 33,907
+     - 51 / 71 s
+   * - fuses
+     - 0x96, 16
+     - 6.2 uV on the +-6 mV fuses
+     - 24,570 / 30,806
+     - 45 / 68 s
+   * - resistances
+     - 0xA9, 16
+     - 1.5 uV on the 9.0 kohm fuses
+     - 24,495 / 31,081
+     - 48 / 60 s
+   * - supply_step
+     - 0x4D, 16
+     - 7.6 uV
+     - 24,143 / 30,099
+     - 48 / 61 s
+
+No run stopped. Every data word, code, cal_err, misread and bit was the same under both methods at fixed margins, and trapezoidal integration took 0.73 of gear's iterations and 0.77 of its CPU over the six mc pairs. The fixed fuses far from the threshold moved more in absolute terms, because their margins are large. The resistances bench's 7.0 kohm fuses (-34.8 mV) moved by up to 20.3 uV, its 3.0 kohm fuse by 31 uV, and the intact and open fuses of both benches by up to 29 and 116 uV (0.02 % of +669 mV). Their bits did not change.
+
+The trip bench's search places its reads where the decisions change, so a few microvolts can turn one. In seed 2 the last read of the search with code 16 held fell at -0.7799 mV under trapezoidal integration and read 1, and at -0.7886 mV under gear and read 0. Both outcomes fit one trip point between those two margins, but the bracket's middle, which is the printed untrimmed offset, moved from -0.6881 to -0.8336 mV. That is within the search's bracket of about 0.16 mV. The trimmed offsets, which the offset_trimmed row judges, moved by 1.2 uV at most.
+
+To see that the switch takes effect, we ran the 6 mV deck of seed 1 from this change with ``gear=1``. It gave exactly the gear run of the previous commit, with 25,707 iterations and the same margins to the printed digit, against 18,710 iterations under trapezoidal integration. The command bench therefore draws the same mismatch as the deck bench did. The two stops that brought in gear at slow_cold (mc seed 9 at 6 mV and seed 15 at 3 mV, fourth cut) did not come back. Both decks ran through under trapezoidal integration on this netlist, one run each through the runner. Real stops came in the trtol trials below, where the runner's gear rerun carried each of the eight stopped runs through. The power-down bench's read-path deck also ran through at slow_cold under trapezoidal integration (0x71, no data errors, one run). We did not run typ or fast_hot, whose method did not change, nor seeds above 3, nor the patterns, margin and trim_transient benches at slow_cold.
+
+The latch bench at reltol 2e-4
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The latch bench runs gear, since trapezoidal integration once stopped a typ seed at a strobe, and reltol 2e-4 in place of 1e-4 took 8,316 to 8,592 Newton iterations against 10,066 to 10,629 over seeds 1 to 3 at typ, slow_cold and fast_hot (nine runs of each). The strobe gain moved by 0.04 % at most and the decision time by 0.02 to 0.09 ns (2.963 against 2.998 ns at typ, seed 1). The latch's offset is a search in steps of 0.47 mV at the latch, and in eight of the nine seeds it ended on the same step. In typ seed 2 it ended one step lower (-4.92 against -4.45 mV), so latch_share_mv moved from -0.176 to -0.194 mV. That seed's trip lies within 18.5 uV at the input of a step's boundary, less than the margins move, so we adopted 2e-4.
+
+A larger trtol for the read family
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Our estimate of the whole CI with the levers above, from the last CI run's table, still came out over its budget, so we tried a larger trtol for the XSPICE devices in the read-family decks only, with the gear rerun at the configuration's 7 (``set xtrtol`` in the control block before the transient, which ngspice takes, "Override trtol to 50 for xspice 'A' devices"). A nominal mc run at typ took 28.8 s at 50 and 39.3 s at 25 against 50.7 s at 7, with the margins at the strobe within 13.1 and 8.2 uV. Over seeds 1 to 3 of the mc deck at both margins and the three corners, against trapezoidal integration at 7:
+
+- At 50, 3 of 18 mc runs and the trip bench's typ seed 3 stopped with "timestep too small" and were rerun with gear (typ seed 3 at both margins, fast_hot seed 1 at 3 mV), and fast_hot seed 2 calibrated to code 16 where 7 gives 15, at both margins, which moved its margins by 0.16 mV. The trip bench's fast_hot seed 2 did the same.
+- At 25, 2 of 18 mc runs stopped (typ seed 3 at both margins), as did the trip bench's typ seed 3 and the fuses bench at slow_cold. Every mc decision was unchanged, with the margins within 12.4 uV, but the trip bench's calibration of fast_hot seed 2 ended at code 16 where 7 gives 15. Read, fuses, resistances and supply_step kept every bit at all three corners (the ±6 mV margins within 8.2 uV).
+
+Both settings changed a calibration, so neither was adopted, and the read family keeps 7. Seed 2 at fast_hot calibrates with its last trial so close to the comparator's threshold that a change of a few microvolts turns it.
+
+etfuse64 decks: KLU and the sizing stop
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+KLU took factor and solve from 28.0 s to 12.0 s for the first 3.6 us of the verify deck, so we tried it in the array and verify decks at all five corners, with the vqps of the current corners (3.3 V at fast_hot and sf_cold). The verify deck ran through at typ, slow_cold, sf_cold and slow_hot, and stopped at fast_hot with "timestep too small" at 2.552 us, 0.7 ns after the first calibration strobe of program mode. With the sparse solver it ran through at all five corners. The array deck stopped at fast_hot at 12.85 us and at sf_cold at 16.0 us, and we ended its other three runs at about 15 us. With the sparse solver it stopped at exactly the same two times, so those stops are not KLU's (next section). Since KLU stopped the verify deck where the sparse solver does not, and no array run with it reached the end, both decks keep the sparse solver.
+
+The array deck sizes its marginal links from the normal leg's current in a separate 1.45 us run before the main one, about 5 % of its CPU. To size them at a stop inside the main run instead, the link's blown resistance has to change after the transient has started, and a behavioural source cannot be altered. We gave the blow model a voltage source that ``alter`` can set, first holding the blown resistance in kohm and then a scale of exactly 1 on it. Each version stopped the fast_hot verify deck at the same 2.552 us with the sparse solver, where the unchanged model runs through, and with vqps at 3.6 V the first version ran through again. The stop follows the step sequence rather than any node we could name, as before. The blow model is unchanged and the separate sizing run stays.
+
+The array deck at vqps 3.3 V
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+With vqps at 3.3 V at fast_hot and sf_cold, as the corners now have it, the array deck stopped with "timestep too small" at fast_hot at 12.852 us, 2.2 ns after the settle strobe of the read that follows the second reset, and at sf_cold at 16.000 us, on the falling edge that opens Seq for the first read of row 1. Every stop came with a step of 6.25e-21 s and no recorded cause. The same deck with vqps at 3.6 V had run at both corners in the last CI run. The stops did not move with the solver (KLU or sparse), reltol (4e-4, 5e-4 and 6e-4 for the main run), the method (trapezoidal for the main run), gmin at 1e-10, or rshunt at 1e11, each tried at both corners, and when we moved the second reset by 0.1 or 0.2 us, the fast_hot stop moved with it to the same strobe. rshunt at 1e9 and abstol at 1e-11 carried both corners past their stops. We took abstol 1e-11, which leaves the circuit as it is, where a lower rshunt puts another nanoampere a volt on every node. With it the deck ran at all five corners (results below), and every figure of the three corners that ran before with the default abstol stayed as it was. The verify deck needs neither and keeps its settings.
+
+The array's timeline and the weak fuse
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Program mode's power-up calibration ends at 3.4 us, and the controller takes a prog_go edge that rises after 3.2 us (an Icarus run of the controller with the deck's clock and reset). prog_go rose at 3.6 us, so the controller waited 0.4 us in IDLE. It now rises at 3.35 us, 0.2 us before the pulse starts, prog_done rises at 11.1 us, the second reset comes 0.4 us later at 11.5 us, and valid rises at 28.2 us, 0.3 us before the run ends at 28.5 us. power_up is counted from the second reset's release, so it reads as before (17.90 us).
+
+The verify deck repeated the array run's program phase and then a reset and a read, 14.6 us in all, only to read its weak fuse normally. That read is now part of the array run. Fuse 62, which was a 50 kohm link, is preset to 10 kohm, and verify_normal_read reads its bit (``array.weak_bit``). It is read after fuse 61, a +6 mV link, and before fuse 63, the programmed one, so no marginal fuse loses its neighbour of the other sign. The verify deck ends at 11.2 us, 0.1 us after the rise of prog_done that follows its pulse, and checks that prog_done was still low at 9 us, after the pulse, so that a prog_done left high by an earlier event cannot pass for the verify's. The whole weak pulse could have joined the array run as a second pulse, but that adds about 7.7 us to the longest run of CI, while the verify deck runs beside it on another core.
+
+CPU of each run, and the configurations side by side
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+``make check`` starts ``signoff run`` on the five configurations at once, each with its own log, and waits for all of them. Each of them starts as many runs as the machine has cores, so up to 40 simulations share 8 cores at the start, and the run folders' file times then measure waiting as much as work. ``doc/cpu_sampler.py`` therefore reads the user and system time of every ngspice process from ``/proc`` every half second while the configurations run, with the process's working folder, and ``doc/cpu_table.py`` adds up the processes under each run folder. ngspice's own "Total analysis time" is wall time (184.8 s against 57.8 s of user time for a run that shared its core with a busy loop), so it cannot stand in. ``.ci/run`` prints its own CPU (bash's ``times``, every finished child) and wall time at its end.
+

@@ -782,3 +782,25 @@ The first cut changed etfuse64's plan in its calibration path (three legs, and e
      - unmet: 88.1 units for etfuse64's benches in the final CI run (array 53.8, verify 21.4) against 60, and 94.7 minutes for the whole CI against 90; in signoff/pending
 
 The reviewer also worked these cases and found that they hold: each mode's threshold is its leg's resistance whatever the unit ratios and the series drops are, and the strips' heads scale with them; ten off switches sit on ncom in calibration and in the reads alike; the 64-bit read takes 72 steps, 18.2 us from the supply ramp's start in their count; a column's bl starts from vss after its pull-down and settles within 0.2 mV in 100 ns at 20 uA and 0.7 mV in 150 ns at 10 uA (slow_cold, seven intact cells, their own deck), within the 150 ns from select to strobe; and ncom at the threshold is at most 186 mV in the high-threshold mode and 192.8 mV in the normal one.
+
+Review of the fifth cut and etfuse64's first cut
+------------------------------------------------
+
+The fifth cut and etfuse64's first cut were read as netlists, layouts and waveforms, their CI run was profiled, and the plans were reviewed again by reading. The findings are rows 46 to 69 of the plan review. Rows 91 onwards are the project's record of them, each under the plan review's number, as they are taken up. The status is as of the CI run named in the row.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 3 22 8 25 22 20
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Status
+   * - 91 (plan review 57)
+     - CI's CPU is twice what the plan allowed, and its 30 minute aim is out of reach: one array run is 1,857 s at typ (10.2 units of 182.8 s), the verify bench repeats the array's first 14.6 us, CI took 94.7 minutes and 34,291 s, and while the array row is one 31 to 35 minute run of one core a corner and the configurations run one after another, no number of cores brings CI under 30 minutes
+     - serious
+     - Trapezoidal integration at slow_cold too, with one gear rerun after a stop, through the project's runner (mc, read, fuses, resistances and supply_step are command benches for it); the latch bench at reltol 2e-4; the weak fuse's normal read folded into the array run (fuse 62 at 10 kohm) and the verify deck ended at the rise of prog_done after its pulse; the idle time before prog_go trimmed to 0.2 us; the configurations side by side in ``make check``; each run's CPU recorded by ``doc/cpu_sampler.py``. KLU and sizing the marginal links at a stop of the main run were tried and not adopted, and so was a larger trtol for the read family (design notes, "Simulation cost, sixth cut")
+     - README's CPU table and ``.ci/run``'s own CPU and wall time, from the final CI run
+     - RESULT

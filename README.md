@@ -129,7 +129,7 @@ python3 -m pip install pytest numpy matplotlib
 make typ test
 ```
 
-The first installs the packages that the tests, the model and the plots import. The second builds the controller library and its gate netlist, draws the sense core, the bias and the front end, runs the read bench at typ on their extracted netlists and prints the trim code and the data, then runs the Python tests. `make check` is what CI runs: the build, the layouts and their simulation netlists, pytest, the centroid checks, `signoff run` on every configuration in `signoff/` (the three drawn blocks, `etfuse.toml` and `etfuse64.toml`), the CPU tables of both products' runs, and `signoff/pending`. `make corners` runs the read bench at the three corners, `make mc` the calibrate-and-read bench with 20 fixed seeds at each corner, `make logic` the controller's bench, the reset test (failing on any failed check or unknown output), the cosim smoke deck and the flow, `make centroid` the centroid checks of the three drawn blocks, `make flow` the flow alone, and `make core` draws the core, runs `signoff run signoff/core.toml` (DRC, LVS, extraction and core_gain) and reruns the read bench at typ on the extracted core.
+The first installs the packages that the tests, the model and the plots import. The second builds the controller library and its gate netlist, draws the sense core, the bias and the front end, runs the read bench at typ on their extracted netlists and prints the trim code and the data, then runs the Python tests. `make -j4 check` is what CI runs: the build and the layouts with their simulation netlists side by side, pytest, the centroid checks, then `signoff run` on every configuration in `signoff/` (the three drawn blocks, `etfuse.toml` and `etfuse64.toml`) all at once, each into its own log in `build/logs/`, which is printed whole in a fixed order. It fails if any of them fails. While they run, `doc/cpu_sampler.py` records the CPU time of every ngspice process, and the CPU tables of each configuration's runs are drawn from that record, followed by `signoff/pending`. `make corners` runs the read bench at the three corners, `make mc` the calibrate-and-read bench with 20 fixed seeds at each corner, `make logic` the controller's bench, the reset test (failing on any failed check or unknown output), the cosim smoke deck and the flow, `make centroid` the centroid checks of the three drawn blocks, `make flow` the flow alone, and `make core` draws the core, runs `signoff run signoff/core.toml` (DRC, LVS, extraction and core_gain) and reruns the read bench at typ on the extracted core.
 
 For etfuse64, `make logic64` runs its controller's bench, its reset test and its flow, and `signoff sim signoff/etfuse64.toml array --corner typ` runs the array bench at typ: the preset pattern, the far-corner fuse programmed and verified, then a reset and a read of all 64 (about 25 minutes of one core). Any other bench of `signoff/etfuse64.toml` runs the same way at any of its five corners. `python3 spice/array64.py` writes `spice/array64.spice` from the floor plan's figures in the script.
 
