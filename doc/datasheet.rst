@@ -107,7 +107,7 @@ A fuse reads 1 when its resistance, seen through its own T-switch, is above the 
      - 7.96 to 8.04 kohm
      - 0.88 mV
    * - slow_cold (ss, 1.08 V, -40 C, rppd wcs)
-     - 8.67 to 8.74 kohm
+     - 8.68 to 8.74 kohm
      - 0.88 mV
    * - fast_hot (ff, 1.32 V, 125 C, rppd bcs)
      - 7.31 to 7.40 kohm
@@ -133,13 +133,13 @@ The margin modes screen the fuses at test. margin<1:0> is sampled with trim_ovr 
      - 20 uA
      - Rcal
      - 7.96 to 8.04 kohm (20 seeds)
-     - 8.67 to 8.74 kohm
+     - 8.68 to 8.74 kohm
      - 7.31 to 7.40 kohm
    * - 01 (high threshold)
      - 10 uA
      - 2 Rcal
      - 16.06 kohm (+0.29 %)
-     - 17.51 kohm (+0.42 %)
+     - 17.51 kohm (+0.43 %)
      - 14.88 kohm (+1.19 %)
    * - 10 (low threshold)
      - 40 uA
@@ -481,20 +481,20 @@ Results
    * - latch_offset (sigma of 20 seeds, latch's offset over the strobe gain)
      - mV
      - at most 0.5
-     - 0.126
-     - 0.084
+     - 0.130
+     - 0.085
      - 0.309
    * - latch_decision (worst of 20 seeds, q rising or falling)
      - ns
      - at most 5
-     - 3.05
-     - 4.53
-     - 2.62
+     - 3.03
+     - 4.44
+     - 2.59
    * - read threshold (trip_kohm over 20 seeds)
      - kohm
      - stated
      - 7.96 to 8.04
-     - 8.67 to 8.74
+     - 8.68 to 8.74
      - 7.31 to 7.40
    * - trim_reach (DC trip points)
      - mV
@@ -590,7 +590,7 @@ Results
      - %
      - at most 5
      - 0.29
-     - 0.42
+     - 0.43
      - 1.19
    * - margin_low (trip against Rcal/2, margin<1:0> = 10)
      - %
@@ -617,7 +617,7 @@ Results
      - 98.5
      - 80.2
 
-Every figure comes from the sign-off runs of commit 89806eb, made by ``.ci/run`` in a clean clone, with the extracted core, bias and front end (shorted dummies dropped, parallel fingers merged), except the leakage difference, which is the fourth cut's, measured with device probes on the schematic front end, and the bandwidth, which the preamp bench prints beside the gain. The supply current at slow_cold and fast_hot is the read bench's own figure; the row judges typ. The controller rows are digital and have no corner; the slacks are those of the routed netlist at the named Liberty corner. The powerdown row misses its stretch limit: the read path draws 0.84 uA at fast_hot, and the controller's cells leak 1.85 uA with the sequencer behind its header (a transient of its gate netlist in the power-down state), which d_cosim alone would not show. All eight planted faults were caught in that run.
+Every figure comes from the sign-off runs of commit 89806eb, made by ``.ci/run`` in a clean clone, with the extracted core, bias and front end (shorted dummies dropped, parallel fingers merged), except the leakage difference, which is the fourth cut's, measured with device probes on the schematic front end, and the bandwidth, which the preamp bench prints beside the gain. The latch rows, margin_high and the read threshold at slow_cold come from the run of commit 7899bca instead, since that commit runs the latch bench at reltol 2e-4 and the read family on trapezoidal integration at slow_cold too. The supply current at slow_cold and fast_hot is the read bench's own figure; the row judges typ. The controller rows are digital and have no corner; the slacks are those of the routed netlist at the named Liberty corner. The powerdown row misses its stretch limit: the read path draws 0.84 uA at fast_hot, and the controller's cells leak 1.85 uA with the sequencer behind its header (a transient of its gate netlist in the power-down state), which d_cosim alone would not show. All eight planted faults were caught in that run.
 
 .. image:: read_typ.png
 
@@ -925,7 +925,7 @@ The pulse runs with the selected link's blow model off, so that the path's curre
 Results
 -------
 
-The rows of ``signoff/etfuse64.toml`` with their figures at the five corners, from the sign-off run that ``.ci/run`` made on commit b9c3821 (schematic array blocks, etfuse's extracted bias and core). The limits of the two locked rows are the specification's, the others the project's own.
+The rows of ``signoff/etfuse64.toml`` with their figures at the five corners, from the sign-off run that ``.ci/run`` made on commit 7899bca (schematic array blocks, etfuse's extracted bias and core), with vqps at 3.3 V at typ, fast_hot and sf_cold and at 3.0 V at slow_cold and slow_hot. The limits of the two locked rows are the specification's, the others the project's own.
 
 .. list-table::
    :header-rows: 1
@@ -980,18 +980,18 @@ The rows of ``signoff/etfuse64.toml`` with their figures at the five corners, fr
      - at least 4
      - 4.99
      - 4.98
-     - 4.99
+     - 4.98
      - 4.93
-     - 5.00
-     - time of the 5 us pulse at 10 mA or more, blow model off; least current 18.96, 17.94, 18.60, 11.59, 26.06 mA
+     - 4.99
+     - time of the 5 us pulse at 10 mA or more, blow model off; least current 18.96, 17.94, 16.60, 11.59, 23.35 mA
    * - program_disturb (the project's own)
      - uA
      - at most 100
      - 16.4
      - 14.8
-     - 16.4
+     - 14.0
      - 8.8
-     - 21.8
+     - 18.5
      - largest current through another fuse in the pulse, or any fuse in the supply ramps
    * - thin_oxide_stress (the project's own)
      - V
@@ -1010,7 +1010,7 @@ The rows of ``signoff/etfuse64.toml`` with their figures at the five corners, fr
      - 1
      - 1
      - 1
-     - a link blown only to 10 kohm, its bit in a normal read
+     - fuse 62 of the array run, a link preset to 10 kohm, its bit in the normal read
    * - verify_rejects (the project's own)
      -  
      - at most 0
@@ -1019,7 +1019,7 @@ The rows of ``signoff/etfuse64.toml`` with their figures at the five corners, fr
      - 0
      - 0
      - 0
-     - prog_ok after that pulse
+     - prog_ok in the verify deck, whose pulse blows fuse 0 only to 10 kohm
    * - margin_high_vqps0, margin_high_vqps (the project's own)
      - %
      - at most 5
@@ -1072,8 +1072,8 @@ The rows of ``signoff/etfuse64.toml`` with their figures at the five corners, fr
      - -
      - -
      - -
-     - 0.085
-     - wlp within 50 mV of vqps after its input edge; falls in 39 ns
+     - 0.090
+     - wlp within 50 mV of vqps after its input edge; falls in 40 ns
    * - wlp_off_ramp (the project's own)
      - mV
      - at most 100

@@ -898,6 +898,8 @@ The trip bench's search places its reads where the decisions change, so a few mi
 
 To see that the switch takes effect, we ran the 6 mV deck of seed 1 from this change with ``gear=1``. It gave exactly the gear run of the previous commit, with 25,707 iterations and the same margins to the printed digit, against 18,710 iterations under trapezoidal integration. The command bench therefore draws the same mismatch as the deck bench did. The two stops that brought in gear at slow_cold (mc seed 9 at 6 mV and seed 15 at 3 mV, fourth cut) did not come back. Both decks ran through under trapezoidal integration on this netlist, one run each through the runner. Real stops came in the trtol trials below, where the runner's gear rerun carried each of the eight stopped runs through. The power-down bench's read-path deck also ran through at slow_cold under trapezoidal integration (0x71, no data errors, one run). We did not run typ or fast_hot, whose method did not change, nor seeds above 3, nor the patterns, margin and trim_transient benches at slow_cold.
 
+The final CI run (commit 7899bca) met stops that the three seeds above had not. Seven of the 40 mc runs at slow_cold (seeds 4, 5 and 14 at both margins, seed 11 at 3 mV) and four of the 20 trip samples there (seeds 4, 5, 14 and 15) stopped under trapezoidal integration, and each ran through on its gear rerun. Every slow_cold row was met. A stopped run costs its trapezoidal part as well as the gear run, so the lever saved less than the 27 % of iterations above: the mc bench took 51.6 units and the trip bench 30.3 in that run.
+
 The latch bench at reltol 2e-4
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
@@ -923,7 +925,7 @@ The array deck sizes its marginal links from the normal leg's current in a separ
 The array deck at vqps 3.3 V
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-With vqps at 3.3 V at fast_hot and sf_cold, as the corners now have it, the array deck stopped with "timestep too small" at fast_hot at 12.852 us, 2.2 ns after the settle strobe of the read that follows the second reset, and at sf_cold at 16.000 us, on the falling edge that opens Seq for the first read of row 1. Every stop came with a step of 6.25e-21 s and no recorded cause. The same deck with vqps at 3.6 V had run at both corners in the last CI run. The stops did not move with the solver (KLU or sparse), reltol (4e-4, 5e-4 and 6e-4 for the main run), the method (trapezoidal for the main run), gmin at 1e-10, or rshunt at 1e11, each tried at both corners, and when we moved the second reset by 0.1 or 0.2 us, the fast_hot stop moved with it to the same strobe. rshunt at 1e9 and abstol at 1e-11 carried both corners past their stops. We took abstol 1e-11, which leaves the circuit as it is, where a lower rshunt puts another nanoampere a volt on every node. With it the deck ran at all five corners (results below), and every figure of the three corners that ran before with the default abstol stayed as it was. The verify deck needs neither and keeps its settings.
+With vqps at 3.3 V at fast_hot and sf_cold, as the corners now have it, the array deck stopped with "timestep too small" at fast_hot at 12.852 us, 2.2 ns after the settle strobe of the read that follows the second reset, and at sf_cold at 16.000 us, on the falling edge that opens Seq for the first read of row 1. Every stop came with a step of 6.25e-21 s and no recorded cause. The same deck with vqps at 3.6 V had run at both corners in the last CI run. The stops did not move with the solver (KLU or sparse), reltol (4e-4, 5e-4 and 6e-4 for the main run), the method (trapezoidal for the main run), gmin at 1e-10, or rshunt at 1e11, each tried at both corners, and when we moved the second reset by 0.1 or 0.2 us, the fast_hot stop moved with it to the same strobe. rshunt at 1e9 and abstol at 1e-11 carried both corners past their stops. We took abstol 1e-11, which leaves the circuit as it is, where a lower rshunt puts another nanoampere a volt on every node. With it the deck ran at all five corners, and every figure of the three corners that ran before with the default abstol stayed as it was (typ, slow_cold and slow_hot: the same data, code, prog_ok, power_up and read current to the printed digits, but 100.995 against 100.993 uA at slow_cold). In the final CI run (commit 7899bca) it read every bit right at the five corners, with fuse 62 at 1, code 16, prog_ok 1 and power_up at 17.90 us. The verify deck needs neither and keeps its settings.
 
 The array's timeline and the weak fuse
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -936,4 +938,11 @@ CPU of each run, and the configurations side by side
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 ``make check`` starts ``signoff run`` on the five configurations at once, each with its own log, and waits for all of them. Each of them starts as many runs as the machine has cores, so up to 40 simulations share 8 cores at the start, and the run folders' file times then measure waiting as much as work. ``doc/cpu_sampler.py`` therefore reads the user and system time of every ngspice process from ``/proc`` every half second while the configurations run, with the process's working folder, and ``doc/cpu_table.py`` adds up the processes under each run folder. ngspice's own "Total analysis time" is wall time (184.8 s against 57.8 s of user time for a run that shared its core with a busy loop), so it cannot stand in. ``.ci/run`` prints its own CPU (bash's ``times``, every finished child) and wall time at its end.
+
+Plan figures that the sixth cut shows wrong
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+- The plan expects KLU to save about 1,400 s a CI in the array and verify decks. KLU stopped the verify deck at fast_hot, so neither deck uses it.
+- The plan expects trapezoidal integration at slow_cold to save about 1,800 s a CI. In the final CI run 11 of its 60 slow_cold mc and trip runs stopped and were rerun with gear, which takes back part of the saving.
+- The plan gives etfuse64's benches 75 units. They took 85.0 units in the final CI run (array 54.9, verify 17.4), and the whole CI took 189.0 units (22,135 s at 117.1 s a unit) and 48.4 minutes, against 153 units and the 44.8 minutes that 70 minutes scale to on this machine.
 

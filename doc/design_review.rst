@@ -1,7 +1,7 @@
 Plan review
 ===========
 
-The plan was reviewed before any design work by reviewers who had only the requirements and the plan, and the plan was fixed before the first circuit. The first table keeps those findings with the test or run that covers each in the project. The second table holds the review of the changes that the first transistor cut made to the plan. Each table's status column is as of the sign-off run of the landing that added the table, and the last table is as of this landing's run (commit 89806eb), made by ``.ci/run`` in a clean clone with the extracted core, bias and front end. Figures in older rows that this landing changed are in the README and the datasheet.
+The plan was reviewed before any design work by reviewers who had only the requirements and the plan, and the plan was fixed before the first circuit. The first table keeps those findings with the test or run that covers each in the project. The second table holds the review of the changes that the first transistor cut made to the plan. Each table's status column is as of the sign-off run of the landing that added the table, and the last table is as of this landing's run (commit 7899bca), made by ``.ci/run`` in a clean clone with the extracted core, bias and front end. Figures in older rows that this landing changed are in the README and the datasheet.
 
 Review of the plan
 ------------------
@@ -803,4 +803,4 @@ The fifth cut and etfuse64's first cut were read as netlists, layouts and wavefo
      - serious
      - Trapezoidal integration at slow_cold too, with one gear rerun after a stop, through the project's runner (mc, read, fuses, resistances and supply_step are command benches for it); the latch bench at reltol 2e-4; the weak fuse's normal read folded into the array run (fuse 62 at 10 kohm) and the verify deck ended at the rise of prog_done after its pulse; the idle time before prog_go trimmed to 0.2 us; the configurations side by side in ``make check``; each run's CPU recorded by ``doc/cpu_sampler.py``. KLU and sizing the marginal links at a stop of the main run were tried and not adopted, and so was a larger trtol for the read family (design notes, "Simulation cost, sixth cut")
      - README's CPU table and ``.ci/run``'s own CPU and wall time, from the final CI run
-     - RESULT
+     - unmet, in signoff/pending (ci_cpu, ci_30_minutes): the CI run of commit 7899bca took 22,135 s of CPU, 189.0 units of 117.1 s, and 48.4 minutes, against 153 units and 44.8 minutes on its machine; etfuse64's benches 85.0 units against the plan's 75, the longest single run 1,351 s (array, fast_hot); every configuration at SIGNOFF PASS

@@ -33,7 +33,7 @@ The circuits are hand-written SPICE in `spice/`, one block a file. The three ana
 | fixed_resistances (the project's own) | bits | at most 0 | 0 | 0 | 0 | one run, 0xA9 with 3.0, 7.0 and 9.0 kohm, intact and open fuses |
 | offset_open_fuses (the project's own) | mV | at most 2 | - | - | 0.30 | one run; with every other fuse intact the trip point lies 0.8 uV higher |
 | supply_step (the project's own) | bits | at most 0 | - | 0 | 0 | one run, 0x4D with 50 mV steps in calibration and in the reads |
-| margin_high (the project's own) | % | at most 5 | 0.29 | 0.42 | 1.19 | one run, trip at 16.06, 17.51 and 14.88 kohm against 2 Rcal |
+| margin_high (the project's own) | % | at most 5 | 0.29 | 0.43 | 1.19 | one run, trip at 16.06, 17.51 and 14.88 kohm against 2 Rcal |
 | margin_low (the project's own) | % | at most 5 | 1.65 | 2.09 | 2.11 | one run, trip at 3.94, 4.27 and 3.60 kohm against Rcal/2, each below it |
 | power_up | us | at most 10 | 5.10 | 5.10 | 5.10 | one run |
 | supply_current | uA | at most 160 | 110.9 | - | - | one run, analog path and kit cells |
@@ -41,9 +41,9 @@ The circuits are hand-written SPICE in `spice/`, one block a file. The three ana
 | offset_trimmed | mV | at most 2 | 0.88 | 0.88 | 1.08 | worst of 20 seeds (fourth cut: 0.68, 0.65, 0.76) |
 | offset_untrimmed | mV | reported | 0.98 | 1.00 | 1.05 | worst of 20 seeds (fourth cut: 1.00, 0.95, 1.14) |
 | residue, calibration to reads | mV | within half a step | -0.69 to 0.65 | -0.56 to 0.60 | -0.70 to 0.75 | 20 seeds; half steps 0.69, 0.60, 0.82 |
-| latch_offset (the project's own) | mV | at most 0.5 | 0.126 | 0.084 | 0.309 | sigma of 20 seeds of the latch's offset over the strobe gain (25.0 to 25.5, 26.5 to 27.2, 16.8 to 20.0 V/V) |
-| latch_decision (the project's own) | ns | at most 5 | 3.05 | 4.53 | 2.62 | worst of 20 seeds, q rising or falling, 2 mV past the latch's trip |
-| read threshold (printed) | kohm | stated | 7.96 to 8.04 | 8.67 to 8.74 | 7.31 to 7.40 | trip_kohm over 20 seeds |
+| latch_offset (the project's own) | mV | at most 0.5 | 0.130 | 0.085 | 0.309 | sigma of 20 seeds of the latch's offset over the strobe gain (25.0 to 25.5, 26.5 to 27.2, 16.8 to 20.0 V/V) |
+| latch_decision (the project's own) | ns | at most 5 | 3.03 | 4.44 | 2.59 | worst of 20 seeds, q rising or falling, 2 mV past the latch's trip |
+| read threshold (printed) | kohm | stated | 7.96 to 8.04 | 8.68 to 8.74 | 7.31 to 7.40 | trip_kohm over 20 seeds |
 | trim_reach | mV | at least 15 | 20.0 | 17.4 | 23.6 | one run, DC trip points |
 | model_step | % | at most 10 | 0.31 | 0.34 | 0.33 | worst of the whole range and each half |
 | preamp_gain | dB | at least 30 | - | 31.8 | - | one run |
@@ -59,7 +59,7 @@ The circuits are hand-written SPICE in `spice/`, one block a file. The three ana
 | bias_settle (signoff/bias.toml) | ns | at most 800 | 681 | 616 | 775 | one run, branches within 0.1 %, vtail within 1 mV (vtail 562, 513, 642 ns) |
 | front_settle (signoff/front.toml) | ns | at most 100 | 88.1 | 98.5 | 80.2 | one run, the worse of the steps from an open fuse (this one) and from an intact one (73.9, 82.1, 66.8 ns) |
 
-Every figure comes from the `signoff run` of `signoff/etfuse.toml`, `core.toml`, `bias.toml` and `front.toml` that `.ci/run` made in a clean clone of commit b9c3821, with only `../shared` beside it and an empty HOME (every figure as in the last landing's run of commit 89806eb), except the fourth cut's figures in brackets, which come from that cut's CI run. Every analog bench simulated the extracted netlists of the three drawn blocks (Magic, capacitance only, with shorted dummies dropped and parallel fingers merged); signoff labels a row "on the schematic" where a deck also holds kit standard cells, which have no layout of their own. All five configurations, with `etfuse64.toml`, ended at SIGNOFF PASS, and every row of the specification was met but the stretch powerdown row. All eight planted faults were caught: the reversed select bus failed function_typ, the SAR kept its trial bits on the wrong sense of q and failed logic_bench, the DAC's MSB with half its unit fingers failed trim_reach, the input-pair finger wired to the other input failed LVS, and the pair drawn A B A B, the load drawn A A B B, two rows of one DAC half exchanged and Rcal's strips drawn beside Rref's each failed the project's centroid check while DRC and LVS passed. No transient stopped. The noise figure is the output noise at the latch input over 1 kHz to 100 MHz, referred through the smaller of the 1 kHz gain and the strobe gain, an estimate from .noise.
+Every figure comes from the `signoff run` of `signoff/etfuse.toml`, `core.toml`, `bias.toml` and `front.toml` that `.ci/run` made in a clean clone of commit 7899bca, with only `../shared` beside it and an empty HOME, except the fourth cut's figures in brackets, which come from that cut's CI run. Against the run of b9c3821 only the latch rows moved, whose bench now runs at reltol 2e-4, with margin_high (0.4254 %, which rounds up where 0.42 was printed) and the lower end of the read threshold at slow_cold, since the read family now runs trapezoidal integration at slow_cold too. Every analog bench simulated the extracted netlists of the three drawn blocks (Magic, capacitance only, with shorted dummies dropped and parallel fingers merged); signoff labels a row "on the schematic" where a deck also holds kit standard cells, which have no layout of their own. All five configurations, with `etfuse64.toml`, ended at SIGNOFF PASS, and every row of the specification was met but the stretch powerdown row. All eight planted faults were caught: the reversed select bus failed function_typ, the SAR kept its trial bits on the wrong sense of q and failed logic_bench, the DAC's MSB with half its unit fingers failed trim_reach, the input-pair finger wired to the other input failed LVS, and the pair drawn A B A B, the load drawn A A B B, two rows of one DAC half exchanged and Rcal's strips drawn beside Rref's each failed the project's centroid check while DRC and LVS passed. Eleven slow_cold runs stopped with "timestep too small" under trapezoidal integration, mc seeds 4, 5 and 14 at both margins and seed 11 at 3 mV, and trip seeds 4, 5, 14 and 15, and each ran through on its one rerun with gear (design notes, "Trapezoidal integration at slow_cold, with one gear rerun"). The noise figure is the output noise at the latch input over 1 kHz to 100 MHz, referred through the smaller of the 1 kHz gain and the strobe gain, an estimate from .noise.
 
 The bias and the front end are now drawn. The bias's units are 8u/4u rather than the plan's 16u/8u, because with 16u/8u units pbias took 1.39 to 1.75 us to bring both branches within 0.1 % after pd fell, against the 800 ns of the settle phase. The smaller units cost branch match (about 0.2 % sigma), which moves the calibration input and so the trimmed offsets (worst 0.88, 0.88 and 1.08 mV against 0.68, 0.65 and 0.76 mV on the fourth cut), and not the read threshold in resistance. The front end has a PMOS clamp on each input, gated by the other, so that ncom comes back from an open fuse within the 100 ns that a read gives it. The margin modes move only the reads' fuse current, to 10 or 40 uA, and the thresholds land within 1.2 % of 2 Rcal and 2.1 % of Rcal/2 (rows margin_high and margin_low). The supply-step bench steps vdd by 50 mV in 10 ns just before the last calibration trial and before a read, and every bit reads right at slow_cold and fast_hot.
 
@@ -96,17 +96,17 @@ etfuse64 is the next product of the family: 64 fuses inside the IP, programmed o
 | array_function | bits | at most 0 | 0 | 0 | 0 | 0 | 0 | the same run at each corner |
 | power_up (the project's own) | us | at most 20 | 17.90 | 17.90 | 17.90 | 17.90 | 17.90 | reset release to valid, plus 1.5 us from the supplies to reset release |
 | program_verify (the project's own) | | at least 1 | 1 | 1 | 1 | 1 | 1 | prog_ok after fuse 63's pulse in the array run |
-| program_current (the project's own) | us | at least 4 | 4.99 | 4.98 | 4.99 | 4.93 | 5.00 | time of the 5 us pulse at 10 mA or more, blow model off; least current 18.96, 17.94, 18.60, 11.59, 26.06 mA |
-| program_disturb (the project's own) | uA | at most 100 | 16.4 | 14.8 | 16.4 | 8.8 | 21.8 | largest current through another fuse in the pulse, or any fuse in the supply ramps |
+| program_current (the project's own) | us | at least 4 | 4.99 | 4.98 | 4.98 | 4.93 | 4.99 | time of the 5 us pulse at 10 mA or more, blow model off; least current 18.96, 17.94, 16.60, 11.59, 23.35 mA |
+| program_disturb (the project's own) | uA | at most 100 | 16.4 | 14.8 | 14.0 | 8.8 | 18.5 | largest current through another fuse in the pulse, or any fuse in the supply ramps |
 | thin_oxide_stress (the project's own) | V | at most 1.45 | 1.254 | 1.152 | 1.369 | 1.130 | 1.143 | largest voltage across two terminals of a thin-oxide device, pulse and ramps |
-| verify_normal_read (the project's own) | | at least 1 | 1 | 1 | 1 | 1 | 1 | a link blown only to 10 kohm, its bit in a normal read |
-| verify_rejects (the project's own) | | at most 0 | 0 | 0 | 0 | 0 | 0 | prog_ok after that pulse |
+| verify_normal_read (the project's own) | | at least 1 | 1 | 1 | 1 | 1 | 1 | fuse 62 of the array run, a link preset to 10 kohm, its bit in the normal read |
+| verify_rejects (the project's own) | | at most 0 | 0 | 0 | 0 | 0 | 0 | prog_ok in the verify deck, whose pulse blows fuse 0 only to 10 kohm |
 | margin_high_vqps0, margin_high_vqps (the project's own) | % | at most 5 | 0.05, 0.05 | 0.05, 0.05 | 0.01, 0.01 | 0.04, 0.04 | 0.05, 0.05 | trip against 2 Rcal, vqps at 0 V and at 3.6 V: 16.00, 17.43, 14.70, 17.94, 15.86 kohm |
 | margin_low_vqps0, margin_low_vqps (the project's own) | % | at most 5 | 0.21, 0.21 | 0.21, 0.21 | 0.22, 0.22 | 0.19, 0.19 | 0.22, 0.22 | trip against Rcal/2, vqps at 0 V and at 3.6 V: 3.99, 4.35, 3.67, 4.48, 3.96 kohm |
 | input_headroom (the project's own) | mV | at most 200 | 173.0 | 187.6 | 162.3 | 196.4 | 172.2 | ncom at the low threshold; the trim takes up 5.5, 8.8, 6.3, 10.6 and 7.4 mV there |
 | pattern_leakage (the project's own) | mV | at most 0.08 | - | - | 0.067 | - | - | trip move between every other fuse intact and open (1 Tohm), 3.3 ohm |
 | path_mismatch (the project's own) | mV | at most 0.12 | - | 0.065 | - | - | - | sigma of 20 seeds; mean 0.17 mV, from the wires that the legs do not copy |
-| wlp_rise (the project's own) | us | at most 1 | - | - | - | - | 0.085 | wlp within 50 mV of vqps after its input edge; falls in 39 ns |
+| wlp_rise (the project's own) | us | at most 1 | - | - | - | - | 0.090 | wlp within 50 mV of vqps after its input edge; falls in 40 ns |
 | wlp_off_ramp (the project's own) | mV | at most 100 | - | - | - | - | 1.3 | highest wlp while either supply ramps |
 | logic_bench | failures | at most 0 | 0 of 795 checks | - | - | - | - | one run |
 | reset_test | unknown outputs | at most 0 | 0 | - | - | - | - | RTL and synthesised netlist |
@@ -114,7 +114,7 @@ etfuse64 is the next product of the family: 64 fuses inside the IP, programmed o
 | hold_slack | ns | at least 0 | 0.113 | - | - | - | - | routed, fast Liberty, 5 % derate |
 | route_violations | | at most 0 | 0 | - | - | - | - | detailed route, 943 cells |
 
-Every figure comes from the `signoff run` of `signoff/etfuse64.toml` that `.ci/run` made in a clean clone of commit b9c3821, with only `../shared` beside it. The new blocks are schematic netlists, and etfuse's bias and core are their extractions. Every row is met at every corner. The array read gave no wrong bit at any corner, its calibration ended at code 16 at each, fuse 63 verified with prog_ok 1, and valid rose 16.40 us after reset release. The array bench's supplies stand from the operating point with reset held for 1.5 us, which power_up adds, because runs with a 1 us ramp from 0 V stopped with "timestep too small" (design notes, "Timestep too small in the array decks"); the program bench runs the supply ramps. The margin bench takes each mode's trip from operating points with the code and selects held: ncom with the mode's leg selected, against ncom with fuse 63 at 0.95 and 1.05 of the target, since calibration trims the comparator to the leg's level. Its errors are therefore what the leg's copies and the leakage leave, and the comparator's own offset and the trim's half step are not in them (about 0.3 % of 2 Rcal at 10 uA). No transient calibrates on leg 10, so the low threshold's 40 uA calibration has not been run as a sequence. `signoff/pending` lists that, and the supply current: with clock gates the controller takes 63.7 uA in the flow's power report (before them 154.5 uA), so the part draws about 173 uA while reading (109.6 uA of analog path and kit cells in the array run at typ), beyond the plan's 160 uA, which no row judges.
+Every figure comes from the `signoff run` of `signoff/etfuse64.toml` that `.ci/run` made in a clean clone of commit 7899bca, with only `../shared` beside it. The new blocks are schematic netlists, and etfuse's bias and core are their extractions. fast_hot and sf_cold now run vqps at 3.3 V, the 3.3 V devices' rating, where the run of b9c3821 had 3.6 V, which is why the program figures moved there. Every row is met at every corner. The array read gave no wrong bit at any corner, fuse 62 (a link preset to 10 kohm) read 1, its calibration ended at code 16 at each, fuse 63 verified with prog_ok 1, and valid rose 16.40 us after reset release. The array deck runs at abstol 1e-11, since at vqps 3.3 V it stopped at fast_hot and sf_cold with the default (design notes, "The array deck at vqps 3.3 V"). The verify deck ends at the rise of prog_done after its pulse. The array bench's supplies stand from the operating point with reset held for 1.5 us, which power_up adds, because runs with a 1 us ramp from 0 V stopped with "timestep too small" (design notes, "Timestep too small in the array decks"); the program bench runs the supply ramps. The margin bench takes each mode's trip from operating points with the code and selects held: ncom with the mode's leg selected, against ncom with fuse 63 at 0.95 and 1.05 of the target, since calibration trims the comparator to the leg's level. Its errors are therefore what the leg's copies and the leakage leave, and the comparator's own offset and the trim's half step are not in them (about 0.3 % of 2 Rcal at 10 uA). No transient calibrates on leg 10, so the low threshold's 40 uA calibration has not been run as a sequence. `signoff/pending` lists that, and the supply current: with clock gates the controller takes 63.7 uA in the flow's power report (before them 154.5 uA), so the part draws about 173 uA while reading (109.6 uA of analog path and kit cells in the array run at typ), beyond the plan's 160 uA, which no row judges.
 
 ## Sign-off
 
@@ -131,52 +131,52 @@ make typ test
 
 The first installs the packages that the tests, the model and the plots import. The second builds the controller library and its gate netlist, draws the sense core, the bias and the front end, runs the read bench at typ on their extracted netlists and prints the trim code and the data, then runs the Python tests. `make -j4 check` is what CI runs: the build and the layouts with their simulation netlists side by side, pytest, the centroid checks, then `signoff run` on every configuration in `signoff/` (the three drawn blocks, `etfuse.toml` and `etfuse64.toml`) all at once, each into its own log in `build/logs/`, which is printed whole in a fixed order. It fails if any of them fails. While they run, `doc/cpu_sampler.py` records the CPU time of every ngspice process, and the CPU tables of each configuration's runs are drawn from that record, followed by `signoff/pending`. `make corners` runs the read bench at the three corners, `make mc` the calibrate-and-read bench with 20 fixed seeds at each corner, `make logic` the controller's bench, the reset test (failing on any failed check or unknown output), the cosim smoke deck and the flow, `make centroid` the centroid checks of the three drawn blocks, `make flow` the flow alone, and `make core` draws the core, runs `signoff run signoff/core.toml` (DRC, LVS, extraction and core_gain) and reruns the read bench at typ on the extracted core.
 
-For etfuse64, `make logic64` runs its controller's bench, its reset test and its flow, and `signoff sim signoff/etfuse64.toml array --corner typ` runs the array bench at typ: the preset pattern, the far-corner fuse programmed and verified, then a reset and a read of all 64 (about 25 minutes of one core). Any other bench of `signoff/etfuse64.toml` runs the same way at any of its five corners. `python3 spice/array64.py` writes `spice/array64.spice` from the floor plan's figures in the script.
+For etfuse64, `make logic64` runs its controller's bench, its reset test and its flow, and `signoff sim signoff/etfuse64.toml array --corner typ` runs the array bench at typ: the preset pattern, the far-corner fuse programmed and verified, then a reset and a read of all 64 (about 21 minutes of one core on the machine of the CI run below). Any other bench of `signoff/etfuse64.toml` runs the same way at any of its five corners. `python3 spice/array64.py` writes `spice/array64.spice` from the floor plan's figures in the script.
 
 `python3 -m etfuse.model --corner ss --seeds 2000` prints the model's read yield against sense margin at slow_cold (a corner's own name or its process, tt, ss or ff) from 2000 drawn parts, with its parameters, where each came from, and the CPU time of its block runs and of its draws apart. Without `--seeds` it draws 200,000 parts, which the datasheet's 99.9 % margins use (about 3 s of draws). With `--trip build/signoff/etfuse` it takes the untrimmed offset and the residue between calibration and the reads (mean and spread) from the trip bench's samples of a sign-off run at the same corner, lists the samples whose calibration ran out of codes (cal_err 1) and leaves them out of the residue, and adds the held-code column; without it the offset is the preamp's DC null and only the trimmed figures are printed. It runs its block simulations through `signoff sim` in `build/model/CORNER` (or `--out FOLDER`), about 4 minutes of one core on the machine of the CI run below, and `--plot FILE` writes the curve. The plots in `doc/` are drawn by `python3 doc/plots.py` (reruns of the read and preamp benches), `python3 doc/results_plots.py build/signoff/etfuse` (from a sign-off run) and `doc/layout_plot.py` (the klayout module, in `$PYTHON_EXE`).
 
 ## CPU time
 
-The final `.ci/run`, on commit b9c3821 in a clean clone with only `../shared` beside it and an empty HOME, exited 0 after 94.7 minutes on 8 cores and 34,291 s of CPU (user and system time of every process, from `/usr/bin/time`). That is over the 90 minutes that CI may take, and some of it is ours: in its last 13 minutes, while etfuse64's flow and faults and the front end ran, the machine also ran our measurement of the unit below, the first time by mistake with 20 mismatch samples a copy. The budget is stated in units of one mc sample at the second cut's settings (commit 45ab351) on the same machine, because machines here differ by up to 4.5 times in speed. CI runs eight simulations at a time, so the unit is the loaded one: eight copies of that sample (typ, no mismatch, whole `signoff sim` process) run together on this machine took 179.6 to 187.7 s of CPU each, 182.8 s on average, with the end of the CI run sharing the machine for their first two minutes. The last landing measured 152.8 s on its machine. The final run is therefore 187.6 units: 107.5 for etfuse's benches, 88.1 for etfuse64's, and the rest the build, the layouts, pytest, the centroid checks and the block configurations. etfuse64's benches exceed their 60 units, and `signoff/pending` lists it.
+The final `.ci/run`, on commit 7899bca in a clean clone with only `../shared` beside it, an empty HOME and CI=true, exited 0 after 48.4 minutes (2,906 s) on 8 cores and 22,135 s of CPU (user and system time of every process, from `/usr/bin/time` and from `.ci/run`'s own closing lines). The budget is stated in units of one mc sample at the second cut's settings (commit 45ab351) on the same machine, because machines here differ by up to 4.5 times in speed. CI runs many simulations at a time, so the unit is the loaded one: eight copies of that sample (typ, no mismatch, whole `signoff sim` process) run together on this machine, otherwise idle, took 115.0 to 122.0 s of CPU each, 117.1 s on average. The last landing measured 182.8 s on its machine. The final run is therefore 189.0 units: 97.3 for etfuse's benches, 85.0 for etfuse64's, 0.9 for the three block configurations and 5.8 for the build, the layouts, pytest, the centroid checks and the rest. The budget is 153 units and 70 minutes on the last landing's machine, which is 44.8 minutes on this one (70 x 117.1 / 182.8), so both are missed, and `signoff/pending` lists them with the attempts (design notes, "Simulation cost, sixth cut").
 
-The tables below give one core's time for each bench in the final CI run, drawn up by `python3 doc/cpu_table.py build/signoff/etfuse 182.8` (and `build/signoff/etfuse64`) from its run folders: a deck run counts from its deck file to the last write of its log, and the trip, trim, patterns, margin and flow benches of etfuse print their own CPU. Units are those of 182.8 s. Where the machine was shared, a deck's time from file to log is longer than its CPU.
+`make check` runs the five configurations side by side, so for most of the run two of them each kept eight simulations going on the 8 cores, and the longest single run, the array bench at fast_hot, took 1,351 s of CPU (11.5 units) inside 44 minutes of wall time. That load does not raise a run's CPU here: sixteen copies of the unit's sample at once took 108.2 to 119.6 s each, 113.6 s on average, against 117.1 s for eight. The tables below give each bench's CPU, drawn up by `python3 doc/cpu_table.py build/signoff/etfuse 117.1 --cpu build/logs/ngspice_cpu.tsv` (and `build/signoff/etfuse64`) from the CPU of every ngspice process that `doc/cpu_sampler.py` recorded during the run, added up by run folder. The trip, trim, patterns, margin, powerdown and flow benches of etfuse print their own CPU, and so do mc, read, fuses, resistances and supply_step, which run through the project's deck runner. Units are those of 117.1 s.
 
 | bench | samples or runs | ngspice runs | CPU time, all runs | mean a sample | longest sample | units |
 |---|---|---|---|---|---|---|
-| flow | 1 | 0 | 4.3 min | 256 s | 256 s | 1.4 |
-| fuses | 3 | 3 | 7.4 min | 148 s | 169 s | 2.4 |
-| latch | 60 | 60 | 33.4 min | 33 s | 47 s | 11.0 |
+| flow | 1 | 0 | 1.8 min | 110 s | 110 s | 0.9 |
+| fuses | 3 | 3 | 2.0 min | 40 s | 41 s | 1.0 |
+| latch | 60 | 60 | 9.9 min | 10 s | 13 s | 5.1 |
 | logic | 1 | 0 | 0.0 min | 1 s | 1 s | 0.0 |
-| margin | 3 | 6 | 8.4 min | 168 s | 196 s | 2.8 |
-| mc | 120 | 120 | 170.8 min | 85 s | 133 s | 56.1 |
-| noise | 3 | 3 | 1.1 min | 23 s | 23 s | 0.4 |
-| patterns | 1 | 2 | 2.8 min | 171 s | 171 s | 0.9 |
-| powerdown | 1 | 2 | 3.0 min | 177 s | 177 s | 1.0 |
-| preamp | 1 | 1 | 0.1 min | 7 s | 7 s | 0.0 |
-| read | 3 | 3 | 4.9 min | 98 s | 112 s | 1.6 |
-| reset | 1 | 0 | 0.1 min | 5 s | 5 s | 0.0 |
-| resistances | 3 | 3 | 7.3 min | 146 s | 164 s | 2.4 |
-| supply_step | 2 | 2 | 3.6 min | 108 s | 119 s | 1.2 |
-| trim | 3 | 6 | 1.4 min | 28 s | 29 s | 0.5 |
-| trip | 60 | 75 | 78.8 min | 79 s | 150 s | 25.9 |
-| all benches | | | 5.46 h | | | 107.5 |
+| margin | 3 | 6 | 4.1 min | 83 s | 89 s | 2.1 |
+| mc | 120 | 127 | 100.8 min | 50 s | 95 s | 51.6 |
+| noise | 3 | 3 | 0.8 min | 17 s | 19 s | 0.4 |
+| patterns | 1 | 2 | 1.2 min | 72 s | 72 s | 0.6 |
+| powerdown | 1 | 2 | 1.3 min | 81 s | 81 s | 0.7 |
+| preamp | 1 | 1 | 0.1 min | 4 s | 4 s | 0.0 |
+| read | 3 | 3 | 3.7 min | 73 s | 79 s | 1.9 |
+| reset | 1 | 0 | 0.1 min | 4 s | 4 s | 0.0 |
+| resistances | 3 | 3 | 2.0 min | 41 s | 42 s | 1.0 |
+| supply_step | 2 | 2 | 1.9 min | 58 s | 58 s | 1.0 |
+| trim | 3 | 6 | 0.9 min | 19 s | 21 s | 0.5 |
+| trip | 60 | 79 | 59.2 min | 59 s | 126 s | 30.3 |
+| all benches | | | 3.17 h | | | 97.3 |
 
-The block configurations' benches (bias_settle, front_settle and core_gain) are not in these tables. The model and trim_transient benches are not run by `signoff run`, because no row reads them. A trip sample takes one run when calibration ends at code 16 and two otherwise.
+A trip sample takes one run when calibration ends at code 16 and two otherwise. Seven mc runs and four trip samples at slow_cold stopped under trapezoidal integration and were rerun with gear, which the ngspice runs column counts. The block configurations' benches (bias_settle 0.5 units, front_settle 0.4 and core_gain 0.0) are not in these tables. The model and trim_transient benches are not run by `signoff run`, because no row reads them.
 
 etfuse64's benches:
 
 | bench | samples or runs | ngspice runs | CPU time, all runs | mean a sample | longest sample | units |
 |---|---|---|---|---|---|---|
-| array | 5 | 5 | 163.6 min | 1963 s | 2080 s | 53.7 |
-| flow | 1 | 0 | 9.0 min | 539 s | 539 s | 2.9 |
-| leakage | 1 | 1 | 1.1 min | 69 s | 69 s | 0.4 |
+| array | 5 | 5 | 107.2 min | 1287 s | 1351 s | 54.9 |
+| flow | 1 | 0 | 4.7 min | 281 s | 281 s | 2.4 |
+| leakage | 1 | 1 | 0.7 min | 40 s | 40 s | 0.3 |
 | logic | 1 | 0 | 0.1 min | 5 s | 5 s | 0.0 |
-| margin | 5 | 5 | 9.7 min | 117 s | 144 s | 3.2 |
-| path_match | 20 | 20 | 14.6 min | 44 s | 57 s | 4.8 |
-| program | 5 | 5 | 4.5 min | 54 s | 60 s | 1.5 |
-| reset | 1 | 0 | 0.5 min | 31 s | 31 s | 0.2 |
-| row_driver | 1 | 1 | 0.1 min | 3 s | 3 s | 0.0 |
-| verify | 5 | 5 | 65.1 min | 782 s | 829 s | 21.4 |
-| all benches | | | 4.47 h | | | 88.1 |
+| margin | 5 | 5 | 6.7 min | 80 s | 109 s | 3.4 |
+| path_match | 20 | 20 | 8.6 min | 26 s | 32 s | 4.4 |
+| program | 5 | 5 | 3.4 min | 41 s | 46 s | 1.8 |
+| reset | 1 | 0 | 0.4 min | 26 s | 26 s | 0.2 |
+| row_driver | 1 | 1 | 0.0 min | 1 s | 1 s | 0.0 |
+| verify | 5 | 5 | 34.0 min | 408 s | 450 s | 17.4 |
+| all benches | | | 2.76 h | | | 85.0 |
 
-The array bench is two thirds of it: about 28.7 us of the whole array, bias, core and controller at 10 MHz, one program pulse with its verify and one read of all 64, at about 68 s of CPU a simulated microsecond. Device evaluation is 86 % of a run's time (design notes, "Simulation cost"). The faults add the program bench at five corners under the Mi fault and one logic bench run.
+The array bench is two thirds of it: 1.45 us of sizing and 28.5 us of the whole array, bias, core and controller at 10 MHz, one program pulse with its verify and one read of all 64, at about 43 s of CPU a simulated microsecond. The verify bench now ends at 11.2 us instead of 14.6 us. The plan gives etfuse64's benches 75 units, and they took 85.0. The faults add the program bench at five corners under the Mi fault, one logic bench run, the read bench at typ under the reversed select, the trim bench at three corners under the DAC fault and the layout checks of the block faults: 327 s of ngspice in all.
