@@ -2,10 +2,11 @@
 
 import argparse
 import os
+import resource
 import sys
 from pathlib import Path
 
-from .spice import ROOT, SpiceError, bench_includes, cost, format_figures, render, run
+from .spice import ROOT, SpiceError, bench_includes, format_figures, gear_reruns, render, run
 
 READS = 8
 
@@ -61,7 +62,11 @@ def main(argv=None):
     except SpiceError as error:
         print(f"{name}: {error}", file=sys.stderr)
         return 1
-    print(format_figures(cost(figures, runs=1), ".10g"))
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    figures["cpu_s"] = usage.ru_utime + usage.ru_stime
+    figures["runs"] = 1
+    figures["gear_reruns"] = len(gear_reruns)
+    print(format_figures(figures, ".10g"))
     return 0
 
 

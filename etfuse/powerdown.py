@@ -1,10 +1,11 @@
 """Power-down current of the whole part: the read path's bench, plus the controller's as gates."""
 
 import os
+import resource
 import sys
 from pathlib import Path
 
-from .spice import ROOT, SpiceError, bench_includes, cost, format_figures, render, run
+from .spice import ROOT, SpiceError, bench_includes, format_figures, gear_reruns, render, run
 
 DECK = ROOT / "benches" / "powerdown.sp"
 LEAKAGE = ROOT / "benches" / "leakage.sp"
@@ -42,7 +43,11 @@ def main():
     except SpiceError as error:
         print(f"powerdown: {error}", file=sys.stderr)
         return 1
-    print(format_figures(cost(figures, runs=2), ".6g"))
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    figures["cpu_s"] = usage.ru_utime + usage.ru_stime
+    figures["runs"] = 2
+    figures["gear_reruns"] = len(gear_reruns)
+    print(format_figures(figures, ".6g"))
     return 0
 
 

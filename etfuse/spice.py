@@ -3,7 +3,6 @@
 import math
 import os
 import re
-import resource
 import subprocess
 import tomllib
 from pathlib import Path
@@ -60,16 +59,6 @@ class Stopped(SpiceError):
 
 # folders of this process's runs that stopped and were rerun with gear
 gear_reruns = []
-
-
-def cost(figures, runs=None):
-    """figures with this process's ngspice CPU, its gear reruns and, where given, its run count."""
-    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
-    figures["cpu_s"] = usage.ru_utime + usage.ru_stime
-    if runs is not None:
-        figures["runs"] = runs
-    figures["gear_reruns"] = len(gear_reruns)
-    return figures
 
 
 def pdk_root():

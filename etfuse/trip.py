@@ -2,13 +2,14 @@
 
 import argparse
 import os
+import resource
 import sys
 from dataclasses import dataclass
 from pathlib import Path
 
 from .model import ModelError, Runner
 from .search import READS, WINDOW, SearchError, find_trip, replay
-from .spice import ROOT, SpiceError, bench_includes, cost, format_figures, render, run
+from .spice import ROOT, SpiceError, bench_includes, format_figures, gear_reruns, render, run
 
 DECK = ROOT / "benches" / "trip.sp"
 MID_CODE = 16
@@ -291,7 +292,10 @@ def bench(measure, name, argv=None, circuit=None):
     except (SpiceError, SearchError) as error:
         print(f"{name}: {error}", file=sys.stderr)
         return 1
-    print(format_figures(cost(figures)))
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    figures["cpu_s"] = usage.ru_utime + usage.ru_stime
+    figures["gear_reruns"] = len(gear_reruns)
+    print(format_figures(figures))
     return 0
 
 
