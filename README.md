@@ -137,7 +137,7 @@ For etfuse64, `make logic64` runs its controller's bench, its reset test and its
 
 ## CPU time
 
-The final `.ci/run`, on commit 7899bca in a clean clone with only `../shared` beside it, an empty HOME and CI=true, exited 0 after 48.4 minutes (2,906 s) on 8 cores and 22,135 s of CPU (user and system time of every process, from `/usr/bin/time` and from `.ci/run`'s own closing lines). The budget is stated in units of one mc sample at the second cut's settings (commit 45ab351) on the same machine, because machines here differ by up to 4.5 times in speed. CI runs many simulations at a time, so the unit is the loaded one: eight copies of that sample (typ, no mismatch, whole `signoff sim` process) run together on this machine, otherwise idle, took 115.0 to 122.0 s of CPU each, 117.1 s on average. The last landing measured 182.8 s on its machine. The final run is therefore 189.0 units: 97.3 for etfuse's benches, 85.0 for etfuse64's, 0.9 for the three block configurations and 5.8 for the build, the layouts, pytest, the centroid checks and the rest. The budget is 153 units and 70 minutes on the last landing's machine, which is 44.8 minutes on this one (70 x 117.1 / 182.8), so both are missed, and `signoff/pending` lists them with the attempts (design notes, "Simulation cost, sixth cut").
+The final `.ci/run`, on commit 7899bca in a clean clone with only `../shared` beside it, an empty HOME and CI=true, exited 0 after 48.4 minutes (2,906 s) on 8 cores and 22,135 s of CPU (user and system time of every process, from `/usr/bin/time` and from `.ci/run`'s own closing lines). The budget is stated in units of one mc sample at the second cut's settings (commit 45ab351) on the same machine, because machines here differ by up to 4.5 times in speed. CI runs many simulations at a time, so the unit is the loaded one: eight copies of that sample (typ, no mismatch, whole `signoff sim` process) run together on this machine, otherwise idle, took 115.0 to 122.0 s of CPU each, 117.1 s on average. The last landing measured 182.8 s on its machine. The final run is therefore 189.0 units: 97.3 for etfuse's benches, 85.0 for etfuse64's, 0.9 for the three block configurations and 5.8 for the build, the layouts, pytest, the centroid checks and the rest. The budget is 153 units and 70 minutes on the last landing's machine, which is 44.8 minutes on this one (70 x 117.1 / 182.8), so both are missed, and `signoff/pending` lists them with the attempts (design notes, "Simulation cost, sixth cut"). A second clean-clone run on commit 2f42edd, whose changes from 7899bca are documents and two reason texts, also ended at SIGNOFF PASS everywhere, after 51.2 minutes and 23,188 s of CPU (198.0 units), which shows how much the same run moves from one time to the next on this machine.
 
 `make check` runs the five configurations side by side, so for most of the run two of them each kept eight simulations going on the 8 cores, and the longest single run, the array bench at fast_hot, took 1,351 s of CPU (11.5 units) inside 44 minutes of wall time. That load does not raise a run's CPU here: sixteen copies of the unit's sample at once took 108.2 to 119.6 s each, 113.6 s on average, against 117.1 s for eight. The tables below give each bench's CPU, drawn up by `python3 doc/cpu_table.py build/signoff/etfuse 117.1 --cpu build/logs/ngspice_cpu.tsv` (and `build/signoff/etfuse64`) from the CPU of every ngspice process that `doc/cpu_sampler.py` recorded during the run, added up by run folder. The trip, trim, patterns, margin, powerdown and flow benches of etfuse print their own CPU, and so do mc, read, fuses, resistances and supply_step, which run through the project's deck runner. Units are those of 117.1 s.
 
