@@ -263,7 +263,8 @@ rusage all
 .endc
 
 * Gear, since trapezoidal integration stopped one typ seed at a strobe with "timestep too
-* small". reltol 2e-4 left every decision as at 1e-4 over seeds 1 to 3 at typ, slow_cold and
-* fast_hot (design notes, "Simulation cost of the CI run").
+* small". Over seeds 1 to 3 at typ, slow_cold and fast_hot, reltol 2e-4 ended the offset search
+* on the same step as 1e-4 in eight seeds, and one step (18.5 uV at the input) away in typ seed 2
+* (design notes, "The latch bench at reltol 2e-4").
 .option method=gear reltol=2e-4 rshunt=1e12
 .end

@@ -939,6 +939,15 @@ CPU of each run, and the configurations side by side
 
 ``make check`` starts ``signoff run`` on the five configurations at once, each with its own log, and waits for all of them. Each of them starts as many runs as the machine has cores, so up to 40 simulations share 8 cores at the start, and the run folders' file times then measure waiting as much as work. ``doc/cpu_sampler.py`` therefore reads the user and system time of every ngspice process from ``/proc`` every half second while the configurations run, with the process's working folder, and ``doc/cpu_table.py`` adds up the processes under each run folder. ngspice's own "Total analysis time" is wall time (184.8 s against 57.8 s of user time for a run that shared its core with a busy loop), so it cannot stand in. ``.ci/run`` prints its own CPU (bash's ``times``, every finished child) and wall time at its end.
 
+Smaller slips of the sixth cut
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+**A shorter mc and trip run.** We ended both decks at 3.85 us instead of 3.95 us to save their idle tail, on the belief that valid rises at 3.80 us. Every run then failed with "measure t_valid out of interval": since the settle strobe and the later valid were added, valid rises at 3.90 us, so the 3.95 us end stays.
+
+**An alter of a subcircuit source by number.** The first sizing-stop deck wrote ``alter v.xdut.xarray.xcell$&k.xfuse...``, and ngspice read ``$&k.xfuse`` as one variable and found no device. The index must be written ``{$&k}``, as the program bench does. That deck was not adopted (above).
+
+**mc under signoff sim without samples.** The mc command bench takes its margin from ``SIGNOFF_MARGIN``, which signoff sets from the rows' ``at`` only when samples run, so ``signoff sim signoff/etfuse.toml mc --corner typ --samples 0`` fails with "SIGNOFF_MARGIN is not set". ``make mc`` and the sign-off run give samples and are not affected; a nominal mc run needs ``--samples 2`` or more.
+
 Plan figures that the sixth cut shows wrong
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
