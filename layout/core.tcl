@@ -179,8 +179,16 @@ proc switch_block {y0} {
         lassign [gate_pin $name 1] xg yg
         set yend [expr {$top + 1.2}]
         rect metal2 [expr {$xg - 0.1}] $yg [expr {$xg + 0.1}] $yend
-        label_on $gate metal2 [expr {$xg - 0.1}] [expr {$yend - 0.5}] [expr {$xg + 0.1}] $yend
         if {$gate eq "eq"} { lappend seq_gates $xg }
+        set ypin [expr {$yend - 0.15}]
+        if {$gate eq "codeb1"} {
+            # the diode riser passes over this gate, so its pin steps aside on Metal3
+            via2 $xg $ypin
+            rect metal3 $xg [expr {$ypin - 0.13}] [expr {$xg + 1.0}] [expr {$ypin + 0.13}]
+            edge_pin $gate metal3 [expr {$xg + 1.0}] $ypin top input signal
+        } elseif {$gate ne "eq" || [llength $seq_gates] == 1} {
+            edge_pin $gate metal2 $xg $ypin top input signal
+        }
         incr j
     }
     # the four Seq fingers share one gate strap at the top of their risers
@@ -300,7 +308,7 @@ proc dac_block {y0} {
         lappend pbias_xs $xv
     }
     track $y_pbias $pbias_xs
-    label_on pbias metal3 [lindex $pbias_xs 1] $y_pbias [lindex $pbias_xs 1] $y_pbias
+    edge_pin pbias metal3 [lindex $pbias_xs 1] $y_pbias top inout analog
 
     # vdd: a Metal2 line over each column's sources, down to the track on the ring
     set vdd_xs [list $left $right]
@@ -407,7 +415,7 @@ proc preamp_block {y0} {
     }
     track $yvtail $vtail
     set xl [expr {[lindex $vtail 0] + 1.0}]
-    label_on vtail metal3 $xl $yvtail $xl $yvtail
+    edge_pin vtail metal3 $xl $yvtail left inout analog
 
     set well_left [expr {$xtail - $tail_width / 2.0 - 1.0}]
     set well_right [expr {[dev XM12 width] / 2.0 + 1.0}]
@@ -429,7 +437,7 @@ proc preamp_block {y0} {
         }
         track $y $xs
         set xl [expr {[lindex $xs 0] + 0.6}]
-        label_on $name metal3 $xl $y $xl $y
+        edge_pin $name metal3 $xl $y left input analog
     }
 
     set at(load_vss) $yvss
@@ -470,19 +478,24 @@ spine $xvdd [list $at(latch_vdd) $at(latch_left) $at(pair_vdd) $at(pair_left) $a
 spine $xvss [list $at(latch_vss) $at(latch_left) $at(load_vss) $at(load_left) \
     $at(switch_vss) $at(switch_left)]
 
-# port labels on the risers and spines
+# pins from the risers and spines; out and diode leave at different heights, since each run
+# crosses the other's riser
 set ymid [expr {($at(pair_out) + $at(switch_out)) / 2.0}]
-foreach {name x y} [list out $at(x_out) $ymid diode $at(x_diode) $ymid \
-                         vdd $xvdd $at(pair_diode) vss $xvss $at(pair_diode)] {
-    label_on $name metal4 $x $y $x $y
-}
-foreach name {clkb q qb} {
+edge_pin out metal4 $at(x_out) $ymid left output analog
+edge_pin diode metal4 $at(x_diode) [expr {$ymid - 1.0}] left output analog
+foreach {name class} {clkb input q output qb output} {
     lassign $at(latch_$name) x y
-    label_on $name metal4 $x $y $x $y
+    edge_pin $name metal4 $x $y bottom $class signal
 }
+foreach {name x y use} [list vdd $xvdd $at(latch_vdd) power vss $xvss $at(latch_vss) ground] {
+    foreach dx {-0.6 0 0.6} { foreach dy {-0.3 0.3} { via4 [expr {$x + $dx}] [expr {$y + $dy}] } }
+    rect metal5 [expr {$x - 0.8}] [expr {$y - 0.5}] [expr {$x + 0.8}] [expr {$y + 0.5}]
+    edge_pin $name metal5 $x $y left inout $use 1.0
+}
+draw_edge_pins
 
 gds write core
-# abstract for the level above: pins on their labelled shapes, the rest as obstruction
-lef write core.lef -hide
+lef write core.lef -pinonly
+exec python3 [file join $root layout abstract.py] core.lef
 puts "core: wrote [file join [pwd] core.gds]"
 quit -noprompt

@@ -203,3 +203,55 @@ proc spine {x tracks} {
     rect metal4 [expr {$x - 1.0}] [expr {[tcl::mathfunc::min {*}$ys] - 0.3}] \
         [expr {$x + 1.0}] [expr {[tcl::mathfunc::max {*}$ys] + 0.3}]
 }
+
+proc via4 {x y} {
+    rect metal4 [expr {$x - 0.13}] [expr {$y - 0.15}] [expr {$x + 0.13}] [expr {$y + 0.15}]
+    rect metal5 [expr {$x - 0.15}] [expr {$y - 0.13}] [expr {$x + 0.15}] [expr {$y + 0.13}]
+    rect via4 [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
+}
+
+# Pins at the block's edge. Each pin is a via stack from its net up to Metal5 and a Metal5 run
+# to the edge, labelled on its last 0.5 um, so that the abstract shows one shape a pin and no
+# net can be tapped along its length. Runs are drawn once the block's extent is known.
+
+proc edge_pin {name layer x y side class use {width 0.3}} {
+    lappend ::edge_pins [list $name $layer $x $y $side $class $use $width]
+}
+
+proc pad {layer x y} {
+    rect $layer [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
+}
+
+proc stack_to_metal5 {layer x y} {
+    switch $layer {
+        metal2 { via2 $x $y; pad metal3 $x $y; via3 $x $y; pad metal4 $x $y; via4 $x $y }
+        metal3 { via3 $x $y; pad metal4 $x $y; via4 $x $y }
+        metal4 { via4 $x $y }
+        metal5 {}
+        default { error "edge_pin: no stack from $layer" }
+    }
+}
+
+proc draw_edge_pins {} {
+    select top cell
+    lassign [box values] left bottom right top
+    foreach pin $::edge_pins {
+        lassign $pin name layer x y side class use width
+        set h [expr {$width / 2.0}]
+        stack_to_metal5 $layer $x $y
+        switch $side {
+            left   { rect metal5 $left [expr {$y - $h}] [expr {$x + 0.15}] [expr {$y + $h}]
+                     set tab [list $left [expr {$y - $h}] [expr {$left + 0.5}] [expr {$y + $h}]] }
+            right  { rect metal5 [expr {$x - 0.15}] [expr {$y - $h}] $right [expr {$y + $h}]
+                     set tab [list [expr {$right - 0.5}] [expr {$y - $h}] $right [expr {$y + $h}]] }
+            bottom { rect metal5 [expr {$x - $h}] $bottom [expr {$x + $h}] [expr {$y + 0.15}]
+                     set tab [list [expr {$x - $h}] $bottom [expr {$x + $h}] [expr {$bottom + 0.5}]] }
+            top    { rect metal5 [expr {$x - $h}] [expr {$y - 0.15}] [expr {$x + $h}] $top
+                     set tab [list [expr {$x - $h}] [expr {$top - 0.5}] [expr {$x + $h}] $top] }
+            default { error "edge_pin: no side $side" }
+        }
+        label_on $name metal5 {*}$tab
+        port class $class
+        port use $use
+    }
+}
