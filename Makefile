@@ -40,7 +40,7 @@ mc: build layout
 	done
 
 # the power-down test reads the controller's gate netlist
-test: build
+test: build layout
 	$(PYTHON) -m pytest -q tests
 
 # controller: self-checking bench, reset test, cosim smoke deck and the stock flow
