@@ -6,11 +6,13 @@ Vsup vdd 0 {vdd}
 Vhigh high 0 {vdd}
 Vlow low 0 0
 
-* bias sink, 10 uA mirrored by NMOS from a bench rail
+* Bias sink mirrored by NMOS from a bench rail. The control block runs it at 9, 10 and 11 uA,
+* the pin's stated range, with the pin's stated 1 pF.
 Vbench vbench 0 {vdd}
 Ibref vbench nsink 10u
 XMsd nsink nsink 0 0 sg13_lv_nmos w=8u l=8u as=2.72p ad=2.72p ps=16.7u pd=16.7u
 XMsk ibias nsink 0 0 sg13_lv_nmos w=8u l=8u as=2.72p ad=2.72p ps=16.7u pd=16.7u
+Cibias ibias 0 1p
 
 * bias on, normal read current (imode 00)
 Xpd pd low vdd 0 sg13g2_buf_1
@@ -87,9 +89,10 @@ Xcore ncom nref out diode vtail pbias code0 code1 code2 code3 code4 codeb0 codeb
 + round roundb clkb eq q qb vdd 0 core
 Xqbuf qbuf q vdd 0 sg13g2_buf_1
 
-* wire loads between the blocks, as estimated in the top cell
-Cw_ncom ncom 0 20f
-Cw_nref nref 0 20f
+* wire loads between the blocks: ncom and nref each take up to 160 um of Metal3 between the
+* front end, bias and core in the floor plan (0.25 fF/um)
+Cw_ncom ncom 0 40f
+Cw_nref nref 0 40f
 Cw_vtail vtail 0 10f
 Cw_pbias pbias 0 20f
 
@@ -102,67 +105,87 @@ Vpar_end par_end 0 {t_end}
 .save v(ncom) v(nref) v(par_intact) v(par_away) v(par_open) v(par_end)
 
 .control
-tran 0.2n 1020n 0 1n
-let t_intact = v(par_intact)[0]
-let t_away = v(par_away)[0]
-let t_open = v(par_open)[0]
-let t_end = v(par_end)[0]
-let margin = v(ncom) - v(nref)
+* One run at each bias current. Each step settles until the next select change (400 ns); its
+* final value is the mean of the last 20 ns, and it has settled at the last time the error
+* falls into 0.1 mV. The figure is the worst of the six steps.
+set settles = ( )
+set failures = 0
+foreach ua 9 10 11
+  alter @ibref[dc] = {$ua}u
+  tran 0.2n 1020n 0 1n
+  let t_intact = v(par_intact)[0]
+  let t_away = v(par_away)[0]
+  let t_open = v(par_open)[0]
+  let t_end = v(par_end)[0]
+  let margin = v(ncom) - v(nref)
 
-* Each step settles until the next select change (400 ns); its final value is the
-* mean of the last 20 ns, and it has settled at the last time the error falls into 0.1 mV.
-let band = 1e-4
-let failed = 0
-let start = vector(2)
-let start[0] = t_intact
-let start[1] = t_open
-let stop = vector(2)
-let stop[0] = t_away
-let stop[1] = t_end
-let settle = vector(2)
-let final = vector(2)
-let k = 0
-while k < 2
-  let from = start[k]
-  let to = stop[k]
-  let tail = to - 20n
-  let step_final = 1e3
-  meas tran step_final avg margin from=$&tail to=$&to
-  if abs(step_final) > 0.5
-    echo "front_settle: no final margin after step $&k"
-    let failed = 1
-  else
-    let final[k] = step_final
-    let error = abs(margin - step_final)
-    let step_settled = -1
-    let step_tail_error = 1
-    meas tran step_settled when error=$&band fall=last from=$&from to=$&to
-    meas tran step_tail_error max error from=$&tail to=$&to
-    * two tests, since ngspice reads "else if" as a plain else
-    if step_settled < from
-      echo "front_settle: the margin never enters the band after step $&k"
+  let band = 1e-4
+  let failed = 0
+  let start = vector(2)
+  let start[0] = t_intact
+  let start[1] = t_open
+  let stop = vector(2)
+  let stop[0] = t_away
+  let stop[1] = t_end
+  let settle = vector(2)
+  let final = vector(2)
+  let k = 0
+  while k < 2
+    let from = start[k]
+    let to = stop[k]
+    let tail = to - 20n
+    let step_final = 1e3
+    meas tran step_final avg margin from=$&tail to=$&to
+    if abs(step_final) > 0.5
+      echo "front_settle: no final margin after step $&k at {$ua} uA"
       let failed = 1
+    else
+      let final[k] = step_final
+      let error = abs(margin - step_final)
+      let step_settled = -1
+      let step_tail_error = 1
+      meas tran step_settled when error=$&band fall=last from=$&from to=$&to
+      meas tran step_tail_error max error from=$&tail to=$&to
+      * two tests, since ngspice reads "else if" as a plain else
+      if step_settled < from
+        echo "front_settle: the margin never enters the band after step $&k at {$ua} uA"
+        let failed = 1
+      end
+      if step_tail_error > band
+        echo "front_settle: the margin is still moving at the end of step $&k at {$ua} uA"
+        let failed = 1
+      end
+      let settle[k] = (step_settled - from) * 1e9
     end
-    if step_tail_error > band
-      echo "front_settle: the margin is still moving at the end of step $&k"
-      let failed = 1
-    end
-    let settle[k] = (step_settled - from) * 1e9
+    let k = k + 1
   end
-  let k = k + 1
+
+  if failed eq 0
+    let settle_intact = settle[0]
+    let settle_open = settle[1]
+    let final_margin = final[1] * 1e3
+    let final_margin_intact = final[0] * 1e3
+    echo "settle_intact_{$ua}ua_ns = $&settle_intact"
+    echo "settle_open_{$ua}ua_ns = $&settle_open"
+    echo "final_margin_{$ua}ua_mv = $&final_margin"
+    echo "final_margin_intact_{$ua}ua_mv = $&final_margin_intact"
+    set settles = ( $settles "$&settle_intact" "$&settle_open" )
+  else
+    let failures = $failures + 1
+    set failures = "$&failures"
+  end
 end
 
-if failed eq 0
-  let settle_intact_ns = settle[0]
-  let settle_open_ns = settle[1]
-  let settle_ns = vecmax(settle)
-  let final_margin_mv = final[1] * 1e3
-  let final_margin_intact_mv = final[0] * 1e3
-  echo "settle_intact_ns = $&settle_intact_ns"
-  echo "settle_open_ns = $&settle_open_ns"
+* a failed run leaves the figure unprinted, so the row fails
+if $failures eq 0
+  let settle_ns = 0
+  foreach value $settles
+    let step = $value
+    if step > settle_ns
+      let settle_ns = step
+    end
+  end
   echo "settle_ns = $&settle_ns"
-  echo "final_margin_mv = $&final_margin_mv"
-  echo "final_margin_intact_mv = $&final_margin_intact_mv"
 end
 .endc
 .end

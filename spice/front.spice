@@ -3,7 +3,7 @@
 
 * reference branch
 XSdA nref vdd  dmid vss sg13_lv_nmos w=9u l=0.13u ng=2 as=3.06p ad=1.53p ps=19.36u pd=9.68u
-XSdB dmid vdd  rtop vss sg13_lv_nmos w=72u l=0.13u ng=16 as=13.77p ad=12.24p ps=87.12u pd=77.44u
+XSdB dmid vdd  rtop vss sg13_lv_nmos w=18u l=0.13u ng=4 as=4.59p ad=3.06p ps=29.04u pd=19.36u
 XSdG dmid vss  vss  vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 * copy of a selected mux T-switch, both halves on and its shunt off, so both branches
 * carry the same switch drop and lose the same through the shunt
@@ -30,12 +30,14 @@ XL7 nref vss vss vss sg13_lv_nmos w=9u l=0.13u ng=2 as=3.06p ad=1.53p ps=19.36u 
 * clamps
 * An open fuse takes ncom to vdd, and without a clamp its way back after the next select took
 * 104 ns at slow_cold, over the 100 ns that a read gives (front_settle bench, extracted).
-* Each input has a PMOS to vss gated by the other input, which holds ncom near nref + |VTP|
-* (about 0.5 V at slow_cold) and settles in 96 ns there. With the inputs together both are off
-* and alike, so the threshold stays put: each passes 0.06 nA into its input at fast_hot
-* (op point, 0.146 V). While an intact fuse is read, the one on nref draws 4 nA from it.
-XCcom vss nref ncom vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XCref vss ncom nref vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+* Each input has a PMOS to vss with its gate on vss, so an open fuse leaves ncom at 0.71 V at
+* slow_cold. Gated by the other input, as they were at first, the clamps left it at 0.87 V,
+* and the way back from there cost 4 ns more at the stated ibias and wire loads. Both clamps
+* sit at the inputs' common voltage in calibration and at every threshold, so they lose the
+* same and the threshold stays put: 5.0 nA each at fast_hot (single device at 0.154 V,
+* against 0.05 nA when gated by the other input).
+XCcom vss vss ncom vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XCref vss vss nref vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
 * fuse mux
 * Each input is a T-switch: two series halves with a shunt from the midpoint to vss while
@@ -44,53 +46,55 @@ XCref vss ncom nref vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68
 * far less off-state leakage there than at longer L. The first half is narrow, 9u, because
 * the leakage mismatch between the inputs grows with the root of its width: 9.0 nA sigma for
 * eight halves against eight copies at fast_hot, against 12.2 nA with 16u (op points, 100
-* seeds). The second half is 72u, so that the pair drops what one 8u switch did
-* (1/9 + 1/72 = 2/16). The 0.5u shunt sinks one first half's leakage from ncom and the
+* seeds). The second half is 18u. While it is on, its channel and junctions load the read
+* node, whose RC against Rcal sets the settling after a select change: at 72u they cost 5 ns
+* of it at slow_cold for 130 ohm less switch, and the switch drop is the same in every input,
+* so calibration cancels it. The 0.5u shunt sinks one first half's leakage from ncom and the
 * second half's from the pin, which an open fuse leaves high.
 
 * fuse 0
 XA0 ncom  sel0  mid0 vss sg13_lv_nmos w=9u l=0.13u ng=2 as=3.06p ad=1.53p ps=19.36u pd=9.68u
-XB0 mid0  sel0  fuse0 vss sg13_lv_nmos w=72u l=0.13u ng=16 as=13.77p ad=12.24p ps=87.12u pd=77.44u
+XB0 mid0  sel0  fuse0 vss sg13_lv_nmos w=18u l=0.13u ng=4 as=4.59p ad=3.06p ps=29.04u pd=19.36u
 XG0 mid0  selb0 vss   vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 
 * fuse 1
 XA1 ncom  sel1  mid1 vss sg13_lv_nmos w=9u l=0.13u ng=2 as=3.06p ad=1.53p ps=19.36u pd=9.68u
-XB1 mid1  sel1  fuse1 vss sg13_lv_nmos w=72u l=0.13u ng=16 as=13.77p ad=12.24p ps=87.12u pd=77.44u
+XB1 mid1  sel1  fuse1 vss sg13_lv_nmos w=18u l=0.13u ng=4 as=4.59p ad=3.06p ps=29.04u pd=19.36u
 XG1 mid1  selb1 vss   vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 
 * fuse 2
 XA2 ncom  sel2  mid2 vss sg13_lv_nmos w=9u l=0.13u ng=2 as=3.06p ad=1.53p ps=19.36u pd=9.68u
-XB2 mid2  sel2  fuse2 vss sg13_lv_nmos w=72u l=0.13u ng=16 as=13.77p ad=12.24p ps=87.12u pd=77.44u
+XB2 mid2  sel2  fuse2 vss sg13_lv_nmos w=18u l=0.13u ng=4 as=4.59p ad=3.06p ps=29.04u pd=19.36u
 XG2 mid2  selb2 vss   vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 
 * fuse 3
 XA3 ncom  sel3  mid3 vss sg13_lv_nmos w=9u l=0.13u ng=2 as=3.06p ad=1.53p ps=19.36u pd=9.68u
-XB3 mid3  sel3  fuse3 vss sg13_lv_nmos w=72u l=0.13u ng=16 as=13.77p ad=12.24p ps=87.12u pd=77.44u
+XB3 mid3  sel3  fuse3 vss sg13_lv_nmos w=18u l=0.13u ng=4 as=4.59p ad=3.06p ps=29.04u pd=19.36u
 XG3 mid3  selb3 vss   vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 
 * fuse 4
 XA4 ncom  sel4  mid4 vss sg13_lv_nmos w=9u l=0.13u ng=2 as=3.06p ad=1.53p ps=19.36u pd=9.68u
-XB4 mid4  sel4  fuse4 vss sg13_lv_nmos w=72u l=0.13u ng=16 as=13.77p ad=12.24p ps=87.12u pd=77.44u
+XB4 mid4  sel4  fuse4 vss sg13_lv_nmos w=18u l=0.13u ng=4 as=4.59p ad=3.06p ps=29.04u pd=19.36u
 XG4 mid4  selb4 vss   vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 
 * fuse 5
 XA5 ncom  sel5  mid5 vss sg13_lv_nmos w=9u l=0.13u ng=2 as=3.06p ad=1.53p ps=19.36u pd=9.68u
-XB5 mid5  sel5  fuse5 vss sg13_lv_nmos w=72u l=0.13u ng=16 as=13.77p ad=12.24p ps=87.12u pd=77.44u
+XB5 mid5  sel5  fuse5 vss sg13_lv_nmos w=18u l=0.13u ng=4 as=4.59p ad=3.06p ps=29.04u pd=19.36u
 XG5 mid5  selb5 vss   vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 
 * fuse 6
 XA6 ncom  sel6  mid6 vss sg13_lv_nmos w=9u l=0.13u ng=2 as=3.06p ad=1.53p ps=19.36u pd=9.68u
-XB6 mid6  sel6  fuse6 vss sg13_lv_nmos w=72u l=0.13u ng=16 as=13.77p ad=12.24p ps=87.12u pd=77.44u
+XB6 mid6  sel6  fuse6 vss sg13_lv_nmos w=18u l=0.13u ng=4 as=4.59p ad=3.06p ps=29.04u pd=19.36u
 XG6 mid6  selb6 vss   vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 
 * fuse 7
 XA7 ncom  sel7  mid7 vss sg13_lv_nmos w=9u l=0.13u ng=2 as=3.06p ad=1.53p ps=19.36u pd=9.68u
-XB7 mid7  sel7  fuse7 vss sg13_lv_nmos w=72u l=0.13u ng=16 as=13.77p ad=12.24p ps=87.12u pd=77.44u
+XB7 mid7  sel7  fuse7 vss sg13_lv_nmos w=18u l=0.13u ng=4 as=4.59p ad=3.06p ps=29.04u pd=19.36u
 XG7 mid7  selb7 vss   vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 
 * calibration input
 XA8 ncom  sel8  mid8 vss sg13_lv_nmos w=9u l=0.13u ng=2 as=3.06p ad=1.53p ps=19.36u pd=9.68u
-XB8 mid8  sel8  rcal  vss sg13_lv_nmos w=72u l=0.13u ng=16 as=13.77p ad=12.24p ps=87.12u pd=77.44u
+XB8 mid8  sel8  rcal  vss sg13_lv_nmos w=18u l=0.13u ng=4 as=4.59p ad=3.06p ps=29.04u pd=19.36u
 XG8 mid8  selb8 vss   vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 
 * equal to Rref by geometry

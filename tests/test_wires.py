@@ -290,11 +290,9 @@ def front_gds():
     return drawn("front")
 
 
-def test_front_misses_the_wire_budget(front_gds):
-    # the drawn front end's 0.26 um tracks and single Via2 cuts put every threshold over 10 ohm
+def test_front_meets_the_wire_budget(front_gds):
     result = run_wires("--cell", "front", "--gds", str(front_gds))
-    assert result.returncode == 1, result.stdout + result.stderr
-    assert "over the 10 ohm wire budget" in result.stderr
+    assert result.returncode == 0, result.stdout + result.stderr
     rows = [line.split()[0] for line in result.stdout.splitlines() if line.startswith(("fuse", "rcal"))]
     assert rows == [f"fuse{k}" for k in range(8)] + ["rcal"]
 
