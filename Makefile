@@ -6,7 +6,7 @@ PYTHON ?= python3
 # blocks drawn by layout/CELL.tcl, each with its own signoff/CELL.toml
 DRAWN := core bias front
 
-.PHONY: all build typ corners mc test logic logic64 flow layout core centroid check clean
+.PHONY: all build typ corners mc test logic logic64 flow layout core centroid wires check clean
 
 all: build
 
@@ -80,11 +80,17 @@ core: layout build
 centroid: layout
 	@for cell in $(DRAWN); do $(PYTHON) -m etfuse.centroid --cell $$cell || exit 1; done
 
+# wire resistance of the drawn read paths, from the GDS: front end's fuse paths against the Rcal
+# path, and the bias units' source drops
+wires: layout
+	$(PYTHON) -m etfuse.wires --cell front
+	$(PYTHON) -m etfuse.wires --cell bias
+
 # everything CI runs: build, tests, the cosim smoke deck, every configuration in signoff/, and the open items
 # The configurations run side by side, each into its own log, which is printed whole in a fixed order.
 CONFIGS = $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-check: build layout test centroid
+check: build layout test centroid wires
 	@status=0; mkdir -p build/logs; \
 	echo "== tb/cosim_smoke.sh"; bash tb/cosim_smoke.sh || status=1; \
 	$(PYTHON) doc/cpu_sampler.py build/logs/ngspice_cpu.tsv & sampler=$$!; \
