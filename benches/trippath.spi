@@ -24,10 +24,10 @@ Vpar_mode par_mode 0 {margin_mode}
 Vpar_gear par_gear 0 {gear}
 
 * the calibration resistor's value at this corner, from a bench copy of it without mismatch,
-* drawn as it is: two series strips of 2.5u x 38.4u
+* drawn as it is: two series strips of 3.25u x 49.92u
 Icopy 0 copy_top 20u
-XRcopy1 copy_top copy_mid 0 rppd w=2.5u l=38.4u b=0 mm_ok=0
-XRcopy2 copy_mid 0 0 rppd w=2.5u l=38.4u b=0 mm_ok=0
+XRcopy1 copy_top copy_mid 0 rppd w=3.25u l=49.92u b=0 mm_ok=0
+XRcopy2 copy_mid 0 0 rppd w=3.25u l=49.92u b=0 mm_ok=0
 
 * one armed stop a window: each is disarmed at its first pause
 Varm_size arm_size 0 1

@@ -23,6 +23,7 @@ set at_second 3.4
 set y_row 0.0
 set y_bar -2.8
 set y_exit -3.0
+set y_hop -2.7
 set y_vss -3.4
 set y_nref -4.3
 set y_ncom -6.6
@@ -38,6 +39,15 @@ set y_top 6.0
 # read-path widths: fuse wires, Rcal's run and its return
 set w_fuse 1.5
 set h_ncom 1.0
+
+# Rref and Rcal strips of 15.36 squares, with the near ends just under the channel. The array's
+# ring stands 1.7 um clear of the end strips.
+set res_w 3.25
+set res_l 49.92
+set res_pitch [expr {$res_w + 1.0}]
+set res_half [expr {$res_w / 2.0}]
+set ring_res_half [expr {2.5 * $res_pitch + $res_half + 1.7}]
+set y_near -10.52
 
 # pin stubs on the bottom edge reach past their wire on one side: fuse pins to the right, vss to
 # the left
@@ -128,11 +138,26 @@ proc comb {name} {
     expr {($x0 + $x1) / 2.0}
 }
 
+# a bare strip carried down on Metal1 to one cut under the device, then on Metal2 to a track at y
+proc drop_bare {name j y} {
+    global y_hop
+    set x [strip_x $name $j]
+    set bottom [expr {[lindex [strip_span $name] 0] + 0.04}]
+    rect metal1 [expr {$x - 0.13}] $y_hop [expr {$x + 0.13}] $bottom
+    via1 $x $y_hop
+    rect metal2 [expr {$x - 0.1}] [expr {$y - 0.15}] [expr {$x + 0.1}] $y_hop
+    rect via2 [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
+}
+
 # gate of a copy or of Sd's shunt tied to its own vss strip j, on Metal2 above the device
 proc gate_to_strip {name j} {
     lassign [gate_pin $name 1] xg yg
     set xs [strip_x $name $j]
     lassign [strip_span $name] bottom top
+    if {[info exists ::bare($name,$j)]} {
+        set top [expr {$top - 0.35}]
+        via1 $xs [expr {$top + 0.15}]
+    }
     rect metal2 [expr {$xs - 0.1}] $top [expr {$xs + 0.1}] [expr {$yg + 0.15}]
     rect metal2 [expr {min($xs, $xg) - 0.1}] [expr {$yg - 0.15}] [expr {max($xs, $xg) + 0.1}] [expr {$yg + 0.15}]
 }
@@ -191,7 +216,12 @@ proc first_half {name x} {
     set ::bare($name,0) 1
     set ::bare($name,2) 1
 }
-proc copy_half {name x} { device $name nmos $x 4.5 2 conn_gates 1 }
+# The copies are drawn bare as well: the generator's Metal2 over their strips put 12 fF
+# on nref, a third of a nanosecond of front_settle at slow_cold.
+proc copy_half {name x} {
+    device $name nmos $x 4.5 2 conn_gates 1 viadrn 0 viasrc 0
+    foreach j {0 1 2} { set ::bare($name,$j) 1 }
+}
 proc second_half {name x} { device $name nmos $x 4.5 4 conn_gates 1 }
 proc shunt {name x} { device $name nmos $x 0.5 1 }
 
@@ -208,13 +238,15 @@ load $top
 # sensed. It holds Sd's first half in the copy's place, with Sd's shunt and second half to its
 # left, and its first half is at x = 0.
 
-# slots 3 and 4 stand clear of the resistor array's ring and return, which are wider than slot 8
+# Slots 3 and 4 stand clear of the resistor array's ring and return, which are wider than slot 8.
+# The array is centred half a pitch right of XB8, so that Rcal's near strip is under it.
 set x_first(8) 0.0
+set x_res [expr {$x_first(8) + $at_second + $res_pitch / 2.0}]
 for {set i 0} {$i < 4} {incr i} {
-    set x_first($i) [expr {-12.5 - (3 - $i) * $slot_pitch}]
+    set x_first($i) [expr {$x_res - $ring_res_half - 5.95 - (3 - $i) * $slot_pitch}]
 }
 for {set i 4} {$i < 8} {incr i} {
-    set x_first($i) [expr {15.35 + ($i - 4) * $slot_pitch}]
+    set x_first($i) [expr {$x_res + $ring_res_half - 1.5 + ($i - 4) * $slot_pitch}]
 }
 
 for {set i 0} {$i <= 8} {incr i} {
@@ -244,13 +276,13 @@ for {set i 0} {$i <= 8} {incr i} {
     drop_ncom XA$i 1
     drop XG$i 1 $y_vss
     if {$i < 8} {
-        drop XL$i 1 $y_nref
-        drop XL$i 0 $y_vss
-        drop XL$i 2 $y_vss
+        drop_bare XL$i 1 $y_nref
+        drop_bare XL$i 0 $y_vss
+        drop_bare XL$i 2 $y_vss
         gate_to_strip XL$i 0
     }
 }
-drop XSdA 1 $y_nref
+drop_bare XSdA 1 $y_nref
 drop XSdG 1 $y_vss
 gate_to_strip XSdG 1
 
@@ -279,20 +311,18 @@ gate_to_strip XCcom 0
 gate_to_strip XCref 0
 
 # ---------------------------------------------------------------------------------------------
-# Rref and Rcal: each two series strips of 38.4 um, in the order D A B B A D with A for Rref,
+# Rref and Rcal: each two series strips, in the order D A B B A D with A for Rref,
 # B for Rcal and a dummy at each end. The near ends face the row, with Rcal's near strip under
 # XB8, and the far ends are joined at the bottom of the array, so Rcal's return runs down
 # beside the array to the vss pin much as a fuse wire runs down to its pin.
 
-set res_pitch 3.5
 box 0 0 0 0
-set res_cell [magic::gencell_makecell sg13g2::rppd w 2.5 l 38.4 guard 0 bar 0 doports 1]
+set res_cell [magic::gencell_makecell sg13g2::rppd w $res_w l $res_l guard 0 bar 0 doports 1]
 load $res_cell
 set res_near [lindex [label_xy R1] 1]
 set res_far [lindex [label_xy R2] 1]
 load $top
-set x_res [expr {$x_fuse(8) + 1.75}]
-set y_res -30.0
+set y_res [expr {$y_near - $res_near}]
 
 set order {XRd1 XRref1 XRcal1 XRcal2 XRref2 XRd2}
 set nets {
@@ -315,33 +345,34 @@ foreach name $order {
     set res_x($name) $x
     incr k
 }
-set y_near [expr {$y_res + $res_near}]
 set y_far [expr {$y_res + $res_far}]
-set ring_res_left [expr {$x_res - 11.7}]
-set ring_res_right [expr {$x_res + 11.7}]
-set y_ring_res [expr {$y_res - 21.5}]
+set ring_res_left [expr {$x_res - $ring_res_half}]
+set ring_res_right [expr {$x_res + $ring_res_half}]
+set y_ring_res [expr {$y_far - 2.02}]
 set y_bottom [expr {$y_ring_res - 0.7}]
 
-# Each near end gets twelve cuts more than the generator's six, since the near ends of both
+# Each near end gets two rows of cuts above the generator's one, since the near ends of both
 # Rcal strips are on its read path.
 set y_head_top [expr {$y_near + 1.16}]
 foreach name $order {
     set x $res_x($name)
-    rect metal1 [expr {$x - 1.23}] [expr {$y_near - 0.185}] [expr {$x + 1.23}] $y_head_top
-    rect metal2 [expr {$x - 1.18}] [expr {$y_near - 0.225}] [expr {$x + 1.18}] $y_head_top
-    rect via1 [expr {$x - 1.13}] [expr {$y_near + 0.28}] [expr {$x + 1.13}] [expr {$y_head_top - 0.05}]
+    rect metal1 [expr {$x - $res_half + 0.02}] [expr {$y_near - 0.185}] [expr {$x + $res_half - 0.02}] $y_head_top
+    rect metal2 [expr {$x - $res_half + 0.07}] [expr {$y_near - 0.225}] [expr {$x + $res_half - 0.07}] $y_head_top
+    rect via1 [expr {$x - $res_half + 0.12}] [expr {$y_near + 0.28}] [expr {$x + $res_half - 0.12}] \
+        [expr {$y_head_top - 0.05}]
 }
 
 # far ends: Rcal's strips side by side on Metal1 and Metal2, Rref's over them on Metal3
 foreach {net} {cal_mid ref_mid} {
-    set x0 [expr {[tcl::mathfunc::min {*}$far_x($net)] - 1.18}]
-    set x1 [expr {[tcl::mathfunc::max {*}$far_x($net)] + 1.18}]
+    set x0 [expr {[tcl::mathfunc::min {*}$far_x($net)] - $res_half + 0.07}]
+    set x1 [expr {[tcl::mathfunc::max {*}$far_x($net)] + $res_half - 0.07}]
     if {$net eq "cal_mid"} {
         rect metal1 [expr {$x0 - 0.05}] [expr {$y_far - 1.12}] [expr {$x1 + 0.05}] [expr {$y_far + 0.185}]
         rect metal2 $x0 [expr {$y_far - 0.145}] $x1 [expr {$y_far + 0.145}]
     } else {
         foreach x $far_x($net) {
-            cuts via2 [expr {$x - 1.13}] [expr {$y_far - 0.1}] [expr {$x + 1.13}] [expr {$y_far + 0.1}]
+            cuts via2 [expr {$x - $res_half + 0.12}] [expr {$y_far - 0.1}] [expr {$x + $res_half - 0.12}] \
+                [expr {$y_far + 0.1}]
         }
         rect metal3 $x0 [expr {$y_far - 0.15}] $x1 [expr {$y_far + 0.15}]
     }
@@ -356,7 +387,7 @@ run $x_rtop $res_x(XRref1) 0.5
 set x_return $ring_res_right
 set k [llength $order]
 while {$k > 0 && [lindex [dict get $nets [lindex $order [expr {$k - 1}]]] 0] eq "vss"} { incr k -1 }
-set x_bar [expr {$res_x([lindex $order $k]) - 1.18}]
+set x_bar [expr {$res_x([lindex $order $k]) - $res_half + 0.07}]
 rect metal2 $x_bar [expr {$y_near - 0.225}] [expr {$x_return + $w_fuse / 2.0}] $y_head_top
 rect metal2 [expr {$x_return - $w_fuse / 2.0}] [expr {$y_bottom + 0.5}] [expr {$x_return + $w_fuse / 2.0}] $y_head_top
 pin vss metal2 [expr {$x_return - $w_fuse / 2.0 - $pin_lip}] $y_bottom [expr {$x_return + $w_fuse / 2.0}] \

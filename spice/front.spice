@@ -9,9 +9,11 @@ XSdG dmid vss  vss  vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.
 * carry the same switch drop and lose the same through the shunt
 * 8.0 kohm: 20 uA puts nref near 0.165 V, which lifts the pair source for headroom at fast_hot
 * Rref and Rcal are two series strips each, drawn D A B B A D (A Rref, B Rcal, D a dummy
-* strip on vss). Two 38.4u strips give what one 77u strip did, with the extra heads.
-XRref1 rtop    ref_mid vss rppd w=2.5u l=38.4u b=0
-XRref2 ref_mid vss     vss rppd w=2.5u l=38.4u b=0
+* strip on vss). The kit scales rppd mismatch with the root of the area, so the strips are
+* as large as the settling allows. Their capacitance slows the way back from an open fuse,
+* and front_settle at slow_cold went over its 90 ns aim with 3.5u x 53.76u (extracted layout).
+XRref1 rtop    ref_mid vss rppd w=3.25u l=49.92u b=0
+XRref2 ref_mid vss     vss rppd w=3.25u l=49.92u b=0
 
 * leakage copies
 * Eight first halves are off on ncom in calibration and in every read, each from ncom into
@@ -98,11 +100,11 @@ XB8 mid8  sel8  rcal  vss sg13_lv_nmos w=18u l=0.13u ng=4 as=4.59p ad=3.06p ps=2
 XG8 mid8  selb8 vss   vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 
 * equal to Rref by geometry
-XRcal1 rcal    cal_mid vss rppd w=2.5u l=38.4u b=0
-XRcal2 cal_mid vss     vss rppd w=2.5u l=38.4u b=0
+XRcal1 rcal    cal_mid vss rppd w=3.25u l=49.92u b=0
+XRcal2 cal_mid vss     vss rppd w=3.25u l=49.92u b=0
 
 * end dummies of the resistor array
-XRd1 vss vss vss rppd w=2.5u l=38.4u b=0
-XRd2 vss vss vss rppd w=2.5u l=38.4u b=0
+XRd1 vss vss vss rppd w=3.25u l=49.92u b=0
+XRd2 vss vss vss rppd w=3.25u l=49.92u b=0
 
 .ends front
