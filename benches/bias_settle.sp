@@ -9,10 +9,11 @@ Vbias vdd_bias 0 {vdd}
 Vhigh high 0 {vdd}
 Vlow low 0 0
 
-* bias sink, 10 uA mirrored by NMOS from a bench rail
+* bias sink mirrored by NMOS from a bench rail, run at 9, 10 and 11 uA, with the pin's 1 pF
 Ibref high nsink 10u
 XMsd nsink nsink 0 0 sg13_lv_nmos w=8u l=8u as=2.72p ad=2.72p ps=16.7u pd=16.7u
 XMsk ibias nsink 0 0 sg13_lv_nmos w=8u l=8u as=2.72p ad=2.72p ps=16.7u pd=16.7u
+Cpin ibias 0 1p
 
 * power-down as in the top cell; the block has sat in power-down since the operating point
 Vpd pd_a 0 PWL(0 {vdd} {t_pd} {vdd} {t_pd + 0.2n} 0)
@@ -26,9 +27,11 @@ Ximodeb1 imode1b low vdd 0 sg13g2_inv_1
 
 Xbias ibias nref ncom vtail pbias pd pdb imode0 imode0b imode1b vdd_bias 0 bias
 
-* ammeters between the bias outputs and the loads
+* ammeters between the bias outputs and the loads, and the wire between the blocks
 Vmref nref nref_load 0
 Vmcom ncom ncom_load 0
+Cwref nref 0 40f
+Cwcom ncom 0 40f
 
 * front end with the calibration input selected, fuse pins on bench resistors
 Xsel8 sel8 high vdd 0 sg13g2_buf_1
@@ -84,74 +87,93 @@ Xqbuf qbuf q vdd 0 sg13g2_buf_1
 
 .control
 set num_threads=1
-* A 2 ns step limit resolves the settling time to well under 1 % of the 800 ns bar; the
-* pd edge itself is a breakpoint.
-tran 1n 5.2u 0 2n
+set settled = 1
+set worst = 0
+set idd_worst = 0
+foreach sink 9 10 11
+  let sink_current = $sink * 1e-6
+  alter ibref dc = $&sink_current
 
-* final values from the last 400 ns, and the drift against the 400 ns before them
-let t_end = 5.2u
-let ifus_final = 0
-let iref_final = 0
-let vtail_final = 0
-let ifus_early = 0
-let iref_early = 0
-meas tran ifus_final avg i(vmcom) from=4.8u to=5.2u
-meas tran iref_final avg i(vmref) from=4.8u to=5.2u
-meas tran vtail_final avg v(vtail) from=4.8u to=5.2u
-meas tran ifus_early avg i(vmcom) from=4.4u to=4.8u
-meas tran iref_early avg i(vmref) from=4.4u to=4.8u
-let t_pd_fall = -1
-meas tran t_pd_fall when v(pd)=0.6 fall=1
-let idd_pd = 1
-meas tran idd_pd avg i(vbias) from=100n to=190n
+  * A 2 ns step limit resolves the settling time to well under 1 % of the 800 ns bar; the
+  * pd edge itself is a breakpoint.
+  tran 1n 5.2u 0 2n
 
-if ifus_final < 1u or iref_final < 1u or t_pd_fall < 0
-  echo "bias_settle: no branch current at the end of the run, or pd never fell, so no settling time is printed"
-  quit 1
+  * final values from the last 400 ns, and the drift against the 400 ns before them
+  let ifus_final = 0
+  let iref_final = 0
+  let vtail_final = 0
+  let ifus_early = 0
+  let iref_early = 0
+  meas tran ifus_final avg i(vmcom) from=4.8u to=5.2u
+  meas tran iref_final avg i(vmref) from=4.8u to=5.2u
+  meas tran vtail_final avg v(vtail) from=4.8u to=5.2u
+  meas tran ifus_early avg i(vmcom) from=4.4u to=4.8u
+  meas tran iref_early avg i(vmref) from=4.4u to=4.8u
+  let t_pd_fall = -1
+  meas tran t_pd_fall when v(pd)=0.6 fall=1
+  let idd_pd = 1
+  meas tran idd_pd avg i(vbias) from=100n to=190n
+
+  if ifus_final < 1u or iref_final < 1u or t_pd_fall < 0
+    echo "bias_settle: no branch current at the end of the $sink uA run, or pd never fell, so no settling time is printed"
+    quit 1
+  end
+  let drift_ppm = 1e6 * max(abs(ifus_final / ifus_early - 1), abs(iref_final / iref_early - 1))
+
+  * last time each part leaves its band
+  let error_fus = abs(i(vmcom) / ifus_final - 1)
+  let error_ref = abs(i(vmref) / iref_final - 1)
+  let error_tail = abs(v(vtail) - vtail_final)
+  let t_fus = -1
+  let t_ref = -1
+  let t_tail = -1
+  meas tran t_fus when error_fus=1e-3 cross=last
+  meas tran t_ref when error_ref=1e-3 cross=last
+  meas tran t_tail when error_tail=1e-3 cross=last
+  if t_fus < 0 or t_ref < 0 or t_tail < 0
+    echo "bias_settle: a part never crosses its band in the $sink uA run, so no settling time is printed"
+    quit 1
+  end
+
+  let fus_ns = (t_fus - t_pd_fall) * 1e9
+  let ref_ns = (t_ref - t_pd_fall) * 1e9
+  let tail_ns = (t_tail - t_pd_fall) * 1e9
+  let settle_ns = max(max(fus_ns, ref_ns), tail_ns)
+  let ifus_ua = ifus_final * 1e6
+  let iref_ua = iref_final * 1e6
+  let ratio_error_ppm = (ifus_final / iref_final - 1) * 1e6
+  let vtail_v = vtail_final
+  echo "fus_{$sink}ua_ns = $&fus_ns"
+  echo "ref_{$sink}ua_ns = $&ref_ns"
+  echo "tail_{$sink}ua_ns = $&tail_ns"
+  echo "ifus_{$sink}ua_ua = $&ifus_ua"
+  echo "iref_{$sink}ua_ua = $&iref_ua"
+  echo "ratio_error_{$sink}ua_ppm = $&ratio_error_ppm"
+  echo "vtail_{$sink}ua_v = $&vtail_v"
+  echo "drift_{$sink}ua_ppm = $&drift_ppm"
+  if drift_ppm > 100
+    echo "bias_settle: the final currents of the $sink uA run still drift"
+    set settled = 0
+  else
+    echo "settle_{$sink}ua_ns = $&settle_ns"
+    let worst = max($worst, settle_ns)
+    set worst = "$&worst"
+  end
+  if idd_pd < 0.5
+    let idd_worst = max($idd_worst, -idd_pd * 1e9)
+    set idd_worst = "$&idd_worst"
+  else
+    echo "bias_settle: no power-down current in the $sink uA run"
+    quit 1
+  end
+  destroy all
 end
-let drift_ppm = 1e6 * max(abs(ifus_final / ifus_early - 1), abs(iref_final / iref_early - 1))
 
-* last time each part leaves its band
-let error_fus = abs(i(vmcom) / ifus_final - 1)
-let error_ref = abs(i(vmref) / iref_final - 1)
-let error_tail = abs(v(vtail) - vtail_final)
-let t_fus = -1
-let t_ref = -1
-let t_tail = -1
-meas tran t_fus when error_fus=1e-3 cross=last
-meas tran t_ref when error_ref=1e-3 cross=last
-meas tran t_tail when error_tail=1e-3 cross=last
-if t_fus < 0 or t_ref < 0 or t_tail < 0
-  echo "bias_settle: a part never crosses its band, so no settling time is printed"
-  quit 1
-end
-
-let fus_ns = (t_fus - t_pd_fall) * 1e9
-let ref_ns = (t_ref - t_pd_fall) * 1e9
-let tail_ns = (t_tail - t_pd_fall) * 1e9
-let settle_ns = max(max(fus_ns, ref_ns), tail_ns)
-let ifus_ua = ifus_final * 1e6
-let iref_ua = iref_final * 1e6
-let ratio = ifus_final / iref_final
-let ratio_error_ppm = (ratio - 1) * 1e6
-let idd_pd_na = -idd_pd * 1e9
-let vtail_v = vtail_final
-echo "fus_ns = $&fus_ns"
-echo "ref_ns = $&ref_ns"
-echo "tail_ns = $&tail_ns"
-echo "ifus_ua = $&ifus_ua"
-echo "iref_ua = $&iref_ua"
-echo "ratio = $&ratio"
-echo "ratio_error_ppm = $&ratio_error_ppm"
-if idd_pd < 0.5
-  echo "idd_pd_na = $&idd_pd_na"
-end
-echo "vtail_v = $&vtail_v"
-echo "drift_ppm = $&drift_ppm"
-if drift_ppm > 100
-  echo "bias_settle: the final currents still drift, so no settling time is printed"
+echo "idd_pd_na = $idd_worst"
+if $settled = 0
+  echo "bias_settle: a run still drifts at its end, so no worst settling time is printed"
 else
-  echo "settle_ns = $&settle_ns"
+  echo "settle_ns = $worst"
 end
 rusage all
 .endc
