@@ -19,7 +19,7 @@ Pins
      - 1.08 to 1.32 V
    * - ibias
      - in
-     - 10 uA drawn out of the pin by an NMOS current sink
+     - 10 uA within 10 % drawn out of the pin by an NMOS current sink, with at most 1 pF on the pin
    * - clk
      - in
      - 10 MHz, 50 % duty
@@ -34,10 +34,10 @@ Pins
      - test mode: calibration is skipped and trim_in is held for the reads
    * - margin<1:0>
      - in
-     - test mode, sampled after reset release: 00 normal read, 01 high threshold (fuse current 10 uA, trip at 2 Rcal), 10 low threshold (40 uA, trip at Rcal/2), 11 reads as normal; calibration always runs at 20 uA
+     - test mode, taken on the first falling clock edge after the release of reset: 00 normal read, 01 high threshold (fuse current 10 uA, trip at 2 Rcal), 10 low threshold (40 uA, trip at Rcal/2), 11 reads as normal; calibration always runs at 20 uA
    * - fuse<7:0>
      - analog
-     - one pin a fuse; each fuse returns to vss
+     - one pin a fuse; each fuse returns to the front end's vss pin (see Read paths and their wires)
    * - data<7:0>
      - out
      - the fuse bits, settled one cycle before valid rises
@@ -90,7 +90,7 @@ Operation
 
 Every step lasts two clock cycles, from one falling edge to the next but one. The last step of the settle phase is a step like a trial's, with Seq open and one strobe, but its decision is dropped. It gives the first trial (or, with trim_ovr, the first read) a decision 200 ns before it, as every later trial and read has. Without it the first trial followed the eight settle cycles with the latch in reset and decided apart from the others, by 0.4 mV or more at slow_cold, where it ended one code off (design notes, "The first trial after the settle cycles"). Select and code change on the falling edge that starts the step, so the fuse node has 150 ns to settle before the strobe. On the next falling edge cmp_en rises, and the clock gate (sg13g2_lgcp_1) passes the rising edge 50 ns later as the strobe. The falling edge 50 ns after the strobe uses q and starts the next step. The equaliser Seq shorts ``out`` to ``diode`` at all other times. It opens on the falling edge 50 ns before each strobe and closes on the falling edge 50 ns after it, driven by the controller output ``eq``, the inverse of cmp_en from a flop of its own on the same falling edge. While it is closed, both load devices act as one diode carrying the whole tail current, so the load's 10 pF gate node stays at its balanced level whatever the last fuse was, and every decision starts from balance. For example, a fuse read right after an open one (ncom at the supply) still reads 0 at -1 mV at slow_cold (fuses deck with those margins lowered, extracted core, no mismatch). The NOR latch holds q from the decision to the next strobe, so q is stable for 50 ns either side of the edge that uses it. The SAR keeps a trial bit when q = 0. During calibration the rounding unit adds one unit current to ``diode``, which moves the trip point by half a step, so the held code leaves a residue within half a step either way. For example, an offset of +0.6 steps ends at code 15, and one of +0.4 steps stays at code 16. Data and cal_err take their final values on the falling edge that ends the last read, and valid rises one cycle later, on the falling edge before the 37th rising edge after the release of rst_n (the 27th in test mode), 5.1 us after the start of the supply ramp in the read bench. A consumer that latches the data on valid's rising edge therefore sees them settled for 100 ns.
 
-In a margin mode, sampled from margin<1:0> with trim_ovr after reset release, the controller's imode<1:0> changes the fuse current during the eight reads only. It changes on the falling edge that selects fuse 0 and returns to 00 on the edge that enters done, so calibration always runs at 20 uA and the held code is the normal one. At the high threshold (01) unit 1 of the fuse branch goes to its dump and 10 uA reach ncom. At the low threshold (10) units 2 and 3 turn on into ncom and 40 uA reach it. A read trips where ncom equals its calibration level, near nref, so the threshold moves to about 2 Rcal or Rcal/2 (see Margin modes).
+In a margin mode, taken from margin<1:0> with trim_ovr on the first falling clock edge after the release of reset, the controller's imode<1:0> changes the fuse current during the eight reads only. It changes on the falling edge that selects fuse 0 and returns to 00 on the edge that enters done, so calibration always runs at 20 uA and the held code is the normal one. At the high threshold (01) unit 1 of the fuse branch goes to its dump and 10 uA reach ncom. At the low threshold (10) units 2 and 3 turn on into ncom and 40 uA reach it. A read trips where ncom equals its calibration level, near nref, so the threshold moves to about 2 Rcal or Rcal/2 (see Margin modes).
 
 Read threshold
 --------------
@@ -118,7 +118,7 @@ A fuse of 7.0 kohm or less reads 0 and one of 9.0 kohm or more reads 1 at the th
 Margin modes
 ------------
 
-The margin modes screen the fuses at test. margin<1:0> is sampled with trim_ovr after reset release, calibration runs at 20 uA as always, and only the reads change their fuse current, so the threshold moves while ncom at the threshold stays where nref is.
+The margin modes screen the fuses at test. margin<1:0> is taken with trim_ovr on the first falling clock edge after the release of reset, calibration runs at 20 uA as always, and only the reads change their fuse current, so the threshold moves while ncom at the threshold stays where nref is.
 
 .. list-table:: Trimmed trip resistance in each mode, CI run: the margin bench without mismatch, and the trip bench's 20 seeds for the normal mode; the error is against the aim with Rcal from the bench copy at each corner (8.01, 8.72 and 7.35 kohm)
    :header-rows: 1
@@ -159,7 +159,7 @@ Blocks
 
 The unit size is set by the settling after pd falls, not by matching. pbias slews from vdd on the pin's 10 uA and then settles on the diode's 1/gm, and 0.1 % of a branch current is only 0.2 mV of pbias. With 16u/8u units (0.1 % sigma between two units and two) it carried about 10 pF and the branches took 1.39 to 1.75 us, against the 800 ns settle phase. With 8u/4u units they take 0.62 to 0.78 us (bias_settle, below). The branch mismatch is then about 0.2 % sigma. It does not move the read threshold in resistance, because the fuse branch carries the same current in calibration and in every read, but it enters the calibration input in the margin frame (the model's mirror share, 0.55 mV sigma at slow_cold; see Yield model).
 
-**Front end** (``spice/front.spice``, drawn by ``layout/front.tcl``). The reference branch and the mux are one cell. Rref and Rcal are rppd, each two series strips of 2.5 x 38.4 um (8.0 kohm), drawn in the order dummy, Rref, Rcal, Rcal, Rref, dummy, so that their match, which is the read threshold and which calibration cannot see, comes from a common centroid. nref sits at 0.153 to 0.173 V over the corners. Each of the nine mux inputs is a T-switch: a first half of 9u/0.13u from ncom to a midpoint, a second half of 72u/0.13u from the midpoint to the fuse pin (or Rcal), and a shunt of 0.5u/0.13u that holds the midpoint at vss while the input is deselected. The pair has the series resistance of one 8u switch (1/9 + 1/72 = 2/16), about 100 ohm. An off first half therefore always sees ncom against a grounded midpoint, and what it leaks no longer depends on the fuse behind it: with the seven other fuses open (10 Mohm) the trimmed trip point moves by -0.0004 mV at fast_hot, against +1.55 mV with the single switches of the second cut (patterns bench, schematic front end, extracted core, no mismatch). The reference branch carries a copy of a selected T-switch (Sd), so nref has the same drop, and eight always-off copies of a first half (L0 to L7), so nref loses what the eight off first halves take from ncom. Minimum length keeps the leakage low, because the halo implant raises the threshold there. The first half is only 9u because the mismatch of that leakage grows with the root of its width: eight first halves against their copies differ by 9.0 nA sigma at fast_hot (op points, 100 seeds), 0.07 mV at the input, against 12.2 nA with 16u halves. Calibration takes that difference out, since the same eight first halves are off in calibration and in every read but one, so what reaches a read is the calibration input's first half against the selected fuse's, about 3.3 to 3.8 nA sigma (0.03 mV) by a single-device estimate of the plan review. Each select and its complement come from two chained sg13g2_inv_1, the first driving the shunt and the second the halves, so a newly selected shunt opens before its halves close. On deselection the shunt closes about 0.2 ns before the halves open, which leaves no error at the next strobe that the benches can see. The mux row holds nine slots, each with a first half on ncom, its copy on nref 2.32 um beside it (Sd in slot 8), the shunt and the second half, so that ncom and nref run over the same span past the same devices. Each input also has a 2u/0.13u PMOS to vss gated by the other input. It keeps ncom within about |VTP| of nref when an open fuse pulls ncom up, which brings the next read's fuse node back within 0.1 mV in 98 ns at slow_cold instead of 104 ns (front_settle, below). With the inputs together both clamps are off and alike (0.06 nA each at fast_hot), so they do not move the threshold.
+**Front end** (``spice/front.spice``, drawn by ``layout/front.tcl``). The reference branch and the mux are one cell. Rref and Rcal are rppd, each two series strips of 3.25 x 49.92 um (8.0 kohm), drawn in the order dummy, Rref, Rcal, Rcal, Rref, dummy, so that their match, which is the read threshold and which calibration cannot see, comes from a common centroid. The kit scales rppd's mismatch with the root of the area, so the strips are as large as the settling allows: two strip pairs of 1000 draws at slow_cold differ by 0.21 mV sigma at 20 uA with these strips against 0.28 mV with the earlier 2.5 x 38.4 um ones, and 3.5 um strips took front_settle at slow_cold over its 90 ns aim. nref sits at 0.153 to 0.173 V over the corners. Each of the nine mux inputs is a T-switch: a first half of 9u/0.13u from ncom to a midpoint, a second half of 18u/0.13u from the midpoint to the fuse pin (or Rcal), and a shunt of 0.5u/0.13u that holds the midpoint at vss while the input is deselected. The second half was 72u. Its channel and junctions load the read node while it is on, and at 72u they cost 5 ns of the settling at slow_cold for 130 ohm less switch, which every input has alike, so calibration cancels it. An off first half always sees ncom against a grounded midpoint, so what it leaks does not depend on the fuse behind it: with the seven other fuses open (10 Mohm) the trimmed trip point moves by -0.0004 mV at fast_hot, against +1.55 mV with the single switches of the second cut (patterns bench, schematic front end, extracted core, no mismatch). The reference branch carries a copy of a selected T-switch (Sd), so nref has the same drop, and eight always-off copies of a first half (L0 to L7), so nref loses what the eight off first halves take from ncom. Minimum length keeps the leakage low, because the halo implant raises the threshold there. The first half is only 9u because the mismatch of that leakage grows with the root of its width: eight first halves against their copies differ by 9.0 nA sigma at fast_hot (op points, 100 seeds), 0.07 mV at the input, against 12.2 nA with 16u halves. Calibration takes that difference out, since the same eight first halves are off in calibration and in every read but one, so what reaches a read is the calibration input's first half against the selected fuse's, about 3.3 to 3.8 nA sigma (0.03 mV) by a single-device estimate of the plan review. Each select and its complement come from two chained sg13g2_inv_1, the first driving the shunt and the second the halves, so a newly selected shunt opens before its halves close. On deselection the shunt closes about 0.2 ns before the halves open, which leaves no error at the next strobe that the benches can see. Each input also has a 2u/0.13u PMOS to vss with its gate on vss. It holds ncom at about 0.71 V at slow_cold when an open fuse pulls it up, which brings the next read's fuse node back within 0.1 mV in time (front_settle, below). Gated by the other input, as they first were, the clamps left ncom at 0.87 V, and the way back from there cost 4 ns more at the stated pin conditions. Both clamps sit at the inputs' common voltage in calibration and at every threshold, so they lose the same (5.0 nA each at fast_hot, single device at 0.154 V) and do not move the threshold.
 
 **Sense core** (``spice/core.spice``, drawn by ``layout/core.tcl``). The cell ``core`` holds the preamp, the DAC, the latch and Seq. Seq is an NMOS of 4u/0.13u in four fingers, about 0.4 kohm at slow_cold, wide enough to carry the whole tail current when a read drives the pair to one side.
 
@@ -731,9 +731,130 @@ The bias, drawn by ``layout/bias.tcl``. The diode and the six branch units are o
 
 .. image:: front_layout.png
 
-The front end, drawn by ``layout/front.tcl``. The mux row has nine slots, each with a first half on ncom, its copy on nref 2.32 um beside it (Sd in the calibration input's slot), the shunt and the 72u second half, so that ncom and nref run the same length past the same devices, spaced 1.5 um from every other track. The two clamps sit in an n-well ring at the left end. Rref and Rcal are six rppd strips of 2.5u x 38.4u at the right, in the order dummy, Rref, Rcal, Rcal, Rref, dummy, with each resistor's two strips joined at the far end; the resistor array sets the cell's height, so the select lines run up to the top edge. Magic writes rppd without EXTBlock, which the script adds inside each resistor cell with KLayout. ``python3 -m etfuse.centroid --cell front`` checks that Rref's and Rcal's strips share the array's centre between dummy strips, and that the nref row is the ncom row shifted by one pitch. The planted fault ``front_rcal_beside`` draws Rcal's strips beside Rref's, which DRC and LVS pass and the centroid check fails.
+The front end, drawn by ``layout/front.tcl``. The mux row has nine slots, each with the copy on nref, the first half, the shunt and the second half, and every slot is drawn alike, so that their own wiring cancels between a fuse's path and Rcal's. Slot 8, the calibration input, sits in the middle of the row with Sd beside it, the ncom and nref pins above it and the resistor array below it, so that the Rcal path's wire matches a fuse's (see Read paths and their wires). ncom runs under the row on a 1 um Metal3 track and nref on its own track 2.1 um away, and each first half reaches ncom through a pad of ten cuts. The first halves and their copies are drawn without the generator's Metal2 over their strips, which coupled ncom to the grounded midpoints beside it and nref to vss. The fuse wires run straight down to their pins on the bottom edge, 1.5 um wide. Rref and Rcal are six rppd strips of 3.25u x 49.92u in the order dummy, Rref, Rcal, Rcal, Rref, dummy, with each resistor's two strips joined at the far end, Rcal's on Metal1 and Metal2 and Rref's over them on Metal3, and Rcal's return runs down the array's right side to the vss pin much as a fuse wire runs to its pin. The clamps sit in an n-well ring right of slot 8. Magic writes rppd without EXTBlock, which the script adds inside each resistor cell with KLayout. ``python3 -m etfuse.centroid --cell front`` checks that Rref's and Rcal's strips share the array's centre between dummy strips, and that the nref copies sit one step from their first halves. The planted fault ``front_rcal_beside`` draws Rcal's strips beside Rref's, which DRC and LVS pass and the centroid check fails, and ``front_fuse_wire_narrow`` draws fuse 3's wire 0.3 um wide, which DRC and LVS pass and the wire check fails (-23.0 ohm against the Rcal path; DRC and LVS by ``signoff run signoff/front.toml --only drc,lvs`` on a patched copy).
 
-Each drawn block has a LEF abstract that Magic writes beside its GDS (pins on their labelled shapes, the rest as obstruction), which signoff's lef check judges in the block's own configuration.
+Abstracts
+~~~~~~~~~
+
+Each drawn block comes with a LEF abstract for the level above, written by its layout script beside the GDS. Every pin is one short shape at the block's edge, with its direction and use, and Metal1 to Metal5 are obstructed over the whole block except a halo round each pin on its own layer, so a router can reach a net only at its pin and cannot run a wire over or beside the inputs. This matters most for ncom, whose tap point is part of every fuse's read path (see Read paths and their wires). ``tests/test_lef.py`` reads each abstract and fails on a pin without direction or use, on a pin with more than one shape or away from the edge, and on a routing layer that leaves part of the block open, and it checks the edges in the tables below against the abstracts. signoff's lef check judges each abstract against its layout in the block's own configuration.
+
+The core's pins leave on Metal5, which the core uses for nothing else: a via stack from each net and a run to the nearest edge that has room, ending in a 0.5 um tab that is the pin.
+
+.. list-table:: Core abstract, 113.78 x 102.55 um
+   :header-rows: 1
+
+   * - Pins
+     - Direction
+     - Use
+     - Edge
+     - Layer
+   * - inp, inn
+     - input
+     - analog
+     - left
+     - Metal5
+   * - vtail, out, diode
+     - inout, output, output
+     - analog
+     - left
+     - Metal5
+   * - vdd, vss
+     - inout
+     - power, ground
+     - left
+     - Metal5
+   * - code4, codeb4, code3, codeb3, code2, codeb2, code1, codeb1, code0, codeb0, round, roundb, eq
+     - input
+     - signal
+     - top
+     - Metal5
+   * - pbias
+     - inout
+     - analog
+     - top
+     - Metal5
+   * - clkb
+     - input
+     - signal
+     - bottom
+     - Metal5
+   * - q, qb
+     - output
+     - signal
+     - bottom
+     - Metal5
+
+The bias's signal pins are Metal2 stubs on its left edge, facing the controller's kit cells, with ncom and nref on the right edge, facing the front end, and vdd and vss on Metal4 at the left corners.
+
+.. list-table:: Bias abstract, 99.30 x 46.00 um
+   :header-rows: 1
+
+   * - Pins
+     - Direction
+     - Use
+     - Edge
+     - Layer
+   * - ibias
+     - input
+     - analog
+     - left
+     - Metal2
+   * - pbias, vtail
+     - output
+     - analog
+     - left
+     - Metal2
+   * - pd, pdb, imode0, imode0b, imode1b
+     - input
+     - signal
+     - left
+     - Metal2
+   * - vdd, vss
+     - inout
+     - power, ground
+     - left
+     - Metal4
+   * - ncom, nref
+     - output
+     - analog
+     - right
+     - Metal2
+
+The front end's pins are Metal2 stubs 0.5 um deep, each wider than the wire behind it on one side, so that the abstract's pin is the stub alone. The selects and the inputs sit on the top edge, facing the bias and the core, and the fuses and vss on the bottom edge.
+
+.. list-table:: Front end abstract, 91.26 x 69.72 um
+   :header-rows: 1
+
+   * - Pins
+     - Direction
+     - Use
+     - Edge
+     - Layer
+   * - ncom, nref
+     - inout
+     - analog
+     - top
+     - Metal2
+   * - sel0, sel1, sel2, sel3, sel4, sel5, sel6, sel7, sel8, selb0, selb1, selb2, selb3, selb4, selb5, selb6, selb7, selb8
+     - input
+     - signal
+     - top
+     - Metal2
+   * - vdd
+     - inout
+     - power
+     - top
+     - Metal2
+   * - fuse0, fuse1, fuse2, fuse3, fuse4, fuse5, fuse6, fuse7
+     - inout
+     - analog
+     - bottom
+     - Metal2
+   * - vss
+     - inout
+     - ground
+     - bottom
+     - Metal2
 
 
 etfuse64
@@ -762,10 +883,10 @@ Pins
      - program supply, 3.0 to 3.3 V while programming, the rating of the 3.3 V devices; a read is right with vqps at 0 V or at 3.0 to 3.3 V
    * - ibias, clk, rst_n, pd, trim_ovr, trim_in<4:0>
      - in
-     - as in etfuse
+     - as in etfuse; pd is honoured only once valid has risen, and valid stays low in program mode, so pd is ignored there
    * - prog_en
      - in
-     - sampled at reset release; 1 selects program mode, in which no power-up read is made
+     - taken on the first falling clock edge after the release of reset; 1 selects program mode, in which no power-up read is made
    * - prog_go
      - in
      - a rising edge starts one program pulse on the fuse at addr; it passes two flops, and edges while a pulse or its verify runs are ignored
@@ -774,7 +895,7 @@ Pins
      - fuse to program, row in addr<5:3> and column in addr<2:0>; latched about 300 ns after prog_go rises, so it must be stable by then
    * - margin<1:0>
      - in
-     - sampled at reset release: 00 normal read, 01 high threshold (10 uA, trip at 2 Rcal), 10 low threshold (40 uA, trip at Rcal/2), 11 reads as normal; ignored in program mode
+     - taken on the first falling clock edge after the release of reset: 00 normal read, 01 high threshold (10 uA, trip at 2 Rcal), 10 low threshold (40 uA, trip at Rcal/2), 11 reads as normal; ignored in program mode
    * - data<63:0>
      - out
      - fuse 8 r + c in bit 8 r + c, settled before valid rises
@@ -788,7 +909,7 @@ Pins
 Read
 ----
 
-A read follows etfuse's sequence. After reset release the controller lets the path settle for eight cycles with the mode's leg selected, calibrates against that leg with the five-trial search, then reads the 64 fuses row by row with the code held, two cycles a fuse. Each row starts with one settle step, with the row's wlr raised and column 0 selected and its strobe dropped, so the read takes 72 steps, and valid rises 16.4 us after reset release (17.9 us after the start of the bench's 1 us supply ramp). wlr of a row stays at vdd for its eight reads, and every column that is neither read nor programmed has its bl held at vss.
+A read follows etfuse's sequence. After reset release the controller lets the path settle for eight cycles with the mode's leg selected, calibrates against that leg with the five-trial search, then reads the 64 fuses row by row with the code held, two cycles a fuse. Each row starts with one settle step, with the row's wlr raised and column 0 selected and its strobe dropped, so the read takes 72 steps, and valid rises 16.4 us after reset release. The array bench starts from the operating point with the supplies up and reset held for 1.5 us, and its power_up figure (17.9 us) counts those 1.5 us, as etfuse's read bench counts its supply ramp and reset. wlr of a row stays at vdd for its eight reads, and every column that is neither read nor programmed has its bl held at vss.
 
 Margin modes
 ------------

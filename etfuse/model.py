@@ -837,13 +837,27 @@ def cpu_self():
     return usage.ru_utime + usage.ru_stime
 
 
+def mismatch_seeds():
+    """The mismatch draws' seeds: 20 unless the bench's draws parameter asks for more."""
+    text = os.environ.get("SIGNOFF_DRAWS")
+    if text is None:
+        return MISMATCH_SEEDS
+    try:
+        draws = int(float(text))
+    except ValueError:
+        raise ModelError(f"SIGNOFF_DRAWS is {text!r}, not a number of draws") from None
+    if draws < 2:
+        raise ModelError(f"the mismatch run needs at least 2 draws, not {draws}")
+    return tuple(range(MISMATCH_SEEDS[0], MISMATCH_SEEDS[0] + draws))
+
+
 def bench(seeds):
     """Inside a sign-off bench: block runs at the bench's corner, then the model."""
     folder = os.environ.get("SIGNOFF_DIR")
     if not folder:
         raise ModelError("SIGNOFF_DIR is not set")
     runner = Runner(folder)
-    params = parameters(runner.blocks(), runner.mismatch(), runner.noise())
+    params = parameters(runner.blocks(), runner.mismatch(mismatch_seeds()), runner.noise())
     cpu_blocks = cpu_children()
     start = cpu_self()
     parts = draw_parts(params, seeds)
@@ -884,18 +898,22 @@ def parameters_from_log(text):
     return params, figures["cpu_blocks_s"]
 
 
-def standalone(corner, folder):
+def standalone(corner, folder, draws=None):
     """Block runs at one corner through `signoff sim`, which supplies the header and netlist."""
     if not (ROOT / "build" / "layout" / "core.gds").is_file():
         drawn = subprocess.run(["bash", "layout/draw.sh"], cwd=ROOT, stdout=subprocess.DEVNULL)
         if drawn.returncode != 0:
             raise ModelError("the sense core could not be drawn (bash layout/draw.sh failed)")
     command = ["signoff", "sim", str(CONFIG.relative_to(ROOT)), "model", "--corner", corner, "--out", str(folder)]
+    if draws is not None:
+        command += ["--at", f"draws={draws}"]
     try:
         process = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
     except OSError as error:
         raise ModelError(f"cannot start signoff: {error}") from None
-    log = Path(folder) / "spec" / "model" / corner / "command.log"
+    # a run with --at lands in a folder named after its point, such as typ_draws_100.0
+    logs = sorted((Path(folder) / "spec" / "model").glob(f"{corner}*/command.log"))
+    log = logs[0] if len(logs) == 1 else Path(folder) / "spec" / "model" / corner / "command.log"
     if process.returncode != 0 or not log.is_file():
         tail = "\n".join((process.stdout + process.stderr).splitlines()[-8:])
         raise ModelError(f"the block runs at {corner} failed:\n{tail}")
@@ -909,11 +927,14 @@ def main(argv=None):
     parser.add_argument("--trip", help="trip bench output folder, for the untrimmed offset and the residue")
     parser.add_argument("--plot", help="write the yield curve to this PNG")
     parser.add_argument("--out", help="folder for the block runs (default build/model/CORNER)")
+    parser.add_argument("--draws", type=int, help=f"mismatch draws of the block runs (default {len(MISMATCH_SEEDS)})")
     parser.add_argument("--bench", action="store_true", help="run inside a sign-off bench")
     args = parser.parse_args(argv)
     try:
         if args.seeds < 1:
             raise ModelError(f"--seeds must be at least 1, not {args.seeds}")
+        if args.draws is not None and args.draws < 2:
+            raise ModelError(f"--draws must be at least 2, not {args.draws}")
         kit = pdk_root() / "ihp-sg13g2"
         if not kit.is_dir():
             raise ModelError(f"the IHP SG13G2 kit is not under {kit.parent}")
@@ -928,7 +949,7 @@ def main(argv=None):
         # read the trip run first, so a bad folder fails before the block runs
         trip = read_trip_run(args.trip, corner) if args.trip else None
         folder = Path(args.out).resolve() if args.out else ROOT / "build" / "model" / corner
-        params, cpu_blocks = standalone(corner, folder)
+        params, cpu_blocks = standalone(corner, folder, args.draws)
         if trip is not None:
             params = trip_parameters(params, trip)
         start = cpu_self()
@@ -936,7 +957,8 @@ def main(argv=None):
         rows = yield_table(params, parts)
         figures = summary(params, parts)
         cpu_seeds = cpu_self() - start
-        block_run = folder / "spec" / "model" / corner
+        runs = sorted((folder / "spec" / "model").glob(f"{corner}*/command.log"))
+        block_run = runs[0].parent if len(runs) == 1 else folder / "spec" / "model" / corner
         if block_run.is_relative_to(ROOT):
             block_run = block_run.relative_to(ROOT)
         print(report(corner, params, rows, figures, args.seeds, cpu_blocks, cpu_seeds, block_run))

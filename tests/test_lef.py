@@ -133,3 +133,53 @@ def test_good_case_passes():
 def test_bad_cases_fail(case, says):
     found = problems((CASES / case).read_text())
     assert any(says in problem for problem in found), found
+
+
+# the datasheet's abstract tables: one list-table a block, captioned "<Block> abstract, ..."
+DATASHEET = ROOT / "doc" / "datasheet.rst"
+CAPTIONS = {"Core": "core", "Bias": "bias", "Front end": "front"}
+
+
+def datasheet_tables(text):
+    tables = {}
+    for match in re.finditer(r"^\.\. list-table:: (.+?) abstract, .*?\n((?:\n|   .*\n)+)", text, re.M):
+        block = CAPTIONS[match.group(1)]
+        rows, row = [], None
+        for line in match.group(2).splitlines():
+            if line.startswith("   * - "):
+                row = [line[7:].strip()]
+                rows.append(row)
+            elif line.startswith("     - ") and row is not None:
+                row.append(line[7:].strip())
+        tables[block] = rows[1:]
+    return tables
+
+
+def edge_of(block, rect):
+    x0, y0, x1, y1 = block
+    a, b, c, d = rect
+    for side, touches in (("left", abs(a - x0) < EDGE_UM), ("right", abs(c - x1) < EDGE_UM),
+                          ("bottom", abs(b - y0) < EDGE_UM), ("top", abs(d - y1) < EDGE_UM)):
+        if touches:
+            return side
+    return None
+
+
+@pytest.mark.parametrize("block", BLOCKS)
+def test_datasheet_names_each_pins_edge(block):
+    tables = datasheet_tables(DATASHEET.read_text())
+    assert block in tables, f"the datasheet has no abstract table for {block}"
+    box, pins, _ = parse((ROOT / "build" / "layout" / f"{block}.lef").read_text())
+    stated = {}
+    for names, direction, use, edge, layer in tables[block]:
+        names = names.split(", ")
+        directions = direction.split(", ")
+        uses = use.split(", ")
+        for k, name in enumerate(names):
+            assert name not in stated, f"{name} is listed twice"
+            stated[name] = (directions[k if len(directions) > 1 else 0].upper(),
+                            uses[k if len(uses) > 1 else 0].upper(), edge, layer)
+    assert sorted(stated) == sorted(pins)
+    for name, pin in pins.items():
+        layer, rect = pin["shapes"][0]
+        assert stated[name] == (pin["direction"], pin["use"], edge_of(box, rect), layer), name
