@@ -1043,3 +1043,23 @@ def test_summary_of_parts_that_all_run_out_of_codes_fails():
     params = params_of(ideal_blocks(offset=50e-3))
     with pytest.raises(ModelError, match="every part runs out of codes"):
         summary(params, draw_parts(params, 10))
+
+
+def test_mismatch_seeds_default_and_draws(monkeypatch):
+    monkeypatch.delenv("SIGNOFF_DRAWS", raising=False)
+    assert model.mismatch_seeds() == model.MISMATCH_SEEDS
+    monkeypatch.setenv("SIGNOFF_DRAWS", "100.0")
+    seeds = model.mismatch_seeds()
+    assert len(seeds) == 100 and seeds[0] == model.MISMATCH_SEEDS[0] and seeds[:20] == model.MISMATCH_SEEDS
+
+
+@pytest.mark.parametrize("text", ["1", "0", "many"])
+def test_mismatch_seeds_refuses_bad_draws(monkeypatch, text):
+    monkeypatch.setenv("SIGNOFF_DRAWS", text)
+    with pytest.raises(model.ModelError):
+        model.mismatch_seeds()
+
+
+def test_draws_below_two_fail(capsys):
+    assert model.main(["--corner", "tt", "--draws", "1"]) == 1
+    assert "--draws must be at least 2" in capsys.readouterr().err
