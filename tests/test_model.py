@@ -929,6 +929,10 @@ def fake_signoff(monkeypatch, text):
         commands.append(command)
         if command[0] == "signoff":
             corner = command[command.index("--corner") + 1]
+            # signoff names a run with --at after its point, as in typ_draws_100.0
+            if "--at" in command:
+                name, value = command[command.index("--at") + 1].split("=")
+                corner = f"{corner}_{name}_{float(value)}"
             folder = Path(command[command.index("--out") + 1]) / "spec" / "model" / corner
             folder.mkdir(parents=True)
             (folder / "command.log").write_text(text)
@@ -1063,3 +1067,16 @@ def test_mismatch_seeds_refuses_bad_draws(monkeypatch, text):
 def test_draws_below_two_fail(capsys):
     assert model.main(["--corner", "tt", "--draws", "1"]) == 1
     assert "--draws must be at least 2" in capsys.readouterr().err
+
+
+def test_draws_reach_the_block_runs(tmp_path, monkeypatch, capsys):
+    params = alike()
+    sources = {name: 0.0 for name in model.SOURCES}
+    sources.update(offset_sigma_mv=0.0, calibration_mean_mv=0.0, calibration_sigma_mv=0.0, noise_uv=1000.0)
+    sources["mismatch_draws"] = 100
+    commands = fake_signoff(monkeypatch, bench_log(params, sources))
+    assert model.main(["--corner", "tt", "--seeds", "1000", "--draws", "100", "--out", str(tmp_path)]) == 0
+    command = [words for words in commands if words[0] == "signoff"]
+    assert command == [["signoff", "sim", "signoff/etfuse.toml", "model", "--corner", "typ", "--out", str(tmp_path),
+                        "--at", "draws=100"]]
+    assert f"{tmp_path}/spec/model/typ_draws_100.0, blocks.sp" in capsys.readouterr().out
