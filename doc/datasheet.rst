@@ -115,6 +115,49 @@ A fuse reads 1 when its resistance, seen through its own T-switch, is above the 
 
 A fuse of 7.0 kohm or less reads 0 and one of 9.0 kohm or more reads 1 at the three corners of the benches (resistances bench, 0xA9 read without error at every corner, each 7.0 and 9.0 kohm fuse right after an extreme one of the other sign). The closest margins there are -7.0 mV for 7.0 kohm at fast_hot and +5.3 mV for 9.0 kohm at slow_cold. A fuse blown only to 3.0 kohm reads 0 at every corner, like an intact one. The corners pair each resistor corner with the temperature that partly cancels it. Between them, the threshold spans about 7.13 kohm (rppd bcs at -40 C) to 8.97 kohm (wcs at 125 C) on single resistors at 20 uA, where a 9.0 kohm fuse has only 0.6 mV of margin, so over the whole supply and temperature range the guaranteed values are at most 6.8 kohm for an intact fuse and at least 9.3 kohm for a blown one (the span plus 6 mV of margin either way). No bench runs those skew pairings.
 
+Read paths and their wires
+--------------------------
+
+Calibration trims the comparator against the Rcal path, so a fuse's threshold moves by the wire resistance that the Rcal path has and the fuse's own path lacks: 20 uV an ohm at 20 uA, 40 uV at 40 uA. Neither the extraction, which is capacitance only, nor any bench sees it, so the front end is drawn to a budget of 10 ohm at 125 C and the metal's maximum sheet resistance for every fuse, and the project's own wire check (``python3 -m etfuse.wires --cell front``, in ``make check``) computes each path from the drawn shapes. A fuse's path runs from the ncom pin, where the core senses ncom and the bias feeds it, through its slot to its fuse pin. The Rcal path runs from the ncom pin through slot 8 to Rcal, across Rcal's far joint and back to the vss pin. Slot 8 sits in the middle of the row next to the ncom pin, ncom runs on a 1 um Metal3 track, the fuse wires and Rcal's run and return are 1.5 um of Metal2, and every joint has ten cuts or more.
+
+.. list-table:: Wire check at 125 C and the metal's maximum (Metal1 0.195, Metal2 to Metal5 0.148 ohm/sq, 20 ohm a via cut), drawn front end, CI run of commit a87beb6 (``make wires``)
+   :header-rows: 1
+
+   * - Path
+     - Wire (ohm)
+     - Threshold shift, Rcal path less the fuse's (ohm)
+   * - fuse0
+     - 37.16
+     - -2.7
+   * - fuse1
+     - 35.98
+     - -1.6
+   * - fuse2
+     - 34.80
+     - -0.4
+   * - fuse3
+     - 33.62
+     - +0.8
+   * - fuse4
+     - 34.80
+     - -0.4
+   * - fuse5
+     - 35.97
+     - -1.6
+   * - fuse6
+     - 37.15
+     - -2.7
+   * - fuse7
+     - 38.33
+     - -3.9
+   * - Rcal
+     - 34.42
+     - (reference)
+
+The threshold in resistance is therefore Rcal seen through the trip point plus the shift, which is at most 3.9 ohm either way, under 0.1 mV at 20 uA, and leaves the guaranteed values as they were: at most 6.8 kohm for an intact fuse and at least 9.3 kohm for a blown one, each with 6 mV of margin at the ends of the threshold's span (7.13 to 8.97 kohm, which the wires move by under 4 ohm). These values hold for a fuse with its own wiring, from its pin through the fuse to the front end's vss pin, since that wiring is in series with the fuse. Return every fuse to the vss pin of the front end, or to a point of the vss net that carries no other current between it and that pin, because a voltage between the fuses' return and that pin adds straight to every margin. The wiring between the ncom pin and the bias and core is common to every path and moves no threshold, so the level above can join them anywhere, but it must join them at that one pin.
+
+In the bias, the units' source wiring moves the ratio of the branches. The check injects each unit's current at its source strips and finds the fuse units' mean drop above the reference units' by 11.6 uV at the hot maximum, a ratio error of -74 ppm at slow_cold's gm/Id (6.41 /V, operating point of the schematic bias), about 0.01 mV at the calibration input. It does not move the threshold, since the fuse branch carries the same current in calibration and in every read.
+
 Margin modes
 ------------
 
@@ -155,9 +198,9 @@ A tester reads the part three times, each after a reset with the mode on margin<
 Blocks
 ------
 
-**Bias** (``spice/bias.spice``, drawn by ``layout/bias.tcl``). The ibias pin feeds a PMOS diode (8u/4u) below its cascode. Both branches are built of copies of it, 10 uA units of 8u/4u, each with its own 8u/0.5u cascode: two units into nref, and four into ncom. Unit 0 always feeds ncom, unit 1 feeds ncom except at the high threshold, where its current goes to a dump (vss) through a second cascode, and units 2 and 3 are off except in the low-threshold reads, where they turn on into ncom with fuse 0's select. Unit 1's drain node does not move when its current changes path, so pbias sees no kick at the high threshold. Units 2 and 3 kick pbias for both branches alike when they turn on, which the low threshold's figure includes. The cascode gates sit at vss in use: with the outputs under 0.2 V this leaves the mirror device 0.45 V or more at 1.08 V. The units are drawn as one 16-finger array in the order dummy f2 f2 r0 r0 f0 f0 d d f1 f1 r1 r1 f3 f3 dummy, so that the reference pair, the normal fuse pair, the low-threshold pair and the diode share one centre. An NMOS branch of 2.5 uA makes the tail bias from a 1/16 replica of the tail. The DAC units hang on the mirror gate ``pbias``. In power-down two switches in series open the pin, clamps pull ``pbias`` and ``vtail`` to vdd, and source switches of 1u/0.13u under the NMOS bias diode and the tail-bias device lift their sources, which cuts the leakage that the clamps would drive through them.
+**Bias** (``spice/bias.spice``, drawn by ``layout/bias.tcl``). The ibias pin feeds a PMOS diode (8u/4u) below its cascode. Both branches are built of copies of it, 10 uA units of 8u/4u, each with its own 8u/0.5u cascode: two units into nref, and four into ncom. Unit 0 always feeds ncom, unit 1 feeds ncom except at the high threshold, where its current goes to a dump (vss) through a second cascode, and units 2 and 3 are off except in the low-threshold reads, where they turn on into ncom with fuse 0's select. Unit 1's drain node does not move when its current changes path, so pbias sees no kick at the high threshold. Units 2 and 3 kick pbias for both branches alike when they turn on, which the low threshold's figure includes. The cascode gates sit at vss in use: with the outputs under 0.2 V this leaves the mirror device 0.45 V or more at 1.08 V. The units are drawn as one 16-finger array in the order dummy f2 f2 r0 r0 f0 f0 d d f1 f1 r1 r1 f3 f3 dummy, so that the reference pair, the normal fuse pair, the low-threshold pair and the diode share one centre. An NMOS branch of 2.5 uA makes the tail bias from a 1/16 replica of the tail. The DAC units hang on the mirror gate ``pbias``. In power-down two 2u/0.13u switches in series open the pin, clamps pull ``pbias`` and ``vtail`` to vdd, and source switches of 1u/0.13u under the NMOS bias diode and the tail-bias device lift their sources, which cuts the leakage that the clamps would drive through them.
 
-The unit size is set by the settling after pd falls, not by matching. pbias slews from vdd on the pin's 10 uA and then settles on the diode's 1/gm, and 0.1 % of a branch current is only 0.2 mV of pbias. With 16u/8u units (0.1 % sigma between two units and two) it carried about 10 pF and the branches took 1.39 to 1.75 us, against the 800 ns settle phase. With 8u/4u units they take 0.62 to 0.78 us (bias_settle, below). The branch mismatch is then about 0.2 % sigma. It does not move the read threshold in resistance, because the fuse branch carries the same current in calibration and in every read, but it enters the calibration input in the margin frame (the model's mirror share, 0.55 mV sigma at slow_cold; see Yield model).
+The unit size is set by the settling after pd falls, not by matching. pbias would slew from vdd on the pin's 10 uA and then settle on the diode's 1/gm, and 0.1 % of a branch current is only 0.2 mV of pbias. The bias therefore precharges pbias for about 70 ns after pd falls. A replica diode of about five units (four fingers of 10u/1u) joins pbias through an NMOS switch, and a 4u/8u NMOS sinks about 55 uA from it, so pbias lands close to its final value, and the diode settles the rest. Its long channel lets the sink's current follow the replica's over the corners. The pulse is made inside the block from pdb: a 10 um long PMOS charges a MOS capacitor into an inverter. The sink returns into pd, which is at vdd in power-down, so every precharge device then has all its terminals at vdd and draws neither leakage nor gate current. pd comes from the controller's pd_a through an sg13g2_buf_1, and the precharge draws 55 to 65 uA from it for about 70 ns, which bumps pd by 0.07 V. With 16u/8u units (0.1 % sigma between two units and two) the branches took 1.59 us even with the precharge, against the 800 ns settle phase, so the units stay 8u/4u, and the branch mismatch is about 0.2 % sigma (0.25 % at slow_cold by the plan review's single-device figure). It does not move the read threshold in resistance, because the fuse branch carries the same current in calibration and in every read, but it enters the calibration input in the margin frame (the model's mirror share; see Yield model). The units take vdd from a Metal3 plate over the array, fed at the array's centre, so their source wiring leaves the branches within 74 ppm of each other (see Read paths and their wires).
 
 **Front end** (``spice/front.spice``, drawn by ``layout/front.tcl``). The reference branch and the mux are one cell. Rref and Rcal are rppd, each two series strips of 3.25 x 49.92 um (8.0 kohm), drawn in the order dummy, Rref, Rcal, Rcal, Rref, dummy, so that their match, which is the read threshold and which calibration cannot see, comes from a common centroid. The kit scales rppd's mismatch with the root of the area, so the strips are as large as the settling allows: two strip pairs of 1000 draws at slow_cold differ by 0.21 mV sigma at 20 uA with these strips against 0.28 mV with the earlier 2.5 x 38.4 um ones, and 3.5 um strips took front_settle at slow_cold over its 90 ns aim. nref sits at 0.153 to 0.173 V over the corners. Each of the nine mux inputs is a T-switch: a first half of 9u/0.13u from ncom to a midpoint, a second half of 18u/0.13u from the midpoint to the fuse pin (or Rcal), and a shunt of 0.5u/0.13u that holds the midpoint at vss while the input is deselected. The second half was 72u. Its channel and junctions load the read node while it is on, and at 72u they cost 5 ns of the settling at slow_cold for 130 ohm less switch, which every input has alike, so calibration cancels it. An off first half always sees ncom against a grounded midpoint, so what it leaks does not depend on the fuse behind it: with the seven other fuses open (10 Mohm) the trimmed trip point moves by -0.0004 mV at fast_hot, against +1.55 mV with the single switches of the second cut (patterns bench, schematic front end, extracted core, no mismatch). The reference branch carries a copy of a selected T-switch (Sd), so nref has the same drop, and eight always-off copies of a first half (L0 to L7), so nref loses what the eight off first halves take from ncom. Minimum length keeps the leakage low, because the halo implant raises the threshold there. The first half is only 9u because the mismatch of that leakage grows with the root of its width: eight first halves against their copies differ by 9.0 nA sigma at fast_hot (op points, 100 seeds), 0.07 mV at the input, against 12.2 nA with 16u halves. Calibration takes that difference out, since the same eight first halves are off in calibration and in every read but one, so what reaches a read is the calibration input's first half against the selected fuse's, about 3.3 to 3.8 nA sigma (0.03 mV) by a single-device estimate of the plan review. Each select and its complement come from two chained sg13g2_inv_1, the first driving the shunt and the second the halves, so a newly selected shunt opens before its halves close. On deselection the shunt closes about 0.2 ns before the halves open, which leaves no error at the next strobe that the benches can see. Each input also has a 2u/0.13u PMOS to vss with its gate on vss. It holds ncom at about 0.71 V at slow_cold when an open fuse pulls it up, which brings the next read's fuse node back within 0.1 mV in time (front_settle, below). Gated by the other input, as they first were, the clamps left ncom at 0.87 V, and the way back from there cost 4 ns more at the stated pin conditions. Both clamps sit at the inputs' common voltage in calibration and at every threshold, so they lose the same (5.0 nA each at fast_hot, single device at 0.154 V) and do not move the threshold.
 
@@ -381,6 +424,34 @@ The trimmed offsets of the model and of the trip bench compare as follows (mean 
      - 0.06, 0.57
 
 The centres agree within 0.1 mV, since the model carries the trip bench's residue. The model's spread is the larger at every corner (0.69 to 0.75 mV against 0.42 to 0.57 mV), more than the sampling error of 20 seeds allows (the true sigma lies within 0.76 to 1.46 times a 20-draw estimate), because its calibration input from the mismatch deck is wider than the trip runs'. That errs on the safe side, and its cause has not been split further. The trim steps agree within 0.34 % at every corner, over the whole range and over each half (trim bench in CI).
+
+The trimmed offset's 99.9 % point, the plan's budget of 2 mV at every corner, comes from the model without ``--trip`` and with 100 mismatch draws (``python3 -m etfuse.model --corner C --seeds 2000 --draws 100``, extracted blocks of commit a87beb6), since 20 draws leave about 16 % on each sigma:
+
+.. list-table:: Trimmed offset of the model, 2000 parts a corner
+   :header-rows: 1
+
+   * - Corner
+     - Trim step
+     - Calibration input, sigma (mirror, resistors)
+     - Trimmed offset, sigma
+     - 99.9 % point
+   * - slow_cold
+     - 1.152 mV
+     - 0.509 mV (0.462, 0.200)
+     - 0.625 mV
+     - 2.025 mV
+   * - typ
+     - 1.327 mV
+     - 0.439 mV (0.376, 0.182)
+     - 0.573 mV
+     - 1.784 mV
+   * - fast_hot
+     - 1.569 mV
+     - 0.388 mV (0.304, 0.187)
+     - 0.531 mV
+     - 1.691 mV
+
+The point misses the budget at slow_cold by 0.025 mV, where the bias's branch mismatch is largest, and it stands in ``signoff/pending``. One part in 1000 then reads a fuse with about 4 mV of its 6 mV margin left.
 
 Results
 -------
@@ -727,11 +798,11 @@ The remaining gap to the schematic's bandwidth is out's own wiring (36.8 fF, 15.
 
 .. image:: bias_layout.png
 
-The bias, drawn by ``layout/bias.tcl``. The diode and the six branch units are one 16-finger PMOS of 4u/4u a finger in the order dummy f2 f2 r0 r0 f0 f0 d d f1 f1 r1 r1 f3 f3 dummy, each unit's two fingers sharing its drain strip, so that the reference pair, the normal fuse pair, the low-threshold pair and the diode share the array's centre. Each cascode sits under its unit's drain, with unit 1's dump cascode beside its own, and the small PMOS devices in the gaps and at the ends of that row. The NMOS bias, tail-bias and power-down devices are a row below, in a ring of their own. ``python3 -m etfuse.centroid --cell bias`` finds each unit by the branch its cascode reaches, and checks that the groups share the centre with a dummy at each end (0.000 um).
+The bias, drawn by ``layout/bias.tcl``. The diode and the six branch units are one 16-finger PMOS of 4u/4u a finger in the order dummy f2 f2 r0 r0 f0 f0 d d f1 f1 r1 r1 f3 f3 dummy, each unit's two fingers sharing its drain strip, so that the reference pair, the normal fuse pair, the low-threshold pair and the diode share the array's centre. Each cascode sits under its unit's drain, with unit 1's dump cascode beside its own, and the small PMOS devices in the gaps and at the ends of that row. The NMOS bias, tail-bias and power-down devices are a row below, in a ring of their own, with the precharge's switch, sink, capacitor and inverter NMOS in a ring at the right of that row, its replica and inverter PMOS in an n-well at the bottom right, and the delay device between the array and the first routing channel. The units take vdd from a Metal3 plate over the array with five cuts on each source strip, fed at the array's centre by a Metal4 strap, so the wiring is alike on both sides. ``python3 -m etfuse.centroid --cell bias`` finds each unit by the branch its cascode reaches, and checks that the groups share the centre with a dummy at each end (0.000 um).
 
 .. image:: front_layout.png
 
-The front end, drawn by ``layout/front.tcl``. The mux row has nine slots, each with the copy on nref, the first half, the shunt and the second half, and every slot is drawn alike, so that their own wiring cancels between a fuse's path and Rcal's. Slot 8, the calibration input, sits in the middle of the row with Sd beside it, the ncom and nref pins above it and the resistor array below it, so that the Rcal path's wire matches a fuse's (see Read paths and their wires). ncom runs under the row on a 1 um Metal3 track and nref on its own track 2.1 um away, and each first half reaches ncom through a pad of ten cuts. The first halves and their copies are drawn without the generator's Metal2 over their strips, which coupled ncom to the grounded midpoints beside it and nref to vss. The fuse wires run straight down to their pins on the bottom edge, 1.5 um wide. Rref and Rcal are six rppd strips of 3.25u x 49.92u in the order dummy, Rref, Rcal, Rcal, Rref, dummy, with each resistor's two strips joined at the far end, Rcal's on Metal1 and Metal2 and Rref's over them on Metal3, and Rcal's return runs down the array's right side to the vss pin much as a fuse wire runs to its pin. The clamps sit in an n-well ring right of slot 8. Magic writes rppd without EXTBlock, which the script adds inside each resistor cell with KLayout. ``python3 -m etfuse.centroid --cell front`` checks that Rref's and Rcal's strips share the array's centre between dummy strips, and that the nref copies sit one step from their first halves. The planted fault ``front_rcal_beside`` draws Rcal's strips beside Rref's, which DRC and LVS pass and the centroid check fails, and ``front_fuse_wire_narrow`` draws fuse 3's wire 0.3 um wide, which DRC and LVS pass and the wire check fails (-23.0 ohm against the Rcal path; DRC and LVS by ``signoff run signoff/front.toml --only drc,lvs`` on a patched copy).
+The front end, drawn by ``layout/front.tcl``. The mux row has nine slots, each with the copy on nref, the first half, the shunt and the second half, and every slot is drawn alike, so that their own wiring cancels between a fuse's path and Rcal's. Slot 8, the calibration input, sits in the middle of the row with Sd beside it, the ncom and nref pins above it and the resistor array below it, so that the Rcal path's wire matches a fuse's (see Read paths and their wires). ncom runs under the row on a 1 um Metal3 track and nref on its own track 2.1 um away, and each first half reaches ncom through a pad of ten cuts. The first halves and their copies are drawn without the generator's Metal2 over their strips, which coupled ncom to the grounded midpoints beside it and nref to vss. The fuse wires run straight down to their pins on the bottom edge, 1.5 um wide. Rref and Rcal are six rppd strips of 3.25u x 49.92u in the order dummy, Rref, Rcal, Rcal, Rref, dummy, with each resistor's two strips joined at the far end, Rcal's on Metal1 and Metal2 and Rref's over them on Metal3, and Rcal's return runs down the array's right side to the vss pin much as a fuse wire runs to its pin. The clamps sit in an n-well ring on vdd right of slot 8 (with the well at the input instead, a clamp would leak about 40 times more at fast_hot). Magic writes rppd without EXTBlock, which the script adds inside each resistor cell with KLayout. ``python3 -m etfuse.centroid --cell front`` checks that Rref's and Rcal's strips share the array's centre between dummy strips, and that the nref copies sit one step from their first halves. The planted fault ``front_rcal_beside`` draws Rcal's strips beside Rref's, which DRC and LVS pass and the centroid check fails, and ``front_fuse_wire_narrow`` draws fuse 3's wire 0.3 um wide, which DRC and LVS pass and the wire check fails (-23.0 ohm against the Rcal path; DRC and LVS by ``signoff run signoff/front.toml --only drc,lvs`` on a patched copy).
 
 Abstracts
 ~~~~~~~~~

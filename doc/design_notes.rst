@@ -385,7 +385,7 @@ The units are now 8u/4u, a quarter of the area at the same W/L, so gm/Id stays n
 The front end after an open fuse
 --------------------------------
 
-An open fuse takes ncom to the supply. On the drawn front end its way back to within 0.1 mV after the next select took 104 ns at slow_cold against the 100 ns that a read gives the fuse node, and 108 ns while ncom and nref ran beside vss shields, which doubled those tracks' capacitance. The settling is an RC one, about 11 ns, mostly the core's input pair on ncom, and an ideal clamp at 0.49 V still left 97.5 ns. The tracks are now spaced instead of shielded, and each input has a PMOS to vss gated by the other input, so ncom cannot rise more than about |VTP| above nref. The open step then settles in 98.1 ns at slow_cold on the extracted front end with the drawn bias and core as loads (front_settle bench), 85.6 and 79.8 ns at typ and fast_hot. With the inputs together both clamps are off and alike, so they pass 0.06 nA each at fast_hot and do not move the threshold. While an intact fuse is read, the clamp on nref draws 4 nA from it.
+An open fuse takes ncom to the supply. On the drawn front end its way back to within 0.1 mV after the next select took 104 ns at slow_cold against the 100 ns that a read gives the fuse node, and 108 ns while ncom and nref ran beside vss shields, which doubled those tracks' capacitance. The settling is an RC one, about 11 ns, mostly the core's input pair on ncom, and an ideal clamp at 0.49 V still left 97.5 ns. The tracks are now spaced instead of shielded, and each input has a PMOS to vss gated by the other input, so ncom cannot rise more than about one PMOS threshold above nref (the seventh cut gates them by vss instead; see Integration: wires, abstracts and pin conditions, seventh cut). The open step then settles in 98.1 ns at slow_cold on the extracted front end with the drawn bias and core as loads (front_settle bench), 85.6 and 79.8 ns at typ and fast_hot. With the inputs together both clamps are off and alike, so they pass 0.06 nA each at fast_hot and do not move the threshold. While an intact fuse is read, the clamp on nref draws 4 nA from it.
 
 Two slips in the front end's layout were caught on the way. XSdG was first placed on top of XB8, which DRC reported and LVS saw as a short of sel8 to vdd. And Magic's GDS carried no EXTBlock over the resistors; adding it in the top cell with KLayout satisfied DRC and LVS, but the centroid check, which reads the GDS hierarchically, then found no resistor at all. EXTBlock now goes inside each rppd cell.
 
@@ -955,3 +955,104 @@ Plan figures that the sixth cut shows wrong
 - The plan expects trapezoidal integration at slow_cold to save about 1,800 s a CI. In the final CI run 11 of its 60 slow_cold mc and trip runs stopped and were rerun with gear, which takes back part of the saving.
 - The plan gives etfuse64's benches 75 units. They took 85.0 units in the final CI run (array 54.9, verify 17.4), and the whole CI took 189.0 units (22,135 s at 117.1 s a unit) and 48.4 minutes, against 153 units and the 44.8 minutes that 70 minutes scale to on this machine.
 
+
+Integration: wires, abstracts and pin conditions, seventh cut
+-------------------------------------------------------------
+
+The extraction is capacitance only, so until this cut no run saw the resistance of the wires, and the abstracts let a router tap the inputs anywhere along their length. The settle benches ran with ideal pins. This cut adds our own wire check, redraws the front end's read paths to it, moves every pin of the three drawn blocks to one stub at the block's edge, and runs both settle benches at the pin conditions that the datasheet now states.
+
+The wire check
+~~~~~~~~~~~~~~
+
+``etfuse/wires.py`` reads a block's GDS with its own small reader (plain ``python3`` has no klayout), flattens it, joins the metal and via shapes into nets, and meshes each metal shape into cells whose size grows from 0.05 um at the shape's edges. Each cell pair of a layer is a resistor of its squares times the sheet, and each via cut one resistor of 20 ohm, the plan's "up to 20 ohm". A terminal is a pin's shape or the Metal1 over the contacts of one device strip, found by net from the shapes and by instance from the names that Magic writes into the GDS. The check solves each segment of each path directly with numpy and prints the residual. At 125 C and the metal's maximum (Metal1 0.195 ohm/sq, Metal2 to Metal5 0.148) it reproduced the third cut's figures of the plan review to within a few ohms at the typical sheet (5.58 ohm a slot pitch against 5.6, the ncom track to the Rcal slot 48.8 ohm, and thresholds 99 to 138 ohm high with 9 ohm a cut against the review's 94 to 133 ohm from Magic's extresist), and it put the third cut's fuse thresholds 194 to 259 ohm high at the hot maximum, where 146 of the Rcal path's 319 ohm were single via cuts. The test builds small GDS cases with known answers (a straight track of 20 squares, an L, via arrays of 1 and 16 cuts, an open, a rotated instance) and runs the check on the drawn blocks.
+
+The bias half of the check injects 10 uA at each unit's source strips with the vdd pin as ground, and turns the difference of the fuse units' and the reference units' mean drop into a ratio error with gm/Id from operating points of the schematic bias. On the fifth cut's bias it gave -844 ppm at slow_cold's gm/Id (6.40 /V), 10 % beyond the -770 ppm of the plan review, which came from a one-off extresist estimate. Most of it is one Via2 at each vdd strip: with the cuts at zero ohm the drop difference fell from 132 to 75 uV.
+
+Pins at the block's edge
+~~~~~~~~~~~~~~~~~~~~~~~~
+
+Magic's ``lef write -hide`` makes each pin the corner-stitched tile under its label, which on a uniform wire is the whole wire, and it obstructs each layer only over that layer's own geometry. The core's pins therefore leave on Metal5, which the core did not use: a via stack from each net's label point and a run to the nearest free edge, the pin being a 0.5 um tab written with ``lef write -pinonly``, and ``layout/abstract.py`` then replaces Magic's obstructions by the whole block less a 0.3 um halo round each pin on Metal1 to Metal5. The first cut of the core's pins shorted inp to diode (their runs 0.13 um apart in height) and codeb1 to diode, whose Metal4 riser passes over that gate; the diode's run now leaves 1 um below out's, and codeb1's stack steps 1 um aside on Metal3. The vdd and vss stacks first had a single via beside the array of six, closer than Via4's 0.22 um spacing. The inputs' runs to the left edge, 43 um of Metal5 over the core's own wiring, took front_settle at slow_cold from 89.5 to about 89.96 ns (about 8 fF on ncom at 0.055 ns a femtofarad), which the front end's later changes had to win back. The front end writes ``-hide`` with obstruction squares in two corners of each used layer, which stretch each layer's obstruction to the outline, and pin stubs wider than their wires on one side, so the tile under the label is the stub.
+
+The front end's read paths
+~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+In the fifth cut ncom, nref and Rcal's run were 0.26 um Metal3 tracks with one Via2 at each stub, the ncom pin sat at the row's left end and Rcal at its right, 132 um away, and Rcal's return ran back about 190 um to the vss pin on the left, half of it through the row ring's Metal1. The wire check put the Rcal path at 319 ohm against 60 to 126 ohm for the fuses at the hot maximum, so every fuse read 194 to 259 ohm low of Rcal (about 4 to 5 mV at 20 uA). The redraw puts slot 8 in the middle of the row with the ncom pin above it, so the fuses' unmatched ncom lengths are at most four slot pitches either way, on a 1 um track. The fuse wires, Rcal's run and Rcal's return are all 1.5 um Metal2 of about the same length, the return runs down beside the resistor array to the vss pin like a fuse wire, and every joint on a read path has ten cuts or more (the resistor heads 22). The worst shift is now -3.9 ohm at fuse 7, at the outer end of the ncom track.
+
+The redraw first lost settling: front_settle at slow_cold was 101.9 ns at the new pin conditions on the old drawing, and 94.6 ns on the new one with 72u second halves. The second half's channel and junctions load the read node while it is on, so 18u second halves gave 90.1 ns (12u, 24u and 36u gave 97.6, 96.7 and 97.6 ns with the rest of the drawing at that stage, so 18u to 24u is the optimum), and gating the clamps by vss instead of by the other input gave 89.8 ns, since an open fuse then leaves ncom at 0.71 V instead of 0.87 V. Drawing the first halves without the generator's Metal2 over their strips, which coupled ncom to the grounded midpoints beside it, and spacing the ncom and nref tracks 2.1 um apart (6.2 fF of coupling at 0.6 um had cost 1.0 ns) gave 89.5 ns. Along the way a 0.03 um Metal2 sliver failed DRC, stripping the copies' Metal2 as well left their vss strips open in LVS, and fuse stubs narrower than their wires made each LEF pin the whole 48 um wire, which stubs 0.25 um wider than the wire on one side fixed.
+
+The larger resistor strips for the calibration input (see The trimmed offset's tail) then took slow_cold to 90.20 ns with 3.75u x 57.6u strips, 90.06 ns with 3.5u x 53.76u and 90.97 ns with 5u x 76.8u, because each strip adds its kit capacitance at rtop, rcal and the midpoints and the way back from an open fuse has an 11 ns time constant, mostly the core's input pair. 5u strips also took the wire check to -5.8 ohm. 3.25u x 49.92u strips, with the copies drawn without Metal2 as well (nref's wiring from 37.3 to 24.7 fF, 0.34 ns), give 89.94 ns, inside the 90 ns aim by 0.06 ns.
+
+The bias at the pin conditions
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+With ibias from 9 to 11 uA, 1 pF on the ibias pin and 40 fF of wire on each input, the fifth cut's bias took 758, 693 and 849 ns at 9 uA (typ, slow_cold, fast_hot), against the 800 ns row, because pbias slews from vdd on the pin's current alone. The bias now precharges pbias for about 70 ns after pd falls. A replica diode XMqr, about five units strong, joins pbias through the switch XMqs, and the long NMOS XMqk sinks about 55 uA from it, so pbias lands within about 25 mV of its final value at every corner and pin current, and the diode settles the rest. The pulse comes from a 10 um PMOS (XMqd) charging a MOS capacitor (XMqc) into an inverter. The sink returns into pd, which is at vdd in power-down, so that every precharge device then has all its terminals at vdd and draws neither leakage nor gate current. bias_settle is now 560, 467 and 583 ns, each the worst of 9, 10 and 11 uA (extracted layout), and the block's power-down current at fast_hot fell from 40.2 to 35.5 nA, partly because the two pin switches went from 4u to 2u (they drop 11 mV at slow_cold).
+
+The attempts on the way:
+
+- A replica of one wide finger gave too little current in the kit's model (64u/1u gave less than 48u/1u). In fingers of 2.5 to 5 um, with a 1u/1u sink, the landing level at fast_hot sat 53 mV below slow_cold's, since the sink's current ratio between those corners was 1.48 (2.66 for 0.3u/0.13u). The 4u/8u sink tracks the replica within 1.1.
+- The sink returned to vss through two off devices leaked 1.3 nA at fast_hot (22 nA through one), so it now returns into pd.
+- A delay NMOS with its gate at vdd drew about 6 nA/um² of gate current at fast_hot and took the power-down current to 71 nA. The delay device is a PMOS with its gate at vss.
+- An enable driven through a resistor from pd was dragged from 1.32 to 0.43 V at the pd edge by the sink's gate, so there was no precharge (841 ns).
+- The sink split into a long device and a switch raised the landing level by 30 to 50 mV at slow_cold.
+- A delay from a 45 um device's own gate gave a pulse that hung on how the simulator split the channel charge at the pdb edge: 77 ns on the schematic, 208 ns extracted, and 709 ns of settling at fast_hot. A 10 um device with a separate capacitor replaced it.
+
+The units stay 8u/4u. With 16u/8u units the bias took 1.59 us at fast_hot with this precharge (1.44 us with the replica and sink scaled up), and with 11.3u/5.65u, twice the area, 720 to 838 ns depending on the sink (schematic), over the 720 ns aim. The precharge draws 55 to 65 uA from the pd driver for about 70 ns, which bumps pd by 0.07 V.
+
+The units' sources now take vdd from a Metal3 plate over the array with five cuts on each source strip, fed at the array's centre by a Metal4 strap. The wire check gives a fuse-over-reference drop of 11.6 uV at the hot maximum, -74 ppm at slow_cold's gm/Id, against -844 ppm before.
+
+The trimmed offset's tail
+~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The model's 99.9 % point of the trimmed offset was 2.45 mV at slow_cold on the fifth cut (``python3 -m etfuse.model --corner ss --seeds 2000``), against 2 mV, with a calibration input of 0.66 mV sigma from its 20 mismatch draws: 0.45 mV of bias branch mismatch and 0.35 mV of Rref against Rcal. We tried both shares.
+
+- 16u/8u bias units, which would halve the mirror share, took 1.59 us to settle at fast_hot even with the precharge (1.44 us with the replica and sink scaled up), and 11.3u/5.65u units 720 to 838 ns (schematic), so the units stay 8u/4u.
+- Larger resistor strips of the same 8.0 kohm: 3.25u x 49.92u is the largest that keeps front_settle within its 90 ns aim. Two strip pairs of 1000 draws at slow_cold, 20 uA, differ by 0.281, 0.212, 0.196, 0.182 and 0.134 mV sigma for 2.5, 3.25, 3.5, 3.75 and 5u strips, as one over the strips' scale.
+
+Twenty draws leave about 16 % on each sigma, and any edit of an extracted netlist renumbers its devices, so the draws land on other devices and the model's figures move with no change of the design: adding the precharge's seven devices moved the core's offset sigma at slow_cold from 0.467 to 0.304 mV. The model's runs therefore take ``--draws`` (the bench's ``draws`` parameter), and the figures below use 100 draws at each corner, with the extracted blocks of this cut.
+
+.. list-table:: The model with 100 mismatch draws, 2000 parts a corner (``python3 -m etfuse.model --corner C --seeds 2000 --draws 100``, extracted blocks of commit a87beb6)
+   :header-rows: 1
+
+   * - Figure
+     - slow_cold
+     - typ
+     - fast_hot
+   * - trim step (mV)
+     - 1.152
+     - 1.327
+     - 1.569
+   * - mirror share, sigma (mV)
+     - 0.462
+     - 0.376
+     - 0.304
+   * - resistor share, sigma (mV)
+     - 0.200
+     - 0.182
+     - 0.187
+   * - calibration input, sigma (mV)
+     - 0.509
+     - 0.439
+     - 0.388
+   * - trimmed offset, sigma (mV)
+     - 0.625
+     - 0.573
+     - 0.531
+   * - trimmed offset, 99.9 % point (mV)
+     - 2.025
+     - 1.784
+     - 1.691
+   * - trimmed offset, worst of 2000 (mV)
+     - 2.117
+     - 2.138
+     - 1.894
+
+With 20 draws the same netlists gave 2.064, 1.861 and 1.673 mV. The 99.9 % point is now under 2 mV at typ and fast_hot and 0.025 mV over it at slow_cold, where the step is smallest and the mirror share largest. The fifth cut's 2.45 mV at slow_cold came down by the resistor strips and by the draws, not by the mirror, whose share is the same 0.46 mV. The aim stays open in ``signoff/pending`` (trimmed_offset_999). What would close it is branch match, that is larger bias units with a precharge that still settles them, for example one sized for their gate load.
+
+Plan figures that the seventh cut shows wrong
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+- The plan's front end has 72u/0.13u second halves and Rref and Rcal of 2.5 x 77 um. They are now 18u/0.13u and two strips of 3.25 x 49.92 um each, for the settling and the resistor share above, and the clamps are gated by vss.
+- The plan's bias has 16u/8u units. They stay 8u/4u, since 16u/8u took 1.59 us to settle even with the precharge, so the plan's branch match of 0.1 % sigma is about 0.2 %.
+- The plan review put the fifth cut's bias source wiring at -770 ppm. Our wire check gave -844 ppm at slow_cold's gm/Id on that drawing. The redrawn bias gives -74 ppm.
+- The plan review found the fuse thresholds 94 to 205 ohm high on the fifth cut's front end. Our wire check gave 194 to 259 ohm at 125 C and the metal's maximum with 20 ohm a cut, and 99 to 138 ohm at the typical sheet with 9 ohm a cut.
+- bias_settle at its pin conditions runs three currents and takes about three times its former CPU (40 to 46 s a corner).

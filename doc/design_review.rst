@@ -804,3 +804,105 @@ The fifth cut and etfuse64's first cut were read as netlists, layouts and wavefo
      - Trapezoidal integration at slow_cold too, with one gear rerun after a stop, through the project's runner (mc, read, fuses, resistances and supply_step are command benches for it); the latch bench at reltol 2e-4; the weak fuse's normal read folded into the array run (fuse 62 at 10 kohm) and the verify deck ended at the rise of prog_done after its pulse; the idle time before prog_go trimmed to 0.2 us; the configurations side by side in ``make check``; each run's CPU recorded by ``doc/cpu_sampler.py``. KLU and sizing the marginal links at a stop of the main run were tried and not adopted, and so was a larger trtol for the read family (design notes, "Simulation cost, sixth cut")
      - README's CPU table and ``.ci/run``'s own CPU and wall time, from the final CI run
      - unmet, in signoff/pending (ci_cpu, ci_30_minutes): the CI run of commit 7899bca took 22,135 s of CPU, 189.0 units of 117.1 s, and 48.4 minutes, against 153 units and 44.8 minutes on its machine; etfuse64's benches 85.0 units against the plan's 75, the longest single run 1,351 s (array, fast_hot); every configuration at SIGNOFF PASS
+   * - 92 (plan review 46)
+     - Wire and via resistance in the read paths moves every threshold, and the capacitance-only extraction hides it. The fifth cut's 0.26 um Metal3 runs with one Via2 at each stub and the ncom pin 132 um from the Rcal slot put the Rcal path at 319 ohm against 60 to 126 ohm for the fuses at 125 C and the metal's maximum (our wire check), so every fuse read 194 to 259 ohm low of Rcal
+     - serious
+     - Slot 8 in the middle of the row with the ncom pin above it, ncom on a 1 um track, the fuse wires, Rcal's run and its return on 1.5 um Metal2 of about the same length, ten cuts or more at every joint; the project's own wire check (``etfuse/wires.py``) solves each path from the drawn shapes; the datasheet's threshold and guaranteed resistances restated with the wires' part
+     - ``python3 -m etfuse.wires --cell front`` in ``make check`` and ``tests/test_wires.py``; the planted fault ``front_fuse_wire_narrow`` (fuse 3's wire at 0.3 um, DRC and LVS pass, the check fails at -23.0 ohm); fixed_resistances
+     - met: worst shift -3.9 ohm at fuse 7 against 10 ohm (CI_RUN); the bias units' source wiring -74 ppm at slow_cold's gm/Id against the -770 ppm kept as its bound (the fifth cut's drawing gave -844 ppm by the same check)
+   * - 93 (plan review 47)
+     - The LEF abstracts of the bias and front end let a router move the thresholds: each pin was its whole net (ncom spanned 148 um of Metal3), Metal4 and Metal5 were free over the inputs, and no pin had a direction or use
+     - serious
+     - Every pin of the three drawn blocks on one stub at the block's edge with its direction and use; Metal1 to Metal5 obstructed over each block less a halo round each pin (the core's pins on Metal5 tabs through ``layout/abstract.py``, the bias and front end through ``lef write -hide`` with corner obstructions); the datasheet's abstract tables name each pin's edge and layer
+     - ``tests/test_lef.py`` on the three abstracts, seven bad cases of its own, and the datasheet's tables against the abstracts; signoff's lef check in each block's configuration
+     - met (CI_RUN)
+   * - 94 (plan review 48)
+     - The settle rows held only with ideal pin loads: front_settle at slow_cold became 100.2 ns with 40 fF of wire on ncom and nref, and bias_settle at fast_hot 817 ns with 1 pF on ibias or ibias at 9 uA
+     - moderate
+     - Pin conditions stated in the datasheet (ibias 9 to 11 uA, at most 1 pF on its pin, 40 fF of wire on each input from a floor plan of up to 160 um of Metal3) and both benches run at them; pbias precharged from a replica for about 70 ns after pd falls; the front end's second halves at 18u, its clamps gated by vss and its inputs drawn with less capacitance
+     - bias_settle and front_settle, each the worst of 9, 10 and 11 uA
+     - met, with the 10 % aim: SETTLE_FIGURES (CI_RUN)
+   * - 95 (plan review 60)
+     - The datasheet stated stale or untrue figures: the controller's 272 cells, 44.1 uW and 147 uA; etfuse64's array bench said to start from a supply ramp; prog_en and margin "sampled at reset release"; pd in program mode unstated
+     - minor
+     - The controller's figures from the final CI run; the array bench's start from the operating point and its power_up count stated; prog_en and margin taken on the first falling clock edge after the release of reset; pd ignored in program mode, where valid stays low
+     - datasheet, each figure naming its run
+     - met (CI_RUN)
+   * - 96 (plan review 61)
+     - The trimmed offset's tail passes the 20 seeds and not the population: the model gave a 99.9 % point of 2.45 mV at slow_cold against the 2 mV row, with the mirror share at 0.45 mV sigma
+     - minor
+     - Rref and Rcal in strips of 3.25u x 49.92u (the strips' own share 0.21 mV at slow_cold against 0.28 mV, 1000 draws of two strip pairs); the bias units kept at 8u/4u, since 16u/8u took 1.59 us to settle even with the precharge; the model's mismatch draws raised to 100 for these figures (``--draws``)
+     - ``python3 -m etfuse.model --corner C --seeds 2000 --draws 100`` at ss, tt and ff
+     - unmet at slow_cold, in signoff/pending (trimmed_offset_999): 2.025 mV against 2 mV, 1.784 mV at typ and 1.691 mV at fast_hot (100 draws, 2000 parts, commit a87beb6); the fifth cut's netlists gave 2.45, 2.28 and 2.40 mV with 20 draws
+   * - 97 (plan review 67)
+     - 2 um tracks do not hold the 10 ohm wire budget on etfuse's path lengths: 2 um of Metal3 at the hot maximum holds only 135 um
+     - moderate
+     - The unmatched lengths kept short rather than the tracks made wide: slot 8 mid-row, so a fuse's unmatched ncom is at most four slot pitches (about 33 um) of 1 um track, and the Rcal path routed like a fuse's; at least 10 cuts a joint
+     - the wire check
+     - met: worst -3.9 ohm (CI_RUN)
+   * - 98 (plan review 68)
+     - The 99.9 % trimmed-offset budget was argued at the corner with the smallest step; the corner with the 1.64 mV step is worse
+     - moderate
+     - The model run at ss, tt and ff; the fast corner's step is unchanged, so the Gaussian share carries it
+     - the model at three corners
+     - the fast corner is no longer the worst: 1.691 mV at fast_hot against 2.025 mV at slow_cold, where the mirror share is largest (100 draws); in signoff/pending (trimmed_offset_999)
+
+Review of the seventh cut's changes
+-----------------------------------
+
+The seventh cut changed the plan in the bias (8u/4u units kept, a pbias precharge added, 2u pin switches), the front end (18u second halves, clamps gated by vss, Rref and Rcal in strips of 3.25 x 49.92 um, slot 8 in the middle of the row) and the ibias pin's conditions. These changes were written into a copy of the plan and given, with the specification, to one reviewer who had no part in the design and read nothing else. It worked cases by hand and with short ngspice runs of its own on single kit devices, a lumped model of pbias and mismatch runs of the resistor pair and the T-switch. The review ran after the changes were built and while their CI run was going, not before. Its findings are rows 99 to 105.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 3 22 8 25 22 20
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Status
+   * - 99
+     - The 8u/4u bias units break the plan's 2 mV budget for the trimmed offset's 99.9 % point, and the larger strips do not win it back: one unit at slow_cold is 0.25 % sigma (0.44 mV at the calibration input), the strip pair 0.125 % (0.22 mV), together 0.49 mV against the 0.53 mV that a 1.16 mV step allows and 0.46 mV at 1.64 mV; at a 2.45 mV point each of the 100 CI samples of offset_trimmed has a 0.8 to 1.4 % chance to exceed 2 mV
+     - serious
+     - 16u/8u units with a precharge sized for four times the gate load (the reviewer's estimate: about 2.07 mV, so another share or the step must shrink as well)
+     - the model at three corners (``--draws 100``); offset_trimmed with its 20 fixed seeds a corner
+     - unmet, in signoff/pending (trimmed_offset_999): 2.025 mV at slow_cold, 1.784 mV at typ and 1.691 mV at fast_hot (100 draws, commit a87beb6); offset_trimmed's 20 fixed seeds a corner: OFFSET_TRIMMED
+   * - 100
+     - The precharge's pull-down is an absolute NMOS current, so it does not land pbias within 25 mV everywhere: in the reviewer's lumped model -165 to -219 mV at ff, -40 C, 1.32 V and +64 to +83 mV at ss, 125 C, 1.08 V (11 uA, or a 300 ns pd edge), though its model still settled to 0.05 % by 720 ns in every case
+     - minor
+     - A sink derived from ibias, or a stronger one: a 3.2u/4u sink in place of the 2.2u/4u gave 746 ns against 813 ns at ss, 1.08 V, 125 C, 9 uA on the schematic bias; not drawn in this cut
+     - ``signoff sim signoff/bias.toml bias_settle`` at fast_hot with temp -40 and at slow_cold with temp 125, extracted layout, worst of 9, 10 and 11 uA
+     - unmet at one skew point, in signoff/pending (bias_settle_skew): 613 ns at ff, 1.32 V, -40 C (met) and 828 ns at ss, 1.08 V, 125 C with 9 uA (808 ns at 10 uA, 778 ns at 11 uA), extracted layout, commit a87beb6
+   * - 101
+     - The precharge's sink returns into pd, a logic input, and draws 71 to 143 uA through it; a weak pd driver would lift pd towards the pdb inverter's threshold
+     - minor
+     - None: pd is an internal node, driven in both products by a kit sg13g2_buf_1 from the controller's pd_a, and the bias bench drives it the same way; the bump there is 0.07 V
+     - bias_settle (the bench's pd comes through sg13g2_buf_1)
+     - no fix, reason stated; the datasheet names the driver
+   * - 102
+     - The clamps' n-well connection is not stated, and the leakage depends on it by a factor of 40: 6.0 nA at fast_hot with the well at vdd, 242 nA with the well at the input, which would shift the 10 uA threshold by about 1.2 % and a 6 mV fuse's margin by about 0.23 mV
+     - minor
+     - The clamps' n-well is on vdd as drawn; the datasheet says so
+     - LVS of the front end (the clamps' bulk terminal is vdd in ``spice/front.spice``)
+     - met (datasheet)
+   * - 103
+     - A first half's leakage is understated: 36 nA at ff, 125 C, 1.32 V with 0.16 V on its drain, not 27 nA, so each input loses about 0.30 uA, not 0.22 uA
+     - minor
+     - None in this cut: the datasheet's figure is from the op points of an earlier cut, and the leakage difference between the inputs is the open item leakage_match
+     - ``signoff/pending`` (leakage_match)
+     - open
+   * - 104
+     - The supply current assumes ibias at exactly 10 uA: at 11 uA the analog path draws about 122 uA, and with the controller's 42.8 uA the part about 165 uA against the 160 uA row
+     - minor
+     - The row is judged at typ with 10 uA, as the specification's typical figure; the datasheet gives the part's current at 11 uA beside it
+     - supply_current at typ; the datasheet
+     - stated
+   * - 105
+     - Two step figures of the plan disagree: the trim reach uses 15 x 1.16 mV, the DAC row 1.20 to 1.64 mV
+     - minor
+     - The design notes give the measured steps (model_step 1.15 to 1.57 mV over the corners) as a plan figure that the cut shows wrong
+     - trim and model benches
+     - noted
+
+The reviewer also worked these cases and found that they hold: the T-switch of 9u and 18u is 125 to 200 ohm over the corners and flat within 1 % from 10 to 40 uA, and read through each fuse's own switch the margin thresholds stay within 2.5 % of 2 Rcal and Rcal/2 with the first halves' leakage; two T-switches' drops differ by 38 to 41 uV sigma at 20 uA; with the well on vdd the two clamps lose the same at the threshold, a fuse 6 mV either side changes the ncom clamp by about 1 nA (7 uV), and the clamps differ by 0.88 nA sigma; an open fuse leaves ncom at 0.71 V at slow_cold; the new strips are 8.00 kohm and differ by 0.125 % sigma; every precharge device has its terminals at vdd in power-down; a short pd pulse, pd rising during the precharge and a 300 ns pd edge each leave the unit current within 0.05 % at 720 ns in its lumped model; and both inputs stay under 0.2 V at ibias 11 uA (191 mV at the threshold, 197 mV with a +6 mV fuse). It left two points open without a case: how the pulse generator's capacitor is discharged when pd rises, which the bias bench's wake-up after 2 us of power-down answers for that interval (483 ns at slow_cold, against 467 ns from the bench's start, on a copy of the bench), and which settle phase the precharge serves, which is the settle phase after the release of reset, since pd is honoured only after valid and the part stays down until the next reset.

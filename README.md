@@ -61,7 +61,7 @@ The circuits are hand-written SPICE in `spice/`, one block a file. The three ana
 
 Every figure comes from the `signoff run` of `signoff/etfuse.toml`, `core.toml`, `bias.toml` and `front.toml` that `.ci/run` made in a clean clone of commit 7899bca, with only `../shared` beside it and an empty HOME, except the fourth cut's figures in brackets, which come from that cut's CI run. Against the run of b9c3821 only the latch rows moved, whose bench now runs at reltol 2e-4, with margin_high (0.4254 %, which rounds up where 0.42 was printed) and the lower end of the read threshold at slow_cold, since the read family now runs trapezoidal integration at slow_cold too. Every analog bench simulated the extracted netlists of the three drawn blocks (Magic, capacitance only, with shorted dummies dropped and parallel fingers merged); signoff labels a row "on the schematic" where a deck also holds kit standard cells, which have no layout of their own. All five configurations, with `etfuse64.toml`, ended at SIGNOFF PASS, and every row of the specification was met but the stretch powerdown row. All eight planted faults were caught: the reversed select bus failed function_typ, the SAR kept its trial bits on the wrong sense of q and failed logic_bench, the DAC's MSB with half its unit fingers failed trim_reach, the input-pair finger wired to the other input failed LVS, and the pair drawn A B A B, the load drawn A A B B, two rows of one DAC half exchanged and Rcal's strips drawn beside Rref's each failed the project's centroid check while DRC and LVS passed. Eleven slow_cold runs stopped with "timestep too small" under trapezoidal integration, mc seeds 4, 5 and 14 at both margins and seed 11 at 3 mV, and trip seeds 4, 5, 14 and 15, and each ran through on its one rerun with gear (design notes, "Trapezoidal integration at slow_cold, with one gear rerun"). The noise figure is the output noise at the latch input over 1 kHz to 100 MHz, referred through the smaller of the 1 kHz gain and the strobe gain, an estimate from .noise.
 
-The bias and the front end are now drawn. The bias's units are 8u/4u rather than the plan's 16u/8u, because with 16u/8u units pbias took 1.39 to 1.75 us to bring both branches within 0.1 % after pd fell, against the 800 ns of the settle phase. The smaller units cost branch match (about 0.2 % sigma), which moves the calibration input and so the trimmed offsets (worst 0.88, 0.88 and 1.08 mV against 0.68, 0.65 and 0.76 mV on the fourth cut), and not the read threshold in resistance. The front end has a PMOS clamp on each input, gated by the other, so that ncom comes back from an open fuse within the 100 ns that a read gives it. The margin modes move only the reads' fuse current, to 10 or 40 uA, and the thresholds land within 1.2 % of 2 Rcal and 2.1 % of Rcal/2 (rows margin_high and margin_low). The supply-step bench steps vdd by 50 mV in 10 ns just before the last calibration trial and before a read, and every bit reads right at slow_cold and fast_hot.
+The read paths are drawn to a wire budget, since the extraction is capacitance only. The front end puts the calibration slot in the middle of the mux row under the ncom pin, runs ncom on a 1 um track and the fuse wires, Rcal's run and its return on 1.5 um Metal2 with ten cuts or more at every joint, and the project's wire check (`make wires`) finds every fuse path within 3.9 ohm of the Rcal path at 125 C and the metal's maximum, against 10 ohm; the fifth cut's drawing was 194 to 259 ohm off. Every pin of the three drawn blocks sits on one stub at the block's edge, and their abstracts obstruct Metal1 to Metal5 over the whole block. Both settle benches run at the pin conditions the datasheet states (ibias 9 to 11 uA with 1 pF on its pin, 40 fF of wire on each input). The bias precharges pbias from a replica for about 70 ns after pd falls, and the front end's second halves are 18u and its clamps gated by vss. The bias's units stay 8u/4u, since 16u/8u units took 1.59 us to settle even with the precharge; their branch match (about 0.2 % sigma) moves the calibration input and so the trimmed offsets, and not the read threshold in resistance. Rref and Rcal are strips of 3.25u x 49.92u, the largest that keep front_settle within its 90 ns aim. The model's 99.9 % point of the trimmed offset (100 mismatch draws) is 2.025 mV at slow_cold, 1.784 mV at typ and 1.691 mV at fast_hot, against the plan's 2 mV, which stays open in `signoff/pending`. The margin modes move only the reads' fuse current, to 10 or 40 uA (rows margin_high and margin_low). The supply-step bench steps vdd by 50 mV in 10 ns just before the last calibration trial and before a read.
 
 The supply current is that of the analog path and the kit cells, because d_cosim draws no current. The flow's power report gives the controller's own: 51.4 uW at 1.2 V and 10 MHz, or 42.8 uA, with every net but the clock toggling once in four cycles, and 36.4 uW (30.3 uA) after valid, where only the clock runs. The part as a whole therefore draws about 154 uA while reading, within the 160 uA row, which judges the analog figure. Units 2 and 3 of the fuse branch are off except in the low-threshold reads, since running them into a dump in every read would put the part at about 172 uA. In power-down the bench adds the leakage of the controller as kit cells to the read path's 0.84 uA. The sequencer now sits behind a thick-oxide header and the results in retention latches, so the controller's share at fast_hot is 1.85 uA (6.10 uA with the whole controller on vdd), and the stretch row is unmet at 2.68 uA. The attempts are in the design notes ("Power-down with the sequencer behind a header") and in `doc/powerdown_attempts.rst`. `signoff/pending` lists this row with the other open items, among them the inputs' leakage difference with Rcal selected (12.3 nA sigma at fast_hot in the fourth cut's run, which the decks of the drawn front end can no longer probe) and etfuse64.
 
