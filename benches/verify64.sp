@@ -31,8 +31,10 @@ etfuse64 verify: a fuse that blows only to 10 kohm fails its verify and reads 1 
 * 1 us ramp from 0 V stopped runs with "timestep too small" at two corners in the ramp, and
 * the ramps are the program bench's. rshunt 1e10 and the sparse solver carried runs past
 * rising clock edges where 1e12 and KLU stopped (KLU stopped this deck at fast_hot at 2.55 us).
+* With the bias's precharge, reltol 5e-4 stopped it at typ at 5.15 us and abstol 1e-11 at
+* sf_cold at 9.85 us; 4e-4 runs through at every corner.
 .param v_start=1
-.option method=gear reltol=5e-4 rshunt=1e10
+.option method=gear reltol=4e-4 rshunt=1e10
 
 .control
 save v(valid) v(prog_done) v(prog_ok)

@@ -104,14 +104,14 @@ A fuse reads 1 when its resistance, seen through its own T-switch, is above the 
      - Threshold, least to greatest
      - Trimmed trip point, worst
    * - typ (tt, 1.2 V, 27 C, rppd typical)
-     - 7.96 to 8.04 kohm
-     - 0.88 mV
+     - 7.95 to 8.04 kohm
+     - 1.31 mV
    * - slow_cold (ss, 1.08 V, -40 C, rppd wcs)
-     - 8.68 to 8.74 kohm
-     - 0.88 mV
+     - 8.67 to 8.74 kohm
+     - 1.21 mV
    * - fast_hot (ff, 1.32 V, 125 C, rppd bcs)
-     - 7.31 to 7.40 kohm
-     - 1.08 mV
+     - 7.32 to 7.40 kohm
+     - 1.53 mV
 
 A fuse of 7.0 kohm or less reads 0 and one of 9.0 kohm or more reads 1 at the three corners of the benches (resistances bench, 0xA9 read without error at every corner, each 7.0 and 9.0 kohm fuse right after an extreme one of the other sign). The closest margins there are -7.0 mV for 7.0 kohm at fast_hot and +5.3 mV for 9.0 kohm at slow_cold. A fuse blown only to 3.0 kohm reads 0 at every corner, like an intact one. The corners pair each resistor corner with the temperature that partly cancels it. Between them, the threshold spans about 7.13 kohm (rppd bcs at -40 C) to 8.97 kohm (wcs at 125 C) on single resistors at 20 uA, where a 9.0 kohm fuse has only 0.6 mV of margin, so over the whole supply and temperature range the guaranteed values are at most 6.8 kohm for an intact fuse and at least 9.3 kohm for a blown one (the span plus 6 mV of margin either way). No bench runs those skew pairings.
 
@@ -488,13 +488,13 @@ Results
      - at most 2
      - -
      - -
-     - 0.30
+     - 0.31
    * - shift of that trip from all intact (second cut: +1.55)
      - mV
      - -
      - -
      - -
-     - -0.0008
+     - +0.0006
    * - power_up
      - us
      - at most 10
@@ -504,9 +504,9 @@ Results
    * - supply_current (analog path and kit cells)
      - uA
      - at most 160
-     - 110.9
-     - 103.3
-     - 117.7
+     - 110.3
+     - 102.6
+     - 117.1
    * - controller current (flow's power report, 1.2 V, 10 MHz), reading and after valid
      - uA
      - -
@@ -528,57 +528,57 @@ Results
    * - offset_trimmed (worst of 20 seeds)
      - mV
      - at most 2
-     - 0.88
-     - 0.88
-     - 1.08
+     - 1.31
+     - 1.21
+     - 1.53
    * - trimmed offset, mean and sigma of 20 seeds
      - mV
      - -
-     - -0.09, 0.46
-     - -0.02, 0.42
-     - 0.06, 0.57
+     - 0.12, 0.60
+     - 0.05, 0.63
+     - 0.35, 0.56
    * - offset_untrimmed (worst of 20 seeds)
      - mV
      - reported
-     - 0.98
-     - 1.00
-     - 1.05
-   * - residue, calibration to reads (least to greatest of 20 seeds; half a step is 0.69, 0.60, 0.82)
+     - 1.22
+     - 1.22
+     - 1.29
+   * - residue, calibration to reads (least to greatest of 20 seeds; half a step is 0.66, 0.58, 0.78)
      - mV
      - -
-     - -0.69 to 0.65
-     - -0.56 to 0.60
-     - -0.70 to 0.75
+     - -0.62 to 0.71
+     - -0.60 to 0.55
+     - -0.54 to 0.92
    * - latch_offset (sigma of 20 seeds, latch's offset over the strobe gain)
      - mV
      - at most 0.5
-     - 0.130
-     - 0.085
-     - 0.309
+     - 0.106
+     - 0.073
+     - 0.239
    * - latch_decision (worst of 20 seeds, q rising or falling)
      - ns
      - at most 5
-     - 3.03
-     - 4.44
-     - 2.59
+     - 3.06
+     - 4.52
+     - 2.62
    * - read threshold (trip_kohm over 20 seeds)
      - kohm
      - stated
-     - 7.96 to 8.04
-     - 8.68 to 8.74
-     - 7.31 to 7.40
+     - 7.95 to 8.04
+     - 8.67 to 8.74
+     - 7.32 to 7.40
    * - trim_reach (DC trip points)
      - mV
      - at least 15
      - 20.0
-     - 17.4
+     - 17.3
      - 23.6
    * - trim step, transistors (DC)
      - mV
      - -
-     - 1.333
-     - 1.158
-     - 1.574
+     - 1.331
+     - 1.155
+     - 1.573
    * - model_step (worst of whole range and halves)
      - %
      - at most 10
@@ -595,19 +595,19 @@ Results
      - MHz
      - -
      - -
-     - 4.98
+     - 4.67
      - -
    * - noise (estimate from .noise)
      - uV rms
      - at most 400
      - 114
-     - 102
-     - 136
+     - 103
+     - 135
    * - strobe gain over the 1 kHz gain
      - -
      - -
      - 0.68
-     - 0.69
+     - 0.68
      - 0.64
    * - leakage difference between the inputs, Rcal selected, sigma of 20 seeds (fourth cut, schematic front end)
      - nA
@@ -620,7 +620,7 @@ Results
      - at most 1
      - -
      - -
-     - 2.68
+     - 2.64
    * - logic_bench
      - failures
      - at most 0
@@ -660,15 +660,15 @@ Results
    * - margin_high (trip against 2 Rcal, margin<1:0> = 01)
      - %
      - at most 5
-     - 0.29
-     - 0.43
-     - 1.19
+     - 0.60
+     - 0.85
+     - 1.53
    * - margin_low (trip against Rcal/2, margin<1:0> = 10)
      - %
      - at most 5
-     - 1.65
-     - 2.09
-     - 2.11
+     - 2.07
+     - 2.64
+     - 2.62
    * - supply_step (0x4D, 50 mV steps in calibration and reads)
      - bits
      - at most 0
@@ -678,17 +678,17 @@ Results
    * - bias_settle (signoff/bias.toml)
      - ns
      - at most 800
-     - 681
-     - 616
-     - 775
+     - 560
+     - 467
+     - 583
    * - front_settle (signoff/front.toml)
      - ns
      - at most 100
-     - 88.1
-     - 98.5
-     - 80.2
+     - 80.0
+     - 89.9
+     - 72.4
 
-Every figure comes from the sign-off runs of commit 89806eb, made by ``.ci/run`` in a clean clone, with the extracted core, bias and front end (shorted dummies dropped, parallel fingers merged), except the leakage difference, which is the fourth cut's, measured with device probes on the schematic front end, and the bandwidth, which the preamp bench prints beside the gain. The latch rows, margin_high and the read threshold at slow_cold come from the run of commit 7899bca instead, since that commit runs the latch bench at reltol 2e-4 and the read family on trapezoidal integration at slow_cold too. The supply current at slow_cold and fast_hot is the read bench's own figure; the row judges typ. The controller rows are digital and have no corner; the slacks are those of the routed netlist at the named Liberty corner. The powerdown row misses its stretch limit: the read path draws 0.84 uA at fast_hot, and the controller's cells leak 1.85 uA with the sequencer behind its header (a transient of its gate netlist in the power-down state), which d_cosim alone would not show. All eight planted faults were caught in that run.
+Every figure comes from the sign-off runs of commit CI_COMMIT, made by ``.ci/run`` in a clean clone, with the extracted core, bias and front end (shorted dummies dropped, parallel fingers merged), except the leakage difference, which is the fourth cut's, measured with device probes on the schematic front end. The supply current at slow_cold and fast_hot is the read bench's own figure; the row judges typ. The controller rows are digital and have no corner; the slacks are those of the routed netlist at the named Liberty corner. The powerdown row misses its stretch limit: the read path draws 0.79 uA at fast_hot, and the controller's cells leak the rest with the sequencer behind its header (a transient of its gate netlist in the power-down state), which d_cosim alone would not show. Against the fifth cut the trimmed offsets spread more (sigma 0.56 to 0.63 mV over the 20 seeds against 0.42 to 0.57 mV), as the model's calibration input does, and one fast_hot seed leaves a residue of 0.92 mV, beyond half a step (0.78 mV), which the decisions' noise (135 uV at fast_hot) can give. Every planted fault of the five configurations was caught in that run.
 
 .. image:: read_typ.png
 

@@ -1056,3 +1056,8 @@ Plan figures that the seventh cut shows wrong
 - The plan review put the fifth cut's bias source wiring at -770 ppm. Our wire check gave -844 ppm at slow_cold's gm/Id on that drawing. The redrawn bias gives -74 ppm.
 - The plan review found the fuse thresholds 94 to 205 ohm high on the fifth cut's front end. Our wire check gave 194 to 259 ohm at 125 C and the metal's maximum with 20 ohm a cut, and 99 to 138 ohm at the typical sheet with 9 ohm a cut.
 - bias_settle at its pin conditions runs three currents and takes about three times its former CPU (40 to 46 s a corner).
+
+The verify deck with the precharged bias
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The CI run of commit a87beb6 passed every configuration but etfuse64, whose verify deck stopped at typ with "timestep too small" at 5.15 us, during the weak pulse, with a step of 6.25e-21 s and no recorded cause. The deck had run at every corner before the bias gained its precharge, and nothing else in its netlist changed. abstol 1e-11, which carried the array deck past its stops, carried typ, slow_cold, fast_hot and slow_hot through but stopped sf_cold at 9.85 us, and rshunt 1e9 stopped sf_cold at 4.05 us. reltol 4e-4 in place of 5e-4 ran through at typ and sf_cold with the default abstol and with abstol 1e-11 (``signoff sim`` of each variant on the extracted bias and core). With abstol 1e-11 it then stopped fast_hot at 2.35 us, while with the default abstol it ran through at all five corners, prog_ok 0 at each as before, so the deck now runs reltol 4e-4. Its CPU rises by the iterations that the tighter tolerance takes.
