@@ -269,7 +269,7 @@ The controller goes through the kit's stock OpenROAD flow (``flow/run.sh``, ORFS
      - 20 ns
      - read once valid is high; the bias follows pd_a over microseconds
 
-The routed controller has 272 cells, the synthesised 172 with their port and repair buffers and a clock tree, in which each falling-edge register gets its own clock inverter. In the CI run the worst setup slack at the slow Liberty corner (1.08 V, 125 C) is 4.25 ns, on the code and select outputs against their 5 ns, the worst hold slack at the fast corner (1.32 V, -40 C) is 0.112 ns, and the detailed route has no violation. The flow extracts one set of parasitics, so both corners are timed with the same RC. Its power report at typical gives 44.1 uW at 1.2 V and 10 MHz (36.8 uA), with every net but the clock toggling once in four cycles; most of it is the clock tree, because the clock keeps running after valid. The analog supply current of 110.1 uA does not hold it, since d_cosim draws no current, so the part draws about 147 uA while reading.
+The routed controller has 384 cells, the 268 synthesised ones with their port and repair buffers and a clock tree, in which each falling-edge register gets its own clock inverter. In the CI run of commit CI_COMMIT the worst setup slack at the slow Liberty corner (1.08 V, 125 C) is 3.39 ns, the worst hold slack at the fast corner (1.32 V, -40 C) is 0.113 ns, and the detailed route has no violation. The flow extracts one set of parasitics, so both corners are timed with the same RC. Its power report at typical gives 51.4 uW at 1.2 V and 10 MHz (42.8 uA), with every net off the clock toggling once in four cycles, and 36.4 uW (30.3 uA) after valid, where only the clock runs; most of it is the clock tree. The analog supply current of 110.3 uA does not hold it, since d_cosim draws no current, so the part draws about 153 uA while reading with ibias at 10 uA, and about 164 uA with ibias at 11 uA, the top of its stated range, since every analog branch scales with it.
 
 The reset test (``tb/reset_test.sh``) powers the controller up with every register unknown, both as RTL and as a netlist synthesised onto the kit's cells with their Verilog models, asserts reset from an unknown level, runs a calibrated sequence and a test-mode sequence, asserts reset again during the reads and in power-down (with pd and pd_a high), releases it 1 ns before, at and 1 ns after a rising clock edge as well as on falling edges, and checks every output and flop 1 ns after every clock edge and halfway to the next. Every finished sequence must give the first one's data, code and cal_err, with valid the same time after its release. In the CI run none of 5599 samples held an unknown output or flop, all 28 reset checks found their reset values, and none of 24 result checks differed.
 
@@ -725,9 +725,9 @@ Benches
    * - supply_step (``benches/supply_step.sp``)
      - calibration and reads of 0x4D at +-6 mV with the supply stepped by 50 mV in 10 ns, 100 ns before the strobe of the last calibration trial and 100 ns before that of read 2, up and back down at slow_cold and down and back up at fast_hot; prints the margin at each strobe; the project's row ``supply_step``
    * - bias_settle (``benches/bias_settle.sp``, ``signoff/bias.toml``)
-     - the drawn bias with the drawn front end (calibration resistor selected) and core (code 16) as loads, pd falling after the block has sat in power-down; both branch currents through 0 V sources and vtail, against their final values at 5.2 us
+     - the drawn bias with the drawn front end (calibration resistor selected) and core (code 16) as loads, 40 fF of wire on each input and 1 pF on the ibias pin, pd falling after the block has sat in power-down; one run each with the ibias sink at 9, 10 and 11 uA, both branch currents through 0 V sources and vtail against their final values at 5.2 us; the figure is the worst of the three
    * - front_settle (``benches/front_settle.sp``, ``signoff/front.toml``)
-     - the drawn front end fed by the drawn bias and loaded by the drawn core, selects from kit inverters; a step to Rcal from an intact fuse and one from an open fuse, each timed until V(ncom) - V(nref) stays within 0.1 mV of its final value
+     - the drawn front end fed by the drawn bias and loaded by the drawn core, 40 fF of wire on each input and 1 pF on the ibias pin, selects from kit inverters; at ibias 9, 10 and 11 uA a step to Rcal from an intact fuse and one from an open fuse, each timed until V(ncom) - V(nref) stays within 0.1 mV of its final value; the figure is the worst of the six
    * - latch (``benches/latch.sp``)
      - bias, front end (every input deselected) and core with a bench resistor on the fuse side; the strobe gain from two 50 ns openings of Seq at 1 mV either side of balance; then ``out`` and ``diode`` forced through 10 ohm, the latch's trip bisected over ten decisions 100 ns apart inside a +-60 mV bracket, and one decision 2 mV past the trip after one 20 mV the other way for the decision time; the kickback in the 6 ns after a preamp-driven strobe; 20 seeds at each corner, the project's rows ``latch_offset`` and ``latch_decision``
    * - trim_transient (``etfuse/trip.py --ends``)

@@ -867,7 +867,7 @@ The seventh cut changed the plan in the bias (8u/4u units kept, a pbias precharg
      - serious
      - 16u/8u units with a precharge sized for four times the gate load (the reviewer's estimate: about 2.07 mV, so another share or the step must shrink as well)
      - the model at three corners (``--draws 100``); offset_trimmed with its 20 fixed seeds a corner
-     - unmet, in signoff/pending (trimmed_offset_999): 2.025 mV at slow_cold, 1.784 mV at typ and 1.691 mV at fast_hot (100 draws, commit a87beb6); offset_trimmed's 20 fixed seeds a corner: OFFSET_TRIMMED
+     - unmet, in signoff/pending (trimmed_offset_999): 2.025 mV at slow_cold, 1.784 mV at typ and 1.691 mV at fast_hot (100 draws, commit a87beb6); offset_trimmed's 20 fixed seeds a corner: worst 1.31, 1.21 and 1.53 mV at typ, slow_cold and fast_hot (CI run of commit CI_COMMIT), within the 2 mV row
    * - 100
      - The precharge's pull-down is an absolute NMOS current, so it does not land pbias within 25 mV everywhere: in the reviewer's lumped model -165 to -219 mV at ff, -40 C, 1.32 V and +64 to +83 mV at ss, 125 C, 1.08 V (11 uA, or a 300 ns pd edge), though its model still settled to 0.05 % by 720 ns in every case
      - minor

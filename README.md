@@ -62,11 +62,11 @@ The circuits are hand-written SPICE in `spice/`, one block a file. The three ana
 | bias source wiring (the project's own, make wires) | ppm | at most 770 | 74 | - | - | no corner: the branch ratio error from the units' source drops at the hot maximum sheet, with slow_cold's gm/Id (-74 ppm) |
 | trimmed offset, 99.9 % (the plan's budget, model) | mV | at most 2 | 1.784 | 2.025 | 1.691 | python3 -m etfuse.model --seeds 2000 --draws 100, unmet at slow_cold |
 
-Every figure comes from the `signoff run` of `signoff/etfuse.toml`, `core.toml`, `bias.toml` and `front.toml` that `.ci/run` made in a clean clone of commit 7899bca, with only `../shared` beside it and an empty HOME, except the fourth cut's figures in brackets, which come from that cut's CI run. Against the run of b9c3821 only the latch rows moved, whose bench now runs at reltol 2e-4, with margin_high (0.4254 %, which rounds up where 0.42 was printed) and the lower end of the read threshold at slow_cold, since the read family now runs trapezoidal integration at slow_cold too. Every analog bench simulated the extracted netlists of the three drawn blocks (Magic, capacitance only, with shorted dummies dropped and parallel fingers merged); signoff labels a row "on the schematic" where a deck also holds kit standard cells, which have no layout of their own. All five configurations, with `etfuse64.toml`, ended at SIGNOFF PASS, and every row of the specification was met but the stretch powerdown row. All eight planted faults were caught: the reversed select bus failed function_typ, the SAR kept its trial bits on the wrong sense of q and failed logic_bench, the DAC's MSB with half its unit fingers failed trim_reach, the input-pair finger wired to the other input failed LVS, and the pair drawn A B A B, the load drawn A A B B, two rows of one DAC half exchanged and Rcal's strips drawn beside Rref's each failed the project's centroid check while DRC and LVS passed. Eleven slow_cold runs stopped with "timestep too small" under trapezoidal integration, mc seeds 4, 5 and 14 at both margins and seed 11 at 3 mV, and trip seeds 4, 5, 14 and 15, and each ran through on its one rerun with gear (design notes, "Trapezoidal integration at slow_cold, with one gear rerun"). The noise figure is the output noise at the latch input over 1 kHz to 100 MHz, referred through the smaller of the 1 kHz gain and the strobe gain, an estimate from .noise.
+Every figure comes from the `signoff run` of `signoff/etfuse.toml`, `core.toml`, `bias.toml` and `front.toml` that `.ci/run` made in a clean clone of commit CI_COMMIT, with only `../shared` beside it and an empty HOME, except the fifth cut's figures in brackets, which come from that cut's CI run, and the model's 99.9 % points, which `python3 -m etfuse.model --draws 100` gave on commit a87beb6, whose blocks are this commit's. Every analog bench simulated the extracted netlists of the three drawn blocks (Magic, capacitance only, with shorted dummies dropped and parallel fingers merged); signoff labels a row "on the schematic" where a deck also holds kit standard cells, which have no layout of their own. All five configurations, with `etfuse64.toml`, ended at SIGNOFF PASS, and every row of the specification was met but the stretch powerdown row. All eleven planted faults were caught: the reversed select bus failed function_typ, the SAR kept its trial bits on the wrong sense of q and failed logic_bench, the DAC's MSB with half its unit fingers failed trim_reach, the input-pair finger wired to the other input failed LVS, the pair drawn A B A B, the load drawn A A B B, two rows of one DAC half exchanged and Rcal's strips drawn beside Rref's each failed the project's centroid check while DRC and LVS passed, fuse 3's wire drawn 0.3 um wide failed the wire check while DRC and LVS passed, and etfuse64's two faults failed their rows. STOPS_SENTENCE The noise figure is the output noise at the latch input over 1 kHz to 100 MHz, referred through the smaller of the 1 kHz gain and the strobe gain, an estimate from .noise. Against the fifth cut the trimmed offsets spread more (worst 1.31, 1.21 and 1.53 mV against 0.88, 0.88 and 1.08 mV), as the model's calibration input does with the new netlists' draws, and one fast_hot seed ends 0.92 mV from its calibration input, beyond half a step (0.78 mV), which the decisions' noise (135 uV at fast_hot) can give.
 
 The read paths are drawn to a wire budget, since the extraction is capacitance only. The front end puts the calibration slot in the middle of the mux row under the ncom pin, runs ncom on a 1 um track and the fuse wires, Rcal's run and its return on 1.5 um Metal2 with ten cuts or more at every joint, and the project's wire check (`make wires`) finds every fuse path within 3.9 ohm of the Rcal path at 125 C and the metal's maximum, against 10 ohm; the fifth cut's drawing was 194 to 259 ohm off. Every pin of the three drawn blocks sits on one stub at the block's edge, and their abstracts obstruct Metal1 to Metal5 over the whole block. Both settle benches run at the pin conditions the datasheet states (ibias 9 to 11 uA with 1 pF on its pin, 40 fF of wire on each input). The bias precharges pbias from a replica for about 70 ns after pd falls, and the front end's second halves are 18u and its clamps gated by vss. The bias's units stay 8u/4u, since 16u/8u units took 1.59 us to settle even with the precharge; their branch match (about 0.2 % sigma) moves the calibration input and so the trimmed offsets, and not the read threshold in resistance. Rref and Rcal are strips of 3.25u x 49.92u, the largest that keep front_settle within its 90 ns aim. The model's 99.9 % point of the trimmed offset (100 mismatch draws) is 2.025 mV at slow_cold, 1.784 mV at typ and 1.691 mV at fast_hot, against the plan's 2 mV, which stays open in `signoff/pending`. The margin modes move only the reads' fuse current, to 10 or 40 uA (rows margin_high and margin_low). The supply-step bench steps vdd by 50 mV in 10 ns just before the last calibration trial and before a read.
 
-The supply current is that of the analog path and the kit cells, because d_cosim draws no current. The flow's power report gives the controller's own: 51.4 uW at 1.2 V and 10 MHz, or 42.8 uA, with every net but the clock toggling once in four cycles, and 36.4 uW (30.3 uA) after valid, where only the clock runs. The part as a whole therefore draws about 154 uA while reading, within the 160 uA row, which judges the analog figure. Units 2 and 3 of the fuse branch are off except in the low-threshold reads, since running them into a dump in every read would put the part at about 172 uA. In power-down the bench adds the leakage of the controller as kit cells to the read path's 0.84 uA. The sequencer now sits behind a thick-oxide header and the results in retention latches, so the controller's share at fast_hot is 1.85 uA (6.10 uA with the whole controller on vdd), and the stretch row is unmet at 2.68 uA. The attempts are in the design notes ("Power-down with the sequencer behind a header") and in `doc/powerdown_attempts.rst`. `signoff/pending` lists this row with the other open items, among them the inputs' leakage difference with Rcal selected (12.3 nA sigma at fast_hot in the fourth cut's run, which the decks of the drawn front end can no longer probe) and etfuse64.
+The supply current is that of the analog path and the kit cells, because d_cosim draws no current. The flow's power report gives the controller's own: 51.4 uW at 1.2 V and 10 MHz, or 42.8 uA, with every net but the clock toggling once in four cycles, and 36.4 uW (30.3 uA) after valid, where only the clock runs. The part as a whole therefore draws about 153 uA while reading with ibias at 10 uA, within the 160 uA row, which judges the analog figure at typical, and about 164 uA with ibias at 11 uA, the top of its stated range, since every analog branch scales with it. Units 2 and 3 of the fuse branch are off except in the low-threshold reads, since running them into a dump in every read would put the part at about 172 uA. In power-down the bench adds the leakage of the controller as kit cells to the read path's 0.79 uA. The sequencer now sits behind a thick-oxide header and the results in retention latches, so the controller's share at fast_hot is 1.85 uA (6.10 uA with the whole controller on vdd), and the stretch row is unmet at 2.64 uA. The attempts are in the design notes ("Power-down with the sequencer behind a header") and in `doc/powerdown_attempts.rst`. `signoff/pending` lists this row with the other open items, among them the inputs' leakage difference with Rcal selected (12.3 nA sigma at fast_hot in the fourth cut's run, which the decks of the drawn front end can no longer probe) and etfuse64.
 
 The yield model's bench (`model`) and the transient end-code bench (`trim_transient`) have no row of their own, so `signoff run` leaves them out. The model's figures in the datasheet come from `python3 -m etfuse.model --trip` at the three corners on the commit after it, which keeps ngspice's standard error apart in the deck runner (design notes, "The deck runner's merged output"), with the untrimmed offset and residue from this run's trip samples.
 
@@ -106,7 +106,7 @@ etfuse64 is the next product of the family: 64 fuses inside the IP, programmed o
 | verify_rejects (the project's own) | | at most 0 | 0 | 0 | 0 | 0 | 0 | prog_ok in the verify deck, whose pulse blows fuse 0 only to 10 kohm |
 | margin_high_vqps0, margin_high_vqps (the project's own) | % | at most 5 | 0.05, 0.05 | 0.05, 0.05 | 0.01, 0.01 | 0.04, 0.04 | 0.05, 0.05 | trip against 2 Rcal, vqps at 0 V and at 3.6 V: 16.00, 17.43, 14.70, 17.94, 15.86 kohm |
 | margin_low_vqps0, margin_low_vqps (the project's own) | % | at most 5 | 0.21, 0.21 | 0.21, 0.21 | 0.22, 0.22 | 0.19, 0.19 | 0.22, 0.22 | trip against Rcal/2, vqps at 0 V and at 3.6 V: 3.99, 4.35, 3.67, 4.48, 3.96 kohm |
-| input_headroom (the project's own) | mV | at most 200 | 173.0 | 187.6 | 162.3 | 196.4 | 172.2 | ncom at the low threshold; the trim takes up 5.5, 8.8, 6.3, 10.6 and 7.4 mV there |
+| input_headroom (the project's own) | mV | at most 200 | 172.5 | 186.8 | 162.0 | 195.6 | 171.2 | ncom at the low threshold; the trim takes up 5.5, 8.8, 6.3, 10.6 and 7.4 mV there |
 | pattern_leakage (the project's own) | mV | at most 0.08 | - | - | 0.067 | - | - | trip move between every other fuse intact and open (1 Tohm), 3.3 ohm |
 | path_mismatch (the project's own) | mV | at most 0.12 | - | 0.065 | - | - | - | sigma of 20 seeds; mean 0.17 mV, from the wires that the legs do not copy |
 | wlp_rise (the project's own) | us | at most 1 | - | - | - | - | 0.090 | wlp within 50 mV of vqps after its input edge; falls in 40 ns |
@@ -117,7 +117,7 @@ etfuse64 is the next product of the family: 64 fuses inside the IP, programmed o
 | hold_slack | ns | at least 0 | 0.113 | - | - | - | - | routed, fast Liberty, 5 % derate |
 | route_violations | | at most 0 | 0 | - | - | - | - | detailed route, 943 cells |
 
-Every figure comes from the `signoff run` of `signoff/etfuse64.toml` that `.ci/run` made in a clean clone of commit 7899bca, with only `../shared` beside it. The new blocks are schematic netlists, and etfuse's bias and core are their extractions. fast_hot and sf_cold now run vqps at 3.3 V, the 3.3 V devices' rating, where the run of b9c3821 had 3.6 V, which is why the program figures moved there. Every row is met at every corner. The array read gave no wrong bit at any corner, fuse 62 (a link preset to 10 kohm) read 1, its calibration ended at code 16 at each, fuse 63 verified with prog_ok 1, and valid rose 16.40 us after reset release. The array deck runs at abstol 1e-11, since at vqps 3.3 V it stopped at fast_hot and sf_cold with the default (design notes, "The array deck at vqps 3.3 V"). The verify deck ends at the rise of prog_done after its pulse. The array bench's supplies stand from the operating point with reset held for 1.5 us, which power_up adds, because runs with a 1 us ramp from 0 V stopped with "timestep too small" (design notes, "Timestep too small in the array decks"); the program bench runs the supply ramps. The margin bench takes each mode's trip from operating points with the code and selects held: ncom with the mode's leg selected, against ncom with fuse 63 at 0.95 and 1.05 of the target, since calibration trims the comparator to the leg's level. Its errors are therefore what the leg's copies and the leakage leave, and the comparator's own offset and the trim's half step are not in them (about 0.3 % of 2 Rcal at 10 uA). No transient calibrates on leg 10, so the low threshold's 40 uA calibration has not been run as a sequence. `signoff/pending` lists that, and the supply current: with clock gates the controller takes 63.7 uA in the flow's power report (before them 154.5 uA), so the part draws about 173 uA while reading (109.6 uA of analog path and kit cells in the array run at typ), beyond the plan's 160 uA, which no row judges.
+Every figure comes from the `signoff run` of `signoff/etfuse64.toml` that `.ci/run` made in a clean clone of commit CI_COMMIT, with only `../shared` beside it. The new blocks are schematic netlists, and etfuse's bias and core are their extractions. fast_hot and sf_cold now run vqps at 3.3 V, the 3.3 V devices' rating, where the run of b9c3821 had 3.6 V, which is why the program figures moved there. Every row is met at every corner. The array read gave no wrong bit at any corner, fuse 62 (a link preset to 10 kohm) read 1, its calibration ended at code 16 at each, fuse 63 verified with prog_ok 1, and valid rose 16.40 us after reset release. The array deck runs at abstol 1e-11, since at vqps 3.3 V it stopped at fast_hot and sf_cold with the default (design notes, "The array deck at vqps 3.3 V"). The verify deck ends at the rise of prog_done after its pulse. The array bench's supplies stand from the operating point with reset held for 1.5 us, which power_up adds, because runs with a 1 us ramp from 0 V stopped with "timestep too small" (design notes, "Timestep too small in the array decks"); the program bench runs the supply ramps. The margin bench takes each mode's trip from operating points with the code and selects held: ncom with the mode's leg selected, against ncom with fuse 63 at 0.95 and 1.05 of the target, since calibration trims the comparator to the leg's level. Its errors are therefore what the leg's copies and the leakage leave, and the comparator's own offset and the trim's half step are not in them (about 0.3 % of 2 Rcal at 10 uA). No transient calibrates on leg 10, so the low threshold's 40 uA calibration has not been run as a sequence. `signoff/pending` lists that, and the supply current: with clock gates the controller takes 63.7 uA in the flow's power report (before them 154.5 uA), so the part draws about 173 uA while reading (109.6 uA of analog path and kit cells in the array run at typ), beyond the plan's 160 uA, which no row judges.
 
 ## Sign-off
 
