@@ -120,7 +120,7 @@ Read paths and their wires
 
 Calibration trims the comparator against the Rcal path, so a fuse's threshold moves by the wire resistance that the Rcal path has and the fuse's own path lacks: 20 uV an ohm at 20 uA, 40 uV at 40 uA. Neither the extraction, which is capacitance only, nor any bench sees it, so the front end is drawn to a budget of 10 ohm at 125 C and the metal's maximum sheet resistance for every fuse, and the project's own wire check (``python3 -m etfuse.wires --cell front``, in ``make check``) computes each path from the drawn shapes. A fuse's path runs from the ncom pin, where the core senses ncom and the bias feeds it, through its slot to its fuse pin. The Rcal path runs from the ncom pin through slot 8 to Rcal, across Rcal's far joint and back to the vss pin. Slot 8 sits in the middle of the row next to the ncom pin, ncom runs on a 1 um Metal3 track, the fuse wires and Rcal's run and return are 1.5 um of Metal2, and every joint has ten cuts or more.
 
-.. list-table:: Wire check at 125 C and the metal's maximum (Metal1 0.195, Metal2 to Metal5 0.148 ohm/sq, 20 ohm a via cut), drawn front end, CI run of commit a87beb6 (``make wires``)
+.. list-table:: Wire check at 125 C and the metal's maximum (Metal1 0.195, Metal2 to Metal5 0.148 ohm/sq, 20 ohm a via cut), drawn front end, CI run of commit f914021 (``make wires``)
    :header-rows: 1
 
    * - Path
@@ -269,7 +269,7 @@ The controller goes through the kit's stock OpenROAD flow (``flow/run.sh``, ORFS
      - 20 ns
      - read once valid is high; the bias follows pd_a over microseconds
 
-The routed controller has 384 cells, the 268 synthesised ones with their port and repair buffers and a clock tree, in which each falling-edge register gets its own clock inverter. In the CI run of commit CI_COMMIT the worst setup slack at the slow Liberty corner (1.08 V, 125 C) is 3.39 ns, the worst hold slack at the fast corner (1.32 V, -40 C) is 0.113 ns, and the detailed route has no violation. The flow extracts one set of parasitics, so both corners are timed with the same RC. Its power report at typical gives 51.4 uW at 1.2 V and 10 MHz (42.8 uA), with every net off the clock toggling once in four cycles, and 36.4 uW (30.3 uA) after valid, where only the clock runs; most of it is the clock tree. The analog supply current of 110.3 uA does not hold it, since d_cosim draws no current, so the part draws about 153 uA while reading with ibias at 10 uA, and about 164 uA with ibias at 11 uA, the top of its stated range, since every analog branch scales with it.
+The routed controller has 384 cells, the 268 synthesised ones with their port and repair buffers and a clock tree, in which each falling-edge register gets its own clock inverter. In the CI run of commit f914021 the worst setup slack at the slow Liberty corner (1.08 V, 125 C) is 3.39 ns, the worst hold slack at the fast corner (1.32 V, -40 C) is 0.113 ns, and the detailed route has no violation. The flow extracts one set of parasitics, so both corners are timed with the same RC. Its power report at typical gives 51.4 uW at 1.2 V and 10 MHz (42.8 uA), with every net off the clock toggling once in four cycles, and 36.4 uW (30.3 uA) after valid, where only the clock runs; most of it is the clock tree. The analog supply current of 110.3 uA does not hold it, since d_cosim draws no current, so the part draws about 153 uA while reading with ibias at 10 uA, and about 164 uA with ibias at 11 uA, the top of its stated range, since every analog branch scales with it.
 
 The reset test (``tb/reset_test.sh``) powers the controller up with every register unknown, both as RTL and as a netlist synthesised onto the kit's cells with their Verilog models, asserts reset from an unknown level, runs a calibrated sequence and a test-mode sequence, asserts reset again during the reads and in power-down (with pd and pd_a high), releases it 1 ns before, at and 1 ns after a rising clock edge as well as on falling edges, and checks every output and flop 1 ns after every clock edge and halfway to the next. Every finished sequence must give the first one's data, code and cal_err, with valid the same time after its release. In the CI run none of 5599 samples held an unknown output or flop, all 28 reset checks found their reset values, and none of 24 result checks differed.
 
@@ -688,7 +688,7 @@ Results
      - 89.9
      - 72.4
 
-Every figure comes from the sign-off runs of commit CI_COMMIT, made by ``.ci/run`` in a clean clone, with the extracted core, bias and front end (shorted dummies dropped, parallel fingers merged), except the leakage difference, which is the fourth cut's, measured with device probes on the schematic front end. The supply current at slow_cold and fast_hot is the read bench's own figure; the row judges typ. The controller rows are digital and have no corner; the slacks are those of the routed netlist at the named Liberty corner. The powerdown row misses its stretch limit: the read path draws 0.79 uA at fast_hot, and the controller's cells leak the rest with the sequencer behind its header (a transient of its gate netlist in the power-down state), which d_cosim alone would not show. Against the fifth cut the trimmed offsets spread more (sigma 0.56 to 0.63 mV over the 20 seeds against 0.42 to 0.57 mV), as the model's calibration input does, and one fast_hot seed leaves a residue of 0.92 mV, beyond half a step (0.78 mV), which the decisions' noise (135 uV at fast_hot) can give. Every planted fault of the five configurations was caught in that run.
+Every figure comes from the sign-off runs of commit f914021, made by ``.ci/run`` in a clean clone, with the extracted core, bias and front end (shorted dummies dropped, parallel fingers merged), except the leakage difference, which is the fourth cut's, measured with device probes on the schematic front end. The supply current at slow_cold and fast_hot is the read bench's own figure; the row judges typ. The controller rows are digital and have no corner; the slacks are those of the routed netlist at the named Liberty corner. The powerdown row misses its stretch limit: the read path draws 0.79 uA at fast_hot, and the controller's cells leak the rest with the sequencer behind its header (a transient of its gate netlist in the power-down state), which d_cosim alone would not show. Against the fifth cut the trimmed offsets spread more (sigma 0.56 to 0.63 mV over the 20 seeds against 0.42 to 0.57 mV), as the model's calibration input does, and one fast_hot seed leaves a residue of 0.92 mV, beyond half a step (0.78 mV), which the decisions' noise (135 uV at fast_hot) can give. Every planted fault of the five configurations was caught in that run.
 
 .. image:: read_typ.png
 

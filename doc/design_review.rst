@@ -809,25 +809,25 @@ The fifth cut and etfuse64's first cut were read as netlists, layouts and wavefo
      - serious
      - Slot 8 in the middle of the row with the ncom pin above it, ncom on a 1 um track, the fuse wires, Rcal's run and its return on 1.5 um Metal2 of about the same length, ten cuts or more at every joint; the project's own wire check (``etfuse/wires.py``) solves each path from the drawn shapes; the datasheet's threshold and guaranteed resistances restated with the wires' part
      - ``python3 -m etfuse.wires --cell front`` in ``make check`` and ``tests/test_wires.py``; the planted fault ``front_fuse_wire_narrow`` (fuse 3's wire at 0.3 um, DRC and LVS pass, the check fails at -23.0 ohm); fixed_resistances
-     - met: worst shift -3.9 ohm at fuse 7 against 10 ohm (CI run of commit a87beb6); the bias units' source wiring -74 ppm at slow_cold's gm/Id against the -770 ppm kept as its bound (the fifth cut's drawing gave -844 ppm by the same check)
+     - met: worst shift -3.9 ohm at fuse 7 against 10 ohm (CI run of commit f914021); the bias units' source wiring -74 ppm at slow_cold's gm/Id against the -770 ppm kept as its bound (the fifth cut's drawing gave -844 ppm by the same check)
    * - 93 (plan review 47)
      - The LEF abstracts of the bias and front end let a router move the thresholds: each pin was its whole net (ncom spanned 148 um of Metal3), Metal4 and Metal5 were free over the inputs, and no pin had a direction or use
      - serious
      - Every pin of the three drawn blocks on one stub at the block's edge with its direction and use; Metal1 to Metal5 obstructed over each block less a halo round each pin (the core's pins on Metal5 tabs through ``layout/abstract.py``, the bias and front end through ``lef write -hide`` with corner obstructions); the datasheet's abstract tables name each pin's edge and layer
      - ``tests/test_lef.py`` on the three abstracts, seven bad cases of its own, and the datasheet's tables against the abstracts; signoff's lef check in each block's configuration
-     - met (CI run of commit a87beb6)
+     - met (CI run of commit f914021)
    * - 94 (plan review 48)
      - The settle rows held only with ideal pin loads: front_settle at slow_cold became 100.2 ns with 40 fF of wire on ncom and nref, and bias_settle at fast_hot 817 ns with 1 pF on ibias or ibias at 9 uA
      - moderate
      - Pin conditions stated in the datasheet (ibias 9 to 11 uA, at most 1 pF on its pin, 40 fF of wire on each input from a floor plan of up to 160 um of Metal3) and both benches run at them; pbias precharged from a replica for about 70 ns after pd falls; the front end's second halves at 18u, its clamps gated by vss and its inputs drawn with less capacitance
      - bias_settle and front_settle, each the worst of 9, 10 and 11 uA
-     - met, with the 10 % aim: bias_settle 560, 467 and 583 ns and front_settle 80.0, 89.9 and 72.4 ns at typ, slow_cold and fast_hot, against aims of 720 and 90 ns (CI run of commit a87beb6)
+     - met, with the 10 % aim: bias_settle 560, 467 and 583 ns and front_settle 80.0, 89.9 and 72.4 ns at typ, slow_cold and fast_hot, against aims of 720 and 90 ns (CI run of commit f914021)
    * - 95 (plan review 60)
      - The datasheet stated stale or untrue figures: the controller's 272 cells, 44.1 uW and 147 uA; etfuse64's array bench said to start from a supply ramp; prog_en and margin "sampled at reset release"; pd in program mode unstated
      - minor
      - The controller's figures from the final CI run; the array bench's start from the operating point and its power_up count stated; prog_en and margin taken on the first falling clock edge after the release of reset; pd ignored in program mode, where valid stays low
      - datasheet, each figure naming its run
-     - met (CI run of commit a87beb6)
+     - met (CI run of commit f914021)
    * - 96 (plan review 61)
      - The trimmed offset's tail passes the 20 seeds and not the population: the model gave a 99.9 % point of 2.45 mV at slow_cold against the 2 mV row, with the mirror share at 0.45 mV sigma
      - minor
@@ -839,7 +839,7 @@ The fifth cut and etfuse64's first cut were read as netlists, layouts and wavefo
      - moderate
      - The unmatched lengths kept short rather than the tracks made wide: slot 8 mid-row, so a fuse's unmatched ncom is at most four slot pitches (about 33 um) of 1 um track, and the Rcal path routed like a fuse's; at least 10 cuts a joint
      - the wire check
-     - met: worst -3.9 ohm (CI run of commit a87beb6)
+     - met: worst -3.9 ohm (CI run of commit f914021)
    * - 98 (plan review 68)
      - The 99.9 % trimmed-offset budget was argued at the corner with the smallest step; the corner with the 1.64 mV step is worse
      - moderate
@@ -867,7 +867,7 @@ The seventh cut changed the plan in the bias (8u/4u units kept, a pbias precharg
      - serious
      - 16u/8u units with a precharge sized for four times the gate load (the reviewer's estimate: about 2.07 mV, so another share or the step must shrink as well)
      - the model at three corners (``--draws 100``); offset_trimmed with its 20 fixed seeds a corner
-     - unmet, in signoff/pending (trimmed_offset_999): 2.025 mV at slow_cold, 1.784 mV at typ and 1.691 mV at fast_hot (100 draws, commit a87beb6); offset_trimmed's 20 fixed seeds a corner: worst 1.31, 1.21 and 1.53 mV at typ, slow_cold and fast_hot (CI run of commit CI_COMMIT), within the 2 mV row
+     - unmet, in signoff/pending (trimmed_offset_999): 2.025 mV at slow_cold, 1.784 mV at typ and 1.691 mV at fast_hot (100 draws, commit a87beb6); offset_trimmed's 20 fixed seeds a corner: worst 1.31, 1.21 and 1.53 mV at typ, slow_cold and fast_hot (CI run of commit f914021), within the 2 mV row
    * - 100
      - The precharge's pull-down is an absolute NMOS current, so it does not land pbias within 25 mV everywhere: in the reviewer's lumped model -165 to -219 mV at ff, -40 C, 1.32 V and +64 to +83 mV at ss, 125 C, 1.08 V (11 uA, or a 300 ns pd edge), though its model still settled to 0.05 % by 720 ns in every case
      - minor

@@ -62,7 +62,7 @@ The circuits are hand-written SPICE in `spice/`, one block a file. The three ana
 | bias source wiring (the project's own, make wires) | ppm | at most 770 | 74 | - | - | no corner: the branch ratio error from the units' source drops at the hot maximum sheet, with slow_cold's gm/Id (-74 ppm) |
 | trimmed offset, 99.9 % (the plan's budget, model) | mV | at most 2 | 1.784 | 2.025 | 1.691 | python3 -m etfuse.model --seeds 2000 --draws 100, unmet at slow_cold |
 
-Every figure comes from the `signoff run` of `signoff/etfuse.toml`, `core.toml`, `bias.toml` and `front.toml` that `.ci/run` made in a clean clone of commit CI_COMMIT, with only `../shared` beside it and an empty HOME, except the fifth cut's figures in brackets, which come from that cut's CI run, and the model's 99.9 % points, which `python3 -m etfuse.model --draws 100` gave on commit a87beb6, whose blocks are this commit's. Every analog bench simulated the extracted netlists of the three drawn blocks (Magic, capacitance only, with shorted dummies dropped and parallel fingers merged); signoff labels a row "on the schematic" where a deck also holds kit standard cells, which have no layout of their own. All five configurations, with `etfuse64.toml`, ended at SIGNOFF PASS, and every row of the specification was met but the stretch powerdown row. All eleven planted faults were caught: the reversed select bus failed function_typ, the SAR kept its trial bits on the wrong sense of q and failed logic_bench, the DAC's MSB with half its unit fingers failed trim_reach, the input-pair finger wired to the other input failed LVS, the pair drawn A B A B, the load drawn A A B B, two rows of one DAC half exchanged and Rcal's strips drawn beside Rref's each failed the project's centroid check while DRC and LVS passed, fuse 3's wire drawn 0.3 um wide failed the wire check while DRC and LVS passed, and etfuse64's two faults failed their rows. STOPS_SENTENCE The noise figure is the output noise at the latch input over 1 kHz to 100 MHz, referred through the smaller of the 1 kHz gain and the strobe gain, an estimate from .noise. Against the fifth cut the trimmed offsets spread more (worst 1.31, 1.21 and 1.53 mV against 0.88, 0.88 and 1.08 mV), as the model's calibration input does with the new netlists' draws, and one fast_hot seed ends 0.92 mV from its calibration input, beyond half a step (0.78 mV), which the decisions' noise (135 uV at fast_hot) can give.
+Every figure comes from the `signoff run` of `signoff/etfuse.toml`, `core.toml`, `bias.toml` and `front.toml` that `.ci/run` made in a clean clone of commit f914021, with only `../shared` beside it and an empty HOME, except the fifth cut's figures in brackets, which come from that cut's CI run, and the model's 99.9 % points, which `python3 -m etfuse.model --draws 100` gave on commit a87beb6, whose blocks are this commit's. Every analog bench simulated the extracted netlists of the three drawn blocks (Magic, capacitance only, with shorted dummies dropped and parallel fingers merged); signoff labels a row "on the schematic" where a deck also holds kit standard cells, which have no layout of their own. All five configurations, with `etfuse64.toml`, ended at SIGNOFF PASS, and every row of the specification was met but the stretch powerdown row. All eleven planted faults were caught: the reversed select bus failed function_typ, the SAR kept its trial bits on the wrong sense of q and failed logic_bench, the DAC's MSB with half its unit fingers failed trim_reach, the input-pair finger wired to the other input failed LVS, the pair drawn A B A B, the load drawn A A B B, two rows of one DAC half exchanged and Rcal's strips drawn beside Rref's each failed the project's centroid check while DRC and LVS passed, fuse 3's wire drawn 0.3 um wide failed the wire check while DRC and LVS passed, and etfuse64's two faults failed their rows. Four read-family runs stopped with "timestep too small" under trapezoidal integration (mc/fast_hot_margin_0.003_sample_3, trip/fast_hot_sample_7, trip/slow_cold_sample_9, trip/typ_sample_19), and each ran through on its one rerun with gear. The noise figure is the output noise at the latch input over 1 kHz to 100 MHz, referred through the smaller of the 1 kHz gain and the strobe gain, an estimate from .noise. Against the fifth cut the trimmed offsets spread more (worst 1.31, 1.21 and 1.53 mV against 0.88, 0.88 and 1.08 mV), as the model's calibration input does with the new netlists' draws, and one fast_hot seed ends 0.92 mV from its calibration input, beyond half a step (0.78 mV), which the decisions' noise (135 uV at fast_hot) can give.
 
 The read paths are drawn to a wire budget, since the extraction is capacitance only. The front end puts the calibration slot in the middle of the mux row under the ncom pin, runs ncom on a 1 um track and the fuse wires, Rcal's run and its return on 1.5 um Metal2 with ten cuts or more at every joint, and the project's wire check (`make wires`) finds every fuse path within 3.9 ohm of the Rcal path at 125 C and the metal's maximum, against 10 ohm; the fifth cut's drawing was 194 to 259 ohm off. Every pin of the three drawn blocks sits on one stub at the block's edge, and their abstracts obstruct Metal1 to Metal5 over the whole block. Both settle benches run at the pin conditions the datasheet states (ibias 9 to 11 uA with 1 pF on its pin, 40 fF of wire on each input). The bias precharges pbias from a replica for about 70 ns after pd falls, and the front end's second halves are 18u and its clamps gated by vss. The bias's units stay 8u/4u, since 16u/8u units took 1.59 us to settle even with the precharge; their branch match (about 0.2 % sigma) moves the calibration input and so the trimmed offsets, and not the read threshold in resistance. Rref and Rcal are strips of 3.25u x 49.92u, the largest that keep front_settle within its 90 ns aim. The model's 99.9 % point of the trimmed offset (100 mismatch draws) is 2.025 mV at slow_cold, 1.784 mV at typ and 1.691 mV at fast_hot, against the plan's 2 mV, which stays open in `signoff/pending`. The margin modes move only the reads' fuse current, to 10 or 40 uA (rows margin_high and margin_low). The supply-step bench steps vdd by 50 mV in 10 ns just before the last calibration trial and before a read.
 
@@ -117,7 +117,7 @@ etfuse64 is the next product of the family: 64 fuses inside the IP, programmed o
 | hold_slack | ns | at least 0 | 0.113 | - | - | - | - | routed, fast Liberty, 5 % derate |
 | route_violations | | at most 0 | 0 | - | - | - | - | detailed route, 943 cells |
 
-Every figure comes from the `signoff run` of `signoff/etfuse64.toml` that `.ci/run` made in a clean clone of commit CI_COMMIT, with only `../shared` beside it. The new blocks are schematic netlists, and etfuse's bias and core are their extractions. fast_hot and sf_cold now run vqps at 3.3 V, the 3.3 V devices' rating, where the run of b9c3821 had 3.6 V, which is why the program figures moved there. Every row is met at every corner. The array read gave no wrong bit at any corner, fuse 62 (a link preset to 10 kohm) read 1, its calibration ended at code 16 at each, fuse 63 verified with prog_ok 1, and valid rose 16.40 us after reset release. The array deck runs at abstol 1e-11, since at vqps 3.3 V it stopped at fast_hot and sf_cold with the default (design notes, "The array deck at vqps 3.3 V"). The verify deck ends at the rise of prog_done after its pulse. The array bench's supplies stand from the operating point with reset held for 1.5 us, which power_up adds, because runs with a 1 us ramp from 0 V stopped with "timestep too small" (design notes, "Timestep too small in the array decks"); the program bench runs the supply ramps. The margin bench takes each mode's trip from operating points with the code and selects held: ncom with the mode's leg selected, against ncom with fuse 63 at 0.95 and 1.05 of the target, since calibration trims the comparator to the leg's level. Its errors are therefore what the leg's copies and the leakage leave, and the comparator's own offset and the trim's half step are not in them (about 0.3 % of 2 Rcal at 10 uA). No transient calibrates on leg 10, so the low threshold's 40 uA calibration has not been run as a sequence. `signoff/pending` lists that, and the supply current: with clock gates the controller takes 63.7 uA in the flow's power report (before them 154.5 uA), so the part draws about 173 uA while reading (109.6 uA of analog path and kit cells in the array run at typ), beyond the plan's 160 uA, which no row judges.
+Every figure comes from the `signoff run` of `signoff/etfuse64.toml` that `.ci/run` made in a clean clone of commit f914021, with only `../shared` beside it. The new blocks are schematic netlists, and etfuse's bias and core are their extractions. fast_hot and sf_cold now run vqps at 3.3 V, the 3.3 V devices' rating, where the run of b9c3821 had 3.6 V, which is why the program figures moved there. Every row is met at every corner. The array read gave no wrong bit at any corner, fuse 62 (a link preset to 10 kohm) read 1, its calibration ended at code 16 at each, fuse 63 verified with prog_ok 1, and valid rose 16.40 us after reset release. The array deck runs at abstol 1e-11, since at vqps 3.3 V it stopped at fast_hot and sf_cold with the default (design notes, "The array deck at vqps 3.3 V"). The verify deck ends at the rise of prog_done after its pulse. The array bench's supplies stand from the operating point with reset held for 1.5 us, which power_up adds, because runs with a 1 us ramp from 0 V stopped with "timestep too small" (design notes, "Timestep too small in the array decks"); the program bench runs the supply ramps. The margin bench takes each mode's trip from operating points with the code and selects held: ncom with the mode's leg selected, against ncom with fuse 63 at 0.95 and 1.05 of the target, since calibration trims the comparator to the leg's level. Its errors are therefore what the leg's copies and the leakage leave, and the comparator's own offset and the trim's half step are not in them (about 0.3 % of 2 Rcal at 10 uA). No transient calibrates on leg 10, so the low threshold's 40 uA calibration has not been run as a sequence. `signoff/pending` lists that, and the supply current: with clock gates the controller takes 63.7 uA in the flow's power report (before them 154.5 uA), so the part draws about 173 uA while reading (109.6 uA of analog path and kit cells in the array run at typ), beyond the plan's 160 uA, which no row judges.
 
 ## Sign-off
 
@@ -140,46 +140,46 @@ For etfuse64, `make logic64` runs its controller's bench, its reset test and its
 
 ## CPU time
 
-The final `.ci/run`, on commit 7899bca in a clean clone with only `../shared` beside it, an empty HOME and CI=true, exited 0 after 48.4 minutes (2,906 s) on 8 cores and 22,135 s of CPU (user and system time of every process, from `/usr/bin/time` and from `.ci/run`'s own closing lines). The budget is stated in units of one mc sample at the second cut's settings (commit 45ab351) on the same machine, because machines here differ by up to 4.5 times in speed. CI runs many simulations at a time, so the unit is the loaded one: eight copies of that sample (typ, no mismatch, whole `signoff sim` process) run together on this machine, otherwise idle, took 115.0 to 122.0 s of CPU each, 117.1 s on average. The last landing measured 182.8 s on its machine. The final run is therefore 189.0 units: 97.3 for etfuse's benches, 85.0 for etfuse64's, 0.9 for the three block configurations and 5.8 for the build, the layouts, pytest, the centroid checks and the rest. The budget is 153 units and 70 minutes on the last landing's machine, which is 44.8 minutes on this one (70 x 117.1 / 182.8), so both are missed, and `signoff/pending` lists them with the attempts (design notes, "Simulation cost, sixth cut"). A second clean-clone run on commit 2f42edd, whose changes from 7899bca are documents and two reason texts, also ended at SIGNOFF PASS everywhere, after 51.2 minutes and 23,188 s of CPU (198.0 units), which shows how much the same run moves from one time to the next on this machine.
+The final `.ci/run`, on commit f914021 in a clean clone with only `../shared` beside it, an empty HOME and CI=true, exited 0 after 61.0 minutes (3,658 s) on 8 cores and 27,819 s of CPU (user and system time of every process, from `/usr/bin/time` and from `.ci/run`'s own closing lines). The budget is stated in units of one mc sample at the second cut's settings (commit 45ab351) on the same machine, because machines here differ by up to 4.5 times in speed. CI runs many simulations at a time, so the unit is the loaded one: eight copies of that sample (typ, no mismatch, whole `signoff sim` process) run together on this machine, otherwise idle, took 115.0 to 122.0 s of CPU each, 117.1 s on average (measured in the sixth cut and not repeated). The last landing measured 182.8 s on its machine. The final run is therefore 237.6 units: 126.7 for etfuse's benches, 101.5 for etfuse64's, 1.8 for the three block configurations and 7.6 for the build, the layouts, pytest, the centroid and wire checks and the rest. The budget is 153 units and 70 minutes on the last landing's machine, which is 44.8 minutes on this one (70 x 117.1 / 182.8), so both are missed, and `signoff/pending` lists them with the attempts (design notes, "Simulation cost, sixth cut"). Against the sixth cut's 189.0 units, this cut adds the trip bench's longer samples (more of its calibrations end away from code 16, so more samples take two runs), bias_settle's three pin currents and the verify deck's tighter reltol. The first clean-clone run of this cut, on commit a87beb6, failed only in etfuse64's verify deck, which stopped at typ (design notes, "The verify deck with the precharged bias").
 
-`make check` runs the five configurations side by side, so for most of the run two of them each kept eight simulations going on the 8 cores, and the longest single run, the array bench at fast_hot, took 1,351 s of CPU (11.5 units) inside 44 minutes of wall time. That load does not raise a run's CPU here: sixteen copies of the unit's sample at once took 108.2 to 119.6 s each, 113.6 s on average, against 117.1 s for eight. The tables below give each bench's CPU, drawn up by `python3 doc/cpu_table.py build/signoff/etfuse 117.1 --cpu build/logs/ngspice_cpu.tsv` (and `build/signoff/etfuse64`) from the CPU of every ngspice process that `doc/cpu_sampler.py` recorded during the run, added up by run folder. The trip, trim, patterns, margin, powerdown and flow benches of etfuse print their own CPU, and so do mc, read, fuses, resistances and supply_step, which run through the project's deck runner. Units are those of 117.1 s.
+`make check` runs the five configurations side by side, so for most of the run two of them each kept eight simulations going on the 8 cores, and the longest single run, an array bench, took 1,581 s of CPU (13.5 units). That load does not raise a run's CPU here: sixteen copies of the unit's sample at once took 108.2 to 119.6 s each, 113.6 s on average, against 117.1 s for eight. The tables below give each bench's CPU, drawn up by `python3 doc/cpu_table.py build/signoff/etfuse 117.1 --cpu build/logs/ngspice_cpu.tsv` (and `build/signoff/etfuse64`) from the CPU of every ngspice process that `doc/cpu_sampler.py` recorded during the run, added up by run folder. The trip, trim, patterns, margin, powerdown and flow benches of etfuse print their own CPU, and so do mc, read, fuses, resistances and supply_step, which run through the project's deck runner. Units are those of 117.1 s.
 
 | bench | samples or runs | ngspice runs | CPU time, all runs | mean a sample | longest sample | units |
 |---|---|---|---|---|---|---|
-| flow | 1 | 0 | 1.8 min | 110 s | 110 s | 0.9 |
-| fuses | 3 | 3 | 2.0 min | 40 s | 41 s | 1.0 |
-| latch | 60 | 60 | 9.9 min | 10 s | 13 s | 5.1 |
+| flow | 1 | 0 | 2.7 min | 162 s | 162 s | 1.4 |
+| fuses | 3 | 3 | 3.9 min | 78 s | 80 s | 2.0 |
+| latch | 60 | 60 | 14.1 min | 14 s | 17 s | 7.2 |
 | logic | 1 | 0 | 0.0 min | 1 s | 1 s | 0.0 |
-| margin | 3 | 6 | 4.1 min | 83 s | 89 s | 2.1 |
-| mc | 120 | 127 | 100.8 min | 50 s | 95 s | 51.6 |
-| noise | 3 | 3 | 0.8 min | 17 s | 19 s | 0.4 |
-| patterns | 1 | 2 | 1.2 min | 72 s | 72 s | 0.6 |
-| powerdown | 1 | 2 | 1.3 min | 81 s | 81 s | 0.7 |
-| preamp | 1 | 1 | 0.1 min | 4 s | 4 s | 0.0 |
-| read | 3 | 3 | 3.7 min | 73 s | 79 s | 1.9 |
-| reset | 1 | 0 | 0.1 min | 4 s | 4 s | 0.0 |
-| resistances | 3 | 3 | 2.0 min | 41 s | 42 s | 1.0 |
-| supply_step | 2 | 2 | 1.9 min | 58 s | 58 s | 1.0 |
-| trim | 3 | 6 | 0.9 min | 19 s | 21 s | 0.5 |
-| trip | 60 | 79 | 59.2 min | 59 s | 126 s | 30.3 |
-| all benches | | | 3.17 h | | | 97.3 |
+| margin | 3 | 6 | 5.1 min | 102 s | 104 s | 2.6 |
+| mc | 120 | 121 | 113.6 min | 57 s | 122 s | 58.2 |
+| noise | 3 | 3 | 1.4 min | 28 s | 29 s | 0.7 |
+| patterns | 1 | 2 | 1.9 min | 115 s | 115 s | 1.0 |
+| powerdown | 1 | 2 | 2.3 min | 138 s | 138 s | 1.2 |
+| preamp | 1 | 1 | 0.2 min | 10 s | 10 s | 0.1 |
+| read | 3 | 3 | 3.6 min | 73 s | 76 s | 1.8 |
+| reset | 1 | 0 | 0.1 min | 4 s | 4 s | 0.1 |
+| resistances | 3 | 3 | 3.9 min | 77 s | 79 s | 2.0 |
+| supply_step | 2 | 2 | 2.3 min | 68 s | 70 s | 1.2 |
+| trim | 3 | 6 | 2.9 min | 58 s | 68 s | 1.5 |
+| trip | 60 | 98 | 89.2 min | 89 s | 191 s | 45.7 |
+| all benches | | | 4.12 h | | | 126.7 |
 
-A trip sample takes one run when calibration ends at code 16 and two otherwise. Seven mc runs and four trip samples at slow_cold stopped under trapezoidal integration and were rerun with gear, which the ngspice runs column counts. The block configurations' benches (bias_settle 0.5 units, front_settle 0.4 and core_gain 0.0) are not in these tables. The model and trim_transient benches are not run by `signoff run`, because no row reads them.
+A trip sample takes one run when calibration ends at code 16 and two otherwise. Four runs stopped under trapezoidal integration and were rerun with gear (mc/fast_hot_margin_0.003_sample_3, trip/fast_hot_sample_7, trip/slow_cold_sample_9, trip/typ_sample_19), which the ngspice runs column counts. The block configurations' benches (bias_settle 1.2 units, front_settle 0.7 and core_gain 0.1) are not in these tables. The model and trim_transient benches are not run by `signoff run`, because no row reads them.
 
 etfuse64's benches:
 
 | bench | samples or runs | ngspice runs | CPU time, all runs | mean a sample | longest sample | units |
 |---|---|---|---|---|---|---|
-| array | 5 | 5 | 107.2 min | 1287 s | 1351 s | 54.9 |
-| flow | 1 | 0 | 4.7 min | 281 s | 281 s | 2.4 |
-| leakage | 1 | 1 | 0.7 min | 40 s | 40 s | 0.3 |
-| logic | 1 | 0 | 0.1 min | 5 s | 5 s | 0.0 |
-| margin | 5 | 5 | 6.7 min | 80 s | 109 s | 3.4 |
-| path_match | 20 | 20 | 8.6 min | 26 s | 32 s | 4.4 |
-| program | 5 | 5 | 3.4 min | 41 s | 46 s | 1.8 |
-| reset | 1 | 0 | 0.4 min | 26 s | 26 s | 0.2 |
-| row_driver | 1 | 1 | 0.0 min | 1 s | 1 s | 0.0 |
-| verify | 5 | 5 | 34.0 min | 408 s | 450 s | 17.4 |
-| all benches | | | 2.76 h | | | 85.0 |
+| array | 5 | 5 | 125.7 min | 1509 s | 1581 s | 64.4 |
+| flow | 1 | 0 | 5.9 min | 354 s | 354 s | 3.0 |
+| leakage | 1 | 1 | 0.8 min | 50 s | 50 s | 0.4 |
+| logic | 1 | 0 | 0.1 min | 6 s | 6 s | 0.1 |
+| margin | 5 | 5 | 8.8 min | 105 s | 128 s | 4.5 |
+| path_match | 20 | 20 | 12.3 min | 37 s | 42 s | 6.3 |
+| program | 5 | 5 | 3.3 min | 39 s | 44 s | 1.7 |
+| reset | 1 | 0 | 0.6 min | 35 s | 35 s | 0.3 |
+| row_driver | 1 | 1 | 0.0 min | 2 s | 2 s | 0.0 |
+| verify | 5 | 5 | 40.5 min | 486 s | 517 s | 20.8 |
+| all benches | | | 3.30 h | | | 101.5 |
 
 The array bench is two thirds of it: 1.45 us of sizing and 28.5 us of the whole array, bias, core and controller at 10 MHz, one program pulse with its verify and one read of all 64, at about 43 s of CPU a simulated microsecond. The verify bench now ends at 11.2 us instead of 14.6 us. The plan gives etfuse64's benches 75 units, and they took 85.0. The faults add the program bench at five corners under the Mi fault, one logic bench run, the read bench at typ under the reversed select, the trim bench at three corners under the DAC fault and the layout checks of the block faults: 327 s of ngspice in all.
