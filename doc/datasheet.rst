@@ -200,7 +200,7 @@ Blocks
 
 **Bias** (``spice/bias.spice``, drawn by ``layout/bias.tcl``). The ibias pin feeds a PMOS diode (8u/4u) below its cascode. Both branches are built of copies of it, 10 uA units of 8u/4u, each with its own 8u/0.5u cascode: two units into nref, and four into ncom. Unit 0 always feeds ncom, unit 1 feeds ncom except at the high threshold, where its current goes to a dump (vss) through a second cascode, and units 2 and 3 are off except in the low-threshold reads, where they turn on into ncom with fuse 0's select. Unit 1's drain node does not move when its current changes path, so pbias sees no kick at the high threshold. Units 2 and 3 kick pbias for both branches alike when they turn on, which the low threshold's figure includes. The cascode gates sit at vss in use: with the outputs under 0.2 V this leaves the mirror device 0.45 V or more at 1.08 V. The units are drawn as one 16-finger array in the order dummy f2 f2 r0 r0 f0 f0 d d f1 f1 r1 r1 f3 f3 dummy, so that the reference pair, the normal fuse pair, the low-threshold pair and the diode share one centre. An NMOS branch of 2.5 uA makes the tail bias from a 1/16 replica of the tail. The DAC units hang on the mirror gate ``pbias``. In power-down two 2u/0.13u switches in series open the pin, clamps pull ``pbias`` and ``vtail`` to vdd, and source switches of 1u/0.13u under the NMOS bias diode and the tail-bias device lift their sources, which cuts the leakage that the clamps would drive through them.
 
-The unit size is set by the settling after pd falls, not by matching. pbias would slew from vdd on the pin's 10 uA and then settle on the diode's 1/gm, and 0.1 % of a branch current is only 0.2 mV of pbias. The bias therefore precharges pbias for about 70 ns after pd falls. A replica diode of about five units (four fingers of 10u/1u) joins pbias through an NMOS switch, and a 4u/8u NMOS sinks about 55 uA from it, so pbias lands close to its final value, and the diode settles the rest. Its long channel lets the sink's current follow the replica's over the corners. The pulse is made inside the block from pdb: a 10 um long PMOS charges a MOS capacitor into an inverter. The sink returns into pd, which is at vdd in power-down, so every precharge device then has all its terminals at vdd and draws neither leakage nor gate current. pd comes from the controller's pd_a through an sg13g2_buf_1, and the precharge draws 55 to 65 uA from it for about 70 ns, which bumps pd by 0.07 V. With 16u/8u units (0.1 % sigma between two units and two) the branches took 1.59 us even with the precharge, against the 800 ns settle phase, so the units stay 8u/4u, and the branch mismatch is about 0.2 % sigma (0.25 % at slow_cold by the plan review's single-device figure). It does not move the read threshold in resistance, because the fuse branch carries the same current in calibration and in every read, but it enters the calibration input in the margin frame (the model's mirror share; see Yield model). The units take vdd from a Metal3 plate over the array, fed at the array's centre, so their source wiring leaves the branches within 74 ppm of each other (see Read paths and their wires).
+The unit size is set by the settling after pd falls, not by matching. pbias would slew from vdd on the pin's 10 uA and then settle on the diode's 1/gm, and 0.1 % of a branch current is only 0.2 mV of pbias. The bias therefore precharges pbias for about 70 ns after pd falls. A replica diode of about five units (four fingers of 10u/1u) joins pbias through an NMOS switch, and a 2.2u/4u NMOS sinks about 55 uA from it, so pbias lands close to its final value, and the diode settles the rest. Its long channel lets the sink's current follow the replica's over the corners. The pulse is made inside the block from pdb: a 10 um long PMOS charges a MOS capacitor into an inverter. The sink returns into pd, which is at vdd in power-down, so every precharge device then has all its terminals at vdd and draws neither leakage nor gate current. pd comes from the controller's pd_a through an sg13g2_buf_1, and the precharge draws 55 to 65 uA from it for about 70 ns, which bumps pd by 0.07 V. With 16u/8u units (0.1 % sigma between two units and two) the branches took 1.59 us even with the precharge, against the 800 ns settle phase, so the units stay 8u/4u, and the branch mismatch is about 0.2 % sigma (0.25 % at slow_cold by the plan review's single-device figure). It does not move the read threshold in resistance, because the fuse branch carries the same current in calibration and in every read, but it enters the calibration input in the margin frame (the model's mirror share; see Yield model). The units take vdd from a Metal3 plate over the array, fed at the array's centre, so their source wiring leaves the branches within 74 ppm of each other (see Read paths and their wires).
 
 **Front end** (``spice/front.spice``, drawn by ``layout/front.tcl``). The reference branch and the mux are one cell. Rref and Rcal are rppd, each two series strips of 3.25 x 49.92 um (8.0 kohm), drawn in the order dummy, Rref, Rcal, Rcal, Rref, dummy, so that their match, which is the read threshold and which calibration cannot see, comes from a common centroid. The kit scales rppd's mismatch with the root of the area, so the strips are as large as the settling allows: two strip pairs of 1000 draws at slow_cold differ by 0.21 mV sigma at 20 uA with these strips against 0.28 mV with the earlier 2.5 x 38.4 um ones, and 3.5 um strips took front_settle at slow_cold over its 90 ns aim. nref sits at 0.153 to 0.173 V over the corners. Each of the nine mux inputs is a T-switch: a first half of 9u/0.13u from ncom to a midpoint, a second half of 18u/0.13u from the midpoint to the fuse pin (or Rcal), and a shunt of 0.5u/0.13u that holds the midpoint at vss while the input is deselected. The second half was 72u. Its channel and junctions load the read node while it is on, and at 72u they cost 5 ns of the settling at slow_cold for 130 ohm less switch, which every input has alike, so calibration cancels it. An off first half always sees ncom against a grounded midpoint, so what it leaks does not depend on the fuse behind it: with the seven other fuses open (10 Mohm) the trimmed trip point moves by -0.0004 mV at fast_hot, against +1.55 mV with the single switches of the second cut (patterns bench, schematic front end, extracted core, no mismatch). The reference branch carries a copy of a selected T-switch (Sd), so nref has the same drop, and eight always-off copies of a first half (L0 to L7), so nref loses what the eight off first halves take from ncom. Minimum length keeps the leakage low, because the halo implant raises the threshold there. The first half is only 9u because the mismatch of that leakage grows with the root of its width: eight first halves against their copies differ by 9.0 nA sigma at fast_hot (op points, 100 seeds), 0.07 mV at the input, against 12.2 nA with 16u halves. Calibration takes that difference out, since the same eight first halves are off in calibration and in every read but one, so what reaches a read is the calibration input's first half against the selected fuse's, about 3.3 to 3.8 nA sigma (0.03 mV) by a single-device estimate of the plan review. Each select and its complement come from two chained sg13g2_inv_1, the first driving the shunt and the second the halves, so a newly selected shunt opens before its halves close. On deselection the shunt closes about 0.2 ns before the halves open, which leaves no error at the next strobe that the benches can see. Each input also has a 2u/0.13u PMOS to vss with its gate on vss. It holds ncom at about 0.71 V at slow_cold when an open fuse pulls it up, which brings the next read's fuse node back within 0.1 mV in time (front_settle, below). Gated by the other input, as they first were, the clamps left ncom at 0.87 V, and the way back from there cost 4 ns more at the stated pin conditions. Both clamps sit at the inputs' common voltage in calibration and at every threshold, so they lose the same (5.0 nA each at fast_hot, single device at 0.154 V) and do not move the threshold.
 

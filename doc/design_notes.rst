@@ -989,7 +989,7 @@ With ibias from 9 to 11 uA, 1 pF on the ibias pin and 40 fF of wire on each inpu
 
 The attempts on the way:
 
-- A replica of one wide finger gave too little current in the kit's model (64u/1u gave less than 48u/1u). In fingers of 2.5 to 5 um, with a 1u/1u sink, the landing level at fast_hot sat 53 mV below slow_cold's, since the sink's current ratio between those corners was 1.48 (2.66 for 0.3u/0.13u). The 4u/8u sink tracks the replica within 1.1.
+- A replica of one wide finger gave too little current in the kit's model (64u/1u gave less than 48u/1u). In fingers of 2.5 to 5 um, with a 1u/1u sink, the landing level at fast_hot sat 53 mV below slow_cold's, since the sink's current ratio between those corners was 1.48 (2.66 for 0.3u/0.13u). The long sink (2.2u/4u as drawn) tracked the replica within about 1.1 between fast_hot and slow_cold in the design trials, a figure not measured again on the final size.
 - The sink returned to vss through two off devices leaked 1.3 nA at fast_hot (22 nA through one), so it now returns into pd.
 - A delay NMOS with its gate at vdd drew about 6 nA/um² of gate current at fast_hot and took the power-down current to 71 nA. The delay device is a PMOS with its gate at vss.
 - An enable driven through a resistor from pd was dragged from 1.32 to 0.43 V at the pd edge by the sink's gate, so there was no precharge (841 ns).
