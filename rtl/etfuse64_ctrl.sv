@@ -1,11 +1,9 @@
-// Sequencer of etfuse64's read and program paths. In a read it lets the analog path
-// settle, trims the comparator against the margin mode's own calibration leg at that
-// mode's current, then reads the 64 fuses row by row with the code held and raises
-// valid. In program mode it calibrates and waits, and each prog_go edge gives one
-// 50-cycle pulse on the fuse at addr, followed by a calibration and a read of that
-// fuse at the high threshold whose decision is prog_ok. Each group of registers runs on
-// a gated copy of the clock that passes only the edges on which the group can change,
-// so after valid only the power-down flops see the clock.
+// Sequencer of etfuse64's read and program paths. A read settles the path, trims the
+// comparator on the margin mode's own calibration leg and reads the 64 fuses row by row
+// with the code held. In program mode it calibrates and raises prog_done, then each
+// accepted prog_go edge gives one 50-cycle pulse on the fuse at addr and a verify read
+// at the high threshold, after which prog_done rises again with prog_ok. Each register
+// group runs on a gated clock that passes only the edges on which it can change.
 module etfuse64_ctrl (
   input  logic        clk,
   input  logic        rst_n,
@@ -74,6 +72,8 @@ module etfuse64_ctrl (
   logic [1:0] go_pipe;
   logic       go_last;
   logic       go_edge;
+  logic [1:0] done_pipe;
+  logic       accept;
 
   phase_t     phase;
   logic [5:0] count;
@@ -83,6 +83,8 @@ module etfuse64_ctrl (
   logic       verify;
   logic [2:0] row;
   logic [2:0] column;
+  logic [7:0] wlp_state;
+  logic [7:0] col_prog_state;
 
   phase_t      phase_next;
   logic [5:0]  count_next;
@@ -147,21 +149,27 @@ module etfuse64_ctrl (
   end
 
   // prog_go synchroniser and edge
-  // It runs only in program mode, which is set on edge 2. Its three flops are full
-  // again long before the first wait, so the edges it finds are those of a free run.
+  // It runs only in program mode, which is set on edge 2, so its flops are full again
+  // long before the first wait and the edges it finds are those of a free run.
+  // prog_done goes through two flops beside it, so that an edge is taken only when
+  // prog_go rose at the pin after prog_done did. Without them a prog_go raised in the
+  // last two cycles of a verify would start a pulse.
   etfuse64_clock_gate go_gate (.clk, .enable(program_mode), .gated_clock(go_clock));
 
   always_ff @(posedge go_clock or negedge reset_n) begin
     if (!reset_n) begin
-      go_pipe <= '0;
-      go_last <= 1'b0;
+      go_pipe   <= '0;
+      go_last   <= 1'b0;
+      done_pipe <= '0;
     end else begin
-      go_pipe <= {go_pipe[0], prog_go};
-      go_last <= go_pipe[1];
+      go_pipe   <= {go_pipe[0], prog_go};
+      go_last   <= go_pipe[1];
+      done_pipe <= {done_pipe[0], prog_done};
     end
   end
 
   assign go_edge = go_pipe[1] & ~go_last;
+  assign accept  = phase == IDLE && go_edge && done_pipe[1];
 
   // 11 is not a mode and reads as normal, and program mode calibrates on the normal leg
   assign start_mode = (prog_en || margin == 2'b11) ? ModeNormal : margin;
@@ -184,8 +192,8 @@ module etfuse64_ctrl (
     row_next          = row;
     column_next       = column;
     wlr_next          = wlr;
-    wlp_next          = wlp;
-    col_prog_next     = col_prog;
+    wlp_next          = wlp_state;
+    col_prog_next     = col_prog_state;
     csel_next         = csel;
     code_next         = code;
     round_next        = round;
@@ -249,7 +257,7 @@ module etfuse64_ctrl (
         eq_next     = cmp_en;
         if (cmp_en) begin
           if (verify) begin
-            prog_ok_next = q;
+            prog_ok_next = q && !cal_err;
             phase_next   = FINISH;
             wlr_next     = '0;
             csel_next    = calibration_leg(ModeNormal);
@@ -277,7 +285,7 @@ module etfuse64_ctrl (
       DONE: valid_next = 1'b1;
 
       IDLE: begin
-        if (go_edge) begin
+        if (accept) begin
           row_next       = addr[5:3];
           column_next    = addr[2:0];
           col_prog_next  = decode(addr[2:0]);
@@ -321,7 +329,9 @@ module etfuse64_ctrl (
       round_next = 1'b0;
       if (search_end) cal_err_next = trial_code == 5'd0 || trial_code == 5'd31;
       if (program_mode && !verify) begin
-        phase_next = IDLE;
+        phase_next     = IDLE;
+        prog_done_next = 1'b1;
+        prog_ok_next   = 1'b0;
       end else begin
         phase_next = ROW;
         wlr_next   = decode(row);
@@ -333,15 +343,14 @@ module etfuse64_ctrl (
   // clock enables
   // Each enable covers every edge on which a register of its group is written
   // above. It comes from flops of the falling edge and is latched while clk is high.
-  assign step_enable        = !valid && !(phase == IDLE && !go_edge);
+  assign step_enable        = !valid && !(phase == IDLE && !accept);
   assign column_enable      = (phase == READ && cmp_en) || (phase == SETTLE && count == 6'd0) || trimmed
-                              || (phase == PULSE && count == PulseCycles + 6'd1) || (phase == IDLE && go_edge);
-  assign row_enable         = (phase == READ && cmp_en && (verify || column == 3'd7)) || trimmed
-                              || (phase == IDLE && go_edge);
+                              || (phase == PULSE && count == PulseCycles + 6'd1) || accept;
+  assign row_enable         = (phase == READ && cmp_en && (verify || column == 3'd7)) || trimmed || accept;
   assign calibration_enable = phase == SETTLE || (phase == CALIBRATE && cmp_en) || phase == PULSE
-                              || phase == FINISH || (phase == IDLE && go_edge)
+                              || phase == FINISH || accept
                               || (phase == READ && cmp_en && (verify || (column == 3'd7 && row == 3'd7)));
-  assign program_enable     = phase == PULSE || phase == FINISH || (phase == IDLE && go_edge)
+  assign program_enable     = phase == PULSE || phase == FINISH || accept || (trimmed && program_mode && !verify)
                               || (phase == READ && cmp_en && verify);
 
   // data, one gate a row
@@ -430,17 +439,23 @@ module etfuse64_ctrl (
   // program pulse and result
   always_ff @(posedge program_clock or negedge reset_n) begin
     if (!reset_n) begin
-      wlp       <= '0;
-      col_prog  <= '0;
-      prog_done <= 1'b0;
-      prog_ok   <= 1'b0;
+      wlp_state      <= '0;
+      col_prog_state <= '0;
+      prog_done      <= 1'b0;
+      prog_ok        <= 1'b0;
     end else begin
-      wlp       <= wlp_next;
-      col_prog  <= col_prog_next;
-      prog_done <= prog_done_next;
-      prog_ok   <= prog_ok_next;
+      wlp_state      <= wlp_next;
+      col_prog_state <= col_prog_next;
+      prog_done      <= prog_done_next;
+      prog_ok        <= prog_ok_next;
     end
   end
+
+  // The program line flops power up in any state and are cleared only by a reset,
+  // which may come late or never in the field. The prog_en pin, low outside test,
+  // gates them at the outputs so that no fuse can be driven without it.
+  assign wlp      = wlp_state & {8{prog_en}};
+  assign col_prog = col_prog_state & {8{prog_en}};
 
 endmodule
 

@@ -90,9 +90,9 @@ module reset_case #(
     etfuse64_ctrl dut (.*);
 
     assign state = {dut.data, dut.prog_ok, dut.prog_done, dut.cal_err, dut.valid, dut.imode, dut.eq, dut.cmp_en,
-                    dut.round, dut.code, dut.csel, dut.col_prog, dut.wlp, dut.wlr, dut.column, dut.row, dut.verify,
-                    dut.program_mode, dut.override, dut.trial, dut.count, dut.phase, dut.go_last, dut.go_pipe,
-                    dut.pd_a, dut.pd_sampled, dut.reset_pipe};
+                    dut.round, dut.code, dut.csel, dut.col_prog_state, dut.wlp_state, dut.wlr, dut.column, dut.row,
+                    dut.verify, dut.program_mode, dut.override, dut.trial, dut.count, dut.phase, dut.done_pipe,
+                    dut.go_last, dut.go_pipe, dut.pd_a, dut.pd_sampled, dut.reset_pipe};
 
     initial begin
       register("reset_pipe", 2, 0);
@@ -100,6 +100,7 @@ module reset_case #(
       register("pd_a", 1, 0);
       register("go_pipe", 2, 0);
       register("go_last", 1, 0);
+      register("done_pipe", 2, 0);
       register("phase", 3, 0);
       register("count", 6, 0);
       register("trial", 5, 5'b10000);
@@ -109,8 +110,8 @@ module reset_case #(
       register("row", 3, 0);
       register("column", 3, 0);
       register("wlr", 8, 0);
-      register("wlp", 8, 0);
-      register("col_prog", 8, 0);
+      register("wlp_state", 8, 0);
+      register("col_prog_state", 8, 0);
       register("csel", 11, LegNormal);
       register("code", 5, CodeMidscale);
       register("round", 1, 1);
@@ -344,30 +345,38 @@ module reset_case #(
     start_time = $realtime;
   endtask
 
-  // A read ends at valid. A program sequence asks for one pulse once the wait has
-  // begun and ends at prog_done.
+  // A read ends at valid. A program sequence waits for prog_done's first rise, asks
+  // for one pulse, and ends where prog_done rises again after the verify.
   task automatic complete(input string run, input int stop_edge);
     int  edges;
     bit  seen;
+    bit  ready;
+    bit  accepted;
     edges = 0;
     seen = 1'b0;
+    ready = 1'b1;
+    accepted = 1'b0;
     if (Program) begin
       repeat (30) @(negedge clk);
       edges = 30;
+      ready = prog_done === 1'b1;
       #30 prog_go = 1'b1;
     end
     while (!seen && edges < MaxEdges) begin
       @(negedge clk);
       edges++;
       if (stop_edge > 0 && edges == stop_edge) return;
-      #1 seen = Program ? prog_done === 1'b1 : valid === 1'b1;
+      #1;
+      if (prog_done === 1'b0) accepted = 1'b1;
+      seen = Program ? accepted && prog_done === 1'b1 : valid === 1'b1;
     end
     end_time = $realtime;
-    if (seen) begin
+    if (seen && ready) begin
       check_result(run);
       completions++;
     end else begin
-      $display("sequence incomplete: %s %s after %0d edges", Name, run, edges);
+      $display("sequence incomplete: %s %s after %0d edges, prog_done %s before prog_go", Name, run, edges,
+               ready ? "high" : "low");
     end
     repeat (6) @(negedge clk);
   endtask

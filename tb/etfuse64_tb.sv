@@ -12,12 +12,20 @@ module etfuse64_tb;
   localparam int RowEdges   = 18;
   localparam int PulseEdges = 50;
 
+  // Program mode's handshake, in cycles: prog_done's first rise from the release, and
+  // its rise after a verify from the edge that accepts prog_go, calibrated and with
+  // trim_ovr.
+  localparam int ReadyNormal    = 19;
+  localparam int ReadyOverride  = 9;
+  localparam int VerifyNormal   = 75;
+  localparam int VerifyOverride = 65;
+
   localparam logic [10:0] LegNormal = 11'b001_0000_0000;
   localparam logic [10:0] LegHigh   = 11'b010_0000_0000;
   localparam logic [10:0] LegLow    = 11'b100_0000_0000;
 
   logic       clk = 1'b0;
-  logic       rst_n = 1'b0;
+  logic       rst_n;
   logic       q;
   logic       pd = 1'b0;
   logic       trim_ovr = 1'b0;
@@ -262,7 +270,7 @@ module etfuse64_tb;
     return rows + 8 * RowEdges + 1;
   endfunction
 
-  // program mode up to the wait; returns its first edge
+  // program mode up to the wait, where prog_done rises; returns its first edge
   function automatic int fill_program_start(input bit override);
     state_t s;
     int     idle;
@@ -271,6 +279,7 @@ module etfuse64_tb;
     idle = fill_trim(FirstEdge, 2'b00, override, s);
     s = '0;
     s.csel = LegNormal;
+    s.prog_done = 1'b1;
     fill_from(idle, s);
     return idle;
   endfunction
@@ -553,15 +562,17 @@ module etfuse64_tb;
 
   // program mode
   // Each pulse is asked for 30 ns after a falling edge, so that prog_go passes two
-  // synchroniser flops and its edge detector on the next three falling edges.
+  // synchroniser flops and its edge detector on the next three falling edges. addr is
+  // wrong until 30 ns after the edge before the accepting one and wrong again 1 ns
+  // after it, so the pulse lands on the target only if that edge samples addr.
   task automatic run_program(input string name, input bit override, input logic [4:0] trim, input real offset,
                              input bit settle_value);
-    int         idle, n, start, done, asked, pulses, expected_code;
-    bit         reset_ok, ok, timing_ok, target_ok, clear_ok, lines_ok;
-    bit         expected_ok;
+    int         idle, n, start, done, asked, pulses, expected_code, verify_code, ready_edges;
+    bit         reset_ok, timing_ok, target_ok, clear_ok, lines_ok, ready_ok, early_ok, accept_ok;
+    bit         expected_ok, expected_read, verify_error, decision;
+    realtime    ready_time;
     logic [5:0] targets [3];
     real        results [3];
-    int         expected_pulses;
 
     targets = '{6'd63, 6'd10, 6'd45};
     results = '{6.25, 1.95, 2.05};
@@ -571,6 +582,10 @@ module etfuse64_tb;
       note_tie({name, ", normal leg"}, offset + leg_mv(2'b00));
       note_tie({name, ", high leg"}, offset + leg_mv(2'b01));
     end
+    expected_code = override ? trim : nearest_code(offset + leg_mv(2'b00));
+    verify_code = override ? trim : nearest_code(offset + leg_mv(2'b01));
+    verify_error = !override && (verify_code == 0 || verify_code == 31);
+    ready_edges = override ? ReadyOverride : ReadyNormal;
 
     assert_reset();
     reset_ok = at_reset_values();
@@ -589,46 +604,68 @@ module etfuse64_tb;
     idle = fill_program_start(override);
     release_reset();
 
-    // an edge in the power-up calibration is dropped
+    // An edge in the power-up calibration and one a cycle before prog_done rises are
+    // both dropped.
     n = 0;
+    ready_time = 0.0;
+    ready_ok = 1'b1;
+    early_ok = 1'b1;
     while (n < idle + 4) begin
       @(negedge clk);
       n++;
       #1 compare(name, n);
+      if (prog_done === 1'b1 && ready_time == 0.0) begin
+        ready_time = $realtime - 1.0;
+        ready_ok = prog_ok === 1'b0;
+      end
+      if (n >= idle && (prog_done !== 1'b1 || col_prog !== 8'd0 || wlp !== 8'd0)) early_ok = 1'b0;
       if (n == 4) #29 prog_go = 1'b1;
       if (n == idle - 3) prog_go = 1'b0;
+      if (n == idle - 1) #29 prog_go = 1'b1;
+      if (n == idle + 2) prog_go = 1'b0;
     end
-    expected_code = override ? trim : nearest_code(offset + leg_mv(2'b00));
     check($sformatf("%s: calibrated on the normal leg to code %0d, then waiting", name, expected_code),
           sequence_errors == 0 && code === expected_code[4:0] &&
           cal_err === (!override && (expected_code == 0 || expected_code == 31)));
+    check($sformatf("%s: prog_done %0d ns after the release with prog_ok 0", name, 100 * ready_edges),
+          ready_ok && ready_time - release_time == 100.0 * ready_edges);
+    check({name, ": no pulse from a prog_go raised before prog_done, which stays high"}, early_ok);
 
     pulses = 0;
     for (int k = 0; k < 3; k++) begin
       blown_ratio = results[k];
-      addr = targets[k];
+      addr = ~targets[k];
       asked = n;
       #29 prog_go = 1'b1;
       start = 0;
+      accept_ok = 1'b1;
       while (start == 0 && n < asked + 4) begin
         @(negedge clk);
         n++;
         #1;
         if (col_prog !== 8'd0) start = n;
         else compare(name, n);
+        if (start == 0 && prog_done !== 1'b1) accept_ok = 1'b0;
+        if (n == asked + 2) #29 addr = targets[k];
       end
       check($sformatf("%s, pulse %0d: col_prog on the third edge after prog_go", name, k), start - asked == 3);
       if (start == 0) break;
+      addr = ~targets[k];
       pulses++;
       done = fill_pulse(start, targets[k], override);
       compare(name, n);
+      accept_ok &= prog_done === 1'b0;
       clear_ok = prog_done === 1'b0 && prog_ok === 1'b0;
       target_ok = col_prog === 8'd1 << targets[k][2:0];
       lines_ok = 1'b1;
-      expected_ok = results[k] > 2.0;
+      expected_read = offset + RcalMv * (current_scale(2'b01) * (results[k] + Series) - (1.0 + Series)) +
+                      (verify_code - 16) * step_mv > 0.0;
+      expected_ok = expected_read && !verify_error;
+      decision = 1'b0;
 
-      // prog_go falls and rises again in the pulse, falling again there for the first
-      // one and staying high into the wait for the second; it stays high for the last
+      // prog_go falls and rises again in the pulse for the first two. The first falls
+      // again in the pulse, then rises and falls in the verify and rises once more a
+      // cycle before prog_done. The second stays high into the wait, as does the last.
       while (n < done + 6) begin
         @(negedge clk);
         n++;
@@ -638,8 +675,12 @@ module etfuse64_tb;
         if (k < 2 && n == start + 20) prog_go = 1'b0;
         if (k < 2 && n == start + 30) prog_go = 1'b1;
         if (k == 0 && n == start + 40) prog_go = 1'b0;
-        if (k == 1 && n == done + 5) prog_go = 1'b0;
+        if (k == 0 && n == start + 60) prog_go = 1'b1;
+        if (k == 0 && n == start + 66) prog_go = 1'b0;
+        if (k == 0 && n == done - 2) #29 prog_go = 1'b1;
+        if (k < 2 && n == done + 5) prog_go = 1'b0;
         if (n == start + 1) target_ok &= wlp === 8'd1 << targets[k][5:3];
+        if (n == done - 1) decision = q;
         if (n < done && prog_done !== 1'b0) clear_ok = 1'b0;
         if (n < done - 1 && prog_ok !== 1'b0) clear_ok = 1'b0;
         if (n >= done - 1 && prog_ok !== expected_ok) clear_ok = 1'b0;
@@ -648,13 +689,18 @@ module etfuse64_tb;
       timing_ok = wlp_fell - wlp_rose == 100.0 * PulseEdges && wlp_rose - col_rose == 100.0 &&
                   col_fell - wlp_fell == 100.0;
       check($sformatf("%s, pulse %0d: wlp %0d cycles, col_prog a cycle either side", name, k, PulseEdges), timing_ok);
-      check($sformatf("%s, pulse %0d: row %0d and column %0d", name, k, targets[k][5:3], targets[k][2:0]),
-            target_ok && lines_ok);
+      check($sformatf("%s, pulse %0d: row %0d and column %0d from addr at the accepting edge", name, k,
+                      targets[k][5:3], targets[k][2:0]), target_ok && lines_ok);
+      check($sformatf("%s, pulse %0d: prog_done high up to the accepting edge and low from it", name, k), accept_ok);
       check($sformatf("%s, pulse %0d: prog_done and prog_ok cleared at the pulse, prog_ok a cycle before prog_done",
                       name, k), clear_ok);
       check($sformatf("%s, pulse %0d: verify on the high leg and the fuse", name, k), sequence_errors == 0);
-      check($sformatf("%s, pulse %0d: prog_ok %0d", name, k, expected_ok), prog_ok === expected_ok &&
-            prog_done === 1'b1);
+      check($sformatf("%s, pulse %0d: prog_done %0d cycles after the accepting edge", name, k,
+                      override ? VerifyOverride : VerifyNormal), done - start == (override ? VerifyOverride : VerifyNormal));
+      check($sformatf("%s, pulse %0d: verify code %0d, cal_err %0d", name, k, verify_code, verify_error),
+            code === verify_code[4:0] && cal_err === verify_error);
+      check($sformatf("%s, pulse %0d: read %0d, prog_ok %0d", name, k, expected_read, expected_ok),
+            decision === expected_read && prog_ok === expected_ok && prog_done === 1'b1);
     end
     check({name, ": pulse count"}, pulses == 3);
 
@@ -704,6 +750,152 @@ module etfuse64_tb;
     prog_go = 1'b0;
   endtask
 
+  // prog_en dropped in a pulse
+  task automatic run_enable_in_pulse(input string name);
+    int  idle;
+    bit  ok, low_ok;
+    offset_mv = 1.9;
+    load_table(0);
+    assert_reset();
+    program_run = 1'b1;
+    trim_ovr = 1'b0;
+    prog_en  = 1'b1;
+    prog_go  = 1'b0;
+    addr     = 6'd54;
+    idle = fill_program_start(1'b0);
+    release_reset();
+    repeat (idle + 2) @(negedge clk);
+    #30 prog_go = 1'b1;
+    repeat (20) @(negedge clk);
+    ok = wlp === 8'd1 << 6 && col_prog === 8'd1 << 6;
+    #37 prog_en = 1'b0;
+    #0.001 low_ok = wlp === 8'd0 && col_prog === 8'd0;
+    repeat (40) begin
+      @(clk);
+      #1 low_ok &= wlp === 8'd0 && col_prog === 8'd0;
+    end
+    check({name, ": wlp and col_prog high before prog_en falls"}, ok);
+    check({name, ": wlp and col_prog low from the fall of prog_en on"}, low_ok);
+    recording = 1'b0;
+    prog_go = 1'b0;
+  endtask
+
+  // power-up states
+  // The controller's flops are loaded with a state drawn from a fixed seed, with one
+  // wlp and one col_prog bit high, as if the supply had just come up. prog_en low must
+  // hold both lines low whatever rst_n does. With prog_en high, a reset that is held
+  // from power-up must clear them. Lines are sampled 1 ns after each clock edge and
+  // halfway to the next.
+  localparam int ResetNever   = 0;
+  localparam int ResetLate    = 1;
+  localparam int ResetAtStart = 2;
+
+  int state_seed;
+
+  function automatic int next_random();
+    state_seed = (state_seed * 1103515245 + 12345) & 32'h7fffffff;
+    return state_seed >> 16;
+  endfunction
+
+  // The synchroniser is loaded first and released, since a reset_n that falls clears
+  // every flop, and a state in which it reads low is no hazard.
+  task automatic load_power_up_state(input int seed, input bit held_lines);
+    state_seed = seed;
+    dut.reset_pipe = 2'b11;
+    dut.phase = dut.phase.first();
+    repeat (next_random() % 8) dut.phase = dut.phase.next();
+    dut.count          = next_random();
+    dut.trial          = next_random();
+    dut.override       = next_random();
+    dut.program_mode   = next_random();
+    dut.verify         = next_random();
+    dut.row            = next_random();
+    dut.column         = next_random();
+    dut.wlr            = 8'd1 << (next_random() % 8);
+    dut.wlp_state      = 8'd1 << (next_random() % 8);
+    dut.col_prog_state = 8'd1 << (next_random() % 8);
+    dut.csel           = 11'd1 << (next_random() % 11);
+    dut.code           = next_random();
+    dut.round          = next_random();
+    dut.cmp_en         = next_random();
+    dut.eq             = next_random();
+    dut.imode          = next_random();
+    dut.valid          = next_random();
+    dut.cal_err        = next_random();
+    dut.prog_done      = next_random();
+    dut.prog_ok        = next_random();
+    dut.pd_sampled     = next_random();
+    dut.pd_a           = next_random();
+    dut.go_pipe        = next_random();
+    dut.go_last        = next_random();
+    dut.done_pipe      = next_random();
+    // the wait of review row 51, in which nothing clocks the program lines
+    if (held_lines) begin
+      dut.phase        = dut.phase.first();
+      repeat (5) dut.phase = dut.phase.next();
+      dut.program_mode = 1'b1;
+      dut.verify       = 1'b0;
+      dut.prog_done    = 1'b1;
+      dut.go_pipe      = 2'b11;
+      dut.go_last      = 1'b1;
+    end
+  endtask
+
+  task automatic run_power_up(input string name, input int seed, input int reset_case, input bit enable,
+                              input bit held_lines);
+    int       samples, held_samples, low_samples;
+    realtime  start;
+    bit       reset_seen, lines_before;
+
+    // A reset held from power-up falls from unknown, so that its clear sees an edge.
+    recording = 1'b0;
+    program_run = 1'b1;
+    prog_en  = enable;
+    prog_go  = 1'b0;
+    pd       = 1'b0;
+    trim_ovr = 1'b0;
+    margin   = 2'b00;
+    rst_n    = reset_case == ResetAtStart ? 1'bx : 1'b1;
+    load_power_up_state(seed, held_lines);
+    #0.001 lines_before = wlp !== 8'd0 && col_prog !== 8'd0;
+    if (reset_case == ResetAtStart) #0.001 rst_n = 1'b0;
+
+    start = $realtime;
+    samples = 0;
+    held_samples = 0;
+    low_samples = 0;
+    reset_seen = reset_case == ResetAtStart;
+    while ($realtime - start < 15000.0) begin
+      @(clk);
+      repeat (2) begin
+        #1;
+        if (reset_case == ResetLate && !reset_seen && $realtime - start >= 4000.0) begin
+          rst_n = 1'b0;
+          reset_seen = 1'b1;
+          fork
+            #1000 rst_n = 1'b1;
+          join_none
+        end
+        if (reset_seen || enable == 1'b0) begin
+          samples++;
+          if (wlp === 8'd0 && col_prog === 8'd0) low_samples++;
+          if (dut.wlp_state !== 8'd0 && dut.col_prog_state !== 8'd0) held_samples++;
+        end
+        #24;
+      end
+    end
+
+    if (enable) begin
+      check({name, ": wlp and col_prog high before the reset"}, lines_before);
+      check({name, ": wlp and col_prog low at every sample after the reset"}, samples > 0 && low_samples == samples);
+    end else begin
+      check({name, ": wlp and col_prog low at every sample"}, samples > 0 && low_samples == samples);
+      check({name, ": the flops held a wlp and a col_prog bit high"}, held_samples > 0);
+    end
+    if (held_lines && reset_case == ResetNever)
+      check({name, ": the flops still hold them at the end"}, dut.wlp_state !== 8'd0 && dut.col_prog_state !== 8'd0);
+  endtask
+
   // watchdog, in simulated time
   initial begin
     #50ms;
@@ -714,6 +906,18 @@ module etfuse64_tb;
   string label;
 
   initial begin
+    // power-up states, the first at time zero
+    run_power_up("power-up, prog_en low, rst_n never falls, lines held in the wait", 0, ResetNever, 1'b0, 1'b1);
+    for (int k = 0; k < 4; k++) begin
+      run_power_up($sformatf("power-up %0d, prog_en low, rst_n never falls", k), 1001 + 7 * k, ResetNever, 1'b0,
+                   1'b0);
+      run_power_up($sformatf("power-up %0d, prog_en low, rst_n falls at 4 us", k), 2003 + 7 * k, ResetLate, 1'b0,
+                   1'b0);
+      run_power_up($sformatf("power-up %0d, prog_en high, rst_n low from power-up", k), 3005 + 7 * k, ResetAtStart,
+                   1'b1, 1'b0);
+    end
+    run_power_up("power-up, prog_en low, rst_n falls at 4 us, lines held in the wait", 0, ResetLate, 1'b0, 1'b1);
+
     // setup: each mode's data tells the row and column order apart, and the tables differ in every bit
     for (int table_index = 0; table_index < 2; table_index++) begin
       load_table(table_index);
@@ -770,7 +974,12 @@ module etfuse64_tb;
     run_program("program, offset 1.9 mV, settle q 0", 1'b0, 5'd0, 1.9, 1'b0);
     run_program("program, offset -3.5 mV, settle q 1", 1'b0, 5'd0, -3.5, 1'b1);
     run_program("program, trim_ovr 21", 1'b1, 5'd21, (16 - 21 - 0.2) * 1.5 - leg_mv(2'b01), 1'b0);
+
+    // The verify's search ends at code 31 with cal_err, where the blown fuse still reads 1
+    // and every prog_ok must be 0. The power-up search on the normal leg ends at 29.
+    run_program("program, offset -20 mV, verify out of codes", 1'b0, 5'd0, -20.0, 1'b0);
     run_reset_in_pulse("reset in a pulse");
+    run_enable_in_pulse("prog_en dropped in a pulse");
     run_program("program after a reset in a pulse", 1'b0, 5'd0, 1.9, 1'b1);
     run_read("read after program mode", 2'b10, 1'b0, 5'd0, 1.9, 0, 1'b1, 0);
 
