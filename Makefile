@@ -43,28 +43,28 @@ mc: build layout
 test: build layout
 	$(PYTHON) -m pytest -q tests
 
-# controller: self-checking bench, reset test, cosim smoke deck and the stock flow
+# controllers: self-checking bench, reset test, etfuse's cosim smoke deck and the stock flow
 # Both scripts print their failure counts and leave the verdict to sign-off, so
 # the counts are read here.
-logic:
-	@out=$$(bash tb/logic_bench.sh) || exit 1; echo "$$out"; \
-	  echo "$$out" | grep -qx 'failures = 0' || { echo "logic: the controller's bench has failures" >&2; exit 1; }
-	@out=$$(bash tb/reset_test.sh) || exit 1; echo "$$out"; \
-	  echo "$$out" | grep -qx 'unknown_outputs = 0' || { echo "logic: the reset test found unknown outputs" >&2; exit 1; }
-	bash tb/cosim_smoke.sh
-	bash flow/run.sh
+define controller_checks
+	@out=$$(bash tb/logic_bench.sh $(1)) || exit 1; echo "$$out"; \
+	  echo "$$out" | grep -qx 'failures = 0' || { echo "$@: the controller's bench has failures" >&2; exit 1; }
+	@out=$$(bash tb/reset_test.sh $(1)) || exit 1; echo "$$out"; \
+	  echo "$$out" | grep -qx 'unknown_outputs = 0' || { echo "$@: the reset test found unknown outputs" >&2; exit 1; }
+endef
 
-# etfuse64's controller: its bench, its reset test and the stock flow
+logic:
+	$(call controller_checks,etfuse_ctrl)
+	bash tb/cosim_smoke.sh
+	bash flow/run.sh etfuse_ctrl
+
 logic64:
-	@out=$$(bash tb/etfuse64_logic.sh) || exit 1; echo "$$out"; \
-	  echo "$$out" | grep -qx 'failures = 0' || { echo "logic64: the controller's bench has failures" >&2; exit 1; }
-	@out=$$(bash tb/etfuse64_reset.sh) || exit 1; echo "$$out"; \
-	  echo "$$out" | grep -qx 'unknown_outputs = 0' || { echo "logic64: the reset test found unknown outputs" >&2; exit 1; }
+	$(call controller_checks,etfuse64_ctrl)
 	bash flow/run.sh etfuse64_ctrl
 
 # controller through the stock OpenROAD flow: slacks, route violations, power
 flow:
-	bash flow/run.sh
+	bash flow/run.sh etfuse_ctrl
 
 # drawn sense core: Magic layout, its own sign-off, then the read path at typical
 # the benches simulate the extraction with its shorted dummies dropped and wide fingers merged

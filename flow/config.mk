@@ -1,12 +1,16 @@
-# etfuse_ctrl on ihp-sg13g2 with the stock flow
+# A controller on ihp-sg13g2 with the stock flow, named by ETFUSE_DESIGN (etfuse_ctrl or etfuse64_ctrl)
 FLOW_DIR := $(patsubst %/,%,$(dir $(abspath $(lastword $(MAKEFILE_LIST)))))
 ROOT_DIR := $(patsubst %/,%,$(dir $(FLOW_DIR)))
 
-# design
-export DESIGN_NAME = etfuse_ctrl
+# design, with its RTL and constraints named after it
+ETFUSE_DESIGN ?= etfuse_ctrl
+ifeq ($(filter etfuse_ctrl etfuse64_ctrl,$(ETFUSE_DESIGN)),)
+  $(error ETFUSE_DESIGN is '$(ETFUSE_DESIGN)', expected etfuse_ctrl or etfuse64_ctrl)
+endif
+export DESIGN_NAME = $(ETFUSE_DESIGN)
 export PLATFORM = ihp-sg13g2
-export VERILOG_FILES = $(ROOT_DIR)/rtl/etfuse_ctrl.sv
-export SDC_FILE = $(FLOW_DIR)/etfuse_ctrl.sdc
+export VERILOG_FILES = $(ROOT_DIR)/rtl/$(ETFUSE_DESIGN).sv
+export SDC_FILE = $(FLOW_DIR)/$(ETFUSE_DESIGN).sdc
 export ETFUSE_SDC = $(SDC_FILE)
 
 # Yosys reads the SystemVerilog through its built-in read_slang

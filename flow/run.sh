@@ -12,18 +12,11 @@ root=$(cd "$(dirname "${BASH_SOURCE[0]}")/.." && pwd)
 flow_home=${FLOW_HOME:-/opt/orfs/flow}
 design=${1:-etfuse_ctrl}
 case $design in
-  etfuse_ctrl)
-    config=$root/flow/config.mk
-    work=$root/build/flow
-    ;;
-  etfuse64_ctrl)
-    config=$root/flow/etfuse64_config.mk
-    work=$root/build/flow_etfuse64_ctrl
-    ;;
-  *)
-    fail "unknown design '$design', expected etfuse_ctrl or etfuse64_ctrl"
-    ;;
+  etfuse_ctrl) work=$root/build/flow ;;
+  etfuse64_ctrl) work=$root/build/flow_etfuse64_ctrl ;;
+  *) fail "unknown design '$design', expected etfuse_ctrl or etfuse64_ctrl" ;;
 esac
+config=$root/flow/config.mk
 sdc=$root/flow/$design.sdc
 platform_dir=$flow_home/platforms/ihp-sg13g2
 results=$work/results/ihp-sg13g2/$design/base
@@ -51,7 +44,7 @@ need_file "$sdc"
 rm -rf "$work"
 mkdir -p "$work" "$sta_reports"
 echo "flow: ORFS on $design, log in $work/orfs.log" >&2
-if ! (cd "$work" && make -f "$flow_home/Makefile" FLOW_HOME="$flow_home" \
+if ! (cd "$work" && ETFUSE_DESIGN=$design make -f "$flow_home/Makefile" FLOW_HOME="$flow_home" \
   DESIGN_CONFIG="$config" WORK_HOME="$work" finish) > "$work/orfs.log" 2>&1; then
   tail -n 20 "$work/orfs.log" >&2
   fail "ORFS failed, see $work/orfs.log"

@@ -31,7 +31,6 @@ module ctrl_tb;
   localparam int ReleaseAfter       = 256;
   localparam int ToggleMargin       = 512;
 
-  logic       clk = 1'b0;
   logic       rst_n = 1'b0;
   logic       q;
   logic       pd = 1'b0;
@@ -50,7 +49,8 @@ module ctrl_tb;
   wire        cal_err;
   wire  [7:0] data;
 
-  always #50 clk = ~clk;
+  `include "bench.svh"
+  `include "checks.svh"
 
   etfuse_ctrl dut (
     .clk      (clk),
@@ -83,32 +83,15 @@ module ctrl_tb;
   real        offset_mv = 0.0;
   real        step_mv = 1.5;
   real        fuse_ratio [8];
-  logic       gate;
-  wire        strobe = clk & gate;
-
-  always @(clk or cmp_en) if (!clk) gate = cmp_en;
-
-  function automatic real current_scale(input logic [1:0] mode);
-    case (mode)
-      2'b01:   return 0.5;
-      2'b10:   return 2.0;
-      2'b00:   return 1.0;
-      default: return 0.0;
-    endcase
-  endfunction
 
   function automatic real input_mv();
-    real    total;
-    real    scale;
-    integer trim;
+    real total;
+    real scale;
     total = offset_mv;
     scale = current_scale(imode);
     for (int i = 0; i < 8; i++) if (sel[i]) total += (scale * fuse_ratio[i] - 1.0) * RcalMv;
     if (sel[8]) total += (scale - 1.0) * RcalMv;
-    trim = code;
-    total += (trim - 16) * step_mv;
-    if (round) total -= step_mv / 2.0;
-    return total;
+    return total + trim_mv(code, round, step_mv);
   endfunction
 
   task automatic set_pattern(input logic [7:0] bits);
@@ -135,18 +118,6 @@ module ctrl_tb;
     else                q <= #3 (input_mv() > 0.0);
     settle_pending = 1'b0;
   end
-
-  // counting
-  int checks = 0;
-  int failures = 0;
-
-  task automatic check(input string name, input bit ok);
-    checks++;
-    if (!ok) begin
-      failures++;
-      $display("FAILED %s", name);
-    end
-  endtask
 
   // sel and code settle for 150 ns before each strobe, checked in the strobe record
   int      select_errors = 0;
@@ -313,16 +284,6 @@ module ctrl_tb;
   function automatic bit at_reset_values();
     return sel === 9'h100 && code === 5'd16 && round === 1'b1 && cmp_en === 1'b0 && eq === 1'b1 &&
            pd_a === 1'b0 && imode === 2'b00 && valid === 1'b0 && cal_err === 1'b0 && data === 8'h00;
-  endfunction
-
-  // Final code of a search with the rounding unit, the code whose read residue
-  // offset + (code - 16) s is nearest zero. The offsets used stay clear of ties.
-  function automatic int nearest_code(input real offset, input real step);
-    int  code_value;
-    code_value = 16 - $rtoi($floor(offset / step + 0.5));
-    if (code_value < 0) code_value = 0;
-    if (code_value > 31) code_value = 31;
-    return code_value;
   endfunction
 
   // outputs expected after rising edge n of a sequence
@@ -700,8 +661,7 @@ module ctrl_tb;
 
     check("no unknown output after the first clock edge in reset", unknown_errors == 0);
 
-    $display("checks = %0d", checks);
-    $display("failures = %0d", failures);
+    report_checks();
     $finish;
   end
 

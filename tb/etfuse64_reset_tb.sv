@@ -25,7 +25,6 @@ module reset_case #(
   localparam logic [10:0] LegNormal    = 11'b001_0000_0000;
   localparam logic [4:0]  CodeMidscale = 5'd16;
 
-  logic       clk;
   logic       rst_n;
   logic       q;
   logic       pd;
@@ -52,32 +51,15 @@ module reset_case #(
   wire         prog_ok;
   wire  [63:0] data;
 
-  // Every flop bit is packed into state. A register is a named field of it,
-  // registered lowest bit first (last in the concatenation) with its value
-  // right after reset.
-  wire   [MaxBits-1:0] state;
-  logic  [MaxBits-1:0] state_reset = '0;
-  string               register_name [MaxBits];
-  int                  register_lsb [MaxBits];
-  int                  register_width [MaxBits];
-  int                  registers = 0;
-  int                  state_bits = 0;
+  `include "bench.svh"
 
-  bit checker_ok = 1'b1;
+  // outputs, lowest index first in the unknown vector
+  localparam int Outputs = 15;
 
-  task automatic register(input string name, input int width, input logic [63:0] value);
-    if (state_bits + width > MaxBits) begin
-      checker_ok = 1'b0;
-      $display("checker wrong: %s has more flops than the testbench can hold", Name);
-      return;
-    end
-    register_name[registers] = name;
-    register_lsb[registers] = state_bits;
-    register_width[registers] = width;
-    for (int b = 0; b < width; b++) state_reset[state_bits + b] = value[b];
-    registers++;
-    state_bits += width;
-  endtask
+  string output_name [Outputs] = '{"data", "prog_ok", "prog_done", "cal_err", "valid", "imode", "pd_a", "eq",
+                                   "cmp_en", "round", "code", "csel", "col_prog", "wlp", "wlr"};
+
+  `include "reset_case.svh"
 
   // design under test
   if (Gates) begin : netlist
@@ -85,7 +67,7 @@ module reset_case #(
 
     // The flop list is written from the netlist by the test script, since the
     // instance names change with every synthesis.
-    `include "etfuse64_reset_flops.svh"
+    `include "reset_flops.svh"
   end else begin : rtl
     etfuse64_ctrl dut (.*);
 
@@ -126,16 +108,6 @@ module reset_case #(
     end
   end
 
-  // 10 MHz clock
-  initial clk = 1'b0;
-  always #50 clk = ~clk;
-
-  // clock gate and comparator
-  logic gate;
-  wire  strobe = clk & gate;
-
-  always @(clk or cmp_en) if (!clk) gate = cmp_en;
-
   // The target fuse blows to 50 kohm once its row and column lines are both high.
   bit blown = 1'b0;
 
@@ -143,11 +115,10 @@ module reset_case #(
 
   // Every path carries 20 uA scaled by imode, and each leg gives 160 mV at its own current.
   function automatic real input_mv();
-    real    total;
-    real    scale;
-    integer trim;
+    real total;
+    real scale;
     total = OffsetMv;
-    scale = imode == 2'b01 ? 0.5 : imode == 2'b10 ? 2.0 : imode == 2'b00 ? 1.0 : 0.0;
+    scale = current_scale(imode);
     for (int r = 0; r < 8; r++)
       for (int c = 0; c < 8; c++)
         if (wlr[r] && csel[c]) begin
@@ -157,139 +128,30 @@ module reset_case #(
     if (csel[8]) total += (scale - 1.0) * RcalMv;
     if (csel[9]) total += (2.0 * scale - 1.0) * RcalMv;
     if (csel[10]) total += (0.5 * scale - 1.0) * RcalMv;
-    trim = code;
-    total += (trim - 16) * StepMv;
-    if (round) total -= StepMv / 2.0;
-    return total;
+    return total + trim_mv(code, round, StepMv);
   endfunction
 
   // Leave q unknown until the first strobe, because the latch holds through reset.
   always @(posedge strobe) q <= #3 (input_mv() > 0.0);
 
-  // unknown checks
-  // Every bus is reduced to one bit before it is tested, because $isunknown was
-  // seen to misfire on concatenations in Icarus 13. A z counts as unknown.
-  function automatic bit unknown(input logic [63:0] value);
-    return (^value) === 1'bx;
-  endfunction
-
-  function automatic string field(input int index);
-    string text = "";
-    for (int b = register_width[index] - 1; b >= 0; b--)
-      text = {text, $sformatf("%b", state[register_lsb[index] + b])};
-    return text;
-  endfunction
-
-  // known cases, tried before every sample
-  task automatic check_checker();
-    logic [63:0] partial;
-    partial = '1;
-    partial[40] = 1'bx;
-    if (unknown(64'd0) || unknown('1) || unknown(1'b0) || unknown(1'b1) || !unknown(partial) ||
-        !unknown(1'bx) || !unknown(1'bz) || !unknown(64'bz)) begin
-      if (checker_ok)
-        $display("checker wrong: %s flags a known value or misses an unknown one at %0d ns", Name, $time);
-      checker_ok = 1'b0;
-    end
-  endtask
-
-  initial check_checker();
-
-  // unknown outputs and flops
-  localparam int Outputs = 15;
-
-  int  samples = 0;
-  int  unknowns = 0;
-  int  register_unknowns = 0;
-  int  reset_checks = 0;
-  int  reset_mismatches = 0;
-  int  completions = 0;
-  bit  finished = 1'b0;
-  bit  [Outputs-1:0] reported = '0;
-  bit  [MaxBits-1:0] register_reported = '0;
-  string output_name [Outputs] = '{"data", "prog_ok", "prog_done", "cal_err", "valid", "imode", "pd_a", "eq",
-                                   "cmp_en", "round", "code", "csel", "col_prog", "wlp", "wlr"};
-
-  task automatic sample();
-    logic [Outputs-1:0] unknown_output;
-    bit                 unknown_register;
-    bit                 unknown_field;
-    check_checker();
+  // outputs sampled for unknowns, and their reset values
+  task automatic sample_outputs(output logic [Outputs-1:0] unknown_output);
     unknown_output = {unknown(wlr), unknown(wlp), unknown(col_prog), unknown(csel), unknown(code), unknown(round),
                       unknown(cmp_en), unknown(eq), unknown(pd_a), unknown(imode), unknown(valid), unknown(cal_err),
                       unknown(prog_done), unknown(prog_ok), unknown(data)};
-    for (int i = 0; i < Outputs; i++)
-      if (unknown_output[i] && !reported[i]) begin
-        reported[i] = 1'b1;
-        $display("first unknown: %s %s at %0d ns", Name, output_name[i], $time);
-      end
-
-    unknown_register = 1'b0;
-    for (int r = 0; r < registers; r++) begin
-      unknown_field = 1'b0;
-      for (int b = 0; b < register_width[r]; b++)
-        if (unknown(state[register_lsb[r] + b])) unknown_field = 1'b1;
-      if (unknown_field) begin
-        unknown_register = 1'b1;
-        if (!register_reported[r]) begin
-          register_reported[r] = 1'b1;
-          $display("first unknown: %s flop %s = %s at %0d ns", Name, register_name[r], field(r), $time);
-        end
-      end
-    end
-
-    samples++;
-    if (unknown_output != '0) unknowns++;
-    if (unknown_register) register_unknowns++;
   endtask
 
-  // Compare with === so that an unknown bit never matches its reset value.
-  task automatic check_reset(input string when);
-    int wrong_flops;
-    int first;
-    bit wrong_outputs;
-    wrong_outputs = {wlr, wlp, col_prog, csel, code, round, cmp_en, eq, pd_a, imode, valid, cal_err, prog_done,
-                     prog_ok, data} !== {8'd0, 8'd0, 8'd0, LegNormal, CodeMidscale, 1'b1, 1'b0, 1'b1, 1'b0, 2'b00,
-                                         1'b0, 1'b0, 1'b0, 1'b0, 64'd0};
-    if (wrong_outputs)
-      $display("reset value wrong: %s outputs wlr %b wlp %b col_prog %b csel %b code %b round %b %s", Name, wlr, wlp,
-               col_prog, csel, code, round, $sformatf("cmp_en %b eq %b pd_a %b imode %b valid %b cal_err %b %s",
-               cmp_en, eq, pd_a, imode, valid, cal_err, $sformatf("prog_done %b prog_ok %b data %h, %s", prog_done,
-               prog_ok, data, when)));
+  function automatic bit outputs_at_reset();
+    return {wlr, wlp, col_prog, csel, code, round, cmp_en, eq, pd_a, imode, valid, cal_err, prog_done, prog_ok,
+            data} === {8'd0, 8'd0, 8'd0, LegNormal, CodeMidscale, 1'b1, 1'b0, 1'b1, 1'b0, 2'b00, 1'b0, 1'b0, 1'b0,
+                       1'b0, 64'd0};
+  endfunction
 
-    wrong_flops = 0;
-    first = 0;
-    for (int r = 0; r < registers; r++)
-      for (int b = 0; b < register_width[r]; b++)
-        if (state[register_lsb[r] + b] !== state_reset[register_lsb[r] + b]) begin
-          if (wrong_flops == 0) first = r;
-          wrong_flops++;
-          break;
-        end
-    if (wrong_flops > 0)
-      $display("reset value wrong: %s flop %s = %s, %0d registers off, %s", Name, register_name[first],
-               field(first), wrong_flops, when);
-
-    reset_checks++;
-    if (wrong_outputs || wrong_flops > 0) reset_mismatches++;
-  endtask
-
-  // 1 ns after every clock edge and halfway to the next, from the first reset on
-  bit armed = 1'b0;
-
-  initial begin
-    wait (armed);
-    @(posedge clk);
-    if (registers == 0) begin
-      checker_ok = 1'b0;
-      $display("checker wrong: %s has no flop to check", Name);
-    end
-    while (!finished) begin
-      #1 sample();
-      #24 sample();
-      @(clk);
-    end
-  end
+  function automatic string output_values();
+    return $sformatf("wlr %b wlp %b col_prog %b csel %b code %b round %b %s", wlr, wlp, col_prog, csel, code, round,
+                     $sformatf("cmp_en %b eq %b pd_a %b imode %b valid %b cal_err %b prog_done %b prog_ok %b data %h",
+                               cmp_en, eq, pd_a, imode, valid, cal_err, prog_done, prog_ok, data));
+  endfunction
 
   // sequence results
   // The first sequence gives the reference: the time from release to valid, or
@@ -302,8 +164,6 @@ module reset_case #(
   logic [63:0] reference_data;
   logic        reference_error;
   logic        reference_ok;
-  int          result_checks = 0;
-  int          result_mismatches = 0;
 
   task automatic check_result(input string run);
     realtime taken;
@@ -444,44 +304,6 @@ module etfuse64_reset_tb;
                .OffsetMv((16 - 9 + 0.3) * StepMv)) override_gates ();
   reset_case #(.Name("program_gates"), .Gates(1'b1), .Program(1'b1), .OffsetMv(-2.2)) program_gates ();
 
-  int outputs_rtl;
-  int outputs_gates;
-
-  initial begin
-    wait (read_case.finished && override_case.finished && program_case.finished && read_gates.finished &&
-          override_gates.finished && program_gates.finished);
-    #1;
-
-    // A wrong checker would make every figure meaningless, so leave them all out.
-    if (read_case.checker_ok && override_case.checker_ok && program_case.checker_ok && read_gates.checker_ok &&
-        override_gates.checker_ok && program_gates.checker_ok) begin
-      outputs_rtl = read_case.unknowns + override_case.unknowns + program_case.unknowns;
-      outputs_gates = read_gates.unknowns + override_gates.unknowns + program_gates.unknowns;
-      $display("samples = %0d", read_case.samples + override_case.samples + program_case.samples +
-               read_gates.samples + override_gates.samples + program_gates.samples);
-      $display("unknown_outputs = %0d", outputs_rtl + outputs_gates);
-      $display("unknown_outputs_rtl = %0d", outputs_rtl);
-      $display("unknown_outputs_gates = %0d", outputs_gates);
-      $display("unknown_registers = %0d", read_case.register_unknowns + override_case.register_unknowns +
-               program_case.register_unknowns);
-      $display("unknown_registers_gates = %0d", read_gates.register_unknowns + override_gates.register_unknowns +
-               program_gates.register_unknowns);
-      $display("reset_checks = %0d", read_case.reset_checks + override_case.reset_checks +
-               program_case.reset_checks + read_gates.reset_checks + override_gates.reset_checks +
-               program_gates.reset_checks);
-      $display("reset_mismatches = %0d", read_case.reset_mismatches + override_case.reset_mismatches +
-               program_case.reset_mismatches + read_gates.reset_mismatches + override_gates.reset_mismatches +
-               program_gates.reset_mismatches);
-      $display("sequences = %0d", read_case.completions + override_case.completions + program_case.completions +
-               read_gates.completions + override_gates.completions + program_gates.completions);
-      $display("result_checks = %0d", read_case.result_checks + override_case.result_checks +
-               program_case.result_checks + read_gates.result_checks + override_gates.result_checks +
-               program_gates.result_checks);
-      $display("result_mismatches = %0d", read_case.result_mismatches + override_case.result_mismatches +
-               program_case.result_mismatches + read_gates.result_mismatches + override_gates.result_mismatches +
-               program_gates.result_mismatches);
-    end
-    $finish;
-  end
+  reset_summary summary ();
 
 endmodule

@@ -24,7 +24,6 @@ module etfuse64_tb;
   localparam logic [10:0] LegHigh   = 11'b010_0000_0000;
   localparam logic [10:0] LegLow    = 11'b100_0000_0000;
 
-  logic       clk = 1'b0;
   logic       rst_n;
   logic       q;
   logic       pd = 1'b0;
@@ -52,7 +51,8 @@ module etfuse64_tb;
   wire  [63:0] data;
   wire  [113:0] dout;
 
-  always #50 clk = ~clk;
+  `include "bench.svh"
+  `include "checks.svh"
 
   etfuse64_ctrl dut (.*);
 
@@ -76,20 +76,6 @@ module etfuse64_tb;
   real blown_ratio = 6.25;
   logic settle_q = 1'b0;
 
-  logic gate;
-  wire  strobe = clk & gate;
-
-  always @(clk or cmp_en) if (!clk) gate = cmp_en;
-
-  function automatic real current_scale(input logic [1:0] mode);
-    case (mode)
-      2'b00:   return 1.0;
-      2'b01:   return 0.5;
-      2'b10:   return 2.0;
-      default: return 0.0;
-    endcase
-  endfunction
-
   function automatic real threshold(input logic [1:0] mode);
     return mode == 2'b01 ? 2.0 : mode == 2'b10 ? 0.5 : 1.0;
   endfunction
@@ -109,10 +95,8 @@ module etfuse64_tb;
   endfunction
 
   function automatic real input_mv(input real ratio);
-    integer trim;
-    trim = code;
     return offset_mv + RcalMv * (current_scale(imode) * (ratio + Series) - (1.0 + Series)) +
-           (trim - 16) * step_mv - (round ? step_mv / 2.0 : 0.0);
+           trim_mv(code, round, step_mv);
   endfunction
 
   // residue at a mode's own leg before trimming
@@ -164,18 +148,6 @@ module etfuse64_tb;
       for (int c = 0; c < 8; c++)
         if (wlp[r] === 1'b1 && col_prog[c] === 1'b1) fuse[8 * r + c] = blown_ratio;
   end
-
-  // counting
-  int checks = 0;
-  int failures = 0;
-
-  task automatic check(input string name, input bit ok);
-    checks++;
-    if (!ok) begin
-      failures++;
-      $display("FAILED %s", name);
-    end
-  endtask
 
   // expected outputs after each edge of a sequence
   typedef struct packed {
@@ -411,14 +383,6 @@ module etfuse64_tb;
     return count;
   endfunction
 
-  function automatic int nearest_code(input real residue);
-    int code_value;
-    code_value = 16 - $rtoi($floor(residue / step_mv + 0.5));
-    if (code_value < 0) code_value = 0;
-    if (code_value > 31) code_value = 31;
-    return code_value;
-  endfunction
-
   task automatic note_tie(input string name, input real residue);
     real fraction;
     fraction = residue / step_mv - $floor(residue / step_mv);
@@ -491,7 +455,7 @@ module etfuse64_tb;
     offset_mv = offset;
     load_table(table_index);
     bits = expected_data(mode);
-    expected_code = override ? trim : nearest_code(offset + leg_mv(active));
+    expected_code = override ? trim : nearest_code(offset + leg_mv(active), step_mv);
     expected_error = !override && (expected_code == 0 || expected_code == 31);
     if (!override) note_tie(name, offset + leg_mv(active));
 
@@ -582,8 +546,8 @@ module etfuse64_tb;
       note_tie({name, ", normal leg"}, offset + leg_mv(2'b00));
       note_tie({name, ", high leg"}, offset + leg_mv(2'b01));
     end
-    expected_code = override ? trim : nearest_code(offset + leg_mv(2'b00));
-    verify_code = override ? trim : nearest_code(offset + leg_mv(2'b01));
+    expected_code = override ? trim : nearest_code(offset + leg_mv(2'b00), step_mv);
+    verify_code = override ? trim : nearest_code(offset + leg_mv(2'b01), step_mv);
     verify_error = !override && (verify_code == 0 || verify_code == 31);
     ready_edges = override ? ReadyOverride : ReadyNormal;
 
@@ -983,8 +947,7 @@ module etfuse64_tb;
     run_program("program after a reset in a pulse", 1'b0, 5'd0, 1.9, 1'b1);
     run_read("read after program mode", 2'b10, 1'b0, 5'd0, 1.9, 0, 1'b1, 0);
 
-    $display("checks = %0d", checks);
-    $display("failures = %0d", failures);
+    report_checks();
     $finish;
   end
 

@@ -24,7 +24,6 @@ module reset_case #(
   localparam logic [8:0] SelectFourth   = 9'h008;
   localparam logic [4:0] CodeMidscale   = 5'd16;
 
-  logic       clk;
   logic       rst_n;
   logic       q;
   logic       pd;
@@ -43,40 +42,15 @@ module reset_case #(
   wire        cal_err;
   wire  [7:0] data;
 
-  // Every flop bit is packed into state. A register is a named field of it,
-  // registered lowest bit first (last in the concatenation) with its value
-  // right after reset.
-  wire   [MaxBits-1:0] state;
-  logic  [MaxBits-1:0] state_reset = '0;
-  string               register_name [MaxBits];
-  int                  register_lsb [MaxBits];
-  int                  register_width [MaxBits];
-  int                  registers = 0;
-  int                  state_bits = 0;
+  `include "bench.svh"
 
-  bit checker_ok = 1'b1;
+  // outputs, lowest index first in the unknown vector
+  localparam int Outputs = 10;
 
-  bit                  register_open [MaxBits];
+  string output_name [Outputs] = '{"data", "cal_err", "valid", "pd_a", "eq", "cmp_en", "round", "code", "sel",
+                                   "imode"};
 
-  // a latch open in reset, whose value there is its input's
-  task automatic register_latch(input string name);
-    register_open[registers] = 1'b1;
-    register(name, 1, 0);
-  endtask
-
-  task automatic register(input string name, input int width, input logic [15:0] value);
-    if (state_bits + width > MaxBits) begin
-      checker_ok = 1'b0;
-      $display("checker wrong: %s has more flops than the testbench can hold", Name);
-      return;
-    end
-    register_name[registers] = name;
-    register_lsb[registers] = state_bits;
-    register_width[registers] = width;
-    for (int b = 0; b < width; b++) state_reset[state_bits + b] = value[b];
-    registers++;
-    state_bits += width;
-  endtask
+  `include "reset_case.svh"
 
   // design under test
   if (Gates) begin : netlist
@@ -119,165 +93,41 @@ module reset_case #(
     end
   end
 
-  // 10 MHz clock
-  initial clk = 1'b0;
-  always #50 clk = ~clk;
-
-  // clock gate and comparator
-  logic gate;
-  wire  strobe = clk & gate;
-
-  always @(clk or cmp_en) if (!clk) gate = cmp_en;
-
   // imode[0] halves the fuse current and imode[1] doubles it
   function automatic real input_mv();
-    real    total;
-    real    scale;
-    integer trim;
+    real total;
+    real scale;
     total = OffsetMv;
-    scale = imode == 2'b01 ? 0.5 : imode == 2'b10 ? 2.0 : imode == 2'b00 ? 1.0 : 0.0;
+    scale = current_scale(imode);
     for (int i = 0; i < 8; i++)
       if (sel[i]) total += (scale * (1.0 + (Pattern[i] ? FuseMv : -FuseMv) / RcalMv) - 1.0) * RcalMv;
     if (sel[8]) total += (scale - 1.0) * RcalMv;
-    trim = code;
-    total += (trim - 16) * StepMv;
-    if (round) total -= StepMv / 2.0;
-    return total;
+    return total + trim_mv(code, round, StepMv);
   endfunction
 
   // Leave q unknown until the first strobe, because the latch holds through reset.
   always @(posedge strobe) q <= #3 (input_mv() > 0.0);
 
-  // unknown checks
-  // Every bus is reduced to one bit before it is tested, because $isunknown was
-  // seen to misfire on concatenations in Icarus 13. A z counts as unknown.
-  function automatic bit unknown(input logic [15:0] value);
-    return (^value) === 1'bx;
-  endfunction
+  // outputs sampled for unknowns, valid and pd_a seen since the last release, and the reset values
+  bit valid_seen = 1'b0;
+  bit pd_a_seen = 1'b0;
 
-  function automatic string field(input int index);
-    string text = "";
-    for (int b = register_width[index] - 1; b >= 0; b--)
-      text = {text, $sformatf("%b", state[register_lsb[index] + b])};
-    return text;
-  endfunction
-
-  // known cases, tried before every sample
-  task automatic check_checker();
-    logic [8:0] partial;
-    partial = SelectResistor;
-    partial[3] = 1'bx;
-    if (unknown(SelectResistor) || unknown(9'h1FF) || unknown(1'b0) || unknown(1'b1) ||
-        !unknown(partial) || !unknown(1'bx) || !unknown(1'bz) || !unknown(9'bz)) begin
-      if (checker_ok)
-        $display("checker wrong: %s flags a known value or misses an unknown one at %0d ns", Name, $time);
-      checker_ok = 1'b0;
-    end
-  endtask
-
-  initial check_checker();
-
-  // unknown outputs and flops
-  int  samples = 0;
-  int  unknowns = 0;
-  int  register_unknowns = 0;
-  int  reset_checks = 0;
-  int  reset_mismatches = 0;
-  int  completions = 0;
-  bit  finished = 1'b0;
-  bit  valid_seen = 1'b0;
-  bit  pd_a_seen = 1'b0;
-  bit  [9:0] reported = '0;
-  bit  [MaxBits-1:0] register_reported = '0;
-
-  task automatic note(input int index, input string signal, input logic unknown, input string value);
-    if (unknown && !reported[index]) begin
-      reported[index] = 1'b1;
-      $display("first unknown: %s %s = %s at %0d ns", Name, signal, value, $time);
-    end
-  endtask
-
-  task automatic sample();
-    logic [9:0] unknown_output;
-    bit         unknown_register;
-    bit         unknown_field;
-    check_checker();
+  task automatic sample_outputs(output logic [Outputs-1:0] unknown_output);
     unknown_output = {unknown(imode), unknown(sel), unknown(code), unknown(round), unknown(cmp_en), unknown(eq),
                       unknown(pd_a), unknown(valid), unknown(cal_err), unknown(data)};
-    note(9, "imode", unknown_output[9], $sformatf("%b", imode));
-    note(8, "sel", unknown_output[8], $sformatf("%b", sel));
-    note(7, "code", unknown_output[7], $sformatf("%b", code));
-    note(6, "round", unknown_output[6], $sformatf("%b", round));
-    note(5, "cmp_en", unknown_output[5], $sformatf("%b", cmp_en));
-    note(4, "eq", unknown_output[4], $sformatf("%b", eq));
-    note(3, "pd_a", unknown_output[3], $sformatf("%b", pd_a));
-    note(2, "valid", unknown_output[2], $sformatf("%b", valid));
-    note(1, "cal_err", unknown_output[1], $sformatf("%b", cal_err));
-    note(0, "data", unknown_output[0], $sformatf("%b", data));
-
-    unknown_register = 1'b0;
-    for (int r = 0; r < registers; r++) begin
-      unknown_field = 1'b0;
-      for (int b = 0; b < register_width[r]; b++)
-        if (unknown(state[register_lsb[r] + b])) unknown_field = 1'b1;
-      if (unknown_field) begin
-        unknown_register = 1'b1;
-        if (!register_reported[r]) begin
-          register_reported[r] = 1'b1;
-          $display("first unknown: %s flop %s = %s at %0d ns", Name, register_name[r], field(r), $time);
-        end
-      end
-    end
-
-    samples++;
-    if (unknown_output != '0) unknowns++;
-    if (unknown_register) register_unknowns++;
     if (valid === 1'b1) valid_seen = 1'b1;
     if (pd_a === 1'b1) pd_a_seen = 1'b1;
   endtask
 
-  // Compare with === so that an unknown bit never matches its reset value.
-  task automatic check_reset(input string when);
-    int wrong_flops;
-    int first;
-    bit wrong_outputs;
-    wrong_outputs = {sel, code, round, cmp_en, eq, pd_a, imode, valid, cal_err, data} !==
-                    {SelectResistor, CodeMidscale, 1'b1, 1'b0, 1'b1, 1'b0, 2'b00, 1'b0, 1'b0, 8'h00};
-    if (wrong_outputs)
-      $display("reset value wrong: %s outputs sel %b code %b round %b cmp_en %b eq %b %s", Name, sel, code, round,
-               cmp_en, eq, $sformatf("pd_a %b imode %b valid %b cal_err %b data %b %s", pd_a, imode, valid, cal_err,
-               data, when));
+  function automatic bit outputs_at_reset();
+    return {sel, code, round, cmp_en, eq, pd_a, imode, valid, cal_err, data} ===
+           {SelectResistor, CodeMidscale, 1'b1, 1'b0, 1'b1, 1'b0, 2'b00, 1'b0, 1'b0, 8'h00};
+  endfunction
 
-    wrong_flops = 0;
-    first = 0;
-    for (int r = 0; r < registers; r++)
-      for (int b = 0; b < register_width[r]; b++)
-        if (!register_open[r] && state[register_lsb[r] + b] !== state_reset[register_lsb[r] + b]) begin
-          if (wrong_flops == 0) first = r;
-          wrong_flops++;
-          break;
-        end
-    if (wrong_flops > 0)
-      $display("reset value wrong: %s flop %s = %s, %0d registers off, %s", Name, register_name[first],
-               field(first), wrong_flops, when);
-
-    reset_checks++;
-    if (wrong_outputs || wrong_flops > 0) reset_mismatches++;
-  endtask
-
-  // 1 ns after every clock edge and halfway to the next
-  initial begin
-    @(posedge clk);
-    if (registers == 0) begin
-      checker_ok = 1'b0;
-      $display("checker wrong: %s has no flop to check", Name);
-    end
-    while (!finished) begin
-      #1 sample();
-      #24 sample();
-      @(clk);
-    end
-  end
+  function automatic string output_values();
+    return $sformatf("sel %b code %b round %b cmp_en %b eq %b pd_a %b imode %b valid %b cal_err %b data %b", sel,
+                     code, round, cmp_en, eq, pd_a, imode, valid, cal_err, data);
+  endfunction
 
   // sequence results
   // start_time is the falling edge that a sequence counts from, the one before
@@ -291,8 +141,6 @@ module reset_case #(
   logic [4:0] reference_code;
   logic [7:0] reference_data;
   logic       reference_error;
-  int         result_checks = 0;
-  int         result_mismatches = 0;
 
   always @(posedge valid) valid_rose = $realtime;
 
@@ -408,6 +256,7 @@ module reset_case #(
 
     // rst_n falls from unknown, so the asynchronous clear sees an edge
     #10 rst_n = 1'b0;
+    armed = 1'b1;
     #1 check_reset("after power-up");
 
     // release on the falling edge at 1.5 us
@@ -460,38 +309,6 @@ module reset_tb;
   reset_case #(.Name("trim_ovr_gates"), .Gates(1'b1), .Override(1'b1), .Trim(5'd9), .Margin(2'b01),
                .OffsetMv((16 - 9 + 0.3) * StepMv)) override_gates ();
 
-  int outputs_rtl;
-  int outputs_gates;
-
-  initial begin
-    wait (calibrated.finished && override.finished && calibrated_gates.finished && override_gates.finished);
-    #1;
-
-    // A wrong checker would make every figure meaningless, so leave them all out.
-    if (calibrated.checker_ok && override.checker_ok && calibrated_gates.checker_ok && override_gates.checker_ok)
-    begin
-      outputs_rtl = calibrated.unknowns + override.unknowns;
-      outputs_gates = calibrated_gates.unknowns + override_gates.unknowns;
-      $display("samples = %0d", calibrated.samples + override.samples + calibrated_gates.samples +
-               override_gates.samples);
-      $display("unknown_outputs = %0d", outputs_rtl + outputs_gates);
-      $display("unknown_outputs_rtl = %0d", outputs_rtl);
-      $display("unknown_outputs_gates = %0d", outputs_gates);
-      $display("unknown_registers = %0d", calibrated.register_unknowns + override.register_unknowns);
-      $display("unknown_registers_gates = %0d", calibrated_gates.register_unknowns +
-               override_gates.register_unknowns);
-      $display("reset_checks = %0d", calibrated.reset_checks + override.reset_checks +
-               calibrated_gates.reset_checks + override_gates.reset_checks);
-      $display("reset_mismatches = %0d", calibrated.reset_mismatches + override.reset_mismatches +
-               calibrated_gates.reset_mismatches + override_gates.reset_mismatches);
-      $display("sequences = %0d", calibrated.completions + override.completions + calibrated_gates.completions +
-               override_gates.completions);
-      $display("result_checks = %0d", calibrated.result_checks + override.result_checks +
-               calibrated_gates.result_checks + override_gates.result_checks);
-      $display("result_mismatches = %0d", calibrated.result_mismatches + override.result_mismatches +
-               calibrated_gates.result_mismatches + override_gates.result_mismatches);
-    end
-    $finish;
-  end
+  reset_summary summary ();
 
 endmodule

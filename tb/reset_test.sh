@@ -1,18 +1,32 @@
 #!/usr/bin/env bash
-# Synthesise the controller and run its reset test in Icarus on the RTL and the netlist.
+# Synthesise a controller and run its reset test in Icarus on the RTL and the netlist
+# usage: tb/reset_test.sh [etfuse_ctrl | etfuse64_ctrl]
 set -uo pipefail
-
-root="$(cd "$(dirname "${BASH_SOURCE[0]}")/.." && pwd)"
-out="${SIGNOFF_DIR:-$root/build/reset}"
-netlist="$out/etfuse_ctrl_gates.v"
-flops="$out/reset_flops.svh"
-image="$out/reset_tb.vvp"
-log="$out/reset_tb.log"
 
 fail() {
   echo "reset_test: $*" >&2
   exit 1
 }
+
+root="$(cd "$(dirname "${BASH_SOURCE[0]}")/.." && pwd)"
+design="${1:-etfuse_ctrl}"
+case "$design" in
+  etfuse_ctrl)
+    bench=reset_tb
+    out="${SIGNOFF_DIR:-$root/build/reset}"
+    ;;
+  etfuse64_ctrl)
+    bench=etfuse64_reset_tb
+    out="${SIGNOFF_DIR:-$root/build/reset64}"
+    ;;
+  *)
+    fail "unknown design '$design', expected etfuse_ctrl or etfuse64_ctrl"
+    ;;
+esac
+netlist="$out/${design}_gates.v"
+flops="$out/reset_flops.svh"
+image="$out/$bench.vvp"
+log="$out/$bench.log"
 
 mkdir -p "$out"
 rm -f "$netlist" "$flops" "$image" "$log" "$out/reset_synth.log" "$out/reset_compile.log"
@@ -30,9 +44,11 @@ done
 
 # netlist
 # The module is renamed so that the RTL and the netlist can be simulated side by side,
-# and flattened so that the flop list below reads one module.
-if ! (cd "$root" && yosys -q -l "$out/reset_synth.log" -p "read_slang rtl/etfuse_ctrl.sv; synth -top etfuse_ctrl -flatten;
-      dfflibmap -liberty $liberty; abc -liberty $liberty; opt_clean; rename etfuse_ctrl etfuse_ctrl_gates;
+# and flattened so that the flop list below reads one module. The kit's cells are read
+# first and SYNTHESIS is defined, as in the flow, so that clock gates are kit cells.
+if ! (cd "$root" && yosys -q -l "$out/reset_synth.log" -p "read_liberty -lib $liberty; read_slang -D SYNTHESIS rtl/$design.sv;
+      synth -top $design -flatten;
+      dfflibmap -liberty $liberty; abc -liberty $liberty; opt_clean; rename $design ${design}_gates;
       write_verilog -noattr $netlist") > /dev/null 2>&1 || [[ ! -s "$netlist" ]]; then
   fail "synthesis failed, see $out/reset_synth.log"
 fi
@@ -40,33 +56,29 @@ fi
 # flop list of the netlist
 # Only flops with an active-low clear are expected, and their Q is 0 in reset
 # whatever the register's own reset value, because Yosys inverts around them.
-# The retention latches have no clear: they are open in reset and follow the
-# sequencer, so they are checked for unknowns only.
-if ! awk '
+# Retention latches have no clear: they are open in reset and follow their
+# inputs, so they are checked for unknowns only.
+if ! awk -v design="$design" '
     /^  sg13g2_[a-z0-9_]+ .* \($/ { cell = $1; instance = $2; net = ""; next }
     cell != "" && /^    \.Q\(/ { net = $0; sub(/^    \.Q\(/, "", net); sub(/\),?$/, "", net); next }
     cell != "" && /^  \);$/ {
-      if (cell ~ /^sg13g2_dfrbpq?_[0-9]+$/) {
-        reference = instance
-        if (reference ~ /^\\/) reference = reference " "
-        label = instance
-        if (net != "") label = net " (" instance ")"
-        gsub(/\\/, "", label)
-        assigns = assigns sprintf("    assign state[%d] = dut.%s.Q;\n", count, reference)
-        registers = registers sprintf("      register(\"%s\", 1, 0);\n", label)
-        count++
-      } else if (cell ~ /^sg13g2_dlhq_[0-9]+$/) {
-        label = instance
-        if (net != "") label = net " (" instance ")"
-        gsub(/\\/, "", label)
-        reference = instance
-        if (reference ~ /^\\/) reference = reference " "
-        assigns = assigns sprintf("    assign state[%d] = dut.%s.Q;\n", count, reference)
-        registers = registers sprintf("      register_latch(\"%s\");\n", label)
-        count++
-      } else if (cell ~ /^sg13g2_(df|sdf|dl[hl])/) {
-        print "reset_test: the netlist holds " cell " " instance ", which has no plain clear" > "/dev/stderr"
+      kind = ""
+      if (cell ~ /^sg13g2_dfrbpq?_[0-9]+$/) kind = "register"
+      else if (cell ~ /^sg13g2_dlhq_[0-9]+$/) kind = "register_latch"
+      else if (cell ~ /^sg13g2_(df|sdf|dl[hl])/) {
+        print "reset_test: the " design " netlist holds " cell " " instance ", which has no plain clear" > "/dev/stderr"
         bad = 1
+      }
+      if (kind != "") {
+        reference = instance
+        if (reference ~ /^\\/) reference = reference " "
+        label = instance
+        if (net != "") label = net " (" instance ")"
+        gsub(/\\/, "", label)
+        assigns = assigns sprintf("    assign state[%d] = dut.%s.Q;\n", count, reference)
+        if (kind == "register") registers = registers sprintf("      register(\"%s\", 1, 0);\n", label)
+        else registers = registers sprintf("      register_latch(\"%s\");\n", label)
+        count++
       }
       cell = ""
     }
@@ -80,8 +92,9 @@ fi
 # simulation
 # Icarus reports each ifnone path of the kit's cell models as unsupported and
 # goes on, which is harmless because no timing is simulated here.
-if ! iverilog -g2012 -Wall -Wno-timescale -I "$out" -o "$image" "$root/tb/reset_tb.sv" "$root/rtl/etfuse_ctrl.sv" \
-    "$netlist" "$cells/verilog/sg13g2_stdcell.v" "$cells/verilog/sg13g2_udp.v" > "$out/reset_compile.log" 2>&1; then
+if ! iverilog -g2012 -Wall -Wno-timescale -I "$out" -I "$root/tb" -o "$image" "$root/tb/reset_summary.sv" \
+    "$root/tb/$bench.sv" "$root/rtl/$design.sv" "$netlist" "$cells/verilog/sg13g2_stdcell.v" \
+    "$cells/verilog/sg13g2_udp.v" > "$out/reset_compile.log" 2>&1; then
   echo "reset_test: compilation failed" >&2
   grep -v 'sorry: ifnone' "$out/reset_compile.log" >&2
   exit 1
@@ -133,18 +146,18 @@ for name in samples reset_checks sequences result_checks; do
   fi
 done
 if grep -q '^sequence incomplete: ' "$log"; then
-  echo "reset_test: a sequence did not reach valid and power-down, so the count covers only part of it" >&2
+  echo "reset_test: a sequence of $design did not reach its end, so the count covers only part of it" >&2
   grep '^sequence incomplete: ' "$log" >&2
   verdict=1
 fi
 if (( figure[unknown_registers] > 0 || figure[unknown_registers_gates] > 0 )); then
-  echo "reset_test: flops of etfuse_ctrl are unknown after reset (RTL ${figure[unknown_registers]}," \
+  echo "reset_test: flops of $design are unknown after reset (RTL ${figure[unknown_registers]}," \
        "netlist ${figure[unknown_registers_gates]} samples), so a register is missing from the reset" >&2
   verdict=1
 fi
 if (( figure[result_mismatches] > 0 )); then
   echo "reset_test: ${figure[result_mismatches]} of ${figure[result_checks]} sequences ended with other data, code" \
-       "or valid time than the first" >&2
+       "or completion time than the first" >&2
   verdict=1
 fi
 if (( figure[reset_mismatches] > 0 )); then
