@@ -687,10 +687,9 @@ module etfuse64_tb;
     pd = 1'b0;
   endtask
 
-  // reset in the middle of a pulse
-  task automatic run_reset_in_pulse(input string name);
-    int  n, idle;
-    bit  ok;
+  // program mode up to the middle of a pulse on target
+  task automatic start_pulse(input logic [5:0] target);
+    int idle;
     offset_mv = 1.9;
     load_table(0);
     assert_reset();
@@ -698,12 +697,18 @@ module etfuse64_tb;
     trim_ovr = 1'b0;
     prog_en  = 1'b1;
     prog_go  = 1'b0;
-    addr     = 6'd27;
+    addr     = target;
     idle = fill_program_start(1'b0);
     release_reset();
-    for (n = 1; n < idle + 3; n++) @(negedge clk);
-    prog_go = 1'b1;
+    repeat (idle + 2) @(negedge clk);
+    #30 prog_go = 1'b1;
     repeat (25) @(negedge clk);
+  endtask
+
+  // reset in the middle of a pulse
+  task automatic run_reset_in_pulse(input string name);
+    bit ok;
+    start_pulse(6'd27);
     ok = wlp === 8'd1 << 3 && col_prog === 8'd1 << 3;
     #37 rst_n = 1'b0;
     #0.001;
@@ -716,21 +721,8 @@ module etfuse64_tb;
 
   // prog_en dropped in a pulse
   task automatic run_enable_in_pulse(input string name);
-    int  idle;
-    bit  ok, low_ok;
-    offset_mv = 1.9;
-    load_table(0);
-    assert_reset();
-    program_run = 1'b1;
-    trim_ovr = 1'b0;
-    prog_en  = 1'b1;
-    prog_go  = 1'b0;
-    addr     = 6'd54;
-    idle = fill_program_start(1'b0);
-    release_reset();
-    repeat (idle + 2) @(negedge clk);
-    #30 prog_go = 1'b1;
-    repeat (20) @(negedge clk);
+    bit ok, low_ok;
+    start_pulse(6'd54);
     ok = wlp === 8'd1 << 6 && col_prog === 8'd1 << 6;
     #37 prog_en = 1'b0;
     #0.001 low_ok = wlp === 8'd0 && col_prog === 8'd0;
@@ -793,7 +785,7 @@ module etfuse64_tb;
     dut.go_pipe        = next_random();
     dut.go_last        = next_random();
     dut.done_pipe      = next_random();
-    // the wait of review row 51, in which nothing clocks the program lines
+    // program mode's wait, in which nothing clocks the program lines
     if (held_lines) begin
       dut.phase        = dut.phase.first();
       repeat (5) dut.phase = dut.phase.next();
