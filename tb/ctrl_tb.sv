@@ -31,23 +31,9 @@ module ctrl_tb;
   localparam int ReleaseAfter       = 256;
   localparam int ToggleMargin       = 512;
 
-  logic       rst_n = 1'b0;
-  logic       q;
-  logic       pd = 1'b0;
-  logic       trim_ovr = 1'b0;
-  logic [4:0] trim_in = 5'd0;
-  logic [1:0] margin = 2'b00;
+  `include "etfuse_signals.svh"
 
-  wire  [8:0] sel;
-  wire  [4:0] code;
-  wire        round;
-  wire        cmp_en;
-  wire        eq;
-  wire        pd_a;
-  wire  [1:0] imode;
-  wire        valid;
-  wire        cal_err;
-  wire  [7:0] data;
+  initial {rst_n, pd, trim_ovr, trim_in, margin} = '0;
 
   `include "bench.svh"
   `include "checks.svh"

@@ -24,31 +24,8 @@ module etfuse64_tb;
   localparam logic [10:0] LegHigh   = 11'b010_0000_0000;
   localparam logic [10:0] LegLow    = 11'b100_0000_0000;
 
-  logic       rst_n;
-  logic       q;
-  logic       pd = 1'b0;
-  logic       trim_ovr = 1'b0;
-  logic [4:0] trim_in = 5'd0;
-  logic       prog_en = 1'b0;
-  logic       prog_go = 1'b0;
-  logic [5:0] addr = 6'd0;
-  logic [1:0] margin = 2'b00;
+  `include "etfuse64_signals.svh"
 
-  wire  [7:0]  wlr;
-  wire  [7:0]  wlp;
-  wire  [7:0]  col_prog;
-  wire  [10:0] csel;
-  wire  [4:0]  code;
-  wire         round;
-  wire         cmp_en;
-  wire         eq;
-  wire         pd_a;
-  wire  [1:0]  imode;
-  wire         valid;
-  wire         cal_err;
-  wire         prog_done;
-  wire         prog_ok;
-  wire  [63:0] data;
   wire  [113:0] dout;
 
   `include "bench.svh"
@@ -810,7 +787,9 @@ module etfuse64_tb;
     prog_go  = 1'b0;
     pd       = 1'b0;
     trim_ovr = 1'b0;
+    trim_in  = 5'd0;
     margin   = 2'b00;
+    addr     = 6'd0;
     rst_n    = reset_case == ResetAtStart ? 1'bx : 1'b1;
     load_power_up_state(seed, held_lines);
     #0.001 lines_before = wlp !== 8'd0 && col_prog !== 8'd0;
