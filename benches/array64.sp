@@ -31,11 +31,12 @@ etfuse64 array: preset pattern, far-corner fuse programmed and verified, then a 
 .param rb48=50k pb48=0 rb49={rbp} pb49=1 rb50=50k pb50=1 rb51={rbm} pb51=1 rb52=50k pb52=0 rb53={rbp} pb53=1 rb54=50k pb54=1 rb55={rbm} pb55=1
 .param rb56=50k pb56=0 rb57={rbp} pb57=1 rb58=50k pb58=1 rb59={rbm} pb59=1 rb60=50k pb60=0 rb61={rbp} pb61=1 rb62=10k pb62=1 rb63=50k pb63=0
 
-* The controller finishes program mode's calibration at 3.4 us and takes a prog_go edge from
-* 3.2 us on, so prog_go rises at 3.35 us. prog_done rises at 11.1 us, 0.4 us before the
-* second reset, and valid at 28.2 us, 0.3 us before the end.
+* prog_done rises at 3.4 us, when program mode's calibration ends, and only a prog_go that
+* rises after it is taken, so prog_go rises at 3.45 us. The edge is taken at 3.7 us and
+* prog_done rises again after the verify at 11.2 us, 0.3 us before the second reset; valid
+* rises at 28.2 us, 0.3 us before the end.
 .param prog_mode=1 prog_addr=63
-.param t_ramp=1u t_clock=1.05u t_reset=1.5u t_go=3.35u t_reset2=11.5u
+.param t_ramp=1u t_clock=1.05u t_reset=1.5u t_go=3.45u t_reset2=11.5u
 
 * Supplies stand at their levels from the operating point on, with reset held for 1.5 us. A
 * 1 us ramp from 0 V stopped runs with "timestep too small" at two corners in the ramp, and
@@ -78,6 +79,7 @@ reset
 destroy all
 
 save v(valid) v(cal_err) v(prog_done) v(prog_ok) v(trim0) v(trim1) v(trim2) v(trim3) v(trim4) i(vsup) i(vqsup)
+save i(v.xdut.xarray.xcell63.xfuse.xblow.vprobe)
 save v(data0) v(data1) v(data2) v(data3) v(data4) v(data5) v(data6) v(data7) v(data8) v(data9) v(data10) v(data11) v(data12) v(data13) v(data14) v(data15) v(data16) v(data17) v(data18) v(data19) v(data20) v(data21) v(data22) v(data23) v(data24) v(data25) v(data26) v(data27) v(data28) v(data29) v(data30) v(data31) v(data32) v(data33) v(data34) v(data35) v(data36) v(data37) v(data38) v(data39) v(data40) v(data41) v(data42) v(data43) v(data44) v(data45) v(data46) v(data47) v(data48) v(data49) v(data50) v(data51) v(data52) v(data53) v(data54) v(data55) v(data56) v(data57) v(data58) v(data59) v(data60) v(data61) v(data62) v(data63)
 tran 1n 28.5u 0 5n
 
@@ -116,9 +118,21 @@ let expected[58] = 1
 let expected[61] = 1
 let expected[62] = 1
 let expected[63] = 1
-meas tran ok_at_reset find v(prog_ok) at=11.45u
-meas tran done_at_reset find v(prog_done) at=11.45u
-let prog_ok = (ok_at_reset gt 0.5) * (done_at_reset gt 0.5)
+* prog_ok is read on the rise of prog_done that follows the pulse, and counts only if the
+* pulse passed 8 mA or more for 1 us or more
+meas tran t_ready when v(prog_done)=0.5 rise=1
+meas tran t_taken when v(prog_done)=0.5 fall=1
+meas tran t_done when v(prog_done)=0.5 rise=2
+meas tran t_8ma_up when i(v.xdut.xarray.xcell63.xfuse.xblow.vprobe)=8m rise=1
+meas tran t_8ma_down when i(v.xdut.xarray.xcell63.xfuse.xblow.vprobe)=8m fall=1
+let t_above_8ma_us = (t_8ma_down - t_8ma_up) * 1e6
+echo "pulse_above_8ma_us = $&t_above_8ma_us"
+let t_ready_us = t_ready * 1e6
+echo "t_ready_us = $&t_ready_us"
+let pulse_first = (t_8ma_up gt t_taken) * (t_8ma_down lt t_done) * (t_done lt 11.5u)
+let ok_after = 0
+meas tran ok_after find v(prog_ok) at=$&t_done
+let prog_ok = (ok_after gt 0.5) * pulse_first * (t_above_8ma_us ge 1)
 echo "prog_ok = $&prog_ok"
 let last = length(time) - 1
 let errors = 0

@@ -15,15 +15,16 @@ Vcselb cselb 0 0
 Vcolp colp 0 0
 Vcol bl_col 0 0.16
 Vncom ncom 0 0.16
-Xcol bl_col ncom colp_h csel cselb colp vmax vqps vdd 0 column
+Vpbias pbias 0 {vdd}
+Xcol bl_col ncom csel cselb colp pbias vmax vqps vdd 0 column
 
-* Pc alone, gate on vmax as colp_h holds it
+* Pc alone, gate on vqps as its pull-up holds it
 Vpc bl_pc 0 0.16
-XPc bl_pc vmax vqps vmax sg13_hv_pmos w=200u l=0.45u ng=20 as=37.4p ad=34p ps=227.5u pd=206.8u
+XPc bl_pc vqps vqps vmax sg13_hv_pmos w=1000u l=1u ng=100 as=173.4p ad=170p ps=1034.68u pd=1034u
 
-* one cell of an unselected row
+* one cell of an unselected row, its program return at vdd as in a read
 Vcell bl_cell 0 0.16
-Xcell bl_cell 0 0 0 fusecell
+Xcell bl_cell 0 0 0 vdd fusecell
 
 .option method=gear reltol=1e-4
 .save i(vcol) i(vcell) i(vpc) i(vncom)

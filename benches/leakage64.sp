@@ -98,7 +98,7 @@ Vcp7 colp_in7 0 0
 Xarray ncom wlr_in0 wlr_in1 wlr_in2 wlr_in3 wlr_in4 wlr_in5 wlr_in6 wlr_in7 wlp_in0 wlp_in1 wlp_in2
 + wlp_in3 wlp_in4 wlp_in5 wlp_in6 wlp_in7 colp_in0 colp_in1 colp_in2 colp_in3 colp_in4 colp_in5
 + colp_in6 colp_in7 csel0 csel1 csel2 csel3 csel4 csel5 csel6 csel7 cselb0 cselb1 cselb2 cselb3
-+ cselb4 cselb5 cselb6 cselb7 vmax vqps vdd 0 array64 rb63={rb63} pb63={pb63} pb0={pblank}
++ cselb4 cselb5 cselb6 cselb7 pbias vmax vqps vdd 0 array64 rb63={rb63} pb63={pb63} pb0={pblank}
 + pb1={pblank} pb2={pblank} pb3={pblank} pb4={pblank} pb5={pblank} pb6={pblank} pb7={pblank}
 + pb8={pblank} pb9={pblank} pb10={pblank} pb11={pblank} pb12={pblank} pb13={pblank} pb14={pblank}
 + pb15={pblank} pb16={pblank} pb17={pblank} pb18={pblank} pb19={pblank} pb20={pblank} pb21={pblank}
@@ -125,7 +125,7 @@ XRcopy2 copy_mid 0 0 rppd w=2.5u l=38.4u b=0 mm_ok=0
 Ilink 0 link_top 1m
 Xlink link_top 0 efuse
 
-.option rshunt=1e12
+.option rshunt=1e10
 
 .control
 * Each op opens a plot of its own, so every value is kept in a variable at once.

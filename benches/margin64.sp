@@ -1,4 +1,4 @@
-etfuse64 margin: trip resistance of each margin mode against its target, vqps at 0 V and at 3.6 V
+etfuse64 margin: trip resistance of each margin mode against its target, vqps at 0 V and at 3.3 V
 .include $ROOT/spice/efuse.spice
 .include $ROOT/spice/fusecell.spice
 .include $ROOT/spice/column.spice
@@ -97,7 +97,7 @@ Vcp7 colp_in7 0 0
 Xarray ncom wlr_in0 wlr_in1 wlr_in2 wlr_in3 wlr_in4 wlr_in5 wlr_in6 wlr_in7 wlp_in0 wlp_in1 wlp_in2
 + wlp_in3 wlp_in4 wlp_in5 wlp_in6 wlp_in7 colp_in0 colp_in1 colp_in2 colp_in3 colp_in4 colp_in5
 + colp_in6 colp_in7 csel0 csel1 csel2 csel3 csel4 csel5 csel6 csel7 cselb0 cselb1 cselb2 cselb3
-+ cselb4 cselb5 cselb6 cselb7 vmax vqps vdd 0 array64 rb63={rb63} pb63={pb63} pb0={pblank}
++ cselb4 cselb5 cselb6 cselb7 pbias vmax vqps vdd 0 array64 rb63={rb63} pb63={pb63} pb0={pblank}
 + pb1={pblank} pb2={pblank} pb3={pblank} pb4={pblank} pb5={pblank} pb6={pblank} pb7={pblank}
 + pb8={pblank} pb9={pblank} pb10={pblank} pb11={pblank} pb12={pblank} pb13={pblank} pb14={pblank}
 + pb15={pblank} pb16={pblank} pb17={pblank} pb18={pblank} pb19={pblank} pb20={pblank} pb21={pblank}
@@ -124,7 +124,7 @@ XRcopy2 copy_mid 0 0 rppd w=2.5u l=38.4u b=0 mm_ok=0
 Ilink 0 link_top 1m
 Xlink link_top 0 efuse
 
-.option rshunt=1e12
+.option rshunt=1e10
 
 .control
 * ncom with the mode's leg selected, then with fuse 63 at 0.95 and 1.05 of the target; ncom is
@@ -214,8 +214,8 @@ echo "low_trip_kohm_vqps0 = $&trip_kohm"
 echo "low_signed_pct_vqps0 = $&signed_pct"
 echo "low_error_pct_vqps0 = $&error_pct"
 
-* mode 1, vqps 3.6 V
-alterparam vq = 3.6
+* mode 1, vqps 3.3 V
+alterparam vq = 3.3
 alterparam mode = 1
 alterparam cal = 1
 reset
@@ -223,12 +223,12 @@ op
 let v_leg = v(ncom)
 let ncom_mv = v(ncom) * 1e3
 let nref_mv = v(nref) * 1e3
-echo "high_ncom_mv_vqps36 = $&ncom_mv"
-echo "high_nref_mv_vqps36 = $&nref_mv"
-set ncom_high_vqps36 = "$&ncom_mv"
-set nref_high_vqps36 = "$&nref_mv"
+echo "high_ncom_mv_vqps33 = $&ncom_mv"
+echo "high_nref_mv_vqps33 = $&nref_mv"
+set ncom_high_vqps33 = "$&ncom_mv"
+set nref_high_vqps33 = "$&nref_mv"
 let demand_mv = ncom_mv - nref_mv
-echo "high_trim_demand_mv_vqps36 = $&demand_mv"
+echo "high_trim_demand_mv_vqps33 = $&demand_mv"
 let r_low = 0.95 * 2 * $rcal - $link
 let r_high = 1.05 * 2 * $rcal - $link
 set v_leg = "$&v_leg"
@@ -248,12 +248,12 @@ let r_trip = $r_low + ($v_leg - $v_low) / (v_high - $v_low) * ($r_high - $r_low)
 let signed_pct = (r_trip / (2 * $rcal) - 1) * 100
 let error_pct = abs(signed_pct)
 let trip_kohm = r_trip / 1k
-echo "high_trip_kohm_vqps36 = $&trip_kohm"
-echo "high_signed_pct_vqps36 = $&signed_pct"
-echo "high_error_pct_vqps36 = $&error_pct"
+echo "high_trip_kohm_vqps33 = $&trip_kohm"
+echo "high_signed_pct_vqps33 = $&signed_pct"
+echo "high_error_pct_vqps33 = $&error_pct"
 
-* mode 2, vqps 3.6 V
-alterparam vq = 3.6
+* mode 2, vqps 3.3 V
+alterparam vq = 3.3
 alterparam mode = 2
 alterparam cal = 1
 reset
@@ -261,12 +261,12 @@ op
 let v_leg = v(ncom)
 let ncom_mv = v(ncom) * 1e3
 let nref_mv = v(nref) * 1e3
-echo "low_ncom_mv_vqps36 = $&ncom_mv"
-echo "low_nref_mv_vqps36 = $&nref_mv"
-set ncom_low_vqps36 = "$&ncom_mv"
-set nref_low_vqps36 = "$&nref_mv"
+echo "low_ncom_mv_vqps33 = $&ncom_mv"
+echo "low_nref_mv_vqps33 = $&nref_mv"
+set ncom_low_vqps33 = "$&ncom_mv"
+set nref_low_vqps33 = "$&nref_mv"
 let demand_mv = ncom_mv - nref_mv
-echo "low_trim_demand_mv_vqps36 = $&demand_mv"
+echo "low_trim_demand_mv_vqps33 = $&demand_mv"
 let r_low = 0.95 * 0.5 * $rcal - $link
 let r_high = 1.05 * 0.5 * $rcal - $link
 set v_leg = "$&v_leg"
@@ -286,19 +286,19 @@ let r_trip = $r_low + ($v_leg - $v_low) / (v_high - $v_low) * ($r_high - $r_low)
 let signed_pct = (r_trip / (0.5 * $rcal) - 1) * 100
 let error_pct = abs(signed_pct)
 let trip_kohm = r_trip / 1k
-echo "low_trip_kohm_vqps36 = $&trip_kohm"
-echo "low_signed_pct_vqps36 = $&signed_pct"
-echo "low_error_pct_vqps36 = $&error_pct"
+echo "low_trip_kohm_vqps33 = $&trip_kohm"
+echo "low_signed_pct_vqps33 = $&signed_pct"
+echo "low_error_pct_vqps33 = $&error_pct"
 * the inputs' highest level at a threshold, against the core's 0.2 V of headroom
 let levels = vector(8)
 let levels[0] = $ncom_high_vqps0
 let levels[1] = $ncom_low_vqps0
-let levels[2] = $ncom_high_vqps36
-let levels[3] = $ncom_low_vqps36
+let levels[2] = $ncom_high_vqps33
+let levels[3] = $ncom_low_vqps33
 let levels[4] = $nref_high_vqps0
 let levels[5] = $nref_low_vqps0
-let levels[6] = $nref_high_vqps36
-let levels[7] = $nref_low_vqps36
+let levels[6] = $nref_high_vqps33
+let levels[7] = $nref_low_vqps33
 let input_max_mv = vecmax(levels)
 echo "input_max_mv = $&input_max_mv"
 .endc

@@ -97,7 +97,7 @@ Vcp7 colp_in7 0 0
 Xarray ncom wlr_in0 wlr_in1 wlr_in2 wlr_in3 wlr_in4 wlr_in5 wlr_in6 wlr_in7 wlp_in0 wlp_in1 wlp_in2
 + wlp_in3 wlp_in4 wlp_in5 wlp_in6 wlp_in7 colp_in0 colp_in1 colp_in2 colp_in3 colp_in4 colp_in5
 + colp_in6 colp_in7 csel0 csel1 csel2 csel3 csel4 csel5 csel6 csel7 cselb0 cselb1 cselb2 cselb3
-+ cselb4 cselb5 cselb6 cselb7 vmax vqps vdd 0 array64 rb63={rb63} pb63={pb63} pb0={pblank}
++ cselb4 cselb5 cselb6 cselb7 pbias vmax vqps vdd 0 array64 rb63={rb63} pb63={pb63} pb0={pblank}
 + pb1={pblank} pb2={pblank} pb3={pblank} pb4={pblank} pb5={pblank} pb6={pblank} pb7={pblank}
 + pb8={pblank} pb9={pblank} pb10={pblank} pb11={pblank} pb12={pblank} pb13={pblank} pb14={pblank}
 + pb15={pblank} pb16={pblank} pb17={pblank} pb18={pblank} pb19={pblank} pb20={pblank} pb21={pblank}
@@ -124,12 +124,14 @@ XRcopy2 copy_mid 0 0 rppd w=2.5u l=38.4u b=0 mm_ok=0
 Ilink 0 link_top 1m
 Xlink link_top 0 efuse
 
-.option rshunt=1e12
+* node voltages to 1e-6: the default reltol leaves up to 0.2 mV on ncom at slow_cold, where the
+* operating points need source stepping, which showed as 0.27 mV sigma of the offset
+.option rshunt=1e10 reltol=1e-6 vntol=1e-9
 
 .control
-* Calibration trims the comparator to the leg's level, so what the leg's copies of Sc, Mi and
-* Mr (and the wires that they do not copy) drop differently from fuse 63's own path moves the
-* threshold, uncalibrated. Each op opens a plot of its own, so values are kept in variables.
+* Calibration trims the comparator to the leg's level, so what the leg's copies of Sc, Mi,
+* Mr and the mean wire drop differently from fuse 63's own path, wires and cuts included,
+* moves the threshold, uncalibrated. Each op opens a plot of its own, so values are kept in variables.
 op
 let rcal = v(copy_top) / 20u
 let link = v(link_top) / 1m
@@ -141,7 +143,7 @@ alterparam mode = 0
 alterparam cal = 1
 reset
 op
-let leg_drop = v(ncom) - v(xrefcal.bl8) + v(xrefcal.f8)
+let leg_drop = v(ncom) - v(xrefcal.w8) + v(xrefcal.f8)
 set leg_drop = "$&leg_drop"
 
 * fuse 63 at the threshold, every other fuse intact
@@ -149,7 +151,7 @@ alterparam cal = 0
 alterparam rb63 = $r_fuse
 reset
 op
-let path_drop = v(ncom) - v(xarray.bl7_7) + v(xarray.xcell63.f)
+let path_drop = v(ncom) - v(xarray.cb7_7) + v(xarray.xcell63.f)
 let leg_mv = $leg_drop * 1e3
 let path_mv = path_drop * 1e3
 let offset_mv = path_mv - leg_mv

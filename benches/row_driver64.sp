@@ -18,31 +18,31 @@ Xbuf_wlr wlr_in 0 vdd 0 sg13g2_buf_1
 
 Xdut wlp_in wlr_in wlp wlr vmax vqps vdd 0 rowdriver
 
-* row load: 20 um of 1 um Metal2 a cell, and the cells of an unselected column
-Rwlp0 wlp wlp_0 2.06
-Cwlp0 wlp_0 0 1.6f
-Rwlp1 wlp_0 wlp_1 2.06
-Cwlp1 wlp_1 0 1.6f
-Rwlp2 wlp_1 wlp_2 2.06
-Cwlp2 wlp_2 0 1.6f
-Rwlp3 wlp_2 wlp_3 2.06
-Cwlp3 wlp_3 0 1.6f
-Rwlp4 wlp_3 wlp_4 2.06
-Cwlp4 wlp_4 0 1.6f
-Rwlp5 wlp_4 wlp_5 2.06
-Cwlp5 wlp_5 0 1.6f
-Rwlp6 wlp_5 wlp_6 2.06
-Cwlp6 wlp_6 0 1.6f
-Rwlp7 wlp_6 wlp_7 2.06
-Cwlp7 wlp_7 0 1.6f
-Xcell0 0 wlp_0 wlr 0 fusecell
-Xcell1 0 wlp_1 wlr 0 fusecell
-Xcell2 0 wlp_2 wlr 0 fusecell
-Xcell3 0 wlp_3 wlr 0 fusecell
-Xcell4 0 wlp_4 wlr 0 fusecell
-Xcell5 0 wlp_5 wlr 0 fusecell
-Xcell6 0 wlp_6 wlr 0 fusecell
-Xcell7 0 wlp_7 wlr 0 fusecell
+* row load: 24 um of 1 um Metal2 a cell at the maximum sheet, and the cells of an unselected column
+Rwlp0 wlp wlp_0 2.64 tc1=3.5e-3
+Cwlp0 wlp_0 0 1.92f
+Rwlp1 wlp_0 wlp_1 2.64 tc1=3.5e-3
+Cwlp1 wlp_1 0 1.92f
+Rwlp2 wlp_1 wlp_2 2.64 tc1=3.5e-3
+Cwlp2 wlp_2 0 1.92f
+Rwlp3 wlp_2 wlp_3 2.64 tc1=3.5e-3
+Cwlp3 wlp_3 0 1.92f
+Rwlp4 wlp_3 wlp_4 2.64 tc1=3.5e-3
+Cwlp4 wlp_4 0 1.92f
+Rwlp5 wlp_4 wlp_5 2.64 tc1=3.5e-3
+Cwlp5 wlp_5 0 1.92f
+Rwlp6 wlp_5 wlp_6 2.64 tc1=3.5e-3
+Cwlp6 wlp_6 0 1.92f
+Rwlp7 wlp_6 wlp_7 2.64 tc1=3.5e-3
+Cwlp7 wlp_7 0 1.92f
+Xcell0 0 wlp_0 wlr 0 0 fusecell
+Xcell1 0 wlp_1 wlr 0 0 fusecell
+Xcell2 0 wlp_2 wlr 0 0 fusecell
+Xcell3 0 wlp_3 wlr 0 0 fusecell
+Xcell4 0 wlp_4 wlr 0 0 fusecell
+Xcell5 0 wlp_5 wlr 0 0 fusecell
+Xcell6 0 wlp_6 wlr 0 0 fusecell
+Xcell7 0 wlp_7 wlr 0 0 fusecell
 
 * levels for the control block
 Vpar_vdd par_vdd 0 {vdd}

@@ -9,8 +9,9 @@ etfuse64 verify: a fuse that blows only to 10 kohm fails its verify and reads 1 
 .include $ROOT/spice/etfuse64.spice
 .include $ROOT/benches/pins64.spi
 
-* fuse 0 (row 0, column 0) blows only to 10 kohm; every other fuse is intact. The run ends
-* 0.1 us after the rise of prog_done that follows the pulse and its verify read (11.1 us).
+* fuse 0 (row 0, column 0) blows only to 10 kohm; every other fuse is intact. prog_go rises
+* after the ready rise of prog_done at 3.4 us, and the run ends 0.1 us after the rise that
+* follows the pulse and its verify read (11.2 us).
 .param rb0=10k pb0=0
 .param rb1=50k rb2=50k rb3=50k rb4=50k rb5=50k rb6=50k rb7=50k rb8=50k rb9=50k rb10=50k rb11=50k
 + rb12=50k rb13=50k rb14=50k rb15=50k rb16=50k rb17=50k rb18=50k rb19=50k rb20=50k rb21=50k rb22=50k
@@ -25,7 +26,7 @@ etfuse64 verify: a fuse that blows only to 10 kohm fails its verify and reads 1 
 + pb57=0 pb58=0 pb59=0 pb60=0 pb61=0 pb62=0 pb63=0
 
 .param prog_mode=1 prog_addr=0
-.param t_ramp=1u t_clock=1.05u t_reset=1.5u t_go=3.35u
+.param t_ramp=1u t_clock=1.05u t_reset=1.5u t_go=3.45u
 
 * Supplies stand at their levels from the operating point on, with reset held for 1.5 us. A
 * 1 us ramp from 0 V stopped runs with "timestep too small" at two corners in the ramp, and
@@ -37,17 +38,24 @@ etfuse64 verify: a fuse that blows only to 10 kohm fails its verify and reads 1 
 .option method=gear reltol=4e-4 rshunt=1e10
 
 .control
-save v(valid) v(prog_done) v(prog_ok)
-tran 1n 11.2u 0 5n
+save v(valid) v(prog_done) v(prog_ok) i(v.xdut.xarray.xcell0.xfuse.xblow.vprobe)
+tran 1n 11.3u 0 5n
 
-* prog_done must rise after the pulse, which ends 5.1 us after the edge that takes prog_go
-let last = length(time) - 1
-meas tran done_after_pulse find v(prog_done) at=9u
-let done = (v(prog_done)[last] gt 0.5) * (done_after_pulse lt 0.5)
-if done lt 0.5
-  echo "bench: prog_done did not rise after the pulse"
+* prog_ok is read on the rise of prog_done that follows the pulse, and a run whose pulse did
+* not pass 8 mA for 1 us, or whose prog_done did not fall and rise again, counts as a pass
+* of the fuse, which fails the row
+meas tran t_taken when v(prog_done)=0.5 fall=1
+meas tran t_done when v(prog_done)=0.5 rise=2
+meas tran t_8ma_up when i(v.xdut.xarray.xcell0.xfuse.xblow.vprobe)=8m rise=1
+meas tran t_8ma_down when i(v.xdut.xarray.xcell0.xfuse.xblow.vprobe)=8m fall=1
+let t_above_8ma_us = (t_8ma_down - t_8ma_up) * 1e6
+echo "pulse_above_8ma_us = $&t_above_8ma_us"
+let pulse_first = (t_8ma_up gt t_taken) * (t_8ma_down lt t_done) * (t_above_8ma_us ge 1)
+if pulse_first lt 0.5
+  echo "bench: no pulse of 8 mA for 1 us before prog_done rose"
 end
-let prog_ok = (v(prog_ok)[last] gt 0.5) + (done lt 0.5)
+meas tran ok_after find v(prog_ok) at=$&t_done
+let prog_ok = (ok_after gt 0.5) + (pulse_first lt 0.5)
 echo "prog_ok = $&prog_ok"
 .endc
 .end

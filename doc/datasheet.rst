@@ -1049,70 +1049,83 @@ The margin bench gives these thresholds from operating points (signoff run of ``
      - 172.2 mV
      - -3.6 and 7.4 mV
 
-The figures are for vqps at 0 V. With vqps at 3.6 V the thresholds move by under 0.01 % and ncom by under 0.5 mV, since each leg's copy of Pc sits on vqps as the column's own does.
+The figures are for vqps at 0 V. With vqps at 3.3 V the thresholds move by about 0.1 % and ncom by under 0.5 mV at typ (margin bench, signoff sim while designing), since each leg's copy of Pc sits on vqps as the column's own does.
 
 Program sequence
 ----------------
 
-With prog_en high at reset release, the controller settles and calibrates on the normal leg, then waits with csel<8> selected and no strobe. A tester programs one fuse at a time:
+With prog_en high at reset release, the controller settles and calibrates on the normal leg, then raises prog_done with prog_ok at 0 and waits with csel<8> selected and no strobe. prog_done rises 19 clock cycles after reset release (1.9 us at 10 MHz), or 9 cycles with trim_ovr. A tester programs one fuse at a time:
 
-1. Set addr, then raise prog_go. The edge passes two flops, and on the third falling clock edge (edge P) the controller latches addr, clears prog_done and prog_ok, and raises col_prog of the column, which turns its Pc on through the column's level shifter.
-2. From edge P + 1 to P + 51 wlp of the row is at vqps, so Mp of the addressed cell conducts for exactly 50 cycles (5 us at 10 MHz). The other columns' bl stay at vss and the other rows' Mp stay off.
+1. Wait for prog_done, set addr, then raise prog_go. The edge passes two flops, and on the third falling clock edge (edge P) the controller latches addr, clears prog_done and prog_ok, and raises col_prog of the column. A prog_go that rose before prog_done, or while a pulse or its verify runs, is ignored, and prog_done stays as it was.
+2. col_prog turns the column's Pc on as the output of its current mirror. From edge P + 1 to P + 51 wlp of the row is at vqps, so Mp of the addressed cell conducts for exactly 50 cycles (5 us at 10 MHz). The other columns' bl stay at vss and the other rows' Mp stay off.
 3. At P + 52 col_prog falls. The controller selects leg 9 at 10 uA, settles for eight cycles and calibrates, then makes one settle step and one read step of the fuse at the high threshold.
-4. At P + 75 (about 7.7 us after prog_go) prog_done rises, with prog_ok = 1 if the fuse read above 2 Rcal.
+4. At P + 75 (7.5 us after edge P) prog_done rises, with prog_ok = 1 only if the fuse read above 2 Rcal and the verify's calibration did not run out of codes (cal_err 0).
 
-A fuse that blew only to a few kohm reads 1 in a normal read and 0 in the verify, so the tester programs it again or rejects the part. A new prog_go edge is taken only once prog_done has risen. Reset at any time drops wlp and col_prog at once.
+The blow needs 8 mA for 1 us. Pc passes a bounded current: 13 mA from the mirror, less where the path's resistance holds it down, at least 10.7 mA with a 200 ohm link at ss, 125 C and vqps 3.0 V, and at most 19.4 mA at any corner with a 50 ohm link (program bench, see Power sequencing). A fuse that blew only to between Rcal and 2 Rcal reads 1 in a normal read and 0 in the verify. It cannot be programmed again, since a link of several kohm passes well under a milliamp from vqps, so the part is rejected. Reset at any time drops wlp and col_prog at once, and wlp and col_prog are gated by the prog_en pin inside the controller, so a part with prog_en low never drives a program line, whatever state its flops power up in.
 
 Power sequencing
 ----------------
 
-vdd and vqps may come up and go down in either order. Every level shifter of the program path (the row drivers' wlp and the columns' Pc gates) carries a detector of 3.3 V devices on vmax = max(vdd, vqps), which holds wlp at vss and Pc's gate at vmax while vdd is missing, so no fuse carries a program current unless the controller asks for it. The well switch keeps Pc's n-well on the higher supply, so Pc's drain junction stays off with vqps at 0 V. Every device that a node at vqps can reach is a 3.3 V device, and no thin-oxide device sees more than 1.45 V between two of its terminals in a pulse or in these ramps.
+rst_n must be low from before vdd rises until vdd is within 1.08 to 1.32 V, and prog_en must be low outside test. vdd and vqps may then come up and go down in either order and at any rate. Every level shifter of the program path (the row drivers' wlp and the columns' Pc gate pull-ups) runs on vqps itself, with only its wells on vmax = max(vdd, vqps), and carries a detector of 3.3 V devices that holds wlp at vss, Pc's gate at vqps and bl at vss while vdd is missing. Pc's mirror has no reference current without vdd. So no fuse carries a program current unless the controller asks for it. The well switch keeps the PMOS wells on the higher supply, so Pc's drain junction stays off with vqps at 0 V.
 
 Programming needs vdd within 1.08 to 1.32 V and vqps within 3.0 to 3.3 V for the whole pulse. The kit rates its 3.3 V devices at a gate-source voltage of 3.3 V at most (process specification, sections 2.4 and 2.5), so the corners run vqps at 3.0 V (slow_cold, slow_hot) and 3.3 V (typ, fast_hot, sf_cold). A read is right with vqps at 0 V or at 3.0 to 3.3 V, and vqps should not move during the reads.
 
-The program bench runs one pulse on fuse 63 and then each supply ramp (2 us ramps, the array's inputs at vdd levels from the bench), at each corner:
+The program bench brings vqps up with vdd present, runs a pulse on fuse 63 (the most wire, its link at 200 ohm) and one on fuse 0 (the least wire, its link at 50 ohm), reads fuse 63 with vqps present, ramps each supply with the other present and vqps with vdd at 0 V (2 us ramps), and sweeps vqps up with vdd present and then vdd down with vqps present in DC, the limit of a slow ramp, every input low. Figures from ``signoff sim`` of the program bench on the schematic array while designing:
 
 .. list-table::
    :header-rows: 1
 
    * - Corner
-     - least current in the pulse's middle 4 us
+     - least current, fuse 63 at 200 ohm
      - time at 10 mA or more
+     - fuse 0 at 50 ohm, and the peak of either pulse
      - largest other current
+     - largest 3.3 V stress
      - largest thin-oxide stress
-     - wlp while vqps ramps with vdd at 0 V
    * - typ
-     - 18.96 mA
-     - 4.99 us
-     - 16.4 uA
-     - 1.254 V
-     - 11.3 mV
+     - 12.49 mA
+     - 5.01 us
+     - 14.05 mA, 16.88 mA
+     - 28.7 uA
+     - 3.340 V
+     - 1.304 V
    * - slow_cold
-     - 17.94 mA
+     - 11.56 mA
      - 4.98 us
-     - 14.8 uA
-     - 1.152 V
-     - 2.2 mV
+     - 12.97 mA, 15.96 mA
+     - 30.8 uA
+     - 3.054 V
+     - 1.220 V
    * - fast_hot
-     - 18.60 mA
-     - 4.99 us
-     - 16.4 uA
-     - 1.369 V
-     - 13.1 mV
+     - 12.23 mA
+     - 5.02 us
+     - 14.74 mA, 16.67 mA
+     - 25.1 uA
+     - 3.351 V
+     - 1.442 V
    * - slow_hot
-     - 11.59 mA
-     - 4.93 us
-     - 8.8 uA
-     - 1.130 V
-     - 12.5 mV
+     - 10.68 mA
+     - 4.94 us
+     - 12.64 mA, 13.96 mA
+     - 27.6 uA
+     - 3.038 V
+     - 1.174 V
    * - sf_cold
-     - 26.06 mA
-     - 5.00 us
-     - 21.8 uA
-     - 1.143 V
-     - 5.2 mV
+     - SF_I
+     - SF_T
+     - SF_N
+     - SF_D
+     - SF_H
+     - SF_S
+   * - ff, 1.32 V, -40 C
+     - 13.15 mA
+     - 5.01 us
+     - 15.24 mA, 19.38 mA
+     - 40.8 uA
+     - 3.346 V
+     - 1.434 V
 
-The pulse runs with the selected link's blow model off, so that the path's current shows over the whole pulse, and with the link at the corner's intact value (146 ohm at slow_hot). The largest thin-oxide stress is not from vqps: it is the column NOR that drives the bl pull-down, whose output kicks about 50 mV above vdd on col_prog's edge.
+The pulses run with the programmed links' blow model off, so that the path's current shows over the whole pulse, and with each link moved from the neck's own value at the corner to 200 or 50 ohm. The wires carry their vias and contacts at the metal's maximum sheet at the corner's temperature. The read's wlr edges push about 150 uA through a row's links for a fraction of a nanosecond, as every read does, and the read is left out of the disturb figure. The largest 3.3 V stress is on Pc of column 7, whose gate sits at vqps while its bl is at vss: with vqps at 3.3 V that is exactly the rating, and the edges' kicks of tens of mV take it over (signoff/pending, etfuse64:spec:hv_stress). The largest thin-oxide stress is on the limiter next to a pull-down gate in a row driver's level shifter (xnlj), at fast_hot, where vdd is 1.32 V.
 
 Results
 -------

@@ -1061,3 +1061,57 @@ The verify deck with the precharged bias
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 The CI run of commit a87beb6 passed every configuration but etfuse64, whose verify deck stopped at typ with "timestep too small" at 5.15 us, during the weak pulse, with a step of 6.25e-21 s and no recorded cause. The deck had run at every corner before the bias gained its precharge, and nothing else in its netlist changed. abstol 1e-11, which carried the array deck past its stops, carried typ, slow_cold, fast_hot and slow_hot through but stopped sf_cold at 9.85 us, and rshunt 1e9 stopped sf_cold at 4.05 us. reltol 4e-4 in place of 5e-4 ran through at typ and sf_cold with the default abstol and with abstol 1e-11 (``signoff sim`` of each variant on the extracted bias and core). With abstol 1e-11 it then stopped fast_hot at 2.35 us, while with the default abstol it ran through at all five corners, prog_ok 0 at each as before, so the deck now runs reltol 4e-4. Its CPU rises by the iterations that the tighter tolerance takes.
+
+etfuse64: the program path, eighth cut
+---------------------------------------
+
+The program path now holds the plan's current window with a current-limited Pc, runs every 3.3 V device at its rated length with vqps at 3.0 to 3.3 V, and holds itself off from vqps alone at any ramp rate. A column's Pc (1000u/1u) is the output of an hv PMOS mirror whose 10u/1u diode takes 130 uA while the column is programmed: a quarter bias unit (2u/4u on pbias, 2.5 uA) switched by colp feeds a thin-oxide NMOS mirror of 52:1, and an hv NMOS with colp on its gate passes that current into the diode and keeps the thin-oxide sink below vdd - VT. While the column is not programmed a 2u/0.5u hv PMOS pulls Pc's gate up to vqps itself, and with vdd at 0 V there is no reference current at all. vmax feeds only wells. Every level shifter runs on vqps with its wells on vmax, so a slow vqps ramp through vdd no longer leaves the shifters on a well that sits 0.5 to 0.65 V below the supply. The cell is Mp 160u/0.6u and Mr 56u/0.65u, Mi is 480u/0.6u and the well switch 20u/0.5u.
+
+The entries below are the failures met on the way, with their cause and the fix. Figures are from single schematic runs (``signoff sim``) at the named corner, unless they say otherwise.
+
+Level shifter overshoot past the rails
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+With vqps at 3.3 V, every off device whose gate and drain sit on opposite rails sees exactly the 3.3 V rating, so any kick past a rail breaks it. The first shifter on vqps (kit buffer edges straight on the hv NMOS gates) took its latch nodes 0.4 V past vss and vq at each edge, and the row driver's latch PMOS saw 3.79 V at typ. Three changes were tried in turn. Pull-down gates that turn on fast and off slowly (3.57 V) still kicked the high node up through the NMOS gate-drain capacitance. Both gates switched together through long inverters (3.72 V) let the released node float while the other side swung. Current-starved inverters with their limiters on the rail side shared their channel charge with the gate node, which fell 0.7 V in 0.5 ns. The shifter now has its pull-downs under hv cascodes with their gates on vdd, so the 3.3 V swing stays off the pull-down gates, and each pull-down gate rises through a 0.3u/0.3u PMOS and falls over about 20 ns through a 0.15u/10u limiter next to the gate, with a 4u/1u gate capacitor. The latch nodes now stay within 3 to 7 mV of the rails (shifter alone, typ, sf_cold and fast_hot).
+
+A 0.15u/40u limiter was tried first for the slow fall. The kit's low-voltage NMOS at that length gave a gate node that sat at 0.39 V with its switch on and no current, so the limiters stay at 10 um.
+
+bl below vss as vdd ramps down
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+With vdd ramping down and vqps present, Mi's gate pulled a floating bl about 70 mV below vss, and an off Pc with its gate at vqps saw 3.37 V from its drain. Each column now has a second 1u/1u bl pull-down driven from its shifter's vdd detector, which holds bl while vdd is missing. What is left is set by edge kicks of tens of mV on bl at the end of a read and on Pc's gate as another column's pulse starts, so the largest stress at the 3.3 V corners is 3.35 V, on Pc of column 7 (see "The 3.3 V rating with vqps at 3.3 V" below).
+
+The pulse's edge above 20 mA
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+As Mp turns on, bl falls from vqps by about 2.3 V in tens of ns, and Pc's gate-drain capacitance pulls its gate down with it, so the current overshoots its mirror value at the edge. With a reference of 150 uA the near fuse at 50 ohm reached 20.4 mA at ff, 1.32 V, -40 C. The reference is now 130 uA, and the edge peaks at 19.4 mA there.
+
+A short copy of the bias unit
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The first reference copy was 2u/1u, a bias unit's W/L at a sixteenth of its gate area. It gave about 18 % less than a unit at slow_hot, so Pc's gate sat 0.1 V lower and the far fuse got 10.66 mA. The copy is now 2u/4u at the unit's length, a quarter unit.
+
+Pattern leakage from the larger Mp
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Mp at 160u leaks 1.7 nA at fast_hot from an intact cell's f at bl's level, nearly all through its channel (2 pA through its junction), and the pattern_leakage bench moved the threshold by 0.118 mV against 0.08 mV. Mp's source now sits on a program return of its own, which two 300u footers hold at vss while a column is programmed and a weak PMOS holds at vdd otherwise. An off Mp then has its f as its source and a gate 0.16 V below it, and the shift is 0.026 mV (leakage bench, fast_hot). Mr's sources have their own read return of 4 um lines and trunks, whose mean the legs copy.
+
+The footers' edges
+~~~~~~~~~~~~~~~~~~
+
+The return's first footers switched in a few ns, and moving every Mp source by vdd at once kicked the wlp lines 0.24 V below vss, with 3.53 V across the row driver's output PMOS. The footers now turn on over about 100 ns and the pull-up is weak. At the end of a pulse the footers released the return while wlp was still falling, since wlp's fall is slow on purpose, and the tail of the pulse current charged the return and ran back through the row's other fuses at 96 to 107 uA at fast_hot. The footers now turn off over several hundred ns.
+
+Operating points at the cold corners
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The program deck's first operating point, with vqps at 3.3 V, failed at slow_cold and sf_cold after gmin and source stepping, with or without node sets for the latches and the blow model's counters. The deck now brings vqps up from 0 V in a 2 us ramp with vdd present, so that every operating point starts from vqps at 0 V, and its DC sweep is one sweep of a bench variable that takes vqps up and then vdd down. rshunt is 1e10, as in the array decks, since 1e12 also stopped the operating point at typ.
+
+Mi's drop at slow_cold
+~~~~~~~~~~~~~~~~~~~~~~
+
+At the rated 0.6 um, Mi at 240u dropped 2.8 mV at 20 uA at slow_cold (1.8 mV at 0.45 um), near weak inversion with its gate at 1.08 V, and the path_match bench gave about 0.23 mV of spread of fuse 63's offset against the leg there. Mi and its copies are now 480u/0.6u, 1.4 mV.
+
+The 3.3 V rating with vqps at 3.3 V
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+hv_stress stays unmet at typ, fast_hot and sf_cold, the corners with vqps at 3.3 V, at about 3.35 V, and is met at slow_cold and slow_hot (about 3.05 to 3.2 V with vqps at 3.0 V). At 3.3 V every off Pc of a column that is not programmed has its gate at vqps and its drain at vss, and every off Mp of the programmed row has its gate at vqps and its f at vss, each at exactly the rating, so any kick of a few tens of mV on bl, f, wlp or Pc's gate at an edge shows in the row. The attempts are the shifter changes above (3.79, 3.57, 3.72 and 3.44 V at typ), the cascoded shifter (3.37 V) and the second bl pull-down (3.35 V). Holding unselected bl above vss would pass current through the programmed row's other cells, and an off Pc gate below vqps raises its leakage by three decades (the plan review's 18 nA to 3.3 uA), so the remaining margin has to come from vqps itself, for example a supply window that stops about 50 mV below the rating.

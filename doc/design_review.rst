@@ -846,6 +846,96 @@ The fifth cut and etfuse64's first cut were read as netlists, layouts and wavefo
      - The model run at ss, tt and ff; the fast corner's step is unchanged, so the Gaussian share carries it
      - the model at three corners
      - the fast corner is no longer the worst: 1.691 mV at fast_hot against 2.025 mV at slow_cold, where the mirror share is largest (100 draws); in signoff/pending (trimmed_offset_999)
+   * - 106 (plan review 49)
+     - etfuse64's program path is not held off while vqps passes slowly through vdd: with a 300 us vqps ramp at sf_cold, 238 uA through a fuse and 12.8 mA from vqps at 1.31 V, since both well-switch PMOS are off within about VTp of vdd and the shifters and Pc's gate rested on vmax
+     - serious
+     - vmax feeds wells only; every level shifter and Pc's gate pull-up run on vqps itself; a second bl pull-down from each column's vdd detector; the program bench gains a DC sweep (vqps up with vdd present, then vdd down with vqps present, every input low), the limit of any slow ramp, beside its 2 us ramps
+     - program_disturb, over the pulses, the ramps and the DC sweep
+     - met on the schematic: 25 to 41 uA at the five corners and at ff, -40 C (signoff sim of the program bench while designing); the CI run's figures are in the README
+   * - 107 (plan review 50)
+     - etfuse64's 3.3 V devices run beyond the kit's rating at vqps 3.6 V, and Pc, Mi and the shifters' devices are at L = 0.45 um
+     - serious
+     - vqps spans 3.0 to 3.3 V (the locked corners); every device that sees more than 1.5 V has the rated length (Mp 160u/0.6u, Mr 56u/0.65u, Mi 480u/0.6u, Pc 1000u/1u, shifters 0.6u and 0.5u, well switch 0.5u); a row of the project's own on the largest gate-source and gate-drain voltage of any 3.3 V device, which prints the device that sets it
+     - hv_stress at every corner (program bench: pulses, a read with vqps present, ramps, DC sweep)
+     - unmet at the corners with vqps at 3.3 V, in signoff/pending (etfuse64:spec:hv_stress): about 3.35 V on Pc of column 7, met at 3.0 V; the design notes give the attempts
+   * - 108 (plan review 51)
+     - A program line that powers up high stays high while rst_n is high, and the vdd detectors release the program current once vdd is up
+     - serious
+     - wlp and col_prog leave the controller through an AND with the prog_en pin; the datasheet states the power sequencing (rst_n low from before vdd rises until it is in range, prog_en low outside test)
+     - logic bench: power-up states with one wlp and one col_prog bit high, with prog_en low (rst_n never falling, and falling late) and high (rst_n low from power-up)
+     - met: 0 failures of 909 checks (logic bench on commit 8d6cab6)
+   * - 109 (plan review 52)
+     - The first prog_go after a reset is lost without a trace, and prog_done stays 0
+     - moderate
+     - prog_done rises with prog_ok 0 when program mode's power-up calibration ends, 19 cycles after reset release (9 with trim_ovr); only a prog_go that rises after prog_done is taken
+     - logic bench (ready time, an early prog_go, the first accepted prog_go)
+     - met (logic bench)
+   * - 110 (plan review 53)
+     - A fuse that fails its verify cannot be programmed again, and the datasheet called it a few kohm
+     - moderate
+     - The datasheet and the design notes say that such a part is rejected, and that the link lies between Rcal and 2 Rcal
+     - datasheet (Program sequence)
+     - met (datasheet)
+   * - 111 (plan review 54)
+     - The program current has no window (11.6 to 29.2 mA), a 200 ohm link gets 9.78 mA at slow_hot, and the wire model had no temperature and no vias
+     - moderate
+     - Pc as the output of an hv PMOS mirror (1000u/1u from 10u/1u at 130 uA from the bias); the wire model at the metal's maximum with tc1 3500 ppm/K, 50 vias a change of layer and 67 contacts at each end of a link, 10 um lines; program_current with fuse 63 at 200 ohm, program_peak with fuse 0 at 50 ohm, and program_peak_cold at ff, 1.32 V, -40 C
+     - program_current, program_peak, program_peak_cold; the planted fault etfuse64_pc_fixed_gate (column 0 without its mirror diode)
+     - met on the schematic: 10.7 mA least and 4.94 us at 10 mA or more at slow_hot, peaks 14.0 to 17.8 mA at the five corners and 19.4 mA at ff, -40 C (signoff sim while designing)
+   * - 112 (plan review 55)
+     - Offsets that calibration cannot see were judged by their sigma only, and fuse 63's 8.4 ohm of wire gave 0.17 mV of mean
+     - moderate
+     - Each leg carries a copy of the mean wire of the 64 read paths (``legwire``, written by ``spice/array64.py``); a row on the mean beside the sigma row, both at slow_cold and fast_hot
+     - path_mismatch and path_mean; the planted fault etfuse64_leg_no_wire
+     - met at fast_hot on the schematic: 0.038 mV sigma and 0.003 mV mean over 20 seeds (signoff sim while designing); the CI run gives slow_cold
+   * - 113 (plan review 58)
+     - The array's row and column program inputs came straight from d_cosim's bridges with 150 ps edges
+     - minor
+     - One sg13g2_buf_1 for each wlr, wlp and col_prog line in ``spice/etfuse64.spice``
+     - array and verify benches
+     - met
+   * - 114 (plan review 59)
+     - prog_ok was given when the verify's search ran out of codes
+     - minor
+     - prog_ok is the verify read's 1 and no cal_err
+     - logic bench, a -20 mV offset that drives the verify search to code 31
+     - met (logic bench)
+   * - 115 (plan review 62)
+     - A fixed gate cannot hold the program current to 10 to 20 mA
+     - serious
+     - The current-limited Pc of row 111; the reference was cut from 150 to 130 uA, since Pc's gate-drain capacitance pulls its gate down as bl falls and the edge reached 20.4 mA at ff, -40 C
+     - program_peak, program_peak_cold, program_current
+     - as row 111
+   * - 116 (plan review 63)
+     - At vqps 3.6 V the rating fails in states that no gate rail reaches
+     - serious
+     - vqps at 3.0 to 3.3 V; the margin bench's vqps-present case at 3.3 V (figures named vqps33)
+     - hv_stress; margin rows
+     - as row 107; the margin rows are met
+   * - 117 (plan review 64)
+     - prog_done's first rise lets a verify pass with no pulse
+     - serious
+     - The array and verify decks read prog_ok on the second rise of prog_done and count it only when the programmed link carried 8 mA or more for 1 us or more before it
+     - program_verify and verify_rejects
+     - met on the schematic at slow_hot and typ: 1.00 to 1.01 us above 8 mA, prog_done's second rise at 11.2 us (signoff sim while designing)
+   * - 118 (plan review 65)
+     - The CPU budget had no line for slow ramps
+     - serious
+     - A DC sweep stands for the slow limit; no 300 us ramp is run
+     - README's CPU table
+     - the program bench's CPU is in the README's table of the final CI run
+   * - 119 (plan review 66)
+     - The uncalibrated-offset budget was smaller than its own parts
+     - moderate
+     - 0.12 mV sigma and 0.05 mV of mean, with the mean wire copied in each leg
+     - path_mismatch, path_mean
+     - as row 112
+   * - 120 (plan review 69)
+     - A gate rail about 3 V below vqps spreads too widely, and hold-offs rested on vmax
+     - moderate
+     - No such rail: Pc is current limited and its gate is pulled up to vqps; vmax feeds only wells
+     - program bench (hv_stress, program_disturb)
+     - as rows 106 and 107
 
 Review of the seventh cut's changes
 -----------------------------------

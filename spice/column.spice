@@ -1,17 +1,32 @@
-* column: program switch, bl pull-down, read isolation and the mux T-switch
-.subckt column bl ncom colp_h csel cselb colp vmax vqps vdd vss
-* colp_h is low while colp is high, and at vmax otherwise or while vdd is missing
-Xshift colp colp_on colp_off vmax vdd vss levelshift
+* column: current-limited program switch, bl pull-down, read isolation and the mux T-switch
+.subckt column bl ncom csel cselb colp pbias vmax vqps vdd vss
+* sel follows colp on vqps levels; with vdd missing it sits at vss
+Xshift colp sel selb absent vqps vmax vdd vss levelshift
 
-* Pc's gate comes down slowly: its weak pull-down against Pc's gate-drain capacitance
-* sets how fast bl rises, and the cells' f nodes, which follow bl through their links,
-* then draw only a few microamps through the fuses
-XPg colp_h colp_on vmax vmax sg13_hv_pmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XNg colp_h colp_on vss  vss  sg13_hv_nmos w=0.3u l=10u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+* program switch: the output of an hv PMOS mirror, so the link gets a bounded current
+* 1000u/1u from 10u/1u: 13 mA from 130 uA, and 11 mA through 200 ohm and its wires at
+* ss, 125 C, vqps 3.0 V, where Pc runs in triode
+XPd pg pg vqps vmax sg13_hv_pmos w=10u l=1u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u
+XPc bl pg vqps vmax sg13_hv_pmos w=1000u l=1u ng=100 as=173.4p ad=170p ps=1034.68u pd=1034u
+* holds Pc's gate at vqps unless the column is programmed; pulled to vqps itself, never vmax
+XPu pg sel vqps vmax sg13_hv_pmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
-* program switch, well on vmax so its drain junction stays off with vqps at 0 V
-* 200u: with Mp, 12 mA through a 145 ohm link at slow_hot and vqps 3.0 V
-XPc bl colp_h vqps vmax sg13_hv_pmos w=200u l=0.45u ng=20 as=37.4p ad=34p ps=227.5u pd=206.8u
+* mirror reference: a copy of a quarter bias unit, switched by colp, then 52 times into the
+* diode, 130 uA; 13 units' worth and not 15, because as Mp turns on, bl's fall pulls Pc's
+* gate down through its gate-drain capacitance, and the pulse's edge reached 20.4 mA at ff,
+* 1.32 V, -40 C with 15 units and 20.3 mA with 14
+* The hv NMOS is the switch and the cascode: x stays a threshold below vdd, so the thin-oxide
+* sink never sees the diode's 1.5 V.
+XIp colpn colp vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XIn colpn colp vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+* 2u/4u: a quarter of a bias unit at its length, 2.5 uA, so pbias carries little more load;
+* a 2u/1u copy gave 18 % less than a unit at ss, 125 C
+XRu ru pbias vdd vdd sg13_lv_pmos w=2u l=4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XRs nr colpn ru vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XRd nr nr vss vss sg13_lv_nmos w=1u l=2u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XRk nr colpn vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XRm x nr vss vss sg13_lv_nmos w=52u l=2u ng=26 as=9.52p ad=8.84p ps=70.9u pd=70.72u
+XMc pg colp x vss sg13_hv_nmos w=40u l=0.6u ng=4 as=8.5p ad=6.8p ps=51.7u pd=41.36u
 
 * bl pull-down, on while neither csel nor colp is high
 XPn1 nor_mid csel vdd     vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
@@ -21,11 +36,14 @@ XNn2 hold    colp vss     vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p
 * weak on purpose: the cells' f nodes follow bl through their links, so a strong
 * pull-down would push their charge through the fuses as bl comes down
 XNh bl hold vss vss sg13_hv_nmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+* and while vdd is missing, from the shifter's detector: as vdd ramps down, Mi's gate pulled
+* a floating bl 70 mV below vss, where Pc's gate at vqps saw 3.37 V from its drain
+XNm bl absent vss vss sg13_hv_nmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 * read isolation: rd stays a threshold below vdd while bl is at vqps
-* 240u: about 1.6 mV at 20 uA, gate 1.08 V, slow_cold; with 120u, ncom sat at 199 mV at
-* the low threshold at slow_hot, with 12 mV for the trim to take up
-XMi rd vdd bl vss sg13_hv_nmos w=240u l=0.45u ng=24 as=47.6p ad=40.8p ps=289.6u pd=248.2u
+* 480u/0.6u: 1.4 mV at 20 uA, gate 1.08 V, slow_cold, where Mi is near weak inversion; at
+* 240u/0.6u it dropped 2.8 mV and the path's offset against the leg had 0.23 mV sigma there
+XMi rd vdd bl vss sg13_hv_nmos w=480u l=0.6u ng=48 as=85p ad=81.6p ps=548.8u pd=537.6u
 
 * mux T-switch as in the etfuse front end
 XSa ncom csel  mid vss sg13_lv_nmos w=9u l=0.13u ng=2 as=3.06p ad=1.53p ps=19.36u pd=9.68u

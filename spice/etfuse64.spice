@@ -49,9 +49,9 @@ Asel [ csel10_d csel9_d csel8_d csel7_d csel6_d csel5_d csel4_d csel3_d csel2_d 
 + code3_a code2_a code1_a code0_a ] etfuse64_dac
 Arow [ wlr7_d wlr6_d wlr5_d wlr4_d wlr3_d wlr2_d wlr1_d wlr0_d wlp7_d wlp6_d wlp5_d wlp4_d wlp3_d
 + wlp2_d wlp1_d wlp0_d colp7_d colp6_d colp5_d colp4_d colp3_d colp2_d colp1_d colp0_d ]
-+ [ wlr_in7 wlr_in6 wlr_in5 wlr_in4 wlr_in3 wlr_in2 wlr_in1 wlr_in0 wlp_in7 wlp_in6 wlp_in5 wlp_in4
-+ wlp_in3 wlp_in2 wlp_in1 wlp_in0 colp_in7 colp_in6 colp_in5 colp_in4 colp_in3 colp_in2 colp_in1
-+ colp_in0 ] etfuse64_dac
++ [ wlr_a7 wlr_a6 wlr_a5 wlr_a4 wlr_a3 wlr_a2 wlr_a1 wlr_a0 wlp_a7 wlp_a6 wlp_a5 wlp_a4
++ wlp_a3 wlp_a2 wlp_a1 wlp_a0 colp_a7 colp_a6 colp_a5 colp_a4 colp_a3 colp_a2 colp_a1
++ colp_a0 ] etfuse64_dac
 Aflag [ round_d cmp_en_d eq_d pd_a_d imode1_d imode0_d valid_d cal_err_d prog_done_d prog_ok_d
 + data63_d data62_d data61_d data60_d data59_d data58_d data57_d data56_d data55_d data54_d data53_d
 + data52_d data51_d data50_d data49_d data48_d data47_d data46_d data45_d data44_d data43_d data42_d
@@ -72,6 +72,32 @@ Atrim [code4_d code3_d code2_d code1_d code0_d] [trim4 trim3 trim2 trim1 trim0] 
 * The clock is held high while pd and pd_a are both asserted, as in etfuse.
 Xib_clk clk_i pd pd_a_a clk vdd vss sg13g2_a21o_1
 Xib_q q_i q vdd vss sg13g2_buf_1
+
+* row and program lines through kit cells, as every other output
+Xbwlr0 wlr_in0 wlr_a0 vdd vss sg13g2_buf_1
+Xbwlr1 wlr_in1 wlr_a1 vdd vss sg13g2_buf_1
+Xbwlr2 wlr_in2 wlr_a2 vdd vss sg13g2_buf_1
+Xbwlr3 wlr_in3 wlr_a3 vdd vss sg13g2_buf_1
+Xbwlr4 wlr_in4 wlr_a4 vdd vss sg13g2_buf_1
+Xbwlr5 wlr_in5 wlr_a5 vdd vss sg13g2_buf_1
+Xbwlr6 wlr_in6 wlr_a6 vdd vss sg13g2_buf_1
+Xbwlr7 wlr_in7 wlr_a7 vdd vss sg13g2_buf_1
+Xbwlp0 wlp_in0 wlp_a0 vdd vss sg13g2_buf_1
+Xbwlp1 wlp_in1 wlp_a1 vdd vss sg13g2_buf_1
+Xbwlp2 wlp_in2 wlp_a2 vdd vss sg13g2_buf_1
+Xbwlp3 wlp_in3 wlp_a3 vdd vss sg13g2_buf_1
+Xbwlp4 wlp_in4 wlp_a4 vdd vss sg13g2_buf_1
+Xbwlp5 wlp_in5 wlp_a5 vdd vss sg13g2_buf_1
+Xbwlp6 wlp_in6 wlp_a6 vdd vss sg13g2_buf_1
+Xbwlp7 wlp_in7 wlp_a7 vdd vss sg13g2_buf_1
+Xbcolp0 colp_in0 colp_a0 vdd vss sg13g2_buf_1
+Xbcolp1 colp_in1 colp_a1 vdd vss sg13g2_buf_1
+Xbcolp2 colp_in2 colp_a2 vdd vss sg13g2_buf_1
+Xbcolp3 colp_in3 colp_a3 vdd vss sg13g2_buf_1
+Xbcolp4 colp_in4 colp_a4 vdd vss sg13g2_buf_1
+Xbcolp5 colp_in5 colp_a5 vdd vss sg13g2_buf_1
+Xbcolp6 colp_in6 colp_a6 vdd vss sg13g2_buf_1
+Xbcolp7 colp_in7 colp_a7 vdd vss sg13g2_buf_1
 
 * column and leg selects, the shunt's drive first
 Xcselb0 cselb0 csel0_a vdd vss sg13g2_inv_1
@@ -128,7 +154,7 @@ Xwell vdd vqps vmax wellswitch
 Xarray ncom wlr_in0 wlr_in1 wlr_in2 wlr_in3 wlr_in4 wlr_in5 wlr_in6 wlr_in7 wlp_in0 wlp_in1 wlp_in2
 + wlp_in3 wlp_in4 wlp_in5 wlp_in6 wlp_in7 colp_in0 colp_in1 colp_in2 colp_in3 colp_in4 colp_in5
 + colp_in6 colp_in7 csel0 csel1 csel2 csel3 csel4 csel5 csel6 csel7 cselb0 cselb1 cselb2 cselb3
-+ cselb4 cselb5 cselb6 cselb7 vmax vqps vdd vss array64 rb0={rb0} rb1={rb1} rb2={rb2} rb3={rb3}
++ cselb4 cselb5 cselb6 cselb7 pbias vmax vqps vdd vss array64 rb0={rb0} rb1={rb1} rb2={rb2} rb3={rb3}
 + rb4={rb4} rb5={rb5} rb6={rb6} rb7={rb7} rb8={rb8} rb9={rb9} rb10={rb10} rb11={rb11} rb12={rb12}
 + rb13={rb13} rb14={rb14} rb15={rb15} rb16={rb16} rb17={rb17} rb18={rb18} rb19={rb19} rb20={rb20}
 + rb21={rb21} rb22={rb22} rb23={rb23} rb24={rb24} rb25={rb25} rb26={rb26} rb27={rb27} rb28={rb28}

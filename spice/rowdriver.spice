@@ -1,9 +1,9 @@
 * row driver: wlp at vqps through a level shifter, wlr at vdd through a buffer
 .subckt rowdriver wlp_in wlr_in wlp wlr vmax vqps vdd vss
-Xshift wlp_in on onb vmax vdd vss levelshift
+Xshift wlp_in on onb absent vqps vmax vdd vss levelshift
 
-* program line, on vqps with its well on vmax
-* onb sits at vmax whenever vdd is missing, so this stage holds wlp at vss then.
+* program line on vqps, well on vmax
+* onb sits at vqps whenever vdd is missing, so this stage holds wlp at vss then.
 * Both devices are weak on purpose: wlp's edges take tens of ns, so the Mp gate-drain
 * capacitance moves the row's other f nodes, and their fuses' current, only a little.
 XPo wlp onb vqps vmax sg13_hv_pmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
@@ -16,23 +16,44 @@ XPr2 wlr  wlrb   vdd vdd sg13_lv_pmos w=16u l=0.13u ng=2 as=5.44p ad=2.72p ps=33
 XNr2 wlr  wlrb   vss vss sg13_lv_nmos w=8u  l=0.13u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
 .ends rowdriver
 
-* Level shifter, vdd logic to vmax: out follows in, outb is its complement.
-* With vdd missing the inputs mean nothing, so a detector built of hv devices on vmax
-* (present pulls low once vdd is a threshold up) pulls out to vss and lets outb rise
-* to vmax. The cross-coupled pair then holds that state from vmax alone.
-.subckt levelshift in out outb vmax vdd vss
-XPi inb in vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XNi inb in vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+* Level shifter, vdd logic to vqps: out follows in, outb is its complement.
+* Its PMOS sources are on vqps and only their wells on vmax, since vmax floats while vqps
+* passes through vdd. With vdd missing the inputs mean nothing, so a detector built of hv
+* devices on vqps (present pulls low once vdd is a threshold up) pulls out to vss and lets
+* outb rise to vqps. The cross-coupled pair then holds that state from vqps alone.
+.subckt levelshift in out outb absent vq vmax vdd vss
+XPb inb0 in   vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XNb inb0 in   vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 
-* 10 times the PMOS's W/L, for sf at -40 C and vqps 3.6 V
-XN1 outb in  vss vss sg13_hv_nmos w=10u l=0.45u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u
-XN2 out  inb vss vss sg13_hv_nmos w=10u l=0.45u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u
-XP1 outb out  vmax vmax sg13_hv_pmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XP2 out  outb vmax vmax sg13_hv_pmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+* Make before break: each pull-down's gate rises at once and falls over about 20 ns through
+* a long limiter, so the side going low is pulled down while the other side's pull-down still
+* holds, and no latch node floats while the other swings. With both gates switched together,
+* the node being released was kicked 0.1 to 0.4 V below vss, where its PMOS gate sees more
+* than 3.3 V from vq.
+XPi  inb  in   vdd  vdd sg13_lv_pmos w=0.3u  l=0.3u  ng=1 as=0.1p ad=0.1p ps=1.28u pd=1.28u
+XNli inb  vdd  dni  vss sg13_lv_nmos w=0.15u l=10u   ng=1 as=0.05p ad=0.05p ps=0.98u pd=0.98u
+XNsi dni  in   vss  vss sg13_lv_nmos w=0.3u  l=0.13u ng=1 as=0.1p ad=0.1p ps=1.28u pd=1.28u
+XPj  ina  inb0 vdd  vdd sg13_lv_pmos w=0.3u  l=0.3u  ng=1 as=0.1p ad=0.1p ps=1.28u pd=1.28u
+XNlj ina  vdd  dnj  vss sg13_lv_nmos w=0.15u l=10u   ng=1 as=0.05p ad=0.05p ps=0.98u pd=0.98u
+XNsj dnj  inb0 vss  vss sg13_lv_nmos w=0.3u  l=0.13u ng=1 as=0.1p ad=0.1p ps=1.28u pd=1.28u
+* gate capacitors that set the slow fall with the limiters
+XCi vss inb vss vss sg13_lv_nmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XCj vss ina vss vss sg13_lv_nmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+
+* pull-downs under cascodes with their gates on vdd: the 3.3 V swing of out and outb stays
+* off the pull-down gates, whose charge kicked the latch 0.26 V above vq
+* 10 times the PMOS's W/L, for sf at -40 C and vqps 3.3 V
+XN1 m1   ina  vss vss sg13_hv_nmos w=6u  l=0.6u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u
+XC1 outb vdd  m1  vss sg13_hv_nmos w=12u l=0.6u ng=2 as=4.08p ad=2.04p ps=24.68u pd=12.34u
+XN2 m2   inb  vss vss sg13_hv_nmos w=6u  l=0.6u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u
+XC2 out  vdd  m2  vss sg13_hv_nmos w=12u l=0.6u ng=2 as=4.08p ad=2.04p ps=24.68u pd=12.34u
+XP1 outb out  vq  vmax sg13_hv_pmos w=0.5u l=0.5u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XP2 out  outb vq  vmax sg13_hv_pmos w=0.5u l=0.5u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 
 * vdd detector
-* the long pull-up passes about a microamp from vmax at 3.6 V
-XPd missing vss vmax vmax sg13_hv_pmos w=0.5u l=20u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XNd missing vdd vss  vss  sg13_hv_nmos w=4u   l=0.45u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
-XNf out missing vss vss sg13_hv_nmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+* absent sits at vq while vdd is missing; the long pull-up passes about a microamp
+* from vqps at 3.3 V
+XPd absent vss vq vmax sg13_hv_pmos w=0.5u l=20u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XNd absent vdd vss  vss  sg13_hv_nmos w=4u   l=0.6u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XNf out absent vss vss sg13_hv_nmos w=2u l=0.6u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 .ends levelshift
