@@ -310,22 +310,22 @@ foreach p $sweep_plots
     if block < 8
       let c = block
       set b = xarr.xcol{$&c}
-      set drains = ( {$b}.xshift.inb0 {$b}.xshift.inb0 {$b}.xshift.inb {$b}.xshift.inb {$b}.xshift.dni {$b}.xshift.ina {$b}.xshift.ina {$b}.xshift.dnj {$b}.nor_mid {$b}.hold {$b}.hold {$b}.hold ncom {$b}.mid {$b}.mid {$b}.colpn {$b}.colpn {$b}.ru {$b}.nr {$b}.nr {$b}.nr {$b}.x )
-      set gates = ( colp_in{$&c} colp_in{$&c} colp_in{$&c} vdd colp_in{$&c} {$b}.xshift.inb0 vdd {$b}.xshift.inb0 csel{$&c} colp_in{$&c} csel{$&c} colp_in{$&c} csel{$&c} csel{$&c} cselb{$&c} colp_in{$&c} colp_in{$&c} pbias {$b}.colpn {$b}.nr {$b}.colpn {$b}.nr )
-      set sources = ( vdd vss vdd {$b}.xshift.dni vss vdd {$b}.xshift.dnj vss vdd {$b}.nor_mid vss vss {$b}.mid {$b}.rd vss vdd vss vdd {$b}.ru vss vss vss )
-      set bodies = ( vdd vss vdd vss vss vdd vss vss vdd vdd vss vss vss vss vss vdd vss vdd vdd vss vss vss )
-      set names = ( xshift.xpb xshift.xnb xshift.xpi xshift.xnli xshift.xnsi xshift.xpj xshift.xnlj xshift.xnsj xpn1 xpn2 xnn1 xnn2 xsa xsb xsg xip xin xru xrs xrd xrk xrm )
-      let devices = 22
+      set drains = ( {$b}.xshift.inb0 {$b}.xshift.inb0 {$b}.xshift.inb {$b}.xshift.inb {$b}.xshift.dni {$b}.xshift.ina {$b}.xshift.ina {$b}.xshift.dnj {$b}.xshift.m1 {$b}.xshift.m2 {$b}.nor_mid {$b}.hold {$b}.hold {$b}.hold ncom {$b}.mid {$b}.mid {$b}.colpn {$b}.colpn {$b}.ru {$b}.nr {$b}.nr {$b}.nr {$b}.x )
+      set gates = ( colp_in{$&c} colp_in{$&c} colp_in{$&c} vdd colp_in{$&c} {$b}.xshift.inb0 vdd {$b}.xshift.inb0 {$b}.xshift.ina {$b}.xshift.inb csel{$&c} colp_in{$&c} csel{$&c} colp_in{$&c} csel{$&c} csel{$&c} cselb{$&c} colp_in{$&c} colp_in{$&c} pbias {$b}.colpn {$b}.nr {$b}.colpn {$b}.nr )
+      set sources = ( vdd vss vdd {$b}.xshift.dni vss vdd {$b}.xshift.dnj vss vdd vdd vdd {$b}.nor_mid vss vss {$b}.mid {$b}.rd vss vdd vss vdd {$b}.ru vss vss vss )
+      set bodies = ( vdd vss vdd vss vss vdd vss vss vdd vdd vdd vdd vss vss vss vss vss vdd vss vdd vdd vss vss vss )
+      set names = ( xshift.xpb xshift.xnb xshift.xpi xshift.xnli xshift.xnsi xshift.xpj xshift.xnlj xshift.xnsj xshift.xq1 xshift.xq2 xpn1 xpn2 xnn1 xnn2 xsa xsb xsg xip xin xru xrs xrd xrk xrm )
+      let devices = 24
     end
     if block ge 8 and block < 16
       let r = block - 8
       set b = xarr.xrow{$&r}
-      set drains = ( {$b}.xshift.inb0 {$b}.xshift.inb0 {$b}.xshift.inb {$b}.xshift.inb {$b}.xshift.dni {$b}.xshift.ina {$b}.xshift.ina {$b}.xshift.dnj {$b}.wlrb {$b}.wlrb xarr.wlr{$&r} xarr.wlr{$&r} )
-      set gates = ( wlp_in{$&r} wlp_in{$&r} wlp_in{$&r} vdd wlp_in{$&r} {$b}.xshift.inb0 vdd {$b}.xshift.inb0 wlr_in{$&r} wlr_in{$&r} {$b}.wlrb {$b}.wlrb )
-      set sources = ( vdd vss vdd {$b}.xshift.dni vss vdd {$b}.xshift.dnj vss vdd vss vdd vss )
-      set bodies = ( vdd vss vdd vss vss vdd vss vss vdd vss vdd vss )
-      set names = ( xshift.xpb xshift.xnb xshift.xpi xshift.xnli xshift.xnsi xshift.xpj xshift.xnlj xshift.xnsj xpr1 xnr1 xpr2 xnr2 )
-      let devices = 12
+      set drains = ( {$b}.xshift.inb0 {$b}.xshift.inb0 {$b}.xshift.inb {$b}.xshift.inb {$b}.xshift.dni {$b}.xshift.ina {$b}.xshift.ina {$b}.xshift.dnj {$b}.xshift.m1 {$b}.xshift.m2 {$b}.wlrb {$b}.wlrb xarr.wlr{$&r} xarr.wlr{$&r} )
+      set gates = ( wlp_in{$&r} wlp_in{$&r} wlp_in{$&r} vdd wlp_in{$&r} {$b}.xshift.inb0 vdd {$b}.xshift.inb0 {$b}.xshift.ina {$b}.xshift.inb wlr_in{$&r} wlr_in{$&r} {$b}.wlrb {$b}.wlrb )
+      set sources = ( vdd vss vdd {$b}.xshift.dni vss vdd {$b}.xshift.dnj vss vdd vdd vdd vss vdd vss )
+      set bodies = ( vdd vss vdd vss vss vdd vss vss vdd vdd vdd vss vdd vss )
+      set names = ( xshift.xpb xshift.xnb xshift.xpi xshift.xnli xshift.xnsi xshift.xpj xshift.xnlj xshift.xnsj xshift.xq1 xshift.xq2 xpr1 xnr1 xpr2 xnr2 )
+      let devices = 14
     end
     if block = 16
       set b = xarr

@@ -43,6 +43,10 @@ XCj vss ina vss vss sg13_lv_nmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.
 * pull-downs under cascodes with their gates on vdd: the 3.3 V swing of out and outb stays
 * off the pull-down gates, whose charge kicked the latch 0.26 V above vq
 * 10 times the PMOS's W/L, for sf at -40 C and vqps 3.3 V
+* each cascode's source pulled to vdd while its pull-down is off, so it never floats: with
+* only subthreshold currents on m1 and m2 the operating points failed at the cold corners
+XQ1 m1   ina  vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.1p ad=0.1p ps=1.28u pd=1.28u
+XQ2 m2   inb  vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.1p ad=0.1p ps=1.28u pd=1.28u
 XN1 m1   ina  vss vss sg13_hv_nmos w=6u  l=0.6u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u
 XC1 outb vdd  m1  vss sg13_hv_nmos w=12u l=0.6u ng=2 as=4.08p ad=2.04p ps=24.68u pd=12.34u
 XN2 m2   inb  vss vss sg13_hv_nmos w=6u  l=0.6u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u
