@@ -933,7 +933,9 @@ etfuse64
 
 etfuse64 holds 64 fuses inside the IP. They are programmed once at test through a 3.3 V path and read at every power-up by etfuse's read path: the same bias and sense core, unchanged and as drawn, with the fuses, their row and column circuits, a reference and three calibration legs in place of etfuse's front end. This first cut is schematic netlists for the new blocks, with etfuse's extracted bias and core. Nothing of the array is drawn yet.
 
-A cell is a silicided poly link (the kit's rsil, 0.5u x 6.1u, 100 ohm at 27 C) from its column's bit line bl to its node f, and two 3.3 V NMOS from f to vss: Mp (80u/0.65u, gate wlp) carries the program current and Mr (56u/0.65u, gate wlr) the read current. A column has its program switch Pc (3.3 V PMOS, 200u/0.45u, from vqps, n-well on vmax), a weak bl pull-down, the read isolation device Mi (240u/0.45u, gate on vdd), which keeps the thin-oxide switch behind it below vdd - VT while bl is at vqps, and the T-switch Sc of etfuse's mux onto ncom. A fuse reads 1 when its link is above the calibration resistor Rcal (about 8 kohm): ncom carries the fuse branch's current through Sc, Mi, the link and Mr, and calibration has trimmed the comparator against Rcal through copies of the same Sc, Mi and Mr.
+A cell is a silicided poly link (the kit's rsil, 0.5u x 6.1u, 100 ohm at 27 C) from its column's bit line bl to its node f, and two 3.3 V NMOS: Mp (160u/0.6u, gate wlp) from f to the program return, which carries the program current, and Mr (56u/0.65u, gate wlr) from f to the read return, which carries the read current. The program return is held at vss by two footers while a column is programmed and at vdd otherwise, so that no off Mp leaks from an intact cell's f in a read. A column has its program switch Pc (3.3 V PMOS, 1000u/1u, from vqps, n-well on vmax) as the output of a current mirror, a weak bl pull-down, the read isolation device Mi (480u/0.6u, gate on vdd), which keeps the thin-oxide switch behind it below vdd - VT while bl is at vqps, and the T-switch Sc of etfuse's mux onto ncom. A fuse reads 1 when its link is above the calibration resistor Rcal (about 8 kohm): ncom carries the fuse branch's current through Sc, Mi, the wires, the link and Mr, and calibration has trimmed the comparator against Rcal through copies of the same Sc, Mi and Mr and of the mean wire of the 64 read paths.
+
+Every device that a node at vqps can reach is a 3.3 V device at its rated length (0.6 um for NMOS and 0.5 um for PMOS, or more). The wires of the array are modelled from its floor plan at the metal's maximum sheet resistance at the corner's temperature, with 50 vias at each change of layer and 67 contacts at each end of a link on the program current's path, so that 20 mA stays within the kit's rules (process specification, section 2.15).
 
 The kit has no fuse. The link is modelled as the rsil resistor in series with a stated blow model (``efuse_blow``): once the link has carried 8 mA or more for 1 us in all, its resistance becomes r_blown, an instance parameter that the benches set (50 kohm by default).
 
@@ -957,13 +959,13 @@ Pins
      - as in etfuse; pd is honoured only once valid has risen, and valid stays low in program mode, so pd is ignored there
    * - prog_en
      - in
-     - taken on the first falling clock edge after the release of reset; 1 selects program mode, in which no power-up read is made
+     - taken on the first falling clock edge after the release of reset; 1 selects program mode, in which no power-up read is made; wlp and col_prog are gated by the pin itself, so with prog_en low no program line is ever driven
    * - prog_go
      - in
-     - a rising edge starts one program pulse on the fuse at addr; it passes two flops, and edges while a pulse or its verify runs are ignored
+     - a rising edge while prog_done is high starts one program pulse on the fuse at addr; it passes two flops, and edges before prog_done rises or while a pulse or its verify runs are ignored
    * - addr<5:0>
      - in
-     - fuse to program, row in addr<5:3> and column in addr<2:0>; latched about 300 ns after prog_go rises, so it must be stable by then
+     - fuse to program, row in addr<5:3> and column in addr<2:0>; latched on the clock edge that takes prog_go, about 300 ns after prog_go rises, so it must be stable by then
    * - margin<1:0>
      - in
      - taken on the first falling clock edge after the release of reset: 00 normal read, 01 high threshold (10 uA, trip at 2 Rcal), 10 low threshold (40 uA, trip at Rcal/2), 11 reads as normal; ignored in program mode
@@ -975,7 +977,7 @@ Pins
      - as in etfuse; cal_err also follows the verify's calibration in program mode
    * - prog_done, prog_ok
      - out
-     - the pulse and its verify read have ended; the verify read at the high threshold gave 1
+     - prog_done rises with prog_ok 0 when program mode's power-up calibration ends, falls on the edge that takes prog_go, and rises again when the pulse and its verify read have ended; prog_ok = 1 when the verify read at the high threshold gave 1 and its calibration did not run out of codes
 
 Read
 ----
@@ -1061,7 +1063,7 @@ With prog_en high at reset release, the controller settles and calibrates on the
 3. At P + 52 col_prog falls. The controller selects leg 9 at 10 uA, settles for eight cycles and calibrates, then makes one settle step and one read step of the fuse at the high threshold.
 4. At P + 75 (7.5 us after edge P) prog_done rises, with prog_ok = 1 only if the fuse read above 2 Rcal and the verify's calibration did not run out of codes (cal_err 0).
 
-The blow needs 8 mA for 1 us. Pc passes a bounded current: 13 mA from the mirror, less where the path's resistance holds it down, at least 10.7 mA with a 200 ohm link at ss, 125 C and vqps 3.0 V, and at most 19.4 mA at any corner with a 50 ohm link (program bench, see Power sequencing). A fuse that blew only to between Rcal and 2 Rcal reads 1 in a normal read and 0 in the verify. It cannot be programmed again, since a link of several kohm passes well under a milliamp from vqps, so the part is rejected. Reset at any time drops wlp and col_prog at once, and wlp and col_prog are gated by the prog_en pin inside the controller, so a part with prog_en low never drives a program line, whatever state its flops power up in.
+The blow needs 8 mA for 1 us. Pc passes a bounded current: 13 mA from the mirror, less where the path's resistance holds it down, at least 10.68 mA with a 200 ohm link at ss, 125 C and vqps 3.0 V, and at most 19.37 mA at any corner with a 50 ohm link (program bench, see Power sequencing). A fuse that blew only to between Rcal and 2 Rcal reads 1 in a normal read and 0 in the verify. It cannot be programmed again, since a link of several kohm passes well under a milliamp from vqps, so the part is rejected. Reset at any time drops wlp and col_prog at once, and wlp and col_prog are gated by the prog_en pin inside the controller, so a part with prog_en low never drives a program line, whatever state its flops power up in.
 
 Power sequencing
 ----------------
@@ -1070,7 +1072,7 @@ rst_n must be low from before vdd rises until vdd is within 1.08 to 1.32 V, and 
 
 Programming needs vdd within 1.08 to 1.32 V and vqps within 3.0 to 3.3 V for the whole pulse. The kit rates its 3.3 V devices at a gate-source voltage of 3.3 V at most (process specification, sections 2.4 and 2.5), so the corners run vqps at 3.0 V (slow_cold, slow_hot) and 3.3 V (typ, fast_hot, sf_cold). A read is right with vqps at 0 V or at 3.0 to 3.3 V, and vqps should not move during the reads.
 
-The program bench brings vqps up with vdd present, runs a pulse on fuse 63 (the most wire, its link at 200 ohm) and one on fuse 0 (the least wire, its link at 50 ohm), reads fuse 63 with vqps present, ramps each supply with the other present and vqps with vdd at 0 V (2 us ramps), and sweeps vqps up with vdd present and then vdd down with vqps present in DC, the limit of a slow ramp, every input low. Figures from ``signoff sim`` of the program bench on the schematic array while designing:
+The program bench brings vqps up with vdd present, runs a pulse on fuse 63 (the most wire, its link at 200 ohm) and one on fuse 0 (the least wire, its link at 50 ohm), reads fuse 63 with vqps present, ramps each supply with the other present and vqps with vdd at 0 V (2 us ramps), and sweeps vqps up with vdd present and then vdd down with vqps present in DC, the limit of a slow ramp, every input low. Figures from the sign-off run that ``.ci/run`` made on commit c48d81d (schematic array):
 
 .. list-table::
    :header-rows: 1
@@ -1087,50 +1089,50 @@ The program bench brings vqps up with vdd present, runs a pulse on fuse 63 (the 
      - 5.01 us
      - 14.05 mA, 16.88 mA
      - 28.7 uA
-     - 3.340 V
-     - 1.304 V
+     - 3.341 V
+     - 1.303 V
    * - slow_cold
      - 11.56 mA
      - 4.98 us
      - 12.97 mA, 15.96 mA
-     - 30.8 uA
+     - 31.1 uA
      - 3.054 V
      - 1.220 V
    * - fast_hot
      - 12.23 mA
-     - 5.02 us
+     - 5.01 us
      - 14.74 mA, 16.67 mA
      - 25.1 uA
      - 3.351 V
-     - 1.442 V
+     - 1.441 V
    * - slow_hot
      - 10.68 mA
      - 4.94 us
      - 12.64 mA, 13.96 mA
-     - 27.6 uA
-     - 3.038 V
-     - 1.174 V
+     - 27.4 uA
+     - 3.037 V
+     - 1.173 V
    * - sf_cold
-     - SF_I
-     - SF_T
-     - SF_N
-     - SF_D
-     - SF_H
-     - SF_S
+     - 12.59 mA
+     - 5.00 us
+     - 13.45 mA, 17.58 mA
+     - 39.4 uA
+     - 3.372 V
+     - 1.186 V
    * - ff, 1.32 V, -40 C
      - 13.15 mA
      - 5.01 us
-     - 15.24 mA, 19.38 mA
-     - 40.8 uA
+     - 15.24 mA, 19.37 mA
+     - 40.9 uA
      - 3.346 V
-     - 1.434 V
+     - 1.433 V
 
 The pulses run with the programmed links' blow model off, so that the path's current shows over the whole pulse, and with each link moved from the neck's own value at the corner to 200 or 50 ohm. The wires carry their vias and contacts at the metal's maximum sheet at the corner's temperature. The read's wlr edges push about 150 uA through a row's links for a fraction of a nanosecond, as every read does, and the read is left out of the disturb figure. The largest 3.3 V stress is on Pc of column 7, whose gate sits at vqps while its bl is at vss: with vqps at 3.3 V that is exactly the rating, and the edges' kicks of tens of mV take it over (signoff/pending, etfuse64:spec:hv_stress). The largest thin-oxide stress is on the limiter next to a pull-down gate in a row driver's level shifter (xnlj), at fast_hot, where vdd is 1.32 V.
 
 Results
 -------
 
-The rows of ``signoff/etfuse64.toml`` with their figures at the five corners, from the sign-off run that ``.ci/run`` made on commit 7899bca (schematic array blocks, etfuse's extracted bias and core), with vqps at 3.3 V at typ, fast_hot and sf_cold and at 3.0 V at slow_cold and slow_hot. The limits of the two locked rows are the specification's, the others the project's own.
+The rows of ``signoff/etfuse64.toml`` with their figures at the five corners, from the sign-off run that ``.ci/run`` made on commit 7899bca, before the program path's eighth cut; the eighth cut's program figures are in the table under Power sequencing, its new rows (program_peak, hv_stress, path_mean) are not in this table, and its open items are in ``signoff/pending`` (schematic array blocks, etfuse's extracted bias and core), with vqps at 3.3 V at typ, fast_hot and sf_cold and at 3.0 V at slow_cold and slow_hot. The limits of the two locked rows are the specification's, the others the project's own.
 
 .. list-table::
    :header-rows: 1
@@ -1351,20 +1353,20 @@ Every etfuse64 bench is a plain ngspice deck in ``benches/``, run by ``signoff/e
      - supplies up from the operating point with reset held for 1.5 us, program mode: calibration, one pulse on fuse 63 (intact before it) and its verify; reset, then a read of all 64 with a preset pattern of intact links, links blown to 50 kohm, one link blown weakly to 10 kohm (fuse 62) and links 6 mV above and below the threshold, each marginal one read right after an extreme one of the other sign. The marginal links are sized from bench copies of Rcal and of an intact link and from the normal leg's current, read at the end of a short run to just before reset release
      - all five
    * - program (``program64.sp``)
-     - one 5 us pulse on fuse 63 with its blow model off, every other fuse intact; vqps ramped down and up with vdd present, vdd ramped with vqps present, and vqps ramped with vdd at 0 V (2 us ramps); the array's inputs driven by the bench
-     - all five
+     - vqps up with vdd present, then 5 us pulses on fuse 63 (link at 200 ohm) and on fuse 0 (link at 50 ohm) with their blow models off, every other fuse intact, a read of fuse 63 with vqps present, vqps ramped down and up with vdd present, vdd ramped with vqps present, and vqps ramped with vdd at 0 V (2 us ramps); then a DC sweep of vqps up with vdd present and of vdd down with vqps present, every input low; the array's inputs driven through kit cells by the bench, pbias from a bench diode at 10 uA
+     - all five, and fast_hot at -40 C for the peak
    * - verify (``verify64.sp``)
-     - program mode, one pulse on fuse 0 whose link blows only to 10 kohm and its verify; the run ends 0.1 us after the rise of prog_done that follows the pulse. The normal read of a 10 kohm link is fuse 62 of the array bench
+     - program mode, one pulse on fuse 0 whose link blows only to 10 kohm and its verify; prog_ok is read on the rise of prog_done that follows the pulse and counts only if the link carried 8 mA or more for 1 us or more before it, and the run ends 0.1 us later. The normal read of a 10 kohm link is fuse 62 of the array bench
      - all five
    * - margin (``margin64.sp``)
-     - operating points of the read path with code and selects held: ncom with each margin mode's leg selected, and with fuse 63 at 0.95 and 1.05 of the mode's target, vqps at 0 V and at 3.6 V; the trip is where ncom crosses the leg's level, to which calibration trims the comparator
+     - operating points of the read path with code and selects held: ncom with each margin mode's leg selected, and with fuse 63 at 0.95 and 1.05 of the mode's target, vqps at 0 V and at 3.3 V; the trip is where ncom crosses the leg's level, to which calibration trims the comparator
      - all five
    * - leakage (``leakage64.sp``)
      - the same operating points in the normal mode, with every other fuse intact and then open (1 Tohm)
      - fast_hot, where leakage is largest
    * - path_match (``path_match64.sp``)
-     - operating points of fuse 63's Sc, Mi, Mr and wire drops at the threshold against the normal leg's copies, 20 seeds with mismatch
-     - slow_cold, where the series devices' drops are largest
+     - operating points of fuse 63's Sc, Mi, Mr, wire and cut drops at the threshold against the normal leg's copies, mean wire included, 20 seeds with mismatch
+     - slow_cold, where the series devices' drops are largest, and fast_hot, where the metal is hottest
    * - row_driver (``row_driver64.sp``)
      - one row driver with its row's eight Mp gates and wire; wlp's rise and fall, and wlp while each supply ramps with the other at 0 V or present
      - sf_cold, where the level shifter's NMOS is weakest against its PMOS
@@ -1372,5 +1374,5 @@ Every etfuse64 bench is a plain ngspice deck in ``benches/``, run by ``signoff/e
      - leakage into a bl held at 0.16 V from one column and one intact cell, for the legs' copies; no row reads it, so it runs under ``signoff sim`` only
      - any
    * - logic, reset, flow
-     - the controller's self-checking bench (``tb/etfuse64_logic.sh``), its Icarus reset test (``tb/etfuse64_reset.sh``) and the stock flow (``bash flow/run.sh etfuse64_ctrl``)
+     - the controller's self-checking bench (``bash tb/logic_bench.sh etfuse64_ctrl``), its Icarus reset test (``bash tb/reset_test.sh etfuse64_ctrl``) and the stock flow (``bash flow/run.sh etfuse64_ctrl``)
      - none

@@ -757,7 +757,7 @@ From prog_go to prog_done this is about 7.7 us. With trim_ovr the search is left
 Flow
 ~~~~
 
-``bash flow/run.sh etfuse64_ctrl`` runs the stock flow with ``flow/etfuse64_config.mk`` and ``flow/etfuse64_ctrl.sdc`` in ``build/flow_etfuse64_ctrl``, beside etfuse_ctrl's ``build/flow``. The constraints are etfuse_ctrl's, with wlr, wlp, col_prog and imode among the analog outputs and prog_done, prog_ok, prog_en, prog_go, addr and margin among the bench pins.
+``bash flow/run.sh etfuse64_ctrl`` runs the stock flow with ``flow/config.mk``, which takes the design's name from ``flow/run.sh``, and ``flow/etfuse64_ctrl.sdc`` in ``build/flow_etfuse64_ctrl``, beside etfuse_ctrl's ``build/flow``. The constraints are etfuse_ctrl's, with wlr, wlp, col_prog and imode among the analog outputs and prog_done, prog_ok, prog_en, prog_go, addr and margin among the bench pins.
 
 .. list-table::
    :header-rows: 1
@@ -798,7 +798,7 @@ Failures met
 
 **Instance named cell.** The first version of the clock gate named its kit instance ``cell``, and read_slang stopped with "expected a declaration name", because ``cell`` is a SystemVerilog keyword. The instance is now ``latch``.
 
-**Kit cell unknown to the reset test.** ``tb/etfuse64_reset.sh`` synthesised the RTL with read_slang alone, which gave "unknown module 'sg13g2_lgcp_1'". The script now reads the kit's Liberty as blackboxes first and defines SYNTHESIS, as the flow does, so its netlist holds the same 14 gates as the flow's.
+**Kit cell unknown to the reset test.** The reset test of etfuse64 (now ``tb/reset_test.sh etfuse64_ctrl``) synthesised the RTL with read_slang alone, which gave "unknown module 'sg13g2_lgcp_1'". The script now reads the kit's Liberty as blackboxes first and defines SYNTHESIS, as the flow does, so its netlist holds the same 14 gates as the flow's.
 
 **Gated clocks at the full rate in the power report.** In a small netlist of one lgcp gate and four flops, OpenSTA gave the gated flops the same clock power as the free-running ones under ``set_power_activity -global``, whatever activity was set on the gate's enable or output. With a global activity set it skips the propagation that scales a gate's output by its enable. The power section of ``flow/sta.tcl`` therefore sets the activity pin by pin, as described above.
 
@@ -1104,14 +1104,35 @@ The return's first footers switched in a few ns, and moving every Mp source by v
 Operating points at the cold corners
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-The program deck's first operating point, with vqps at 3.3 V, failed at slow_cold and sf_cold after gmin and source stepping, with or without node sets for the latches and the blow model's counters. The deck now brings vqps up from 0 V in a 2 us ramp with vdd present, so that every operating point starts from vqps at 0 V, and its DC sweep is one sweep of a bench variable that takes vqps up and then vdd down. rshunt is 1e10, as in the array decks, since 1e12 also stopped the operating point at typ.
+The first operating points with vqps at 3.0 or 3.3 V failed at slow_cold and sf_cold after gmin and source stepping, in the program deck and in the operating-point decks (path_match, margin with vqps present), with or without node sets for the latches, rshunt down to 1e8 or more source steps. Each shifter's cascode source (m1, m2) floated on subthreshold currents alone while its pull-down was off. A 0.3u/0.13u PMOS now pulls each cascode source to vdd while its pull-down's gate is low, which draws no static current, and a path_match sample that failed at slow_cold then converged by gmin stepping. The program deck also brings vqps up from 0 V in a 2 us ramp with vdd present before its pulses, and its DC sweep is one sweep of a bench variable that takes vqps up and then vdd down, since from 0 V its operating points converged before the pull-ups were in. rshunt is 1e10 in the operating-point decks, as in the array decks.
+
+The path_match deck also sets reltol 1e-6 for its node voltages. With the default of 1e-3, ops that needed source stepping left up to about 0.2 mV on ncom, and 15 of 20 seeds at slow_cold gave 0.27 mV sigma of the offset, against 0.06 mV from the devices' own mismatch (Sa 0.054 mV, Mr 0.023 mV, Mi 0.007 mV at slow_cold, from each drop's slope against its gate voltage and the kit's mismatch coefficients).
 
 Mi's drop at slow_cold
 ~~~~~~~~~~~~~~~~~~~~~~
 
-At the rated 0.6 um, Mi at 240u dropped 2.8 mV at 20 uA at slow_cold (1.8 mV at 0.45 um), near weak inversion with its gate at 1.08 V, and the path_match bench gave about 0.23 mV of spread of fuse 63's offset against the leg there. Mi and its copies are now 480u/0.6u, 1.4 mV.
+At the rated 0.6 um, Mi at 240u dropped 2.8 mV at 20 uA at slow_cold (1.8 mV at 0.45 um), near weak inversion with its gate at 1.08 V. Mi and its copies are now 480u/0.6u, 1.4 mV, which also halves its share of the read path's drop that the margin modes scale.
 
 The 3.3 V rating with vqps at 3.3 V
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 hv_stress stays unmet at typ, fast_hot and sf_cold, the corners with vqps at 3.3 V, at about 3.35 V, and is met at slow_cold and slow_hot (about 3.05 to 3.2 V with vqps at 3.0 V). At 3.3 V every off Pc of a column that is not programmed has its gate at vqps and its drain at vss, and every off Mp of the programmed row has its gate at vqps and its f at vss, each at exactly the rating, so any kick of a few tens of mV on bl, f, wlp or Pc's gate at an edge shows in the row. The attempts are the shifter changes above (3.79, 3.57, 3.72 and 3.44 V at typ), the cascoded shifter (3.37 V) and the second bl pull-down (3.35 V). Holding unselected bl above vss would pass current through the programmed row's other cells, and an off Pc gate below vqps raises its leakage by three decades (the plan review's 18 nA to 3.3 uA), so the remaining margin has to come from vqps itself, for example a supply window that stops about 50 mV below the rating.
+
+Plan figures that the eighth cut shows wrong
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+- The plan's cell has Mp of about 80u/0.45u and Mr of about 40u/0.45u, and its column Pc of about 200u and Mi of about 120u/0.45u. They are now Mp 160u/0.6u, Mr 56u/0.65u, Pc 1000u/1u as a mirror output and Mi 480u/0.6u.
+- The plan's example mirror runs at 150 uA. At 150 uA the pulse's edge reaches 20.4 mA at ff, 1.32 V, -40 C, so the reference is 130 uA.
+- The plan's single-device check gave 11.45 mA at slow_hot with 200 ohm. With the floor plan's wires, 50 vias at each change of layer and 67 contacts at each end of the link, hot, the far fuse gets 10.7 mA there, and program_current holds with 4.94 us of the 5 us pulse at 10 mA or more.
+- The plan suggests a source line near bl's level for the unselected rows. Mp's program return is held at vdd instead, which needs no reference level and turns an off Mp's gate 0.16 V below its source.
+- The plan says that with vqps at 3.3 V every gate swings within the rating. Rail to rail is exactly the rating, and edge kicks of tens of mV take an off Pc over it (hv_stress, above).
+
+The array and verify decks at the first program pulse
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+In the CI run of commit c48d81d the array deck stopped with "timestep too small" at typ (at its initial timepoint) and at sf_cold (3.7235 us, 23 ns after col_prog of column 7 rose), and the verify deck at sf_cold (3.825 us, as wlp rose), with no recorded cause. The same decks had run through at typ and slow_hot on the cut before the footers' slow edges, the cascode-source pull-ups, Mi at 480u and the 130 uA reference, with prog_ok 1, no wrong bit and valid at 17.90 us. Runs of the stopped decks made while the CI run went on: the verify deck at sf_cold with reltol 3e-4 stopped again; the array deck at typ to 4.3 us with reltol 3e-4 and abstol 1e-11, and with the footers' gate driven by a 2u/0.13u PMOS, each stopped at the initial timepoint of the sizing run, and with reltol 4e-4 and the default abstol it passed the sizing run, but was not run to the end. The rows that these decks judge stay in ``signoff/pending`` until the decks run through at every corner.
+
+One set of logic scripts
+~~~~~~~~~~~~~~~~~~~~~~~~
+
+The logic bench script, the reset test and the flow configuration now take the controller's name (``tb/logic_bench.sh etfuse64_ctrl``, ``tb/reset_test.sh etfuse64_ctrl``, ``flow/config.mk`` through ``flow/run.sh``), and the testbenches share their clock, comparator model, check counter and pin declarations through include files in ``tb/``. etfuse64's controller gates wlp and col_prog with the prog_en pin, raises prog_done with prog_ok 0 when program mode's calibration ends (19 cycles after reset release, 9 with trim_ovr), takes a prog_go only if it rose after prog_done did, and gives prog_ok only without cal_err. Its logic bench forces power-up states with one wlp and one col_prog bit high under prog_en low and high, and gave 0 failures of 909 checks. The flow gives the controller 985 cells, 4.127 ns of setup slack, 0.099 ns of hold slack and 64.6 uA while reading.

@@ -851,7 +851,7 @@ The fifth cut and etfuse64's first cut were read as netlists, layouts and wavefo
      - serious
      - vmax feeds wells only; every level shifter and Pc's gate pull-up run on vqps itself; a second bl pull-down from each column's vdd detector; the program bench gains a DC sweep (vqps up with vdd present, then vdd down with vqps present, every input low), the limit of any slow ramp, beside its 2 us ramps
      - program_disturb, over the pulses, the ramps and the DC sweep
-     - met on the schematic: 25 to 41 uA at the five corners and at ff, -40 C (signoff sim of the program bench while designing); the CI run's figures are in the README
+     - met on the schematic: 25.1 to 40.9 uA at the five corners and at ff, -40 C (CI run of commit c48d81d)
    * - 107 (plan review 50)
      - etfuse64's 3.3 V devices run beyond the kit's rating at vqps 3.6 V, and Pc, Mi and the shifters' devices are at L = 0.45 um
      - serious
@@ -881,13 +881,13 @@ The fifth cut and etfuse64's first cut were read as netlists, layouts and wavefo
      - moderate
      - Pc as the output of an hv PMOS mirror (1000u/1u from 10u/1u at 130 uA from the bias); the wire model at the metal's maximum with tc1 3500 ppm/K, 50 vias a change of layer and 67 contacts at each end of a link, 10 um lines; program_current with fuse 63 at 200 ohm, program_peak with fuse 0 at 50 ohm, and program_peak_cold at ff, 1.32 V, -40 C
      - program_current, program_peak, program_peak_cold; the planted fault etfuse64_pc_fixed_gate (column 0 without its mirror diode)
-     - met on the schematic: 10.7 mA least and 4.94 us at 10 mA or more at slow_hot, peaks 14.0 to 17.8 mA at the five corners and 19.4 mA at ff, -40 C (signoff sim while designing)
+     - met on the schematic: 10.68 mA least and 4.94 us at 10 mA or more at slow_hot, peaks 13.96 to 17.58 mA at the five corners and 19.37 mA at ff, -40 C (CI run of commit c48d81d); the fault is caught in ``signoff sim`` at typ (37.8 mA)
    * - 112 (plan review 55)
      - Offsets that calibration cannot see were judged by their sigma only, and fuse 63's 8.4 ohm of wire gave 0.17 mV of mean
      - moderate
      - Each leg carries a copy of the mean wire of the 64 read paths (``legwire``, written by ``spice/array64.py``); a row on the mean beside the sigma row, both at slow_cold and fast_hot
      - path_mismatch and path_mean; the planted fault etfuse64_leg_no_wire
-     - met at fast_hot on the schematic: 0.038 mV sigma and 0.003 mV mean over 20 seeds (signoff sim while designing); the CI run gives slow_cold
+     - met at fast_hot on the schematic: 0.038 mV sigma and 0.003 mV mean over 20 seeds (signoff sim while designing); at slow_cold the first seeds of the CI run of commit c48d81d gave -0.064 and -0.014 mV
    * - 113 (plan review 58)
      - The array's row and column program inputs came straight from d_cosim's bridges with 150 ps edges
      - minor
@@ -917,7 +917,7 @@ The fifth cut and etfuse64's first cut were read as netlists, layouts and wavefo
      - serious
      - The array and verify decks read prog_ok on the second rise of prog_done and count it only when the programmed link carried 8 mA or more for 1 us or more before it
      - program_verify and verify_rejects
-     - met on the schematic at slow_hot and typ: 1.00 to 1.01 us above 8 mA, prog_done's second rise at 11.2 us (signoff sim while designing)
+     - the verify deck gives prog_ok 0 with 1.01 us above 8 mA at typ, slow_cold, fast_hot and slow_hot (CI run of commit c48d81d); in that run the array deck stopped at typ and sf_cold and the verify deck at sf_cold, so program_verify and verify_rejects stand in signoff/pending
    * - 118 (plan review 65)
      - The CPU budget had no line for slow ramps
      - serious

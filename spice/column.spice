@@ -42,7 +42,7 @@ XNm bl absent vss vss sg13_hv_nmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=
 
 * read isolation: rd stays a threshold below vdd while bl is at vqps
 * 480u/0.6u: 1.4 mV at 20 uA, gate 1.08 V, slow_cold, where Mi is near weak inversion; at
-* 240u/0.6u it dropped 2.8 mV and the path's offset against the leg had 0.23 mV sigma there
+* the rated length 240u dropped 2.8 mV there
 XMi rd vdd bl vss sg13_hv_nmos w=480u l=0.6u ng=48 as=85p ad=81.6p ps=548.8u pd=537.6u
 
 * mux T-switch as in the etfuse front end

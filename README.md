@@ -75,18 +75,18 @@ The yield model's bench (`model`) and the transient end-code bench (`trim_transi
 etfuse64 is the next product of the family: 64 fuses inside the IP, programmed once at test through a 3.3 V path (vqps) and read at every power-up by etfuse's self-calibrating read path. It reuses etfuse's drawn bias and sense core unchanged and adds the fuse array with its row and column circuits, a reference and three calibration legs whose series devices copy a fuse's own, and a controller that reads 64 bits, programs one fuse at a time and verifies it with a read at the high margin threshold. This first cut is schematic: the new blocks are hand-written netlists in `spice/` (`efuse`, `fusecell`, `column`, `wellswitch`, `rowdriver`, `array64`, written by `spice/array64.py`, `refcal64` and the top `etfuse64`), and nothing of the array is drawn yet. The controller is `rtl/etfuse64_ctrl.sv`. `signoff/etfuse64.toml` judges it at five corners (typ, slow_cold, fast_hot, slow_hot and sf_cold, each with its own vqps), and the datasheet's second part describes it.
 
 ```
- vqps ─┬─ well switch ─ vmax = max(vdd, vqps)   (n-wells of Pc and the level shifters)
+ vqps ─┬─ well switch ─ vmax = max(vdd, vqps)   (PMOS n-wells only)
        │
-       ├─ Pc0..Pc7 (hv PMOS, gate from a level shifter on vmax, on for the column being programmed)
+       ├─ Pc0..Pc7 (hv PMOS mirror output, 13 mA from 130 uA while its column is programmed, gate pulled to vqps otherwise)
        │     │
-       │    bl_c ─┬─ link(r,c) ─ f ─┬─ Mp (hv NMOS, gate wlp_r) ─ vss        64 cells, r, c = 0..7
-       │          │                 └─ Mr (hv NMOS, gate wlr_r) ─ vss
+       │    bl_c ─┬─ link(r,c) ─ f ─┬─ Mp (hv NMOS, gate wlp_r) ─ program return (vss while programming, vdd in reads)
+       │          │                 └─ Mr (hv NMOS, gate wlr_r) ─ read return ─ vss    64 cells, r, c = 0..7
        │          ├─ pull-down (hv NMOS, on unless the column is read or programmed)
        │          └─ Mi_c (hv NMOS, gate at vdd) ─ rd_c ─ Sc_c (T-switch, csel<c>) ─┐
        │                                                                          ncom ── core ── q
-  legs 8, 9, 10: ncom ─ T-switch (csel<8..10>) ─ Mi copy ─ Rcal, 2 Rcal, Rcal/2 ─ Mr copy ─ vss
+  legs 8, 9, 10: ncom ─ T-switch (csel<8..10>) ─ Mi copy ─ mean wire ─ Rcal, 2 Rcal, Rcal/2 ─ Mr copy ─ vss
   reference:     nref ─ Sd (on) ─ Mi copy ─ Rref ─ Mr copy ─ vss
-  row drivers:   wlp_r = vqps while the row is programmed (level shifter, vdd detector); wlr_r = vdd while read
+  row drivers:   wlp_r = vqps while the row is programmed (level shifter on vqps, vdd detector); wlr_r = vdd while read
   bias and sense core: etfuse's, drawn and extracted; the fuse branch gives 10, 20 or 40 uA by margin mode
   controller (SystemVerilog in d_cosim): clk, rst_n, q, pd, trim_ovr, trim_in<4:0>, prog_en, prog_go, addr<5:0>, margin<1:0>
        -> wlr<7:0>, wlp<7:0>, col_prog<7:0>, csel<10:0>, code<4:0>, round, cmp_en, eq, pd_a, imode<1:0>,
@@ -117,7 +117,7 @@ etfuse64 is the next product of the family: 64 fuses inside the IP, programmed o
 | hold_slack | ns | at least 0 | 0.113 | - | - | - | - | routed, fast Liberty, 5 % derate |
 | route_violations | | at most 0 | 0 | - | - | - | - | detailed route, 943 cells |
 
-Every figure comes from the `signoff run` of `signoff/etfuse64.toml` that `.ci/run` made in a clean clone of commit f914021, with only `../shared` beside it. The new blocks are schematic netlists, and etfuse's bias and core are their extractions. fast_hot and sf_cold now run vqps at 3.3 V, the 3.3 V devices' rating, where the run of b9c3821 had 3.6 V, which is why the program figures moved there. Every row is met at every corner. The array read gave no wrong bit at any corner, fuse 62 (a link preset to 10 kohm) read 1, its calibration ended at code 16 at each, fuse 63 verified with prog_ok 1, and valid rose 16.40 us after reset release. The array deck runs at abstol 1e-11, since at vqps 3.3 V it stopped at fast_hot and sf_cold with the default (design notes, "The array deck at vqps 3.3 V"). The verify deck ends at the rise of prog_done after its pulse. The array bench's supplies stand from the operating point with reset held for 1.5 us, which power_up adds, because runs with a 1 us ramp from 0 V stopped with "timestep too small" (design notes, "Timestep too small in the array decks"); the program bench runs the supply ramps. The margin bench takes each mode's trip from operating points with the code and selects held: ncom with the mode's leg selected, against ncom with fuse 63 at 0.95 and 1.05 of the target, since calibration trims the comparator to the leg's level. Its errors are therefore what the leg's copies and the leakage leave, and the comparator's own offset and the trim's half step are not in them (about 0.3 % of 2 Rcal at 10 uA). No transient calibrates on leg 10, so the low threshold's 40 uA calibration has not been run as a sequence. `signoff/pending` lists that, and the supply current: with clock gates the controller takes 63.7 uA in the flow's power report (before them 154.5 uA), so the part draws about 173 uA while reading (109.6 uA of analog path and kit cells in the array run at typ), beyond the plan's 160 uA, which no row judges.
+The table's figures come from the `signoff run` of `signoff/etfuse64.toml` that `.ci/run` made in a clean clone of commit f914021, before the program path's eighth cut, with only `../shared` beside it. The eighth cut makes Pc the output of a current mirror (1000u/1u from 10u/1u at 130 uA from the bias), runs every level shifter on vqps with only its wells on vmax, gives every 3.3 V device its rated length, holds Mp's program return at vdd in reads, models the wires with temperature, vias and contacts, copies the mean read-path wire into each leg, and gates the program lines with prog_en in the controller, which now raises prog_done when it is ready. Its program bench figures, from the CI run of commit c48d81d, are in the datasheet (Power sequencing): at least 10.68 mA and 4.94 us at 10 mA or more with a 200 ohm link at slow_hot, peaks of 13.96 to 17.58 mA at the five corners and 19.37 mA at ff, 1.32 V, -40 C, and at most 40.9 uA through any other fuse, the DC sweep included. In that run the array deck stopped with "timestep too small" at typ and sf_cold and the verify deck at sf_cold, so the rows they judge stand in `signoff/pending`, as does hv_stress, which is 3.34 to 3.37 V at the corners with vqps at 3.3 V against the 3.3 V rating. The rest of the table's etfuse64 rows were not run again for this page.
 
 ## Sign-off
 
