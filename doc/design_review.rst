@@ -886,7 +886,7 @@ The fifth cut and etfuse64's first cut were read as netlists, layouts and wavefo
      - Offsets that calibration cannot see were judged by their sigma only, and fuse 63's 8.4 ohm of wire gave 0.17 mV of mean
      - moderate
      - Each leg carries a copy of the mean wire of the 64 read paths (``legwire``, written by ``spice/array64.py``); a row on the mean beside the sigma row, both at slow_cold and fast_hot
-     - path_mismatch and path_mean; the planted fault etfuse64_leg_no_wire
+     - path_mismatch and path_mean
      - met at fast_hot on the schematic: 0.038 mV sigma and 0.003 mV mean over 20 seeds (signoff sim while designing); at slow_cold the first seeds of the CI run of commit c48d81d gave -0.064 and -0.014 mV
    * - 113 (plan review 58)
      - The array's row and column program inputs came straight from d_cosim's bridges with 150 ps edges
