@@ -199,7 +199,7 @@ def main(target=Path(__file__).with_name("array64.spice")):
 
     out.append(f"* program return: one {RETURN_WIDTH:g} um Metal2 line a row into a {TRUNK_WIDTH:g} um Metal4"
                " trunk at each edge, both fed from the top, so bl and trunk add up alike for every row")
-    for side, end in (("l", 0), ("r", COLUMNS - 1)):
+    for side in ("l", "r"):
         via(out, f"trunk{side}_pad", f"trunk{side}_sw", f"trunk{side}_foot", cuts(TRUNK_TO_PAD))
         previous = f"trunk{side}_foot"
         for r in reversed(range(ROWS)):
@@ -219,7 +219,8 @@ def main(target=Path(__file__).with_name("array64.spice")):
 
     out.append("* Program return's footers: on while any column is programmed, and the return pulled to")
     out.append("* vdd otherwise, so that no off Mp leaks from its f to vss in a read. any is a wired NOR")
-    out.append("* of the colp inputs (idle) and its inverter; the footers drop about 25 mV at 20 mA at slow_hot.")
+    out.append("* of the colp inputs (idle) and its inverter. The footers are 300u each by hand, two in parallel for")
+    out.append("* up to 20 mA; their drop is inside the program bench's figures and was not measured on its own.")
     out.append("* Both edges of the return are slow: any rises through a weak PMOS and the pull-up is weak, since")
     out.append("* the return moved every Mp source by vdd in a few ns and kicked the wlp lines 0.24 V below vss.")
     out.append("* any falls over several hundred ns, so the footers hold the return at vss until wlp, whose fall")
