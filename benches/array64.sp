@@ -38,13 +38,15 @@ etfuse64 array: preset pattern, far-corner fuse programmed and verified, then a 
 .param prog_mode=1 prog_addr=63
 .param t_ramp=1u t_clock=1.05u t_reset=1.5u t_go=3.45u t_reset2=11.5u
 
-* Supplies stand at their levels from the operating point on, with reset held for 1.5 us. A
-* 1 us ramp from 0 V stopped runs with "timestep too small" at two corners in the ramp, and
+* vdd stands at its level from the operating point on, with reset held for 1.5 us, and vqps
+* ramps from 0 V over the first microsecond: with vqps at its level in the operating point,
+* Newton, gmin and source stepping and the transient fallback all failed at typ. A 1 us ramp
+* of both supplies from 0 V stopped runs with "timestep too small" at two corners in the ramp, and
 * the ramps are the program bench's. rshunt 1e10 and the sparse solver carried runs past
 * rising clock edges where 1e12 and KLU stopped. With vqps at 3.3 V the run stopped at fast_hot
 * at 12.85 us and at sf_cold at 16.0 us whatever the solver, reltol or method, and at the same
 * phase when the timeline moved; abstol 1e-11 in place of 1e-12 carries both through.
-.param v_start=1
+.param v_start=1 vq_start=0
 .option method=gear reltol=5e-4 rshunt=1e10 abstol=1e-11
 
 .control
@@ -82,6 +84,11 @@ save v(valid) v(cal_err) v(prog_done) v(prog_ok) v(trim0) v(trim1) v(trim2) v(tr
 save i(v.xdut.xarray.xcell63.xfuse.xblow.vprobe)
 save v(data0) v(data1) v(data2) v(data3) v(data4) v(data5) v(data6) v(data7) v(data8) v(data9) v(data10) v(data11) v(data12) v(data13) v(data14) v(data15) v(data16) v(data17) v(data18) v(data19) v(data20) v(data21) v(data22) v(data23) v(data24) v(data25) v(data26) v(data27) v(data28) v(data29) v(data30) v(data31) v(data32) v(data33) v(data34) v(data35) v(data36) v(data37) v(data38) v(data39) v(data40) v(data41) v(data42) v(data43) v(data44) v(data45) v(data46) v(data47) v(data48) v(data49) v(data50) v(data51) v(data52) v(data53) v(data54) v(data55) v(data56) v(data57) v(data58) v(data59) v(data60) v(data61) v(data62) v(data63)
 tran 1n 28.5u 0 5n
+let last = length(time) - 1
+if time[last] lt 28.49u
+  echo "bench: the transient stopped before its end"
+  quit 1
+end
 
 * prog_ok at the end of the program phase, data at the end of the read
 let expected = vector(64) * 0

@@ -9,6 +9,7 @@ etfuse64 margin: trip resistance of each margin mode against its target, vqps at
 
 * read path held in one state: a calibration leg, or fuse 63 (row 7, column 7) at rb63
 .param cal=1 mode=0 vq={vqps} rb63=8k pb63=1 pblank=0 rblank=10Meg
+.csparam vq_stop={vq}
 
 Vdd vdd 0 {vdd}
 Vqps vqps 0 {vq}
@@ -127,12 +128,22 @@ Xlink link_top 0 efuse
 .option rshunt=1e10
 
 .control
+* An operating point with vqps present is the end of a DC sweep of vqps from 0 V, with vdd
+* present: straight at vqps 3.3 V, Newton, gmin and source stepping all failed at sf_cold and
+* the transient fallback stopped at node vmax; each step of the sweep starts from the one
+* before it. With vqps at 0 V the operating point is taken straight.
 * ncom with the mode's leg selected, then with fuse 63 at 0.95 and 1.05 of the target; ncom is
 * linear in the fuse's resistance, and calibration trims the comparator to the leg's level.
-* Each op opens a plot of its own, so every value is kept in a variable at once.
-op
-let rcal = v(copy_top) / 20u
-let link = v(link_top) / 1m
+* Each analysis opens a plot of its own, so every value is kept in a variable at once.
+let vq_step = vq_stop / 30
+dc Vqps 0 $&vq_stop $&vq_step
+let last = length(v(ncom)) - 1
+if abs(v(vqps)[last] - vq_stop) gt 1u
+  echo "bench: the sweep of vqps ended away from its level"
+  quit 1
+end
+let rcal = v(copy_top)[last] / 20u
+let link = v(link_top)[last] / 1m
 set rcal = "$&rcal"
 set link = "$&link"
 let rcal_kohm = rcal / 1k
@@ -219,10 +230,16 @@ alterparam vq = 3.3
 alterparam mode = 1
 alterparam cal = 1
 reset
-op
-let v_leg = v(ncom)
-let ncom_mv = v(ncom) * 1e3
-let nref_mv = v(nref) * 1e3
+let vq_step = vq_stop / 30
+dc Vqps 0 $&vq_stop $&vq_step
+let last = length(v(ncom)) - 1
+if abs(v(vqps)[last] - vq_stop) gt 1u
+  echo "bench: the sweep of vqps ended away from its level"
+  quit 1
+end
+let v_leg = v(ncom)[last]
+let ncom_mv = v(ncom)[last] * 1e3
+let nref_mv = v(nref)[last] * 1e3
 echo "high_ncom_mv_vqps33 = $&ncom_mv"
 echo "high_nref_mv_vqps33 = $&nref_mv"
 set ncom_high_vqps33 = "$&ncom_mv"
@@ -237,13 +254,25 @@ set r_high = "$&r_high"
 alterparam cal = 0
 alterparam rb63 = $r_low
 reset
-op
-let v_low = v(ncom)
+let vq_step = vq_stop / 30
+dc Vqps 0 $&vq_stop $&vq_step
+let last = length(v(ncom)) - 1
+if abs(v(vqps)[last] - vq_stop) gt 1u
+  echo "bench: the sweep of vqps ended away from its level"
+  quit 1
+end
+let v_low = v(ncom)[last]
 set v_low = "$&v_low"
 alterparam rb63 = $r_high
 reset
-op
-let v_high = v(ncom)
+let vq_step = vq_stop / 30
+dc Vqps 0 $&vq_stop $&vq_step
+let last = length(v(ncom)) - 1
+if abs(v(vqps)[last] - vq_stop) gt 1u
+  echo "bench: the sweep of vqps ended away from its level"
+  quit 1
+end
+let v_high = v(ncom)[last]
 let r_trip = $r_low + ($v_leg - $v_low) / (v_high - $v_low) * ($r_high - $r_low) + $link
 let signed_pct = (r_trip / (2 * $rcal) - 1) * 100
 let error_pct = abs(signed_pct)
@@ -257,10 +286,16 @@ alterparam vq = 3.3
 alterparam mode = 2
 alterparam cal = 1
 reset
-op
-let v_leg = v(ncom)
-let ncom_mv = v(ncom) * 1e3
-let nref_mv = v(nref) * 1e3
+let vq_step = vq_stop / 30
+dc Vqps 0 $&vq_stop $&vq_step
+let last = length(v(ncom)) - 1
+if abs(v(vqps)[last] - vq_stop) gt 1u
+  echo "bench: the sweep of vqps ended away from its level"
+  quit 1
+end
+let v_leg = v(ncom)[last]
+let ncom_mv = v(ncom)[last] * 1e3
+let nref_mv = v(nref)[last] * 1e3
 echo "low_ncom_mv_vqps33 = $&ncom_mv"
 echo "low_nref_mv_vqps33 = $&nref_mv"
 set ncom_low_vqps33 = "$&ncom_mv"
@@ -275,13 +310,25 @@ set r_high = "$&r_high"
 alterparam cal = 0
 alterparam rb63 = $r_low
 reset
-op
-let v_low = v(ncom)
+let vq_step = vq_stop / 30
+dc Vqps 0 $&vq_stop $&vq_step
+let last = length(v(ncom)) - 1
+if abs(v(vqps)[last] - vq_stop) gt 1u
+  echo "bench: the sweep of vqps ended away from its level"
+  quit 1
+end
+let v_low = v(ncom)[last]
 set v_low = "$&v_low"
 alterparam rb63 = $r_high
 reset
-op
-let v_high = v(ncom)
+let vq_step = vq_stop / 30
+dc Vqps 0 $&vq_stop $&vq_step
+let last = length(v(ncom)) - 1
+if abs(v(vqps)[last] - vq_stop) gt 1u
+  echo "bench: the sweep of vqps ended away from its level"
+  quit 1
+end
+let v_high = v(ncom)[last]
 let r_trip = $r_low + ($v_leg - $v_low) / (v_high - $v_low) * ($r_high - $r_low) + $link
 let signed_pct = (r_trip / (0.5 * $rcal) - 1) * 100
 let error_pct = abs(signed_pct)

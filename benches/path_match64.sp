@@ -9,6 +9,7 @@ etfuse64 path match: series drops of fuse 63's read path against the normal cali
 
 * read path held in one state: a calibration leg, or fuse 63 (row 7, column 7) at rb63
 .param cal=1 mode=0 vq={vqps} rb63=8k pb63=1 pblank=0 rblank=10Meg
+.csparam vq_stop={vq}
 
 Vdd vdd 0 {vdd}
 Vqps vqps 0 {vq}
@@ -129,12 +130,23 @@ Xlink link_top 0 efuse
 .option rshunt=1e10 reltol=1e-6 vntol=1e-9
 
 .control
+* Every operating point is the end of a DC sweep of vqps from 0 V, with vdd present: straight
+* at vqps 3.0 V, Newton, gmin and source stepping all failed at slow_cold and the transient
+* fallback stopped at node vmax for 5 of 20 seeds; each step of the sweep starts from the one
+* before it.
 * Calibration trims the comparator to the leg's level, so what the leg's copies of Sc, Mi,
 * Mr and the mean wire drop differently from fuse 63's own path, wires and cuts included,
-* moves the threshold, uncalibrated. Each op opens a plot of its own, so values are kept in variables.
-op
-let rcal = v(copy_top) / 20u
-let link = v(link_top) / 1m
+* moves the threshold, uncalibrated. Each sweep opens a plot of its own, so values are kept in
+* variables.
+let vq_step = vq_stop / 30
+dc Vqps 0 $&vq_stop $&vq_step
+let last = length(v(ncom)) - 1
+if abs(v(vqps)[last] - vq_stop) gt 1u
+  echo "bench: the sweep of vqps ended away from its level"
+  quit 1
+end
+let rcal = v(copy_top)[last] / 20u
+let link = v(link_top)[last] / 1m
 let r_fuse = rcal - link
 set r_fuse = "$&r_fuse"
 
@@ -142,16 +154,28 @@ set r_fuse = "$&r_fuse"
 alterparam mode = 0
 alterparam cal = 1
 reset
-op
-let leg_drop = v(ncom) - v(xrefcal.w8) + v(xrefcal.f8)
+let vq_step = vq_stop / 30
+dc Vqps 0 $&vq_stop $&vq_step
+let last = length(v(ncom)) - 1
+if abs(v(vqps)[last] - vq_stop) gt 1u
+  echo "bench: the sweep of vqps ended away from its level"
+  quit 1
+end
+let leg_drop = v(ncom)[last] - v(xrefcal.w8)[last] + v(xrefcal.f8)[last]
 set leg_drop = "$&leg_drop"
 
 * fuse 63 at the threshold, every other fuse intact
 alterparam cal = 0
 alterparam rb63 = $r_fuse
 reset
-op
-let path_drop = v(ncom) - v(xarray.cb7_7) + v(xarray.xcell63.f)
+let vq_step = vq_stop / 30
+dc Vqps 0 $&vq_stop $&vq_step
+let last = length(v(ncom)) - 1
+if abs(v(vqps)[last] - vq_stop) gt 1u
+  echo "bench: the sweep of vqps ended away from its level"
+  quit 1
+end
+let path_drop = v(ncom)[last] - v(xarray.cb7_7)[last] + v(xarray.xcell63.f)[last]
 let leg_mv = $leg_drop * 1e3
 let path_mv = path_drop * 1e3
 let offset_mv = path_mv - leg_mv

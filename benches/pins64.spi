@@ -1,8 +1,9 @@
 * etfuse64 under test: supplies, bias sink, clock, reset, program and static inputs, output loads
-* supplies through the package, each ramped from v_start of its level (the deck sets v_start)
+* supplies through the package, vdd ramped from v_start of its level and vqps from vq_start of
+* its level (the deck sets both)
 Vsup vsup 0 PWL(0 {vdd*v_start} {t_ramp} {vdd})
 Rsup vsup vdd 0.5
-Vqsup vqsup 0 PWL(0 {vqps*v_start} {t_ramp} {vqps})
+Vqsup vqsup 0 PWL(0 {vqps*vq_start} {t_ramp} {vqps})
 Rqsup vqsup vqps 0.5
 Cqps vqps 0 100p
 

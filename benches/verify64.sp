@@ -28,22 +28,35 @@ etfuse64 verify: a fuse that blows only to 10 kohm fails its verify and reads 1 
 .param prog_mode=1 prog_addr=0
 .param t_ramp=1u t_clock=1.05u t_reset=1.5u t_go=3.45u
 
-* Supplies stand at their levels from the operating point on, with reset held for 1.5 us. A
-* 1 us ramp from 0 V stopped runs with "timestep too small" at two corners in the ramp, and
-* the ramps are the program bench's. rshunt 1e10 and the sparse solver carried runs past
-* rising clock edges where 1e12 and KLU stopped (KLU stopped this deck at fast_hot at 2.55 us).
-* With the bias's precharge, reltol 5e-4 stopped it at typ at 5.15 us and abstol 1e-11 at
-* sf_cold at 9.85 us; 4e-4 runs through at every corner.
-.param v_start=1
+* vdd stands at its level from the operating point on, with reset held for 1.5 us, and vqps
+* ramps from 0 V over the first microsecond: with vqps at its level in the operating point,
+* Newton, gmin and source stepping and the transient fallback all failed in the array deck at
+* typ. A 1 us ramp of both supplies from 0 V stopped runs with "timestep too small" at two
+* corners in the ramp, and the ramps are the program bench's. rshunt 1e10 and the sparse solver
+* carried runs past rising clock edges where 1e12 and KLU stopped (KLU stopped this deck at
+* fast_hot at 2.55 us). With the bias's precharge, reltol 5e-4 stopped it at typ at 5.15 us and
+* abstol 1e-11 at sf_cold at 9.85 us; 4e-4 runs through at every corner.
+.param v_start=1 vq_start=0
 .option method=gear reltol=4e-4 rshunt=1e10
 
 .control
 save v(valid) v(prog_done) v(prog_ok) i(v.xdut.xarray.xcell0.xfuse.xblow.vprobe)
 tran 1n 11.3u 0 5n
+let last = length(time) - 1
+if time[last] lt 11.29u
+  echo "bench: the transient stopped before its end"
+  quit 1
+end
 
 * prog_ok is read on the rise of prog_done that follows the pulse, and a run whose pulse did
 * not pass 8 mA for 1 us, or whose prog_done did not fall and rise again, counts as a pass
 * of the fuse, which fails the row
+* a measure that finds no crossing leaves its value at 0
+let t_taken = 0
+let t_done = 0
+let t_8ma_up = 0
+let t_8ma_down = 0
+let ok_after = 0
 meas tran t_taken when v(prog_done)=0.5 fall=1
 meas tran t_done when v(prog_done)=0.5 rise=2
 meas tran t_8ma_up when i(v.xdut.xarray.xcell0.xfuse.xblow.vprobe)=8m rise=1

@@ -1106,6 +1106,8 @@ Operating points at the cold corners
 
 The first operating points with vqps at 3.0 or 3.3 V failed at slow_cold and sf_cold after gmin and source stepping, in the program deck and in the operating-point decks (path_match, margin with vqps present), with or without node sets for the latches, rshunt down to 1e8 or more source steps. Each shifter's cascode source (m1, m2) floated on subthreshold currents alone while its pull-down was off. A 0.3u/0.13u PMOS now pulls each cascode source to vdd while its pull-down's gate is low, which draws no static current, and a path_match sample that failed at slow_cold then converged by gmin stepping. The program deck also brings vqps up from 0 V in a 2 us ramp with vdd present before its pulses, and its DC sweep is one sweep of a bench variable that takes vqps up and then vdd down, since from 0 V its operating points converged before the pull-ups were in. rshunt is 1e10 in the operating-point decks, as in the array decks.
 
+The pull-ups did not carry every case. In the CI run of commit c48d81d, 5 of the 20 path_match seeds at slow_cold and the margin deck's case with vqps present at sf_cold still failed at node vmax, after gmin and source stepping and the transient fallback, and in seed 1 two of the three operating points converged only through the fallback; the seeds at slow_cold that converged took 280 to 440 s of wall time each in that run. The operating-point decks (path_match, margin) now reach each point with vqps present as the last step of a DC sweep of vqps from 0 V in 30 steps with vdd present, so that each step starts from the one before, and check that the sweep ended at the level. With it, seed 4 at slow_cold, which had failed, gave 0.0167 mV, and seeds 1 and 2 gave the offsets of the direct operating points within 0.03 uV (signoff sim, path_match at slow_cold with 4 samples, about 40 s a seed); the margin deck at sf_cold gave every margin error at most 0.009 % and both inputs at most 171.2 mV. The array and verify decks ramp vqps from 0 V over their first microsecond with vdd present, for the same reason: with vqps at its level in the operating point, the array deck's initial operating point failed at typ after every fallback.
+
 The path_match deck also sets reltol 1e-6 for its node voltages. With the default of 1e-3, ops that needed source stepping left up to about 0.2 mV on ncom, and 15 of 20 seeds at slow_cold gave 0.27 mV sigma of the offset, against 0.06 mV from the devices' own mismatch (Sa 0.054 mV, Mr 0.023 mV, Mi 0.007 mV at slow_cold, from each drop's slope against its gate voltage and the kit's mismatch coefficients).
 
 Mi's drop at slow_cold
@@ -1131,6 +1133,8 @@ The array and verify decks at the first program pulse
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 In the CI run of commit c48d81d the array deck stopped with "timestep too small" at typ (at its initial timepoint) and at sf_cold (3.7235 us, 23 ns after col_prog of column 7 rose), and the verify deck at sf_cold (3.825 us, as wlp rose), with no recorded cause. The same decks had run through at typ and slow_hot on the cut before the footers' slow edges, the cascode-source pull-ups, Mi at 480u and the 130 uA reference, with prog_ok 1, no wrong bit and valid at 17.90 us. Runs of the stopped decks made while the CI run went on: the verify deck at sf_cold with reltol 3e-4 stopped again; the array deck at typ to 4.3 us with reltol 3e-4 and abstol 1e-11, and with the footers' gate driven by a 2u/0.13u PMOS, each stopped at the initial timepoint of the sizing run, and with reltol 4e-4 and the default abstol it passed the sizing run, but was not run to the end. The rows that these decks judge stay in ``signoff/pending`` until the decks run through at every corner.
+
+The stops at sf_cold came from the shifters' latch. With its PMOS at 0.5u/0.5u, the cascoded pull-down, whose gates sit at vdd (1.08 V there), could not overcome the PMOS with its gate at vss and 3.3 V across it: when a row's wlp turned on, its outb fell only to 2.6 V and stalled, and the latch flipped only when the other side's pull-down let go, 25 ns after the input, in one regeneration driven by a barely-on PMOS (a save-all rerun of the verify deck at sf_cold to 3.83 us, in which the stall showed and the run went through; the faulted program deck stopped the same way at 13.52 us, 23 ns after column 0's col_prog fell). The shifter alone showed the same stall at slow_cold (2.08 V) and slow_hot (1.56 V). The latch PMOS are now 0.5u/1u: the falling side is below 0.7 V 8 ns after the input at sf_cold and below 0.12 V at the other corners and at ff, -40 C, the output edges take 9 to 22 ns, and the latch nodes go at most 7 mV below vss (2 mV at 0.5u) and, as before, at most 18 mV above vq (shifter alone with its row driver and 200 fF on wlp, a scratch deck). With them, the verify deck ran through at all five corners with prog_ok 0 and the pulse above 8 mA for 1.01 us, the program deck at all five corners and at fast_hot, -40 C, and the faulted program deck at sf_cold (peak 40.9 mA); hv_stress is unchanged to within 2 mV (3.340 V at typ, 3.352 V at fast_hot, 3.372 V at sf_cold; signoff sim). The array deck at typ gave prog_ok 1, no wrong bit, the weak fuse's bit 1 and valid at 17.90 us.
 
 One set of logic scripts
 ~~~~~~~~~~~~~~~~~~~~~~~~

@@ -42,7 +42,7 @@ XCj vss ina vss vss sg13_lv_nmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.
 
 * pull-downs under cascodes with their gates on vdd: the 3.3 V swing of out and outb stays
 * off the pull-down gates, whose charge kicked the latch 0.26 V above vq
-* 10 times the PMOS's W/L, for sf at -40 C and vqps 3.3 V
+* 20 times the PMOS's W/L, for sf at -40 C and vqps 3.3 V
 * each cascode's source pulled to vdd while its pull-down is off, so it never floats: with
 * only subthreshold currents on m1 and m2 the operating points failed at the cold corners
 XQ1 m1   ina  vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.1p ad=0.1p ps=1.28u pd=1.28u
@@ -51,8 +51,12 @@ XN1 m1   ina  vss vss sg13_hv_nmos w=6u  l=0.6u ng=1 as=2.04p ad=2.04p ps=12.68u
 XC1 outb vdd  m1  vss sg13_hv_nmos w=12u l=0.6u ng=2 as=4.08p ad=2.04p ps=24.68u pd=12.34u
 XN2 m2   inb  vss vss sg13_hv_nmos w=6u  l=0.6u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u
 XC2 out  vdd  m2  vss sg13_hv_nmos w=12u l=0.6u ng=2 as=4.08p ad=2.04p ps=24.68u pd=12.34u
-XP1 outb out  vq  vmax sg13_hv_pmos w=0.5u l=0.5u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XP2 out  outb vq  vmax sg13_hv_pmos w=0.5u l=0.5u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+* 0.5u/1u: at 0.5u/0.5u the cascoded pull-down could not overcome the PMOS at the slow corners
+* (outb stalled at 2.6 V at sf, -40 C, vqps 3.3 V) and the latch flipped only when the other
+* side let go about 25 ns later, in a regeneration that stopped the transient; at 1u each side
+* falls below 0.12 V within 8 ns at every corner and at ff, -40 C
+XP1 outb out  vq  vmax sg13_hv_pmos w=0.5u l=1u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XP2 out  outb vq  vmax sg13_hv_pmos w=0.5u l=1u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 
 * vdd detector
 * absent sits at vq while vdd is missing; the long pull-up passes about a microamp
