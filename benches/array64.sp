@@ -83,7 +83,10 @@ destroy all
 save v(valid) v(cal_err) v(prog_done) v(prog_ok) v(trim0) v(trim1) v(trim2) v(trim3) v(trim4) i(vsup) i(vqsup)
 save i(v.xdut.xarray.xcell63.xfuse.xblow.vprobe)
 save v(data0) v(data1) v(data2) v(data3) v(data4) v(data5) v(data6) v(data7) v(data8) v(data9) v(data10) v(data11) v(data12) v(data13) v(data14) v(data15) v(data16) v(data17) v(data18) v(data19) v(data20) v(data21) v(data22) v(data23) v(data24) v(data25) v(data26) v(data27) v(data28) v(data29) v(data30) v(data31) v(data32) v(data33) v(data34) v(data35) v(data36) v(data37) v(data38) v(data39) v(data40) v(data41) v(data42) v(data43) v(data44) v(data45) v(data46) v(data47) v(data48) v(data49) v(data50) v(data51) v(data52) v(data53) v(data54) v(data55) v(data56) v(data57) v(data58) v(data59) v(data60) v(data61) v(data62) v(data63)
-tran 1n 28.5u 0 5n
+* The main run's largest step is 4 ns. With 5 ns it stopped at sf_cold at 16.7511 us, as a
+* rising clock edge reached the strobe's kit clock gate, and stopped there too with minbreak 1p
+* or a 2 ns print step; reltol 4e-4 carried sf_cold through and stopped typ at 5.05 us.
+tran 1n 28.5u 0 4n
 let last = length(time) - 1
 if time[last] lt 28.49u
   echo "bench: the transient stopped before its end"

@@ -982,7 +982,7 @@ Pins
 Read
 ----
 
-A read follows etfuse's sequence. After reset release the controller lets the path settle for eight cycles with the mode's leg selected, calibrates against that leg with the five-trial search, then reads the 64 fuses row by row with the code held, two cycles a fuse. Each row starts with one settle step, with the row's wlr raised and column 0 selected and its strobe dropped, so the read takes 72 steps, and valid rises 16.4 us after reset release. The array bench starts from the operating point with the supplies up and reset held for 1.5 us, and its power_up figure (17.9 us) counts those 1.5 us, as etfuse's read bench counts its supply ramp and reset. wlr of a row stays at vdd for its eight reads, and every column that is neither read nor programmed has its bl held at vss.
+A read follows etfuse's sequence. After reset release the controller lets the path settle for eight cycles with the mode's leg selected, calibrates against that leg with the five-trial search, then reads the 64 fuses row by row with the code held, two cycles a fuse. Each row starts with one settle step, with the row's wlr raised and column 0 selected and its strobe dropped, so the read takes 72 steps, and valid rises 16.4 us after reset release. The array bench starts from the operating point with vdd up, brings vqps up from 0 V over the first microsecond and holds reset for 1.5 us, and its power_up figure (17.9 us) counts those 1.5 us, as etfuse's read bench counts its supply ramp and reset. wlr of a row stays at vdd for its eight reads, and every column that is neither read nor programmed has its bl held at vss.
 
 Margin modes
 ------------
