@@ -1072,7 +1072,7 @@ rst_n must be low from before vdd rises until vdd is within 1.08 to 1.32 V, and 
 
 Programming needs vdd within 1.08 to 1.32 V and vqps within 3.0 to 3.3 V for the whole pulse. The kit rates its 3.3 V devices at a gate-source voltage of 3.3 V at most (process specification, sections 2.4 and 2.5), so the corners run vqps at 3.0 V (slow_cold, slow_hot) and 3.3 V (typ, fast_hot, sf_cold). A read is right with vqps at 0 V or at 3.0 to 3.3 V, and vqps should not move during the reads.
 
-The program bench brings vqps up with vdd present, runs a pulse on fuse 63 (the most wire, its link at 200 ohm) and one on fuse 0 (the least wire, its link at 50 ohm), reads fuse 63 with vqps present, ramps each supply with the other present and vqps with vdd at 0 V (2 us ramps), and sweeps vqps up with vdd present and then vdd down with vqps present in DC, the limit of a slow ramp, every input low. Figures from the sign-off run that ``.ci/run`` made on commit c48d81d (schematic array):
+The program bench brings vqps up with vdd present, runs a pulse on fuse 63 (the most wire, its link at 200 ohm) and one on fuse 0 (the least wire, its link at 50 ohm), reads fuse 63 with vqps present, ramps each supply with the other present and vqps with vdd at 0 V (2 us ramps), and sweeps vqps up with vdd present and then vdd down with vqps present in DC, the limit of a slow ramp, every input low. Figures from the sign-off run that ``.ci/run`` made on commit 30d8a0c (schematic array):
 
 .. list-table::
    :header-rows: 1
@@ -1087,36 +1087,36 @@ The program bench brings vqps up with vdd present, runs a pulse on fuse 63 (the 
    * - typ
      - 12.49 mA
      - 5.01 us
-     - 14.05 mA, 16.88 mA
+     - 14.05 mA, 16.86 mA
      - 28.7 uA
-     - 3.341 V
+     - 3.340 V
      - 1.303 V
    * - slow_cold
      - 11.56 mA
      - 4.98 us
-     - 12.97 mA, 15.96 mA
-     - 31.1 uA
+     - 12.97 mA, 15.79 mA
+     - 31.2 uA
      - 3.054 V
      - 1.220 V
    * - fast_hot
      - 12.23 mA
-     - 5.01 us
-     - 14.74 mA, 16.67 mA
-     - 25.1 uA
-     - 3.351 V
+     - 5.02 us
+     - 14.74 mA, 16.64 mA
+     - 25.8 uA
+     - 3.352 V
      - 1.441 V
    * - slow_hot
      - 10.68 mA
-     - 4.94 us
-     - 12.64 mA, 13.96 mA
-     - 27.4 uA
-     - 3.037 V
+     - 4.95 us
+     - 12.64 mA, 13.91 mA
+     - 32.7 uA
+     - 3.041 V
      - 1.173 V
    * - sf_cold
      - 12.59 mA
      - 5.00 us
-     - 13.45 mA, 17.58 mA
-     - 39.4 uA
+     - 13.45 mA, 17.22 mA
+     - 39.3 uA
      - 3.372 V
      - 1.186 V
    * - ff, 1.32 V, -40 C
@@ -1132,7 +1132,7 @@ The pulses run with the programmed links' blow model off, so that the path's cur
 Results
 -------
 
-The rows of ``signoff/etfuse64.toml`` with their figures at the five corners, from the sign-off run that ``.ci/run`` made on commit 7899bca, before the program path's eighth cut; the eighth cut's program figures are in the table under Power sequencing, its new rows (program_peak, hv_stress, path_mean) are not in this table, and its open items are in ``signoff/pending`` (schematic array blocks, etfuse's extracted bias and core), with vqps at 3.3 V at typ, fast_hot and sf_cold and at 3.0 V at slow_cold and slow_hot. The limits of the two locked rows are the specification's, the others the project's own.
+The rows of ``signoff/etfuse64.toml`` with their figures at the five corners, from the sign-off run that ``.ci/run`` made on commit 30d8a0c (schematic array blocks, etfuse's extracted bias and core), with vqps at 3.3 V at typ, fast_hot and sf_cold and at 3.0 V at slow_cold and slow_hot. The array bench's runs at typ and fast_hot passed their time-out in that run, and their figures come from ``signoff sim`` of the same deck; the path rows' figures at the corner where each is better come from ``signoff sim`` of the same seeds. hv_stress is unmet and stands in ``signoff/pending``. The limits of the two locked rows are the specification's, the others the project's own.
 
 .. list-table::
    :header-rows: 1
@@ -1181,34 +1181,52 @@ The rows of ``signoff/etfuse64.toml`` with their figures at the five corners, fr
      - 1
      - 1
      - 1
-     - prog_ok after fuse 63's pulse in the array run
+     - prog_ok after fuse 63's pulse in the array run, read on the rise of prog_done after a pulse of 8 mA or more for 1 us or more
    * - program_current (the project's own)
      - us
      - at least 4
-     - 4.99
+     - 5.01
      - 4.98
-     - 4.98
-     - 4.93
-     - 4.99
-     - time of the 5 us pulse at 10 mA or more, blow model off; least current 18.96, 17.94, 16.60, 11.59, 23.35 mA
+     - 5.02
+     - 4.95
+     - 5.00
+     - time of fuse 63's 5 us pulse at 10 mA or more, 200 ohm link, hot wires with their vias and contacts, blow model off; least current 12.49, 11.56, 12.23, 10.68, 12.59 mA
+   * - program_peak (the project's own)
+     - mA
+     - at most 20
+     - 16.86
+     - 15.79
+     - 16.64
+     - 13.91
+     - 17.22
+     - largest current of either pulse, fuse 0 with a 50 ohm link; 19.37 mA at ff, 1.32 V, -40 C (program_peak_cold)
    * - program_disturb (the project's own)
      - uA
      - at most 100
-     - 16.4
-     - 14.8
-     - 14.0
-     - 8.8
-     - 18.5
-     - largest current through another fuse in the pulse, or any fuse in the supply ramps
+     - 28.7
+     - 31.2
+     - 25.8
+     - 32.7
+     - 39.3
+     - largest current through another fuse in the pulses, or any fuse in the ramps and the DC sweep
    * - thin_oxide_stress (the project's own)
      - V
      - at most 1.45
-     - 1.254
-     - 1.152
-     - 1.369
-     - 1.130
-     - 1.143
-     - largest voltage across two terminals of a thin-oxide device, pulse and ramps
+     - 1.303
+     - 1.220
+     - 1.441
+     - 1.173
+     - 1.186
+     - largest voltage across two terminals of a thin-oxide device, pulses, ramps and DC sweep
+   * - hv_stress (the project's own)
+     - V
+     - at most 3.3
+     - 3.340
+     - 3.054
+     - 3.352
+     - 3.041
+     - 3.372
+     - largest gate-source or gate-drain voltage of a 3.3 V device, pulses, ramps, read with vqps present and DC sweep; unmet with vqps at 3.3 V (``signoff/pending``)
    * - verify_normal_read (the project's own)
      -  
      - at least 1
@@ -1230,48 +1248,39 @@ The rows of ``signoff/etfuse64.toml`` with their figures at the five corners, fr
    * - margin_high_vqps0, margin_high_vqps (the project's own)
      - %
      - at most 5
-     - 0.05, 0.05
-     - 0.05, 0.05
-     - 0.01, 0.01
-     - 0.04, 0.04
-     - 0.05, 0.05
-     - trip against 2 Rcal, vqps at 0 V and at 3.6 V: 16.00, 17.43, 14.70, 17.94, 15.86 kohm
+     - 0.010, 0.010
+     - 0.008, 0.008
+     - 0.032, 0.031
+     - 0.014, 0.014
+     - 0.009, 0.009
+     - trip against 2 Rcal, vqps at 0 V and at 3.3 V: 16.01, 17.44, 14.71, 17.95, 15.87 kohm
    * - margin_low_vqps0, margin_low_vqps (the project's own)
      - %
      - at most 5
-     - 0.21, 0.21
-     - 0.21, 0.21
-     - 0.22, 0.22
-     - 0.19, 0.19
-     - 0.22, 0.22
-     - trip against Rcal/2, vqps at 0 V and at 3.6 V: 3.99, 4.35, 3.67, 4.48, 3.96 kohm
+     - 0.009, 0.009
+     - 0.010, 0.010
+     - 0.022, 0.021
+     - 0.006, 0.006
+     - 0.001, 0.001
+     - trip against Rcal/2, vqps at 0 V and at 3.3 V: 4.00, 4.36, 3.68, 4.49, 3.97 kohm
    * - input_headroom (the project's own)
      - mV
      - at most 200
-     - 173.0
-     - 187.6
+     - 172.7
+     - 186.4
      - 162.3
-     - 196.4
-     - 172.2
-     - ncom at the low threshold; the trim takes up 5.5, 8.8, 6.3, 10.6 and 7.4 mV there
+     - 195.0
+     - 171.2
+     - highest input at a threshold; the trim takes up 5.7, 8.7, 6.6, 10.5, 7.5 mV at the low threshold
    * - pattern_leakage (the project's own)
      - mV
      - at most 0.08
      - -
      - -
-     - 0.067
+     - 0.027
      - -
      - -
-     - trip move between every other fuse intact and open (1 Tohm), 3.3 ohm
-   * - path_mismatch (the project's own)
-     - mV
-     - at most 0.12
-     - -
-     - 0.065
-     - -
-     - -
-     - -
-     - sigma of 20 seeds; mean 0.17 mV, from the wires that the legs do not copy
+     - trip move between every other fuse intact and open
    * - wlp_rise (the project's own)
      - us
      - at most 1
@@ -1279,8 +1288,8 @@ The rows of ``signoff/etfuse64.toml`` with their figures at the five corners, fr
      - -
      - -
      - -
-     - 0.090
-     - wlp within 50 mV of vqps after its input edge; falls in 40 ns
+     - 0.175
+     - wlp within 50 mV of vqps after its input edge
    * - wlp_off_ramp (the project's own)
      - mV
      - at most 100
@@ -1288,12 +1297,30 @@ The rows of ``signoff/etfuse64.toml`` with their figures at the five corners, fr
      - -
      - -
      - -
-     - 1.3
+     - 0.92
      - highest wlp while either supply ramps
+   * - path_mismatch (the project's own)
+     - mV
+     - at most 0.12
+     - -
+     - 0.064
+     - 0.029
+     - -
+     - -
+     - sigma of 20 seeds of fuse 63's series drops against the normal leg's copies
+   * - path_mean (the project's own)
+     - mV
+     - -0.05 to 0.05
+     - -
+     - -0.009
+     - -0.016
+     - -
+     - -
+     - mean of the same 20 seeds
    * - logic_bench
      - failures
      - at most 0
-     - 0 of 795 checks
+     - 0 of 909 checks
      - -
      - -
      - -
@@ -1311,7 +1338,7 @@ The rows of ``signoff/etfuse64.toml`` with their figures at the five corners, fr
    * - setup_slack
      - ns
      - at least 0
-     - 4.15
+     - 4.127
      - -
      - -
      - -
@@ -1320,7 +1347,7 @@ The rows of ``signoff/etfuse64.toml`` with their figures at the five corners, fr
    * - hold_slack
      - ns
      - at least 0
-     - 0.113
+     - 0.099
      - -
      - -
      - -
@@ -1334,9 +1361,9 @@ The rows of ``signoff/etfuse64.toml`` with their figures at the five corners, fr
      - -
      - -
      - -
-     - detailed route, 943 cells
+     - detailed route, 985 cells
 
-The read path's supply current in the array run is 109.6 uA at typ (analog path and kit cells, averaged over the reads from 14.5 us to valid; 100.8 to 119.9 uA over the corners). d_cosim draws none, and the flow's power report gives the controller 63.7 uA while reading and 13.8 uA after valid, so the part takes about 173 uA while reading, over the plan's 160 uA.
+The read path's supply current in the array run is 109.6 uA at typ (analog path and kit cells, averaged over the reads from 14.3 us to valid; 100.8 to 128.5 uA over the corners, the run of commit 30d8a0c and ``signoff sim`` at typ and fast_hot). d_cosim draws none, and the flow's power report gives the controller 64.6 uA while reading and 13.8 uA after valid, so the part takes about 174 uA while reading, over the plan's 160 uA.
 
 Benches
 -------

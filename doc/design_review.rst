@@ -881,13 +881,13 @@ The fifth cut and etfuse64's first cut were read as netlists, layouts and wavefo
      - moderate
      - Pc as the output of an hv PMOS mirror (1000u/1u from 10u/1u at 130 uA from the bias); the wire model at the metal's maximum with tc1 3500 ppm/K, 50 vias a change of layer and 67 contacts at each end of a link, 10 um lines; program_current with fuse 63 at 200 ohm, program_peak with fuse 0 at 50 ohm, and program_peak_cold at ff, 1.32 V, -40 C
      - program_current, program_peak, program_peak_cold; the planted fault etfuse64_pc_fixed_gate (column 0 without its mirror diode)
-     - met on the schematic: 10.68 mA least and 4.94 us at 10 mA or more at slow_hot, peaks 13.96 to 17.58 mA at the five corners and 19.37 mA at ff, -40 C (CI run of commit c48d81d); the fault is caught in ``signoff sim`` at typ (37.8 mA)
+     - met on the schematic: 10.68 mA least and 4.95 us at 10 mA or more at slow_hot, peaks 13.91 to 17.22 mA at the five corners and 19.37 mA at ff, -40 C (CI run of commit 30d8a0c); the fault etfuse64_pc_fixed_gate is caught in that run (40.9 mA at sf_cold in ``signoff sim``)
    * - 112 (plan review 55)
      - Offsets that calibration cannot see were judged by their sigma only, and fuse 63's 8.4 ohm of wire gave 0.17 mV of mean
      - moderate
      - Each leg carries a copy of the mean wire of the 64 read paths (``legwire``, written by ``spice/array64.py``); a row on the mean beside the sigma row, both at slow_cold and fast_hot
      - path_mismatch and path_mean
-     - met at fast_hot on the schematic: 0.038 mV sigma and 0.003 mV mean over 20 seeds (signoff sim while designing); at slow_cold the first seeds of the CI run of commit c48d81d gave -0.064 and -0.014 mV
+     - met on the schematic in the CI run of commit 30d8a0c: 0.064 mV sigma at slow_cold and -0.016 mV mean at fast_hot, the worst of 20 seeds at each of the two corners; every operating point is reached by a DC sweep of vqps from 0 V
    * - 113 (plan review 58)
      - The array's row and column program inputs came straight from d_cosim's bridges with 150 ps edges
      - minor
@@ -917,7 +917,7 @@ The fifth cut and etfuse64's first cut were read as netlists, layouts and wavefo
      - serious
      - The array and verify decks read prog_ok on the second rise of prog_done and count it only when the programmed link carried 8 mA or more for 1 us or more before it
      - program_verify and verify_rejects
-     - the verify deck gives prog_ok 0 with 1.01 us above 8 mA at typ, slow_cold, fast_hot and slow_hot (CI run of commit c48d81d); in that run the array deck stopped at typ and sf_cold and the verify deck at sf_cold, so program_verify and verify_rejects stand in signoff/pending
+     - the verify deck gives prog_ok 0 with 1.008 to 1.012 us above 8 mA at all five corners (CI run of commit 30d8a0c); the array deck gives prog_ok 1 at all five corners in ``signoff sim``, and at sf_cold, slow_cold and slow_hot in that CI run, whose runs at typ and fast_hot passed their time-out
    * - 118 (plan review 65)
      - The CPU budget had no line for slow ramps
      - serious

@@ -98,26 +98,29 @@ etfuse64 is the next product of the family: 64 fuses inside the IP, programmed o
 | array_function_typ | bits | at most 0 | 0 | - | - | - | - | one run: preset pattern, fuse 63 programmed and verified, then a read of all 64 |
 | array_function | bits | at most 0 | 0 | 0 | 0 | 0 | 0 | the same run at each corner |
 | power_up (the project's own) | us | at most 20 | 17.90 | 17.90 | 17.90 | 17.90 | 17.90 | reset release to valid, plus 1.5 us from the supplies to reset release |
-| program_verify (the project's own) | | at least 1 | 1 | 1 | 1 | 1 | 1 | prog_ok after fuse 63's pulse in the array run |
-| program_current (the project's own) | us | at least 4 | 4.99 | 4.98 | 4.98 | 4.93 | 4.99 | time of the 5 us pulse at 10 mA or more, blow model off; least current 18.96, 17.94, 16.60, 11.59, 23.35 mA |
-| program_disturb (the project's own) | uA | at most 100 | 16.4 | 14.8 | 14.0 | 8.8 | 18.5 | largest current through another fuse in the pulse, or any fuse in the supply ramps |
-| thin_oxide_stress (the project's own) | V | at most 1.45 | 1.254 | 1.152 | 1.369 | 1.130 | 1.143 | largest voltage across two terminals of a thin-oxide device, pulse and ramps |
-| verify_normal_read (the project's own) | | at least 1 | 1 | 1 | 1 | 1 | 1 | fuse 62 of the array run, a link preset to 10 kohm, its bit in the normal read |
-| verify_rejects (the project's own) | | at most 0 | 0 | 0 | 0 | 0 | 0 | prog_ok in the verify deck, whose pulse blows fuse 0 only to 10 kohm |
-| margin_high_vqps0, margin_high_vqps (the project's own) | % | at most 5 | 0.05, 0.05 | 0.05, 0.05 | 0.01, 0.01 | 0.04, 0.04 | 0.05, 0.05 | trip against 2 Rcal, vqps at 0 V and at 3.6 V: 16.00, 17.43, 14.70, 17.94, 15.86 kohm |
-| margin_low_vqps0, margin_low_vqps (the project's own) | % | at most 5 | 0.21, 0.21 | 0.21, 0.21 | 0.22, 0.22 | 0.19, 0.19 | 0.22, 0.22 | trip against Rcal/2, vqps at 0 V and at 3.6 V: 3.99, 4.35, 3.67, 4.48, 3.96 kohm |
-| input_headroom (the project's own) | mV | at most 200 | 172.5 | 186.8 | 162.0 | 195.6 | 171.2 | ncom at the low threshold; the trim takes up 5.5, 8.8, 6.3, 10.6 and 7.4 mV there |
-| pattern_leakage (the project's own) | mV | at most 0.08 | - | - | 0.067 | - | - | trip move between every other fuse intact and open (1 Tohm), 3.3 ohm |
-| path_mismatch (the project's own) | mV | at most 0.12 | - | 0.065 | - | - | - | sigma of 20 seeds; mean 0.17 mV, from the wires that the legs do not copy |
-| wlp_rise (the project's own) | us | at most 1 | - | - | - | - | 0.090 | wlp within 50 mV of vqps after its input edge; falls in 40 ns |
-| wlp_off_ramp (the project's own) | mV | at most 100 | - | - | - | - | 1.3 | highest wlp while either supply ramps |
-| logic_bench | failures | at most 0 | 0 of 795 checks | - | - | - | - | one run |
+| program_verify (the project's own) |  | at least 1 | 1 | 1 | 1 | 1 | 1 | prog_ok after fuse 63's pulse in the array run, read on the rise of prog_done after a pulse of 8 mA or more for 1 us or more |
+| program_current (the project's own) | us | at least 4 | 5.01 | 4.98 | 5.02 | 4.95 | 5.00 | time of fuse 63's 5 us pulse at 10 mA or more, 200 ohm link, hot wires with their vias and contacts, blow model off; least current 12.49, 11.56, 12.23, 10.68, 12.59 mA |
+| program_peak (the project's own) | mA | at most 20 | 16.86 | 15.79 | 16.64 | 13.91 | 17.22 | largest current of either pulse, fuse 0 with a 50 ohm link; 19.37 mA at ff, 1.32 V, -40 C (program_peak_cold) |
+| program_disturb (the project's own) | uA | at most 100 | 28.7 | 31.2 | 25.8 | 32.7 | 39.3 | largest current through another fuse in the pulses, or any fuse in the ramps and the DC sweep |
+| thin_oxide_stress (the project's own) | V | at most 1.45 | 1.303 | 1.220 | 1.441 | 1.173 | 1.186 | largest voltage across two terminals of a thin-oxide device, pulses, ramps and DC sweep |
+| hv_stress (the project's own) | V | at most 3.3 | 3.340 | 3.054 | 3.352 | 3.041 | 3.372 | largest gate-source or gate-drain voltage of a 3.3 V device, pulses, ramps, read with vqps present and DC sweep; unmet with vqps at 3.3 V (``signoff/pending``) |
+| verify_normal_read (the project's own) |  | at least 1 | 1 | 1 | 1 | 1 | 1 | fuse 62 of the array run, a link preset to 10 kohm, its bit in the normal read |
+| verify_rejects (the project's own) |  | at most 0 | 0 | 0 | 0 | 0 | 0 | prog_ok in the verify deck, whose pulse blows fuse 0 only to 10 kohm |
+| margin_high_vqps0, margin_high_vqps (the project's own) | % | at most 5 | 0.010, 0.010 | 0.008, 0.008 | 0.032, 0.031 | 0.014, 0.014 | 0.009, 0.009 | trip against 2 Rcal, vqps at 0 V and at 3.3 V: 16.01, 17.44, 14.71, 17.95, 15.87 kohm |
+| margin_low_vqps0, margin_low_vqps (the project's own) | % | at most 5 | 0.009, 0.009 | 0.010, 0.010 | 0.022, 0.021 | 0.006, 0.006 | 0.001, 0.001 | trip against Rcal/2, vqps at 0 V and at 3.3 V: 4.00, 4.36, 3.68, 4.49, 3.97 kohm |
+| input_headroom (the project's own) | mV | at most 200 | 172.7 | 186.4 | 162.3 | 195.0 | 171.2 | highest input at a threshold; the trim takes up 5.7, 8.7, 6.6, 10.5, 7.5 mV at the low threshold |
+| pattern_leakage (the project's own) | mV | at most 0.08 | - | - | 0.027 | - | - | trip move between every other fuse intact and open |
+| wlp_rise (the project's own) | us | at most 1 | - | - | - | - | 0.175 | wlp within 50 mV of vqps after its input edge |
+| wlp_off_ramp (the project's own) | mV | at most 100 | - | - | - | - | 0.92 | highest wlp while either supply ramps |
+| path_mismatch (the project's own) | mV | at most 0.12 | - | 0.064 | 0.029 | - | - | sigma of 20 seeds of fuse 63's series drops against the normal leg's copies |
+| path_mean (the project's own) | mV | -0.05 to 0.05 | - | -0.009 | -0.016 | - | - | mean of the same 20 seeds |
+| logic_bench | failures | at most 0 | 0 of 909 checks | - | - | - | - | one run |
 | reset_test | unknown outputs | at most 0 | 0 | - | - | - | - | RTL and synthesised netlist |
-| setup_slack | ns | at least 0 | 4.15 | - | - | - | - | routed, slow Liberty, 5 % derate |
-| hold_slack | ns | at least 0 | 0.113 | - | - | - | - | routed, fast Liberty, 5 % derate |
-| route_violations | | at most 0 | 0 | - | - | - | - | detailed route, 943 cells |
+| setup_slack | ns | at least 0 | 4.127 | - | - | - | - | routed, slow Liberty, 5 % derate |
+| hold_slack | ns | at least 0 | 0.099 | - | - | - | - | routed, fast Liberty, 5 % derate |
+| route_violations | | at most 0 | 0 | - | - | - | - | detailed route, 985 cells |
 
-The table's figures come from the `signoff run` of `signoff/etfuse64.toml` that `.ci/run` made in a clean clone of commit f914021, before the program path's eighth cut, with only `../shared` beside it. The eighth cut makes Pc the output of a current mirror (1000u/1u from 10u/1u at 130 uA from the bias), runs every level shifter on vqps with only its wells on vmax, gives every 3.3 V device its rated length, holds Mp's program return at vdd in reads, models the wires with temperature, vias and contacts, copies the mean read-path wire into each leg, and gates the program lines with prog_en in the controller, which now raises prog_done when it is ready. Its program bench figures, from the CI run of commit c48d81d, are in the datasheet (Power sequencing): at least 10.68 mA and 4.94 us at 10 mA or more with a 200 ohm link at slow_hot, peaks of 13.96 to 17.58 mA at the five corners and 19.37 mA at ff, 1.32 V, -40 C, and at most 40.9 uA through any other fuse, the DC sweep included. In that run the array deck stopped with "timestep too small" at typ and sf_cold and the verify deck at sf_cold, so the rows they judge stand in `signoff/pending`, as does hv_stress, which is 3.34 to 3.37 V at the corners with vqps at 3.3 V against the 3.3 V rating. The rest of the table's etfuse64 rows were not run again for this page.
+The table's figures come from the `signoff run` of `signoff/etfuse64.toml` that `.ci/run` made in a clean clone of commit 30d8a0c with only `../shared` beside it (schematic array blocks, etfuse's extracted bias and core), except the array bench's runs at typ and fast_hot, which passed their time-out in that run and come from `signoff sim` of the same commit's deck. The path rows' two corners come from the same fixed seeds: the run's report gives the worse figure of each row (0.064 mV sigma at slow_cold, -0.016 mV mean at fast_hot), and `signoff sim` gave those and the other corner's. vqps is at 3.3 V at typ, fast_hot and sf_cold and at 3.0 V at slow_cold and slow_hot. hv_stress is unmet with vqps at 3.3 V and stands in `signoff/pending`, with CI's CPU and time budget and the other open items.
 
 ## Sign-off
 
@@ -134,52 +137,52 @@ make typ test
 
 The first installs the packages that the tests, the model and the plots import. The second builds the controller library and its gate netlist, draws the sense core, the bias and the front end, runs the read bench at typ on their extracted netlists and prints the trim code and the data, then runs the Python tests. `make -j4 check` is what CI runs: the build and the layouts with their simulation netlists side by side, pytest, the centroid checks, then `signoff run` on every configuration in `signoff/` (the three drawn blocks, `etfuse.toml` and `etfuse64.toml`) all at once, each into its own log in `build/logs/`, which is printed whole in a fixed order. It fails if any of them fails. While they run, `doc/cpu_sampler.py` records the CPU time of every ngspice process, and the CPU tables of each configuration's runs are drawn from that record, followed by `signoff/pending`. `make corners` runs the read bench at the three corners, `make mc` the calibrate-and-read bench with 20 fixed seeds at each corner, `make logic` the controller's bench, the reset test (failing on any failed check or unknown output), the cosim smoke deck and the flow, `make centroid` the centroid checks of the three drawn blocks, `make wires` the wire check of the drawn read paths (`python3 -m etfuse.wires --cell front` prints each fuse path's wire and its shift against the Rcal path at 125 C and the metal's maximum and fails over 10 ohm, `--cell bias` the mirror units' source drops and the branch ratio error they make), `make flow` the flow alone, and `make core` draws the core, runs `signoff run signoff/core.toml` (DRC, LVS, extraction and core_gain) and reruns the read bench at typ on the extracted core.
 
-For etfuse64, `make logic64` runs its controller's bench, its reset test and its flow, and `signoff sim signoff/etfuse64.toml array --corner typ` runs the array bench at typ: the preset pattern, the far-corner fuse programmed and verified, then a reset and a read of all 64 (about 21 minutes of one core on the machine of the CI run below). Any other bench of `signoff/etfuse64.toml` runs the same way at any of its five corners. `python3 spice/array64.py` writes `spice/array64.spice` from the floor plan's figures in the script.
+For etfuse64, `make logic64` runs its controller's bench, its reset test and its flow, and `signoff sim signoff/etfuse64.toml array --corner typ` runs the array bench at typ: the preset pattern, the far-corner fuse programmed and verified, then a reset and a read of all 64 (about 33 minutes of one core on the machine of the CI run below). Any other bench of `signoff/etfuse64.toml` runs the same way at any of its five corners. `python3 spice/array64.py` writes `spice/array64.spice` from the floor plan's figures in the script.
 
 `python3 -m etfuse.model --corner ss --seeds 2000` prints the model's read yield against sense margin at slow_cold (a corner's own name or its process, tt, ss or ff) from 2000 drawn parts, with its parameters, where each came from, and the CPU time of its block runs and of its draws apart. Without `--seeds` it draws 200,000 parts, which the datasheet's 99.9 % margins use (about 3 s of draws). With `--trip build/signoff/etfuse` it takes the untrimmed offset and the residue between calibration and the reads (mean and spread) from the trip bench's samples of a sign-off run at the same corner, lists the samples whose calibration ran out of codes (cal_err 1) and leaves them out of the residue, and adds the held-code column; without it the offset is the preamp's DC null and only the trimmed figures are printed. It runs its block simulations through `signoff sim` in `build/model/CORNER` (or `--out FOLDER`), about 4 minutes of one core on the machine of the CI run below, with 20 mismatch draws for the calibration input and the offsets; `--draws 100` takes 100 (about 12 minutes), which the datasheet's 99.9 % points use, since 20 draws leave about 16 % on each sigma. `--plot FILE` writes the curve. The plots in `doc/` are drawn by `python3 doc/plots.py` (reruns of the read and preamp benches), `python3 doc/results_plots.py build/signoff/etfuse` (from a sign-off run) and `doc/layout_plot.py` (the klayout module, in `$PYTHON_EXE`).
 
 ## CPU time
 
-The final `.ci/run`, on commit f914021 in a clean clone with only `../shared` beside it, an empty HOME and CI=true, exited 0 after 61.0 minutes (3,658 s) on 8 cores and 27,819 s of CPU (user and system time of every process, from `/usr/bin/time` and from `.ci/run`'s own closing lines). The budget is stated in units of one mc sample at the second cut's settings (commit 45ab351) on the same machine, because machines here differ by up to 4.5 times in speed. CI runs many simulations at a time, so the unit is the loaded one: eight copies of that sample (typ, no mismatch, whole `signoff sim` process) run together on this machine, otherwise idle, took 115.0 to 122.0 s of CPU each, 117.1 s on average (measured in the sixth cut and not repeated). The last landing measured 182.8 s on its machine. The final run is therefore 237.6 units: 126.7 for etfuse's benches, 101.5 for etfuse64's, 1.8 for the three block configurations and 7.6 for the build, the layouts, pytest, the centroid and wire checks and the rest. The budget is 153 units and 70 minutes on the last landing's machine, which is 44.8 minutes on this one (70 x 117.1 / 182.8), so both are missed, and `signoff/pending` lists them with the attempts (design notes, "Simulation cost, sixth cut"). Against the sixth cut's 189.0 units, this cut adds the trip bench's longer samples (more of its calibrations end away from code 16, so more samples take two runs), bias_settle's three pin currents and the verify deck's tighter reltol. The first clean-clone run of this cut, on commit a87beb6, failed only in etfuse64's verify deck, which stopped at typ (design notes, "The verify deck with the precharged bias").
+The last `.ci/run` made here, on commit 30d8a0c in a clean clone with only `../shared` beside it, an empty HOME and CI=true, exited 2 after 71.8 minutes (4,307 s) on 8 cores and 31,608 s of CPU (user and system time of every process, from `/usr/bin/time` and from `.ci/run`'s own closing lines). Every configuration passed but etfuse64, whose array runs at typ and fast_hot had not finished after their 60-minute time-out: with etfuse's and etfuse64's simulations sharing the 8 cores, each array run got a little over half a core for its 1,982 s of CPU. The array bench's time-out is now 120 minutes, and `make check` runs etfuse's configuration at a lower priority so that the long array and verify runs are not starved; neither change has been through a CI run here. The budget is stated in units of one mc sample at the second cut's settings (commit 45ab351) on the same machine, because machines here differ by up to 4.5 times in speed. CI runs many simulations at a time, so the unit is the loaded one: eight copies of that sample (typ, no mismatch, whole `signoff sim` process) run together on this machine, otherwise idle, took 115.0 to 122.0 s of CPU each, 117.1 s on average (measured in the sixth cut and not repeated). An earlier landing measured 182.8 s on its machine. The run is therefore 269.9 units, with two array runs cut short: 103.6 for etfuse's benches, 143.9 for etfuse64's, 2.0 for the three block configurations and the rest for the build, the layouts, pytest, the centroid and wire checks. The budget is 153 units and 70 minutes on that landing's machine, which is 44.8 minutes on this one (70 x 117.1 / 182.8), so both are missed, and `signoff/pending` lists them with the attempts (design notes, "Simulation cost, sixth cut").
 
-`make check` runs the five configurations side by side, so for most of the run two of them each kept eight simulations going on the 8 cores, and the longest single run, an array bench, took 1,581 s of CPU (13.5 units). That load does not raise a run's CPU here: sixteen copies of the unit's sample at once took 108.2 to 119.6 s each, 113.6 s on average, against 117.1 s for eight. The tables below give each bench's CPU, drawn up by `python3 doc/cpu_table.py build/signoff/etfuse 117.1 --cpu build/logs/ngspice_cpu.tsv` (and `build/signoff/etfuse64`) from the CPU of every ngspice process that `doc/cpu_sampler.py` recorded during the run, added up by run folder. The trip, trim, patterns, margin, powerdown and flow benches of etfuse print their own CPU, and so do mc, read, fuses, resistances and supply_step, which run through the project's deck runner. Units are those of 117.1 s.
+`make check` runs the five configurations side by side, so for most of the run two of them each kept eight simulations going on the 8 cores, and the longest single run, an array bench cut short by its time-out, took 2,011 s of CPU (17.2 units). That load does not raise a run's CPU here: sixteen copies of the unit's sample at once took 108.2 to 119.6 s each, 113.6 s on average, against 117.1 s for eight. The tables below give each bench's CPU, drawn up by `python3 doc/cpu_table.py build/signoff/etfuse 117.1 --cpu build/logs/ngspice_cpu.tsv` (and `build/signoff/etfuse64`) from the CPU of every ngspice process that `doc/cpu_sampler.py` recorded during the run, added up by run folder. The trip, trim, patterns, margin, powerdown and flow benches of etfuse print their own CPU, and so do mc, read, fuses, resistances and supply_step, which run through the project's deck runner. Units are those of 117.1 s.
 
 | bench | samples or runs | ngspice runs | CPU time, all runs | mean a sample | longest sample | units |
 |---|---|---|---|---|---|---|
-| flow | 1 | 0 | 2.7 min | 162 s | 162 s | 1.4 |
-| fuses | 3 | 3 | 3.9 min | 78 s | 80 s | 2.0 |
-| latch | 60 | 60 | 14.1 min | 14 s | 17 s | 7.2 |
+| flow | 1 | 0 | 2.3 min | 140 s | 140 s | 1.2 |
+| fuses | 3 | 3 | 3.2 min | 64 s | 69 s | 1.6 |
+| latch | 60 | 60 | 11.4 min | 11 s | 15 s | 5.8 |
 | logic | 1 | 0 | 0.0 min | 1 s | 1 s | 0.0 |
-| margin | 3 | 6 | 5.1 min | 102 s | 104 s | 2.6 |
-| mc | 120 | 121 | 113.6 min | 57 s | 122 s | 58.2 |
-| noise | 3 | 3 | 1.4 min | 28 s | 29 s | 0.7 |
-| patterns | 1 | 2 | 1.9 min | 115 s | 115 s | 1.0 |
-| powerdown | 1 | 2 | 2.3 min | 138 s | 138 s | 1.2 |
-| preamp | 1 | 1 | 0.2 min | 10 s | 10 s | 0.1 |
-| read | 3 | 3 | 3.6 min | 73 s | 76 s | 1.8 |
-| reset | 1 | 0 | 0.1 min | 4 s | 4 s | 0.1 |
-| resistances | 3 | 3 | 3.9 min | 77 s | 79 s | 2.0 |
-| supply_step | 2 | 2 | 2.3 min | 68 s | 70 s | 1.2 |
-| trim | 3 | 6 | 2.9 min | 58 s | 68 s | 1.5 |
-| trip | 60 | 98 | 89.2 min | 89 s | 191 s | 45.7 |
-| all benches | | | 4.12 h | | | 126.7 |
+| margin | 3 | 6 | 4.6 min | 92 s | 95 s | 2.4 |
+| mc | 120 | 121 | 94.0 min | 47 s | 79 s | 48.2 |
+| noise | 3 | 3 | 1.1 min | 23 s | 23 s | 0.6 |
+| patterns | 1 | 2 | 1.7 min | 100 s | 100 s | 0.9 |
+| powerdown | 1 | 2 | 1.9 min | 114 s | 114 s | 1.0 |
+| preamp | 1 | 1 | 0.1 min | 9 s | 9 s | 0.1 |
+| read | 3 | 3 | 3.8 min | 76 s | 77 s | 1.9 |
+| reset | 1 | 0 | 0.1 min | 5 s | 5 s | 0.1 |
+| resistances | 3 | 3 | 3.4 min | 69 s | 72 s | 1.7 |
+| supply_step | 2 | 2 | 2.1 min | 64 s | 66 s | 1.1 |
+| trim | 3 | 6 | 2.6 min | 51 s | 60 s | 1.3 |
+| trip | 60 | 98 | 69.6 min | 70 s | 133 s | 35.7 |
+| all benches | | | 3.37 h | | | 103.6 |
 
-A trip sample takes one run when calibration ends at code 16 and two otherwise. Four runs stopped under trapezoidal integration and were rerun with gear (mc/fast_hot_margin_0.003_sample_3, trip/fast_hot_sample_7, trip/slow_cold_sample_9, trip/typ_sample_19), which the ngspice runs column counts. The block configurations' benches (bias_settle 1.2 units, front_settle 0.7 and core_gain 0.1) are not in these tables. The model and trim_transient benches are not run by `signoff run`, because no row reads them.
+A trip sample takes one run when calibration ends at code 16 and two otherwise. Four runs stopped under trapezoidal integration and were rerun with gear (mc/fast_hot_margin_0.003_sample_3, trip/fast_hot_sample_7, trip/slow_cold_sample_9, trip/typ_sample_19), which the ngspice runs column counts. The block configurations' benches (bias_settle 1.3 units, front_settle 0.7 and core_gain 0.1) are not in these tables. The model and trim_transient benches are not run by `signoff run`, because no row reads them.
 
 etfuse64's benches:
 
 | bench | samples or runs | ngspice runs | CPU time, all runs | mean a sample | longest sample | units |
 |---|---|---|---|---|---|---|
-| array | 5 | 5 | 125.7 min | 1509 s | 1581 s | 64.4 |
-| flow | 1 | 0 | 5.9 min | 354 s | 354 s | 3.0 |
-| leakage | 1 | 1 | 0.8 min | 50 s | 50 s | 0.4 |
-| logic | 1 | 0 | 0.1 min | 6 s | 6 s | 0.1 |
-| margin | 5 | 5 | 8.8 min | 105 s | 128 s | 4.5 |
-| path_match | 20 | 20 | 12.3 min | 37 s | 42 s | 6.3 |
-| program | 5 | 5 | 3.3 min | 39 s | 44 s | 1.7 |
-| reset | 1 | 0 | 0.6 min | 35 s | 35 s | 0.3 |
+| array | 5 | 5 | 165.2 min | 1982 s | 2011 s | 84.6 |
+| flow | 1 | 0 | 4.5 min | 271 s | 271 s | 2.3 |
+| leakage | 1 | 1 | 0.7 min | 41 s | 41 s | 0.4 |
+| logic | 1 | 0 | 0.0 min | 2 s | 2 s | 0.0 |
+| margin | 5 | 5 | 9.2 min | 111 s | 155 s | 4.7 |
+| path_match | 40 | 40 | 24.0 min | 36 s | 57 s | 12.3 |
+| program | 6 | 6 | 19.8 min | 198 s | 206 s | 10.1 |
+| reset | 1 | 0 | 0.2 min | 13 s | 13 s | 0.1 |
 | row_driver | 1 | 1 | 0.0 min | 2 s | 2 s | 0.0 |
-| verify | 5 | 5 | 40.5 min | 486 s | 517 s | 20.8 |
-| all benches | | | 3.30 h | | | 101.5 |
+| verify | 5 | 5 | 57.2 min | 686 s | 784 s | 29.3 |
+| all benches | | | 4.68 h | | | 143.9 |
 
-The array bench is two thirds of it: 1.45 us of sizing and 28.5 us of the whole array, bias, core and controller at 10 MHz, one program pulse with its verify and one read of all 64, at about 43 s of CPU a simulated microsecond. The verify bench now ends at 11.2 us instead of 14.6 us. The plan gives etfuse64's benches 75 units, and they took 85.0. The faults add the program bench at five corners under the Mi fault, one logic bench run, the read bench at typ under the reversed select, the trim bench at three corners under the DAC fault and the layout checks of the block faults: 327 s of ngspice in all.
+The array bench is more than half of it: 1.45 us of sizing and 28.5 us of the whole array, bias, core and controller at 10 MHz, one program pulse with its verify and one read of all 64, at about 66 s of CPU a simulated microsecond with its main run's largest step at 4 ns, against about 43 s in the CI run of commit f914021. The verify bench took 686 s a run against 486 s there. path_match's operating points, reached by DC sweeps of vqps, took 36 s a seed. The plan gives etfuse64's benches 75 units, and they took 143.9 with two array runs cut short. The faults add the program bench at the five corners and at fast_hot, -40 C under the Pc and Mi faults, one logic bench run, the read bench at typ under the reversed select, the trim bench at three corners under the DAC fault and the layout checks of the block faults.
