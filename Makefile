@@ -89,10 +89,6 @@ wires: layout
 # everything CI runs: build, tests, the cosim smoke deck, every configuration in signoff/, and the open items
 # The configurations run side by side, each into its own log, which is printed whole in a fixed order.
 CONFIGS = $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
-# etfuse's many short runs yield the cores to etfuse64's array and verify runs, the longest of the
-# whole check: sharing the cores evenly, two array runs passed their time-out in the CI run of
-# commit 30d8a0c
-YIELDING = signoff/etfuse.toml
 
 check: build layout test centroid wires
 	@status=0; mkdir -p build/logs; \
@@ -101,8 +97,7 @@ check: build layout test centroid wires
 	pids=""; \
 	for config in $(CONFIGS); do \
 	  name=$$(basename $$config .toml); \
-	  prio=""; case " $(YIELDING) " in *" $$config "*) prio="nice -n 10";; esac; \
-	  MAKEFLAGS= MFLAGS= $$prio $(SIGNOFF) run $$config > build/logs/$$name.log 2>&1 & pids="$$pids $$!:$$name"; \
+	  MAKEFLAGS= MFLAGS= $(SIGNOFF) run $$config > build/logs/$$name.log 2>&1 & pids="$$pids $$!:$$name"; \
 	done; \
 	for entry in $$pids; do \
 	  wait $${entry%%:*} || { echo "check: signoff run of $${entry#*:} failed" >&2; status=1; }; \

@@ -143,7 +143,7 @@ For etfuse64, `make logic64` runs its controller's bench, its reset test and its
 
 ## CPU time
 
-The last `.ci/run` made here, on commit 30d8a0c in a clean clone with only `../shared` beside it, an empty HOME and CI=true, exited 2 after 71.8 minutes (4,307 s) on 8 cores and 31,608 s of CPU (user and system time of every process, from `/usr/bin/time` and from `.ci/run`'s own closing lines). Every configuration passed but etfuse64, whose array runs at typ and fast_hot had not finished after their 60-minute time-out: with etfuse's and etfuse64's simulations sharing the 8 cores, each array run got a little over half a core for its 1,982 s of CPU. The array bench's time-out is now 120 minutes, and `make check` runs etfuse's configuration at a lower priority so that the long array and verify runs are not starved; neither change has been through a CI run here. The budget is stated in units of one mc sample at the second cut's settings (commit 45ab351) on the same machine, because machines here differ by up to 4.5 times in speed. CI runs many simulations at a time, so the unit is the loaded one: eight copies of that sample (typ, no mismatch, whole `signoff sim` process) run together on this machine, otherwise idle, took 115.0 to 122.0 s of CPU each, 117.1 s on average (measured in the sixth cut and not repeated). An earlier landing measured 182.8 s on its machine. The run is therefore 269.9 units, with two array runs cut short: 103.6 for etfuse's benches, 143.9 for etfuse64's, 2.0 for the three block configurations and the rest for the build, the layouts, pytest, the centroid and wire checks. The budget is 153 units and 70 minutes on that landing's machine, which is 44.8 minutes on this one (70 x 117.1 / 182.8), so both are missed, and `signoff/pending` lists them with the attempts (design notes, "Simulation cost, sixth cut").
+The last `.ci/run` made here, on commit 30d8a0c in a clean clone with only `../shared` beside it, an empty HOME and CI=true, exited 2 after 71.8 minutes (4,307 s) on 8 cores and 31,608 s of CPU (user and system time of every process, from `/usr/bin/time` and from `.ci/run`'s own closing lines). Every configuration passed but etfuse64, whose array runs at typ and fast_hot had not finished after their 60-minute time-out: with etfuse's and etfuse64's simulations sharing the 8 cores, each array run got a little over half a core for its 1,982 s of CPU. The array bench's time-out is now 120 minutes, which has not been through a CI run here. The budget is stated in units of one mc sample at the second cut's settings (commit 45ab351) on the same machine, because machines here differ by up to 4.5 times in speed. CI runs many simulations at a time, so the unit is the loaded one: eight copies of that sample (typ, no mismatch, whole `signoff sim` process) run together on this machine, otherwise idle, took 115.0 to 122.0 s of CPU each, 117.1 s on average (measured in the sixth cut and not repeated). An earlier landing measured 182.8 s on its machine. The run is therefore 269.9 units, with two array runs cut short: 103.6 for etfuse's benches, 143.9 for etfuse64's, 2.0 for the three block configurations and the rest for the build, the layouts, pytest, the centroid and wire checks. The budget is 153 units and 70 minutes on that landing's machine, which is 44.8 minutes on this one (70 x 117.1 / 182.8), so both are missed, and `signoff/pending` lists them with the attempts (design notes, "Simulation cost, sixth cut").
 
 `make check` runs the five configurations side by side, so for most of the run two of them each kept eight simulations going on the 8 cores, and the longest single run, an array bench cut short by its time-out, took 2,011 s of CPU (17.2 units). That load does not raise a run's CPU here: sixteen copies of the unit's sample at once took 108.2 to 119.6 s each, 113.6 s on average, against 117.1 s for eight. The tables below give each bench's CPU, drawn up by `python3 doc/cpu_table.py build/signoff/etfuse 117.1 --cpu build/logs/ngspice_cpu.tsv` (and `build/signoff/etfuse64`) from the CPU of every ngspice process that `doc/cpu_sampler.py` recorded during the run, added up by run folder. The trip, trim, patterns, margin, powerdown and flow benches of etfuse print their own CPU, and so do mc, read, fuses, resistances and supply_step, which run through the project's deck runner. Units are those of 117.1 s.
 
