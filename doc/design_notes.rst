@@ -1136,7 +1136,7 @@ In the CI run of commit c48d81d the array deck stopped with "timestep too small"
 
 The stops at sf_cold came from the shifters' latch. With its PMOS at 0.5u/0.5u, the cascoded pull-down, whose gates sit at vdd (1.08 V there), could not overcome the PMOS with its gate at vss and 3.3 V across it: when a row's wlp turned on, its outb fell only to 2.6 V and stalled, and the latch flipped only when the other side's pull-down let go, 25 ns after the input, in one regeneration driven by a barely-on PMOS (a save-all rerun of the verify deck at sf_cold to 3.83 us, in which the stall showed and the run went through; the faulted program deck stopped the same way at 13.52 us, 23 ns after column 0's col_prog fell). The shifter alone showed the same stall at slow_cold (2.08 V) and slow_hot (1.56 V). The latch PMOS are now 0.5u/1u: the falling side is below 0.7 V 8 ns after the input at sf_cold and below 0.12 V at the other corners and at ff, -40 C, the output edges take 9 to 22 ns, and the latch nodes go at most 7 mV below vss (2 mV at 0.5u) and, as before, at most 18 mV above vq (shifter alone with its row driver and 200 fF on wlp, a scratch deck). With them, the verify deck ran through at all five corners with prog_ok 0 and the pulse above 8 mA for 1.01 us, the program deck at all five corners and at fast_hot, -40 C, and the faulted program deck at sf_cold (peak 40.9 mA); hv_stress is unchanged to within 2 mV (3.340 V at typ, 3.352 V at fast_hot, 3.372 V at sf_cold; signoff sim). The array deck at typ gave prog_ok 1, no wrong bit, the weak fuse's bit 1 and valid at 17.90 us. The array deck ran through at typ, slow_cold, fast_hot and slow_hot, but stopped at sf_cold at 16.7511 us, in the read, as a rising clock edge reached the strobe's kit clock gate (sg13g2_lgcp_1), with no recorded cause; a save-all rerun from 16.55 us went through that edge with steps no shorter than 2 ps. The same stop at the same time came with minbreak 1p and with a 2 ns print step. reltol 4e-4 carried sf_cold through and stopped typ at 5.05 us. A largest step of 4 ns in place of 5 ns in the main run carried every corner through (signoff sim at each corner: prog_ok 1 with the pulse above 8 mA for 1.006 to 1.008 us, no wrong bit, the weak fuse's bit 1, valid at 17.90 us). These stops move with any change of the deck's settings, so the array deck stays fragile at its clock edges, and each change to the array or its settings needs the deck run at all five corners before it lands.
 
-The CI run of commit 30d8a0c then failed on time alone. The array runs at sf_cold, slow_cold and slow_hot passed (prog_ok 1, no wrong bit, valid at 17.90 us), but those at typ and fast_hot had not finished after the bench's 60-minute time-out: with etfuse's and etfuse64's configurations each keeping eight simulations going on the 8 cores, an array run got a little over half a core for its 1,982 s of CPU (about 66 s a simulated microsecond at the 4 ns largest step, against 43 s in the CI run of commit f914021). The array bench's time-out is now 120 minutes, which has not been through a CI run here. Running etfuse's configuration at a lower priority was considered and left out: while etfuse64 keeps the 8 cores busy for its first 40 minutes, etfuse's longer runs (up to 133 s of CPU a trip sample) would get about a tenth of a core and could pass their own time-outs.
+The CI run of commit 30d8a0c then failed on time alone. The array runs at sf_cold, slow_cold and slow_hot passed (prog_ok 1, no wrong bit, valid at 17.90 us), but those at typ and fast_hot had not finished after the bench's 60-minute time-out: with etfuse's and etfuse64's configurations each keeping eight simulations going on the 8 cores, an array run got a little over half a core for its 1,982 s of CPU (about 66 s a simulated microsecond at the 4 ns largest step, against 43 s in the CI run of commit f914021). The array bench's time-out is now 120 minutes, which has not been through a CI run here; ``signoff run signoff/etfuse64.toml`` alone on commit 1387412, in the clean clone of that CI run, gave SIGNOFF OPEN in 42 minutes, with 26 of 27 rows met (hv_stress open), the array at all five corners and the three faults caught. Running etfuse's configuration at a lower priority was considered and left out: while etfuse64 keeps the 8 cores busy for its first 40 minutes, etfuse's longer runs (up to 133 s of CPU a trip sample) would get about a tenth of a core and could pass their own time-outs.
 
 One set of logic scripts
 ~~~~~~~~~~~~~~~~~~~~~~~~
