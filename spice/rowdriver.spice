@@ -53,8 +53,8 @@ XN2 m2   inb  vss vss sg13_hv_nmos w=6u  l=0.6u ng=1 as=2.04p ad=2.04p ps=12.68u
 XC2 out  vdd  m2  vss sg13_hv_nmos w=12u l=0.6u ng=2 as=4.08p ad=2.04p ps=24.68u pd=12.34u
 * 0.5u/1u: at 0.5u/0.5u the cascoded pull-down could not overcome the PMOS at the slow corners
 * (outb stalled at 2.6 V at sf, -40 C, vqps 3.3 V) and the latch flipped only when the other
-* side let go about 25 ns later, in a regeneration that stopped the transient; at 1u each side
-* falls below 0.12 V within 8 ns at every corner and at ff, -40 C
+* side let go about 25 ns later, in a regeneration that stopped the transient; at 1u the falling
+* side is below 0.7 V 8 ns after the input at sf, -40 C and below 0.12 V at the other corners
 XP1 outb out  vq  vmax sg13_hv_pmos w=0.5u l=1u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 XP2 out  outb vq  vmax sg13_hv_pmos w=0.5u l=1u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 
