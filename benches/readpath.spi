@@ -194,6 +194,15 @@ let switch_drop_mv = switch_drop * 1e3
 echo "cell_current_ua = $&cell_current_ua"
 echo "switch_drop_mv = $&switch_drop_mv"
 resume
+
+* the transient must reach its stop
+let last = length(time) - 1
+let t_reached = time[last]
+if t_reached lt $t_stop - 1p
+  echo "bench: the transient ended at $&t_reached s, short of its stop at $t_stop s"
+  quit 1
+end
+
 let supply = v(par_vdd)[0]
 let half = supply/2
 let m = vector(8)

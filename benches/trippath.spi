@@ -223,6 +223,14 @@ while k < 8
 end
 resume
 
+* the transient must reach its stop
+let last = length(time) - 1
+let t_reached = time[last]
+if t_reached lt $t_stop - 1p
+  echo "bench: the transient ended at $&t_reached s, short of its stop at $t_stop s"
+  quit 1
+end
+
 * data, code and flags at the end
 let last = length(time) - 1
 let valid_end = v(valid)[last] gt half_supply

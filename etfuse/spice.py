@@ -22,6 +22,7 @@ ERROR_MARKERS = (
     "Simulation interrupted",
     "Timestep too small",
     "timestep too small",
+    "simulation(s) aborted",
     "d_cosim failed to load simulation binary",
     "no such vector",
     "could not find",

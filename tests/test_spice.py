@@ -37,6 +37,7 @@ BROKEN = {
         )
     ],
     "no_analysis": [(b"No. of Data Rows : 1\n", b""), (b"No. of Data Rows : 5414\n", b"")],
+    "aborted": [(b"No. of Data Rows : 5414\n", b"No. of Data Rows : 5414\n\ntran simulation(s) aborted\n")],
 }
 
 
@@ -141,6 +142,7 @@ def test_good_log():
         ("error", "Error: measure"),
         ("timestep", "Timestep too small"),
         ("no_analysis", "no analysis"),
+        ("aborted", "simulation\\(s\\) aborted"),
     ],
 )
 def test_bad_log_fails(name, message):
@@ -341,3 +343,24 @@ def test_read_family_decks_carry_the_gear_switch(name):
     assert "Vpar_gear par_gear 0 {gear}" in text
     assert "option method=gear" in text
     assert "supply_op" not in text
+
+
+# end of the transient
+
+def end_check(name):
+    """The lines of a read-family deck that fail a transient ended short of its stop."""
+    lines = (ROOT / "benches" / name).read_text().splitlines()
+    start = lines.index("* the transient must reach its stop")
+    return lines[start:lines.index("end", start) + 1]
+
+
+@pytest.mark.parametrize("name", ["readpath.spi", "trippath.spi"])
+def test_read_family_end_check(tmp_path, name):
+    deck = (CASES / "transient_end.sp").read_text().replace("* end check", "\n".join(end_check(name)))
+    assert run(deck, tmp_path / "whole", ["vout"], kit=False)["vout"] == pytest.approx(1, abs=1e-3)
+
+    with pytest.raises(SpiceError, match="status 1"):
+        run(deck.replace("* cut", "stop when time ge 40n"), tmp_path / "cut", ["vout"], kit=False)
+    log = (tmp_path / "cut" / "ngspice.log").read_text()
+    assert "short of its stop" in log
+    assert "vout =" not in log
