@@ -1,11 +1,12 @@
-"""Records the CPU time of every ngspice process while a sign-off runs.
+"""Records the CPU time of the ngspice processes of its own session while a sign-off runs.
 
 Usage: python3 doc/cpu_sampler.py OUT [SECONDS]
 
 Every SECONDS (0.5 by default) it reads the user and system time of each
-ngspice process from /proc, with its working folder. On SIGTERM or SIGINT it
-writes OUT, one line a process: CPU seconds, working folder, command line.
-A process's time after its last sample is lost, at most one interval a run.
+ngspice process in the sampler's session from /proc, with its working folder.
+Other sessions' simulations on a shared machine are left out. On SIGTERM or
+SIGINT it writes OUT, one line a process: CPU seconds, working folder, command
+line. A process's time after its last sample is lost, at most one interval a run.
 """
 
 import os
@@ -18,6 +19,7 @@ TICKS = os.sysconf("SC_CLK_TCK")
 
 
 def sample(seen):
+    session = os.getsid(0)
     for entry in os.scandir("/proc"):
         if not entry.name.isdigit():
             continue
@@ -29,7 +31,9 @@ def sample(seen):
             cwd = os.readlink(Path(entry.path, "cwd"))
         except OSError:
             continue
-        # fields after the name: state is 0, utime 11, stime 12, starttime 19
+        # fields after the name: state is 0, session 3, utime 11, stime 12, starttime 19
+        if int(fields[3]) != session:
+            continue
         key = (entry.name, fields[19])
         ticks = int(fields[11]) + int(fields[12])
         args = b" ".join(command).decode(errors="replace").strip()

@@ -1,5 +1,6 @@
 import importlib.util
-import sys
+import subprocess
+import time
 from pathlib import Path
 
 import pytest
@@ -70,3 +71,34 @@ def test_table_in_units(tmp_path, capsys):
     assert cpu_table.main([str(tmp_path), "117.1", "--cpu", str(sampled)]) == 0
     out = capsys.readouterr().out
     assert "| latch | 1 | 1 | 3.9 min | 234 s | 234 s | 2.0 |" in out
+
+
+def started(process):
+    """True once the process runs under the name ngspice."""
+    for _ in range(200):
+        if Path(f"/proc/{process.pid}/cmdline").read_bytes().startswith(b"ngspice\0"):
+            return True
+        time.sleep(0.01)
+    return False
+
+
+def test_sampler_keeps_its_own_session(tmp_path):
+    own, other = tmp_path / "own", tmp_path / "other"
+    own.mkdir()
+    other.mkdir()
+    command = ["bash", "-c", "exec -a ngspice sleep 60"]
+    processes = [
+        subprocess.Popen(command, cwd=own),
+        subprocess.Popen(command, cwd=other, start_new_session=True),
+    ]
+    try:
+        assert all(started(process) for process in processes)
+        seen = {}
+        cpu_sampler.sample(seen)
+    finally:
+        for process in processes:
+            process.kill()
+            process.wait()
+    folders = [cwd for _, cwd, _ in seen.values()]
+    assert str(own) in folders
+    assert str(other) not in folders
