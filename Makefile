@@ -108,12 +108,8 @@ check: build layout test centroid wires
 	  echo "== signoff run $$config"; cat build/logs/$$name.log; \
 	done; \
 	echo "== doc/cpu_table.py"; \
-	for name in etfuse etfuse64 core bias front; do \
-	  $(PYTHON) doc/cpu_table.py build/signoff/$$name --cpu build/logs/ngspice_cpu.tsv || status=1; \
-	done; \
-	awk -F '\t' -v inside="$(CURDIR)/build/signoff/" '{ all += $$1; if (index($$2, inside) != 1) other += $$1 } \
-	  END { printf "ngspice CPU: %.0f s in all, %.0f s of it outside build/signoff (the faults)\n", all, other }' \
-	  build/logs/ngspice_cpu.tsv || status=1; \
+	$(PYTHON) doc/cpu_table.py --cpu build/logs/ngspice_cpu.tsv \
+	  $(patsubst signoff/%.toml,build/signoff/%,$(CONFIGS)) || status=1; \
 	echo "== doc/layout_plot.py"; $${PYTHON_EXE:-python3} doc/layout_plot.py --out build/plots || status=1; \
 	echo "== signoff/pending"; cat signoff/pending; \
 	exit $$status
