@@ -89,27 +89,34 @@ wires: layout
 # everything CI runs: build, tests, the cosim smoke deck, every configuration in signoff/, and the open items
 # The configurations run side by side, each into its own log, which is printed whole in a fixed order.
 CONFIGS = $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+# etfuse64's array and verify runs are the longest of the check, so etfuse64 starts first and the
+# others run under nice 5. While etfuse64 keeps the 8 cores busy, a yielding run gets about a fifth
+# to a quarter of a core, which still ends the longest of them (a trip sample, up to 133 s of CPU)
+# in about 12 minutes, well inside its 30-minute time-out.
+FIRST = signoff/etfuse64.toml
+YIELDING = $(filter-out $(FIRST),$(CONFIGS))
 
 check: build layout test centroid wires
 	@status=0; mkdir -p build/logs; \
 	echo "== tb/cosim_smoke.sh"; bash tb/cosim_smoke.sh || status=1; \
 	$(PYTHON) doc/cpu_sampler.py build/logs/ngspice_cpu.tsv & sampler=$$!; \
 	pids=""; \
-	for config in $(CONFIGS); do \
+	for config in $(FIRST) $(YIELDING); do \
 	  name=$$(basename $$config .toml); \
-	  MAKEFLAGS= MFLAGS= $(SIGNOFF) run $$config > build/logs/$$name.log 2>&1 & pids="$$pids $$!:$$name"; \
+	  priority=""; [ $$config = $(FIRST) ] || priority="nice -n 5"; \
+	  MAKEFLAGS= MFLAGS= $$priority $(SIGNOFF) run $$config > build/logs/$$name.log 2>&1 & pids="$$pids $$!:$$name"; \
 	done; \
 	for entry in $$pids; do \
 	  wait $${entry%%:*} || { echo "check: signoff run of $${entry#*:} failed" >&2; status=1; }; \
 	done; \
 	kill -TERM $$sampler; wait $$sampler || { echo "check: the CPU sampler failed" >&2; status=1; }; \
-	for config in $(CONFIGS); do \
+	for config in $(FIRST) $(YIELDING); do \
 	  name=$$(basename $$config .toml); \
 	  echo "== signoff run $$config"; cat build/logs/$$name.log; \
 	done; \
 	echo "== doc/cpu_table.py"; \
 	$(PYTHON) doc/cpu_table.py --cpu build/logs/ngspice_cpu.tsv \
-	  $(patsubst signoff/%.toml,build/signoff/%,$(CONFIGS)) || status=1; \
+	  $(patsubst signoff/%.toml,build/signoff/%,$(FIRST) $(YIELDING)) || status=1; \
 	echo "== doc/layout_plot.py"; $${PYTHON_EXE:-python3} doc/layout_plot.py --out build/plots || status=1; \
 	echo "== signoff/pending"; cat signoff/pending; \
 	exit $$status
