@@ -1,8 +1,9 @@
 // Sequencer of etfuse64's read and program paths. A read settles the path, trims the
 // comparator on the margin mode's own calibration leg and reads the 64 fuses row by row
-// with the code held. In program mode it calibrates and raises prog_done, then each
-// accepted prog_go edge gives one 50-cycle pulse on the fuse at addr and a verify read
-// at the high threshold, after which prog_done rises again with prog_ok. Each register
+// with the code held. In program mode it calibrates and raises prog_done, then runs a
+// four-phase handshake: a prog_go that rises while prog_done is high gives one 50-cycle
+// pulse on the fuse at addr and a verify read at the high threshold, and prog_done rises
+// again with prog_ok only once that read has ended and prog_go is low. Each register
 // group runs on a gated clock that passes only the edges on which it can change.
 module etfuse64_ctrl (
   input  logic        clk,
@@ -71,9 +72,15 @@ module etfuse64_ctrl (
   logic       pd_sampled;
   logic [1:0] go_pipe;
   logic       go_last;
-  logic       go_edge;
   logic [1:0] done_pipe;
+  logic       go_low;
   logic       accept;
+  logic       lines_armed;
+  logic       arm_clear_n;
+  logic [1:0] enable_pipe;
+  logic       enable_sync;
+  logic       pulse_cut;
+  logic       stop;
 
   phase_t     phase;
   logic [5:0] count;
@@ -150,10 +157,11 @@ module etfuse64_ctrl (
 
   // prog_go synchroniser and edge
   // It runs only in program mode, which is set on edge 2, so its flops are full again
-  // long before the first wait and the edges it finds are those of a free run.
-  // prog_done goes through two flops beside it, so that an edge is taken only when
-  // prog_go rose at the pin after prog_done did. Without them a prog_go raised in the
-  // last two cycles of a verify would start a pulse.
+  // long before the first wait. A request is prog_go low on one edge and high on the
+  // next two, and the wait past a verify ends on two lows in a row, so a high or a low
+  // shorter than a cycle is never seen. prog_done goes through two flops beside it, so
+  // that a request is taken only when prog_go rose at the pin after prog_done did.
+  // Without them a prog_go raised in the cycle before prog_done rises would start a pulse.
   etfuse64_clock_gate go_gate (.clk, .enable(program_mode), .gated_clock(go_clock));
 
   always_ff @(posedge go_clock or negedge reset_n) begin
@@ -168,8 +176,35 @@ module etfuse64_ctrl (
     end
   end
 
-  assign go_edge = go_pipe[1] & ~go_last;
-  assign accept  = phase == IDLE && go_edge && done_pipe[1];
+  assign go_low = go_pipe == 2'b00;
+  assign accept = phase == IDLE && go_pipe == 2'b11 && !go_last && done_pipe[1];
+
+  // prog_en synchroniser
+  // A low of the pin clears lines_armed at once, which holds wlp and col_prog off until
+  // the pulse has ended, and the sequencer sees it through the two flops behind, so that
+  // a low shorter than a cycle still ends the pulse and its return restarts nothing.
+  // lines_armed is set again on any edge outside a pulse.
+  assign arm_clear_n = reset_n & prog_en;
+
+  always_ff @(posedge go_clock or negedge arm_clear_n) begin
+    if (!arm_clear_n)         lines_armed <= 1'b0;
+    else if (phase != PULSE) lines_armed <= 1'b1;
+  end
+
+  always_ff @(posedge go_clock or negedge reset_n) begin
+    if (!reset_n) begin
+      enable_pipe <= '0;
+      pulse_cut   <= 1'b0;
+    end else begin
+      enable_pipe <= {enable_pipe[0], lines_armed};
+      pulse_cut   <= (pulse_cut & !accept) | !enable_sync;
+    end
+  end
+
+  assign enable_sync = enable_pipe[1];
+
+  // a low from the accepting edge to the verify's read fails the fuse
+  assign stop = pulse_cut | !enable_sync;
 
   // 11 is not a mode and reads as normal, and program mode calibrates on the normal leg
   assign start_mode = (prog_en || margin == 2'b11) ? ModeNormal : margin;
@@ -257,7 +292,7 @@ module etfuse64_ctrl (
         eq_next     = cmp_en;
         if (cmp_en) begin
           if (verify) begin
-            prog_ok_next = q && !cal_err;
+            prog_ok_next = q && !cal_err && !stop;
             phase_next   = FINISH;
             wlr_next     = '0;
             csel_next    = calibration_leg(ModeNormal);
@@ -302,6 +337,11 @@ module etfuse64_ctrl (
         count_next = count + 6'd1;
         if (count == 6'd0) wlp_next = decode(row);
         if (count == PulseCycles) wlp_next = '0;
+        // a low of prog_en ends the pulse as at its normal end, wlp first
+        if (stop && count <= PulseCycles) begin
+          wlp_next   = '0;
+          count_next = PulseCycles + 6'd1;
+        end
         if (count == PulseCycles + 6'd1) begin
           col_prog_next = '0;
           count_next    = '0;
@@ -317,10 +357,13 @@ module etfuse64_ctrl (
         end
       end
 
+      // prog_done waits for prog_go to fall
       FINISH: begin
-        prog_done_next = 1'b1;
-        verify_next    = 1'b0;
-        phase_next     = IDLE;
+        if (go_low) begin
+          prog_done_next = 1'b1;
+          verify_next    = 1'b0;
+          phase_next     = IDLE;
+        end
       end
     endcase
 
@@ -343,14 +386,15 @@ module etfuse64_ctrl (
   // clock enables
   // Each enable covers every edge on which a register of its group is written
   // above. It comes from flops of the falling edge and is latched while clk is high.
-  assign step_enable        = !valid && !(phase == IDLE && !accept);
+  assign step_enable        = !valid && !(phase == IDLE && !accept) && !(phase == FINISH && !go_low);
   assign column_enable      = (phase == READ && cmp_en) || (phase == SETTLE && count == 6'd0) || trimmed
                               || (phase == PULSE && count == PulseCycles + 6'd1) || accept;
   assign row_enable         = (phase == READ && cmp_en && (verify || column == 3'd7)) || trimmed || accept;
   assign calibration_enable = phase == SETTLE || (phase == CALIBRATE && cmp_en) || phase == PULSE
-                              || phase == FINISH || accept
+                              || (phase == FINISH && go_low) || accept
                               || (phase == READ && cmp_en && (verify || (column == 3'd7 && row == 3'd7)));
-  assign program_enable     = phase == PULSE || phase == FINISH || accept || (trimmed && program_mode && !verify)
+  assign program_enable     = phase == PULSE || (phase == FINISH && go_low) || accept
+                              || (trimmed && program_mode && !verify)
                               || (phase == READ && cmp_en && verify);
 
   // data, one gate a row
@@ -453,9 +497,10 @@ module etfuse64_ctrl (
 
   // The program line flops power up in any state and are cleared only by a reset,
   // which may come late or never in the field. The prog_en pin, low outside test,
-  // gates them at the outputs so that no fuse can be driven without it.
-  assign wlp      = wlp_state & {8{prog_en}};
-  assign col_prog = col_prog_state & {8{prog_en}};
+  // gates them at the outputs so that no fuse can be driven without it. After a low
+  // of the pin in a pulse, lines_armed keeps them off while the pulse's flops end it.
+  assign wlp      = wlp_state & {8{prog_en & lines_armed}};
+  assign col_prog = col_prog_state & {8{prog_en & lines_armed}};
 
 endmodule
 

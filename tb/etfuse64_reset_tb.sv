@@ -49,8 +49,9 @@ module reset_case #(
 
     assign state = {dut.data, dut.prog_ok, dut.prog_done, dut.cal_err, dut.valid, dut.imode, dut.eq, dut.cmp_en,
                     dut.round, dut.code, dut.csel, dut.col_prog_state, dut.wlp_state, dut.wlr, dut.column, dut.row,
-                    dut.verify, dut.program_mode, dut.override, dut.trial, dut.count, dut.phase, dut.done_pipe,
-                    dut.go_last, dut.go_pipe, dut.pd_a, dut.pd_sampled, dut.reset_pipe};
+                    dut.verify, dut.program_mode, dut.override, dut.trial, dut.count, dut.phase, dut.pulse_cut,
+                    dut.enable_pipe, dut.lines_armed, dut.done_pipe, dut.go_last, dut.go_pipe, dut.pd_a,
+                    dut.pd_sampled, dut.reset_pipe};
 
     initial begin
       register("reset_pipe", 2, 0);
@@ -59,6 +60,9 @@ module reset_case #(
       register("go_pipe", 2, 0);
       register("go_last", 1, 0);
       register("done_pipe", 2, 0);
+      register("lines_armed", 1, 0);
+      register("enable_pipe", 2, 0);
+      register("pulse_cut", 1, 0);
       register("phase", 3, 0);
       register("count", 6, 0);
       register("trial", 5, 5'b10000);
@@ -182,7 +186,8 @@ module reset_case #(
   endtask
 
   // A read ends at valid. A program sequence waits for prog_done's first rise, asks
-  // for one pulse, and ends where prog_done rises again after the verify.
+  // for one pulse, lowers prog_go once prog_done has fallen, and ends where prog_done
+  // rises again after the verify.
   task automatic complete(input string run, input int stop_edge);
     int  edges;
     bit  seen;
@@ -203,7 +208,10 @@ module reset_case #(
       edges++;
       if (stop_edge > 0 && edges == stop_edge) return;
       #1;
-      if (prog_done === 1'b0) accepted = 1'b1;
+      if (prog_done === 1'b0) begin
+        accepted = 1'b1;
+        prog_go = 1'b0;
+      end
       seen = Program ? accepted && prog_done === 1'b1 : valid === 1'b1;
     end
     end_time = $realtime;

@@ -508,8 +508,8 @@ module etfuse64_tb;
   // after it, so the pulse lands on the target only if that edge samples addr.
   task automatic run_program(input string name, input bit override, input logic [4:0] trim, input real offset,
                              input bit settle_value);
-    int         idle, n, start, done, asked, pulses, expected_code, verify_code, ready_edges;
-    bit         reset_ok, timing_ok, target_ok, clear_ok, lines_ok, ready_ok, early_ok, accept_ok;
+    int         idle, n, start, done, finish, asked, pulses, expected_code, verify_code, ready_edges;
+    bit         reset_ok, timing_ok, target_ok, clear_ok, lines_ok, ready_ok, early_ok, accept_ok, wait_ok;
     bit         expected_ok, expected_read, verify_error, decision;
     realtime    ready_time;
     logic [5:0] targets [3];
@@ -594,6 +594,14 @@ module etfuse64_tb;
       addr = ~targets[k];
       pulses++;
       done = fill_pulse(start, targets[k], override);
+      finish = k == 0 ? done : k == 1 ? done + 6 : done + 83;
+      if (finish > done) begin : wait_rows
+        state_t s;
+        s = expected[done - 1];
+        fill_from(done, s);
+        s.prog_done = 1'b1;
+        fill_from(finish, s);
+      end
       compare(name, n);
       accept_ok &= prog_done === 1'b0;
       clear_ok = prog_done === 1'b0 && prog_ok === 1'b0;
@@ -603,11 +611,14 @@ module etfuse64_tb;
                       (verify_code - 16) * step_mv > 0.0;
       expected_ok = expected_read && !verify_error;
       decision = 1'b0;
+      wait_ok = 1'b1;
 
       // prog_go falls and rises again in the pulse for the first two. The first falls
-      // again in the pulse, then rises and falls in the verify and rises once more a
-      // cycle before prog_done. The second stays high into the wait, as does the last.
-      while (n < done + 6) begin
+      // again in the pulse, then rises and falls in the verify and rises once more in
+      // the cycle before prog_done, which does not take it. The second stays high past
+      // the verify, so prog_done waits for it to fall, and the last stays high from its
+      // request to 80 cycles past the verify.
+      while (n < finish + 6) begin
         @(negedge clk);
         n++;
         #1 compare(name, n);
@@ -616,13 +627,20 @@ module etfuse64_tb;
         if (k < 2 && n == start + 20) prog_go = 1'b0;
         if (k < 2 && n == start + 30) prog_go = 1'b1;
         if (k == 0 && n == start + 40) prog_go = 1'b0;
-        if (k == 0 && n == start + 60) prog_go = 1'b1;
-        if (k == 0 && n == start + 66) prog_go = 1'b0;
-        if (k == 0 && n == done - 2) #29 prog_go = 1'b1;
-        if (k < 2 && n == done + 5) prog_go = 1'b0;
+        if (k == 0 && n == done - 8) prog_go = 1'b1;
+        if (k == 0 && n == done - 4) prog_go = 1'b0;
+        if (k == 0 && n == done - 1) #29 prog_go = 1'b1;
+        if (k == 0 && n == done + 5) prog_go = 1'b0;
+        if (k == 1 && n == done + 3) prog_go = 1'b0;
+        if (k == 2 && n == done + 80) prog_go = 1'b0;
         if (n == start + 1) target_ok &= wlp === 8'd1 << targets[k][5:3];
         if (n == done - 1) decision = q;
-        if (n < done && prog_done !== 1'b0) clear_ok = 1'b0;
+        if (k == 0 && n == done)
+          $display("note: %s: col_prog falls %0d ns after wlp, prog_done rises %0d ns after col_prog falls", name,
+                   $rtoi(col_fell - wlp_fell), $rtoi($realtime - 1.0 - col_fell));
+        if (n >= done && n < finish && prog_done !== 1'b0) wait_ok = 1'b0;
+        if (n == finish && prog_done !== 1'b1) wait_ok = 1'b0;
+        if (n < finish && prog_done !== 1'b0) clear_ok = 1'b0;
         if (n < done - 1 && prog_ok !== 1'b0) clear_ok = 1'b0;
         if (n >= done - 1 && prog_ok !== expected_ok) clear_ok = 1'b0;
       end
@@ -636,8 +654,11 @@ module etfuse64_tb;
       check($sformatf("%s, pulse %0d: prog_done and prog_ok cleared at the pulse, prog_ok a cycle before prog_done",
                       name, k), clear_ok);
       check($sformatf("%s, pulse %0d: verify on the high leg and the fuse", name, k), sequence_errors == 0);
-      check($sformatf("%s, pulse %0d: prog_done %0d cycles after the accepting edge", name, k,
+      check($sformatf("%s, pulse %0d: verify over %0d cycles after the accepting edge", name, k,
                       override ? VerifyOverride : VerifyNormal), done - start == (override ? VerifyOverride : VerifyNormal));
+      if (k > 0)
+        check($sformatf("%s, pulse %0d: prog_done low past the verify, rising on the third edge after prog_go falls",
+                        name, k), wait_ok);
       check($sformatf("%s, pulse %0d: verify code %0d, cal_err %0d", name, k, verify_code, verify_error),
             code === verify_code[4:0] && cal_err === verify_error);
       check($sformatf("%s, pulse %0d: read %0d, prog_ok %0d", name, k, expected_read, expected_ok),
@@ -645,7 +666,7 @@ module etfuse64_tb;
     end
     check({name, ": pulse count"}, pulses == 3);
 
-    // no pulse from the edges seen while busy, nor from prog_go held high
+    // no pulse afterwards from the edges seen while busy
     repeat (80) begin
       @(negedge clk);
       n++;
@@ -762,6 +783,10 @@ module etfuse64_tb;
     dut.go_pipe        = next_random();
     dut.go_last        = next_random();
     dut.done_pipe      = next_random();
+    dut.enable_pipe    = next_random();
+    dut.pulse_cut      = next_random();
+    // lines_armed set, so that only the pin holds the lines off
+    dut.lines_armed    = 1'b1;
     // program mode's wait, in which nothing clocks the program lines
     if (held_lines) begin
       dut.phase        = dut.phase.first();
