@@ -734,6 +734,562 @@ module etfuse64_tb;
     prog_go = 1'b0;
   endtask
 
+  // program pulses of each fuse as the blow model sees them, with both lines high
+  int      fuse_pulses [64];
+  realtime fuse_on [64];
+  realtime fuse_rose [64];
+  bit      fuse_lit [64];
+
+  always @(wlp or col_prog) begin : pulse_record
+    bit lit;
+    for (int i = 0; i < 64; i++) begin
+      lit = wlp[i / 8] === 1'b1 && col_prog[i % 8] === 1'b1;
+      if (lit && !fuse_lit[i]) begin
+        fuse_pulses[i]++;
+        fuse_rose[i] = $realtime;
+      end
+      if (!lit && fuse_lit[i]) fuse_on[i] += $realtime - fuse_rose[i];
+      fuse_lit[i] = lit;
+    end
+  end
+
+  task automatic clear_pulses();
+    for (int i = 0; i < 64; i++) begin
+      fuse_pulses[i] = 0;
+      fuse_on[i] = 0.0;
+    end
+  endtask
+
+  function automatic int pulse_total();
+    int total;
+    total = 0;
+    for (int i = 0; i < 64; i++) total += fuse_pulses[i];
+    return total;
+  endfunction
+
+  // exactly one pulse since the last clear, on target, 50 cycles long and inside col_prog
+  function automatic bit one_full_pulse(input logic [5:0] target);
+    return pulse_total() == 1 && fuse_pulses[target] == 1 && !fuse_lit[target] &&
+           fuse_on[target] == 100.0 * PulseEdges && wlp_rose - col_rose == 100.0 && col_fell - wlp_fell == 100.0;
+  endfunction
+
+  // verify result of a fuse blown to ratio, calibrated at the high threshold
+  function automatic bit verify_passes(input real ratio);
+    int verify_code;
+    verify_code = nearest_code(offset_mv + leg_mv(2'b01), step_mv);
+    return offset_mv + RcalMv * (current_scale(2'b01) * (ratio + Series) - (1.0 + Series)) +
+           (verify_code - 16) * step_mv > 0.0 && verify_code != 0 && verify_code != 31;
+  endfunction
+
+  // prog_done at a level as a tester sees it, within limit ns
+  task automatic wait_done(input logic level, input real limit, output bit seen);
+    realtime deadline;
+    deadline = $realtime + limit;
+    while (prog_done !== level && $realtime < deadline) @(prog_done or clk);
+    seen = prog_done === level;
+  endtask
+
+  // program mode up to prog_done's first rise, with every fuse intact
+  task automatic enter_program_mode(input string name);
+    bit seen;
+    offset_mv = 1.9;
+    for (int i = 0; i < 64; i++) fuse[i] = levels[0];
+    prog_go = 1'b0;
+    assert_reset();
+    program_run = 1'b1;
+    settle_q = 1'b0;
+    trim_ovr = 1'b0;
+    trim_in  = 5'd0;
+    margin   = 2'b00;
+    prog_en  = 1'b1;
+    pd       = 1'b0;
+    addr     = 6'd0;
+    release_reset();
+    wait_done(1'b1, 100.0 * ReadyNormal + 10.0, seen);
+    check({name, ": prog_done high with prog_ok 0 after the power-up calibration"}, seen && prog_ok === 1'b0);
+  endtask
+
+  // One fuse by the datasheet's steps. addr is set lead ns before prog_go, and once
+  // prog_done is seen low the tester waits reaction ns, lowers prog_go and moves addr
+  // to the fuse's complement. ok is prog_ok as read when prog_done is high again.
+  task automatic program_by_steps(input logic [5:0] target, input real lead, input real reaction, output bit seen,
+                                  output logic ok, output logic ok_at_fall, output real fall_delay);
+    realtime raised;
+    bit      low_seen, high_seen;
+    addr = target;
+    #(lead) prog_go = 1'b1;
+    raised = $realtime;
+    wait_done(1'b0, 1000.0, low_seen);
+    fall_delay = $realtime - raised;
+    ok_at_fall = prog_ok;
+    #(reaction);
+    prog_go = 1'b0;
+    addr = ~target;
+    wait_done(1'b1, 10000.0, high_seen);
+    ok = prog_ok;
+    seen = low_seen && high_seen;
+  endtask
+
+  task automatic check_outputs(input string name);
+    check({name, ": at most one csel, wlr, wlp and col_prog high, no unknown output"}, select_errors == 0);
+    check({name, ": wrapper outputs"}, wrapper_errors == 0);
+    check({name, ": valid and data 0, pd_a 0"}, program_errors == 0 && pd_a === 1'b0);
+  endtask
+
+  // The datasheet's steps over all 64 fuses in a scrambled order. The tester sets addr
+  // 0 to 90 ns ahead of prog_go, reacts to prog_done at once or up to 34 ns later, and
+  // moves addr as soon as prog_go falls. Every fifth fuse blows only to 1.95 Rcal, which
+  // the verify reads as 0.
+  task automatic run_datasheet_steps(input string name);
+    bit         seen, blown_ok;
+    logic       ok, ok_at_fall;
+    logic [5:0] target;
+    real        ratio [64];
+    real        fall_delay, fall_least, fall_worst;
+    int         missed, wrong_pulses, wrong_ok, not_cleared;
+    enter_program_mode(name);
+    missed = 0;
+    wrong_pulses = 0;
+    wrong_ok = 0;
+    not_cleared = 0;
+    fall_least = 1.0e9;
+    fall_worst = 0.0;
+    for (int k = 0; k < 64; k++) begin
+      target = 6'(37 * k);
+      ratio[target] = k % 5 == 3 ? 1.95 : 6.25;
+      blown_ratio = ratio[target];
+      clear_pulses();
+      program_by_steps(target, (13 * k) % 100, (k % 3) * 17, seen, ok, ok_at_fall, fall_delay);
+      if (!seen) missed++;
+      if (!one_full_pulse(target)) wrong_pulses++;
+      if (ok !== verify_passes(ratio[target])) wrong_ok++;
+      if (ok_at_fall !== 1'b0) not_cleared++;
+      if (fall_delay < fall_least) fall_least = fall_delay;
+      if (fall_delay > fall_worst) fall_worst = fall_delay;
+    end
+    blown_ok = 1'b1;
+    for (int i = 0; i < 64; i++) if (fuse[i] != ratio[i]) blown_ok = 1'b0;
+    recording = 1'b0;
+    prog_go = 1'b0;
+
+    $display("note: %s: prog_done fell %0d to %0d ns after prog_go rose; wlp %0d ns, col_prog %0d ns ahead and behind",
+             name, $rtoi(fall_least), $rtoi(fall_worst), $rtoi(wlp_fell - wlp_rose), $rtoi(wlp_rose - col_rose));
+    check({name, ": prog_done fell and rose again for each of 64 fuses"}, missed == 0);
+    check({name, ": each fuse one pulse of 50 cycles inside col_prog, no other fuse pulsed"}, wrong_pulses == 0);
+    check({name, ": prog_ok as the verify of each fuse gives"}, wrong_ok == 0);
+    check({name, ": prog_ok 0 when prog_done falls"}, not_cleared == 0);
+    check({name, ": prog_done falls on the third falling edge after prog_go rises"},
+          fall_least > 200.0 && fall_worst <= 300.0);
+    check({name, ": every fuse blown, as its pulse left it"}, blown_ok);
+    check({name, ": outputs move on falling edges only"}, edge_errors == 0);
+    check_outputs(name);
+  endtask
+
+  // prog_ok sampled after every falling edge while watched
+  bit watch_ok = 1'b0;
+  int ok_highs = 0;
+
+  always @(negedge clk) if (watch_ok) #1 if (prog_ok !== 1'b0) ok_highs++;
+
+  // A tester that never lowers prog_go after its first request, over eight fuses. On
+  // each it sets addr, waits for prog_done low and then high, up to 12 us. A passing
+  // fuse before them leaves prog_ok at 1, and the held request's fuse fails its verify,
+  // so a stale prog_ok would read 1.
+  task automatic run_held_go(input string name);
+    bit   seen, low_seen, high_seen;
+    logic ok, ok_at_fall;
+    real  fall_delay;
+    int   lows, highs;
+    realtime lowered;
+    enter_program_mode(name);
+    blown_ratio = 6.25;
+    clear_pulses();
+    program_by_steps(6'd5, 20.0, 0.0, seen, ok, ok_at_fall, fall_delay);
+    check({name, ": fuse 5 by the steps, prog_ok 1"}, seen && ok === 1'b1 && one_full_pulse(6'd5));
+
+    blown_ratio = 1.95;
+    clear_pulses();
+    lows = 0;
+    highs = 0;
+    ok_highs = 0;
+    for (int k = 0; k < 8; k++) begin
+      addr = 6'd40 + 6'(k);
+      #20 prog_go = 1'b1;
+      wait_done(1'b0, 1000.0, low_seen);
+      if (low_seen) lows++;
+      if (k == 0) watch_ok = 1'b1;
+      wait_done(1'b1, 12000.0, high_seen);
+      if (high_seen) highs++;
+    end
+    watch_ok = 1'b0;
+    check({name, ": one pulse, on fuse 40, for eight requests"}, one_full_pulse(6'd40));
+    check({name, ": prog_done low from the first request on while prog_go stays high"}, lows == 8 && highs == 0);
+    check({name, ": prog_ok 0 at every edge from the first request on"}, ok_highs == 0);
+
+    #7 prog_go = 1'b0;
+    lowered = $realtime;
+    wait_done(1'b1, 1000.0, seen);
+    $display("note: %s: prog_done rose %0d ns after prog_go fell, past the verify", name,
+             $rtoi($realtime - lowered));
+    check({name, ": prog_done rises on the third edge after prog_go falls, with prog_ok 0"},
+          seen && prog_ok === 1'b0 && $realtime - lowered > 200.0 && $realtime - lowered < 300.0);
+    repeat (100) @(negedge clk);
+    check({name, ": no pulse after prog_go falls"}, pulse_total() == 1 && prog_done === 1'b1);
+    recording = 1'b0;
+    check({name, ": outputs move on falling edges only"}, edge_errors == 0);
+    check_outputs(name);
+  endtask
+
+  // prog_go high for 60 and 90 ns at ten phases of the clock, with prog_done high and
+  // prog_ok 1 from a passing fuse: none is taken. Then a tester that lowers prog_go for
+  // only 40 ns between fuses, after waiting on prog_done low and then high, up to 3 us
+  // on the first fuse (in its pulse) and 6 us on the others (in the verify or past it).
+  task automatic run_short_go(input string name);
+    bit   seen, low_seen, high_seen;
+    logic ok, ok_at_fall;
+    real  fall_delay;
+    int   moved, lows, highs;
+    real  widths [2];
+    widths = '{60.0, 90.0};
+    enter_program_mode(name);
+    blown_ratio = 6.25;
+    clear_pulses();
+    program_by_steps(6'd17, 0.0, 5.0, seen, ok, ok_at_fall, fall_delay);
+    check({name, ": fuse 17 by the steps, prog_ok 1"}, seen && ok === 1'b1 && one_full_pulse(6'd17));
+
+    clear_pulses();
+    moved = 0;
+    foreach (widths[w])
+      for (int phase = 5; phase < 100; phase += 10) begin
+        addr = 6'd18;
+        @(negedge clk);
+        #(phase) prog_go = 1'b1;
+        #(widths[w]) prog_go = 1'b0;
+        repeat (6) begin
+          @(negedge clk);
+          #1 if (prog_done !== 1'b1 || prog_ok !== 1'b1) moved++;
+        end
+      end
+    check({name, ": no pulse from 20 short highs, prog_done and prog_ok held at 1"}, pulse_total() == 0 && moved == 0);
+
+    blown_ratio = 1.95;
+    lows = 0;
+    highs = 0;
+    for (int k = 0; k < 8; k++) begin
+      addr = 6'd48 + 6'(k);
+      prog_go = 1'b1;
+      wait_done(1'b0, 1000.0, low_seen);
+      if (low_seen) lows++;
+      wait_done(1'b1, k == 0 ? 3000.0 : 6000.0, high_seen);
+      if (high_seen) highs++;
+      #7 prog_go = 1'b0;
+      #40 prog_go = 1'b1;
+    end
+    check({name, ": 40 ns lows between eight fuses, one pulse, on fuse 48"}, one_full_pulse(6'd48));
+    check({name, ": prog_done low from the first request on, the 40 ns lows unseen"}, lows == 8 && highs == 0);
+    prog_go = 1'b0;
+    wait_done(1'b1, 1000.0, seen);
+    check({name, ": prog_done rises once prog_go stays low, with fuse 48's prog_ok 0"}, seen && prog_ok === 1'b0);
+    repeat (100) @(negedge clk);
+    check({name, ": no pulse after prog_go falls"}, pulse_total() == 1);
+    recording = 1'b0;
+    check({name, ": outputs move on falling edges only"}, edge_errors == 0);
+    check_outputs(name);
+  endtask
+
+  // prog_go raised while a pulse or its verify runs. In the first request it rises
+  // and falls in the pulse, from the pulse into the verify's calibration, and in the
+  // verify. In the second it rises in the verify and stays high 20 cycles past it.
+  // Edge n counts falling edges from the one that takes the request.
+  task automatic run_busy_go(input string name);
+    bit   seen, done_ok, first_ok;
+    int   n;
+    enter_program_mode(name);
+
+    blown_ratio = 6.25;
+    clear_pulses();
+    addr = 6'd33;
+    #20 prog_go = 1'b1;
+    wait_done(1'b0, 1000.0, seen);
+    prog_go = 1'b0;
+    addr = ~6'd33;
+    done_ok = seen;
+    for (n = 1; n <= 100; n++) begin
+      @(negedge clk);
+      if (n == 20 || n == 45 || n == 66) #30 prog_go = 1'b1;
+      if (n == 30 || n == 62 || n == 70) #1 prog_go = 1'b0;
+      #1;
+      if (n < VerifyNormal && prog_done !== 1'b0) done_ok = 1'b0;
+      if (n >= VerifyNormal && prog_done !== 1'b1) done_ok = 1'b0;
+    end
+    first_ok = prog_ok === verify_passes(6.25);
+    check({name, ": highs in the pulse and verify, one pulse on fuse 33"}, one_full_pulse(6'd33));
+    check({name, ": prog_done rises 75 cycles after the accepting edge, prog_ok as the verify gives"},
+          done_ok && first_ok);
+
+    blown_ratio = 1.95;
+    clear_pulses();
+    addr = 6'd34;
+    #20 prog_go = 1'b1;
+    wait_done(1'b0, 1000.0, seen);
+    prog_go = 1'b0;
+    addr = ~6'd34;
+    done_ok = seen;
+    for (n = 1; n <= 200; n++) begin
+      @(negedge clk);
+      if (n == 66) #30 prog_go = 1'b1;
+      if (n == VerifyNormal + 20) #1 prog_go = 1'b0;
+      #1;
+      if (n < VerifyNormal + 23 && prog_done !== 1'b0) done_ok = 1'b0;
+      if (n >= VerifyNormal + 23 && prog_done !== 1'b1) done_ok = 1'b0;
+    end
+    check({name, ": high from the verify on, one pulse on fuse 34"}, one_full_pulse(6'd34));
+    check({name, ": prog_done low until the third edge after prog_go falls, then high with prog_ok 0"},
+          done_ok && prog_ok === 1'b0);
+    recording = 1'b0;
+    check({name, ": outputs move on falling edges only"}, edge_errors == 0);
+    check_outputs(name);
+  endtask
+
+  // program line flops, and the pins' lines after a prog_en low
+  realtime state_wlp_rose, state_wlp_fell, state_col_rose, state_col_fell;
+  bit      watch_lines = 1'b0;
+  int      line_returns = 0;
+
+  always @(posedge (|dut.wlp_state)) state_wlp_rose = $realtime;
+  always @(negedge (|dut.wlp_state)) state_wlp_fell = $realtime;
+  always @(posedge (|dut.col_prog_state)) state_col_rose = $realtime;
+  always @(negedge (|dut.col_prog_state)) state_col_fell = $realtime;
+  always @(wlp or col_prog) if (watch_lines && (wlp !== 8'd0 || col_prog !== 8'd0)) line_returns++;
+
+  // prog_en low 30 ns after pulse edge first (wlp rose on edge 1) for low ns, or until
+  // prog_done has risen when low is 0. The lines fall with the pin, the pulse's flops end
+  // in order, wlp first, and nothing drives the lines again. A passing fuse would read 1,
+  // so prog_ok 0 shows the cut. A request after prog_en has been back for 1 us runs whole.
+  task automatic run_enable_cut(input string name, input int first, input real low);
+    bit      seen, done_ok;
+    logic    ok, ok_at_fall;
+    real     fall_delay;
+    realtime cut;
+    int      n;
+    enter_program_mode(name);
+    blown_ratio = 6.25;
+    clear_pulses();
+    line_returns = 0;
+    addr = 6'd22;
+    #20 prog_go = 1'b1;
+    wait_done(1'b0, 1000.0, seen);
+    prog_go = 1'b0;
+    addr = ~6'd22;
+    done_ok = seen;
+    cut = 0.0;
+    for (n = 1; n < 2 * VerifyNormal && prog_done !== 1'b1; n++) begin
+      @(negedge clk);
+      if (n == first) begin
+        #30 prog_en = 1'b0;
+        cut = $realtime;
+        watch_lines = 1'b1;
+        if (low > 0.0) fork
+          #(low) prog_en = 1'b1;
+        join_none
+      end
+    end
+    wait_done(1'b1, 100.0, seen);
+    done_ok &= seen;
+    watch_lines = 1'b0;
+    $display("note: %s: the fuse got %0d ns, the flops ended wlp %0d ns after prog_en fell and col_prog %0d ns after wlp",
+             name, $rtoi(fuse_on[22]), $rtoi(state_wlp_fell - cut), $rtoi(state_col_fell - state_wlp_fell));
+    check({name, ": wlp and col_prog low from prog_en's fall to prog_done, one pulse, cut short"},
+          line_returns == 0 && fuse_pulses[22] == 1 && pulse_total() == 1 && !fuse_lit[22] &&
+          fuse_on[22] == 100.0 * (first - 1) + 30.0);
+    check({name, ": the pulse's flops end wlp first and col_prog a cycle later, neither rising again"},
+          state_wlp_fell > cut && state_col_fell - state_wlp_fell == 100.0 && state_wlp_rose < cut &&
+          state_col_rose < cut);
+    check({name, ": prog_done rises after the verify, with prog_ok 0"}, done_ok && prog_ok === 1'b0);
+
+    if (low == 0.0) prog_en = 1'b1;
+    wait (prog_en === 1'b1);
+    #1000;
+    clear_pulses();
+    program_by_steps(6'd23, 10.0, 0.0, seen, ok, ok_at_fall, fall_delay);
+    check({name, ": the next fuse, with prog_en high, gets a whole pulse and prog_ok 1"},
+          seen && ok === 1'b1 && one_full_pulse(6'd23));
+    recording = 1'b0;
+    check_outputs(name);
+  endtask
+
+  // Times for the datasheet, measured on the pins at phases of prog_go against the clock
+  // 5 to 95 ns after a falling edge. addr is wrong until 190 ns after prog_go rises.
+  // A high or low is taken when the controller acts on it: prog_done falls, or prog_done
+  // rises in the wait past a verify. The 1 us high and low time prog_done's fall and rise. After a low that releases prog_done, the high that
+  // follows is a new request exactly when it comes after prog_done's rise.
+  task automatic run_timing_notes(input string name);
+    bit      seen, low_seen, wrong_lands, new_rule;
+    logic    ok, ok_at_fall;
+    real     widths [7];
+    int      taken [7];
+    int      released [7];
+    real     fall_least, fall_worst, rise_least, rise_worst, delay;
+    realtime raised, lowered, risen;
+    widths = '{60.0, 90.0, 110.0, 150.0, 190.0, 210.0, 1000.0};
+    enter_program_mode(name);
+    blown_ratio = 6.25;
+
+    // prog_done's fall after prog_go rises, with addr late
+    fall_least = 1.0e9;
+    fall_worst = 0.0;
+    wrong_lands = 1'b0;
+    for (int phase = 5; phase < 100; phase += 10) begin
+      clear_pulses();
+      addr = 6'd60;
+      @(negedge clk);
+      #(phase) prog_go = 1'b1;
+      raised = $realtime;
+      #190 addr = 6'd61;
+      wait_done(1'b0, 1000.0, low_seen);
+      delay = $realtime - raised;
+      if (delay < fall_least) fall_least = delay;
+      if (delay > fall_worst) fall_worst = delay;
+      prog_go = 1'b0;
+      addr = 6'd62;
+      wait_done(1'b1, 10000.0, seen);
+      if (!low_seen || !seen || !one_full_pulse(6'd61)) wrong_lands = 1'b1;
+    end
+    $display("note: %s: prog_done fell %0d to %0d ns after prog_go rose, and addr was taken when set 190 ns after it",
+             name, $rtoi(fall_least), $rtoi(fall_worst));
+    check({name, ": prog_done falls 200 to 300 ns after prog_go, on addr as set 190 ns after prog_go"},
+          !wrong_lands && fall_least > 200.0 && fall_worst < 300.0);
+
+    // highs of each width with prog_done high
+    for (int w = 0; w < 6; w++) begin
+      taken[w] = 0;
+      for (int phase = 5; phase < 100; phase += 10) begin
+        clear_pulses();
+        addr = 6'd8;
+        @(negedge clk);
+        #(phase) prog_go = 1'b1;
+        #(widths[w]) prog_go = 1'b0;
+        wait_done(1'b0, 500.0, low_seen);
+        if (low_seen) begin
+          taken[w]++;
+          wait_done(1'b1, 10000.0, seen);
+          if (!seen || !one_full_pulse(6'd8)) wrong_lands = 1'b1;
+        end else if (pulse_total() != 0) wrong_lands = 1'b1;
+      end
+    end
+
+    // lows of each width in the wait past a verify, with prog_go held from the request
+    rise_least = 1.0e9;
+    rise_worst = 0.0;
+    new_rule = 1'b1;
+    foreach (widths[w]) begin
+      released[w] = 0;
+      for (int phase = 5; phase < 100; phase += 10) begin
+        addr = 6'd9;
+        prog_go = 1'b1;
+        wait_done(1'b0, 1000.0, low_seen);
+        if (!low_seen) new_rule = 1'b0;
+        #8000;
+        @(negedge clk);
+        #(phase) prog_go = 1'b0;
+        lowered = $realtime;
+        fork
+          #(widths[w]) prog_go = 1'b1;
+        join_none
+        wait_done(1'b1, widths[w] + 400.0, seen);
+        risen = $realtime;
+        if (risen < lowered + widths[w]) #(lowered + widths[w] - risen);
+        if (seen) begin
+          released[w]++;
+          if (w == 6) begin
+            if (risen - lowered < rise_least) rise_least = risen - lowered;
+            if (risen - lowered > rise_worst) rise_worst = risen - lowered;
+          end
+          wait_done(1'b0, 500.0, low_seen);
+          if (low_seen != (risen < lowered + widths[w])) new_rule = 1'b0;
+        end
+        prog_go = 1'b0;
+        wait_done(1'b1, 10000.0, seen);
+        if (!seen) new_rule = 1'b0;
+        repeat (2) @(negedge clk);
+      end
+    end
+    recording = 1'b0;
+    for (int w = 0; w < 6; w++)
+      $display("note: %s: prog_go high for %0d ns taken at %0d of 10 phases, low for %0d ns at %0d of 10", name,
+               $rtoi(widths[w]), taken[w], $rtoi(widths[w]), released[w]);
+    $display("note: %s: prog_done rose %0d to %0d ns after prog_go fell in the wait past a verify", name,
+             $rtoi(rise_least), $rtoi(rise_worst));
+    check({name, ": highs under a cycle never taken, over two cycles always, each on addr"},
+          !wrong_lands && taken[0] == 0 && taken[1] == 0 && taken[5] == 10);
+    check({name, ": lows under a cycle never seen, over two cycles always"},
+          released[0] == 0 && released[1] == 0 && released[5] == 10 && released[6] == 10);
+    check({name, ": prog_done rises 200 to 300 ns after prog_go falls past a verify"},
+          rise_least > 200.0 && rise_worst < 300.0);
+    check({name, ": after a low that releases prog_done, a new request only from a high after its rise"}, new_rule);
+    check_outputs(name);
+  endtask
+
+  // The edge after reset release on which margin, trim_ovr, trim_in and prog_en are
+  // taken. Each holds its value from 1 ns after falling edge k - 1 to 1 ns after edge k
+  // (counted from rst_n's rise), so the sequence that follows tells the edge. rst_n
+  // rises on a falling edge, or 1 ns after a rising one.
+  task automatic run_input_edges(input string name);
+    int  taken_edge [2][2];
+    bit  ok;
+    for (int late = 0; late < 2; late++)
+      for (int input_group = 0; input_group < 2; input_group++) begin
+        taken_edge[late][input_group] = 0;
+        for (int k = 1; k <= 4; k++) begin
+          prog_go = 1'b0;
+          assert_reset();
+          program_run = 1'b0;
+          settle_q = 1'b0;
+          prog_en  = 1'b0;
+          trim_ovr = 1'b0;
+          trim_in  = 5'd0;
+          margin   = 2'b00;
+          pd       = 1'b0;
+          repeat (3) @(negedge clk);
+          if (late) begin
+            @(posedge clk);
+            #1 rst_n = 1'b1;
+          end else begin
+            @(negedge clk);
+            rst_n = 1'b1;
+          end
+          for (int e = 0; e <= 24; e++) begin
+            if (e > 0) @(negedge clk);
+            #1;
+            if (e == k - 1) begin
+              if (input_group == 0) begin
+                margin   = 2'b10;
+                trim_ovr = 1'b1;
+                trim_in  = 5'd5;
+              end else begin
+                prog_en = 1'b1;
+              end
+            end
+            if (e == k) begin
+              margin   = 2'b00;
+              trim_ovr = 1'b0;
+              trim_in  = 5'd0;
+              prog_en  = 1'b0;
+            end
+            if (e == 6 && input_group == 0 && imode === 2'b10 && code === 5'd5 && round === 1'b0)
+              taken_edge[late][input_group] += k;
+            if (e == 24 && input_group == 1 && prog_done === 1'b1) taken_edge[late][input_group] += k;
+          end
+        end
+      end
+    $display("note: %s: margin, trim_ovr and trim_in taken on falling edge %0d after rst_n rises on a falling edge, %0d %s",
+             name, taken_edge[0][0], taken_edge[1][0], "after it rises 1 ns past a rising edge");
+    $display("note: %s: prog_en taken on falling edge %0d, and %0d", name, taken_edge[0][1], taken_edge[1][1]);
+    ok = taken_edge[0][0] == FirstEdge && taken_edge[0][1] == FirstEdge && taken_edge[1][0] == FirstEdge + 1 &&
+         taken_edge[1][1] == FirstEdge + 1;
+    check({name, ": inputs taken on the first falling edge after the second rising edge from rst_n's rise"}, ok);
+  endtask
+
   // power-up states
   // The controller's flops are loaded with a state drawn from a fixed seed, with one
   // wlp and one col_prog bit high, as if the supply had just come up. prog_en low must
@@ -941,6 +1497,17 @@ module etfuse64_tb;
     run_reset_in_pulse("reset in a pulse");
     run_enable_in_pulse("prog_en dropped in a pulse");
     run_program("program after a reset in a pulse", 1'b0, 5'd0, 1.9, 1'b1);
+
+    // the handshake as testers run it, prog_en lows in a pulse, and the datasheet's times
+    run_datasheet_steps("datasheet steps, 64 fuses");
+    run_held_go("prog_go held high");
+    run_short_go("prog_go too short");
+    run_busy_go("prog_go in a pulse and its verify");
+    run_enable_cut("prog_en low from pulse cycle 12", 12, 0.0);
+    run_enable_cut("prog_en low for 40 cycles from pulse cycle 5", 5, 4000.0);
+    run_enable_cut("prog_en low for 30 ns in pulse cycle 20", 20, 30.0);
+    run_timing_notes("handshake times");
+    run_input_edges("input edges");
     run_read("read after program mode", 2'b10, 1'b0, 5'd0, 1.9, 0, 1'b1, 0);
 
     report_checks();
