@@ -133,13 +133,15 @@ Xlink link_top 0 efuse
 * Every operating point is the end of a DC sweep of vqps from 0 V, with vdd present: straight
 * at vqps 3.0 V, Newton, gmin and source stepping all failed at slow_cold and the transient
 * fallback stopped at node vmax for 5 of 20 seeds; each step of the sweep starts from the one
-* before it.
+* before it. The step is a plain 0.1 V, since $& gives a vector six digits and a step of
+* vq_stop / 30 at 3.2 V (0.106667) ended the sweep one step short of its level.
 * Calibration trims the comparator to the leg's level, so what the leg's copies of Sc, Mi,
 * Mr and the mean wire drop differently from fuse 63's own path, wires and cuts included,
 * moves the threshold, uncalibrated. Each sweep opens a plot of its own, so values are kept in
 * variables.
-let vq_step = vq_stop / 30
-dc Vqps 0 $&vq_stop $&vq_step
+
+* normal leg, with the bench copies
+dc Vqps 0 $&vq_stop 0.1
 let last = length(v(ncom)) - 1
 if abs(v(vqps)[last] - vq_stop) gt 1u
   echo "bench: the sweep of vqps ended away from its level"
@@ -149,18 +151,6 @@ let rcal = v(copy_top)[last] / 20u
 let link = v(link_top)[last] / 1m
 let r_fuse = rcal - link
 set r_fuse = "$&r_fuse"
-
-* normal leg
-alterparam mode = 0
-alterparam cal = 1
-reset
-let vq_step = vq_stop / 30
-dc Vqps 0 $&vq_stop $&vq_step
-let last = length(v(ncom)) - 1
-if abs(v(vqps)[last] - vq_stop) gt 1u
-  echo "bench: the sweep of vqps ended away from its level"
-  quit 1
-end
 let leg_drop = v(ncom)[last] - v(xrefcal.w8)[last] + v(xrefcal.f8)[last]
 set leg_drop = "$&leg_drop"
 
@@ -168,8 +158,7 @@ set leg_drop = "$&leg_drop"
 alterparam cal = 0
 alterparam rb63 = $r_fuse
 reset
-let vq_step = vq_stop / 30
-dc Vqps 0 $&vq_stop $&vq_step
+dc Vqps 0 $&vq_stop 0.1
 let last = length(v(ncom)) - 1
 if abs(v(vqps)[last] - vq_stop) gt 1u
   echo "bench: the sweep of vqps ended away from its level"
