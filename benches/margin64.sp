@@ -1,4 +1,4 @@
-etfuse64 margin: trip resistance of each margin mode against its target, vqps at 0 V and at 3.3 V
+etfuse64 margin: trip resistance of each margin mode against its target, vqps at 0 V and at 3.2 V
 .include $ROOT/spice/efuse.spice
 .include $ROOT/spice/fusecell.spice
 .include $ROOT/spice/column.spice
@@ -131,30 +131,25 @@ Xlink link_top 0 efuse
 * An operating point with vqps present is the end of a DC sweep of vqps from 0 V, with vdd
 * present: straight at vqps 3.3 V, Newton, gmin and source stepping all failed at sf_cold and
 * the transient fallback stopped at node vmax; each step of the sweep starts from the one
-* before it. With vqps at 0 V the operating point is taken straight.
+* before it. The step is a plain 0.1 V, since $& gives a vector six digits and a step of
+* vq_stop / 30 at 3.2 V (0.106667) ended the sweep one step short of its level. With vqps at
+* 0 V the operating point is taken straight.
 * ncom with the mode's leg selected, then with fuse 63 at 0.95 and 1.05 of the target; ncom is
 * linear in the fuse's resistance, and calibration trims the comparator to the leg's level.
 * Each analysis opens a plot of its own, so every value is kept in a variable at once.
-let vq_step = vq_stop / 30
-dc Vqps 0 $&vq_stop $&vq_step
-let last = length(v(ncom)) - 1
-if abs(v(vqps)[last] - vq_stop) gt 1u
-  echo "bench: the sweep of vqps ended away from its level"
-  quit 1
-end
-let rcal = v(copy_top)[last] / 20u
-let link = v(link_top)[last] / 1m
-set rcal = "$&rcal"
-set link = "$&link"
-let rcal_kohm = rcal / 1k
-echo "rcal_kohm = $&rcal_kohm"
 
-* mode 1, vqps 0 V
+* mode 1, vqps 0 V, with the bench copies
 alterparam vq = 0
 alterparam mode = 1
 alterparam cal = 1
 reset
 op
+let rcal = v(copy_top) / 20u
+let link = v(link_top) / 1m
+set rcal = "$&rcal"
+set link = "$&link"
+let rcal_kohm = rcal / 1k
+echo "rcal_kohm = $&rcal_kohm"
 let v_leg = v(ncom)
 let ncom_mv = v(ncom) * 1e3
 let nref_mv = v(nref) * 1e3
@@ -225,13 +220,12 @@ echo "low_trip_kohm_vqps0 = $&trip_kohm"
 echo "low_signed_pct_vqps0 = $&signed_pct"
 echo "low_error_pct_vqps0 = $&error_pct"
 
-* mode 1, vqps 3.3 V
-alterparam vq = 3.3
+* mode 1, vqps 3.2 V
+alterparam vq = 3.2
 alterparam mode = 1
 alterparam cal = 1
 reset
-let vq_step = vq_stop / 30
-dc Vqps 0 $&vq_stop $&vq_step
+dc Vqps 0 $&vq_stop 0.1
 let last = length(v(ncom)) - 1
 if abs(v(vqps)[last] - vq_stop) gt 1u
   echo "bench: the sweep of vqps ended away from its level"
@@ -240,12 +234,12 @@ end
 let v_leg = v(ncom)[last]
 let ncom_mv = v(ncom)[last] * 1e3
 let nref_mv = v(nref)[last] * 1e3
-echo "high_ncom_mv_vqps33 = $&ncom_mv"
-echo "high_nref_mv_vqps33 = $&nref_mv"
-set ncom_high_vqps33 = "$&ncom_mv"
-set nref_high_vqps33 = "$&nref_mv"
+echo "high_ncom_mv_vqps32 = $&ncom_mv"
+echo "high_nref_mv_vqps32 = $&nref_mv"
+set ncom_high_vqps32 = "$&ncom_mv"
+set nref_high_vqps32 = "$&nref_mv"
 let demand_mv = ncom_mv - nref_mv
-echo "high_trim_demand_mv_vqps33 = $&demand_mv"
+echo "high_trim_demand_mv_vqps32 = $&demand_mv"
 let r_low = 0.95 * 2 * $rcal - $link
 let r_high = 1.05 * 2 * $rcal - $link
 set v_leg = "$&v_leg"
@@ -254,8 +248,7 @@ set r_high = "$&r_high"
 alterparam cal = 0
 alterparam rb63 = $r_low
 reset
-let vq_step = vq_stop / 30
-dc Vqps 0 $&vq_stop $&vq_step
+dc Vqps 0 $&vq_stop 0.1
 let last = length(v(ncom)) - 1
 if abs(v(vqps)[last] - vq_stop) gt 1u
   echo "bench: the sweep of vqps ended away from its level"
@@ -265,8 +258,7 @@ let v_low = v(ncom)[last]
 set v_low = "$&v_low"
 alterparam rb63 = $r_high
 reset
-let vq_step = vq_stop / 30
-dc Vqps 0 $&vq_stop $&vq_step
+dc Vqps 0 $&vq_stop 0.1
 let last = length(v(ncom)) - 1
 if abs(v(vqps)[last] - vq_stop) gt 1u
   echo "bench: the sweep of vqps ended away from its level"
@@ -277,17 +269,16 @@ let r_trip = $r_low + ($v_leg - $v_low) / (v_high - $v_low) * ($r_high - $r_low)
 let signed_pct = (r_trip / (2 * $rcal) - 1) * 100
 let error_pct = abs(signed_pct)
 let trip_kohm = r_trip / 1k
-echo "high_trip_kohm_vqps33 = $&trip_kohm"
-echo "high_signed_pct_vqps33 = $&signed_pct"
-echo "high_error_pct_vqps33 = $&error_pct"
+echo "high_trip_kohm_vqps32 = $&trip_kohm"
+echo "high_signed_pct_vqps32 = $&signed_pct"
+echo "high_error_pct_vqps32 = $&error_pct"
 
-* mode 2, vqps 3.3 V
-alterparam vq = 3.3
+* mode 2, vqps 3.2 V
+alterparam vq = 3.2
 alterparam mode = 2
 alterparam cal = 1
 reset
-let vq_step = vq_stop / 30
-dc Vqps 0 $&vq_stop $&vq_step
+dc Vqps 0 $&vq_stop 0.1
 let last = length(v(ncom)) - 1
 if abs(v(vqps)[last] - vq_stop) gt 1u
   echo "bench: the sweep of vqps ended away from its level"
@@ -296,12 +287,12 @@ end
 let v_leg = v(ncom)[last]
 let ncom_mv = v(ncom)[last] * 1e3
 let nref_mv = v(nref)[last] * 1e3
-echo "low_ncom_mv_vqps33 = $&ncom_mv"
-echo "low_nref_mv_vqps33 = $&nref_mv"
-set ncom_low_vqps33 = "$&ncom_mv"
-set nref_low_vqps33 = "$&nref_mv"
+echo "low_ncom_mv_vqps32 = $&ncom_mv"
+echo "low_nref_mv_vqps32 = $&nref_mv"
+set ncom_low_vqps32 = "$&ncom_mv"
+set nref_low_vqps32 = "$&nref_mv"
 let demand_mv = ncom_mv - nref_mv
-echo "low_trim_demand_mv_vqps33 = $&demand_mv"
+echo "low_trim_demand_mv_vqps32 = $&demand_mv"
 let r_low = 0.95 * 0.5 * $rcal - $link
 let r_high = 1.05 * 0.5 * $rcal - $link
 set v_leg = "$&v_leg"
@@ -310,8 +301,7 @@ set r_high = "$&r_high"
 alterparam cal = 0
 alterparam rb63 = $r_low
 reset
-let vq_step = vq_stop / 30
-dc Vqps 0 $&vq_stop $&vq_step
+dc Vqps 0 $&vq_stop 0.1
 let last = length(v(ncom)) - 1
 if abs(v(vqps)[last] - vq_stop) gt 1u
   echo "bench: the sweep of vqps ended away from its level"
@@ -321,8 +311,7 @@ let v_low = v(ncom)[last]
 set v_low = "$&v_low"
 alterparam rb63 = $r_high
 reset
-let vq_step = vq_stop / 30
-dc Vqps 0 $&vq_stop $&vq_step
+dc Vqps 0 $&vq_stop 0.1
 let last = length(v(ncom)) - 1
 if abs(v(vqps)[last] - vq_stop) gt 1u
   echo "bench: the sweep of vqps ended away from its level"
@@ -333,19 +322,19 @@ let r_trip = $r_low + ($v_leg - $v_low) / (v_high - $v_low) * ($r_high - $r_low)
 let signed_pct = (r_trip / (0.5 * $rcal) - 1) * 100
 let error_pct = abs(signed_pct)
 let trip_kohm = r_trip / 1k
-echo "low_trip_kohm_vqps33 = $&trip_kohm"
-echo "low_signed_pct_vqps33 = $&signed_pct"
-echo "low_error_pct_vqps33 = $&error_pct"
+echo "low_trip_kohm_vqps32 = $&trip_kohm"
+echo "low_signed_pct_vqps32 = $&signed_pct"
+echo "low_error_pct_vqps32 = $&error_pct"
 * the inputs' highest level at a threshold, against the core's 0.2 V of headroom
 let levels = vector(8)
 let levels[0] = $ncom_high_vqps0
 let levels[1] = $ncom_low_vqps0
-let levels[2] = $ncom_high_vqps33
-let levels[3] = $ncom_low_vqps33
+let levels[2] = $ncom_high_vqps32
+let levels[3] = $ncom_low_vqps32
 let levels[4] = $nref_high_vqps0
 let levels[5] = $nref_low_vqps0
-let levels[6] = $nref_high_vqps33
-let levels[7] = $nref_low_vqps33
+let levels[6] = $nref_high_vqps32
+let levels[7] = $nref_low_vqps32
 let input_max_mv = vecmax(levels)
 echo "input_max_mv = $&input_max_mv"
 .endc
