@@ -32,12 +32,14 @@ etfuse64 verify: a fuse that blows only to 10 kohm fails its verify and reads 1 
 * ramps from 0 V over the first microsecond: with vqps at its level in the operating point,
 * Newton, gmin and source stepping and the transient fallback all failed in the array deck at
 * typ. A 1 us ramp of both supplies from 0 V stopped runs with "timestep too small" at two
-* corners in the ramp, and the ramps are the program bench's. rshunt 1e10 and the sparse solver
-* carried runs past rising clock edges where 1e12 and KLU stopped (KLU stopped this deck at
-* fast_hot at 2.55 us). With the bias's precharge, reltol 5e-4 stopped it at typ at 5.15 us and
-* abstol 1e-11 at sf_cold at 9.85 us; 4e-4 runs through at every corner.
+* corners in the ramp, and the ramps are the program bench's. rshunt 1e10 carried runs past
+* rising clock edges where 1e12 stopped. With the bias's precharge, reltol 5e-4 stopped the deck
+* at typ at 5.15 us and abstol 1e-11 at sf_cold at 9.85 us; 4e-4 runs through at every corner.
+* KLU stopped an earlier version of the deck at fast_hot at 2.55 us. With the precharge and vqps
+* at 3.2 V at most it runs through at every corner with the sparse solver's figures and about a
+* quarter less CPU.
 .param v_start=1 vq_start=0
-.option method=gear reltol=4e-4 rshunt=1e10
+.option method=gear reltol=4e-4 rshunt=1e10 klu
 
 .control
 save v(valid) v(prog_done) v(prog_ok) i(v.xdut.xarray.xcell0.xfuse.xblow.vprobe)
