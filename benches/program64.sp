@@ -8,8 +8,11 @@ etfuse64 program: pulses on fuses 63 and 0, a read with vqps present, supply ram
 
 * fuse 63 has the most wire on its program path and gets a 200 ohm link, the plan's largest
 * intact value; fuse 0 has the least and gets 50 ohm, the smallest. Both blows are off, so the
-* current shows over the whole pulse.
-.param rs63=0 rs0=0
+* current shows over the whole pulse. Each pulse runs at the end of ibias's range that is worse
+* for it: fuse 63's at the bottom, for the least current, and fuse 0's at the top, for the most.
+* With fuse 0's blow on at 11 uA the transient stopped at the blow at sf_cold and at ff, 1.32 V,
+* -40 C, so the stress in a pulse whose link blows is taken from the verify deck.
+.param rs63=0 rs0=0 ibias_low=9u ibias_high=11u
 .param t_edge=0.2n t_cycle=100n t_pulse=5u t_ramp=2u
 .param t_vqps_first=0.1u t_colp_a={t_vqps_first+t_ramp+0.5u} t_wlp_a={t_colp_a+t_cycle} t_wlp_a_off={t_wlp_a+t_pulse} t_colp_a_off={t_wlp_a_off+t_cycle}
 .param t_colp_b={t_colp_a_off+0.5u} t_wlp_b={t_colp_b+t_cycle} t_wlp_b_off={t_wlp_b+t_pulse}
@@ -39,11 +42,11 @@ Cqps vqps 0 1p
 Vss vss 0 0
 Xwell vdd vqps vmax wellswitch
 
-* bias at its pin condition: a 10 uA unit's gate voltage, from a bench sink that holds
+* bias at its pin condition: a unit's gate voltage at ibias, from a bench sink that holds
 * pbias at vss while vdd is missing
 Vbench vbench 0 1.2
 XMpb pbias pbias vdd vdd sg13_lv_pmos w=8u l=4u ng=2 as=1.36p ad=1.36p ps=9.4u pd=9.4u
-Ipb_ref vbench pb_sink 10u
+Ipb_ref vbench pb_sink PWL(0 {ibias_low} {t_colp_a_off+0.25u} {ibias_low} {t_colp_a_off+0.26u} {ibias_high})
 XMpb_d pb_sink pb_sink 0 0 sg13_lv_nmos w=8u l=8u as=2.72p ad=2.72p ps=16.7u pd=16.7u
 XMpb_s pbias pb_sink 0 0 sg13_lv_nmos w=8u l=8u as=2.72p ad=2.72p ps=16.7u pd=16.7u
 
@@ -164,13 +167,49 @@ let value = v(par_vqps)
 set t_vqps = "$&value"
 destroy all
 
+* only the vectors that the figures read
+save v(sweep) v(vdd) v(vqps) v(vmax) v(vss) v(ncom) v(pbias)
+save xarr.trunkl_sw xarr.trunkr_sw xarr.idle xarr.any
+let k = 0
+while k < 8
+  save colp_in{$&k} wlp_in{$&k} wlr_in{$&k} csel{$&k} cselb{$&k}
+  save xarr.wlp{$&k} xarr.wlr{$&k} xarr.bl{$&k} xarr.pc{$&k}
+  set b = xarr.xcol{$&k}
+  save {$b}.pg {$b}.sel {$b}.selb {$b}.absent {$b}.hold {$b}.x {$b}.rd {$b}.mid {$b}.nor_mid
+  save {$b}.colpn {$b}.ru {$b}.nr
+  save {$b}.xshift.ina {$b}.xshift.inb {$b}.xshift.inb0 {$b}.xshift.dni {$b}.xshift.dnj
+  save {$b}.xshift.m1 {$b}.xshift.m2
+  set b = xarr.xrow{$&k}
+  save {$b}.on {$b}.onb {$b}.absent {$b}.wlrb
+  save {$b}.xshift.ina {$b}.xshift.inb {$b}.xshift.inb0 {$b}.xshift.dni {$b}.xshift.dnj
+  save {$b}.xshift.m1 {$b}.xshift.m2
+  let c = 0
+  while c < 8
+    let idx = 8 * k + c
+    save i(v.xarr.xcell{$&idx}.xfuse.xblow.vprobe) xarr.xcell{$&idx}.f
+    save xarr.wlp{$&k}_{$&c} xarr.wlr{$&k}_{$&c} xarr.cr{$&k}_{$&c} xarr.cp{$&k}_{$&c}
+    let c = c + 1
+  end
+  let k = k + 1
+end
+
 * DC sweep, the limit of slow ramps: vqps up with vdd present, then vdd down with vqps
 * present, every input low
 dc Vsweep 0 2 0.01
 set plot_dc = $curplot
+let last = length(v(sweep)) - 1
+if v(sweep)[last] lt 1.999
+  echo "program: the DC sweep stopped short"
+  quit 1
+end
 
 tran 1n $t_stop 0 50n
 set plot_tran = $curplot
+let last = length(time) - 1
+if time[last] lt $t_stop - 1n
+  echo "program: the transient stopped before its end"
+  quit 1
+end
 set sweep_plots = ( $plot_dc $plot_tran )
 
 * per plot: disturb through every fuse, and the stress figures
@@ -186,20 +225,17 @@ foreach p $sweep_plots
   if $plot_index = 1
     let window_a = (time ge $t_colp_a - 0.1u) * (time le $t_colp_a_off + 0.2u)
     let window_b = (time ge $t_colp_b - 0.1u) * (time le $t_colp_b_off + 0.2u)
-    let pulses_and_ramps = 1 - (time gt $t_colp_b_off + 0.2u) * (time lt $t_read_off + 0.3u)
   else
     let window_a = 0 * v(vdd)
     let window_b = 0 * v(vdd)
-    let pulses_and_ramps = 1 + 0 * v(vdd)
   end
 
-  * disturb: every fuse but the one in its own pulse, in the pulses, the ramps and the sweeps
-  * The read's wlr edges push about 150 uA through a row's links for a fraction of a ns, as
-  * every read does; that is no program current, and the read window is left out.
+  * disturb: every fuse but the one in its own pulse, in the pulses, the read, the ramps and
+  * the sweeps
   let disturb = -1
   let k = 0
   while k < 64
-    let current = abs(i(v.xarr.xcell{$&k}.xfuse.xblow.vprobe)) * pulses_and_ramps
+    let current = abs(i(v.xarr.xcell{$&k}.xfuse.xblow.vprobe))
     if k = 63
       let current = current * (1 - window_a)
     end
@@ -208,15 +244,16 @@ foreach p $sweep_plots
     end
     if vecmax(current) > disturb
       let disturb = vecmax(current)
+      set disturb_fuse = "$&k"
     end
     let k = k + 1
   end
   if disturb > $disturb_all
     set disturb_all = "$&disturb"
-    set disturb_where = $p
+    set disturb_where = "fuse $disturb_fuse in $p"
   end
 
-  * 3.3 V devices: largest gate-source and gate-drain voltage
+  * 3.3 V devices: largest gate-source and gate-drain voltage, each from its own terminals
   let hv = -1
   let r = 0
   while r < 8
@@ -226,8 +263,9 @@ foreach p $sweep_plots
       let gate_mp = v(xarr.wlp{$&r}_{$&c})
       let gate_mr = v(xarr.wlr{$&r}_{$&c})
       let drain = v(xarr.xcell{$&idx}.f)
-      let source = v(xarr.cr{$&r}_{$&c})
-      let worst = vecmax(abs(gate_mp - source))
+      let source_mp = v(xarr.cp{$&r}_{$&c})
+      let source_mr = v(xarr.cr{$&r}_{$&c})
+      let worst = vecmax(abs(gate_mp - source_mp))
       let other = vecmax(abs(gate_mp - drain))
       if other > worst
         let worst = other
@@ -236,7 +274,7 @@ foreach p $sweep_plots
         let hv = worst
         set hv_name = xarr.xcell{$&idx}.xmp
       end
-      let worst = vecmax(abs(gate_mr - source))
+      let worst = vecmax(abs(gate_mr - source_mr))
       let other = vecmax(abs(gate_mr - drain))
       if other > worst
         let worst = other
@@ -260,6 +298,9 @@ foreach p $sweep_plots
       set sources = ( vss $q $q $q {$b}.x vss {$b}.rd vss vss {$b}.xshift.m1 {$b}.xshift.m2 $q $q $q vss vss )
       set names = ( xnm xpd xpc xpu xmc xnh xmi xshift.xn1 xshift.xn2 xshift.xc1 xshift.xc2 xshift.xp1 xshift.xp2 xshift.xpd xshift.xnd xshift.xnf )
       let devices = 16
+      set pmos_gates = ( {$b}.pg {$b}.pg {$b}.sel {$b}.sel {$b}.selb vss )
+      set pmos_names = ( xpd xpc xpu xshift.xp1 xshift.xp2 xshift.xpd )
+      let pmos = 6
     end
     if block ge 8 and block < 16
       let r = block - 8
@@ -269,6 +310,9 @@ foreach p $sweep_plots
       set sources = ( vqps vss vss vss {$b}.xshift.m1 {$b}.xshift.m2 vqps vqps vqps vss vss )
       set names = ( xpo xno xshift.xn1 xshift.xn2 xshift.xc1 xshift.xc2 xshift.xp1 xshift.xp2 xshift.xpd xshift.xnd xshift.xnf )
       let devices = 11
+      set pmos_gates = ( {$b}.onb {$b}.on {$b}.onb vss )
+      set pmos_names = ( xpo xshift.xp1 xshift.xp2 xshift.xpd )
+      let pmos = 4
     end
     if block = 16
       set b = xwell
@@ -277,6 +321,9 @@ foreach p $sweep_plots
       set sources = ( vdd vqps )
       set names = ( xpdd xpqp )
       let devices = 2
+      set pmos_gates = ( vqps vdd )
+      set pmos_names = ( xpdd xpqp )
+      let pmos = 2
     end
     let k = 1
     while k le devices
@@ -291,6 +338,18 @@ foreach p $sweep_plots
       if worst > hv
         let hv = worst
         set hv_name = {$b}.$names[$&k]
+      end
+      let k = k + 1
+    end
+
+    * each hv PMOS's gate against its well
+    let k = 1
+    while k le pmos
+      set g = $pmos_gates[$&k]
+      let worst = vecmax(abs(v($g) - v(vmax)))
+      if worst > hv
+        let hv = worst
+        set hv_name = {$b}.$pmos_names[$&k]
       end
       let k = k + 1
     end
@@ -310,22 +369,22 @@ foreach p $sweep_plots
     if block < 8
       let c = block
       set b = xarr.xcol{$&c}
-      set drains = ( {$b}.xshift.inb0 {$b}.xshift.inb0 {$b}.xshift.inb {$b}.xshift.inb {$b}.xshift.dni {$b}.xshift.ina {$b}.xshift.ina {$b}.xshift.dnj {$b}.xshift.m1 {$b}.xshift.m2 {$b}.nor_mid {$b}.hold {$b}.hold {$b}.hold ncom {$b}.mid {$b}.mid {$b}.colpn {$b}.colpn {$b}.ru {$b}.nr {$b}.nr {$b}.nr {$b}.x )
-      set gates = ( colp_in{$&c} colp_in{$&c} colp_in{$&c} vdd colp_in{$&c} {$b}.xshift.inb0 vdd {$b}.xshift.inb0 {$b}.xshift.ina {$b}.xshift.inb csel{$&c} colp_in{$&c} csel{$&c} colp_in{$&c} csel{$&c} csel{$&c} cselb{$&c} colp_in{$&c} colp_in{$&c} pbias {$b}.colpn {$b}.nr {$b}.colpn {$b}.nr )
-      set sources = ( vdd vss vdd {$b}.xshift.dni vss vdd {$b}.xshift.dnj vss vdd vdd vdd {$b}.nor_mid vss vss {$b}.mid {$b}.rd vss vdd vss vdd {$b}.ru vss vss vss )
-      set bodies = ( vdd vss vdd vss vss vdd vss vss vdd vdd vdd vdd vss vss vss vss vss vdd vss vdd vdd vss vss vss )
-      set names = ( xshift.xpb xshift.xnb xshift.xpi xshift.xnli xshift.xnsi xshift.xpj xshift.xnlj xshift.xnsj xshift.xq1 xshift.xq2 xpn1 xpn2 xnn1 xnn2 xsa xsb xsg xip xin xru xrs xrd xrk xrm )
-      let devices = 24
+      set drains = ( {$b}.xshift.inb0 {$b}.xshift.inb0 {$b}.xshift.inb {$b}.xshift.inb {$b}.xshift.dni {$b}.xshift.ina {$b}.xshift.ina {$b}.xshift.dnj {$b}.xshift.m1 {$b}.xshift.m2 {$b}.nor_mid {$b}.hold {$b}.hold {$b}.hold ncom {$b}.mid {$b}.mid {$b}.colpn {$b}.colpn {$b}.ru {$b}.nr {$b}.nr {$b}.nr {$b}.x vss vss vss )
+      set gates = ( colp_in{$&c} colp_in{$&c} colp_in{$&c} vdd colp_in{$&c} {$b}.xshift.inb0 vdd {$b}.xshift.inb0 {$b}.xshift.ina {$b}.xshift.inb csel{$&c} colp_in{$&c} csel{$&c} colp_in{$&c} csel{$&c} csel{$&c} cselb{$&c} colp_in{$&c} colp_in{$&c} pbias {$b}.colpn {$b}.nr {$b}.colpn {$b}.nr {$b}.colpn {$b}.xshift.dni {$b}.xshift.dnj )
+      set sources = ( vdd vss vdd {$b}.xshift.dni vss vdd {$b}.xshift.dnj vss vdd vdd vdd {$b}.nor_mid vss vss {$b}.mid {$b}.rd vss vdd vss vdd {$b}.ru vss vss vss vss vss vss )
+      set bodies = ( vdd vss vdd vss vss vdd vss vss vdd vdd vdd vdd vss vss vss vss vss vdd vss vdd vdd vss vss vss vss vss vss )
+      set names = ( xshift.xpb xshift.xnb xshift.xpi xshift.xnli xshift.xnsi xshift.xpj xshift.xnlj xshift.xnsj xshift.xq1 xshift.xq2 xpn1 xpn2 xnn1 xnn2 xsa xsb xsg xip xin xru xrs xrd xrk xrm xcd xshift.xcdi xshift.xcdj )
+      let devices = 27
     end
     if block ge 8 and block < 16
       let r = block - 8
       set b = xarr.xrow{$&r}
-      set drains = ( {$b}.xshift.inb0 {$b}.xshift.inb0 {$b}.xshift.inb {$b}.xshift.inb {$b}.xshift.dni {$b}.xshift.ina {$b}.xshift.ina {$b}.xshift.dnj {$b}.xshift.m1 {$b}.xshift.m2 {$b}.wlrb {$b}.wlrb xarr.wlr{$&r} xarr.wlr{$&r} )
-      set gates = ( wlp_in{$&r} wlp_in{$&r} wlp_in{$&r} vdd wlp_in{$&r} {$b}.xshift.inb0 vdd {$b}.xshift.inb0 {$b}.xshift.ina {$b}.xshift.inb wlr_in{$&r} wlr_in{$&r} {$b}.wlrb {$b}.wlrb )
-      set sources = ( vdd vss vdd {$b}.xshift.dni vss vdd {$b}.xshift.dnj vss vdd vdd vdd vss vdd vss )
-      set bodies = ( vdd vss vdd vss vss vdd vss vss vdd vdd vdd vss vdd vss )
-      set names = ( xshift.xpb xshift.xnb xshift.xpi xshift.xnli xshift.xnsi xshift.xpj xshift.xnlj xshift.xnsj xshift.xq1 xshift.xq2 xpr1 xnr1 xpr2 xnr2 )
-      let devices = 14
+      set drains = ( {$b}.xshift.inb0 {$b}.xshift.inb0 {$b}.xshift.inb {$b}.xshift.inb {$b}.xshift.dni {$b}.xshift.ina {$b}.xshift.ina {$b}.xshift.dnj {$b}.xshift.m1 {$b}.xshift.m2 {$b}.wlrb {$b}.wlrb xarr.wlr{$&r} xarr.wlr{$&r} vss vss )
+      set gates = ( wlp_in{$&r} wlp_in{$&r} wlp_in{$&r} vdd wlp_in{$&r} {$b}.xshift.inb0 vdd {$b}.xshift.inb0 {$b}.xshift.ina {$b}.xshift.inb wlr_in{$&r} wlr_in{$&r} {$b}.wlrb {$b}.wlrb {$b}.xshift.dni {$b}.xshift.dnj )
+      set sources = ( vdd vss vdd {$b}.xshift.dni vss vdd {$b}.xshift.dnj vss vdd vdd vdd vss vdd vss vss vss )
+      set bodies = ( vdd vss vdd vss vss vdd vss vss vdd vdd vdd vss vdd vss vss vss )
+      set names = ( xshift.xpb xshift.xnb xshift.xpi xshift.xnli xshift.xnsi xshift.xpj xshift.xnlj xshift.xnsj xshift.xq1 xshift.xq2 xpr1 xnr1 xpr2 xnr2 xshift.xcdi xshift.xcdj )
+      let devices = 16
     end
     if block = 16
       set b = xarr
@@ -367,6 +426,7 @@ foreach p $sweep_plots
   set plot_index = "$&next_index"
 end
 
+
 * program currents of the two pulses
 setplot $plot_tran
 let i_far = abs(i(v.xarr.xcell63.xfuse.xblow.vprobe))
@@ -385,12 +445,24 @@ let t_above_8ma_us = 1e6 * mean(dt * (far_left ge 8m) * (far_right ge 8m)) * ste
 let t_above_10ma_us = 1e6 * mean(dt * (far_left ge 10m) * (far_right ge 10m)) * steps
 let window_b = (time ge $t_colp_b - 0.1u) * (time le $t_colp_b_off + 0.2u)
 let window_a = (time ge $t_colp_a - 0.1u) * (time le $t_colp_a_off + 0.2u)
+let worst = abs(i(v.xarr.xcell{$disturb_fuse}.xfuse.xblow.vprobe))
+if $disturb_fuse = 63
+  let worst = worst * (1 - window_a)
+end
+if $disturb_fuse = 0
+  let worst = worst * (1 - window_b)
+end
+meas tran t_disturb max_at worst
 let peak_ma = 1e3 * vecmax(i_near * window_b)
+let near_in_window = i_near * window_b
+meas tran t_peak_near max_at near_in_window
+let far_in_window = i_far * window_a
+meas tran t_peak_far max_at far_in_window
 let peak_far = 1e3 * vecmax(i_far * window_a)
 if peak_far > peak_ma
   let peak_ma = peak_far
 end
-let near_middle = (time ge $t_wlp_a_off + 1.5u) * (time le $t_colp_b_off - 0.6u)
+let near_middle = (time ge $t_colp_b + 1.5u) * (time le $t_colp_b_off - 0.6u)
 let i_near_ma = 1e3 * vecmax(i_near * near_middle)
 let read_window = (time ge $t_read + 0.5u) * (time le $t_read_off)
 let ncom_read_mv = 1e3 * vecmax(v(ncom) * read_window)
@@ -426,9 +498,10 @@ echo "t_above_8ma_us = $&t_above_8ma_us"
 echo "t_above_10ma_us = $&t_above_10ma_us"
 echo "i_near_ma = $&i_near_ma"
 echo "peak_ma = $&peak_ma"
+echo "* peaks at $&t_peak_near and $&t_peak_far"
 echo "ncom_read_mv = $&ncom_read_mv"
 echo "disturb_ua = $&disturb_ua"
-echo "* largest disturb in $disturb_where"
+echo "* largest disturb in $disturb_where; in tran1, fuse $disturb_fuse peaks at $&t_disturb"
 echo "hv_stress_v = $&hv_stress_v"
 echo "* 3.3 V device that sets it: $hv_device, in $hv_where"
 echo "stress_v = $&stress_v"

@@ -39,10 +39,24 @@ etfuse64 verify: a fuse that blows only to 10 kohm fails its verify and reads 1 
 * at 3.2 V at most it runs through at every corner with the sparse solver's figures and about a
 * quarter less CPU.
 .param v_start=1 vq_start=0
+* the bench's ground under the name the stress lists use
+Vground vss 0 0
 .option method=gear reltol=4e-4 rshunt=1e10 klu
 
 .control
 save v(valid) v(prog_done) v(prog_ok) i(v.xdut.xarray.xcell0.xfuse.xblow.vprobe)
+* the 3.3 V devices of column 0, its cells and row 0's driver, for the stress once the link blows
+save vdd vss vqps xdut.vmax xdut.colp_in0 xdut.xarray.bl0 xdut.xarray.pc0 xdut.xarray.wlp0
+let r = 0
+while r < 8
+  let idx = 8 * r
+  save xdut.xarray.wlp{$&r}_0 xdut.xarray.wlr{$&r}_0 xdut.xarray.cp{$&r}_0 xdut.xarray.cr{$&r}_0 xdut.xarray.xcell{$&idx}.f
+  let r = r + 1
+end
+set b = xdut.xarray.xcol0
+save {$b}.absent {$b}.pg {$b}.sel {$b}.selb {$b}.hold {$b}.x {$b}.rd {$b}.xshift.ina {$b}.xshift.inb {$b}.xshift.m1 {$b}.xshift.m2
+set b = xdut.xarray.xrow0
+save {$b}.on {$b}.onb {$b}.absent {$b}.xshift.ina {$b}.xshift.inb {$b}.xshift.m1 {$b}.xshift.m2
 tran 1n 11.3u 0 5n
 let last = length(time) - 1
 if time[last] lt 11.29u
@@ -72,5 +86,96 @@ end
 meas tran ok_after find v(prog_ok) at=$&t_done
 let prog_ok = (ok_after gt 0.5) + (pulse_first lt 0.5)
 echo "prog_ok = $&prog_ok"
+* 3.3 V devices of column 0, its cells and row 0's driver, from each device's own terminals,
+* and each hv PMOS's gate against its well, over the run: once fuse 0's link has blown, bl0
+* stands at vqps for the rest of the pulse, and so do the f nodes of the column's other cells
+let hv = -1
+set hv_name = none
+set a = xdut.xarray
+let r = 0
+while r < 8
+  let idx = 8 * r
+  let gate_mp = v({$a}.wlp{$&r}_0)
+  let gate_mr = v({$a}.wlr{$&r}_0)
+  let drain = v({$a}.xcell{$&idx}.f)
+  let worst = vecmax(abs(gate_mp - v({$a}.cp{$&r}_0)))
+  let other = vecmax(abs(gate_mp - drain))
+  if other > worst
+    let worst = other
+  end
+  if worst > hv
+    let hv = worst
+    set hv_name = {$a}.xcell{$&idx}.xmp
+  end
+  let worst = vecmax(abs(gate_mr - v({$a}.cr{$&r}_0)))
+  let other = vecmax(abs(gate_mr - drain))
+  if other > worst
+    let worst = other
+  end
+  if worst > hv
+    let hv = worst
+    set hv_name = {$a}.xcell{$&idx}.xmr
+  end
+  let r = r + 1
+end
+set b = {$a}.xcol0
+set q = {$a}.pc0
+set gates = ( {$b}.absent {$b}.pg {$b}.pg {$b}.sel xdut.colp_in0 {$b}.hold vdd {$b}.xshift.ina {$b}.xshift.inb vdd vdd {$b}.sel {$b}.selb vss vdd {$b}.absent )
+set drains = ( {$a}.bl0 {$b}.pg {$a}.bl0 {$b}.pg {$b}.pg {$a}.bl0 {$a}.bl0 {$b}.xshift.m1 {$b}.xshift.m2 {$b}.selb {$b}.sel {$b}.selb {$b}.sel {$b}.absent {$b}.absent {$b}.sel )
+set sources = ( vss $q $q $q {$b}.x vss {$b}.rd vss vss {$b}.xshift.m1 {$b}.xshift.m2 $q $q $q vss vss )
+set names = ( xnm xpd xpc xpu xmc xnh xmi xshift.xn1 xshift.xn2 xshift.xc1 xshift.xc2 xshift.xp1 xshift.xp2 xshift.xpd xshift.xnd xshift.xnf )
+let k = 1
+while k le 16
+  set g = $gates[$&k]
+  set d = $drains[$&k]
+  set s = $sources[$&k]
+  let worst = vecmax(abs(v($g) - v($s)))
+  let other = vecmax(abs(v($g) - v($d)))
+  if other > worst
+    let worst = other
+  end
+  if worst > hv
+    let hv = worst
+    set hv_name = {$b}.$names[$&k]
+  end
+  let k = k + 1
+end
+set b = {$a}.xrow0
+set gates = ( {$b}.onb {$b}.onb {$b}.xshift.ina {$b}.xshift.inb vdd vdd {$b}.on {$b}.onb vss vdd {$b}.absent )
+set drains = ( {$a}.wlp0 {$a}.wlp0 {$b}.xshift.m1 {$b}.xshift.m2 {$b}.onb {$b}.on {$b}.onb {$b}.on {$b}.absent {$b}.absent {$b}.on )
+set sources = ( vqps vss vss vss {$b}.xshift.m1 {$b}.xshift.m2 vqps vqps vqps vss vss )
+set names = ( xpo xno xshift.xn1 xshift.xn2 xshift.xc1 xshift.xc2 xshift.xp1 xshift.xp2 xshift.xpd xshift.xnd xshift.xnf )
+let k = 1
+while k le 11
+  set g = $gates[$&k]
+  set d = $drains[$&k]
+  set s = $sources[$&k]
+  let worst = vecmax(abs(v($g) - v($s)))
+  let other = vecmax(abs(v($g) - v($d)))
+  if other > worst
+    let worst = other
+  end
+  if worst > hv
+    let hv = worst
+    set hv_name = {$b}.$names[$&k]
+  end
+  let k = k + 1
+end
+set pmos_gates = ( {$a}.xcol0.pg {$a}.xcol0.pg {$a}.xcol0.sel {$a}.xcol0.sel {$a}.xcol0.selb vss {$a}.xrow0.onb {$a}.xrow0.on {$a}.xrow0.onb vss vqps vdd )
+set pmos_names = ( xcol0.xpd xcol0.xpc xcol0.xpu xcol0.xshift.xp1 xcol0.xshift.xp2 xcol0.xshift.xpd xrow0.xpo xrow0.xshift.xp1 xrow0.xshift.xp2 xrow0.xshift.xpd xwell.xpdd xwell.xpqp )
+let k = 1
+while k le 12
+  set g = $pmos_gates[$&k]
+  let worst = vecmax(abs(v($g) - v(xdut.vmax)))
+  if worst > hv
+    let hv = worst
+    set hv_name = $pmos_names[$&k]
+  end
+  let k = k + 1
+end
+let bl_blown_v = vecmax(v({$a}.bl0))
+echo "hv_stress_v = $&hv"
+echo "* 3.3 V device that sets it: $hv_name"
+echo "bl_blown_v = $&bl_blown_v"
 .endc
 .end

@@ -240,7 +240,7 @@ The unit size is set by the settling after pd falls, not by matching. pbias woul
      - 37 to 45 mV
      - 80 to 88 mV
 
-**Controller** (``rtl/etfuse_ctrl.sv``). A two-flop reset synchroniser, a phase and step counter, the SAR register, the margin-mode register, the data register and the pd synchroniser. For power-down it is split in two. The sequencer (phases, SAR and reads) sits on a virtual supply behind a thick-oxide header (sg13_hv_pmos 400u/0.4u) that opens once pd_a and the retained valid are both high. The reset and pd synchronisers, the retained valid, one retention latch for each bit of data, code and cal_err, and an always-on clamp on every analog output stay on vdd, so the outputs keep the done phase's values while the sequencer has no supply. The sequencer is held in reset while asleep and restarts only on rst_n. The stock OpenROAD flow, which flattens the design into one supply, synthesises it to 268 cells (49 flip-flops, the flow's synthesis statistics in the CI run) and routes it in 384, with its port and repair buffers and a clock tree (see Controller timing); the gate netlist of the power-down bench keeps the split, with 54 always-on and 196 gated cells. In simulation it runs in d_cosim through ``rtl/etfuse_cosim.v``, which packs its ports into one input and one output vector. The top cell ``spice/etfuse.spice`` places XSPICE bridges with explicit edges and delays and kit cells between the controller and every analog gate. The clock enters through ``sg13g2_a21o_1``, which holds it high while pd and pd_a are both high, so the controller and the clock gate see no edge in power-down.
+**Controller** (``rtl/etfuse_ctrl.sv``). A two-flop reset synchroniser, a phase and step counter, the SAR register, the margin-mode register, the data register and the pd synchroniser. For power-down it is split in two. The sequencer (phases, SAR and reads) sits on a virtual supply behind a thick-oxide header (sg13_hv_pmos 400u/0.4u) that opens once pd_a and the retained valid are both high. The reset and pd synchronisers, the retained valid, one retention latch for each bit of data, code and cal_err, and an always-on clamp on every analog output stay on vdd, so the outputs keep the done phase's values while the sequencer has no supply. The sequencer is held in reset while asleep and, when pd falls, leaves reset and runs its settle, calibration and reads again. Its outputs stay clamped by the retained valid, which only rst_n clears, so the pins keep their values and no strobe reaches the latch, and a fresh read needs rst_n. The stock OpenROAD flow, which flattens the design into one supply, synthesises it to 268 cells (49 flip-flops, the flow's synthesis statistics in the CI run) and routes it in 384, with its port and repair buffers and a clock tree (see Controller timing); the gate netlist of the power-down bench keeps the split, with 54 always-on and 196 gated cells. In simulation it runs in d_cosim through ``rtl/etfuse_cosim.v``, which packs its ports into one input and one output vector. The top cell ``spice/etfuse.spice`` places XSPICE bridges with explicit edges and delays and kit cells between the controller and every analog gate. The clock enters through ``sg13g2_a21o_1``, which holds it high while pd and pd_a are both high, so the controller and the clock gate see no edge in power-down.
 
 Controller timing
 -----------------
@@ -953,31 +953,31 @@ Pins
      - 1.08 to 1.32 V
    * - vqps
      - supply
-     - program supply, 3.0 to 3.3 V while programming, the rating of the 3.3 V devices; a read is right with vqps at 0 V or at 3.0 to 3.3 V
+     - program supply, 3.1 V ± 0.1 V while programming; 0 V or 3.0 to 3.2 V while reading, settled (never floating) from reset release to valid. The 3.3 V devices' rating is 100 mV above the top of the range, which leaves room for the edges
    * - ibias, clk, rst_n, pd, trim_ovr, trim_in<4:0>
      - in
-     - as in etfuse; pd is honoured only once valid has risen, and valid stays low in program mode, so pd is ignored there
+     - as in etfuse; pd is honoured only once valid has risen, and valid stays low in program mode, so pd is ignored there. trim_ovr and trim_in are taken on the sequencer's first edge, the second or third falling clock edge after rst_n rises, and must be stable from before rst_n rises until then
    * - prog_en
      - in
-     - taken on the first falling clock edge after the release of reset; 1 selects program mode, in which no power-up read is made; wlp and col_prog are gated by the pin itself, so with prog_en low no program line is ever driven
+     - taken with trim_ovr; 1 selects program mode, in which no power-up read is made, and it must stay high from reset release to the last prog_done. It gates wlp and col_prog directly, so with prog_en low no program line is driven whatever state the flops power up in, and it also passes three flops to the sequencer, so a low during a pulse ends that pulse in order and gives its fuse prog_ok 0
    * - prog_go
      - in
-     - a rising edge while prog_done is high starts one program pulse on the fuse at addr; it passes two flops, and edges before prog_done rises or while a pulse or its verify runs are ignored
+     - the request of a four-phase handshake with prog_done (see Program sequence): taken when it is high on two falling edges in a row after being low, while prog_done is high; a high shorter than one clock cycle is never taken, and one raised before prog_done rose, or during a pulse or its verify, starts nothing
    * - addr<5:0>
      - in
-     - fuse to program, row in addr<5:3> and column in addr<2:0>; latched on the clock edge that takes prog_go, about 300 ns after prog_go rises, so it must be stable by then
+     - fuse to program, row in addr<5:3> and column in addr<2:0>; set before prog_go rises and held until prog_done falls, on the edge that latches it
    * - margin<1:0>
      - in
-     - taken on the first falling clock edge after the release of reset: 00 normal read, 01 high threshold (10 uA, trip at 2 Rcal), 10 low threshold (40 uA, trip at Rcal/2), 11 reads as normal; ignored in program mode
+     - taken with trim_ovr: 00 normal read, 01 high threshold (10 uA, trip at 2 Rcal), 10 low threshold (40 uA, trip at Rcal/2), 11 reads as normal; ignored in program mode
    * - data<63:0>
      - out
      - fuse 8 r + c in bit 8 r + c, settled before valid rises
    * - trim<4:0>, valid, cal_err
      - out
-     - as in etfuse; cal_err also follows the verify's calibration in program mode
+     - as in etfuse; in program mode trim<4:0> and cal_err show the last verify's calibration, at the high threshold
    * - prog_done, prog_ok
      - out
-     - prog_done rises with prog_ok 0 when program mode's power-up calibration ends, falls on the edge that takes prog_go, and rises again when the pulse and its verify read have ended; prog_ok = 1 when the verify read at the high threshold gave 1 and its calibration did not run out of codes
+     - prog_done rises with prog_ok 0 when program mode's power-up calibration ends, falls (with prog_ok) on the edge that takes prog_go, and rises again only once the pulse and its verify have ended and prog_go is low; prog_ok = 1 when the whole pulse ran with prog_en high, the verify read at the high threshold gave 1 and its calibration did not run out of codes
 
 Read
 ----
@@ -1056,23 +1056,27 @@ The figures are for vqps at 0 V. With vqps at 3.3 V the thresholds move by about
 Program sequence
 ----------------
 
-With prog_en high at reset release, the controller settles and calibrates on the normal leg, then raises prog_done with prog_ok at 0 and waits with csel<8> selected and no strobe. prog_done rises 19 clock cycles after reset release (1.9 us at 10 MHz), or 9 cycles with trim_ovr. A tester programs one fuse at a time:
+With prog_en high at reset release, the controller settles and calibrates on the normal leg, then raises prog_done with prog_ok at 0 and waits with csel<8> selected and no strobe. prog_done rises 19 clock cycles after reset release (1.9 us at 10 MHz), or 9 cycles with trim_ovr: two for the reset synchroniser, seven of settling and, without trim_ovr, ten for the search. Programming is a four-phase handshake that the controller enforces, so a tester never reads a stale prog_done or prog_ok. A tester programs one fuse at a time:
 
-1. Wait for prog_done, set addr, then raise prog_go. The edge passes two flops, and on the third falling clock edge (edge P) the controller latches addr, clears prog_done and prog_ok, and raises col_prog of the column. A prog_go that rose before prog_done, or while a pulse or its verify runs, is ignored, and prog_done stays as it was.
-2. col_prog turns the column's Pc on as the output of its current mirror. From edge P + 1 to P + 51 wlp of the row is at vqps, so Mp of the addressed cell conducts for exactly 50 cycles (5 us at 10 MHz). The other columns' bl stay at vss and the other rows' Mp stay off.
-3. At P + 52 col_prog falls. The controller selects leg 9 at 10 uA, settles for eight cycles and calibrates, then makes one settle step and one read step of the fuse at the high threshold.
-4. At P + 75 (7.5 us after edge P) prog_done rises, with prog_ok = 1 only if the fuse read above 2 Rcal and the verify's calibration did not run out of codes (cal_err 0).
+1. Wait for prog_done high, set addr, then raise prog_go. addr needs no setup time before prog_go, but it must stay put until prog_done falls.
+2. prog_go passes two flops. On the third falling clock edge after it rises (edge P, 200 to 300 ns at 10 MHz) the controller latches addr, clears prog_done and prog_ok, and raises col_prog of the column. A prog_go that is high for under one clock cycle is never taken, and one high for two cycles or more always is.
+3. Wait for prog_done low (at most 400 ns after prog_go rose), then lower prog_go. addr may change from then on. prog_go must stay low for two cycles or more before the next request.
+4. col_prog turns the column's Pc on as the output of its current mirror, whose reference comes up a few hundred ns later, once Mp conducts. From edge P + 1 to P + 51 wlp of the row is at vqps, so Mp of the addressed cell conducts for 50 cycles (5 us at 10 MHz). The other columns' bl stay at vss and the other rows' Mp stay off. At P + 52 col_prog falls.
+5. The controller then selects leg 9 at 10 uA, settles for eight cycles and calibrates, and makes one settle step and one read step of the fuse at the high threshold. With trim_ovr high the calibration is skipped and trim_in's code is used.
+6. prog_done rises at P + 75 (P + 65 with trim_ovr), or, if prog_go is still high then, on the third falling edge after prog_go falls. Read prog_ok on that rise: it is 1 only if the whole pulse ran with prog_en high, the fuse read above 2 Rcal and the verify's calibration did not run out of codes (cal_err 0). trim<4:0> and cal_err then show the verify's calibration.
 
-The blow needs 8 mA for 1 us. Pc passes a bounded current: 13 mA from the mirror, less where the path's resistance holds it down, at least 10.68 mA with a 200 ohm link at ss, 125 C and vqps 3.0 V, and at most 19.37 mA at any corner with a 50 ohm link (program bench, see Power sequencing). A fuse that blew only to between Rcal and 2 Rcal reads 1 in a normal read and 0 in the verify. It cannot be programmed again, since a link of several kohm passes well under a milliamp from vqps, so the part is rejected. Reset at any time drops wlp and col_prog at once, and wlp and col_prog are gated by the prog_en pin inside the controller, so a part with prog_en low never drives a program line, whatever state its flops power up in.
+prog_en must stay high from reset release to the last prog_done. A prog_go that is held high after a request gives exactly one pulse, and prog_done stays low until prog_go falls. A prog_go raised during a pulse or its verify starts nothing. A low of prog_en drops wlp and col_prog at once at the pins and ends the sequencer's pulse in order (wlp first, col_prog a cycle later), and that fuse gets prog_ok 0. Once prog_en is high again, the tester should wait 1 us before the next request, since a request taken within three cycles of its return is cut too. The times above are those of the logic bench (``tb/etfuse64_tb.sv``, which follows these steps over all 64 fuses and also drives held, short and busy prog_go and prog_en lows in a pulse) at 10 MHz, with prog_go moved from 5 to 95 ns after a falling edge. The array and verify benches follow the same steps with fixed times: prog_go rises at 3.45 us and falls 400 ns later, it is taken at 3.7 us, and prog_done rises after the verify at 11.2 us.
+
+The blow needs 8 mA for 1 us. Pc passes a bounded current: 13 ibias from the column's mirror, less where the path's resistance holds it down. The window over ibias and mismatch is set by the column's reference chain, a quarter-unit copy of the bias (2u/4u), its 1u/2u NMOS diode and its 52:1 mirror, then the 10u/1u hv PMOS diode of Pc's 100:1 mirror. Over 20 seeds of mismatch the fuse current spreads by about 0.8 % sigma at ss, 125 C, where Pc runs in triode, and by about 2.6 % at ff, 1.32 V, -40 C, where it is set by the mirror (window bench). A fuse that blew only to between Rcal and 2 Rcal reads 1 in a normal read and 0 in the verify. It cannot be programmed again, since a link of several kohm passes well under a milliamp from vqps, so the part is rejected. Reset at any time drops wlp and col_prog at once.
 
 Power sequencing
 ----------------
 
 rst_n must be low from before vdd rises until vdd is within 1.08 to 1.32 V, and prog_en must be low outside test. vdd and vqps may then come up and go down in either order and at any rate. Every level shifter of the program path (the row drivers' wlp and the columns' Pc gate pull-ups) runs on vqps itself, with only its wells on vmax = max(vdd, vqps), and carries a detector of 3.3 V devices that holds wlp at vss, Pc's gate at vqps and bl at vss while vdd is missing. Pc's mirror has no reference current without vdd. So no fuse carries a program current unless the controller asks for it. The well switch keeps the PMOS wells on the higher supply, so Pc's drain junction stays off with vqps at 0 V.
 
-Programming needs vdd within 1.08 to 1.32 V and vqps within 3.0 to 3.3 V for the whole pulse. The kit rates its 3.3 V devices at a gate-source voltage of 3.3 V at most (process specification, sections 2.4 and 2.5), so the corners run vqps at 3.0 V (slow_cold, slow_hot) and 3.3 V (typ, fast_hot, sf_cold). A read is right with vqps at 0 V or at 3.0 to 3.3 V, and vqps should not move during the reads.
+Programming needs vdd within 1.08 to 1.32 V and vqps at 3.1 V ± 0.1 V for the whole pulse. The kit rates its 3.3 V devices at a gate-source voltage of 3.3 V at most (process specification, sections 2.4 and 2.5). With gates that swing from vss to vqps, an off Pc, Mp or Mr sits at vqps in steady state, so vqps stops 100 mV below the rating to leave room for the edges. The corners run vqps at 3.1 V (typ), 3.0 V (slow_cold, slow_hot) and 3.2 V (fast_hot, sf_cold). A read is right with vqps at 0 V or at 3.0 to 3.2 V, and vqps must be settled, never floating, from reset release to valid.
 
-The program bench brings vqps up with vdd present, runs a pulse on fuse 63 (the most wire, its link at 200 ohm) and one on fuse 0 (the least wire, its link at 50 ohm), reads fuse 63 with vqps present, ramps each supply with the other present and vqps with vdd at 0 V (2 us ramps), and sweeps vqps up with vdd present and then vdd down with vqps present in DC, the limit of a slow ramp, every input low. Figures from the sign-off run that ``.ci/run`` made on commit 30d8a0c (schematic array):
+The program bench brings vqps up with vdd present, runs a pulse on fuse 63 (the most wire, its link at 200 ohm) with ibias at 9 uA and one on fuse 0 (the least wire, its link at 50 ohm) with ibias at 11 uA, reads fuse 63 with vqps present, ramps each supply with the other present and vqps with vdd at 0 V (2 us ramps), and sweeps vqps up with vdd present and then vdd down with vqps present in DC, the limit of a slow ramp, every input low. Figures from the sign-off run that ``.ci/run`` made on commit 30d8a0c (schematic array):
 
 .. list-table::
    :header-rows: 1
@@ -1380,13 +1384,16 @@ Every etfuse64 bench is a plain ngspice deck in ``benches/``, run by ``signoff/e
      - supplies up from the operating point with reset held for 1.5 us, program mode: calibration, one pulse on fuse 63 (intact before it) and its verify; reset, then a read of all 64 with a preset pattern of intact links, links blown to 50 kohm, one link blown weakly to 10 kohm (fuse 62) and links 6 mV above and below the threshold, each marginal one read right after an extreme one of the other sign. The marginal links are sized from bench copies of Rcal and of an intact link and from the normal leg's current, read at the end of a short run to just before reset release
      - all five
    * - program (``program64.sp``)
-     - vqps up with vdd present, then 5 us pulses on fuse 63 (link at 200 ohm) and on fuse 0 (link at 50 ohm) with their blow models off, every other fuse intact, a read of fuse 63 with vqps present, vqps ramped down and up with vdd present, vdd ramped with vqps present, and vqps ramped with vdd at 0 V (2 us ramps); then a DC sweep of vqps up with vdd present and of vdd down with vqps present, every input low; the array's inputs driven through kit cells by the bench, pbias from a bench diode at 10 uA
+     - vqps up with vdd present, then 5 us pulses on fuse 63 (link at 200 ohm, ibias 9 uA) and on fuse 0 (link at 50 ohm, ibias 11 uA) with their blow models off, every other fuse intact, a read of fuse 63 with vqps present, vqps ramped down and up with vdd present, vdd ramped with vqps present, and vqps ramped with vdd at 0 V (2 us ramps); then a DC sweep of vqps up with vdd present and of vdd down with vqps present, every input low; the array's inputs driven through kit cells by the bench, pbias from a bench diode at ibias. The deck saves only the vectors its figures read and fails when its sweep or transient stops short
      - all five, and fast_hot at -40 C for the peak
+   * - window (``window64.sp``)
+     - fuse 63 at 200 ohm and ibias 9 uA and fuse 0 at 50 ohm and 11 uA, each with its own column, row driver, bench bias and its program path's wires lumped from the array's model (``wires_far``, ``wires_near`` in ``spice/array64.spice``), pulsed together in a 2 us transient with mismatch; the steady current at the end, over 20 seeds
+     - slow_hot for fuse 63, fast_hot at -40 C for fuse 0
    * - verify (``verify64.sp``)
-     - program mode, one pulse on fuse 0 whose link blows only to 10 kohm and its verify; prog_ok is read on the rise of prog_done that follows the pulse and counts only if the link carried 8 mA or more for 1 us or more before it, and the run ends 0.1 us later. The normal read of a 10 kohm link is fuse 62 of the array bench
+     - program mode, one pulse on fuse 0 whose link blows only to 10 kohm and its verify; prog_ok is read on the rise of prog_done that follows the pulse and counts only if the link carried 8 mA or more for 1 us or more before it, and the run ends 0.1 us later. The normal read of a 10 kohm link is fuse 62 of the array bench. It also prints the 3.3 V stress of column 0, its cells and row 0's driver over the run, in which bl0 stands at vqps once the link has blown
      - all five
    * - margin (``margin64.sp``)
-     - operating points of the read path with code and selects held: ncom with each margin mode's leg selected, and with fuse 63 at 0.95 and 1.05 of the mode's target, vqps at 0 V and at 3.3 V; the trip is where ncom crosses the leg's level, to which calibration trims the comparator
+     - operating points of the read path with code and selects held: ncom with each margin mode's leg selected, and with fuse 63 at 0.95 and 1.05 of the mode's target, vqps at 0 V and at 3.2 V; the trip is where ncom crosses the leg's level, to which calibration trims the comparator
      - all five
    * - leakage (``leakage64.sp``)
      - the same operating points in the normal mode, with every other fuse intact and then open (1 Tohm)

@@ -1142,3 +1142,51 @@ One set of logic scripts
 ~~~~~~~~~~~~~~~~~~~~~~~~
 
 The logic bench script, the reset test and the flow configuration now take the controller's name (``tb/logic_bench.sh etfuse64_ctrl``, ``tb/reset_test.sh etfuse64_ctrl``, ``flow/config.mk`` through ``flow/run.sh``), and the testbenches share their clock, comparator model, check counter and pin declarations through include files in ``tb/``. etfuse64's controller gates wlp and col_prog with the prog_en pin, raises prog_done with prog_ok 0 when program mode's calibration ends (19 cycles after reset release, 9 with trim_ovr), takes a prog_go only if it rose after prog_done did, and gives prog_ok only without cal_err. Its logic bench forces power-up states with one wlp and one col_prog bit high under prog_en low and high, and gave 0 failures of 909 checks. The flow gives the controller 985 cells, 4.127 ns of setup slack, 0.099 ns of hold slack and 64.6 uA while reading.
+
+etfuse64: within the rating, and safe for a tester, ninth cut
+-------------------------------------------------------------
+
+The ninth cut keeps vqps at 3.0 to 3.2 V, 100 mV under the 3.3 V devices' rating, and holds the program current's window over ibias's range and the reference chain's mismatch. The controller enforces the four-phase program handshake and synchronises prog_en. The entries below are the failures met on the way, with their cause and fix. Figures are from single schematic runs (``signoff sim``) at the named corner, unless they say otherwise.
+
+The pulse's edge above the steady current
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+With fuse 0's pulse at ibias 11 uA, the edge still peaked 7 to 25 % above the steady current: 19.13 against 15.22 mA at ff, 1.32 V, -40 C with the eighth cut's sizes and 10 uA. col_prog leads wlp by a cycle, so Pc charged bl to vqps with no load, and when Mp turned on bl fell onto Pc. Pc's gate-drain capacitance then pulled its gate down and raised its source-gate voltage by 36 mV at the peak.
+
+A slower wlp did not cure it. With the row driver's output PMOS at 0.5u/3u, wlp took 0.98 us to reach vqps at sf_cold (the row's limit is 1 us), and the edge was still 7 % high at ff, -40 C and 8.5 % at sf_cold. Mp's current overtakes Pc's within a narrow band of its gate voltage, so bl fell 2 V in about 20 ns whatever wlp's slope.
+
+The fix turns the column's reference on a few hundred ns after colp, through a slow fall of colpn (a 0.15u/10u pull-down into an 8u/6u gate capacitor), and off at once. Mp then conducts before Pc does, so bl rises from vss to its operating level and the peak equals the steady current within 5 uA at every corner. The output PMOS went back to 1u/1u (wlp within 50 mV of vqps in 0.18 us at sf_cold).
+
+The first version of the delay was two 0.15u/10u devices in series. The node between them was left floating whenever both were off, and the simulator took it to 8.4 V, which the thin-oxide figure then reported as 9.2 V. One long device has no such node.
+
+The window's low end, and 13 or 14 units
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+With 13 units of reference (130 uA) the window bench gave fuse 63 10.21 mA three sigma below its mean at slow_hot and 9 uA (0.084 mA sigma), only 0.2 mA over the 10 mA it needs, and fuse 0 17.95 mA three sigma above its mean at ff, -40 C and 11 uA. With 14 units the ends were 10.41 and 19.4 mA (0.59 mA sigma at the high end). The reference is now 13.5 units (135 uA, a 54:1 mirror), which gave 10.31 and 18.7 mA (0.072 and 0.57 mA sigma).
+
+Measuring the window
+~~~~~~~~~~~~~~~~~~~~
+
+The window is a bench of its own, since the program bench has no mismatch and takes about 200 s a run. On the whole array, DC sweeps of vqps with the column selected failed to converge once mismatch was drawn (gmin and source stepping at most points at slow_hot, over 6 minutes a seed), and a sweep that selects the column within it flips a level shifter's latch. A 3.5 us transient of the whole array took 53 s a seed. The bench now holds each fuse with its own column, row driver and bench bias and its program path's wires lumped from the array's model, which ``spice/array64.py`` writes beside the array (``wires_far``, ``wires_near``, metal with its temperature coefficient and cuts apart). Its 2 us transient takes 4.4 s a seed.
+
+A blowing link in the program bench
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The stress in a pulse whose link blows was first taken in the program bench, with fuse 0's blow on. At 11 uA the transient stopped at the blow ("timestep too small", node vqps) at sf_cold (9.553 us) and at ff, 1.32 V, -40 C (9.537 us). The program bench keeps both blows off, and the verify deck, whose fuse 0 blows to 10 kohm, now prints the 3.3 V stress of column 0, its cells and row 0's driver over its run.
+
+The read's edges
+~~~~~~~~~~~~~~~~
+
+The disturb figure now includes the read. With the eighth cut's sub-ns wlr edges a read pushed 0.24 to 0.26 mA through the row's links. The wlr driver's output stage is now 1u/1u and 0.5u/1u, with edges of tens of ns. csel still comes from the kit's inverters. A local slow driver for the T-switch's gates would have to order the shunt against the series devices at both edges, and was not built in this cut. The largest current through a fuse in the read is 92 uA at ff, -40 C and 77 uA at fast_hot, at the read's falling edges, against the 100 uA row. At slow_hot the largest is 80 uA through fuse 56, as row 7's read starts 0.5 us after column 0's pulse, while that column's weak bl pull-down is still bringing bl down from vqps.
+
+The limiters' sources
+~~~~~~~~~~~~~~~~~~~~~
+
+1u/1u MOS capacitors on the level shifters' dni and dnj took the worst thin-oxide stress at fast_hot from 1.441 to 1.415 V (xnlj of a row driver).
+
+Plan figures that the ninth cut shows wrong
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+- The plan's column reference is 13 ibias. Over 20 seeds the three-sigma low end at slow_hot and 9 uA then lies 0.2 mA above 10 mA, so the reference is 13.5 ibias.
+- The plan counts 63.7 uA of controller current while reading. The handshake's and prog_en's flops take it to 65.9 uA in the flow's power report (79.1 uW at 1.2 V and 10 MHz).
+- The plan quotes the array run as 2,000 s of one core on the schematic. Its runs took 1,386 s each in the review's CI run, and the machine's speed sets which.

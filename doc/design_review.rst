@@ -996,3 +996,115 @@ The seventh cut changed the plan in the bias (8u/4u units kept, a pbias precharg
      - noted
 
 The reviewer also worked these cases and found that they hold: the T-switch of 9u and 18u is 125 to 200 ohm over the corners and flat within 1 % from 10 to 40 uA, and read through each fuse's own switch the margin thresholds stay within 2.5 % of 2 Rcal and Rcal/2 with the first halves' leakage; two T-switches' drops differ by 38 to 41 uV sigma at 20 uA; with the well on vdd the two clamps lose the same at the threshold, a fuse 6 mV either side changes the ncom clamp by about 1 nA (7 uV), and the clamps differ by 0.88 nA sigma; an open fuse leaves ncom at 0.71 V at slow_cold; the new strips are 8.00 kohm and differ by 0.125 % sigma; every precharge device has its terminals at vdd in power-down; a short pd pulse, pd rising during the precharge and a 300 ns pd edge each leave the unit current within 0.05 % at 720 ns in its lumped model; and both inputs stay under 0.2 V at ibias 11 uA (191 mV at the threshold, 197 mV with a +6 mV fuse). It left two points open without a case: how the pulse generator's capacitor is discharged when pd rises, which the bias bench's wake-up after 2 us of power-down answers for that interval (483 ns at slow_cold, against 467 ns from the bench's start, on a copy of the bench), and which settle phase the precharge serves, which is the settle phase after the release of reset, since pd is honoured only after valid and the part stays down until the next reset.
+
+Review of etfuse64's eighth cut
+-------------------------------
+
+The eighth cut (the current-limited program path, the shifters on vqps, prog_en gating) was read as netlists and waveforms, its controller was driven by a tester bench that follows the datasheet, and its CI run was profiled. The findings are rows 70 to 85 of the plan review, recorded here under the plan review's numbers as rows 121 to 136. The status is as of the CI run named in the README.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 3 22 8 25 22 20
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Status
+   * - 121 (plan review 70)
+     - The 20 mA ceiling held only at ibias 10 uA without mismatch: the pulse's edge peaked at 20.70 mA at ff, 1.32 V, -40 C with ibias at 11 uA, as bl fell 2 V in 20 ns onto an on Pc and pulled its gate down; with 9 uA at slow_hot the far fuse got 10.44 mA, and the reference chain's mismatch was not simulated
+     - serious
+     - The column's reference turns on a few hundred ns after colp, once Mp conducts (a slow colpn fall), so bl rises from vss instead of falling onto Pc and the peak equals the steady current; the program bench runs fuse 63's pulse at ibias 9 uA and fuse 0's at 11 uA; a window bench over 20 seeds of mismatch checks both ends at three sigma
+     - program_current, program_peak, program_peak_cold (program bench, ibias 9 and 11 uA); program_window_low and program_window_high (window bench, 20 seeds, 3 sigma)
+     - see README
+   * - 122 (plan review 71)
+     - hv_stress was set by the column's release edge: Pu (2u/0.5u) lifted Pc's gate 1.2 V in 25 ns and Pc's gate-drain capacitance lifted the floating bl to 3.372 V at sf_cold; the read's sub-ns edges kicked bl7 46 mV below vss; at vqps 3.3 V no tester tolerance was left; Mp's gate-source was taken against Mr's source and no PMOS gate against its well
+     - serious
+     - vqps 3.0 to 3.2 V (the lock); Pu at 0.5u/2u; wlr's output stage at 1u/1u and 0.5u/1u, edges of tens of ns; each device's stress from its own terminals and each hv PMOS's gate against vmax; the stress in a pulse whose link blows from the verify deck, where fuse 0 blows to 10 kohm
+     - hv_stress (program bench, five corners); verify.hv_stress_v, printed
+     - see README; csel's edges are still the kit inverters'
+   * - 123 (plan review 72)
+     - The level shifters' limiter sources (dni, dnj) were kicked about 0.11 V below vss at each input edge, and XNlj reached 1.441 V at fast_hot against the 1.45 V row
+     - moderate
+     - 1u/1u MOS capacitors on dni and dnj
+     - thin_oxide_stress at every corner, thin_oxide_stress_fast_hot
+     - see README
+   * - 124 (plan review 73)
+     - prog_done and prog_ok kept the last fuse's values for 200 to 300 ns after prog_go rose: a held prog_go saw prog_ok 1 for 8 of 8 fuses after one pulse, a tester waiting on prog_done's level moved addr before it was latched, 40 ns of prog_go low gave 4 pulses for 8 fuses
+     - serious
+     - The four-phase handshake in the controller: a request needs prog_go low on one falling edge and high on the next two with prog_done high; prog_done falls on the edge that latches addr and rises after the verify only once prog_go has been low on two edges
+     - logic bench: the datasheet's steps over all 64 addresses, a held prog_go, 60 ns and 40 ns prog_go, prog_go in a pulse and in its verify
+     - see README (logic_bench)
+   * - 125 (plan review 74)
+     - A prog_en drop in a pulse cut it and its return resumed it with wlp and col_prog rising together, and the fuse got prog_ok 1 (1.14 us of its 5 us from cycle 12; 1.0 us after 40 cycles low)
+     - serious
+     - The AND on the pins stays; a flop cleared at once by prog_en low holds the lines off and is set again only outside a pulse, and two flops bring it to the sequencer, which ends the pulse in order and gives prog_ok 0
+     - logic bench: prog_en low from cycle 12, 40 cycles low and back, a 30 ns glitch
+     - see README (logic_bench); the pins' wlp and col_prog fall together through the AND, which no analog bench drives
+   * - 126 (plan review 75)
+     - The array's metal plan cannot carry 20 mA
+     - serious
+     - The drawn array's layer plan
+     - the drawn array's current check
+     - open: the drawn array is the next step (``signoff/pending``)
+   * - 127 (plan review 76)
+     - The extracted array would run 4 to 5 times the schematic and lose its wires and its blow
+     - serious
+     - hv fingers merged, the blow and the wires put back
+     - the extracted array's CPU
+     - open: the drawn array is the next step
+   * - 128 (plan review 77)
+     - The legs cannot track the fuses to 0.05 mV without the array's ground and gates
+     - serious
+     - One read ground, the legs' gates from copies of the drivers
+     - path_match on the extracted array
+     - open: the drawn array is the next step
+   * - 129 (plan review 78)
+     - The array's schematic cannot be LVS'd
+     - moderate
+     - A device-only netlist from ``spice/array64.py``
+     - LVS of the drawn array
+     - open: the drawn array is the next step
+   * - 130 (plan review 79)
+     - The array run, CI's critical path, got a third to a half of a core, and its time-out equalled CI's
+     - serious
+     - make check starts etfuse64's sign-off first and the other configurations under nice 5; the array's time-out is 100 minutes
+     - CI's wall time and each array run's CPU (README)
+     - see README
+   * - 131 (plan review 80)
+     - Two faults reran the program bench at every corner
+     - moderate
+     - etfuse64_pc_fixed_gate aimed at program_peak_cold, etfuse64_mi_gate_vqps at thin_oxide_stress_fast_hot, a one-corner copy of the row
+     - CI's CPU table
+     - see README
+   * - 132 (plan review 81)
+     - path_match64's second DC sweep repeated its first, margin64's first sweep gave only what its vq=0 operating point gives, and program64 kept every vector
+     - moderate
+     - The repeats dropped; program64 saves only the vectors its figures read
+     - CI's CPU table
+     - see README
+   * - 133 (plan review 82)
+     - The CPU unit was measured once on another machine, and the sampler counted every ngspice on the machine
+     - moderate
+     - The unit is the mean CPU of one run of etfuse's mc bench in the same CI run; the sampler keeps only processes of CI's own session
+     - ``doc/cpu_table.py``, ``doc/cpu_sampler.py`` and their tests
+     - see README
+   * - 134 (plan review 83)
+     - program64 did not check that its DC sweep and transient reached their ends; "simulation(s) aborted" was not an error marker; readpath and trippath did not compare time's last point with their stop
+     - minor
+     - Each deck checks its own ends; the marker added
+     - ``tests/test_spice.py``
+     - met (pytest)
+   * - 135 (plan review 84)
+     - The datasheet left out how the controller treats its inputs: trim_ovr skipping each verify's calibration, trim<4:0> after a verify, the edges on which margin, trim_ovr, trim_in and prog_en are taken, vqps settled from reset release to valid, etfuse's sequencer restarting when pd falls, and the runs behind the 19, 9 and 75 cycles
+     - minor
+     - Each stated in the datasheet's pins, program sequence and blocks, with the logic bench as its source
+     - datasheet
+     - met (datasheet)
+   * - 136 (plan review 85)
+     - Scratch files at the project's root
+     - minor
+     - Removed
+     -
+     - met

@@ -130,6 +130,29 @@ def read_paths(lines, temperature):
     return paths
 
 
+def resistance_between(network, node, ends):
+    """Resistance from a node to a set of nodes tied together, through a resistor network."""
+    tied = [(("vss" if a in ends else a), ("vss" if b in ends else b), ohm) for a, b, ohm in network]
+    return resistance_to_vss(tied, node)
+
+
+def program_wires(lines, row, column):
+    """Lumped program path wires of one fuse, each as metal and cuts: supply to Pc, Pc's drain
+    to the link, and Mp's source to the two footers."""
+    pieces = {
+        "supply": (("Rvq", "Rpc"), f"pc{column}", {"vqps"}),
+        "bitline": (("Rblv", "Rbl", "Rcb"), f"cb{row}_{column}", {f"bl{column}"}),
+        "return": (("Rcp", "Rret", "Rrow", "Rtrunk"), f"cp{row}_{column}", {"trunkl_sw", "trunkr_sw"}),
+    }
+    lumped = {}
+    for name, (prefixes, node, ends) in pieces.items():
+        cold = resistance_between(resistances(lines, 27, prefixes), node, ends)
+        hot = resistance_between(resistances(lines, 125, prefixes), node, ends)
+        metal = (hot - cold) / (METAL_TC1 * (125 - 27))
+        lumped[name] = (metal, cold - metal)
+    return lumped
+
+
 def main(target=Path(__file__).with_name("array64.spice")):
     ports = ["ncom"]
     ports += [f"wlr_in{r}" for r in range(ROWS)]
@@ -286,6 +309,21 @@ def main(target=Path(__file__).with_name("array64.spice")):
     out.append(f"Rmetal a mid {metal:.4g} tc1={METAL_TC1:g}")
     out.append(f"Rcuts mid b {fixed:.4g}")
     out.append(".ends legwire")
+
+    # For benches that hold one cell and its column: the program path of the farthest and the
+    # nearest fuse, with the two footers' drains tied
+    for name, row, column in (("far", ROWS - 1, COLUMNS - 1), ("near", 0, 0)):
+        fuse = ROWS * row + column
+        lumped = program_wires(out, row, column)
+        out.append("")
+        out.append(f"* program path wires of fuse {fuse}, lumped from the network above: vqps to Pc, bl to the link,"
+                   " Mp's source to the footers")
+        out.append(f".subckt wires_{name} vqps pc bl cb cp sw")
+        for piece, (a, b) in (("supply", ("vqps", "pc")), ("bitline", ("bl", "cb")), ("return", ("cp", "sw"))):
+            metal, fixed = lumped[piece]
+            out.append(f"R{piece}_metal {a} {piece}_mid {metal:.4g} tc1={METAL_TC1:g}")
+            out.append(f"R{piece}_cuts {piece}_mid {b} {fixed:.4g}")
+        out.append(f".ends wires_{name}")
     Path(target).write_text("\n".join(out) + "\n")
 
 
