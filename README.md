@@ -72,12 +72,12 @@ The yield model's bench (`model`) and the transient end-code bench (`trim_transi
 
 ## etfuse64
 
-etfuse64 is the next product of the family: 64 fuses inside the IP, programmed once at test through a 3.3 V path (vqps) and read at every power-up by etfuse's self-calibrating read path. It reuses etfuse's drawn bias and sense core unchanged and adds the fuse array with its row and column circuits, a reference and three calibration legs whose series devices copy a fuse's own, and a controller that reads 64 bits, programs one fuse at a time and verifies it with a read at the high margin threshold. This first cut is schematic: the new blocks are hand-written netlists in `spice/` (`efuse`, `fusecell`, `column`, `wellswitch`, `rowdriver`, `array64`, written by `spice/array64.py`, `refcal64` and the top `etfuse64`), and nothing of the array is drawn yet. The controller is `rtl/etfuse64_ctrl.sv`. `signoff/etfuse64.toml` judges it at five corners (typ, slow_cold, fast_hot, slow_hot and sf_cold, each with its own vqps), and the datasheet's second part describes it.
+etfuse64 is the next product of the family: 64 fuses inside the IP, programmed once at test through a 3.3 V path (vqps) and read at every power-up by etfuse's self-calibrating read path. It reuses etfuse's drawn bias and sense core unchanged and adds the fuse array with its row and column circuits, a reference and three calibration legs whose series devices copy a fuse's own, and a controller that reads 64 bits, programs one fuse at a time and verifies it with a read at the high margin threshold. This first cut is schematic: the new blocks are hand-written netlists in `spice/` (`efuse`, `fusecell`, `column`, `wellswitch`, `rowdriver`, `array64`, written by `spice/array64.py`, `refcal64` and the top `etfuse64`), and nothing of the array is drawn yet. The controller is `rtl/etfuse64_ctrl.sv`. `signoff/etfuse64.toml` judges it at five corners (typ, slow_cold, fast_hot, slow_hot and sf_cold, each with its own vqps: 3.1, 3.0, 3.2, 3.0 and 3.2 V, within the 3.0 to 3.2 V that keeps the 3.3 V devices 100 mV under their rating), and the datasheet's second part describes it. Programming is a four-phase handshake of prog_go and prog_done that the controller enforces (datasheet, Program sequence).
 
 ```
  vqps ─┬─ well switch ─ vmax = max(vdd, vqps)   (PMOS n-wells only)
        │
-       ├─ Pc0..Pc7 (hv PMOS mirror output, 13 mA from 130 uA while its column is programmed, gate pulled to vqps otherwise)
+       ├─ Pc0..Pc7 (hv PMOS mirror output, 13.5 mA from 135 uA while its column is programmed, the reference a few hundred ns after col_prog; gate pulled to vqps otherwise)
        │     │
        │    bl_c ─┬─ link(r,c) ─ f ─┬─ Mp (hv NMOS, gate wlp_r) ─ program return (vss while programming, vdd in reads)
        │          │                 └─ Mr (hv NMOS, gate wlr_r) ─ read return ─ vss    64 cells, r, c = 0..7
