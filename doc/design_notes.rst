@@ -1179,6 +1179,11 @@ The read's edges
 
 The disturb figure now includes the read. With the eighth cut's sub-ns wlr edges a read pushed 0.24 to 0.26 mA through the row's links. The wlr driver's output stage is now 1u/1u and 0.5u/1u, with edges of tens of ns. csel still comes from the kit's inverters. A local slow driver for the T-switch's gates would have to order the shunt against the series devices at both edges, and was not built in this cut. The largest current through a fuse in the read is 92 uA at ff, -40 C and 77 uA at fast_hot, at the read's falling edges, against the 100 uA row. At slow_hot the largest is 80 uA through fuse 56, as row 7's read starts 0.5 us after column 0's pulse, while that column's weak bl pull-down is still bringing bl down from vqps.
 
+The verify deck at sf_cold
+~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+KLU had run the eighth cut's verify deck through at the five corners with the sparse solver's figures and about a quarter less CPU. With the reference turning on after Mp, the deck stopped with "timestep too small" at sf_cold at 5.2511 us, 1 ns after a rising clock edge and about 0.28 us after the link had blown, with KLU and with the sparse solver alike (same time to the ns). KLU with abstol 1e-11 stopped it at 1.95 us. abstol 1e-11 with the sparse solver runs it through at sf_cold, so the deck is back on the sparse solver, with the array deck's abstol.
+
 The limiters' sources
 ~~~~~~~~~~~~~~~~~~~~~
 

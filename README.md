@@ -135,7 +135,7 @@ python3 -m pip install pytest numpy matplotlib
 make typ test
 ```
 
-The first installs the packages that the tests, the model and the plots import. The second builds the controller library and its gate netlist, draws the sense core, the bias and the front end, runs the read bench at typ on their extracted netlists and prints the trim code and the data, then runs the Python tests. `make -j4 check` is what CI runs: the build and the layouts with their simulation netlists side by side, pytest, the centroid checks, then `signoff run` on every configuration in `signoff/` (the three drawn blocks, `etfuse.toml` and `etfuse64.toml`) all at once, each into its own log in `build/logs/`, which is printed whole in a fixed order. It fails if any of them fails. While they run, `doc/cpu_sampler.py` records the CPU time of every ngspice process, and the CPU tables of each configuration's runs are drawn from that record, followed by `signoff/pending`. `make corners` runs the read bench at the three corners, `make mc` the calibrate-and-read bench with 20 fixed seeds at each corner, `make logic` the controller's bench, the reset test (failing on any failed check or unknown output), the cosim smoke deck and the flow, `make centroid` the centroid checks of the three drawn blocks, `make wires` the wire check of the drawn read paths (`python3 -m etfuse.wires --cell front` prints each fuse path's wire and its shift against the Rcal path at 125 C and the metal's maximum and fails over 10 ohm, `--cell bias` the mirror units' source drops and the branch ratio error they make), `make flow` the flow alone, and `make core` draws the core, runs `signoff run signoff/core.toml` (DRC, LVS, extraction and core_gain) and reruns the read bench at typ on the extracted core.
+The first installs the packages that the tests, the model and the plots import. The second builds the controller library and its gate netlist, draws the sense core, the bias and the front end, runs the read bench at typ on their extracted netlists and prints the trim code and the data, then runs the Python tests. `make -j4 check` is what CI runs: the build and the layouts with their simulation netlists side by side, pytest, the centroid checks, then `signoff run` on every configuration in `signoff/` side by side, each into its own log in `build/logs/`, which is printed whole in a fixed order: `etfuse64.toml` first, since its array runs are CI's longest, and the three drawn blocks and `etfuse.toml` under `nice -n 5`. It fails if any of them fails. While they run, `doc/cpu_sampler.py` records the CPU time of every ngspice process of CI's own session, and `doc/cpu_table.py` draws the CPU tables of each configuration's runs from that record, in units of the run's own mean mc run, followed by `signoff/pending`. `make corners` runs the read bench at the three corners, `make mc` the calibrate-and-read bench with 20 fixed seeds at each corner, `make logic` the controller's bench, the reset test (failing on any failed check or unknown output), the cosim smoke deck and the flow, `make centroid` the centroid checks of the three drawn blocks, `make wires` the wire check of the drawn read paths (`python3 -m etfuse.wires --cell front` prints each fuse path's wire and its shift against the Rcal path at 125 C and the metal's maximum and fails over 10 ohm, `--cell bias` the mirror units' source drops and the branch ratio error they make), `make flow` the flow alone, and `make core` draws the core, runs `signoff run signoff/core.toml` (DRC, LVS, extraction and core_gain) and reruns the read bench at typ on the extracted core.
 
 For etfuse64, `make logic64` runs its controller's bench, its reset test and its flow, and `signoff sim signoff/etfuse64.toml array --corner typ` runs the array bench at typ: the preset pattern, the far-corner fuse programmed and verified, then a reset and a read of all 64 (about 33 minutes of one core on the machine of the CI run below). Any other bench of `signoff/etfuse64.toml` runs the same way at any of its five corners. `python3 spice/array64.py` writes `spice/array64.spice` from the floor plan's figures in the script.
 
