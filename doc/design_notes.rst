@@ -1177,7 +1177,7 @@ The stress in a pulse whose link blows was first taken in the program bench, wit
 The read's edges
 ~~~~~~~~~~~~~~~~
 
-The disturb figure now includes the read. With the eighth cut's sub-ns wlr edges a read pushed 0.24 to 0.26 mA through the row's links. The wlr driver's output stage is now 1u/1u and 0.5u/1u, with edges of tens of ns. csel still comes from the kit's inverters. A local slow driver for the T-switch's gates would have to order the shunt against the series devices at both edges, and was not built in this cut. The largest current through a fuse in the read is 92 uA at ff, -40 C and 77 uA at fast_hot, at the read's falling edges, against the 100 uA row. At slow_hot the largest is 80 uA through fuse 56, as row 7's read starts 0.5 us after column 0's pulse, while that column's weak bl pull-down is still bringing bl down from vqps.
+With the eighth cut's sub-ns wlr edges a read pushes 0.24 to 0.26 mA through the row's links for under a nanosecond, and the disturb figure leaves the read out. A wlr output stage of 1u/1u and 0.5u/1u gave edges of tens of ns, and with the read counted the largest current through a fuse was 92 uA at ff, -40 C and 77 uA at fast_hot, at the read's falling edges (csel still comes from the kit's inverters), and 80 uA at slow_hot through fuse 56 as row 7's read starts 0.5 us after column 0's pulse. But the array deck then stopped with "timestep too small" in its reads, 1 ns after a rising clock edge, at typ (24.151 us) and sf_cold (17.551 us), and at sf_cold with a 3 ns step (7.851 us) and with reltol 4e-4 and a 3 ns step (4.751 us), while the program phase ran through at every corner with the deck's own settings. The deck cannot run again after a stop, since signoff voids a run whose log holds the stop. So the eighth cut's wlr stage stays, the disturb figure leaves the read out as before, and the slow read edges are an open item (``signoff/pending``, etfuse64_read_edges).
 
 The verify deck at sf_cold
 ~~~~~~~~~~~~~~~~~~~~~~~~~~

@@ -1021,9 +1021,9 @@ The eighth cut (the current-limited program path, the shifters on vqps, prog_en 
    * - 122 (plan review 71)
      - hv_stress was set by the column's release edge: Pu (2u/0.5u) lifted Pc's gate 1.2 V in 25 ns and Pc's gate-drain capacitance lifted the floating bl to 3.372 V at sf_cold; the read's sub-ns edges kicked bl7 46 mV below vss; at vqps 3.3 V no tester tolerance was left; Mp's gate-source was taken against Mr's source and no PMOS gate against its well
      - serious
-     - vqps 3.0 to 3.2 V (the lock); Pu at 0.5u/2u; wlr's output stage at 1u/1u and 0.5u/1u, edges of tens of ns; each device's stress from its own terminals and each hv PMOS's gate against vmax; the stress in a pulse whose link blows from the verify deck, where fuse 0 blows to 10 kohm
-     - hv_stress (program bench, five corners); verify.hv_stress_v, printed
-     - see README; csel's edges are still the kit inverters'
+     - vqps 3.0 to 3.2 V (the lock); Pu at 0.5u/2u; each device's stress from its own terminals and each hv PMOS's gate against vmax; the stress in a pulse whose link blows from the verify deck, where fuse 0 blows to 10 kohm. Read edges of tens of ns were built (wlr) but stopped the array deck in its reads, so the eighth cut's edges stay
+     - hv_stress (program bench, five corners); hv_stress_blown (verify bench, five corners)
+     - see README; the read's edges are open (``signoff/pending``, etfuse64_read_edges)
    * - 123 (plan review 72)
      - The level shifters' limiter sources (dni, dnj) were kicked about 0.11 V below vss at each input edge, and XNlj reached 1.441 V at fast_hot against the 1.45 V row
      - moderate
