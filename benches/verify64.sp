@@ -35,15 +35,15 @@ etfuse64 verify: a fuse that blows only to 10 kohm fails its verify and reads 1 
 * corners in the ramp, and the ramps are the program bench's. rshunt 1e10 carried runs past
 * rising clock edges where 1e12 stopped. With the bias's precharge, reltol 5e-4 stopped the deck
 * at typ at 5.15 us and abstol 1e-11 at sf_cold at 9.85 us; 4e-4 runs through at every corner.
-* KLU stopped an earlier version of the deck at fast_hot at 2.55 us, and ran the eighth cut's
-* through at every corner with about a quarter less CPU. With the column's reference turning on
-* after Mp, the deck stopped at sf_cold at 5.2511 us with KLU and with the sparse solver alike,
-* and at 1.95 us with KLU and abstol 1e-11; the sparse solver with abstol 1e-11 runs through at
-* every corner.
+* KLU stopped an earlier version of the deck at fast_hot at 2.55 us, and runs this one through
+* at every corner with the sparse solver's figures and about a quarter less CPU. With the slower
+* wlr edges tried in this cut, the deck stopped at sf_cold at 5.2511 us with either solver, and
+* with abstol 1e-11 and the sparse solver it stopped at slow_cold at 9.4511 us once those edges
+* were gone.
 .param v_start=1 vq_start=0
 * the bench's ground under the name the stress lists use
 Vground vss 0 0
-.option method=gear reltol=4e-4 rshunt=1e10 abstol=1e-11
+.option method=gear reltol=4e-4 rshunt=1e10 klu
 
 .control
 save v(valid) v(prog_done) v(prog_ok) i(v.xdut.xarray.xcell0.xfuse.xblow.vprobe)

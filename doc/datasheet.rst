@@ -1076,62 +1076,62 @@ rst_n must be low from before vdd rises until vdd is within 1.08 to 1.32 V, and 
 
 Programming needs vdd within 1.08 to 1.32 V and vqps at 3.1 V ± 0.1 V for the whole pulse. The kit rates its 3.3 V devices at a gate-source voltage of 3.3 V at most (process specification, sections 2.4 and 2.5). With gates that swing from vss to vqps, an off Pc, Mp or Mr sits at vqps in steady state, so vqps stops 100 mV below the rating to leave room for the edges. The corners run vqps at 3.1 V (typ), 3.0 V (slow_cold, slow_hot) and 3.2 V (fast_hot, sf_cold). A read is right with vqps at 0 V or at 3.0 to 3.2 V, and vqps must be settled, never floating, from reset release to valid.
 
-The program bench brings vqps up with vdd present, runs a pulse on fuse 63 (the most wire, its link at 200 ohm) with ibias at 9 uA and one on fuse 0 (the least wire, its link at 50 ohm) with ibias at 11 uA, reads fuse 63 with vqps present, ramps each supply with the other present and vqps with vdd at 0 V (2 us ramps), and sweeps vqps up with vdd present and then vdd down with vqps present in DC, the limit of a slow ramp, every input low. Figures from the sign-off run that ``.ci/run`` made on commit 30d8a0c (schematic array):
+The program bench brings vqps up with vdd present, runs a pulse on fuse 63 (the most wire, its link at 200 ohm) with ibias at 9 uA and one on fuse 0 (the least wire, its link at 50 ohm) with ibias at 11 uA, reads fuse 63 with vqps present, ramps each supply with the other present and vqps with vdd at 0 V (2 us ramps), and sweeps vqps up with vdd present and then vdd down with vqps present in DC, the limit of a slow ramp, every input low. Figures from the sign-off run that ``.ci/run`` made on commit CI_COMMIT (schematic array):
 
 .. list-table::
    :header-rows: 1
 
    * - Corner
-     - least current, fuse 63 at 200 ohm
+     - least current, fuse 63 at 200 ohm and 9 uA, from 0.5 us into the pulse
      - time at 10 mA or more
-     - fuse 0 at 50 ohm, and the peak of either pulse
+     - fuse 0 at 50 ohm and 11 uA, and the peak of either pulse
      - largest other current
      - largest 3.3 V stress
      - largest thin-oxide stress
    * - typ
-     - 12.49 mA
-     - 5.01 us
-     - 14.05 mA, 16.86 mA
-     - 28.7 uA
-     - 3.340 V
-     - 1.303 V
+     - 11.69 mA
+     - 4.84 us
+     - 15.80 mA, 15.80 mA
+     - 18.1 uA
+     - 3.143 V
+     - 1.284 V
    * - slow_cold
-     - 11.56 mA
-     - 4.98 us
-     - 12.97 mA, 15.79 mA
-     - 31.2 uA
-     - 3.054 V
+     - 11.35 mA
+     - 4.82 us
+     - 14.53 mA, 14.54 mA
+     - 27.9 uA
+     - 3.038 V
      - 1.220 V
    * - fast_hot
-     - 12.23 mA
-     - 5.02 us
-     - 14.74 mA, 16.64 mA
-     - 25.8 uA
-     - 3.352 V
-     - 1.441 V
+     - 11.75 mA
+     - 4.74 us
+     - 16.56 mA, 16.57 mA
+     - 9.4 uA
+     - 3.259 V
+     - 1.415 V
    * - slow_hot
-     - 10.68 mA
-     - 4.95 us
-     - 12.64 mA, 13.91 mA
-     - 32.7 uA
-     - 3.041 V
-     - 1.173 V
+     - 10.49 mA
+     - 4.64 us
+     - 13.94 mA, 13.94 mA
+     - 59.9 uA
+     - 3.044 V
+     - 1.166 V
    * - sf_cold
-     - 12.59 mA
-     - 5.00 us
-     - 13.45 mA, 17.22 mA
-     - 39.3 uA
-     - 3.372 V
-     - 1.186 V
+     - 12.03 mA
+     - 4.85 us
+     - 15.12 mA, 15.13 mA
+     - 33.7 uA
+     - 3.244 V
+     - 1.185 V
    * - ff, 1.32 V, -40 C
-     - 13.15 mA
-     - 5.01 us
-     - 15.24 mA, 19.37 mA
-     - 40.9 uA
-     - 3.346 V
-     - 1.433 V
+     - 12.66 mA
+     - 4.90 us
+     - 17.14 mA, 17.15 mA
+     - 33.9 uA
+     - 3.247 V
+     - 1.415 V
 
-The pulses run with the programmed links' blow model off, so that the path's current shows over the whole pulse, and with each link moved from the neck's own value at the corner to 200 or 50 ohm. The wires carry their vias and contacts at the metal's maximum sheet at the corner's temperature. The read's wlr edges push about 150 uA through a row's links for a fraction of a nanosecond, as every read does, and the read is left out of the disturb figure. The largest 3.3 V stress is on Pc of column 7, whose gate sits at vqps while its bl is at vss: with vqps at 3.3 V that is exactly the rating, and the edges' kicks of tens of mV take it over (signoff/pending, etfuse64:spec:hv_stress). The largest thin-oxide stress is on the limiter next to a pull-down gate in a row driver's level shifter (xnlj), at fast_hot, where vdd is 1.32 V.
+The pulses run with the programmed links' blow model off, so that the path's current shows over the whole pulse, and with each link moved from the neck's own value at the corner to 200 or 50 ohm. The wires carry their vias and contacts at the metal's maximum sheet at the corner's temperature. The read's wlr edges push about 0.25 mA through a row's links for under a nanosecond, as every read does, and the read is left out of the disturb figure (signoff/pending, etfuse64_read_edges). Each 3.3 V device's stress is taken from its own terminals, and each 3.3 V PMOS's gate against its well. With vqps at 3.2 V at most, an off device sits 100 mV under the rating in steady state, and the edges' kicks stay within it. The verify bench gives the same figure for column 0, its cells and row 0's driver over a pulse whose link blows, after which bl0 and the column's other f nodes stand at vqps (hv_stress_blown). The largest thin-oxide stress is on the limiter next to a pull-down gate in a row driver's level shifter (xnlj), at fast_hot, where vdd is 1.32 V, and 1u/1u capacitors on the limiters' sources keep it at 1.415 V.
 
 Results
 -------
@@ -1367,7 +1367,7 @@ The rows of ``signoff/etfuse64.toml`` with their figures at the five corners, fr
      - -
      - detailed route, 985 cells
 
-The read path's supply current in the array run is 109.6 uA at typ (analog path and kit cells, averaged over the reads from 14.3 us to valid; 100.8 to 128.5 uA over the corners, the run of commit 30d8a0c and ``signoff sim`` at typ and fast_hot). d_cosim draws none, and the flow's power report gives the controller 64.6 uA while reading and 13.8 uA after valid, so the part takes about 174 uA while reading, over the plan's 160 uA.
+The read path's supply current in the array run is 109.8 uA at typ (analog path and kit cells, averaged over the reads from 14.3 us to valid; 100.8 to 130.5 uA over the corners, the CI run named above). d_cosim draws none, and the flow's power report gives the controller 65.9 uA while reading and 14.6 uA after valid, so the part takes about 176 uA while reading, over the plan's 160 uA.
 
 Benches
 -------

@@ -1179,10 +1179,10 @@ The read's edges
 
 With the eighth cut's sub-ns wlr edges a read pushes 0.24 to 0.26 mA through the row's links for under a nanosecond, and the disturb figure leaves the read out. A wlr output stage of 1u/1u and 0.5u/1u gave edges of tens of ns, and with the read counted the largest current through a fuse was 92 uA at ff, -40 C and 77 uA at fast_hot, at the read's falling edges (csel still comes from the kit's inverters), and 80 uA at slow_hot through fuse 56 as row 7's read starts 0.5 us after column 0's pulse. But the array deck then stopped with "timestep too small" in its reads, 1 ns after a rising clock edge, at typ (24.151 us) and sf_cold (17.551 us), and at sf_cold with a 3 ns step (7.851 us) and with reltol 4e-4 and a 3 ns step (4.751 us), while the program phase ran through at every corner with the deck's own settings. The deck cannot run again after a stop, since signoff voids a run whose log holds the stop. So the eighth cut's wlr stage stays, the disturb figure leaves the read out as before, and the slow read edges are an open item (``signoff/pending``, etfuse64_read_edges).
 
-The verify deck at sf_cold
-~~~~~~~~~~~~~~~~~~~~~~~~~~
+The verify deck's solver
+~~~~~~~~~~~~~~~~~~~~~~~~
 
-KLU had run the eighth cut's verify deck through at the five corners with the sparse solver's figures and about a quarter less CPU. With the reference turning on after Mp, the deck stopped with "timestep too small" at sf_cold at 5.2511 us, 1 ns after a rising clock edge and about 0.28 us after the link had blown, with KLU and with the sparse solver alike (same time to the ns). KLU with abstol 1e-11 stopped it at 1.95 us. abstol 1e-11 with the sparse solver runs it through at sf_cold, so the deck is back on the sparse solver, with the array deck's abstol.
+KLU runs the verify deck through at the five corners with the sparse solver's figures and 27 % less CPU (2,057 s against 2,816 s over the five corners, on the eighth cut's column). With the slower wlr edges tried in this cut (see below), the deck stopped with "timestep too small" at sf_cold at 5.2511 us, 1 ns after a rising clock edge, with KLU and with the sparse solver alike, and at 1.95 us with KLU and abstol 1e-11. The sparse solver with abstol 1e-11 ran it through at the five corners then. Once the eighth cut's wlr edges were back, that setting stopped it at slow_cold at 9.4511 us in the CI run of commit 531ef79, while KLU, the sparse solver without abstol 1e-11 and reltol 3e-4 with abstol 1e-11 all ran through (the last tried at slow_cold and sf_cold only), with the same figures. The deck runs with KLU.
 
 The limiters' sources
 ~~~~~~~~~~~~~~~~~~~~~

@@ -99,26 +99,28 @@ etfuse64 is the next product of the family: 64 fuses inside the IP, programmed o
 | array_function | bits | at most 0 | 0 | 0 | 0 | 0 | 0 | the same run at each corner |
 | power_up (the project's own) | us | at most 20 | 17.90 | 17.90 | 17.90 | 17.90 | 17.90 | reset release to valid, plus 1.5 us from the supplies to reset release |
 | program_verify (the project's own) |  | at least 1 | 1 | 1 | 1 | 1 | 1 | prog_ok after fuse 63's pulse in the array run, read on the rise of prog_done after a pulse of 8 mA or more for 1 us or more |
-| program_current (the project's own) | us | at least 4 | 5.01 | 4.98 | 5.02 | 4.95 | 5.00 | time of fuse 63's 5 us pulse at 10 mA or more, 200 ohm link, hot wires with their vias and contacts, blow model off; least current 12.49, 11.56, 12.23, 10.68, 12.59 mA |
-| program_peak (the project's own) | mA | at most 20 | 16.86 | 15.79 | 16.64 | 13.91 | 17.22 | largest current of either pulse, fuse 0 with a 50 ohm link; 19.37 mA at ff, 1.32 V, -40 C (program_peak_cold) |
-| program_disturb (the project's own) | uA | at most 100 | 28.7 | 31.2 | 25.8 | 32.7 | 39.3 | largest current through another fuse in the pulses, or any fuse in the ramps and the DC sweep |
-| thin_oxide_stress (the project's own) | V | at most 1.45 | 1.303 | 1.220 | 1.441 | 1.173 | 1.186 | largest voltage across two terminals of a thin-oxide device, pulses, ramps and DC sweep |
-| hv_stress (the project's own) | V | at most 3.3 | 3.340 | 3.054 | 3.352 | 3.041 | 3.372 | largest gate-source or gate-drain voltage of a 3.3 V device, pulses, ramps, read with vqps present and DC sweep; unmet with vqps at 3.3 V (``signoff/pending``) |
+| program_current (the project's own) | us | at least 4 | 4.84 | 4.82 | 4.74 | 4.64 | 4.85 | time of fuse 63's 5 us pulse at 10 mA or more, 200 ohm link, ibias 9 uA, hot wires with their vias and contacts, blow model off |
+| program_peak (the project's own) | mA | at most 20 | 15.80 | 14.54 | 16.57 | 13.94 | 15.13 | largest current of either pulse, fuse 0 with a 50 ohm link and ibias 11 uA; 17.15 mA at ff, 1.32 V, -40 C (program_peak_cold) |
+| program_window_low, program_window_high (the project's own) | mA | at least 10, at most 20 | - | - | 18.78 | 10.32 | - | three sigma of 20 seeds from the mean: fuse 63 at 200 ohm and 9 uA at slow_hot (below), fuse 0 at 50 ohm and 11 uA at ff, 1.32 V, -40 C (above, in the fast_hot column) |
+| program_disturb (the project's own) | uA | at most 100 | 18.1 | 27.9 | 9.4 | 59.9 | 33.7 | largest current through another fuse in the pulses, or any fuse in the ramps and the DC sweep |
+| thin_oxide_stress (the project's own) | V | at most 1.45 | 1.284 | 1.220 | 1.415 | 1.166 | 1.185 | largest voltage across two terminals of a thin-oxide device, pulses, ramps and DC sweep |
+| hv_stress (the project's own) | V | at most 3.3 | 3.143 | 3.038 | 3.259 | 3.044 | 3.244 | largest gate-source or gate-drain voltage of a 3.3 V device from its own terminals, and each 3.3 V PMOS's gate against its well, pulses, ramps, read with vqps present and DC sweep |
+| hv_stress_blown (the project's own) | V | at most 3.3 | HVB_TYP | HVB_SC | HVB_FH | HVB_SH | HVB_SF | the same for column 0, its cells and row 0's driver in the verify run, whose link blows |
 | verify_normal_read (the project's own) |  | at least 1 | 1 | 1 | 1 | 1 | 1 | fuse 62 of the array run, a link preset to 10 kohm, its bit in the normal read |
 | verify_rejects (the project's own) |  | at most 0 | 0 | 0 | 0 | 0 | 0 | prog_ok in the verify deck, whose pulse blows fuse 0 only to 10 kohm |
-| margin_high_vqps0, margin_high_vqps (the project's own) | % | at most 5 | 0.010, 0.010 | 0.008, 0.008 | 0.032, 0.031 | 0.014, 0.014 | 0.009, 0.009 | trip against 2 Rcal, vqps at 0 V and at 3.3 V: 16.01, 17.44, 14.71, 17.95, 15.87 kohm |
-| margin_low_vqps0, margin_low_vqps (the project's own) | % | at most 5 | 0.009, 0.009 | 0.010, 0.010 | 0.022, 0.021 | 0.006, 0.006 | 0.001, 0.001 | trip against Rcal/2, vqps at 0 V and at 3.3 V: 4.00, 4.36, 3.68, 4.49, 3.97 kohm |
-| input_headroom (the project's own) | mV | at most 200 | 172.7 | 186.4 | 162.3 | 195.0 | 171.2 | highest input at a threshold; the trim takes up 5.7, 8.7, 6.6, 10.5, 7.5 mV at the low threshold |
+| margin_high_vqps0, margin_high_vqps (the project's own) | % | at most 5 | 0.010, 0.011 | 0.008, 0.008 | 0.032, 0.031 | 0.014, 0.014 | 0.009, 0.008 | trip against 2 Rcal, vqps at 0 V and at 3.2 V |
+| margin_low_vqps0, margin_low_vqps (the project's own) | % | at most 5 | 0.009, 0.009 | 0.010, 0.010 | 0.022, 0.021 | 0.006, 0.006 | 0.001, 0.001 | trip against Rcal/2, vqps at 0 V and at 3.2 V |
+| input_headroom (the project's own) | mV | at most 200 | 172.7 | 186.4 | 162.3 | 195.0 | 171.2 | highest input at a threshold |
 | pattern_leakage (the project's own) | mV | at most 0.08 | - | - | 0.027 | - | - | trip move between every other fuse intact and open |
-| wlp_rise (the project's own) | us | at most 1 | - | - | - | - | 0.175 | wlp within 50 mV of vqps after its input edge |
+| wlp_rise (the project's own) | us | at most 1 | - | - | - | - | 0.178 | wlp within 50 mV of vqps after its input edge |
 | wlp_off_ramp (the project's own) | mV | at most 100 | - | - | - | - | 0.92 | highest wlp while either supply ramps |
-| path_mismatch (the project's own) | mV | at most 0.12 | - | 0.064 | 0.029 | - | - | sigma of 20 seeds of fuse 63's series drops against the normal leg's copies |
-| path_mean (the project's own) | mV | -0.05 to 0.05 | - | -0.009 | -0.016 | - | - | mean of the same 20 seeds |
-| logic_bench | failures | at most 0 | 0 of 909 checks | - | - | - | - | one run |
-| reset_test | unknown outputs | at most 0 | 0 | - | - | - | - | RTL and synthesised netlist |
-| setup_slack | ns | at least 0 | 4.127 | - | - | - | - | routed, slow Liberty, 5 % derate |
-| hold_slack | ns | at least 0 | 0.099 | - | - | - | - | routed, fast Liberty, 5 % derate |
-| route_violations | | at most 0 | 0 | - | - | - | - | detailed route, 985 cells |
+| path_mismatch (the project's own) | mV | at most 0.12 | - | 0.052 | 0.038 | - | - | sigma of 20 seeds of fuse 63's series drops against the normal leg's copies |
+| path_mean (the project's own) | mV | -0.05 to 0.05 | - | 0.006 | -0.009 | - | - | mean of the same 20 seeds |
+| logic_bench | failures | at most 0 | 0 of 995 checks | - | - | - | - | one run, with the datasheet's program steps over all 64 fuses, held, short and busy prog_go, and prog_en lows in a pulse |
+| reset_test | unknown outputs | at most 0 | 0 | - | - | - | - | RTL and synthesised netlist, 30 reset checks, 24 result checks |
+| setup_slack | ns | at least 0 | 3.457 | - | - | - | - | routed, slow Liberty, 5 % derate |
+| hold_slack | ns | at least 0 | 0.104 | - | - | - | - | routed, fast Liberty, 5 % derate |
+| route_violations | | at most 0 | 0 | - | - | - | - | detailed route, 1012 cells |
 
 The table's figures come from the `signoff run` of `signoff/etfuse64.toml` that `.ci/run` made in a clean clone of commit 30d8a0c with only `../shared` beside it (schematic array blocks, etfuse's extracted bias and core), except the array bench's runs at typ and fast_hot, which passed their time-out in that run and come from `signoff sim` of the same commit's deck. The path rows' two corners come from the same fixed seeds: the run's report gives the worse figure of each row (0.064 mV sigma at slow_cold, -0.016 mV mean at fast_hot), and `signoff sim` gave those and the other corner's. vqps is at 3.3 V at typ, fast_hot and sf_cold and at 3.0 V at slow_cold and slow_hot. hv_stress is unmet with vqps at 3.3 V and stands in `signoff/pending`, with CI's CPU and time budget and the other open items.
 
