@@ -1076,7 +1076,7 @@ rst_n must be low from before vdd rises until vdd is within 1.08 to 1.32 V, and 
 
 Programming needs vdd within 1.08 to 1.32 V and vqps at 3.1 V ± 0.1 V for the whole pulse. The kit rates its 3.3 V devices at a gate-source voltage of 3.3 V at most (process specification, sections 2.4 and 2.5). With gates that swing from vss to vqps, an off Pc, Mp or Mr sits at vqps in steady state, so vqps stops 100 mV below the rating to leave room for the edges. The corners run vqps at 3.1 V (typ), 3.0 V (slow_cold, slow_hot) and 3.2 V (fast_hot, sf_cold). A read is right with vqps at 0 V or at 3.0 to 3.2 V, and vqps must be settled, never floating, from reset release to valid.
 
-The program bench brings vqps up with vdd present, runs a pulse on fuse 63 (the most wire, its link at 200 ohm) with ibias at 9 uA and one on fuse 0 (the least wire, its link at 50 ohm) with ibias at 11 uA, reads fuse 63 with vqps present, ramps each supply with the other present and vqps with vdd at 0 V (2 us ramps), and sweeps vqps up with vdd present and then vdd down with vqps present in DC, the limit of a slow ramp, every input low. Figures from the sign-off run that ``.ci/run`` made on commit CI_COMMIT (schematic array):
+The program bench brings vqps up with vdd present, runs a pulse on fuse 63 (the most wire, its link at 200 ohm) with ibias at 9 uA and one on fuse 0 (the least wire, its link at 50 ohm) with ibias at 11 uA, reads fuse 63 with vqps present, ramps each supply with the other present and vqps with vdd at 0 V (2 us ramps), and sweeps vqps up with vdd present and then vdd down with vqps present in DC, the limit of a slow ramp, every input low. Figures from the sign-off run that ``.ci/run`` made on commit 1e5d911 (schematic array):
 
 .. list-table::
    :header-rows: 1
@@ -1136,7 +1136,7 @@ The pulses run with the programmed links' blow model off, so that the path's cur
 Results
 -------
 
-The rows of ``signoff/etfuse64.toml`` with their figures at the five corners, from the sign-off run that ``.ci/run`` made on commit 30d8a0c (schematic array blocks, etfuse's extracted bias and core), with vqps at 3.3 V at typ, fast_hot and sf_cold and at 3.0 V at slow_cold and slow_hot. The array bench's runs at typ and fast_hot passed their time-out in that run, and their figures come from ``signoff sim`` of the same deck; the path rows' figures at the corner where each is better come from ``signoff sim`` of the same seeds. hv_stress is unmet and stands in ``signoff/pending``. The limits of the two locked rows are the specification's, the others the project's own.
+The rows of ``signoff/etfuse64.toml`` with their figures at the five corners, from the sign-off run that ``.ci/run`` made on commit 1e5d911 (schematic array blocks, etfuse's extracted bias and core), with vqps at 3.1 V at typ, 3.2 V at fast_hot and sf_cold and 3.0 V at slow_cold and slow_hot. The limits of the two locked rows are the specification's, the others the project's own.
 
 .. list-table::
    :header-rows: 1
@@ -1189,48 +1189,66 @@ The rows of ``signoff/etfuse64.toml`` with their figures at the five corners, fr
    * - program_current (the project's own)
      - us
      - at least 4
-     - 5.01
-     - 4.98
-     - 5.02
-     - 4.95
-     - 5.00
-     - time of fuse 63's 5 us pulse at 10 mA or more, 200 ohm link, hot wires with their vias and contacts, blow model off; least current 12.49, 11.56, 12.23, 10.68, 12.59 mA
+     - 4.84
+     - 4.82
+     - 4.74
+     - 4.64
+     - 4.85
+     - time of fuse 63's 5 us pulse at 10 mA or more, 200 ohm link, ibias 9 uA, hot wires with their vias and contacts, blow model off
    * - program_peak (the project's own)
      - mA
      - at most 20
-     - 16.86
-     - 15.79
-     - 16.64
-     - 13.91
-     - 17.22
-     - largest current of either pulse, fuse 0 with a 50 ohm link; 19.37 mA at ff, 1.32 V, -40 C (program_peak_cold)
+     - 15.80
+     - 14.54
+     - 16.57
+     - 13.94
+     - 15.13
+     - largest current of either pulse, fuse 0 with a 50 ohm link and ibias 11 uA; 17.15 mA at ff, 1.32 V, -40 C (program_peak_cold)
+   * - program_window_low, program_window_high (the project's own)
+     - mA
+     - at least 10, at most 20
+     - -
+     - -
+     - 18.78
+     - 10.32
+     - -
+     - three sigma of 20 seeds from the mean: fuse 63 at 200 ohm and 9 uA at slow_hot (below), fuse 0 at 50 ohm and 11 uA at ff, 1.32 V, -40 C (above, in the fast_hot column)
    * - program_disturb (the project's own)
      - uA
      - at most 100
-     - 28.7
-     - 31.2
-     - 25.8
-     - 32.7
-     - 39.3
+     - 18.1
+     - 27.9
+     - 9.4
+     - 59.9
+     - 33.7
      - largest current through another fuse in the pulses, or any fuse in the ramps and the DC sweep
    * - thin_oxide_stress (the project's own)
      - V
      - at most 1.45
-     - 1.303
+     - 1.284
      - 1.220
-     - 1.441
-     - 1.173
-     - 1.186
+     - 1.415
+     - 1.166
+     - 1.185
      - largest voltage across two terminals of a thin-oxide device, pulses, ramps and DC sweep
    * - hv_stress (the project's own)
      - V
      - at most 3.3
-     - 3.340
-     - 3.054
-     - 3.352
-     - 3.041
-     - 3.372
-     - largest gate-source or gate-drain voltage of a 3.3 V device, pulses, ramps, read with vqps present and DC sweep; unmet with vqps at 3.3 V (``signoff/pending``)
+     - 3.143
+     - 3.038
+     - 3.259
+     - 3.044
+     - 3.244
+     - largest gate-source or gate-drain voltage of a 3.3 V device from its own terminals, and each 3.3 V PMOS's gate against its well, pulses, ramps, read with vqps present and DC sweep
+   * - hv_stress_blown (the project's own)
+     - V
+     - at most 3.3
+     - 3.143
+     - 3.028
+     - 3.259
+     - 3.037
+     - 3.232
+     - the same for column 0, its cells and row 0's driver in the verify run, whose link blows
    * - verify_normal_read (the project's own)
      -  
      - at least 1
@@ -1252,12 +1270,12 @@ The rows of ``signoff/etfuse64.toml`` with their figures at the five corners, fr
    * - margin_high_vqps0, margin_high_vqps (the project's own)
      - %
      - at most 5
-     - 0.010, 0.010
+     - 0.010, 0.011
      - 0.008, 0.008
      - 0.032, 0.031
      - 0.014, 0.014
-     - 0.009, 0.009
-     - trip against 2 Rcal, vqps at 0 V and at 3.3 V: 16.01, 17.44, 14.71, 17.95, 15.87 kohm
+     - 0.009, 0.008
+     - trip against 2 Rcal, vqps at 0 V and at 3.2 V
    * - margin_low_vqps0, margin_low_vqps (the project's own)
      - %
      - at most 5
@@ -1266,7 +1284,7 @@ The rows of ``signoff/etfuse64.toml`` with their figures at the five corners, fr
      - 0.022, 0.021
      - 0.006, 0.006
      - 0.001, 0.001
-     - trip against Rcal/2, vqps at 0 V and at 3.3 V: 4.00, 4.36, 3.68, 4.49, 3.97 kohm
+     - trip against Rcal/2, vqps at 0 V and at 3.2 V
    * - input_headroom (the project's own)
      - mV
      - at most 200
@@ -1275,7 +1293,7 @@ The rows of ``signoff/etfuse64.toml`` with their figures at the five corners, fr
      - 162.3
      - 195.0
      - 171.2
-     - highest input at a threshold; the trim takes up 5.7, 8.7, 6.6, 10.5, 7.5 mV at the low threshold
+     - highest input at a threshold
    * - pattern_leakage (the project's own)
      - mV
      - at most 0.08
@@ -1292,7 +1310,7 @@ The rows of ``signoff/etfuse64.toml`` with their figures at the five corners, fr
      - -
      - -
      - -
-     - 0.175
+     - 0.178
      - wlp within 50 mV of vqps after its input edge
    * - wlp_off_ramp (the project's own)
      - mV
@@ -1307,8 +1325,8 @@ The rows of ``signoff/etfuse64.toml`` with their figures at the five corners, fr
      - mV
      - at most 0.12
      - -
-     - 0.064
-     - 0.029
+     - 0.052
+     - 0.038
      - -
      - -
      - sigma of 20 seeds of fuse 63's series drops against the normal leg's copies
@@ -1316,20 +1334,20 @@ The rows of ``signoff/etfuse64.toml`` with their figures at the five corners, fr
      - mV
      - -0.05 to 0.05
      - -
+     - 0.006
      - -0.009
-     - -0.016
      - -
      - -
      - mean of the same 20 seeds
    * - logic_bench
      - failures
      - at most 0
-     - 0 of 909 checks
+     - 0 of 995 checks
      - -
      - -
      - -
      - -
-     - one run
+     - one run, with the datasheet's program steps over all 64 fuses, held, short and busy prog_go, and prog_en lows in a pulse
    * - reset_test
      - unknown outputs
      - at most 0
@@ -1338,11 +1356,11 @@ The rows of ``signoff/etfuse64.toml`` with their figures at the five corners, fr
      - -
      - -
      - -
-     - RTL and synthesised netlist
+     - RTL and synthesised netlist, 30 reset checks, 24 result checks
    * - setup_slack
      - ns
      - at least 0
-     - 4.127
+     - 3.457
      - -
      - -
      - -
@@ -1351,7 +1369,7 @@ The rows of ``signoff/etfuse64.toml`` with their figures at the five corners, fr
    * - hold_slack
      - ns
      - at least 0
-     - 0.099
+     - 0.104
      - -
      - -
      - -
@@ -1365,9 +1383,9 @@ The rows of ``signoff/etfuse64.toml`` with their figures at the five corners, fr
      - -
      - -
      - -
-     - detailed route, 985 cells
+     - detailed route, 1012 cells
 
-The read path's supply current in the array run is 109.8 uA at typ (analog path and kit cells, averaged over the reads from 14.3 us to valid; 100.8 to 130.5 uA over the corners, the CI run named above). d_cosim draws none, and the flow's power report gives the controller 65.9 uA while reading and 14.6 uA after valid, so the part takes about 176 uA while reading, over the plan's 160 uA.
+The read path's supply current in the array run is 109.8 uA at typ (analog path and kit cells, averaged over the reads from 14.3 us to valid; 100.8 to 130.5 uA over the corners, the CI run of commit 1e5d911). d_cosim draws none, and the flow's power report gives the controller 65.9 uA while reading and 14.6 uA after valid, so the part takes about 176 uA while reading, over the plan's 160 uA.
 
 Benches
 -------

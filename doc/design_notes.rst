@@ -1182,7 +1182,7 @@ With the eighth cut's sub-ns wlr edges a read pushes 0.24 to 0.26 mA through the
 The verify deck's solver
 ~~~~~~~~~~~~~~~~~~~~~~~~
 
-KLU runs the verify deck through at the five corners with the sparse solver's figures and 27 % less CPU (2,057 s against 2,816 s over the five corners, on the eighth cut's column). With the slower wlr edges tried in this cut (see below), the deck stopped with "timestep too small" at sf_cold at 5.2511 us, 1 ns after a rising clock edge, with KLU and with the sparse solver alike, and at 1.95 us with KLU and abstol 1e-11. The sparse solver with abstol 1e-11 ran it through at the five corners then. Once the eighth cut's wlr edges were back, that setting stopped it at slow_cold at 9.4511 us in the CI run of commit 531ef79, while KLU, the sparse solver without abstol 1e-11 and reltol 3e-4 with abstol 1e-11 all ran through (the last tried at slow_cold and sf_cold only), with the same figures. The deck runs with KLU.
+KLU runs the verify deck through at the five corners with the sparse solver's figures and 27 % less CPU (2,057 s against 2,816 s over the five corners, on the eighth cut's column). With the slower wlr edges tried in this cut (see above), the deck stopped with "timestep too small" at sf_cold at 5.2511 us, 1 ns after a rising clock edge, with KLU and with the sparse solver alike, and at 1.95 us with KLU and abstol 1e-11. The sparse solver with abstol 1e-11 ran it through at the five corners then. Once the eighth cut's wlr edges were back, that setting stopped it at slow_cold at 9.4511 us in the CI run of commit 531ef79, while KLU, the sparse solver without abstol 1e-11 and reltol 3e-4 with abstol 1e-11 all ran through (the last tried at slow_cold and sf_cold only), with the same figures. The deck runs with KLU.
 
 The limiters' sources
 ~~~~~~~~~~~~~~~~~~~~~

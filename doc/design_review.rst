@@ -1000,7 +1000,7 @@ The reviewer also worked these cases and found that they hold: the T-switch of 9
 Review of etfuse64's eighth cut
 -------------------------------
 
-The eighth cut (the current-limited program path, the shifters on vqps, prog_en gating) was read as netlists and waveforms, its controller was driven by a tester bench that follows the datasheet, and its CI run was profiled. The findings are rows 70 to 85 of the plan review, recorded here under the plan review's numbers as rows 121 to 136. The status is as of the CI run named in the README.
+The eighth cut (the current-limited program path, the shifters on vqps, prog_en gating) was read as netlists and waveforms, its controller was driven by a tester bench that follows the datasheet, and its CI run was profiled. The findings are rows 70 to 85 of the plan review, recorded here under the plan review's numbers as rows 121 to 136. The status is as of the clean-clone CI run of commit 1e5d911.
 
 .. list-table::
    :header-rows: 1
@@ -1017,31 +1017,31 @@ The eighth cut (the current-limited program path, the shifters on vqps, prog_en 
      - serious
      - The column's reference turns on a few hundred ns after colp, once Mp conducts (a slow colpn fall), so bl rises from vss instead of falling onto Pc and the peak equals the steady current; the program bench runs fuse 63's pulse at ibias 9 uA and fuse 0's at 11 uA; a window bench over 20 seeds of mismatch checks both ends at three sigma
      - program_current, program_peak, program_peak_cold (program bench, ibias 9 and 11 uA); program_window_low and program_window_high (window bench, 20 seeds, 3 sigma)
-     - see README
+     - met in the CI run of commit 1e5d911: program_current 4.64 us at worst (slow_hot, 9 uA), program_peak 16.57 mA and program_peak_cold 17.15 mA (11 uA), program_window_low 10.32 mA and program_window_high 18.78 mA at three sigma
    * - 122 (plan review 71)
      - hv_stress was set by the column's release edge: Pu (2u/0.5u) lifted Pc's gate 1.2 V in 25 ns and Pc's gate-drain capacitance lifted the floating bl to 3.372 V at sf_cold; the read's sub-ns edges kicked bl7 46 mV below vss; at vqps 3.3 V no tester tolerance was left; Mp's gate-source was taken against Mr's source and no PMOS gate against its well
      - serious
      - vqps 3.0 to 3.2 V (the lock); Pu at 0.5u/2u; each device's stress from its own terminals and each hv PMOS's gate against vmax; the stress in a pulse whose link blows from the verify deck, where fuse 0 blows to 10 kohm. Read edges of tens of ns were built (wlr) but stopped the array deck in its reads, so the eighth cut's edges stay
      - hv_stress (program bench, five corners); hv_stress_blown (verify bench, five corners)
-     - see README; the read's edges are open (``signoff/pending``, etfuse64_read_edges)
+     - met in the CI run of commit 1e5d911: hv_stress 3.259 V at worst (fast_hot), hv_stress_blown 3.259 V at worst (fast_hot, the output PMOS of row 0's driver); the read's edges are open (``signoff/pending``, etfuse64_read_edges)
    * - 123 (plan review 72)
      - The level shifters' limiter sources (dni, dnj) were kicked about 0.11 V below vss at each input edge, and XNlj reached 1.441 V at fast_hot against the 1.45 V row
      - moderate
      - 1u/1u MOS capacitors on dni and dnj
      - thin_oxide_stress at every corner, thin_oxide_stress_fast_hot
-     - see README
+     - met in the CI run of commit 1e5d911: 1.415 V at fast_hot (xnlj of a row driver)
    * - 124 (plan review 73)
      - prog_done and prog_ok kept the last fuse's values for 200 to 300 ns after prog_go rose: a held prog_go saw prog_ok 1 for 8 of 8 fuses after one pulse, a tester waiting on prog_done's level moved addr before it was latched, 40 ns of prog_go low gave 4 pulses for 8 fuses
      - serious
      - The four-phase handshake in the controller: a request needs prog_go low on one falling edge and high on the next two with prog_done high; prog_done falls on the edge that latches addr and rises after the verify only once prog_go has been low on two edges
      - logic bench: the datasheet's steps over all 64 addresses, a held prog_go, 60 ns and 40 ns prog_go, prog_go in a pulse and in its verify
-     - see README (logic_bench)
+     - met in the CI run of commit 1e5d911: logic_bench 0 failures of 995 checks
    * - 125 (plan review 74)
      - A prog_en drop in a pulse cut it and its return resumed it with wlp and col_prog rising together, and the fuse got prog_ok 1 (1.14 us of its 5 us from cycle 12; 1.0 us after 40 cycles low)
      - serious
      - The AND on the pins stays; a flop cleared at once by prog_en low holds the lines off and is set again only outside a pulse, and two flops bring it to the sequencer, which ends the pulse in order and gives prog_ok 0
      - logic bench: prog_en low from cycle 12, 40 cycles low and back, a 30 ns glitch
-     - see README (logic_bench); the pins' wlp and col_prog fall together through the AND, which no analog bench drives
+     - met in the CI run of commit 1e5d911 (logic_bench); the pins' wlp and col_prog fall together through the AND, which no analog bench drives
    * - 126 (plan review 75)
      - The array's metal plan cannot carry 20 mA
      - serious
@@ -1071,25 +1071,25 @@ The eighth cut (the current-limited program path, the shifters on vqps, prog_en 
      - serious
      - make check starts etfuse64's sign-off first and the other configurations under nice 5; the array's time-out is 100 minutes
      - CI's wall time and each array run's CPU (README)
-     - see README
+     - met in the CI run of commit 1e5d911: 50.5 minutes in all, the array runs 1,732 s of CPU each at about three quarters of a core
    * - 131 (plan review 80)
      - Two faults reran the program bench at every corner
      - moderate
      - etfuse64_pc_fixed_gate aimed at program_peak_cold, etfuse64_mi_gate_vqps at thin_oxide_stress_fast_hot, a one-corner copy of the row
      - CI's CPU table
-     - see README
+     - met in the CI run of commit 1e5d911: the etfuse64 faults rerun two program runs and one logic bench run
    * - 132 (plan review 81)
      - path_match64's second DC sweep repeated its first, margin64's first sweep gave only what its vq=0 operating point gives, and program64 kept every vector
      - moderate
      - The repeats dropped; program64 saves only the vectors its figures read
      - CI's CPU table
-     - see README
+     - met in the CI run of commit 1e5d911: path_match 25 s a seed, program 107 s a run (198 s in the CI run of commit 30d8a0c)
    * - 133 (plan review 82)
      - The CPU unit was measured once on another machine, and the sampler counted every ngspice on the machine
      - moderate
      - The unit is the mean CPU of one run of etfuse's mc bench in the same CI run; the sampler keeps only processes of CI's own session
      - ``doc/cpu_table.py``, ``doc/cpu_sampler.py`` and their tests
-     - see README
+     - met in the CI run of commit 1e5d911: unit 35.22 s, scale 1.168; CI's CPU stays 5 % over its budget (``signoff/pending``, ci_cpu)
    * - 134 (plan review 83)
      - program64 did not check that its DC sweep and transient reached their ends; "simulation(s) aborted" was not an error marker; readpath and trippath did not compare time's last point with their stop
      - minor

@@ -105,7 +105,7 @@ etfuse64 is the next product of the family: 64 fuses inside the IP, programmed o
 | program_disturb (the project's own) | uA | at most 100 | 18.1 | 27.9 | 9.4 | 59.9 | 33.7 | largest current through another fuse in the pulses, or any fuse in the ramps and the DC sweep |
 | thin_oxide_stress (the project's own) | V | at most 1.45 | 1.284 | 1.220 | 1.415 | 1.166 | 1.185 | largest voltage across two terminals of a thin-oxide device, pulses, ramps and DC sweep |
 | hv_stress (the project's own) | V | at most 3.3 | 3.143 | 3.038 | 3.259 | 3.044 | 3.244 | largest gate-source or gate-drain voltage of a 3.3 V device from its own terminals, and each 3.3 V PMOS's gate against its well, pulses, ramps, read with vqps present and DC sweep |
-| hv_stress_blown (the project's own) | V | at most 3.3 | HVB_TYP | HVB_SC | HVB_FH | HVB_SH | HVB_SF | the same for column 0, its cells and row 0's driver in the verify run, whose link blows |
+| hv_stress_blown (the project's own) | V | at most 3.3 | 3.143 | 3.028 | 3.259 | 3.037 | 3.232 | the same for column 0, its cells and row 0's driver in the verify run, whose link blows |
 | verify_normal_read (the project's own) |  | at least 1 | 1 | 1 | 1 | 1 | 1 | fuse 62 of the array run, a link preset to 10 kohm, its bit in the normal read |
 | verify_rejects (the project's own) |  | at most 0 | 0 | 0 | 0 | 0 | 0 | prog_ok in the verify deck, whose pulse blows fuse 0 only to 10 kohm |
 | margin_high_vqps0, margin_high_vqps (the project's own) | % | at most 5 | 0.010, 0.011 | 0.008, 0.008 | 0.032, 0.031 | 0.014, 0.014 | 0.009, 0.008 | trip against 2 Rcal, vqps at 0 V and at 3.2 V |
@@ -122,7 +122,7 @@ etfuse64 is the next product of the family: 64 fuses inside the IP, programmed o
 | hold_slack | ns | at least 0 | 0.104 | - | - | - | - | routed, fast Liberty, 5 % derate |
 | route_violations | | at most 0 | 0 | - | - | - | - | detailed route, 1012 cells |
 
-The table's figures come from the `signoff run` of `signoff/etfuse64.toml` that `.ci/run` made in a clean clone of commit 30d8a0c with only `../shared` beside it (schematic array blocks, etfuse's extracted bias and core), except the array bench's runs at typ and fast_hot, which passed their time-out in that run and come from `signoff sim` of the same commit's deck. The path rows' two corners come from the same fixed seeds: the run's report gives the worse figure of each row (0.064 mV sigma at slow_cold, -0.016 mV mean at fast_hot), and `signoff sim` gave those and the other corner's. vqps is at 3.3 V at typ, fast_hot and sf_cold and at 3.0 V at slow_cold and slow_hot. hv_stress is unmet with vqps at 3.3 V and stands in `signoff/pending`, with CI's CPU and time budget and the other open items.
+The table's figures come from the `signoff run` of `signoff/etfuse64.toml` that `.ci/run` made in a clean clone of commit 1e5d911 with only `../shared` beside it (schematic array blocks, etfuse's extracted bias and core). vqps is at 3.1 V at typ, 3.2 V at fast_hot and sf_cold and 3.0 V at slow_cold and slow_hot. The program bench runs fuse 63's pulse with ibias at 9 uA and fuse 0's at 11 uA, so program_current and program_peak are each taken at the worse end of ibias's range, and the window rows add 20 seeds of the column's mismatch at three sigma. The column's reference now turns on a few hundred ns after col_prog, once Mp conducts, so the pulse's edge no longer overshoots (program_peak equals fuse 0's steady current within 5 uA at every corner). The read's sub-ns wlr edges stay out of program_disturb, and `signoff/pending` lists them (etfuse64_read_edges), with CI's CPU and time budget and the other open items.
 
 ## Sign-off
 
@@ -145,46 +145,49 @@ For etfuse64, `make logic64` runs its controller's bench, its reset test and its
 
 ## CPU time
 
-The last `.ci/run` made here, on commit 30d8a0c in a clean clone with only `../shared` beside it, an empty HOME and CI=true, exited 2 after 71.8 minutes (4,307 s) on 8 cores and 31,608 s of CPU (user and system time of every process, from `/usr/bin/time` and from `.ci/run`'s own closing lines). Every configuration passed but etfuse64, whose array runs at typ and fast_hot had not finished after their 60-minute time-out: with etfuse's and etfuse64's simulations sharing the 8 cores, each array run got a little over half a core for its 1,982 s of CPU. The array bench's time-out is now 120 minutes, which has not been through a CI run here. The budget is stated in units of one mc sample at the second cut's settings (commit 45ab351) on the same machine, because machines here differ by up to 4.5 times in speed. CI runs many simulations at a time, so the unit is the loaded one: eight copies of that sample (typ, no mismatch, whole `signoff sim` process) run together on this machine, otherwise idle, took 115.0 to 122.0 s of CPU each, 117.1 s on average (measured in the sixth cut and not repeated). An earlier landing measured 182.8 s on its machine. The run is therefore 269.9 units, with two array runs cut short: 103.6 for etfuse's benches, 143.9 for etfuse64's, 2.0 for the three block configurations and the rest for the build, the layouts, pytest, the centroid and wire checks. The budget is 153 units and 70 minutes on that landing's machine, which is 44.8 minutes on this one (70 x 117.1 / 182.8), so both are missed, and `signoff/pending` lists them with the attempts (design notes, "Simulation cost, sixth cut").
+The last `.ci/run` made here, on commit 1e5d911 in a clean clone with only `../shared` beside it, an empty HOME and CI=true, exited 0 after 50.5 minutes (3,032 s) on 8 cores and 23,440 s of CPU (user and system time of every process, from `/usr/bin/time`), with every configuration at SIGNOFF PASS. The CPU unit is timed inside the same run: it is the mean CPU of one of the 120 runs of etfuse's mc bench, which has not changed since commit 00757d0, and it was 35.22 s in this run against 30.15 s in the CI run of commit 00757d0, a scale of 1.168. The budget is at most 0.9 of that run's 21,225 s and at most 50 minutes, scaled by the unit to 22,314 s and 58.4 minutes here. The run took 665.5 units, 5 % over the CPU budget, which stays open in `signoff/pending` (ci_cpu), and its wall time is within the budget. The first clean-clone run of this cut, on commit 531ef79, took 56.1 minutes and 21,557 s with a unit of 32.88 s (655.7 units), while another worker kept five array runs of its own going on the machine for the first half hour. It failed only in the verify deck at slow_cold, whose solver setting was changed for this run (design notes, The verify deck's solver).
 
-`make check` runs the five configurations side by side, so for most of the run two of them each kept eight simulations going on the 8 cores, and the longest single run, an array bench cut short by its time-out, took 2,011 s of CPU (17.2 units). That load does not raise a run's CPU here: sixteen copies of the unit's sample at once took 108.2 to 119.6 s each, 113.6 s on average, against 117.1 s for eight. The tables below give each bench's CPU, drawn up by `python3 doc/cpu_table.py build/signoff/etfuse 117.1 --cpu build/logs/ngspice_cpu.tsv` (and `build/signoff/etfuse64`) from the CPU of every ngspice process that `doc/cpu_sampler.py` recorded during the run, added up by run folder. The trip, trim, patterns, margin, powerdown and flow benches of etfuse print their own CPU, and so do mc, read, fuses, resistances and supply_step, which run through the project's deck runner. Units are those of 117.1 s.
-
-| bench | samples or runs | ngspice runs | CPU time, all runs | mean a sample | longest sample | units |
-|---|---|---|---|---|---|---|
-| flow | 1 | 0 | 2.3 min | 140 s | 140 s | 1.2 |
-| fuses | 3 | 3 | 3.2 min | 64 s | 69 s | 1.6 |
-| latch | 60 | 60 | 11.4 min | 11 s | 15 s | 5.8 |
-| logic | 1 | 0 | 0.0 min | 1 s | 1 s | 0.0 |
-| margin | 3 | 6 | 4.6 min | 92 s | 95 s | 2.4 |
-| mc | 120 | 121 | 94.0 min | 47 s | 79 s | 48.2 |
-| noise | 3 | 3 | 1.1 min | 23 s | 23 s | 0.6 |
-| patterns | 1 | 2 | 1.7 min | 100 s | 100 s | 0.9 |
-| powerdown | 1 | 2 | 1.9 min | 114 s | 114 s | 1.0 |
-| preamp | 1 | 1 | 0.1 min | 9 s | 9 s | 0.1 |
-| read | 3 | 3 | 3.8 min | 76 s | 77 s | 1.9 |
-| reset | 1 | 0 | 0.1 min | 5 s | 5 s | 0.1 |
-| resistances | 3 | 3 | 3.4 min | 69 s | 72 s | 1.7 |
-| supply_step | 2 | 2 | 2.1 min | 64 s | 66 s | 1.1 |
-| trim | 3 | 6 | 2.6 min | 51 s | 60 s | 1.3 |
-| trip | 60 | 98 | 69.6 min | 70 s | 133 s | 35.7 |
-| all benches | | | 3.37 h | | | 103.6 |
-
-A trip sample takes one run when calibration ends at code 16 and two otherwise. Four runs stopped under trapezoidal integration and were rerun with gear (mc/fast_hot_margin_0.003_sample_3, trip/fast_hot_sample_7, trip/slow_cold_sample_9, trip/typ_sample_19), which the ngspice runs column counts. The block configurations' benches (bias_settle 1.3 units, front_settle 0.7 and core_gain 0.1) are not in these tables. The model and trim_transient benches are not run by `signoff run`, because no row reads them.
+`make check` starts `signoff/etfuse64.toml` first and the other configurations under `nice -n 5`, so etfuse64's five array runs, the run's longest, got about three quarters of a core each while etfuse's runs filled the rest. `doc/cpu_sampler.py` records the CPU of every ngspice process of CI's own session, and `python3 doc/cpu_table.py --cpu build/logs/ngspice_cpu.tsv build/signoff/etfuse64 build/signoff/bias build/signoff/core build/signoff/etfuse build/signoff/front` draws the tables below from that record, added up by run folder, in units of the same run's mean mc run (35.22 s). The trip, trim, patterns, margin, powerdown and flow benches of etfuse print their own CPU, and so do mc, read, fuses, resistances and supply_step, which run through the project's deck runner.
 
 etfuse64's benches:
 
 | bench | samples or runs | ngspice runs | CPU time, all runs | mean a sample | longest sample | units |
 |---|---|---|---|---|---|---|
-| array | 5 | 5 | 165.2 min | 1982 s | 2011 s | 84.6 |
-| flow | 1 | 0 | 4.5 min | 271 s | 271 s | 2.3 |
-| leakage | 1 | 1 | 0.7 min | 41 s | 41 s | 0.4 |
-| logic | 1 | 0 | 0.0 min | 2 s | 2 s | 0.0 |
-| margin | 5 | 5 | 9.2 min | 111 s | 155 s | 4.7 |
-| path_match | 40 | 40 | 24.0 min | 36 s | 57 s | 12.3 |
-| program | 6 | 6 | 19.8 min | 198 s | 206 s | 10.1 |
-| reset | 1 | 0 | 0.2 min | 13 s | 13 s | 0.1 |
-| row_driver | 1 | 1 | 0.0 min | 2 s | 2 s | 0.0 |
-| verify | 5 | 5 | 57.2 min | 686 s | 784 s | 29.3 |
-| all benches | | | 4.68 h | | | 143.9 |
+| array | 5 | 5 | 144.3 min | 1732 s | 1822 s | 245.9 |
+| flow | 1 | 0 | 4.5 min | 269 s | 269 s | 7.6 |
+| leakage | 1 | 1 | 0.9 min | 55 s | 55 s | 1.6 |
+| logic | 1 | 0 | 0.1 min | 4 s | 4 s | 0.1 |
+| margin | 5 | 5 | 6.8 min | 81 s | 97 s | 11.6 |
+| path_match | 40 | 40 | 16.6 min | 25 s | 47 s | 28.3 |
+| program | 6 | 6 | 10.7 min | 107 s | 118 s | 18.3 |
+| reset | 1 | 0 | 0.3 min | 16 s | 16 s | 0.4 |
+| row_driver | 1 | 1 | 0.0 min | 1 s | 1 s | 0.0 |
+| verify | 5 | 5 | 36.3 min | 436 s | 481 s | 61.9 |
+| window | 40 | 40 | 2.5 min | 4 s | 6 s | 4.2 |
+| all benches | | | 3.72 h | | | 379.9 |
 
-The array bench is more than half of it: 1.45 us of sizing and 28.5 us of the whole array, bias, core and controller at 10 MHz, one program pulse with its verify and one read of all 64, at about 66 s of CPU a simulated microsecond with its main run's largest step at 4 ns, against about 43 s in the CI run of commit f914021. The verify bench took 686 s a run against 486 s there. path_match's operating points, reached by DC sweeps of vqps, took 36 s a seed. The plan gives etfuse64's benches 75 units, and they took 143.9 with two array runs cut short. The faults add the program bench at the five corners and at fast_hot, -40 C under the Pc and Mi faults, one logic bench run, the read bench at typ under the reversed select, the trim bench at three corners under the DAC fault and the layout checks of the block faults.
+The array bench is 246 of the 380 units: 1.45 us of sizing and 28.5 us of the whole array, bias, core and controller at 10 MHz, at 1,732 s a run. The verify bench runs with KLU at 436 s a run, and path_match's one DC sweep at 25 s a seed. The window bench's 40 seeds of its reduced deck took 4 s each. The faults rerun the program bench once at fast_hot, -40 C under the Pc fault and once at fast_hot under the Mi fault, and the logic bench once.
+
+etfuse's benches:
+
+| bench | samples or runs | ngspice runs | CPU time, all runs | mean a sample | longest sample | units |
+|---|---|---|---|---|---|---|
+| flow | 1 | 0 | 1.6 min | 97 s | 97 s | 2.7 |
+| fuses | 3 | 3 | 2.1 min | 42 s | 46 s | 3.6 |
+| latch | 60 | 60 | 8.5 min | 9 s | 14 s | 14.5 |
+| logic | 1 | 0 | 0.0 min | 1 s | 1 s | 0.0 |
+| margin | 3 | 6 | 2.8 min | 56 s | 61 s | 4.8 |
+| mc | 120 | 121 | 71.0 min | 35 s | 66 s | 120.9 |
+| noise | 3 | 3 | 0.6 min | 13 s | 16 s | 1.1 |
+| patterns | 1 | 2 | 1.2 min | 70 s | 70 s | 2.0 |
+| powerdown | 1 | 2 | 1.3 min | 78 s | 78 s | 2.2 |
+| preamp | 1 | 1 | 0.1 min | 5 s | 5 s | 0.1 |
+| read | 3 | 3 | 2.6 min | 52 s | 56 s | 4.5 |
+| reset | 1 | 0 | 0.0 min | 2 s | 2 s | 0.1 |
+| resistances | 3 | 3 | 2.1 min | 42 s | 45 s | 3.5 |
+| supply_step | 2 | 2 | 1.2 min | 35 s | 36 s | 2.0 |
+| trim | 3 | 6 | 1.5 min | 30 s | 34 s | 2.6 |
+| trip | 60 | 98 | 57.1 min | 57 s | 123 s | 97.4 |
+| all benches | | | 2.56 h | | | 262.0 |
+
+A trip sample takes one run when calibration ends at code 16 and two otherwise. The block configurations' benches (bias_settle 2.8 units, front_settle 1.6 and core_gain 0.1) are not in these tables. The model and trim_transient benches are not run by `signoff run`, because no row reads them.
