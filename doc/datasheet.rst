@@ -1067,7 +1067,7 @@ With prog_en high at reset release, the controller settles and calibrates on the
 
 prog_en must stay high from reset release to the last prog_done. A prog_go that is held high after a request gives exactly one pulse, and prog_done stays low until prog_go falls. A prog_go raised during a pulse or its verify starts nothing. A low of prog_en drops wlp and col_prog at once at the pins and ends the sequencer's pulse in order (wlp first, col_prog a cycle later), and that fuse gets prog_ok 0. Once prog_en is high again, the tester should wait 1 us before the next request, since a request taken within three cycles of its return is cut too. The times above are those of the logic bench (``tb/etfuse64_tb.sv``, which follows these steps over all 64 fuses and also drives held, short and busy prog_go and prog_en lows in a pulse) at 10 MHz, with prog_go moved from 5 to 95 ns after a falling edge. The array and verify benches follow the same steps with fixed times: prog_go rises at 3.45 us and falls 400 ns later, it is taken at 3.7 us, and prog_done rises after the verify at 11.2 us.
 
-The blow needs 8 mA for 1 us. Pc passes a bounded current: 13 ibias from the column's mirror, less where the path's resistance holds it down. The window over ibias and mismatch is set by the column's reference chain, a quarter-unit copy of the bias (2u/4u), its 1u/2u NMOS diode and its 52:1 mirror, then the 10u/1u hv PMOS diode of Pc's 100:1 mirror. Over 20 seeds of mismatch the fuse current spreads by about 0.8 % sigma at ss, 125 C, where Pc runs in triode, and by about 2.6 % at ff, 1.32 V, -40 C, where it is set by the mirror (window bench). A fuse that blew only to between Rcal and 2 Rcal reads 1 in a normal read and 0 in the verify. It cannot be programmed again, since a link of several kohm passes well under a milliamp from vqps, so the part is rejected. Reset at any time drops wlp and col_prog at once.
+The blow needs 8 mA for 1 us. Pc passes a bounded current: 1,350 ibias (13.5 mA at 10 uA) from the column's mirror, less where the path's resistance holds it down. The window over ibias and mismatch is set by the column's reference chain, a quarter-unit copy of the bias (2u/4u), its 1u/2u NMOS diode and its 54:1 mirror, then the 10u/1u hv PMOS diode of Pc's 100:1 mirror. Over 20 seeds of mismatch the fuse current spreads by 0.7 % sigma at ss, 125 C, where Pc runs in triode, and by 3.3 % at ff, 1.32 V, -40 C, where the mirror sets it (window bench, CI run of commit 1e5d911). Three sigma from the mean, fuse 63 at 200 ohm and 9 uA gets 10.32 mA at ss, 125 C and fuse 0 at 50 ohm and 11 uA 18.78 mA at ff, 1.32 V, -40 C. A fuse that blew only to between Rcal and 2 Rcal reads 1 in a normal read and 0 in the verify. It cannot be programmed again, since a link of several kohm passes well under a milliamp from vqps, so the part is rejected. Reset at any time drops wlp and col_prog at once.
 
 Power sequencing
 ----------------
