@@ -1009,7 +1009,7 @@ Each mode calibrates on its own leg at its own current, so the series drops of S
      - csel<10>, Rcal/2
      - Rcal/2
 
-The margin bench gives these thresholds from operating points (signoff run of ``signoff/etfuse64.toml``, schematic array with the extracted bias and core). The trip is where ncom with fuse 63 selected crosses ncom with the mode's leg selected, to which calibration trims the comparator, so the figures leave out the trim's half step and the comparator's noise. The trim demand is ncom minus nref with the leg selected, which the calibration must take up; the trim reaches at least 15 mV a side (etfuse's row trim_reach).
+The margin bench gives these thresholds from operating points (the CI run of commit 1e5d911, schematic array with the extracted bias and core). The trip is where ncom with fuse 63 selected crosses ncom with the mode's leg selected, to which calibration trims the comparator, so the figures leave out the trim's half step and the comparator's noise. The trim demand is ncom minus nref with the leg selected, which the calibration must take up; the trim reaches at least 15 mV a side (etfuse's row trim_reach).
 
 .. list-table::
    :header-rows: 1
@@ -1022,36 +1022,36 @@ The margin bench gives these thresholds from operating points (signoff run of ``
      - trim demand, high and low
    * - typ
      - 8.01 kohm
-     - 16.00 kohm (-0.05 %)
-     - 3.99 kohm (-0.21 %)
-     - 173.0 mV
-     - -2.7 and 5.5 mV
+     - 16.01 kohm (+0.01 %)
+     - 4.00 kohm (+0.01 %)
+     - 172.7 mV
+     - -2.5 and 5.7 mV
    * - slow_cold
      - 8.72 kohm
-     - 17.43 kohm (-0.05 %)
-     - 4.35 kohm (-0.21 %)
-     - 187.6 mV
-     - -4.2 and 8.8 mV
+     - 17.44 kohm (+0.01 %)
+     - 4.36 kohm (-0.01 %)
+     - 186.4 mV
+     - -3.9 and 8.7 mV
    * - fast_hot
      - 7.35 kohm
-     - 14.70 kohm (-0.01 %)
-     - 3.67 kohm (-0.22 %)
+     - 14.71 kohm (+0.03 %)
+     - 3.68 kohm (+0.02 %)
      - 162.2 mV
-     - -4.2 and 6.2 mV
+     - -4.0 and 6.6 mV
    * - slow_hot
      - 8.97 kohm
-     - 17.94 kohm (-0.04 %)
-     - 4.48 kohm (-0.19 %)
-     - 196.4 mV
-     - -5.2 and 10.6 mV
+     - 17.95 kohm (+0.01 %)
+     - 4.49 kohm (+0.01 %)
+     - 195.0 mV
+     - -4.7 and 10.5 mV
    * - sf_cold
      - 7.93 kohm
-     - 15.86 kohm (-0.05 %)
-     - 3.96 kohm (-0.22 %)
-     - 172.2 mV
-     - -3.6 and 7.4 mV
+     - 15.87 kohm (+0.01 %)
+     - 3.97 kohm (-0.00 %)
+     - 171.2 mV
+     - -3.4 and 7.5 mV
 
-The figures are for vqps at 0 V. With vqps at 3.3 V the thresholds move by about 0.1 % and ncom by under 0.5 mV at typ (margin bench, signoff sim while designing), since each leg's copy of Pc sits on vqps as the column's own does.
+The figures are for vqps at 0 V. With vqps at 3.2 V, the top of its read range, the thresholds' errors move by under 0.001 percentage points and ncom by under 0.5 mV (the same run), since each leg's copy of Pc sits on vqps as the column's own does.
 
 Program sequence
 ----------------

@@ -1184,6 +1184,11 @@ The verify deck's solver
 
 KLU runs the verify deck through at the five corners with the sparse solver's figures and 27 % less CPU (2,057 s against 2,816 s over the five corners, on the eighth cut's column). With the slower wlr edges tried in this cut (see above), the deck stopped with "timestep too small" at sf_cold at 5.2511 us, 1 ns after a rising clock edge, with KLU and with the sparse solver alike, and at 1.95 us with KLU and abstol 1e-11. The sparse solver with abstol 1e-11 ran it through at the five corners then. Once the eighth cut's wlr edges were back, that setting stopped it at slow_cold at 9.4511 us in the CI run of commit 531ef79, while KLU, the sparse solver without abstol 1e-11 and reltol 3e-4 with abstol 1e-11 all ran through (the last tried at slow_cold and sf_cold only), with the same figures. The deck runs with KLU.
 
+Sweeps one step short at 3.2 V
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+With vqps at 3.2 V, path_match at fast_hot failed with "the sweep of vqps ended away from its level". The step was vq_stop / 30, passed through ``$&``, which keeps six digits (0.106667), so thirty steps overshot 3.2 V and the sweep stopped one step short. path_match and margin64 now sweep in plain 0.1 V steps. margin64's first sweep gave only what its vq=0 operating point gives, so the bench copies are read there (3 to 11 s a run), and path_match's second sweep, which repeated its first, is gone (38 to 25 s a seed at slow_cold), with every figure unchanged to 0.1 nV on three seeds at slow_cold and fast_hot.
+
 The limiters' sources
 ~~~~~~~~~~~~~~~~~~~~~
 
