@@ -49,7 +49,14 @@ etfuse64 array: preset pattern, far-corner fuse programmed and verified, then a 
 .param v_start=1 vq_start=0
 .option method=gear reltol=5e-4 rshunt=1e10 abstol=1e-11
 
+* At the 1.08 V corners the XSPICE devices run at ngspice's own truncation tolerance (trtol 1)
+* in place of the configuration's 7. With 7, the slow wlr edges stopped this deck with
+* "timestep too small" at clock edges at sf_cold (9.90 us) and slow_cold (11.45 us).
+.csparam supply={vdd}
 .control
+if supply lt 1.1
+  set xtrtol=1
+end
 * marginal links sized from the bench copies and the normal leg's current, read at the end of
 * a short run to just before reset release, where the reset values hold that leg selected
 save v(copy_top) v(link_top) v(xdut.xrefcal.bl8) v(xdut.xrefcal.f8) v(xdut.csel8)

@@ -16,7 +16,7 @@ etfuse64 program: pulses on fuses 63 and 0, a read with vqps present, supply ram
 .param t_edge=0.2n t_cycle=100n t_pulse=5u t_ramp=2u
 .param t_vqps_first=0.1u t_colp_a={t_vqps_first+t_ramp+0.5u} t_wlp_a={t_colp_a+t_cycle} t_wlp_a_off={t_wlp_a+t_pulse} t_colp_a_off={t_wlp_a_off+t_cycle}
 .param t_colp_b={t_colp_a_off+0.5u} t_wlp_b={t_colp_b+t_cycle} t_wlp_b_off={t_wlp_b+t_pulse}
-+ t_colp_b_off={t_wlp_b_off+t_cycle}
++ t_colp_b_off={t_wlp_b_off}
 .param t_read={t_colp_b_off+0.5u} t_read_off={t_read+1u}
 .param t_vqps_down={t_read_off+0.5u} t_vqps_up={t_vqps_down+t_ramp+0.5u}
 .param t_vdd_down={t_vqps_up+t_ramp+0.5u}
@@ -52,6 +52,9 @@ XMpb_s pbias pb_sink 0 0 sg13_lv_nmos w=8u l=8u as=2.72p ad=2.72p ps=16.7u pd=16
 
 * column 7 then row 7, one cycle apart, then column 0 and row 0, then a read of fuse 63,
 * all through kit cells on vdd
+* Pulse A ends in the controller's order, wlp a cycle before col_prog. Pulse B ends as a low
+* on prog_en ends it at the pins, wlp and col_prog together through the controller's output
+* gates.
 Vcolp7_s colp7_s 0 PWL(0 0 {t_colp_a} 0 {t_colp_a+t_edge} {vdd} {t_colp_a_off} {vdd} {t_colp_a_off+t_edge} 0)
 Vwlp7_s wlp7_s 0 PWL(0 0 {t_wlp_a} 0 {t_wlp_a+t_edge} {vdd} {t_wlp_a_off} {vdd} {t_wlp_a_off+t_edge} 0)
 Vcolp0_s colp0_s 0 PWL(0 0 {t_colp_b} 0 {t_colp_b+t_edge} {vdd} {t_colp_b_off} {vdd} {t_colp_b_off+t_edge} 0)
@@ -180,7 +183,7 @@ while k < 8
   save {$b}.xshift.ina {$b}.xshift.inb {$b}.xshift.inb0 {$b}.xshift.dni {$b}.xshift.dnj
   save {$b}.xshift.m1 {$b}.xshift.m2
   set b = xarr.xrow{$&k}
-  save {$b}.on {$b}.onb {$b}.absent {$b}.wlrb
+  save {$b}.on {$b}.onb {$b}.absent {$b}.wlrb {$b}.wlrd
   save {$b}.xshift.ina {$b}.xshift.inb {$b}.xshift.inb0 {$b}.xshift.dni {$b}.xshift.dnj
   save {$b}.xshift.m1 {$b}.xshift.m2
   let c = 0
@@ -225,20 +228,17 @@ foreach p $sweep_plots
   if $plot_index = 1
     let window_a = (time ge $t_colp_a - 0.1u) * (time le $t_colp_a_off + 0.2u)
     let window_b = (time ge $t_colp_b - 0.1u) * (time le $t_colp_b_off + 0.2u)
-    let pulses_and_ramps = 1 - (time gt $t_colp_b_off + 0.2u) * (time lt $t_read_off + 0.3u)
   else
     let window_a = 0 * v(vdd)
     let window_b = 0 * v(vdd)
-    let pulses_and_ramps = 1 + 0 * v(vdd)
   end
 
-  * disturb: every fuse but the one in its own pulse, in the pulses, the ramps and the sweeps
-  * The read's wlr edges push about 0.25 mA through a row's links for under a nanosecond, as
-  * every read does; that is no program current, and the read window is left out.
+  * disturb: every fuse but the one in its own pulse, in the pulses, the read, the ramps and
+  * the sweeps
   let disturb = -1
   let k = 0
   while k < 64
-    let current = abs(i(v.xarr.xcell{$&k}.xfuse.xblow.vprobe)) * pulses_and_ramps
+    let current = abs(i(v.xarr.xcell{$&k}.xfuse.xblow.vprobe))
     if k = 63
       let current = current * (1 - window_a)
     end
@@ -382,7 +382,7 @@ foreach p $sweep_plots
     if block ge 8 and block < 16
       let r = block - 8
       set b = xarr.xrow{$&r}
-      set drains = ( {$b}.xshift.inb0 {$b}.xshift.inb0 {$b}.xshift.inb {$b}.xshift.inb {$b}.xshift.dni {$b}.xshift.ina {$b}.xshift.ina {$b}.xshift.dnj {$b}.xshift.m1 {$b}.xshift.m2 {$b}.wlrb {$b}.wlrb xarr.wlr{$&r} xarr.wlr{$&r} vss vss )
+      set drains = ( {$b}.xshift.inb0 {$b}.xshift.inb0 {$b}.xshift.inb {$b}.xshift.inb {$b}.xshift.dni {$b}.xshift.ina {$b}.xshift.ina {$b}.xshift.dnj {$b}.xshift.m1 {$b}.xshift.m2 {$b}.wlrb {$b}.wlrb {$b}.wlrd {$b}.wlrd vss vss )
       set gates = ( wlp_in{$&r} wlp_in{$&r} wlp_in{$&r} vdd wlp_in{$&r} {$b}.xshift.inb0 vdd {$b}.xshift.inb0 {$b}.xshift.ina {$b}.xshift.inb wlr_in{$&r} wlr_in{$&r} {$b}.wlrb {$b}.wlrb {$b}.xshift.dni {$b}.xshift.dnj )
       set sources = ( vdd vss vdd {$b}.xshift.dni vss vdd {$b}.xshift.dnj vss vdd vdd vdd vss vdd vss vss vss )
       set bodies = ( vdd vss vdd vss vss vdd vss vss vdd vdd vdd vss vdd vss vss vss )
@@ -448,8 +448,7 @@ let t_above_8ma_us = 1e6 * mean(dt * (far_left ge 8m) * (far_right ge 8m)) * ste
 let t_above_10ma_us = 1e6 * mean(dt * (far_left ge 10m) * (far_right ge 10m)) * steps
 let window_b = (time ge $t_colp_b - 0.1u) * (time le $t_colp_b_off + 0.2u)
 let window_a = (time ge $t_colp_a - 0.1u) * (time le $t_colp_a_off + 0.2u)
-let pulses_and_ramps = 1 - (time gt $t_colp_b_off + 0.2u) * (time lt $t_read_off + 0.3u)
-let worst = abs(i(v.xarr.xcell{$disturb_fuse}.xfuse.xblow.vprobe)) * pulses_and_ramps
+let worst = abs(i(v.xarr.xcell{$disturb_fuse}.xfuse.xblow.vprobe))
 if $disturb_fuse = 63
   let worst = worst * (1 - window_a)
 end

@@ -45,7 +45,14 @@ etfuse64 verify: a fuse that blows only to 10 kohm fails its verify and reads 1 
 Vground vss 0 0
 .option method=gear reltol=4e-4 rshunt=1e10 klu
 
+* At the 1.08 V corners the XSPICE devices run at ngspice's own truncation tolerance (trtol 1)
+* in place of the configuration's 7. With 7, the slow wlr edges stopped this deck with
+* "timestep too small" at clock edges at slow_cold (2.85 us).
+.csparam supply={vdd}
 .control
+if supply lt 1.1
+  set xtrtol=1
+end
 save v(valid) v(prog_done) v(prog_ok) i(v.xdut.xarray.xcell0.xfuse.xblow.vprobe)
 * the 3.3 V devices of column 0, its cells and row 0's driver, for the stress once the link blows
 save vdd vss vqps xdut.vmax xdut.colp_in0 xdut.xarray.bl0 xdut.xarray.pc0 xdut.xarray.wlp0

@@ -933,7 +933,7 @@ etfuse64
 
 etfuse64 holds 64 fuses inside the IP. They are programmed once at test through a 3.3 V path and read at every power-up by etfuse's read path: the same bias and sense core, unchanged and as drawn, with the fuses, their row and column circuits, a reference and three calibration legs in place of etfuse's front end. This first cut is schematic netlists for the new blocks, with etfuse's extracted bias and core. Nothing of the array is drawn yet.
 
-A cell is a silicided poly link (the kit's rsil, 0.5u x 6.1u, 100 ohm at 27 C) from its column's bit line bl to its node f, and two 3.3 V NMOS: Mp (160u/0.6u, gate wlp) from f to the program return, which carries the program current, and Mr (56u/0.65u, gate wlr) from f to the read return, which carries the read current. The program return is held at vss by two footers while a column is programmed and at vdd otherwise, so that no off Mp leaks from an intact cell's f in a read. A column has its program switch Pc (3.3 V PMOS, 1000u/1u, from vqps, n-well on vmax) as the output of a current mirror, a weak bl pull-down, the read isolation device Mi (480u/0.6u, gate on vdd), which keeps the thin-oxide switch behind it below vdd - VT while bl is at vqps, and the T-switch Sc of etfuse's mux onto ncom. A fuse reads 1 when its link is above the calibration resistor Rcal (about 8 kohm): ncom carries the fuse branch's current through Sc, Mi, the wires, the link and Mr, and calibration has trimmed the comparator against Rcal through copies of the same Sc, Mi and Mr and of the mean wire of the 64 read paths.
+A cell is a silicided poly link (the kit's rsil, 0.5u x 6.1u, 100 ohm at 27 C) from its column's bit line bl to its node f, and two 3.3 V NMOS: Mp (160u/0.6u, gate wlp) from f to the program return, which carries the program current, and Mr (56u/0.65u, gate wlr) from f to the read return, which carries the read current. The program return is held at vss by two footers while a column is programmed and at vdd otherwise, so that no off Mp leaks from an intact cell's f in a read. A column has its program switch Pc (3.3 V PMOS, 1000u/1u, from vqps, n-well on vmax) as the output of a current mirror, a bl pull-down that holds bl at vss unless the column is read or programmed, the read isolation device Mi (480u/0.6u, gate on vdd), which keeps the thin-oxide switch behind it below vdd - VT while bl is at vqps, and the T-switch Sc of etfuse's mux onto ncom. A fuse reads 1 when its link is above the calibration resistor Rcal (about 8 kohm): ncom carries the fuse branch's current through Sc, Mi, the wires, the link and Mr, and calibration has trimmed the comparator against Rcal through copies of the same Sc, Mi and Mr and of the mean wire of the 64 read paths.
 
 Every device that a node at vqps can reach is a 3.3 V device at its rated length (0.6 um for NMOS and 0.5 um for PMOS, or more). The wires of the array are modelled from its floor plan at the metal's maximum sheet resistance at the corner's temperature, with 50 vias at each change of layer and 67 contacts at each end of a link on the program current's path, so that 20 mA stays within the kit's rules (process specification, section 2.15).
 
@@ -1131,7 +1131,7 @@ The program bench brings vqps up with vdd present, runs a pulse on fuse 63 (the 
      - 3.247 V
      - 1.415 V
 
-The pulses run with the programmed links' blow model off, so that the path's current shows over the whole pulse, and with each link moved from the neck's own value at the corner to 200 or 50 ohm. The wires carry their vias and contacts at the metal's maximum sheet at the corner's temperature. The read's wlr edges push about 0.25 mA through a row's links for under a nanosecond, as every read does, and the read is left out of the disturb figure (signoff/pending, etfuse64_read_edges). Each 3.3 V device's stress is taken from its own terminals, and each 3.3 V PMOS's gate against its well. With vqps at 3.2 V at most, an off device sits 100 mV under the rating in steady state, and the edges' kicks stay within it. The verify bench gives the same figure for column 0, its cells and row 0's driver over a pulse whose link blows, after which bl0 and the column's other f nodes stand at vqps (hv_stress_blown). The largest thin-oxide stress is on the limiter next to a pull-down gate in a row driver's level shifter (xnlj), at fast_hot, where vdd is 1.32 V, and 1u/1u capacitors on the limiters' sources keep it at 1.415 V.
+The pulses run with the programmed links' blow model off, so that the path's current shows over the whole pulse, and with each link moved from the neck's own value at the corner to 200 or 50 ohm. The wires carry their vias and contacts at the metal's maximum sheet at the corner's temperature. The disturb figure counts the read. A resistor between each row driver's buffer and its line gives wlr edges of 15 to 23 ns, so Mr's channel charge no longer passes through the row's links at a quarter of a milliamp. csel's edges stay fast, because a slow turn-off of one column, overlapping the next one's turn-on, takes settling time that the read does not have at slow_hot, and their charge goes mainly through the fuse just read (90 uA at most, at ff, 1.32 V, -40 C). The program bench's second pulse ends as a low on prog_en ends it, with wlp and col_prog falling together at the pins, and the first in the controller's order. Each 3.3 V device's stress is taken from its own terminals, and each 3.3 V PMOS's gate against its well. With vqps at 3.2 V at most, an off device sits 100 mV under the rating in steady state, and the edges' kicks stay within it. The verify bench gives the same figure for column 0, its cells and row 0's driver over a pulse whose link blows, after which bl0 and the column's other f nodes stand at vqps (hv_stress_blown). The largest thin-oxide stress is on the limiter next to a pull-down gate in a row driver's level shifter (xnlj), at fast_hot, where vdd is 1.32 V, and 1u/1u capacitors on the limiters' sources keep it at 1.415 V.
 
 Results
 -------

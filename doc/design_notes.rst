@@ -1177,7 +1177,28 @@ The stress in a pulse whose link blows was first taken in the program bench, wit
 The read's edges
 ~~~~~~~~~~~~~~~~
 
-With the eighth cut's sub-ns wlr edges a read pushes 0.24 to 0.26 mA through the row's links for under a nanosecond, and the disturb figure leaves the read out. A wlr output stage of 1u/1u and 0.5u/1u gave edges of tens of ns, and with the read counted the largest current through a fuse was 92 uA at ff, -40 C and 77 uA at fast_hot, at the read's falling edges (csel still comes from the kit's inverters), and 80 uA at slow_hot through fuse 56 as row 7's read starts 0.5 us after column 0's pulse. But the array deck then stopped with "timestep too small" in its reads, 1 ns after a rising clock edge, at typ (24.151 us) and sf_cold (17.551 us), and at sf_cold with a 3 ns step (7.851 us) and with reltol 4e-4 and a 3 ns step (4.751 us), while the program phase ran through at every corner with the deck's own settings. The deck cannot run again after a stop, since signoff voids a run whose log holds the stop. So the eighth cut's wlr stage stays, the disturb figure leaves the read out as before, and the slow read edges are an open item (``signoff/pending``, etfuse64_read_edges).
+With the eighth cut's sub-ns wlr edges a read pushes 0.24 to 0.26 mA through the row's links for under a nanosecond. Mr's channel charge, about 0.15 pC, is drawn through the link from the large capacitance of bl. A first try gave the wlr driver a weak output stage of 1u/1u and 0.5u/1u. Its edges took tens of ns, and with the read counted the largest current through a fuse was 92 uA at ff, -40 C and 77 uA at fast_hot, at the read's falling edges, and 80 uA at slow_hot through fuse 56 as row 7's read starts 0.5 us after column 0's pulse. But the array deck then stopped with "timestep too small" in its reads, 1 ns after a rising clock edge, at typ (24.151 us) and sf_cold (17.551 us), and at sf_cold with a 3 ns step (7.851 us) and with reltol 4e-4 and a 3 ns step (4.751 us).
+
+The second try keeps the eighth cut's buffer and puts an rppd resistor of 0.5u x 18u between it and the line, so the row's eight Mr gates charge through it. At the far cell wlr takes 23 ns (10 to 90 %) to rise and 15.5 ns to fall at typ, and 21 and 14.6 ns at slow_cold. bl7 then goes only 0.6 mV below vss in a read, where it went 46 mV below.
+
+We slowed csel too, first with a rhigh resistor of 0.5u x 26u into the T-switch's gates (23 to 32 ns), then with a PMOS that turns the switch on at once and the resistor for its turn-off alone, with the bl pull-down keyed on the slow gate. Each way the array deck read every fuse 6 mV above the threshold as 0 at slow_hot (16 bits). The column just read turns off over tens of ns while the next one turns on, so ifus goes into the intact fuse just read for that time, and the next column's bl has that much less of its 150 ns to settle. At slow_hot the fast edges already leave bl about 2 mV short of its final value at the strobe (bl1 at 184.4 mV at the strobe and 185.6 mV 40 ns later, tail time constant about 45 ns, array deck of commit 1e5d911 with its bl saved). The T-switch's edges therefore stay fast. Their channel charge goes mostly through the fuse just read, and with wlr slow the read's largest current through a fuse is 90 uA at ff, -40 C (fuse 63 at the end of its own read, program bench). program_disturb now counts the read.
+
+While the resistor was in the column, its instance name repeated that of the reference's switch (XRs), and ngspice took both without a warning.
+
+The array and verify decks at 1.08 V
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+With the slow wlr edges and the 8u/1u pull-down, the array deck stopped with "timestep too small" at sf_cold (9.90087 us, 0.87 ns into a falling clock edge after a strobe of the verify) and at slow_cold (11.451 us), and the verify deck at slow_cold (2.851 us), each with a step of 6.25e-21 s or less and no recorded cause. A 4u/1u pull-down stopped the array deck at sf_cold (16.251 us) and slow_cold (2.451 us). The same sf_cold stop at 9.90087 us came with three other variants of the column, so it follows the latch's state at that strobe more than any one element. A capacitor on every node (``cshunt`` 1e-18) stopped the slow_cold run without a message. With the XSPICE devices at ngspice's own truncation tolerance (``set xtrtol=1``) the array deck ran through at sf_cold, slow_cold and slow_hot and the verify deck at sf_cold, slow_cold and slow_hot, and a charge tolerance of 1e-16 was not run to the end. The two decks now set it in their control blocks when vdd is under 1.1 V (``.csparam supply``). The array runs at sf_cold and slow_cold gave the same decisions as in the CI run of commit 1e5d911 (every bit right, fuse 62 at 1, code 16, prog_ok 1, power_up 17.90 us) and took about 1.6 times the CPU of a run at the configuration's 7.
+
+A column's bl after its pulse
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+With the read counted, the program bench gave 145 uA at slow_hot through fuse 56 as row 7's read started 0.5 us after column 0's pulse. bl0 stands near vqps when col_prog falls, and the 1u/1u pull-down had it only down to 0.68 V 0.5 us later, so Mr of fuse 56 pulled the rest through its link. The pull-down is now 8u/1u, and the legs' off copies follow it. As bl comes down, the cells' f nodes follow it through their links at well under a microamp. The largest disturb at slow_hot is then 33 uA.
+
+A prog_en low in the program bench
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+A low on prog_en ends a pulse at the pins at once, with wlp and col_prog falling together through the controller's output gates, before the synchroniser ends it in order. The program bench's second pulse (fuse 0 at 11 uA, the largest current) now ends that way, and the first ends in the controller's order, with wlp a cycle before col_prog. Every row of the bench holds with it at the five corners.
 
 The verify deck's solver
 ~~~~~~~~~~~~~~~~~~~~~~~~

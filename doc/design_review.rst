@@ -1021,9 +1021,9 @@ The eighth cut (the current-limited program path, the shifters on vqps, prog_en 
    * - 122 (plan review 71)
      - hv_stress was set by the column's release edge: Pu (2u/0.5u) lifted Pc's gate 1.2 V in 25 ns and Pc's gate-drain capacitance lifted the floating bl to 3.372 V at sf_cold; the read's sub-ns edges kicked bl7 46 mV below vss; at vqps 3.3 V no tester tolerance was left; Mp's gate-source was taken against Mr's source and no PMOS gate against its well
      - serious
-     - vqps 3.0 to 3.2 V (the lock); Pu at 0.5u/2u; each device's stress from its own terminals and each hv PMOS's gate against vmax; the stress in a pulse whose link blows from the verify deck, where fuse 0 blows to 10 kohm. Read edges of tens of ns were built (wlr) but stopped the array deck in its reads, so the eighth cut's edges stay
+     - vqps 3.0 to 3.2 V (the lock); Pu at 0.5u/2u; each device's stress from its own terminals and each hv PMOS's gate against vmax; the stress in a pulse whose link blows from the verify deck, where fuse 0 blows to 10 kohm. wlr's edges of 15 to 23 ns through a resistor in each row driver, with the disturb figure counting the read; csel's edges stay fast, since a slow turn-off cost the read its settling at slow_hot (design notes, The read's edges)
      - hv_stress (program bench, five corners); hv_stress_blown (verify bench, five corners)
-     - met in the CI run of commit 1e5d911: hv_stress 3.259 V at worst (fast_hot), hv_stress_blown 3.259 V at worst (fast_hot, the output PMOS of row 0's driver); the read's edges are open (``signoff/pending``, etfuse64_read_edges)
+     - met in the CI run of commit 1e5d911: hv_stress 3.259 V at worst (fast_hot), hv_stress_blown 3.259 V at worst (fast_hot, the output PMOS of row 0's driver); program_disturb counts the read since the slow wlr edges (README, etfuse64 table)
    * - 123 (plan review 72)
      - The level shifters' limiter sources (dni, dnj) were kicked about 0.11 V below vss at each input edge, and XNlj reached 1.441 V at fast_hot against the 1.45 V row
      - moderate
@@ -1041,7 +1041,7 @@ The eighth cut (the current-limited program path, the shifters on vqps, prog_en 
      - serious
      - The AND on the pins stays; a flop cleared at once by prog_en low holds the lines off and is set again only outside a pulse, and two flops bring it to the sequencer, which ends the pulse in order and gives prog_ok 0
      - logic bench: prog_en low from cycle 12, 40 cycles low and back, a 30 ns glitch
-     - met in the CI run of commit 1e5d911 (logic_bench); the pins' wlp and col_prog fall together through the AND, which no analog bench drives
+     - met in the CI run of commit 1e5d911 (logic_bench); the program bench's second pulse ends with wlp and col_prog falling together at the pins, as through the AND
    * - 126 (plan review 75)
      - The array's metal plan cannot carry 20 mA
      - serious

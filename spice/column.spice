@@ -42,9 +42,11 @@ XPn1 nor_mid csel vdd     vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p p
 XPn2 hold    colp nor_mid vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XNn1 hold    csel vss     vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 XNn2 hold    colp vss     vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-* weak on purpose: the cells' f nodes follow bl through their links, so a strong
-* pull-down would push their charge through the fuses as bl comes down
-XNh bl hold vss vss sg13_hv_nmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+* 8u/1u: bl stands at vqps when a pulse ends, and the next row's Mr or Mp pulls what is left
+* through that row's link. At 1u/1u bl was still at 0.68 V 0.5 us after col_prog fell at
+* slow_hot, and a read of row 7 then passed 145 uA through fuse 56. As bl comes down, the
+* cells' f nodes follow it through their links at well under a microamp.
+XNh bl hold vss vss sg13_hv_nmos w=8u l=1u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
 * and while vdd is missing, from the shifter's detector: as vdd ramps down, Mi's gate pulled
 * a floating bl 70 mV below vss, where Pc's gate at vqps saw 3.37 V from its drain
 XNm bl absent vss vss sg13_hv_nmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
@@ -55,6 +57,9 @@ XNm bl absent vss vss sg13_hv_nmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=
 XMi rd vdd bl vss sg13_hv_nmos w=480u l=0.6u ng=48 as=85p ad=81.6p ps=548.8u pd=537.6u
 
 * mux T-switch as in the etfuse front end
+* Its edges stay fast. At slow_hot a column's bl is still about 2 mV short of its final value
+* at the strobe, and a turn-off over tens of ns, overlapping the next column's turn-on, sent
+* ifus into the fuse just read and cost the fuses 6 mV above the threshold their margin.
 XSa ncom csel  mid vss sg13_lv_nmos w=9u l=0.13u ng=2 as=3.06p ad=1.53p ps=19.36u pd=9.68u
 XSb mid  csel  rd  vss sg13_lv_nmos w=72u l=0.13u ng=16 as=13.77p ad=12.24p ps=87.12u pd=77.44u
 XSg mid  cselb vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u

@@ -34,7 +34,7 @@ XCref vss ncom nref vdd sg13_lv_pmos w=2u l=0.13u ng=1
 
 * leg 8: Rcal, normal reads
 * each leg: Sc's halves, Mi and Mr at the column's and cell's sizes; Pc (1000u/1u, gate and
-* source on vqps, well on vmax) and the 1u/1u pull-down, off, copy the selected column's leakage
+* source on vqps, well on vmax) and the 8u/1u pull-down, off, copy the selected column's leakage
 * into bl; Cp and Cr are three and a half cells' off Mp and Mr, half of the column's other seven
 * cells; the mean read path's wire sits between bl and the leg's resistor
 XA8 ncom csel8 mid8 vss sg13_lv_nmos w=9u l=0.13u ng=2
@@ -42,7 +42,7 @@ XB8 mid8 csel8 rd8 vss sg13_lv_nmos w=72u l=0.13u ng=16
 XG8 mid8 cselb8 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
 XMi8 rd8 vdd bl8 vss sg13_hv_nmos w=480u l=0.6u ng=48
 XPc8 bl8 vqps vqps vmax sg13_hv_pmos w=1000u l=1u ng=100
-XPd8 bl8 vss vss vss sg13_hv_nmos w=1u l=1u ng=1
+XPd8 bl8 vss vss vss sg13_hv_nmos w=8u l=1u ng=1
 XCp8 bl8 vss vdd vss sg13_hv_nmos w=560u l=0.6u ng=56
 XCr8 bl8 vss vss vss sg13_hv_nmos w=196u l=0.65u ng=7
 Xw8 bl8 w8 legwire
@@ -57,7 +57,7 @@ XB9 mid9 csel9 rd9 vss sg13_lv_nmos w=72u l=0.13u ng=16
 XG9 mid9 cselb9 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
 XMi9 rd9 vdd bl9 vss sg13_hv_nmos w=480u l=0.6u ng=48
 XPc9 bl9 vqps vqps vmax sg13_hv_pmos w=1000u l=1u ng=100
-XPd9 bl9 vss vss vss sg13_hv_nmos w=1u l=1u ng=1
+XPd9 bl9 vss vss vss sg13_hv_nmos w=8u l=1u ng=1
 XCp9 bl9 vss vdd vss sg13_hv_nmos w=560u l=0.6u ng=56
 XCr9 bl9 vss vss vss sg13_hv_nmos w=196u l=0.65u ng=7
 Xw9 bl9 w9 legwire
@@ -74,7 +74,7 @@ XB10 mid10 csel10 rd10 vss sg13_lv_nmos w=72u l=0.13u ng=16
 XG10 mid10 cselb10 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
 XMi10 rd10 vdd bl10 vss sg13_hv_nmos w=480u l=0.6u ng=48
 XPc10 bl10 vqps vqps vmax sg13_hv_pmos w=1000u l=1u ng=100
-XPd10 bl10 vss vss vss sg13_hv_nmos w=1u l=1u ng=1
+XPd10 bl10 vss vss vss sg13_hv_nmos w=8u l=1u ng=1
 XCp10 bl10 vss vdd vss sg13_hv_nmos w=560u l=0.6u ng=56
 XCr10 bl10 vss vss vss sg13_hv_nmos w=196u l=0.65u ng=7
 Xw10 bl10 w10 legwire
