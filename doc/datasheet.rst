@@ -1076,7 +1076,7 @@ rst_n must be low from before vdd rises until vdd is within 1.08 to 1.32 V, and 
 
 Programming needs vdd within 1.08 to 1.32 V and vqps at 3.1 V ± 0.1 V for the whole pulse. The kit rates its 3.3 V devices at a gate-source voltage of 3.3 V at most (process specification, sections 2.4 and 2.5). With gates that swing from vss to vqps, an off Pc, Mp or Mr sits at vqps in steady state, so vqps stops 100 mV below the rating to leave room for the edges. The corners run vqps at 3.1 V (typ), 3.0 V (slow_cold, slow_hot) and 3.2 V (fast_hot, sf_cold). A read is right with vqps at 0 V or at 3.0 to 3.2 V, and vqps must be settled, never floating, from reset release to valid.
 
-The program bench brings vqps up with vdd present, runs a pulse on fuse 63 (the most wire, its link at 200 ohm) with ibias at 9 uA and one on fuse 0 (the least wire, its link at 50 ohm) with ibias at 11 uA, reads fuse 63 with vqps present, ramps each supply with the other present and vqps with vdd at 0 V (2 us ramps), and sweeps vqps up with vdd present and then vdd down with vqps present in DC, the limit of a slow ramp, every input low. Figures from the sign-off run that ``.ci/run`` made on commit 1e5d911 (schematic array):
+The program bench brings vqps up with vdd present, runs a pulse on fuse 63 (the most wire, its link at 200 ohm) with ibias at 9 uA and one on fuse 0 (the least wire, its link at 50 ohm) with ibias at 11 uA, reads fuse 63 with vqps present, ramps each supply with the other present and vqps with vdd at 0 V (2 us ramps), and sweeps vqps up with vdd present and then vdd down with vqps present in DC, the limit of a slow ramp, every input low. Figures from the sign-off run that ``.ci/run`` made on commit a836146 (schematic array):
 
 .. list-table::
    :header-rows: 1
@@ -1085,58 +1085,58 @@ The program bench brings vqps up with vdd present, runs a pulse on fuse 63 (the 
      - least current, fuse 63 at 200 ohm and 9 uA, from 0.5 us into the pulse
      - time at 10 mA or more
      - fuse 0 at 50 ohm and 11 uA, and the peak of either pulse
-     - largest other current
+     - largest current through another fuse, or any fuse in the read
      - largest 3.3 V stress
      - largest thin-oxide stress
    * - typ
      - 11.69 mA
      - 4.84 us
-     - 15.80 mA, 15.80 mA
-     - 18.1 uA
+     - 15.80 mA, 15.81 mA
+     - 59.0 uA
      - 3.143 V
-     - 1.284 V
+     - 1.281 V
    * - slow_cold
      - 11.35 mA
-     - 4.82 us
+     - 4.81 us
      - 14.53 mA, 14.54 mA
-     - 27.9 uA
-     - 3.038 V
+     - 37.2 uA
+     - 3.036 V
      - 1.220 V
    * - fast_hot
      - 11.75 mA
-     - 4.74 us
-     - 16.56 mA, 16.57 mA
-     - 9.4 uA
+     - 4.75 us
+     - 16.56 mA, 16.59 mA
+     - 67.6 uA
      - 3.259 V
      - 1.415 V
    * - slow_hot
      - 10.49 mA
      - 4.64 us
-     - 13.94 mA, 13.94 mA
-     - 59.9 uA
-     - 3.044 V
+     - 13.94 mA, 13.95 mA
+     - 33.0 uA
+     - 3.047 V
      - 1.166 V
    * - sf_cold
      - 12.03 mA
      - 4.85 us
      - 15.12 mA, 15.13 mA
-     - 33.7 uA
-     - 3.244 V
+     - 41.0 uA
+     - 3.243 V
      - 1.185 V
    * - ff, 1.32 V, -40 C
      - 12.66 mA
-     - 4.90 us
-     - 17.14 mA, 17.15 mA
-     - 33.9 uA
+     - 4.89 us
+     - 17.14 mA, 17.17 mA
+     - 90.0 uA
      - 3.247 V
-     - 1.415 V
+     - 1.410 V
 
 The pulses run with the programmed links' blow model off, so that the path's current shows over the whole pulse, and with each link moved from the neck's own value at the corner to 200 or 50 ohm. The wires carry their vias and contacts at the metal's maximum sheet at the corner's temperature. The disturb figure counts the read. A resistor between each row driver's buffer and its line gives wlr edges of 15 to 23 ns, so Mr's channel charge no longer passes through the row's links at a quarter of a milliamp. csel's edges stay fast, because a slow turn-off of one column, overlapping the next one's turn-on, takes settling time that the read does not have at slow_hot, and their charge goes mainly through the fuse just read (90 uA at most, at ff, 1.32 V, -40 C). The program bench's second pulse ends as a low on prog_en ends it, with wlp and col_prog falling together at the pins, and the first in the controller's order. Each 3.3 V device's stress is taken from its own terminals, and each 3.3 V PMOS's gate against its well. With vqps at 3.2 V at most, an off device sits 100 mV under the rating in steady state, and the edges' kicks stay within it. The verify bench gives the same figure for column 0, its cells and row 0's driver over a pulse whose link blows, after which bl0 and the column's other f nodes stand at vqps (hv_stress_blown). The largest thin-oxide stress is on the limiter next to a pull-down gate in a row driver's level shifter (xnlj), at fast_hot, where vdd is 1.32 V, and 1u/1u capacitors on the limiters' sources keep it at 1.415 V.
 
 Results
 -------
 
-The rows of ``signoff/etfuse64.toml`` with their figures at the five corners, from the sign-off run that ``.ci/run`` made on commit 1e5d911 (schematic array blocks, etfuse's extracted bias and core), with vqps at 3.1 V at typ, 3.2 V at fast_hot and sf_cold and 3.0 V at slow_cold and slow_hot. The limits of the two locked rows are the specification's, the others the project's own.
+The rows of ``signoff/etfuse64.toml`` with their figures at the five corners, from the sign-off run that ``.ci/run`` made on commit a836146 (schematic array blocks, etfuse's extracted bias and core), with vqps at 3.1 V at typ, 3.2 V at fast_hot and sf_cold and 3.0 V at slow_cold and slow_hot. The limits of the two locked rows are the specification's, the others the project's own.
 
 .. list-table::
    :header-rows: 1
@@ -1190,18 +1190,18 @@ The rows of ``signoff/etfuse64.toml`` with their figures at the five corners, fr
      - us
      - at least 4
      - 4.84
-     - 4.82
-     - 4.74
+     - 4.81
+     - 4.75
      - 4.64
      - 4.85
      - time of fuse 63's 5 us pulse at 10 mA or more, 200 ohm link, ibias 9 uA, hot wires with their vias and contacts, blow model off
    * - program_peak (the project's own)
      - mA
      - at most 20
-     - 15.80
+     - 15.81
      - 14.54
-     - 16.57
-     - 13.94
+     - 16.59
+     - 13.95
      - 15.13
      - largest current of either pulse, fuse 0 with a 50 ohm link and ibias 11 uA; 17.15 mA at ff, 1.32 V, -40 C (program_peak_cold)
    * - program_window_low, program_window_high (the project's own)
@@ -1209,23 +1209,23 @@ The rows of ``signoff/etfuse64.toml`` with their figures at the five corners, fr
      - at least 10, at most 20
      - -
      - -
-     - 18.78
-     - 10.32
+     - 18.49
+     - 10.36
      - -
      - three sigma of 20 seeds from the mean: fuse 63 at 200 ohm and 9 uA at slow_hot (below), fuse 0 at 50 ohm and 11 uA at ff, 1.32 V, -40 C (above, in the fast_hot column)
    * - program_disturb (the project's own)
      - uA
      - at most 100
-     - 18.1
-     - 27.9
-     - 9.4
-     - 59.9
-     - 33.7
-     - largest current through another fuse in the pulses, or any fuse in the ramps and the DC sweep
+     - 59.0
+     - 37.2
+     - 67.6
+     - 33.0
+     - 41.0
+     - largest current through another fuse in the pulses, or any fuse in the read, the ramps and the DC sweep
    * - thin_oxide_stress (the project's own)
      - V
      - at most 1.45
-     - 1.284
+     - 1.281
      - 1.220
      - 1.415
      - 1.166
@@ -1235,10 +1235,10 @@ The rows of ``signoff/etfuse64.toml`` with their figures at the five corners, fr
      - V
      - at most 3.3
      - 3.143
-     - 3.038
+     - 3.036
      - 3.259
-     - 3.044
-     - 3.244
+     - 3.047
+     - 3.243
      - largest gate-source or gate-drain voltage of a 3.3 V device from its own terminals, and each 3.3 V PMOS's gate against its well, pulses, ramps, read with vqps present and DC sweep
    * - hv_stress_blown (the project's own)
      - V
@@ -1272,18 +1272,18 @@ The rows of ``signoff/etfuse64.toml`` with their figures at the five corners, fr
      - at most 5
      - 0.010, 0.011
      - 0.008, 0.008
-     - 0.032, 0.031
-     - 0.014, 0.014
+     - 0.032, 0.032
+     - 0.014, 0.013
      - 0.009, 0.008
      - trip against 2 Rcal, vqps at 0 V and at 3.2 V
    * - margin_low_vqps0, margin_low_vqps (the project's own)
      - %
      - at most 5
-     - 0.009, 0.009
      - 0.010, 0.010
-     - 0.022, 0.021
-     - 0.006, 0.006
-     - 0.001, 0.001
+     - 0.010, 0.010
+     - 0.022, 0.022
+     - 0.007, 0.007
+     - 0.001, 0.000
      - trip against Rcal/2, vqps at 0 V and at 3.2 V
    * - input_headroom (the project's own)
      - mV
@@ -1299,7 +1299,7 @@ The rows of ``signoff/etfuse64.toml`` with their figures at the five corners, fr
      - at most 0.08
      - -
      - -
-     - 0.027
+     - 0.028
      - -
      - -
      - trip move between every other fuse intact and open
@@ -1325,8 +1325,8 @@ The rows of ``signoff/etfuse64.toml`` with their figures at the five corners, fr
      - mV
      - at most 0.12
      - -
-     - 0.052
-     - 0.038
+     - 0.053
+     - 0.029
      - -
      - -
      - sigma of 20 seeds of fuse 63's series drops against the normal leg's copies
@@ -1334,8 +1334,8 @@ The rows of ``signoff/etfuse64.toml`` with their figures at the five corners, fr
      - mV
      - -0.05 to 0.05
      - -
-     - 0.006
-     - -0.009
+     - -0.016
+     - -0.012
      - -
      - -
      - mean of the same 20 seeds

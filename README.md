@@ -99,30 +99,30 @@ etfuse64 is the next product of the family: 64 fuses inside the IP, programmed o
 | array_function | bits | at most 0 | 0 | 0 | 0 | 0 | 0 | the same run at each corner |
 | power_up (the project's own) | us | at most 20 | 17.90 | 17.90 | 17.90 | 17.90 | 17.90 | reset release to valid, plus 1.5 us from the supplies to reset release |
 | program_verify (the project's own) |  | at least 1 | 1 | 1 | 1 | 1 | 1 | prog_ok after fuse 63's pulse in the array run, read on the rise of prog_done after a pulse of 8 mA or more for 1 us or more |
-| program_current (the project's own) | us | at least 4 | 4.84 | 4.82 | 4.74 | 4.64 | 4.85 | time of fuse 63's 5 us pulse at 10 mA or more, 200 ohm link, ibias 9 uA, hot wires with their vias and contacts, blow model off |
-| program_peak (the project's own) | mA | at most 20 | 15.80 | 14.54 | 16.57 | 13.94 | 15.13 | largest current of either pulse, fuse 0 with a 50 ohm link and ibias 11 uA; 17.15 mA at ff, 1.32 V, -40 C (program_peak_cold) |
-| program_window_low, program_window_high (the project's own) | mA | at least 10, at most 20 | - | - | 18.78 | 10.32 | - | three sigma of 20 seeds from the mean: fuse 63 at 200 ohm and 9 uA at slow_hot (below), fuse 0 at 50 ohm and 11 uA at ff, 1.32 V, -40 C (above, in the fast_hot column) |
-| program_disturb (the project's own) | uA | at most 100 | 18.1 | 27.9 | 9.4 | 59.9 | 33.7 | largest current through another fuse in the pulses, or any fuse in the ramps and the DC sweep |
-| thin_oxide_stress (the project's own) | V | at most 1.45 | 1.284 | 1.220 | 1.415 | 1.166 | 1.185 | largest voltage across two terminals of a thin-oxide device, pulses, ramps and DC sweep |
-| hv_stress (the project's own) | V | at most 3.3 | 3.143 | 3.038 | 3.259 | 3.044 | 3.244 | largest gate-source or gate-drain voltage of a 3.3 V device from its own terminals, and each 3.3 V PMOS's gate against its well, pulses, ramps, read with vqps present and DC sweep |
+| program_current (the project's own) | us | at least 4 | 4.84 | 4.81 | 4.75 | 4.64 | 4.85 | time of fuse 63's 5 us pulse at 10 mA or more, 200 ohm link, ibias 9 uA, hot wires with their vias and contacts, blow model off |
+| program_peak (the project's own) | mA | at most 20 | 15.81 | 14.54 | 16.59 | 13.95 | 15.13 | largest current of either pulse, fuse 0 with a 50 ohm link and ibias 11 uA; 17.15 mA at ff, 1.32 V, -40 C (program_peak_cold) |
+| program_window_low, program_window_high (the project's own) | mA | at least 10, at most 20 | - | - | 18.49 | 10.36 | - | three sigma of 20 seeds from the mean: fuse 63 at 200 ohm and 9 uA at slow_hot (below), fuse 0 at 50 ohm and 11 uA at ff, 1.32 V, -40 C (above, in the fast_hot column) |
+| program_disturb (the project's own) | uA | at most 100 | 59.0 | 37.2 | 67.6 | 33.0 | 41.0 | largest current through another fuse in the pulses, or any fuse in the read, the ramps and the DC sweep |
+| thin_oxide_stress (the project's own) | V | at most 1.45 | 1.281 | 1.220 | 1.415 | 1.166 | 1.185 | largest voltage across two terminals of a thin-oxide device, pulses, ramps and DC sweep |
+| hv_stress (the project's own) | V | at most 3.3 | 3.143 | 3.036 | 3.259 | 3.047 | 3.243 | largest gate-source or gate-drain voltage of a 3.3 V device from its own terminals, and each 3.3 V PMOS's gate against its well, pulses, ramps, read with vqps present and DC sweep |
 | hv_stress_blown (the project's own) | V | at most 3.3 | 3.143 | 3.028 | 3.259 | 3.037 | 3.232 | the same for column 0, its cells and row 0's driver in the verify run, whose link blows |
 | verify_normal_read (the project's own) |  | at least 1 | 1 | 1 | 1 | 1 | 1 | fuse 62 of the array run, a link preset to 10 kohm, its bit in the normal read |
 | verify_rejects (the project's own) |  | at most 0 | 0 | 0 | 0 | 0 | 0 | prog_ok in the verify deck, whose pulse blows fuse 0 only to 10 kohm |
-| margin_high_vqps0, margin_high_vqps (the project's own) | % | at most 5 | 0.010, 0.011 | 0.008, 0.008 | 0.032, 0.031 | 0.014, 0.014 | 0.009, 0.008 | trip against 2 Rcal, vqps at 0 V and at 3.2 V |
-| margin_low_vqps0, margin_low_vqps (the project's own) | % | at most 5 | 0.009, 0.009 | 0.010, 0.010 | 0.022, 0.021 | 0.006, 0.006 | 0.001, 0.001 | trip against Rcal/2, vqps at 0 V and at 3.2 V |
+| margin_high_vqps0, margin_high_vqps (the project's own) | % | at most 5 | 0.010, 0.011 | 0.008, 0.008 | 0.032, 0.032 | 0.014, 0.013 | 0.009, 0.008 | trip against 2 Rcal, vqps at 0 V and at 3.2 V |
+| margin_low_vqps0, margin_low_vqps (the project's own) | % | at most 5 | 0.010, 0.010 | 0.010, 0.010 | 0.022, 0.022 | 0.007, 0.007 | 0.001, 0.000 | trip against Rcal/2, vqps at 0 V and at 3.2 V |
 | input_headroom (the project's own) | mV | at most 200 | 172.7 | 186.4 | 162.3 | 195.0 | 171.2 | highest input at a threshold |
-| pattern_leakage (the project's own) | mV | at most 0.08 | - | - | 0.027 | - | - | trip move between every other fuse intact and open |
+| pattern_leakage (the project's own) | mV | at most 0.08 | - | - | 0.028 | - | - | trip move between every other fuse intact and open |
 | wlp_rise (the project's own) | us | at most 1 | - | - | - | - | 0.178 | wlp within 50 mV of vqps after its input edge |
 | wlp_off_ramp (the project's own) | mV | at most 100 | - | - | - | - | 0.92 | highest wlp while either supply ramps |
-| path_mismatch (the project's own) | mV | at most 0.12 | - | 0.052 | 0.038 | - | - | sigma of 20 seeds of fuse 63's series drops against the normal leg's copies |
-| path_mean (the project's own) | mV | -0.05 to 0.05 | - | 0.006 | -0.009 | - | - | mean of the same 20 seeds |
+| path_mismatch (the project's own) | mV | at most 0.12 | - | 0.053 | 0.029 | - | - | sigma of 20 seeds of fuse 63's series drops against the normal leg's copies |
+| path_mean (the project's own) | mV | -0.05 to 0.05 | - | -0.016 | -0.012 | - | - | mean of the same 20 seeds |
 | logic_bench | failures | at most 0 | 0 of 995 checks | - | - | - | - | one run, with the datasheet's program steps over all 64 fuses, held, short and busy prog_go, and prog_en lows in a pulse |
 | reset_test | unknown outputs | at most 0 | 0 | - | - | - | - | RTL and synthesised netlist, 30 reset checks, 24 result checks |
 | setup_slack | ns | at least 0 | 3.457 | - | - | - | - | routed, slow Liberty, 5 % derate |
 | hold_slack | ns | at least 0 | 0.104 | - | - | - | - | routed, fast Liberty, 5 % derate |
 | route_violations | | at most 0 | 0 | - | - | - | - | detailed route, 1012 cells |
 
-The table's figures come from the `signoff run` of `signoff/etfuse64.toml` that `.ci/run` made in a clean clone of commit 1e5d911 with only `../shared` beside it (schematic array blocks, etfuse's extracted bias and core). vqps is at 3.1 V at typ, 3.2 V at fast_hot and sf_cold and 3.0 V at slow_cold and slow_hot. The program bench runs fuse 63's pulse with ibias at 9 uA and fuse 0's at 11 uA, so program_current and program_peak are each taken at the worse end of ibias's range, and the window rows add 20 seeds of the column's mismatch at three sigma. The column's reference now turns on a few hundred ns after col_prog, once Mp conducts, so the pulse's edge no longer overshoots (program_peak equals fuse 0's steady current within 5 uA at every corner). program_disturb counts the read, whose wlr edges now take 15 to 23 ns, and `signoff/pending` lists CI's CPU and time budget and the other open items.
+The table's figures come from the `signoff run` of `signoff/etfuse64.toml` that `.ci/run` made in a clean clone of commit a836146 with only `../shared` beside it (schematic array blocks, etfuse's extracted bias and core). vqps is at 3.1 V at typ, 3.2 V at fast_hot and sf_cold and 3.0 V at slow_cold and slow_hot. The program bench runs fuse 63's pulse with ibias at 9 uA and fuse 0's at 11 uA, so program_current and program_peak are each taken at the worse end of ibias's range, and the window rows add 20 seeds of the column's mismatch at three sigma. The column's reference now turns on a few hundred ns after col_prog, once Mp conducts, so the pulse's edge no longer overshoots (program_peak equals fuse 0's steady current within 5 uA at every corner). program_disturb counts the read, whose wlr edges now take 15 to 23 ns, and `signoff/pending` lists CI's CPU and time budget and the other open items.
 
 ## Sign-off
 
@@ -145,49 +145,49 @@ For etfuse64, `make logic64` runs its controller's bench, its reset test and its
 
 ## CPU time
 
-The last `.ci/run` made here, on commit 1e5d911 in a clean clone with only `../shared` beside it, an empty HOME and CI=true, exited 0 after 50.5 minutes (3,032 s) on 8 cores and 23,440 s of CPU (user and system time of every process, from `/usr/bin/time`), with every configuration at SIGNOFF PASS. The CPU unit is timed inside the same run: it is the mean CPU of one of the 120 runs of etfuse's mc bench, which has not changed since commit 00757d0, and it was 35.22 s in this run against 30.15 s in the CI run of commit 00757d0, a scale of 1.168. The budget is at most 0.9 of that run's 21,225 s and at most 50 minutes, scaled by the unit to 22,314 s and 58.4 minutes here. The run took 665.5 units, 5 % over the CPU budget, which stays open in `signoff/pending` (ci_cpu), and its wall time is within the budget. The first clean-clone run of this cut, on commit 531ef79, took 56.1 minutes and 21,557 s with a unit of 32.88 s (655.7 units), while another worker kept five array runs of its own going on the machine for the first half hour. It failed only in the verify deck at slow_cold, whose solver setting was changed for this run (design notes, The verify deck's solver).
+The last `.ci/run` made here, on commit a836146 in a clean clone with only `../shared` beside it, an empty HOME and CI=true, exited 0 after 71.3 minutes (4,278 s) on 8 cores and 30,427 s of CPU (user and system time of every process, from `/usr/bin/time`), with every configuration at SIGNOFF PASS. The CPU unit is timed inside the same run: it is the mean CPU of one of the 120 runs of etfuse's mc bench, which has not changed since commit 00757d0, and it was 39.84 s in this run against 30.15 s in the CI run of commit 00757d0, a scale of 1.321. The budget is at most 0.9 of that run's 21,225 s and at most 50 minutes, scaled by the unit to 25,242 s and 66.1 minutes here. The run took 763.7 units, 21 % over the CPU budget, and 8 % over the time budget. Both stay open in `signoff/pending` (ci_cpu, ci_30_minutes). The array and verify decks now run the XSPICE devices at a truncation tolerance of 1 at the three 1.08 V corners (design notes, The array and verify decks at 1.08 V), which took those array runs from about 1,700 s to 2,957 to 3,188 s and those verify runs from about 450 s to 764 to 849 s. One array run outside `.ci/run` (2,271 s, slow_hot) shared the machine for the run's first 33 minutes, so the unit and the times above are somewhat high. The CPU sampler also recorded that run, and the total in its last line (31,837 s) holds it, while the 30,427 s above does not. The run before, on commit 1e5d911, took 50.5 minutes and 23,440 s with a unit of 35.22 s (665.5 units).
 
-`make check` starts `signoff/etfuse64.toml` first and the other configurations under `nice -n 5`, so etfuse64's five array runs, the run's longest, got about three quarters of a core each while etfuse's runs filled the rest. `doc/cpu_sampler.py` records the CPU of every ngspice process of CI's own session, and `python3 doc/cpu_table.py --cpu build/logs/ngspice_cpu.tsv build/signoff/etfuse64 build/signoff/bias build/signoff/core build/signoff/etfuse build/signoff/front` draws the tables below from that record, added up by run folder, in units of the same run's mean mc run (35.22 s). The trip, trim, patterns, margin, powerdown and flow benches of etfuse print their own CPU, and so do mc, read, fuses, resistances and supply_step, which run through the project's deck runner.
+`make check` starts `signoff/etfuse64.toml` first and the other configurations under `nice -n 5`, so etfuse64's five array runs, the run's longest, got about three quarters of a core each while etfuse's runs filled the rest. `doc/cpu_sampler.py` records the CPU of every ngspice process of CI's own session, and `python3 doc/cpu_table.py --cpu build/logs/ngspice_cpu.tsv build/signoff/etfuse64 build/signoff/bias build/signoff/core build/signoff/etfuse build/signoff/front` draws the tables below from that record, added up by run folder, in units of the same run's mean mc run (39.84 s). The trip, trim, patterns, margin, powerdown and flow benches of etfuse print their own CPU, and so do mc, read, fuses, resistances and supply_step, which run through the project's deck runner.
 
 etfuse64's benches:
 
 | bench | samples or runs | ngspice runs | CPU time, all runs | mean a sample | longest sample | units |
 |---|---|---|---|---|---|---|
-| array | 5 | 5 | 144.3 min | 1732 s | 1822 s | 245.9 |
-| flow | 1 | 0 | 4.5 min | 269 s | 269 s | 7.6 |
-| leakage | 1 | 1 | 0.9 min | 55 s | 55 s | 1.6 |
-| logic | 1 | 0 | 0.1 min | 4 s | 4 s | 0.1 |
-| margin | 5 | 5 | 6.8 min | 81 s | 97 s | 11.6 |
-| path_match | 40 | 40 | 16.6 min | 25 s | 47 s | 28.3 |
-| program | 6 | 6 | 10.7 min | 107 s | 118 s | 18.3 |
-| reset | 1 | 0 | 0.3 min | 16 s | 16 s | 0.4 |
-| row_driver | 1 | 1 | 0.0 min | 1 s | 1 s | 0.0 |
-| verify | 5 | 5 | 36.3 min | 436 s | 481 s | 61.9 |
-| window | 40 | 40 | 2.5 min | 4 s | 6 s | 4.2 |
-| all benches | | | 3.72 h | | | 379.9 |
+| array | 5 | 5 | 219.7 min | 2637 s | 3188 s | 330.9 |
+| flow | 1 | 0 | 5.3 min | 319 s | 319 s | 8.0 |
+| leakage | 1 | 1 | 1.1 min | 67 s | 67 s | 1.7 |
+| logic | 1 | 0 | 0.1 min | 5 s | 5 s | 0.1 |
+| margin | 5 | 5 | 8.0 min | 96 s | 115 s | 12.1 |
+| path_match | 40 | 40 | 20.4 min | 31 s | 52 s | 30.7 |
+| program | 6 | 6 | 8.1 min | 81 s | 86 s | 12.2 |
+| reset | 1 | 0 | 0.3 min | 21 s | 21 s | 0.5 |
+| row_driver | 1 | 1 | 0.0 min | 2 s | 2 s | 0.1 |
+| verify | 5 | 5 | 55.4 min | 665 s | 849 s | 83.4 |
+| window | 40 | 40 | 2.9 min | 4 s | 6 s | 4.3 |
+| all benches | | | 5.36 h | | | 484.0 |
 
-The array bench is 246 of the 380 units: 1.45 us of sizing and 28.5 us of the whole array, bias, core and controller at 10 MHz, at 1,732 s a run. The verify bench runs with KLU at 436 s a run, and path_match's one DC sweep at 25 s a seed. The window bench's 40 seeds of its reduced deck took 4 s each. The faults rerun the program bench once at fast_hot, -40 C under the Pc fault and once at fast_hot under the Mi fault, and the logic bench once.
+The array bench is 331 of the 484 units: 1.45 us of sizing and 28.5 us of the whole array, bias, core and controller at 10 MHz, at 1,919 s (typ) and 2,029 s (fast_hot) a run and 2,957 to 3,188 s at the 1.08 V corners. The verify bench runs with KLU at 435 to 489 s a run and 764 to 849 s at the 1.08 V corners, and path_match's one DC sweep at 31 s a seed. The window bench's 40 seeds of its reduced deck took 4 s each. The faults rerun the program bench once at fast_hot, -40 C under the Pc fault and once at fast_hot under the Mi fault, and the logic bench once.
 
 etfuse's benches:
 
 | bench | samples or runs | ngspice runs | CPU time, all runs | mean a sample | longest sample | units |
 |---|---|---|---|---|---|---|
-| flow | 1 | 0 | 1.6 min | 97 s | 97 s | 2.7 |
-| fuses | 3 | 3 | 2.1 min | 42 s | 46 s | 3.6 |
-| latch | 60 | 60 | 8.5 min | 9 s | 14 s | 14.5 |
+| flow | 1 | 0 | 1.7 min | 102 s | 102 s | 2.6 |
+| fuses | 3 | 3 | 1.8 min | 37 s | 40 s | 2.8 |
+| latch | 60 | 60 | 8.8 min | 9 s | 11 s | 13.2 |
 | logic | 1 | 0 | 0.0 min | 1 s | 1 s | 0.0 |
-| margin | 3 | 6 | 2.8 min | 56 s | 61 s | 4.8 |
-| mc | 120 | 121 | 71.0 min | 35 s | 66 s | 120.9 |
-| noise | 3 | 3 | 0.6 min | 13 s | 16 s | 1.1 |
-| patterns | 1 | 2 | 1.2 min | 70 s | 70 s | 2.0 |
-| powerdown | 1 | 2 | 1.3 min | 78 s | 78 s | 2.2 |
-| preamp | 1 | 1 | 0.1 min | 5 s | 5 s | 0.1 |
-| read | 3 | 3 | 2.6 min | 52 s | 56 s | 4.5 |
-| reset | 1 | 0 | 0.0 min | 2 s | 2 s | 0.1 |
-| resistances | 3 | 3 | 2.1 min | 42 s | 45 s | 3.5 |
-| supply_step | 2 | 2 | 1.2 min | 35 s | 36 s | 2.0 |
-| trim | 3 | 6 | 1.5 min | 30 s | 34 s | 2.6 |
-| trip | 60 | 98 | 57.1 min | 57 s | 123 s | 97.4 |
-| all benches | | | 2.56 h | | | 262.0 |
+| margin | 3 | 6 | 3.1 min | 62 s | 64 s | 4.6 |
+| mc | 120 | 121 | 80.1 min | 40 s | 77 s | 120.7 |
+| noise | 3 | 3 | 0.7 min | 15 s | 15 s | 1.1 |
+| patterns | 1 | 2 | 1.1 min | 68 s | 68 s | 1.7 |
+| powerdown | 1 | 2 | 1.3 min | 77 s | 77 s | 1.9 |
+| preamp | 1 | 1 | 0.1 min | 4 s | 4 s | 0.1 |
+| read | 3 | 3 | 2.1 min | 42 s | 43 s | 3.1 |
+| reset | 1 | 0 | 0.1 min | 3 s | 3 s | 0.1 |
+| resistances | 3 | 3 | 1.9 min | 37 s | 39 s | 2.8 |
+| supply_step | 2 | 2 | 1.3 min | 40 s | 43 s | 2.0 |
+| trim | 3 | 6 | 1.6 min | 32 s | 37 s | 2.4 |
+| trip | 60 | 98 | 66.9 min | 67 s | 157 s | 100.7 |
+| all benches | | | 2.88 h | | | 259.9 |
 
-A trip sample takes one run when calibration ends at code 16 and two otherwise. The block configurations' benches (bias_settle 2.8 units, front_settle 1.6 and core_gain 0.1) are not in these tables. The model and trim_transient benches are not run by `signoff run`, because no row reads them.
+A trip sample takes one run when calibration ends at code 16 and two otherwise. The block configurations' benches (bias_settle 2.1 units, front_settle 1.2 and core_gain 0.1) are not in these tables. The model and trim_transient benches are not run by `signoff run`, because no row reads them.
