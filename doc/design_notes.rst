@@ -1221,3 +1221,5 @@ Plan figures that the ninth cut shows wrong
 - The plan's column reference is 13 ibias. Over 20 seeds the three-sigma low end at slow_hot and 9 uA then lies 0.2 mA above 10 mA, so the reference is 13.5 ibias.
 - The plan counts 63.7 uA of controller current while reading. The handshake's and prog_en's flops take it to 65.9 uA in the flow's power report (79.1 uW at 1.2 V and 10 MHz).
 - The plan quotes the array run as 2,000 s of one core on the schematic. Its runs took 1,386 s each in the review's CI run, and the machine's speed sets which.
+- The plan asks for csel edges of tens of ns beside wlr's. A slow turn-off of the T-switch overlaps the next column's turn-on and costs the read its settling at slow_hot, where bl is already about 2 mV short at the strobe (see The read's edges), so csel's edges stay fast and the read's largest current through a fuse is 90 uA at ff, 1.32 V, -40 C.
+- The plan's CPU budget of 0.9 of commit 00757d0's run and 50 minutes, scaled by the unit, does not hold once the array and verify decks run at trtol 1 at the 1.08 V corners. The CI run of commit a836146 took 763.7 units (30,427 s with a unit of 39.84 s) and 71.3 minutes, against 633.6 units and 66.1 minutes (``signoff/pending``, ci_cpu).
