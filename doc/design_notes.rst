@@ -1190,6 +1190,8 @@ The array and verify decks at 1.08 V
 
 With the slow wlr edges and the 8u/1u pull-down, the array deck stopped with "timestep too small" at sf_cold (9.90087 us, 0.87 ns into a falling clock edge after a strobe of the verify) and at slow_cold (11.451 us), and the verify deck at slow_cold (2.851 us), each with a step of 6.25e-21 s or less and no recorded cause. A 4u/1u pull-down stopped the array deck at sf_cold (16.251 us) and slow_cold (2.451 us). The same sf_cold stop at 9.90087 us came with three other variants of the column, so it follows the latch's state at that strobe more than any one element. A capacitor on every node (``cshunt`` 1e-18) stopped the slow_cold run without a message. With the XSPICE devices at ngspice's own truncation tolerance (``set xtrtol=1``) the array deck ran through at sf_cold, slow_cold and slow_hot and the verify deck at sf_cold, slow_cold and slow_hot, and a charge tolerance of 1e-16 was not run to the end. The two decks now set it in their control blocks when vdd is under 1.1 V (``.csparam supply``). The array runs at sf_cold and slow_cold gave the same decisions as in the CI run of commit 1e5d911 (every bit right, fuse 62 at 1, code 16, prog_ok 1, power_up 17.90 us) and took about 1.6 times the CPU of a run at the configuration's 7.
 
+To cut that cost we ran the decks of the CI run of commit a836146 again with a truncation tolerance of 3 at the 1.08 V corners. The verify deck ran through at sf_cold, slow_cold and slow_hot in 430 to 476 s, with prog_ok 0 and its hv stress as before. The array deck stopped at slow_cold in its main run, 645 s in, without a message from ngspice (the bench's own "the transient stopped before its end"), and its sf_cold and slow_hot runs had not finished when this was written. The decks keep 1.
+
 A column's bl after its pulse
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
