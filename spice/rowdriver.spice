@@ -14,7 +14,8 @@ XPr1 wlrb wlr_in vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.6
 XNr1 wlrb wlr_in vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XPr2 wlrd wlrb   vdd vdd sg13_lv_pmos w=16u l=0.13u ng=2 as=5.44p ad=2.72p ps=33.36u pd=16.68u
 XNr2 wlrd wlrb   vss vss sg13_lv_nmos w=8u  l=0.13u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
-* The line's edges are set by this resistor and the eight Mr gates, tens of ns. Sub-ns edges
+* 0.5u x 18u, about 9 kohm: with the eight Mr gates it sets the line's edges, 15 to 23 ns from
+* 10 to 90 % at the far cell, and passes at most about 0.13 mA of gate charge. Sub-ns edges
 * pushed Mr's channel charge through the row's links at about 0.25 mA and kicked bl 46 mV below
 * vss. A weak output stage gave slow edges too, but the array deck then stopped in its reads.
 XRw wlrd wlr vss rppd w=0.5u l=18u b=0
