@@ -49,13 +49,17 @@ etfuse64 array: preset pattern, far-corner fuse programmed and verified, then a 
 .param v_start=1 vq_start=0
 .option method=gear reltol=5e-4 rshunt=1e10 abstol=1e-11
 
-* At the 1.08 V corners the XSPICE devices run at ngspice's own truncation tolerance (trtol 1)
-* in place of the configuration's 7. With 7, the slow wlr edges stopped this deck with
-* "timestep too small" at clock edges at sf_cold (9.90 us) and slow_cold (11.45 us).
+* At the two cold 1.08 V corners, sf_cold and slow_cold, the XSPICE devices run at a
+* truncation tolerance of 2 in place of the configuration's 7. With 7, the slow wlr edges stopped
+* this deck with "timestep too small" at clock edges at sf_cold (9.90 us) and slow_cold (11.45 us),
+* and with 3 at slow_cold; ngspice's own 1 and 2 ran both through, 2 with a fifth fewer time
+* points (39,989 against 49,974 at slow_cold). slow_hot ran through at 7.
 .csparam supply={vdd}
 .control
 if supply lt 1.1
-  set xtrtol=1
+  if $temp lt 0
+    set xtrtol=2
+  end
 end
 * marginal links sized from the bench copies and the normal leg's current, read at the end of
 * a short run to just before reset release, where the reset values hold that leg selected

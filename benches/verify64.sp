@@ -45,13 +45,15 @@ etfuse64 verify: a fuse that blows only to 10 kohm fails its verify and reads 1 
 Vground vss 0 0
 .option method=gear reltol=4e-4 rshunt=1e10 klu
 
-* At the 1.08 V corners the XSPICE devices run at ngspice's own truncation tolerance (trtol 1)
-* in place of the configuration's 7. With 7, the slow wlr edges stopped this deck with
-* "timestep too small" at clock edges at slow_cold (2.85 us).
+* At the 1.08 V corners the XSPICE devices run at a truncation tolerance of 3 in place of the
+* configuration's 7. With 7, the slow wlr edges stopped this deck with "timestep too small" at a
+* clock edge at slow_cold (2.85 us). ngspice's own 1 ran it through at 764 to 849 s a run in CI,
+* and 3 at 430 to 476 s with other runs beside it, at sf_cold, slow_cold and slow_hot, with
+* prog_ok 0, the time above 8 mA within 0.3 ns and the hv stress and bl within 0.04 mV of 1.
 .csparam supply={vdd}
 .control
 if supply lt 1.1
-  set xtrtol=1
+  set xtrtol=3
 end
 save v(valid) v(prog_done) v(prog_ok) i(v.xdut.xarray.xcell0.xfuse.xblow.vprobe)
 * the 3.3 V devices of column 0, its cells and row 0's driver, for the stress once the link blows

@@ -1190,7 +1190,32 @@ The array and verify decks at 1.08 V
 
 With the slow wlr edges and the 8u/1u pull-down, the array deck stopped with "timestep too small" at sf_cold (9.90087 us, 0.87 ns into a falling clock edge after a strobe of the verify) and at slow_cold (11.451 us), and the verify deck at slow_cold (2.851 us), each with a step of 6.25e-21 s or less and no recorded cause. A 4u/1u pull-down stopped the array deck at sf_cold (16.251 us) and slow_cold (2.451 us). The same sf_cold stop at 9.90087 us came with three other variants of the column, so it follows the latch's state at that strobe more than any one element. A capacitor on every node (``cshunt`` 1e-18) stopped the slow_cold run without a message. With the XSPICE devices at ngspice's own truncation tolerance (``set xtrtol=1``) the array deck ran through at sf_cold, slow_cold and slow_hot and the verify deck at sf_cold, slow_cold and slow_hot, and a charge tolerance of 1e-16 was not run to the end. The two decks now set it in their control blocks when vdd is under 1.1 V (``.csparam supply``). The array runs at sf_cold and slow_cold gave the same decisions as in the CI run of commit 1e5d911 (every bit right, fuse 62 at 1, code 16, prog_ok 1, power_up 17.90 us) and took about 1.6 times the CPU of a run at the configuration's 7.
 
-To cut that cost we ran the decks of the CI run of commit a836146 again with a truncation tolerance of 3 at the 1.08 V corners. The verify deck ran through at sf_cold, slow_cold and slow_hot in 430 to 476 s, with prog_ok 0 and its hv stress as before. The array deck stopped at slow_cold in its main run, 645 s in, without a message from ngspice (the bench's own "the transient stopped before its end"), and its sf_cold and slow_hot runs had not finished when this was written. The decks keep 1.
+To cut that cost we ran the decks of the CI run of commit a836146 again with a truncation tolerance of 3 at the 1.08 V corners. The verify deck ran through at sf_cold, slow_cold and slow_hot in 430 to 476 s, with prog_ok 0 and its hv stress as before. The array deck stopped at slow_cold in its main run, 645 s in, without a message from ngspice (the bench's own "the transient stopped before its end"), and its sf_cold and slow_hot runs had not finished when this was written. The decks kept 1 for that CI run.
+
+The 1.08 V corners' tolerances, second pass
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The truncation tolerance of 1 took the three 1.08 V array runs to 2,957 to 3,188 s and the verify runs to 764 to 849 s in the CI run of commit a836146. On the decks of that run, at each 1.08 V corner alone (runs by hand, with other runs beside them):
+
+- verify at a tolerance of 3 ran through at sf_cold, slow_cold and slow_hot with 11,428 to 12,068 time points against 15,738 to 16,567 at 1, prog_ok 0 at each, the time above 8 mA within 0.3 ns and the hv stress and bl within 0.04 mV of the run at 1. The verify deck now runs at 3 when vdd is under 1.1 V.
+- the array at slow_hot had run through at the configuration's 7 in the trial of the 8u/1u pull-down (25,066 time points against 47,129 at 1 in CI), with every bit right, code 16, prog_ok 1 and power_up 17.90 us.
+- the array at 2 ran through at sf_cold (40,330 time points against 49,949 at 1) and slow_cold (39,989 against 49,996), with the same decisions as at 1 (every bit right, fuse 62 at 1, code 16, prog_ok 1, power_up 17.90 us), the time above 8 mA within 0.05 ns and the read current within 0.013 uA; at 3 it ran through at sf_cold (35,062) and stopped at slow_cold.
+
+The array deck now runs at 2 at the two cold 1.08 V corners, keyed on vdd under 1.1 V and on the deck's temperature (``$temp``, which a control block reads before any analysis), and at 7 at slow_hot, typ and fast_hot. With the committed decks, ``signoff sim`` of the array bench met every row at the five corners and the verify bench at the three 1.08 V corners (figures in the README from the CI run).
+
+We also ran the array deck at reltol 1e-3, ngspice's default, in place of 5e-4. Over a main run cut to 6 us at typ it took 149 s against 182 s. Whole runs at typ and fast_hot gave the same decisions with a fifth fewer time points, but at slow_hot the calibration ended at code 15 instead of 16 and fuse 15, a fuse 6 mV above the threshold, read 0. The deck keeps 5e-4 (see The P fuses at the slow corners).
+
+The P fuses at the slow corners
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Two reruns of the array deck with other numerics read one fuse 6 mV above the threshold as 0: reltol 1e-3 at slow_hot (code 15, fuse 15, see above), and the deck of the CI run of commit a836146 at slow_cold with three commands added after its main run (code 16, fuse 27; next section). So we reran this cut's deck at slow_hot and slow_cold with ncom, nref and the strobe saved and took ncom - nref 5 ns before each strobe against its value at the calibration's last trial. At slow_hot (every bit right, code 16) every P fuse stood at +2.97 to +3.01 mV and every M fuse at -4.89 to -4.95 mV, where settled values of +6 and -6 mV were sized. At slow_cold (code 16) the P fuses stood at +3.34 to +3.37 mV and the M fuses at -4.59 to -4.65 mV, and fuse 21, a P fuse, read 0, while the same deck without the saved vectors (``signoff sim`` of the array bench) read every bit right. So at slow_cold a P fuse with +3.4 mV at the preamp's input 5 ns before the strobe can read either way. At slow_hot a P fuse read right after an intact one rose from -8.3 mV at 60 ns before its strobe to -1.8, +1.5 and +3.0 mV at 40, 20 and 5 ns before it, 1.45 mV in the last 15 ns, a tail of about 30 ns: ncom starts from the intact fuse's 11 mV, and the P fuse's own bl from vss, where its cell holds it while its column is not selected, and bl charges through the link's 9.3 kohm into about 3 pF of bl, Mi and Pc. An M fuse, read right after a blown one, comes down from ncom's 778 mV and stands about 0.8 mV above its settled value at the strobe. About 2.4 mV of the P fuses' 6 mV goes to settling at slow_hot (from the tail's rate, the settled value is about +5.4 mV), and the 3.4 mV that the slow_cold run still read as 0 we have not taken apart (a read decides on a moving input, the calibration on a settled one; that is one candidate), all before the calibration's residue and the trimmed offset that this deck, without mismatch, leaves out. The specification's 6 mV margin at every corner is not held at the slow corners, and the array rows there are met by a margin that numerics decide (``signoff/pending``, etfuse64_read_settling).
+
+Two ways out for the next cut, neither built: a calibration whose trials start the leg from vss as a read starts its column, so that the same settling loss enters the calibrated threshold (two steps a trial, about 1 us more to valid), or a precharge of the selected bl near the threshold at each select. Both change the plan's read sequence or the column and need the plan review first.
+
+Runs that follow the deck's text
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The deck of the CI run of commit a836146 at slow_cold, run again unchanged, gave that run's 49,996 time points and every bit right. The same deck with ``rusage all``, a failing ``let`` and a short ``write`` added after its main run gave 49,974 time points and fuse 27 at 0, twice, and with the ``write`` line made longer it gave 49,996 and every bit right again. Nothing before the main run's end differs between these decks. A valgrind memcheck of the first 1.25 us of that deck at slow_cold found 224 errors in two contexts, both conditional jumps in d_cosim's output stage (``digital.cm``) on values from the model's event storage, which d_cosim allocates at its start and, in its source as we read it in the ngspice repository, compares with each new output before it writes that output there. An output whose first change equals what that memory held would then not be passed on. We did not find which output or event makes the two decks part, and no other code was flagged over those 1.25 us. The decks keep d_cosim as installed; a run is repeatable with the same deck, and a change anywhere in a deck may move the step sequence of the array deck, as the stops above already showed.
 
 A column's bl after its pulse
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
