@@ -1215,7 +1215,9 @@ Two ways out for the next cut, neither built: a calibration whose trials start t
 Runs that follow the deck's text
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-The deck of the CI run of commit a836146 at slow_cold, run again unchanged, gave that run's 49,996 time points and every bit right. The same deck with ``rusage all``, a failing ``let`` and a short ``write`` added after its main run gave 49,974 time points and fuse 27 at 0, twice, and with the ``write`` line made longer it gave 49,996 and every bit right again. Nothing before the main run's end differs between these decks. A valgrind memcheck of the first 1.25 us of that deck at slow_cold found 224 errors in two contexts, both conditional jumps in d_cosim's output stage (``digital.cm``) on values from the model's event storage, which d_cosim allocates at its start and, in its source as we read it in the ngspice repository, compares with each new output before it writes that output there. An output whose first change equals what that memory held would then not be passed on. We did not find which output or event makes the two decks part, and no other code was flagged over those 1.25 us. The decks keep d_cosim as installed; a run is repeatable with the same deck, and a change anywhere in a deck may move the step sequence of the array deck, as the stops above already showed.
+The deck of the CI run of commit a836146 at slow_cold, run again unchanged, gave that run's 49,996 time points and every bit right. The same deck with ``rusage all``, a failing ``let`` and a short ``write`` added after its main run gave 49,974 time points and fuse 27 at 0, twice, and with the ``write`` line made longer it gave 49,996 and every bit right again. Nothing before the main run's end differs between these decks. A valgrind memcheck of the first 1.25 us of that deck at slow_cold found 224 errors in two contexts, both conditional jumps in d_cosim's output stage (``digital.cm``) on values from the model's event storage, which d_cosim allocates at its start and, in its source as we read it in the ngspice repository, compares with each new output before it writes that output there. An output whose first change equals what that memory held would then not be passed on. We did not find which output or event makes the two decks part, and no other code was flagged over those 1.25 us.
+
+The clean-clone CI run of commit 2828b23, whose etfuse benches had not changed, then failed etfuse's offset_trimmed row: at slow_cold, sample 5 of the trip bench read its fuses 4 to 7 at about 497 mV in all three of its runs, as open fuses read, whatever margin each was asked for, so the bisection ran off to -1240 mV and the runner refused the request. Its first run's deck, run again by hand in its own folder, read those fuses at 0.69 to 1.29 mV as asked, and run again under CI's environment (``env -i`` with CI's variables) it read them at 497 mV again: the run follows the process's memory, not the circuit. With ``MALLOC_PERTURB_=85``, glibc fills fresh memory with 0xaa and freed memory with 0x55, and neither pattern is a value that d_cosim's outputs take. Under CI's environment with it set, the deck read the four fuses at exactly the margins of the run by hand. The Makefile and ``.ci/run`` now export it for every tool that they start, and the project's deck runner sets it for its own ngspice runs (``etfuse/spice.py``, with a test).
 
 A column's bl after its pulse
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~

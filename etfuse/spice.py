@@ -262,6 +262,22 @@ def gear_switch(deck):
         return False
 
 
+# ngspice's d_cosim compares each new output of the controller with event storage that it
+# allocates and never initialises, so an output whose first change equals what that memory held
+# is never passed on: in one CI run the trip deck's mux selects 4 to 7 were lost at slow_cold and
+# those fuses read open. With MALLOC_PERTURB_ set, glibc fills fresh and freed memory with a byte
+# pattern that is no output value, and every change passes (design notes, Runs that follow the
+# deck's text). The Makefile exports the same value for the decks that signoff runs itself.
+MALLOC_PERTURB = "85"
+
+
+def ngspice_env():
+    """The environment of an ngspice run: the caller's, with MALLOC_PERTURB_ fixed."""
+    env = dict(os.environ)
+    env["MALLOC_PERTURB_"] = MALLOC_PERTURB
+    return env
+
+
 def simulate(deck, folder, required, kit):
     folder.mkdir(parents=True, exist_ok=True)
     (folder / ".spiceinit").write_text(spiceinit(kit))
@@ -275,6 +291,7 @@ def simulate(deck, folder, required, kit):
             process = subprocess.run(
                 ["ngspice", "-b", "deck.sp"],
                 cwd=folder,
+                env=ngspice_env(),
                 stdin=subprocess.DEVNULL,
                 stdout=output,
                 stderr=errors,

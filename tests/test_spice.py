@@ -244,15 +244,30 @@ def fake_ngspice(monkeypatch, *logs):
     decks = []
     queue = list(logs)
 
-    def fake_run(command, cwd, stdin, stdout, stderr):
+    def fake_run(command, cwd, env, stdin, stdout, stderr):
         decks.append((Path(cwd) / "deck.sp").read_text())
+        fake_ngspice.envs.append(env)
         out, err, status = queue.pop(0)
         stdout.write(out)
         stderr.write(err)
         return spice.subprocess.CompletedProcess(command, status)
 
+    fake_ngspice.envs = []
     monkeypatch.setattr(spice.subprocess, "run", fake_run)
     return decks
+
+
+def test_ngspice_runs_with_malloc_perturb(tmp_path, monkeypatch, reruns):
+    monkeypatch.setenv("MALLOC_PERTURB_", "0")
+    fake_ngspice(monkeypatch, (GOOD, b"", 0))
+    run(SWITCHED, tmp_path, ["vout"], kit=False)
+    assert [env["MALLOC_PERTURB_"] for env in fake_ngspice.envs] == ["85"]
+
+
+def test_make_and_ci_export_the_runner_malloc_perturb():
+    from etfuse import spice
+    assert f"export MALLOC_PERTURB_ := {spice.MALLOC_PERTURB}\n" in (ROOT / "Makefile").read_text()
+    assert f"export MALLOC_PERTURB_={spice.MALLOC_PERTURB}\n" in (ROOT / ".ci" / "run").read_text()
 
 
 def test_stop_is_rerun_once_with_gear(tmp_path, monkeypatch, capsys, reruns):
@@ -321,7 +336,7 @@ def test_other_errors_are_not_rerun(tmp_path, monkeypatch, reruns):
 def test_missing_log_fails(tmp_path, monkeypatch, reruns):
     from etfuse import spice
 
-    def fake_run(command, cwd, stdin, stdout, stderr):
+    def fake_run(command, cwd, env, stdin, stdout, stderr):
         (Path(cwd) / "ngspice.log").unlink()
         return spice.subprocess.CompletedProcess(command, 0)
 
