@@ -1136,7 +1136,7 @@ The pulses run with the programmed links' blow model off, so that the path's cur
 Results
 -------
 
-The rows of ``signoff/etfuse64.toml`` with their figures at the five corners, from the sign-off run that ``.ci/run`` made on commit a836146 (schematic array blocks, etfuse's extracted bias and core), with vqps at 3.1 V at typ, 3.2 V at fast_hot and sf_cold and 3.0 V at slow_cold and slow_hot. The limits of the two locked rows are the specification's, the others the project's own.
+The rows of ``signoff/etfuse64.toml`` with their figures at the five corners, from the sign-off run that ``.ci/run`` made on commit 9e2ef3f (schematic array blocks, etfuse's extracted bias and core), with vqps at 3.1 V at typ, 3.2 V at fast_hot and sf_cold and 3.0 V at slow_cold and slow_hot. The limits of the two locked rows are the specification's, the others the project's own.
 
 .. list-table::
    :header-rows: 1
@@ -1387,7 +1387,7 @@ The rows of ``signoff/etfuse64.toml`` with their figures at the five corners, fr
 
 The read path's supply current in the array run is 109.8 uA at typ (analog path and kit cells, averaged over the reads from 14.3 us to valid; 100.8 to 130.5 uA over the corners, the CI run of commit 1e5d911). d_cosim draws none, and the flow's power report gives the controller 65.9 uA while reading and 14.6 uA after valid, so the part takes about 176 uA while reading, over the plan's 160 uA.
 
-The array rows at slow_cold, slow_hot and sf_cold are met, but not with the specification's 6 mV of sense margin at the slow corners. Reruns of the array deck of commit 2828b23 with ncom, nref and the strobe saved gave ncom - nref, 5 ns before each strobe and against the calibration's last trial, of +2.97 to +3.01 mV (slow_hot) and +3.34 to +3.37 mV (slow_cold) for the 16 fuses sized 6 mV above the threshold, and -4.59 to -4.95 mV for the 16 sized 6 mV below. A fuse's bl starts each read from vss and is still settling at the strobe, with a tail of about 30 ns at slow_hot. At slow_cold that rerun read one of the fuses 6 mV above the threshold (fuse 21) as 0, and other reruns did the same at slow_hot (fuse 15, at reltol 1e-3) and at slow_cold (fuse 27, on the CI deck of commit a836146 with commands added after its main run). The deck has no mismatch, so a part's trimmed offset comes on top. This is open (``signoff/pending``, etfuse64_read_settling).
+The array rows at slow_cold, slow_hot and sf_cold are met, but not with the specification's 6 mV of sense margin at the slow corners. Reruns of the array deck of commit 2828b23 with ncom, nref and the strobe saved gave ncom - nref, 5 ns before each strobe and against the calibration's last trial, of +2.97 to +3.01 mV (slow_hot) and +3.34 to +3.37 mV (slow_cold) for the 16 fuses sized 6 mV above the threshold, and -4.59 to -4.95 mV for the 16 sized 6 mV below. A fuse's bl starts each read from vss and is still settling at the strobe, with a tail of about 30 ns at slow_hot. At reltol 1e-3 in place of the deck's 5e-4, the calibration at slow_hot ended one code lower (15) and one of the fuses 6 mV above the threshold (fuse 15) read 0. The deck has no mismatch, so a part's trimmed offset comes on top. This is open (``signoff/pending``, etfuse64_read_settling).
 
 Benches
 -------

@@ -1208,7 +1208,9 @@ We also ran the array deck at reltol 1e-3, ngspice's default, in place of 5e-4. 
 The P fuses at the slow corners
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-Two reruns of the array deck with other numerics read one fuse 6 mV above the threshold as 0: reltol 1e-3 at slow_hot (code 15, fuse 15, see above), and the deck of the CI run of commit a836146 at slow_cold with three commands added after its main run (code 16, fuse 27; next section). So we reran this cut's deck at slow_hot and slow_cold with ncom, nref and the strobe saved and took ncom - nref 5 ns before each strobe against its value at the calibration's last trial. At slow_hot (every bit right, code 16) every P fuse stood at +2.97 to +3.01 mV and every M fuse at -4.89 to -4.95 mV, where settled values of +6 and -6 mV were sized. At slow_cold (code 16) the P fuses stood at +3.34 to +3.37 mV and the M fuses at -4.59 to -4.65 mV, and fuse 21, a P fuse, read 0, while the same deck without the saved vectors (``signoff sim`` of the array bench) read every bit right. So at slow_cold a P fuse with +3.4 mV at the preamp's input 5 ns before the strobe can read either way. At slow_hot a P fuse read right after an intact one rose from -8.3 mV at 60 ns before its strobe to -1.8, +1.5 and +3.0 mV at 40, 20 and 5 ns before it, 1.45 mV in the last 15 ns, a tail of about 30 ns: ncom starts from the intact fuse's 11 mV, and the P fuse's own bl from vss, where its cell holds it while its column is not selected, and bl charges through the link's 9.3 kohm into about 3 pF of bl, Mi and Pc. An M fuse, read right after a blown one, comes down from ncom's 778 mV and stands about 0.8 mV above its settled value at the strobe. About 2.4 mV of the P fuses' 6 mV goes to settling at slow_hot (from the tail's rate, the settled value is about +5.4 mV), and the 3.4 mV that the slow_cold run still read as 0 we have not taken apart (a read decides on a moving input, the calibration on a settled one; that is one candidate), all before the calibration's residue and the trimmed offset that this deck, without mismatch, leaves out. The specification's 6 mV margin at every corner is not held at the slow corners, and the array rows there are met by a margin that numerics decide (``signoff/pending``, etfuse64_read_settling).
+At reltol 1e-3 the array deck's calibration at slow_hot ended at code 15 instead of 16, and fuse 15, a fuse 6 mV above the threshold, read 0 (see above); it did the same with ``MALLOC_PERTURB_`` set (next section). So we reran this cut's deck at slow_hot and slow_cold with ncom, nref and the strobe saved and took ncom - nref 5 ns before each strobe against its value at the calibration's last trial. At slow_hot (every bit right, code 16) every P fuse stood at +2.97 to +3.01 mV and every M fuse at -4.89 to -4.95 mV, where settled values of +6 and -6 mV were sized. At slow_cold (code 16) the P fuses stood at +3.34 to +3.37 mV and the M fuses at -4.59 to -4.65 mV. That run read fuse 21, a P fuse, as 0 without ``MALLOC_PERTURB_`` and every bit right with it, with the same 39,989 time points as the deck without the saved vectors, so that misread was d_cosim's, not the margin's.
+
+At slow_hot a P fuse read right after an intact one rose from -8.3 mV at 60 ns before its strobe to -1.8, +1.5 and +3.0 mV at 40, 20 and 5 ns before it, 1.45 mV in the last 15 ns, a tail of about 30 ns. ncom starts from the intact fuse's 11 mV, and the P fuse's own bl from vss, where its cell holds it while its column is not selected, and bl charges through the link's 9.3 kohm into about 3 pF of bl, Mi and Pc. An M fuse, read right after a blown one, comes down from ncom's 778 mV and stands about 0.8 mV above its settled value at the strobe. About 2.4 mV of the P fuses' 6 mV goes to settling at slow_hot (from the tail's rate, the settled value is about +5.4 mV), and a one-code move of the calibration, as at reltol 1e-3, takes a P fuse over the threshold. The deck has no mismatch, so a part's trimmed offset and the calibration's residue come on top. The specification's 6 mV margin at every corner is not held at the slow corners (``signoff/pending``, etfuse64_read_settling).
 
 Two ways out for the next cut, neither built: a calibration whose trials start the leg from vss as a read starts its column, so that the same settling loss enters the calibrated threshold (two steps a trial, about 1 us more to valid), or a precharge of the selected bl near the threshold at each select. Both change the plan's read sequence or the column and need the plan review first.
 
@@ -1217,7 +1219,7 @@ Runs that follow the deck's text
 
 The deck of the CI run of commit a836146 at slow_cold, run again unchanged, gave that run's 49,996 time points and every bit right. The same deck with ``rusage all``, a failing ``let`` and a short ``write`` added after its main run gave 49,974 time points and fuse 27 at 0, twice, and with the ``write`` line made longer it gave 49,996 and every bit right again. Nothing before the main run's end differs between these decks. A valgrind memcheck of the first 1.25 us of that deck at slow_cold found 224 errors in two contexts, both conditional jumps in d_cosim's output stage (``digital.cm``) on values from the model's event storage, which d_cosim allocates at its start and, in its source as we read it in the ngspice repository, compares with each new output before it writes that output there. An output whose first change equals what that memory held would then not be passed on. We did not find which output or event makes the two decks part, and no other code was flagged over those 1.25 us.
 
-The clean-clone CI run of commit 2828b23, whose etfuse benches had not changed, then failed etfuse's offset_trimmed row: at slow_cold, sample 5 of the trip bench read its fuses 4 to 7 at about 497 mV in all three of its runs, as open fuses read, whatever margin each was asked for, so the bisection ran off to -1240 mV and the runner refused the request. Its first run's deck, run again by hand in its own folder, read those fuses at 0.69 to 1.29 mV as asked, and run again under CI's environment (``env -i`` with CI's variables) it read them at 497 mV again: the run follows the process's memory, not the circuit. With ``MALLOC_PERTURB_=85``, glibc fills fresh memory with 0xaa and freed memory with 0x55, and neither pattern is a value that d_cosim's outputs take. Under CI's environment with it set, the deck read the four fuses at exactly the margins of the run by hand. The Makefile and ``.ci/run`` now export it for every tool that they start, and the project's deck runner sets it for its own ngspice runs (``etfuse/spice.py``, with a test).
+The clean-clone CI run of commit 2828b23, whose etfuse benches had not changed, then failed etfuse's offset_trimmed row: at slow_cold, sample 5 of the trip bench read its fuses 4 to 7 at about 497 mV in all three of its runs, as open fuses read, whatever margin each was asked for, so the bisection ran off to -1240 mV and the runner refused the request. Its first run's deck, run again by hand in its own folder, read those fuses at 0.69 to 1.29 mV as asked, and run again under CI's environment (``env -i`` with CI's variables) it read them at 497 mV again: the run follows the process's memory, not the circuit. With ``MALLOC_PERTURB_=85``, glibc fills fresh memory with 0xaa and freed memory with 0x55, and neither pattern is a value that d_cosim's outputs take. Under CI's environment with it set, the deck read the four fuses at exactly the margins of the run by hand. With it, the array deck at slow_cold with ncom, nref and the strobe saved also gave the 39,989 time points of the same deck without them and every bit right, where without it the saved vectors had moved it to 39,952 points and fuse 21 at 0, and the slow_cold deck of commit a836146 with the three commands added gave the unchanged deck's 49,996 points and every bit right. The Makefile and ``.ci/run`` now export it for every tool that they start, and the project's deck runner sets it for its own ngspice runs (``etfuse/spice.py``, with a test).
 
 A column's bl after its pulse
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -1251,4 +1253,4 @@ Plan figures that the ninth cut shows wrong
 - The plan counts 63.7 uA of controller current while reading. The handshake's and prog_en's flops take it to 65.9 uA in the flow's power report (79.1 uW at 1.2 V and 10 MHz).
 - The plan quotes the array run as 2,000 s of one core on the schematic. Its runs took 1,386 s each in the review's CI run, and the machine's speed sets which.
 - The plan asks for csel edges of tens of ns beside wlr's. A slow turn-off of the T-switch overlaps the next column's turn-on and costs the read its settling at slow_hot, where bl is already about 2 mV short at the strobe (see The read's edges), so csel's edges stay fast and the read's largest current through a fuse is 90 uA at ff, 1.32 V, -40 C.
-- The plan's CPU budget of 0.9 of commit 00757d0's run and 50 minutes, scaled by the unit, does not hold once the array and verify decks run at trtol 1 at the 1.08 V corners. The CI run of commit a836146 took 763.7 units (30,427 s with a unit of 39.84 s) and 71.3 minutes, against 633.6 units and 66.1 minutes (``signoff/pending``, ci_cpu).
+- The plan's CPU budget of 0.9 of commit 00757d0's run and 50 minutes, scaled by the unit, does not hold once the array and verify decks run at trtol 1 at the 1.08 V corners. The CI run of commit a836146 took 763.7 units (30,427 s with a unit of 39.84 s) and 71.3 minutes, against 633.6 units and 66.1 minutes (``signoff/pending``, ci_cpu). With the tolerances of the second pass the CI run of commit 9e2ef3f took 690.3 units (19,148 s with a unit of 27.74 s) and 42.6 minutes, against 633.6 units and 46.0 minutes: the time holds, the CPU is still 9 % over.

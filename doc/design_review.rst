@@ -1071,7 +1071,7 @@ The eighth cut (the current-limited program path, the shifters on vqps, prog_en 
      - serious
      - make check starts etfuse64's sign-off first and the other configurations under nice 5; the array's time-out is 100 minutes
      - CI's wall time and each array run's CPU (README)
-     - met in the CI run of commit 1e5d911: 50.5 minutes in all, the array runs 1,732 s of CPU each at about three quarters of a core
+     - met in the CI run of commit 1e5d911: 50.5 minutes in all, the array runs 1,732 s of CPU each at about three quarters of a core; in the CI run of commit 9e2ef3f 42.6 minutes in all, against 46.0 at that run's unit, the array runs 1,205 to 1,841 s of CPU
    * - 131 (plan review 80)
      - Two faults reran the program bench at every corner
      - moderate
@@ -1089,7 +1089,7 @@ The eighth cut (the current-limited program path, the shifters on vqps, prog_en 
      - moderate
      - The unit is the mean CPU of one run of etfuse's mc bench in the same CI run; the sampler keeps only processes of CI's own session
      - ``doc/cpu_table.py``, ``doc/cpu_sampler.py`` and their tests
-     - met in the CI run of commit 1e5d911: unit 35.22 s, scale 1.168; CI's CPU stays 5 % over its budget (``signoff/pending``, ci_cpu)
+     - met in the CI run of commit 1e5d911: unit 35.22 s, scale 1.168; CI's CPU stays 5 % over its budget (``signoff/pending``, ci_cpu); in the CI run of commit 9e2ef3f unit 27.74 s, scale 0.920, and 9 % over
    * - 134 (plan review 83)
      - program64 did not check that its DC sweep and transient reached their ends; "simulation(s) aborted" was not an error marker; readpath and trippath did not compare time's last point with their stop
      - minor
