@@ -1253,4 +1253,4 @@ Plan figures that the ninth cut shows wrong
 - The plan counts 63.7 uA of controller current while reading. The handshake's and prog_en's flops take it to 65.9 uA in the flow's power report (79.1 uW at 1.2 V and 10 MHz).
 - The plan quotes the array run as 2,000 s of one core on the schematic. Its runs took 1,386 s each in the review's CI run, and the machine's speed sets which.
 - The plan asks for csel edges of tens of ns beside wlr's. A slow turn-off of the T-switch overlaps the next column's turn-on and costs the read its settling at slow_hot, where bl is already about 2 mV short at the strobe (see The read's edges), so csel's edges stay fast and the read's largest current through a fuse is 90 uA at ff, 1.32 V, -40 C.
-- The plan's CPU budget of 0.9 of commit 00757d0's run and 50 minutes, scaled by the unit, does not hold once the array and verify decks run at trtol 1 at the 1.08 V corners. The CI run of commit a836146 took 763.7 units (30,427 s with a unit of 39.84 s) and 71.3 minutes, against 633.6 units and 66.1 minutes (``signoff/pending``, ci_cpu). With the tolerances of the second pass the CI run of commit 9e2ef3f took 690.3 units (19,148 s with a unit of 27.74 s) and 42.6 minutes, against 633.6 units and 46.0 minutes: the time holds, the CPU is still 9 % over.
+- The plan's CPU budget of 0.9 of commit 00757d0's run and 50 minutes, scaled by the unit, does not hold once the array and verify decks run at trtol 1 at the 1.08 V corners. The CI run of commit a836146 took 763.7 units (30,427 s with a unit of 39.84 s) and 71.3 minutes, against 633.6 units and 66.1 minutes (``signoff/pending``, ci_cpu). With the tolerances of the second pass the CI run of commit 9e2ef3f took 690.3 units (19,148 s with a unit of 27.74 s) and 42.6 minutes, against 633.6 units and 46.0 minutes, and that of commit 92e4827, with the same figures, 668.8 units (21,071 s, unit 31.51 s) and 46.5 minutes against 52.2: the time holds, the CPU is still 6 to 9 % over.

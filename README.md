@@ -142,55 +142,55 @@ Every ngspice run needs `MALLOC_PERTURB_=85` in its environment. ngspice's d_cos
 
 The first installs the packages that the tests, the model and the plots import. The second builds the controller library and its gate netlist, draws the sense core, the bias and the front end, runs the read bench at typ on their extracted netlists and prints the trim code and the data, then runs the Python tests. `make -j4 check` is what CI runs: the build and the layouts with their simulation netlists side by side, pytest, the centroid checks, then `signoff run` on every configuration in `signoff/` side by side, each into its own log in `build/logs/`, which is printed whole in a fixed order: `etfuse64.toml` first, since its array runs are CI's longest, and the three drawn blocks and `etfuse.toml` under `nice -n 5`. It fails if any of them fails. While they run, `doc/cpu_sampler.py` records the CPU time of every ngspice process of CI's own session, and `doc/cpu_table.py` draws the CPU tables of each configuration's runs from that record, in units of the run's own mean mc run, followed by `signoff/pending`. `make corners` runs the read bench at the three corners, `make mc` the calibrate-and-read bench with 20 fixed seeds at each corner, `make logic` the controller's bench, the reset test (failing on any failed check or unknown output), the cosim smoke deck and the flow, `make centroid` the centroid checks of the three drawn blocks, `make wires` the wire check of the drawn read paths (`python3 -m etfuse.wires --cell front` prints each fuse path's wire and its shift against the Rcal path at 125 C and the metal's maximum and fails over 10 ohm, `--cell bias` the mirror units' source drops and the branch ratio error they make), `make flow` the flow alone, and `make core` draws the core, runs `signoff run signoff/core.toml` (DRC, LVS, extraction and core_gain) and reruns the read bench at typ on the extracted core.
 
-For etfuse64, `make logic64` runs its controller's bench, its reset test and its flow, and `signoff sim signoff/etfuse64.toml array --corner typ` runs the array bench at typ: the preset pattern, the far-corner fuse programmed and verified, then a reset and a read of all 64 (about 22 minutes of one core on the machine of the CI run below). Any other bench of `signoff/etfuse64.toml` runs the same way at any of its five corners. `python3 spice/array64.py` writes `spice/array64.spice` from the floor plan's figures in the script.
+For etfuse64, `make logic64` runs its controller's bench, its reset test and its flow, and `signoff sim signoff/etfuse64.toml array --corner typ` runs the array bench at typ: the preset pattern, the far-corner fuse programmed and verified, then a reset and a read of all 64 (about 24 minutes of one core on the machine of the CI run below). Any other bench of `signoff/etfuse64.toml` runs the same way at any of its five corners. `python3 spice/array64.py` writes `spice/array64.spice` from the floor plan's figures in the script.
 
 `python3 -m etfuse.model --corner ss --seeds 2000` prints the model's read yield against sense margin at slow_cold (a corner's own name or its process, tt, ss or ff) from 2000 drawn parts, with its parameters, where each came from, and the CPU time of its block runs and of its draws apart. Without `--seeds` it draws 200,000 parts, which the datasheet's 99.9 % margins use (about 3 s of draws). With `--trip build/signoff/etfuse` it takes the untrimmed offset and the residue between calibration and the reads (mean and spread) from the trip bench's samples of a sign-off run at the same corner, lists the samples whose calibration ran out of codes (cal_err 1) and leaves them out of the residue, and adds the held-code column; without it the offset is the preamp's DC null and only the trimmed figures are printed. It runs its block simulations through `signoff sim` in `build/model/CORNER` (or `--out FOLDER`), about 4 minutes of one core on the machine of the CI run below, with 20 mismatch draws for the calibration input and the offsets; `--draws 100` takes 100 (about 12 minutes), which the datasheet's 99.9 % points use, since 20 draws leave about 16 % on each sigma. `--plot FILE` writes the curve. The plots in `doc/` are drawn by `python3 doc/plots.py` (reruns of the read and preamp benches), `python3 doc/results_plots.py build/signoff/etfuse` (from a sign-off run) and `doc/layout_plot.py` (the klayout module, in `$PYTHON_EXE`).
 
 ## CPU time
 
-The last `.ci/run` made here, on commit 9e2ef3f in a clean clone with only `../shared` beside it, an empty HOME and CI=true, exited 0 after 42.6 minutes (2,558 s) on 8 cores and 19,148 s of CPU (user and system time of every process, from `/usr/bin/time`), with every configuration at SIGNOFF PASS. The CPU unit is timed inside the same run: it is the mean CPU of one of the 120 runs of etfuse's mc bench, which has not changed since commit 00757d0, and it was 27.74 s in this run against 30.15 s in the CI run of commit 00757d0, a scale of 0.920. The budget is at most 0.9 of that run's 21,225 s and at most 50 minutes, scaled by the unit to 17,574 s and 46.0 minutes here. The run took 690.3 units, 9 % over the CPU budget, and kept within the time budget. The CPU stays open in `signoff/pending` (ci_cpu). The array deck now runs the XSPICE devices at a truncation tolerance of 2 at sf_cold and slow_cold and at the configuration's 7 at slow_hot, and the verify deck at 3 at the three 1.08 V corners (design notes, The 1.08 V corners' tolerances, second pass). Every ngspice run has `MALLOC_PERTURB_=85` in its environment (design notes, Runs that follow the deck's text). Three ngspice runs of our own under `nice -n 19` shared the machine for the whole run; the CPU sampler counts only CI's own session. The run before, on commit a836146, took 71.3 minutes and 30,427 s with a unit of 39.84 s (763.7 units), with those decks at a tolerance of 1 at all three 1.08 V corners. A clean-clone run of commit 2828b23, with the tolerances of this run but without `MALLOC_PERTURB_`, took 40.4 minutes and 18,381 s (675.1 units of 27.23 s) and failed etfuse's offset_trimmed row (design notes, Runs that follow the deck's text).
+The last `.ci/run` made here, on commit 92e4827 in a clean clone with only `../shared` beside it, an empty HOME and CI=true, exited 0 after 46.5 minutes (2,792 s) on 8 cores and 21,071 s of CPU (user and system time of every process, from `/usr/bin/time`), with every configuration at SIGNOFF PASS. The CPU unit is timed inside the same run: it is the mean CPU of one of the 120 runs of etfuse's mc bench, which has not changed since commit 00757d0, and it was 31.51 s in this run against 30.15 s in the CI run of commit 00757d0, a scale of 1.045. The budget is at most 0.9 of that run's 21,225 s and at most 50 minutes, scaled by the unit to 19,962 s and 52.2 minutes here. The run took 668.8 units, 6 % over the CPU budget, and kept within the time budget. The CPU stays open in `signoff/pending` (ci_cpu). The array deck runs the XSPICE devices at a truncation tolerance of 2 at sf_cold and slow_cold and at the configuration's 7 at slow_hot, and the verify deck at 3 at the three 1.08 V corners (design notes, The 1.08 V corners' tolerances, second pass). Every ngspice run has `MALLOC_PERTURB_=85` in its environment (design notes, Runs that follow the deck's text). Every figure of `signoff/etfuse64.toml` and `signoff/etfuse.toml` in this run equals that of the clean-clone run of commit 9e2ef3f, made in a folder with a path of another length (690.3 units of 27.74 s, 42.6 minutes, with three runs of our own under `nice -n 19` beside it). The run of commit a836146, with the decks at a tolerance of 1 at all three 1.08 V corners, took 71.3 minutes and 30,427 s with a unit of 39.84 s (763.7 units). A clean-clone run of commit 2828b23, with this run's tolerances but without `MALLOC_PERTURB_`, took 40.4 minutes and 18,381 s (675.1 units of 27.23 s) and failed etfuse's offset_trimmed row (design notes, Runs that follow the deck's text).
 
-`make check` starts `signoff/etfuse64.toml` first and the other configurations under `nice -n 5`, so etfuse64's five array runs, the run's longest, got about three quarters of a core each while etfuse's runs filled the rest. `doc/cpu_sampler.py` records the CPU of every ngspice process of CI's own session, and `python3 doc/cpu_table.py --cpu build/logs/ngspice_cpu.tsv build/signoff/etfuse64 build/signoff/bias build/signoff/core build/signoff/etfuse build/signoff/front` draws the tables below from that record, added up by run folder, in units of the same run's mean mc run (27.74 s). The trip, trim, patterns, margin, powerdown and flow benches of etfuse print their own CPU, and so do mc, read, fuses, resistances and supply_step, which run through the project's deck runner.
+`make check` starts `signoff/etfuse64.toml` first and the other configurations under `nice -n 5`, so etfuse64's five array runs, the run's longest, got about three quarters of a core each while etfuse's runs filled the rest. `doc/cpu_sampler.py` records the CPU of every ngspice process of CI's own session, and `python3 doc/cpu_table.py --cpu build/logs/ngspice_cpu.tsv build/signoff/etfuse64 build/signoff/bias build/signoff/core build/signoff/etfuse build/signoff/front` draws the tables below from that record, added up by run folder, in units of the same run's mean mc run (31.51 s). The trip, trim, patterns, margin, powerdown and flow benches of etfuse print their own CPU, and so do mc, read, fuses, resistances and supply_step, which run through the project's deck runner.
 
 etfuse64's benches:
 
 | bench | samples or runs | ngspice runs | CPU time, all runs | mean a sample | longest sample | units |
 |---|---|---|---|---|---|---|
-| array | 5 | 5 | 124.5 min | 1494 s | 1841 s | 269.3 |
-| flow | 1 | 0 | 3.5 min | 210 s | 210 s | 7.6 |
-| leakage | 1 | 1 | 0.7 min | 41 s | 41 s | 1.5 |
+| array | 5 | 5 | 137.1 min | 1646 s | 1990 s | 261.2 |
+| flow | 1 | 0 | 3.7 min | 219 s | 219 s | 7.0 |
+| leakage | 1 | 1 | 0.8 min | 47 s | 47 s | 1.5 |
 | logic | 1 | 0 | 0.1 min | 5 s | 5 s | 0.2 |
-| margin | 5 | 5 | 5.5 min | 66 s | 71 s | 11.9 |
-| path_match | 40 | 40 | 11.7 min | 18 s | 28 s | 25.3 |
-| program | 6 | 6 | 7.8 min | 78 s | 85 s | 16.8 |
-| reset | 1 | 0 | 0.3 min | 16 s | 16 s | 0.6 |
+| margin | 5 | 5 | 5.6 min | 67 s | 73 s | 10.7 |
+| path_match | 40 | 40 | 12.7 min | 19 s | 33 s | 24.1 |
+| program | 6 | 6 | 9.1 min | 91 s | 100 s | 17.4 |
+| reset | 1 | 0 | 0.3 min | 18 s | 18 s | 0.6 |
 | row_driver | 1 | 1 | 0.0 min | 1 s | 1 s | 0.0 |
-| verify | 5 | 5 | 33.6 min | 403 s | 456 s | 72.7 |
-| window | 40 | 40 | 1.8 min | 3 s | 3 s | 3.9 |
-| all benches | | | 3.16 h | | | 409.7 |
+| verify | 5 | 5 | 37.1 min | 445 s | 492 s | 70.6 |
+| window | 40 | 40 | 1.8 min | 3 s | 3 s | 3.4 |
+| all benches | | | 3.47 h | | | 396.5 |
 
-The array bench is 269 of the 410 units: 1.45 us of sizing and 28.5 us of the whole array, bias, core and controller at 10 MHz, at 1,299 s (typ), 1,343 s (fast_hot) and 1,205 s (slow_hot) a run and 1,781 s (sf_cold) and 1,841 s (slow_cold) at a tolerance of 2. The verify bench runs with KLU at 339 s (typ) and 362 s (fast_hot) a run and 425 to 456 s at the 1.08 V corners, and path_match's one DC sweep at 18 s a seed. The window bench's 40 seeds of its reduced deck took 3 s each. The faults rerun the program bench once at fast_hot, -40 C under the Pc fault and once at fast_hot under the Mi fault, and the logic bench once.
+The array bench is 261 of the 397 units: 1.45 us of sizing and 28.5 us of the whole array, bias, core and controller at 10 MHz, at 1,440 s (typ), 1,479 s (fast_hot) and 1,346 s (slow_hot) a run and 1,972 s (sf_cold) and 1,990 s (slow_cold) at a tolerance of 2. The verify bench runs with KLU at 382 s (typ) and 421 s (fast_hot) a run and 450 to 492 s at the 1.08 V corners, and path_match's one DC sweep at 19 s a seed. The window bench's 40 seeds of its reduced deck took 3 s each. The faults rerun the program bench once at fast_hot, -40 C under the Pc fault and once at fast_hot under the Mi fault, and the logic bench once.
 
 etfuse's benches:
 
 | bench | samples or runs | ngspice runs | CPU time, all runs | mean a sample | longest sample | units |
 |---|---|---|---|---|---|---|
-| flow | 1 | 0 | 1.4 min | 86 s | 86 s | 3.1 |
-| fuses | 3 | 3 | 1.6 min | 32 s | 32 s | 3.4 |
-| latch | 60 | 60 | 7.0 min | 7 s | 8 s | 15.0 |
+| flow | 1 | 0 | 1.6 min | 96 s | 96 s | 3.0 |
+| fuses | 3 | 3 | 1.7 min | 33 s | 34 s | 3.2 |
+| latch | 60 | 60 | 8.1 min | 8 s | 10 s | 15.3 |
 | logic | 1 | 0 | 0.0 min | 1 s | 1 s | 0.0 |
-| margin | 3 | 6 | 2.4 min | 48 s | 50 s | 5.2 |
-| mc | 120 | 121 | 55.9 min | 28 s | 55 s | 121.0 |
-| noise | 3 | 3 | 0.6 min | 11 s | 12 s | 1.2 |
-| patterns | 1 | 2 | 0.9 min | 52 s | 52 s | 1.9 |
-| powerdown | 1 | 2 | 1.0 min | 61 s | 61 s | 2.2 |
+| margin | 3 | 6 | 2.6 min | 51 s | 53 s | 4.9 |
+| mc | 120 | 121 | 63.4 min | 32 s | 67 s | 120.8 |
+| noise | 3 | 3 | 0.5 min | 11 s | 11 s | 1.0 |
+| patterns | 1 | 2 | 1.0 min | 59 s | 59 s | 1.9 |
+| powerdown | 1 | 2 | 1.1 min | 64 s | 64 s | 2.0 |
 | preamp | 1 | 1 | 0.1 min | 4 s | 4 s | 0.1 |
-| read | 3 | 3 | 2.0 min | 40 s | 41 s | 4.3 |
+| read | 3 | 3 | 2.2 min | 44 s | 45 s | 4.2 |
 | reset | 1 | 0 | 0.0 min | 2 s | 2 s | 0.1 |
-| resistances | 3 | 3 | 1.6 min | 32 s | 33 s | 3.5 |
-| supply_step | 2 | 2 | 1.0 min | 31 s | 31 s | 2.2 |
-| trim | 3 | 6 | 1.3 min | 25 s | 30 s | 2.7 |
-| trip | 60 | 98 | 42.3 min | 42 s | 93 s | 91.4 |
-| all benches | | | 1.98 h | | | 257.4 |
+| resistances | 3 | 3 | 1.7 min | 33 s | 34 s | 3.2 |
+| supply_step | 2 | 2 | 1.1 min | 32 s | 33 s | 2.1 |
+| trim | 3 | 6 | 1.2 min | 25 s | 30 s | 2.4 |
+| trip | 60 | 98 | 44.7 min | 45 s | 99 s | 85.1 |
+| all benches | | | 2.18 h | | | 249.2 |
 
 A trip sample takes one run when calibration ends at code 16 and two otherwise. The block configurations' benches (bias_settle 2.8 units, front_settle 1.6 and core_gain 0.1) are not in these tables. The model and trim_transient benches are not run by `signoff run`, because no row reads them.
