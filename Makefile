@@ -5,7 +5,7 @@ CORNERS := typ slow_cold fast_hot
 PYTHON ?= python3
 # every ngspice run, signoff's decks included: d_cosim compares each new controller output with
 # event storage that it never initialises, and glibc then fills fresh and freed memory with a
-# pattern that is no output value, so no change is lost (etfuse/spice.py, design notes)
+# pattern that is no output value (etfuse/spice.py, design notes)
 export MALLOC_PERTURB_ := 85
 # blocks drawn by layout/CELL.tcl, each with its own signoff/CELL.toml
 DRAWN := core bias front

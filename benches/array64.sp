@@ -53,7 +53,7 @@ etfuse64 array: preset pattern, far-corner fuse programmed and verified, then a 
 * truncation tolerance of 2 in place of the configuration's 7. With 7, the slow wlr edges stopped
 * this deck with "timestep too small" at clock edges at sf_cold (9.90 us) and slow_cold (11.45 us),
 * and with 3 at slow_cold; ngspice's own 1 and 2 ran both through, 2 with a fifth fewer time
-* points (39,989 against 49,974 at slow_cold). slow_hot ran through at 7.
+* points (39,989 against 49,996 at slow_cold). slow_hot ran through at 7.
 .csparam supply={vdd}
 .control
 if supply lt 1.1

@@ -263,11 +263,11 @@ def gear_switch(deck):
 
 
 # ngspice's d_cosim compares each new output of the controller with event storage that it
-# allocates and never initialises, so an output whose first change equals what that memory held
-# is never passed on: in one CI run the trip deck's mux selects 4 to 7 were lost at slow_cold and
-# those fuses read open. With MALLOC_PERTURB_ set, glibc fills fresh and freed memory with a byte
-# pattern that is no output value, and every change passes (design notes, Runs that follow the
-# deck's text). The Makefile exports the same value for the decks that signoff runs itself.
+# allocates and never initialises (valgrind), and in its source as we read it an output whose
+# first change equals what that memory held is never passed on. In one CI run the trip deck read
+# fuses 4 to 7 as open at slow_cold, under CI's environment only, and read them right with
+# MALLOC_PERTURB_ set, which makes glibc fill fresh and freed memory with a byte pattern that is
+# no output value (design notes, Runs that follow the deck's text). The Makefile exports the same value for the decks that signoff runs itself.
 MALLOC_PERTURB = "85"
 
 
