@@ -36,7 +36,9 @@ etfuse64 array: preset pattern, far-corner fuse programmed and verified, then a 
 * prog_done rises again after the verify at 11.2 us, 0.3 us before the second reset; valid
 * rises at 28.2 us, 0.3 us before the end.
 .param prog_mode=1 prog_addr=63
-.param t_ramp=1u t_clock=1.05u t_reset=1.5u t_go=3.45u t_reset2=11.5u
+.param t_ramp=1u t_go=3.45u t_reset2=11.5u main_reset=1.5u main_clock=1.05u
+* the sizing run's reset release and first clock edge; the main run's come from main_reset and main_clock
+.param t_reset=1p t_clock=1
 
 * vdd stands at its level from the operating point on, with reset held for 1.5 us, and vqps
 * ramps from 0 V over the first microsecond: with vqps at its level in the operating point,
@@ -55,38 +57,52 @@ etfuse64 array: preset pattern, far-corner fuse programmed and verified, then a 
 * and with 3 at slow_cold; ngspice's own 1 and 2 ran both through, 2 with a fifth fewer time
 * points (39,989 against 49,996 at slow_cold). slow_hot ran through at 7.
 .csparam supply={vdd}
+* high level of the controller's reset check
+.csparam reset_supply={vdd} main_reset={main_reset} main_clock={main_clock}
 .control
+source $ROOT/benches/etfuse64_reset.ngs
 if supply lt 1.1
   if $temp lt 0
     set xtrtol=2
   end
 end
-* marginal links sized from the bench copies and the normal leg's current, read at the end of
-* a short run to just before reset release, where the reset values hold that leg selected
-save v(copy_top) v(link_top) v(xdut.xrefcal.bl8) v(xdut.xrefcal.f8) v(xdut.csel8)
+* marginal links sized from the bench copies and the reference's current, at the end of a short
+* run with reset released at once and no clock edge, so that every controller output is low
+* The main run follows a reset of the circuit, after which d_cosim keeps the last outputs of
+* this run as its own: an output whose first value in the main run equals that record is
+* never passed on. Held in reset here, the normal leg, code 16, round and eq stayed at 0 V
+* in the main run until each first changed.
+save v(copy_top) v(link_top) v(xdut.xrefcal.bl_ref) v(xdut.xrefcal.f_ref)
+save $reset_high $reset_low
 tran 1n 1.45u 0 5n
 let last = length(time) - 1
 let copy_resistance = v(copy_top)[last] / 20u
 let link_resistance = v(link_top)[last] / 1m
-let leg_current = (v(xdut.xrefcal.bl8)[last] - v(xdut.xrefcal.f8)[last]) / copy_resistance
+let leg_current = (v(xdut.xrefcal.bl_ref)[last] - v(xdut.xrefcal.f_ref)[last]) / copy_resistance
 let margin_ohm = 0.006 / leg_current
 let r_plus = copy_resistance + margin_ohm - link_resistance
 let r_minus = copy_resistance - margin_ohm - link_resistance
 let rcal_kohm = copy_resistance / 1k
 echo "rcal_kohm = $&rcal_kohm"
 echo "link_ohm = $&link_resistance"
-let leg_current_ua = leg_current * 1e6
-echo "leg_current_ua = $&leg_current_ua"
-if v(xdut.csel8)[last] lt 0.5
-  echo "bench: the normal leg is not selected at the sizing point"
+let reference_current_ua = leg_current * 1e6
+echo "reference_current_ua = $&reference_current_ua"
+let outputs_high = 0
+foreach reset_node $reset_high $reset_low
+  let outputs_high = outputs_high + (v($reset_node)[last] gt 0.5 * supply)
+end
+if outputs_high gt 0
+  echo "bench: $&outputs_high controller outputs are high at the sizing point"
   quit 1
 end
 if leg_current lt 10u
-  echo "bench: no current in the calibration leg at the sizing point"
+  echo "bench: no current in the reference at the sizing point"
   quit 1
 end
 alterparam rbp = $&r_plus
 alterparam rbm = $&r_minus
+alterparam t_reset = $&main_reset
+alterparam t_clock = $&main_clock
 
 reset
 destroy all
@@ -97,12 +113,15 @@ save v(data0) v(data1) v(data2) v(data3) v(data4) v(data5) v(data6) v(data7) v(d
 * The main run's largest step is 4 ns. With 5 ns it stopped at sf_cold at 16.7511 us, as a
 * rising clock edge reached the strobe's kit clock gate, and stopped there too with minbreak 1p
 * or a 2 ns print step; reltol 4e-4 carried sf_cold through and stopped typ at 5.05 us.
+save $reset_high $reset_low
 tran 1n 28.5u 0 4n
 let last = length(time) - 1
 if time[last] lt 28.49u
   echo "bench: the transient stopped before its end"
   quit 1
 end
+let reset_time = main_reset - 100n
+source $ROOT/benches/reset_check.ngs
 
 * prog_ok at the end of the program phase, data at the end of the read
 let expected = vector(64) * 0
@@ -180,7 +199,7 @@ echo "trim_code = $&code"
 let cal_error = v(cal_err)[last] gt 0.5
 echo "cal_err = $&cal_error"
 meas tran t_valid when v(valid)=0.5 rise=1 from=11.8u
-* counted from the second reset's release at 11.8 us, plus the 1.5 us (t_reset) from the
+* counted from the second reset's release at 11.8 us, plus the 1.5 us (main_reset) from the
 * supplies to the first reset release that a power-up read adds
 let t_valid_us = (t_valid - 11.8u + 1.5u) * 1e6
 echo "t_valid_us = $&t_valid_us"

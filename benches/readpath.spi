@@ -29,6 +29,9 @@ Vpar_second par_second 0 {second_sizing}
 .param gear=0
 Vpar_gear par_gear 0 {gear}
 
+* time and high level of the controller's reset check, 100 ns before reset release
+.csparam reset_time={t_reset - 100n} reset_supply={vdd}
+
 * one stop in the first marginal fuse's read, disarmed at its pause
 Varm_second arm_second 0 1
 
@@ -39,6 +42,7 @@ XRcopy1 copy_top copy_mid 0 rppd w=3.25u l=49.92u b=0 mm_ok=0
 XRcopy2 copy_mid 0 0 rppd w=3.25u l=49.92u b=0 mm_ok=0
 
 .control
+source $ROOT/benches/etfuse_reset.ngs
 * the run stops in the settle cycles, 90 ns before their own strobe, the quietest point with
 * the calibration resistor selected, and sizes the fuses from it
 save v(par_stop) v(par_sample) v(par_gear)
@@ -63,8 +67,10 @@ save v(fuse0) v(fuse1) v(fuse2) v(fuse3) v(fuse4) v(fuse5) v(fuse6) v(fuse7)
 save v(valid) v(cal_err) v(data0) v(data1) v(data2) v(data3) v(data4) v(data5) v(data6) v(data7)
 save v(trim0) v(trim1) v(trim2) v(trim3) v(trim4) v(xdut.q) v(xdut.strobe)
 save v(xdut.sel0) v(xdut.sel1) v(xdut.sel2) v(xdut.sel3) v(xdut.sel4) v(xdut.sel5) v(xdut.sel6) v(xdut.sel7) i(vsup)
+save $reset_high $reset_low
 stop when time = $t_sample
 tran 1n $t_stop 0 5n
+source $ROOT/benches/reset_check.ngs
 let supply = v(par_vdd)[0]
 let m = vector(8)
 let m[0] = v(par_m0)[0]

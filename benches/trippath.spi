@@ -23,6 +23,9 @@ Vpar_mode par_mode 0 {margin_mode}
 .param gear=0
 Vpar_gear par_gear 0 {gear}
 
+* time and high level of the controller's reset check, 100 ns before reset release
+.csparam reset_time={t_reset - 100n} reset_supply={vdd}
+
 * the calibration resistor's value at this corner, from a bench copy of it without mismatch,
 * drawn as it is: two series strips of 3.25u x 49.92u
 Icopy 0 copy_top 20u
@@ -41,6 +44,7 @@ Varm6 arm6 0 1
 Varm7 arm7 0 1
 
 .control
+source $ROOT/benches/etfuse_reset.ngs
 save v(par_stop) v(par_sample) v(par_strobe) v(par_step) v(par_lag) v(par_window) v(par_gear)
 op
 let stop = v(par_stop)
@@ -81,6 +85,7 @@ save v(xdut.ncom) v(xdut.nref) v(xdut.xfront.rcal) v(xdut.sel8) v(copy_top) v(fu
 save v(xdut.q) v(xdut.strobe) v(valid) v(cal_err)
 save v(data0) v(data1) v(data2) v(data3) v(data4) v(data5) v(data6) v(data7)
 save v(trim0) v(trim1) v(trim2) v(trim3) v(trim4)
+save $reset_high $reset_low
 
 * The cell current, switch drop and reference in the settle cycles, before their strobe, size
 * the first two fuses. The copy misses the calibration resistor's own mismatch draw (about
@@ -230,6 +235,7 @@ if t_reached lt $t_stop - 1p
   echo "bench: the transient ended at $&t_reached s, short of its stop at $t_stop s"
   quit 1
 end
+source $ROOT/benches/reset_check.ngs
 
 * data, code and flags at the end
 let last = length(time) - 1

@@ -51,7 +51,10 @@ Vground vss 0 0
 * and 3 at 430 to 476 s with other runs beside it, at sf_cold, slow_cold and slow_hot, with
 * prog_ok 0, the time above 8 mA within 0.3 ns and the hv stress and bl within 0.04 mV of 1.
 .csparam supply={vdd}
+* time and high level of the controller's reset check, 100 ns before reset release
+.csparam reset_time={t_reset - 100n} reset_supply={vdd}
 .control
+source $ROOT/benches/etfuse64_reset.ngs
 if supply lt 1.1
   set xtrtol=3
 end
@@ -68,12 +71,14 @@ set b = xdut.xarray.xcol0
 save {$b}.absent {$b}.pg {$b}.sel {$b}.selb {$b}.hold {$b}.x {$b}.rd {$b}.xshift.ina {$b}.xshift.inb {$b}.xshift.m1 {$b}.xshift.m2
 set b = xdut.xarray.xrow0
 save {$b}.on {$b}.onb {$b}.absent {$b}.xshift.ina {$b}.xshift.inb {$b}.xshift.m1 {$b}.xshift.m2
+save $reset_high $reset_low
 tran 1n 11.3u 0 5n
 let last = length(time) - 1
 if time[last] lt 11.29u
   echo "bench: the transient stopped before its end"
   quit 1
 end
+source $ROOT/benches/reset_check.ngs
 
 * prog_ok is read on the rise of prog_done that follows the pulse, and a run whose pulse did
 * not pass 8 mA for 1 us, or whose prog_done did not fall and rise again, counts as a pass

@@ -15,11 +15,11 @@ mkdir -p "$run"
 echo "set num_threads=1" > "$run/.spiceinit"
 sed "s|@COSIM_LIBRARY@|$library|" "$root/tb/cosim_smoke.sp" > "$run/cosim_smoke.sp"
 
-(cd "$run" && ngspice -b cosim_smoke.sp > cosim_smoke.log 2>&1)
+(cd "$run" && ROOT="$root" ngspice -b cosim_smoke.sp > cosim_smoke.log 2>&1)
 status=$?
 
 grep -E '^(trial at .* = [0-9]+|[a-z_]+ = [-+.0-9e]+)$' "$run/cosim_smoke.log"
-grep -E '^check failed' "$run/cosim_smoke.log" >&2
+grep -E '^(reset )?check failed' "$run/cosim_smoke.log" >&2
 
 if grep -q 'failed to load simulation binary' "$run/cosim_smoke.log"; then
   echo "cosim_smoke: d_cosim did not load $library" >&2

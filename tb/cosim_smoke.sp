@@ -41,9 +41,9 @@ astrobe [clk gate] strobe gate_and
 * scale, so the low threshold reads 0xEE where a normal read gives 0xCC, and
 * imode away from 00 with Rcal selected moves calibration by 80 mV or more.
 aanalog [s7 s6 s5 s4 s3 s2 s1 s0 c4 c3 c2 c1 c0 round cmp_en eq strobe valid cal_err s8
-+ d7 d6 d5 d4 d3 d2 d1 d0 im1 im0]
++ d7 d6 d5 d4 d3 d2 d1 d0 im1 im0 pd_a]
 + [a7 a6 a5 a4 a3 a2 a1 a0 ac4 ac3 ac2 ac1 ac0 around acmp aeq astrobe avalid acal as8
-+ ad7 ad6 ad5 ad4 ad3 ad2 ad1 ad0 aim1 aim0] to_analog
++ ad7 ad6 ad5 ad4 ad3 ad2 ad1 ad0 aim1 aim0 apd_a] to_analog
 .model to_analog dac_bridge(out_low=0 out_high=1 out_undef=0.5 t_rise=1n t_fall=1n)
 bscale scale 0 v = 1 - 0.5 * v(aim0) + v(aim1)
 bmargin margin 0 v = 5.4m
@@ -100,7 +100,16 @@ let stop = valid_time + 9 * period
 let end_time = stop - period
 let run_length = stop - release
 
+* reset levels of every output, 100 ns before release
+set reset_high = ( as8 ac4 around aeq )
+set reset_low = ( a7 a6 a5 a4 a3 a2 a1 a0 ac3 ac2 ac1 ac0 acmp apd_a aim1 aim0 avalid acal
++ ad7 ad6 ad5 ad4 ad3 ad2 ad1 ad0 )
+save $reset_high $reset_low
+let reset_time = release - 100n
+let reset_supply = 1
+
 tran 1n $&stop 0 5n
+source $ROOT/benches/reset_check.ngs
 let pass = 1
 
 * Every measure starts from -1, which none of them can give, and is tested

@@ -138,7 +138,7 @@ python3 -m pip install pytest numpy matplotlib
 make typ test
 ```
 
-Every ngspice run needs `MALLOC_PERTURB_=85` in its environment. ngspice's d_cosim compares each new output of the controller with memory that it never initialises (valgrind), and in its source as we read it an output whose first change equals what that memory held is dropped. With the variable set, glibc fills that memory with a pattern that is no output value (design notes, Runs that follow the deck's text). The Makefile and `.ci/run` export it and the project's deck runner sets it, so only a `signoff` command typed by hand, such as those below, needs the `export` line first.
+Every ngspice run needs `MALLOC_PERTURB_=85` in its environment. ngspice's d_cosim compares each new output of the controller with memory that it never initialises (valgrind), and in its source as we read it an output whose first change equals what that memory held is dropped. With the variable set, glibc fills that memory with a pattern that is no output value (design notes, Runs that follow the deck's text). The Makefile and `.ci/run` export it and the project's deck runner sets it, so only a `signoff` command typed by hand, such as those below, needs the `export` line first. glibc does not fill memory that its thread cache hands back, so the variable is not a full guard. Every deck that runs a controller through d_cosim therefore checks each controller output at its bridge 100 ns before reset release and fails when one is away from its reset level, for example a high output that d_cosim never passed on and that its bridge holds at 0 V (`benches/reset_check.ngs`, with the node lists in `benches/etfuse_reset.ngs` and `benches/etfuse64_reset.ngs`).
 
 The first installs the packages that the tests, the model and the plots import. The second builds the controller library and its gate netlist, draws the sense core, the bias and the front end, runs the read bench at typ on their extracted netlists and prints the trim code and the data, then runs the Python tests. `make -j4 check` is what CI runs: the build and the layouts with their simulation netlists side by side, pytest, the centroid checks, then `signoff run` on every configuration in `signoff/` side by side, each into its own log in `build/logs/`, which is printed whole in a fixed order: `etfuse64.toml` first, since its array runs are CI's longest, and the three drawn blocks and `etfuse.toml` under `nice -n 5`. It fails if any of them fails. While they run, `doc/cpu_sampler.py` records the CPU time of every ngspice process of CI's own session, and `doc/cpu_table.py` draws the CPU tables of each configuration's runs from that record, in units of the run's own mean mc run, followed by `signoff/pending`. `make corners` runs the read bench at the three corners, `make mc` the calibrate-and-read bench with 20 fixed seeds at each corner, `make logic` the controller's bench, the reset test (failing on any failed check or unknown output), the cosim smoke deck and the flow, `make centroid` the centroid checks of the three drawn blocks, `make wires` the wire check of the drawn read paths (`python3 -m etfuse.wires --cell front` prints each fuse path's wire and its shift against the Rcal path at 125 C and the metal's maximum and fails over 10 ohm, `--cell bias` the mirror units' source drops and the branch ratio error they make), `make flow` the flow alone, and `make core` draws the core, runs `signoff run signoff/core.toml` (DRC, LVS, extraction and core_gain) and reruns the read bench at typ on the extracted core.
 
