@@ -52,7 +52,7 @@ Vs9 csel9 0 {cal*(mode==1)*vdd}
 Vsb9 cselb9 0 {vdd-cal*(mode==1)*vdd}
 Vs10 csel10 0 {cal*(mode==2)*vdd}
 Vsb10 cselb10 0 {vdd-cal*(mode==2)*vdd}
-Xrefcal ncom nref csel8 cselb8 csel9 cselb9 csel10 cselb10 vmax vqps vdd 0 refcal64
+Xrefcal ncom nref 0 csel8 cselb8 csel9 cselb9 csel10 cselb10 vmax vqps vdd 0 refcal64
 Vs0 csel0 0 0
 Vsb0 cselb0 0 {vdd}
 Vs1 csel1 0 0

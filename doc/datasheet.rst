@@ -933,7 +933,7 @@ etfuse64
 
 etfuse64 holds 64 fuses inside the IP. They are programmed once at test through a 3.3 V path and read at every power-up by etfuse's read path: the same bias and sense core, unchanged and as drawn, with the fuses, their row and column circuits, a reference and three calibration legs in place of etfuse's front end. This first cut is schematic netlists for the new blocks, with etfuse's extracted bias and core. Nothing of the array is drawn yet.
 
-A cell is a silicided poly link (the kit's rsil, 0.5u x 6.1u, 100 ohm at 27 C) from its column's bit line bl to its node f, and two 3.3 V NMOS: Mp (160u/0.6u, gate wlp) from f to the program return, which carries the program current, and Mr (56u/0.65u, gate wlr) from f to the read return, which carries the read current. The program return is held at vss by two footers while a column is programmed and at vdd otherwise, so that no off Mp leaks from an intact cell's f in a read. A column has its program switch Pc (3.3 V PMOS, 1000u/1u, from vqps, n-well on vmax) as the output of a current mirror, a bl pull-down that holds bl at vss unless the column is read or programmed, the read isolation device Mi (480u/0.6u, gate on vdd), which keeps the thin-oxide switch behind it below vdd - VT while bl is at vqps, and the T-switch Sc of etfuse's mux onto ncom. A fuse reads 1 when its link is above the calibration resistor Rcal (about 8 kohm): ncom carries the fuse branch's current through Sc, Mi, the wires, the link and Mr, and calibration has trimmed the comparator against Rcal through copies of the same Sc, Mi and Mr and of the mean wire of the 64 read paths.
+A cell is a silicided poly link (the kit's rsil, 0.5u x 6.1u, 100 ohm at 27 C) from its column's bit line bl to its node f, and two 3.3 V NMOS: Mp (160u/0.6u, gate wlp) from f to the program return, which carries the program current, and Mr (56u/0.65u, gate wlr) from f to the read return, which carries the read current. The program return is held at vss by two footers while a column is programmed and at vdd otherwise, so that no off Mp leaks from an intact cell's f in a read. A column has its program switch Pc (3.3 V PMOS, 1000u/1u, from vqps, n-well on vmax) as the output of a current mirror, a bl pull-down that holds bl at vss unless the column is read or programmed, the read isolation device Mi (240u/0.6u, gate on vdd), which keeps the thin-oxide switch behind it below vdd - VT while bl is at vqps, and the T-switch Sc of etfuse's mux onto ncom. A fuse reads 1 when its link is above the calibration resistor Rcal (about 8 kohm): ncom carries the fuse branch's current through Sc, Mi, the wires, the link and Mr, and calibration has trimmed the comparator against Rcal through copies of the same Sc, Mi and Mr and of the mean wire of the 64 read paths.
 
 Every device that a node at vqps can reach is a 3.3 V device at its rated length (0.6 um for NMOS and 0.5 um for PMOS, or more). The wires of the array are modelled from its floor plan at the metal's maximum sheet resistance at the corner's temperature, with 50 vias at each change of layer and 67 contacts at each end of a link on the program current's path, so that 20 mA stays within the kit's rules (process specification, section 2.15).
 
@@ -982,7 +982,7 @@ Pins
 Read
 ----
 
-A read follows etfuse's sequence. After reset release the controller lets the path settle for eight cycles with the mode's leg selected, calibrates against that leg with the five-trial search, then reads the 64 fuses row by row with the code held, two cycles a fuse. Each row starts with one settle step, with the row's wlr raised and column 0 selected and its strobe dropped, so the read takes 72 steps, and valid rises 16.4 us after reset release. The array bench starts from the operating point with vdd up, brings vqps up from 0 V over the first microsecond and holds reset for 1.5 us, and its power_up figure (17.9 us) counts those 1.5 us, as etfuse's read bench counts its supply ramp and reset. wlr of a row stays at vdd for its eight reads, and every column that is neither read nor programmed has its bl held at vss.
+A read follows etfuse's sequence. After reset release the controller lets the path settle for eight cycles with the mode's leg selected, calibrates against that leg with the five-trial search, then reads the 64 fuses row by row with the code held, two cycles a fuse. Each row starts with one settle step, with the row's wlr raised and column 0 selected and its strobe dropped, so the read takes 72 steps, and valid rises 16.4 us after reset release. The array bench starts from the operating point with vdd up, brings vqps up from 0 V over the first microsecond and holds reset for 1.5 us, and its power_up figure (17.9 us) counts those 1.5 us, as etfuse's read bench counts its supply ramp and reset. wlr of a row stays at vdd for its eight reads, and every column that is neither read nor programmed has its bl held at vss. A column's bl therefore starts each read from vss, and after an intact fuse so does ncom's side, so a read starts with ncom tied to nref: an NMOS switch between the two inputs is on from the falling edge that starts each step to the next rising edge, 50 ns, driven by a kit flop that takes cmp_en on the rising edge and a NOR with the clock. Two PMOS clamps from ncom and nref to vss, with their gates at vss and their wells on their sources, hold a blown fuse's ncom near 0.5 V, so that the read after it starts from a settled bias. The readtrip bench gives the trip point's move against a settled read after an intact and after a 50 kohm neighbour at each corner (Results).
 
 Margin modes
 ------------

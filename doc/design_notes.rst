@@ -1254,3 +1254,29 @@ Plan figures that the ninth cut shows wrong
 - The plan quotes the array run as 2,000 s of one core on the schematic. Its runs took 1,386 s each in the review's CI run, and the machine's speed sets which.
 - The plan asks for csel edges of tens of ns beside wlr's. A slow turn-off of the T-switch overlaps the next column's turn-on and costs the read its settling at slow_hot, where bl is already about 2 mV short at the strobe (see The read's edges), so csel's edges stay fast and the read's largest current through a fuse is 90 uA at ff, 1.32 V, -40 C.
 - The plan's CPU budget of 0.9 of commit 00757d0's run and 50 minutes, scaled by the unit, does not hold once the array and verify decks run at trtol 1 at the 1.08 V corners. The CI run of commit a836146 took 763.7 units (30,427 s with a unit of 39.84 s) and 71.3 minutes, against 633.6 units and 66.1 minutes (``signoff/pending``, ci_cpu). With the tolerances of the second pass the CI run of commit 9e2ef3f took 690.3 units (19,148 s with a unit of 27.74 s) and 42.6 minutes, against 633.6 units and 46.0 minutes, and that of commit 92e4827, with the same figures, 668.8 units (21,071 s, unit 31.51 s) and 46.5 minutes against 52.2: the time holds, the CPU is still 6 to 9 % over.
+
+etfuse64: the read's settling, tenth cut
+----------------------------------------
+
+A normal read now starts with ncom tied to nref for the first half-cycle of its step, Mi and its copies are half as wide, and two clamps keep a blown read's ncom low. The figures below come from the readtrip bench (``signoff sim signoff/etfuse64.toml readtrip``), which holds etfuse's extracted core and bias, the reference and legs, the column under test with its eight cells and the column read before it with its own eight, on the schematic. Its sources give the controller's edges, the strobe and the equaliser's drive come through the top's kit cells, and the code comes from a search on leg 8 as the controller makes it. The bench bisects the link at which the column flips after an intact and after a 50 kohm neighbour, and against reads of the same column kept selected from the read before without the equaliser, and gives each shift in mV at the read's current.
+
+The read after an intact neighbour
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+On the ninth cut's read path the trip moved by 4.79 mV after an intact neighbour and by 0.21 mV after a 50 kohm one at slow_hot. At the trip, ncom - nref was -5.6 mV as Seq opened and +1.5 mV at the strobe, against -0.4 mV settled. After an intact fuse ncom's side sits near 10 mV and the new column's bl at vss, and the path's 3.3 to 3.6 pF charges through the 9.3 kohm link with about 32 ns to go at Seq's opening. After a blown fuse ncom's side comes down from 0.8 V, and its charge nearly fills the new bl.
+
+Mi at 240u alone took the shifts to 1.49 and 0.42 mV. Tying ncom to nref for the first 50 ns of the step, with Mi at 480u, took the first to 0.63 mV but the second to 2.66 mV, and more capacitance on nref (0.6 and 0.9 pF) changed neither. A 12 kohm neighbour, whose read holds ncom near 0.25 V, gave -0.33 mV. So the blown neighbour's 0.8 V was the cause, and PMOS clamps from ncom and nref to vss with their gates at vss and their wells on their sources now hold it near 0.5 V. 2u/0.5u clamps gave 1.38 mV after the 50 kohm neighbour with Mi at 240u, 4u/0.3u gave 0.52 mV. With all three changes the shifts are 0.19 to 0.55 mV at the five corners (README), under the plan's 1 mV and over its 0.5 mV goal at the two ss corners (``signoff/pending``, read_settling_goal).
+
+The equaliser's drive is a kit flop that takes cmp_en on the clock's rising edge and a NOR with the clock. A clock gate on the falling edge would take cmp_en on the edge at which cmp_en itself changes.
+
+What the clamps leave
+~~~~~~~~~~~~~~~~~~~~~
+
+With the clamps, pbias still rises about 17 mV while a blown fuse is read and falls 16 mV below its value as the next read starts, and recovers over a few hundred ns. It follows the preamp's output, which swings once Seq opens on a large input, through the trim DAC's long units. 20 pF on pbias in the bench made the shift after a 50 kohm neighbour worse (1.91 against 1.27 mV with Mi at 480u), as pbias then recovers more slowly. The DAC's share grows with the distance of the code from 16: with 8 mV of input offset put in front of the core at slow_hot, the search ended at code 10 or 21 and the shift after a 50 kohm neighbour was 0.91 or 0.30 mV, against 0.55 mV at code 16 (runs by hand of the bench's deck). The ends of the code range, open and marginal neighbours, and the clamps' loading of ncom at fast_hot are not yet run (``signoff/pending``, etfuse64_read_settling_cases).
+
+Mi at 240u drops 2.8 mV at 20 uA at slow_cold, which its copies in the legs and the reference drop too. path_mismatch went from 0.053 to 0.078 mV sigma at slow_cold (20 seeds, budget 0.12 mV) and input_headroom from 195.0 to 197.3 mV at slow_hot (budget 200 mV).
+
+The array deck's second run
+~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Each deck that runs a controller through d_cosim now checks every controller output 100 ns before reset release against its reset value (``benches/reset_check.ngs`` with the controller's node list). The check failed the array deck's main run: the normal leg, code 16, round, eq and trim4 stood at 0 V there, and they already did so before the check. The main run follows a ``reset`` of the circuit after the sizing run, and d_cosim then kept the sizing run's last outputs, the reset values, as its record, so each output whose first value equalled that record was never passed on and stayed at its bridge's initial level until it first changed. In that run the program mode's calibration ran with those five lines low. The sizing run now releases reset at 1 ps with no clock edge, so that every controller output is low at its end, and the marginal links are sized from the reference's current, which needs no leg selected. A glibc setting that empties its thread cache (``GLIBC_TUNABLES=glibc.malloc.tcache_count=0``) did not change the failure.

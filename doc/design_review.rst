@@ -1108,3 +1108,101 @@ The eighth cut (the current-limited program path, the shifters on vqps, prog_en 
      - Removed
      -
      - met
+
+Review of etfuse64's ninth cut
+------------------------------
+
+The ninth cut (within the rating, the program handshake, prog_en in a pulse) was reviewed from the project's own rerun of the array deck, AC runs of the read path's devices at read bias and the CI run of commit 5bdb266 on a slower machine. The findings are rows 86 to 89 of the plan review, recorded here as rows 137 to 140. The status is as of the clean-clone CI run of this landing.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 3 22 8 25 22 20
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Status
+   * - 137 (plan review 86)
+     - A fuse 6 mV above the threshold, read right after an intact one at slow_hot, stood at +3.0 mV 5 ns before its strobe against +5.4 mV settled: bl starts each read from vss and the read path holds 3.3 to 3.6 pF (Mi 1.5 pF of it) behind the 9.3 kohm link, a time constant of about 32 ns against 100 ns from select to Seq's opening
+     - serious
+     - Mi and its copies at 240u/0.6u; an input equaliser that ties ncom to nref for the first half-cycle of every step, driven by a kit flop that takes cmp_en on the rising edge and a NOR with the clock; blown-read clamps on ncom and nref (4u/0.3u PMOS, gate at vss, well on the source), which keep a 50 kohm read's ncom near 0.5 V, where it reached 0.8 V and the next read lost 2 mV with the equaliser
+     - readtrip bench: transient trip points after an intact and after a 50 kohm neighbour against settled reads of the same column, code held from a calibration, every corner; rows read_settling (1 mV) and read_settling_goal (0.5 mV, stretch)
+     - first measured at 4.79 mV after an intact neighbour at slow_hot (the ninth cut's path in that bench); see the README for this landing's figures
+   * - 138 (plan review 87)
+     - Margin reads are far from settled: 10 uA into about 2 Rcal is a time constant of about 63 ns, so a high-threshold read after an intact neighbour comes out 10 to 15 % of its resistance high (estimates), and the margin rows take their trip points from operating points
+     - serious
+     - Margin reads given more cycles, and the margin rows judged on transient reads
+     - not built
+     - open (``signoff/pending``, etfuse64_margin_settling)
+   * - 139 (plan review 88)
+     - etfuse64's margin over mismatch is stated nowhere
+     - moderate
+     - A budget of the 64-bit read at every corner in the datasheet
+     - datasheet
+     - open (``signoff/pending``, etfuse64_margin_budget)
+   * - 140 (plan review 89)
+     - ``MALLOC_PERTURB_`` guards d_cosim only where it is set and only on glibc's present paths, and no deck notices a lost first output
+     - moderate
+     - Every deck that runs a controller through d_cosim checks each output's level 100 ns before reset release against the controller's reset value and fails otherwise (``benches/reset_check.ngs`` with a node list a controller). The check found that the array deck's main run, which follows a reset of the circuit after the sizing run, lost the normal leg, code 16, round, eq and trim4: d_cosim kept the sizing run's last outputs, the reset values, as its own record. The sizing run now releases reset at once with no clock edge, so that every output is low at its end, and sizes the marginal links from the reference's current
+     - ``tests/test_reset_check.py`` (a deck whose outputs stand at the wrong level or at the bridges' undefined level fails; one at the reset levels passes); every d_cosim deck in CI
+     - see the README for this landing's run
+
+Plan review of the input equaliser
+----------------------------------
+
+The changed read path (Mi at 240u, the input equaliser and its drive, the blown-read clamps) was reviewed by a reviewer who had only the specification and the changed plan, who worked the cases below with single-device runs of the kit, a lumped RC model fitted to the plan's figures and hand estimates. The findings are rows 141 to 147.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 3 22 8 25 22 20
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Status
+   * - 141
+     - A high-threshold read, and the program mode's verify read, after an intact neighbour at slow_hot: about 51 ns of time constant at 10 uA, so 50 ns of equaliser leaves the trip 3.6 to 4.1 mV low (RC model)
+     - moderate
+     - More cycles for margin reads, with both margin modes in the transient trip bench
+     - not built
+     - open (``signoff/pending``, etfuse64_margin_settling)
+   * - 142
+     - A read whose code sits far from mid-scale: pbias moves about 16 mV after each decisive read and the trim DAC's units follow it
+     - moderate
+     - To be decided once the code range is run; pbias decoupled from the DAC's drains or cascoded
+     - readtrip bench with an input offset put in front of the core (a run by hand)
+     - open: with 8 mV of input offset at slow_hot the search ended at code 10 or 21 and the shift after a 50 kohm neighbour was 0.91 or 0.30 mV, against 0.55 mV at code 16 (``signoff/pending``, etfuse64_read_settling_cases)
+   * - 143
+     - The clamps load ncom and nref: 390 nA and 8.6 uS each at 0.19 V at ff, 125 C (41 nA at ss, 125 C), so the voltage that a 300 ohm step of the link gives is about 7 % smaller there
+     - minor
+     - The static part cancels in calibration, since the fuse and its leg see the same clamp; the loss of signal to be counted in the margin budget
+     - single-device runs of the review
+     - open (``signoff/pending``, etfuse64_read_settling_cases)
+   * - 144
+     - A read after an open neighbour at slow_cold: the clamp holds ncom at 0.56 V for 50 kohm and 0.63 V for an open fuse, so the shift after an open neighbour is about 0.74 mV (estimate)
+     - minor
+     - Open and marginal neighbours in the transient trip bench
+     - not built
+     - open (``signoff/pending``, etfuse64_read_settling_cases)
+   * - 145
+     - input_headroom with Mi at 240u: Mi drops 5.16 mV at 40 uA against 2.56 mV at 480u, so the row moves to about 197.6 mV at slow_hot
+     - minor
+     - None needed: the margin bench gives 197.3 mV against 200 mV at slow_hot
+     - row input_headroom
+     - see the README for this landing's run
+   * - 146
+     - The equaliser's flop had its reset tied off, so pre was unknown until the first rising edge in a logic simulation, and it goes high for the first 50 ns of done and of a program pulse that follows a strobe
+     - minor
+     - The flop's reset is rst_n, so pre is low in reset; a high in those first 50 ns ties the two inputs only and is harmless
+     - array bench
+     - fixed
+   * - 147
+     - The flop's output falls about 0.2 ns after the rising edge at the strobe, so a later clock at the NOR than at the flop would glitch pre while the latch decides
+     - minor
+     - The flop and the NOR share clk_i; the drawn top must keep them on one clock net
+     - array and readtrip benches (schematic)
+     - met on the schematic; open for the drawn array

@@ -52,13 +52,13 @@ XNh bl hold vss vss sg13_hv_nmos w=8u l=1u ng=1 as=2.72p ad=2.72p ps=16.68u pd=1
 XNm bl absent vss vss sg13_hv_nmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 * read isolation: rd stays a threshold below vdd while bl is at vqps
-* 480u/0.6u: 1.4 mV at 20 uA, gate 1.08 V, slow_cold, where Mi is near weak inversion; at
-* the rated length 240u dropped 2.8 mV there
-XMi rd vdd bl vss sg13_hv_nmos w=480u l=0.6u ng=48 as=85p ad=81.6p ps=548.8u pd=537.6u
+* 240u/0.6u: 2.8 mV at 20 uA, gate 1.08 V, slow_cold, which the legs copy. At 480u it dropped
+* 1.4 mV but held 1.5 pF of the 3.4 pF that a read charges through its link, and a fuse 6 mV
+* above the threshold, read after an intact one, lost 4.8 mV of it at slow_hot.
+XMi rd vdd bl vss sg13_hv_nmos w=240u l=0.6u ng=24 as=42.5p ad=40.8p ps=274.4u pd=268.8u
 
 * mux T-switch as in the etfuse front end
-* Its edges stay fast. At slow_hot a column's bl is still about 2 mV short of its final value
-* at the strobe, and a turn-off over tens of ns, overlapping the next column's turn-on, sent
+* Its edges stay fast: a turn-off over tens of ns, overlapping the next column's turn-on, sent
 * ifus into the fuse just read and cost the fuses 6 mV above the threshold their margin.
 XSa ncom csel  mid vss sg13_lv_nmos w=9u l=0.13u ng=2 as=3.06p ad=1.53p ps=19.36u pd=9.68u
 XSb mid  csel  rd  vss sg13_lv_nmos w=72u l=0.13u ng=16 as=13.77p ad=12.24p ps=87.12u pd=77.44u

@@ -141,6 +141,13 @@ Xroundb roundb round_a vdd vss sg13g2_inv_1
 Xgate strobe clk_i cmp_en_a vdd vss sg13g2_lgcp_1
 Xstrobeb clkb strobe vdd vss sg13g2_inv_1
 
+* input equaliser drive, high from each step's falling edge to the next rising edge
+* cmp_en is taken on the rising edge, half a cycle away from its own changes: gated on the falling
+* edge, at which cmp_en itself changes, the drive had no hold time. The flop and the gate share
+* clk_i, so the gate's clock input falls before the flop's output moves at the strobe.
+Xpres pre_s pre_sn clk_i cmp_en_a rst_n vdd vss sg13g2_dfrbp_1
+Xpre pre clk_i pre_sn vdd vss sg13g2_nor2_1
+
 * equaliser, power-down and margin-mode drives
 Xeq eq eq_a vdd vss sg13g2_buf_1
 Xpd pd_an pd_a_a vdd vss sg13g2_buf_1
@@ -171,7 +178,7 @@ Xarray ncom wlr_in0 wlr_in1 wlr_in2 wlr_in3 wlr_in4 wlr_in5 wlr_in6 wlr_in7 wlp_
 + pb46={pb46} pb47={pb47} pb48={pb48} pb49={pb49} pb50={pb50} pb51={pb51} pb52={pb52} pb53={pb53}
 + pb54={pb54} pb55={pb55} pb56={pb56} pb57={pb57} pb58={pb58} pb59={pb59} pb60={pb60} pb61={pb61}
 + pb62={pb62} pb63={pb63}
-Xrefcal ncom nref csel8 cselb8 csel9 cselb9 csel10 cselb10 vmax vqps vdd vss refcal64
+Xrefcal ncom nref pre csel8 cselb8 csel9 cselb9 csel10 cselb10 vmax vqps vdd vss refcal64
 Xbias ibias nref ncom vtail pbias pd_an pdb imode0 imode0b imode1b vdd vss bias
 Xcore ncom nref out diode vtail pbias code0 code1 code2 code3 code4 codeb0 codeb1 codeb2 codeb3 codeb4 round roundb clkb eq q qb vdd vss core
 
@@ -182,6 +189,7 @@ Cw_vtail vtail vss 10f
 Cw_pbias pbias vss 20f
 Cw_clkb clkb vss 5f
 Cw_eq eq vss 5f
+Cw_pre pre vss 5f
 Cw_strobe strobe vss 5f
 Cw_q q vss 3f
 Cw_csel0 csel0 vss 10f

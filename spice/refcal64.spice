@@ -1,5 +1,5 @@
 * etfuse64 reference and calibration legs
-.subckt refcal64 ncom nref csel8 cselb8 csel9 cselb9 csel10 cselb10 vmax vqps vdd vss
+.subckt refcal64 ncom nref pre csel8 cselb8 csel9 cselb9 csel10 cselb10 vmax vqps vdd vss
 
 * reference: Sd, Mi and Mr copies around Rref
 * Mr and Mp copies, and Cp and Cr (three and a half cells' off Mp and Mr), follow
@@ -9,8 +9,8 @@
 XSdA nref vdd dmid vss sg13_lv_nmos w=9u l=0.13u ng=2
 XSdB dmid vdd rd_ref vss sg13_lv_nmos w=72u l=0.13u ng=16
 XSdG dmid vss vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
-* Mi copy 480u/0.6u and Mr copy 56u/0.65u, the column's and the cell's sizes, gates on vdd
-XMiR rd_ref vdd bl_ref vss sg13_hv_nmos w=480u l=0.6u ng=48
+* Mi copy 240u/0.6u and Mr copy 56u/0.65u, the column's and the cell's sizes, gates on vdd
+XMiR rd_ref vdd bl_ref vss sg13_hv_nmos w=240u l=0.6u ng=24
 * Rref: two of Rcal's 2.5u x 38.4u strips, so it matches leg 8
 XRref1 bl_ref ref_mid vss rppd w=2.5u l=38.4u b=0
 XRref2 ref_mid f_ref vss rppd w=2.5u l=38.4u b=0
@@ -32,6 +32,21 @@ XL9 nref vss vss vss sg13_lv_nmos w=9u l=0.13u ng=2
 XCcom vss nref ncom vdd sg13_lv_pmos w=2u l=0.13u ng=1
 XCref vss ncom nref vdd sg13_lv_pmos w=2u l=0.13u ng=1
 
+* input equaliser
+* A column's bl starts each read from vss, and after an intact fuse so does ncom's side: the
+* next fuse then had 100 ns to charge about 3.4 pF through its link, and one 6 mV above the
+* threshold lost 4.8 mV of it at slow_hot. Tied to nref for the first half-cycle, ncom starts
+* each read level with nref and takes charge from nref's side as well.
+XEq ncom pre nref vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+
+* blown-read clamps, gate at vss and well on the source
+* A 50 kohm fuse took ncom to 0.8 V, and the read after it came out 2 mV late with the
+* equaliser. 4u/0.3u holds ncom near 0.5 V (0.56 V at slow_cold), and the read after comes
+* out 0.55 mV late at most; 2u/0.5u left 1.4 mV. nref has the same device, so both inputs
+* carry the same leakage.
+XKc vss vss ncom ncom sg13_lv_pmos w=4u l=0.3u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XKr vss vss nref nref sg13_lv_pmos w=4u l=0.3u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+
 * leg 8: Rcal, normal reads
 * each leg: Sc's halves, Mi and Mr at the column's and cell's sizes; Pc (1000u/1u, gate and
 * source on vqps, well on vmax) and the 8u/1u pull-down, off, copy the selected column's leakage
@@ -40,7 +55,7 @@ XCref vss ncom nref vdd sg13_lv_pmos w=2u l=0.13u ng=1
 XA8 ncom csel8 mid8 vss sg13_lv_nmos w=9u l=0.13u ng=2
 XB8 mid8 csel8 rd8 vss sg13_lv_nmos w=72u l=0.13u ng=16
 XG8 mid8 cselb8 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
-XMi8 rd8 vdd bl8 vss sg13_hv_nmos w=480u l=0.6u ng=48
+XMi8 rd8 vdd bl8 vss sg13_hv_nmos w=240u l=0.6u ng=24
 XPc8 bl8 vqps vqps vmax sg13_hv_pmos w=1000u l=1u ng=100
 XPd8 bl8 vss vss vss sg13_hv_nmos w=8u l=1u ng=1
 XCp8 bl8 vss vdd vss sg13_hv_nmos w=560u l=0.6u ng=56
@@ -55,7 +70,7 @@ XMr8 f8 vdd vss vss sg13_hv_nmos w=56u l=0.65u ng=4
 XA9 ncom csel9 mid9 vss sg13_lv_nmos w=9u l=0.13u ng=2
 XB9 mid9 csel9 rd9 vss sg13_lv_nmos w=72u l=0.13u ng=16
 XG9 mid9 cselb9 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
-XMi9 rd9 vdd bl9 vss sg13_hv_nmos w=480u l=0.6u ng=48
+XMi9 rd9 vdd bl9 vss sg13_hv_nmos w=240u l=0.6u ng=24
 XPc9 bl9 vqps vqps vmax sg13_hv_pmos w=1000u l=1u ng=100
 XPd9 bl9 vss vss vss sg13_hv_nmos w=8u l=1u ng=1
 XCp9 bl9 vss vdd vss sg13_hv_nmos w=560u l=0.6u ng=56
@@ -72,7 +87,7 @@ XMr9 f9 vdd vss vss sg13_hv_nmos w=56u l=0.65u ng=4
 XA10 ncom csel10 mid10 vss sg13_lv_nmos w=9u l=0.13u ng=2
 XB10 mid10 csel10 rd10 vss sg13_lv_nmos w=72u l=0.13u ng=16
 XG10 mid10 cselb10 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
-XMi10 rd10 vdd bl10 vss sg13_hv_nmos w=480u l=0.6u ng=48
+XMi10 rd10 vdd bl10 vss sg13_hv_nmos w=240u l=0.6u ng=24
 XPc10 bl10 vqps vqps vmax sg13_hv_pmos w=1000u l=1u ng=100
 XPd10 bl10 vss vss vss sg13_hv_nmos w=8u l=1u ng=1
 XCp10 bl10 vss vdd vss sg13_hv_nmos w=560u l=0.6u ng=56
