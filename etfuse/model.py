@@ -18,6 +18,7 @@ from .spice import ROOT, SpiceError, bench_includes, format_figures, parse, pdk_
 
 CONFIG = ROOT / "signoff" / "etfuse.toml"
 LIMITS = ROOT / "signoff" / "etfuse.limits.toml"
+DRAWN = ("core", "bias", "front")
 BLOCKS_DECK = ROOT / "benches" / "blocks.sp"
 MISMATCH_DECK = ROOT / "benches" / "mismatch.sp"
 NOISE_DECK = ROOT / "benches" / "noise.sp"
@@ -900,10 +901,14 @@ def parameters_from_log(text):
 
 def standalone(corner, folder, draws=None):
     """Block runs at one corner through `signoff sim`, which supplies the header and netlist."""
-    if not (ROOT / "build" / "layout" / "core.gds").is_file():
-        drawn = subprocess.run(["bash", "layout/draw.sh"], cwd=ROOT, stdout=subprocess.DEVNULL)
-        if drawn.returncode != 0:
-            raise ModelError("the sense core could not be drawn (bash layout/draw.sh failed)")
+    # the block benches simulate the drawn core, bias and front end; make layout draws and extracts them
+    netlists = [ROOT / "build" / "layout" / f"{cell}_sim.spice" for cell in DRAWN]
+    if not all(netlist.is_file() for netlist in netlists):
+        built = subprocess.run(["make", "layout"], cwd=ROOT, stdout=subprocess.DEVNULL)
+        missing = [str(netlist.relative_to(ROOT)) for netlist in netlists if not netlist.is_file()]
+        if built.returncode != 0 or missing:
+            raise ModelError("the drawn blocks' netlists could not be built (make layout failed); "
+                             f"missing: {', '.join(missing) or 'none'}")
     command = ["signoff", "sim", str(CONFIG.relative_to(ROOT)), "model", "--corner", corner, "--out", str(folder)]
     if draws is not None:
         command += ["--at", f"draws={draws}"]

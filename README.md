@@ -144,7 +144,7 @@ The first installs the packages that the tests, the model and the plots import. 
 
 For etfuse64, `make logic64` runs its controller's bench, its reset test and its flow, and `signoff sim signoff/etfuse64.toml array --corner typ` runs the array bench at typ: the preset pattern, the far-corner fuse programmed and verified, then a reset and a read of all 64 (about 24 minutes of one core on the machine of the CI run below). Any other bench of `signoff/etfuse64.toml` runs the same way at any of its five corners. `python3 spice/array64.py` writes `spice/array64.spice` from the floor plan's figures in the script.
 
-`python3 -m etfuse.model --corner ss --seeds 2000` prints the model's read yield against sense margin at slow_cold (a corner's own name or its process, tt, ss or ff) from 2000 drawn parts, with its parameters, where each came from, and the CPU time of its block runs and of its draws apart. Without `--seeds` it draws 200,000 parts, which the datasheet's 99.9 % margins use (about 3 s of draws). With `--trip build/signoff/etfuse` it takes the untrimmed offset and the residue between calibration and the reads (mean and spread) from the trip bench's samples of a sign-off run at the same corner, lists the samples whose calibration ran out of codes (cal_err 1) and leaves them out of the residue, and adds the held-code column; without it the offset is the preamp's DC null and only the trimmed figures are printed. It runs its block simulations through `signoff sim` in `build/model/CORNER` (or `--out FOLDER`), about 4 minutes of one core on the machine of the CI run below, with 20 mismatch draws for the calibration input and the offsets; `--draws 100` takes 100 (about 12 minutes), which the datasheet's 99.9 % points use, since 20 draws leave about 16 % on each sigma. `--plot FILE` writes the curve. The plots in `doc/` are drawn by `python3 doc/plots.py` (reruns of the read and preamp benches), `python3 doc/results_plots.py build/signoff/etfuse` (from a sign-off run) and `doc/layout_plot.py` (the klayout module, in `$PYTHON_EXE`).
+`python3 -m etfuse.model --corner ss --seeds 2000` prints the model's read yield against sense margin at slow_cold (a corner's own name or its process, tt, ss or ff) from 2000 drawn parts, with its parameters, where each came from, and the CPU time of its block runs and of its draws apart. Without `--seeds` it draws 200,000 parts, which the datasheet's 99.9 % margins use (about 3 s of draws). With `--trip build/signoff/etfuse` it takes the untrimmed offset and the residue between calibration and the reads (mean and spread) from the trip bench's samples of a sign-off run at the same corner, lists the samples whose calibration ran out of codes (cal_err 1) and leaves them out of the residue, and adds the held-code column; without it the offset is the preamp's DC null and only the trimmed figures are printed. It runs its block simulations through `signoff sim` in `build/model/CORNER` (or `--out FOLDER`) on the drawn blocks' netlists, which it builds first with `make layout` where any is missing, about 4 minutes of one core on the machine of the CI run below, with 20 mismatch draws for the calibration input and the offsets; `--draws 100` takes 100 (about 12 minutes), which the datasheet's 99.9 % points use, since 20 draws leave about 16 % on each sigma. `--plot FILE` writes the curve. The plots in `doc/` are drawn by `python3 doc/plots.py` (reruns of the read and preamp benches), `python3 doc/results_plots.py build/signoff/etfuse` (from a sign-off run) and `doc/layout_plot.py` (the klayout module, in `$PYTHON_EXE`).
 
 ## CPU time
 
