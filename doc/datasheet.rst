@@ -1136,7 +1136,7 @@ The pulses run with the programmed links' blow model off, so that the path's cur
 Results
 -------
 
-The rows of ``signoff/etfuse64.toml`` with their figures at the five corners, from the sign-off run that ``.ci/run`` made on commit 9e2ef3f (schematic array blocks, etfuse's extracted bias and core), with vqps at 3.1 V at typ, 3.2 V at fast_hot and sf_cold and 3.0 V at slow_cold and slow_hot. The limits of the two locked rows are the specification's, the others the project's own.
+The rows of ``signoff/etfuse64.toml`` with their figures at the five corners, from the sign-off run that ``.ci/run`` made on commit 49b6f19 (schematic array blocks, etfuse's extracted bias and core), with vqps at 3.1 V at typ, 3.2 V at fast_hot and sf_cold and 3.0 V at slow_cold and slow_hot. The limits of the two locked rows are the specification's, the others the project's own.
 
 .. list-table::
    :header-rows: 1
@@ -1190,9 +1190,9 @@ The rows of ``signoff/etfuse64.toml`` with their figures at the five corners, fr
      - us
      - at least 4
      - 4.84
-     - 4.81
-     - 4.75
-     - 4.64
+     - 4.82
+     - 4.74
+     - 4.65
      - 4.85
      - time of fuse 63's 5 us pulse at 10 mA or more, 200 ohm link, ibias 9 uA, hot wires with their vias and contacts, blow model off
    * - program_peak (the project's own)
@@ -1203,24 +1203,24 @@ The rows of ``signoff/etfuse64.toml`` with their figures at the five corners, fr
      - 16.59
      - 13.95
      - 15.13
-     - largest current of either pulse, fuse 0 with a 50 ohm link and ibias 11 uA; 17.15 mA at ff, 1.32 V, -40 C (program_peak_cold)
+     - largest current of either pulse, fuse 0 with a 50 ohm link and ibias 11 uA; 17.17 mA at ff, 1.32 V, -40 C (program_peak_cold)
    * - program_window_low, program_window_high (the project's own)
      - mA
      - at least 10, at most 20
      - -
      - -
      - 18.49
-     - 10.36
+     - 10.74
      - -
      - three sigma of 20 seeds from the mean: fuse 63 at 200 ohm and 9 uA at slow_hot (below), fuse 0 at 50 ohm and 11 uA at ff, 1.32 V, -40 C (above, in the fast_hot column)
    * - program_disturb (the project's own)
      - uA
      - at most 100
-     - 59.0
-     - 37.2
-     - 67.6
-     - 33.0
-     - 41.0
+     - 73.8
+     - 46.6
+     - 84.0
+     - 41.1
+     - 51.5
      - largest current through another fuse in the pulses, or any fuse in the read, the ramps and the DC sweep
    * - thin_oxide_stress (the project's own)
      - V
@@ -1237,8 +1237,8 @@ The rows of ``signoff/etfuse64.toml`` with their figures at the five corners, fr
      - 3.143
      - 3.036
      - 3.259
-     - 3.047
-     - 3.243
+     - 3.045
+     - 3.242
      - largest gate-source or gate-drain voltage of a 3.3 V device from its own terminals, and each 3.3 V PMOS's gate against its well, pulses, ramps, read with vqps present and DC sweep
    * - hv_stress_blown (the project's own)
      - V
@@ -1270,29 +1270,47 @@ The rows of ``signoff/etfuse64.toml`` with their figures at the five corners, fr
    * - margin_high_vqps0, margin_high_vqps (the project's own)
      - %
      - at most 5
-     - 0.010, 0.011
-     - 0.008, 0.008
-     - 0.032, 0.032
-     - 0.014, 0.013
-     - 0.009, 0.008
+     - 0.011, 0.012
+     - 0.005, 0.005
+     - 0.063, 0.062
+     - 0.023, 0.023
+     - 0.007, 0.008
      - trip against 2 Rcal, vqps at 0 V and at 3.2 V
    * - margin_low_vqps0, margin_low_vqps (the project's own)
      - %
      - at most 5
-     - 0.010, 0.010
-     - 0.010, 0.010
+     - 0.010, 0.009
      - 0.022, 0.022
+     - 0.033, 0.033
      - 0.007, 0.007
-     - 0.001, 0.000
+     - 0.006, 0.006
      - trip against Rcal/2, vqps at 0 V and at 3.2 V
+   * - read_settling (the project's own)
+     - mV
+     - at most 1
+     - 0.19
+     - 0.55
+     - 0.32
+     - 0.55
+     - 0.19
+     - largest move of a normal read's trip point after an intact and after a 50 kohm neighbour, against settled reads of the same column, code held from its calibration (readtrip)
+   * - read_settling_goal (the project's own, stretch)
+     - mV
+     - at most 0.5
+     - 0.19
+     - 0.55
+     - 0.32
+     - 0.55
+     - 0.19
+     - the same against the plan's goal, unmet at slow_cold and slow_hot
    * - input_headroom (the project's own)
      - mV
      - at most 200
-     - 172.7
-     - 186.4
-     - 162.3
-     - 195.0
-     - 171.2
+     - 173.6
+     - 189.2
+     - 162.2
+     - 197.3
+     - 173.1
      - highest input at a threshold
    * - pattern_leakage (the project's own)
      - mV
@@ -1325,8 +1343,8 @@ The rows of ``signoff/etfuse64.toml`` with their figures at the five corners, fr
      - mV
      - at most 0.12
      - -
-     - 0.053
-     - 0.029
+     - 0.078
+     - 0.037
      - -
      - -
      - sigma of 20 seeds of fuse 63's series drops against the normal leg's copies
@@ -1334,8 +1352,8 @@ The rows of ``signoff/etfuse64.toml`` with their figures at the five corners, fr
      - mV
      - -0.05 to 0.05
      - -
-     - -0.016
-     - -0.012
+     - -0.019
+     - -0.004
      - -
      - -
      - mean of the same 20 seeds
@@ -1385,9 +1403,62 @@ The rows of ``signoff/etfuse64.toml`` with their figures at the five corners, fr
      - -
      - detailed route, 1012 cells
 
-The read path's supply current in the array run is 109.8 uA at typ (analog path and kit cells, averaged over the reads from 14.3 us to valid; 100.8 to 130.5 uA over the corners, the CI run of commit 1e5d911). d_cosim draws none, and the flow's power report gives the controller 65.9 uA while reading and 14.6 uA after valid, so the part takes about 176 uA while reading, over the plan's 160 uA.
+The read path's supply current in the array run is 111.9 uA at typ (analog path and kit cells, averaged over the reads from 14.3 us to valid; 102.1 to 131.7 uA over the corners, the CI run of commit 49b6f19). d_cosim draws none, and the flow's power report gives the controller 65.9 uA while reading and 14.6 uA after valid, so the part takes about 176 uA while reading, over the plan's 160 uA.
 
-The array rows at slow_cold, slow_hot and sf_cold are met, but not with the specification's 6 mV of sense margin at the slow corners. Reruns of the array deck of commit 2828b23 with ncom, nref and the strobe saved gave ncom - nref, 5 ns before each strobe and against the calibration's last trial, of +2.97 to +3.01 mV (slow_hot) and +3.34 to +3.37 mV (slow_cold) for the 16 fuses sized 6 mV above the threshold, and -4.59 to -4.95 mV for the 16 sized 6 mV below. A fuse's bl starts each read from vss and is still settling at the strobe, with a tail of about 30 ns at slow_hot. At reltol 1e-3 in place of the deck's 5e-4, the calibration at slow_hot ended one code lower (15) and one of the fuses 6 mV above the threshold (fuse 15) read 0. The deck has no mismatch, so a part's trimmed offset comes on top. This is open (``signoff/pending``, etfuse64_read_settling).
+A read's settling is now judged on its own (read_settling). The readtrip bench bisects the link at which a column flips after an intact and after a 50 kohm neighbour, with the code held from a calibration, and compares each with reads of the same column kept selected from the read before, without the input equaliser. The shift, in mV at the read's current, is at most 0.55 mV (slow_cold and slow_hot, after the 50 kohm neighbour), against the row's 1 mV and the plan's 0.5 mV goal, which the two ss corners miss. The bench's resolution is 0.12 to 0.13 mV. On the ninth cut's read path the same bench gave 4.79 mV after an intact neighbour at slow_hot. The bench has no mismatch and holds code 16. With 8 mV of input offset put in front of the core at slow_hot (runs by hand of its deck) the search ended at code 10 or 21 and the shift after the 50 kohm neighbour was 0.91 or 0.30 mV, so the shift grows as the code moves from 16 (see below). Open and marginal neighbours and margin reads are not yet run (``signoff/pending``).
+
+Margin of a 64-bit read
+~~~~~~~~~~~~~~~~~~~~~~~
+
+The read's 6 mV of sense margin has to hold the read's settling, the path's uncalibrated offset against its leg, the core's trimmed offset and noise. The table adds them at the corners where each has a run. The settling is the readtrip bench's shift at code 16, the path offset is the mean plus three sigma of path_match's 20 seeds (fuse 63 against the normal leg), the trimmed offset is the yield model's 99.9 % point (``python3 -m etfuse.model --seeds 2000 --draws 100``, etfuse's read path, commit a87beb6), the noise is 3.1 times the noise row's rms figure (etfuse's noise bench, an estimate from .noise), and the clamps' loading of ncom is the plan review's single-device estimate. Settling and path offset come from the signoff runs of this landing (schematic array blocks, extracted core and bias).
+
+.. list-table::
+   :header-rows: 1
+
+   * - mV
+     - typ
+     - slow_cold
+     - fast_hot
+     - slow_hot
+     - sf_cold
+   * - settling, code 16
+     - 0.19
+     - 0.55
+     - 0.32
+     - 0.55
+     - 0.19
+   * - path offset, mean + 3 sigma
+     - not run
+     - 0.25
+     - 0.11
+     - not run
+     - not run
+   * - trimmed offset, 99.9 %
+     - 1.78
+     - 2.03
+     - 1.69
+     - not run
+     - not run
+   * - noise, 3.1 sigma
+     - 0.35
+     - 0.32
+     - 0.42
+     - not run
+     - not run
+   * - clamps' loading of ncom
+     - not run
+     - not run
+     - 0.42
+     - not run
+     - not run
+   * - left of the 6 mV
+     - at most 3.68
+     - at most 2.85
+     - 3.04
+     - unknown
+     - unknown
+
+The plan asks for at least 2 mV left at every corner. fast_hot holds it with every term, slow_cold with every term but the clamps' loading, whose leakage is ten times smaller at ss, 125 C (41 against 390 nA), and typ would need 1.68 mV of path offset and clamp loading to miss it. slow_hot and sf_cold lack the path offset, the model and the noise, and the settling term is at code 16 only, while the calibration's code spreads with the core's offset (0.91 mV of settling at code 10 at slow_hot). The budget is open (``signoff/pending``, etfuse64_margin_budget).
 
 Benches
 -------
@@ -1414,6 +1485,9 @@ Every etfuse64 bench is a plain ngspice deck in ``benches/``, run by ``signoff/e
      - all five
    * - margin (``margin64.sp``)
      - operating points of the read path with code and selects held: ncom with each margin mode's leg selected, and with fuse 63 at 0.95 and 1.05 of the mode's target, vqps at 0 V and at 3.2 V; the trip is where ncom crosses the leg's level, to which calibration trims the comparator
+     - all five
+   * - readtrip (``readtrip64.sp``)
+     - the read path with the reference and legs, the column under test and the column before it, each with eight cells, vqps at 0 V, the controller's edges from sources and the strobe and equaliser drive through the top's kit cells: a five-trial search on leg 8, six settled reads of the column without the equaliser, then six reads after an intact and six after a 50 kohm neighbour by turns, each a bisection step of the link at which the column flips
      - all five
    * - leakage (``leakage64.sp``)
      - the same operating points in the normal mode, with every other fuse intact and then open (1 Tohm)

@@ -1280,3 +1280,15 @@ The array deck's second run
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 Each deck that runs a controller through d_cosim now checks every controller output 100 ns before reset release against its reset value (``benches/reset_check.ngs`` with the controller's node list). The check failed the array deck's main run: the normal leg, code 16, round, eq and trim4 stood at 0 V there, and they already did so before the check. The main run follows a ``reset`` of the circuit after the sizing run, and d_cosim then kept the sizing run's last outputs, the reset values, as its record, so each output whose first value equalled that record was never passed on and stayed at its bridge's initial level until it first changed. In that run the program mode's calibration ran with those five lines low. The sizing run now releases reset at 1 ps with no clock edge, so that every controller output is low at its end, and the marginal links are sized from the reference's current, which needs no leg selected. A glibc setting that empties its thread cache (``GLIBC_TUNABLES=glibc.malloc.tcache_count=0``) did not change the failure.
+
+The tenth cut in CI
+~~~~~~~~~~~~~~~~~~~
+
+The clean-clone CI run of commit 49b6f19 passed on a machine about 2.2 times slower than that of the run of commit 92e4827 (mc unit 67.82 s against 31.51 s). It took 96.4 minutes and 659.6 units of CPU. The array runs took 35 to 65 units each, as before (2,397 s at slow_hot to 4,397 s at slow_cold), so the equaliser, its drive and the clamps cost the array deck nothing measurable (the first 6 us of the slow_hot deck took 353 s against 372 s without them, two runs side by side). The two cold array runs took 88 minutes of wall time each, 12 minutes inside the bench's 100-minute time-out, so a still slower machine would stop them there.
+
+program_disturb rose from 67.6 to 84.0 uA at fast_hot and from 59.0 to 73.8 uA at typ, still under its 100 uA. Its largest figure is now fuse 63's current 0.5 ns after the end of its read in the program bench, whose column carries the narrower Mi. We did not trace the rise further.
+
+Plan figures that the tenth cut shows wrong
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+- The plan budgets etfuse64's benches at 75 units over all corners and the whole CI at under 70 minutes on 8 cores. In the CI run of commit 49b6f19 etfuse64's benches took 369.7 units (the array alone 243.7) and CI 96.4 minutes, and in the run of commit 92e4827 396.5 units and 46.5 minutes. The review of the ninth cut's budget of 704 units of CPU and 95 units of wall time holds (659.6 and 85.3 units).

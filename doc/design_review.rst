@@ -1112,7 +1112,7 @@ The eighth cut (the current-limited program path, the shifters on vqps, prog_en 
 Review of etfuse64's ninth cut
 ------------------------------
 
-The ninth cut (within the rating, the program handshake, prog_en in a pulse) was reviewed from the project's own rerun of the array deck, AC runs of the read path's devices at read bias and the CI run of commit 5bdb266 on a slower machine. The findings are rows 86 to 89 of the plan review, recorded here as rows 137 to 140. The status is as of the clean-clone CI run of this landing.
+The ninth cut (within the rating, the program handshake, prog_en in a pulse) was reviewed from the project's own rerun of the array deck, AC runs of the read path's devices at read bias and the CI run of commit 5bdb266 on a slower machine. The findings are rows 86 to 89 of the plan review, recorded here as rows 137 to 140. The status is as of the clean-clone CI run of commit 49b6f19.
 
 .. list-table::
    :header-rows: 1
@@ -1129,7 +1129,7 @@ The ninth cut (within the rating, the program handshake, prog_en in a pulse) was
      - serious
      - Mi and its copies at 240u/0.6u; an input equaliser that ties ncom to nref for the first half-cycle of every step, driven by a kit flop that takes cmp_en on the rising edge and a NOR with the clock; blown-read clamps on ncom and nref (4u/0.3u PMOS, gate at vss, well on the source), which keep a 50 kohm read's ncom near 0.5 V, where it reached 0.8 V and the next read lost 2 mV with the equaliser
      - readtrip bench: transient trip points after an intact and after a 50 kohm neighbour against settled reads of the same column, code held from a calibration, every corner; rows read_settling (1 mV) and read_settling_goal (0.5 mV, stretch)
-     - first measured at 4.79 mV after an intact neighbour at slow_hot (the ninth cut's path in that bench); see the README for this landing's figures
+     - met in the CI run of commit 49b6f19: at most 0.55 mV (slow_cold and slow_hot, after the 50 kohm neighbour; 0.19 to 0.32 mV at the other corners), against 4.79 mV after an intact neighbour at slow_hot on the ninth cut's path in the same bench; power_up 17.90 us; the 0.5 mV goal is missed at the two ss corners (``signoff/pending``, read_settling_goal)
    * - 138 (plan review 87)
      - Margin reads are far from settled: 10 uA into about 2 Rcal is a time constant of about 63 ns, so a high-threshold read after an intact neighbour comes out 10 to 15 % of its resistance high (estimates), and the margin rows take their trip points from operating points
      - serious
@@ -1147,7 +1147,7 @@ The ninth cut (within the rating, the program handshake, prog_en in a pulse) was
      - moderate
      - Every deck that runs a controller through d_cosim checks each output's level 100 ns before reset release against the controller's reset value and fails otherwise (``benches/reset_check.ngs`` with a node list a controller). The check found that the array deck's main run, which follows a reset of the circuit after the sizing run, lost the normal leg, code 16, round, eq and trim4: d_cosim kept the sizing run's last outputs, the reset values, as its own record. The sizing run now releases reset at once with no clock edge, so that every output is low at its end, and sizes the marginal links from the reference's current
      - ``tests/test_reset_check.py`` (a deck whose outputs stand at the wrong level or at the bridges' undefined level fails; one at the reset levels passes); every d_cosim deck in CI
-     - see the README for this landing's run
+     - met in the CI run of commit 49b6f19: 119 controller outputs at their reset levels in every array and verify run, and the etfuse decks' checks passed; pytest
 
 Plan review of the input equaliser
 ----------------------------------
@@ -1193,13 +1193,13 @@ The changed read path (Mi at 240u, the input equaliser and its drive, the blown-
      - minor
      - None needed: the margin bench gives 197.3 mV against 200 mV at slow_hot
      - row input_headroom
-     - see the README for this landing's run
+     - met in the CI run of commit 49b6f19 (197.3 mV at slow_hot)
    * - 146
      - The equaliser's flop had its reset tied off, so pre was unknown until the first rising edge in a logic simulation, and it goes high for the first 50 ns of done and of a program pulse that follows a strobe
      - minor
      - The flop's reset is rst_n, so pre is low in reset; a high in those first 50 ns ties the two inputs only and is harmless
      - array bench
-     - fixed
+     - met in the CI run of commit 49b6f19 (the array runs' reset checks and figures)
    * - 147
      - The flop's output falls about 0.2 ns after the rising edge at the strobe, so a later clock at the NOR than at the flop would glitch pre while the latch decides
      - minor
