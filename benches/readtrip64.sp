@@ -336,10 +336,14 @@ while k < 37
       let r_i = (low_i + high_i) / 2
       let r_b = r_i
       * the current through the link at the settled trip, from the last settled read's strobe
-      let i_link = 0
+      let i_link = -1
       let v_link = v(blt) - v(bltr)
       meas tran i_link find v_link at=$&t_probe
       let read_current = i_link / r_read
+      if read_current lt 5u
+        echo "readtrip: no read current measured in the last settled read"
+        quit 1
+      end
     end
   end
 
