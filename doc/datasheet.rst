@@ -1410,7 +1410,7 @@ A read's settling is now judged on its own (read_settling). The readtrip bench b
 Margin of a 64-bit read
 ~~~~~~~~~~~~~~~~~~~~~~~
 
-The read's 6 mV of sense margin has to hold the read's settling, the path's uncalibrated offset against its leg, the core's trimmed offset and noise. The table adds them at the corners where each has a run. The settling is the readtrip bench's shift at code 16, the path offset is the mean plus three sigma of path_match's 20 seeds (fuse 63 against the normal leg), the trimmed offset is the yield model's 99.9 % point (``python3 -m etfuse.model --seeds 2000 --draws 100``, etfuse's read path, commit a87beb6), the noise is 3.1 times the noise row's rms figure (etfuse's noise bench, an estimate from .noise), and the clamps' loading of ncom is the plan review's single-device estimate. Settling and path offset come from the signoff runs of this landing (schematic array blocks, extracted core and bias).
+The read's 6 mV of sense margin has to hold the read's settling, the path's uncalibrated offset against its leg, the core's trimmed offset and noise. The table adds them at the corners where each has a run. The settling is the readtrip bench's shift at code 16, the path offset is the mean plus three sigma of path_match's 20 seeds (fuse 63 against the normal leg), the trimmed offset is the yield model's 99.9 % point (``python3 -m etfuse.model --seeds 2000 --draws 100``, etfuse's read path, commit a87beb6), the noise is 3.1 times the noise row's rms figure (etfuse's noise bench, an estimate from .noise), and the clamps' loading of ncom is the plan review's single-device estimate. Settling and path offset come from the CI run of commit 49b6f19 (schematic array blocks, extracted core and bias).
 
 .. list-table::
    :header-rows: 1
