@@ -1292,3 +1292,5 @@ Plan figures that the tenth cut shows wrong
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 - The plan budgets etfuse64's benches at 75 units over all corners and the whole CI at under 70 minutes on 8 cores. In the CI run of commit 49b6f19 etfuse64's benches took 369.7 units (the array alone 243.7) and CI 96.4 minutes, and in the run of commit 92e4827 396.5 units and 46.5 minutes. The review of the ninth cut's budget of 704 units of CPU and 95 units of wall time holds (659.6 and 85.3 units).
+
+``signoff sim`` empties its bench's folder under ``build/signoff/`` at each start, so two runs of one bench at two corners, started side by side, left only one corner's run. Runs at several corners go through one ``signoff sim`` without ``--corner``, which runs the corners side by side itself.

@@ -144,7 +144,8 @@ Xstrobeb clkb strobe vdd vss sg13g2_inv_1
 * input equaliser drive, high from each step's falling edge to the next rising edge
 * cmp_en is taken on the rising edge, half a cycle away from its own changes: gated on the falling
 * edge, at which cmp_en itself changes, the drive had no hold time. The flop and the gate share
-* clk_i, so the gate's clock input falls before the flop's output moves at the strobe.
+* clk_i, so the gate's clock input rises, and holds pre low, before the flop's output falls at
+* the strobe.
 Xpres pre_s pre_sn clk_i cmp_en_a rst_n vdd vss sg13g2_dfrbp_1
 Xpre pre clk_i pre_sn vdd vss sg13g2_nor2_1
 

@@ -36,7 +36,8 @@ XCref vss ncom nref vdd sg13_lv_pmos w=2u l=0.13u ng=1
 * A column's bl starts each read from vss, and after an intact fuse so does ncom's side: the
 * next fuse then had 100 ns to charge about 3.4 pF through its link, and one 6 mV above the
 * threshold lost 4.8 mV of it at slow_hot. Tied to nref for the first half-cycle, ncom starts
-* each read level with nref and takes charge from nref's side as well.
+* each read level with nref and takes charge from nref's side as well. 2u/0.13u ties them to
+* within 0.15 mV in the 50 ns at slow_hot after an intact neighbour.
 XEq ncom pre nref vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
 * blown-read clamps, gate at vss and well on the source
