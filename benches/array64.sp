@@ -22,6 +22,10 @@ etfuse64 array: preset pattern, far-corner fuse programmed and verified, then a 
 * row 7: I P B M I P W I
 * fuse 63 starts intact and is programmed to 50 kohm
 .param rbp=8.3k rbm=7.7k margin=0.006
+* Fuse 63, the one programmed, blows to 7 % above 2 Rcal, so that its verify reads a link near
+* the high threshold; a read of two cycles put that threshold about 3 % high at typ (margin bench
+* with two-cycle steps, a run by hand).
+.param rbv=17k
 .param rb0=50k pb0=0 rb1={rbp} pb1=1 rb2=50k pb2=1 rb3={rbm} pb3=1 rb4=50k pb4=0 rb5={rbp} pb5=1 rb6=50k pb6=1 rb7={rbm} pb7=1
 .param rb8=50k pb8=1 rb9={rbm} pb9=1 rb10=50k pb10=0 rb11={rbp} pb11=1 rb12=50k pb12=1 rb13={rbm} pb13=1 rb14=50k pb14=0 rb15={rbp} pb15=1
 .param rb16=50k pb16=0 rb17={rbp} pb17=1 rb18=50k pb18=1 rb19={rbm} pb19=1 rb20=50k pb20=0 rb21={rbp} pb21=1 rb22=50k pb22=1 rb23={rbm} pb23=1
@@ -29,14 +33,14 @@ etfuse64 array: preset pattern, far-corner fuse programmed and verified, then a 
 .param rb32=50k pb32=0 rb33={rbp} pb33=1 rb34=50k pb34=1 rb35={rbm} pb35=1 rb36=50k pb36=0 rb37={rbp} pb37=1 rb38=50k pb38=1 rb39={rbm} pb39=1
 .param rb40=50k pb40=1 rb41={rbm} pb41=1 rb42=50k pb42=0 rb43={rbp} pb43=1 rb44=50k pb44=1 rb45={rbm} pb45=1 rb46=50k pb46=0 rb47={rbp} pb47=1
 .param rb48=50k pb48=0 rb49={rbp} pb49=1 rb50=50k pb50=1 rb51={rbm} pb51=1 rb52=50k pb52=0 rb53={rbp} pb53=1 rb54=50k pb54=1 rb55={rbm} pb55=1
-.param rb56=50k pb56=0 rb57={rbp} pb57=1 rb58=50k pb58=1 rb59={rbm} pb59=1 rb60=50k pb60=0 rb61={rbp} pb61=1 rb62=10k pb62=1 rb63=50k pb63=0
+.param rb56=50k pb56=0 rb57={rbp} pb57=1 rb58=50k pb58=1 rb59={rbm} pb59=1 rb60=50k pb60=0 rb61={rbp} pb61=1 rb62=10k pb62=1 rb63={rbv} pb63=0
 
 * prog_done rises at 3.4 us, when program mode's calibration ends, and only a prog_go that
 * rises after it is taken, so prog_go rises at 3.45 us. The edge is taken at 3.7 us and
-* prog_done rises again after the verify at 11.2 us, 0.3 us before the second reset; valid
-* rises at 28.2 us, 0.3 us before the end.
+* prog_done rises again after the verify at 12.0 us, 0.3 us before the second reset; valid
+* rises at 29.0 us, 0.3 us before the end.
 .param prog_mode=1 prog_addr=63
-.param t_ramp=1u t_go=3.45u t_reset2=11.5u main_reset=1.5u main_clock=1.05u
+.param t_ramp=1u t_go=3.45u t_reset2=12.3u main_reset=1.5u main_clock=1.05u
 * the sizing run's reset release and first clock edge; the main run's come from main_reset and main_clock
 .param t_reset=1p t_clock=1
 
@@ -82,9 +86,12 @@ let leg_current = (v(xdut.xrefcal.bl_ref)[last] - v(xdut.xrefcal.f_ref)[last]) /
 let margin_ohm = 0.006 / leg_current
 let r_plus = copy_resistance + margin_ohm - link_resistance
 let r_minus = copy_resistance - margin_ohm - link_resistance
+let r_verify = 1.07 * 2 * copy_resistance - link_resistance
 let rcal_kohm = copy_resistance / 1k
 echo "rcal_kohm = $&rcal_kohm"
 echo "link_ohm = $&link_resistance"
+let programmed_kohm = (r_verify + link_resistance) / 1k
+echo "programmed_kohm = $&programmed_kohm"
 let reference_current_ua = leg_current * 1e6
 echo "reference_current_ua = $&reference_current_ua"
 let outputs_high = 0
@@ -101,6 +108,7 @@ if leg_current lt 10u
 end
 alterparam rbp = $&r_plus
 alterparam rbm = $&r_minus
+alterparam rbv = $&r_verify
 alterparam t_reset = $&main_reset
 alterparam t_clock = $&main_clock
 
@@ -114,9 +122,9 @@ save v(data0) v(data1) v(data2) v(data3) v(data4) v(data5) v(data6) v(data7) v(d
 * rising clock edge reached the strobe's kit clock gate, and stopped there too with minbreak 1p
 * or a 2 ns print step; reltol 4e-4 carried sf_cold through and stopped typ at 5.05 us.
 save $reset_high $reset_low
-tran 1n 28.5u 0 4n
+tran 1n 29.3u 0 4n
 let last = length(time) - 1
-if time[last] lt 28.49u
+if time[last] lt 29.29u
   echo "bench: the transient stopped before its end"
   quit 1
 end
@@ -169,7 +177,7 @@ let t_above_8ma_us = (t_8ma_down - t_8ma_up) * 1e6
 echo "pulse_above_8ma_us = $&t_above_8ma_us"
 let t_ready_us = t_ready * 1e6
 echo "t_ready_us = $&t_ready_us"
-let pulse_first = (t_8ma_up gt t_taken) * (t_8ma_down lt t_done) * (t_done lt 11.5u)
+let pulse_first = (t_8ma_up gt t_taken) * (t_8ma_down lt t_done) * (t_done lt 12.3u)
 let ok_after = 0
 meas tran ok_after find v(prog_ok) at=$&t_done
 let prog_ok = (ok_after gt 0.5) * pulse_first * (t_above_8ma_us ge 1)
@@ -198,12 +206,12 @@ let code = (v(trim0)[last] gt 0.5) + 2*(v(trim1)[last] gt 0.5) + 4*(v(trim2)[las
 echo "trim_code = $&code"
 let cal_error = v(cal_err)[last] gt 0.5
 echo "cal_err = $&cal_error"
-meas tran t_valid when v(valid)=0.5 rise=1 from=11.8u
-* counted from the second reset's release at 11.8 us, plus the 1.5 us (main_reset) from the
+meas tran t_valid when v(valid)=0.5 rise=1 from=12.6u
+* counted from the second reset's release at 12.6 us, plus the 1.5 us (main_reset) from the
 * supplies to the first reset release that a power-up read adds
-let t_valid_us = (t_valid - 11.8u + 1.5u) * 1e6
+let t_valid_us = (t_valid - 12.6u + 1.5u) * 1e6
 echo "t_valid_us = $&t_valid_us"
-meas tran i_read avg i(vsup) from=14.3u to=$&t_valid
+meas tran i_read avg i(vsup) from=15.1u to=$&t_valid
 let idd_read_ua = -i_read * 1e6
 echo "idd_read_ua = $&idd_read_ua"
 .endc

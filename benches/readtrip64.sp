@@ -29,19 +29,6 @@ Vdd vdd 0 {vdd}
 Vqps vqps 0 0
 Xwell vdd vqps vmax wellswitch
 
-* bias sink, 10 uA mirrored by NMOS from a bench rail, as in the array bench
-Vbench vbench 0 {vdd}
-Ibref vbench nsink 10u
-XMsd nsink nsink 0 0 sg13_lv_nmos w=8u l=8u as=2.72p ad=2.72p ps=16.7u pd=16.7u
-XMsk ibias nsink 0 0 sg13_lv_nmos w=8u l=8u as=2.72p ad=2.72p ps=16.7u pd=16.7u
-
-* bench copies of Rcal (two of its 2.5u x 38.4u strips) and of an intact link, without mismatch
-Icopy 0 copy_top 20u
-XRcopy1 copy_top copy_mid 0 rppd w=2.5u l=38.4u b=0 mm_ok=0
-XRcopy2 copy_mid 0 0 rppd w=2.5u l=38.4u b=0 mm_ok=0
-Ilink 0 link_top 1m
-Xlink link_top 0 efuse
-
 * controller outputs, as etfuse64's top buffers them through kit cells
 * selects: leg 8 for steps 0 to 5; t for steps 6 to 13 and every second step from 15; n every
 * second step from 14 (two sources in series for t, which are never high together)
@@ -49,66 +36,18 @@ Vleg sel8_a 0 PWL(0 {vdd} {f6+t_out} {vdd} {f6+t_out+t_edge} 0)
 Vtw tw 0 PWL(0 0 {f6+t_out} 0 {f6+t_out+t_edge} {vdd} {f13+t_out} {vdd} {f13+t_out+t_edge} 0)
 Vtp selt_a tw PULSE(0 {vdd} {f14+t_out} {t_edge} {t_edge} {t_step-t_edge} {2*t_step})
 Vnp seln_a 0 PULSE(0 {vdd} {f13+t_out} {t_edge} {t_edge} {t_step-t_edge} {2*t_step})
-Xcselb8 cselb8 sel8_a vdd 0 sg13g2_inv_1
-Xcsel8 csel8 cselb8 vdd 0 sg13g2_inv_1
-Xcselbt cselbt selt_a vdd 0 sg13g2_inv_1
-Xcselt cselt cselbt vdd 0 sg13g2_inv_1
-Xcselbn cselbn seln_a vdd 0 sg13g2_inv_1
-Xcseln cseln cselbn vdd 0 sg13g2_inv_1
 * legs 9 and 10 off
-Vs9 csel9 0 0
-Vsb9 cselb9 0 {vdd}
-Vs10 csel10 0 0
-Vsb10 cselb10 0 {vdd}
+Vl9 sel9_a 0 0
+Vl10 sel10_a 0 0
 
 * clock, cmp_en and eq as the controller gives them; the strobe and the input equaliser's drive
 * come through the top's kit cells
 Vclk clk_i 0 PULSE(0 {vdd} {t_first-50n} {t_edge} {t_edge} {50n-t_edge} 100n)
 Vcmp cmp_en_a 0 PULSE(0 {vdd} {t_first+100n+t_out} {t_edge} {t_edge} {100n-t_edge} {t_step})
 Veq eq_a 0 PULSE({vdd} 0 {t_first+100n+t_out} {t_edge} {t_edge} {100n-t_edge} {t_step})
-Xeq eq eq_a vdd 0 sg13g2_buf_1
-Xgate strobe clk_i cmp_en_a vdd 0 sg13g2_lgcp_1
-Xstrobeb clkb strobe vdd 0 sg13g2_inv_1
 * The settled reads of steps 7 to 12 go without the equaliser, whose flop sees cmp_en only
 * through a bench gate.
 Vpen pre_en 0 PWL(0 {vdd} {f6+120n} {vdd} {f6+120n+t_edge} 0 {f12+20n} 0 {f12+20n+t_edge} {vdd})
-Xpeg cmp_pre cmp_en_a pre_en vdd 0 sg13g2_and2_1
-Xpres pre_s pre_sn clk_i cmp_pre vdd vdd 0 sg13g2_dfrbp_1
-Xpre pre clk_i pre_sn vdd 0 sg13g2_nor2_1
-Cw_pre pre 0 5f
-Cw_strobe strobe 0 5f
-
-* trim code and rounding unit: sources that the search sets, each through a 0.1 ns RC
-Vk0 k0 0 0
-Vk1 k1 0 0
-Vk2 k2 0 0
-Vk3 k3 0 0
-Vk4 k4 0 {vdd}
-Vkr kr 0 {vdd}
-Rk0 k0 code0_a 1k
-Rk1 k1 code1_a 1k
-Rk2 k2 code2_a 1k
-Rk3 k3 code3_a 1k
-Rk4 k4 code4_a 1k
-Rkr kr round_a 1k
-Ck0 code0_a 0 0.1p
-Ck1 code1_a 0 0.1p
-Ck2 code2_a 0 0.1p
-Ck3 code3_a 0 0.1p
-Ck4 code4_a 0 0.1p
-Ckr round_a 0 0.1p
-Xcode0 code0 code0_a vdd 0 sg13g2_buf_1
-Xcodeb0 codeb0 code0_a vdd 0 sg13g2_inv_1
-Xcode1 code1 code1_a vdd 0 sg13g2_buf_1
-Xcodeb1 codeb1 code1_a vdd 0 sg13g2_inv_1
-Xcode2 code2 code2_a vdd 0 sg13g2_buf_1
-Xcodeb2 codeb2 code2_a vdd 0 sg13g2_inv_1
-Xcode3 code3 code3_a vdd 0 sg13g2_buf_1
-Xcodeb3 codeb3 code3_a vdd 0 sg13g2_inv_1
-Xcode4 code4 code4_a vdd 0 sg13g2_buf_1
-Xcodeb4 codeb4 code4_a vdd 0 sg13g2_inv_1
-Xround round round_a vdd 0 sg13g2_buf_1
-Xroundb roundb round_a vdd 0 sg13g2_inv_1
 
 * normal mode, powered: pd_a low, imode 00
 Vpd pd_an 0 0
@@ -117,57 +56,14 @@ Vim0 imode0 0 0
 Vim0b imode0b 0 {vdd}
 Vim1b imode1b 0 {vdd}
 
-* analog path
-Xrefcal ncom nref pre csel8 cselb8 csel9 cselb9 csel10 cselb10 vmax vqps vdd 0 refcal64
-Xbias ibias nref ncom vtail pbias pd_an pdb imode0 imode0b imode1b vdd 0 bias
-Xcore ncom nref out diode vtail pbias code0 code1 code2 code3 code4 codeb0 codeb1 codeb2 codeb3
-+ codeb4 round roundb clkb eq q qb vdd 0 core
-* q into the controller's kit buffer
-Xib_q q_i q vdd 0 sg13g2_buf_1
+* reset released, as in a read
+Vrst rst_n 0 {vdd}
 
-* the two columns, each with its eight cells: the read row's cell has its link's value in
-* a resistor in series with an intact cell, the other seven are intact with their rows off;
-* their program returns sit at vdd, as the footers hold them in reads, and each column's read
-* returns run to vss through the legs' copy of the mean read-path wire
-Xcolt blt ncom cselt cselbt 0 pbias vmax vqps vdd 0 column
-Rtest blt bltr {r_test}
-Xct0 bltr 0 vdd 0 vdd fusecell
-Xct1 blt 0 0 rrt vdd fusecell
-Xct2 blt 0 0 rrt vdd fusecell
-Xct3 blt 0 0 rrt vdd fusecell
-Xct4 blt 0 0 rrt vdd fusecell
-Xct5 blt 0 0 rrt vdd fusecell
-Xct6 blt 0 0 rrt vdd fusecell
-Xct7 blt 0 0 rrt vdd fusecell
-Xrrt rrt 0 legwire
-Cblt blt 0 41f
-Xcoln bln ncom cseln cselbn 0 pbias vmax vqps vdd 0 column
-Rnbr bln blnr {r_nbr}
-Xcn0 blnr 0 vdd 0 vdd fusecell
-Xcn1 bln 0 0 rrn vdd fusecell
-Xcn2 bln 0 0 rrn vdd fusecell
-Xcn3 bln 0 0 rrn vdd fusecell
-Xcn4 bln 0 0 rrn vdd fusecell
-Xcn5 bln 0 0 rrn vdd fusecell
-Xcn6 bln 0 0 rrn vdd fusecell
-Xcn7 bln 0 0 rrn vdd fusecell
-Xrrn rrn 0 legwire
-Cbln bln 0 41f
-* the six other columns' switches on ncom, off, their middles held at vss
-XSo1 ncom 0 0 0 sg13_lv_nmos w=9u l=0.13u ng=2 as=3.06p ad=1.53p ps=19.36u pd=9.68u
-XSo2 ncom 0 0 0 sg13_lv_nmos w=9u l=0.13u ng=2 as=3.06p ad=1.53p ps=19.36u pd=9.68u
-XSo3 ncom 0 0 0 sg13_lv_nmos w=9u l=0.13u ng=2 as=3.06p ad=1.53p ps=19.36u pd=9.68u
-XSo4 ncom 0 0 0 sg13_lv_nmos w=9u l=0.13u ng=2 as=3.06p ad=1.53p ps=19.36u pd=9.68u
-XSo5 ncom 0 0 0 sg13_lv_nmos w=9u l=0.13u ng=2 as=3.06p ad=1.53p ps=19.36u pd=9.68u
-XSo6 ncom 0 0 0 sg13_lv_nmos w=9u l=0.13u ng=2 as=3.06p ad=1.53p ps=19.36u pd=9.68u
-* wire loads of etfuse64's top
-Cw_ncom ncom 0 60f
-Cw_nref nref 0 60f
-Cw_vtail vtail 0 10f
-Cw_pbias pbias 0 20f
-Cw_clkb clkb 0 5f
-Cw_eq eq 0 5f
-Cw_q q 0 3f
+* read path; the column under test returns through the legs' copy of the mean read-path wire
+.include $ROOT/benches/read64.spi
+.subckt wire_t a b
+Xw a b legwire
+.ends wire_t
 
 * one armed stop a step, 40 ns after its strobe, where q has settled and the next column is not
 * yet selected; each is disarmed at its first pause (the trip bench's windows)
@@ -312,9 +208,13 @@ while k < 37
   if k eq 6
     let low = centre + settled_low
     let high = centre + settled_high
+    let ones = 0
+    let ones_i = 0
+    let ones_b = 0
   end
   if k ge 7 and k le 12
     let r_read = r_now
+    let ones = ones + decision
     if decision
       let high = r_now
     else
@@ -364,6 +264,7 @@ while k < 37
       end
     else
       if phase eq 1
+        let ones_i = ones_i + decision
         if decision
           let high_i = r_i
         else
@@ -375,6 +276,7 @@ while k < 37
         echo "after_intact{$&k} = $&decision seq $&m_seq_mv mV strobe $&m_strobe_mv mV"
         alter rnbr = 50k
       else
+        let ones_b = ones_b + decision
         if decision
           let high_b = r_b
         else
@@ -398,18 +300,19 @@ if time[last] lt t_end - 1p
   quit 1
 end
 
-* a bracket that never closed from one side holds no trip point
-let edge = 1
-if settled - (centre + settled_low) lt edge or (centre + settled_high) - settled lt edge
-  echo "readtrip: the settled trip is at its bracket's end"
+* A bisection whose reads all went one way may have its trip outside the bracket, so it holds
+* no trip point. The midpoint of the last interval is never at the bracket's end, so the end
+* itself tells nothing.
+if ones eq 0 or ones eq 6
+  echo "readtrip: the settled reads all went one way, so the trip is outside the bracket"
   quit 1
 end
-if r_i - (settled + after_low) lt edge or (settled + after_high) - r_i lt edge
-  echo "readtrip: the trip after an intact neighbour is at its bracket's end"
+if ones_i eq 0 or ones_i eq 6
+  echo "readtrip: the reads after an intact neighbour all went one way, so the trip is outside the bracket"
   quit 1
 end
-if r_b - (settled + after_low) lt edge or (settled + after_high) - r_b lt edge
-  echo "readtrip: the trip after a blown neighbour is at its bracket's end"
+if ones_b eq 0 or ones_b eq 6
+  echo "readtrip: the reads after a blown neighbour all went one way, so the trip is outside the bracket"
   quit 1
 end
 let read_current_ua = read_current * 1e6

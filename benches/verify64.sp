@@ -11,7 +11,7 @@ etfuse64 verify: a fuse that blows only to 10 kohm fails its verify and reads 1 
 
 * fuse 0 (row 0, column 0) blows only to 10 kohm; every other fuse is intact. prog_go rises
 * after the ready rise of prog_done at 3.4 us, and the run ends 0.1 us after the rise that
-* follows the pulse and its verify read (11.2 us).
+* follows the pulse and its verify read (12.0 us).
 .param rb0=10k pb0=0
 .param rb1=50k rb2=50k rb3=50k rb4=50k rb5=50k rb6=50k rb7=50k rb8=50k rb9=50k rb10=50k rb11=50k
 + rb12=50k rb13=50k rb14=50k rb15=50k rb16=50k rb17=50k rb18=50k rb19=50k rb20=50k rb21=50k rb22=50k
@@ -72,9 +72,9 @@ save {$b}.absent {$b}.pg {$b}.sel {$b}.selb {$b}.hold {$b}.x {$b}.rd {$b}.xshift
 set b = xdut.xarray.xrow0
 save {$b}.on {$b}.onb {$b}.absent {$b}.xshift.ina {$b}.xshift.inb {$b}.xshift.m1 {$b}.xshift.m2
 save $reset_high $reset_low
-tran 1n 11.3u 0 5n
+tran 1n 12.1u 0 5n
 let last = length(time) - 1
-if time[last] lt 11.29u
+if time[last] lt 12.09u
   echo "bench: the transient stopped before its end"
   quit 1
 end

@@ -4,8 +4,7 @@ Usage: python3 doc/cpu_table.py --cpu build/logs/ngspice_cpu.tsv FOLDER...
 
 Each FOLDER (build/signoff/etfuse) gets a table, in the order given. The unit
 is the mean CPU of one run of etfuse's mc bench, taken from the sampler file of
-the same run, so the budget of the CI run of commit 00757d0 scales to this
-machine by the ratio of the two means.
+the same run, and the budget is in units, so it holds on a machine of any speed.
 
 A deck run counts the CPU of its sampled ngspice processes. The read-path,
 trip, trim, model and flow benches print their own CPU time (cpu_s), and a
@@ -25,11 +24,11 @@ RERUNS = re.compile(r"^gear_reruns = ([0-9]+)\s*$", re.MULTILINE)
 
 TICKS = os.sysconf("SC_CLK_TCK")
 
-# budget on the machine of the CI run of commit 00757d0, which took 56.8 minutes, 21,225 s of
-# CPU and 3,618 s for its 120 mc runs
+# budget in units: the CPU of the CI run of commit 00757d0 (21,225 s at a unit of 30.15 s), and
+# wall time with room for the drawn array
 REFERENCE_UNIT_S = 30.15
-BUDGET_CPU_S = 0.9 * 21225
-BUDGET_MINUTES = 50
+BUDGET_CPU_UNITS = 704
+BUDGET_WALL_UNITS = 95
 
 
 def samples(path):
@@ -187,20 +186,22 @@ def main(argv):
         f"ngspice CPU of the run: {everything:,.0f} s ({everything / unit_s:.1f} units), "
         f"{outside:,.0f} s of it outside these folders (the faults)"
     )
-    budget_cpu = BUDGET_CPU_S * scale
-    budget_minutes = BUDGET_MINUTES * scale
+    budget_cpu = BUDGET_CPU_UNITS * unit_s
+    budget_minutes = BUDGET_WALL_UNITS * unit_s / 60
     totals = ci_totals(os.getpid())
     if totals is None:
         print(
             f"whole run: not under .ci/run, so its CPU and wall time are not known here; "
-            f"its budget is {budget_cpu:,.0f} s of CPU and {budget_minutes:.1f} minutes"
+            f"its budget is {budget_cpu:,.0f} s of CPU ({BUDGET_CPU_UNITS} units) and {budget_minutes:.1f} minutes "
+            f"({BUDGET_WALL_UNITS} units)"
         )
         return 0
     cpu, wall = totals
     print(
         f"whole run so far: {cpu:,.0f} s of CPU ({cpu / unit_s:.1f} units) against at most {budget_cpu:,.0f} s "
-        f"({'within' if cpu <= budget_cpu else 'over'}), and {wall / 60:.1f} minutes against at most "
-        f"{budget_minutes:.1f} ({'within' if wall <= budget_minutes * 60 else 'over'})"
+        f"({BUDGET_CPU_UNITS} units, {'within' if cpu <= budget_cpu else 'over'}), and {wall / 60:.1f} minutes "
+        f"({wall / unit_s:.1f} units) against at most {budget_minutes:.1f} ({BUDGET_WALL_UNITS} units, "
+        f"{'within' if wall <= budget_minutes * 60 else 'over'})"
     )
     return 0
 

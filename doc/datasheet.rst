@@ -956,7 +956,7 @@ Pins
      - program supply, 3.1 V ± 0.1 V while programming; 0 V or 3.0 to 3.2 V while reading, settled (never floating) from reset release to valid. The 3.3 V devices' rating is 100 mV above the top of the range, which leaves room for the edges
    * - ibias, clk, rst_n, pd, trim_ovr, trim_in<4:0>
      - in
-     - as in etfuse; pd is honoured only once valid has risen, and valid stays low in program mode, so pd is ignored there. trim_ovr and trim_in are taken on the sequencer's first edge, the second or third falling clock edge after rst_n rises, and must be stable from before rst_n rises until then
+     - as in etfuse; pd is honoured only once valid has risen, and valid stays low in program mode, so pd is ignored there. trim_ovr and trim_in are taken on the sequencer's first edge, the second or third falling clock edge after rst_n rises, and must be stable from before rst_n rises until then. With trim_ovr high a margin read or a verify takes trim_in's code in place of its leg's calibration, so its threshold holds only for a code found at that mode's own current (the trim that holds the normal threshold leaves the series drops' difference, several percent of the threshold)
    * - prog_en
      - in
      - taken with trim_ovr; 1 selects program mode, in which no power-up read is made, and it must stay high from reset release to the last prog_done. It gates wlp and col_prog directly, so with prog_en low no program line is driven whatever state the flops power up in, and it also passes three flops to the sequencer, so a low during a pulse ends that pulse in order and gives its fuse prog_ok 0
@@ -982,7 +982,7 @@ Pins
 Read
 ----
 
-A read follows etfuse's sequence. After reset release the controller lets the path settle for eight cycles with the mode's leg selected, calibrates against that leg with the five-trial search, then reads the 64 fuses row by row with the code held, two cycles a fuse. Each row starts with one settle step, with the row's wlr raised and column 0 selected and its strobe dropped, so the read takes 72 steps, and valid rises 16.4 us after reset release. The array bench starts from the operating point with vdd up, brings vqps up from 0 V over the first microsecond and holds reset for 1.5 us, and its power_up figure (17.9 us) counts those 1.5 us, as etfuse's read bench counts its supply ramp and reset. wlr of a row stays at vdd for its eight reads, and every column that is neither read nor programmed has its bl held at vss. A column's bl therefore starts each read from vss, and after an intact fuse so does ncom's side, so a read starts with ncom tied to nref: an NMOS switch between the two inputs is on from the falling edge that starts each step to the next rising edge, 50 ns, driven by a kit flop that takes cmp_en on the rising edge and a NOR with the clock. Two PMOS clamps from ncom and nref to vss, with their gates at vss and their wells on their sources, hold a blown fuse's ncom near 0.5 V, so that the read after it starts from a settled bias. The readtrip bench gives the trip point's move against a settled read after an intact and after a 50 kohm neighbour at each corner (Results).
+A read follows etfuse's sequence. After reset release the controller lets the path settle for eight cycles with the mode's leg selected, calibrates against that leg with the five-trial search, then reads the 64 fuses row by row with the code held, two cycles a fuse. Each row starts with one settle step, with the row's wlr raised and column 0 selected and its strobe dropped, so the read takes 72 steps, and valid rises 16.4 us after reset release. In a margin mode every read step, each row's settle step among them, takes six cycles: cmp_en stays low for four more cycles, so Seq opens 500 ns after the column select and the strobe comes 50 ns later, and valid rises 45.2 us after reset release. A fuse at the high threshold settles into 2 Rcal at 10 uA, a time constant of about 63 ns at slow_hot, against 100 ns from select to Seq's opening in two cycles. The calibration trials keep two cycles in every mode, since the leg stays selected through them. The array bench starts from the operating point with vdd up, brings vqps up from 0 V over the first microsecond and holds reset for 1.5 us, and its power_up figure (17.9 us) counts those 1.5 us, as etfuse's read bench counts its supply ramp and reset. wlr of a row stays at vdd for its eight reads, and every column that is neither read nor programmed has its bl held at vss. A column's bl therefore starts each read from vss, and after an intact fuse so does ncom's side, so a read starts with ncom tied to nref: an NMOS switch between the two inputs is on from the falling edge that starts each step to the next rising edge, 50 ns, driven by a kit flop that takes cmp_en on the rising edge and a NOR with the clock. Two PMOS clamps from ncom and nref to vss, with their gates at vss and their wells on their sources, hold a blown fuse's ncom near 0.5 V, so that the read after it starts from a settled bias. The readtrip bench gives the trip point's move against a settled read after an intact and after a 50 kohm neighbour at each corner (Results).
 
 Margin modes
 ------------
@@ -1009,49 +1009,11 @@ Each mode calibrates on its own leg at its own current, so the series drops of S
      - csel<10>, Rcal/2
      - Rcal/2
 
-The margin bench gives these thresholds from operating points (the CI run of commit 1e5d911, schematic array with the extracted bias and core). The trip is where ncom with fuse 63 selected crosses ncom with the mode's leg selected, to which calibration trims the comparator, so the figures leave out the trim's half step and the comparator's noise. The trim demand is ncom minus nref with the leg selected, which the calibration must take up; the trim reaches at least 15 mV a side (etfuse's row trim_reach).
+The margin bench judges each threshold as the controller reads it. Operating points give the threshold without the comparator: the trip is where ncom with the fuse under test selected crosses ncom with the mode's leg selected, to which calibration trims the comparator, with vqps at 0 V and at 3.2 V, the top of its read range. A transient with vqps at 0 V then calibrates on the mode's leg with the controller's search and reads the column in the controller's six-cycle steps. Four reads with the column kept selected bisect the fuse's settled trip, and three reads after an intact and three after a 50 kohm neighbour, read by turns, bisect it again. The shift after a neighbour is that trip less the settled one, at a resolution of 0.125 % of the threshold. A row's figure is the larger of the operating point's error plus the shift after either neighbour and the transient read's own error after either neighbour, which holds the trim's residue, moved by the operating points' difference between the two vqps. A bisection whose reads all go one way fails the run. The trim demand, ncom minus nref with the leg selected, must be taken up by the calibration, whose trim reaches at least 15 mV a side (etfuse's row trim_reach).
 
-.. list-table::
-   :header-rows: 1
+The bench holds the read path of the readtrip bench and not the whole array, since a transient of the array takes about three times the CPU: etfuse's extracted bias and core, the reference and legs, the column under test and the one read before it, each with eight cells, and the six other columns' switches on ncom. The column under test returns through the read wire of fuse 4, the most of the 64 (12.08 ohm at 125 C). At typ (``signoff sim signoff/etfuse64.toml margin --corner typ`` on the change before its CI run, schematic array blocks) the operating points put the thresholds at -0.002 % (high) and -0.013 % (low) of their targets, the shift after either neighbour was -0.0625 % in both modes (half a resolution step, 0.10 mV at the read current), and the rows' figures were 0.125 % and 0.076 %.
 
-   * - Corner
-     - Rcal
-     - high threshold (error)
-     - low threshold (error)
-     - ncom at the low threshold
-     - trim demand, high and low
-   * - typ
-     - 8.01 kohm
-     - 16.01 kohm (+0.01 %)
-     - 4.00 kohm (+0.01 %)
-     - 172.7 mV
-     - -2.5 and 5.7 mV
-   * - slow_cold
-     - 8.72 kohm
-     - 17.44 kohm (+0.01 %)
-     - 4.36 kohm (-0.01 %)
-     - 186.4 mV
-     - -3.9 and 8.7 mV
-   * - fast_hot
-     - 7.35 kohm
-     - 14.71 kohm (+0.03 %)
-     - 3.68 kohm (+0.02 %)
-     - 162.2 mV
-     - -4.0 and 6.6 mV
-   * - slow_hot
-     - 8.97 kohm
-     - 17.95 kohm (+0.01 %)
-     - 4.49 kohm (+0.01 %)
-     - 195.0 mV
-     - -4.7 and 10.5 mV
-   * - sf_cold
-     - 7.93 kohm
-     - 15.87 kohm (+0.01 %)
-     - 3.97 kohm (-0.00 %)
-     - 171.2 mV
-     - -3.4 and 7.5 mV
-
-The figures are for vqps at 0 V. With vqps at 3.2 V, the top of its read range, the thresholds' errors move by under 0.001 percentage points and ncom by under 0.5 mV (the same run), since each leg's copy of Pc sits on vqps as the column's own does.
+With vqps at 3.2 V the operating points move the thresholds by under 0.001 percentage points (the same run), since each leg's copy of Pc sits on vqps as the column's own does.
 
 Program sequence
 ----------------
@@ -1062,10 +1024,10 @@ With prog_en high at reset release, the controller settles and calibrates on the
 2. prog_go passes two flops. On the third falling clock edge after it rises (edge P, 200 to 300 ns at 10 MHz) the controller latches addr, clears prog_done and prog_ok, and raises col_prog of the column. A prog_go that is high for under one clock cycle is never taken, and one high for two cycles or more always is.
 3. Wait for prog_done low (at most 400 ns after prog_go rose), then lower prog_go. addr may change from then on. prog_go must stay low for two cycles or more before the next request.
 4. col_prog turns the column's Pc on as the output of its current mirror, whose reference comes up a few hundred ns later, once Mp conducts. From edge P + 1 to P + 51 wlp of the row is at vqps, so Mp of the addressed cell conducts for 50 cycles (5 us at 10 MHz). The other columns' bl stay at vss and the other rows' Mp stay off. At P + 52 col_prog falls.
-5. The controller then selects leg 9 at 10 uA, settles for eight cycles and calibrates, and makes one settle step and one read step of the fuse at the high threshold. With trim_ovr high the calibration is skipped and trim_in's code is used.
-6. prog_done rises at P + 75 (P + 65 with trim_ovr), or, if prog_go is still high then, on the third falling edge after prog_go falls. Read prog_ok on that rise: it is 1 only if the whole pulse ran with prog_en high, the fuse read above 2 Rcal and the verify's calibration did not run out of codes (cal_err 0). trim<4:0> and cal_err then show the verify's calibration.
+5. The controller then selects leg 9 at 10 uA, settles for eight cycles and calibrates, and makes one settle step and one read step of the fuse at the high threshold, six cycles each as in a margin read. With trim_ovr high the calibration is skipped and trim_in's code is used.
+6. prog_done rises at P + 83 (P + 73 with trim_ovr), or, if prog_go is still high then, on the third falling edge after prog_go falls. Read prog_ok on that rise: it is 1 only if the whole pulse ran with prog_en high, the fuse read above 2 Rcal and the verify's calibration did not run out of codes (cal_err 0). trim<4:0> and cal_err then show the verify's calibration.
 
-prog_en must stay high from reset release to the last prog_done. A prog_go that is held high after a request gives exactly one pulse, and prog_done stays low until prog_go falls. A prog_go raised during a pulse or its verify starts nothing. A low of prog_en drops wlp and col_prog at once at the pins and ends the sequencer's pulse in order (wlp first, col_prog a cycle later), and that fuse gets prog_ok 0. Once prog_en is high again, the tester should wait 1 us before the next request, since a request taken within three cycles of its return is cut too. The times above are those of the logic bench (``tb/etfuse64_tb.sv``, which follows these steps over all 64 fuses and also drives held, short and busy prog_go and prog_en lows in a pulse) at 10 MHz, with prog_go moved from 5 to 95 ns after a falling edge. The array and verify benches follow the same steps with fixed times: prog_go rises at 3.45 us and falls 400 ns later, it is taken at 3.7 us, and prog_done rises after the verify at 11.2 us.
+prog_en must stay high from reset release to the last prog_done. A prog_go that is held high after a request gives exactly one pulse, and prog_done stays low until prog_go falls. A prog_go raised during a pulse or its verify starts nothing. A low of prog_en drops wlp and col_prog at once at the pins and ends the sequencer's pulse in order (wlp first, col_prog a cycle later), and that fuse gets prog_ok 0. Once prog_en is high again, the tester should wait 1 us before the next request, since a request taken within three cycles of its return is cut too. The times above are those of the logic bench (``tb/etfuse64_tb.sv``, which follows these steps over all 64 fuses and also drives held, short and busy prog_go and prog_en lows in a pulse) at 10 MHz, with prog_go moved from 5 to 95 ns after a falling edge. The array and verify benches follow the same steps with fixed times: prog_go rises at 3.45 us and falls 400 ns later, it is taken at 3.7 us, and prog_done rises after the verify at 12.0 us.
 
 The blow needs 8 mA for 1 us. Pc passes a bounded current: 1,350 ibias (13.5 mA at 10 uA) from the column's mirror, less where the path's resistance holds it down. The window over ibias and mismatch is set by the column's reference chain, a quarter-unit copy of the bias (2u/4u), its 1u/2u NMOS diode and its 54:1 mirror, then the 10u/1u hv PMOS diode of Pc's 100:1 mirror. Over 20 seeds of mismatch the fuse current spreads by 0.7 % sigma at ss, 125 C, where Pc runs in triode, and by 3.3 % at ff, 1.32 V, -40 C, where the mirror sets it (window bench, CI run of commit 1e5d911). Three sigma from the mean, fuse 63 at 200 ohm and 9 uA gets 10.32 mA at ss, 125 C and fuse 0 at 50 ohm and 11 uA 18.78 mA at ff, 1.32 V, -40 C. A fuse that blew only to between Rcal and 2 Rcal reads 1 in a normal read and 0 in the verify. It cannot be programmed again, since a link of several kohm passes well under a milliamp from vqps, so the part is rejected. Reset at any time drops wlp and col_prog at once.
 
@@ -1472,7 +1434,7 @@ Every etfuse64 bench is a plain ngspice deck in ``benches/``, run by ``signoff/e
      - What it runs
      - Corners
    * - array (``array64.sp``)
-     - supplies up from the operating point with reset held for 1.5 us, program mode: calibration, one pulse on fuse 63 (intact before it) and its verify; reset, then a read of all 64 with a preset pattern of intact links, links blown to 50 kohm, one link blown weakly to 10 kohm (fuse 62) and links 6 mV above and below the threshold, each marginal one read right after an extreme one of the other sign. The marginal links are sized from bench copies of Rcal and of an intact link and from the normal leg's current, read at the end of a short run to just before reset release
+     - supplies up from the operating point with reset held for 1.5 us, program mode: calibration, one pulse on fuse 63 (intact before it, blown to 1.07 times 2 Rcal at the corner) and its verify; reset, then a read of all 64 with a preset pattern of intact links, links blown to 50 kohm, one link blown weakly to 10 kohm (fuse 62) and links 6 mV above and below the threshold, each marginal one read right after an extreme one of the other sign. The marginal links are sized from bench copies of Rcal and of an intact link and from the normal leg's current, read at the end of a short run to just before reset release
      - all five
    * - program (``program64.sp``)
      - vqps up with vdd present, then 5 us pulses on fuse 63 (link at 200 ohm, ibias 9 uA) and on fuse 0 (link at 50 ohm, ibias 11 uA) with their blow models off, every other fuse intact, a read of fuse 63 with vqps present, vqps ramped down and up with vdd present, vdd ramped with vqps present, and vqps ramped with vdd at 0 V (2 us ramps); then a DC sweep of vqps up with vdd present and of vdd down with vqps present, every input low; the array's inputs driven through kit cells by the bench, pbias from a bench diode at ibias. The deck saves only the vectors its figures read and fails when its sweep or transient stops short
@@ -1484,7 +1446,7 @@ Every etfuse64 bench is a plain ngspice deck in ``benches/``, run by ``signoff/e
      - program mode, one pulse on fuse 0 whose link blows only to 10 kohm and its verify; prog_ok is read on the rise of prog_done that follows the pulse and counts only if the link carried 8 mA or more for 1 us or more before it, and the run ends 0.1 us later. The normal read of a 10 kohm link is fuse 62 of the array bench. It also prints the 3.3 V stress of column 0, its cells and row 0's driver over the run, in which bl0 stands at vqps once the link has blown
      - all five
    * - margin (``margin64.sp``)
-     - operating points of the read path with code and selects held: ncom with each margin mode's leg selected, and with fuse 63 at 0.95 and 1.05 of the mode's target, vqps at 0 V and at 3.2 V; the trip is where ncom crosses the leg's level, to which calibration trims the comparator
+     - readtrip's read path (``read64.spi``) with the column under test on fuse 4's read wire: operating points with each margin mode's leg selected and with the fuse at 0.95 and 1.05 of the mode's target, vqps at 0 V and at 3.2 V, the trip where ncom crosses the leg's level; then in each mode, vqps at 0 V, the controller's search on the mode's leg, four settled reads and three reads after an intact and three after a 50 kohm neighbour in six-cycle steps, each a bisection step of the fuse's trip
      - all five
    * - readtrip (``readtrip64.sp``)
      - the read path with the reference and legs, the column under test and the column before it, each with eight cells, vqps at 0 V, the controller's edges from sources and the strobe and equaliser drive through the top's kit cells: a five-trial search on leg 8, six settled reads of the column without the equaliser, then six reads after an intact and six after a 50 kohm neighbour by turns, each a bisection step of the link at which the column flips

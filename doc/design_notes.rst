@@ -1294,3 +1294,25 @@ Plan figures that the tenth cut shows wrong
 - The plan budgets etfuse64's benches at 75 units over all corners and the whole CI at under 70 minutes on 8 cores. In the CI run of commit 49b6f19 etfuse64's benches took 369.7 units (the array alone 243.7) and CI 96.4 minutes, and in the run of commit 92e4827 396.5 units and 46.5 minutes. The review of the ninth cut's budget of 704 units of CPU and 95 units of wall time holds (659.6 and 85.3 units).
 
 ``signoff sim`` empties its bench's folder under ``build/signoff/`` at each start, so two runs of one bench at two corners, started side by side, left only one corner's run. Runs at several corners go through one ``signoff sim`` without ``--corner``, which runs the corners side by side itself.
+
+etfuse64: margin reads, eleventh cut
+------------------------------------
+
+A read in a margin mode now takes six cycles a step in place of two: the controller holds cmp_en low for four more falling edges, so Seq opens 500 ns after the column select. The calibration trials keep two cycles, since the leg stays selected through them, and the normal read is unchanged. A 64-bit margin read takes 45.2 us, and the verify after a pulse 0.8 us more than before.
+
+Two cycles were too few
+~~~~~~~~~~~~~~~~~~~~~~~
+
+Until this cut no bench read in a margin mode in transient: the margin bench took its trip points from operating points, and the verify's single read saw a 50 kohm fuse. The margin bench now also reads the column as the controller does. Run by hand at typ with two-cycle steps (a copy of its deck with the steps shortened and wider brackets, 3.75 % resolution), it put the high threshold 3.1 % high after either neighbour, and the low threshold 3.1 % high after a 50 kohm neighbour and 0.6 % low after an intact one. After an intact neighbour, ncom - nref at the high threshold stood at +2.35 mV as Seq opened, against -2.74 mV in a settled read. The plan review of the input equaliser estimated 3.6 to 4.1 mV at slow_hot. With six-cycle steps the same bench gives a shift of -0.0625 % after either neighbour in both modes at typ, half its 0.125 % resolution.
+
+The bench
+~~~~~~~~~
+
+The transient holds the readtrip bench's read path, which now sits in ``benches/read64.spi`` for both decks, and not the whole array: a copy of the readtrip deck with the 64-cell array added beside it, held still, took 545 s of CPU against 189 s without it, the two run side by side. So the margin bench's operating points now come from the same reduced path. Its column under test returns through the read wire of fuse 4, the most of the 64 (12.08 ohm at 125 C), which ``spice/array64.py`` now writes as ``readwire_most``. At typ the operating points put the thresholds at -0.002 % (high) and -0.013 % (low) of their targets, against +0.011 % and +0.010 % on the whole array with fuse 63 in the CI run of commit 49b6f19. The transient runs at a largest step of 10 ns, twice the readtrip bench's: at typ it gave the same trip points, and input margins within 1 uV, for 272 s of CPU, against 410 s of wall time for the run at 5 ns beside it.
+
+Two faults of the readtrip deck turned up on the way. The read row's cell of each column returned straight to vss, so the fuse's path lacked the read wire that its leg copies (about 10.5 ohm, 0.1 % of Rcal). Its shifts are differences of two trips in the same path, so the wire changed them only through the read current. Both cells now return through their column's wire. The deck's check that a bisection had not ended at its bracket's end could never fire, since the midpoint of the last interval is never at an end. Both decks now fail a bisection whose reads all went one way.
+
+The verify
+~~~~~~~~~~
+
+The verify read after a pulse takes the same six-cycle steps. In the array bench fuse 63 now blows to 1.07 times 2 Rcal, sized at the corner from the bench copy, and no longer to 50 kohm, so that the verify reads a link near the high threshold. The normal read that follows still reads it as 1.

@@ -1133,9 +1133,9 @@ The ninth cut (within the rating, the program handshake, prog_en in a pulse) was
    * - 138 (plan review 87)
      - Margin reads are far from settled: 10 uA into about 2 Rcal is a time constant of about 63 ns, so a high-threshold read after an intact neighbour comes out 10 to 15 % of its resistance high (estimates), and the margin rows take their trip points from operating points
      - serious
-     - Margin reads given more cycles, and the margin rows judged on transient reads
-     - not built
-     - open (``signoff/pending``, etfuse64_margin_settling)
+     - A margin read step takes six cycles, so Seq opens 500 ns after the column select; the margin bench calibrates on the mode's leg and reads the column in transient as the controller does, and each margin row's figure adds the worse neighbour's shift to the operating point's error (or takes the transient read's own error where that is larger)
+     - margin bench (rows margin_high_vqps0, margin_high_vqps, margin_low_vqps0, margin_low_vqps); logic bench (the six-cycle steps edge by edge) and its fault etfuse64_margin_wait_short
+     - met on the schematic at typ (``signoff sim``, working tree): shifts of -0.0625 % of the target after either neighbour, half the resolution, against 3.1 % with two-cycle steps in a copy of the deck; CI figures in the README
    * - 139 (plan review 88)
      - etfuse64's margin over mismatch is stated nowhere
      - moderate
@@ -1167,9 +1167,9 @@ The changed read path (Mi at 240u, the input equaliser and its drive, the blown-
    * - 141
      - A high-threshold read, and the program mode's verify read, after an intact neighbour at slow_hot: about 51 ns of time constant at 10 uA, so 50 ns of equaliser leaves the trip 3.6 to 4.1 mV low (RC model)
      - moderate
-     - More cycles for margin reads, with both margin modes in the transient trip bench
-     - not built
-     - open (``signoff/pending``, etfuse64_margin_settling)
+     - More cycles for margin reads, with both margin modes read in transient by the margin bench
+     - margin bench; the verify in the array bench, whose programmed fuse now blows to 1.07 times 2 Rcal
+     - met as row 138
    * - 142
      - A read whose code sits far from mid-scale: pbias moves about 16 mV after each decisive read and the trim DAC's units follow it
      - moderate
@@ -1206,3 +1206,79 @@ The changed read path (Mi at 240u, the input equaliser and its drive, the blown-
      - The flop and the NOR share clk_i; the drawn top must keep them on one clock net
      - array and readtrip benches (schematic)
      - met on the schematic; open for the drawn array
+
+Plan review of the margin reads' cycles
+---------------------------------------
+
+The six-cycle margin read and the margin bench's transient were written up as a change to the plan and given, with the specification and the plan, to a reviewer who had no part in the design and read nothing else. It worked the cases by hand and with small Python sums, and ran no simulation. The review ran after the change was built and before its CI run. The findings are rows 148 to 157, with the project's answer to each.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 3 22 8 25 22 20
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Status
+   * - 148
+     - The bisection brackets (± 1 % settled, ± 0.5 % after a neighbour) are narrower than the 5 % row, so a two-cycle read whose trip is 10 % high would end at the bracket's edge and report a few percent
+     - serious
+     - A bisection whose reads all go one way now fails the run, in the margin and readtrip decks alike. The decks' old edge check compared the last midpoint with the bracket's end, which it can never reach, so it could not fire. The brackets stay narrow, since a wider one costs reads in every run
+     - margin and readtrip benches
+     - built; a two-cycle copy of the margin deck needed a bracket of -5 to +25 % to give a figure (3.1 % high at typ)
+   * - 149
+     - The margin bench takes the controller's edges from sources, and the only transistor-level margin read with the controller in the loop, the verify, saw a 50 kohm fuse, so a controller that dropped the wait would pass every analog bench
+     - moderate
+     - The array bench's programmed fuse blows to 1.07 times 2 Rcal, sized at the corner, so its verify reads a link near the high threshold; the logic bench checks cmp_en on every edge of every margin read, calibrated and with trim_ovr, and of the verify
+     - array bench (program_verify); logic bench and its fault etfuse64_margin_wait_short
+     - built; the fault fails logic_bench (134 of 995 checks, a run by hand)
+   * - 150
+     - With trim_ovr a margin read takes trim_in's code in place of its leg's calibration, so the series drops return (low threshold 6.1 to 6.8 % under Rcal/2 with a code found at 20 uA, estimate)
+     - moderate
+     - None in the controller: trim_ovr is a test override that names the code. The datasheet's pin table says that a margin threshold then holds only for a code found at that mode's own current
+     - datasheet, Pins
+     - stated
+   * - 151
+     - The counter's value at the first margin step is assumed: from 7 or 8 a step would last 62 or 63 cycles, and a pd in a wait could shorten a later settle
+     - moderate
+     - None needed: the settle steps end with the counter at 0 on both the calibrated and the trim_ovr path, the end of a pulse and an accepted request clear it, and pd is taken only once valid is high, after the last read; a reset clears it
+     - logic bench (margin reads with and without trim_ovr, verify with and without trim_ovr, edge by edge); reset test (every flop unknown at power-up)
+     - met in the logic bench (995 checks) and the reset test, runs by hand
+   * - 152
+     - The new transient is not in the CPU budget (estimated at 94 of the plan's 75 units)
+     - moderate
+     - The bench reads four settled and three reads after each neighbour a mode, at a largest step of 10 ns; CI is budgeted at 704 units of its own mc run (review of the ninth cut), and ``doc/cpu_table.py`` now judges against that
+     - CI's CPU tables (README)
+     - see the README's CPU tables
+   * - 153
+     - A NOR with the clock can only be on while the clock is low, so the equaliser cannot be on for the half-cycle after a strobe, when the clock is high; taken with the flop's Q it would short the inputs before the strobe
+     - minor
+     - None needed: the NOR takes the flop's Q_N, so the equaliser is on from the step's first falling edge to the next rising edge, after a strobe, as the datasheet states; the change under review said it loosely
+     - readtrip and margin benches (the kit cells drive pre)
+     - met on the schematic
+   * - 154
+     - The settling figures of the change (2.7 pF, 51 to 63 ns) disagree with the plan's 3.3 to 3.6 pF, and its 3.6 to 4.1 mV is not 10 % of the threshold
+     - minor
+     - None needed for the design: Mi went from 480u to 240u in the tenth cut, which took 0.75 pF off the plan's figure, and the millivolts are about 2 % of the 186 mV at the threshold; the reviewer's own worst case, 6.1 pF, still leaves 0.36 % at six cycles
+     - margin bench
+     - met on the schematic at typ
+   * - 155
+     - margin = 11 has no stated imode or leg
+     - minor
+     - None needed: the controller reads 11 as 00 (imode 00, leg 8), as the datasheet's pin table states
+     - logic bench (margin 11 read)
+     - met
+   * - 156
+     - The reduced read path's origin is not stated, and it lacks the row driver and the read-ground net of the drawn array
+     - minor
+     - The array is schematic in this cut, and the benches' figures say so; wlr of the read row is a node at vdd, as the driver holds it through a row's reads. The drawn array will bring its extracted path
+     - margin and readtrip benches
+     - open for the drawn array
+   * - 157
+     - The change called the 20 us power-up row locked; it is the project's own row, and a margin read at power-up is bounded by no row
+     - minor
+     - None needed: power_up is judged on the normal read, and the datasheet gives the margin read's 45.2 us
+     - array bench (power_up)
+     - stated

@@ -1,7 +1,9 @@
 // Sequencer of etfuse64's read and program paths. A read settles the path, trims the
 // comparator on the margin mode's own calibration leg and reads the 64 fuses row by row
-// with the code held. In program mode it calibrates and raises prog_done, then runs a
-// four-phase handshake: a prog_go that rises while prog_done is high gives one 50-cycle
+// with the code held. A read in a margin mode waits four more cycles before each strobe,
+// since a fuse at the high threshold settles up to three times slower than at the normal
+// one. In program mode it calibrates and raises prog_done, then runs a four-phase
+// handshake: a prog_go that rises while prog_done is high gives one 50-cycle
 // pulse on the fuse at addr and a verify read at the high threshold, and prog_done rises
 // again with prog_ok only once that read has ended and prog_go is low. Each register
 // group runs on a gated clock that passes only the edges on which it can change.
@@ -38,6 +40,8 @@ module etfuse64_ctrl (
   localparam logic [1:0] ModeNormal   = 2'b00;
   localparam logic [1:0] ModeHigh     = 2'b01;
   localparam logic [5:0] PulseCycles  = 6'd50;
+  // extra cycles with cmp_en low before each strobe of a margin read
+  localparam logic [5:0] MarginWait   = 6'd4;
 
   typedef enum logic [2:0] {
     SETTLE,
@@ -135,6 +139,8 @@ module etfuse64_ctrl (
   logic [4:0] trial_code;
   logic       search_end;
   logic       trimmed;
+  logic       margin_wait;
+  logic       margin_hold;
 
   // reset synchroniser
   always_ff @(posedge clk or negedge rst_n) begin
@@ -213,9 +219,14 @@ module etfuse64_ctrl (
   assign search_end = phase == CALIBRATE && cmp_en && trial[0];
   assign trimmed    = search_end || (phase == SETTLE && count == 6'd7 && override);
 
+  // A read step in a margin mode holds cmp_en low, with eq high, for MarginWait more
+  // falling edges, counted in count, which the trim leaves at 0.
+  assign margin_wait = (phase == ROW || phase == READ) && !cmp_en && imode != ModeNormal;
+  assign margin_hold = margin_wait && count != MarginWait;
+
   // next state
   // Every output changes on a falling edge, so that the strobe at the rising edge
-  // in the middle of a step's second cycle sees them settled for 150 ns, and q is
+  // in the middle of a step's last cycle sees them settled for 150 ns or more, and q is
   // taken on the falling edge 50 ns after it.
   always_comb begin
     phase_next        = phase;
@@ -240,6 +251,17 @@ module etfuse64_ctrl (
     prog_done_next    = prog_done;
     prog_ok_next      = prog_ok;
     data_next         = data;
+
+    // read steps: cmp_en and eq toggle on every edge but those of a margin read's wait
+    if (phase == ROW || phase == READ) begin
+      if (margin_hold) begin
+        count_next = count + 6'd1;
+      end else begin
+        if (margin_wait) count_next = '0;
+        cmp_en_next = ~cmp_en;
+        eq_next     = cmp_en;
+      end
+    end
 
     case (phase)
       // The mode's leg and current are set on the first edge, so that the settle
@@ -281,15 +303,9 @@ module etfuse64_ctrl (
 
       // The first step of a row strobes once and drops the decision, while bl and
       // the cell's node follow wlr.
-      ROW: begin
-        cmp_en_next = ~cmp_en;
-        eq_next     = cmp_en;
-        if (cmp_en) phase_next = READ;
-      end
+      ROW: if (cmp_en) phase_next = READ;
 
       READ: begin
-        cmp_en_next = ~cmp_en;
-        eq_next     = cmp_en;
         if (cmp_en) begin
           if (verify) begin
             prog_ok_next = q && !cal_err && !stop;
@@ -391,7 +407,7 @@ module etfuse64_ctrl (
                               || (phase == PULSE && count == PulseCycles + 6'd1) || accept;
   assign row_enable         = (phase == READ && cmp_en && (verify || column == 3'd7)) || trimmed || accept;
   assign calibration_enable = phase == SETTLE || (phase == CALIBRATE && cmp_en) || phase == PULSE
-                              || (phase == FINISH && go_low) || accept
+                              || (phase == FINISH && go_low) || accept || margin_wait
                               || (phase == READ && cmp_en && (verify || (column == 3'd7 && row == 3'd7)));
   assign program_enable     = phase == PULSE || (phase == FINISH && go_low) || accept
                               || (trimmed && program_mode && !verify)

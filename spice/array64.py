@@ -310,6 +310,18 @@ def main(target=Path(__file__).with_name("array64.spice")):
     out.append(f"Rcuts mid b {fixed:.4g}")
     out.append(".ends legwire")
 
+    # For benches that hold one column in place of the array: the read path of the fuse with
+    # the most read wire, lumped the same way
+    far = max(hot, key=hot.get)
+    metal = (hot[far] - cold[far]) / (METAL_TC1 * (125 - 27))
+    fixed = cold[far] - metal
+    out.append("")
+    out.append(f"* read path wire of fuse {far}, the most of the 64: {hot[far]:.3f} ohm at 125 C, bl pin to vss")
+    out.append(".subckt readwire_most a b")
+    out.append(f"Rmetal a mid {metal:.4g} tc1={METAL_TC1:g}")
+    out.append(f"Rcuts mid b {fixed:.4g}")
+    out.append(".ends readwire_most")
+
     # For benches that hold one cell and its column: the program path of the farthest and the
     # nearest fuse, with the two footers' drains tied
     for name, row, column in (("far", ROWS - 1, COLUMNS - 1), ("near", 0, 0)):

@@ -19,7 +19,7 @@ module reset_case #(
   // the +-6 mV fuses all read 0 at the high threshold and 1 at the low one
   localparam logic [63:0] Expected = Margin == 2'b01 ? 64'd0 : Margin == 2'b10 ? '1 : Pattern;
   localparam logic [5:0]  Target   = 6'd63;
-  localparam int          MaxEdges = 400;
+  localparam int          MaxEdges = 600;
   localparam int          MaxBits  = 192;
 
   localparam logic [10:0] LegNormal    = 11'b001_0000_0000;

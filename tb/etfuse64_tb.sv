@@ -9,7 +9,10 @@ module etfuse64_tb;
   localparam int MaxEdges   = 800;
   localparam int StrobeMax  = 400;
   localparam int FirstEdge  = 2;
-  localparam int RowEdges   = 18;
+  // A read step is two cycles in the normal mode and six in a margin mode, whose
+  // strobes the controller holds off for four more cycles.
+  localparam int StepNormal = 2;
+  localparam int StepMargin = 6;
   localparam int PulseEdges = 50;
 
   // Program mode's handshake, in cycles: prog_done's first rise from the release, and
@@ -17,8 +20,8 @@ module etfuse64_tb;
   // trim_ovr.
   localparam int ReadyNormal    = 19;
   localparam int ReadyOverride  = 9;
-  localparam int VerifyNormal   = 75;
-  localparam int VerifyOverride = 65;
+  localparam int VerifyNormal   = 83;
+  localparam int VerifyOverride = 73;
 
   localparam logic [10:0] LegNormal = 11'b001_0000_0000;
   localparam logic [10:0] LegHigh   = 11'b010_0000_0000;
@@ -82,8 +85,8 @@ module etfuse64_tb;
   endfunction
 
   // comparator
-  // The first decision after a row change, and the first after a long pause, are
-  // taken from settle_q, because the controller must drop both.
+  // The first decision after a row change, and the first after a pause longer than a
+  // margin read's step, are taken from settle_q, because the controller must drop both.
   realtime last_strobe = -1.0e9;
   bit      wlr_moved = 1'b0;
 
@@ -103,7 +106,7 @@ module etfuse64_tb;
     bit   stale;
     logic decision;
     ratio = selected_ratio();
-    stale = $realtime - last_strobe > 300.0 || wlr_moved;
+    stale = $realtime - last_strobe > 700.0 || wlr_moved;
     if (ratio < 0.0) decision = 1'bx;
     else if (stale)  decision = settle_q;
     else             decision = input_mv(ratio) > 0.0;
@@ -180,18 +183,30 @@ module etfuse64_tb;
     return start + 17;
   endfunction
 
-  // a row's settle step, then reads of columns first to last
+  // edges of one read step in a mode, and of a row: its settle step and eight reads
+  function automatic int step_edges(input logic [1:0] mode);
+    return (mode == 2'b01 || mode == 2'b10) ? StepMargin : StepNormal;
+  endfunction
+
+  function automatic int row_edges(input logic [1:0] mode);
+    return 9 * step_edges(mode);
+  endfunction
+
+  // a row's settle step, then reads of columns first to last, cmp_en high in each
+  // step's last cycle
   function automatic void fill_row(input int start, input int row_index, input int first, input int last,
                                    input state_t base);
     state_t s;
+    int     step;
     s = base;
     s.wlr   = 8'd1 << row_index;
     s.round = 1'b0;
+    step = step_edges(base.imode);
     for (int k = 0; k <= last - first + 1; k++) begin
       s.csel = 11'd1 << (k == 0 ? first : first + k - 1);
-      for (int j = 0; j < 2; j++) begin
-        s.cmp_en = j == 1;
-        expected[start + 2 * k + j] = s;
+      for (int j = 0; j < step; j++) begin
+        s.cmp_en = j == step - 1;
+        expected[start + step * k + j] = s;
       end
     end
   endfunction
@@ -210,13 +225,13 @@ module etfuse64_tb;
     s = expected[rows - 1];
     s.trial = 1'b0;
     s.first_trial = 1'b0;
-    for (int r = 0; r < 8; r++) fill_row(rows + RowEdges * r, r, 0, 7, s);
+    for (int r = 0; r < 8; r++) fill_row(rows + row_edges(mode) * r, r, 0, 7, s);
     s = '0;
     s.csel = LegNormal;
-    fill_from(rows + 8 * RowEdges, s);
+    fill_from(rows + 8 * row_edges(mode), s);
     s.valid = 1'b1;
-    fill_from(rows + 8 * RowEdges + 1, s);
-    return rows + 8 * RowEdges + 1;
+    fill_from(rows + 8 * row_edges(mode) + 1, s);
+    return rows + 8 * row_edges(mode) + 1;
   endfunction
 
   // program mode up to the wait, where prog_done rises; returns its first edge
@@ -256,10 +271,10 @@ module etfuse64_tb;
     fill_row(verify, target[5:3], target[2:0], target[2:0], s);
     s = '0;
     s.csel = LegNormal;
-    fill_from(verify + 4, s);
+    fill_from(verify + 2 * StepMargin, s);
     s.prog_done = 1'b1;
-    fill_from(verify + 5, s);
-    return verify + 5;
+    fill_from(verify + 2 * StepMargin + 1, s);
+    return verify + 2 * StepMargin + 1;
   endfunction
 
   // reset values, and the wrapper's outputs beside the controller's
@@ -464,14 +479,15 @@ module etfuse64_tb;
       // Each row's data flops have a clock gate of their own, so every bit is checked
       // to be 0 up to the falling edge that ends its read and its value from then on.
       for (int i = 0; i < 64; i++)
-        if (data[i] !== (n >= rows + RowEdges * (i / 8) + 2 * (i % 8) + 4 ? bits[i] : 1'b0)) capture_ok = 1'b0;
+        if (data[i] !== (n >= rows + row_edges(active) * (i / 8) + step_edges(active) * (i % 8 + 2) ? bits[i] : 1'b0))
+          capture_ok = 1'b0;
       if (n == 5) margin = ~mode;
       if (n == 30) begin
         prog_go = 1'b1;
         addr = 6'd9;
       end
       if (n == 90) prog_go = 1'b0;
-      if ((options & Interrupt) && n == rows + 3 * RowEdges + 5) break;
+      if ((options & Interrupt) && n == rows + 3 * row_edges(active) + 5) break;
       if (n == rows) held_code = code;
       if (n >= rows && code !== held_code) hold_ok = 1'b0;
       if (n >= valid_edge - 1 && ((data !== bits && !(options & NoData)) || cal_err !== expected_error))

@@ -107,12 +107,18 @@ def test_budget_scales_with_the_unit(tmp_path, capsys, monkeypatch):
     monkeypatch.setattr(cpu_table, "ci_totals", lambda pid: (40000.0, 5700.0))
     assert cpu_table.main(["--cpu", str(sampled), str(tmp_path / "etfuse")]) == 0
     out = capsys.readouterr().out
-    assert "40,000 s of CPU (663.3 units) against at most 38,205 s (over)" in out
-    assert "95.0 minutes against at most 100.0 (within)" in out
+    assert "40,000 s of CPU (663.3 units) against at most 42,451 s (704 units, within)" in out
+    assert "95.0 minutes (94.5 units) against at most 95.5 (95 units, within)" in out
+
+    monkeypatch.setattr(cpu_table, "ci_totals", lambda pid: (43000.0, 5800.0))
+    assert cpu_table.main(["--cpu", str(sampled), str(tmp_path / "etfuse")]) == 0
+    out = capsys.readouterr().out
+    assert "43,000 s of CPU (713.1 units) against at most 42,451 s (704 units, over)" in out
+    assert "96.7 minutes (96.2 units) against at most 95.5 (95 units, over)" in out
 
     monkeypatch.setattr(cpu_table, "ci_totals", lambda pid: None)
     assert cpu_table.main(["--cpu", str(sampled), str(tmp_path / "etfuse")]) == 0
-    assert "its budget is 38,205 s of CPU and 100.0 minutes" in capsys.readouterr().out
+    assert "its budget is 42,451 s of CPU (704 units) and 95.5 minutes (95 units)" in capsys.readouterr().out
 
 
 def test_missing_mc_record_fails(tmp_path):
