@@ -124,7 +124,7 @@ etfuse64 is the next product of the family: 64 fuses inside the IP, programmed o
 | hold_slack | ns | at least 0 | 0.104 | - | - | - | - | routed, fast Liberty, 5 % derate |
 | route_violations | | at most 0 | 0 | - | - | - | - | detailed route, 1012 cells |
 
-The table's figures come from the `signoff run` of `signoff/etfuse64.toml` that `.ci/run` made in a clean clone of commit 49b6f19 with only `../shared` beside it (schematic array blocks, etfuse's extracted bias and core). vqps is at 3.1 V at typ, 3.2 V at fast_hot and sf_cold and 3.0 V at slow_cold and slow_hot. The program bench runs fuse 63's pulse with ibias at 9 uA and fuse 0's at 11 uA, so program_current and program_peak are each taken at the worse end of ibias's range, and the window rows add 20 seeds of the column's mismatch at three sigma. The column's reference now turns on a few hundred ns after col_prog, once Mp conducts, so the pulse's edge no longer overshoots (program_peak equals fuse 0's steady current within 5 uA at every corner). program_disturb counts the read, whose wlr edges now take 15 to 23 ns. Its largest figure (84.0 uA at fast_hot, 67.6 uA in the CI run of commit 9e2ef3f) is now fuse 63's current at the end of its read in the program bench, whose column has the narrower Mi of this cut; we did not look further into the rise. A read starts with ncom tied to nref for the first half-cycle of its step, and clamps hold a blown read's ncom near 0.5 V, so read_settling is the largest move of a read's trip point after an intact and after a 50 kohm neighbour (readtrip bench, code 16). `signoff/pending` lists the open items.
+The table's figures come from the `signoff run` of `signoff/etfuse64.toml` that `.ci/run` made in a clean clone of commit 49b6f19 with only `../shared` beside it (schematic array blocks, etfuse's extracted bias and core). vqps is at 3.1 V at typ, 3.2 V at fast_hot and sf_cold and 3.0 V at slow_cold and slow_hot. The program bench runs fuse 63's pulse with ibias at 9 uA and fuse 0's at 11 uA, so program_current and program_peak are each taken at the worse end of ibias's range, and the window rows add 20 seeds of the column's mismatch at three sigma. The column's reference now turns on a few hundred ns after col_prog, once Mp conducts, so the pulse's edge no longer overshoots (program_peak equals fuse 0's steady current within 5 uA at every corner). program_disturb counts the read, whose wlr edges now take 15 to 23 ns. Its largest figure (84.0 uA at fast_hot, 67.6 uA in the CI run of commit 9e2ef3f) is now fuse 63's current at the end of its read in the program bench, whose column has the narrower Mi of this cut; we did not look further into the rise. A read starts with ncom tied to nref for the first half-cycle of its step, and clamps hold a blown read's ncom near 0.5 V, so read_settling is the largest move of a read's trip point after an intact and after a 50 kohm neighbour (readtrip bench, code 16). A read in a margin mode takes six cycles a step, and each margin row's figure is the larger of the operating point's error plus the shift of a transient read after either neighbour and that read's own error (margin bench, calibrated on the mode's leg, a resolution of 0.125 % of the target). `signoff/pending` lists the open items.
 
 ## Sign-off
 
