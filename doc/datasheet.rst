@@ -1011,7 +1011,47 @@ Each mode calibrates on its own leg at its own current, so the series drops of S
 
 The margin bench judges each threshold as the controller reads it. Operating points give the threshold without the comparator: the trip is where ncom with the fuse under test selected crosses ncom with the mode's leg selected, to which calibration trims the comparator, with vqps at 0 V and at 3.2 V, the top of its read range. A transient with vqps at 0 V then calibrates on the mode's leg with the controller's search and reads the column in the controller's six-cycle steps. Four reads with the column kept selected bisect the fuse's settled trip, and three reads after an intact and three after a 50 kohm neighbour, read by turns, bisect it again. The shift after a neighbour is that trip less the settled one, at a resolution of 0.125 % of the threshold. A row's figure is the larger of the operating point's error plus the shift after either neighbour and the transient read's own error after either neighbour, which holds the trim's residue, moved by the operating points' difference between the two vqps. A bisection whose reads all go one way fails the run. The trim demand, ncom minus nref with the leg selected, must be taken up by the calibration, whose trim reaches at least 15 mV a side (etfuse's row trim_reach).
 
-The bench holds the read path of the readtrip bench and not the whole array, since a transient of the array takes about three times the CPU: etfuse's extracted bias and core, the reference and legs, the column under test and the one read before it, each with eight cells, and the six other columns' switches on ncom. The column under test returns through the read wire of fuse 4, the most of the 64 (12.08 ohm at 125 C). At typ (``signoff sim signoff/etfuse64.toml margin --corner typ`` on the change before its CI run, schematic array blocks) the operating points put the thresholds at -0.002 % (high) and -0.013 % (low) of their targets, the shift after either neighbour was -0.0625 % in both modes (half a resolution step, 0.10 mV at the read current), and the rows' figures were 0.125 % and 0.076 %.
+The bench holds the read path of the readtrip bench and not the whole array, since a transient of the array takes about three times the CPU: etfuse's extracted bias and core, the reference and legs, the column under test and the one read before it, each with eight cells, and the six other columns' switches on ncom. The column under test returns through the read wire of fuse 4, the most of the 64 (12.08 ohm at 125 C). Figures of the clean-clone CI run of commit 23613ef (schematic array blocks, etfuse's extracted bias and core), with vqps at 0 V. Every shift is half a resolution step, and the largest figure, 0.50 % at slow_cold, is the trim's residue in the high-threshold mode.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Rcal
+     - high threshold: operating point, shift after an intact and a 50 kohm neighbour, row figure
+     - low threshold: the same
+     - codes, high and low
+     - highest input
+   * - typ
+     - 8.01 kohm
+     - -0.002 %, -0.0625 and -0.0625 %, 0.125 %
+     - -0.013 %, -0.0625 and -0.0625 %, 0.076 %
+     - 18 and 11
+     - 173.6 mV
+   * - slow_cold
+     - 8.72 kohm
+     - -0.007 %, +0.0625 and +0.0625 %, 0.500 %
+     - -0.039 %, -0.0625 and -0.0625 %, 0.125 %
+     - 19 and 7
+     - 189.1 mV
+   * - fast_hot
+     - 7.35 kohm
+     - +0.048 %, -0.0625 and -0.0625 %, 0.125 %
+     - +0.001 %, +0.0625 and +0.0625 %, 0.063 %
+     - 19 and 11
+     - 162.2 mV
+   * - slow_hot
+     - 8.97 kohm
+     - +0.008 %, -0.0625 and -0.0625 %, 0.250 %
+     - -0.022 %, -0.0625 and -0.0625 %, 0.085 %
+     - 19 and 8
+     - 197.3 mV
+   * - sf_cold
+     - 7.93 kohm
+     - -0.004 %, +0.0625 and +0.0625 %, 0.058 %
+     - -0.024 %, +0.0625 and +0.0625 %, 0.250 %
+     - 19 and 9
+     - 173.1 mV
 
 With vqps at 3.2 V the operating points move the thresholds by under 0.001 percentage points (the same run), since each leg's copy of Pc sits on vqps as the column's own does.
 
@@ -1098,7 +1138,7 @@ The pulses run with the programmed links' blow model off, so that the path's cur
 Results
 -------
 
-The rows of ``signoff/etfuse64.toml`` with their figures at the five corners, from the sign-off run that ``.ci/run`` made on commit 49b6f19 (schematic array blocks, etfuse's extracted bias and core), with vqps at 3.1 V at typ, 3.2 V at fast_hot and sf_cold and 3.0 V at slow_cold and slow_hot. The limits of the two locked rows are the specification's, the others the project's own.
+The rows of ``signoff/etfuse64.toml`` with their figures at the five corners, from the sign-off run that ``.ci/run`` made on commit 23613ef (schematic array blocks, etfuse's extracted bias and core), with vqps at 3.1 V at typ, 3.2 V at fast_hot and sf_cold and 3.0 V at slow_cold and slow_hot. The limits of the two locked rows are the specification's, the others the project's own.
 
 .. list-table::
    :header-rows: 1
@@ -1140,14 +1180,14 @@ The rows of ``signoff/etfuse64.toml`` with their figures at the five corners, fr
      - 17.90
      - reset release to valid, plus 1.5 us from the supplies to reset release
    * - program_verify (the project's own)
-     -  
+     -
      - at least 1
      - 1
      - 1
      - 1
      - 1
      - 1
-     - prog_ok after fuse 63's pulse in the array run, read on the rise of prog_done after a pulse of 8 mA or more for 1 us or more
+     - prog_ok after fuse 63's pulse in the array run, its link blown to 1.07 times 2 Rcal, read on the rise of prog_done after a pulse of 8 mA or more for 1 us or more
    * - program_current (the project's own)
      - us
      - at least 4
@@ -1172,7 +1212,7 @@ The rows of ``signoff/etfuse64.toml`` with their figures at the five corners, fr
      - -
      - -
      - 18.49
-     - 10.74
+     - 10.36
      - -
      - three sigma of 20 seeds from the mean: fuse 63 at 200 ohm and 9 uA at slow_hot (below), fuse 0 at 50 ohm and 11 uA at ff, 1.32 V, -40 C (above, in the fast_hot column)
    * - program_disturb (the project's own)
@@ -1212,7 +1252,7 @@ The rows of ``signoff/etfuse64.toml`` with their figures at the five corners, fr
      - 3.232
      - the same for column 0, its cells and row 0's driver in the verify run, whose link blows
    * - verify_normal_read (the project's own)
-     -  
+     -
      - at least 1
      - 1
      - 1
@@ -1221,7 +1261,7 @@ The rows of ``signoff/etfuse64.toml`` with their figures at the five corners, fr
      - 1
      - fuse 62 of the array run, a link preset to 10 kohm, its bit in the normal read
    * - verify_rejects (the project's own)
-     -  
+     -
      - at most 0
      - 0
      - 0
@@ -1232,21 +1272,21 @@ The rows of ``signoff/etfuse64.toml`` with their figures at the five corners, fr
    * - margin_high_vqps0, margin_high_vqps (the project's own)
      - %
      - at most 5
-     - 0.011, 0.012
-     - 0.005, 0.005
-     - 0.063, 0.062
-     - 0.023, 0.023
-     - 0.007, 0.008
-     - trip against 2 Rcal, vqps at 0 V and at 3.2 V
+     - 0.125, 0.125
+     - 0.500, 0.500
+     - 0.125, 0.125
+     - 0.250, 0.250
+     - 0.058, 0.058
+     - trip against 2 Rcal, vqps at 0 V and at 3.2 V: the operating point's error plus a six-cycle read's shift after the worse neighbour, or that read's own error with its trim residue where larger
    * - margin_low_vqps0, margin_low_vqps (the project's own)
      - %
      - at most 5
-     - 0.010, 0.009
-     - 0.022, 0.022
-     - 0.033, 0.033
-     - 0.007, 0.007
-     - 0.006, 0.006
-     - trip against Rcal/2, vqps at 0 V and at 3.2 V
+     - 0.076, 0.076
+     - 0.125, 0.125
+     - 0.063, 0.063
+     - 0.085, 0.085
+     - 0.250, 0.250
+     - the same against Rcal/2
    * - read_settling (the project's own)
      - mV
      - at most 1
@@ -1254,7 +1294,7 @@ The rows of ``signoff/etfuse64.toml`` with their figures at the five corners, fr
      - 0.55
      - 0.32
      - 0.55
-     - 0.19
+     - 0.06
      - largest move of a normal read's trip point after an intact and after a 50 kohm neighbour, against settled reads of the same column, code held from its calibration (readtrip)
    * - read_settling_goal (the project's own, stretch)
      - mV
@@ -1263,13 +1303,13 @@ The rows of ``signoff/etfuse64.toml`` with their figures at the five corners, fr
      - 0.55
      - 0.32
      - 0.55
-     - 0.19
+     - 0.06
      - the same against the plan's goal, unmet at slow_cold and slow_hot
    * - input_headroom (the project's own)
      - mV
      - at most 200
      - 173.6
-     - 189.2
+     - 189.1
      - 162.2
      - 197.3
      - 173.1
@@ -1340,7 +1380,7 @@ The rows of ``signoff/etfuse64.toml`` with their figures at the five corners, fr
    * - setup_slack
      - ns
      - at least 0
-     - 3.457
+     - 3.453
      - -
      - -
      - -
@@ -1349,30 +1389,30 @@ The rows of ``signoff/etfuse64.toml`` with their figures at the five corners, fr
    * - hold_slack
      - ns
      - at least 0
-     - 0.104
+     - 0.109
      - -
      - -
      - -
      - -
      - routed, fast Liberty, 5 % derate
    * - route_violations
-     -  
+     -
      - at most 0
      - 0
      - -
      - -
      - -
      - -
-     - detailed route, 1012 cells
+     - detailed route, 1041 cells
 
-The read path's supply current in the array run is 111.9 uA at typ (analog path and kit cells, averaged over the reads from 14.3 us to valid; 102.1 to 131.7 uA over the corners, the CI run of commit 49b6f19). d_cosim draws none, and the flow's power report gives the controller 65.9 uA while reading and 14.6 uA after valid, so the part takes about 176 uA while reading, over the plan's 160 uA.
+The read path's supply current in the array run is 111.9 uA at typ (analog path and kit cells, averaged over the reads from 15.1 us to valid; 102.1 to 131.7 uA over the corners, the CI run of commit 23613ef). d_cosim draws none, and the flow's power report gives the controller 65.9 uA while reading and 14.6 uA after valid, so the part takes about 176 uA while reading, over the plan's 160 uA.
 
-A read's settling is now judged on its own (read_settling). The readtrip bench bisects the link at which a column flips after an intact and after a 50 kohm neighbour, with the code held from a calibration, and compares each with reads of the same column kept selected from the read before, without the input equaliser. The shift, in mV at the read's current, is at most 0.55 mV (slow_cold and slow_hot, after the 50 kohm neighbour), against the row's 1 mV and the plan's 0.5 mV goal, which the two ss corners miss. The bench's resolution is 0.12 to 0.13 mV. On the ninth cut's read path the same bench gave 4.79 mV after an intact neighbour at slow_hot. The bench has no mismatch and holds code 16. With 8 mV of input offset put in front of the core at slow_hot (runs by hand of its deck) the search ended at code 10 or 21 and the shift after the 50 kohm neighbour was 0.91 or 0.30 mV, so the shift grows as the code moves from 16 (see below). Open and marginal neighbours and margin reads are not yet run (``signoff/pending``).
+A read's settling is now judged on its own (read_settling). The readtrip bench bisects the link at which a column flips after an intact and after a 50 kohm neighbour, with the code held from a calibration, and compares each with reads of the same column kept selected from the read before, without the input equaliser. The shift, in mV at the read's current, is at most 0.55 mV (slow_cold and slow_hot, after the 50 kohm neighbour), against the row's 1 mV and the plan's 0.5 mV goal, which the two ss corners miss. The bench's resolution is 0.12 to 0.13 mV. On the ninth cut's read path the same bench gave 4.79 mV after an intact neighbour at slow_hot. The bench has no mismatch and holds code 16. With 8 mV of input offset put in front of the core at slow_hot (runs by hand of its deck) the search ended at code 10 or 21 and the shift after the 50 kohm neighbour was 0.91 or 0.30 mV, so the shift grows as the code moves from 16 (see below). Open and marginal neighbours are not yet run (``signoff/pending``). Margin reads are judged by the margin bench (Margin modes).
 
 Margin of a 64-bit read
 ~~~~~~~~~~~~~~~~~~~~~~~
 
-The read's 6 mV of sense margin has to hold the read's settling, the path's uncalibrated offset against its leg, the core's trimmed offset and noise. The table adds them at the corners where each has a run. The settling is the readtrip bench's shift at code 16, the path offset is the mean plus three sigma of path_match's 20 seeds (fuse 63 against the normal leg), the trimmed offset is the yield model's 99.9 % point (``python3 -m etfuse.model --seeds 2000 --draws 100``, etfuse's read path, commit a87beb6), the noise is 3.1 times the noise row's rms figure (etfuse's noise bench, an estimate from .noise), and the clamps' loading of ncom is the plan review's single-device estimate. Settling and path offset come from the CI run of commit 49b6f19 (schematic array blocks, extracted core and bias).
+The read's 6 mV of sense margin has to hold the read's settling, the path's uncalibrated offset against its leg, the core's trimmed offset and noise. The table adds them at the corners where each has a run. The settling is the readtrip bench's shift at code 16, the path offset is the mean plus three sigma of path_match's 20 seeds (fuse 63 against the normal leg), the trimmed offset is the yield model's 99.9 % point (``python3 -m etfuse.model --seeds 2000 --draws 100``, etfuse's read path, commit a87beb6), the noise is 3.1 times the noise row's rms figure (etfuse's noise bench, an estimate from .noise), and the clamps' loading of ncom is the plan review's single-device estimate. Settling and path offset come from the CI run of commit 23613ef (schematic array blocks, extracted core and bias).
 
 .. list-table::
    :header-rows: 1
@@ -1388,7 +1428,7 @@ The read's 6 mV of sense margin has to hold the read's settling, the path's unca
      - 0.55
      - 0.32
      - 0.55
-     - 0.19
+     - 0.06
    * - path offset, mean + 3 sigma
      - not run
      - 0.25

@@ -1316,3 +1316,8 @@ The verify
 ~~~~~~~~~~
 
 The verify read after a pulse takes the same six-cycle steps. In the array bench fuse 63 now blows to 1.07 times 2 Rcal, sized at the corner from the bench copy, and no longer to 50 kohm, so that the verify reads a link near the high threshold. The normal read that follows still reads it as 1.
+
+The eleventh cut in CI
+~~~~~~~~~~~~~~~~~~~~~~
+
+The clean-clone CI run of commit 23613ef passed. Every margin row is met at every corner, the largest figure being 0.50 % (high threshold, slow_cold), which is the trim's residue of the transient read, and every shift after a neighbour is half a resolution step (0.0625 % of the target). program_verify holds at every corner with the programmed link at 1.07 times 2 Rcal, and power_up stays at 17.90 us. The run took 682.6 units of CPU, within the 704 units of the review of the ninth cut. The margin bench went from 8.8 to 28.4 units and the verify bench from 55.3 to 68.2, which is more than its 0.8 us longer run explains, and we have not traced it further. The run took 108.6 minutes (88.5 units) of CI's 120 on a machine whose mc unit was 73.64 s, and the two cold array runs took 93.3 and 93.8 minutes against the bench's 100-minute time-out. On a machine about 7 % slower those runs would stop at the time-out, so the array deck's length is now what bounds CI.

@@ -1135,7 +1135,7 @@ The ninth cut (within the rating, the program handshake, prog_en in a pulse) was
      - serious
      - A margin read step takes six cycles, so Seq opens 500 ns after the column select; the margin bench calibrates on the mode's leg and reads the column in transient as the controller does, and each margin row's figure adds the worse neighbour's shift to the operating point's error (or takes the transient read's own error where that is larger)
      - margin bench (rows margin_high_vqps0, margin_high_vqps, margin_low_vqps0, margin_low_vqps); logic bench (the six-cycle steps edge by edge) and its fault etfuse64_margin_wait_short
-     - met on the schematic at typ (``signoff sim``, working tree): shifts of -0.0625 % of the target after either neighbour, half the resolution, against 3.1 % with two-cycle steps in a copy of the deck; CI figures in the README
+     - met in the CI run of commit 23613ef: at most 0.50 % (high threshold, slow_cold, the transient read's trim residue) and 0.25 % (low, sf_cold), every shift after a neighbour half a resolution step (0.0625 % of the target), against 3.1 % with two-cycle steps at typ in a copy of the deck; the fault fails logic_bench
    * - 139 (plan review 88)
      - etfuse64's margin over mismatch is stated nowhere
      - moderate
@@ -1169,7 +1169,7 @@ The changed read path (Mi at 240u, the input equaliser and its drive, the blown-
      - moderate
      - More cycles for margin reads, with both margin modes read in transient by the margin bench
      - margin bench; the verify in the array bench, whose programmed fuse now blows to 1.07 times 2 Rcal
-     - met as row 138
+     - met in the CI run of commit 23613ef, as row 138
    * - 142
      - A read whose code sits far from mid-scale: pbias moves about 16 mV after each decisive read and the trim DAC's units follow it
      - moderate
@@ -1227,13 +1227,13 @@ The six-cycle margin read and the margin bench's transient were written up as a 
      - serious
      - A bisection whose reads all go one way now fails the run, in the margin and readtrip decks alike. The decks' old edge check compared the last midpoint with the bracket's end, which it can never reach, so it could not fire. The brackets stay narrow, since a wider one costs reads in every run
      - margin and readtrip benches
-     - built; a two-cycle copy of the margin deck needed a bracket of -5 to +25 % to give a figure (3.1 % high at typ)
+     - met in the CI run of commit 23613ef (no bisection went one way); a two-cycle copy of the margin deck needed a bracket of -5 to +25 % to give a figure (3.1 % high at typ)
    * - 149
      - The margin bench takes the controller's edges from sources, and the only transistor-level margin read with the controller in the loop, the verify, saw a 50 kohm fuse, so a controller that dropped the wait would pass every analog bench
      - moderate
      - The array bench's programmed fuse blows to 1.07 times 2 Rcal, sized at the corner, so its verify reads a link near the high threshold; the logic bench checks cmp_en on every edge of every margin read, calibrated and with trim_ovr, and of the verify
      - array bench (program_verify); logic bench and its fault etfuse64_margin_wait_short
-     - built; the fault fails logic_bench (134 of 995 checks, a run by hand)
+     - met in the CI run of commit 23613ef: program_verify 1 at every corner, and the fault fails logic_bench (134 of 995 checks in a run by hand)
    * - 150
      - With trim_ovr a margin read takes trim_in's code in place of its leg's calibration, so the series drops return (low threshold 6.1 to 6.8 % under Rcal/2 with a code found at 20 uA, estimate)
      - moderate
@@ -1251,7 +1251,7 @@ The six-cycle margin read and the margin bench's transient were written up as a 
      - moderate
      - The bench reads four settled and three reads after each neighbour a mode, at a largest step of 10 ns; CI is budgeted at 704 units of its own mc run (review of the ninth cut), and ``doc/cpu_table.py`` now judges against that
      - CI's CPU tables (README)
-     - see the README's CPU tables
+     - met in the CI run of commit 23613ef: 682.6 units of CPU (the margin bench 28.4) and 88.5 units of wall time, against 704 and 95
    * - 153
      - A NOR with the clock can only be on while the clock is low, so the equaliser cannot be on for the half-cycle after a strobe, when the clock is high; taken with the flop's Q it would short the inputs before the strobe
      - minor

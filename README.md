@@ -98,21 +98,21 @@ etfuse64 is the next product of the family: 64 fuses inside the IP, programmed o
 | array_function_typ | bits | at most 0 | 0 | - | - | - | - | one run: preset pattern, fuse 63 programmed and verified, then a read of all 64 |
 | array_function | bits | at most 0 | 0 | 0 | 0 | 0 | 0 | the same run at each corner |
 | power_up (the project's own) | us | at most 20 | 17.90 | 17.90 | 17.90 | 17.90 | 17.90 | reset release to valid, plus 1.5 us from the supplies to reset release |
-| program_verify (the project's own) |  | at least 1 | 1 | 1 | 1 | 1 | 1 | prog_ok after fuse 63's pulse in the array run, read on the rise of prog_done after a pulse of 8 mA or more for 1 us or more |
+| program_verify (the project's own) |  | at least 1 | 1 | 1 | 1 | 1 | 1 | prog_ok after fuse 63's pulse in the array run, its link blown to 1.07 times 2 Rcal, read on the rise of prog_done after a pulse of 8 mA or more for 1 us or more |
 | program_current (the project's own) | us | at least 4 | 4.84 | 4.82 | 4.74 | 4.65 | 4.85 | time of fuse 63's 5 us pulse at 10 mA or more, 200 ohm link, ibias 9 uA, hot wires with their vias and contacts, blow model off |
 | program_peak (the project's own) | mA | at most 20 | 15.81 | 14.54 | 16.59 | 13.95 | 15.13 | largest current of either pulse, fuse 0 with a 50 ohm link and ibias 11 uA; 17.17 mA at ff, 1.32 V, -40 C (program_peak_cold) |
-| program_window_low, program_window_high (the project's own) | mA | at least 10, at most 20 | - | - | 18.49 | 10.74 | - | three sigma of 20 seeds from the mean: fuse 63 at 200 ohm and 9 uA at slow_hot (below), fuse 0 at 50 ohm and 11 uA at ff, 1.32 V, -40 C (above, in the fast_hot column) |
+| program_window_low, program_window_high (the project's own) | mA | at least 10, at most 20 | - | - | 18.49 | 10.36 | - | three sigma of 20 seeds from the mean: fuse 63 at 200 ohm and 9 uA at slow_hot (below), fuse 0 at 50 ohm and 11 uA at ff, 1.32 V, -40 C (above, in the fast_hot column) |
 | program_disturb (the project's own) | uA | at most 100 | 73.8 | 46.6 | 84.0 | 41.1 | 51.5 | largest current through another fuse in the pulses, or any fuse in the read, the ramps and the DC sweep |
 | thin_oxide_stress (the project's own) | V | at most 1.45 | 1.281 | 1.220 | 1.415 | 1.166 | 1.185 | largest voltage across two terminals of a thin-oxide device, pulses, ramps and DC sweep |
 | hv_stress (the project's own) | V | at most 3.3 | 3.143 | 3.036 | 3.259 | 3.045 | 3.242 | largest gate-source or gate-drain voltage of a 3.3 V device from its own terminals, and each 3.3 V PMOS's gate against its well, pulses, ramps, read with vqps present and DC sweep |
 | hv_stress_blown (the project's own) | V | at most 3.3 | 3.143 | 3.028 | 3.259 | 3.037 | 3.232 | the same for column 0, its cells and row 0's driver in the verify run, whose link blows |
 | verify_normal_read (the project's own) |  | at least 1 | 1 | 1 | 1 | 1 | 1 | fuse 62 of the array run, a link preset to 10 kohm, its bit in the normal read |
 | verify_rejects (the project's own) |  | at most 0 | 0 | 0 | 0 | 0 | 0 | prog_ok in the verify deck, whose pulse blows fuse 0 only to 10 kohm |
-| margin_high_vqps0, margin_high_vqps (the project's own) | % | at most 5 | 0.011, 0.012 | 0.005, 0.005 | 0.063, 0.062 | 0.023, 0.023 | 0.007, 0.008 | trip against 2 Rcal, vqps at 0 V and at 3.2 V |
-| margin_low_vqps0, margin_low_vqps (the project's own) | % | at most 5 | 0.010, 0.009 | 0.022, 0.022 | 0.033, 0.033 | 0.007, 0.007 | 0.006, 0.006 | trip against Rcal/2, vqps at 0 V and at 3.2 V |
-| read_settling (the project's own) | mV | at most 1 | 0.19 | 0.55 | 0.32 | 0.55 | 0.19 | largest move of a normal read's trip point after an intact and after a 50 kohm neighbour, against settled reads of the same column, code held from its calibration (readtrip) |
-| read_settling_goal (the project's own, stretch) | mV | at most 0.5 | 0.19 | 0.55 | 0.32 | 0.55 | 0.19 | the same against the plan's goal, unmet at slow_cold and slow_hot |
-| input_headroom (the project's own) | mV | at most 200 | 173.6 | 189.2 | 162.2 | 197.3 | 173.1 | highest input at a threshold |
+| margin_high_vqps0, margin_high_vqps (the project's own) | % | at most 5 | 0.125, 0.125 | 0.500, 0.500 | 0.125, 0.125 | 0.250, 0.250 | 0.058, 0.058 | trip against 2 Rcal, vqps at 0 V and at 3.2 V: the operating point's error plus a six-cycle read's shift after the worse neighbour, or that read's own error with its trim residue where larger |
+| margin_low_vqps0, margin_low_vqps (the project's own) | % | at most 5 | 0.076, 0.076 | 0.125, 0.125 | 0.063, 0.063 | 0.085, 0.085 | 0.250, 0.250 | the same against Rcal/2 |
+| read_settling (the project's own) | mV | at most 1 | 0.19 | 0.55 | 0.32 | 0.55 | 0.06 | largest move of a normal read's trip point after an intact and after a 50 kohm neighbour, against settled reads of the same column, code held from its calibration (readtrip) |
+| read_settling_goal (the project's own, stretch) | mV | at most 0.5 | 0.19 | 0.55 | 0.32 | 0.55 | 0.06 | the same against the plan's goal, unmet at slow_cold and slow_hot |
+| input_headroom (the project's own) | mV | at most 200 | 173.6 | 189.1 | 162.2 | 197.3 | 173.1 | highest input at a threshold |
 | pattern_leakage (the project's own) | mV | at most 0.08 | - | - | 0.028 | - | - | trip move between every other fuse intact and open |
 | wlp_rise (the project's own) | us | at most 1 | - | - | - | - | 0.178 | wlp within 50 mV of vqps after its input edge |
 | wlp_off_ramp (the project's own) | mV | at most 100 | - | - | - | - | 0.92 | highest wlp while either supply ramps |
@@ -120,11 +120,11 @@ etfuse64 is the next product of the family: 64 fuses inside the IP, programmed o
 | path_mean (the project's own) | mV | -0.05 to 0.05 | - | -0.019 | -0.004 | - | - | mean of the same 20 seeds |
 | logic_bench | failures | at most 0 | 0 of 995 checks | - | - | - | - | one run, with the datasheet's program steps over all 64 fuses, held, short and busy prog_go, and prog_en lows in a pulse |
 | reset_test | unknown outputs | at most 0 | 0 | - | - | - | - | RTL and synthesised netlist, 30 reset checks, 24 result checks |
-| setup_slack | ns | at least 0 | 3.457 | - | - | - | - | routed, slow Liberty, 5 % derate |
-| hold_slack | ns | at least 0 | 0.104 | - | - | - | - | routed, fast Liberty, 5 % derate |
-| route_violations | | at most 0 | 0 | - | - | - | - | detailed route, 1012 cells |
+| setup_slack | ns | at least 0 | 3.453 | - | - | - | - | routed, slow Liberty, 5 % derate |
+| hold_slack | ns | at least 0 | 0.109 | - | - | - | - | routed, fast Liberty, 5 % derate |
+| route_violations | | at most 0 | 0 | - | - | - | - | detailed route, 1041 cells |
 
-The table's figures come from the `signoff run` of `signoff/etfuse64.toml` that `.ci/run` made in a clean clone of commit 49b6f19 with only `../shared` beside it (schematic array blocks, etfuse's extracted bias and core). vqps is at 3.1 V at typ, 3.2 V at fast_hot and sf_cold and 3.0 V at slow_cold and slow_hot. The program bench runs fuse 63's pulse with ibias at 9 uA and fuse 0's at 11 uA, so program_current and program_peak are each taken at the worse end of ibias's range, and the window rows add 20 seeds of the column's mismatch at three sigma. The column's reference now turns on a few hundred ns after col_prog, once Mp conducts, so the pulse's edge no longer overshoots (program_peak equals fuse 0's steady current within 5 uA at every corner). program_disturb counts the read, whose wlr edges now take 15 to 23 ns. Its largest figure (84.0 uA at fast_hot, 67.6 uA in the CI run of commit 9e2ef3f) is now fuse 63's current at the end of its read in the program bench, whose column has the narrower Mi of this cut; we did not look further into the rise. A read starts with ncom tied to nref for the first half-cycle of its step, and clamps hold a blown read's ncom near 0.5 V, so read_settling is the largest move of a read's trip point after an intact and after a 50 kohm neighbour (readtrip bench, code 16). A read in a margin mode takes six cycles a step, and each margin row's figure is the larger of the operating point's error plus the shift of a transient read after either neighbour and that read's own error (margin bench, calibrated on the mode's leg, a resolution of 0.125 % of the target). `signoff/pending` lists the open items.
+The table's figures come from the `signoff run` of `signoff/etfuse64.toml` that `.ci/run` made in a clean clone of commit 23613ef with only `../shared` beside it (schematic array blocks, etfuse's extracted bias and core). vqps is at 3.1 V at typ, 3.2 V at fast_hot and sf_cold and 3.0 V at slow_cold and slow_hot. The program bench runs fuse 63's pulse with ibias at 9 uA and fuse 0's at 11 uA, so program_current and program_peak are each taken at the worse end of ibias's range, and the window rows add 20 seeds of the column's mismatch at three sigma. The column's reference now turns on a few hundred ns after col_prog, once Mp conducts, so the pulse's edge no longer overshoots (program_peak equals fuse 0's steady current within 5 uA at every corner). program_disturb counts the read, whose wlr edges now take 15 to 23 ns. Its largest figure (84.0 uA at fast_hot, 67.6 uA in the CI run of commit 9e2ef3f) is now fuse 63's current at the end of its read in the program bench, whose column has the narrower Mi of this cut; we did not look further into the rise. A read starts with ncom tied to nref for the first half-cycle of its step, and clamps hold a blown read's ncom near 0.5 V, so read_settling is the largest move of a read's trip point after an intact and after a 50 kohm neighbour (readtrip bench, code 16). A read in a margin mode takes six cycles a step, and each margin row's figure is the larger of the operating point's error plus the shift of a transient read after either neighbour and that read's own error (margin bench, calibrated on the mode's leg, a resolution of 0.125 % of the target). `signoff/pending` lists the open items.
 
 ## Sign-off
 
@@ -150,50 +150,50 @@ For etfuse64, `make logic64` runs its controller's bench, its reset test and its
 
 ## CPU time
 
-The last `.ci/run` made here, on commit 49b6f19 in a clean clone with only `../shared` beside it, an empty HOME and CI=true, exited 0 after 96.4 minutes (5,783 s) on 8 cores and 44,738 s of CPU (user and system time of every process, from `/usr/bin/time`), with every configuration at SIGNOFF PASS. The CPU unit is timed inside the same run: it is the mean CPU of one of the 120 runs of etfuse's mc bench, which has not changed since commit 00757d0, and it was 67.82 s in this run against 30.15 s in the CI run of commit 00757d0 and 31.51 s in that of commit 92e4827, so this machine is about 2.2 times slower. The run took 659.6 units of CPU and 85.3 units of wall time, within the budget of the review of the ninth cut: at most 704 units of CPU (commit 00757d0's 21,225 s at its 30.15 s) and 95 units of wall time. `doc/cpu_table.py` still prints the older budget, 0.9 of commit 00757d0's CPU and 50 minutes scaled by the unit (42,969 s and 112.5 minutes here), against which the CPU is 4 % over (`signoff/pending`, ci_cpu). The run of commit 92e4827, on a faster machine, took 668.8 units and 46.5 minutes. The CPU sampler also counted 57 s of one run of ours under `nice -n 19` beside CI (a run folder outside the clone in its record, the line "57 s of it outside these folders"), which `/usr/bin/time`'s figure leaves out. The two cold 1.08 V array runs took 88 minutes of wall time each in this run, against the bench's 100-minute time-out. The array deck runs the XSPICE devices at a truncation tolerance of 2 at sf_cold and slow_cold and at the configuration's 7 at slow_hot, and the verify deck at 3 at the three 1.08 V corners (design notes, The 1.08 V corners' tolerances, second pass). Every ngspice run has `MALLOC_PERTURB_=85` in its environment (design notes, Runs that follow the deck's text).
+The last `.ci/run` made here, on commit 23613ef in a clean clone with only `../shared` beside it, an empty HOME and CI=true, exited 0 after 108.6 minutes (6,518 s) on 8 cores and 50,265 s of CPU (user and system time of every process, from `/usr/bin/time`), with every configuration at SIGNOFF PASS. The CPU unit is timed inside the same run: it is the mean CPU of one of the 120 runs of etfuse's mc bench, which has not changed since commit 00757d0, and it was 73.64 s in this run against 67.82 s in the CI run of commit 49b6f19 and 30.15 s in that of commit 00757d0, so this machine is about 2.4 times slower than that one. The run took 682.6 units of CPU and 88.5 units of wall time, within the budget of the review of the ninth cut, at most 704 units of CPU (commit 00757d0's 21,225 s at its 30.15 s) and 95 units of wall time, which `doc/cpu_table.py` prints. The two cold 1.08 V array runs took 93.3 and 93.8 minutes of wall time, against the bench's 100-minute time-out, and CI as a whole took 108.6 of its 120 minutes (`signoff/pending`, ci_30_minutes). The array deck runs the XSPICE devices at a truncation tolerance of 2 at sf_cold and slow_cold and at the configuration's 7 at slow_hot, and the verify deck at 3 at the three 1.08 V corners (design notes, The 1.08 V corners' tolerances, second pass). Every ngspice run has `MALLOC_PERTURB_=85` in its environment (design notes, Runs that follow the deck's text).
 
-`make check` starts `signoff/etfuse64.toml` first and the other configurations under `nice -n 5`, so etfuse64's five array runs, the run's longest, got about three quarters of a core each while etfuse's runs filled the rest. `doc/cpu_sampler.py` records the CPU of every ngspice process of CI's own session, and `python3 doc/cpu_table.py --cpu build/logs/ngspice_cpu.tsv build/signoff/etfuse64 build/signoff/bias build/signoff/core build/signoff/etfuse build/signoff/front` draws the tables below from that record, added up by run folder, in units of the same run's mean mc run (67.82 s). The trip, trim, patterns, margin, powerdown and flow benches of etfuse print their own CPU, and so do mc, read, fuses, resistances and supply_step, which run through the project's deck runner.
+`make check` starts `signoff/etfuse64.toml` first and the other configurations under `nice -n 5`, so etfuse64's five array runs, the run's longest, got about three quarters of a core each while etfuse's runs filled the rest. `doc/cpu_sampler.py` records the CPU of every ngspice process of CI's own session, and `python3 doc/cpu_table.py --cpu build/logs/ngspice_cpu.tsv build/signoff/etfuse64 build/signoff/bias build/signoff/core build/signoff/etfuse build/signoff/front` draws the tables below from that record, added up by run folder, in units of the same run's mean mc run (73.64 s). The trip, trim, patterns, margin, powerdown and flow benches of etfuse print their own CPU, and so do mc, read, fuses, resistances and supply_step, which run through the project's deck runner.
 
 etfuse64's benches:
 
 | bench | samples or runs | ngspice runs | CPU time, all runs | mean a sample | longest sample | units |
 |---|---|---|---|---|---|---|
-| array | 5 | 5 | 275.5 min | 3306 s | 4397 s | 243.7 |
-| flow | 1 | 0 | 9.1 min | 548 s | 548 s | 8.1 |
-| leakage | 1 | 1 | 1.3 min | 77 s | 77 s | 1.1 |
-| logic | 1 | 0 | 0.2 min | 11 s | 11 s | 0.2 |
-| margin | 5 | 5 | 10.0 min | 120 s | 129 s | 8.8 |
-| path_match | 40 | 40 | 22.9 min | 34 s | 58 s | 20.2 |
-| program | 6 | 6 | 16.3 min | 163 s | 172 s | 14.5 |
-| readtrip | 5 | 5 | 14.6 min | 175 s | 211 s | 12.9 |
-| reset | 1 | 0 | 0.7 min | 40 s | 40 s | 0.6 |
-| row_driver | 1 | 1 | 0.0 min | 3 s | 3 s | 0.0 |
-| verify | 5 | 5 | 62.5 min | 750 s | 808 s | 55.3 |
-| window | 40 | 40 | 4.8 min | 7 s | 10 s | 4.3 |
-| all benches | | | 6.97 h | | | 369.7 |
+| array | 5 | 5 | 307.7 min | 3692 s | 4348 s | 250.7 |
+| flow | 1 | 0 | 9.4 min | 567 s | 567 s | 7.7 |
+| leakage | 1 | 1 | 1.2 min | 72 s | 72 s | 1.0 |
+| logic | 1 | 0 | 0.3 min | 20 s | 20 s | 0.3 |
+| margin | 5 | 5 | 34.9 min | 419 s | 456 s | 28.4 |
+| path_match | 40 | 40 | 21.5 min | 32 s | 56 s | 17.5 |
+| program | 6 | 6 | 19.8 min | 198 s | 212 s | 16.1 |
+| readtrip | 5 | 5 | 16.1 min | 193 s | 209 s | 13.1 |
+| reset | 1 | 0 | 1.1 min | 67 s | 67 s | 0.9 |
+| row_driver | 1 | 1 | 0.1 min | 3 s | 3 s | 0.0 |
+| verify | 5 | 5 | 83.7 min | 1004 s | 1081 s | 68.2 |
+| window | 40 | 40 | 5.5 min | 8 s | 10 s | 4.5 |
+| all benches | | | 8.36 h | | | 408.5 |
 
-The array bench is 244 of the 370 units: 1.45 us of sizing and 28.5 us of the whole array, bias, core and controller at 10 MHz, at 2,860 s (typ), 2,961 s (fast_hot) and 2,397 s (slow_hot) a run and 3,915 s (sf_cold) and 4,397 s (slow_cold) at a tolerance of 2, 35 to 65 units a run as in the run of commit 92e4827 (43 to 63). The verify bench runs with KLU at 750 s a run on average, path_match's one DC sweep at 34 s a seed, and the readtrip bench, new in this cut, at 175 s a run (211 s at most). The window bench's 40 seeds of its reduced deck took 7 s each. The faults rerun the program bench once at fast_hot, -40 C under the Pc fault and once at fast_hot under the Mi fault, and the logic bench once.
+The array bench is 251 of the 409 units: 1.45 us of sizing and 29.3 us of the whole array, bias, core and controller at 10 MHz, 0.8 us more than before for the verify's six-cycle steps, from 2,906 s (slow_hot) to 4,348 s (sf_cold, at a tolerance of 2) a run, 3,692 s on average. The verify bench, whose run grew by the same 0.8 us, took 1,004 s a run on average (750 s in the run of commit 49b6f19), and the margin bench, which now reads both margin modes in transient, 419 s (120 s). path_match's one DC sweep takes 32 s a seed, the readtrip bench 193 s a run, and the window bench's 40 seeds of its reduced deck 8 s each. The faults rerun the program bench once at fast_hot, -40 C under the Pc fault and once at fast_hot under the Mi fault, and the logic bench twice.
 
 etfuse's benches:
 
 | bench | samples or runs | ngspice runs | CPU time, all runs | mean a sample | longest sample | units |
 |---|---|---|---|---|---|---|
-| flow | 1 | 0 | 4.2 min | 250 s | 250 s | 3.7 |
-| fuses | 3 | 3 | 5.1 min | 103 s | 107 s | 4.5 |
-| latch | 60 | 60 | 20.1 min | 20 s | 24 s | 17.8 |
-| logic | 1 | 0 | 0.0 min | 1 s | 1 s | 0.0 |
-| margin | 3 | 6 | 7.2 min | 144 s | 151 s | 6.4 |
-| mc | 120 | 121 | 136.2 min | 68 s | 141 s | 120.5 |
-| noise | 3 | 3 | 1.6 min | 32 s | 32 s | 1.4 |
-| patterns | 1 | 2 | 2.6 min | 154 s | 154 s | 2.3 |
-| powerdown | 1 | 2 | 2.9 min | 171 s | 171 s | 2.5 |
-| preamp | 1 | 1 | 0.2 min | 12 s | 12 s | 0.2 |
-| read | 3 | 3 | 4.6 min | 92 s | 94 s | 4.1 |
-| reset | 1 | 0 | 0.1 min | 4 s | 4 s | 0.1 |
-| resistances | 3 | 3 | 5.3 min | 106 s | 111 s | 4.7 |
-| supply_step | 2 | 2 | 2.7 min | 82 s | 86 s | 2.4 |
-| trim | 3 | 6 | 3.6 min | 72 s | 84 s | 3.2 |
-| trip | 60 | 98 | 105.3 min | 105 s | 232 s | 93.1 |
-| all benches | | | 5.03 h | | | 266.8 |
+| flow | 1 | 0 | 3.5 min | 210 s | 210 s | 2.9 |
+| fuses | 3 | 3 | 4.3 min | 87 s | 92 s | 3.5 |
+| latch | 60 | 60 | 18.6 min | 19 s | 24 s | 15.2 |
+| logic | 1 | 0 | 0.0 min | 2 s | 2 s | 0.0 |
+| margin | 3 | 6 | 6.0 min | 119 s | 129 s | 4.9 |
+| mc | 120 | 121 | 147.8 min | 74 s | 146 s | 120.5 |
+| noise | 3 | 3 | 1.5 min | 31 s | 31 s | 1.2 |
+| patterns | 1 | 2 | 2.0 min | 122 s | 122 s | 1.7 |
+| powerdown | 1 | 2 | 2.4 min | 146 s | 146 s | 2.0 |
+| preamp | 1 | 1 | 0.2 min | 11 s | 11 s | 0.1 |
+| read | 3 | 3 | 5.6 min | 113 s | 116 s | 4.6 |
+| reset | 1 | 0 | 0.1 min | 6 s | 6 s | 0.1 |
+| resistances | 3 | 3 | 4.1 min | 82 s | 94 s | 3.4 |
+| supply_step | 2 | 2 | 2.3 min | 70 s | 71 s | 1.9 |
+| trim | 3 | 6 | 3.2 min | 63 s | 75 s | 2.6 |
+| trip | 60 | 98 | 105.1 min | 105 s | 216 s | 85.7 |
+| all benches | | | 5.12 h | | | 250.1 |
 
-A trip sample takes one run when calibration ends at code 16 and two otherwise. The block configurations' benches (bias_settle 2.8 units, front_settle 1.5 and core_gain 0.1) are not in these tables. The model and trim_transient benches are not run by `signoff run`, because no row reads them.
+A trip sample takes one run when calibration ends at code 16 and two otherwise. The block configurations' benches (bias_settle 3.1 units, front_settle 1.8 and core_gain 0.1) are not in these tables. The model and trim_transient benches are not run by `signoff run`, because no row reads them.
