@@ -24,7 +24,7 @@ etfuse64 margin: trip resistance of each margin mode against its target, vqps at
 * | 0 to 5   | 200 ns | the mode's leg | a dropped strobe, then the controller's five trials  |
 * | 6 to 10  | 600 ns | t throughout   | a dropped strobe, then four settled reads that bisect t |
 * | 11 to 22 | 600 ns | n, t by turns  | one bisection step a read of t, after each neighbour |
-* The settled reads go without the input equaliser. A neighbour is intact (1 mohm in series with
+* The settled reads go without the input equaliser. A neighbour is intact (1 milliohm in series with
 * an intact cell) and 50 kohm by turns. The shift of a read after each neighbour is its trip point
 * less the settled one, in % of the target.
 
@@ -49,7 +49,7 @@ Vim0b imode0b 0 {mode==1 ? 0 : vdd}
 Vim1b imode1b 0 {mode==2 ? 0 : vdd}
 
 * selects: opsel 0 runs the transient's schedule, 1 holds the mode's leg and 2 column t from the
-* operating point; the mode's leg for steps 0 to 5, t for steps 6 to 11 and every second step from
+* operating point; the mode's leg for steps 0 to 5, t for steps 6 to 10 and every second step from
 * 12, n every second step from 11 (two sources in series for t, never high together)
 Vl8 sel8_a 0 0
 Vl9 sel9_a 0 PWL(0 {vdd*(mode==1)*(opsel!=2)} {t_read+t_out} {vdd*(mode==1)*(opsel!=2)} {t_read+t_out+t_edge} 0)
