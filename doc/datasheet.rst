@@ -1412,7 +1412,7 @@ A read's settling is now judged on its own (read_settling). The readtrip bench b
 Margin of a 64-bit read
 ~~~~~~~~~~~~~~~~~~~~~~~
 
-The read's 6 mV of sense margin has to hold the read's settling, the path's uncalibrated offset against its leg, the core's trimmed offset and noise. The table adds them at the corners where each has a run. The settling is the readtrip bench's shift at code 16, the path offset is the mean plus three sigma of path_match's 20 seeds (fuse 63 against the normal leg), the trimmed offset is the yield model's 99.9 % point (``python3 -m etfuse.model --seeds 2000 --draws 100``, etfuse's read path, commit a87beb6), the noise is 3.1 times the noise row's rms figure (etfuse's noise bench, an estimate from .noise), and the clamps' loading of ncom is the plan review's single-device estimate. Settling and path offset come from the CI run of commit 23613ef (schematic array blocks, extracted core and bias).
+The read's 6 mV of sense margin has to hold the read's settling, the path's uncalibrated offset against its leg, the core's trimmed offset and noise. The table adds them at the corners where each has a run. The settling is the readtrip bench's shift at code 16, the path offset is the mean plus three sigma of path_match's 20 seeds (fuse 63 against the normal leg), the trimmed offset is the yield model's 99.9 % point (``python3 -m etfuse.model --seeds 2000 --draws 100``, etfuse's read path, commit a87beb6), the noise is 3.1 times the noise row's rms figure (etfuse's noise bench, an estimate from .noise), and the clamps' loading of ncom is the plan review's single-device estimate. Settling, and the path offset at slow_cold and fast_hot, come from the CI run of commit 23613ef (schematic array blocks, extracted core and bias). The path offset at typ, slow_hot and sf_cold comes from ``signoff sim signoff/etfuse64.toml path_match --corner CORNER`` on the same benches, runs by hand with the same 20 seeds, and the noise at slow_hot from ``signoff sim signoff/etfuse.toml noise --corner slow_cold --at temp=125``, ss, 1.08 V, 125 C, by hand (148.8 uV rms). etfuse's configuration has no sf corner and its yield model runs at its own three corners only, so those terms stay unknown there.
 
 .. list-table::
    :header-rows: 1
@@ -1430,11 +1430,11 @@ The read's 6 mV of sense margin has to hold the read's settling, the path's unca
      - 0.55
      - 0.06
    * - path offset, mean + 3 sigma
-     - not run
+     - 0.12
      - 0.25
      - 0.11
-     - not run
-     - not run
+     - 0.23
+     - 0.21
    * - trimmed offset, 99.9 %
      - 1.78
      - 2.03
@@ -1445,7 +1445,7 @@ The read's 6 mV of sense margin has to hold the read's settling, the path's unca
      - 0.35
      - 0.32
      - 0.42
-     - not run
+     - 0.46
      - not run
    * - clamps' loading of ncom
      - not run
@@ -1454,13 +1454,13 @@ The read's 6 mV of sense margin has to hold the read's settling, the path's unca
      - not run
      - not run
    * - left of the 6 mV
-     - at most 3.68
+     - at most 3.56
      - at most 2.85
      - 3.04
      - unknown
      - unknown
 
-The plan asks for at least 2 mV left at every corner. fast_hot holds it with every term, slow_cold with every term but the clamps' loading, whose leakage is ten times smaller at ss, 125 C (41 against 390 nA), and typ would need 1.68 mV of path offset and clamp loading to miss it. slow_hot and sf_cold lack the path offset, the model and the noise, and the settling term is at code 16 only, while the calibration's code spreads with the core's offset (0.91 mV of settling at code 10 at slow_hot). The budget is open (``signoff/pending``, etfuse64_margin_budget).
+The plan asks for at least 2 mV left at every corner. fast_hot holds it with every term, slow_cold with every term but the clamps' loading, whose leakage is ten times smaller at ss, 125 C (41 against 390 nA), and typ would need 1.56 mV of clamp loading to miss it. slow_hot lacks the model, and sf_cold the model and the noise, and the settling term is at code 16 only, while the calibration's code spreads with the core's offset (0.91 mV of settling at code 10 at slow_hot). The budget is open (``signoff/pending``, etfuse64_margin_budget).
 
 Benches
 -------
