@@ -20,7 +20,7 @@ etfuse64 array: preset pattern, far-corner fuse programmed and verified, then a 
 * row 5: B M I P B M I P
 * row 6: I P B M I P B M
 * row 7: I P B M I P W I
-* fuse 63 starts intact and is programmed to 50 kohm
+* fuse 63 starts intact and is programmed to 1.07 times 2 Rcal
 .param rbp=8.3k rbm=7.7k margin=0.006
 * Fuse 63, the one programmed, blows to 7 % above 2 Rcal, so that its verify reads a link near
 * the high threshold; a read of two cycles put that threshold about 3 % high at typ (margin bench
