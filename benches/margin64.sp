@@ -136,6 +136,12 @@ let op_pct = vector(4)
 let shifts = vector(4)
 let reads = vector(6)
 
+* An analysis that fails leaves no plot, and the vectors of the last one would stand in for its
+* own. So each analysis follows a destroy of the plots before it, and each value read from it
+* starts at -99 in the const plot and must have changed.
+let rcal = -99
+let link = -99
+
 * the bench copies give Rcal and the intact link's neck at this corner
 alterparam vq = 0
 alterparam mode = 1
@@ -144,6 +150,10 @@ reset
 op
 let rcal = v(copy_top) / 20u
 let link = v(link_top) / 1m
+if rcal lt 0 or link lt 0
+  echo "margin: no operating point for the bench copies"
+  quit 1
+end
 set rcal = "$&rcal"
 set link = "$&link"
 let rcal_kohm = rcal / 1k
@@ -188,6 +198,8 @@ while m le 2
         alterparam r_test = $&r_high
       end
       alterparam mode = $&m
+      let v_at[$&c] = -99
+      destroy all
       if qv eq 0
         alterparam vq = 0
         reset
@@ -205,6 +217,10 @@ while m le 2
         end
         let v_at[$&c] = v(ncom)[last]
         let v_nref = v(nref)[last]
+      end
+      if v_at[c] lt -98
+        echo "margin: no operating point for case $&c of mode $&m"
+        quit 1
       end
       if c eq 0
         let ncom_mv = v_at[0] * 1e3
@@ -247,6 +263,7 @@ while m le 2
   alterparam mode = $&m
   alterparam opsel = 0
   reset
+  destroy all
   delete all
   let k = 0
   while k < 23
